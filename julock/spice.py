@@ -1,0 +1,106 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from julock.wave import read_wrdata
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"interrupted due to error|unable to open input file|no such command|"
+                   r"too (few|many) parameters for subcircuit|undefined parameter", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff sim or signoff run")
+    path = Path(value)
+    if name != "SIGNOFF_DIR" and not path.is_file():
+        raise SimulationError(f"{name} names a missing file: {path}")
+    return path
+
+
+def corner():
+    name = os.environ.get("SIGNOFF_CORNER", "")
+    if name not in ("tt", "ss", "ff"):
+        raise SimulationError(f"unknown corner {name!r}: expected tt, ss or ff")
+    return name
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def simulate(name, body, signals, stop, step, options="", minutes=60):
+    """Run one transient deck in the run folder and return its saved signals by name.
+
+    body holds the circuit lines; signals are the vectors to save, such as v(vctrl) or i(vsupply).
+    """
+    folder = environment_file("SIGNOFF_DIR")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
+    data = folder / f"{name}.dat"
+    log = folder / f"{name}.log"
+    data.unlink(missing_ok=True)
+    saves = " ".join(signals)
+    deck = "\n".join([
+        f"* {name}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        body,
+        f".options method=trap {options}",
+        f".save {saves}",
+        f".tran {step} {stop} 0 {step}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "run",
+        f"wrdata {data.name} {saves}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERROR.search(done.stdout + done.stderr):
+        found = ERROR.search(done.stdout + done.stderr)
+        raise SimulationError(f"{name}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {log}")
+    waves = read_wrdata(data)
+    end = waves["time"][-1]
+    if end < 0.999 * parse_number(stop):
+        raise SimulationError(f"{name}: simulation stopped early at {end:.4g} s; see {log}")
+    return waves
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def parse_number(text):
+    if isinstance(text, (int, float)):
+        return float(text)
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def figure(name, value):
+    """Print one figure as signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)
