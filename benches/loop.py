@@ -20,9 +20,9 @@ DIVIDE = 2 * (4 * PROGRAM + SWALLOW)
 DESIGN_ICP_KVCO = 9.5e-6 * 180e6
 UNIT_CURRENT = 9.5e-6 / 23
 
-# a settled loop needs the slow pole to decay; this count covers tt with margin
-SETTLE_CYCLES = 150
-HOLD = 8 * PERIOD
+# the slow pole must decay far enough that the last 20 comparisons hardly drift
+SETTLE_CYCLES = 100
+HOLD = 6 * PERIOD
 STEP_ERROR = 2e-9
 
 
@@ -61,7 +61,8 @@ def deck(band, code, vctrl, vdd, release):
               f"vclr clr 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + 100e-12:g} 0)"]
 
     # start from the lock voltage
-    lines += [f".ic v(xtop.vctrl)={vctrl:.5f} v(xtop.vc1)={vctrl:.5f}", ring.start_ic("xtop.xvco")]
+    lines += [f".ic v(xtop.vctrl)={vctrl:.5f} v(xtop.vc1)={vctrl:.5f}",
+              f".ic v(xtop.xvco.p1)={0.75 * vdd:.4g} v(xtop.xvco.n1)={0.45 * vdd:.4g}"]
     return "\n".join(lines)
 
 
@@ -105,7 +106,9 @@ def main():
     stop = release + SETTLE_CYCLES * PERIOD
     signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.up)", "v(xtop.dn)", "v(clk_out)", "i(vsupply)"]
     before = child_cpu()
-    waves = simulate("loop", deck(band, code, vctrl, vdd, release), signals, f"{stop:.6g}", "25p", minutes=90)
+    # klu and device bypass halve the time per step of this 500-device deck
+    waves = simulate("loop", deck(band, code, vctrl, vdd, release), signals, f"{stop:.6g}", "25p",
+                     options="klu bypass=1", minutes=90)
     loop_cpu = child_cpu() - before
 
     errors = comparisons(waves, vdd, release)

@@ -20,7 +20,7 @@ def environment_file(name):
     value = os.environ.get(name)
     if not value:
         raise SimulationError(f"{name} is not set: run this bench through signoff sim or signoff run")
-    path = Path(value)
+    path = Path(value).resolve()
     if name != "SIGNOFF_DIR" and not path.is_file():
         raise SimulationError(f"{name} names a missing file: {path}")
     return path
@@ -34,7 +34,14 @@ def corner():
 
 
 def supply():
-    return float(os.environ["SIGNOFF_VDD"])
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        value = parse_number(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VDD is not a supply voltage: {text!r}") from None
+    if value <= 0:
+        raise SimulationError(f"SIGNOFF_VDD is not a supply voltage: {text!r}")
+    return value
 
 
 def simulate(name, body, signals, stop, step, options="", minutes=60):
@@ -42,6 +49,8 @@ def simulate(name, body, signals, stop, step, options="", minutes=60):
 
     body holds the circuit lines; signals are the vectors to save, such as v(vctrl) or i(vsupply).
     """
+    if not signals:
+        raise SimulationError(f"{name}: no signals to save")
     folder = environment_file("SIGNOFF_DIR")
     folder.mkdir(parents=True, exist_ok=True)
     header = environment_file("SIGNOFF_HEADER")
@@ -76,31 +85,54 @@ def simulate(name, body, signals, stop, step, options="", minutes=60):
                               timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    except FileNotFoundError:
+        raise SimulationError(f"{name}: ngspice is not installed") from None
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or ERROR.search(done.stdout + done.stderr):
         found = ERROR.search(done.stdout + done.stderr)
         raise SimulationError(f"{name}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {log}")
-    waves = read_wrdata(data)
+    try:
+        waves = read_wrdata(data)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}; see {log}") from None
     end = waves["time"][-1]
-    if end < 0.999 * parse_number(stop):
+    if end < (1 - 1e-6) * parse_number(stop):
         raise SimulationError(f"{name}: simulation stopped early at {end:.4g} s; see {log}")
-    return waves
+
+    # ngspice respells some vectors in the header (V(A) comes out as v(A)), so the columns
+    # take the requested names in order
+    columns = list(waves.values())
+    if len(columns) != len(signals) + 1:
+        raise SimulationError(f"{name}: {len(columns) - 1} columns written for {len(signals)} signals; see {log}")
+    return {"time": columns[0]} | dict(zip(signals, columns[1:]))
 
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def parse_number(text):
-    if isinstance(text, (int, float)):
-        return float(text)
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        value = float(text)
+    elif isinstance(text, str):
+        match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", text.strip().lower())
+        if not match:
+            raise ValueError(f"not a SPICE number: {text!r}")
+        value = float(match[1]) * SCALE.get(match[2] or "", 1.0)
+    else:
         raise ValueError(f"not a SPICE number: {text!r}")
-    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+    if not np.isfinite(value):
+        raise ValueError(f"not a finite number: {text!r}")
+    return value
 
 
 def figure(name, value):
     """Print one figure as signoff reads it."""
-    if value is None or not np.isfinite(value):
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise SimulationError(f"figure name {name!r} is not an identifier")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise SimulationError(f"figure {name} has no value: {value!r}") from None
+    if not np.isfinite(value):
         raise SimulationError(f"figure {name} has no finite value")
     print(f"{name} = {value:.6g}", flush=True)

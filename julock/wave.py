@@ -12,18 +12,30 @@ def read_wrdata(path):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"missing waveform file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise WaveformError(f"{path}: no samples")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path}: empty file")
+
     names = lines[0].split()
     if not names or names[0] != "time":
         raise WaveformError(f"{path}: first column is not time")
+    if len(names) < 2:
+        raise WaveformError(f"{path}: no signal columns")
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: a column name appears twice")
+
+    body = lines[1:]
+    for row, line in enumerate(body, start=1):
+        if len(line.split()) != len(names):
+            raise WaveformError(f"{path}: sample row {row} does not hold {len(names)} values")
+    if len(body) < 2:
+        raise WaveformError(f"{path}: fewer than two samples")
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise WaveformError(f"{path}: unreadable sample ({error})") from None
-    if table.ndim != 2 or table.shape[1] != len(names):
-        raise WaveformError(f"{path}: rows do not match the {len(names)} named columns")
+        table = np.array(" ".join(body).split(), dtype=float).reshape(len(body), len(names))
+    except ValueError:
+        raise WaveformError(f"{path}: a sample is not numeric") from None
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: non-finite sample")
     if np.any(np.diff(table[:, 0]) < 0):
         raise WaveformError(f"{path}: time runs backwards")
     return {name: table[:, column] for column, name in enumerate(names)}

@@ -1,0 +1,90 @@
+import csv
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from julock import measure, ring  # noqa: E402
+from julock.spice import SimulationError, corner, figure, supply  # noqa: E402
+
+POINTS_PER_BAND = 7
+
+
+def plan():
+    low, high = ring.compliance()
+    volts = np.linspace(low, high, POINTS_PER_BAND)
+    points = []
+    # snake through the bands so that every step moves either the code or vctrl by one point,
+    # ending high in band 7 next to the top point
+    for band in ring.BANDS:
+        order = volts[::-1] if band % 2 == 0 else volts
+        points += [(band, float(vctrl)) for vctrl in order]
+    points.append((7, supply()))
+    return volts, points
+
+
+def overlap_pct(table):
+    shares = []
+    for band in ring.BANDS[:-1]:
+        low, high = table[band][0], table[band][-1]
+        next_low, next_high = table[band + 1][0], table[band + 1][-1]
+        narrower = min(high - low, next_high - next_low)
+        shares.append(100.0 * (high - next_low) / narrower)
+    return min(shares)
+
+
+def main():
+    name = corner()
+    volts, points = plan()
+    found, waves = ring.sweep(points, name="ring")
+
+    table = {band: np.zeros(POINTS_PER_BAND) for band in ring.BANDS}
+    for (band, vctrl), hertz in zip(points[:-1], found[:-1]):
+        table[band][int(np.argmin(np.abs(volts - vctrl)))] = hertz
+
+    figure("band_low_mhz", table[0].min() / 1e6)
+    figure("band_high_mhz", table[7].max() / 1e6)
+    figure("overlap_pct", overlap_pct(table))
+    centre = POINTS_PER_BAND // 2
+    for band in ring.BANDS:
+        slope = (table[band][centre + 1] - table[band][centre - 1]) / (volts[centre + 1] - volts[centre - 1])
+        figure(f"kvco{band}_mhz_per_v", slope / 1e6)
+    figure("top_mhz", found[-1] / 1e6)
+
+    # ring and v-to-i power at mid-range of band 3, the band nearest 700 MHz at typical
+    index = points.index((3, float(volts[centre])))
+    start, stop = ring.window_of(index)
+    figure("ring_power_mw", 1e3 * measure.mean_power(waves["time"], waves["i(vring)"], supply(), start, stop))
+
+    output = Path(os.environ["SIGNOFF_DIR"]) / "tuning.csv"
+    with output.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "band", "vctrl_v", "mhz"])
+        for (band, vctrl), hertz in zip(points, found):
+            writer.writerow([name, band, f"{vctrl:.4f}", f"{hertz / 1e6:.2f}"])
+
+    time, positive, negative = waves["time"], waves["v(ring_p)"], waves["v(ring_n)"]
+    levels = []
+    for index in range(len(points)):
+        start, stop = ring.window_of(index)
+        inside = (time >= start) & (time <= stop)
+        levels.append((np.mean(0.5 * (positive[inside] + negative[inside])),
+                       np.ptp(positive[inside]), positive[inside].min()))
+    levels = np.array(levels)
+    print(f"ring output at {name}: common mode {levels[:, 0].min():.3f} to {levels[:, 0].max():.3f} V, "
+          f"single-ended swing {levels[:, 1].min():.3f} to {levels[:, 1].max():.3f} V peak to peak, "
+          f"lowest level {levels[:, 2].min():.3f} V")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, KeyError, OSError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

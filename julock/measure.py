@@ -1,0 +1,255 @@
+import math
+
+import numpy as np
+
+KINDS = ("rise", "fall")
+
+# window ends may overshoot the samples by this share of the span, to absorb a stop time
+# that was rounded when it was written into the deck
+SLACK = 1e-6
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _trace(time, values, name="values"):
+    try:
+        time = np.asarray(time, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numeric ({error})") from None
+    if time.ndim != 1 or values.ndim != 1:
+        raise MeasureError(f"{name}: time and values must be one-dimensional")
+    if time.size != values.size:
+        raise MeasureError(f"{name}: {time.size} time points against {values.size} values")
+    if time.size < 2:
+        raise MeasureError(f"{name}: fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{name}: non-finite sample")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    if time[-1] <= time[0]:
+        raise MeasureError(f"{name}: zero time span")
+    return time, values
+
+
+def _number(value, name, positive=False):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite: {value!r}")
+    if positive and value <= 0:
+        raise MeasureError(f"{name} must be positive: {value!r}")
+    return value
+
+
+def _count_of(value, name, least=1):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise MeasureError(f"{name} must be an integer of at least {least}: {value!r}")
+    return int(value)
+
+
+def crossings(time, values, level, direction):
+    """Times at which values cross level in one direction, by linear interpolation.
+
+    A sample equal to level counts as high, so rising and falling crossings alternate.
+    """
+    time, values = _trace(time, values)
+    level = _number(level, "level")
+    if direction not in KINDS:
+        raise MeasureError(f"direction must be 'rise' or 'fall': {direction!r}")
+
+    high = values >= level
+    if direction == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+
+    before, after = values[index], values[index + 1]
+    share = (level - before) / (after - before)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def _rising_after(time, values, level, start):
+    start = _number(start, "start")
+    edges = crossings(time, values, level, "rise")
+    return edges[edges >= start]
+
+
+def frequency(time, values, level, start=0.0, cycles=None):
+    edges = _rising_after(time, values, level, start)
+    if cycles is not None:
+        cycles = _count_of(cycles, "cycles")
+        if edges.size < cycles + 1:
+            raise MeasureError(f"{cycles} cycles asked for, {max(edges.size - 1, 0)} whole cycles after {start:g} s")
+        edges = edges[-(cycles + 1):]
+    if edges.size < 2:
+        raise MeasureError(f"no whole cycle after {start:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(time, values, level, start=0.0):
+    rises = _rising_after(time, values, level, start)
+    if rises.size < 2:
+        raise MeasureError(f"no whole cycle after {start:g} s")
+    falls = crossings(time, values, level, "fall")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise MeasureError(f"{falls.size} falling edges in {rises.size - 1} cycles")
+    high = np.sum(falls - rises[:-1])
+    return 100.0 * high / (rises[-1] - rises[0])
+
+
+def phase_errors(ref_time, ref_values, fb_time, fb_values, level):
+    """Pair each reference edge with the nearest feedback edge of the same direction.
+
+    Returns (kind, reference edge time, error) in time order, the error positive when the
+    feedback edge comes later.
+    """
+    ref_time, ref_values = _trace(ref_time, ref_values, "reference")
+    fb_time, fb_values = _trace(fb_time, fb_values, "feedback")
+
+    found = []
+    for kind in KINDS:
+        references = crossings(ref_time, ref_values, level, kind)
+        feedback = crossings(fb_time, fb_values, level, kind)
+        if feedback.size == 0:
+            continue
+        after = np.clip(np.searchsorted(feedback, references), 0, feedback.size - 1)
+        before = np.clip(after - 1, 0, feedback.size - 1)
+        late = feedback[after] - references
+        early = feedback[before] - references
+        errors = np.where(np.abs(early) <= np.abs(late), early, late)
+
+        # the nearest edge is only certain when the feedback record covers the reference
+        # edge plus and minus that distance, which drops edges whose partner falls past an end
+        certain = (references - np.abs(errors) >= fb_time[0]) & (references + np.abs(errors) <= fb_time[-1])
+        found += [(kind, float(at), float(error)) for at, error in zip(references[certain], errors[certain])]
+
+    if not found:
+        raise MeasureError("no reference edge has a feedback edge to compare with")
+    found.sort(key=lambda item: item[1])
+    return found
+
+
+def _recent(errors, count):
+    count = _count_of(count, "count")
+    try:
+        errors = list(errors)
+    except TypeError:
+        raise MeasureError("errors must be a list of (kind, time, error)") from None
+    if len(errors) < count:
+        raise MeasureError(f"{len(errors)} comparisons, {count} needed")
+    kinds, values = [], []
+    for item in errors[-count:]:
+        try:
+            kind, _, error = item
+        except (TypeError, ValueError):
+            raise MeasureError(f"comparison is not (kind, time, error): {item!r}") from None
+        if kind not in KINDS:
+            raise MeasureError(f"comparison kind must be 'rise' or 'fall': {kind!r}")
+        kinds.append(kind)
+        values.append(_number(error, "phase error"))
+    return np.array(kinds), np.array(values)
+
+
+def static_phase(errors, count=20):
+    """Larger magnitude of the mean rising and mean falling error over the last count comparisons."""
+    kinds, values = _recent(errors, count)
+    means = []
+    for kind in KINDS:
+        chosen = values[kinds == kind]
+        if chosen.size == 0:
+            raise MeasureError(f"no {kind} comparison among the last {count}")
+        means.append(abs(np.mean(chosen)))
+    return float(max(means))
+
+
+def locked(errors, count=20, window=400e-12, drift=10e-12):
+    count = _count_of(count, "count", least=2)
+    window = _number(window, "window", positive=True)
+    drift = _number(drift, "drift", positive=True)
+    _, values = _recent(errors, count)
+    half = count // 2
+    inside = np.all(np.abs(values) <= window)
+    steady = abs(np.mean(values[half:]) - np.mean(values[:half])) < drift
+    return int(inside and steady)
+
+
+def _window_of(time, start, stop):
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    slack = SLACK * (time[-1] - time[0])
+    if not (time[0] - slack <= start < stop <= time[-1] + slack):
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run, {time[0]:g} to {time[-1]:g} s")
+    return max(start, time[0]), min(stop, time[-1])
+
+
+def _clip(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return grid, samples
+
+
+def _integral(grid, samples):
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power delivered by a supply over [start, stop].
+
+    current is the source's current as ngspice reports it, positive into the + terminal, so a
+    supply that delivers power carries a negative current.
+    """
+    time, current = _trace(time, current, "current")
+    if np.ndim(volts) == 0:
+        volts = np.full_like(time, _number(volts, "volts"))
+    else:
+        _, volts = _trace(time, volts, "volts")
+    start, stop = _window_of(time, start, stop)
+
+    grid, power = _clip(time, -volts * current, start, stop)
+    mean = _integral(grid, power) / (stop - start)
+    if mean <= 0:
+        raise MeasureError(f"the supply absorbs {-mean:.3g} W on average: check the sign of its current")
+    return mean
+
+
+def tone_amplitude(time, values, frequency, start, stop):
+    """Amplitude of the sinusoid at frequency over whole periods from start, drift removed."""
+    time, values = _trace(time, values)
+    frequency = _number(frequency, "frequency", positive=True)
+    start, stop = _window_of(time, start, stop)
+    periods = math.floor((stop - start) * frequency * (1 + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"no whole period of {frequency:g} Hz between {start:g} and {stop:g} s")
+    stop = start + periods / frequency
+
+    # the line and the tone are fitted together under a raised-cosine weight: a line fitted
+    # alone takes part of every tone, and without the weight a tone at half the frequency
+    # leaks through the line by several percent
+    grid, samples = _clip(time, values, start, stop)
+    share = (grid - start) / (stop - start)
+    weight = np.sin(np.pi * share) ** 2
+    phase = 2 * math.pi * periods * share
+    basis = [np.ones_like(grid), share, np.cos(phase), np.sin(phase)]
+    gram = np.array([[_integral(grid, weight * first * second) for second in basis] for first in basis])
+    projection = np.array([_integral(grid, weight * function * samples) for function in basis])
+    try:
+        weights = np.linalg.solve(gram, projection)
+    except np.linalg.LinAlgError:
+        raise MeasureError("too few samples to fit a tone") from None
+    if not np.all(np.isfinite(weights)):
+        raise MeasureError("too few samples to fit a tone")
+    return float(math.hypot(weights[2], weights[3]))
+
+
+def spur_dbc(kvco_hz_per_volt, amplitude_volts, offset_hz):
+    kvco = _number(kvco_hz_per_volt, "kvco", positive=True)
+    amplitude = _number(amplitude_volts, "amplitude", positive=True)
+    offset = _number(offset_hz, "offset", positive=True)
+    return 20 * math.log10(kvco * amplitude / (2 * offset))

@@ -1,0 +1,124 @@
+import math
+
+import numpy as np
+import pytest
+
+from model.loop import CORNERS, NOMINAL, Loop
+
+
+# Kd = 10 uA/rad, Ko = 1e9 rad/s/V, N = 10, C1 = 1 nF: wn = 1e6 rad/s, and R = 2 kOhm gives zeta = 1
+CRITICAL = Loop(icp=math.pi * 10e-6, kvco=1e9 / (2 * math.pi), n=10, r=2e3, c1=1e-9, c2=0.0)
+
+
+def test_critical_loop_by_hand():
+    assert CRITICAL.kd == pytest.approx(10e-6)
+    assert CRITICAL.wn == pytest.approx(1e6)
+    assert CRITICAL.zeta == pytest.approx(1.0)
+
+    # |H|^2 = (1 + 4x^2)/(1 + x^2)^2 peaks at x^2 = 1/2 with 4/3
+    assert CRITICAL.peaking_db() == pytest.approx(10 * math.log10(4 / 3), abs=1e-3)
+
+    # w3dB = wn sqrt(3 + sqrt(10)) for zeta = 1
+    assert CRITICAL.bandwidth_hz() == pytest.approx(1e6 * math.sqrt(3 + math.sqrt(10)) / (2 * math.pi), rel=1e-4)
+
+    # |G| = 1 at x^4 = 1 + 4x^2, so the margin is atan(2 sqrt(2 + sqrt 5))
+    assert CRITICAL.phase_margin() == pytest.approx(math.degrees(math.atan(2 * math.sqrt(2 + math.sqrt(5)))), abs=0.01)
+
+    assert CRITICAL.slow_pole_tau() == pytest.approx(1e-6, rel=1e-4)
+
+
+def test_critical_step_by_hand():
+    times, error = CRITICAL.step_error(1.0, 10e-6)
+    expected = (1 - 1e6 * times) * np.exp(-1e6 * times)
+    assert np.max(np.abs(error - expected)) < 1e-6
+
+    # (wn t - 1) exp(-wn t) = 0.01 at wn t = 6.26654
+    assert CRITICAL.settling_time(step=2e-9, tolerance=20e-12) == pytest.approx(6.26654e-6, rel=1e-4)
+
+
+def test_overdamped_step_matches_two_exponentials():
+    loop = Loop(icp=math.pi * 10e-6, kvco=1e9 / (2 * math.pi), n=10, r=4e3, c1=1e-9, c2=0.0)
+    fast, slow = sorted(np.roots([1, 2 * loop.zeta * loop.wn, loop.wn ** 2]).real)
+    times, error = loop.step_error(2e-9, 20e-6)
+    expected = 2e-9 * (fast * np.exp(fast * times) - slow * np.exp(slow * times)) / (fast - slow)
+    assert np.max(np.abs(error - expected)) < 1e-15
+    assert loop.slow_pole_tau() == pytest.approx(-1 / slow, rel=1e-6)
+
+
+def test_dual_detector_doubles_gain():
+    single = Loop(icp=NOMINAL.icp, kvco=NOMINAL.kvco, n=NOMINAL.n, r=NOMINAL.r, c1=NOMINAL.c1, c2=NOMINAL.c2,
+                  comparisons=1)
+    assert NOMINAL.kd == pytest.approx(2 * single.kd)
+    assert NOMINAL.kd == pytest.approx(NOMINAL.icp / math.pi)
+    assert NOMINAL.fn == pytest.approx(math.sqrt(2) * single.fn)
+
+    doubled = Loop(icp=2 * NOMINAL.icp, kvco=NOMINAL.kvco, n=NOMINAL.n, r=NOMINAL.r, c1=NOMINAL.c1, c2=NOMINAL.c2,
+                   comparisons=1)
+    assert doubled.bandwidth_hz() == pytest.approx(NOMINAL.bandwidth_hz(), rel=1e-6)
+    assert single.bandwidth_hz() < 0.8 * NOMINAL.bandwidth_hz()
+
+
+def test_nominal_loop():
+    # fn and zeta by hand: Kd Ko / (N C1) = (9.5u/pi)(2pi 180M)/(32 40p)
+    wn = math.sqrt(9.5e-6 / math.pi * 2 * math.pi * 180e6 / (32 * 40e-12))
+    assert NOMINAL.fn == pytest.approx(wn / (2 * math.pi), rel=1e-9)
+    assert NOMINAL.fn == pytest.approx(260.2e3, rel=1e-3)
+    assert NOMINAL.zeta == pytest.approx(43e3 * 40e-12 * wn / 2, rel=1e-9)
+    assert NOMINAL.zeta == pytest.approx(1.406, abs=1e-3)
+
+    figures = NOMINAL.summary()
+    assert figures["bw_mhz"] == pytest.approx(1.0, abs=0.01)
+    assert figures["peaking_db"] == pytest.approx(0.87, abs=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(69.1, abs=0.2)
+    assert figures["slow_tau_us"] == pytest.approx(1.466, abs=0.005)
+
+
+def test_ripple_pole_lowers_margin_and_raises_bandwidth():
+    bare = Loop(icp=NOMINAL.icp, kvco=NOMINAL.kvco, n=NOMINAL.n, r=NOMINAL.r, c1=NOMINAL.c1, c2=0.0)
+
+    # without C2 the margin is atan(wc R C1); the pole at 1/(R Cs) takes atan(wc R Cs) off it
+    crossover = 2 * math.pi * NOMINAL.crossover_hz()
+    series = NOMINAL.c1 * NOMINAL.c2 / (NOMINAL.c1 + NOMINAL.c2)
+    margin = math.degrees(math.atan(crossover * NOMINAL.r * NOMINAL.c1) - math.atan(crossover * NOMINAL.r * series))
+    assert NOMINAL.phase_margin() == pytest.approx(margin, abs=1e-6)
+    assert NOMINAL.phase_margin() < bare.phase_margin() - 10
+    assert NOMINAL.bandwidth_hz() > bare.bandwidth_hz()
+
+
+def test_transfer_limits():
+    assert abs(NOMINAL.closed_loop(1.0)) == pytest.approx(1.0, abs=1e-6)
+    assert abs(NOMINAL.error_transfer(1.0)) < 1e-6
+    assert abs(NOMINAL.closed_loop(1e9)) < 1e-3
+    times, error = NOMINAL.step_error(2e-9, 20e-6)
+    assert error[0] == pytest.approx(2e-9)
+    assert abs(error[-1]) < 1e-12
+
+
+def test_corners_scale_with_rc():
+    slow = NOMINAL.at_corner(*CORNERS["ss"])
+    fast = NOMINAL.at_corner(*CORNERS["ff"])
+    assert slow.icp * slow.r == pytest.approx(NOMINAL.icp * NOMINAL.r)
+    assert slow.fn == pytest.approx(NOMINAL.fn / math.sqrt(1.21 * 1.115))
+    assert fast.fn == pytest.approx(NOMINAL.fn / math.sqrt(0.83 * 0.885))
+    assert slow.slow_pole_tau() > NOMINAL.slow_pole_tau() > fast.slow_pole_tau()
+    assert slow.settling_time() > NOMINAL.settling_time() > fast.settling_time()
+
+
+def test_settling_is_independent_of_step_sign():
+    assert NOMINAL.settling_time(step=-2e-9) == pytest.approx(NOMINAL.settling_time(step=2e-9), rel=1e-9)
+
+
+@pytest.mark.parametrize("field, value", [("icp", 0.0), ("kvco", -1.0), ("r", float("nan")), ("c2", -1e-12),
+                                          ("comparisons", 4)])
+def test_bad_parameters_fail(field, value):
+    values = dict(icp=9.5e-6, kvco=180e6, n=32, r=43e3, c1=40e-12, c2=1.3e-12)
+    values[field] = value
+    with pytest.raises(ValueError):
+        Loop(**values)
+
+
+def test_bad_tolerance_fails():
+    with pytest.raises(ValueError):
+        NOMINAL.settling_time(step=2e-9, tolerance=3e-9)
+    with pytest.raises(ValueError):
+        NOMINAL.settling_time(step=2e-9, tolerance=0.0)
