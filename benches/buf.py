@@ -1,12 +1,11 @@
 import re
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from julock import measure, ring
-from julock.spice import SimulationError, corner, figure, simulate, supply
+from julock.spice import SimulationError, child_cpu, corner, figure, run_bench, simulate, supply
 
 TARGET = 800e6
 PERIOD = 1 / TARGET
@@ -30,10 +29,6 @@ def body(band, vctrl):
         raise SimulationError(f"expected two obuf copies in the ring setup, found {count}")
     return text + "\nvbuf vbuf 0 {vdd}"
 
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -73,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError, ValueError, KeyError) as error:
-        print(f"buf bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("buf", main)

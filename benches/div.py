@@ -1,4 +1,3 @@
-import resource
 import sys
 from pathlib import Path
 
@@ -7,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from julock import measure, ring
-from julock.spice import SimulationError, corner, figure, simulate, supply
+from julock.spice import SimulationError, child_cpu, corner, figure, run_bench, simulate, supply
 
 TOP_MARGIN = 1.1
 NOMINAL = 800e6
@@ -211,14 +210,6 @@ def main():
     figure("div_cpu_s", child_cpu() - before)
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, KeyError, IndexError) as error:
-        print(f"div bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("div", main)

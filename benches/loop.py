@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from julock import measure, ring
-from julock.spice import SimulationError, corner, figure, simulate, supply
+from julock.spice import SimulationError, child_cpu, corner, figure, run_bench, simulate, supply
 
 TARGET = 800e6
 REFERENCE = 25e6
@@ -101,8 +100,9 @@ def main():
     figure("trim_code", code)
 
     # release the divider just after a reference falling edge, placed so that the first
-    # feedback edge trails its reference edge by about the phase step
-    release = HOLD + STEP_ERROR
+    # feedback edge trails its reference edge by about the phase step; the divider starts
+    # counting on the next clock edge, half a ring period later on average
+    release = HOLD + STEP_ERROR + 0.5 / TARGET
     stop = release + SETTLE_CYCLES * PERIOD
     signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.up)", "v(xtop.dn)", "v(clk_out)", "i(vsupply)"]
     before = child_cpu()
@@ -140,14 +140,6 @@ def main():
         stream.writelines(f"{at:.6e},{value:.6f}\n" for at, value in zip(grid, np.interp(grid, waves["time"], waves["v(xtop.vctrl)"])))
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, KeyError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("loop", main)

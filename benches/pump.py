@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from julock.spice import SimulationError, corner, environment_file, figure, simulate, supply
+from julock.spice import SimulationError, corner, environment_file, figure, run_bench, simulate, supply
 
 CODES = 16
 MARGIN = 0.5
@@ -184,7 +184,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as error:
-        sys.exit(f"pump: {error}")
+    run_bench("pump", main)

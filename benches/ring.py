@@ -1,6 +1,5 @@
 import csv
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from julock import measure, ring  # noqa: E402
-from julock.spice import SimulationError, corner, figure, supply  # noqa: E402
+from julock.spice import child_cpu, corner, figure, run_bench, supply  # noqa: E402
 
 POINTS_PER_BAND = 7
 
@@ -78,13 +77,8 @@ def main():
     print(f"ring output at {name}: common mode {levels[:, 0].min():.3f} to {levels[:, 0].max():.3f} V, "
           f"single-ended swing {levels[:, 1].min():.3f} to {levels[:, 1].max():.3f} V peak to peak, "
           f"lowest level {levels[:, 2].min():.3f} V")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+    print(f"ngspice cpu time {child_cpu():.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError, KeyError, OSError) as error:
-        print(f"ring bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("ring", main)

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from julock import measure, ring
-from julock.spice import SimulationError, corner, figure, simulate, supply
+from julock.spice import SimulationError, corner, figure, run_bench, simulate, supply
 
 TARGET = 800e6
 REFERENCE = 25e6
@@ -160,8 +160,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError, ValueError) as error:
-        print(f"spur: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("spur", main)

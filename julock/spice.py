@@ -1,4 +1,6 @@
 import os
+import resource
+import sys
 import re
 import subprocess
 from pathlib import Path
@@ -136,3 +138,18 @@ def figure(name, value):
     if not np.isfinite(value):
         raise SimulationError(f"figure {name} has no finite value")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def child_cpu():
+    """CPU seconds of the simulations that this process has run."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_bench(name, main):
+    """Run a bench, and exit non-zero with a message that names what failed."""
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, IndexError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+Design failures
+===============
+
+Each entry is a failure met while designing or simulating the first transistor loop, with its cause and the fix that is now in the design.
+
+Ring oscillator
+---------------
+
+Tails in triode with standard-threshold loads
+   The PMOS diode loads needed about 1 V of source-gate voltage, which put the ring's common mode near 0.8 V, so the tails sat at 0.04 V of drain-source voltage and vctrl hardly moved the frequency. Low-threshold loads, a wider pair and a wider tail mirror fixed it.
+
+Kvco/f spread of 2.3 between ff and ss
+   A fixed floor current in the V-to-I did not scale with the control current. The floor now comes from a res_high_po resistor, so both scale as 1/R.
+
+Slow start-up of the heavily loaded bands
+   A stage gain of 1.7 left little excess loop gain with the bank on. The pair was widened to a gain of about 2.6.
+
+Floating and lossy bank capacitors
+   An NMOS switch to ground left the capacitor node floating when off, so the off state depended on history, and gate-on-ring-node capacitors cost 25% of the band 7 speed when off. The bank now uses capacitors switched by their gate, with source and drain on the ring node, for an on to off ratio of about 12.
+
+Fatal model parameter at ff
+   ``nfet_01v8_lvt`` with two 2.6 um fingers at 2 um length stops ngspice with a fatal parameter error at ff. Every bank device is a single finger.
+
+No overlap at the crossed corner
+   At ff, 125 C and 1.71 V the first band plan, with steps of 1.13, gave an overlap of -5.4%. The control gain was raised and the step cut to 1.11.
+
+Output buffer
+-------------
+
+Duty spread under mismatch
+   An NMOS pair with PMOS diode loads mirrored to one rail-to-rail node gave a duty sigma of 1.3 to 2% and one sample at 42.3%, because mirror errors built up on the slowly slewing node. Resistor loads and two equal paths pulled into opposition by cross-coupled inverters fixed it.
+
+Duty of 44% at ss with a low input common mode
+   A regular-threshold input pair pushed its tail into deep triode. The pair is now low threshold.
+
+Output stopped at ss
+   The first cross-coupled pair was as strong as its inverters and latched on a small input at low common mode. It is now 0.7 times as strong.
+
+Divider
+-------
+
+Prescaler stuck after release
+   A gate input was wired to a net name that did not exist, so the node floated. It is wired to the right net.
+
+Feedback duty skew of 81 ps at ss
+   The toggle flop's inverted clock came from a minimum inverter that lagged the clock. The slaves now take the inverted clock from the first stage of the prescaler output buffer, and the output stage has a 3:1 PMOS to NMOS ratio, which leaves 3 to 12 ps of skew.
+
+Too many devices for the loop run
+   The first cut had about 370 transistors, which made each step of the loop run expensive. A 2-bit count and decode replaced the general 3-bit program and 2-bit swallow counters.
+
+Bias and charge pump
+--------------------
+
+Wrong currents from multi-finger devices
+   With these models the current per finger changes with ``nf`` at 0.5/4 um (0.39, 0.29, 0.12 and 0.41 uA for 1, 4, 8 and 16 fingers), so DAC bits 4 and 8 gave 1.15 and 0.94 uA. Both cells now repeat identical single-finger instances.
+
+Fatal model parameter at ss
+   A pfet of 0.42/20 um stops ngspice at ss ("Pclm not positive"). Two 0.42/8 um devices in series replace it.
+
+Bias start-up stuck at ss, -40 C and 1.71 V
+   The start-up shorted the PMOS and NMOS gates together, and there Vtn + |Vtp| is about VDD. It now pulls the PMOS gates low until a copy of the core's NMOS diode senses that the core has started.
+
+Pump reference amplifier at its output limit at ss and -40 C
+   Icp·R/VDD fell to 0.690. Low-threshold mirror devices brought it to 0.706.
+
+Net charge of -0.4 fC per comparison
+   The bench's up and upb were one inverter apart. Each signal now has its own two-inverter chain. Every 10 ps of skew between a steering signal and its complement costs about 0.1 fC.
+
+Timestep too small at ss and -40 C
+   Trapezoidal ringing through the 0 V ammeter of the pump bench. A 50 ohm wire between ammeter and filter fixed it.
+
+Slow settling after a code change
+   1/8 um DAC units gave a time constant of about 40 ns. 0.5/4 um units fixed it.
+
+Detector, reference buffer and preset
+-------------------------------------
+
+Slow detector outputs
+   A pass gate and latch hung on a 1 um NAND gave 400 ps edges and swallowed narrow pulses. The output stage now has strong drivers.
+
+Reset pulse of 1.1 ns
+   Long-channel delay inverters in the reset path made the pulse long and corner-sensitive. A single reset gate a detector gives 217 to 290 ps over the corners.
+
+Rising and falling pulses 52 ps apart
+   The input order of the NAND that ORs the two detectors favoured one of them. The NAND now has two stacks in swapped order.
+
+Timestep too small at a source breakpoint
+   A maximum step that divided the stimulus edge times exactly stopped ngspice. The spur bench uses an 8.7 ps step.
+
+Preset tap span 5.7% low
+   The ladder's end switches were 78 and 141 ohm. They were widened and the end units shortened.
+
+Preset leakage of 9 nA at ss and 125 C
+   The floating ladder sits near 1.65 V and all three pass gates leaked into vctrl. Doubling the pass-gate length cut the leakage to 0.3 nA.
+
+False offset of -150 ps in the spur bench
+   The rising detector missed the first reference edge and stayed a cycle slipped against the fixed feedback clock. The bench now holds clr for the first nanosecond, as the loop bench holds it until the divider is released.
+
+Biased offset search in the spur bench
+   The drift of vc1 carried the R·C2 settling. The search now uses the charge-weighted drift (C1·vc1 + C2·vctrl).
+
+Measurement and model
+---------------------
+
+Tone amplitude read 38% high
+   A straight-line drift fit took part of every tone, so 1 mV at 50 MHz beside 10 mV at 25 MHz read up to 1.38 mV. The line and the tone are now fitted together under a raised-cosine weight.
+
+Last comparison paired a cycle off
+   A reference edge near the end of a record was paired with the wrong feedback edge, which failed the lock figure. Edges whose partner could lie outside the record are skipped.
+
+Settling time read as 0.44 us
+   The behavioural loop's error crosses zero and comes back from below. The settling time now uses the magnitude of the error.
