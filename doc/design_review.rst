@@ -87,7 +87,7 @@ Cases of the second review
      - While the divider runs, the 4/5 prescaler gives P pulses per M clock cycles, so 32 reference cycles at M = 14 count 192, not the 224 that f/4 predicts. Lock is never declared at 650, 700 or 750 MHz.
      - high
      - The expected count is 64P while the divider runs and 16M while it is held in reset. The model's prescaler output must follow the 4/5 modulus, with lock cases at M = 13, 14 and 15.
-     - ``div`` bench figures fpre_per_fb_m13 to fpre_per_fb_m15 show the pulse count of the transistor divider. The logic and the model are not built (pending).
+     - ``div`` bench figures fpre_pulses_m13 to fpre_pulses_m15 give the pulse count of the transistor divider (6 per feedback period). The rule is written in ``doc/logic.rst``. The logic and the model are not built (pending).
    * - 2
      - The two detectors can settle in a false lock half a reference period off, with equal and opposite 20 ns pulses, and the edge counts agree.
      - high

@@ -103,6 +103,25 @@ def duty(time, values, level, start=0.0):
     return 100.0 * high / (rises[-1] - rises[0])
 
 
+def high_time(time, values, level, start, stop):
+    """Total time that values spend at or above level within [start, stop]."""
+    time, values = _trace(time, values)
+    level = _number(level, "level")
+    start, stop = _window_of(time, start, stop)
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    edges = sorted([(at, True) for at in rises if start < at < stop] + [(at, False) for at in falls if start < at < stop])
+    high = np.interp(start, time, values) >= level
+    total, since = 0.0, start
+    for at, rising in edges:
+        if high and not rising:
+            total += at - since
+        high, since = rising, at
+    if high:
+        total += stop - since
+    return total
+
+
 def phase_errors(ref_time, ref_values, fb_time, fb_values, level):
     """Pair each reference edge with the nearest feedback edge of the same direction.
 
@@ -197,6 +216,14 @@ def _clip(time, values, start, stop):
 
 def _integral(grid, samples):
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a signal over [start, stop] by trapezoidal integration."""
+    time, values = _trace(time, values)
+    start, stop = _window_of(time, start, stop)
+    grid, samples = _clip(time, values, start, stop)
+    return _integral(grid, samples) / (stop - start)
 
 
 def mean_power(time, current, volts, start, stop):

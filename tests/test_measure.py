@@ -11,6 +11,13 @@ PERIOD = 40e-9
 EDGE = 200e-12
 
 
+def trapezoid(time, start, width, edge):
+    """A pulse of VDD whose half-level width is width, with linear edges of edge seconds."""
+    rise = np.clip((time - (start - edge / 2)) / edge, 0, 1)
+    fall = np.clip(((start + width + edge / 2) - time) / edge, 0, 1)
+    return VDD * np.minimum(rise, fall)
+
+
 def grid(stop, step=10e-12, seed=1):
     """An uneven time grid like a simulator's: a regular grid with every point jittered."""
     base = np.arange(0, stop + step / 2, step)
@@ -310,6 +317,63 @@ def test_locked_on_measured_edges():
 
 
 # power
+
+def test_high_time_of_short_pulses():
+    # four 250 ps pulses with 50 ps edges: 1 ns above the half level, whatever the slope
+    time = grid(160e-9)
+    values = np.zeros_like(time)
+    for start in (10e-9, 50e-9, 90e-9, 130e-9):
+        values = np.maximum(values, trapezoid(time, start, 250e-12, 50e-12))
+    assert measure.high_time(time, values, VDD / 2, 0.0, 160e-9) == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_high_time_counts_a_window_that_starts_high():
+    time = grid(100e-9)
+    values = np.where(time < 30e-9, VDD, 0.0)
+    assert measure.high_time(time, values, VDD / 2, 10e-9, 100e-9) == pytest.approx(20e-9, abs=2e-11)
+    assert measure.high_time(time, VDD - values, VDD / 2, 10e-9, 100e-9) == pytest.approx(70e-9, abs=2e-11)
+
+
+@pytest.mark.parametrize("start, stop", [(-10e-9, 50e-9), (60e-9, 40e-9), (np.nan, 50e-9)])
+def test_high_time_garbled(start, stop):
+    time = grid(100e-9)
+    with pytest.raises(MeasureError):
+        measure.high_time(time, np.ones_like(time), VDD / 2, start, stop)
+
+
+def test_window_mean_of_a_pulse_train():
+    # 25% high pulses of 1.8 V average 0.45 V, not 0.9 V
+    time = grid(400e-9)
+    values = np.where((time % 40e-9) < 10e-9, VDD, 0.0)
+    assert measure.window_mean(time, values, 0.0, 400e-9) == pytest.approx(0.25 * VDD, rel=1e-3)
+
+
+def test_window_mean_keeps_the_sign():
+    time = grid(100e-9)
+    assert measure.window_mean(time, np.full_like(time, -0.3), 10e-9, 90e-9) == pytest.approx(-0.3, rel=1e-12)
+
+
+def test_window_mean_between_samples():
+    time = np.array([0.0, 10e-9, 20e-9, 30e-9])
+    values = np.array([0.0, 0.0, 2.0, 2.0])
+    # 5 ns at 0, 10 ns ramping to 2, 5 ns at 2
+    assert measure.window_mean(time, values, 5e-9, 25e-9) == pytest.approx((10e-9 * 1.0 + 5e-9 * 2.0) / 20e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(-10e-9, 50e-9), (50e-9, 50e-9), (60e-9, 40e-9), (np.nan, 50e-9)])
+def test_window_mean_garbled(start, stop):
+    time = grid(100e-9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, np.ones_like(time), start, stop)
+
+
+def test_window_mean_rejects_nan_samples():
+    time = grid(100e-9)
+    values = np.ones_like(time)
+    values[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, values, 0.0, 100e-9)
+
 
 def test_mean_power_of_constant_draw():
     time = grid(100e-9)
