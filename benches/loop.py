@@ -108,7 +108,7 @@ def main():
     before = child_cpu()
     # klu and device bypass halve the time per step of this 500-device deck
     waves = simulate("loop", deck(band, code, vctrl, vdd, release), signals, f"{stop:.6g}", "25p",
-                     options="klu bypass=1", minutes=90)
+                     options="klu bypass=1", minutes=110)
     loop_cpu = child_cpu() - before
 
     errors = comparisons(waves, vdd, release)
