@@ -99,6 +99,15 @@ False offset of -150 ps in the spur bench
 Biased offset search in the spur bench
    The drift of vc1 carried the R·C2 settling. The search now uses the charge-weighted drift (C1·vc1 + C2·vctrl).
 
+Closed loop
+-----------
+
+Loop run too long for a corner
+   The first closed loop took 28 ms of CPU a time step (about 1.1 s a simulated nanosecond, 500 transistors at 4.5 Newton iterations a step), so 4 us would have taken 80 minutes. The KLU solver and device bypass bring it to about 0.55 s a nanosecond. The divider's first cut was cut from about 370 to 225 transistors for the same reason.
+
+First phase error of 1.2 ns instead of 2 ns
+   The divider starts counting on the first clock edge after rst falls, which comes anywhere in the next ring period. The release is now half a ring period later, so the first comparison lands near 2 ns on average.
+
 Measurement and model
 ---------------------
 

@@ -1,7 +1,7 @@
 Control logic
 =============
 
-The control logic is not written yet. This page holds the rules that it must follow, found by reading the plan and by the divider bench, so that the first version meets them. Each rule has a key in ``signoff/pending`` until a logic bench case covers it.
+The control logic is not written yet. This page holds the rules that it must follow, found in the design review and by the divider bench, so that the first version meets them. Each rule has a key in ``signoff/pending`` until a logic bench case covers it.
 
 Counting the prescaler
 ----------------------
