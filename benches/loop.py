@@ -107,9 +107,10 @@ def main():
     signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.up)", "v(xtop.dn)", "v(clk_out)", "i(vsupply)"]
     before = child_cpu()
     # klu and device bypass halve the time per step of this 500-device deck
-    waves = simulate("loop", deck(band, code, vctrl, vdd, release), signals, f"{stop:.6g}", "25p",
+    waves = simulate("loop", deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
                      options="klu bypass=1", minutes=110)
     loop_cpu = child_cpu() - before
+    stop = waves["time"][-1]
 
     errors = comparisons(waves, vdd, release)
     if len(errors) < 40:
