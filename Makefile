@@ -20,7 +20,7 @@ loop: install
 	$(SIGNOFF) sim signoff/julock.toml loop --corner tt
 
 corners: install
-	$(SIGNOFF) sim signoff/julock.toml ring buf spur div pump loop --corner tt,ss,ff
+	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
 test: pytest signoff pending
 
