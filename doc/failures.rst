@@ -108,6 +108,9 @@ Loop run too long for a corner
 First phase error of 1.2 ns instead of 2 ns
    The divider starts counting on the first clock edge after rst falls, which comes anywhere in the next ring period. The release is now half a ring period later, so the first comparison lands near 2 ns on average.
 
+Loop bench stopped before printing power
+   The deck's stop time was written with six digits, 5 ps short of the time that the bench's power window ended on, so the window fell outside the run at every corner. The bench now takes its windows from the simulated end time and writes the stop time with nine digits.
+
 Measurement and model
 ---------------------
 
