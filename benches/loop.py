@@ -13,7 +13,6 @@ TARGET = 800e6
 REFERENCE = 25e6
 PERIOD = 1 / REFERENCE
 PROGRAM, SWALLOW = 4, 0
-DIVIDE = 2 * (4 * PROGRAM + SWALLOW)
 
 # design loop gain product and the pump's unit current
 DESIGN_ICP_KVCO = 9.5e-6 * 180e6
@@ -139,7 +138,6 @@ def main():
     with open(folder / "vctrl.csv", "w") as stream:
         stream.write("time_s,vctrl_v\n")
         stream.writelines(f"{at:.6e},{value:.6f}\n" for at, value in zip(grid, np.interp(grid, waves["time"], waves["v(xtop.vctrl)"])))
-
 
 
 if __name__ == "__main__":
