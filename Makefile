@@ -3,9 +3,19 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install sizing loop test pytest signoff plots pending corners clean
+.PHONY: all install osdi sizing loop model test pytest signoff plots pending corners clean
 
-all: install sizing loop
+all: install osdi sizing loop model
+
+OPENVAF ?= openvaf
+VERILOG_A := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOG_A))
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	$(OPENVAF) $< -o $@
 
 install: build/.installed
 
@@ -16,18 +26,21 @@ build/.installed: requirements.txt
 sizing: install
 	$(PYTHON) sizing/sweep.py
 
-loop: install
+loop: install osdi
 	$(SIGNOFF) sim signoff/julock.toml loop --corner tt
+
+model: install osdi
+	$(SIGNOFF) sim signoff/julock.toml model --corner tt
 
 corners: install
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
-test: pytest signoff pending
+test: osdi pytest signoff pending
 
-pytest: install
+pytest: install osdi
 	$(PYTHON) -m pytest -q tests
 
-signoff: install
+signoff: install osdi
 	@set -e; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not pass"; exit 1; }; \

@@ -44,7 +44,7 @@ module vco_div(vctrl, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vs
   // finest step while an output is inside an edge; 0 leaves the step to the simulator
   parameter real tres = 0 from [0:inf);
 
-  real supply, run, hold, bit0, bit1, bit2, weight, curve, rate, width, slope, line, blend;
+  real supply, run, hold, bit0, bit1, bit2, weight, curve, rate, width, line, blend;
   real phase, local, length, distance_fb, distance_pre, m, p, s;
   integer band;
 
