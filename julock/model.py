@@ -109,26 +109,28 @@ def parameter_lines(blocks):
     return "\n".join(f".param {name}={value:.9g}" for name, value in parameters(blocks).items())
 
 
-def osdi_files():
-    files = [OSDI / f"{module}.osdi" for module in MODULES]
+def osdi_files(modules=MODULES):
+    files = [OSDI / f"{module}.osdi" for module in modules]
     missing = [path.name for path in files if not path.is_file()]
     if missing:
         raise SimulationError(f"missing compiled model {', '.join(missing)} in {OSDI}: run make osdi")
-    sources = [ROOT / "model" / f"{module}.va" for module in MODULES]
+    sources = [ROOT / "model" / f"{module}.va" for module in modules]
     stale = [path.name for path, source in zip(files, sources) if source.stat().st_mtime > path.stat().st_mtime]
     if stale:
         raise SimulationError(f"compiled model {', '.join(stale)} is older than its source: run make osdi")
     return files
 
 
-def run(name, body, signals, stop, folder, step=MAX_STEP, events=None, minutes=20, analysis=None):
+def run(name, body, signals, stop, folder, step=MAX_STEP, events=None, minutes=20, analysis=None, derived=None,
+        modules=MODULES):
     """Run one model deck in folder and return its saved signals by name.
 
-    events names digital nodes whose events are returned as {node: (times, levels)}.
+    events names digital nodes whose events are returned as {node: (times, levels)}. derived
+    maps names to expressions of the saved signals, which are returned in their place.
     """
     if not signals:
         raise SimulationError(f"{name}: no signals to save")
-    if step > MAX_STEP:
+    if analysis is None and step > MAX_STEP:
         raise SimulationError(f"{name}: a model run needs a maximum step of {MAX_STEP * 1e12:g} ps at most")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -136,10 +138,13 @@ def run(name, body, signals, stop, folder, step=MAX_STEP, events=None, minutes=2
     for path in (data, edges):
         path.unlink(missing_ok=True)
     saves = " ".join(signals)
+    written = list(derived) if derived else list(signals)
     analysis = analysis or f".tran {step:.6g} {stop:.9g} 0 {step:.6g}"
-    lines = [f"* {name}", ".control"] + [f"pre_osdi {path}" for path in osdi_files()] + [".endc", body,
+    lines = [f"* {name}", ".control"] + [f"pre_osdi {path}" for path in osdi_files(modules)] + [".endc", body,
              ".options method=trap", f".save {saves}", analysis, ".control", "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run", f"wrdata {data.name} {saves}"]
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run"]
+    lines += [f"let {key} = {expression}" for key, expression in (derived or {}).items()]
+    lines.append(f"wrdata {data.name} {' '.join(written)}")
     if events:
         lines.append(f"eprint {' '.join(events)} > {edges.name}")
     lines += [".endc", ".end", ""]
@@ -159,18 +164,36 @@ def run(name, body, signals, stop, folder, step=MAX_STEP, events=None, minutes=2
     if done.returncode != 0 or found:
         raise SimulationError(f"{name}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {log}")
     try:
-        waves = read_wrdata(data)
+        waves = read_wrdata(data) if analysis.startswith(".tran") else _read_sweep(data)
     except WaveformError as error:
         raise SimulationError(f"{name}: {error}; see {log}") from None
     columns = list(waves.values())
-    if len(columns) != len(signals) + 1:
-        raise SimulationError(f"{name}: {len(columns) - 1} columns written for {len(signals)} signals; see {log}")
-    if analysis.startswith(".tran") and columns[0][-1] < (1 - 1e-6) * stop:
-        raise SimulationError(f"{name}: simulation stopped early at {columns[0][-1]:.4g} s; see {log}")
-    waves = {"time": columns[0]} | dict(zip(signals, columns[1:]))
+    if len(columns) != len(written) + 1:
+        raise SimulationError(f"{name}: {len(columns) - 1} columns written for {len(written)} signals; see {log}")
+    if columns[0][-1] < (1 - 1e-6) * stop:
+        raise SimulationError(f"{name}: simulation stopped early at {columns[0][-1]:.4g}; see {log}")
+    waves = {"time": columns[0]} | dict(zip(written, columns[1:]))
     if events:
         waves["events"] = read_events(edges, events)
     return waves
+
+
+def _read_sweep(path):
+    """An .ac wrdata table, frequency first, in the form read_wrdata gives."""
+    if not path.is_file():
+        raise WaveformError(f"missing waveform file {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0][0] != "frequency":
+        raise WaveformError(f"{path}: first column is not frequency")
+    try:
+        table = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise WaveformError(f"{path}: a sample is missing or not numeric") from None
+    if table.ndim != 2 or table.shape[1] != len(lines[0]) or len(table) < 2:
+        raise WaveformError(f"{path}: rows do not match the {len(lines[0])} columns")
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: non-finite sample")
+    return {("time" if column == 0 else key): table[:, column] for column, key in enumerate(lines[0])}
 
 
 def read_events(path, nodes):
@@ -288,6 +311,134 @@ def response(blocks, band, code, m, vctrl, vc1, first_error, cycles, folder, nam
     if len(found) < 2 * cycles:
         raise SimulationError(f"{name}: {len(found)} comparisons in {cycles} reference cycles")
     return found[:2 * cycles], waves
+
+
+
+def bandwidth(frequency, gain_db):
+    """-3 dB frequency of a closed-loop response, the first fall through -3.01 dB above its peak."""
+    frequency, gain_db = _response(frequency, gain_db)
+    level = -10 * np.log10(2)
+    peak = int(np.argmax(gain_db))
+    below = np.nonzero(gain_db[peak:] < level)[0]
+    if len(below) == 0:
+        raise ValueError("the response does not fall 3 dB within the swept range")
+    index = peak + below[0]
+    if index == 0:
+        raise ValueError("the response starts below -3 dB")
+    low, high = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    share = (gain_db[index - 1] - level) / (gain_db[index - 1] - gain_db[index])
+    return float(10 ** (low + share * (high - low)))
+
+
+def peaking(frequency, gain_db):
+    """Largest gain of a closed-loop response in dB, at least 0, from a parabola through the top three points."""
+    frequency, gain_db = _response(frequency, gain_db)
+    if abs(gain_db[0]) > 0.1:
+        raise ValueError(f"the response starts at {gain_db[0]:.3g} dB, not at unity")
+    peak = int(np.argmax(gain_db))
+    if 0 < peak < len(gain_db) - 1:
+        left, middle, right = gain_db[peak - 1:peak + 2]
+        bend = left - 2 * middle + right
+        top = middle - (right - left) ** 2 / (8 * bend) if bend < 0 else middle
+    else:
+        top = gain_db[peak]
+    return float(max(top, 0.0))
+
+
+def _response(frequency, gain_db):
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != gain_db.shape or len(frequency) < 3:
+        raise ValueError("a response needs matching frequency and gain arrays of three points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain_db))):
+        raise ValueError("the response holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    return frequency, gain_db
+
+
+def phase_view(icp, kvco, n, r, c1, c2, cvco, folder, name="phase"):
+    """Closed-loop -3 dB bandwidth in Hz and peaking in dB of the phase-domain view."""
+    values = {"ph_icp": icp, "ph_kvco": kvco, "ph_n": n, "ph_r": r, "ph_c1": c1, "ph_c2": c2, "ph_cvco": cvco}
+    for key, value in values.items():
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"{key} must be positive: {value!r}")
+    lines = [f'.include "{PHASE}"'] + [f".param {key}={value:.9g}" for key, value in values.items()]
+    lines += ["vin phase_in 0 dc 0 ac 1", "xloop phase_in phase_fb julock_phase"]
+    waves = run(name, "\n".join(lines), ["v(phase_fb)"], AC_STOP, folder, modules=("filter",),
+                analysis=f".ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}", derived={"gain_db": "db(v(phase_fb))"})
+    frequency, gain_db = waves["time"], waves["gain_db"]
+    return bandwidth(frequency, gain_db), peaking(frequency, gain_db), (frequency, gain_db)
+
+
+AC_START = 1e3
+AC_STOP = 100e6
+AC_POINTS = 1000
+
+
+
+def count_between(edges, start, window):
+    """Edges counted over [start, start + window], with the edge index interpolated at both ends."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be two or more rising times")
+    if not (window > 0 and edges[0] <= start and start + window <= edges[-1]):
+        raise ValueError(f"the window {start:.4g} to {start + window:.4g} s is not inside the edges "
+                         f"{edges[0]:.4g} to {edges[-1]:.4g} s")
+    index = np.arange(len(edges), dtype=float)
+    return float(np.interp(start + window, edges, index) - np.interp(start, edges, index))
+
+
+def tune(blocks, band, target):
+    """Control voltage at which the model's band runs at target, by bisection over the curve's range."""
+    low, high = blocks.vlow - 0.5, blocks.vhigh + 0.5
+    if not blocks.frequency(band, low) < target < blocks.frequency(band, high):
+        raise ValueError(f"band {band} of the model does not reach {target / 1e6:.1f} MHz")
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if blocks.frequency(band, middle) < target else (low, middle)
+    return (low + high) / 2
+
+
+def band_for(blocks, target):
+    """The model's band whose frequency at VDD/2 is nearest the target."""
+    return int(np.argmin([abs(blocks.frequency(band, blocks.vdd / 2) - target) for band in range(BANDS)]))
+
+
+COUNT_WINDOW = 32 * PERIOD
+COUNT_CASES = (16, 12)
+
+
+def count_check(blocks, folder, name="model_counts"):
+    """Free-running fpre counts of the event view over 32 reference periods at each case's lock frequency.
+
+    Returns {M: (count in reset, expected 16M, count while running, expected 64P)}.
+    """
+    vdd = blocks.vdd
+    settle, release = 0.3e-6, 1.7e-6
+    running = release + 0.2e-6
+    stop = running + COUNT_WINDOW + 0.1e-6
+    lines = [f'.include "{EVENT}"', parameter_lines(blocks), f"vsupply vdd 0 {vdd:g}", "vref ref 0 0",
+             f"vclr clr 0 {vdd:g}", f"vrst rst 0 pwl(0 {vdd:g} {release:.9g} {vdd:g} {release + EDGE:.9g} 0)"]
+    signals, cases = [], {}
+    for m in COUNT_CASES:
+        target = 2 * m * REFERENCE
+        band = blocks.lock_band if m == 16 and blocks.lock_band >= 0 else band_for(blocks, target)
+        vctrl = tune(blocks, band, target)
+        ports = [f"{port}_{m}" if port in ("fb", "fpre", "vctrl") else port for port in PORTS]
+        for node, value in fixed_levels(band, 0, m).items():
+            ports = [f"{node}_{m}" if port == node else port for port in ports]
+            lines.append(f"v{node}_{m} {node}_{m} 0 {vdd * value:g}")
+        lines += [f"x{m} {' '.join(ports[:-2])} vdd 0 julock_event", f".ic v(x{m}.vctrl)={vctrl:.9f} v(x{m}.vc1)={vctrl:.9f}"]
+        signals.append(f"v(fpre_{m})")
+        cases[m] = ratio_bits(m)[0]
+    waves = run(name, "\n".join(lines), signals, stop, folder)
+    found = {}
+    for m, program in cases.items():
+        edges = measure.crossings(waves["time"], waves[f"v(fpre_{m})"], vdd / 2, "rise")
+        found[m] = (count_between(edges, settle, COUNT_WINDOW), 16 * m,
+                    count_between(edges, running, COUNT_WINDOW), 64 * program)
+    return found
 
 
 if __name__ == "__main__":

@@ -1,0 +1,171 @@
+import math
+import shutil
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from julock import measure, model
+from julock.spice import SimulationError
+from model.loop import CORNERS, Loop
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+# the plan's loop at 800 MHz with a band of 240 MHz/V at code 11
+LOCKED = replace(model.nominal(), lock_band=4, lock_v=0.9, lock_f=800e6, lock_k=240e6)
+ICP = LOCKED.icp[11]
+
+
+def first_order(corner_hz):
+    frequency = np.logspace(3, 8, 2001)
+    return frequency, -10 * np.log10(1 + (frequency / corner_hz) ** 2)
+
+
+def second_order(natural_hz, quality):
+    frequency = np.logspace(3, 8, 4001)
+    x = frequency / natural_hz
+    return frequency, -10 * np.log10((1 - x ** 2) ** 2 + (x / quality) ** 2)
+
+
+def test_bandwidth_of_known_responses():
+    assert model.bandwidth(*first_order(1e6)) == pytest.approx(1e6, rel=1e-3)
+    assert model.bandwidth(*first_order(2e6)) == pytest.approx(2e6, rel=1e-3)
+
+    # Q = 1: |H|^2 = 1/2 at x^2 = (1 + sqrt 5)/2
+    assert model.bandwidth(*second_order(1e6, 1.0)) == pytest.approx(1e6 * math.sqrt((1 + math.sqrt(5)) / 2), rel=1e-3)
+
+
+def test_peaking_of_known_responses():
+    assert model.peaking(*first_order(1e6)) == 0.0
+
+    # Q = 1 peaks at 1/sqrt(1 - 1/4), 1.249 dB; Q = 2 at 2/sqrt(1 - 1/16), 6.301 dB
+    assert model.peaking(*second_order(1e6, 1.0)) == pytest.approx(20 * math.log10(1 / math.sqrt(0.75)), abs=2e-3)
+    assert model.peaking(*second_order(1e6, 2.0)) == pytest.approx(20 * math.log10(2 / math.sqrt(15 / 16)), abs=2e-3)
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    ([1e3, 1e4], [0.0, -1.0]),
+    ([1e3, 1e4, 1e5], [0.0, -1.0]),
+    ([1e3, 1e4, 1e4], [0.0, -1.0, -4.0]),
+    ([1e3, 1e5, 1e4], [0.0, -1.0, -4.0]),
+    ([1e3, 1e4, 1e5], [0.0, float("nan"), -4.0]),
+    ([-1e3, 1e4, 1e5], [0.0, -1.0, -4.0]),
+])
+def test_garbled_response_fails(frequency, gain):
+    with pytest.raises(ValueError):
+        model.bandwidth(frequency, gain)
+    with pytest.raises(ValueError):
+        model.peaking(frequency, gain)
+
+
+def test_response_that_never_falls_fails():
+    frequency, gain = first_order(1e9)
+    with pytest.raises(ValueError):
+        model.bandwidth(frequency, gain)
+
+
+def test_response_off_unity_fails():
+    frequency, gain = first_order(1e6)
+    with pytest.raises(ValueError):
+        model.peaking(frequency, gain - 6)
+
+
+def test_count_between_interpolates_both_ends():
+    edges = np.arange(0, 100) * 5e-9
+    assert model.count_between(edges, 10e-9, 100e-9) == pytest.approx(20.0)
+    assert model.count_between(edges, 12.5e-9, 100e-9) == pytest.approx(20.0)
+    assert model.count_between(edges, 10e-9, 52.5e-9) == pytest.approx(10.5)
+
+    # a pattern of 5, 4, 4 and 4 cycles counts exactly over whole patterns only
+    pattern = np.cumsum(np.tile([5, 4, 4, 4], 20)) * 1e-9
+    assert model.count_between(pattern, pattern[3], 17e-9 * 8) == pytest.approx(32.0)
+
+
+@pytest.mark.parametrize("edges, start, window", [
+    ([1e-9], 0.0, 1e-9),
+    ([1e-9, 3e-9, 2e-9], 1e-9, 1e-9),
+    ([1e-9, 2e-9, 3e-9], 0.5e-9, 1e-9),
+    ([1e-9, 2e-9, 3e-9], 1e-9, 5e-9),
+    ([1e-9, 2e-9, 3e-9], 1e-9, 0.0),
+])
+def test_count_between_rejects_bad_windows(edges, start, window):
+    with pytest.raises(ValueError):
+        model.count_between(edges, start, window)
+
+
+def test_blocks_reject_wrong_shapes():
+    with pytest.raises(ValueError):
+        replace(LOCKED, icp=LOCKED.icp[:15])
+    with pytest.raises(ValueError):
+        replace(LOCKED, curves=LOCKED.curves[:7])
+    with pytest.raises(ValueError):
+        replace(LOCKED, lock_band=8)
+    with pytest.raises(ValueError):
+        replace(LOCKED, r=-43e3)
+
+
+def test_lock_point_passes_through_the_model_curve():
+    assert LOCKED.frequency(4, 0.9) == pytest.approx(800e6, rel=1e-12)
+    slope = (LOCKED.frequency(4, 0.91) - LOCKED.frequency(4, 0.89)) / 0.02
+    assert slope == pytest.approx(240e6, rel=1e-9)
+    assert model.tune(LOCKED, 4, 800e6) == pytest.approx(0.9, abs=1e-9)
+    assert LOCKED.frequency(3, 0.9) < LOCKED.frequency(4, 0.9) < LOCKED.frequency(5, 0.9)
+
+
+def test_ratio_bits():
+    assert model.ratio_bits(16) == (4, 0)
+    assert model.ratio_bits(13) == (3, 1)
+    for wrong in (11, 17, 12.5):
+        with pytest.raises(ValueError):
+            model.ratio_bits(wrong)
+
+
+def test_garbled_event_file_fails(tmp_path):
+    good = "Time or Step\nxm.refd\n\n0.0 0s\n1e-9 1s\n"
+    (tmp_path / "good.edges").write_text(good)
+    times, levels = model.read_events(tmp_path / "good.edges", ["xm.refd"])["xm.refd"]
+    assert list(levels) == [0, 1] and times[1] == pytest.approx(1e-9)
+    (tmp_path / "bad.edges").write_text(good + "2e-9\n")
+    with pytest.raises(SimulationError):
+        model.read_events(tmp_path / "bad.edges", ["xm.refd"])
+    with pytest.raises(SimulationError):
+        model.read_events(tmp_path / "missing.edges", ["xm.refd"])
+
+
+@needs_ngspice
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_phase_view_agrees_with_loop_equations(tmp_path, corner):
+    r_scale, c_scale = CORNERS[corner]
+    loop = Loop(icp=ICP, kvco=240e6, n=32, r=43e3, c1=40e-12, c2=1.33e-12).at_corner(r_scale, c_scale)
+    bandwidth, peaking, _ = model.phase_view(loop.icp, loop.kvco, loop.n, loop.r, loop.c1, loop.c2 - 30e-15,
+                                             30e-15, tmp_path)
+    assert bandwidth == pytest.approx(loop.bandwidth_hz(), rel=0.02)
+    assert peaking == pytest.approx(loop.peaking_db(), abs=0.02)
+
+
+@needs_ngspice
+def test_phase_view_follows_pump_current(tmp_path):
+    low, _, _ = model.phase_view(ICP, 240e6, 32, 43e3, 40e-12, 1.3e-12, 30e-15, tmp_path / "low")
+    high, _, _ = model.phase_view(2 * ICP, 240e6, 32, 43e3, 40e-12, 1.3e-12, 30e-15, tmp_path / "high")
+    assert 1.5 < high / low < 2.2
+
+
+@needs_ngspice
+def test_free_running_counts(tmp_path):
+    for m, (reset, expected_reset, running, expected_running) in model.count_check(LOCKED, tmp_path).items():
+        assert abs(reset - expected_reset) < 0.2, m
+        assert abs(running - expected_running) < 0.2, m
+
+
+@needs_ngspice
+def test_event_view_step_follows_loop_equations(tmp_path):
+    found, _ = model.response(LOCKED, 4, 11, 16, 0.9, 0.9, 2e-9, 100, tmp_path)
+    times = np.array([at for _, at, _ in found])
+    errors = np.array([error for _, _, error in found])
+    assert [kind for kind, _, _ in found[:4]] == ["rise", "fall", "rise", "fall"]
+    assert errors[0] == pytest.approx(2e-9, abs=20e-12)
+
+    loop = Loop(icp=ICP, kvco=240e6, n=32, r=43e3, c1=40e-12, c2=1.33e-12)
+    grid, linear = loop.step_error(errors[0], 5e-6, points=50001)
+    assert np.max(np.abs(errors - np.interp(times, grid, linear))) < 0.05 * errors[0]
+    assert measure.locked(found)
