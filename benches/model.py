@@ -1,0 +1,64 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from julock import blocks, model, trim  # noqa: E402
+from julock.spice import SimulationError, child_cpu, corner, environment_file, figure, run_bench, supply  # noqa: E402
+
+TARGET = 800e6
+COUNT_LIMIT = 0.2
+
+
+def counted_gain(found, band):
+    """Normalised gain as the logic counts it: the taps' frequency difference over the middle one."""
+    vdd = found.vdd
+    low, middle, high = (found.frequency(band, vdd * share) for share in (1 / 3, 1 / 2, 2 / 3))
+    return (high - low) / middle
+
+
+def main():
+    corner()
+    folder = environment_file("SIGNOFF_DIR")
+    vdd = supply()
+
+    found = blocks.measure_blocks(TARGET)
+    blocks_cpu = child_cpu()
+    figure("band", found.lock_band)
+    figure("vctrl_lock_v", found.lock_v)
+    figure("kvco_mhz_per_v", found.lock_k / 1e6)
+    figure("icp_code0_ua", found.icp[0] * 1e6)
+    figure("icp_code15_ua", found.icp[15] * 1e6)
+    figure("r_kohm", found.r / 1e3)
+    figure("c1_pf", found.c1 * 1e12)
+    figure("c2_pf", found.c2 * 1e12)
+    figure("ring_load_ff", found.cvco * 1e15)
+    figure("reset_pulse_ps", found.treset * 1e12)
+    figure("divider_delay_ps", found.tdiv * 1e12)
+    figure("blocks_cpu_s", blocks_cpu)
+
+    counts = model.count_check(found, folder)
+    reset_error = max(abs(reset - expected) for reset, expected, _, _ in counts.values())
+    running_error = max(abs(running - expected) for _, _, running, expected in counts.values())
+    figure("count_reset_error", reset_error)
+    figure("count_running_error", running_error)
+    if max(reset_error, running_error) > COUNT_LIMIT:
+        raise SimulationError(f"free-running counts are off by {max(reset_error, running_error):.3g}, "
+                              f"over {COUNT_LIMIT}: {counts}")
+
+    gain = counted_gain(found, found.lock_band)
+    unclipped, code = trim.code(gain)
+    figure("counted_gain", gain)
+    figure("trim_code", code)
+
+    bandwidth, peaking, _ = model.phase_view(found.icp[code], found.lock_k, TARGET / model.REFERENCE,
+                                             found.r, found.c1, found.c2, found.cvco, folder)
+    figure("bw_mhz", bandwidth / 1e6)
+    figure("peaking_db", peaking)
+    figure("model_cpu_s", child_cpu() - blocks_cpu)
+    print(f"ngspice cpu time {child_cpu():.1f} s at {os.environ.get('SIGNOFF_CORNER')}, vdd {vdd:g} V", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    run_bench("model", main)
