@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install osdi sizing loop model test pytest signoff plots pending corners clean
+.PHONY: all install osdi model-cosim sizing loop model test pytest signoff plots pending corners clean
 
 all: install osdi sizing loop model
 
@@ -17,6 +17,14 @@ build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	$(OPENVAF) $< -o $@
 
+# the logic with the model bench's register writes, for d_cosim through verilator
+model-cosim: build/cosim/ctrl_cosim.so
+
+build/cosim/ctrl_cosim.so: model/ctrl_cosim.v rtl/julock_ctrl.sv
+	@mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../model/ctrl_cosim.v ../../rtl/julock_ctrl.sv > ctrl_cosim.log 2>&1 || { cat ctrl_cosim.log; exit 1; }
+	@test -f $@ || { cat build/cosim/ctrl_cosim.log; echo "vlnggen wrote no $@"; exit 1; }
+
 install: build/.installed
 
 build/.installed: requirements.txt
@@ -29,18 +37,18 @@ sizing: install
 loop: install osdi
 	$(SIGNOFF) sim signoff/julock.toml loop --corner tt
 
-model: install osdi
+model: install osdi model-cosim
 	$(SIGNOFF) sim signoff/julock.toml model --corner tt
 
 corners: install
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
-test: osdi pytest signoff pending
+test: osdi model-cosim pytest signoff pending
 
 pytest: install osdi
 	$(PYTHON) -m pytest -q tests
 
-signoff: install osdi
+signoff: install osdi model-cosim
 	@set -e; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not pass"; exit 1; }; \

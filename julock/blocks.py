@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from julock import measure, model, ring
+from julock import divider, measure, model, ring
 from julock.spice import SimulationError, environment_file, simulate, supply
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -125,19 +125,6 @@ def reset_pulse():
     return float(np.mean(widths))
 
 
-def divider_delay(target=TARGET):
-    """Delay in s from the ring's edge to fb, through the divider's obuf copy and the divider, M = 16."""
-    div = _bench("div")
-    _, high, low = div.ring_top(supply())
-    clock = div.clock_delay(target, (high, low))
-    waves = div.run(target, (high, low), clock, 16, 0)
-    report = div.Report()
-    found = div.examine(waves, 16, target, supply(), report)
-    if report.errors:
-        raise SimulationError(f"the divider fails {report.errors} of its checks at {target / 1e6:.0f} MHz")
-    return clock + found["delay"]
-
-
 def netlist_cells():
     """Names of the subcircuits in the netlist under test."""
     text = environment_file("SIGNOFF_NETLIST").read_text()
@@ -152,7 +139,7 @@ def measure_blocks(target=TARGET):
     volts, table = ring_curves()
     band, vctrl, kvco = lock_point(volts, table, target)
     r, c1, c2 = filter_values()
-    delay = divider_delay(target)
+    delay = divider.clock_to_fb(target, 16)
     return model.Blocks(vdd=supply(), vlow=float(volts[0]), vhigh=float(volts[-1]),
                         curves=tuple(tuple(float(value) for value in row) for row in table),
                         lock_band=band, lock_v=vctrl, lock_f=target, lock_k=kvco, icp=pump_currents(),

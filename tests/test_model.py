@@ -169,3 +169,42 @@ def test_event_view_step_follows_loop_equations(tmp_path):
     grid, linear = loop.step_error(errors[0], 5e-6, points=50001)
     assert np.max(np.abs(errors - np.interp(times, grid, linear))) < 0.05 * errors[0]
     assert measure.locked(found)
+
+
+def comparisons_from(errors, start=0.0):
+    return [("rise" if index % 2 == 0 else "fall", start + index * 20e-9, error) for index, error in enumerate(errors)]
+
+
+def test_lock_time_from_known_comparisons():
+    errors = [2e-9, 1e-9, 500e-12, 300e-12, -450e-12] + [100e-12] * 60
+    found = comparisons_from(errors, start=1e-6)
+    always = ([0.0], [1])
+    # the last comparison outside the window is the fifth, at 1.08 us
+    assert model.lock_time(0.5e-6, found, always) == pytest.approx(1.1e-6 - 0.5e-6)
+
+    # the flag rises later than the errors settle, so it sets the time
+    late = ([0.0, 1.5e-6], [0, 1])
+    assert model.lock_time(0.5e-6, found, late) == pytest.approx(1.5e-6 - 0.5e-6)
+
+    # the flag falls again near the end, so lock does not hold
+    drop = ([0.0, 2.0e-6], [1, 0])
+    assert model.lock_time(0.5e-6, found, drop) is None
+
+
+def test_lock_time_needs_a_held_tail():
+    found = comparisons_from([2e-9] * 10 + [0.0] * (model.HELD - 1))
+    assert model.lock_time(0.0, found, ([0.0], [1])) is None
+    found = comparisons_from([2e-9] * 10 + [0.0] * model.HELD)
+    assert model.lock_time(0.0, found, ([0.0], [1])) == pytest.approx(200e-9)
+    with pytest.raises(ValueError):
+        model.lock_time(0.0, [], ([0.0], [1]))
+
+
+def test_edge_errors_pair_edges_of_one_kind():
+    ref = (np.array([0.0, 10e-9, 30e-9, 50e-9, 70e-9]), np.array([0, 1, 0, 1, 0]))
+    # fb rises 1 ns late and falls 2 ns early
+    fb = (np.array([0.0, 11e-9, 28e-9, 51e-9, 68e-9]), np.array([0, 1, 0, 1, 0]))
+    found = model.edge_errors(ref, fb, 5e-9)
+    assert [kind for kind, _, _ in found] == ["rise", "fall", "rise", "fall"]
+    assert [error for _, _, error in found] == pytest.approx([1e-9, -2e-9, 1e-9, -2e-9])
+    assert model.edge_errors(ref, fb, 40e-9)[0][1] == pytest.approx(50e-9)
