@@ -17,13 +17,15 @@ build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	$(OPENVAF) $< -o $@
 
-# the logic with the model bench's register writes, for d_cosim through verilator
-model-cosim: build/cosim/ctrl_cosim.so
+# the logic with the model bench's register writes, for d_cosim through verilator;
+# vlnggen exits 0 even when verilator fails, so the library is checked
+model-cosim: build/model_cosim/ctrl_cosim.so
 
-build/cosim/ctrl_cosim.so: model/ctrl_cosim.v rtl/julock_ctrl.sv
-	@mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen ../../model/ctrl_cosim.v ../../rtl/julock_ctrl.sv > ctrl_cosim.log 2>&1 || { cat ctrl_cosim.log; exit 1; }
-	@test -f $@ || { cat build/cosim/ctrl_cosim.log; echo "vlnggen wrote no $@"; exit 1; }
+build/model_cosim/ctrl_cosim.so: model/ctrl_cosim.v rtl/julock_ctrl.sv
+	rm -rf build/model_cosim && mkdir -p build/model_cosim
+	cd build/model_cosim && ngspice vlnggen -- -Wno-fatal --top-module ctrl_cosim \
+	  $(abspath model/ctrl_cosim.v rtl/julock_ctrl.sv) > vlnggen.log 2>&1
+	@test -f $@ || { tail -n 20 build/model_cosim/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
 
 install: build/.installed
 

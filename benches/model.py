@@ -9,6 +9,10 @@ from julock.spice import SimulationError, child_cpu, corner, environment_file, f
 
 TARGET = 800e6
 COUNT_LIMIT = 0.2
+LOGIC = Path(__file__).resolve().parent.parent / "build" / "model_cosim" / "ctrl_cosim.so"
+
+# the cold start calibrates every band in about 150 us, so the write of M = 16 comes near 160 us
+LOCK_CYCLES = 5000
 
 
 def counted_gain(found, band):
@@ -48,16 +52,43 @@ def main():
                               f"over {COUNT_LIMIT}: {counts}")
 
     gain = counted_gain(found, found.lock_band)
-    unclipped, code = trim.code(gain)
     figure("counted_gain", gain)
-    figure("trim_code", code)
+    figure("rule_trim_code", trim.code(gain)[1])
 
-    bandwidth, peaking, _ = model.phase_view(found.icp[code], found.lock_k, TARGET / model.REFERENCE,
+    # the bandwidth rows take the code that the logic chose, or the rule's when the lock run fails
+    failure, band, code = None, found.lock_band, trim.code(gain)[1]
+    try:
+        if not LOGIC.is_file():
+            raise SimulationError(f"missing logic library {LOGIC}: run make model-cosim")
+        write, comparisons, lock, band, code, _ = model.lock_run(found, LOGIC, folder, LOCK_CYCLES)
+        figure("write_us", write * 1e6)
+        figure("logic_band", band)
+        figure("trim_code", code)
+        locked = model.lock_time(write, comparisons, lock)
+        if locked is None:
+            raise SimulationError(f"lock does not hold by the end of the run, "
+                                  f"{(LOCK_CYCLES * model.PERIOD - write) * 1e6:.1f} us after the write of M = 16")
+        figure("lock_us", locked * 1e6)
+    except SimulationError as error:
+        failure = error
+        print(f"lock run: {error}; bandwidth and peaking at the rule's code {code}", file=sys.stderr)
+
+    # another band than the lock point's takes its slope from the swept curve
+    kvco = found.lock_k
+    if band != found.lock_band:
+        vctrl = model.tune(found, band, TARGET)
+        kvco = (found.frequency(band, vctrl + 0.05) - found.frequency(band, vctrl - 0.05)) / 0.1
+        print(f"the logic chose band {band}, not the lock point's band {found.lock_band}; "
+              f"Kvco {kvco / 1e6:.1f} MHz/V from its swept curve", file=sys.stderr)
+    figure("loop_kvco_mhz_per_v", kvco / 1e6)
+    bandwidth, peaking, _ = model.phase_view(found.icp[code], kvco, TARGET / model.REFERENCE,
                                              found.r, found.c1, found.c2, found.cvco, folder)
     figure("bw_mhz", bandwidth / 1e6)
     figure("peaking_db", peaking)
     figure("model_cpu_s", child_cpu() - blocks_cpu)
     print(f"ngspice cpu time {child_cpu():.1f} s at {os.environ.get('SIGNOFF_CORNER')}, vdd {vdd:g} V", file=sys.stderr)
+    if failure:
+        raise failure
 
 
 if __name__ == "__main__":
