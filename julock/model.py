@@ -1,6 +1,6 @@
 import os
 import subprocess
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +26,9 @@ CURVE_POINTS = 7
 MAX_STEP = 100e-12
 EDGE_STEP = 5e-12
 EDGE = 100e-12
+
+# half-width of the lock point's line in the oscillator model (its lock_span)
+SPAN = 0.1
 
 PORTS = ("ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 fb fpre vdd vss").split()
 
@@ -77,10 +80,6 @@ class Blocks:
             blend = min(max((abs(vctrl - self.lock_v) - SPAN) / SPAN, 0.0), 1.0)
             value = blend * value + (1 - blend) * line
         return value
-
-
-# half-width of the lock point's line in the oscillator model (its lock_span)
-SPAN = 0.1
 
 
 def nominal(vdd=1.8):
@@ -447,7 +446,7 @@ LOCK_WINDOW = 400e-12
 RESET_RELEASE = 100e-9
 
 
-def logic_deck(blocks, library, stop):
+def logic_deck(blocks, library):
     """The event view closed by the logic in d_cosim, with its own register writes."""
     vdd = blocks.vdd
     digital = " ".join(f"d{name}" for name in LOGIC_OUTPUTS)
@@ -476,7 +475,7 @@ def lock_run(blocks, library, folder, cycles, name="model_lock"):
         raise SimulationError(f"missing logic library {library}: run make cosim")
     stop = cycles * PERIOD
     events = ["xm.refd", "xm.fbd", "dlock", "dwritten", "db2", "db1", "db0", "dd3", "dd2", "dd1", "dd0"]
-    waves = run(name, logic_deck(blocks, library, stop), ["v(xm.vctrl)"], stop, folder, events=events,
+    waves = run(name, logic_deck(blocks, library), ["v(xm.vctrl)"], stop, folder, events=events,
                 minutes=30, analysis=f".tran {MAX_STEP:g} {stop:.9g} 0 {MAX_STEP:g}")
     found = waves["events"]
     written = found["dwritten"]
@@ -489,8 +488,16 @@ def lock_run(blocks, library, folder, cycles, name="model_lock"):
         raise SimulationError(f"{name}: no reference edge after the write")
     write = float(after[0])
     comparisons = edge_errors(found["xm.refd"], found["xm.fbd"], write)
-    code = lambda names: sum(int(found[node][1][-1]) << bit for bit, node in enumerate(names))
-    return write, comparisons, found["dlock"], code(["db0", "db1", "db2"]), code(["dd0", "dd1", "dd2", "dd3"]), waves
+    band = _final_code(found, ["db0", "db1", "db2"])
+    code = _final_code(found, ["dd0", "dd1", "dd2", "dd3"])
+    return write, comparisons, found["dlock"], band, code, waves
+
+
+def _final_code(events, nodes):
+    levels = [int(events[node][1][-1]) for node in nodes]
+    if min(levels) < 0:
+        raise SimulationError(f"unknown level at the end of the run on {', '.join(nodes)}")
+    return sum(level << bit for bit, level in enumerate(levels))
 
 
 def edge_errors(ref, fb, start):
