@@ -67,20 +67,24 @@ free ramp in reset. Each output is a linear edge of ``tedge`` between the rails.
 integration is exact for a constant rate, the outputs cannot drift apart and the step size does not
 slow the oscillator.
 
-=========================== =========== ==============================================================
-parameter                   default     meaning
-=========================== =========== ==============================================================
-vlow, vhigh                 0.5, 1.3 V  control range of the band curves
-f<b>_<k>                    plan values frequency of band b at the k-th of seven evenly spaced voltages
-lock_band                   -1          band whose curve is replaced near the lock point (-1: none)
-lock_v, lock_f, lock_k      0.9 V, 800 MHz, 270 MHz/V  lock point and local Kvco of that band
-lock_span                   0.1 V       the line holds within lock_span and blends back over another
-fmin                        10 MHz      least frequency of a curve
-tdiv                        0           clock to fb delay of the divider
-tpre                        0           clock to fpre delay of the divider
-tedge                       100 ps      output edge time, rail to rail
-tres                        0           largest step while fb is inside an edge (0: no bound)
-=========================== =========== ==============================================================
+========================== ============== ==========================================================
+parameter                  default        meaning
+========================== ============== ==========================================================
+vlow, vhigh                0.5 V, 1.3 V   control range of the band curves
+f<b>_<k>                   plan values    frequency of band b at the k-th of seven evenly spaced
+                                          control voltages from vlow to vhigh
+lock_band                  -1             band whose curve is replaced near the lock point (-1: none)
+lock_v                     0.9 V          control voltage of the lock point
+lock_f                     800 MHz        frequency of the lock point
+lock_k                     270 MHz/V      local Kvco at the lock point
+lock_span                  0.1 V          the line holds within lock_span of lock_v and blends back
+                                          to the curve over another lock_span
+fmin                       10 MHz         least frequency of a curve
+tdiv                       0              clock to fb delay of the divider
+tpre                       0              clock to fpre delay of the divider
+tedge                      100 ps         output edge time, rail to rail
+tres                       0              largest step while fb is inside an edge (0: no bound)
+========================== ============== ==========================================================
 
 The curves are linear between points and extrapolate the end segments. The band bits and en are
 decoded with a 10% window around VDD/2, so a band change is continuous in time. The model passes
@@ -163,6 +167,56 @@ Model bench
 
 Every model run uses trapezoidal integration with a maximum step of 100 ps, and the oscillator bounds
 the step to 5 ps inside fb edges, so that the behavioural detector sees every fb edge within 5 ps.
+
+Results
+-------
+
+Model bench (``signoff sim signoff/julock.toml model``), one run at each corner, on the schematic
+blocks of the branches merged at 22:28 UTC. The first group of rows is measured on the transistor
+blocks, the rest comes from the model.
+
+=============================================== ========== ========== ==========
+figure                                          tt         ss         ff
+=============================================== ========== ========== ==========
+lock band, vctrl at 800 MHz (V)                 5, 0.7992  7, 0.7791  3, 0.7966
+local Kvco at lock (MHz/V)                      291.0      301.8      261.2
+Icp at codes 0 and 15 (µA)                      4.81, 9.26 3.90, 7.54 5.89, 11.31
+R (kΩ), C1 (pF), C2 (pF)                        43.02,     51.55,     35.93,
+                                                40.03,     44.91,     35.40,
+                                                1.336      1.499      1.181
+ring input load (fF)                            39.2       39.6       38.6
+detector reset pulse (ps)                       245.0      290.8      215.6
+divider clock to fb (ps)                        408.8      535.1      321.1
+count_reset_error                               1.9e-6     3.1e-6     2.4e-6
+count_running_error                             3.4e-6     3.4e-6     3.1e-6
+trim code chosen by the logic at 800 MHz        8          8          9
+trim code from ``julock.trim`` (counted gain)   5          5          6
+bw_mhz                                          1.253      1.282      1.168
+peaking_db                                      0.760      0.623      0.974
+lock_us                                         13.18      13.18      13.18
+block measurements, ngspice CPU (s)             438        421        395
+model runs, ngspice CPU (s)                     133        132        145
+=============================================== ========== ========== ==========
+
+The lock time is the same at the three corners because the lock flag sets it, and the logic counts its
+windows in reference cycles. After the write of M = 16 the search holds the divider for 5.8 µs. From the
+release, the phase error stays within ±400 ps from 9.5 µs (ff), 10.4 µs (tt) and 11.6 µs (ss) after the
+write, and the flag rises after four good 32-cycle windows, 13.16 µs after the write.
+
+The logic chose code 8 or 9 where ``julock.trim`` gives 5 or 6. The logic holds the trim constant of
+a unit current of 0.265 µA (4.84), while the pump's unit current is now 0.30 µA (4.275), so Icp·Kvco is
+about 13% above its design value and the bandwidth sits near 1.2 MHz instead of 1.0 MHz.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/filter_half_resistor.patch`` wires the first half of the filter resistor from vctrl
+straight to vc1, so the loop sees 21.5 kΩ. On a scratch copy with the patch, the model bench at tt
+measured R = 21.51 kΩ and gave bw_mhz = 0.650 and peaking_db = 2.03, both outside their limits.
+
+A swapped pair of DAC bits (d0 and d3) was considered first. At the codes that the logic chose it
+moves the bandwidth to 0.87 MHz at tt and 0.90 MHz at ss (code 8 becomes 1) and leaves ff unchanged
+(code 9 has both bits set), by ``model/loop.py`` with the measured blocks, so no row would catch it.
 
 Hazards
 -------
