@@ -208,3 +208,14 @@ def test_edge_errors_pair_edges_of_one_kind():
     assert [kind for kind, _, _ in found] == ["rise", "fall", "rise", "fall"]
     assert [error for _, _, error in found] == pytest.approx([1e-9, -2e-9, 1e-9, -2e-9])
     assert model.edge_errors(ref, fb, 40e-9)[0][1] == pytest.approx(50e-9)
+
+
+@needs_ngspice
+def test_event_view_pump_follows_the_code(tmp_path):
+    # the first comparisons pull the error in by the pump's charge, so the pull scales with Icp
+    pulls = {}
+    for code in (0, 15):
+        found, _ = model.response(LOCKED, 4, code, 16, 0.9, 0.9, 2e-9, 3, tmp_path / f"code{code}")
+        pulls[code] = found[0][2] - found[4][2]
+    assert pulls[0] > 0
+    assert pulls[15] / pulls[0] == pytest.approx(LOCKED.icp[15] / LOCKED.icp[0], rel=0.1)
