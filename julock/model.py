@@ -21,8 +21,8 @@ BANDS = 8
 CODES = 16
 CURVE_POINTS = 7
 
-# every model run; the oscillator bounds the step to EDGE_STEP inside its output edges, so the
-# behavioural detector sees each fb edge within that time
+# the oscillator bounds the step to EDGE_STEP inside fb edges, so the behavioural detector
+# sees each fb edge within that time
 MAX_STEP = 100e-12
 EDGE_STEP = 5e-12
 EDGE = 100e-12

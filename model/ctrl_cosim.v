@@ -7,7 +7,7 @@ module ctrl_cosim #(
     output wire [20:0] outputs
 );
 
-    // one vector each way, because vlnggen reorders ports; xspice lists bit 3 and bit 20 first
+    // one vector each way because vlnggen reorders ports, and xspice lists bit 3 and bit 20 first
     wire       clock = inputs[3];
     wire       rst_n = inputs[2];
     wire [7:0] rdata;
@@ -44,8 +44,8 @@ module ctrl_cosim #(
         .lol(lol)
     );
 
-    // the first ratio is written once after reset, the second after lock has held for HOLD_CYCLES;
-    // the port samples on the rising edge, so the writes change on the falling one
+    // the first ratio is written once after reset, the second after lock has held for HOLD_CYCLES.
+    // The port samples on the rising edge, so the writes change on the falling one.
     always_ff @(negedge clock or negedge rst_n) begin
         if (!rst_n) begin
             addr <= 4'd0;
