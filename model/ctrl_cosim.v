@@ -44,8 +44,8 @@ module ctrl_cosim #(
         .lol(lol)
     );
 
-    // the first ratio is written once after reset, the second after lock has held for HOLD_CYCLES.
-    // The port samples on the rising edge, so the writes change on the falling one.
+    // the first ratio is written once after reset and the second after lock has held for HOLD_CYCLES,
+    // and the writes change on the falling edge because the port samples on the rising one
     always_ff @(negedge clock or negedge rst_n) begin
         if (!rst_n) begin
             addr <= 4'd0;
