@@ -113,10 +113,6 @@ def osdi_files(modules=MODULES):
     missing = [path.name for path in files if not path.is_file()]
     if missing:
         raise SimulationError(f"missing compiled model {', '.join(missing)} in {OSDI}: run make osdi")
-    sources = [ROOT / "model" / f"{module}.va" for module in modules]
-    stale = [path.name for path, source in zip(files, sources) if source.stat().st_mtime > path.stat().st_mtime]
-    if stale:
-        raise SimulationError(f"compiled model {', '.join(stale)} is older than its source: run make osdi")
     return files
 
 
