@@ -172,8 +172,8 @@ Results
 -------
 
 Model bench (``signoff sim signoff/julock.toml model``), one run at each corner, on the schematic
-blocks of the branches merged at 22:28 UTC. The first group of rows is measured on the transistor
-blocks, the rest comes from the model.
+blocks of the project's branches merged at 22:57 UTC. The first group of rows is measured on the
+transistor blocks, the rest comes from the model. The CPU times were taken with all eight cores busy.
 
 =============================================== ========== ========== ==========
 figure                                          tt         ss         ff
@@ -194,8 +194,8 @@ trim code from ``julock.trim`` (counted gain)   5          5          6
 bw_mhz                                          1.253      1.282      1.168
 peaking_db                                      0.760      0.623      0.974
 lock_us                                         13.18      13.18      13.18
-block measurements, ngspice CPU (s)             438        421        395
-model runs, ngspice CPU (s)                     133        132        145
+block measurements, ngspice CPU (s)             482        476        469
+model runs, ngspice CPU (s)                     139        132        138
 =============================================== ========== ========== ==========
 
 The lock time is the same at the three corners because the lock flag sets it, and the logic counts its
