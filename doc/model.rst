@@ -49,7 +49,8 @@ bridge has a 1 ps delay. The pump (``model/pump.va``) sources Icp times UP and s
 Icp taken from a table of the 16 measured codes. Its current falls to zero over the last 0.2 V before
 either rail. The filter (``model/filter.va``) holds R from vctrl to vc1, C1 from vc1 and C2 from vctrl.
 The ring's input load is a capacitor on vctrl. The preset (``model/preset.va``) forces vc1 through
-800 Ω and vctrl through 8 kΩ to the tap while pre is high.
+800 Ω and vctrl through 8 kΩ to the tap while pre is high. These two resistances are estimates from
+the sizes of the vpre cell's ladder and pass gates, not measurements.
 
 Oscillator and divider
 ~~~~~~~~~~~~~~~~~~~~~~
