@@ -24,7 +24,7 @@ The subcircuit ``julock_event`` has the control ports of the analog top. Every i
 port                      direction function
 ========================= ========= ====================================================================
 ref                       in        reference clock at the detector, 25 MHz
-en                        in        oscillator enable; the ring stops while en is low
+en                        in        oscillator enable, the ring stops while en is low
 pre, sel0, sel1           in        preset on, and the tap it forces (00 VDD/3, 10 2VDD/3, x1 VDD/2)
 clr                       in        holds both detectors cleared
 rst                       in        divider reset: fb low, prescaler running at the ring frequency over 4
