@@ -406,7 +406,8 @@ module julock_ctrl #(
                         hold_preset <= 1'b1;
                         tap_select <= TAP_MID;
                         if (timer == 8'(BIAS_CYCLES - 1)) begin
-                            state <= (!cal_done || cal_request) ? S_CALIBRATE : S_SEARCH;
+                            if (!cal_done || cal_request) state <= S_CALIBRATE;
+                            else state <= S_SEARCH;
                             phase <= P_START;
                         end else begin
                             timer <= timer + 1'b1;
@@ -505,7 +506,8 @@ module julock_ctrl #(
                             band_code <= manual_band ? band_manual : 3'd4;
                             result <= '0;
                             dropped <= 1'b0;
-                            phase <= manual_band ? P_PICK : P_SETTLE;
+                            if (manual_band) phase <= P_PICK;
+                            else phase <= P_SETTLE;
                         end
 
                         P_SETTLE: if (timer >= 8'((step == 0) ? PRESET_CYCLES - 1 : BAND_CYCLES - 1) && window_idle) begin
