@@ -3,9 +3,35 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install sizing loop test pytest signoff plots pending corners clean
+.PHONY: all install osdi cosim lint sizing loop model logic test pytest signoff plots pending corners clean
 
-all: install sizing loop
+all: install osdi cosim lint sizing loop model
+
+OPENVAF ?= openvaf
+VERILOG_A := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOG_A))
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	$(OPENVAF) $< -o $@
+
+COSIM_SOURCES := rtl/julock_ctrl.sv tb/julock_harness.sv tb/julock_cosim.v
+
+cosim: build/cosim/julock_cosim.so
+
+# vlnggen names the library after the first .v file and exits 0 even when verilator fails
+build/cosim/julock_cosim.so: $(COSIM_SOURCES)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style --top-module julock_cosim \
+	  $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f $@ || { tail -n 20 build/cosim/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
+lint:
+	verilator --lint-only -Wall rtl/julock_ctrl.sv
+	@mkdir -p build/synth
+	yosys -q -l build/synth/julock_ctrl.log -p "read_slang rtl/julock_ctrl.sv; synth -top julock_ctrl; check -assert"
 
 install: build/.installed
 
@@ -16,18 +42,24 @@ build/.installed: requirements.txt
 sizing: install
 	$(PYTHON) sizing/sweep.py
 
-loop: install
+loop: install osdi
 	$(SIGNOFF) sim signoff/julock.toml loop --corner tt
+
+logic: install osdi cosim
+	$(SIGNOFF) sim signoff/julock.toml reset logic
+
+model: install osdi
+	$(SIGNOFF) sim signoff/julock.toml model --corner tt
 
 corners: install
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
-test: pytest signoff pending
+test: osdi cosim lint pytest signoff pending
 
-pytest: install
+pytest: install osdi
 	$(PYTHON) -m pytest -q tests
 
-signoff: install
+signoff: install osdi cosim
 	@set -e; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not pass"; exit 1; }; \

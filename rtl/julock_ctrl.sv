@@ -185,7 +185,6 @@ module julock_ctrl #(
             lost_sync <= lost_meta;
         end
     end
-    assign lost_ack = lost_sync;
 
     typedef enum logic [1:0] {W_IDLE, W_RUN, W_STOP} window_state_t;
     window_state_t window_state;
@@ -321,6 +320,7 @@ module julock_ctrl #(
             trim_manual <= '0;
             lock_flag <= 1'b0;
             lol_flag <= 1'b0;
+            lost_ack <= 1'b0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
             bad <= '0;
@@ -369,6 +369,8 @@ module julock_ctrl #(
             if (write_status && wdata[1]) lol_flag <= 1'b0;
             if (write_band) band_manual <= wdata[2:0];
             if (write_trim) trim_manual <= wdata[3:0];
+            // the watchdog's flag is cleared only once lock is down here
+            lost_ack <= lost_sync;
             if (lost_sync) begin
                 lol_flag <= 1'b1;
                 lock_flag <= 1'b0;
@@ -389,6 +391,8 @@ module julock_ctrl #(
                 hold_preset <= 1'b1;
                 restart <= 1'b0;
             end else if (running && (ratio_pending || (lost_sync && (state == S_ACQUIRE || state == S_LOCKED)))) begin
+                if (ratio_pending) ratio_used <= ratio;
+                ratio_pending <= write_ratio;
                 state <= S_SEARCH;
                 phase <= P_START;
                 lock_flag <= 1'b0;
@@ -495,8 +499,6 @@ module julock_ctrl #(
 
                     S_SEARCH: case (phase)
                         P_START: begin
-                            if (ratio_pending) ratio_used <= ratio;
-                            ratio_pending <= 1'b0;
                             hold_divider <= 1'b1;
                             hold_preset <= 1'b1;
                             tap_select <= TAP_MID;

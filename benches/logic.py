@@ -1,0 +1,135 @@
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np
+
+from julock import logic, model
+from julock.spice import ERROR, SimulationError, child_cpu, environment_file, figure, run_bench
+
+DECK = ROOT / "benches" / "logic.sp"
+LIBRARY = ROOT / "build" / "cosim" / "julock_cosim.so"
+SOURCES = [ROOT / "rtl" / "julock_ctrl.sv", ROOT / "tb" / "julock_harness.sv", ROOT / "tb" / "julock_cosim.v"]
+PARALLEL = 2
+MINUTES = 20
+
+# case names of each harness script, in order, and the run length in reference cycles
+SCRIPTS = {
+    0: ["registers", "cold_start_800", "target_above_band_centre", "lock_m13_m14_m15", "ratio_change_600_800",
+        "loss_of_lock_relock", "reference_stops", "half_period_false_lock"],
+    1: ["ratio_write_in_calibration", "cold_start_600"],
+    2: ["band0_fourth_step", "band_out_of_range_600_800", "calibration_fails"],
+    3: ["dead_ring"],
+}
+STOP_CYCLES = {0: 12500, 1: 6000, 2: 7500, 3: 4600}
+
+# the fast ring runs 15% above the plan's typical ring, so 600 MHz needs band 0; band 2 has
+# no gain, band 7 too little for the trim and band 3 a gain of its own
+FAST = 1.15
+FAST_SLOPES = {2: 0.0, 3: 0.3, 7: 0.2}
+TYPICAL_SLOPE = 0.4
+
+
+def fast_ring(blocks):
+    volts = np.linspace(blocks.vlow, blocks.vhigh, model.CURVE_POINTS)
+    curves = []
+    for band in range(model.BANDS):
+        centre = FAST * blocks.frequency(band, 0.9)
+        slope = FAST_SLOPES.get(band, TYPICAL_SLOPE)
+        curves.append(tuple(float(centre * (1 + slope * (v - 0.9))) for v in volts))
+    return replace(blocks, curves=tuple(curves))
+
+
+def loop_of(run):
+    blocks = model.nominal()
+    return fast_ring(blocks) if run == 2 else blocks
+
+
+def check_library():
+    if not LIBRARY.is_file():
+        raise SimulationError(f"missing {LIBRARY.relative_to(ROOT)}: run make cosim")
+    stale = [path.name for path in SOURCES if path.stat().st_mtime > LIBRARY.stat().st_mtime]
+    if stale:
+        raise SimulationError(f"{LIBRARY.relative_to(ROOT)} is older than {', '.join(stale)}: run make cosim")
+
+
+def substitute(text, pattern, replacement):
+    text, count = re.subn(pattern, lambda _: replacement, text, flags=re.M)
+    if count != 1:
+        raise SimulationError(f"{DECK.relative_to(ROOT)}: {count} lines match {pattern!r}, expected one")
+    return text
+
+
+def deck(run, folder):
+    """The bench deck with absolute paths, the run's script, its length and its loop parameters."""
+    text = DECK.read_text()
+    for path in model.osdi_files():
+        text = substitute(text, rf"^pre_osdi build/osdi/{path.name}$", f"pre_osdi {path}")
+    parameters = folder / f"logic_run{run}_parameters.sp"
+    parameters.write_text(f"* loop parameters of logic run {run}\n{model.parameter_lines(loop_of(run))}\n")
+    text = substitute(text, r"^\.include model/event\.sp$", f".include {ROOT / 'model' / 'event.sp'}")
+    text = substitute(text, r"^\.include model/event_typical\.sp$", f".include {parameters}")
+    text = substitute(text, r"^\.param run=\d+$", f".param run={run}")
+    text = substitute(text, r"^\.param stop_cycles=\d+$", f".param stop_cycles={STOP_CYCLES[run]}")
+    text = substitute(text, r'simulation="build/cosim/julock_cosim\.so"', f'simulation="{LIBRARY}"')
+    text = substitute(text, r"^run$", f"stop when v(finished) > {model.nominal().vdd / 2}\nrun")
+    return text
+
+
+def simulate(run, folder):
+    name = f"logic_run{run}"
+    path = folder / f"{name}.sp"
+    path.write_text(deck(run, folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=MINUTES * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {MINUTES} minutes") from None
+    except FileNotFoundError:
+        raise SimulationError(f"{name}: ngspice is not installed") from None
+    text = done.stdout + done.stderr
+    log = folder / f"{name}.log"
+    log.write_text(text)
+    found = ERROR.search(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {log}")
+    return logic.parse(text, run, SCRIPTS[run])
+
+
+def main():
+    check_library()
+    folder = environment_file("SIGNOFF_DIR")
+    folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        futures = {run: pool.submit(simulate, run, folder) for run in SCRIPTS}
+        logs = {run: future.result() for run, future in futures.items()}
+
+    failed = logic.failures(logs, SCRIPTS)
+    for run, log in logs.items():
+        if log.gains:
+            blocks = loop_of(run)
+            expected = {band: logic.expected_gain(lambda v, band=band: blocks.frequency(band, v), blocks.vdd)
+                        for band in range(model.BANDS)}
+            misses = logic.gain_misses(log.gains, expected)
+            if misses and log.gain_case not in {name for name, _ in failed}:
+                failed.append((log.gain_case, "; ".join(misses)))
+
+    for name, reason in failed:
+        print(f"failed case {name}: {reason}", flush=True)
+    figure("failures", len(failed))
+    figure("cases", sum(len(log.verdicts) for log in logs.values()))
+    change = logs[0].lock_cycles
+    if change:
+        figure("ratio_change_lock_us", change[0] * logic.REFERENCE_PERIOD * 1e6)
+    figure("cpu_s", child_cpu())
+
+
+if __name__ == "__main__":
+    run_bench("logic", main)
