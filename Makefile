@@ -22,9 +22,12 @@ COSIM_SOURCES := rtl/julock_ctrl.sv tb/julock_harness.sv tb/julock_cosim.v
 cosim: build/cosim/julock_cosim.so
 
 # vlnggen names the library after the first .v file and exits 0 even when verilator fails
-build/cosim/julock_cosim.so: $(COSIM_SOURCES)
+tb/julock_scripts.svh: tb/scripts.py
+	$(PYTHON) tb/scripts.py
+
+build/cosim/julock_cosim.so: $(COSIM_SOURCES) tb/julock_scripts.svh
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style --top-module julock_cosim \
+	cd build/cosim && ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style --top-module julock_cosim -I$(abspath tb) \
 	  $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
 	@test -f $@ || { tail -n 20 build/cosim/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
 

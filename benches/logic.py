@@ -13,21 +13,17 @@ import numpy as np
 
 from julock import logic, model
 from julock.spice import ERROR, SimulationError, child_cpu, environment_file, figure, run_bench
+from tb import scripts
 
 DECK = ROOT / "benches" / "logic.sp"
 LIBRARY = ROOT / "build" / "cosim" / "julock_cosim.so"
-SOURCES = [ROOT / "rtl" / "julock_ctrl.sv", ROOT / "tb" / "julock_harness.sv", ROOT / "tb" / "julock_cosim.v"]
+SOURCES = [ROOT / "rtl" / "julock_ctrl.sv", ROOT / "tb" / "julock_harness.sv", ROOT / "tb" / "julock_cosim.v",
+           ROOT / "tb" / "julock_scripts.svh"]
 PARALLEL = 2
 MINUTES = 20
 
-# case names of each harness script, in order, and the run length in reference cycles
-SCRIPTS = {
-    0: ["registers", "cold_start_800", "target_above_band_centre", "lock_m13_m14_m15", "ratio_change_600_800",
-        "loss_of_lock_relock", "reference_stops", "half_period_false_lock"],
-    1: ["ratio_write_in_calibration", "cold_start_600"],
-    2: ["band0_fourth_step", "band_out_of_range_600_800", "calibration_fails"],
-    3: ["dead_ring"],
-}
+# the last script is the model bench's; run lengths are reference cycles
+SCRIPTS = {run: scripts.cases_of(run) for run in range(4)}
 STOP_CYCLES = {0: 12500, 1: 6000, 2: 7500, 3: 4600}
 
 # the fast ring runs 15% above the plan's typical ring, so 600 MHz needs band 0; band 2 has

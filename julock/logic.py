@@ -14,6 +14,7 @@ GAIN = re.compile(r"gain band (\d+) = (\d+)")
 LOCK_CYCLES = re.compile(r"lock_cycles = (\d+)")
 FINISHED = re.compile(r"run (\d+) finished at cycle (\d+)")
 TRACE = re.compile(r"case \w+|gain band|lock_cycles|run \d+ finished")
+UNKNOWNS = re.compile(r"^unknowns = (\d+)$", re.M)
 
 
 class LogError(ValueError):
@@ -116,3 +117,11 @@ def failures(logs, scripts):
             elif not log.verdicts[name][0]:
                 failed.append((name, log.verdicts[name][2]))
     return failed
+
+
+def unknowns(text):
+    """Count of logic outputs that the reset test found unknown."""
+    found = UNKNOWNS.findall(text)
+    if len(found) != 1:
+        raise LogError(f"the reset test printed {len(found)} unknowns lines, expected one")
+    return int(found[0])
