@@ -1,28 +1,197 @@
 Control logic
 =============
 
-The control logic is not written yet. This page holds the rules that it must follow, found in the design review and by the divider bench, so that the first version meets them. Each rule has a key in ``signoff/pending`` until a logic bench case covers it.
+The control logic (``rtl/julock_ctrl.sv``, module ``julock_ctrl``) starts the PLL, calibrates the oscillator bands, picks a band for the programmed ratio, trims the pump current for that band and watches the lock. It is synthesisable SystemVerilog clocked by the buffered reference. The prescaler output ``fpre`` is counted in its own clock domain, and each count is handed to the reference domain through a synchronised start and stop.
 
-Counting the prescaler
-----------------------
+``ref`` is a keyword of SystemVerilog, so the reference port is the escaped identifier ``\ref``. Netlists and instances must name it that way.
 
-The logic counts ``fpre`` against the reference for band search, calibration and lock detection. While the divider runs, the 4/5 prescaler gives P pulses for every M clock cycles, so a window of 32 reference cycles holds 64P pulses. While the divider is held in reset the prescaler divides by 4, and the same window holds 16M pulses. The expected count must follow the divider's state. The divider bench prints the pulse count per feedback period for every M (``fpre_pulses_m12`` to ``fpre_pulses_m16``), which gives 6 for M = 12 to 15 and 8 for M = 16.
+Ports
+-----
 
-The first ``fpre`` gap after a release from reset can be 3 clock cycles long (4 when S is 1 or more), against 4 or more in normal running. The ``fpre`` domain must accept one short gap, and a count window that spans a release can be off by one.
+============== ========= ===================================================================
+port           direction function
+============== ========= ===================================================================
+\\ref          in        buffered reference, the logic's clock
+rst_n          in        asynchronous reset, released on the reference
+fpre           in        prescaler output, counted in its own domain
+fb             in        divider output, for the edge count and the phase check
+addr[3:0]      in        register address, sampled on the reference
+wdata[7:0]     in        register write data
+we             in        register write enable
+rdata[7:0]     out       register read data, one reference cycle after the address
+en             out       bias and ring enable
+pre            out       preset on
+sel[1:0]       out       preset tap: 00 VDD/3, 01 VDD/2, 10 2VDD/3
+div_rst        out       divider reset
+clr            out       detector clear
+band[2:0]      out       band code, b0 to b2
+trim[3:0]      out       pump code, d0 to d3
+p[2:0], s[1:0] out       program and swallow counts: P = 3 and S = M - 12 for M = 12 to 15, P = 4 and S = 0 for M = 16
+lock           out       lock
+lol            out       loss of lock, sticky
+============== ========= ===================================================================
 
-Only P = 3 and P = 4 are decoded by the divider (``p2`` alone tells them apart), which covers M = 12 to 16.
+``pre``, ``div_rst`` and ``clr`` are retimed on the reference falling edge, so the preset, the divider and both detectors are released together just after a falling edge and the first fb rising edge meets the next reference rising edge. ``clr`` is high whenever ``div_rst`` or ``pre`` is.
 
-Release and lock
-----------------
+Sequence
+--------
 
-Preset, divider reset and both detectors are released together just after a reference falling edge, with ``clr`` driven high whenever ``rst`` or ``pre`` is high. Lock requires the phase to be aligned as well as the counts to agree, and an overlap of UP and DN longer than the detector's reset pulse restarts the divider and the detectors. This prevents a stable false lock half a reference period off, in which the rising and falling detectors give equal and opposite pulses.
+========= =============================================================================================
+state     action
+========= =============================================================================================
+reset     ``en`` low, divider and detectors held
+bias      ``en`` high, preset at VDD/2, 64 reference cycles
+calibrate for each band from 0 to 7, preset the VDD/3, VDD/2 and 2VDD/3 taps in turn, wait 13 cycles at each
+          and count ``fpre`` over 128 cycles, then store the band's gain
+search    preset VDD/2, binary search of the band bits with 32-cycle counts, then keep the result or the
+          next band up, whichever count lies nearer the target
+acquire   refuse a band without a usable gain entry, set the trim code from the stored gain, release the
+          preset and the divider, count 32-cycle windows until lock or a time-out of 16 windows
+locked    count 32-cycle windows, leave on a loss of lock or a false lock
+failed    preset at VDD/2, divider held, until a ratio write or a recalibration request
+========= =============================================================================================
 
-Band search
------------
+The divider stays in reset through calibration and search, so the prescaler divides by 4 and a 32-cycle window at the target holds 16M pulses. Calibration runs once after reset and again on request. A ratio write is latched and acted on only in search, acquire, locked or failed, so bias and calibration always finish. A loss of lock and an acquire time-out both set ``lol`` and return to search.
 
-When the binary search ends on band 0, band 0 is counted as a fourth step before the nearer of the result and the next band up is chosen, because the fast corner needs band 0 for 600 MHz.
+The binary search tries band 4, then adds or clears bits from the top. A band whose count is below the target is kept. After three trials, the last band kept and the last band dropped (which is always the result plus one) have both been counted. When the search ends on band 0, band 0 was never counted, so it is counted as a fourth step, because the fast corner needs band 0 for 600 MHz. The nearer of the two by count error is picked, and a tie keeps the lower band.
 
-Drift after lock
-----------------
+Only the picked band can fail the sequence. A band that was never calibrated, or that calibration marked bad, sets ``cal_fail`` in acquire, and the logic waits in the failed state without lock. A later ratio write that picks a good band clears ``cal_fail``.
 
-A band chosen at one temperature must hold lock over the whole temperature and supply range, which needs a drift budget for the ring and a bench that holds the band chosen at one temperature extreme and checks vctrl at the other. Neither exists yet.
+Calibration and trim
+--------------------
+
+For each band the logic stores the normalised gain g = (N_high - N_low) / N_mid, where N is the 128-cycle count at each tap. It is stored as G = round(512 g) in 8 bits. A band is marked bad when N_high - N_low is below 32 counts, when N_mid is zero, or when G gives a code outside 0 to 15.
+
+The trim code is computed in acquire from the stored gain of the band in use:
+
+    code = round(4.84 / g) - 16 = round(2478 / G) - 16
+
+The constant 4.84 is the design loop product Icp·Kvco/f = 2.1375 µA/V times VDD/3 over the unit current of 0.265 µA. At lock Kvco/N is g·f_ref·3/VDD, so the code does not depend on N, and the supply cancels because Icp scales as VDD/R and the taps as VDD. The rule is implemented by comparing G with the sixteen thresholds floor(4956/(2n - 1)) for n = 16 to 32, with no divider. Halves round up, and valid codes need G from 79 to 159 (g from 0.154 to 0.311).
+
+Counting and lock
+-----------------
+
+Every count window is opened and closed in the reference domain. The ``fpre`` domain synchronises the run level, counts ``fpre`` rising edges, synchronised ``fb`` rising edges and samples of ref XOR fb taken on ``fpre`` falling edges, and echoes the run level back. The reference domain takes the counts once the echo has fallen. If the echo does not rise during the window, or does not fall within 8 reference cycles of its end, every count reads zero, so a dead ring ends in ``cal_fail``.
+
+The counters need no minimum gap between ``fpre`` pulses, so the short first gap after a release from reset (3 clock cycles, or 4 when S is 1 or more) is counted like any other. Acquire opens its first window after the release, so no lock window spans one.
+
+The expected count of a 32-cycle window is 64P while the divider runs (192 for M = 12 to 15, 256 for M = 16). A window is good when its ``fpre`` count is within one of 64P, its fb edge count is within one of 32, and fewer than one ``fpre`` sample in eight finds ref XOR fb high. Four good windows in a row assert ``lock``. In the locked state a window whose ``fpre`` or fb count is off by more than two is a loss of lock.
+
+A window in which more than half the samples find ref XOR fb high is the half-period false lock of the dual detector, in which the rising and falling detectors give equal and opposite pulses at the right frequency. The logic then holds the divider and both detectors for 2 cycles and releases them on a falling edge again. XOR samples are taken on the ``fpre`` falling edge because the fb edge coincides with an ``fpre`` rising edge.
+
+A watchdog in the ``fpre`` domain counts ``fpre`` cycles since the last reference edge. After 64 cycles (about ten reference periods) it forces ``lock`` low and ``lol`` high, because every reference-domain flip-flop has stopped with the reference. When the reference returns, the reference domain records the loss of lock, searches again and only then clears the watchdog's flag.
+
+Registers
+---------
+
+Registers are 8 bits wide on the synchronous port. Bits not listed read 0.
+
+======= ========== ===== ============================================================================
+address name       bits  function
+======= ========== ===== ============================================================================
+0       ctrl       0     enable, 1 after reset; 0 returns to reset with the gain table kept
+                   1     recalibrate: write 1 to request, reads 1 until calibration starts
+                   2     manual band: the search takes the band of register 3
+                   3     manual trim: the pump takes the code of register 4
+1       ratio      4:0   M, 12 to 16, 16 after reset; other values are ignored
+2       status     0     lock
+                   1     loss of lock, sticky, write 1 to clear
+                   2     cal_done
+                   3     cal_fail
+3       band       2:0   band in use, or the manual band; a write sets the manual band
+4       trim       3:0   trim code in use, or the manual code; a write sets the manual code
+5       bad bands  7:0   one bit a band that calibration marked bad, read only
+8 to 15 gain table 7:0   G = round(512 g) of band 0 to 7, read only
+======= ========== ===== ============================================================================
+
+Timing constants are module parameters: 64 bias cycles, 13 cycles of preset settling, 5 cycles after a band change, 128-cycle calibration windows, 32-cycle search and lock windows, 8 cycles of hand-back time-out, a minimum difference of 32 counts, 16 windows of acquire time-out and a watchdog of 64 ``fpre`` cycles.
+
+Verification
+------------
+
+``make lint`` runs ``verilator --lint-only -Wall`` on the module and synthesises it with yosys (``read_slang``, ``synth``, ``check -assert``). Generic synthesis gives 370 flip-flops and about 2100 other cells.
+
+Reset test
+~~~~~~~~~~
+
+The command bench ``reset`` (``benches/reset.py``) runs ``tb/julock_reset_tb.sv`` in Icarus (``iverilog -g2012``). Reset is asserted from an unknown level before any clock runs, then the clocks start, reset is released, and every output is checked on both reference edges for 400 cycles, on a read of every address, and through a second reset with the clocks stopped. It prints ``unknowns``, the number of outputs that were ever x or z.
+
+Logic bench
+~~~~~~~~~~~
+
+The command bench ``logic`` (``benches/logic.py``) closes the logic around the model's event view (``julock_event`` in ``model/event.sp``) in ngspice, through d_cosim and Verilator. The deck ``benches/logic.sp`` can be run by hand from the project's root after ``make osdi cosim``.
+
+The harness ``tb/julock_harness.sv`` holds the logic, the register-port stimulus and the checks of every case, and passes the logic's outputs to the model. Its scripts are written to ``tb/julock_scripts.svh`` by ``tb/scripts.py``. The input ``run`` picks one script, so one compiled library serves every run. ``tb/julock_cosim.v`` packs the ports into one vector each way, because vlnggen reorders ports. d_cosim lists each vector from its most significant bit:
+
+====== ======================================================================================
+vector bits, most significant first
+====== ======================================================================================
+inputs ref, fpre, fb, run[2:0]
+outputs ref (to the model), en, pre, sel1, sel0, rst, clr, b2, b1, b0, d3, d2, d1, d0, p2, p1,
+       p0, s1, s0, lock, written, finished, failed
+====== ======================================================================================
+
+``written`` rises on the falling edge at which a script writes a new ratio for a timed lock, and the logic samples the write on the next rising edge, 20 ns later. Run 4 is the model bench's sequence: a cold start at 600 MHz, then a write of M = 16 timed to lock.
+
+The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 4 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 11) and band 7 at 0.2/V (g = 0.12, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
+
+Beside the harness's own checks, the bench compares each printed gain table with the g that the model's curves give at the three taps, within 2% and half a unit of G. It prints ``failures`` (cases failed or without a verdict), ``cases`` (cases that gave a verdict), ``ratio_change_lock_us`` (from the ratio write to the logic's lock flag in ``ratio_change_600_800``) and ``cpu_s``.
+
+============================== === ==================================================================
+case                           run checks
+============================== === ==================================================================
+registers                      0   reset values; write and read-back of registers 0 to 4; ratio writes of 11
+                                   and 17 ignored; writes to read-only addresses ignored
+cold_start_800                 0   lock within 6000 cycles of reset on band 4, P and S, trim by the rule,
+                                   status, gain table against the model, no bad band, lock held
+target_above_band_centre       0   M = 15 (750 MHz, 8% above the centre of band 3): band 4 picked, lock
+lock_m13_m14_m15               0   lock on bands 2, 3 and 4 at M = 13, 14 and 15 with the 64P count
+ratio_change_600_800           0   lock at 600 MHz, then 800 MHz within 500 cycles (20 µs) of the write
+loss_of_lock_relock            0   the model's band one below the logic's: loss of lock within 200 cycles,
+                                   relock, sticky loss of lock cleared by a write
+reference_stops                0   reference stopped for 40 cycles: lock low and loss of lock high while
+                                   stopped, relock after
+half_period_false_lock         0   releases held to the rising edge: no lock for 1000 cycles, at least one
+                                   divider restart; normal releases again: lock
+ratio_write_in_calibration     1   M = 12 written at band 3 of the calibration: P and S unchanged, no lock,
+                                   calibration runs to the end, every band has a gain entry
+cold_start_600                 1   lock at 600 MHz on band 2 after that calibration, trim by the rule
+band0_fourth_step              2   600 MHz on the fast ring: every trial too fast, band 0 counted and picked
+band_out_of_range_600_800      2   bands 2 and 7 bad without ``cal_fail``; lock at 600 MHz on band 0 (code
+                                   4), then at 800 MHz on band 3 (code 11)
+calibration_fails              2   M = 14 picks the flat band 2: ``cal_fail``, no lock; M = 12: lock, and
+                                   ``cal_fail`` clear
+dead_ring                      3   ring held off: calibration ends on time-outs, every band bad,
+                                   ``cal_fail``, no lock
+============================== === ==================================================================
+
+Results
+-------
+
+From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 768 CPU seconds, two at a time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag.
+
+============================== ====== ==================================================================
+case                           result figures
+============================== ====== ==================================================================
+registers                      passed
+cold_start_800                 passed lock at cycle 4016 (161 µs), band 4, code 4; G of 122 to 124 on every band
+                                      (g = 0.238 to 0.242, the model gives 0.240)
+target_above_band_centre       passed band 4, lock 13.0 µs after the write
+lock_m13_m14_m15               passed bands 2, 3 and 4, lock 14.9, 11.6 and 13.0 µs after each write
+ratio_change_600_800           passed band 2 to band 4, lock 14.5 µs after the write
+loss_of_lock_relock            passed loss of lock 16 cycles after the band moved, lock again 14.4 µs later
+reference_stops                passed loss of lock 9 cycles after the reference stopped
+half_period_false_lock         passed no lock while releases were held to the rising edge, acquire time-out after
+                                      775 cycles, lock 7.1 µs after releases returned to the falling edge
+ratio_write_in_calibration     passed calibration ran to the end; G of 122 to 124 on every band
+cold_start_600                 passed lock at cycle 3979 (159 µs), band 2, code 4
+band0_fourth_step              passed lock at cycle 4021 on band 0
+band_out_of_range_600_800      passed bad bands 2 and 7 (G = 0 and 61); band 3 with G = 93 (g = 0.182, the model
+                                      gives 0.180) takes code 11 at 800 MHz after code 4 on band 0 at 600 MHz
+calibration_fails              passed ``cal_fail`` on band 2 at M = 14, lock on band 0 at M = 12
+dead_ring                      passed every band bad and ``cal_fail`` after the calibration's time-outs
+============================== ====== ==================================================================
+
+The false-lock case was also run, outside the bench, on a copy of the logic with the ref XOR fb rule taken out of the lock and restart conditions. That copy asserted lock 12.9 µs after the ratio write that started the late releases, on counts alone, so the case fails without the rule.
+
+The planted fault ``tests/faults/search_wrong_way.patch`` makes each search trial keep a band bit when the count is at or above the target. Applied to a copy of the project and rebuilt with ``make cosim``, the logic bench printed ``failures = 11`` and ``cases = 10`` (963 CPU seconds), so the row ``logic_bench`` fails. The search then picks band 1 or band 7, the band checks fail, and the first run ends before its last cases give a verdict.

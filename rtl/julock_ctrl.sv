@@ -40,8 +40,8 @@ module julock_ctrl #(
     localparam logic [1:0] TAP_MID = 2'b01;
     localparam logic [1:0] TAP_HIGH = 2'b10;
 
-    // gain is stored as round(512 g); the trim code is round(4.84 / g) - 16, so a code
-    // n needs G <= 2 * 4.84 * 512 / (2 (n + 16) - 1), with 4956 standing for 2 * 4.84 * 512
+    // the stored gain G = round(512 g) gives code round(2478 / G) - 16, and round(2478 / G)
+    // reaches u while G <= 4956 / (2u - 1); comparisons stand in for a divider
     localparam int GAIN_RANGE = 4956;
 
     function automatic logic [7:0] gain_limit(input int units);
@@ -369,7 +369,7 @@ module julock_ctrl #(
             if (write_status && wdata[1]) lol_flag <= 1'b0;
             if (write_band) band_manual <= wdata[2:0];
             if (write_trim) trim_manual <= wdata[3:0];
-            // the watchdog's flag is cleared only once lock is down here
+            // the watchdog's flag is acknowledged only once lock is down here, so lock never glitches high
             lost_ack <= lost_sync;
             if (lost_sync) begin
                 lol_flag <= 1'b1;
