@@ -119,7 +119,7 @@ module julock_harness (
     endfunction
 
     // script engine, on the falling edge so that the logic samples settled inputs
-    logic [6:0] pc;
+    logic [7:0] pc;
     logic read_step;
     logic [15:0] timer;
     logic [31:0] mark;

@@ -24,7 +24,8 @@ REGISTERS = [
     ("write", 3, 0xfe), ("read", 3, 6), ("write", 4, 0xf3), ("read", 4, 3),
     ("write", 0, 0x01), ("read", 0, 0x01),
     ("write", 5, 0xff), ("read", 5, 0x00), ("write", 8, 0xaa), ("read", 8, 0x00), ("write", 15, 0x55), ("read", 15, 0x00),
-    ("write", 2, 0xff), ("read", 2, 0x00), ("write", 6, 0xff), ("read", 6, 0x00),
+    ("write", 11, 0xff), *[("read", address, 0x00) for address in range(9, 15)],
+    ("write", 2, 0xff), ("read", 2, 0x00), ("write", 6, 0xff), ("read", 6, 0x00), ("write", 7, 0xff), ("read", 7, 0x00),
 ]
 
 # steps of each run, executed in turn by the harness; counts are reference periods
@@ -109,14 +110,14 @@ def text():
     lines.append("    case (index)")
     lines += [f"        8'd{index}: return \"{name}\";" for index, name in enumerate(CASES)]
     lines += ["        default: return \"unknown\";", "    endcase", "endfunction", ""]
-    lines.append("function automatic command_t script(input logic [2:0] run_index, input logic [6:0] index);")
+    lines.append("function automatic command_t script(input logic [2:0] run_index, input logic [7:0] index);")
     lines.append("    case (run_index)")
     for run, (title, steps) in enumerate(RUNS):
-        if len(steps) >= 127:
+        if len(steps) >= 255:
             raise ValueError(f"run {run} has {len(steps)} steps, more than the index holds")
         lines.append(f"        // {title}")
         lines.append(f"        3'd{run}: case (index)")
-        lines += [f"            7'd{index}: return {command(step)};" for index, step in enumerate(steps)]
+        lines += [f"            8'd{index}: return {command(step)};" for index, step in enumerate(steps)]
         lines += ["            default: return c(OP_END, 0, 0);", "        endcase", ""]
     lines += ["        default: return c(OP_END, 0, 0);", "    endcase", "endfunction", ""]
     return "\n".join(lines)

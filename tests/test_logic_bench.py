@@ -1,0 +1,47 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from julock import model
+from julock.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+def test_substitute_needs_exactly_one_line():
+    text = ".param run=0\n.param stop_cycles=10\n"
+    assert bench.substitute(text, r"^\.param run=\d+$", ".param run=3") == ".param run=3\n.param stop_cycles=10\n"
+    with pytest.raises(SimulationError):
+        bench.substitute(text, r"^\.param missing=\d+$", ".param missing=1")
+    with pytest.raises(SimulationError):
+        bench.substitute(text + ".param run=1\n", r"^\.param run=\d+$", ".param run=3")
+
+
+def test_fast_ring_curves():
+    typical = model.nominal()
+    fast = bench.fast_ring(typical)
+    # band 4 keeps the typical slope of 0.4/V, 15% faster
+    assert fast.frequency(4, 0.9) == pytest.approx(1.15 * typical.frequency(4, 0.9), rel=1e-9)
+    assert fast.frequency(4, 1.2) / fast.frequency(4, 0.9) == pytest.approx(1.12, rel=1e-9)
+    # band 2 is flat, band 3 and band 7 have their own slopes
+    assert fast.frequency(2, 0.6) == pytest.approx(fast.frequency(2, 1.2), rel=1e-12)
+    assert fast.frequency(3, 1.2) / fast.frequency(3, 0.9) == pytest.approx(1.09, rel=1e-9)
+    assert fast.frequency(7, 0.6) / fast.frequency(7, 0.9) == pytest.approx(0.94, rel=1e-9)
+
+
+def test_case_lists_follow_the_scripts():
+    assert bench.SCRIPTS[0][0] == "registers"
+    assert "dead_ring" in bench.SCRIPTS[3]
+    assert sum(len(cases) for cases in bench.SCRIPTS.values()) == 14
+    assert set(bench.SCRIPTS) == set(bench.STOP_CYCLES)
+
+
+def test_missing_library_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setattr(bench, "LIBRARY", tmp_path / "build" / "cosim" / "julock_cosim.so")
+    with pytest.raises(SimulationError):
+        bench.check_library()
