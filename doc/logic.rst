@@ -53,7 +53,7 @@ failed    preset at VDD/2, divider held, until a ratio write or a recalibration 
 
 The divider stays in reset through calibration and search, so the prescaler divides by 4 and a 32-cycle window at the target holds 16M pulses. Calibration runs once after reset and again on request. A ratio write is latched and acted on only in search, acquire, locked or failed, so bias and calibration always finish. A loss of lock and an acquire time-out both set ``lol`` and return to search.
 
-The binary search tries band 4, then adds or clears bits from the top. A band whose count is below the target is kept. After three trials, the last band kept and the last band dropped (which is always the result plus one) have both been counted. When the search ends on band 0, band 0 was never counted, so it is counted as a fourth step, because the fast corner needs band 0 for 600 MHz. The nearer of the two by count error is picked, and a tie keeps the lower band.
+The binary search tries band 4, then adds or clears bits from the top. A band whose count is below the target is kept. After three trials, the last band kept (the result) and the last band dropped (the result plus one, unless the result is 7) have both been counted. When the search ends on band 0, band 0 was never counted, so it is counted as a fourth step, because the fast corner needs band 0 for 600 MHz. The nearer of the two by count error is picked, and a tie keeps the lower band.
 
 Only the picked band can fail the sequence. A band that was never calibrated, or that calibration marked bad, sets ``cal_fail`` in acquire, and the logic waits in the failed state without lock. A later ratio write that picks a good band clears ``cal_fail``.
 
@@ -140,8 +140,8 @@ Beside the harness's own checks, the bench compares each printed gain table with
 ============================== === ==================================================================
 case                           run checks
 ============================== === ==================================================================
-registers                      0   reset values; write and read-back of registers 0 to 4; ratio writes of 11
-                                   and 17 ignored; writes to read-only addresses ignored
+registers                      0   reset values and a read of every address; write and read-back of registers 0
+                                   to 4; ratio writes of 11 and 17 ignored; writes to read-only addresses ignored
 cold_start_800                 0   lock within 6000 cycles of reset on band 4, P and S, trim by the rule,
                                    status, gain table against the model, no bad band, lock held
 target_above_band_centre       0   M = 15 (750 MHz, 8% above the centre of band 3): band 4 picked, lock
@@ -168,7 +168,7 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 768 CPU seconds, two at a time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag.
+From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 762 CPU seconds, two at a time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag.
 
 ============================== ====== ==================================================================
 case                           result figures
