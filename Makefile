@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install osdi cosim lint sizing loop model logic test pytest signoff plots pending corners clean
+.PHONY: all install osdi model-cosim cosim lint sizing loop model logic test pytest signoff plots pending corners clean
 
 all: install osdi cosim lint sizing loop model
 
@@ -17,11 +17,21 @@ build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	$(OPENVAF) $< -o $@
 
+# the logic with the model bench's register writes, for d_cosim through verilator;
+# vlnggen exits 0 even when verilator fails, so the library is checked
+model-cosim: build/model_cosim/ctrl_cosim.so
+
+build/model_cosim/ctrl_cosim.so: model/ctrl_cosim.v rtl/julock_ctrl.sv
+	rm -rf build/model_cosim && mkdir -p build/model_cosim
+	cd build/model_cosim && ngspice vlnggen -- -Wno-fatal --top-module ctrl_cosim \
+	  $(abspath model/ctrl_cosim.v rtl/julock_ctrl.sv) > vlnggen.log 2>&1
+	@test -f $@ || { tail -n 20 build/model_cosim/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
+# the logic in its bench harness, every run of the logic bench in one library
 COSIM_SOURCES := rtl/julock_ctrl.sv tb/julock_harness.sv tb/julock_cosim.v
 
 cosim: build/cosim/julock_cosim.so
 
-# vlnggen names the library after the first .v file and exits 0 even when verilator fails
 tb/julock_scripts.svh: tb/scripts.py
 	$(PYTHON) tb/scripts.py
 
@@ -51,18 +61,18 @@ loop: install osdi
 logic: install osdi cosim
 	$(SIGNOFF) sim signoff/julock.toml reset logic
 
-model: install osdi
+model: install osdi model-cosim
 	$(SIGNOFF) sim signoff/julock.toml model --corner tt
 
 corners: install
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
-test: osdi cosim lint pytest signoff pending
+test: osdi model-cosim cosim lint pytest signoff pending
 
 pytest: install osdi
 	$(PYTHON) -m pytest -q tests
 
-signoff: install osdi cosim
+signoff: install osdi model-cosim cosim
 	@set -e; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not pass"; exit 1; }; \

@@ -1,6 +1,6 @@
 import os
 import subprocess
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -21,11 +21,14 @@ BANDS = 8
 CODES = 16
 CURVE_POINTS = 7
 
-# every model run; the oscillator bounds the step to EDGE_STEP inside its output edges, so the
-# behavioural detector sees each fb edge within that time
+# the oscillator bounds the step to EDGE_STEP inside fb edges, so the behavioural detector
+# sees each fb edge within that time
 MAX_STEP = 100e-12
 EDGE_STEP = 5e-12
 EDGE = 100e-12
+
+# half-width of the lock point's line in the oscillator model (its lock_span)
+SPAN = 0.1
 
 PORTS = ("ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 fb fpre vdd vss").split()
 
@@ -79,10 +82,6 @@ class Blocks:
         return value
 
 
-# half-width of the lock point's line in the oscillator model (its lock_span)
-SPAN = 0.1
-
-
 def nominal(vdd=1.8):
     """The plan's typical values, for runs without the kit."""
     volts = np.linspace(0.5, 1.3, CURVE_POINTS)
@@ -114,10 +113,6 @@ def osdi_files(modules=MODULES):
     missing = [path.name for path in files if not path.is_file()]
     if missing:
         raise SimulationError(f"missing compiled model {', '.join(missing)} in {OSDI}: run make osdi")
-    sources = [ROOT / "model" / f"{module}.va" for module in modules]
-    stale = [path.name for path, source in zip(files, sources) if source.stat().st_mtime > path.stat().st_mtime]
-    if stale:
-        raise SimulationError(f"compiled model {', '.join(stale)} is older than its source: run make osdi")
     return files
 
 
@@ -439,6 +434,112 @@ def count_check(blocks, folder, name="model_counts"):
         found[m] = (count_between(edges, settle, COUNT_WINDOW), 16 * m,
                     count_between(edges, running, COUNT_WINDOW), 64 * program)
     return found
+
+
+
+LOGIC_OUTPUTS = ("en pre sel1 sel0 rst clr b2 b1 b0 d3 d2 d1 d0 p2 p1 p0 s1 s0 lock lol written").split()
+LOCK_WINDOW = 400e-12
+RESET_RELEASE = 100e-9
+
+
+def logic_deck(blocks, library):
+    """The event view closed by the logic in d_cosim, with its own register writes."""
+    vdd = blocks.vdd
+    digital = " ".join(f"d{name}" for name in LOGIC_OUTPUTS)
+    analog = " ".join(LOGIC_OUTPUTS[:-3])
+    lines = [f'.include "{EVENT}"', parameter_lines(blocks), f"vsupply vdd 0 {vdd:g}",
+             f"vref ref 0 pulse(0 {vdd:g} {PERIOD / 2:.6g} 200p 200p {PERIOD / 2 - 200e-12:.6g} {PERIOD:.6g})",
+             f"vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {vdd:g})",
+             "ain [ref rst_n fpre fb] [dref drst_n dfpre dfb] sense",
+             f".model sense adc_bridge (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)",
+             f"alogic [dref drst_n dfpre dfb] [{digital}] logic",
+             f'.model logic d_cosim (simulation="{library}" delay=10e-12)',
+             f"aout [{' '.join(f'd{name}' for name in LOGIC_OUTPUTS[:-3])}] [{analog}] drive",
+             f".model drive dac_bridge (out_low=0 out_high={vdd:g} t_rise={EDGE:g} t_fall={EDGE:g})",
+             instance(), f".ic v(xm.vctrl)={vdd / 2:g} v(xm.vc1)={vdd / 2:g}"]
+    return "\n".join(lines)
+
+
+def lock_run(blocks, library, folder, cycles, name="model_lock"):
+    """Cold start at 600 MHz and the write of M = 16, with the logic in d_cosim.
+
+    Returns the write time, the comparisons after it, the lock flag's events and the
+    logic's band and trim code at the end of the run.
+    """
+    library = Path(library)
+    if not library.is_file():
+        raise SimulationError(f"missing logic library {library}: run make cosim")
+    stop = cycles * PERIOD
+    events = ["xm.refd", "xm.fbd", "dlock", "dwritten", "db2", "db1", "db0", "dd3", "dd2", "dd1", "dd0"]
+    waves = run(name, logic_deck(blocks, library), ["v(xm.vctrl)"], stop, folder, events=events,
+                minutes=30, analysis=f".tran {MAX_STEP:g} {stop:.9g} 0 {MAX_STEP:g}")
+    found = waves["events"]
+    written = found["dwritten"]
+    rises = written[0][written[1] == 1]
+    if len(rises) == 0:
+        raise SimulationError(f"{name}: the logic never locked at 600 MHz, so M = 16 was never written")
+    refs = found["xm.refd"]
+    after = refs[0][(refs[0] > rises[0]) & (refs[1] == 1)]
+    if len(after) == 0:
+        raise SimulationError(f"{name}: no reference edge after the write")
+    write = float(after[0])
+    comparisons = edge_errors(found["xm.refd"], found["xm.fbd"], write)
+    band = _final_code(found, ["db0", "db1", "db2"])
+    code = _final_code(found, ["dd0", "dd1", "dd2", "dd3"])
+    return write, comparisons, found["dlock"], band, code, waves
+
+
+def _final_code(events, nodes):
+    levels = [int(events[node][1][-1]) for node in nodes]
+    if min(levels) < 0:
+        raise SimulationError(f"unknown level at the end of the run on {', '.join(nodes)}")
+    return sum(level << bit for bit, level in enumerate(levels))
+
+
+def edge_errors(ref, fb, start):
+    """Comparisons from digital edges: each reference edge after start with the nearest fb edge of its kind."""
+    found = []
+    for kind, level in (("rise", 1), ("fall", 0)):
+        references = _transitions(*ref, level)
+        feedback = _transitions(*fb, level)
+        references = references[references > start]
+        if len(feedback) == 0 or len(references) == 0:
+            continue
+        after = np.clip(np.searchsorted(feedback, references), 0, len(feedback) - 1)
+        before = np.clip(after - 1, 0, len(feedback) - 1)
+        late, early = feedback[after] - references, feedback[before] - references
+        errors = np.where(np.abs(early) <= np.abs(late), early, late)
+        found += [(kind, float(at), float(error)) for at, error in zip(references, errors)]
+    found.sort(key=lambda item: item[1])
+    return found
+
+
+def _transitions(times, levels, level):
+    times, levels = np.asarray(times), np.asarray(levels)
+    changed = np.concatenate(([False], levels[1:] != levels[:-1]))
+    return times[changed & (levels == level)]
+
+
+def lock_time(write, comparisons, lock, window=LOCK_WINDOW):
+    """Time from the write to the first comparison after which every comparison lies within
+    the window with the lock flag high, or None when lock does not hold to the end."""
+    if not comparisons:
+        raise ValueError("no comparisons after the write")
+    times = np.array([at for _, at, _ in comparisons])
+    errors = np.array([error for _, _, error in comparisons])
+    lock_times, lock_levels = np.asarray(lock[0]), np.asarray(lock[1])
+    flag = np.array([lock_levels[index] if index >= 0 else 0
+                     for index in np.searchsorted(lock_times, times, side="right") - 1])
+    good = (np.abs(errors) <= window) & (flag == 1)
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(good) - first < HELD:
+        return None
+    return float(times[first] - write)
+
+
+# comparisons that must follow the lock point in the run, so that lock is seen to hold
+HELD = 40
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ module pump(up, dn, d0, d1, d2, d3, vctrl, vdd, vss);
   inout vctrl, vdd, vss;
   electrical up, dn, d0, d1, d2, d3, vctrl, vdd, vss;
 
-  // current in A at each trim code; up and dn are levels from 0 to 1
+  // current in A at each trim code, with up and dn as levels from 0 to 1
   parameter real icp_0 = 4.24e-6; parameter real icp_1 = 4.505e-6; parameter real icp_2 = 4.77e-6;
   parameter real icp_3 = 5.035e-6; parameter real icp_4 = 5.3e-6; parameter real icp_5 = 5.565e-6;
   parameter real icp_6 = 5.83e-6; parameter real icp_7 = 6.095e-6; parameter real icp_8 = 6.36e-6;
