@@ -168,7 +168,7 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 762 CPU seconds, two at a time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag.
+From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 768 CPU seconds, two at a time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag.
 
 ============================== ====== ==================================================================
 case                           result figures
