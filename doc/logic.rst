@@ -66,7 +66,7 @@ The trim code is computed in acquire from the stored gain of the band in use:
 
     code = round(4.84 / g) - 16 = round(2478 / G) - 16
 
-The constant 4.84 is the design loop product Icp·Kvco/f = 2.1375 µA/V times VDD/3 over the unit current of 0.265 µA. At lock Kvco/N is g·f_ref·3/VDD, so the code does not depend on N, and the supply cancels because Icp scales as VDD/R and the taps as VDD. The rule is implemented by comparing G with the sixteen thresholds floor(4956/(2n - 1)) for n = 16 to 32, with no divider. Halves round up, and valid codes need G from 79 to 159 (g from 0.154 to 0.311).
+The constant 4.84 is the design loop product Icp·Kvco/f = 2.1375 µA/V times VDD/3 over the unit current of 0.265 µA. At lock Kvco/N is g·f_ref·3/VDD, so the code does not depend on N, and the supply cancels because Icp scales as VDD/R and the taps as VDD. The rule is implemented by comparing G with the seventeen thresholds floor(4956/(2n - 1)) for n = 16 to 32, with no divider. Halves round up, and valid codes need G from 79 to 159 (g from 0.154 to 0.311).
 
 Counting and lock
 -----------------
@@ -131,7 +131,7 @@ outputs ref (to the model), en, pre, sel1, sel0, rst, clr, b2, b1, b0, d3, d2, d
        p0, s1, s0, lock, written, finished, failed
 ====== ======================================================================================
 
-``written`` rises on the falling edge at which a script writes a new ratio for a timed lock, and the logic samples the write on the next rising edge, 20 ns later. Run 4 is the model bench's sequence: a cold start at 600 MHz, then a write of M = 16 timed to lock.
+``written`` rises on the falling edge at which a script writes a new ratio for a timed lock, and the logic samples the write on the next rising edge, 20 ns later. Run 4, which the logic bench does not run, is a cold start at 600 MHz followed by a write of M = 16 timed to lock, for lock-time runs of the model.
 
 The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 4 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 11) and band 7 at 0.2/V (g = 0.12, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
 
