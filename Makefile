@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install osdi model-cosim sizing loop model test pytest signoff plots pending corners clean
+.PHONY: all install osdi model-cosim cosim lint sizing loop model logic test pytest signoff plots pending corners clean
 
-all: install osdi sizing loop model
+all: install osdi cosim lint sizing loop model
 
 OPENVAF ?= openvaf
 VERILOG_A := $(wildcard model/*.va)
@@ -27,6 +27,25 @@ build/model_cosim/ctrl_cosim.so: model/ctrl_cosim.v rtl/julock_ctrl.sv
 	  $(abspath model/ctrl_cosim.v rtl/julock_ctrl.sv) > vlnggen.log 2>&1
 	@test -f $@ || { tail -n 20 build/model_cosim/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
 
+# the logic in its bench harness, every run of the logic bench in one library
+COSIM_SOURCES := rtl/julock_ctrl.sv tb/julock_harness.sv tb/julock_cosim.v
+
+cosim: build/cosim/julock_cosim.so
+
+tb/julock_scripts.svh: tb/scripts.py
+	$(PYTHON) tb/scripts.py
+
+build/cosim/julock_cosim.so: $(COSIM_SOURCES) tb/julock_scripts.svh
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style --top-module julock_cosim -I$(abspath tb) \
+	  $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f $@ || { tail -n 20 build/cosim/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
+lint:
+	verilator --lint-only -Wall rtl/julock_ctrl.sv
+	@mkdir -p build/synth
+	yosys -q -l build/synth/julock_ctrl.log -p "read_slang rtl/julock_ctrl.sv; synth -top julock_ctrl; check -assert"
+
 install: build/.installed
 
 build/.installed: requirements.txt
@@ -39,18 +58,21 @@ sizing: install
 loop: install osdi
 	$(SIGNOFF) sim signoff/julock.toml loop --corner tt
 
+logic: install osdi cosim
+	$(SIGNOFF) sim signoff/julock.toml reset logic
+
 model: install osdi model-cosim
 	$(SIGNOFF) sim signoff/julock.toml model --corner tt
 
 corners: install
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
-test: osdi model-cosim pytest signoff pending
+test: osdi model-cosim cosim lint pytest signoff pending
 
 pytest: install osdi
 	$(PYTHON) -m pytest -q tests
 
-signoff: install osdi model-cosim
+signoff: install osdi model-cosim cosim
 	@set -e; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not pass"; exit 1; }; \
