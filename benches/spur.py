@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from julock import measure, ring
+from julock import measure, ring, trim
 from julock.spice import SimulationError, corner, figure, run_bench, simulate, supply
 
 TARGET = 800e6
@@ -33,17 +33,6 @@ LEAST_OFFSET = -0.8e-9
 C1 = 40e-12
 C2 = 1.3e-12
 FIRST_OFFSETS = (100e-12, 300e-12)
-
-# design point of the trim: Icp = I_u (16 + code) with Icp Kvco held at 9.5 uA times 180 MHz/V
-DESIGN_ICP_KVCO = 9.5e-6 * 180e6
-UNIT_CURRENT = 9.5e-6 / (16 + 7.2)
-CODES = 16
-
-
-def trim_code(kvco):
-    code = int(round(DESIGN_ICP_KVCO / kvco / UNIT_CURRENT - 16))
-    return min(max(code, 0), CODES - 1)
-
 
 def clock(delay, edge, periods):
     volts = supply()
@@ -120,7 +109,7 @@ def main():
     band = ring.band_for(TARGET)
     vlock = ring.tune(band, TARGET, steps=2)
     kvco = ring.kvco(band, vlock)
-    code = trim_code(kvco)
+    code = trim.code_from_kvco(kvco, TARGET, volts)[1]
 
     # secant on the vc1 drift, a fixed number of steps
     points = []
