@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from julock.spice import SimulationError, corner, environment_file, figure, run_bench, simulate, supply
+from julock.spice import SimulationError, child_cpu, corner, environment_file, figure, run_bench, simulate, supply
 
 CODES = 16
 MARGIN = 0.5
@@ -181,6 +181,7 @@ def main():
     figure("charge_fc_low", charge["lo"] * 1e15)
     figure("charge_fc_high", charge["hi"] * 1e15)
     figure("icp_r_over_vdd", code7 * resistance / vdd)
+    print(f"ngspice cpu time {child_cpu():.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from julock import measure, ring  # noqa: E402
+from julock import measure, ring, tuning  # noqa: E402
 from julock.spice import child_cpu, corner, figure, run_bench, supply  # noqa: E402
 
 POINTS_PER_BAND = 7
@@ -53,6 +53,18 @@ def main():
         slope = (table[band][centre + 1] - table[band][centre - 1]) / (volts[centre + 1] - volts[centre - 1])
         figure(f"kvco{band}_mhz_per_v", slope / 1e6)
     figure("top_mhz", found[-1] / 1e6)
+
+    # trim code at every lock point from 600 to 800 MHz
+    locks = tuning.lock_points(volts, table, supply())
+    codes = [point["code"] for point in locks]
+    loop_band = tuning.loop_band(volts, table, supply(), 2 * tuning.TOP_RATIO * tuning.REFERENCE)
+    for point in locks:
+        print(f"M {point['ratio']} band {point['band']}: vctrl {point['vctrl']:.3f} V, "
+              f"kvco {point['kvco'] / 1e6:.1f} MHz/V, g {point['gain']:.4f}, code {point['code']}")
+    figure("trim_margin", tuning.margin(locks))
+    figure("trim_code_800", tuning.code_at(locks, loop_band, tuning.TOP_RATIO))
+    figure("trim_code_low", min(codes))
+    figure("trim_code_high", max(codes))
 
     # ring and v-to-i power at mid-range of band 3, the band nearest 700 MHz at typical
     index = points.index((3, float(volts[centre])))
