@@ -2,13 +2,13 @@ import math
 
 # Icp Kvco / f held by the trim, in A/V
 DESIGN_PRODUCT = 2.1375e-6
-UNIT_CURRENT = 0.265e-6
+UNIT_CURRENT = 0.30e-6
 NOMINAL_VDD = 1.8
 FIXED_UNITS = 16
 CODES = 16
 
-# DESIGN_PRODUCT * NOMINAL_VDD / (3 * UNIT_CURRENT), rounded as the logic holds it
-GAIN_CONSTANT = 4.84
+# DESIGN_PRODUCT * NOMINAL_VDD / (3 * UNIT_CURRENT)
+GAIN_CONSTANT = 4.275
 
 
 def _positive(value, name):

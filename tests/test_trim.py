@@ -10,36 +10,39 @@ def test_constant_follows_the_design_product():
     assert trim.GAIN_CONSTANT == pytest.approx(exact, rel=1e-3)
 
 
-def test_nominal_gain_gives_code_7():
-    assert trim.code(0.20625) == (7, 7)
-    assert trim.exact_code(0.20625) == pytest.approx(4.84 / 0.20625 - 16)
+def test_nominal_gain_gives_code_5():
+    # 290 MHz/V at 800 MHz and 1.8 V: 4.275 / 0.2175 = 19.66
+    assert trim.code(0.2175) == (4, 4)
+    assert trim.code(0.2) == (5, 5)
+    assert trim.exact_code(0.2) == pytest.approx(4.275 / 0.2 - 16)
 
 
 def test_factor_of_two_in_gain_moves_the_code_far():
-    assert trim.code(0.20625 / 2) == (31, 15)
-    assert trim.code(0.20625 * 2) == (-4, 0)
+    assert trim.code(0.2 / 2) == (27, 15)
+    assert trim.code(0.2 * 2) == (-5, 0)
 
 
 def test_clipping_at_both_ends():
-    assert trim.code(4.84 / 40) == (24, 15)
-    assert trim.code(4.84 / 12) == (-4, 0)
-    assert trim.code(4.84 / 16) == (0, 0)
-    assert trim.code(4.84 / 31) == (15, 15)
+    assert trim.code(4.275 / 40) == (24, 15)
+    assert trim.code(4.275 / 12) == (-4, 0)
+    assert trim.code(4.275 / 16) == (0, 0)
+    assert trim.code(4.275 / 31) == (15, 15)
 
 
 def test_half_rounds_up():
-    assert trim.code(4.84 / 23.5) == (8, 8)
-    assert trim.code(4.84 / 22.5) == (7, 7)
+    assert trim.code(4.275 / 23.5) == (8, 8)
+    assert trim.code(4.275 / 22.5) == (7, 7)
 
 
 def test_code_from_kvco():
-    # 275 MHz/V at 800 MHz and 1.8 V
-    gain = 275e6 / 800e6 * 1.8 / 3
-    assert trim.normalised_gain(275e6, 800e6, 1.8) == pytest.approx(0.20625)
-    assert trim.code_from_kvco(275e6, 800e6, 1.8) == trim.code(gain) == (7, 7)
+    # 250 MHz/V at 750 MHz and 1.8 V is g = 0.2, code 5
+    assert trim.normalised_gain(250e6, 750e6, 1.8) == pytest.approx(0.2)
+    assert trim.code_from_kvco(250e6, 750e6, 1.8) == (5, 5)
+    # the supply enters as VDD/3 of the taps
+    assert trim.normalised_gain(250e6, 750e6, 1.71) == pytest.approx(0.19)
     # half the gain, or twice the frequency, moves the code up
-    assert trim.code_from_kvco(137.5e6, 800e6, 1.8)[0] == 31
-    assert trim.code_from_kvco(275e6, 1600e6, 1.8)[0] == 31
+    assert trim.code_from_kvco(125e6, 750e6, 1.8)[0] == 27
+    assert trim.code_from_kvco(250e6, 1500e6, 1.8)[0] == 27
 
 
 @pytest.mark.parametrize("gain", [0, -0.2, math.nan, math.inf, None, "abc"])
@@ -56,7 +59,7 @@ def test_garbled_kvco_raises(arguments):
 
 
 def test_pump_current():
-    assert trim.pump_current(7) == pytest.approx(23 * 0.265e-6)
+    assert trim.pump_current(4) == pytest.approx(20 * 0.30e-6)
     assert trim.pump_current(0, unit=1.0) == 16
     for bad in (-1, 16, 2.5):
         with pytest.raises(ValueError):

@@ -34,16 +34,17 @@ def test_target_outside_the_band_is_none():
 
 
 def test_known_slope_gives_known_code():
-    # 275 MHz/V at 800 MHz and 1.8 V is g = 0.20625, code 7
-    table = {5: straight(800e6, 275e6)}
-    points = tuning.lock_points(VOLTS, table, 1.8, ratios=[16])
+    # 250 MHz/V at 750 MHz and 1.8 V is g = 0.2, code 5
+    table = {4: straight(750e6, 250e6)}
+    points = tuning.lock_points(VOLTS, table, 1.8, ratios=[15])
     assert len(points) == 1
-    assert points[0]["gain"] == pytest.approx(0.20625)
-    assert points[0]["code"] == 7
+    assert points[0]["gain"] == pytest.approx(0.2)
+    assert points[0]["code"] == 5
+    assert tuning.margin(points) == 5
     # half the slope moves the code past the top
-    points = tuning.lock_points(VOLTS, {5: straight(800e6, 137.5e6)}, 1.8, ratios=[16])
-    assert points[0]["code"] == 31
-    assert tuning.margin(points) == -16
+    points = tuning.lock_points(VOLTS, {4: straight(750e6, 125e6)}, 1.8, ratios=[15])
+    assert points[0]["code"] == 27
+    assert tuning.margin(points) == -12
 
 
 def test_every_band_that_holds_a_ratio_counts():
@@ -80,8 +81,10 @@ def test_loop_band_is_nearest_at_half_supply():
 
 
 def test_code_at_a_missing_band_fails():
-    points = tuning.lock_points(VOLTS, {5: straight(800e6, 275e6)}, 1.8, ratios=[16])
-    assert tuning.code_at(points, 5, 16) == 7
+    points = tuning.lock_points(VOLTS, {4: straight(750e6, 250e6)}, 1.8, ratios=[15])
+    assert tuning.code_at(points, 4, 15) == 5
+    with pytest.raises(ValueError):
+        tuning.code_at(points, 5, 15)
     with pytest.raises(ValueError):
         tuning.code_at(points, 4, 16)
 
