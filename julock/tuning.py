@@ -23,8 +23,8 @@ def lock_point(volts, hertz, target, where="band"):
     """Control voltage and local gain in Hz/V where a band's curve meets target, or None.
 
     A parabola through the two points either side of the target and the next point nearer
-    to it gives both, because a straight chord between points 0.13 V apart reads the local
-    gain several percent off where the curve bends.
+    to it gives both. The straight chord between two points 0.13 V apart read the ring's
+    local gain up to 6% off near the bottom of the range, where the curve bends most.
     """
     volts, hertz = _curve(volts, hertz, where)
     if not hertz[0] <= target <= hertz[-1]:
