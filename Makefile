@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install sizing loop test pytest signoff plots pending corners clean
+.PHONY: all install sizing loop test pytest signoff plots pending corners crossings clean
 
 all: install sizing loop
 
@@ -21,6 +21,14 @@ loop: install
 
 corners: install
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
+
+# block benches at the crossed corners, outside sign-off
+CROSSED := ring buf spur pfd div pump
+
+crossings: install
+	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ss --at temp=-40 -j 2 --out build/crossings/ss_cold
+	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ff --at temp=125 --at vdd=1.71 -j 2 --out build/crossings/ff_hot
+	$(SIGNOFF) sim crossings/julock_rc.toml $(CROSSED) --corner ss,ff -j 2 --out build/crossings/rc
 
 test: pytest signoff pending
 
