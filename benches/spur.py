@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from julock import measure, ring, trim
-from julock.spice import SimulationError, corner, figure, run_bench, simulate, supply
+from julock.spice import SimulationError, child_cpu, corner, figure, run_bench, simulate, supply
 
 TARGET = 800e6
 REFERENCE = 25e6
@@ -146,6 +146,7 @@ def main():
     figure("spur50_dbc", measure.spur_dbc(kvco, ripple50, 2 * REFERENCE))
     figure("static_offset_ps", static_offset * 1e12)
     figure("kvco_mhz_per_v", kvco / 1e6)
+    print(f"ngspice cpu time {child_cpu():.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
