@@ -34,6 +34,10 @@ C1 = 40e-12
 C2 = 1.3e-12
 FIRST_OFFSETS = (100e-12, 300e-12)
 
+# a stuck detector or pump leaves vctrl still, which reads as a clean spur, so the drift must
+# follow the first two offsets at half or more of 2 Icp / (T (C1 + C2)) at the nominal unit current
+LEAST_RESPONSE = 0.5
+
 def clock(delay, edge, periods):
     volts = supply()
     points = ["0 0"]
@@ -102,6 +106,23 @@ def drift(waves, start, stop):
     return float(np.polyfit(time[inside] - start, held[inside], 1)[0])
 
 
+def check_response(first, second, current):
+    """Raise unless the vc1 drift rises with the feedback offset as the pump current sets.
+
+    first and second are (offset in s, drift in V/s); current is Icp in A.
+    """
+    (x0, y0), (x1, y1) = first, second
+    if x1 == x0:
+        raise SimulationError("the first two feedback offsets are equal")
+    slope = (y1 - y0) / (x1 - x0)
+    expected = 2 * current / (PERIOD * (C1 + C2))
+    if not slope >= LEAST_RESPONSE * expected:
+        raise SimulationError(f"the vc1 drift moves {slope:.3g} V/s per second of feedback offset, "
+                              f"against {expected:.3g} for {current * 1e6:.2f} uA: the detector or pump "
+                              f"does not respond")
+    return slope / expected
+
+
 def main():
     corner()
     volts = supply()
@@ -116,6 +137,7 @@ def main():
     for index, offset in enumerate(FIRST_OFFSETS):
         waves, start, stop = run(f"spur_offset{index}", offset, code, vlock)
         points.append((offset, drift(waves, start, stop), waves))
+    response = check_response(points[0][:2], points[1][:2], trim.pump_current(code))
     for index in range(SECANT_STEPS):
         (x0, y0, _), (x1, y1, _) = points[-2], points[-1]
         if y1 == y0:
@@ -138,9 +160,10 @@ def main():
     ripple50 = measure.tone_amplitude(time, waves["v(vctrl)"], 2 * REFERENCE, start, stop)
 
     for point in points:
-        print(f"fb source offset {point[0] * 1e12:.1f} ps: vc1 drift {point[1] * 1e-6:.4g} mV/us")
-    print(f"band {band}, lock vctrl {vlock:.4f} V, kvco {kvco / 1e6:.1f} MHz/V, trim code {code}")
-    print(f"residual vc1 drift {slope * 1e-6:.3g} mV/us, ripple {ripple25 * 1e3:.4g} mV at 25 MHz, "
+        print(f"fb source offset {point[0] * 1e12:.1f} ps: vc1 drift {point[1] * 1e-3:.4g} mV/us")
+    print(f"band {band}, lock vctrl {vlock:.4f} V, kvco {kvco / 1e6:.1f} MHz/V, trim code {code}, "
+          f"drift response {response:.2f} of nominal")
+    print(f"residual vc1 drift {slope * 1e-3:.3g} mV/us, ripple {ripple25 * 1e3:.4g} mV at 25 MHz, "
           f"{ripple50 * 1e3:.4g} mV at 50 MHz")
     figure("spur25_dbc", measure.spur_dbc(kvco, ripple25, REFERENCE))
     figure("spur50_dbc", measure.spur_dbc(kvco, ripple50, 2 * REFERENCE))

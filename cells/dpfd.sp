@@ -19,7 +19,7 @@ xmru5 ru_b ref ru_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmru6 ru_s2 ru_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with the clock device
 xmruai1 ru_an ru_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
 xmruai2 ru_an ru_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
-xmruak1 ru_a ru_an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
+xmruak1 ru_a ru_an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, 3 um long so the two series arming pmos win at ss, -40 c
 xmruak2 ru_a ru_an vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
 xmrubi1 ru_bn ru_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
 xmrubi2 ru_bn ru_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
@@ -35,7 +35,7 @@ xmrd5 rd_b fb rd_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xmrd6 rd_s2 rd_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with the clock device
 xmrdai1 rd_an rd_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
 xmrdai2 rd_an rd_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
-xmrdak1 rd_a rd_an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
+xmrdak1 rd_a rd_an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, 3 um long so the two series arming pmos win at ss, -40 c
 xmrdak2 rd_a rd_an vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
 xmrdbi1 rd_bn rd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
 xmrdbi2 rd_bn rd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
@@ -61,7 +61,7 @@ xmfu5 fu_b refb fu_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xmfu6 fu_s2 fu_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with the clock device
 xmfuai1 fu_an fu_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
 xmfuai2 fu_an fu_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
-xmfuak1 fu_a fu_an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
+xmfuak1 fu_a fu_an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, 3 um long so the two series arming pmos win at ss, -40 c
 xmfuak2 fu_a fu_an vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
 xmfubi1 fu_bn fu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
 xmfubi2 fu_bn fu_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
@@ -77,7 +77,7 @@ xmfd5 fd_b fbb fd_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmfd6 fd_s2 fd_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with the clock device
 xmfdai1 fd_an fd_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
 xmfdai2 fd_an fd_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
-xmfdak1 fd_a fd_an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
+xmfdak1 fd_a fd_an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, 3 um long so the two series arming pmos win at ss, -40 c
 xmfdak2 fd_a fd_an vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
 xmfdbi1 fd_bn fd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
 xmfdbi2 fd_bn fd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
