@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from julock import measure
+from julock import measure, trim
 from julock.spice import ERROR, SimulationError
 from julock.wave import WaveformError, read_wrdata
 
@@ -87,7 +87,7 @@ def nominal(vdd=1.8):
     volts = np.linspace(0.5, 1.3, CURVE_POINTS)
     curves = tuple(tuple(float((1050e6 + 420e6 * (v - 0.9)) / 1.11 ** (7 - band)) for v in volts) for band in range(BANDS))
     return Blocks(vdd=vdd, vlow=0.5, vhigh=1.3, curves=curves, lock_band=-1, lock_v=0.9, lock_f=800e6, lock_k=240e6,
-                  icp=tuple(0.265e-6 * (16 + code) for code in range(CODES)), r=43e3, c1=40e-12, c2=1.3e-12,
+                  icp=tuple(trim.pump_current(code) for code in range(CODES)), r=43e3, c1=40e-12, c2=1.3e-12,
                   cvco=30e-15, treset=250e-12, tdiv=150e-12, tpre=150e-12)
 
 

@@ -40,9 +40,10 @@ module julock_ctrl #(
     localparam logic [1:0] TAP_MID = 2'b01;
     localparam logic [1:0] TAP_HIGH = 2'b10;
 
-    // the stored gain G = round(512 g) gives code round(2478 / G) - 16, and round(2478 / G)
-    // reaches u while G <= 4956 / (2u - 1); comparisons stand in for a divider
-    localparam int GAIN_RANGE = 4956;
+    // the stored gain G = round(512 g) gives code round(2188.8 / G) - 16 (4.275 times 512, the
+    // trim rule of julock/trim.py), and round(2188.8 / G) reaches u while G <= 4377.6 / (2u - 1);
+    // comparisons stand in for a divider, and 4378 gives the same thresholds for u = 16 to 32
+    localparam int GAIN_RANGE = 4378;
 
     function automatic logic [7:0] gain_limit(input int units);
         return 8'(GAIN_RANGE / (2 * units - 1));

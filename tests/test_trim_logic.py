@@ -3,13 +3,15 @@ import re
 import subprocess
 from pathlib import Path
 
+from julock.trim import GAIN_CONSTANT
+
 ROOT = Path(__file__).resolve().parent.parent
 LINE = re.compile(r"^gain (\d+) code (\d+) usable ([01])$")
 
 
 def rule(gain):
     """Unclipped code of the trim rule on a stored gain G = 512 g, halves rounded up."""
-    return math.floor(4.84 * 512 / gain + 0.5) - 16
+    return math.floor(GAIN_CONSTANT * 512 / gain + 0.5) - 16
 
 
 def logic_table(tmp_path):
@@ -35,8 +37,8 @@ def test_logic_trim_matches_the_rule(tmp_path):
 
 
 def test_known_points_of_the_rule():
-    # g = 0.24 (G = 123) gives round(20.15) - 16 = 4, g = 0.18 (G = 92) gives 11
-    assert rule(123) == 4
-    assert rule(92) == 11
-    assert rule(79) == 15 and rule(78) == 16
-    assert rule(159) == 0 and rule(160) == -1
+    # g = 0.24 (G = 123) gives round(17.8) - 16 = 2, g = 0.18 (G = 92) gives 8
+    assert rule(123) == 2
+    assert rule(92) == 8
+    assert rule(70) == 15 and rule(69) == 16
+    assert rule(141) == 0 and rule(142) == -1
