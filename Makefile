@@ -40,6 +40,7 @@ pending:
 plots: install
 	$(PYTHON) doc/plot_tuning.py build/signoff/julock.sim.ring/spec/ring/tt/tuning.csv doc/tuning_tt.png
 	$(PYTHON) doc/plot_lock.py build/signoff/julock.sim.loop/spec/loop/tt doc/lock_tt.png
+	$(PYTHON) doc/plot_noise.py build/signoff/julock.sim.noise/spec/noise/tt/phase_noise.csv --output doc/phase_noise_tt.png
 
 clean:
 	rm -rf build

@@ -5,9 +5,11 @@ from julock.spice import SimulationError, simulate, supply
 
 BANDS = range(8)
 
-# each point of a sweep is one window: the ring settles, then whole cycles are counted
-SETTLE = 3e-9
-WINDOW = 8e-9
+# each point of a sweep is one window: the ring settles, then whole cycles are counted.
+# the ring's frequency settles with a time constant of about 1.5 ns at ss after a step of vctrl
+# or band, so counting starts 8 ns after the step, where it reads within 0.02% of a long run
+SETTLE = 8e-9
+WINDOW = 13e-9
 # the bias cell starts up during this lead-in, which holds the first point's settings
 LEAD = 10e-9
 EDGE = 0.2e-9

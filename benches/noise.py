@@ -1,0 +1,561 @@
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from julock import measure, noise, ring, trim
+from julock.spice import ERROR, SimulationError, child_cpu, corner, environment_file, figure, run_bench, supply
+from julock.wave import read_wrdata
+from model.loop import CORNERS, Loop
+
+BENCHES = Path(__file__).resolve().parent
+TARGET = 800e6
+REFERENCE = 25e6
+COMPARISONS = 2
+DIVIDE = 32
+BAND_LOW, BAND_HIGH = 10e3, 100e6
+OFFSETS = np.logspace(4, 8, 161)
+PARALLEL = 2
+
+# filter at the typical corner; the corners scale it as the loop model does
+RESISTOR = 43e3
+C1 = 40e-12
+C2 = 1.3e-12
+
+# kicks: 200 steps a cycle, triangles two steps wide, eight cycles apart
+STEPS_PER_CYCLE = 200
+CHARGE = 5e-15
+LINEARITY_CHARGE = 10e-15
+SPACING = 8
+SKIP = 3
+FIRST_KICK = 25e-9
+RING_KICKS = 30
+TAIL_KICKS = 20
+LINEARITY_PHASES = (0.1, 0.35, 0.6, 0.85)
+SYMMETRY_PHASES = (0.05, 0.22, 0.38, 0.55, 0.72, 0.88)
+
+BIAS_POINTS = 24
+RING_NODES = {"p1": "xvco.p1", "n1": "xvco.n1", "p2": "xvco.p2", "n2": "xvco.n2",
+              "p3": "xvco.p3", "n3": "xvco.n3", "outp": "ring_p", "outn": "ring_n"}
+TAILS = {f"tail{stage}": f"xvco.tail{stage}" for stage in range(1, 5)}
+STAGE_OUTPUTS = {1: "p1", 2: "p2", 3: "p3", 4: "outp"}
+RING_DEVICE = re.compile(r"^m\.xvco\.(xm(?:t|a|b|la|lb)[1-4])\.", re.I)
+
+# edge paths: (held input, output) of each gate in the stage deck, and the output in the edge deck
+REFBUF_STAGES = [("ref_in", "xrefbuf.n1", "xrefbuf.n1"), ("xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n2"),
+                 ("xrefbuf.n2", "xrefbuf.n3", "xrefbuf.n3"), ("xrefbuf.n3", "ref", "ref")]
+DIVIDER_STAGES = [("xdiv.xtg.s", "xdiv.fbq", "xdiv.fbq"), ("xdiv.fbq", "xdiv.fbb", "xdiv.fbb"),
+                  ("xdiv.fbb", "fb", "div_fb")]
+
+
+def deck(name, values=None, lines=None):
+    """A bench deck from benches/ with its parameters and some element lines replaced."""
+    path = BENCHES / name
+    if not path.is_file():
+        raise SimulationError(f"missing deck {path}")
+    text = path.read_text()
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
+    text, found = re.subn(r"^\.include header\.spice$", f'.include "{header}"', text, flags=re.M)
+    text, other = re.subn(r"^\.include cells\.spice$", f'.include "{netlist}"', text, flags=re.M)
+    if found != 1 or other != 1:
+        raise SimulationError(f"{name} does not include header.spice and cells.spice once each")
+    for key, value in (values or {}).items():
+        text, count = re.subn(rf"^(\.param\b.*?\s{key}=)(\S+)", lambda match: match.group(1) + _number(value),
+                              text, flags=re.M)
+        if count != 1:
+            raise SimulationError(f"{name} has no parameter {key}")
+    for prefix, new in (lines or {}).items():
+        pattern = re.compile(rf"^{re.escape(prefix)}.*$\n?", re.M)
+        match = pattern.search(text)
+        if not match:
+            raise SimulationError(f"{name} has no line starting {prefix!r}")
+        text = text[:match.start()] + "".join(line + "\n" for line in new) + pattern.sub("", text[match.end():])
+    return text
+
+
+def _number(value):
+    return value if isinstance(value, str) else f"{float(value):.9g}"
+
+
+def start(folder, name, text):
+    """Write a deck into its own folder and start ngspice on it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = (folder / f"{name}.log").open("w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return process, folder, name, log
+
+
+def finish(job, outputs):
+    process, folder, name, log = job
+    process.wait()
+    log.close()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    found = ERROR.search(text)
+    if process.returncode != 0 or found:
+        reason = found.group(0) if found else f"exit {process.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / name}.log")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"{name}: ngspice wrote no {output}; see {folder / name}.log")
+    return folder
+
+
+def run_all(jobs):
+    """Run (folder, name, text, outputs) decks, PARALLEL at a time, and return their folders."""
+    running, folders = [], []
+    for folder, name, text, outputs in jobs:
+        if len(running) == PARALLEL:
+            folders.append(finish(*running.pop(0)))
+        running.append((start(folder, name, text), outputs))
+    while running:
+        folders.append(finish(*running.pop(0)))
+    return folders
+
+
+def single_plot(path):
+    plots = noise.read_raw(path)
+    if len(plots) != 1:
+        raise SimulationError(f"{path}: {len(plots)} plots, one expected")
+    return plots[0][1]
+
+
+def spectrum(vectors, name="onoise_spectrum"):
+    if name not in vectors or "frequency" not in vectors:
+        raise SimulationError(f"noise plot has no {name}")
+    return np.real(vectors["frequency"]), np.abs(vectors[name]) ** 2
+
+
+def on_offsets(frequency, density):
+    """A density from .noise frequencies onto the offsets, log-log."""
+    if frequency[0] > OFFSETS[0] or frequency[-1] < OFFSETS[-1]:
+        raise SimulationError("the noise sweep does not span the offsets")
+    return np.exp(np.interp(np.log(OFFSETS), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+
+
+# lock point and trim
+
+def lock_point():
+    band = ring.band_for(TARGET)
+    vctrl = ring.tune(band, TARGET)
+    gain = ring.kvco(band, vctrl)
+    _, code = trim.code_from_kvco(gain, TARGET, supply())
+    return band, vctrl, gain, code
+
+
+def band_levels(band):
+    volts = supply()
+    return {f"b{bit}": volts * ((band >> bit) & 1) for bit in range(3)}
+
+
+# impulse sensitivity
+
+def kick_source(name, node, kicks, step):
+    points = ["0 0"]
+    for time, charge in kicks:
+        peak = charge / step
+        points += [f"{time - step:.12g} 0", f"{time:.12g} {peak:.6g}", f"{time + step:.12g} 0"]
+    return f"{name} 0 {node} pwl({' '.join(points)})"
+
+
+def kick_plan():
+    period = 1 / TARGET
+    schedule = [("p1", phase / RING_KICKS, CHARGE) for phase in range(RING_KICKS)]
+    schedule += [("p1", phase, LINEARITY_CHARGE) for phase in LINEARITY_PHASES]
+    schedule += [("n3", phase, CHARGE) for phase in SYMMETRY_PHASES]
+    ring_run = [(node, FIRST_KICK + (index * SPACING + phase) * period, charge)
+                for index, (node, phase, charge) in enumerate(schedule)]
+    tail_run = [("tail1", FIRST_KICK + (index * SPACING + index / TAIL_KICKS) * period, CHARGE)
+                for index in range(TAIL_KICKS)]
+    return ring_run, tail_run
+
+
+def kick_deck(band, vctrl, kicks):
+    step = 1 / TARGET / STEPS_PER_CYCLE
+    stop = kicks[-1][1] + (SPACING + 2) / TARGET
+    sources = []
+    for node in ("p1", "n3", "tail1"):
+        chosen = [(time, charge) for name, time, charge in kicks if name == node]
+        target = RING_NODES.get(node) or TAILS[node]
+        sources.append(kick_source(f"ikick_{node}", target, chosen, step) if chosen else f"* no kick on {node}")
+    values = {"vdd": supply(), "vctrl": vctrl, "step": step, "stop": stop} | band_levels(band)
+    return deck("noise_kick.sp", values, {"ikick_": sources})
+
+
+def kick_response(waves, kicks):
+    time = waves["time"]
+    difference = waves["v(ring_p)"] - waves["v(ring_n)"]
+    rises = measure.crossings(time, difference, 0.0, "rise")
+    rises = rises[rises > FIRST_KICK - 12 / TARGET]
+    phases, shifts, period = noise.kick_shifts(rises, [time for _, time, _ in kicks], skip=SKIP)
+    charges = np.array([charge for _, _, charge in kicks])
+    return phases, noise.isf(shifts, period, 1.0) / charges, period
+
+
+def node_delays(waves, period):
+    """Delay of each ring node's waveform behind the reference crossing, in cycles, before the first kick."""
+    time = waves["time"]
+    window = (time > FIRST_KICK - 10 * period) & (time < FIRST_KICK - period)
+    reference = measure.crossings(time[window], (waves["v(ring_p)"] - waves["v(ring_n)"])[window], 0.0, "rise")
+    if reference.size < 3:
+        raise SimulationError("the ring gives under three cycles before the first kick")
+    delays = {}
+    for name, node in RING_NODES.items():
+        values = waves[f"v({node})"][window]
+        rises = measure.crossings(time[window], values, 0.5 * (values.max() + values.min()), "rise")
+        if rises.size == 0:
+            raise SimulationError(f"ring node {name} does not swing")
+        delays[name] = float(np.mod((rises[0] - reference[0]) / period, 1.0))
+    return reference, delays
+
+
+def bias_points(waves, reference, period):
+    """Held node voltages at BIAS_POINTS phases of the last whole cycle before the first kick."""
+    time = waves["time"]
+    origin = reference[-2]
+    points = []
+    for index in range(BIAS_POINTS):
+        at = origin + index / BIAS_POINTS * period
+        points.append({name: float(np.interp(at, time, waves[f"v({node})"]))
+                       for name, node in (RING_NODES | TAILS).items()})
+    return points
+
+
+# ring device noise at the bias points
+
+def ring_noise_jobs(band, vctrl, points):
+    jobs = []
+    base = environment_file("SIGNOFF_DIR")
+    for index, point in enumerate(points):
+        values = {"vdd": supply(), "vctrl": vctrl} | band_levels(band) | {f"v_{name}": value for name, value in point.items()}
+        jobs.append((base / f"ring_noise_{index:02d}", "noise_ring", deck("noise_ring.sp", values),
+                     ["ring_nodes.raw", "ring_tails.raw", "ring_vbn.raw"]))
+    return jobs
+
+
+def device_table(folders):
+    """Thermal density (A^2/Hz) and flicker on the offsets of every ring device at every bias point,
+    and the control-referred densities (V^2/Hz) of the tail mirror and of the rest of the V-to-I."""
+    thermal, flicker = {}, {}
+    mirror, rest = [], []
+    for folder in folders:
+        for raw, kinds in (("ring_nodes.raw", ("a", "b", "la", "lb")), ("ring_tails.raw", ("t",))):
+            vectors = single_plot(folder / raw)
+            frequency = np.real(vectors["frequency"])
+            white_at = int(np.argmin(np.abs(frequency - 10e6)))
+            for device, (white, slow) in noise.device_noise(vectors, "m.xvco.").items():
+                match = RING_DEVICE.match(device + ".")
+                if not match or re.sub(r"^xm|[1-4]$", "", match.group(1).lower()) not in kinds:
+                    continue
+                name = match.group(1).lower()
+                thermal.setdefault(name, []).append(float(white[white_at]))
+                flicker.setdefault(name, []).append(on_offsets(frequency, slow))
+
+        vectors = single_plot(folder / "ring_vbn.raw")
+        frequency, output = spectrum(vectors)
+        _, referred = spectrum(vectors, "inoise_spectrum")
+        gain = output / referred
+        parts = noise.device_noise(vectors, "m.xvco.xmbn.")
+        if len(parts) != 1:
+            raise SimulationError("the vco cell has no single tail mirror reference xmbn")
+        (white, slow), = parts.values()
+        mirror_density = (white + slow) / gain
+        mirror.append(on_offsets(frequency, mirror_density))
+        rest.append(on_offsets(frequency, np.maximum(referred - mirror_density, 0.0)))
+    expected = 4 * 5
+    if len(thermal) != expected:
+        raise SimulationError(f"{len(thermal)} ring devices found in the noise plots, {expected} expected")
+    return ({name: np.array(values) for name, values in thermal.items()},
+            {name: np.array(values) for name, values in flicker.items()},
+            np.mean(mirror, axis=0), np.mean(rest, axis=0))
+
+
+def ring_devices():
+    """Drain and source node of every ring device, from the vco subcircuit of the netlist."""
+    text = environment_file("SIGNOFF_NETLIST").read_text()
+    body = re.search(r"^\.subckt\s+vco\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise SimulationError("the netlist has no vco subcircuit")
+    devices = {}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if fields and re.fullmatch(r"xm(t|a|b|la|lb)[1-4]", fields[0].lower()):
+            devices[fields[0].lower()] = (fields[1].lower(), fields[3].lower())
+    if len(devices) != 20:
+        raise SimulationError(f"{len(devices)} ring devices in the vco subcircuit, 20 expected")
+    return devices
+
+
+def node_isf(node, phases, ring_isf, tail_isf, delays):
+    """ISF of any ring node (rad/C) at phases, from p1's and tail1's by the ring's symmetry."""
+    if node in ("vdd", "vss", "0"):
+        return np.zeros_like(phases)
+    if node in RING_NODES:
+        return noise.periodic_interp(*ring_isf, phases - (delays[node] - delays["p1"]))
+    if node.startswith("tail"):
+        stage = int(node[-1])
+        shift = delays[STAGE_OUTPUTS[stage]] - delays[STAGE_OUTPUTS[1]]
+        return noise.periodic_interp(*tail_isf, phases - shift)
+    raise SimulationError(f"ring device on an unexpected node {node}")
+
+
+# pump, filter and edge paths
+
+def pump_density(vctrl, code, share):
+    bits = {f"d{bit}": supply() * ((code >> bit) & 1) for bit in range(4)}
+    folder = environment_file("SIGNOFF_DIR") / "pump_noise"
+    run_all([(folder, "noise_pump", deck("noise_pump.sp", {"vdd": supply(), "vctrl": vctrl} | bits),
+              ["pump_op.raw", "pump_noise.raw"])])
+    operating = single_plot(folder / "pump_op.raw")
+    if "i(vicp)" not in operating:
+        raise SimulationError("the pump deck gives no reference current i(vicp)")
+    reference = abs(float(np.real(operating["i(vicp)"][0])))
+    vectors = single_plot(folder / "pump_noise.raw")
+    frequency = np.real(vectors["frequency"])
+    white = np.zeros_like(frequency)
+    slow = np.zeros_like(frequency)
+    for device, (thermal, flicker) in noise.device_noise(vectors, "m.").items():
+        white, slow = white + thermal, slow + flicker
+    _, total = spectrum(vectors)
+    other = np.maximum(total - white - slow, 0.0)
+
+    # a gated source: white noise scales with the on-time share, slow noise with its square
+    density = share * (white + other) + share ** 2 * slow
+    return reference * (16 + code) / 16, on_offsets(frequency, density)
+
+
+def filter_density(vctrl):
+    folder = environment_file("SIGNOFF_DIR") / "filter_noise"
+    run_all([(folder, "noise_filter", deck("noise_filter.sp", {"vctrl": vctrl}), ["filter_noise.raw"])])
+    frequency, density = spectrum(single_plot(folder / "filter_noise.raw"))
+    return on_offsets(frequency, density)
+
+
+def edges_job():
+    folder = environment_file("SIGNOFF_DIR") / "edges"
+    values = {"vdd": supply(), "period": 1 / REFERENCE, "clock": 1 / TARGET, "stop": 70e-9}
+    return folder, "noise_edges", deck("noise_edges.sp", values), ["edges.dat"]
+
+
+def slopes(waves, node):
+    """Mean magnitude of the slope (V/s) of a node's mid-level crossings."""
+    time, values = waves["time"], waves[f"v({node})"]
+    level = supply() / 2
+    found = []
+    for kind in measure.KINDS:
+        for at in measure.crossings(time, values, level, kind):
+            index = int(np.searchsorted(time, at))
+            if 1 <= index < time.size - 1:
+                found.append(abs((values[index + 1] - values[index - 1]) / (time[index + 1] - time[index - 1])))
+    if not found:
+        raise SimulationError(f"node {node} never crosses mid-supply in the edge deck")
+    return float(np.mean(found))
+
+
+def on_time(waves):
+    """Shorter of the up and down pulses, averaged over the comparisons."""
+    time = waves["time"]
+    level = supply() / 2
+    widths = []
+    for signal in ("v(up)", "v(dn)"):
+        rises = measure.crossings(time, waves[signal], level, "rise")
+        falls = measure.crossings(time, waves[signal], level, "fall")
+        pulses = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+        widths.append(pulses)
+    count = min(len(widths[0]), len(widths[1]))
+    if count < 2:
+        raise SimulationError("the detector gives fewer than two comparisons in the edge deck")
+    return float(np.mean(np.minimum(widths[0][:count], widths[1][:count])))
+
+
+def stage_jobs(block, stages):
+    jobs = []
+    volts = supply()
+    for index, (held, output, _) in enumerate(stages):
+        low, high, step = (0.0, volts, 2e-3) if block == "refbuf" else (0.35 * volts, 0.65 * volts, 3e-3)
+        text = deck("noise_stage.sp", {"vdd": volts, "trip": volts / 2},
+                    {"vhold ": [f"vhold {held} 0 dc {volts / 2:.6g} ac 1"],
+                     "bout ": [f"bout out 0 v=v({output})"],
+                     ".dc ": [f".dc vhold {low:.6g} {high:.6g} {step:.6g}"],
+                     "meas dc trip": [f"meas dc trip find v({held}) when v(out)={volts / 2:.6g}"]})
+        folder = environment_file("SIGNOFF_DIR") / f"stage_{block}_{index}"
+        jobs.append((folder, "noise_stage", text, ["stage_op.raw", "stage_noise.raw"]))
+    return jobs
+
+
+def edge_sigma(folders, stages, waves):
+    """Rms timing noise (s) of one edge through the gates of a path, each gate's output noise over its slope."""
+    total = 0.0
+    for folder, (_, output, edge_node) in zip(folders, stages):
+        operating = single_plot(folder / "stage_op.raw")
+        level = float(np.real(operating[f"v({output})"][0]))
+        if abs(level - supply() / 2) > 0.1 * supply():
+            raise SimulationError(f"gate output {output} sits at {level:.3f} V, not near its switching point")
+        frequency, density = spectrum(single_plot(folder / "stage_noise.raw"))
+        volts = math.sqrt(noise.integrate(frequency, density, BAND_LOW, frequency[-1]))
+        total += (volts / slopes(waves, edge_node)) ** 2
+    return math.sqrt(total)
+
+
+# budget
+
+def shaped(loop, kind, phase_noise):
+    if kind == "vco":
+        return np.abs(loop.error_transfer(OFFSETS)) ** 2 * phase_noise
+    return np.abs(loop.closed_loop(OFFSETS)) ** 2 * phase_noise
+
+
+def corner_of(free, flicker):
+    """Offset where a spectrum's flicker part equals the rest, or nan when it never does in the band."""
+    white = free - flicker
+    above = np.flatnonzero(flicker >= white)
+    if above.size == 0:
+        return float("nan")
+    index = above[-1]
+    if index == OFFSETS.size - 1:
+        return float(OFFSETS[-1])
+    ratio = np.log(flicker / white)
+    return float(np.exp(np.interp(0.0, [ratio[index + 1], ratio[index]], [np.log(OFFSETS[index + 1]), np.log(OFFSETS[index])])))
+
+
+def dbc(value):
+    return 10 * math.log10(value)
+
+
+def main():
+    name = corner()
+    volts = supply()
+    base = environment_file("SIGNOFF_DIR")
+    base.mkdir(parents=True, exist_ok=True)
+
+    # lock point, with the edge deck alongside
+    edges = start(*edges_job()[:3])
+    band, vctrl, gain, code = lock_point()
+    edge_folder = finish(edges, ["edges.dat"])
+    print(f"lock point at {name}: band {band}, vctrl {vctrl:.4f} V, Kvco {gain / 1e6:.1f} MHz/V, trim code {code}")
+
+    # kicks
+    ring_run, tail_run = kick_plan()
+    kick_folders = run_all([(base / "kick_ring", "noise_kick", kick_deck(band, vctrl, ring_run), ["kick.dat"]),
+                            (base / "kick_tail", "noise_kick", kick_deck(band, vctrl, tail_run), ["kick.dat"])])
+    ring_waves = read_wrdata(kick_folders[0] / "kick.dat")
+    tail_waves = read_wrdata(kick_folders[1] / "kick.dat")
+    phases, values, period = kick_response(ring_waves, ring_run)
+    tail_phases, tail_values, _ = kick_response(tail_waves, tail_run)
+    nodes = np.array([node for node, _, _ in ring_run])
+    charges = np.array([charge for _, _, charge in ring_run])
+    plain = (nodes == "p1") & (charges == CHARGE)
+    ring_isf = (phases[plain], values[plain])
+    tail_isf = (tail_phases, tail_values)
+    reference, delays = node_delays(ring_waves, period)
+
+    doubled = (nodes == "p1") & (charges == LINEARITY_CHARGE)
+    scale = np.sqrt(np.mean(ring_isf[1] ** 2))
+    linearity = np.sqrt(np.mean((values[doubled] - noise.periodic_interp(*ring_isf, phases[doubled])) ** 2)) / scale
+    other = nodes == "n3"
+    predicted = noise.periodic_interp(*ring_isf, phases[other] - (delays["n3"] - delays["p1"]))
+    symmetry = np.sqrt(np.mean((values[other] - predicted) ** 2)) / scale
+
+    # device noise over the cycle
+    points = bias_points(ring_waves, reference, period)
+    noise_folders = run_all(ring_noise_jobs(band, vctrl, points))
+    thermal, flicker, mirror, rest = device_table(noise_folders)
+    grid = np.arange(BIAS_POINTS) / BIAS_POINTS
+    ring_free = np.zeros_like(OFFSETS)
+    ring_flicker = np.zeros_like(OFFSETS)
+    for device, (drain, source) in ring_devices().items():
+        sensitivity = node_isf(drain, grid, ring_isf, tail_isf, delays) - node_isf(source, grid, ring_isf, tail_isf, delays)
+        ring_free += noise.ring_phase_noise(OFFSETS, sensitivity, thermal[device], flicker[device])
+        ring_flicker += noise.ring_phase_noise(OFFSETS, sensitivity, np.zeros(BIAS_POINTS), flicker[device])
+    mirror_free = noise.fm_phase_noise(OFFSETS, gain, mirror)
+    rest_free = noise.fm_phase_noise(OFFSETS, gain, rest)
+
+    # loop at the trim code
+    share = COMPARISONS * REFERENCE * on_time(read_wrdata(edge_folder / "edges.dat"))
+    icp, pump = pump_density(vctrl, code, share)
+    r_scale, c_scale = CORNERS[name]
+    loop = Loop(icp=icp, kvco=gain, n=DIVIDE, r=RESISTOR * r_scale, c1=C1 * c_scale, c2=C2 * c_scale,
+                f_ref=REFERENCE, comparisons=COMPARISONS)
+    resistor = filter_density(vctrl)
+
+    # edge paths
+    edge_waves = read_wrdata(edge_folder / "edges.dat")
+    refbuf_folders = run_all(stage_jobs("refbuf", REFBUF_STAGES))
+    divider_folders = run_all(stage_jobs("divider", DIVIDER_STAGES))
+    refbuf_sigma = edge_sigma(refbuf_folders, REFBUF_STAGES, edge_waves)
+    divider_sigma = edge_sigma(divider_folders, DIVIDER_STAGES, edge_waves)
+    edge_rate = COMPARISONS * REFERENCE
+
+    # each source at the output, as single-sideband phase noise of the 800 MHz carrier
+    sources = {
+        "ring": shaped(loop, "vco", ring_free),
+        "tail_mirror": shaped(loop, "vco", mirror_free),
+        "vtoi": shaped(loop, "vco", rest_free),
+        "resistor": shaped(loop, "vco", noise.fm_phase_noise(OFFSETS, gain, resistor)),
+        "pump": shaped(loop, "input", (DIVIDE / loop.kd) ** 2 * pump / 2),
+        "refbuf": shaped(loop, "input", noise.timing_to_phase_noise(
+            noise.edge_timing_density(refbuf_sigma, edge_rate, OFFSETS), TARGET)),
+        "divider": shaped(loop, "input", noise.timing_to_phase_noise(
+            noise.edge_timing_density(divider_sigma, edge_rate, OFFSETS), TARGET)),
+    }
+    total = sum(sources.values())
+    jitters = {source: noise.jitter(OFFSETS, values, TARGET, BAND_LOW, BAND_HIGH) for source, values in sources.items()}
+    overall = noise.jitter(OFFSETS, total, TARGET, BAND_LOW, BAND_HIGH)
+    largest = max(jitters, key=jitters.get)
+    vco_free = ring_free + mirror_free + rest_free
+    at_1mhz = int(np.argmin(np.abs(OFFSETS - 1e6)))
+
+    figure("jitter_ps", overall * 1e12)
+    figure("largest_share_pct", 100 * (jitters[largest] / overall) ** 2)
+    print(f"largest source: {largest}")
+    for source, value in jitters.items():
+        figure(f"jitter_{source}_ps", value * 1e12)
+    figure("ring_pn_1mhz_dbc", dbc(vco_free[at_1mhz]))
+    figure("ring_devices_pn_1mhz_dbc", dbc(ring_free[at_1mhz]))
+    figure("ring_corner_khz", corner_of(ring_free, ring_flicker) / 1e3)
+    figure("isf_rms_rad_per_fc", 1e-15 * math.sqrt(np.mean(ring_isf[1] ** 2)))
+    figure("isf_dc_rad_per_fc", 1e-15 * np.mean(noise.periodic_interp(*ring_isf, grid)))
+    figure("isf_tail_rms_rad_per_fc", 1e-15 * math.sqrt(np.mean(tail_isf[1] ** 2)))
+    figure("isf_tail_dc_rad_per_fc", 1e-15 * np.mean(noise.periodic_interp(*tail_isf, grid)))
+    figure("isf_linearity_pct", 100 * linearity)
+    figure("isf_symmetry_pct", 100 * symmetry)
+    figure("kicks", len(ring_run) + len(tail_run))
+    figure("band", band)
+    figure("vctrl_v", vctrl)
+    figure("kvco_mhz_per_v", gain / 1e6)
+    figure("trim_code", code)
+    figure("icp_ua", icp * 1e6)
+    figure("pump_share_pct", 100 * share)
+    figure("loop_bw_mhz", loop.bandwidth_hz() / 1e6)
+    figure("refbuf_edge_fs", refbuf_sigma * 1e15)
+    figure("divider_edge_fs", divider_sigma * 1e15)
+
+    with (base / "phase_noise.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "offset_hz", "free_ring_dbc", "free_vco_dbc"] + [f"{source}_dbc" for source in sources] + ["total_dbc"])
+        for index, offset in enumerate(OFFSETS):
+            row = [name, f"{offset:.6g}", f"{dbc(ring_free[index]):.3f}", f"{dbc(vco_free[index]):.3f}"]
+            row += [f"{dbc(values[index]):.3f}" for values in sources.values()] + [f"{dbc(total[index]):.3f}"]
+            writer.writerow(row)
+    with (base / "isf.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["node", "phase", "charge_fc", "isf_rad_per_fc"])
+        for node, phase, charge, value in zip(nodes, phases, charges, values):
+            writer.writerow([node, f"{phase:.4f}", f"{charge * 1e15:.2f}", f"{value * 1e-15:.6g}"])
+        for phase, value in zip(*tail_isf):
+            writer.writerow(["tail1", f"{phase:.4f}", f"{CHARGE * 1e15:.2f}", f"{value * 1e-15:.6g}"])
+    print(f"ngspice cpu time {child_cpu():.1f} s")
+    figure("cpu_s", child_cpu())
+
+
+if __name__ == "__main__":
+    run_bench("noise", main)

@@ -1,0 +1,276 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from julock.measure import MeasureError
+
+BOLTZMANN = 1.380649e-23
+
+
+def _array(values, name, positive=False, finite=True):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not numeric") from None
+    if values.size == 0:
+        raise MeasureError(f"{name}: empty")
+    if finite and not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: non-finite value")
+    if positive and np.any(values <= 0):
+        raise MeasureError(f"{name}: values must be positive")
+    return values
+
+
+def kick_shifts(crossings, kicks, skip=3, least=3):
+    """Time shift of the crossings caused by each kick, with the kick's phase in the cycle.
+
+    crossings are the times of one kind of crossing (rising, say) over the whole run and kicks
+    the centre times of the charge kicks. Between kicks the crossings are fitted by lines of one
+    common period; the first skip crossings after a kick are left out while the ring's amplitude
+    recovers. Returns (phase of each kick in cycles after the preceding crossing, time shift of
+    the later crossings in seconds, period). A positive shift means that the crossings came later.
+    """
+    crossings = _array(crossings, "crossings")
+    kicks = _array(kicks, "kicks")
+    if crossings.ndim != 1 or kicks.ndim != 1:
+        raise MeasureError("crossings and kicks must be one-dimensional")
+    if np.any(np.diff(crossings) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise MeasureError("crossings and kicks must be in increasing time order")
+    bounds = np.concatenate(([-np.inf], kicks, [np.inf]))
+
+    segments, rows = [], []
+    for index in range(len(bounds) - 1):
+        inside = np.flatnonzero((crossings > bounds[index]) & (crossings < bounds[index + 1]))
+        if index > 0:
+            inside = inside[skip:]
+        if inside.size < least:
+            where = "before the first kick" if index == 0 else f"after kick {index}"
+            raise MeasureError(f"{inside.size} crossings {where}, {least} needed: space the kicks further apart")
+        segments.append(inside)
+        rows.append(index)
+
+    # least squares: t = a_segment + period * n, one intercept a segment
+    count = len(segments)
+    total = sum(segment.size for segment in segments)
+    matrix = np.zeros((total, count + 1))
+    target = np.zeros(total)
+    row = 0
+    for column, segment in enumerate(segments):
+        matrix[row:row + segment.size, column] = 1.0
+        matrix[row:row + segment.size, count] = segment
+        target[row:row + segment.size] = crossings[segment]
+        row += segment.size
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    intercepts, period = solution[:count], solution[count]
+    if not period > 0:
+        raise MeasureError("crossings give no positive period")
+
+    shifts = np.diff(intercepts)
+    phases = np.mod((kicks - intercepts[:-1]) / period, 1.0)
+    return phases, shifts, float(period)
+
+
+def isf(shifts, period, charge):
+    """Phase shift per unit charge (rad/C) from crossing shifts, positive when a kick advances the phase."""
+    shifts = _array(shifts, "shifts")
+    period = float(_array(period, "period", positive=True))
+    charge = float(_array(charge, "charge"))
+    if charge == 0:
+        raise MeasureError("charge must not be zero")
+    return -2 * math.pi * shifts / period / charge
+
+
+def periodic_interp(phases, values, at):
+    """Linear interpolation of samples of a function of period 1 (phases in cycles)."""
+    phases = np.mod(_array(phases, "phases"), 1.0)
+    values = _array(values, "values")
+    if phases.shape != values.shape or phases.ndim != 1:
+        raise MeasureError("phases and values must be one-dimensional and of one length")
+    if phases.size < 2:
+        raise MeasureError("fewer than two samples of a periodic function")
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    if np.any(np.diff(phases) == 0):
+        raise MeasureError("two samples at one phase")
+    return np.interp(np.mod(_array(at, "at"), 1.0), phases, values, period=1.0)
+
+
+def ring_phase_noise(offsets, isf_values, thermal, flicker):
+    """Single-sideband phase noise L(f) (1/Hz) of one noise source in a free-running oscillator.
+
+    isf_values (rad/C) and thermal (A^2/Hz) hold one value per bias point, at phases spread
+    evenly over a cycle; flicker (A^2/Hz) holds one row per bias point and one column per offset.
+    White noise enters through the mean of isf^2 times its density over the cycle, and flicker
+    through the square of the mean of isf times the root of its density (the cyclostationary
+    impulse sensitivity model), each over 8 pi^2 f^2.
+    """
+    offsets = _array(offsets, "offsets", positive=True)
+    isf_values = _array(isf_values, "isf")
+    thermal = _array(thermal, "thermal density")
+    flicker = _array(flicker, "flicker density")
+    if isf_values.ndim != 1 or thermal.shape != isf_values.shape:
+        raise MeasureError("isf and thermal density need one value at each bias point")
+    if flicker.shape != (isf_values.size, offsets.size):
+        raise MeasureError(f"flicker density must be {isf_values.size} bias points by {offsets.size} offsets")
+    if np.any(thermal < 0) or np.any(flicker < 0):
+        raise MeasureError("a noise density is negative")
+    white = np.mean(isf_values ** 2 * thermal)
+    slow = np.mean(isf_values[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return (white + slow) / (8 * math.pi ** 2 * offsets ** 2)
+
+
+def fm_phase_noise(offsets, gain, density):
+    """L(f) of an oscillator whose control input (gain in Hz/V) carries a noise density in V^2/Hz."""
+    offsets = _array(offsets, "offsets", positive=True)
+    gain = float(_array(gain, "gain", positive=True))
+    density = _array(density, "density")
+    if density.shape != offsets.shape:
+        raise MeasureError("one density value is needed at each offset")
+    if np.any(density < 0):
+        raise MeasureError("a noise density is negative")
+    return gain ** 2 * density / (2 * offsets ** 2)
+
+
+def edge_timing_density(sigma, rate, offsets):
+    """Single-sided timing density (s^2/Hz) of edges at rate a second, each with white jitter sigma (s).
+
+    A detector sees the edges only as samples, so the density is flat at every offset.
+    """
+    sigma = float(_array(sigma, "sigma"))
+    rate = float(_array(rate, "rate", positive=True))
+    offsets = _array(offsets, "offsets", positive=True)
+    if sigma < 0:
+        raise MeasureError("sigma must not be negative")
+    return np.full(offsets.shape, 2 * sigma ** 2 / rate)
+
+
+def timing_to_phase_noise(timing, carrier):
+    """L(f) of a carrier at carrier Hz from a single-sided timing jitter density in s^2/Hz."""
+    timing = _array(timing, "timing density")
+    carrier = float(_array(carrier, "carrier", positive=True))
+    return (2 * math.pi * carrier) ** 2 * timing / 2
+
+
+def integrate(offsets, values, low, high):
+    """Integral of a positive spectrum over [low, high], exact for power laws between the points."""
+    offsets = _array(offsets, "offsets", positive=True)
+    values = _array(values, "spectrum")
+    if offsets.shape != values.shape or offsets.ndim != 1 or offsets.size < 2:
+        raise MeasureError("offsets and spectrum must be one-dimensional, of one length, two points at least")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("offsets must increase")
+    if np.any(values <= 0):
+        raise MeasureError("the spectrum must be positive to integrate on a log scale")
+    if not offsets[0] * (1 - 1e-9) <= low < high <= offsets[-1] * (1 + 1e-9):
+        raise MeasureError(f"band {low:g} to {high:g} Hz is not inside the offsets {offsets[0]:g} to {offsets[-1]:g} Hz")
+
+    grid = np.unique(np.concatenate(([low], offsets[(offsets > low) & (offsets < high)], [high])))
+    level = np.exp(np.interp(np.log(grid), np.log(offsets), np.log(values)))
+    total = 0.0
+    for f0, f1, v0, v1 in zip(grid[:-1], grid[1:], level[:-1], level[1:]):
+        slope = math.log(v1 / v0) / math.log(f1 / f0)
+        if abs(slope + 1) < 1e-9:
+            total += v0 * f0 * math.log(f1 / f0)
+        else:
+            total += v0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return total
+
+
+def jitter(offsets, phase_noise, carrier, low=10e3, high=100e6):
+    """Rms jitter in seconds from single-sideband phase noise L(f) (1/Hz) integrated over [low, high]."""
+    carrier = float(_array(carrier, "carrier", positive=True))
+    return math.sqrt(2 * integrate(offsets, phase_noise, low, high)) / (2 * math.pi * carrier)
+
+
+def read_raw(path):
+    """Plots of an ngspice ascii raw file, as a list of (plot name, {vector: values})."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    plots, index = [], 0
+    while index < len(lines):
+        if not lines[index].startswith("Title:"):
+            index += 1
+            continue
+        header, names, name, points, flags = {}, [], "", 0, ""
+        index += 1
+        while index < len(lines) and not lines[index].startswith(("Variables:", "Values:")):
+            key, _, value = lines[index].partition(":")
+            header[key.strip().lower()] = value.strip()
+            index += 1
+        try:
+            name = header["plotname"]
+            count = int(header["no. variables"])
+            points = int(header["no. points"])
+            flags = header.get("flags", "")
+        except (KeyError, ValueError):
+            raise MeasureError(f"{path}: a plot header is incomplete") from None
+        if index >= len(lines) or not lines[index].startswith("Variables:"):
+            raise MeasureError(f"{path}: plot {name!r} lists no variables")
+        index += 1
+        for _ in range(count):
+            if index >= len(lines):
+                raise MeasureError(f"{path}: plot {name!r} ends in its variables")
+            parts = lines[index].split()
+            if len(parts) < 2:
+                raise MeasureError(f"{path}: garbled variable line {lines[index]!r}")
+            names.append(parts[1])
+            index += 1
+        if index >= len(lines) or not lines[index].startswith("Values:"):
+            raise MeasureError(f"{path}: plot {name!r} has no values")
+        index += 1
+        numbers = []
+        complex_values = "complex" in flags
+        while len(numbers) < count * points and index < len(lines):
+            text = lines[index].split()
+            index += 1
+            if not text:
+                continue
+            if len(numbers) % count == 0:
+                text = text[1:]
+            for item in text:
+                try:
+                    if complex_values:
+                        real, _, imaginary = item.partition(",")
+                        numbers.append(complex(float(real), float(imaginary or 0)))
+                    else:
+                        numbers.append(float(item))
+                except ValueError:
+                    raise MeasureError(f"{path}: value {item!r} in plot {name!r} is not a number") from None
+        if len(numbers) != count * points:
+            raise MeasureError(f"{path}: plot {name!r} holds {len(numbers)} values, {count * points} expected")
+        table = np.array(numbers).reshape(points, count)
+        plots.append((name, {vector: table[:, column] for column, vector in enumerate(names)}))
+    if not plots:
+        raise MeasureError(f"{path}: no plot found")
+    return plots
+
+
+NOISE_PART = re.compile(r"^onoise\.(?P<device>.+?)\.(?P<part>id|1overf|rd|rs|rg|igs|igd|igb|rbpb|rbpd|rbps|rbdb|rbsb)$")
+
+
+def device_noise(vectors, prefix):
+    """Thermal and flicker output densities (squared, per Hz) of every MOS device whose name starts with prefix.
+
+    vectors is a noise1 plot with per-device contributions (onoise.m.<device>...), which ngspice
+    writes as root densities. Returns {device: (thermal, flicker)} arrays over the plot's frequencies.
+    """
+    found = {}
+    for name, values in vectors.items():
+        match = NOISE_PART.match(name)
+        if not match or not match["device"].startswith(prefix):
+            continue
+        device = match["device"]
+        thermal, flicker = found.get(device, (0.0, 0.0))
+        power = np.abs(np.asarray(values, dtype=float)) ** 2
+        if match["part"] == "1overf":
+            flicker = flicker + power
+        else:
+            thermal = thermal + power
+        found[device] = (thermal, flicker)
+    if not found:
+        raise MeasureError(f"no device noise named {prefix}* in the noise plot")
+    return found
