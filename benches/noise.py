@@ -342,39 +342,12 @@ def filter_density(vctrl):
 
 def edges_job():
     folder = environment_file("SIGNOFF_DIR") / "edges"
-    values = {"vdd": supply(), "period": 1 / REFERENCE, "clock": 1 / TARGET, "stop": 70e-9}
+    values = {"vdd": supply(), "period": 1 / REFERENCE, "clock": 1 / TARGET, "stop": 48e-9}
     return folder, "noise_edges", deck("noise_edges.sp", values), ["edges.dat"]
 
 
-def slopes(waves, node):
-    """Mean magnitude of the slope (V/s) of a node's mid-level crossings."""
-    time, values = waves["time"], waves[f"v({node})"]
-    level = supply() / 2
-    found = []
-    for kind in measure.KINDS:
-        for at in measure.crossings(time, values, level, kind):
-            index = int(np.searchsorted(time, at))
-            if 1 <= index < time.size - 1:
-                found.append(abs((values[index + 1] - values[index - 1]) / (time[index + 1] - time[index - 1])))
-    if not found:
-        raise SimulationError(f"node {node} never crosses mid-supply in the edge deck")
-    return float(np.mean(found))
-
-
 def on_time(waves):
-    """Shorter of the up and down pulses, averaged over the comparisons."""
-    time = waves["time"]
-    level = supply() / 2
-    widths = []
-    for signal in ("v(up)", "v(dn)"):
-        rises = measure.crossings(time, waves[signal], level, "rise")
-        falls = measure.crossings(time, waves[signal], level, "fall")
-        pulses = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-        widths.append(pulses)
-    count = min(len(widths[0]), len(widths[1]))
-    if count < 2:
-        raise SimulationError("the detector gives fewer than two comparisons in the edge deck")
-    return float(np.mean(np.minimum(widths[0][:count], widths[1][:count])))
+    return noise.shorter_pulse(waves["time"], waves["v(up)"], waves["v(dn)"], supply() / 2)
 
 
 def stage_jobs(block, stages):
@@ -382,8 +355,11 @@ def stage_jobs(block, stages):
     volts = supply()
     for index, (held, output, _) in enumerate(stages):
         low, high, step = (0.0, volts, 2e-3) if block == "refbuf" else (0.35 * volts, 0.65 * volts, 3e-3)
+        # the divider's dynamic gates make each point of a sweep slow, so the reference buffer's
+        # gates are swept without it
+        others = {"xdiv ": ["* divider left out"]} if block == "refbuf" else {}
         text = deck("noise_stage.sp", {"vdd": volts, "trip": volts / 2},
-                    {"vhold ": [f"vhold {held} 0 dc {volts / 2:.6g} ac 1"],
+                    others | {"vhold ": [f"vhold {held} 0 dc {volts / 2:.6g} ac 1"],
                      "bout ": [f"bout out 0 v=v({output})"],
                      ".dc ": [f".dc vhold {low:.6g} {high:.6g} {step:.6g}"],
                      "meas dc trip": [f"meas dc trip find v({held}) when v(out)={volts / 2:.6g}"]})
@@ -402,7 +378,7 @@ def edge_sigma(folders, stages, waves):
             raise SimulationError(f"gate output {output} sits at {level:.3f} V, not near its switching point")
         frequency, density = spectrum(single_plot(folder / "stage_noise.raw"))
         volts = math.sqrt(noise.integrate(frequency, density, BAND_LOW, frequency[-1]))
-        total += (volts / slopes(waves, edge_node)) ** 2
+        total += (volts / noise.crossing_slope(waves["time"], waves[f"v({edge_node})"], supply() / 2)) ** 2
     return math.sqrt(total)
 
 
@@ -412,19 +388,6 @@ def shaped(loop, kind, phase_noise):
     if kind == "vco":
         return np.abs(loop.error_transfer(OFFSETS)) ** 2 * phase_noise
     return np.abs(loop.closed_loop(OFFSETS)) ** 2 * phase_noise
-
-
-def corner_of(free, flicker):
-    """Offset where a spectrum's flicker part equals the rest, or nan when it never does in the band."""
-    white = free - flicker
-    above = np.flatnonzero(flicker >= white)
-    if above.size == 0:
-        return float("nan")
-    index = above[-1]
-    if index == OFFSETS.size - 1:
-        return float(OFFSETS[-1])
-    ratio = np.log(flicker / white)
-    return float(np.exp(np.interp(0.0, [ratio[index + 1], ratio[index]], [np.log(OFFSETS[index + 1]), np.log(OFFSETS[index])])))
 
 
 def dbc(value):
@@ -521,7 +484,7 @@ def main():
         figure(f"jitter_{source}_ps", value * 1e12)
     figure("ring_pn_1mhz_dbc", dbc(vco_free[at_1mhz]))
     figure("ring_devices_pn_1mhz_dbc", dbc(ring_free[at_1mhz]))
-    figure("ring_corner_khz", corner_of(ring_free, ring_flicker) / 1e3)
+    figure("ring_corner_khz", noise.flicker_corner(OFFSETS, ring_free, ring_flicker) / 1e3)
     figure("isf_rms_rad_per_fc", 1e-15 * math.sqrt(np.mean(ring_isf[1] ** 2)))
     figure("isf_dc_rad_per_fc", 1e-15 * np.mean(noise.periodic_interp(*ring_isf, grid)))
     figure("isf_tail_rms_rad_per_fc", 1e-15 * math.sqrt(np.mean(tail_isf[1] ** 2)))

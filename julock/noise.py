@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from julock.measure import MeasureError
+from julock.measure import MeasureError, crossings
 
 BOLTZMANN = 1.380649e-23
 
@@ -274,3 +274,50 @@ def device_noise(vectors, prefix):
     if not found:
         raise MeasureError(f"no device noise named {prefix}* in the noise plot")
     return found
+
+
+def flicker_corner(offsets, total, flicker):
+    """Offset (Hz) above which the flicker part of a spectrum falls below the rest, or nan if it never leads."""
+    offsets = _array(offsets, "offsets", positive=True)
+    total = _array(total, "spectrum", positive=True)
+    flicker = _array(flicker, "flicker part")
+    if not offsets.shape == total.shape == flicker.shape or offsets.ndim != 1:
+        raise MeasureError("offsets, spectrum and flicker part must be one-dimensional and of one length")
+    if np.any(flicker < 0) or np.any(flicker > total):
+        raise MeasureError("the flicker part must lie between zero and the spectrum")
+    white = total - flicker
+    above = np.flatnonzero(flicker >= white)
+    if above.size == 0:
+        return float("nan")
+    index = above[-1]
+    if index == offsets.size - 1:
+        return float(offsets[-1])
+    ratio = np.log(np.maximum(flicker[index:index + 2], 1e-300) / np.maximum(white[index:index + 2], 1e-300))
+    return float(np.exp(np.interp(0.0, ratio[::-1], np.log(offsets[index:index + 2])[::-1])))
+
+
+def crossing_slope(time, values, level):
+    """Mean magnitude of the slope (per second) of a signal where it crosses level, both directions."""
+    found = []
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    for kind in ("rise", "fall"):
+        for at in crossings(time, values, level, kind):
+            index = int(np.searchsorted(time, at))
+            if 1 <= index < time.size - 1:
+                found.append(abs((values[index + 1] - values[index - 1]) / (time[index + 1] - time[index - 1])))
+    if not found:
+        raise MeasureError(f"the signal never crosses {level:g} away from its ends")
+    return float(np.mean(found))
+
+
+def shorter_pulse(time, up, down, level):
+    """Mean over the comparisons of the shorter of each up pulse and its down pulse (s)."""
+    widths = []
+    for values in (up, down):
+        rises = crossings(time, values, level, "rise")
+        falls = crossings(time, values, level, "fall")
+        widths.append([falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)])
+    count = min(len(widths[0]), len(widths[1]))
+    if count < 2:
+        raise MeasureError(f"{count} whole up and down pulse pairs, two needed")
+    return float(np.mean(np.minimum(widths[0][:count], widths[1][:count])))

@@ -187,3 +187,35 @@ def test_missing_or_cut_raw_file_fails(tmp_path):
     path.write_text(RAW.replace("4.000000000000000e-09", "four"))
     with pytest.raises(MeasureError, match="not a number"):
         noise.read_raw(path)
+
+
+def test_flicker_corner_of_a_known_spectrum():
+    offsets = np.logspace(4, 8, 81)
+    white = 1e-6 / offsets ** 2
+    flicker = 1e-6 * 3e5 / offsets ** 3
+    assert noise.flicker_corner(offsets, white + flicker, flicker) == pytest.approx(3e5, rel=1e-3)
+    assert math.isnan(noise.flicker_corner(offsets, white, np.zeros_like(offsets)))
+    with pytest.raises(MeasureError):
+        noise.flicker_corner(offsets, white, 2 * white)
+
+
+def test_slope_and_pulse_widths_of_known_edges():
+    time = np.linspace(0, 10e-9, 10001)
+    ramp = np.interp(time, [0, 1e-9, 1.2e-9, 5e-9, 5.4e-9, 10e-9], [0, 0, 1.8, 1.8, 0, 0])
+    # 1.8 V in 200 ps rising and 400 ps falling
+    assert noise.crossing_slope(time, ramp, 0.9) == pytest.approx(0.5 * (9e9 + 4.5e9), rel=1e-3)
+
+    def pulses(starts, width):
+        level = np.zeros_like(time)
+        for start in starts:
+            level[(time >= start) & (time < start + width)] = 1.8
+        return level
+
+    up = pulses([1e-9, 4e-9, 7e-9], 300e-12)
+    down = pulses([1e-9, 4e-9, 7e-9], 500e-12)
+    assert noise.shorter_pulse(time, up, down, 0.9) == pytest.approx(300e-12, abs=2e-12)
+    assert noise.shorter_pulse(time, down, up, 0.9) == pytest.approx(300e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        noise.shorter_pulse(time, up, np.zeros_like(time), 0.9)
+    with pytest.raises(MeasureError):
+        noise.crossing_slope(time, np.zeros_like(time), 0.9)
