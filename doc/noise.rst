@@ -1,0 +1,160 @@
+Noise budget
+============
+
+The random jitter of the locked loop at 800 MHz is an estimate. ngspice has no periodic noise
+analysis and its devices are silent in transient, so the noise bench (``benches/noise.py``)
+combines two kinds of simulation: charge kicks in a transient of the free-running ring give its
+impulse sensitivity function (ISF), and ``.noise`` at fixed operating points gives the noise
+density of every device. The loop's linear model (``model/loop.py``) then shapes each source, and
+the sum is integrated from 10 kHz to 100 MHz. Every figure on this page comes from the schematic.
+
+Lock point
+----------
+
+The bench first finds the band nearest 800 MHz at VDD/2, the vctrl at which it runs at 800 MHz
+(``julock.ring.band_for`` and ``tune``) and the local Kvco there. The trim code is the one the
+logic computes from that gain (``julock.trim``), and Icp is I_u·(16 + code) with I_u read from the
+bias cell's pump reference in the pump deck. The loop model uses that Icp, the measured Kvco,
+N = 32, the dual detector's gain Icp/π, and R, C1 and C2 of the filter at the corner.
+
+Impulse sensitivity
+-------------------
+
+The ring runs with its bias cell and both output buffers (the same circuit as the ring bench) at
+the lock point, with trapezoidal integration at 200 steps a cycle (6.25 ps). Current triangles of
+two steps' width and 5 fC each are injected at spread phases of one cycle, eight cycles apart, in
+one transient (``benches/noise_kick.sp``). Between kicks the rising zero crossings of
+``outp - outn`` are fitted by lines of one common period, leaving out the three crossings after
+each kick while the amplitude recovers. The step between the fitted lines on either side of a
+kick is its crossing shift, and the phase shift over the charge is the ISF in rad/C.
+
+The ring is a chain of four equal differential stages, so one ring node and one tail node suffice.
+Node ``p1`` takes 30 kicks and ``tail1`` 20 kicks in a second transient. Every other node's ISF is
+the kicked node's, shifted by the delay between the two nodes' waveforms. Two checks run in the
+first transient:
+
+* linearity: four kicks of 10 fC on ``p1``, whose ISF is compared with the 5 fC curve;
+* symmetry: six kicks on ``n3``, compared with the ``p1`` curve shifted by the measured delay.
+
+A device's noise current flows from its drain to its source, so its ISF is the drain node's less
+the source node's. The supply and ground take none.
+
+Device noise over the cycle
+---------------------------
+
+The node voltages of the ring at 24 phases of one cycle, read from the kick transient before the
+first kick, are imposed in turn by sources on the eight ring nodes and four tail nodes
+(``benches/noise_ring.sp``). A ``.noise`` analysis at each point (default solver, not KLU) gives
+the thermal and flicker density of each of the 20 ring devices, read through current meters in
+the held sources. The device noise is taken as following its instantaneous bias (quasi-static),
+which holds because the ring's waveforms are smooth at 800 MHz and the noise itself is far slower
+or white.
+
+The free-running phase noise of the ring devices follows the cyclostationary ISF model:
+
+* white noise: L(f) = mean(Γ²·S_th) / (8π²f²), the mean taken over the cycle;
+* flicker: L(f) = mean(Γ·√S_fl(f))² / (8π²f²), so only the part of the ISF that is in step with
+  the noise over the cycle converts flicker into 1/f³ phase noise.
+
+Γ here is in rad/C and S in A²/Hz, and the sum runs over the devices, whose noise is uncorrelated.
+
+The V-to-I converter and the tail mirror drive all four tails together, so their noise modulates
+the frequency as vctrl does. The same decks run a third ``.noise`` analysis at ``vbn`` with vctrl
+as its input. The input-referred density S_v then gives L(f) = Kvco²·S_v / (2f²). The tail
+mirror's reference (``xmbn``) is kept apart from the rest of the converter and the bias cell.
+
+Loop sources
+------------
+
+======================= ================================================ ===========================
+source                  simulation                                       enters the loop
+======================= ================================================ ===========================
+ring devices            kicks and ``.noise`` at 24 bias points            at the oscillator
+tail mirror (``xmbn``)  ``.noise`` at ``vbn``, referred to vctrl          at the oscillator
+V-to-I and bias         ``.noise`` at ``vbn``, referred to vctrl          at the oscillator
+filter resistor         ``.noise`` of the lpf cell at vctrl, pump open    at vctrl
+pump                    ``.noise`` of cp with up and down on              at the detector
+reference buffer        ``.noise`` of each gate at its switching point    at the detector
+divider                 ``.noise`` of each gate at its switching point    at the detector
+======================= ================================================ ===========================
+
+The pump conducts only during the reset pulse of each comparison, which is the shorter of the up
+and down pulses at the detector (``benches/noise_edges.sp``). With two comparisons a reference
+cycle its on-time share is d = 2·f_ref·t_on. A gated white density scales by d and a gated flicker
+density by d², because flicker is slow against the comparisons.
+
+The reference buffer's and the divider's jitter is taken gate by gate. Each gate's input is held at
+its static switching point, found by a ``.dc`` sweep (``benches/noise_stage.sp``), and its output
+noise is integrated from 10 kHz to 100 GHz and divided by the output's slope at mid-supply in the
+edge transient. The gates' variances add. Holding a gate at its switching point gives it its full
+small-signal gain, which a real edge crosses only briefly, so these two figures are upper
+estimates. The divider's estimate covers the toggle flop's output inverter and the two ``fb``
+inverters, not the counters that clock the toggle. Each edge's jitter is white at the 50 MHz
+comparison rate, a timing density of 2σ²/50 MHz.
+
+The sources at the oscillator and at vctrl are shaped by the loop's error transfer 1/(1 + G), and
+those at the detector by the closed-loop transfer times N. The output phase noise of each source is
+integrated from 10 kHz to 100 MHz, and the rms jitter is √(2∫L df)/(2π·800 MHz). Sources add in
+power.
+
+Results
+-------
+
+The figures below come from one run of the noise bench (``signoff sim signoff/julock.toml noise
+--corner tt``) on the schematic at the typical corner. They are estimates.
+
+The lock point is band 5 at vctrl = 0.799 V, with Kvco = 291 MHz/V. The logic's trim code is 4, so
+Icp = 6.02 µA and the loop's -3 dB bandwidth is 1.03 MHz. The pump conducts for 1.17% of the time.
+
+================================= =========== ==============================================
+figure                            value       note
+================================= =========== ==============================================
+``isf_rms_rad_per_fc``            0.00427     ISF of ``p1``, rms over the cycle
+``isf_dc_rad_per_fc``             -0.00067    ISF of ``p1``, mean over the cycle
+``isf_tail_rms_rad_per_fc``       0.00241     ISF of ``tail1``
+``isf_tail_dc_rad_per_fc``        -0.00091    ISF of ``tail1``
+``isf_linearity_pct``             1.9         10 fC against 5 fC kicks, rms of the ISF
+``isf_symmetry_pct``              2.0         ``n3`` against the shifted ``p1`` curve
+``ring_devices_pn_1mhz_dbc``      -94.5       ring devices alone, free-running
+``ring_corner_khz``               653         1/f³ corner of the ring devices
+``ring_pn_1mhz_dbc``              -80.6       whole oscillator cell with its bias, free-running
+``refbuf_edge_fs``                1506        rms of one reference edge, upper estimate
+``divider_edge_fs``               467         rms of one ``fb`` edge, upper estimate
+================================= =========== ==============================================
+
+Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
+
+======================= =========== ========
+source                  jitter (ps) share
+======================= =========== ========
+tail mirror (``xmbn``)  50.6        86.0%
+V-to-I and bias         17.7        10.5%
+ring devices            9.9         3.3%
+filter resistor         2.2         0.2%
+pump                    1.1         0.04%
+reference buffer        0.35        <0.01%
+divider                 0.11        <0.01%
+total (``jitter_ps``)   54.6
+======================= =========== ========
+
+The estimate misses the specification's 15 ps and the stretch of 12 ps. The ring devices alone
+come close to the plan (-94.5 dBc/Hz at 1 MHz against -96, 9.9 ps against 9.5), but their 1/f³
+corner lies at 653 kHz, not below 300 kHz. The loss comes from the converter that sets the tail
+currents. Its output node ``vbn`` drives all four tails at once, so the flicker noise of the tail
+mirror's reference (``xmbn``, 1/10 of a tail) moves every tail current together, scaled up tenfold
+by the mirror ratio. Referred to vctrl it is 0.45 µV/√Hz at 1 MHz, 87% of it from ``xmbn``, and
+through Kvco it sets the oscillator at -80.6 dBc/Hz at 1 MHz. The next devices in that path are
+``xmflo``, ``xmpo``, ``xmpi``, ``xmdi`` and the bias core's ``xmn1``.
+
+The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
+``phase_noise.csv``). The bench took 590 s of ngspice CPU time.
+
+Limits of the estimate
+----------------------
+
+* Device noise follows the bias quasi-statically, and flicker is taken as a stationary process
+  whose amplitude follows the bias over the cycle.
+* The output buffer that drives ``clk_out``, the counters' clock path in the divider and the noise
+  of the reference source are not included.
+* The figures are from the schematic with estimated wire loads. An extracted ring runs slower and
+  its ISF will differ.
