@@ -244,9 +244,11 @@ def ring_noise_jobs(band, vctrl, points):
 
 def device_table(folders):
     """Thermal density (A^2/Hz) and flicker on the offsets of every ring device at every bias point,
-    and the control-referred densities (V^2/Hz) of the tail mirror and of the rest of the V-to-I."""
+    the control-referred densities (V^2/Hz) of the tail mirror and of the rest of the V-to-I, and
+    the tail mirror's share of the four tail currents' sum at every bias point."""
     thermal, flicker = {}, {}
     mirror, rest = [], []
+    common_thermal, common_flicker = [], []
     for folder in folders:
         for raw, kinds in (("ring_nodes.raw", ("a", "b", "la", "lb")), ("ring_tails.raw", ("t",))):
             vectors = single_plot(folder / raw)
@@ -259,6 +261,10 @@ def device_table(folders):
                 name = match.group(1).lower()
                 thermal.setdefault(name, []).append(float(white[white_at]))
                 flicker.setdefault(name, []).append(on_offsets(frequency, slow))
+            if raw == "ring_tails.raw":
+                (white, slow), = noise.device_noise(vectors, "m.xvco.xmbn.").values()
+                common_thermal.append(float(white[white_at]))
+                common_flicker.append(on_offsets(frequency, slow))
 
         vectors = single_plot(folder / "ring_vbn.raw")
         frequency, output = spectrum(vectors)
@@ -276,7 +282,7 @@ def device_table(folders):
         raise SimulationError(f"{len(thermal)} ring devices found in the noise plots, {expected} expected")
     return ({name: np.array(values) for name, values in thermal.items()},
             {name: np.array(values) for name, values in flicker.items()},
-            np.mean(mirror, axis=0), np.mean(rest, axis=0))
+            np.mean(mirror, axis=0), np.mean(rest, axis=0), (np.array(common_thermal), np.array(common_flicker)))
 
 
 def ring_devices():
@@ -431,7 +437,7 @@ def main():
     # device noise over the cycle
     points = bias_points(ring_waves, reference, period)
     noise_folders = run_all(ring_noise_jobs(band, vctrl, points))
-    thermal, flicker, mirror, rest = device_table(noise_folders)
+    thermal, flicker, mirror, rest, common = device_table(noise_folders)
     grid = np.arange(BIAS_POINTS) / BIAS_POINTS
     ring_free = np.zeros_like(OFFSETS)
     ring_flicker = np.zeros_like(OFFSETS)
@@ -440,6 +446,11 @@ def main():
         ring_free += noise.ring_phase_noise(OFFSETS, sensitivity, thermal[device], flicker[device])
         ring_flicker += noise.ring_phase_noise(OFFSETS, sensitivity, np.zeros(BIAS_POINTS), flicker[device])
     mirror_free = noise.fm_phase_noise(OFFSETS, gain, mirror)
+
+    # the tail mirror again, through the tails' ISF with its current shared equally by the four
+    # tails, as a check on the control-referred figure
+    shared = np.mean([node_isf(tail, grid, ring_isf, tail_isf, delays) for tail in TAILS], axis=0)
+    mirror_check = noise.ring_phase_noise(OFFSETS, shared, *common)
     rest_free = noise.fm_phase_noise(OFFSETS, gain, rest)
 
     # loop at the trim code
@@ -484,6 +495,7 @@ def main():
         figure(f"jitter_{source}_ps", value * 1e12)
     figure("ring_pn_1mhz_dbc", dbc(vco_free[at_1mhz]))
     figure("ring_devices_pn_1mhz_dbc", dbc(ring_free[at_1mhz]))
+    figure("mirror_check_db", dbc(mirror_check[at_1mhz]) - dbc(mirror_free[at_1mhz]))
     figure("ring_corner_khz", noise.flicker_corner(OFFSETS, ring_free, ring_flicker) / 1e3)
     figure("isf_rms_rad_per_fc", 1e-15 * math.sqrt(np.mean(ring_isf[1] ** 2)))
     figure("isf_dc_rad_per_fc", 1e-15 * np.mean(noise.periodic_interp(*ring_isf, grid)))
