@@ -63,6 +63,10 @@ the frequency as vctrl does. The same decks run a third ``.noise`` analysis at `
 as its input. The input-referred density S_v then gives L(f) = Kvco²·S_v / (2f²). The tail
 mirror's reference (``xmbn``) is kept apart from the rest of the converter and the bias cell.
 
+The tail mirror's figure is checked by a second route that does not use Kvco. Its contribution to
+the sum of the four held tail currents, at each bias point, is injected equally into the four tail
+nodes and weighted by their ISF. ``mirror_check_db`` is the difference of the two results at 1 MHz.
+
 Loop sources
 ------------
 
@@ -118,6 +122,7 @@ figure                            value       note
 ``ring_devices_pn_1mhz_dbc``      -94.5       ring devices alone, free-running
 ``ring_corner_khz``               653         1/f³ corner of the ring devices
 ``ring_pn_1mhz_dbc``              -80.6       whole oscillator cell with its bias, free-running
+``mirror_check_db``               -0.49       tail mirror through the tails' ISF, against vctrl
 ``refbuf_edge_fs``                1506        rms of one reference edge, upper estimate
 ``divider_edge_fs``               467         rms of one ``fb`` edge, upper estimate
 ================================= =========== ==============================================
@@ -147,14 +152,15 @@ through Kvco it sets the oscillator at -80.6 dBc/Hz at 1 MHz. The next devices i
 ``xmflo``, ``xmpo``, ``xmpi``, ``xmdi`` and the bias core's ``xmn1``.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
-``phase_noise.csv``). The bench took 590 s of ngspice CPU time.
+``phase_noise.csv``). The bench took 655 s of ngspice CPU time, in a run that shared the machine
+with other simulations.
 
 Limits of the estimate
 ----------------------
 
 * Device noise follows the bias quasi-statically, and flicker is taken as a stationary process
   whose amplitude follows the bias over the cycle.
-* The output buffer that drives ``clk_out``, the counters' clock path in the divider and the noise
-  of the reference source are not included.
+* The output buffer that drives ``clk_out`` and its copy that clocks the divider, the counters'
+  clock path in the divider and the noise of the reference source are not included.
 * The figures are from the schematic with estimated wire loads. An extracted ring runs slower and
   its ISF will differ.
