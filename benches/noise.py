@@ -24,12 +24,12 @@ BAND_LOW, BAND_HIGH = 10e3, 100e6
 OFFSETS = np.logspace(4, 8, 161)
 PARALLEL = 2
 
-# filter at the typical corner; the corners scale it as the loop model does
+# loop filter at tt, scaled at the other corners as in the loop model
 RESISTOR = 43e3
 C1 = 40e-12
 C2 = 1.3e-12
 
-# kicks: 200 steps a cycle, triangles two steps wide, eight cycles apart
+# charge kicks, 200 steps a cycle
 STEPS_PER_CYCLE = 200
 CHARGE = 5e-15
 LINEARITY_CHARGE = 10e-15
@@ -48,7 +48,7 @@ TAILS = {f"tail{stage}": f"xvco.tail{stage}" for stage in range(1, 5)}
 STAGE_OUTPUTS = {1: "p1", 2: "p2", 3: "p3", 4: "outp"}
 RING_DEVICE = re.compile(r"^m\.xvco\.(xm(?:t|a|b|la|lb)[1-4])\.", re.I)
 
-# edge paths: (held input, output) of each gate in the stage deck, and the output in the edge deck
+# gates of the edge paths: held input and output in the stage deck, output in the edge deck
 REFBUF_STAGES = [("ref_in", "xrefbuf.n1", "xrefbuf.n1"), ("xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n2"),
                  ("xrefbuf.n2", "xrefbuf.n3", "xrefbuf.n3"), ("xrefbuf.n3", "ref", "ref")]
 DIVIDER_STAGES = [("xdiv.xtg.s", "xdiv.fbq", "xdiv.fbq"), ("xdiv.fbq", "xdiv.fbb", "xdiv.fbb"),
@@ -85,9 +85,11 @@ def _number(value):
     return value if isinstance(value, str) else f"{float(value):.9g}"
 
 
-def start(folder, name, text):
-    """Write a deck into its own folder and start ngspice on it."""
+def start(folder, name, text, outputs):
+    """Write a deck into its own folder and start ngspice on it, with no output left from an earlier run."""
     folder.mkdir(parents=True, exist_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(text)
     log = (folder / f"{name}.log").open("w")
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -116,7 +118,7 @@ def run_all(jobs):
     for folder, name, text, outputs in jobs:
         if len(running) == PARALLEL:
             folders.append(finish(*running.pop(0)))
-        running.append((start(folder, name, text), outputs))
+        running.append((start(folder, name, text, outputs), outputs))
     while running:
         folders.append(finish(*running.pop(0)))
     return folders
@@ -402,12 +404,11 @@ def dbc(value):
 
 def main():
     name = corner()
-    volts = supply()
     base = environment_file("SIGNOFF_DIR")
     base.mkdir(parents=True, exist_ok=True)
 
     # lock point, with the edge deck alongside
-    edges = start(*edges_job()[:3])
+    edges = start(*edges_job())
     band, vctrl, gain, code = lock_point()
     edge_folder = finish(edges, ["edges.dat"])
     print(f"lock point at {name}: band {band}, vctrl {vctrl:.4f} V, Kvco {gain / 1e6:.1f} MHz/V, trim code {code}")

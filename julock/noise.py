@@ -6,9 +6,6 @@ import numpy as np
 
 from julock.measure import MeasureError, crossings
 
-BOLTZMANN = 1.380649e-23
-
-
 def _array(values, name, positive=False, finite=True):
     try:
         values = np.asarray(values, dtype=float)
