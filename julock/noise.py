@@ -6,6 +6,7 @@ import numpy as np
 
 from julock.measure import MeasureError, crossings
 
+
 def _array(values, name, positive=False, finite=True):
     try:
         values = np.asarray(values, dtype=float)
