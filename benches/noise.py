@@ -354,6 +354,26 @@ def edges_job():
     return folder, "noise_edges", deck("noise_edges.sp", values), ["edges.dat"]
 
 
+def pair_sigma(common_mode, waves):
+    """Rms timing noise (s) of one edge at the input pair of each output buffer copy.
+
+    Each copy's pair is held at balance with both inputs at the ring's common mode, and its
+    differential output noise is divided by that output's slope at its zero crossing in the ring's
+    transient. The converter after the pair regenerates, so its gates have no static switching
+    point and are left out.
+    """
+    folder = environment_file("SIGNOFF_DIR") / "obuf_noise"
+    run_all([(folder, "noise_obuf", deck("noise_obuf.sp", {"vdd": supply(), "cm": common_mode}),
+              ["obuf_clock.raw", "obuf_divider.raw"])])
+    found = []
+    for raw, copy in (("obuf_clock.raw", "xclk"), ("obuf_divider.raw", "xdiv")):
+        frequency, density = spectrum(single_plot(folder / raw))
+        volts = math.sqrt(noise.integrate(frequency, density, BAND_LOW, frequency[-1]))
+        difference = waves[f"v({copy}.a1)"] - waves[f"v({copy}.b1)"]
+        found.append(volts / noise.crossing_slope(waves["time"], difference, 0.0))
+    return found
+
+
 def on_time(waves):
     return noise.shorter_pulse(waves["time"], waves["v(up)"], waves["v(dn)"], supply() / 2)
 
@@ -395,6 +415,8 @@ def edge_sigma(folders, stages, waves):
 def shaped(loop, kind, phase_noise):
     if kind == "vco":
         return np.abs(loop.error_transfer(OFFSETS)) ** 2 * phase_noise
+    if kind == "output":
+        return phase_noise
     return np.abs(loop.closed_loop(OFFSETS)) ** 2 * phase_noise
 
 
@@ -467,7 +489,12 @@ def main():
     refbuf_folders = run_all(stage_jobs("refbuf", REFBUF_STAGES))
     divider_folders = run_all(stage_jobs("divider", DIVIDER_STAGES))
     refbuf_sigma = edge_sigma(refbuf_folders, REFBUF_STAGES, edge_waves)
-    divider_sigma = edge_sigma(divider_folders, DIVIDER_STAGES, edge_waves)
+    early = (ring_waves["time"] > FIRST_KICK - 10 / TARGET) & (ring_waves["time"] < FIRST_KICK)
+    common_mode = float(np.mean(0.5 * (ring_waves["v(ring_p)"] + ring_waves["v(ring_n)"])[early]))
+    obuf_sigma, feed_sigma = pair_sigma(common_mode, ring_waves)
+
+    # the divider's buffer copy clocks it, so its edge noise joins the divider's
+    divider_sigma = math.hypot(edge_sigma(divider_folders, DIVIDER_STAGES, edge_waves), feed_sigma)
     edge_rate = COMPARISONS * REFERENCE
 
     # each source at the output, as single-sideband phase noise of the 800 MHz carrier
@@ -481,6 +508,8 @@ def main():
             noise.edge_timing_density(refbuf_sigma, edge_rate, OFFSETS), TARGET)),
         "divider": shaped(loop, "input", noise.timing_to_phase_noise(
             noise.edge_timing_density(divider_sigma, edge_rate, OFFSETS), TARGET)),
+        "obuf": shaped(loop, "output", noise.timing_to_phase_noise(
+            noise.edge_timing_density(obuf_sigma, 2 * TARGET, OFFSETS), TARGET)),
     }
     total = sum(sources.values())
     jitters = {source: noise.jitter(OFFSETS, values, TARGET, BAND_LOW, BAND_HIGH) for source, values in sources.items()}
@@ -514,6 +543,7 @@ def main():
     figure("loop_bw_mhz", loop.bandwidth_hz() / 1e6)
     figure("refbuf_edge_fs", refbuf_sigma * 1e15)
     figure("divider_edge_fs", divider_sigma * 1e15)
+    figure("obuf_edge_fs", obuf_sigma * 1e15)
 
     with (base / "phase_noise.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)

@@ -80,6 +80,7 @@ filter resistor         ``.noise`` of the lpf cell at vctrl, pump open    at vct
 pump                    ``.noise`` of cp with up and down on              at the detector
 reference buffer        ``.noise`` of each gate at its switching point    at the detector
 divider                 ``.noise`` of each gate at its switching point    at the detector
+output buffer           ``.noise`` of each copy's input pair at balance   at the output
 ======================= ================================================ ===========================
 
 The pump conducts only during the reset pulse of each comparison, which is the shorter of the up
@@ -96,10 +97,17 @@ estimates. The divider's estimate covers the toggle flop's output inverter and t
 inverters, not the counters that clock the toggle. Each edge's jitter is white at the 50 MHz
 comparison rate, a timing density of 2σ²/50 MHz.
 
+The output buffer's converter regenerates, since its cross-coupled stages switch together, so its
+gates have no static switching point. Its estimate takes the input pair alone. The pair is held at
+balance with both inputs at the ring's common mode, and its differential output noise is divided by
+that output's slope at its zero crossing in the kick transient (``benches/noise_obuf.sp``). The
+copy that drives ``clk_out`` adds its edge jitter at the output, outside the loop, at 1.6·10⁹ edges
+a second. The copy that clocks the divider joins the divider's edge.
+
 The sources at the oscillator and at vctrl are shaped by the loop's error transfer 1/(1 + G), and
-those at the detector by the closed-loop transfer times N. The output phase noise of each source is
-integrated from 10 kHz to 100 MHz, and the rms jitter is √(2∫L df)/(2π·800 MHz). Sources add in
-power.
+those at the detector by the closed-loop transfer times N. The output buffer's noise is not shaped.
+The output phase noise of each source is integrated from 10 kHz to 100 MHz, and the rms jitter is
+√(2∫L df)/(2π·800 MHz). Sources add in power.
 
 Results
 -------
@@ -124,7 +132,8 @@ figure                            value       note
 ``ring_pn_1mhz_dbc``              -80.6       whole oscillator cell with its bias, free-running
 ``mirror_check_db``               -0.49       tail mirror through the tails' ISF, against vctrl
 ``refbuf_edge_fs``                1506        rms of one reference edge, upper estimate
-``divider_edge_fs``               467         rms of one ``fb`` edge, upper estimate
+``divider_edge_fs``               611         rms of one ``fb`` edge with its buffer copy
+``obuf_edge_fs``                  394         rms of one ``clk_out`` edge, input pair alone
 ================================= =========== ==============================================
 
 Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
@@ -138,7 +147,8 @@ ring devices            9.9         3.3%
 filter resistor         2.2         0.2%
 pump                    1.1         0.04%
 reference buffer        0.35        <0.01%
-divider                 0.11        <0.01%
+divider                 0.14        <0.01%
+output buffer           0.14        <0.01%
 total (``jitter_ps``)   54.6
 ======================= =========== ========
 
@@ -152,7 +162,7 @@ through Kvco it sets the oscillator at -80.6 dBc/Hz at 1 MHz. The next devices i
 ``xmflo``, ``xmpo``, ``xmpi``, ``xmdi`` and the bias core's ``xmn1``.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
-``phase_noise.csv``). The bench took 655 s of ngspice CPU time, in a run that shared the machine
+``phase_noise.csv``). The bench took 666 s of ngspice CPU time, in a run that shared the machine
 with other simulations.
 
 Limits of the estimate
@@ -160,7 +170,7 @@ Limits of the estimate
 
 * Device noise follows the bias quasi-statically, and flicker is taken as a stationary process
   whose amplitude follows the bias over the cycle.
-* The output buffer that drives ``clk_out`` and its copy that clocks the divider, the counters'
-  clock path in the divider and the noise of the reference source are not included.
+* The output buffers' converter stages after the input pair, the counters' clock path in the
+  divider and the noise of the reference source are not included.
 * The figures are from the schematic with estimated wire loads. An extracted ring runs slower and
   its ISF will differ.

@@ -8,9 +8,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-SOURCES = ["ring", "tail_mirror", "vtoi", "resistor", "pump", "refbuf", "divider"]
+SOURCES = ["ring", "tail_mirror", "vtoi", "resistor", "pump", "refbuf", "divider", "obuf"]
 LABELS = {"ring": "ring devices", "tail_mirror": "tail mirror (xmbn)", "vtoi": "V-to-I and bias",
-          "resistor": "filter resistor", "pump": "pump", "refbuf": "reference buffer", "divider": "divider"}
+          "resistor": "filter resistor", "pump": "pump", "refbuf": "reference buffer", "divider": "divider",
+          "obuf": "output buffer"}
 
 
 def read_table(path):
