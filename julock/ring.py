@@ -6,7 +6,7 @@ from julock.spice import SimulationError, simulate, supply
 BANDS = range(8)
 
 # each point of a sweep is one window: the ring settles, then whole cycles are counted.
-# the ring's frequency settles with a time constant of about 1.5 ns at ss after a step of vctrl
+# the ring's frequency settles with a time constant of about 1.7 ns at ss after a step of vctrl
 # or band, so counting starts 8 ns after the step, where it reads within 0.02% of a long run
 SETTLE = 8e-9
 WINDOW = 13e-9
