@@ -33,7 +33,7 @@ Node ``p1`` takes 30 kicks and ``tail1`` 20 kicks in a second transient. Every o
 the kicked node's, shifted by the delay between the two nodes' waveforms. Two checks run in the
 first transient:
 
-* linearity: four kicks of 10 fC on ``p1``, whose ISF is compared with the 5 fC curve;
+* linearity: four kicks of 10 fC on ``p1``, whose ISF is compared with the 5 fC curve.
 * symmetry: six kicks on ``n3``, compared with the ``p1`` curve shifted by the measured delay.
 
 A device's noise current flows from its drain to its source, so its ISF is the drain node's less
@@ -52,7 +52,7 @@ or white.
 
 The free-running phase noise of the ring devices follows the cyclostationary ISF model:
 
-* white noise: L(f) = mean(Γ²·S_th) / (8π²f²), the mean taken over the cycle;
+* white noise: L(f) = mean(Γ²·S_th) / (8π²f²), the mean taken over the cycle.
 * flicker: L(f) = mean(Γ·√S_fl(f))² / (8π²f²), so only the part of the ISF that is in step with
   the noise over the cycle converts flicker into 1/f³ phase noise.
 
@@ -157,9 +157,15 @@ come close to the plan (-94.5 dBc/Hz at 1 MHz against -96, 9.9 ps against 9.5), 
 corner lies at 653 kHz, not below 300 kHz. The loss comes from the converter that sets the tail
 currents. Its output node ``vbn`` drives all four tails at once, so the flicker noise of the tail
 mirror's reference (``xmbn``, 1/10 of a tail) moves every tail current together, scaled up tenfold
-by the mirror ratio. Referred to vctrl it is 0.45 µV/√Hz at 1 MHz, 87% of it from ``xmbn``, and
-through Kvco it sets the oscillator at -80.6 dBc/Hz at 1 MHz. The next devices in that path are
-``xmflo``, ``xmpo``, ``xmpi``, ``xmdi`` and the bias core's ``xmn1``.
+by the mirror ratio. Referred to vctrl the converter's noise is 0.45 µV/√Hz at 1 MHz, with 87% of its power from
+``xmbn``, and through Kvco it sets the oscillator at -80.6 dBc/Hz at 1 MHz. The route through the
+tails' ISF agrees within 0.5 dB. The next devices in that path are ``xmflo``, ``xmpo``, ``xmpi``,
+``xmdi`` and the bias core's ``xmn1``.
+
+With the ring devices, the resistor and the pump as they are, 15 ps leaves about 11 ps for the
+converter and the tail mirror together, against 53.6 ps now. Their noise power relative to the tail
+current must therefore fall by about 14 dB, and the ring devices' 1/f³ corner must come down for
+the stretch of 12 ps.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
 ``phase_noise.csv``). The bench took 666 s of ngspice CPU time, in a run that shared the machine
