@@ -164,8 +164,8 @@ tails' ISF agrees within 0.5 dB. The next devices in that path are ``xmflo``, ``
 
 With the ring devices, the resistor and the pump as they are, 15 ps leaves about 11 ps for the
 converter and the tail mirror together, against 53.6 ps now. Their noise power relative to the tail
-current must therefore fall by about 14 dB, and the ring devices' 1/f³ corner must come down for
-the stretch of 12 ps.
+current must therefore fall by about 14 dB. The stretch of 12 ps needs about 19 dB, unless the ring
+devices' flicker comes down as well.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
 ``phase_noise.csv``). The bench took 666 s of ngspice CPU time, in a run that shared the machine
