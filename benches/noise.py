@@ -261,6 +261,8 @@ def device_table(folders):
                 if not match or re.sub(r"^xm|[1-4]$", "", match.group(1).lower()) not in kinds:
                     continue
                 name = match.group(1).lower()
+                if not (np.all(np.isfinite(white)) and np.all(np.isfinite(slow))):
+                    raise SimulationError(f"ring device {name} has no finite noise in {folder / raw}")
                 thermal.setdefault(name, []).append(float(white[white_at]))
                 flicker.setdefault(name, []).append(on_offsets(frequency, slow))
             if raw == "ring_tails.raw":
@@ -328,16 +330,21 @@ def pump_density(vctrl, code, share):
         raise SimulationError("the pump deck gives no reference current i(vicp)")
     reference = abs(float(np.real(operating["i(vicp)"][0])))
     vectors = single_plot(folder / "pump_noise.raw")
-    frequency = np.real(vectors["frequency"])
-    white = np.zeros_like(frequency)
-    slow = np.zeros_like(frequency)
-    for device, (thermal, flicker) in noise.device_noise(vectors, "m.").items():
-        white, slow = white + thermal, slow + flicker
-    _, total = spectrum(vectors)
-    other = np.maximum(total - white - slow, 0.0)
+    frequency, total = spectrum(vectors)
+    parts = noise.device_noise(vectors, "m.")
+    slow = sum(flicker for _, flicker in parts.values())
+    if not np.all(np.isfinite(slow)) or not np.all(np.isfinite(total)):
+        raise SimulationError("the pump's noise is not a finite number")
+    white = np.maximum(total - slow, 0.0)
+
+    # the kit gives a fully-on switch (the bias ladder's xmlf at ff, -40 C) no finite thermal noise,
+    # and ngspice leaves that part out of the total
+    silent = [device for device, (thermal, _) in parts.items() if not np.all(np.isfinite(thermal))]
+    if silent:
+        print(f"no finite thermal noise at this corner, left out of the pump's total: {', '.join(silent)}")
 
     # a gated source: white noise scales with the on-time share, slow noise with its square
-    density = share * (white + other) + share ** 2 * slow
+    density = share * white + share ** 2 * slow
     return reference * (16 + code) / 16, on_offsets(frequency, density)
 
 
