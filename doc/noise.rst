@@ -171,6 +171,24 @@ The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots
 ``phase_noise.csv``). The bench took 666 s of ngspice CPU time, in a run that shared the machine
 with other simulations.
 
+Other corners
+-------------
+
+The specification states the jitter at the typical corner only. The same bench was also run once at
+ss and ff (``signoff sim ... --corner ss`` and ``ff``, schematic) to show that it works there:
+
+======= ====== ============ ==== =========== ================ =================
+corner  band   Kvco (MHz/V) code jitter (ps) tail mirror (ps) ring devices (ps)
+======= ====== ============ ==== =========== ================ =================
+ss      7      302          4    56.7        51.7             9.0
+ff      3      261          5    50.8        47.7             9.6
+======= ====== ============ ==== =========== ================ =================
+
+At ff and -40 °C the kit gives the bias ladder's fully-on switch (``xbias.xmlf``) no finite thermal
+noise, and ngspice leaves that part out of its total. The bench says so in its log. The switch sits
+in series with the ladder's 200 kOhm, so its thermal noise is expected to be far below the ladder's
+own.
+
 Limits of the estimate
 ----------------------
 
