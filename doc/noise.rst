@@ -168,7 +168,7 @@ current must therefore fall by about 14 dB. The stretch of 12 ps needs about 19 
 devices' flicker comes down as well.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
-``phase_noise.csv``). The bench took 666 s of ngspice CPU time, in a run that shared the machine
+``phase_noise.csv``). The bench took 642 s of ngspice CPU time, in a run that shared the machine
 with other simulations.
 
 Other corners
