@@ -31,9 +31,9 @@ Results
 
 The runs used the commands of ``make crossings`` (``ss_cold``, ``ff_hot`` and ``rc``), one
 corner at a time on one core, schematic. The detector and spur figures at slow cold are from a
-second run of those two benches after the detector's keepers were changed (see Failures). The
-fast hot detector and spur figures were taken before that change, and the two R and C crossings
-after it.
+second run of those two benches after the detector's keepers were changed (see Failures). At
+fast hot the detector bench was run again after the change (2.16 before it), and the spur figures
+are from before it. The two R and C crossings were run after it.
 
 =================== ================ ========== ========== ========== ==========
 figure              limit            slow cold  fast hot   ss, low RC ff, high RC
@@ -47,7 +47,7 @@ trim_code_800                        -2         11         3          5
 trim_code_low                        -2         11         3          5
 trim_code_high                       3          23         11         18
 duty_pct            45 to 55         49.25      51.55      50.04      49.86
-detector_gain       1.6 to 2.4       2.48       2.16       2.24       2.15
+detector_gain       1.6 to 2.4       2.48       2.17       2.24       2.15
 spur25_dbc          at most -35      -74.3      -72.1      -71.0      -79.5
 spur50_dbc          at most -35      -74.8      -86.6      -81.0      -93.4
 static_offset_ps                     -17.0      6.3        -2.1       2.8
