@@ -24,32 +24,32 @@ Faults of the first review
      - The binary search keeps a band whose top lies below the target (bands at 735 and 806 MHz, target 800 MHz), so vctrl leaves the compliance range and the loop never locks.
      - high
      - After the three trials the nearer of the result and the next band up is kept by count error. An acquire time-out flags the failure and searches again.
-     - Not built: logic bench case and model lock_time (pending).
+     - ``logic`` bench case ``target_above_band_centre``; ``model`` bench row lock_time at tt, ss and ff.
    * - 3
      - One trim code a band, fixed at the N of calibration, leaves Icp at 0.75 of design after a change from 600 to 800 MHz, and one band outside the DAC range blocks lock.
      - high
      - The normalised gain of each band is stored and the code is computed at acquire. Only the band in use can fail calibration.
-     - Not built: logic bench cases and model bandwidth (pending).
+     - ``logic`` bench cases ``band_out_of_range_600_800`` and ``ratio_change_600_800``; ``model`` bench rows bandwidth and peaking at tt, ss and ff, at the code the logic chose.
    * - 4
      - Preset taps from a VDD ladder read Kvco 5% low at ss and 5% high at ff.
      - medium
      - The pump's unit current is a VDD ladder tap forced across a res_high_po resistor, so Icp scales as VDD/R.
-     - ``pump`` bench figure icp_r_over_vdd at tt, ss and ff. The model bandwidth rows are not built (pending).
+     - ``pump`` bench figure icp_r_over_vdd at tt, ss and ff; ``model`` bench row bandwidth at ss and ff.
    * - 5
      - The bandwidth budget used C1 alone and a root-sum-square, which misses 1.355 MHz at ss and 0.749 MHz at ff.
      - medium
      - Budget worst-case on R·C1, with the nominal loop moved to ζ = 1.41.
-     - ``model/loop.py`` gives the corner figures from the loop equations. The model rows bandwidth and peaking are not built (pending).
+     - ``model`` bench rows bandwidth and peaking at tt, ss and ff; ``tests/test_model.py`` holds ``model/loop.py`` to the phase-domain view within 2%.
    * - 6
      - A ratio write during calibration leaves bands untrimmed.
      - medium
      - Ratio writes are latched and acted on only from search, acquire or locked. Acquire refuses an uncalibrated band.
-     - Not built: logic bench case (pending).
+     - ``logic`` bench case ``ratio_write_in_calibration``.
    * - 7
      - A stopped reference or a dead ring hangs the logic.
      - medium
      - A reference watchdog in the fpre domain, and a time-out on every count hand-back.
-     - Not built: logic bench cases (pending).
+     - ``logic`` bench cases ``reference_stops`` and ``dead_ring``.
    * - 8
      - An NMOS-only or PMOS-only dump follower leaves its range at one end of the compliance range, which shares charge into vctrl at every comparison.
      - medium
@@ -59,12 +59,12 @@ Faults of the first review
      - The divider and the logic's counters were budgeted at the nominal rate, but acquisition overshoot takes the ring to about 880 MHz at ss.
      - medium
      - The V-to-I bounds the ring's top frequency, and the divider is checked at band 7 with vctrl = VDD, plus 10%, at each corner.
-     - ``div`` bench, cases at every M and at the ring's top frequency plus 10%, at tt, ss and ff. Flow slack rows are not built (pending).
+     - ``div`` bench, cases at every M and at the ring's top frequency plus 10%, at tt, ss and ff. The flow's slack rows are not built (pending).
    * - 10
      - With the divider held in reset during search, counts are lost, and a release on a rising edge puts the first feedback edge half a period off.
      - medium
      - The prescaler runs in reset and only the counters and the toggle are held. The release comes on a reference falling edge. Both detectors are held cleared while rst or pre is high (the dpfd cell has a clr input for this).
-     - ``loop`` bench, which starts from preset codes, holds the detector cleared, and releases the divider after a reference falling edge. The model's lock_time is not built (pending).
+     - ``loop`` bench, which starts from preset codes, holds the detector cleared, and releases the divider after a reference falling edge; ``model`` bench row lock_time, whose run releases the divider through the logic.
    * - 11
      - The transistor loop's run length and CPU time can exceed 30 minutes a corner.
      - medium
@@ -87,17 +87,17 @@ Cases of the second review
      - While the divider runs, the 4/5 prescaler gives P pulses per M clock cycles, so 32 reference cycles at M = 14 count 192, not the 224 that f/4 predicts. Lock is never declared at 650, 700 or 750 MHz.
      - high
      - The expected count is 64P while the divider runs and 16M while it is held in reset. The model's prescaler output must follow the 4/5 modulus, with lock cases at M = 13, 14 and 15.
-     - ``div`` bench figures fpre_pulses_m13 to fpre_pulses_m15 give the pulse count of the transistor divider (6 per feedback period). The rule is written in ``doc/logic.rst``. The logic and the model are not built (pending).
+     - ``div`` bench figures fpre_pulses_m13 to fpre_pulses_m15 (6 pulses per feedback period on the transistor divider); ``model`` bench count check (64P running, 16M in reset); ``logic`` bench case ``lock_m13_m14_m15``.
    * - 2
      - The two detectors can settle in a false lock half a reference period off, with equal and opposite 20 ns pulses, and the edge counts agree.
      - high
      - Release preset, divider and both detectors together just after a reference falling edge. Lock also requires phase alignment, and a long overlap of UP and DN restarts divider and detectors.
-     - The ``loop`` bench releases rst and clr together after a reference falling edge and judges lock by the phase error itself. The logic's checks are not built (pending).
+     - The ``loop`` bench releases rst and clr together after a reference falling edge. The logic requires phase alignment through the ref XOR fb samples (``logic`` bench case ``half_period_false_lock``).
    * - 3
      - The band search never counts band 0, which ff needs for 600 MHz.
      - high
      - Count band 0 as a fourth step when the search ends there, and require lock at 600 MHz at every corner in the model bench.
-     - Not built: logic and model (pending).
+     - ``logic`` bench case ``band0_fourth_step``; the ``model`` bench's lock run starts with a cold start at 600 MHz at tt, ss and ff.
    * - 4
      - A band chosen at one temperature leaves about 2.5% of frequency for drift after lock, and the V-to-I alone can drift 0.165 V over temperature.
      - medium
@@ -108,3 +108,43 @@ Cases of the second review
      - high
      - static_phase_ps is the larger magnitude of the mean rising and the mean falling error over the last 20 comparisons.
      - ``julock.measure.static_phase`` and its tests; the ``loop`` bench row static_phase.
+
+Faults of the review of the re-centred plan
+-------------------------------------------
+
+The plan was changed after the first transistor loop (loop re-centred on the measured Kvco, lock rows in two runs, a model in two views, a port table for the logic) and reviewed again in the same way. The loop equations were used as a calculator, and no circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The transistor run starts at a vctrl where a settled ring gives 800.0 MHz, but 3 ns sweep windows read 797.9 MHz. A model fitted to the sweep starts 0.26% slow, which alone moves agree_pct by 25.6% of the 2 ns step.
+     - high
+     - The model's oscillator passes through the transistor ring's own lock point, read in settled windows, with the local Kvco as its slope. The ring's sweep points now settle 8 ns before counting.
+     - ``loop`` bench figures agree_pct, tran_zero_ns and model_zero_ns at tt, ss and ff. The window comparison in ``doc/ring.rst`` (a sweep point within 0.002% of a single 70 ns run).
+   * - 13
+     - A zero-charge fit over all comparisons is not the static error of the dual loop. With fb high 450 ps longer than the reference the loop settles at -225 and +225 ps while the fit reads 0, and with e0r = +250 ps and e0f = -250 ps it settles at 0 while the fit reads 250.
+     - high
+     - Rising and falling comparisons are fitted apart, the duty difference d is measured in the same run, and e_r = (e0r + e0f - d)/2, e_f = e_r + d.
+     - ``loop`` bench figure static_phase_ps; ``tests/test_measure.py`` cases ``test_settled_errors_duty_difference_with_an_ideal_pump`` and ``test_settled_errors_opposite_zero_charge_errors_cancel``.
+   * - 14
+     - Two quadrature oscillators drift apart under trapezoidal integration, so a locked window counts 253 instead of 256 and lock never holds.
+     - medium
+     - The model's fb and fpre outputs are shaped from one phase ramp, and every model run uses a maximum step of 100 ps at most.
+     - ``model`` bench figures count_running_error and count_reset_error at tt, ss and ff (the bench fails above 0.2 counts).
+   * - 15
+     - With fb 20 ns off at the right frequency the counts and edge counts agree, so a count-only rule declares lock in the half-period false lock.
+     - medium
+     - The logic samples ref XOR fb eight times a reference period in the fpre domain. Lock needs fewer than one sample in eight high, and more than half restarts the divider and detectors.
+     - ``logic`` bench case ``half_period_false_lock``. A copy of the logic without the XOR rule declared lock 12.9 µs after the late release, so the case depends on the rule.
+   * - 16
+     - The settle run had no CPU budget. At a 25 ps step, 12 µs is 480,000 steps, 40 to 80 minutes at ff.
+     - medium
+     - The settle run has no ring, so it runs with a 100 ps maximum step for a fixed count of reference cycles sized from the slow pole at ss. Each run prints its CPU time, and the loop bench is held to 30 minutes a corner.
+     - ``loop`` bench figures settle_cpu_s and tran_cpu_s at tt, ss and ff, recorded in ``doc/loop.rst``.
