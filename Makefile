@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install sizing loop test pytest signoff plots pending corners clean
+.PHONY: all install sizing settle loop loop-full test pytest signoff plots pending corners clean
 
-all: install sizing loop
+all: install sizing settle
 
 install: build/.installed
 
@@ -16,8 +16,16 @@ build/.installed: requirements.txt
 sizing: install
 	$(PYTHON) sizing/sweep.py
 
+RELTOL ?= 1e-3
+
+settle: install
+	$(SIGNOFF) sim signoff/julock.toml settle --corner tt --out build/signoff/settle
+
 loop: install
 	$(SIGNOFF) sim signoff/julock.toml loop --corner tt
+
+loop-full: install
+	$(SIGNOFF) sim -D reltol=$(RELTOL) signoff/julock.toml loop_full --corner tt --out build/signoff/loop_full_$(RELTOL)
 
 corners: install
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff

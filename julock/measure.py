@@ -280,3 +280,189 @@ def spur_dbc(kvco_hz_per_volt, amplitude_volts, offset_hz):
     amplitude = _number(amplitude_volts, "amplitude", positive=True)
     offset = _number(offset_hz, "offset", positive=True)
     return 20 * math.log10(kvco * amplitude / (2 * offset))
+
+
+def _comparisons(errors, least=1):
+    try:
+        errors = list(errors)
+    except TypeError:
+        raise MeasureError("errors must be a list of (kind, time, error)") from None
+    if len(errors) < least:
+        raise MeasureError(f"{len(errors)} comparisons, {least} needed")
+    return _recent(errors, len(errors)) + (np.array([_number(item[1], "comparison time") for item in errors]),)
+
+
+def side_means(errors, count=20):
+    """Mean rising and mean falling error over the last count comparisons."""
+    kinds, values = _recent(errors, count)
+    means = []
+    for kind in KINDS:
+        chosen = values[kinds == kind]
+        if chosen.size == 0:
+            raise MeasureError(f"no {kind} comparison among the last {count}")
+        means.append(float(np.mean(chosen)))
+    return tuple(means)
+
+
+def drift(errors, count=20):
+    """Mean of the second half of the last count comparisons less that of the first half."""
+    count = _count_of(count, "count", least=2)
+    _, values = _recent(errors, count)
+    half = count // 2
+    return float(np.mean(values[half:]) - np.mean(values[:half]))
+
+
+def scatter(errors, count=40):
+    """Comparison to comparison scatter over the last count comparisons.
+
+    Successive errors of one edge are differenced, so a slow wander drops out; the rms of the
+    differences over the square root of two is the scatter of one comparison.
+    """
+    kinds, values = _recent(errors, count)
+    steps = []
+    for kind in KINDS:
+        chosen = values[kinds == kind]
+        if chosen.size < 2:
+            raise MeasureError(f"fewer than two {kind} comparisons among the last {count}")
+        steps.append(np.diff(chosen))
+    steps = np.concatenate(steps)
+    return float(np.sqrt(np.mean(steps ** 2) / 2))
+
+
+def wander(errors, count=40, group=10):
+    """Spread, largest less smallest, of the means of successive groups among the last count comparisons."""
+    count = _count_of(count, "count")
+    group = _count_of(group, "group", least=2)
+    if count % group or count // group < 2:
+        raise MeasureError(f"count {count} must hold two or more whole groups of {group}")
+    _, values = _recent(errors, count)
+    means = values.reshape(-1, group).mean(axis=1)
+    return float(np.max(means) - np.min(means))
+
+
+def settling_time(errors, tolerance, count=20):
+    """Time of the first comparison after which every comparison stays within tolerance of its
+    edge's final mean, the mean of the last count comparisons."""
+    tolerance = _number(tolerance, "tolerance", positive=True)
+    finals = dict(zip(KINDS, side_means(errors, count)))
+    kinds, values, times = _comparisons(errors)
+    outside = np.abs(values - np.array([finals[kind] for kind in kinds])) > tolerance
+    if outside[-1]:
+        raise MeasureError(f"the last comparison lies {abs(values[-1] - finals[kinds[-1]]) * 1e12:.1f} ps from its final mean")
+    late = np.flatnonzero(outside)
+    return float(times[late[-1] + 1] if late.size else times[0])
+
+
+def comparison_charges(time, charge, errors, half_window):
+    """Net charge moved onto the filter across each comparison.
+
+    charge is C1·vc1 + C2·vctrl; each comparison's window runs half_window either side of its
+    reference edge. Returns (kind, time, error, charge) for every comparison whose window lies
+    inside the record.
+    """
+    time, charge = _trace(time, charge, "charge")
+    half_window = _number(half_window, "half window", positive=True)
+    kinds, values, times = _comparisons(errors)
+    found = []
+    for kind, at, error in zip(kinds, times, values):
+        if at - half_window < time[0] or at + half_window > time[-1]:
+            continue
+        moved = np.interp(at + half_window, time, charge) - np.interp(at - half_window, time, charge)
+        found.append((str(kind), float(at), float(error), float(moved)))
+    if not found:
+        raise MeasureError("no comparison window lies inside the record")
+    return found
+
+
+def zero_charge_errors(charges, least=3):
+    """Errors at which rising and at which falling comparisons move no net charge, by a line fit each."""
+    least = _count_of(least, "least", least=2)
+    zeros = []
+    for kind in KINDS:
+        try:
+            chosen = [(float(error), float(moved)) for side, _, error, moved in charges if side == kind]
+        except (TypeError, ValueError):
+            raise MeasureError("charges must be (kind, time, error, charge)") from None
+        if len(chosen) < least:
+            raise MeasureError(f"{len(chosen)} {kind} comparisons to fit, {least} needed")
+        errors, moved = np.array(chosen).T
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(moved))):
+            raise MeasureError(f"non-finite {kind} comparison")
+        if np.ptp(errors) <= 0:
+            raise MeasureError(f"the {kind} comparisons all have one error, so no line fits")
+        slope, offset = np.polyfit(errors, moved, 1)
+        if slope <= 0:
+            raise MeasureError(f"{kind} charge falls as the error grows, so the pump does not close the loop")
+        zeros.append(float(-offset / slope))
+    return tuple(zeros)
+
+
+def high_excess(ref_time, ref_values, fb_time, fb_values, level):
+    """Mean high time of fb less that of the reference, over their whole cycles."""
+    means = []
+    for name, time, values in (("reference", ref_time, ref_values), ("feedback", fb_time, fb_values)):
+        time, values = _trace(time, values, name)
+        rises = crossings(time, values, level, "rise")
+        falls = crossings(time, values, level, "fall")
+        highs = []
+        for start, stop in zip(rises[:-1], rises[1:]):
+            inside = falls[(falls > start) & (falls < stop)]
+            if inside.size != 1:
+                raise MeasureError(f"{name}: {inside.size} falling edges in the cycle from {start:g} s")
+            highs.append(inside[0] - start)
+        if not highs:
+            raise MeasureError(f"{name}: no whole cycle")
+        means.append(np.mean(highs))
+    return float(means[1] - means[0])
+
+
+def settled_errors(zero_rise, zero_fall, excess):
+    """Rising and falling errors at which the dual loop balances charge over a reference period.
+
+    excess is the fb high time less the reference high time.
+    """
+    zero_rise = _number(zero_rise, "rising zero-charge error")
+    zero_fall = _number(zero_fall, "falling zero-charge error")
+    excess = _number(excess, "duty excess")
+    rise = (zero_rise + zero_fall - excess) / 2
+    return rise, rise + excess
+
+
+def correction_ok(charges, count=10):
+    """1 when each of the first count comparisons moves charge that closes its error, and the
+    error of each edge shrinks between its first and last comparison among them."""
+    count = _count_of(count, "count", least=4)
+    if len(charges) < count:
+        raise MeasureError(f"{len(charges)} comparisons with charges, {count} needed")
+    first = []
+    for item in charges[:count]:
+        try:
+            kind, _, error, moved = item
+            first.append((kind, float(error), float(moved)))
+        except (TypeError, ValueError):
+            raise MeasureError(f"charge is not (kind, time, error, charge): {item!r}") from None
+    closes = all(np.sign(moved) == np.sign(error) and error != 0 for _, error, moved in first)
+    shrinks = True
+    for kind in KINDS:
+        chosen = [abs(error) for side, error, _ in first if side == kind]
+        if len(chosen) < 2:
+            raise MeasureError(f"fewer than two {kind} comparisons among the first {count}")
+        shrinks &= chosen[-1] < chosen[0]
+    return int(closes and shrinks)
+
+
+def cycles_per_period(clock_edges, fb_edges):
+    """Clock edges in each fb period, counted over (earlier fb edge, later fb edge]."""
+    try:
+        clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+        fb_edges = np.asarray(fb_edges, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("edges must be numeric") from None
+    if fb_edges.ndim != 1 or fb_edges.size < 2:
+        raise MeasureError("fewer than two fb edges, so no whole period")
+    if np.any(np.diff(fb_edges) <= 0):
+        raise MeasureError("fb edges are not in time order")
+    if clock_edges.size == 0 or clock_edges[0] > fb_edges[0] or clock_edges[-1] < fb_edges[-1]:
+        raise MeasureError("the clock record does not cover the fb periods")
+    counts = np.searchsorted(clock_edges, fb_edges[1:], "right") - np.searchsorted(clock_edges, fb_edges[:-1], "right")
+    return [int(count) for count in counts]
