@@ -1,5 +1,6 @@
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from julock import measure, ring
+from julock import divider, measure, ring, trim
 from julock.spice import SimulationError, child_cpu, corner, figure, run_bench, simulate, supply
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,18 +29,13 @@ TRANSISTOR_HOLD = 4 * PERIOD
 # comparisons that judge the transistor run's count and sign
 FIRST = 10
 
-# design loop product Icp·Kvco/f in A/V, and the pump's unit current at tt
-DESIGN_PRODUCT = 9.5e-6 * 180e6 / 800e6
-UNIT_CURRENT = 0.265e-6
+# fixed count sized from the slow pole at ss, with no ring left in the run
+SETTLE_CYCLES = 150
+SETTLE_HOLD = 2 * PERIOD
+SETTLE_STEP = "100p"
 
 # klu and device bypass halve the time per step of this 500-device deck
 OPTIONS = "klu bypass=1"
-
-
-def trim_code(kvco, frequency, vdd):
-    gain = kvco / frequency * vdd / 3
-    code = round(DESIGN_PRODUCT * vdd / (3 * UNIT_CURRENT) / gain) - 16
-    return min(max(code, 0), 15)
 
 
 def bits(value, count):
@@ -112,6 +108,148 @@ def filter_capacitors(vctrl):
     return float(c1), float(c2)
 
 
+def ring_load(band, vctrl):
+    """Capacitance that the running ring presents on vctrl, from the current of a slow ramp."""
+    rise, ramp = 0.1, 20e-9
+    source = f"pwl(0 {vctrl:.5f} 20n {vctrl:.5f} 40n {vctrl + rise:.5f} 60n {vctrl + rise:.5f})"
+    waves = simulate("loop_ring_load", ring.ring_body(band, source), ["i(vvctrl)"], "60n", "10p")
+    time, current = waves["time"], waves["i(vvctrl)"]
+    during = measure.window_mean(time, current, 22e-9, 38e-9)
+    after = measure.window_mean(time, current, 42e-9, 58e-9)
+    load = -(during - after) * ramp / rise
+    if not 0 < load < 1e-12:
+        raise SimulationError(f"the ring's load on vctrl reads {load * 1e15:.3g} fF")
+    return float(load)
+
+
+def compile_model():
+    source = ROOT / "model" / "vco_div.va"
+    target = ROOT / "build" / "osdi" / "vco_div.osdi"
+    if not source.is_file():
+        raise SimulationError(f"missing oscillator model {source}")
+    if not target.is_file() or target.stat().st_mtime < source.stat().st_mtime:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True, timeout=300)
+        except FileNotFoundError:
+            raise SimulationError("openvaf is not installed") from None
+        if done.returncode != 0 or not target.is_file():
+            raise SimulationError(f"openvaf failed on {source}: {(done.stdout + done.stderr).strip()[-300:]}")
+    return target
+
+
+def settle_deck(band, code, fit, vdd, release, model):
+    """refbuf, detector, pump, filter, preset and bias as transistors; oscillator and divider from the model."""
+    lines = ["vsupply vdd 0 {vdd}",
+             "xrefbuf ref_in ref vdd 0 refbuf",
+             "xdpfd ref fb clr up upb dn dnb vdd 0 dpfd",
+             "cw_ref ref 0 8f",
+             "cw_fb fb 0 8f",
+             "xcp up upb dn dnb d0 d1 d2 d3 icp iamp vctrl vdd 0 cp",
+             "xlpf vctrl vc1 0 lpf",
+             "xvpre vctrl vc1 pre sel0 sel1 vdd 0 vpre",
+             "cw_up up 0 4f",
+             "cw_upb upb 0 4f",
+             "cw_dn dn 0 4f",
+             "cw_dnb dnb 0 4f",
+             "cw_vctrl vctrl 0 10f",
+             "xbias en icp ivco ibuf1 ibuf2 iamp vdd 0 bias",
+             # the ring's and buffers' bias inputs are diodes, as in their cells
+             "xlvco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xlbuf1 ibuf1 ibuf1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xlbuf2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+
+    # oscillator and divider fitted to this corner's ring and divider
+    lines += [f"nvco vctrl en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd 0 julock_vco_div",
+              f".model julock_vco_div vco_div lock_band={band} lock_v={fit['vctrl']:.6g} lock_f={TARGET:.6g} "
+              f"lock_k={fit['kvco']:.6g} lock_span={vdd:.3g} tdiv={fit['delay']:.4g} tedge=100p tres=20p",
+              f"cmodel_vctrl vctrl 0 {fit['load']:.4g}",
+              "cw_fpre fpre 0 5f"]
+    lines += reference_source()
+    lines += controls(band, code, vdd, release)
+    lines += [f".ic v(vctrl)={fit['vctrl']:.5f} v(vc1)={fit['vctrl']:.5f}"]
+    # the compiled model loads before the circuit is read
+    lines += [".control", f"pre_osdi {model}", ".endc"]
+    return "\n".join(lines)
+
+
+def settle_run(vdd, band, code, fit, c1, c2):
+    model = compile_model()
+    release = release_time(SETTLE_HOLD)
+    stop = release + SETTLE_CYCLES * PERIOD
+    body = settle_deck(band, code, fit, vdd, release, model)
+    before = child_cpu()
+    waves = simulate("loop_settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"], f"{stop:.9g}", SETTLE_STEP,
+                     options=OPTIONS, minutes=25)
+    cpu = child_cpu() - before
+    errors = comparisons(waves, vdd, release, prefix="")
+    if len(errors) < 2 * SETTLE_CYCLES - 10:
+        raise SimulationError(f"settle run: only {len(errors)} comparisons after the release")
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "settle"
+    folder.mkdir(exist_ok=True)
+    write_records(folder, errors, waves, waves["time"][-1], node="v(vctrl)")
+    rise, fall = measure.side_means(errors, 20)
+    locked = measure.locked(errors)
+    figure("settle_first_error_ps", errors[0][2] * 1e12)
+    figure("settle_locked", locked)
+    figure("settle_mean_rise_ps", rise * 1e12)
+    figure("settle_mean_fall_ps", fall * 1e12)
+    figure("settle_drift_ps", measure.drift(errors, 20) * 1e12)
+    figure("settle_cpu_s", cpu)
+    return locked
+
+
+def fit_model(vdd, band, vctrl, kvco):
+    fit = {"vctrl": vctrl, "kvco": kvco, "load": ring_load(band, vctrl), "delay": divider.clock_to_fb(TARGET, MODULUS)}
+    figure("ring_load_ff", fit["load"] * 1e15)
+    figure("clk_to_fb_ps", fit["delay"] * 1e12)
+    return fit
+
+
+def transistor_run(vdd, band, code, vctrl, c1, c2):
+    """cells/julock.sp whole from the lock voltage with the phase step, 30 reference cycles."""
+    release = release_time(TRANSISTOR_HOLD)
+    stop = release + TRANSISTOR_CYCLES * PERIOD
+    signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.clk_div)", "v(xtop.vctrl)", "v(xtop.vc1)",
+               "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
+    before = child_cpu()
+    waves = simulate("loop_transistor", transistor_deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
+                     options=OPTIONS, minutes=25)
+    cpu = child_cpu() - before
+    stop = waves["time"][-1]
+    time_axis = waves["time"]
+
+    errors = comparisons(waves, vdd, release)
+    if len(errors) < 2 * TRANSISTOR_CYCLES - 6:
+        raise SimulationError(f"transistor run: only {len(errors)} comparisons after the release")
+    write_records(Path(os.environ["SIGNOFF_DIR"]), errors, waves, stop)
+
+    # 2M divider clock cycles in every fb period
+    keep = time_axis >= release
+    clock = measure.crossings(time_axis[keep], waves["v(xtop.clk_div)"][keep], vdd / 2, "rise")
+    fb = measure.crossings(time_axis[keep], waves["v(xtop.fb)"][keep], vdd / 2, "rise")
+    counts = measure.cycles_per_period(clock, fb)
+    figure("tran_fb_periods", len(counts))
+    figure("tran_count_ok", int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == 2 * MODULUS for count in counts)))
+
+    charges, zero_rise, zero_fall, excess, rise, fall = static_phase(waves, errors, c1, c2, vdd, release + PERIOD)
+    figure("tran_first_error_ps", errors[0][2] * 1e12)
+    figure("tran_sign_ok", measure.correction_ok(charges, FIRST))
+    figure("tran_zero_rise_ps", zero_rise * 1e12)
+    figure("tran_zero_fall_ps", zero_fall * 1e12)
+    figure("tran_duty_excess_ps", excess * 1e12)
+    figure("static_rise_ps", rise * 1e12)
+    figure("static_fall_ps", fall * 1e12)
+    figure("static_phase_ps", max(abs(rise), abs(fall)) * 1e12)
+
+    figure("power_mw", measure.mean_power(time_axis, waves["i(vsupply)"], vdd, stop - 20 * PERIOD, stop) * 1e3)
+    sides = pulse_sides(waves, vdd, stop - 10 * PERIOD)
+    figure("detectors_active", int(all(count > 0 for count in sides.values())))
+    figure("tran_cpu_s", cpu)
+    figure("tran_cpu_s_per_us", cpu / (stop * 1e6))
+    return errors, waves
+
+
 def comparisons(waves, vdd, start, prefix="xtop."):
     time_axis = waves["time"]
     keep = time_axis >= start
@@ -154,7 +292,7 @@ def tune_ring(vdd):
     band = ring.band_for(TARGET)
     vctrl = ring.tune(band, TARGET)
     kvco = ring.kvco(band, vctrl)
-    code = trim_code(kvco, TARGET, vdd)
+    code = trim.code_from_kvco(kvco, TARGET, vdd)[1]
     figure("band", band)
     figure("vctrl_lock_v", vctrl)
     figure("kvco_mhz_per_v", kvco / 1e6)
@@ -223,8 +361,18 @@ def main():
     vdd = supply()
     if arguments.mode == "full":
         full_run(vdd, arguments.reltol)
-    else:
-        raise SimulationError(f"mode {arguments.mode} is not built yet")
+        return
+
+    band, vctrl, kvco, code = tune_ring(vdd)
+    c1, c2 = filter_capacitors(vctrl)
+    figure("c1_pf", c1 * 1e12)
+    figure("c2_pf", c2 * 1e12)
+    fit = fit_model(vdd, band, vctrl, kvco)
+    settled = settle_run(vdd, band, code, fit, c1, c2)
+    if arguments.mode == "settle":
+        return
+
+    transistor_run(vdd, band, code, vctrl, c1, c2)
 
 
 if __name__ == "__main__":

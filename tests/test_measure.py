@@ -459,3 +459,230 @@ def test_spur_dbc():
 def test_spur_dbc_garbled(arguments):
     with pytest.raises(MeasureError):
         measure.spur_dbc(*arguments)
+
+
+# settled figures
+
+def settled(values, start=0.0):
+    """Comparisons alternating rise and fall, with the given errors, every half period."""
+    return [("rise" if index % 2 == 0 else "fall", start + index * PERIOD / 2, value) for index, value in enumerate(values)]
+
+
+def test_side_means_keep_edges_apart():
+    errors = comparisons(30e-12, -70e-12, count=40)
+    assert measure.side_means(errors) == pytest.approx((30e-12, -70e-12), abs=1e-18)
+    assert measure.side_means(comparisons(-70e-12, 30e-12, count=40)) == pytest.approx((-70e-12, 30e-12), abs=1e-18)
+
+
+def test_drift_is_signed():
+    errors = settled([10e-12] * 10 + [22e-12] * 10)
+    assert measure.drift(errors) == pytest.approx(12e-12, abs=1e-18)
+    assert measure.drift(settled([22e-12] * 10 + [10e-12] * 10)) == pytest.approx(-12e-12, abs=1e-18)
+
+
+def test_scatter_ignores_a_steady_offset_and_a_slow_ramp():
+    assert measure.scatter(comparisons(40e-12, -40e-12, count=40)) == pytest.approx(0.0, abs=1e-18)
+    ramp = settled(np.linspace(0, 4e-12, 40))
+    assert measure.scatter(ramp) < 0.2e-12
+
+
+def test_scatter_of_alternating_comparisons():
+    # each edge alternates +-5 ps about its mean, so successive differences are 10 ps
+    values = [5e-12, 0.0, -5e-12, 0.0] * 10
+    assert measure.scatter(settled(values)) == pytest.approx(np.sqrt(100e-24 / 2 / 2), rel=1e-9)
+
+
+def test_wander_of_group_means():
+    values = [0.0] * 10 + [8e-12] * 10 + [-3e-12] * 10 + [1e-12] * 10
+    assert measure.wander(settled(values), 40, 10) == pytest.approx(11e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("count, group", [(40, 40), (30, 20), (40, 1)])
+def test_wander_needs_whole_groups(count, group):
+    with pytest.raises(MeasureError):
+        measure.wander(settled([0.0] * 40), count, group)
+
+
+def test_settling_time_after_the_last_excursion():
+    values = [2e-9 * 0.8 ** index for index in range(60)]
+    errors = settled(values)
+    found = measure.settling_time(errors, 25e-12)
+    last_outside = max(index for index, value in enumerate(values) if value > 25e-12)
+    assert found == pytest.approx(errors[last_outside + 1][1])
+
+
+def test_settling_time_fails_when_the_end_is_outside():
+    errors = settled([0.0] * 39 + [100e-12])
+    with pytest.raises(MeasureError):
+        measure.settling_time(errors, 25e-12)
+
+
+# static phase by charge balance
+
+ICP = 6.2e-6
+
+
+def test_settled_errors_duty_difference_with_an_ideal_pump():
+    rise, fall = measure.settled_errors(0.0, 0.0, 450e-12)
+    assert rise == pytest.approx(-225e-12, abs=1e-18)
+    assert fall == pytest.approx(225e-12, abs=1e-18)
+
+
+def test_settled_errors_opposite_zero_charge_errors_cancel():
+    assert measure.settled_errors(250e-12, -250e-12, 0.0) == pytest.approx((0.0, 0.0), abs=1e-18)
+    assert measure.settled_errors(-250e-12, 250e-12, 0.0) == pytest.approx((0.0, 0.0), abs=1e-18)
+
+
+def test_settled_errors_unequal_in_both_orders():
+    assert measure.settled_errors(60e-12, 20e-12, 0.0) == pytest.approx((40e-12, 40e-12), abs=1e-18)
+    assert measure.settled_errors(20e-12, 60e-12, 100e-12) == pytest.approx((-10e-12, 90e-12), abs=1e-18)
+
+
+@pytest.mark.parametrize("bad", [None, "x", float("nan"), float("inf")])
+def test_settled_errors_garbled(bad):
+    with pytest.raises(MeasureError):
+        measure.settled_errors(bad, 0.0, 0.0)
+
+
+def charges_for(offsets, count=20):
+    """Comparisons over a spread of errors with an ideal pump offset per edge."""
+    found = []
+    for index in range(count):
+        kind = "rise" if index % 2 == 0 else "fall"
+        error = 2e-9 * (1 - index / count) - 300e-12
+        found.append((kind, index * PERIOD / 2, error, ICP * (error - offsets[kind])))
+    return found
+
+
+def test_zero_charge_errors_per_edge():
+    rise, fall = measure.zero_charge_errors(charges_for({"rise": 30e-12, "fall": -50e-12}))
+    assert rise == pytest.approx(30e-12, abs=1e-16)
+    assert fall == pytest.approx(-50e-12, abs=1e-16)
+    rise, fall = measure.zero_charge_errors(charges_for({"rise": -50e-12, "fall": 30e-12}))
+    assert (rise, fall) == pytest.approx((-50e-12, 30e-12), abs=1e-16)
+
+
+def test_zero_charge_errors_garbled():
+    good = charges_for({"rise": 0.0, "fall": 0.0})
+    with pytest.raises(MeasureError):
+        measure.zero_charge_errors(good[:4])
+    with pytest.raises(MeasureError):
+        measure.zero_charge_errors([(kind, at, 1e-9, moved) for kind, at, _, moved in good])
+    with pytest.raises(MeasureError):
+        measure.zero_charge_errors([(kind, at, error, -moved) for kind, at, error, moved in good])
+    with pytest.raises(MeasureError):
+        measure.zero_charge_errors([(kind, at) for kind, at, _, _ in good])
+
+
+def edge_wave(time, rises, falls):
+    """A clock with 200 ps linear edges whose mid-level crossings are the given times."""
+    corners, levels = [], []
+    for rise, fall in zip(rises, falls):
+        corners += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, corners, levels, left=0.0, right=0.0)
+
+
+def duty_loop(excess, zero=0.0, cycles=12):
+    """Reference, feedback and an ideal pump's filter charge over a decaying phase error.
+
+    The feedback is high excess longer than the reference; every comparison moves
+    ICP·(error - zero) onto the filter at its reference edge.
+    """
+    time = grid(cycles * PERIOD + 10e-9, step=20e-12)
+    ref_rises = 5e-9 + PERIOD * np.arange(cycles)
+    ref_falls = ref_rises + PERIOD / 2
+    errors = 1.5e-9 * 0.8 ** np.arange(2 * cycles)
+    fb_rises = ref_rises + errors[0::2]
+    fb_falls = ref_falls + errors[0::2] + excess
+    reference = edge_wave(time, ref_rises, ref_falls)
+    feedback = edge_wave(time, fb_rises, fb_falls)
+    steps = np.sort(np.concatenate([ref_rises, ref_falls]))
+    moved = ICP * (np.concatenate([np.column_stack([errors[0::2], errors[0::2] + excess]).ravel()]) - zero)
+    charge = np.array([np.sum(moved[steps <= at]) for at in time])
+    return time, reference, feedback, charge
+
+
+def test_static_phase_of_a_longer_fb_high_time():
+    time, reference, feedback, charge = duty_loop(450e-12)
+    errors = measure.phase_errors(time, reference, time, feedback, VDD / 2)
+    charges = measure.comparison_charges(time, charge, errors, PERIOD / 4)
+    zero_rise, zero_fall = measure.zero_charge_errors(charges)
+    assert (zero_rise, zero_fall) == pytest.approx((0.0, 0.0), abs=1e-15)
+    excess = measure.high_excess(time, reference, time, feedback, VDD / 2)
+    assert excess == pytest.approx(450e-12, abs=1e-15)
+    rise, fall = measure.settled_errors(zero_rise, zero_fall, excess)
+    assert rise == pytest.approx(-225e-12, abs=1e-15)
+    assert fall == pytest.approx(225e-12, abs=1e-15)
+
+
+def test_static_phase_of_a_pump_offset():
+    time, reference, feedback, charge = duty_loop(0.0, zero=40e-12)
+    errors = measure.phase_errors(time, reference, time, feedback, VDD / 2)
+    zero_rise, zero_fall = measure.zero_charge_errors(measure.comparison_charges(time, charge, errors, PERIOD / 4))
+    assert (zero_rise, zero_fall) == pytest.approx((40e-12, 40e-12), abs=1e-15)
+    assert measure.high_excess(time, reference, time, feedback, VDD / 2) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_high_excess_in_both_orders():
+    time = grid(400e-9)
+    reference = clock(time)
+    feedback = clock(time, fall_shift=300e-12)
+    assert measure.high_excess(time, reference, time, feedback, VDD / 2) == pytest.approx(300e-12, abs=1e-15)
+    assert measure.high_excess(time, feedback, time, reference, VDD / 2) == pytest.approx(-300e-12, abs=1e-15)
+
+
+def test_high_excess_needs_whole_cycles():
+    time = grid(400e-9)
+    with pytest.raises(MeasureError):
+        measure.high_excess(time, clock(time), time, np.zeros_like(time), VDD / 2)
+
+
+def test_comparison_charges_drop_windows_past_the_ends():
+    time = grid(200e-9)
+    charge = 1e-15 * time / 1e-9
+    errors = settled([100e-12] * 10, start=5e-9)
+    found = measure.comparison_charges(time, charge, errors, PERIOD / 4)
+    assert [at for _, at, _, _ in found] == pytest.approx([item[1] for item in errors if item[1] >= 10e-9 and item[1] <= 190e-9])
+    assert all(moved == pytest.approx(20e-15, rel=1e-9) for _, _, _, moved in found)
+    with pytest.raises(MeasureError):
+        measure.comparison_charges(time, charge, settled([0.0] * 2, start=195e-9), PERIOD / 4)
+
+
+# the transistor run's count and sign
+
+def test_correction_closes_and_shrinks():
+    charges = charges_for({"rise": 0.0, "fall": 0.0})
+    assert measure.correction_ok(charges) == 1
+
+
+def test_correction_of_the_wrong_sign():
+    charges = [(kind, at, error, -moved) for kind, at, error, moved in charges_for({"rise": 0.0, "fall": 0.0})]
+    assert measure.correction_ok(charges) == 0
+
+
+def test_correction_that_does_not_shrink():
+    charges = [(kind, at, 1e-9 + 10e-12 * index, ICP * (1e-9 + 10e-12 * index))
+               for index, (kind, at, _, _) in enumerate(charges_for({"rise": 0.0, "fall": 0.0}))]
+    assert measure.correction_ok(charges) == 0
+
+
+def test_correction_needs_enough_comparisons():
+    with pytest.raises(MeasureError):
+        measure.correction_ok(charges_for({"rise": 0.0, "fall": 0.0})[:6])
+    with pytest.raises(MeasureError):
+        measure.correction_ok([("rise", 0.0, 1e-9)] * 10)
+
+
+def test_cycles_per_period_counts_the_clock():
+    clock_edges = 1.25e-9 * np.arange(200)
+    fb = 40e-9 * np.arange(1, 5) + 0.3e-9
+    assert measure.cycles_per_period(clock_edges, fb) == [32, 32, 32]
+    missing = np.delete(clock_edges, 80)
+    assert measure.cycles_per_period(missing, fb) == [32, 31, 32]
+
+
+@pytest.mark.parametrize("fb", [[40e-9], [80e-9, 40e-9], [10e-9, 300e-9]])
+def test_cycles_per_period_garbled(fb):
+    with pytest.raises(MeasureError):
+        measure.cycles_per_period(1.25e-9 * np.arange(200), fb)
