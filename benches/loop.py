@@ -1,7 +1,11 @@
 import argparse
+import contextlib
+import io
+import multiprocessing
 import os
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -173,7 +177,7 @@ def settle_deck(band, code, fit, vdd, release, model):
     return "\n".join(lines)
 
 
-def settle_run(vdd, band, code, fit, c1, c2):
+def settle_run(vdd, band, code, fit):
     model = compile_model()
     release = release_time(SETTLE_HOLD)
     stop = release + SETTLE_CYCLES * PERIOD
@@ -206,8 +210,11 @@ def fit_model(vdd, band, vctrl, kvco):
     return fit
 
 
-def transistor_run(vdd, band, code, vctrl, c1, c2):
-    """cells/julock.sp whole from the lock voltage with the phase step, 30 reference cycles."""
+def transistor_run(vdd, band, code, vctrl, capacitors):
+    """cells/julock.sp whole from the lock voltage with the phase step, 30 reference cycles.
+
+    capacitors returns C1 and C2, which are measured beside this run.
+    """
     release = release_time(TRANSISTOR_HOLD)
     stop = release + TRANSISTOR_CYCLES * PERIOD
     signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.clk_div)", "v(xtop.vctrl)", "v(xtop.vc1)",
@@ -230,11 +237,14 @@ def transistor_run(vdd, band, code, vctrl, c1, c2):
     fb = measure.crossings(time_axis[keep], waves["v(xtop.fb)"][keep], vdd / 2, "rise")
     counts = measure.cycles_per_period(clock, fb)
     figure("tran_fb_periods", len(counts))
-    figure("tran_count_ok", int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == 2 * MODULUS for count in counts)))
+    count_ok = int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == 2 * MODULUS for count in counts))
+    figure("tran_count_ok", count_ok)
 
+    c1, c2 = capacitors()
     charges, zero_rise, zero_fall, excess, rise, fall = static_phase(waves, errors, c1, c2, vdd, release + PERIOD)
     figure("tran_first_error_ps", errors[0][2] * 1e12)
-    figure("tran_sign_ok", measure.correction_ok(charges, FIRST))
+    sign_ok = measure.correction_ok(charges, FIRST)
+    figure("tran_sign_ok", sign_ok)
     figure("tran_zero_rise_ps", zero_rise * 1e12)
     figure("tran_zero_fall_ps", zero_fall * 1e12)
     figure("tran_duty_excess_ps", excess * 1e12)
@@ -247,7 +257,7 @@ def transistor_run(vdd, band, code, vctrl, c1, c2):
     figure("detectors_active", int(all(count > 0 for count in sides.values())))
     figure("tran_cpu_s", cpu)
     figure("tran_cpu_s_per_us", cpu / (stop * 1e6))
-    return errors, waves
+    return errors, count_ok and sign_ok
 
 
 def comparisons(waves, vdd, start, prefix="xtop."):
@@ -352,6 +362,18 @@ def full_run(vdd, reltol):
     figure("full_cpu_s_per_us", cpu / (stop * 1e6))
 
 
+def settle_side(vdd, band, code, vctrl, kvco):
+    """Filter capacitors, the model's fit and the settle run; returns their printed figures."""
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        c1, c2 = filter_capacitors(vctrl)
+        figure("c1_pf", c1 * 1e12)
+        figure("c2_pf", c2 * 1e12)
+        fit = fit_model(vdd, band, vctrl, kvco)
+        locked = settle_run(vdd, band, code, fit)
+    return printed.getvalue(), locked, c1, c2
+
+
 def main():
     parser = argparse.ArgumentParser(prog="loop.py")
     parser.add_argument("mode", nargs="?", default="check", choices=["check", "settle", "full"])
@@ -364,15 +386,19 @@ def main():
         return
 
     band, vctrl, kvco, code = tune_ring(vdd)
-    c1, c2 = filter_capacitors(vctrl)
-    figure("c1_pf", c1 * 1e12)
-    figure("c2_pf", c2 * 1e12)
-    fit = fit_model(vdd, band, vctrl, kvco)
-    settled = settle_run(vdd, band, code, fit, c1, c2)
     if arguments.mode == "settle":
+        printed, _, _, _ = settle_side(vdd, band, code, vctrl, kvco)
+        print(printed, end="", flush=True)
         return
 
-    transistor_run(vdd, band, code, vctrl, c1, c2)
+    # the settle run goes in a second process beside the transistor run, each one ngspice
+    # thread, so that the bench stays inside its 30 minutes at ff
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
+        settling = pool.submit(settle_side, vdd, band, code, vctrl, kvco)
+        transistor = transistor_run(vdd, band, code, vctrl, lambda: settling.result()[2:])
+        printed, settled, _, _ = settling.result()
+    print(printed, end="", flush=True)
+    figure("locked", int(settled and transistor[1]))
 
 
 if __name__ == "__main__":

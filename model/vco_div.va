@@ -41,10 +41,10 @@ module vco_div(vctrl, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vs
   parameter real tdiv = 0 from [0:inf);
   parameter real tpre = 0 from [0:inf);
   parameter real tedge = 100e-12 from (0:inf);
-  // finest step while an output is inside an edge; 0 leaves the step to the simulator
+  // finest step while fb is inside an edge; 0 leaves the step to the simulator
   parameter real tres = 0 from [0:inf);
 
-  real supply, run, hold, bit0, bit1, bit2, weight, curve, rate, width, slope, line, blend;
+  real supply, run, hold, bit0, bit1, bit2, weight, curve, rate, width, line, blend;
   real phase, local, length, distance_fb, distance_pre, m, p, s;
   integer band;
 
@@ -175,7 +175,8 @@ module vco_div(vctrl, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vs
     phase = V(ring) - tpre * rate;
     distance_pre = hold * pulse(phase - 4 * floor(phase / 4), 4) + (1 - hold) * distance_pre;
 
-    if (tres > 0 && (abs(distance_fb) < width || abs(distance_pre) < width))
+    // only fb edges are timed by the detector, so only they get the finer step
+    if (tres > 0 && abs(distance_fb) < width)
       $bound_step(tres);
 
     V(fb, vss) <+ supply * min(max(0.5 + distance_fb / width, 0), 1);
