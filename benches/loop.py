@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from julock import divider, measure, ring, trim
+from julock import blocks, divider, measure, model, ring, trim
 from julock.spice import SimulationError, child_cpu, corner, figure, run_bench, simulate, supply
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,47 +91,15 @@ def release_time(hold):
     return hold + STEP_ERROR + 0.5 / TARGET
 
 
-def filter_capacitors(vctrl):
-    """C1 and C2 of the loop filter at this corner, in farads.
-
-    A current pulse charges the filter from vctrl, and the charge it delivered is fitted as
-    C1·Δvc1 + C2·Δvctrl by least squares over the whole record.
-    """
-    current, width, stop = 2e-6, 100e-9, 600e-9
-    body = "\n".join([f'.include "{ROOT / "cells" / "lpf.sp"}"',
-                      "xlpf vctrl vc1 0 lpf",
-                      f"icharge 0 vctrl pwl(0 0 10n 0 10.1n {current:g} {10e-9 + width:g} {current:g} {10.1e-9 + width:g} 0)",
-                      f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}"])
-    waves = simulate("loop_filter", body, ["v(vctrl)", "v(vc1)"], f"{stop:g}", "0.5n")
-    time = waves["time"]
-    charge = current * np.clip(time - 10.05e-9, 0, width)
-    matrix = np.column_stack([waves["v(vc1)"] - vctrl, waves["v(vctrl)"] - vctrl])
-    (c1, c2), *_ = np.linalg.lstsq(matrix, charge, rcond=None)
-    if not (10e-12 < c1 < 100e-12 and 0.3e-12 < c2 < 5e-12):
-        raise SimulationError(f"filter capacitors read {c1 * 1e12:.3g} pF and {c2 * 1e12:.3g} pF, outside any corner of the cell")
-    return float(c1), float(c2)
-
-
-def ring_load(band, vctrl):
-    """Capacitance that the running ring presents on vctrl, from the current of a slow ramp."""
-    rise, ramp = 0.1, 20e-9
-    source = f"pwl(0 {vctrl:.5f} 20n {vctrl:.5f} 40n {vctrl + rise:.5f} 60n {vctrl + rise:.5f})"
-    waves = simulate("loop_ring_load", ring.ring_body(band, source), ["i(vvctrl)"], "60n", "10p")
-    time, current = waves["time"], waves["i(vvctrl)"]
-    during = measure.window_mean(time, current, 22e-9, 38e-9)
-    after = measure.window_mean(time, current, 42e-9, 58e-9)
-    load = -(during - after) * ramp / rise
-    if not 0 < load < 1e-12:
-        raise SimulationError(f"the ring's load on vctrl reads {load * 1e15:.3g} fF")
-    return float(load)
-
-
-def compile_model():
-    source = ROOT / "model" / "vco_div.va"
-    target = ROOT / "build" / "osdi" / "vco_div.osdi"
-    if not source.is_file():
-        raise SimulationError(f"missing oscillator model {source}")
-    if not target.is_file() or target.stat().st_mtime < source.stat().st_mtime:
+def compile_models():
+    """Compile the model's Verilog-A into build/osdi where a source is newer than its library."""
+    for name in model.MODULES:
+        source = ROOT / "model" / f"{name}.va"
+        target = model.OSDI / f"{name}.osdi"
+        if not source.is_file():
+            raise SimulationError(f"missing model source {source}")
+        if target.is_file() and target.stat().st_mtime >= source.stat().st_mtime:
+            continue
         target.parent.mkdir(parents=True, exist_ok=True)
         try:
             done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True, timeout=300)
@@ -139,10 +107,10 @@ def compile_model():
             raise SimulationError("openvaf is not installed") from None
         if done.returncode != 0 or not target.is_file():
             raise SimulationError(f"openvaf failed on {source}: {(done.stdout + done.stderr).strip()[-300:]}")
-    return target
+    return model.OSDI / "vco_div.osdi"
 
 
-def settle_deck(band, code, fit, vdd, release, model):
+def settle_deck(band, code, vctrl, kvco, fit, vdd, release, library):
     """refbuf, detector, pump, filter, preset and bias as transistors; oscillator and divider from the model."""
     lines = ["vsupply vdd 0 {vdd}",
              "xrefbuf ref_in ref vdd 0 refbuf",
@@ -165,23 +133,23 @@ def settle_deck(band, code, fit, vdd, release, model):
 
     # oscillator and divider fitted to this corner's ring and divider
     lines += [f"nvco vctrl en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd 0 julock_vco_div",
-              f".model julock_vco_div vco_div lock_band={band} lock_v={fit['vctrl']:.6g} lock_f={TARGET:.6g} "
-              f"lock_k={fit['kvco']:.6g} lock_span={vdd:.3g} tdiv={fit['delay']:.4g} tedge=100p tres=20p",
-              f"cmodel_vctrl vctrl 0 {fit['load']:.4g}",
+              f".model julock_vco_div vco_div lock_band={band} lock_v={vctrl:.6g} lock_f={TARGET:.6g} "
+              f"lock_k={kvco:.6g} lock_span={vdd:.3g} tdiv={fit['delay']:.4g} tpre={fit['delay']:.4g} tedge=100p tres=5p",
+              f"cmodel_vctrl vctrl 0 {fit['cvco']:.4g}",
               "cw_fpre fpre 0 5f"]
     lines += reference_source()
     lines += controls(band, code, vdd, release)
-    lines += [f".ic v(vctrl)={fit['vctrl']:.5f} v(vc1)={fit['vctrl']:.5f}"]
+    lines += [f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}"]
     # the compiled model loads before the circuit is read
-    lines += [".control", f"pre_osdi {model}", ".endc"]
+    lines += [".control", f"pre_osdi {library}", ".endc"]
     return "\n".join(lines)
 
 
-def settle_run(vdd, band, code, fit):
-    model = compile_model()
+def settle_run(vdd, band, code, vctrl, kvco, fit):
+    library = compile_models()
     release = release_time(SETTLE_HOLD)
     stop = release + SETTLE_CYCLES * PERIOD
-    body = settle_deck(band, code, fit, vdd, release, model)
+    body = settle_deck(band, code, vctrl, kvco, fit, vdd, release, library)
     before = child_cpu()
     waves = simulate("loop_settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"], f"{stop:.9g}", SETTLE_STEP,
                      options=OPTIONS, minutes=25)
@@ -203,11 +171,29 @@ def settle_run(vdd, band, code, fit):
     return locked
 
 
-def fit_model(vdd, band, vctrl, kvco):
-    fit = {"vctrl": vctrl, "kvco": kvco, "load": ring_load(band, vctrl), "delay": divider.clock_to_fb(TARGET, MODULUS)}
-    figure("ring_load_ff", fit["load"] * 1e15)
-    figure("clk_to_fb_ps", fit["delay"] * 1e12)
+def settle_fit():
+    """Filter, the ring's load on vctrl and the divider's delay at this corner."""
+    resistance, c1, c2 = blocks.filter_values()
+    fit = {"r": resistance, "c1": c1, "c2": c2, "cvco": blocks.ring_load(), "delay": divider.ring_to_fb(TARGET, MODULUS)}
+    figure("r_kohm", resistance / 1e3)
+    figure("c1_pf", c1 * 1e12)
+    figure("c2_pf", c2 * 1e12)
+    figure("ring_load_ff", fit["cvco"] * 1e15)
+    figure("ring_to_fb_ps", fit["delay"] * 1e12)
     return fit
+
+
+def model_blocks(vdd, band, vctrl, kvco, fit):
+    """The model's parameters at this corner, from the block benches and the ring's lock point."""
+    volts, curves = blocks.ring_curves()
+    fitted = model.Blocks(vdd=vdd, vlow=float(volts[0]), vhigh=float(volts[-1]),
+                          curves=tuple(tuple(float(value) for value in row) for row in curves),
+                          lock_band=band, lock_v=vctrl, lock_f=TARGET, lock_k=kvco, icp=blocks.pump_currents(),
+                          r=fit["r"], c1=fit["c1"], c2=fit["c2"], cvco=fit["cvco"], treset=blocks.reset_pulse(),
+                          tdiv=fit["delay"], tpre=fit["delay"])
+    figure("reset_pulse_ps", fitted.treset * 1e12)
+    figure("model_icp_ua", fitted.icp[trim.code_from_kvco(kvco, TARGET, vdd)[1]] * 1e6)
+    return fitted
 
 
 def transistor_run(vdd, band, code, vctrl, capacitors):
@@ -240,7 +226,8 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     count_ok = int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == 2 * MODULUS for count in counts))
     figure("tran_count_ok", count_ok)
 
-    c1, c2 = capacitors()
+    fit = capacitors()
+    c1, c2 = fit["c1"], fit["c2"]
     charges, zero_rise, zero_fall, excess, rise, fall = static_phase(waves, errors, c1, c2, vdd, release + PERIOD)
     figure("tran_first_error_ps", errors[0][2] * 1e12)
     sign_ok = measure.correction_ok(charges, FIRST)
@@ -257,7 +244,13 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     figure("detectors_active", int(all(count > 0 for count in sides.values())))
     figure("tran_cpu_s", cpu)
     figure("tran_cpu_s_per_us", cpu / (stop * 1e6))
-    return errors, count_ok and sign_ok
+
+    # the filter's state at the first rising comparison starts the model
+    start = next(index for index, item in enumerate(errors) if item[0] == "rise")
+    at = errors[start][1]
+    state = {"vctrl": float(np.interp(at, time_axis, waves["v(xtop.vctrl)"])),
+             "vc1": float(np.interp(at, time_axis, waves["v(xtop.vc1)"]))}
+    return {"errors": errors[start:], "ok": count_ok and sign_ok, "state": state}
 
 
 def comparisons(waves, vdd, start, prefix="xtop."):
@@ -323,7 +316,7 @@ def write_records(folder, errors, waves, stop, node="v(xtop.vctrl)"):
 def full_run(vdd, reltol):
     """The whole transistor loop settling from the phase step, 100 reference cycles."""
     band, vctrl, kvco, code = tune_ring(vdd)
-    c1, c2 = filter_capacitors(vctrl)
+    _, c1, c2 = blocks.filter_values()
     figure("c1_pf", c1 * 1e12)
     figure("c2_pf", c2 * 1e12)
     figure("full_reltol", reltol)
@@ -362,16 +355,35 @@ def full_run(vdd, reltol):
     figure("full_cpu_s_per_us", cpu / (stop * 1e6))
 
 
-def settle_side(vdd, band, code, vctrl, kvco):
-    """Filter capacitors, the model's fit and the settle run; returns their printed figures."""
+def agreement(fitted, band, code, transistor):
+    """The model's response from the transistor run's first state, against the transistor run's."""
+    errors = transistor["errors"]
+    before = child_cpu()
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
+    response, _ = model.response(fitted, band, code, MODULUS, transistor["state"]["vctrl"], transistor["state"]["vc1"],
+                                 errors[0][2], len(errors) // 2, folder)
+    figure("model_cpu_s", child_cpu() - before)
+    start = errors[0][1]
+    figure("agree_pct", measure.agreement(errors, response))
+    with open(folder / "comparisons.csv", "w") as stream:
+        stream.write("edge,time_s,error_s\n")
+        stream.writelines(f"{kind},{start + at:.6e},{error:.6e}\n" for kind, at, error in response)
+    for name, found in (("tran", errors), ("model", response)):
+        try:
+            figure(f"{name}_zero_ns", measure.zero_crossing(found) * 1e9)
+        except measure.MeasureError as error:
+            print(f"loop: the {name} response has no zero crossing: {error}", file=sys.stderr)
+
+
+def settle_side(vdd, band, code, vctrl, kvco, with_model=True):
+    """The settle run and the model's parameters; returns the printed figures, settle_locked,
+    the filter values and the model's blocks."""
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
-        c1, c2 = filter_capacitors(vctrl)
-        figure("c1_pf", c1 * 1e12)
-        figure("c2_pf", c2 * 1e12)
-        fit = fit_model(vdd, band, vctrl, kvco)
-        locked = settle_run(vdd, band, code, fit)
-    return printed.getvalue(), locked, c1, c2
+        fit = settle_fit()
+        locked = settle_run(vdd, band, code, vctrl, kvco, fit)
+        fitted = model_blocks(vdd, band, vctrl, kvco, fit) if with_model else None
+    return printed.getvalue(), locked, fit, fitted
 
 
 def main():
@@ -387,7 +399,7 @@ def main():
 
     band, vctrl, kvco, code = tune_ring(vdd)
     if arguments.mode == "settle":
-        printed, _, _, _ = settle_side(vdd, band, code, vctrl, kvco)
+        printed, _, _, _ = settle_side(vdd, band, code, vctrl, kvco, with_model=False)
         print(printed, end="", flush=True)
         return
 
@@ -395,10 +407,11 @@ def main():
     # thread, so that the bench stays inside its 30 minutes at ff
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
         settling = pool.submit(settle_side, vdd, band, code, vctrl, kvco)
-        transistor = transistor_run(vdd, band, code, vctrl, lambda: settling.result()[2:])
-        printed, settled, _, _ = settling.result()
+        transistor = transistor_run(vdd, band, code, vctrl, lambda: settling.result()[2])
+        printed, settled, _, fitted = settling.result()
     print(printed, end="", flush=True)
-    figure("locked", int(settled and transistor[1]))
+    figure("locked", int(settled and transistor["ok"]))
+    agreement(fitted, band, code, transistor)
 
 
 if __name__ == "__main__":

@@ -15,23 +15,36 @@ def _bench():
     return module
 
 
-def clock_to_fb(frequency=800e6, modulus=16):
-    """Delay in seconds from the divider's input clock edge to the fb edge it launches.
+def delays(frequency=800e6, modulus=16):
+    """Delays in seconds of the divider at this corner: (ring edge to clk, clk to fb).
 
-    The divider runs at this corner ($SIGNOFF_HEADER and $SIGNOFF_NETLIST) from the ring's
-    output levels at its top frequency, as in the divider bench, with rst released between
-    two clock edges; the delay is the mean over two fb periods.
+    The divider runs from the ring's output levels at its top frequency, as in the divider
+    bench, through its obuf copy, with rst released between two clock edges. The first delay
+    runs from the ring's edge to the divider's input clock, the second from that clock edge
+    to the fb edge it launches, the mean over two fb periods.
     """
     bench = _bench()
     if modulus not in bench.SETTINGS:
         raise ValueError(f"modulus must be 12 to 16: {modulus!r}")
-    _, high, low = bench.ring_top(bench.supply())
+    vdd = bench.supply()
+    _, high, low = bench.ring_top(vdd)
     levels = (high, low)
-    waves = bench.run(frequency, levels, bench.clock_delay(frequency, levels), modulus, 0)
+    clock = bench.clock_delay(frequency, levels)
+    waves = bench.run(frequency, levels, clock, modulus, 0)
     report = bench.Report()
-    found = bench.examine(waves, modulus, frequency, bench.supply(), report)
+    found = bench.examine(waves, modulus, frequency, vdd, report)
     if report.errors:
         raise SimulationError(f"the divider miscounts at {frequency / 1e6:.0f} MHz with M = {modulus}")
-    if not 0 < found["delay"] < 1 / frequency * 2 * modulus:
+    if not 0 < found["delay"] < 2 * modulus / frequency:
         raise SimulationError(f"clock to fb delay of {found['delay'] * 1e12:.1f} ps is outside one fb period")
-    return float(found["delay"])
+    return float(clock), float(found["delay"])
+
+
+def clock_to_fb(frequency=800e6, modulus=16):
+    """Delay in seconds from the divider's input clock edge to the fb edge it launches."""
+    return delays(frequency, modulus)[1]
+
+
+def ring_to_fb(frequency=800e6, modulus=16):
+    """Delay in seconds from the ring's edge to fb, through the obuf copy and the divider."""
+    return sum(delays(frequency, modulus))

@@ -466,3 +466,30 @@ def cycles_per_period(clock_edges, fb_edges):
         raise MeasureError("the clock record does not cover the fb periods")
     counts = np.searchsorted(clock_edges, fb_edges[1:], "right") - np.searchsorted(clock_edges, fb_edges[:-1], "right")
     return [int(count) for count in counts]
+
+
+def agreement(reference, other):
+    """Largest difference between two responses, comparison by comparison, as a percentage of
+    the reference's first error. Both start at the same comparison; the shorter sets the length."""
+    kinds, values, _ = _comparisons(reference, least=2)
+    other_kinds, other_values, _ = _comparisons(other, least=2)
+    count = min(values.size, other_values.size)
+    if list(kinds[:count]) != list(other_kinds[:count]):
+        raise MeasureError("the two responses do not compare the same edges in the same order")
+    if values[0] == 0:
+        raise MeasureError("the first error is zero, so no share of it can be taken")
+    return float(100 * np.max(np.abs(values[:count] - other_values[:count])) / abs(values[0]))
+
+
+def zero_crossing(errors):
+    """Time after the first comparison at which the error first changes sign, interpolated
+    between the two comparisons either side."""
+    _, values, times = _comparisons(errors, least=2)
+    if values[0] == 0:
+        raise MeasureError("the first error is zero")
+    changed = np.flatnonzero(np.sign(values) != np.sign(values[0]))
+    if changed.size == 0:
+        raise MeasureError(f"the error keeps its sign over all {values.size} comparisons")
+    after = changed[0]
+    share = values[after - 1] / (values[after - 1] - values[after])
+    return float(times[after - 1] + share * (times[after] - times[after - 1]) - times[0])

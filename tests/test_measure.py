@@ -686,3 +686,40 @@ def test_cycles_per_period_counts_the_clock():
 def test_cycles_per_period_garbled(fb):
     with pytest.raises(MeasureError):
         measure.cycles_per_period(1.25e-9 * np.arange(200), fb)
+
+
+# agreement of two responses
+
+def test_agreement_takes_the_largest_difference():
+    reference = settled([2e-9, 1.8e-9, 1.5e-9, 1.0e-9])
+    other = settled([2e-9, 1.7e-9, 1.6e-9, 0.7e-9])
+    assert measure.agreement(reference, other) == pytest.approx(15.0, rel=1e-9)
+    assert measure.agreement(other, reference) == pytest.approx(15.0, rel=1e-9)
+
+
+def test_agreement_over_the_shorter_response():
+    reference = settled([1e-9, 0.5e-9, 0.2e-9, 0.1e-9])
+    assert measure.agreement(reference, settled([1e-9, 0.4e-9])) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_agreement_garbled():
+    with pytest.raises(MeasureError):
+        measure.agreement(settled([1e-9, 0.5e-9]), settled([0.5e-9, 1e-9])[::-1])
+    with pytest.raises(MeasureError):
+        measure.agreement(settled([0.0, 0.5e-9]), settled([0.0, 0.5e-9]))
+    with pytest.raises(MeasureError):
+        measure.agreement(settled([1e-9]), settled([1e-9, 0.5e-9]))
+
+
+def test_zero_crossing_interpolates():
+    errors = settled([2e-9, 1e-9, 300e-12, -100e-12, -200e-12])
+    assert measure.zero_crossing(errors) == pytest.approx(2.75 * PERIOD / 2, rel=1e-9)
+    errors = settled([-2e-9, -1e-9, 100e-12])
+    assert measure.zero_crossing(errors) == pytest.approx((1 + 1e-9 / 1.1e-9) * PERIOD / 2, rel=1e-9)
+
+
+def test_zero_crossing_needs_a_sign_change():
+    with pytest.raises(MeasureError):
+        measure.zero_crossing(settled([2e-9, 1e-9, 0.5e-9]))
+    with pytest.raises(MeasureError):
+        measure.zero_crossing(settled([0.0, 1e-9]))
