@@ -47,7 +47,7 @@ pending:
 
 plots: install
 	$(PYTHON) doc/plot_tuning.py build/signoff/julock.sim.ring/spec/ring/tt/tuning.csv doc/tuning_tt.png
-	$(PYTHON) doc/plot_lock.py build/signoff/julock.sim.loop/spec/loop/tt doc/lock_tt.png
+	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-3/spec/loop_full/tt doc/lock_tt.png "whole transistor loop at tt, schematic"
 
 clean:
 	rm -rf build

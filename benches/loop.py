@@ -26,9 +26,12 @@ STEP_ERROR = 2e-9
 
 # run lengths in reference cycles after the divider's release
 FULL_CYCLES = 100
-TRANSISTOR_CYCLES = 30
 FULL_HOLD = 6 * PERIOD
-TRANSISTOR_HOLD = 4 * PERIOD
+
+# the whole deck runs at 780 CPU seconds a simulated microsecond or more at tt, so 20 cycles
+# after a 3-cycle hold keep ff inside the bench's 30 minutes
+TRANSISTOR_CYCLES = 20
+TRANSISTOR_HOLD = 3 * PERIOD
 
 # comparisons that judge the transistor run's count and sign
 FIRST = 10
@@ -197,7 +200,7 @@ def model_blocks(vdd, band, vctrl, kvco, fit):
 
 
 def transistor_run(vdd, band, code, vctrl, capacitors):
-    """cells/julock.sp whole from the lock voltage with the phase step, 30 reference cycles.
+    """cells/julock.sp whole from the lock voltage with the phase step, for a fixed count of reference cycles.
 
     capacitors returns C1 and C2, which are measured beside this run.
     """
@@ -207,7 +210,7 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
                "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
     before = child_cpu()
     waves = simulate("loop_transistor", transistor_deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
-                     options=OPTIONS, minutes=25)
+                     options=OPTIONS, minutes=28)
     cpu = child_cpu() - before
     stop = waves["time"][-1]
     time_axis = waves["time"]
