@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -32,6 +33,7 @@ FULL_HOLD = 6 * PERIOD
 # after a 3-cycle hold keep ff inside the bench's 30 minutes
 TRANSISTOR_CYCLES = 20
 TRANSISTOR_HOLD = 3 * PERIOD
+HOLD_WINDOW = 60e-9
 
 # comparisons that judge the transistor run's count and sign
 FIRST = 10
@@ -220,6 +222,15 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
         raise SimulationError(f"transistor run: only {len(errors)} comparisons after the release")
     write_records(Path(os.environ["SIGNOFF_DIR"]), errors, waves, stop)
 
+    # the ring's own frequency and vctrl over the end of the hold, where the detectors are
+    # cleared and the ring runs at its start vctrl with the loop's own loads
+    window = (release - HOLD_WINDOW, release - 2e-9)
+    inside = (time_axis >= window[0]) & (time_axis <= window[1])
+    start_hz = measure.frequency(time_axis[inside], waves["v(xtop.clk_div)"][inside], vdd / 2)
+    start_vctrl = measure.window_mean(time_axis, waves["v(xtop.vctrl)"], *window)
+    figure("tran_start_mhz", start_hz / 1e6)
+    figure("tran_start_vctrl_v", start_vctrl)
+
     # 2M divider clock cycles in every fb period
     keep = time_axis >= release
     clock = measure.crossings(time_axis[keep], waves["v(xtop.clk_div)"][keep], vdd / 2, "rise")
@@ -253,7 +264,7 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     at = errors[start][1]
     state = {"vctrl": float(np.interp(at, time_axis, waves["v(xtop.vctrl)"])),
              "vc1": float(np.interp(at, time_axis, waves["v(xtop.vc1)"]))}
-    return {"errors": errors[start:], "ok": count_ok and sign_ok, "state": state}
+    return {"errors": errors[start:], "ok": count_ok and sign_ok, "state": state, "lock": (start_vctrl, start_hz)}
 
 
 def comparisons(waves, vdd, start, prefix="xtop."):
@@ -359,8 +370,13 @@ def full_run(vdd, reltol):
 
 
 def agreement(fitted, band, code, transistor):
-    """The model's response from the transistor run's first state, against the transistor run's."""
+    """The model's response from the transistor run's first state, against the transistor run's.
+
+    The model's lock point is moved to the transistor ring's own frequency at the start vctrl,
+    read in the same run, so that both runs start at one frequency.
+    """
     errors = transistor["errors"]
+    fitted = replace(fitted, lock_v=transistor["lock"][0], lock_f=transistor["lock"][1])
     before = child_cpu()
     folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
     response, _ = model.response(fitted, band, code, MODULUS, transistor["state"]["vctrl"], transistor["state"]["vc1"],
