@@ -29,9 +29,10 @@ STEP_ERROR = 2e-9
 FULL_CYCLES = 100
 FULL_HOLD = 6 * PERIOD
 
-# the whole deck runs at 780 CPU seconds a simulated microsecond or more at tt, so 20 cycles
-# after a 3-cycle hold keep ff inside the bench's 30 minutes
-TRANSISTOR_CYCLES = 20
+# the whole deck ran at 730 CPU seconds a simulated microsecond at tt and over 1500 at ff on a
+# loaded machine, so 12 cycles after a 3-cycle hold keep ff inside the bench's 30 minutes
+TRANSISTOR_CYCLES = 12
+POWER_CYCLES = 10
 TRANSISTOR_HOLD = 3 * PERIOD
 HOLD_WINDOW = 60e-9
 
@@ -253,7 +254,7 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     figure("static_fall_ps", fall * 1e12)
     figure("static_phase_ps", max(abs(rise), abs(fall)) * 1e12)
 
-    figure("power_mw", measure.mean_power(time_axis, waves["i(vsupply)"], vdd, stop - 20 * PERIOD, stop) * 1e3)
+    figure("power_mw", measure.mean_power(time_axis, waves["i(vsupply)"], vdd, stop - POWER_CYCLES * PERIOD, stop) * 1e3)
     sides = pulse_sides(waves, vdd, stop - 10 * PERIOD)
     figure("detectors_active", int(all(count > 0 for count in sides.values())))
     figure("tran_cpu_s", cpu)

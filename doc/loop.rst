@@ -19,7 +19,7 @@ Both runs start with vctrl and vc1 at that voltage.
 Transistor run
 --------------
 
-The transistor run is the analog top ``cells/julock.sp`` whole, with every block in transistors and no behavioural element. It holds reset for three reference cycles and then runs for 20 reference cycles after the release. The count was cut from 30 because the deck ran at 780 CPU seconds a simulated microsecond or more at tt on a loaded machine, which would take ff past the bench's 30 minutes. The run uses trapezoidal integration, a maximum step of 25 ps (1/50 of the 800 MHz period), the KLU solver and device bypass.
+The transistor run is the analog top ``cells/julock.sp`` whole, with every block in transistors and no behavioural element. It holds reset for three reference cycles and then runs for 12 reference cycles after the release. The count was cut from 30, and then from 20, because the deck ran at 733 CPU seconds a simulated microsecond at tt and at more than 1500 at ff on a loaded machine, and a 20-cycle run at ff passed its 28-minute limit. The run uses trapezoidal integration, a maximum step of 25 ps (1/50 of the 800 MHz period), the KLU solver and device bypass.
 
 Settle run
 ----------
@@ -39,6 +39,8 @@ Model comparison
 
 After both runs the model's event view (``julock.model.response``) runs with the same band, trim code and M from the transistor run's first rising comparison: its vctrl, vc1 and phase error. The comparisons of the two responses are paired in order from that comparison.
 
+The model's oscillator must start at the transistor ring's frequency, because a frequency offset of 0.2% alone moves agree_pct by about 20%. The secant of ``julock.ring.tune`` reads the ring 0.23% fast at tt (798.2 MHz in the loop at the vctrl where the secant reads 800 MHz). The model's lock point is therefore the ring's own frequency and vctrl over the last 60 ns of the transistor run's hold, where the detectors are cleared and the ring carries the loop's own loads, with the local Kvco as slope.
+
 Figures
 -------
 
@@ -50,7 +52,7 @@ figure              run        definition
 tran_count_ok       transistor 1 when every fb period after the release holds exactly 2M rising edges of the divider's input clock ``clk_div``
 tran_sign_ok        transistor 1 when each of the first ten comparisons moves the filter's charge C1·vc1 + C2·vctrl the way that closes its error, and the error of each edge is smaller at its last than at its first of those ten
 static_phase_ps     transistor larger of \|e_r\| and \|e_f\| (below)
-power_mw            transistor mean supply power over the last 20 reference cycles
+power_mw            transistor mean supply power over the last ten reference cycles, which the 12-cycle run leaves room for
 detectors_active    transistor 1 when UP and DN pulses start at both rising and falling reference edges over the last ten reference cycles
 tran_cpu_s_per_us   transistor ngspice CPU seconds over simulated microseconds
 settle_locked       settle     1 when the last 20 comparisons lie within ±400 ps and the means of their two halves differ by less than 10 ps
@@ -59,7 +61,7 @@ settle_mean_fall_ps settle     mean falling error of the last 20 comparisons
 settle_cpu_s        settle     ngspice CPU seconds of the settle run
 locked              both       1 when settle_locked, tran_count_ok and tran_sign_ok are all 1
 agree_pct           model      largest difference between the model's and the transistor run's errors, comparison by comparison, as a percentage of the first error
-tran_zero_ns        transistor time from the first comparison to the first sign change of the error
+tran_zero_ns        transistor time from the first comparison to the first sign change of the error, printed only when the error changes sign within the run
 model_zero_ns       model      the same for the model's response
 =================== ========== =================================================================================
 
