@@ -427,7 +427,13 @@ def main():
     # thread, so that the bench stays inside its 30 minutes at ff
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
         settling = pool.submit(settle_side, vdd, band, code, vctrl, kvco)
-        transistor = transistor_run(vdd, band, code, vctrl, lambda: settling.result()[2])
+        try:
+            transistor = transistor_run(vdd, band, code, vctrl, lambda: settling.result()[2])
+        except Exception:
+            # keep the settle run's figures when the transistor run fails
+            if settling.done() and settling.exception() is None:
+                print(settling.result()[0], end="", flush=True)
+            raise
         printed, settled, _, fitted = settling.result()
     print(printed, end="", flush=True)
     figure("locked", int(settled and transistor["ok"]))
