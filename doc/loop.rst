@@ -90,4 +90,59 @@ The benches ``settle`` and ``loop_full`` have no row, so ``signoff run`` leaves 
 Results
 -------
 
-RESULTS
+Loop bench at tt, ``signoff sim signoff/julock.toml loop --corner tt`` (schematic view for the transistor run; the settle run is mixed, with the reference buffer, detector, pump, filter, preset and bias in transistors and the model's oscillator and divider). This run had a 20-cycle transistor run with power over its last 20 cycles, and it took 15.7 minutes of wall time beside other simulations.
+
+======================================== ============ =========
+figure                                   run          tt
+======================================== ============ =========
+band, vctrl at 800 MHz (V)               lock point   5, 0.7993
+Kvco at lock (MHz/V), trim code          lock point   275, 7
+tran_first_error_ps                      transistor   2078
+tran_count_ok                            transistor   1 (19 fb periods)
+tran_sign_ok                             transistor   1
+e0r, e0f (ps)                            transistor   4.3, 59.6
+d, fb less reference high time (ps)      transistor   -44.9
+e_r, e_f (ps)                            transistor   54.4, 9.5
+static_phase_ps                          transistor   54.4
+power_mw                                 transistor   7.54
+detectors_active                         transistor   1
+tran_cpu_s, tran_cpu_s_per_us            transistor   676, 733
+settle_first_error_ps                    settle       3009
+settle_locked                            settle       1
+settle_mean_rise_ps, settle_mean_fall_ps settle       8.3, 15.8
+settle drift of the last 20 (ps)         settle       0.51
+settle_cpu_s                             settle       403
+locked                                   both         1
+agree_pct                                model        26.8
+======================================== ============ =========
+
+The block figures measured in the same run were R = 43.0 kΩ, C1 = 40.0 pF, C2 = 1.34 pF, 39 fF of ring load on vctrl, 744 ps from the ring's edge to fb, a 245 ps detector reset pulse and Icp = 6.17 µA at code 7.
+
+The agree_pct of 26.8% in that run came from a model started at 800 MHz at the secant's vctrl. The transistor ring ran at 798.2 MHz there over the end of the hold, 0.23% slow, and the model's response crossed zero at 478 ns while the transistor run's did not cross within 20 cycles. With the model's lock point moved to the ring's own 798.2 MHz at 0.7994 V, the bench's comparison run again on the same transistor run's records gives agree_pct = 4.2%, and neither response crosses zero within 20 cycles. The bench now takes the lock point that way.
+
+At ff (band 3, vctrl 0.797 V, Kvco 257 MHz/V, trim code 8) the 20-cycle transistor run passed its 28-minute limit after 24 CPU minutes, at more than 1500 CPU seconds a simulated microsecond, so the bench failed and printed no figure. The settle run of that attempt finished, and its records give settle_locked = 1 from a first error of 2959 ps, settled means of -17.8 ps (rising) and -12.9 ps (falling), and 0.35 ps of drift. The transistor run was then cut to 12 cycles. The ss corner was not run.
+
+Whole transistor loop
+---------------------
+
+``make loop-full`` at tt (schematic view), band 5, trim code 7, 100 reference cycles after the release, started from vctrl = 0.7993 V with a first error of 2365 ps. The rows differ only in ngspice's relative tolerance.
+
+============================= ============ ============
+figure                        reltol 1e-3  reltol 1e-4
+============================= ============ ============
+full_locked                   1            RUNNING
+full_settle_us (25 ps)        1.62
+full_mean_rise_ps             28.7
+full_mean_fall_ps             33.1
+full_drift_ps                 0.98
+full_scatter_ps               3.5
+full_wander_ps                16.7
+e0r, e0f (ps)                 -1.1, 10.5
+d (ps)                        -6.7
+full_static_phase_ps          8.1
+full_power_mw                 7.51
+full_cpu_s                    3217
+full_cpu_s_per_us             758
+============================= ============ ============
+
+The loop settles at vctrl = 0.806 V, 6.6 mV above the secant's lock point, which is the same 0.23% of frequency seen in the loop bench. The settled error moves slowly between about 15 and 45 ps with a period near 400 ns (``doc/lock_tt.png``), which is the wander of the first loop. Its comparison-to-comparison scatter is only 3.5 ps. With the trim now at code 7 the drift between the last two groups of ten comparisons is 1 ps, so the run is settled in lock. The charge-balance estimate of the static error (8 ps) lies about 25 ps below the settled mean errors (29 and 33 ps). The line is fitted over errors of up to 2.4 ns, and the detector's response near zero error (the reset pulse and the pump's switching charge) bends it, so the fit's zero is an estimate. Both lie far inside the 200 ps limit.
