@@ -145,4 +145,4 @@ full_cpu_s                    3217
 full_cpu_s_per_us             758
 ============================= ============ ============
 
-The loop settles at vctrl = 0.806 V, 6.6 mV above the secant's lock point, which is the same 0.23% of frequency seen in the loop bench. The settled error moves slowly between about 15 and 45 ps with a period near 400 ns (``doc/lock_tt.png``), which is the wander of the first loop. Its comparison-to-comparison scatter is only 3.5 ps. With the trim now at code 7 the drift between the last two groups of ten comparisons is 1 ps, so the run is settled in lock. The charge-balance estimate of the static error (8 ps) lies about 25 ps below the settled mean errors (29 and 33 ps). The line is fitted over errors of up to 2.4 ns, and the detector's response near zero error (the reset pulse and the pump's switching charge) bends it, so the fit's zero is an estimate. Both lie far inside the 200 ps limit.
+The loop settles at vctrl = 0.806 V, 6.6 mV above the secant's lock point, which is the same 0.23% of frequency seen in the loop bench. The settled error moves slowly between about 10 and 50 ps with a period of 400 to 550 ns (``doc/lock_tt.png``), which is the wander of the first loop. Its comparison-to-comparison scatter is only 3.5 ps. The drift between the last two groups of ten comparisons is 1.0 ps, so the run is settled in lock, but that depends on where the wander stands when the run ends. The same test on the 20 comparisons that end 2 to 80 comparisons earlier gives -12.1 to +17.5 ps, and it fails for about half of those end points. The settle run, whose oscillator and divider are behavioural, shows no such wander (0.5 ps of drift at tt). The charge-balance estimate of the static error (8 ps) lies about 25 ps below the settled mean errors (29 and 33 ps). The line is fitted over errors of up to 2.4 ns, and the detector's response near zero error (the reset pulse and the pump's switching charge) bends it, so the fit's zero is an estimate. Both lie far inside the 200 ps limit.
