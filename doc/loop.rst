@@ -125,24 +125,28 @@ At ff (band 3, vctrl 0.797 V, Kvco 257 MHz/V, trim code 8) the 20-cycle transist
 Whole transistor loop
 ---------------------
 
-``make loop-full`` at tt (schematic view), band 5, trim code 7, 100 reference cycles after the release, started from vctrl = 0.7993 V with a first error of 2365 ps. The rows differ only in ngspice's relative tolerance.
+``make loop-full`` at tt (schematic view), band 5, trim code 7, 100 reference cycles after the release, started from vctrl = 0.7993 V. The two runs differ only in ngspice's relative tolerance.
 
 ============================= ============ ============
 figure                        reltol 1e-3  reltol 1e-4
 ============================= ============ ============
-full_locked                   1            RUNNING
-full_settle_us (25 ps)        1.62
-full_mean_rise_ps             28.7
-full_mean_fall_ps             33.1
-full_drift_ps                 0.98
-full_scatter_ps               3.5
-full_wander_ps                16.7
-e0r, e0f (ps)                 -1.1, 10.5
-d (ps)                        -6.7
-full_static_phase_ps          8.1
-full_power_mw                 7.51
-full_cpu_s                    3217
-full_cpu_s_per_us             758
+full_first_error_ps           2365         1972
+full_locked                   1            1
+full_settle_us (25 ps)        1.62         0.98
+full_mean_rise_ps             28.7         1.6
+full_mean_fall_ps             33.1         7.7
+full_drift_ps                 0.98         1.02
+full_scatter_ps               3.5          0.33
+full_wander_ps                16.7         2.5
+e0r, e0f (ps)                 -1.1, 10.5   21.9, 17.0
+d (ps)                        -6.7         -3.6
+full_static_phase_ps          8.1          21.2
+full_power_mw                 7.51         7.50
+settled vctrl (V)             0.806        0.8016
+full_cpu_s                    3217         6839
+full_cpu_s_per_us             758          1612
 ============================= ============ ============
 
-The loop settles at vctrl = 0.806 V, 6.6 mV above the secant's lock point, which is the same 0.23% of frequency seen in the loop bench. The settled error moves slowly between about 10 and 50 ps with a period of 400 to 550 ns (``doc/lock_tt.png``), which is the wander of the first loop. Its comparison-to-comparison scatter is only 3.5 ps. The drift between the last two groups of ten comparisons is 1.0 ps, so the run is settled in lock, but that depends on where the wander stands when the run ends. The same test on the 20 comparisons that end 2 to 80 comparisons earlier gives -12.1 to +17.5 ps, and it fails for about half of those end points. The settle run, whose oscillator and divider are behavioural, shows no such wander (0.5 ps of drift at tt). The charge-balance estimate of the static error (8 ps) lies about 25 ps below the settled mean errors (29 and 33 ps). The line is fitted over errors of up to 2.4 ns, and the detector's response near zero error (the reset pulse and the pump's switching charge) bends it, so the fit's zero is an estimate. Both lie far inside the 200 ps limit.
+The wander of the settled error is numerical. At reltol 1e-3 the settled error moves slowly between about 10 and 50 ps with a period of 400 to 550 ns (``doc/lock_tt.png``), and the drift test on the 20 comparisons that end 0 to 80 comparisons before the end gives -12.1 to +17.5 ps, so it passes or fails by where the wander stands when the run ends. At reltol 1e-4 the wander falls to 2.5 ps, the scatter to 0.33 ps, the same drift test stays between -0.5 and +2.1 ps at every end point, and the settled mean errors fall from about 30 ps to 1.6 and 7.7 ps. The looser tolerance also moves the ring's frequency. The loop settles at vctrl = 0.806 V at 1e-3 and 0.8016 V at 1e-4, 6.6 mV and 2.3 mV above the secant's lock point, and it settles in 1.62 µs against 0.98 µs. The tighter run costs 2.1 times the CPU time, which the loop bench cannot afford at ff, so the loop bench keeps reltol 1e-3, and its phase errors carry a numerical error of the order of 30 ps.
+
+The charge-balance estimate of the static error differs from the settled mean errors by 15 to 25 ps in both runs, with either sign. The line is fitted over errors of up to 2.4 ns, and the detector's response near zero error (the reset pulse and the pump's switching charge) bends it, so the fit's zero is an estimate good to about 25 ps. Every value lies far inside the 200 ps limit.
