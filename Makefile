@@ -47,7 +47,8 @@ pending:
 
 plots: install
 	$(PYTHON) doc/plot_tuning.py build/signoff/julock.sim.ring/spec/ring/tt/tuning.csv doc/tuning_tt.png
-	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-3/spec/loop_full/tt doc/lock_tt.png "whole transistor loop at tt, schematic"
+	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-3/spec/loop_full/tt doc/lock_tt.png "whole transistor loop at tt, reltol 1e-3, schematic"
+	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-4/spec/loop_full/tt doc/lock_tt_tight.png "whole transistor loop at tt, reltol 1e-4, schematic"
 
 clean:
 	rm -rf build

@@ -147,6 +147,6 @@ full_cpu_s                    3217         6839
 full_cpu_s_per_us             758          1612
 ============================= ============ ============
 
-The wander of the settled error is numerical. At reltol 1e-3 the settled error moves slowly between about 10 and 50 ps with a period of 400 to 550 ns (``doc/lock_tt.png``), and the drift test on the 20 comparisons that end 0 to 80 comparisons before the end gives -12.1 to +17.5 ps, so it passes or fails by where the wander stands when the run ends. At reltol 1e-4 the wander falls to 2.5 ps, the scatter to 0.33 ps, the same drift test stays between -0.5 and +2.1 ps at every end point, and the settled mean errors fall from about 30 ps to 1.6 and 7.7 ps. The looser tolerance also moves the ring's frequency. The loop settles at vctrl = 0.806 V at 1e-3 and 0.8016 V at 1e-4, 6.6 mV and 2.3 mV above the secant's lock point, and it settles in 1.62 µs against 0.98 µs. The tighter run costs 2.1 times the CPU time, which the loop bench cannot afford at ff, so the loop bench keeps reltol 1e-3, and its phase errors carry a numerical error of the order of 30 ps.
+The wander of the settled error is numerical. At reltol 1e-3 the settled error moves slowly between about 10 and 50 ps with a period of 400 to 550 ns (``doc/lock_tt.png``, against ``doc/lock_tt_tight.png`` at 1e-4), and the drift test on the 20 comparisons that end 0 to 80 comparisons before the end gives -12.1 to +17.5 ps, so it passes or fails by where the wander stands when the run ends. At reltol 1e-4 the wander falls to 2.5 ps, the scatter to 0.33 ps, the same drift test stays between -0.5 and +2.1 ps at every end point, and the settled mean errors fall from about 30 ps to 1.6 and 7.7 ps. The looser tolerance also moves the ring's frequency. The loop settles at vctrl = 0.806 V at 1e-3 and 0.8016 V at 1e-4, 6.6 mV and 2.3 mV above the secant's lock point, and it settles in 1.62 µs against 0.98 µs. The tighter run costs 2.1 times the CPU time, which the loop bench cannot afford at ff, so the loop bench keeps reltol 1e-3, and its phase errors carry a numerical error of the order of 30 ps.
 
 The charge-balance estimate of the static error differs from the settled mean errors by 15 to 25 ps in both runs, with either sign. The line is fitted over errors of up to 2.4 ns, and the detector's response near zero error (the reset pulse and the pump's switching charge) bends it, so the fit's zero is an estimate good to about 25 ps. Every value lies far inside the 200 ps limit.
