@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install osdi model-cosim cosim lint sizing loop model logic test pytest signoff plots pending corners crossings clean
+.PHONY: all install osdi model-cosim cosim lint sizing settle loop loop-full model logic test pytest signoff plots pending corners crossings clean
 
-all: install osdi cosim lint sizing loop model
+all: install osdi cosim lint sizing model settle
 
 OPENVAF ?= openvaf
 VERILOG_A := $(wildcard model/*.va)
@@ -55,8 +55,16 @@ build/.installed: requirements.txt
 sizing: install
 	$(PYTHON) sizing/sweep.py
 
+RELTOL ?= 1e-3
+
+settle: install osdi
+	$(SIGNOFF) sim signoff/julock.toml settle --corner tt --out build/signoff/settle
+
 loop: install osdi
 	$(SIGNOFF) sim signoff/julock.toml loop --corner tt
+
+loop-full: install
+	$(SIGNOFF) sim -D reltol=$(RELTOL) signoff/julock.toml loop_full --corner tt --out build/signoff/loop_full_$(RELTOL)
 
 logic: install osdi cosim
 	$(SIGNOFF) sim signoff/julock.toml reset logic
@@ -91,8 +99,9 @@ pending:
 	@cat signoff/pending
 
 plots: install
-	$(PYTHON) doc/plot_tuning.py build/signoff/julock.sim.ring/spec/ring/tt/tuning.csv doc/tuning_tt.png
-	$(PYTHON) doc/plot_lock.py build/signoff/julock.sim.loop/spec/loop/tt doc/lock_tt.png
+	$(PYTHON) doc/plot_tuning.py build/signoff/julock.sim.ring/spec/ring/tt/tuning.csv --output doc/tuning_tt.png
+	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-3/spec/loop_full/tt doc/lock_tt.png "whole transistor loop at tt, reltol 1e-3, schematic"
+	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-4/spec/loop_full/tt doc/lock_tt_tight.png "whole transistor loop at tt, reltol 1e-4, schematic"
 	$(PYTHON) doc/plot_noise.py build/signoff/julock.sim.noise/spec/noise/tt/phase_noise.csv --output doc/phase_noise_tt.png
 
 clean:

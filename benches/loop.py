@@ -1,32 +1,51 @@
+import argparse
+import contextlib
+import io
+import multiprocessing
 import os
+import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from julock import measure, ring
+from julock import blocks, divider, measure, model, ring, trim
 from julock.spice import SimulationError, child_cpu, corner, figure, run_bench, simulate, supply
 
+ROOT = Path(__file__).resolve().parent.parent
 TARGET = 800e6
 REFERENCE = 25e6
 PERIOD = 1 / REFERENCE
 PROGRAM, SWALLOW = 4, 0
+MODULUS = 4 * PROGRAM + SWALLOW
 
-# design loop gain product and the pump's unit current
-DESIGN_ICP_KVCO = 9.5e-6 * 180e6
-UNIT_CURRENT = 9.5e-6 / 23
-
-# the slow pole must decay far enough that the last 20 comparisons hardly drift
-SETTLE_CYCLES = 100
-HOLD = 6 * PERIOD
 STEP_ERROR = 2e-9
 
+# run lengths in reference cycles after the divider's release
+FULL_CYCLES = 100
+FULL_HOLD = 6 * PERIOD
 
-def trim_code(kvco):
-    code = round(DESIGN_ICP_KVCO / (kvco * UNIT_CURRENT)) - 16
-    return min(max(code, 0), 15)
+# the whole deck ran at 730 CPU seconds a simulated microsecond at tt and over 1500 at ff on a
+# loaded machine, so 12 cycles after a 3-cycle hold keep ff inside the bench's 30 minutes
+TRANSISTOR_CYCLES = 12
+POWER_CYCLES = 10
+TRANSISTOR_HOLD = 3 * PERIOD
+HOLD_WINDOW = 60e-9
+
+# comparisons that judge the transistor run's count and sign
+FIRST = 10
+
+# fixed count sized from the slow pole at ss, with no ring left in the run
+SETTLE_CYCLES = 150
+SETTLE_HOLD = 2 * PERIOD
+SETTLE_STEP = "100p"
+
+# klu and device bypass halve the time per step of this 500-device deck
+OPTIONS = "klu bypass=1"
 
 
 def bits(value, count):
@@ -37,26 +56,33 @@ def level(name, value, vdd):
     return f"v{name} {name} 0 {vdd * value:g}"
 
 
-def deck(band, code, vctrl, vdd, release):
+def controls(band, code, vdd, release):
+    """Bench sources for the logic's outputs, holding the preset codes."""
     logic = {"en": 1, "pre": 0, "sel0": 0, "sel1": 0}
     logic |= {f"b{bit}": value for bit, value in enumerate(bits(band, 3))}
     logic |= {f"d{bit}": value for bit, value in enumerate(bits(code, 4))}
     logic |= {f"p{bit}": value for bit, value in enumerate(bits(PROGRAM, 3))}
     logic |= {f"s{bit}": value for bit, value in enumerate(bits(SWALLOW, 2))}
-    lines = [f'.include "{Path(__file__).resolve().parent.parent / "cells" / "julock.sp"}"',
+    lines = [level(name, value, vdd) for name, value in logic.items()]
+    lines += [f"vrst rst 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + 100e-12:g} 0)",
+              f"vclr clr 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + 100e-12:g} 0)"]
+    return lines
+
+
+def reference_source():
+    # 50.0% duty through 50 ohm with 200 ps edges
+    return [f"vref ref_src 0 pulse(0 {{vdd}} {PERIOD / 2 - 100e-12:g} 200p 200p {PERIOD / 2 - 200e-12:g} {PERIOD:g})",
+            "rref ref_src ref_in 50"]
+
+
+def transistor_deck(band, code, vctrl, vdd, release):
+    lines = [f'.include "{ROOT / "cells" / "julock.sp"}"',
              "xtop ref_in clk_out fpre en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 vdd 0 julock",
              "vsupply vdd 0 {vdd}",
              "cload clk_out 0 100f",
              "cw_fpre fpre 0 5f"]
-
-    # reference through 50 ohm with 200 ps edges
-    lines += [f"vref ref_src 0 pulse(0 {{vdd}} {PERIOD / 2 - 100e-12:g} 200p 200p {PERIOD / 2 - 200e-12:g} {PERIOD:g})",
-              "rref ref_src ref_in 50"]
-
-    # preset codes from the logic
-    lines += [level(name, value, vdd) for name, value in logic.items()]
-    lines += [f"vrst rst 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + 100e-12:g} 0)",
-              f"vclr clr 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + 100e-12:g} 0)"]
+    lines += reference_source()
+    lines += controls(band, code, vdd, release)
 
     # start from the lock voltage
     lines += [f".ic v(xtop.vctrl)={vctrl:.5f} v(xtop.vc1)={vctrl:.5f}",
@@ -64,10 +90,189 @@ def deck(band, code, vctrl, vdd, release):
     return "\n".join(lines)
 
 
-def comparisons(waves, vdd, start):
+def release_time(hold):
+    # release the divider just after a reference falling edge, placed so that the first
+    # feedback edge trails its reference edge by about the phase step; the divider starts
+    # counting on the next clock edge, half a ring period later on average
+    return hold + STEP_ERROR + 0.5 / TARGET
+
+
+def compile_models():
+    """Compile the model's Verilog-A into build/osdi where a source is newer than its library."""
+    for name in model.MODULES:
+        source = ROOT / "model" / f"{name}.va"
+        target = model.OSDI / f"{name}.osdi"
+        if not source.is_file():
+            raise SimulationError(f"missing model source {source}")
+        if target.is_file() and target.stat().st_mtime >= source.stat().st_mtime:
+            continue
+        target.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True, timeout=300)
+        except FileNotFoundError:
+            raise SimulationError("openvaf is not installed") from None
+        if done.returncode != 0 or not target.is_file():
+            raise SimulationError(f"openvaf failed on {source}: {(done.stdout + done.stderr).strip()[-300:]}")
+    return model.OSDI / "vco_div.osdi"
+
+
+def settle_deck(band, code, vctrl, kvco, fit, vdd, release, library):
+    """refbuf, detector, pump, filter, preset and bias as transistors; oscillator and divider from the model."""
+    lines = ["vsupply vdd 0 {vdd}",
+             "xrefbuf ref_in ref vdd 0 refbuf",
+             "xdpfd ref fb clr up upb dn dnb vdd 0 dpfd",
+             "cw_ref ref 0 8f",
+             "cw_fb fb 0 8f",
+             "xcp up upb dn dnb d0 d1 d2 d3 icp iamp vctrl vdd 0 cp",
+             "xlpf vctrl vc1 0 lpf",
+             "xvpre vctrl vc1 pre sel0 sel1 vdd 0 vpre",
+             "cw_up up 0 4f",
+             "cw_upb upb 0 4f",
+             "cw_dn dn 0 4f",
+             "cw_dnb dnb 0 4f",
+             "cw_vctrl vctrl 0 10f",
+             "xbias en icp ivco ibuf1 ibuf2 iamp vdd 0 bias",
+             # the ring's and buffers' bias inputs are diodes, as in their cells
+             "xlvco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xlbuf1 ibuf1 ibuf1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xlbuf2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+
+    # oscillator and divider fitted to this corner's ring and divider
+    lines += [f"nvco vctrl en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd 0 julock_vco_div",
+              f".model julock_vco_div vco_div lock_band={band} lock_v={vctrl:.6g} lock_f={TARGET:.6g} "
+              f"lock_k={kvco:.6g} lock_span={vdd:.3g} tdiv={fit['delay']:.4g} tpre={fit['delay']:.4g} tedge=100p tres=5p",
+              f"cmodel_vctrl vctrl 0 {fit['cvco']:.4g}",
+              "cw_fpre fpre 0 5f"]
+    lines += reference_source()
+    lines += controls(band, code, vdd, release)
+    lines += [f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}"]
+    # the compiled model loads before the circuit is read
+    lines += [".control", f"pre_osdi {library}", ".endc"]
+    return "\n".join(lines)
+
+
+def settle_run(vdd, band, code, vctrl, kvco, fit):
+    library = compile_models()
+    release = release_time(SETTLE_HOLD)
+    stop = release + SETTLE_CYCLES * PERIOD
+    body = settle_deck(band, code, vctrl, kvco, fit, vdd, release, library)
+    before = child_cpu()
+    waves = simulate("loop_settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"], f"{stop:.9g}", SETTLE_STEP,
+                     options=OPTIONS, minutes=25)
+    cpu = child_cpu() - before
+    errors = comparisons(waves, vdd, release, prefix="")
+    if len(errors) < 2 * SETTLE_CYCLES - 10:
+        raise SimulationError(f"settle run: only {len(errors)} comparisons after the release")
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "settle"
+    folder.mkdir(exist_ok=True)
+    write_records(folder, errors, waves, waves["time"][-1], node="v(vctrl)")
+    rise, fall = measure.side_means(errors, 20)
+    locked = measure.locked(errors)
+    figure("settle_first_error_ps", errors[0][2] * 1e12)
+    figure("settle_locked", locked)
+    figure("settle_mean_rise_ps", rise * 1e12)
+    figure("settle_mean_fall_ps", fall * 1e12)
+    figure("settle_drift_ps", measure.drift(errors, 20) * 1e12)
+    figure("settle_cpu_s", cpu)
+    return locked
+
+
+def settle_fit():
+    """Filter, the ring's load on vctrl and the divider's delay at this corner."""
+    resistance, c1, c2 = blocks.filter_values()
+    fit = {"r": resistance, "c1": c1, "c2": c2, "cvco": blocks.ring_load(), "delay": divider.ring_to_fb(TARGET, MODULUS)}
+    figure("r_kohm", resistance / 1e3)
+    figure("c1_pf", c1 * 1e12)
+    figure("c2_pf", c2 * 1e12)
+    figure("ring_load_ff", fit["cvco"] * 1e15)
+    figure("ring_to_fb_ps", fit["delay"] * 1e12)
+    return fit
+
+
+def model_blocks(vdd, band, vctrl, kvco, fit):
+    """The model's parameters at this corner, from the block benches and the ring's lock point."""
+    volts, curves = blocks.ring_curves()
+    fitted = model.Blocks(vdd=vdd, vlow=float(volts[0]), vhigh=float(volts[-1]),
+                          curves=tuple(tuple(float(value) for value in row) for row in curves),
+                          lock_band=band, lock_v=vctrl, lock_f=TARGET, lock_k=kvco, icp=blocks.pump_currents(),
+                          r=fit["r"], c1=fit["c1"], c2=fit["c2"], cvco=fit["cvco"], treset=blocks.reset_pulse(),
+                          tdiv=fit["delay"], tpre=fit["delay"])
+    figure("reset_pulse_ps", fitted.treset * 1e12)
+    figure("model_icp_ua", fitted.icp[trim.code_from_kvco(kvco, TARGET, vdd)[1]] * 1e6)
+    return fitted
+
+
+def transistor_run(vdd, band, code, vctrl, capacitors):
+    """cells/julock.sp whole from the lock voltage with the phase step, for a fixed count of reference cycles.
+
+    capacitors returns C1 and C2, which are measured beside this run.
+    """
+    release = release_time(TRANSISTOR_HOLD)
+    stop = release + TRANSISTOR_CYCLES * PERIOD
+    signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.clk_div)", "v(xtop.vctrl)", "v(xtop.vc1)",
+               "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
+    before = child_cpu()
+    waves = simulate("loop_transistor", transistor_deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
+                     options=OPTIONS, minutes=28)
+    cpu = child_cpu() - before
+    stop = waves["time"][-1]
+    time_axis = waves["time"]
+
+    errors = comparisons(waves, vdd, release)
+    if len(errors) < 2 * TRANSISTOR_CYCLES - 6:
+        raise SimulationError(f"transistor run: only {len(errors)} comparisons after the release")
+    write_records(Path(os.environ["SIGNOFF_DIR"]), errors, waves, stop)
+
+    # the ring's own frequency and vctrl over the end of the hold, where the detectors are
+    # cleared and the ring runs at its start vctrl with the loop's own loads
+    window = (release - HOLD_WINDOW, release - 2e-9)
+    inside = (time_axis >= window[0]) & (time_axis <= window[1])
+    start_hz = measure.frequency(time_axis[inside], waves["v(xtop.clk_div)"][inside], vdd / 2)
+    start_vctrl = measure.window_mean(time_axis, waves["v(xtop.vctrl)"], *window)
+    figure("tran_start_mhz", start_hz / 1e6)
+    figure("tran_start_vctrl_v", start_vctrl)
+
+    # 2M divider clock cycles in every fb period
+    keep = time_axis >= release
+    clock = measure.crossings(time_axis[keep], waves["v(xtop.clk_div)"][keep], vdd / 2, "rise")
+    fb = measure.crossings(time_axis[keep], waves["v(xtop.fb)"][keep], vdd / 2, "rise")
+    counts = measure.cycles_per_period(clock, fb)
+    figure("tran_fb_periods", len(counts))
+    count_ok = int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == 2 * MODULUS for count in counts))
+    figure("tran_count_ok", count_ok)
+
+    fit = capacitors()
+    c1, c2 = fit["c1"], fit["c2"]
+    charges, zero_rise, zero_fall, excess, rise, fall = static_phase(waves, errors, c1, c2, vdd, release + PERIOD)
+    figure("tran_first_error_ps", errors[0][2] * 1e12)
+    sign_ok = measure.correction_ok(charges, FIRST)
+    figure("tran_sign_ok", sign_ok)
+    figure("tran_zero_rise_ps", zero_rise * 1e12)
+    figure("tran_zero_fall_ps", zero_fall * 1e12)
+    figure("tran_duty_excess_ps", excess * 1e12)
+    figure("static_rise_ps", rise * 1e12)
+    figure("static_fall_ps", fall * 1e12)
+    figure("static_phase_ps", max(abs(rise), abs(fall)) * 1e12)
+
+    figure("power_mw", measure.mean_power(time_axis, waves["i(vsupply)"], vdd, stop - POWER_CYCLES * PERIOD, stop) * 1e3)
+    sides = pulse_sides(waves, vdd, stop - 10 * PERIOD)
+    figure("detectors_active", int(all(count > 0 for count in sides.values())))
+    figure("tran_cpu_s", cpu)
+    figure("tran_cpu_s_per_us", cpu / (stop * 1e6))
+
+    # the filter's state at the first rising comparison starts the model
+    start = next(index for index, item in enumerate(errors) if item[0] == "rise")
+    at = errors[start][1]
+    state = {"vctrl": float(np.interp(at, time_axis, waves["v(xtop.vctrl)"])),
+             "vc1": float(np.interp(at, time_axis, waves["v(xtop.vc1)"]))}
+    return {"errors": errors[start:], "ok": count_ok and sign_ok, "state": state, "lock": (start_vctrl, start_hz)}
+
+
+def comparisons(waves, vdd, start, prefix="xtop."):
     time_axis = waves["time"]
     keep = time_axis >= start
-    return measure.phase_errors(time_axis[keep], waves["v(xtop.ref)"][keep], time_axis[keep], waves["v(xtop.fb)"][keep], vdd / 2)
+    return measure.phase_errors(time_axis[keep], waves[f"v({prefix}ref)"][keep],
+                                time_axis[keep], waves[f"v({prefix}fb)"][keep], vdd / 2)
 
 
 def pulse_sides(waves, vdd, start):
@@ -85,59 +290,154 @@ def pulse_sides(waves, vdd, start):
     return counts
 
 
-def main():
-    corner()
-    vdd = supply()
+def filter_charge(waves, c1, c2, prefix="xtop."):
+    return c1 * waves[f"v({prefix}vc1)"] + c2 * waves[f"v({prefix}vctrl)"]
 
+
+def static_phase(waves, errors, c1, c2, vdd, start, prefix="xtop."):
+    """Static phase error by the charge balance of rising and falling comparisons."""
+    time_axis = waves["time"]
+    charges = measure.comparison_charges(time_axis, filter_charge(waves, c1, c2, prefix), errors, PERIOD / 4)
+    zero_rise, zero_fall = measure.zero_charge_errors(charges)
+    keep = time_axis >= start
+    excess = measure.high_excess(time_axis[keep], waves[f"v({prefix}ref)"][keep],
+                                 time_axis[keep], waves[f"v({prefix}fb)"][keep], vdd / 2)
+    rise, fall = measure.settled_errors(zero_rise, zero_fall, excess)
+    return charges, zero_rise, zero_fall, excess, rise, fall
+
+
+def tune_ring(vdd):
     band = ring.band_for(TARGET)
     vctrl = ring.tune(band, TARGET)
     kvco = ring.kvco(band, vctrl)
-    code = trim_code(kvco)
+    code = trim.code_from_kvco(kvco, TARGET, vdd)[1]
     figure("band", band)
     figure("vctrl_lock_v", vctrl)
     figure("kvco_mhz_per_v", kvco / 1e6)
     figure("trim_code", code)
+    return band, vctrl, kvco, code
 
-    # release the divider just after a reference falling edge, placed so that the first
-    # feedback edge trails its reference edge by about the phase step; the divider starts
-    # counting on the next clock edge, half a ring period later on average
-    release = HOLD + STEP_ERROR + 0.5 / TARGET
-    stop = release + SETTLE_CYCLES * PERIOD
-    signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.up)", "v(xtop.dn)", "v(clk_out)", "i(vsupply)"]
-    before = child_cpu()
-    # klu and device bypass halve the time per step of this 500-device deck
-    waves = simulate("loop", deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
-                     options="klu bypass=1", minutes=110)
-    loop_cpu = child_cpu() - before
-    stop = waves["time"][-1]
 
-    errors = comparisons(waves, vdd, release)
-    if len(errors) < 40:
-        raise SimulationError(f"only {len(errors)} comparisons after the release; the divider or the ring did not run")
-    figure("first_error_ps", errors[0][2] * 1e12)
-    figure("comparisons", len(errors))
-    figure("locked", measure.locked(errors))
-    figure("static_phase_ps", measure.static_phase(errors) * 1e12)
-
-    last = errors[-20][1] - PERIOD / 4
-    figure("power_mw", measure.mean_power(waves["time"], waves["i(vsupply)"], vdd, stop - 20 * PERIOD, stop) * 1e3)
-    counts = pulse_sides(waves, vdd, last)
-    for name, count in counts.items():
-        figure(f"pulses_{name}", count)
-    figure("detectors_active", int(all(count > 0 for count in counts.values())))
-    figure("vctrl_end_v", float(np.mean(waves["v(xtop.vctrl)"][waves["time"] > stop - 2 * PERIOD])))
-    figure("loop_cpu_s", loop_cpu)
-    figure("cpu_s_per_us", loop_cpu / (stop * 1e6))
-
-    # records for the lock plot
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def write_records(folder, errors, waves, stop, node="v(xtop.vctrl)"):
     with open(folder / "comparisons.csv", "w") as stream:
         stream.write("edge,time_s,error_s\n")
         stream.writelines(f"{kind},{at:.6e},{error:.6e}\n" for kind, at, error in errors)
     grid = np.arange(0, stop, 1e-9)
     with open(folder / "vctrl.csv", "w") as stream:
         stream.write("time_s,vctrl_v\n")
-        stream.writelines(f"{at:.6e},{value:.6f}\n" for at, value in zip(grid, np.interp(grid, waves["time"], waves["v(xtop.vctrl)"])))
+        stream.writelines(f"{at:.6e},{value:.6f}\n" for at, value in zip(grid, np.interp(grid, waves["time"], waves[node])))
+
+
+def full_run(vdd, reltol):
+    """The whole transistor loop settling from the phase step, 100 reference cycles."""
+    band, vctrl, kvco, code = tune_ring(vdd)
+    _, c1, c2 = blocks.filter_values()
+    figure("c1_pf", c1 * 1e12)
+    figure("c2_pf", c2 * 1e12)
+    figure("full_reltol", reltol)
+
+    release = release_time(FULL_HOLD)
+    stop = release + FULL_CYCLES * PERIOD
+    signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.vc1)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
+    before = child_cpu()
+    waves = simulate("loop_full", transistor_deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
+                     options=f"{OPTIONS} reltol={reltol:g}", minutes=175)
+    cpu = child_cpu() - before
+    stop = waves["time"][-1]
+
+    errors = comparisons(waves, vdd, release)
+    if len(errors) < 2 * FULL_CYCLES - 10:
+        raise SimulationError(f"only {len(errors)} comparisons after the release; the divider or the ring did not run")
+    write_records(Path(os.environ["SIGNOFF_DIR"]), errors, waves, stop)
+    figure("full_first_error_ps", errors[0][2] * 1e12)
+    figure("full_comparisons", len(errors))
+    figure("full_locked", measure.locked(errors))
+    figure("full_settle_us", (measure.settling_time(errors, 25e-12) - release) * 1e6)
+    rise_mean, fall_mean = measure.side_means(errors, 20)
+    figure("full_mean_rise_ps", rise_mean * 1e12)
+    figure("full_mean_fall_ps", fall_mean * 1e12)
+    figure("full_drift_ps", measure.drift(errors, 20) * 1e12)
+    figure("full_scatter_ps", measure.scatter(errors, 40) * 1e12)
+    figure("full_wander_ps", measure.wander(errors, 40, 10) * 1e12)
+
+    _, zero_rise, zero_fall, excess, rise, fall = static_phase(waves, errors, c1, c2, vdd, release + PERIOD)
+    figure("full_zero_rise_ps", zero_rise * 1e12)
+    figure("full_zero_fall_ps", zero_fall * 1e12)
+    figure("full_duty_excess_ps", excess * 1e12)
+    figure("full_static_phase_ps", max(abs(rise), abs(fall)) * 1e12)
+    figure("full_power_mw", measure.mean_power(waves["time"], waves["i(vsupply)"], vdd, stop - 20 * PERIOD, stop) * 1e3)
+    figure("full_cpu_s", cpu)
+    figure("full_cpu_s_per_us", cpu / (stop * 1e6))
+
+
+def agreement(fitted, band, code, transistor):
+    """The model's response from the transistor run's first state, against the transistor run's.
+
+    The model's lock point is moved to the transistor ring's own frequency at the start vctrl,
+    read in the same run, so that both runs start at one frequency.
+    """
+    errors = transistor["errors"]
+    fitted = replace(fitted, lock_v=transistor["lock"][0], lock_f=transistor["lock"][1])
+    before = child_cpu()
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
+    response, _ = model.response(fitted, band, code, MODULUS, transistor["state"]["vctrl"], transistor["state"]["vc1"],
+                                 errors[0][2], len(errors) // 2, folder)
+    figure("model_cpu_s", child_cpu() - before)
+    start = errors[0][1]
+    figure("agree_pct", measure.agreement(errors, response))
+    with open(folder / "comparisons.csv", "w") as stream:
+        stream.write("edge,time_s,error_s\n")
+        stream.writelines(f"{kind},{start + at:.6e},{error:.6e}\n" for kind, at, error in response)
+    for name, found in (("tran", errors), ("model", response)):
+        try:
+            figure(f"{name}_zero_ns", measure.zero_crossing(found) * 1e9)
+        except measure.MeasureError as error:
+            print(f"loop: the {name} response has no zero crossing: {error}", file=sys.stderr)
+
+
+def settle_side(vdd, band, code, vctrl, kvco, with_model=True):
+    """The settle run and the model's parameters; returns the printed figures, settle_locked,
+    the filter values and the model's blocks."""
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        fit = settle_fit()
+        locked = settle_run(vdd, band, code, vctrl, kvco, fit)
+        fitted = model_blocks(vdd, band, vctrl, kvco, fit) if with_model else None
+    return printed.getvalue(), locked, fit, fitted
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="loop.py")
+    parser.add_argument("mode", nargs="?", default="check", choices=["check", "settle", "full"])
+    parser.add_argument("--reltol", type=float, default=1e-3)
+    arguments = parser.parse_args()
+    corner()
+    vdd = supply()
+    if arguments.mode == "full":
+        full_run(vdd, arguments.reltol)
+        return
+
+    band, vctrl, kvco, code = tune_ring(vdd)
+    if arguments.mode == "settle":
+        printed, _, _, _ = settle_side(vdd, band, code, vctrl, kvco, with_model=False)
+        print(printed, end="", flush=True)
+        return
+
+    # the settle run goes in a second process beside the transistor run, each one ngspice
+    # thread, so that the bench stays inside its 30 minutes at ff
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
+        settling = pool.submit(settle_side, vdd, band, code, vctrl, kvco)
+        try:
+            transistor = transistor_run(vdd, band, code, vctrl, lambda: settling.result()[2])
+        except Exception:
+            # keep the settle run's figures when the transistor run fails
+            if settling.done() and settling.exception() is None:
+                print(settling.result()[0], end="", flush=True)
+            raise
+        printed, settled, _, fitted = settling.result()
+    print(printed, end="", flush=True)
+    figure("locked", int(settled and transistor["ok"]))
+    agreement(fitted, band, code, transistor)
 
 
 if __name__ == "__main__":

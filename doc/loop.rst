@@ -1,50 +1,152 @@
 Closed loop
 ===========
 
-The loop bench (``benches/loop.py``) closes the whole PLL in transistors: every cell of ``cells/`` inside the analog top ``cells/julock.sp``, with no ideal source, switch, delay or behavioural element between the blocks. Only the logic's outputs (enable, preset, band, trim, P, S, rst and clr) are bench sources, because the control logic is not built yet. They hold the preset codes that the logic would choose.
+The loop bench (``benches/loop.py``) judges lock, static phase error, power and the model's agreement from two runs, since the whole transistor loop cannot settle from a phase step within the 30 minutes that a corner may take. Each figure's name says which run made it. A third run, the whole transistor loop settling for 100 reference cycles, is kept as a make target outside CI, and its results are recorded below.
 
-Run
----
+Every run holds the logic's outputs with bench sources at the preset codes that the logic would choose, because no logic acts during the run. The reference is 25 MHz at 50.0% duty through 50 Ω with 200 ps edges, ``clk_out`` drives 100 fF, and the divider runs at P = 4 and S = 0 (N = 32). The divider and both detectors are held in reset while the bias and the ring start. rst and clr fall together 2.6 ns after a reference falling edge, so the first feedback edge trails its reference edge by 2.4 to 2.7 ns.
 
-The bench works at one corner in four steps, all in one command:
+Lock point and trim
+-------------------
 
-#. The ring with its bias and both buffers is simulated at the eight bands at VDD/2, and the band nearest 800 MHz is chosen.
-#. Five secant steps find the vctrl at which that band runs at 800 MHz, and the local Kvco is measured 50 mV either side.
-#. The trim code is computed as the logic will compute it, so that Icp·Kvco equals 9.5 µA times 180 MHz/V, with I_u = 9.5 µA / 23. It is clipped to 0 to 15.
-#. The whole loop runs from that vctrl (an initial condition on ``vctrl`` and ``vc1``), with P = 4 and S = 0 (N = 32), the reference at 25 MHz and 50.0% duty through 50 Ω with 200 ps edges, and 100 fF on ``clk_out``. The divider and the detectors are held in reset for six reference cycles while bias and ring start. rst and clr fall together 2.6 ns after a reference falling edge, so the first feedback edge trails its reference edge by about 2 ns. The run then goes on for a fixed count of 100 reference cycles (4 µs), which the loop's slow pole needs at tt to bring the drift of the phase error under 10 ps between groups of ten comparisons.
+Before either run the bench finds the lock point at the corner, with the ring, its bias and both output buffers in transistors:
 
-The run uses trapezoidal integration with a maximum step of 25 ps (1/50 of the 800 MHz period), the KLU solver and device bypass, which together halve the time per step against the default solver on this deck of about 500 transistors.
+#. The band nearest 800 MHz at VDD/2 is chosen (``julock.ring.band_for``).
+#. Five secant steps on settled windows find the vctrl at which that band runs at 800 MHz (``julock.ring.tune``), and the local Kvco is read 50 mV either side (``julock.ring.kvco``).
+#. The trim code comes from the normalised gain g = (Kvco/f)·VDD/3 by the logic's rule (``julock.trim``), code = round(4.84/g) - 16, clipped to 0 to 15.
+
+Both runs start with vctrl and vc1 at that voltage.
+
+Transistor run
+--------------
+
+The transistor run is the analog top ``cells/julock.sp`` whole, with every block in transistors and no behavioural element. It holds reset for three reference cycles and then runs for 12 reference cycles after the release. The count was cut from 30, and then from 20, because the deck ran at 733 CPU seconds a simulated microsecond at tt and at more than 1500 at ff on a loaded machine, and a 20-cycle run at ff passed its 28-minute limit. The run uses trapezoidal integration, a maximum step of 25 ps (1/50 of the 800 MHz period), the KLU solver and device bypass.
+
+Settle run
+----------
+
+The settle run keeps the reference buffer, the detector, the pump, the filter, the preset and the bias in transistors, and replaces the ring, its two output buffers and the divider by the model's Verilog-A oscillator and divider (``model/vco_div.va``, compiled by OpenVAF into ``build/osdi/``). The oscillator is fitted at the corner in the same command:
+
+* its frequency is the line through the ring's own lock point with the local Kvco as slope, over the whole control range;
+* the ring's input capacitance on vctrl, measured on a slow vctrl ramp (``julock.blocks.ring_load``), loads vctrl;
+* fb and the prescaler output lag the oscillator's phase by the delay from the ring's edge to fb through the divider's obuf copy and the divider (``julock.divider.ring_to_fb``).
+
+The run starts from the same codes, lock voltage and phase step as the transistor run and lasts 150 reference cycles after the release, a count sized from the slow pole at ss. With no ring left in it, its maximum step is 100 ps. The oscillator bounds the step to 5 ps inside its own output edges, so the detector sees each fb edge on time.
+
+The settle run runs in a second process beside the transistor run, each with one ngspice thread. The model's remaining parameters (every band's curve, the pump current at each code and the detector's reset pulse) are measured in that process after the settle run.
+
+Model comparison
+----------------
+
+After both runs the model's event view (``julock.model.response``) runs with the same band, trim code and M from the transistor run's first rising comparison: its vctrl, vc1 and phase error. The comparisons of the two responses are paired in order from that comparison.
+
+The model's oscillator must start at the transistor ring's frequency, because a frequency offset of 0.2% alone moves agree_pct by about 20%. The secant of ``julock.ring.tune`` reads the ring 0.23% fast at tt (798.2 MHz in the loop at the vctrl where the secant reads 800 MHz). The model's lock point is therefore the ring's own frequency and vctrl over the last 60 ns of the transistor run's hold, where the detectors are cleared and the ring carries the loop's own loads, with the local Kvco as slope.
 
 Figures
 -------
 
-The phase error is taken at the detector inputs (``ref`` after the reference buffer, ``fb`` from the divider), on rising and falling edges both. ``locked`` is 1 when the last 20 comparisons lie within ±400 ps and the means of their two halves differ by less than 10 ps. ``static_phase_ps`` is the larger magnitude of the mean rising error and the mean falling error over the last 20 comparisons, so that offsets of opposite sign on the two detectors cannot cancel. ``power_mw`` is the mean power of the supply over the last 20 reference cycles. ``detectors_active`` is 1 when UP and DN pulses start at both rising and falling reference edges over the last 20 comparisons. ``cpu_s_per_us`` is the ngspice CPU time of the loop run over its simulated time.
+The phase error is the time from a reference edge to the matching fb edge at the detector inputs (``ref`` after the reference buffer, ``fb`` from the divider), positive when fb is late, on rising and falling edges both.
+
+=================== ========== =================================================================================
+figure              run        definition
+=================== ========== =================================================================================
+tran_count_ok       transistor 1 when every fb period after the release holds exactly 2M rising edges of the divider's input clock ``clk_div``
+tran_sign_ok        transistor 1 when each of the first ten comparisons moves the filter's charge C1·vc1 + C2·vctrl the way that closes its error, and the error of each edge is smaller at its last than at its first of those ten
+static_phase_ps     transistor larger of \|e_r\| and \|e_f\| (below)
+power_mw            transistor mean supply power over the last ten reference cycles, which the 12-cycle run leaves room for
+detectors_active    transistor 1 when UP and DN pulses start at both rising and falling reference edges over the last ten reference cycles
+tran_cpu_s_per_us   transistor ngspice CPU seconds over simulated microseconds
+settle_locked       settle     1 when the last 20 comparisons lie within ±400 ps and the means of their two halves differ by less than 10 ps
+settle_mean_rise_ps settle     mean rising error of the last 20 comparisons
+settle_mean_fall_ps settle     mean falling error of the last 20 comparisons
+settle_cpu_s        settle     ngspice CPU seconds of the settle run
+locked              both       1 when settle_locked, tran_count_ok and tran_sign_ok are all 1
+agree_pct           model      largest difference between the model's and the transistor run's errors, comparison by comparison, as a percentage of the first error
+tran_zero_ns        transistor time from the first comparison to the first sign change of the error, printed only when the error changes sign within the run
+model_zero_ns       model      the same for the model's response
+=================== ========== =================================================================================
+
+Static phase error. The dual loop balances charge over a whole reference period, not at each comparison, so the static error is taken from the charge balance. The net charge that each comparison moves onto the filter is the change of C1·vc1 + C2·vctrl across a window of a quarter period either side of its reference edge, with C1 and C2 measured on the filter cell at the corner. A straight line fitted to that charge against the comparison's error, rising and falling comparisons apart, crosses zero at e0r and e0f. With d the mean fb high time less the mean reference high time in the same run, the loop settles at
+
+   e_r = (e0r + e0f - d)/2,  e_f = e_r + d.
+
+The settle run's behavioural divider has exactly 50% duty, so it cannot see d. Its settled mean errors are printed beside static_phase_ps as a cross-check only.
+
+The whole transistor run prints the same figures with the prefix ``full_``, and three more on its last comparisons. ``full_drift_ps`` is the mean of the last ten comparisons less that of the ten before. ``full_scatter_ps`` is the rms difference between successive comparisons of one edge over the last 40, divided by √2, which leaves out a slow wander. ``full_wander_ps`` is the spread of the means of the last four groups of ten comparisons. ``full_settle_us`` runs from the release to the first comparison after which every comparison stays within 25 ps of its edge's final mean.
+
+Make targets
+------------
+
+============================== ======================================================== ===============================
+target                         runs                                                     output folder
+============================== ======================================================== ===============================
+``make settle``                lock point and settle run at tt (bench ``settle``)       ``build/signoff/settle``
+``make loop``                  the loop bench at tt: both runs and the model comparison ``build/signoff/julock.sim.loop``
+``make loop-full``             whole transistor loop for 100 cycles at tt               ``build/signoff/loop_full_1e-3``
+``make loop-full RELTOL=1e-4`` the same with a tenfold tighter relative tolerance       ``build/signoff/loop_full_1e-4``
+============================== ======================================================== ===============================
+
+The benches ``settle`` and ``loop_full`` have no row, so ``signoff run`` leaves them out. ``make`` runs ``make settle``, which takes about 15 minutes.
 
 Results
 -------
 
-From the ``signoff run`` of this release (loop bench, schematic view):
+Loop bench at tt, ``signoff sim signoff/julock.toml loop --corner tt`` (schematic view for the transistor run; the settle run is mixed, with the reference buffer, detector, pump, filter, preset and bias in transistors and the model's oscillator and divider). This run had a 20-cycle transistor run with power over its last 20 cycles, and it took 15.7 minutes of wall time beside other simulations.
 
-========================== ======= ======= ========
-figure                     tt      ss      ff
-========================== ======= ======= ========
-band, vctrl at 800 MHz     5, 0.80 7, 0.78 3, 0.80
-Kvco at lock (MHz/V)       275     272     257
-trim code                  0       0       0
-first phase error (ps)     2375    2090    2427
-locked                     0       0       0
-static_phase_ps            37.7    38.7    17.9
-power_mw                   7.52    6.93    8.94
-detectors_active           1       1       1
-========================== ======= ======= ========
+======================================== ============ =========
+figure                                   run          tt
+======================================== ============ =========
+band, vctrl at 800 MHz (V)               lock point   5, 0.7993
+Kvco at lock (MHz/V), trim code          lock point   275, 7
+tran_first_error_ps                      transistor   2078
+tran_count_ok                            transistor   1 (19 fb periods)
+tran_sign_ok                             transistor   1
+e0r, e0f (ps)                            transistor   4.3, 59.6
+d, fb less reference high time (ps)      transistor   -44.9
+e_r, e_f (ps)                            transistor   54.4, 9.5
+static_phase_ps                          transistor   54.4
+power_mw                                 transistor   7.54
+detectors_active                         transistor   1
+tran_cpu_s, tran_cpu_s_per_us            transistor   676, 733
+settle_first_error_ps                    settle       3009
+settle_locked                            settle       1
+settle_mean_rise_ps, settle_mean_fall_ps settle       8.3, 15.8
+settle drift of the last 20 (ps)         settle       0.51
+settle_cpu_s                             settle       403
+locked                                   both         1
+agree_pct                                model        26.8
+======================================== ============ =========
 
-The figures after ``static_phase_ps`` in that run were printed by the bench's measurement code on the run's own waveform after a fault in the bench was mended: the first version took its power window from the requested stop time, which the deck had rounded to six digits, so the window ran 5 ps past the simulated end and the bench stopped before printing power. The bench now takes its windows from the simulated end time.
+The block figures measured in the same run were R = 43.0 kΩ, C1 = 40.0 pF, C2 = 1.34 pF, 39 fF of ring load on vctrl, 744 ps from the ring's edge to fb, a 245 ps detector reset pulse and Icp = 6.17 µA at code 7.
 
-At tt the error falls from 2.37 ns to within 25 ps of its final value in 1.7 µs, close to the linear model's settling. After that it wanders by about 25 ps over a microsecond at every corner, so the drift test of the lock figure (10 ps between the means of two groups of ten comparisons) fails, by 13.5 ps at tt. The wander is not understood yet. A loop of this bandwidth should hold its phase far more steadily, so numerical error is the first suspect: device bypass lets a device keep old values until its voltages move past the tolerance, and step-size control changes the ring's phase error from step to step. A run without bypass, and one with a tighter relative tolerance, are the next attempts.
+The agree_pct of 26.8% in that run came from a model started at 800 MHz at the secant's vctrl. The transistor ring ran at 798.2 MHz there over the end of the hold, 0.23% slow, and the model's response crossed zero at 478 ns while the transistor run's did not cross within 20 cycles. With the model's lock point moved to the ring's own 798.2 MHz at 0.7994 V, the bench's comparison run again on the same transistor run's records gives agree_pct = 4.2%, and neither response crosses zero within 20 cycles. The bench now takes the lock point that way.
 
-CPU time
---------
+At ff (band 3, vctrl 0.797 V, Kvco 257 MHz/V, trim code 8) the 20-cycle transistor run passed its 28-minute limit after 24 CPU minutes, at more than 1500 CPU seconds a simulated microsecond, so the bench failed and printed no figure. The settle run of that attempt finished, and its records give settle_locked = 1 from a first error of 2959 ps, settled means of -17.8 ps (rising) and -12.9 ps (falling), and 0.35 ps of drift. The transistor run was then cut to 12 cycles (0.6 µs of simulated time), and at ff that run too passed its 28-minute limit as well, after more than 24 CPU minutes, so the ff deck's cost does not scale with the run's length. Where its time steps go is not found yet. The ss corner was not run.
 
-The loop run dominates the time of a sign-off run. Its ngspice CPU time, for 4.24 µs of simulated time, was 2214 s at tt (522 s a simulated microsecond, in a design run with a stand-in preset cell) and 2434 s at ss (574 s a microsecond, design run with the final cells). The ff run took over 60 minutes in the design run and about 58 minutes in the sign-off run, where the three corners ran side by side with the other benches. The whole ``signoff run`` took 69 minutes (4127 s in its spec check) on 8 cores, against the 30 minutes aimed at. The loop bench may take 110 minutes.
+Whole transistor loop
+---------------------
 
-The trim code is 0 at every corner because the ring's Kvco at 800 MHz (257 to 275 MHz/V) is well above the 180 MHz/V of the design loop. Icp·Kvco is then 6% above its design value at tt, and the DAC has no range left below it. The ring's gain or the pump's unit current must move before the trim logic is written.
+``make loop-full`` at tt (schematic view), band 5, trim code 7, 100 reference cycles after the release, started from vctrl = 0.7993 V. The two runs differ only in ngspice's relative tolerance.
+
+============================= ============ ============
+figure                        reltol 1e-3  reltol 1e-4
+============================= ============ ============
+full_first_error_ps           2365         1972
+full_locked                   1            1
+full_settle_us (25 ps)        1.62         0.98
+full_mean_rise_ps             28.7         1.6
+full_mean_fall_ps             33.1         7.7
+full_drift_ps                 0.98         1.02
+full_scatter_ps               3.5          0.33
+full_wander_ps                16.7         2.5
+e0r, e0f (ps)                 -1.1, 10.5   21.9, 17.0
+d (ps)                        -6.7         -3.6
+full_static_phase_ps          8.1          21.2
+full_power_mw                 7.51         7.50
+settled vctrl (V)             0.806        0.8016
+full_cpu_s                    3217         6839
+full_cpu_s_per_us             758          1612
+============================= ============ ============
+
+The wander of the settled error is numerical. At reltol 1e-3 the settled error moves slowly between about 10 and 50 ps with a period of 400 to 550 ns (``doc/lock_tt.png``, against ``doc/lock_tt_tight.png`` at 1e-4), and the drift test on the 20 comparisons that end 0 to 80 comparisons before the end gives -12.1 to +17.5 ps, so it passes or fails by where the wander stands when the run ends. At reltol 1e-4 the wander falls to 2.5 ps, the scatter to 0.33 ps, the same drift test stays between -0.5 and +2.1 ps at every end point, and the settled mean errors fall from about 30 ps to 1.6 and 7.7 ps. The looser tolerance also moves the ring's frequency. The loop settles at vctrl = 0.806 V at 1e-3 and 0.8016 V at 1e-4, 6.6 mV and 2.3 mV above the secant's lock point, and it settles in 1.62 µs against 0.98 µs. The tighter run costs 2.1 times the CPU time, which the loop bench cannot afford at ff, so the loop bench keeps reltol 1e-3, and its phase errors carry a numerical error of the order of 30 ps.
+
+The charge-balance estimate of the static error differs from the settled mean errors by 15 to 25 ps in both runs, with either sign. The line is fitted over errors of up to 2.4 ns, and the detector's response near zero error (the reset pulse and the pump's switching charge) bends it, so the fit's zero is an estimate good to about 25 ps. Every value lies far inside the 200 ps limit.
