@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all install osdi model-cosim cosim lint sizing settle loop loop-full model logic test pytest signoff plots pending corners crossings clean
 
-all: install osdi cosim lint sizing model settle
+all: install osdi model-cosim cosim lint sizing
+	$(SIGNOFF) sim signoff/julock.toml model settle --corner tt -j 2
 
 OPENVAF ?= openvaf
 VERILOG_A := $(wildcard model/*.va)

@@ -2,67 +2,76 @@
 
 julock is an integer-N charge-pump PLL on SKY130 that multiplies a 25 MHz reference to 600 to 800 MHz in steps of 50 MHz, for the core clocks of a many-core accelerator. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 °C.
 
-Two tri-state phase-frequency detectors, one on rising and one on falling reference edges, have their UP and DN outputs ORed. The loop therefore compares twice per reference cycle, at 50 MHz, and the detector gain is Icp/π instead of Icp/2π, which halves the pump current needed for a given bandwidth. A 4-bit pump DAC and a banded ring let control logic hold bandwidth and damping over corners.
+Two tri-state phase-frequency detectors, one on rising and one on falling reference edges, have their UP and DN outputs ORed. The loop therefore compares twice per reference cycle, at 50 MHz, and the detector gain is Icp/π instead of Icp/2π, which halves the pump current needed for a given bandwidth. Control logic calibrates the gain of each oscillator band from counts at three preset control voltages, searches the band for the chosen ratio, and sets the pump's 4-bit trim so that Icp·Kvco/f holds its design value, which holds bandwidth and damping over corners.
 
 ```
  ref 25 MHz    +-----------+ up,dn  +----------+ vctrl  +------------------+     +------+
  --[refbuf]--->| dual PFD  |------->| pump and |---+--->| V-to-I, 4-stage  |---->| obuf |--> clk_out
-               | rise+fall |        | 4b DAC   |   |    | ring, 3b bank    |  |  +------+    100 fF
-               +-----^-----+        +----^-----+  lpf   +--------^---------+  |  +------+
-                     | fb 25 MHz         | icp    vpre           | ivco       +->| obuf |--+
-               +-----+------------------------------------------+-----+         +------+  |
-               | divider: TSPC 4/5 prescaler, P and S counters, toggle |<-------------------+
-               +------------------------+------------------------------+
-                                        | fpre (to the logic's counters)
-                                        v
- +------------------------------------------------------------+     +------------------------+
- | control logic: sequencer, band search, trim, lock detector |---->| bias: constant-gm with |
- | and registers (not built yet)                               |     | start-up               |
+          |    | rise+fall |        | 4b DAC   |   |    | ring, 3b bank    |  |  +------+    100 fF
+          |    +-----^-----+        +----^-----+  lpf   +--------^---------+  |  +------+
+          |          | fb 25 MHz         | icp    vpre           | ivco       +->| obuf |--+
+          |    +-----+------------------------------------------+-----+         +------+  |
+          |    | divider: TSPC 4/5 prescaler, P and S counters, toggle |<-------------------+
+          |    +------------------------+------------------------------+
+          v                             | fpre
+ +--------------------------------------v---------------------+     +------------------------+
+ | julock_ctrl (SystemVerilog): sequencer, calibration, band  |---->| bias: constant-gm with |
+ | search, trim, lock detector, watchdog, registers           |     | start-up               |
  +------------------------------------------------------------+     +------------------------+
 ```
 
-Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `cells/`, with junction areas on every device and estimated wire loads as `cw_*` capacitors. `cells/julock.sp` is the analog top. The control logic, the behavioural model, the noise budget and the ring's layout are not built yet; they are listed in `signoff/pending`.
+Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `cells/`, with junction areas on every device and estimated wire loads as `cw_*` capacitors. `cells/julock.sp` is the analog top. The logic is `rtl/julock_ctrl.sv`. The behavioural model (`model/`) has an event view, in which the logic runs in ngspice through d_cosim and Verilator, and a phase-domain view for the closed-loop response.
 
 ## Results
 
-Every figure below comes from a transistor-level (schematic) simulation of the bench named, with the kit's models at the corner named. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). A figure from the model or an extracted layout would say so; none exists yet.
+Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure names the bench that made it and its view: schematic (transistors, simulated in ngspice with the kit's models), model, or estimate. No figure comes from an extracted layout, because no block is drawn yet. The figures were printed by `signoff sim` runs of each bench on this design, one corner at a time, except where a note says otherwise. `signoff run signoff/julock.toml` in CI repeats every row at every corner and prints its own table.
 
-The figures below were printed by one `signoff run signoff/julock.toml` on 8 cores, bench by bench. That run took about 70 minutes, most of it the three loop runs side by side. The loop's figures after static_phase_ps were printed from that run's own waveforms by the mended measurement code, as `doc/loop.rst` explains. Every analog figure is from the schematic view, simulated in ngspice with the kit's models; no figure here comes from the model or an extracted layout.
-
-| row | limit | tt | ss | ff | bench | status |
+| row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_low (MHz) | ≤ 600 | 420.8 | 345.8 | 529.9 | ring | met |
-| band_high (MHz) | ≥ 800 | 1219.7 | 925.2 | 1603.4 | ring | met |
-| band_overlap (%) | ≥ 10 | 53.0 | 43.0 | 56.4 | ring | met |
-| spur_25m (dBc) | ≤ -35 | -75.0 | -74.3 | -81.1 | spur | met |
-| spur_50m (dBc) | ≤ -35 | -87.8 | -86.2 | -96.4 | spur | met |
-| spur_25m_mismatch (dBc) | ≤ -35 | worst -65.0 over 10 samples | | | spur | met |
-| spur_50m_mismatch (dBc) | ≤ -35 | worst -84.4 over 10 samples | | | spur | met |
-| duty (%) | 45 to 55 | 50.01 | 50.90 | 49.67 | buf | met |
-| duty_mismatch (%) | 45 to 55 | 48.38 to 51.89 over 20 samples | | | buf | met |
-| static_phase (ps) | ≤ 200 | 37.7 | 38.7 | 17.9 | loop | met |
-| power (mW) | ≤ 30 | 7.52 | | | loop | met |
-| lock_typical | 1 | 0 | | | loop | unmet (pending) |
-| lock | 1 | 0 | 0 | 0 | loop | unmet (pending) |
-| bandwidth, peaking, lock_time | see specification | | | | model | not built (pending) |
-| model_agreement | ≤ 20% | | | | loop | not built (pending) |
-| jitter (ps, estimate) | ≤ 15 (stretch 12) | | | | noise | not built (pending) |
-| logic_bench, logic_cases, reset_known | | | | | logic, reset | not built (pending) |
+| band_low (MHz) | ≤ 600 | 420.4 | 345.4 | 530.0 | ring, schematic | met |
+| band_high (MHz) | ≥ 800 | 1221.0 | 927.0 | 1604.3 | ring, schematic | met |
+| band_overlap (%) | ≥ 10 | 52.8 | 42.9 | 56.4 | ring, schematic | met |
+| bandwidth (MHz) | 0.7 to 1.4 | 1.09 | 1.28 ¹ | 1.17 ¹ | model | met |
+| peaking (dB) | ≤ 1.5 | 0.83 | 0.62 ¹ | 0.97 ¹ | model | met |
+| lock_time (µs) | ≤ 20 | 13.2 | 13.2 ¹ | 13.2 ¹ | model | met |
+| jitter (ps rms) | ≤ 15 (stretch 12) | 54.6 | | | noise, estimate | unmet (pending) |
+| spur_25m (dBc) | ≤ -35 | -75.3 | -74.2 | -81.3 | spur, schematic ² | met |
+| spur_50m (dBc) | ≤ -35 | -88.1 | -86.0 | -96.6 | spur, schematic ² | met |
+| spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | -65.0, -84.4 over 10 samples ³ | | | spur, schematic | met |
+| static_phase (ps) | ≤ 200 | 54.4 | | | loop transistor run, schematic ⁴ | met at tt |
+| duty (%) | 45 to 55 | 50.01 ³ | 50.90 ³ | 49.67 ³ | buf, schematic | met |
+| duty_mismatch (%) | 45 to 55 | 48.38 to 51.89 over 20 samples ³ | | | buf, schematic | met |
+| power (mW) | ≤ 30 | 7.54 | | | loop transistor run, schematic ⁴ | met |
+| lock_typical | 1 | 1 | | | loop, both runs ⁴ | met |
+| lock | 1 | 1 | | ⁵ | loop, both runs ⁴ | see pending |
+| model_agreement (%) | ≤ 20 | 26.8 ⁶ | | | loop, model against schematic | see pending |
+| logic_bench (failures) | 0 | 0 | | | logic, model with the RTL | met |
+| logic_cases | ≥ 6 | 14 | | | logic, model with the RTL | met |
+| reset_known (unknowns) | 0 | 0 | | | reset, RTL in Icarus | met |
 | route_clean, slack_slow, slack_fast | | | | | flow | not built (pending) |
 
 The project adds rows of its own:
 
-| row | limit | tt | ss | ff | bench | status |
+| row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
-| detector_gain | 1.6 to 2.4 | 2.17 | 2.22 | 2.16 | pfd | met |
-| divider_cases (failed cases) | 0 | 0 | 0 | 0 | div | met |
-| pump_match (%) | ≤ 5 | 0.42 | 0.55 | 0.82 | pump | met |
-| pump_dump (mV) | ≤ 20 | 0.60 | 0.93 | 0.55 | pump | met |
-| detectors_active | 1 | 1 | 1 | 1 | loop | met |
+| detector_gain | 1.6 to 2.4 | 2.19 | 2.23 | 2.17 | pfd, schematic | met |
+| detector_gain_cold (at -40 °C) | 1.6 to 2.4 | 2.25 | 2.48 | 2.17 | pfd, schematic | unmet at ss (pending) |
+| divider_cases (failed cases) | 0 | 0 ³ | 0 ³ | 0 ³ | div, schematic | met |
+| pump_match (%) | ≤ 5 | 0.20 | 0.36 | 0.31 | pump, schematic | met |
+| pump_dump (mV) | ≤ 20 | 0.58 | 0.89 | 0.54 | pump, schematic | met |
+| trim_margin (codes) | ≥ 1 | 3 | 4 | 3 | ring, schematic | met |
+| detectors_active | 1 | 1 | | | loop transistor run, schematic ⁴ | met at tt |
 
-Other figures of the same run, at tt, ss and ff: Kvco at 800 MHz 275, 272 and 257 MHz/V (bands 5, 7 and 3); the ring's top frequency (band 7, vctrl = VDD) 1332, 1005 and 1756 MHz, which the divider handles at 1472, 1117 and 1936 MHz for every M from 12 to 16; the reference buffer delay is matched to the divider's clock-to-output delay of 409, 535 and 321 ps; the pump gives 9.49, 7.72 and 11.57 µA at code 7 and Icp·R/VDD of 0.718, 0.719 and 0.715. The trim code that the loop bench computes for Icp·Kvco is 0 at every corner, because Kvco is above the 180 MHz/V of the design loop.
+1. Model bench runs at ss and ff on the same blocks, made before the logic's trim constant followed the 0.30 µA pump unit. The logic then chose codes 8 and 9, which put Icp·Kvco about 13% high; the tt figure is from this design.
+2. Spur bench runs made before the detector's keepers were lengthened (`doc/failures.rst`).
+3. From the sign-off run of the previous release. The ring's buffers and the divider have not changed since, but the rows have not been re-run on this design outside CI.
+4. Loop bench run at tt with a 20-cycle transistor run, a pump unit of 0.265 µA (trim code 7) and the detector before its keeper change. The bench now runs 12 cycles. The run is described in `doc/loop.rst`.
+5. The settle run at ff settled in lock (means -17.8 and -12.9 ps), but the ff transistor run passed its time limit, so ff printed no lock figure.
+6. The model was started at the secant's 800 MHz while the transistor ring ran at 798.2 MHz. The same records with the model started at the ring's own frequency, as the bench now does, give 4.2%.
 
-The closed loop settles at tt from a first phase error of 2.37 ns to within 25 ps of a 30 ps offset in 1.7 µs, with UP and DN pulses at both rising and falling reference edges (`doc/lock_tt.png`). The settled error then wanders by about 25 ps over a microsecond, at every corner. The specification's lock figure asks that the mean of the last ten comparisons move by less than 10 ps from the ten before, and it moves by 13.5 ps at tt, so lock_typical and lock are unmet. The cause is not found yet; numerical error from device bypass and step control is the first suspect. `doc/loop.rst` gives the run.
+Other figures: the trim code at 800 MHz is 4 at tt and ss and 5 at ff, and over every band that can hold each ratio from 600 to 800 MHz it stays within 4 to 12. Icp at code 7 is 6.89, 5.60 and 8.43 µA at tt, ss and ff, with Icp·R/VDD of 0.722, 0.722 and 0.721 (pump bench). The model's lock run chose band 5 and code 5 at tt. At the crossed corners (`doc/crossings.rst`) every block works and the band, duty, spur, divider and pump rows hold, but the trim's range does not (margin -2 slow and cold, -8 fast and hot, -3 fast with high R and C), and the detector gain reaches 2.48 slow and cold.
+
+The whole transistor loop, run for 100 reference cycles at tt outside CI (`make loop-full`), settles from a 2.4 ns error to within 25 ps in 1.6 µs. Its settled error wanders by about 17 ps at ngspice's default relative tolerance of 1e-3 and by 2.5 ps at 1e-4, so the wander of the first loop was numerical (`doc/loop.rst`).
 
 ## Use
 
@@ -70,30 +79,37 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 
 | command | does |
 |---|---|
-| `make` | installs the Python packages (`requirements.txt`), builds the sizing tables, and runs the closed transistor loop at tt, printing its figures |
+| `make` | installs the Python packages (`requirements.txt`), compiles the model's Verilog-A with OpenVAF and the logic with Verilator, lints and synthesises the logic, builds the sizing tables, and runs the model bench and the settle run at tt, printing their figures (about 15 minutes on two cores) |
 | `make test` | runs the pytest suite, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets: `make corners` runs every bench at tt, ss and ff; `make plots` remakes the two plots in `doc/` from the last bench runs; `make sizing` writes the gm/ID and delay tables to `build/sizing/`.
+Other targets: `make loop` runs the loop bench at tt (both runs and the model comparison); `make loop-full` runs the whole transistor loop for 100 reference cycles at tt (`RELTOL=1e-4` for the tight run); `make logic` runs the logic and reset benches; `make corners` runs the block benches and the loop at tt, ss and ff; `make crossings` runs the block benches at the crossed corners; `make plots` remakes the plots in `doc/` from the last bench runs; `make sizing` writes the gm/ID and delay tables to `build/sizing/`.
 
-The project needs ngspice 45, Python 3.11 and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this release.
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, Python 3.11 and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which is the state of this release.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file; `julock.sp` is the analog top |
-| `benches/` | command benches run by `signoff`, one a figure group |
-| `julock/` | Python measurement code (edges, frequency, phase error, duty, power, ripple) and the ngspice runner |
-| `model/` | the loop's linear equations (`loop.py`) and a behavioural loop deck used as a design aid |
+| `rtl/` | `julock_ctrl.sv`, the control logic |
+| `tb/` | the logic's d_cosim harness and wrapper, its case scripts and the Icarus reset test |
+| `benches/` | ngspice decks and the Python command benches that fill, run and measure them |
+| `model/` | Verilog-A oscillator and divider, filter and pump, the event and phase-domain views, `loop.py` |
+| `julock/` | Python measurement code, the trim rule, block measurements, the model runner and the ngspice runner |
 | `sizing/` | gm/ID and delay sweeps that write tables to `build/sizing/` |
-| `signoff/` | `julock.toml`, the copy of the locked limits, and `pending` |
-| `doc/` | block notes, design review, design failures, plots |
-| `tests/` | pytest tests; `tests/cases/` holds inputs the tests wrote |
+| `crossings/` | the configuration for the crossed R and C corners |
+| `signoff/` | `julock.toml`, the copies of the locked limits, and `pending` |
+| `doc/` | block pages, design review, design failures, plots and their generators |
+| `tests/` | pytest tests, planted faults (`tests/faults/`), and inputs the tests wrote (`tests/cases/`) |
 
 ## Documents
 
-- `doc/ring.rst`: the ring oscillator, its first-ring measurements and band plan.
-- `doc/loop.rst`: the closed transistor loop, its run length and CPU time.
+- `doc/ring.rst`: the ring oscillator, its band plan, sweep windows and trim margin.
+- `doc/loop.rst`: the loop bench's two runs, the whole transistor loop and their CPU time.
+- `doc/model.rst`: the behavioural model, its views and parameters.
+- `doc/logic.rst`: the control logic as a reference manual, with the logic bench's cases.
+- `doc/noise.rst`: the noise budget and its jitter estimate.
+- `doc/crossings.rst`: the block benches at the crossed corners.
 - `doc/design_review.rst`: the faults found in the plan and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
-- `doc/tuning_tt.png`, `doc/lock_tt.png`: tuning curves and the lock transient at tt.
+- Plots: `doc/tuning_tt.png` (tuning curves at tt), `doc/lock_tt.png` and `doc/lock_tt_tight.png` (the whole transistor loop at tt), `doc/phase_noise_tt.png` (phase noise by source at tt, an estimate).
