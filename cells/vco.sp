@@ -1,32 +1,40 @@
 .subckt vco vctrl b0 b1 b2 ivco outp outn vdd vss
 
 * v-to-i
-xmdi ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ terminates the 20 uA from bias
-xmflo vi ivco vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of mdi, 10 uA floor keeps the ring running
-xmvi vi vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide low vt, conducts from the bottom of the control range
-xrs vs vss vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ 12 kohm sets the control gain
-xrf vi vss vss sky130_fd_pr__res_high_po w=0.35 l=28 $ 29 kohm floor current, scales as 1/r like the control gain
-xmpi vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 70 uA at mid-range, 0.4 v overdrive
-xmpo vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copies mpi 1:1
-xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ tail reference, 1/10 of a tail
+xmdi ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ terminates the 20 uA from bias, l 8 for low flicker
+* the floor filter settles in about 1 us after the bias cell turns on
+xmflo vi ivf vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.5 times mdi, 30 uA floor keeps the ring running
+xrflt ivco ivf vss sky130_fd_pr__res_high_po w=0.35 l=288 $ 300 kohm with 3.6 pf, a 150 khz corner that keeps the bias cell's flicker off the floor
+xcflt1 ivf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter capacitor
+xcflt2 ivf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter capacitor
+xmvi vi vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ wide low vt, conducts from the bottom of the control range
+xrs vs vss vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ three in parallel, 4 kohm sets the control gain
+xrs2 vs vss vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ parallel to rs
+xrs3 vs vss vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ parallel to rs
+xrf vi vss vss sky130_fd_pr__res_high_po w=0.35 l=28 $ three in parallel, 9.7 kohm floor current, scales as 1/r like the control gain
+xrf2 vi vss vss sky130_fd_pr__res_high_po w=0.35 l=28 $ parallel to rf
+xrf3 vi vss vss sky130_fd_pr__res_high_po w=0.35 l=28 $ parallel to rf
+xmpi vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ about 200 uA at mid-range, l 0.75 keeps the vi pole above 100 mhz
+xmpo vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ copies mpi 1:1
+xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ tail reference, 3/10 of a tail, so that its flicker reaches the tails less amplified
 
 * ring, four stages, crossed from outp outn back to stage 1
-xmt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ low overdrive leaves 0.19 v above vdsat at ss and 1.71 v
+xmt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ l 0.5 for lower flicker, w/l of the former 0.3 um tail keeps its headroom
 xma1 n1 outn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ low vt and 2x min l, gain 2.6 over the load
 xmb1 p1 outp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmla1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ low vt diode lifts the common mode to about 1 v
 xmlb1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
-xmt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ matches mt1
+xmt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ matches mt1
 xma2 n2 p1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmb2 p2 n1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmla2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
 xmlb2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
-xmt3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ matches mt1
+xmt3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ matches mt1
 xma3 n3 p2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmb3 p3 n2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmla3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
 xmlb3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
-xmt4 tail4 vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ matches mt1
+xmt4 tail4 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ matches mt1
 xma4 outn p3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmb4 outp n3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmla4 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
@@ -135,12 +143,13 @@ cw_p3 p3 vss 40f
 cw_n3 n3 vss 40f
 cw_outp outp vss 40f
 cw_outn outn vss 40f
-cw_tail1 tail1 vss 5f
-cw_tail2 tail2 vss 5f
-cw_tail3 tail3 vss 5f
-cw_tail4 tail4 vss 5f
-cw_vbn vbn vss 10f
-cw_vi vi vss 3f
+cw_tail1 tail1 vss 10f
+cw_tail2 tail2 vss 10f
+cw_tail3 tail3 vss 10f
+cw_tail4 tail4 vss 10f
+cw_vbn vbn vss 25f
+cw_vi vi vss 5f
+cw_ivf ivf vss 5f
 cw_th0 th0 vss 5f
 cw_th1 th1 vss 5f
 cw_th2 th2 vss 5f
