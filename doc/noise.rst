@@ -112,28 +112,31 @@ The output phase noise of each source is integrated from 10 kHz to 100 MHz, and 
 Results
 -------
 
-The figures below come from one run of the noise bench (``signoff sim signoff/julock.toml noise
---corner tt``) on the schematic at the typical corner. They are estimates.
+The figures below come from one run of the noise bench on the schematic at the typical corner. They
+are estimates. The run used the folder, header, netlist and environment that ``signoff sim
+signoff/julock.toml noise --corner tt`` prepares, with the bench started as ``python3 -P
+benches/noise.py``, because under signoff the bench's import of ``model.loop`` finds
+``benches/model.py`` first and stops.
 
-The lock point is band 5 at vctrl = 0.799 V, with Kvco = 291 MHz/V. The logic's trim code is 4, so
-Icp = 6.02 µA and the loop's -3 dB bandwidth is 1.03 MHz. The pump conducts for 1.17% of the time.
+The lock point is band 5 at vctrl = 0.778 V, with Kvco = 317 MHz/V. The logic's trim code is 2, so
+Icp = 5.42 µA and the loop's -3 dB bandwidth is 1.01 MHz. The pump conducts for 1.17% of the time.
 
 ================================= =========== ==============================================
 figure                            value       note
 ================================= =========== ==============================================
 ``isf_rms_rad_per_fc``            0.00427     ISF of ``p1``, rms over the cycle
-``isf_dc_rad_per_fc``             -0.00067    ISF of ``p1``, mean over the cycle
-``isf_tail_rms_rad_per_fc``       0.00241     ISF of ``tail1``
-``isf_tail_dc_rad_per_fc``        -0.00091    ISF of ``tail1``
-``isf_linearity_pct``             1.9         10 fC against 5 fC kicks, rms of the ISF
-``isf_symmetry_pct``              2.0         ``n3`` against the shifted ``p1`` curve
-``ring_devices_pn_1mhz_dbc``      -94.5       ring devices alone, free-running
-``ring_corner_khz``               653         1/f³ corner of the ring devices
-``ring_pn_1mhz_dbc``              -80.6       whole oscillator cell with its bias, free-running
-``mirror_check_db``               -0.49       tail mirror through the tails' ISF, against vctrl
+``isf_dc_rad_per_fc``             -0.00081    ISF of ``p1``, mean over the cycle
+``isf_tail_rms_rad_per_fc``       0.00236     ISF of ``tail1``
+``isf_tail_dc_rad_per_fc``        -0.00106    ISF of ``tail1``
+``isf_linearity_pct``             3.8         10 fC against 5 fC kicks, rms of the ISF
+``isf_symmetry_pct``              2.4         ``n3`` against the shifted ``p1`` curve
+``ring_devices_pn_1mhz_dbc``      -95.5       ring devices alone, free-running
+``ring_corner_khz``               408         1/f³ corner of the ring devices
+``ring_pn_1mhz_dbc``              -87.6       whole oscillator cell with its bias, free-running
+``mirror_check_db``               0.42        tail mirror through the tails' ISF, against vctrl
 ``refbuf_edge_fs``                1506        rms of one reference edge, upper estimate
-``divider_edge_fs``               611         rms of one ``fb`` edge with its buffer copy
-``obuf_edge_fs``                  394         rms of one ``clk_out`` edge, input pair alone
+``divider_edge_fs``               608         rms of one ``fb`` edge with its buffer copy
+``obuf_edge_fs``                  390         rms of one ``clk_out`` edge, input pair alone
 ================================= =========== ==============================================
 
 Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
@@ -141,41 +144,42 @@ Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
 ======================= =========== ========
 source                  jitter (ps) share
 ======================= =========== ========
-tail mirror (``xmbn``)  50.6        86.0%
-V-to-I and bias         17.7        10.5%
-ring devices            9.9         3.3%
-filter resistor         2.2         0.2%
-pump                    1.1         0.04%
-reference buffer        0.35        <0.01%
+tail mirror (``xmbn``)  21.5        76.9%
+V-to-I and bias         7.4         9.2%
+ring devices            8.7         12.7%
+filter resistor         2.4         1.0%
+pump                    1.2         0.23%
+reference buffer        0.34        0.02%
 divider                 0.14        <0.01%
 output buffer           0.14        <0.01%
-total (``jitter_ps``)   54.6
+total (``jitter_ps``)   24.5
 ======================= =========== ========
 
 The estimate misses the specification's 15 ps and the stretch of 12 ps. The ring devices alone
-come close to the plan (-94.5 dBc/Hz at 1 MHz against -96, 9.9 ps against 9.5), but their 1/f³
-corner lies at 653 kHz, not below 300 kHz. The loss comes from the converter that sets the tail
+come close to the plan (-95.5 dBc/Hz at 1 MHz against -96, 8.7 ps against 9.5), but their 1/f³
+corner lies at 408 kHz, not below 300 kHz. The loss comes from the converter that sets the tail
 currents. Its output node ``vbn`` drives all four tails at once, so the flicker noise of the tail
-mirror's reference (``xmbn``, 1/10 of a tail) moves every tail current together, scaled up tenfold
-by the mirror ratio. Referred to vctrl the converter's noise is 0.45 µV/√Hz at 1 MHz, with 87% of its power from
-``xmbn``, and through Kvco it sets the oscillator at -80.6 dBc/Hz at 1 MHz. The route through the
-tails' ISF agrees within 0.5 dB. The next devices in that path are ``xmflo``, ``xmpo``, ``xmpi``,
-``xmdi`` and the bias core's ``xmn1``.
+mirror's reference (``xmbn``, 3/10 of a tail) moves every tail current together, scaled up 3.3
+times by the mirror ratio. Referred to vctrl the converter's noise is 0.17 µV/√Hz at 1 MHz (a separate ``.noise`` of the bias
+and vco cells at vctrl = 0.8 V in band 5), and
+through Kvco it sets the oscillator at -87.6 dBc/Hz at 1 MHz. The route through the
+tails' ISF agrees within 0.5 dB. The next devices in that path are ``xmpo`` and ``xmpi``.
 
-With the ring devices, the resistor and the pump as they are, 15 ps leaves about 11 ps for the
-converter and the tail mirror together, against 53.6 ps now. Their noise power relative to the tail
-current must therefore fall by about 14 dB. The stretch of 12 ps needs about 19 dB, unless the ring
+With the ring devices, the resistor and the pump as they are, 15 ps leaves about 12 ps for the
+converter and the tail mirror together, against 22.7 ps now. Their noise power relative to the tail
+current must therefore fall by about 6 dB more. The stretch of 12 ps needs about 9 dB more, unless the ring
 devices' flicker comes down as well.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
-``phase_noise.csv``). The bench took 642 s of ngspice CPU time, in a run that shared the machine
+``phase_noise.csv``). The bench took 710 s of ngspice CPU time, in a run that shared the machine
 with other simulations.
 
 Other corners
 -------------
 
 The specification states the jitter at the typical corner only. The same bench was also run once at
-ss and ff (``signoff sim ... --corner ss`` and ``ff``, schematic) to show that it works there:
+ss and ff (``signoff sim ... --corner ss`` and ``ff``, schematic) to show that it works there. Both
+runs predate the present sizes of the converter and the tail mirror (1:10 mirror, 0.3 um tails):
 
 ======= ====== ============ ==== =========== ================ =================
 corner  band   Kvco (MHz/V) code jitter (ps) tail mirror (ps) ring devices (ps)
