@@ -24,6 +24,27 @@ Fatal model parameter at ff
 No overlap at the crossed corner
    At ff, 125 C and 1.71 V the first band plan, with steps of 1.13, gave an overlap of -5.4%. The control gain was raised and the step cut to 1.11.
 
+Control-path flicker sets the jitter
+   The noise bench estimated 54.6 ps of jitter at tt (schematic), 86% of it from the flicker noise of the tail mirror's reference ``xmbn`` (15/0.3 um, a tenth of one tail), which the 1:10 mirror carries into all four tails at once, and 10.5% from the V-to-I and the bias cell. The mirror now runs at 1:3.3, with ``xmbn`` at 75/0.5 um and the tails at 250/0.5 um (the former W/L), and the V-to-I carries three times the current (``xmvi`` 60/1 um, ``xrs`` and ``xrf`` three in parallel, ``xmpi`` and ``xmpo`` 40/0.75 um). The floor mirror runs at 8 um length (``xmdi`` 8/8 um, ``xmflo`` 12/8 um), and its gate is fed through 300 kOhm and 3.6 pF so that the bias cell's flicker stays off the floor current. Referred to vctrl the converter's noise at 1 MHz fell from 0.45 to 0.17 uV/sqrt(Hz) (``.noise`` of the bias and vco cells at vctrl = 0.8 V), and the jitter estimate from 54.6 to 24.5 ps (noise bench, tt, schematic), which still misses 15 ps. The ring rows after the change (bench ``ring``, schematic):
+
+   ================ ======= ======= ========
+   figure           tt      ss      ff
+   ================ ======= ======= ========
+   band_low_mhz     426.9   350.1   537.6
+   band_high_mhz    1217.9  919.1   1603.8
+   overlap_pct      56.5    48.2    59.5
+   trim_margin      2       2       3
+   trim_code_800    2       3       7
+   ring_power_mw    5.63    4.67    7.13
+   ngspice CPU time 288 s   294 s   287 s
+   ================ ======= ======= ========
+
+Mirror between unequal lengths
+   A 3 um ``xmbn`` against 0.3 um tails changed the mirror ratio from 8.3 to 10.6 across the control range, which raised the current gain of the converter by about half. The reference and the tails now share one length.
+
+Converter too slow for the ring bench
+   A first set of long devices (tails 500/1 um, ``xmbn`` 150/1 um, ``xmpi`` and ``xmpo`` 252/3 um) cut the control noise at 1 MHz by 12 dB but moved the converter's pole from 97 to 21 MHz. The ring bench settles each point for 8 ns, so it read wrong local gains, with trim_margin 0 at tt and -27 at ss. The lengths were cut until the pole stood at 116 MHz, which gave back about 4 dB of the noise gain. Poles and noise densities here come from an ``.ac`` and a ``.noise`` of the bias and vco cells at vctrl = 0.8 V and tt.
+
 Output buffer
 -------------
 
