@@ -64,9 +64,9 @@ For each band the logic stores the normalised gain g = (N_high - N_low) / N_mid,
 
 The trim code is computed in acquire from the stored gain of the band in use:
 
-    code = round(4.84 / g) - 16 = round(2478 / G) - 16
+    code = round(4.275 / g) - 16 = round(2188.8 / G) - 16
 
-The constant 4.84 is the design loop product Icp·Kvco/f = 2.1375 µA/V times VDD/3 over the unit current of 0.265 µA. At lock Kvco/N is g·f_ref·3/VDD, so the code does not depend on N, and the supply cancels because Icp scales as VDD/R and the taps as VDD. The rule is implemented by comparing G with the seventeen thresholds floor(4956/(2n - 1)) for n = 16 to 32, with no divider. Halves round up, and valid codes need G from 79 to 159 (g from 0.154 to 0.311).
+The constant 4.275 is the design loop product Icp·Kvco/f = 2.1375 µA/V times 1.8 V/3 over the unit current of 0.30 µA, and ``julock/trim.py`` holds the same rule for the benches. At lock Kvco/N is g·f_ref·3/VDD, so the code does not depend on N, and the supply cancels because Icp scales as VDD/R and the taps as VDD. The rule is implemented by comparing G with the seventeen thresholds floor(4378/(2n - 1)) for n = 16 to 32, with no divider. Halves round up, and valid codes need G from 70 to 141 (g from 0.137 to 0.275).
 
 Counting and lock
 -----------------
@@ -133,7 +133,7 @@ outputs ref (to the model), en, pre, sel1, sel0, rst, clr, b2, b1, b0, d3, d2, d
 
 ``written`` rises on the falling edge at which a script writes a new ratio for a timed lock, and the logic samples the write on the next rising edge, 20 ns later. Run 4, which the logic bench does not run, is a cold start at 600 MHz followed by a write of M = 16 timed to lock, for lock-time runs of the model.
 
-The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 4 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 11) and band 7 at 0.2/V (g = 0.12, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
+The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 2 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 8) and band 7 at 0.2/V (g = 0.12, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
 
 Beside the harness's own checks, the bench compares each printed gain table with the g that the model's curves give at the three taps, within 2% and half a unit of G. It prints ``failures`` (cases failed or without a verdict), ``cases`` (cases that gave a verdict), ``ratio_change_lock_us`` (from the ratio write to the logic's lock flag in ``ratio_change_600_800``) and ``cpu_s``.
 
@@ -158,7 +158,7 @@ ratio_write_in_calibration     1   M = 12 written at band 3 of the calibration: 
 cold_start_600                 1   lock at 600 MHz on band 2 after that calibration, trim by the rule
 band0_fourth_step              2   600 MHz on the fast ring: every trial too fast, band 0 counted and picked
 band_out_of_range_600_800      2   bands 2 and 7 bad without ``cal_fail``; lock at 600 MHz on band 0 (code
-                                   4), then at 800 MHz on band 3 (code 11)
+                                   2), then at 800 MHz on band 3 (code 8)
 calibration_fails              2   M = 14 picks the flat band 2: ``cal_fail``, no lock; M = 12: lock, and
                                    ``cal_fail`` clear
 dead_ring                      3   ring held off: calibration ends on time-outs, every band bad,
@@ -168,7 +168,7 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 768 CPU seconds, two at a time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag.
+From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 768 CPU seconds, two at a time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The table's codes come from that run, made with the trim constant of a 0.265 µA pump unit (4.84). After the constant moved to 4.275 the same bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48`` again (799 CPU seconds), with code 2 on the typical bands and code 8 on band 3 of the fast ring.
 
 ============================== ====== ==================================================================
 case                           result figures

@@ -12,7 +12,7 @@ Before either run the bench finds the lock point at the corner, with the ring, i
 
 #. The band nearest 800 MHz at VDD/2 is chosen (``julock.ring.band_for``).
 #. Five secant steps on settled windows find the vctrl at which that band runs at 800 MHz (``julock.ring.tune``), and the local Kvco is read 50 mV either side (``julock.ring.kvco``).
-#. The trim code comes from the normalised gain g = (Kvco/f)·VDD/3 by the logic's rule (``julock.trim``), code = round(4.84/g) - 16, clipped to 0 to 15.
+#. The trim code comes from the normalised gain g = (Kvco/f)·VDD/3 by the logic's rule (``julock.trim``), code = round(4.275/g) - 16, clipped to 0 to 15.
 
 Both runs start with vctrl and vc1 at that voltage.
 

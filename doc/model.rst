@@ -204,9 +204,12 @@ windows in reference cycles. After the write of M = 16 the search holds the divi
 release, the phase error stays within ±400 ps from 9.5 µs (ff), 10.4 µs (tt) and 11.6 µs (ss) after the
 write, and the flag rises after four good 32-cycle windows, 13.16 µs after the write.
 
-The logic chose code 8 or 9 where ``julock.trim`` gives 5 or 6. The logic holds the trim constant of
-a unit current of 0.265 µA (4.84), while the pump's unit current is now 0.30 µA (4.275), so Icp·Kvco is
-about 13% above its design value and the bandwidth sits near 1.2 MHz instead of 1.0 MHz.
+In these runs the logic chose code 8 or 9 where ``julock.trim`` gives 5 or 6, because the logic still held
+the trim constant of a unit current of 0.265 µA (4.84) while the pump's unit current was already 0.30 µA
+(4.275). Icp·Kvco was then about 13% above its design value. The logic now holds 4.275, and the model
+bench at tt on this design (``signoff sim signoff/julock.toml model --corner tt``, before the ring's
+control path was resized) chose band 5 and code 5 and gave bw_mhz = 1.088, peaking_db = 0.834 and
+lock_us = 13.18.
 
 Planted fault
 ~~~~~~~~~~~~~
