@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing or simulating the first transistor loop, with its cause and the fix that is now in the design.
+Each entry is a failure met while designing or simulating julock, with its cause and the fix that is now in the design, or the reason that none is.
 
 Ring oscillator
 ---------------
@@ -44,6 +44,12 @@ Mirror between unequal lengths
 
 Converter too slow for the ring bench
    A first set of long devices (tails 500/1 um, ``xmbn`` 150/1 um, ``xmpi`` and ``xmpo`` 252/3 um) cut the control noise at 1 MHz by 12 dB but moved the converter's pole from 97 to 21 MHz. The ring bench settles each point for 8 ns, so it read wrong local gains, with trim_margin 0 at tt and -27 at ss. The lengths were cut until the pole stood at 116 MHz, which gave back about 4 dB of the noise gain. Poles and noise densities here come from an ``.ac`` and a ``.noise`` of the bias and vco cells at vctrl = 0.8 V and tt.
+
+Sweep points read up to 0.3% off
+   The ring's frequency settles with a time constant of 1.2 to 1.7 ns after a step of vctrl or band, and the sweep counted from 3 ns after the step. Each point now settles for 8 ns before counting, which brings a sweep point within 0.002% of a single 70 ns run at tt.
+
+Trim codes out of range with a 0.265 uA unit
+   With the unit current first cut to 0.265 uA the codes of every lock point from 600 to 800 MHz ran from 6 to 15 at tt and from 8 to 16 at ff, because each band's gain falls toward the top of the control range. A unit of 0.30 uA (trim constant 4.275) keeps them within the code range at tt, ss and ff.
 
 Output buffer
 -------------
@@ -120,6 +126,12 @@ False offset of -150 ps in the spur bench
 Biased offset search in the spur bench
    The drift of vc1 carried the R·C2 settling. The search now uses the charge-weighted drift (C1·vc1 + C2·vctrl).
 
+Detector dead at ss and -40 C
+   Each flop's keeper NMOS held node ``a`` at 0.53 V against the two series PMOS that arm it, so the flops never armed and the detector gave no pulses. The keepers are now 3 um long. The gain there is 2.48, above the 2.4 of the project's row, which stays open.
+
+Spur bench passed a dead detector
+   With no pump current the filter did not move, and the bench read a spur of -228 dBc. It now fails unless the filter's drift follows the feedback offset at half or more of 2·Icp/(T·(C1 + C2)).
+
 Closed loop
 -----------
 
@@ -132,6 +144,18 @@ First phase error of 1.2 ns instead of 2 ns
 Loop bench stopped before printing power
    The deck's stop time was written with six digits, 5 ps short of the time that the bench's power window ended on, so the window fell outside the run at every corner. The bench now takes its windows from the simulated end time and writes the stop time with nine digits.
 
+Transistor run past its time at ff
+   The two-run loop bench's transistor run at ff passed its 28-minute limit with 20 cycles after the release, and again with 12, on a machine shared with other simulations. Its length was cut for this, and the cause of the ff deck's cost is not found yet.
+
+Model comparison 26.8% off at tt
+   The model was started at 800 MHz at the secant's vctrl, where the loop's ring ran at 798.2 MHz. The model's lock point is now the ring's own frequency over the end of the hold, which gives 4.2% on the same records.
+
+Settled error wandering by 25 ps
+   The wander of the first loop's settled error is numerical. The whole transistor loop at tt wanders by 16.7 ps at reltol 1e-3 and by 2.5 ps at 1e-4, where the settled means also fall from about 30 ps to 1.6 and 7.7 ps. The tighter tolerance costs 2.1 times the CPU time, so the loop bench keeps 1e-3.
+
+Settle run and transistor run in series over 30 minutes
+   The settle run alone took 7.7 CPU minutes at tt. It now runs in a second process beside the transistor run, and its figures are printed even when the transistor run fails.
+
 Measurement and model
 ---------------------
 
@@ -143,3 +167,42 @@ Last comparison paired a cycle off
 
 Settling time read as 0.44 us
    The behavioural loop's error crosses zero and comes back from below. The settling time now uses the magnitude of the error.
+
+Model
+-----
+
+First parameter of a model card dropped
+   ngspice drops the first parameter of an OSDI model card written ``.model name module(p=...``, so the filter's R was ignored. Every card has a space before the parenthesis, and the phase-view test at three filter corners catches the slip.
+
+OpenVAF crash and NaN
+   OpenVAF crashed on a ``case`` inside a ``for`` loop, and an analog function that read its own return variable gave NaN. An if-else chain and a local variable replace them.
+
+No operating point with a phase ramp
+   The oscillator's phase ramps made the matrix singular at the operating point. The ramp is scaled by 1e-9 with a 1e-12 S leak, and its rate is gated by ``$abstime > 0``.
+
+Trim constant of the logic behind the pump
+   The logic kept the constant of a 0.265 uA unit (4.84) after the pump's unit moved to 0.30 uA, so it chose codes 8 and 9 where the rule gives 5 and 6, and the model's bandwidth sat near 1.25 MHz. The logic now holds 4.275, and a test compares its 256 thresholds with ``julock/trim.py``.
+
+Control logic
+-------------
+
+Ratio write froze the search
+   The request branch re-entered search every cycle, because only the search's first step cleared the pending flag and that step never ran. The request branch now applies the ratio and clears the flag itself.
+
+Lock glitch when the reference returns
+   The watchdog's flag was acknowledged straight from its synchroniser, so it could clear a cycle before the stale lock flag dropped. It is now acknowledged from a sequencer flop set in the cycle that clears lock.
+
+First false-lock case measured nothing
+   Inverting the reference to the model only let the model's detectors settle half a period off their own reference, which is a true lock for the logic. The case now holds the divider's release to the reference rising edge.
+
+Logic bench at 1.45 s a simulated microsecond
+   The model's 5 ps edge refinement dominated the bench. The logic bench sets ``ev_tres = 0`` and runs at 0.75 s a microsecond with the maximum step still 100 ps.
+
+Noise budget
+------------
+
+Switching-point sweeps over 10 minutes
+   The per-gate ``.dc`` sweeps forced gmin stepping at every point with the detector's latches and the divider's dynamic gates in the deck. The detector is replaced by its 20 fF input load, and the divider is left out of the reference buffer's decks.
+
+NaN thermal noise of a switch at ff
+   At ff and -40 C the kit gives the fully-on ``xbias.xmlf`` a NaN thermal noise, which stopped the bench. The pump's noise is taken from the total and the flicker parts, and the log names the device.
