@@ -85,7 +85,7 @@ Fatal model parameter at ss
    A pfet of 0.42/20 um stops ngspice at ss ("Pclm not positive"). Two 0.42/8 um devices in series replace it.
 
 Bias start-up stuck at ss, -40 C and 1.71 V
-   The start-up shorted the PMOS and NMOS gates together, and there Vtn + |Vtp| is about VDD. It now pulls the PMOS gates low until a copy of the core's NMOS diode senses that the core has started.
+   The start-up shorted the PMOS and NMOS gates together, and there Vtn + \|Vtp\| is about VDD. It now pulls the PMOS gates low until a copy of the core's NMOS diode senses that the core has started.
 
 Pump reference amplifier at its output limit at ss and -40 C
    Icp·R/VDD fell to 0.690. Low-threshold mirror devices brought it to 0.706.

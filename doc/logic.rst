@@ -123,13 +123,13 @@ The command bench ``logic`` (``benches/logic.py``) closes the logic around the m
 
 The harness ``tb/julock_harness.sv`` holds the logic, the register-port stimulus and the checks of every case, and passes the logic's outputs to the model. Its scripts are written to ``tb/julock_scripts.svh`` by ``tb/scripts.py``. The input ``run`` picks one script, so one compiled library serves every run. ``tb/julock_cosim.v`` packs the ports into one vector each way, because vlnggen reorders ports. d_cosim lists each vector from its most significant bit:
 
-====== ======================================================================================
-vector bits, most significant first
-====== ======================================================================================
-inputs ref, fpre, fb, run[2:0]
+======= ======================================================================================
+vector  bits, most significant first
+======= ======================================================================================
+inputs  ref, fpre, fb, run[2:0]
 outputs ref (to the model), en, pre, sel1, sel0, rst, clr, b2, b1, b0, d3, d2, d1, d0, p2, p1,
-       p0, s1, s0, lock, written, finished, failed
-====== ======================================================================================
+        p0, s1, s0, lock, written, finished, failed
+======= ======================================================================================
 
 ``written`` rises on the falling edge at which a script writes a new ratio for a timed lock, and the logic samples the write on the next rising edge, 20 ns later. Run 4, which the logic bench does not run, is a cold start at 600 MHz followed by a write of M = 16 timed to lock, for lock-time runs of the model.
 
