@@ -30,7 +30,8 @@ FULL_CYCLES = 100
 FULL_HOLD = 6 * PERIOD
 
 # the whole deck ran at 730 CPU seconds a simulated microsecond at tt and over 1500 at ff on a
-# loaded machine, so 12 cycles after a 3-cycle hold keep ff inside the bench's 30 minutes
+# loaded machine, so the run is cut to 12 cycles after a 3-cycle hold; ff still needs more than
+# 30 minutes there, so the time limits leave room for a loaded machine rather than time it out
 TRANSISTOR_CYCLES = 12
 POWER_CYCLES = 10
 TRANSISTOR_HOLD = 3 * PERIOD
@@ -158,7 +159,7 @@ def settle_run(vdd, band, code, vctrl, kvco, fit):
     body = settle_deck(band, code, vctrl, kvco, fit, vdd, release, library)
     before = child_cpu()
     waves = simulate("loop_settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"], f"{stop:.9g}", SETTLE_STEP,
-                     options=OPTIONS, minutes=25)
+                     options=OPTIONS, minutes=60)
     cpu = child_cpu() - before
     errors = comparisons(waves, vdd, release, prefix="")
     if len(errors) < 2 * SETTLE_CYCLES - 10:
@@ -213,7 +214,7 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
                "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
     before = child_cpu()
     waves = simulate("loop_transistor", transistor_deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
-                     options=OPTIONS, minutes=28)
+                     options=OPTIONS, minutes=80)
     cpu = child_cpu() - before
     stop = waves["time"][-1]
     time_axis = waves["time"]
