@@ -90,6 +90,38 @@ The benches ``settle`` and ``loop_full`` have no row, so ``signoff run`` leaves 
 Results
 -------
 
+Loop bench at tt and ss on this design, ``signoff sim signoff/julock.toml loop --corner tt`` and ``--corner ss`` (schematic view for the transistor run; the settle run is mixed as above), run side by side with other simulations:
+
+======================================== ============ ============= =============
+figure                                   run          tt            ss
+======================================== ============ ============= =============
+band, vctrl at 800 MHz (V)               lock point   5, 0.7781     7, 0.8269
+Kvco at lock (MHz/V), trim code          lock point   317, 2        320, 3
+tran_start_mhz                           transistor   797.78        798.70
+tran_first_error_ps                      transistor   2000          1882
+tran_count_ok (fb periods)               transistor   1 (11)        1 (11)
+tran_sign_ok                             transistor   1             1
+e0r, e0f (ps)                            transistor   -197.9, -24.6 -15.1, -60.9
+d (ps)                                   transistor   -63.8         -45.2
+static_phase_ps                          transistor   143.1         60.6
+power_mw                                 transistor   7.94          7.47
+detectors_active                         transistor   1             1
+tran_cpu_s, tran_cpu_s_per_us            transistor   466, 773      409, 679
+settle_first_error_ps                    settle       2995          3064
+settle_locked                            settle       1             1
+settle_mean_rise_ps, settle_mean_fall_ps settle       7.7, 16.2     0.8, 10.1
+settle_drift_ps                          settle       0.43          -0.55
+settle_cpu_s                             settle       386           364
+locked                                   both         1             1
+agree_pct                                model        4.2           6.4
+======================================== ============ ============= =============
+
+The ring's input load on vctrl is 118 fF on the resized converter (39 fF before), and R, C1 and C2 read 43.0 kΩ, 40.0 pF and 1.34 pF at tt and 51.6 kΩ, 44.9 pF and 1.50 pF at ss. Neither response crosses zero within the 12 cycles, so tran_zero_ns and model_zero_ns are not printed. The charge-balance static phase error at tt (143 ps) is far above the settle run's settled means (8 and 16 ps), because the 12-cycle run fits charges of comparisons whose errors still run from 2 ns down, and its numerical error at reltol 1e-3 is of the order of 30 ps.
+
+At ff the transistor run was started twice on this design. The first, with a 28-minute limit beside five other simulations, passed 15 minutes without finishing and was stopped so that the second could run with the bench's present limits (80 minutes for the transistor run, 90 for the bench). The ff figures of the sign-off run in CI are its only ones.
+
+The runs below were made on the first converter, before the pump's unit current moved to 0.30 µA and before the detector's keepers were lengthened.
+
 Loop bench at tt, ``signoff sim signoff/julock.toml loop --corner tt`` (schematic view for the transistor run; the settle run is mixed, with the reference buffer, detector, pump, filter, preset and bias in transistors and the model's oscillator and divider). This run had a 20-cycle transistor run with power over its last 20 cycles, and it took 15.7 minutes of wall time beside other simulations.
 
 ======================================== ============ =========

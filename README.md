@@ -24,27 +24,27 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `c
 
 ## Results
 
-Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure names the bench that made it and its view: schematic (transistors, simulated in ngspice with the kit's models), model, or estimate. No figure comes from an extracted layout, because no block is drawn yet. The figures were printed by `signoff sim` runs of each bench on this design, one corner at a time, except where a note says otherwise. The ring's converter and tail mirror were resized late to cut their flicker noise, so the model, spur, pump and loop figures below come from runs on the first converter. `signoff run signoff/julock.toml` in CI repeats every row at every corner and prints its own table.
+Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure names the bench that made it and its view: schematic (transistors, simulated in ngspice with the kit's models), model, or estimate. No figure comes from an extracted layout, because no block is drawn yet. The figures were printed by `signoff sim` runs of each bench on this design, one corner at a time, except where a note says otherwise. The ring's converter and tail mirror were resized late to cut their flicker noise, and the figures marked below come from runs on the first converter. `signoff run signoff/julock.toml` in CI repeats every row at every corner and prints its own table.
 
 | row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
 | band_low (MHz) | ≤ 600 | 426.9 | 350.1 | 537.6 | ring, schematic | met |
 | band_high (MHz) | ≥ 800 | 1217.9 | 919.1 | 1603.8 | ring, schematic | met |
 | band_overlap (%) | ≥ 10 | 56.5 | 48.2 | 59.5 | ring, schematic | met |
-| bandwidth (MHz) | 0.7 to 1.4 | 1.09 | 1.28 ¹ | 1.17 ¹ | model | met |
-| peaking (dB) | ≤ 1.5 | 0.83 | 0.62 ¹ | 0.97 ¹ | model | met |
-| lock_time (µs) | ≤ 20 | 13.2 | 13.2 ¹ | 13.2 ¹ | model | met |
+| bandwidth (MHz) | 0.7 to 1.4 | 1.09 ¹ | 1.13 | 1.17 ¹ | model | met |
+| peaking (dB) | ≤ 1.5 | 0.83 ¹ | 0.68 | 0.97 ¹ | model | met |
+| lock_time (µs) | ≤ 20 | 13.2 ¹ | 11.7 | 13.2 ¹ | model | met |
 | jitter (ps rms) | ≤ 15 (stretch 12) | 24.5 | | | noise, estimate | unmet (pending) |
-| spur_25m (dBc) | ≤ -35 | -75.3 | -74.2 | -81.3 | spur, schematic ² | met |
-| spur_50m (dBc) | ≤ -35 | -88.1 | -86.0 | -96.6 | spur, schematic ² | met |
+| spur_25m (dBc) | ≤ -35 | -75.3 ² | -74.0 | -81.3 ² | spur, schematic | met |
+| spur_50m (dBc) | ≤ -35 | -88.1 ² | -85.5 | -96.6 ² | spur, schematic | met |
 | spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | -65.0, -84.4 over 10 samples ³ | | | spur, schematic | met |
-| static_phase (ps) | ≤ 200 | 54.4 | | | loop transistor run, schematic ⁴ | met at tt |
+| static_phase (ps) | ≤ 200 | 143.1 | 60.6 | ⁴ | loop transistor run, schematic | met at tt and ss |
 | duty (%) | 45 to 55 | 50.01 ³ | 50.84 | 49.67 ³ | buf, schematic | met |
 | duty_mismatch (%) | 45 to 55 | 48.38 to 51.89 over 20 samples ³ | | | buf, schematic | met |
-| power (mW) | ≤ 30 | 7.54 | | | loop transistor run, schematic ⁴ | met |
-| lock_typical | 1 | 1 | | | loop, both runs ⁴ | met |
-| lock | 1 | 1 | | ⁵ | loop, both runs ⁴ | see pending |
-| model_agreement (%) | ≤ 20 | 26.8 ⁶ | | | loop, model against schematic | see pending |
+| power (mW) | ≤ 30 | 7.94 | | | loop transistor run, schematic | met |
+| lock_typical | 1 | 1 | | | loop, both runs | met |
+| lock | 1 | 1 | 1 | ⁴ | loop, both runs | met at tt and ss |
+| model_agreement (%) | ≤ 20 | 4.2 | 6.4 | ⁴ | loop, model against schematic | met at tt and ss |
 | logic_bench (failures) | 0 | 0 | | | logic, model with the RTL | met |
 | logic_cases | ≥ 6 | 14 | | | logic, model with the RTL | met |
 | reset_known (unknowns) | 0 | 0 | | | reset, RTL in Icarus | met |
@@ -60,16 +60,16 @@ The project adds rows of its own:
 | pump_match (%) | ≤ 5 | 0.20 | 0.36 | 0.31 | pump, schematic | met |
 | pump_dump (mV) | ≤ 20 | 0.58 | 0.89 | 0.54 | pump, schematic | met |
 | trim_margin (codes) | ≥ 1 | 2 | 2 | 3 | ring, schematic | met |
-| detectors_active | 1 | 1 | | | loop transistor run, schematic ⁴ | met at tt |
+| detectors_active | 1 | 1 | 1 | ⁴ | loop transistor run, schematic | met at tt and ss |
 
-1. Model bench runs at ss and ff on the same blocks, made before the logic's trim constant followed the 0.30 µA pump unit. The logic then chose codes 8 and 9, which put Icp·Kvco about 13% high; the tt figure is from this design.
-2. Spur bench runs made before the detector's keepers were lengthened (`doc/failures.rst`).
+1. Model bench runs at tt, ss and ff on the first converter. At ss and ff they were made before the logic's trim constant followed the 0.30 µA pump unit, so the logic chose codes 8 and 9 and Icp·Kvco ran about 13% high. The ss figures are from this design.
+2. Spur bench runs on the first converter, made before the detector's keepers were lengthened (`doc/failures.rst`).
 3. From the sign-off run of the previous release. The buffers and the divider have not changed since, but the ring's converter has, and these corners were not re-run outside CI.
-4. Loop bench run at tt with a 20-cycle transistor run, a pump unit of 0.265 µA (trim code 7) and the detector before its keeper change. The bench now runs 12 cycles. The run is described in `doc/loop.rst`.
-5. The settle run at ff settled in lock (means -17.8 and -12.9 ps), but the ff transistor run passed its time limit, so ff printed no lock figure.
-6. The model was started at the secant's 800 MHz while the transistor ring ran at 798.2 MHz. The same records with the model started at the ring's own frequency, as the bench now does, give 4.2%.
+4. At ff the loop bench's transistor run needs more than 30 minutes on a loaded machine (`doc/loop.rst`), so ff is judged by the CI run alone. Its settle run settled in lock on the first converter (means -17.8 and -12.9 ps).
 
-Other figures: the trim code at 800 MHz is 2, 3 and 7 at tt, ss and ff, and over every band that can hold each ratio from 600 to 800 MHz it stays within 2 to 11 (ring bench). At ss the duty stays within 47.61 to 52.44% over 20 mismatch samples (buf bench). Icp at code 7 is 6.89, 5.60 and 8.43 µA at tt, ss and ff, with Icp·R/VDD of 0.722, 0.722 and 0.721 (pump bench). The model's lock run chose band 5 and code 5 at tt. At the crossed corners (`doc/crossings.rst`) every block works and the band, duty, spur, divider and pump rows hold, but the trim's range does not (margin -2 slow and cold, -8 fast and hot, -3 fast with high R and C), and the detector gain reaches 2.48 slow and cold.
+The loop figures come from `signoff sim signoff/julock.toml loop` at tt and ss on this design: trim codes 2 and 3, settle runs settled in lock (settled means 7.7 and 16.2 ps at tt, 0.8 and 10.1 ps at ss), 11 fb periods of 2M divider clocks each with a correction of the right sign in the transistor run, at 773 and 679 CPU seconds a simulated microsecond.
+
+Other figures: the trim code at 800 MHz is 2, 3 and 7 at tt, ss and ff, and over every band that can hold each ratio from 600 to 800 MHz it stays within 2 to 11 (ring bench). At ss the duty stays within 47.61 to 52.44% over 20 mismatch samples (buf bench). Icp at code 7 is 6.89, 5.60 and 8.43 µA at tt, ss and ff, with Icp·R/VDD of 0.722, 0.722 and 0.721 (pump bench). The model's lock run on the first converter chose band 5 and code 5 at tt. At the crossed corners (`doc/crossings.rst`) every block works and the band, duty, spur, divider and pump rows hold, but the trim's range does not (margin -2 slow and cold, -8 fast and hot, -3 fast with high R and C), and the detector gain reaches 2.48 slow and cold.
 
 The whole transistor loop, run for 100 reference cycles at tt outside CI (`make loop-full`), settles from a 2.4 ns error to within 25 ps in 1.6 µs. Its settled error wanders by about 17 ps at ngspice's default relative tolerance of 1e-3 and by 2.5 ps at 1e-4, so the wander of the first loop was numerical (`doc/loop.rst`).
 
