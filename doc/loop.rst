@@ -118,7 +118,7 @@ agree_pct                                model        4.2           6.4
 
 The ring's input load on vctrl is 118 fF on the resized converter (39 fF before), and R, C1 and C2 read 43.0 kΩ, 40.0 pF and 1.34 pF at tt and 51.6 kΩ, 44.9 pF and 1.50 pF at ss. Neither response crosses zero within the 12 cycles, so tran_zero_ns and model_zero_ns are not printed. The charge-balance static phase error at tt (143 ps) is far above the settle run's settled means (8 and 16 ps), because the 12-cycle run fits charges of comparisons whose errors still run from 2 ns down, and its numerical error at reltol 1e-3 is of the order of 30 ps.
 
-At ff the transistor run was started twice on this design. The first, with a 28-minute limit beside five other simulations, passed 15 minutes without finishing and was stopped so that the second could run with the bench's present limits (80 minutes for the transistor run, 90 for the bench). The ff figures of the sign-off run in CI are its only ones.
+At ff (``signoff sim signoff/julock.toml loop --corner ff``, same views) the lock point is band 2 at 1.0876 V with 241 MHz/V and trim code 7. The transistor run starts at 798.14 MHz with a 1715 ps error, holds 2M divider clocks in each of its 11 fb periods with a correction of the right sign, and gives e0r = 28.9 ps, e0f = -78.6 ps and d = -68.2 ps, so static_phase_ps = 59.0. Power is 11.0 mW, both detectors are active, and agree_pct is 3.0%. The settle run settled in lock from 2960 ps, with settled means of -7.1 and -1.5 ps and 4.5 ps of drift. The transistor run took 732 CPU seconds (1214 a simulated microsecond) and the bench 26 minutes of wall time beside seven other simulations. An earlier attempt on this design, with a 28-minute limit beside more simulations, was stopped after 15 minutes so that this one could run with the bench's present limits (80 minutes for the transistor run, 90 for the bench). Why the ff deck costs 1.6 times the tt deck a simulated microsecond is not found.
 
 The runs below were made on the first converter, before the pump's unit current moved to 0.30 µA and before the detector's keepers were lengthened.
 

@@ -38,13 +38,13 @@ Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 
 | spur_25m (dBc) | ≤ -35 | -75.3 ² | -74.0 | -81.3 ² | spur, schematic | met |
 | spur_50m (dBc) | ≤ -35 | -88.1 ² | -85.5 | -96.6 ² | spur, schematic | met |
 | spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | -65.0, -84.4 over 10 samples ³ | | | spur, schematic | met |
-| static_phase (ps) | ≤ 200 | 143.1 | 60.6 | ⁴ | loop transistor run, schematic | met at tt and ss |
+| static_phase (ps) | ≤ 200 | 143.1 | 60.6 | 59.0 | loop transistor run, schematic | met |
 | duty (%) | 45 to 55 | 50.01 ³ | 50.84 | 49.67 ³ | buf, schematic | met |
 | duty_mismatch (%) | 45 to 55 | 48.38 to 51.89 over 20 samples ³ | | | buf, schematic | met |
 | power (mW) | ≤ 30 | 7.94 | | | loop transistor run, schematic | met |
 | lock_typical | 1 | 1 | | | loop, both runs | met |
-| lock | 1 | 1 | 1 | ⁴ | loop, both runs | met at tt and ss |
-| model_agreement (%) | ≤ 20 | 4.2 | 6.4 | ⁴ | loop, model against schematic | met at tt and ss |
+| lock | 1 | 1 | 1 | 1 | loop, both runs | met |
+| model_agreement (%) | ≤ 20 | 4.2 | 6.4 | 3.0 | loop, model against schematic | met |
 | logic_bench (failures) | 0 | 0 | | | logic, model with the RTL | met |
 | logic_cases | ≥ 6 | 14 | | | logic, model with the RTL | met |
 | reset_known (unknowns) | 0 | 0 | | | reset, RTL in Icarus | met |
@@ -60,14 +60,13 @@ The project adds rows of its own:
 | pump_match (%) | ≤ 5 | 0.20 | 0.36 | 0.31 | pump, schematic | met |
 | pump_dump (mV) | ≤ 20 | 0.58 | 0.89 | 0.54 | pump, schematic | met |
 | trim_margin (codes) | ≥ 1 | 2 | 2 | 3 | ring, schematic | met |
-| detectors_active | 1 | 1 | 1 | ⁴ | loop transistor run, schematic | met at tt and ss |
+| detectors_active | 1 | 1 | 1 | 1 | loop transistor run, schematic | met |
 
 1. Model bench runs at tt, ss and ff on the first converter. At ss and ff they were made before the logic's trim constant followed the 0.30 µA pump unit, so the logic chose codes 8 and 9 and Icp·Kvco ran about 13% high. The ss figures are from this design.
 2. Spur bench runs on the first converter, made before the detector's keepers were lengthened (`doc/failures.rst`).
 3. From the sign-off run of the previous release. The buffers and the divider have not changed since, but the ring's converter has, and these corners were not re-run outside CI.
-4. At ff the loop bench's transistor run needs more than 30 minutes on a loaded machine (`doc/loop.rst`), so ff is judged by the CI run alone. Its settle run settled in lock on the first converter (means -17.8 and -12.9 ps).
 
-The loop figures come from `signoff sim signoff/julock.toml loop` at tt and ss on this design: trim codes 2 and 3, settle runs settled in lock (settled means 7.7 and 16.2 ps at tt, 0.8 and 10.1 ps at ss), 11 fb periods of 2M divider clocks each with a correction of the right sign in the transistor run, at 773 and 679 CPU seconds a simulated microsecond.
+The loop figures come from `signoff sim signoff/julock.toml loop` at tt, ss and ff on this design: trim codes 2, 3 and 7 (band 2 at ff), settle runs settled in lock (settled means 7.7 and 16.2 ps at tt, 0.8 and 10.1 ps at ss, -7.1 and -1.5 ps at ff), 11 fb periods of 2M divider clocks each with a correction of the right sign in every transistor run, at 773, 679 and 1214 CPU seconds a simulated microsecond. Power is 7.47 mW at ss and 11.0 mW at ff.
 
 Other figures: the trim code at 800 MHz is 2, 3 and 7 at tt, ss and ff, and over every band that can hold each ratio from 600 to 800 MHz it stays within 2 to 11 (ring bench). At ss the duty stays within 47.61 to 52.44% over 20 mismatch samples (buf bench). Icp at code 7 is 6.89, 5.60 and 8.43 µA at tt, ss and ff, with Icp·R/VDD of 0.722, 0.722 and 0.721 (pump bench). The model's lock run on the first converter chose band 5 and code 5 at tt. At the crossed corners (`doc/crossings.rst`) every block works and the band, duty, spur, divider and pump rows hold, but the trim's range does not (margin -2 slow and cold, -8 fast and hot, -3 fast with high R and C), and the detector gain reaches 2.48 slow and cold.
 
