@@ -93,7 +93,7 @@ Spur bench blind to a dead detector
 Detector gain at slow cold
    With the flops arming, the detector gain at slow cold is 2.48, above the 2.4 of the row.
    The net UP time per period is 1277 ps for a 0.5 ns lag and -1204 ps for a 0.5 ns lead,
-   against 1000 ps for two exact comparisons, so the lag side reads 28% high and the lead side
+   against 1000 ps for two exact comparisons, so the lagging side reads 28% high and the leading side
    20%. This is not mended.
 
 Trim range at the temperature crossings
