@@ -204,7 +204,9 @@ windows in reference cycles. After the write of M = 16 the search holds the divi
 release, the phase error stays within ±400 ps from 9.5 µs (ff), 10.4 µs (tt) and 11.6 µs (ss) after the
 write, and the flag rises after four good 32-cycle windows, 13.16 µs after the write.
 
-In these runs the logic chose code 8 or 9 where ``julock.trim`` gives 5 or 6, because the logic still held
+The sign-off run of this release, on the resized converter and with the logic's constant at 4.275, gave bw_mhz of 1.079, 1.134 and 0.948, peaking_db of 0.852, 0.683 and 1.144, and lock_us of 14.66, 11.70 and 13.18 at tt, ss and ff (model bench inside ``signoff run signoff/julock.toml``).
+
+In the runs of the table above the logic chose code 8 or 9 where ``julock.trim`` gives 5 or 6, because the logic still held
 the trim constant of a unit current of 0.265 µA (4.84) while the pump's unit current was already 0.30 µA
 (4.275). Icp·Kvco was then about 13% above its design value. The logic now holds 4.275, and the model
 bench at tt on this design (``signoff sim signoff/julock.toml model --corner tt``, before the ring's

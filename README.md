@@ -24,23 +24,23 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `c
 
 ## Results
 
-Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure names the bench that made it and its view: schematic (transistors, simulated in ngspice with the kit's models), model, or estimate. No figure comes from an extracted layout, because no block is drawn yet. The figures were printed by `signoff sim` runs of each bench on this design, one corner at a time, except where a note says otherwise. The ring's converter and tail mirror were resized late to cut their flicker noise, and the figures marked below come from runs on the first converter. `signoff run signoff/julock.toml` in CI repeats every row at every corner and prints its own table.
+Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure below was printed by the sign-off run of this release, `signoff run signoff/julock.toml` inside `.ci/run` on a clean clone, and names the bench that made it and its view: schematic (transistors, simulated in ngspice with the kit's models), model, or estimate. No figure comes from an extracted layout, because no block is drawn yet.
 
 | row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
 | band_low (MHz) | ≤ 600 | 426.9 | 350.1 | 537.6 | ring, schematic | met |
 | band_high (MHz) | ≥ 800 | 1217.9 | 919.1 | 1603.8 | ring, schematic | met |
 | band_overlap (%) | ≥ 10 | 56.5 | 48.2 | 59.5 | ring, schematic | met |
-| bandwidth (MHz) | 0.7 to 1.4 | 1.09 ¹ | 1.13 | 1.17 ¹ | model | met |
-| peaking (dB) | ≤ 1.5 | 0.83 ¹ | 0.68 | 0.97 ¹ | model | met |
-| lock_time (µs) | ≤ 20 | 13.2 ¹ | 11.7 | 13.2 ¹ | model | met |
+| bandwidth (MHz) | 0.7 to 1.4 | 1.08 | 1.13 | 0.95 | model | met |
+| peaking (dB) | ≤ 1.5 | 0.85 | 0.68 | 1.14 | model | met |
+| lock_time (µs) | ≤ 20 | 14.7 | 11.7 | 13.2 | model | met |
 | jitter (ps rms) | ≤ 15 (stretch 12) | 24.5 | | | noise, estimate | unmet (pending) |
-| spur_25m (dBc) | ≤ -35 | -75.3 ² | -74.0 | -81.3 ² | spur, schematic | met |
-| spur_50m (dBc) | ≤ -35 | -88.1 ² | -85.5 | -96.6 ² | spur, schematic | met |
-| spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | -65.0, -84.4 over 10 samples ³ | | | spur, schematic | met |
+| spur_25m (dBc) | ≤ -35 | -75.2 | -74.0 | -82.0 | spur, schematic | met |
+| spur_50m (dBc) | ≤ -35 | -87.7 | -85.5 | -101.4 | spur, schematic | met |
+| spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | worst -65.5 and -84.1 over 10 samples | | | spur, schematic | met |
 | static_phase (ps) | ≤ 200 | 143.1 | 60.6 | 59.0 | loop transistor run, schematic | met |
-| duty (%) | 45 to 55 | 50.01 ³ | 50.84 | 49.67 ³ | buf, schematic | met |
-| duty_mismatch (%) | 45 to 55 | 48.38 to 51.89 over 20 samples ³ | | | buf, schematic | met |
+| duty (%) | 45 to 55 | 50.01 | 50.84 | 49.67 | buf, schematic | met |
+| duty_mismatch (%) | 45 to 55 | 47.98 to 51.84 over 20 samples | | | buf, schematic | met |
 | power (mW) | ≤ 30 | 7.94 | | | loop transistor run, schematic | met |
 | lock_typical | 1 | 1 | | | loop, both runs | met |
 | lock | 1 | 1 | 1 | 1 | loop, both runs | met |
@@ -56,19 +56,15 @@ The project adds rows of its own:
 |---|---|---|---|---|---|---|
 | detector_gain | 1.6 to 2.4 | 2.19 | 2.23 | 2.17 | pfd, schematic | met |
 | detector_gain_cold (at -40 °C) | 1.6 to 2.4 | 2.25 | 2.48 | 2.17 | pfd, schematic | unmet at ss (pending) |
-| divider_cases (failed cases) | 0 | 0 ³ | 0 | 0 ³ | div, schematic | met |
+| divider_cases (failed cases) | 0 | 0 | 0 | 0 | div, schematic | met |
 | pump_match (%) | ≤ 5 | 0.20 | 0.36 | 0.31 | pump, schematic | met |
 | pump_dump (mV) | ≤ 20 | 0.58 | 0.89 | 0.54 | pump, schematic | met |
 | trim_margin (codes) | ≥ 1 | 2 | 2 | 3 | ring, schematic | met |
 | detectors_active | 1 | 1 | 1 | 1 | loop transistor run, schematic | met |
 
-1. Model bench runs at tt, ss and ff on the first converter. At ss and ff they were made before the logic's trim constant followed the 0.30 µA pump unit, so the logic chose codes 8 and 9 and Icp·Kvco ran about 13% high. The ss figures are from this design.
-2. Spur bench runs on the first converter, made before the detector's keepers were lengthened (`doc/failures.rst`).
-3. From the sign-off run of the previous release. The buffers and the divider have not changed since, but the ring's converter has, and these corners were not re-run outside CI.
+The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 2, 3 and 7 (band 5, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of 11 fb periods and a correction of the right sign. The transistor runs took 798, 505 and 548 CPU seconds at tt, ss and ff and the settle runs 535, 519 and 523. The static phase figure at tt (143 ps) is the charge-balance fit of a 12-cycle run that starts 2 ns off, while the settle run's settled means are 8 and 16 ps.
 
-The loop figures come from `signoff sim signoff/julock.toml loop` at tt, ss and ff on this design: trim codes 2, 3 and 7 (band 2 at ff), settle runs settled in lock (settled means 7.7 and 16.2 ps at tt, 0.8 and 10.1 ps at ss, -7.1 and -1.5 ps at ff), 11 fb periods of 2M divider clocks each with a correction of the right sign in every transistor run, at 773, 679 and 1214 CPU seconds a simulated microsecond. Power is 7.47 mW at ss and 11.0 mW at ff.
-
-Other figures: the trim code at 800 MHz is 2, 3 and 7 at tt, ss and ff, and over every band that can hold each ratio from 600 to 800 MHz it stays within 2 to 11 (ring bench). At ss the duty stays within 47.61 to 52.44% over 20 mismatch samples (buf bench). Icp at code 7 is 6.89, 5.60 and 8.43 µA at tt, ss and ff, with Icp·R/VDD of 0.722, 0.722 and 0.721 (pump bench). The model's lock run on the first converter chose band 5 and code 5 at tt. At the crossed corners (`doc/crossings.rst`) every block works and the band, duty, spur, divider and pump rows hold, but the trim's range does not (margin -2 slow and cold, -8 fast and hot, -3 fast with high R and C), and the detector gain reaches 2.48 slow and cold.
+Other figures: over every band that can hold each ratio from 600 to 800 MHz the trim code stays within 2 to 11 (ring bench). Icp at code 7 is 6.89, 5.60 and 8.43 µA at tt, ss and ff, with Icp·R/VDD of 0.722, 0.722 and 0.721 (pump bench). At the crossed corners (`doc/crossings.rst`, run on the first converter) every block works and the band, duty, spur, divider and pump rows hold, but the trim's range does not (margin -2 slow and cold, -8 fast and hot, -3 fast with high R and C), and the detector gain reaches 2.48 slow and cold.
 
 The whole transistor loop, run for 100 reference cycles at tt outside CI (`make loop-full`), settles from a 2.4 ns error to within 25 ps in 1.6 µs. Its settled error wanders by about 17 ps at ngspice's default relative tolerance of 1e-3 and by 2.5 ps at 1e-4, so the wander of the first loop was numerical (`doc/loop.rst`).
 
