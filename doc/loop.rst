@@ -120,6 +120,8 @@ The ring's input load on vctrl is 118 fF on the resized converter (39 fF before)
 
 At ff (``signoff sim signoff/julock.toml loop --corner ff``, same views) the lock point is band 2 at 1.0876 V with 241 MHz/V and trim code 7. The transistor run starts at 798.14 MHz with a 1715 ps error, holds 2M divider clocks in each of its 11 fb periods with a correction of the right sign, and gives e0r = 28.9 ps, e0f = -78.6 ps and d = -68.2 ps, so static_phase_ps = 59.0. Power is 11.0 mW, both detectors are active, and agree_pct is 3.0%. The settle run settled in lock from 2960 ps, with settled means of -7.1 and -1.5 ps and 4.5 ps of drift. The transistor run took 732 CPU seconds (1214 a simulated microsecond) and the bench 26 minutes of wall time beside seven other simulations. An earlier attempt on this design, with a 28-minute limit beside more simulations, was stopped after 15 minutes so that this one could run with the bench's present limits (80 minutes for the transistor run, 90 for the bench). Why the ff deck costs 1.6 times the tt deck a simulated microsecond is not found.
 
+The sign-off run of this release (``.ci/run`` on a clean clone, 8 cores) printed the same loop figures at tt, ss and ff, with transistor runs of 798, 505 and 548 CPU seconds (1325, 838 and 910 a simulated microsecond) and settle runs of 535, 519 and 523 CPU seconds. The whole ``.ci/run`` took 4596 s (77 minutes), against the 30 minutes aimed at. Its spec check took 3043 s and its three planted faults 1494 s, the model bench rerun at every corner under the filter fault being the longest.
+
 The runs below were made on the first converter, before the pump's unit current moved to 0.30 µA and before the detector's keepers were lengthened.
 
 Loop bench at tt, ``signoff sim signoff/julock.toml loop --corner tt`` (schematic view for the transistor run; the settle run is mixed, with the reference buffer, detector, pump, filter, preset and bias in transistors and the model's oscillator and divider). This run had a 20-cycle transistor run with power over its last 20 cycles, and it took 15.7 minutes of wall time beside other simulations.

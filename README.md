@@ -62,7 +62,7 @@ The project adds rows of its own:
 | trim_margin (codes) | ≥ 1 | 2 | 2 | 3 | ring, schematic | met |
 | detectors_active | 1 | 1 | 1 | 1 | loop transistor run, schematic | met |
 
-The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 2, 3 and 7 (band 5, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of 11 fb periods and a correction of the right sign. The transistor runs took 798, 505 and 548 CPU seconds at tt, ss and ff and the settle runs 535, 519 and 523. The static phase figure at tt (143 ps) is the charge-balance fit of a 12-cycle run that starts 2 ns off, while the settle run's settled means are 8 and 16 ps.
+That run ended `SIGNOFF OPEN` (every miss is on the pending list) and took 77 minutes on 8 cores, against the 30 minutes aimed at. The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 2, 3 and 7 (band 5, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of 11 fb periods and a correction of the right sign. The transistor runs took 798, 505 and 548 CPU seconds at tt, ss and ff and the settle runs 535, 519 and 523. The static phase figure at tt (143 ps) is the charge-balance fit of a 12-cycle run that starts 2 ns off, while the settle run's settled means are 8 and 16 ps.
 
 Other figures: over every band that can hold each ratio from 600 to 800 MHz the trim code stays within 2 to 11 (ring bench). Icp at code 7 is 6.89, 5.60 and 8.43 µA at tt, ss and ff, with Icp·R/VDD of 0.722, 0.722 and 0.721 (pump bench). At the crossed corners (`doc/crossings.rst`, run on the first converter) every block works and the band, duty, spur, divider and pump rows hold, but the trim's range does not (margin -2 slow and cold, -8 fast and hot, -3 fast with high R and C), and the detector gain reaches 2.48 slow and cold.
 
