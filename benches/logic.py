@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -12,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from julock import logic, model
-from julock.spice import ERROR, SimulationError, child_cpu, environment_file, figure, run_bench
+from julock.spice import SimulationError, run_deck, child_cpu, environment_file, figure, run_bench
 from tb import scripts
 
 DECK = ROOT / "benches" / "logic.sp"
@@ -79,20 +77,7 @@ def simulate(run, folder):
     name = f"logic_run{run}"
     path = folder / f"{name}.sp"
     path.write_text(deck(run, folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=MINUTES * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {MINUTES} minutes") from None
-    except FileNotFoundError:
-        raise SimulationError(f"{name}: ngspice is not installed") from None
-    text = done.stdout + done.stderr
-    log = folder / f"{name}.log"
-    log.write_text(text)
-    found = ERROR.search(text)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"{name}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {log}")
-    return logic.parse(text, run, SCRIPTS[run])
+    return logic.parse(run_deck(path, MINUTES), run, SCRIPTS[run])
 
 
 def main():

@@ -1,12 +1,10 @@
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from julock import measure, trim
-from julock.spice import ERROR, SimulationError
+from julock.spice import SimulationError, run_deck
 from julock.wave import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -146,18 +144,7 @@ def run(name, body, signals, stop, folder, step=MAX_STEP, events=None, minutes=2
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    except FileNotFoundError:
-        raise SimulationError(f"{name}: ngspice is not installed") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    found = ERROR.search(text)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"{name}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {log}")
+    text = run_deck(deck, minutes)
     try:
         waves = read_wrdata(data) if analysis.startswith(".tran") else _read_sweep(data)
     except WaveformError as error:

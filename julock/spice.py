@@ -82,17 +82,7 @@ def simulate(name, body, signals, stop, step, options="", minutes=60):
     ])
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    except FileNotFoundError:
-        raise SimulationError(f"{name}: ngspice is not installed") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or ERROR.search(done.stdout + done.stderr):
-        found = ERROR.search(done.stdout + done.stderr)
-        raise SimulationError(f"{name}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {log}")
+    run_deck(path, minutes)
     try:
         waves = read_wrdata(data)
     except ValueError as error:
@@ -107,6 +97,25 @@ def simulate(name, body, signals, stop, step, options="", minutes=60):
     if len(columns) != len(signals) + 1:
         raise SimulationError(f"{name}: {len(columns) - 1} columns written for {len(signals)} signals; see {log}")
     return {"time": columns[0]} | dict(zip(signals, columns[1:]))
+
+
+def run_deck(path, minutes=60):
+    """Run one written deck in its own folder, keep its log beside it, and return the log's text."""
+    path = Path(path)
+    name, log = path.stem, path.with_suffix(".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                              timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    except FileNotFoundError:
+        raise SimulationError(f"{name}: ngspice is not installed") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = ERROR.search(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {log}")
+    return text
 
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
