@@ -46,7 +46,8 @@ RING_NODES = {"p1": "xvco.p1", "n1": "xvco.n1", "p2": "xvco.p2", "n2": "xvco.n2"
               "p3": "xvco.p3", "n3": "xvco.n3", "outp": "ring_p", "outn": "ring_n"}
 TAILS = {f"tail{stage}": f"xvco.tail{stage}" for stage in range(1, 5)}
 STAGE_OUTPUTS = {1: "p1", 2: "p2", 3: "p3", 4: "outp"}
-RING_DEVICE = re.compile(r"^m\.xvco\.(xm(?:t|a|b|la|lb)[1-4])\.", re.I)
+STAGE_NODES = {1: ("n1", "p1"), 2: ("n2", "p2"), 3: ("n3", "p3"), 4: ("outn", "outp")}
+MIRROR = "xmbn"
 
 # gates of the edge paths: held input and output in the stage deck, output in the edge deck
 REFBUF_STAGES = [("ref_in", "xrefbuf.n1", "xrefbuf.n1"), ("xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n2"),
@@ -244,65 +245,131 @@ def ring_noise_jobs(band, vctrl, points):
     return jobs
 
 
-def device_table(folders):
+def device_table(folders, roles):
     """Thermal density (A^2/Hz) and flicker on the offsets of every ring device at every bias point,
     the control-referred densities (V^2/Hz) of the tail mirror and of the rest of the V-to-I, and
-    the tail mirror's share of the four tail currents' sum at every bias point."""
+    the tail mirror's share of the four tail currents' sum at every bias point.
+
+    roles maps each instance of the vco subcircuit to the ring device it belongs to, so that the
+    fingers of a drawn device add up."""
     thermal, flicker = {}, {}
     mirror, rest = [], []
     common_thermal, common_flicker = [], []
     for folder in folders:
+        found = {}
+        reference = []
         for raw, kinds in (("ring_nodes.raw", ("a", "b", "la", "lb")), ("ring_tails.raw", ("t",))):
             vectors = single_plot(folder / raw)
             frequency = np.real(vectors["frequency"])
             white_at = int(np.argmin(np.abs(frequency - 10e6)))
             for device, (white, slow) in noise.device_noise(vectors, "m.xvco.").items():
-                match = RING_DEVICE.match(device + ".")
-                if not match or re.sub(r"^xm|[1-4]$", "", match.group(1).lower()) not in kinds:
+                role = roles.get(instance_of(device))
+                if role is None:
                     continue
-                name = match.group(1).lower()
+                if role == MIRROR:
+                    if raw == "ring_tails.raw":
+                        reference.append((white, slow))
+                    continue
+                if re.sub(r"^xm|[1-4]$", "", role) not in kinds:
+                    continue
                 if not (np.all(np.isfinite(white)) and np.all(np.isfinite(slow))):
-                    raise SimulationError(f"ring device {name} has no finite noise in {folder / raw}")
-                thermal.setdefault(name, []).append(float(white[white_at]))
-                flicker.setdefault(name, []).append(on_offsets(frequency, slow))
+                    raise SimulationError(f"ring device {role} has no finite noise in {folder / raw}")
+                total_white, total_slow = found.get(role, (0.0, 0.0))
+                found[role] = (total_white + float(white[white_at]), total_slow + on_offsets(frequency, slow))
             if raw == "ring_tails.raw":
-                (white, slow), = noise.device_noise(vectors, "m.xvco.xmbn.").values()
-                common_thermal.append(float(white[white_at]))
-                common_flicker.append(on_offsets(frequency, slow))
+                if not reference:
+                    raise SimulationError(f"the tail mirror's reference gives no noise in {folder / raw}")
+                common_thermal.append(sum(float(white[white_at]) for white, _ in reference))
+                common_flicker.append(sum(on_offsets(frequency, slow) for _, slow in reference))
+        for role, (white, slow) in found.items():
+            thermal.setdefault(role, []).append(white)
+            flicker.setdefault(role, []).append(slow)
 
         vectors = single_plot(folder / "ring_vbn.raw")
         frequency, output = spectrum(vectors)
         _, referred = spectrum(vectors, "inoise_spectrum")
         gain = output / referred
-        parts = noise.device_noise(vectors, "m.xvco.xmbn.")
-        if len(parts) != 1:
-            raise SimulationError("the vco cell has no single tail mirror reference xmbn")
-        (white, slow), = parts.values()
+        parts = [value for device, value in noise.device_noise(vectors, "m.xvco.").items()
+                 if roles.get(instance_of(device)) == MIRROR]
+        if not parts:
+            raise SimulationError("the vco cell has no tail mirror reference in its noise plot")
+        white = sum(part[0] for part in parts)
+        slow = sum(part[1] for part in parts)
         mirror_density = (white + slow) / gain
         mirror.append(on_offsets(frequency, mirror_density))
         rest.append(on_offsets(frequency, np.maximum(referred - mirror_density, 0.0)))
     expected = 4 * 5
-    if len(thermal) != expected:
-        raise SimulationError(f"{len(thermal)} ring devices found in the noise plots, {expected} expected")
+    if len(thermal) != expected or any(len(values) != len(folders) for values in thermal.values()):
+        raise SimulationError(f"{len(thermal)} ring devices found at every bias point of the noise plots, {expected} expected")
     return ({name: np.array(values) for name, values in thermal.items()},
             {name: np.array(values) for name, values in flicker.items()},
             np.mean(mirror, axis=0), np.mean(rest, axis=0), (np.array(common_thermal), np.array(common_flicker)))
 
 
-def ring_devices():
-    """Drain and source node of every ring device, from the vco subcircuit of the netlist."""
-    text = environment_file("SIGNOFF_NETLIST").read_text()
-    body = re.search(r"^\.subckt\s+vco\b(.*?)^\.ends", text, re.S | re.M | re.I)
+def instance_of(device):
+    """The vco subcircuit's instance in a noise part's device name (m.xvco.<instance>.<model>)."""
+    return device.split(".")[2].lower() if device.count(".") >= 2 else ""
+
+
+def subcircuit_lines(text, cell):
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", text, re.S | re.M | re.I)
     if not body:
-        raise SimulationError("the netlist has no vco subcircuit")
-    devices = {}
+        raise SimulationError(f"the netlist has no {cell} subcircuit")
+    lines = []
     for line in body.group(1).splitlines():
-        fields = line.split()
-        if fields and re.fullmatch(r"xm(t|a|b|la|lb)[1-4]", fields[0].lower()):
-            devices[fields[0].lower()] = (fields[1].lower(), fields[3].lower())
-    if len(devices) != 20:
-        raise SimulationError(f"{len(devices)} ring devices in the vco subcircuit, 20 expected")
-    return devices
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def device_role(drain, gate, source, model):
+    """The ring device that a transistor of the vco cell belongs to, from its nets, or None.
+
+    The extraction renumbers devices, lists fingers apart and may swap drain and source, so the
+    schematic's name is found from the nets alone."""
+    if "fet" not in model:
+        return None, drain, source
+    if drain in ("vdd", "vss") or (drain.startswith("tail") and source not in ("vdd", "vss")):
+        drain, source = source, drain
+    if "pfet" in model:
+        for stage, (a_node, b_node) in STAGE_NODES.items():
+            if source == "vdd" and gate == drain == a_node:
+                return f"xmla{stage}", drain, source
+            if source == "vdd" and gate == drain == b_node:
+                return f"xmlb{stage}", drain, source
+        return None, drain, source
+    if gate == "vbn" and {drain, source} == {"vbn", "vss"}:
+        return MIRROR, "vbn", "vss"
+    for stage, (a_node, b_node) in STAGE_NODES.items():
+        tail = f"tail{stage}"
+        if gate == "vbn" and {drain, source} == {tail, "vss"}:
+            return f"xmt{stage}", tail, "vss"
+        if source == tail and drain == a_node:
+            return f"xma{stage}", drain, source
+        if source == tail and drain == b_node:
+            return f"xmb{stage}", drain, source
+    return None, drain, source
+
+
+def ring_devices():
+    """The ring device of every instance in the netlist's vco subcircuit, and each device's drain and source."""
+    roles, nodes = {}, {}
+    for line in subcircuit_lines(environment_file("SIGNOFF_NETLIST").read_text(), "vco"):
+        fields = line.lower().split()
+        if fields[0][0] not in "xm" or len(fields) < 6:
+            continue
+        role, drain, source = device_role(fields[1], fields[2], fields[3], fields[5])
+        if role is None:
+            continue
+        roles[fields[0]] = role
+        if role != MIRROR:
+            nodes[role] = (drain, source)
+    if len(nodes) != 20 or MIRROR not in roles.values():
+        raise SimulationError(f"{len(nodes)} ring devices and {'a' if MIRROR in roles.values() else 'no'} "
+                              "tail mirror reference in the vco subcircuit, 20 and one expected")
+    return roles, nodes
 
 
 def node_isf(node, phases, ring_isf, tail_isf, delays):
@@ -467,11 +534,12 @@ def main():
     # device noise over the cycle
     points = bias_points(ring_waves, reference, period)
     noise_folders = run_all(ring_noise_jobs(band, vctrl, points))
-    thermal, flicker, mirror, rest, common = device_table(noise_folders)
+    roles, ring_nodes = ring_devices()
+    thermal, flicker, mirror, rest, common = device_table(noise_folders, roles)
     grid = np.arange(BIAS_POINTS) / BIAS_POINTS
     ring_free = np.zeros_like(OFFSETS)
     ring_flicker = np.zeros_like(OFFSETS)
-    for device, (drain, source) in ring_devices().items():
+    for device, (drain, source) in ring_nodes.items():
         sensitivity = node_isf(drain, grid, ring_isf, tail_isf, delays) - node_isf(source, grid, ring_isf, tail_isf, delays)
         ring_free += noise.ring_phase_noise(OFFSETS, sensitivity, thermal[device], flicker[device])
         ring_flicker += noise.ring_phase_noise(OFFSETS, sensitivity, np.zeros(BIAS_POINTS), flicker[device])

@@ -17,6 +17,8 @@ STEP = 10e-12
 
 COMPLIANCE = 0.5
 
+RING_CELLS = ("bias", "vco", "obuf")
+
 
 def compliance():
     """Lowest and highest control voltage of the pump's compliance range at this supply."""
@@ -92,7 +94,7 @@ def sweep(points, name="ring_sweep", window=None):
     control = _pwl([vctrl for _, vctrl in points], window)
     body = ring_body(bits, control)
     waves = simulate(name, body, ["v(ring_p)", "v(ring_n)", "i(vsupply)", "i(vring)"],
-                     LEAD + len(points) * window, STEP)
+                     LEAD + len(points) * window, STEP, cells=RING_CELLS)
     time = waves["time"]
     difference = waves["v(ring_p)"] - waves["v(ring_n)"]
     result = []

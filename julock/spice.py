@@ -9,6 +9,8 @@ import numpy as np
 
 from julock.wave import read_wrdata
 
+ROOT = Path(__file__).resolve().parents[1]
+
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|unable to open input file|no such command|"
                    r"too (few|many) parameters for subcircuit|undefined parameter", re.I | re.M)
@@ -46,10 +48,30 @@ def supply():
     return value
 
 
-def simulate(name, body, signals, stop, step, options="", minutes=60):
+def schematic_includes(netlist, cells):
+    """Include lines for the cells a deck needs that the netlist leaves out.
+
+    A configuration that lists only the drawn ring gives its bench the ring alone, so the
+    bias and output buffers come from their schematics under cells/.
+    """
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.I | re.M))
+    lines = []
+    for cell in cells:
+        if cell.lower() in {name.lower() for name in defined}:
+            continue
+        path = ROOT / "cells" / f"{cell}.sp"
+        if not path.is_file():
+            raise SimulationError(f"cell {cell} is neither in {netlist} nor in cells/")
+        lines.append(f'.include "{path}"')
+    return lines
+
+
+def simulate(name, body, signals, stop, step, options="", minutes=60, cells=()):
     """Run one transient deck in the run folder and return its saved signals by name.
 
     body holds the circuit lines; signals are the vectors to save, such as v(vctrl) or i(vsupply).
+    cells names the subcircuits that body instantiates, each taken from its schematic when
+    the netlist lacks it.
     """
     if not signals:
         raise SimulationError(f"{name}: no signals to save")
@@ -65,6 +87,7 @@ def simulate(name, body, signals, stop, step, options="", minutes=60):
         f"* {name}",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        *schematic_includes(netlist, cells),
         body,
         f".options method=trap {options}",
         f".save {saves}",

@@ -207,3 +207,20 @@ def test_figure_without_value(capsys, value):
 def test_figure_bad_name(name):
     with pytest.raises(SimulationError):
         spice.figure(name, 1.0)
+
+
+def test_schematic_includes_only_missing_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco vctrl b0 b1 b2 ivco outp outn vdd vss\n.ends\n")
+    lines = spice.schematic_includes(netlist, ("bias", "vco", "obuf"))
+    assert lines == [f'.include "{spice.ROOT / "cells" / "bias.sp"}"', f'.include "{spice.ROOT / "cells" / "obuf.sp"}"']
+    netlist.write_text(netlist.read_text() + ".SUBCKT bias en icp ivco ibuf1 ibuf2 iamp vdd vss\n.ends\n"
+                       ".subckt obuf inp inn ibuf out vdd vss\n.ends\n")
+    assert spice.schematic_includes(netlist, ("bias", "vco", "obuf")) == []
+
+
+def test_schematic_includes_unknown_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco a b\n.ends\n")
+    with pytest.raises(SimulationError):
+        spice.schematic_includes(netlist, ("nocell",))
