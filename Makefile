@@ -47,6 +47,14 @@ lint:
 	@mkdir -p build/synth
 	yosys -q -l build/synth/julock_ctrl.log -p "read_slang rtl/julock_ctrl.sv; synth -top julock_ctrl; check -assert"
 
+# the drawn ring, built from its script and never committed
+.PHONY: gds
+
+gds: build/gds/vco.gds
+
+build/gds/vco.gds: layout/vco.py
+	$(PYTHON) layout/vco.py $@
+
 install: build/.installed
 
 build/.installed: requirements.txt

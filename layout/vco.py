@@ -1,0 +1,558 @@
+#!/usr/bin/env python3
+"""Layout of the ring oscillator cell vco on SKY130, written as GDS by gdstk."""
+
+import math
+import os
+import sys
+
+import gdstk
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+POLY_RES = (66, 13)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+RPM = (86, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+GRID = 0.005
+SD = 0.29
+HEAD = 2.08
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    """Rectangles in one cell, through a shift and an optional mirror on each axis."""
+
+    def __init__(self, cell, x=0.0, y=0.0, sign_x=1, sign_y=1):
+        self.cell = cell
+        self.origin = (x, y)
+        self.sign = (sign_x, sign_y)
+
+    def at(self, x, y, flip_x=False, flip_y=False):
+        ox, oy = self.point(x, y, rounded=False)
+        return Canvas(self.cell, ox, oy, self.sign[0] * (-1 if flip_x else 1), self.sign[1] * (-1 if flip_y else 1))
+
+    def point(self, x, y, rounded=True):
+        px = self.origin[0] + self.sign[0] * x
+        py = self.origin[1] + self.sign[1] * y
+        return (snap(px), snap(py)) if rounded else (px, py)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        a = self.point(x1, y1)
+        b = self.point(x2, y2)
+        self.cell.add(gdstk.rectangle(a, b, layer=layer[0], datatype=layer[1]))
+
+    def label(self, layer, text, x, y):
+        lay, kind = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=kind))
+
+
+def column(length, pitch, size, margin):
+    """Centres of contacts along a strip of the given length."""
+    count = max(1, int(math.floor((length - 2 * margin - size) / pitch + 1e-9)) + 1)
+    span = (count - 1) * pitch + size
+    start = (length - span) / 2 + size / 2
+    return [start + i * pitch for i in range(count)]
+
+
+def contacts(canvas, layer, x, y1, y2, size, pitch, margin):
+    for yc in column(y2 - y1, pitch, size, margin):
+        canvas.rect(layer, x - size / 2, y1 + yc - size / 2, x + size / 2, y1 + yc + size / 2)
+
+
+def mos(canvas, kind, w, l, nf, tie=False):
+    """Fingered transistor in local units: diffusion from (0, 0), gates upright,
+    gate bar and source bus below, drain bus above, gate pad on met1 left of the bar.
+    Returns local pin positions, which the caller maps through the canvas."""
+    pitch = l + SD
+    length = nf * l + (nf + 1) * SD
+    gates = [SD + i * pitch for i in range(nf)]
+    columns = [SD / 2 + i * pitch for i in range(nf + 1)]
+    p_type = kind.startswith("pfet")
+
+    # diffusion, implant, threshold
+    canvas.rect(DIFF, 0, 0, length, w)
+    canvas.rect(PSDM if p_type else NSDM, -0.125, -0.125, length + 0.125, w + 0.125)
+    if kind.endswith("lvt"):
+        canvas.rect(LVTN, gates[0] - 0.18, -0.18, gates[-1] + l + 0.18, w + 0.18)
+
+    # gates and their bar
+    for g in gates:
+        canvas.rect(POLY, g, -0.2, g + l, w + 0.13)
+    bar_left = gates[0] - 0.1
+    bar_right = gates[-1] + l + 0.1
+    canvas.rect(POLY, bar_left, -0.56, bar_right, -0.2)
+    for g in gates:
+        canvas.rect(LICON, g + l / 2 - 0.085, -0.46, g + l / 2 + 0.085, -0.29)
+    canvas.rect(NPC, gates[0] + l / 2 - 0.185, -0.56, gates[-1] + l / 2 + 0.185, -0.19)
+    canvas.rect(LI, -0.7, -0.46, gates[-1] + l / 2 + 0.165, -0.29)
+    canvas.rect(MCON, -0.62, -0.46, -0.45, -0.29)
+    canvas.rect(MET1, -0.72, -0.52, -0.42, -0.23)
+
+    # source and drain strips
+    licon_y = column(w, 0.34, 0.17, 0.1)
+    li_low = licon_y[0] - 0.085 - 0.08
+    li_high = licon_y[-1] + 0.085 + 0.08
+    mcon_y = [li_low + c for c in column(li_high - li_low, 0.36, 0.17, 0.0)]
+    for i, x in enumerate(columns):
+        for y in licon_y:
+            canvas.rect(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        canvas.rect(LI, x - 0.085, li_low, x + 0.085, li_high)
+        for y in mcon_y:
+            canvas.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        low = mcon_y[0] - 0.145
+        high = mcon_y[-1] + 0.145
+        if i % 2 == 0 and not tie:
+            low = -1.06
+        else:
+            high = w + 0.56
+        canvas.rect(MET1, x - 0.115, low, x + 0.115, high)
+    if tie:
+        canvas.rect(MET1, columns[0] - 0.115, w + 0.2, columns[-1] + 0.115, w + 0.56)
+    else:
+        canvas.rect(MET1, columns[0] - 0.115, -1.06, columns[-1] + 0.115, -0.7)
+        last = columns[-1 if nf % 2 else -2]
+        canvas.rect(MET1, columns[1] - 0.115, w + 0.2, last + 0.115, w + 0.56)
+    return {
+        "length": length,
+        "columns": columns,
+        "gate": (-0.535, -0.375),
+        "source": -0.88,
+        "drain": w + 0.38,
+    }
+
+
+def tap(canvas, kind, x1, y1, x2, y2):
+    """Substrate (ptap) or well (ntap) contact strip along its longer side, with li and met1 over it."""
+    canvas.rect(TAP, x1, y1, x2, y2)
+    canvas.rect(PSDM if kind == "ptap" else NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    if x2 - x1 >= y2 - y1:
+        yc = (y1 + y2) / 2
+        for x in column(x2 - x1, 0.34, 0.17, 0.12):
+            canvas.rect(LICON, x1 + x - 0.085, yc - 0.085, x1 + x + 0.085, yc + 0.085)
+        canvas.rect(LI, x1, yc - 0.085, x2, yc + 0.085)
+        for x in column(x2 - x1, 0.36, 0.17, 0.06):
+            canvas.rect(MCON, x1 + x - 0.085, yc - 0.085, x1 + x + 0.085, yc + 0.085)
+        canvas.rect(MET1, x1, yc - 0.145, x2, yc + 0.145)
+    else:
+        xc = (x1 + x2) / 2
+        for y in column(y2 - y1, 0.34, 0.17, 0.12):
+            canvas.rect(LICON, xc - 0.085, y1 + y - 0.085, xc + 0.085, y1 + y + 0.085)
+        canvas.rect(LI, xc - 0.085, y1, xc + 0.085, y2)
+        for y in column(y2 - y1, 0.36, 0.17, 0.06):
+            canvas.rect(MCON, xc - 0.085, y1 + y - 0.085, xc + 0.085, y1 + y + 0.085)
+        canvas.rect(MET1, xc - 0.145, y1, xc + 0.145, y2)
+
+
+def resistor(canvas, l):
+    """res_high_po of 0.35 um along y, body from y = 0 to l, heads on li and met1."""
+    canvas.rect(POLY, -0.175, -HEAD, 0.175, l + HEAD)
+    canvas.rect(POLY_RES, -0.175, 0, 0.175, l)
+    canvas.rect(RPM, -0.635, -HEAD - 0.2, 0.635, l + HEAD + 0.2)
+    canvas.rect(PSDM, -0.285, -HEAD - 0.11, 0.285, l + HEAD + 0.11)
+    canvas.rect(NPC, -0.27, -HEAD - 0.095, 0.27, l + HEAD + 0.095)
+    for low, high in ((-HEAD + 0.08, 0.0), (l, l + HEAD - 0.08)):
+        canvas.rect(LICON, -0.095, low, 0.095, high)
+        canvas.rect(LI, -0.175, low - 0.08, 0.175, high + 0.08)
+        contacts(canvas, MCON, 0, low, high, 0.17, 0.36, 0.0)
+        canvas.rect(MET1, -0.125, low - 0.05, 0.125, high + 0.05)
+    return {"bottom": -HEAD / 2, "top": l + HEAD / 2}
+
+
+def mim(canvas, w, l):
+    """cap_mim_m3_1, plate from (0, 0); the bottom plate reaches 1.7 um right for its own contacts."""
+    canvas.rect(MET3, -0.2, -0.2, w + 1.86, l + 0.2)
+    canvas.rect(CAPM, 0, 0, w, l)
+    canvas.rect(MET4, 0.195, 0.195, w - 0.195, l - 0.195)
+    n_x = int(math.floor((w - 0.6 - 0.2) / 0.4)) + 1
+    n_y = int(math.floor((l - 0.6 - 0.2) / 0.4)) + 1
+    x0 = (w - (n_x - 1) * 0.4 - 0.2) / 2
+    y0 = (l - (n_y - 1) * 0.4 - 0.2) / 2
+    for i in range(n_x):
+        for j in range(n_y):
+            x = x0 + 0.4 * i
+            y = y0 + 0.4 * j
+            canvas.rect(VIA3, x, y, x + 0.2, y + 0.2)
+    return {"bottom_x": w + 1.2}
+
+
+# wiring
+
+METALS = [None, MET1, MET2, MET3, MET4]
+VIAS = [None, VIA1, VIA2, VIA3]
+VIA_SIZE = [None, 0.15, 0.2, 0.2]
+PAD = [None, 0.32, 0.38, 0.38, 0.38]
+
+
+def stack(canvas, x, y, low, high, wide=False):
+    for level in range(low, high + 1):
+        half = 0.25 if wide and level == 3 else PAD[level] / 2
+        canvas.rect(METALS[level], x - half, y - half, x + half, y + half)
+    for level in range(low, high):
+        half = VIA_SIZE[level] / 2
+        canvas.rect(VIAS[level], x - half, y - half, x + half, y + half)
+
+
+def hwire(canvas, level, x1, x2, y, width):
+    canvas.rect(METALS[level], min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+
+def vwire(canvas, level, x, y1, y2, width):
+    canvas.rect(METALS[level], x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def pins(device, w):
+    """Gate, source and drain pins of a device drawn by mos, in its local units."""
+    return {
+        "g": (-0.57, -0.375),
+        "s": (device["columns"][0], -0.88),
+        "d": (device["columns"][1], w + 0.38),
+    }
+
+
+# ring stage, drawn about its centre line; ma, mla and bank n on the left
+
+PAIR_X = 8.95
+LOAD_X = 7.06
+LOAD_Y = 8.76
+TAIL_X = 10.02
+TAIL_UPPER = -6.26
+TAIL_LOWER = -8.02
+NODE_Y = 4.38
+NODE_X = 8.0
+INPUT_X = 10.0
+VBN_X = 10.59
+VSS_X = 11.4
+STAGE_BOTTOM = -14.0
+STAGE_TOP = 16.0
+BANK_WIDTHS = [5.17, 4.62, 4.18, 3.93, 3.55, 3.41, 3.2]
+BANK_ORIGINS = [(-17.88, -8.0), (-17.88, -1.43), (-17.88, 5.5), (-17.88, 11.08),
+                (-13.88, -4.0), (-13.88, 0.95), (-13.88, 6.3)]
+BANK_Y = [y - 0.375 for x, y in BANK_ORIGINS]
+OUTER_SPINE = -15.1
+SIDE_TAP = 19.4
+INNER_SPINE = -11.0
+
+
+def half_stage(canvas):
+    """One side of a stage, mirrored for the other; returns the local pins of its node and input."""
+    # pair device and its diode load, their drain buses are the node
+    pair = mos(canvas.at(-PAIR_X, 0), "nfet_01v8_lvt", 4, 0.3, 14)
+    mos(canvas.at(-LOAD_X, LOAD_Y, flip_y=True), "pfet_01v8_lvt", 4, 0.35, 7)
+    canvas.rect(MET1, -LOAD_X - 0.72, 4.2, -LOAD_X - 0.42, LOAD_Y + 0.52)
+    canvas.rect(MET1, -PAIR_X + pair["columns"][1] - 0.115, 4.2, -LOAD_X - 0.42, 4.56)
+
+    # load supply bus to the well tap
+    canvas.rect(MET1, -LOAD_X + 0.03, 9.46, 0, 10.41)
+    tap(canvas, "ntap", -LOAD_X, 10.06, 0, 10.47)
+    canvas.rect(NWELL, -8.0, 4.4, 0, 10.8)
+
+    # pair sources joined across the centre, input pad
+    canvas.rect(MET1, -0.6, -1.06, 0, -0.7)
+    canvas.rect(MET1, -INPUT_X - 0.16, -0.52, -PAIR_X - 0.42, -0.23)
+    stack(canvas, -INPUT_X, -0.375, 1, 4, wide=True)
+    stack(canvas, -NODE_X, NODE_Y, 1, 4, wide=True)
+
+    # bank: gates to their th lines on met3, sources and drains to the node spines
+    for (x, y), w in zip(BANK_ORIGINS, BANK_WIDTHS):
+        cap = mos(canvas.at(x, y), "nfet_01v8_lvt", w, 2, 1, tie=True)
+        stack(canvas, x - 0.57, y - 0.375, 1, 3)
+        spine = OUTER_SPINE if x < -15 else INNER_SPINE
+        canvas.rect(MET1, x + cap["columns"][1], y + w + 0.2, spine + 0.16, y + w + 0.56)
+        stack(canvas, spine, y + w + 0.38, 1, 2)
+    for spine, members in ((OUTER_SPINE, range(4)), (INNER_SPINE, range(4, 7))):
+        tops = [BANK_ORIGINS[i][1] + BANK_WIDTHS[i] + 0.38 for i in members]
+        vwire(canvas, 2, spine, min(tops + [NODE_Y]), max(tops + [NODE_Y]), 0.2)
+    hwire(canvas, 2, OUTER_SPINE, -NODE_X, 4.56, 0.76)
+
+    # substrate tap beside the bank
+    tap(canvas, "ptap", -SIDE_TAP - 0.205, -13.0, -SIDE_TAP + 0.205, 15.5)
+    vwire(canvas, 1, -SIDE_TAP, STAGE_BOTTOM, -13.0, 0.3)
+
+
+def stage(canvas):
+    half_stage(canvas)
+    half_stage(canvas.at(0, 0, flip_x=True))
+
+    # tail, two rows with their sources together
+    for row in (canvas.at(-TAIL_X, TAIL_UPPER), canvas.at(-TAIL_X, TAIL_LOWER, flip_y=True)):
+        mos(row, "nfet_01v8", 5, 0.5, 25)
+    vwire(canvas, 1, -VBN_X, STAGE_BOTTOM, TAIL_UPPER - 0.23, 0.3)
+    vwire(canvas, 1, 0, 10.41, STAGE_TOP, 0.4)
+    stack(canvas, 0, STAGE_TOP, 1, 2)
+
+    # tail node: upper row drains, pair sources and the lower row's drains
+    for x in (-6.0, 0.0, 6.0):
+        stack(canvas, x, -0.88, 1, 2)
+        stack(canvas, x, TAIL_LOWER - 5.38, 1, 2)
+        vwire(canvas, 2, x, TAIL_LOWER - 5.38, -0.88, 0.3)
+
+    # tail sources to the substrate tap on the right, a second tap on the left
+    tap(canvas, "ptap", -11.6, -13.0, -11.19, -5.0)
+    canvas.rect(MET1, TAIL_X - 0.2, -7.32, 10.8, -6.96)
+    tap(canvas, "ptap", 10.45, -13.0, 10.86, -1.5)
+    canvas.rect(MET1, 10.51, -13.0, VSS_X + 0.15, -12.7)
+    vwire(canvas, 1, VSS_X, STAGE_BOTTOM, -12.7, 0.3)
+
+
+# rows of small devices on either side of their own horizontal tracks
+
+TRACK_PITCH = 0.7
+
+
+def block(canvas, lower, upper, nets):
+    """Lower items face up and upper items (flipped) face down onto met3 tracks between them.
+    An item is (kind, size, nets, gap): mos kinds with (w, l, nf) and nets d g s; "res" with
+    (segment length, count) and nets a b. Returns the track heights and the block's width."""
+    low_top = max(item[1][0] / item[1][2] + 0.56 if item[0] != "res" else item[1][0] + HEAD for item in lower)
+    first = low_top + 1.2
+    used = [{net for item in items for net in item[2].values()} for items in (lower, upper)]
+    used[0].add("vss")
+    if any(item[0].startswith("pfet") for item in upper):
+        used[1].add("vdd")
+    bands = [[net for net in nets if net in band] for band in used]
+    heights = [{}, {}]
+    for i, net in enumerate(bands[0] + bands[1]):
+        heights[i >= len(bands[0])][net] = first + i * TRACK_PITCH
+    last = first + (len(bands[0]) + len(bands[1]) - 1) * TRACK_PITCH
+    right = 0.0
+    for items, flip in ((lower, False), (upper, True)):
+        x = 1.0
+        for kind, size, connect, gap in items:
+            x += gap
+            if kind == "res":
+                length, count = size
+                base = last + 1.2 + length + HEAD if flip else 0.0
+                place = canvas.at(x, base, flip_y=flip)
+                ends = serpentine(place, length, count)
+                x += 2.2 * count
+            else:
+                w, l, nf = size
+                base = last + 1.2 + w / nf + 0.56 if flip else 0.0
+                place = canvas.at(x, base, flip_y=flip)
+                device = mos(place, kind, w / nf, l, nf)
+                ends = pins(device, w / nf)
+                x += device["length"] + 2.0
+                body = "vdd" if kind.startswith("pfet") else "vss"
+                tap(place, "ntap" if body == "vdd" else "ptap", 0, -2.2, device["length"] + 0.8, -1.79)
+                ends["t"] = (device["length"] + 0.6, -1.995)
+                connect = dict(connect, t=body)
+                if body == "vdd":
+                    place.rect(NWELL, -1.3, -2.6, device["length"] + 1.2, w / nf + 0.6)
+            for pin, net in connect.items():
+                px, py = ends[pin]
+                stack(place, px, py, 1, 2)
+                ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.sign[1]
+                vwire(place, 2, px, py, ty, 0.2)
+                stack(place, px, ty, 2, 3)
+        right = max(right, x)
+    shared = [net for net in nets if net in heights[0] and net in heights[1]]
+    end = right + 0.6 * len(shared) + 0.6
+    for band in heights:
+        for net, y in band.items():
+            hwire(canvas, 3, 0, end, y, 0.34)
+    for i, net in enumerate(shared):
+        x = right + 0.6 + 0.6 * i
+        vwire(canvas, 2, x, heights[0][net], heights[1][net], 0.2)
+        stack(canvas, x, heights[0][net], 2, 3)
+        stack(canvas, x, heights[1][net], 2, 3)
+    return dict(heights[1], **heights[0]), end
+
+
+def serpentine(canvas, length, count):
+    """count res_high_po segments in series, joined head to head on met1."""
+    for i in range(count):
+        resistor(canvas.at(2.2 * i, 0), length)
+    for i in range(count - 1):
+        y = length + HEAD / 2 if i % 2 == 0 else -HEAD / 2
+        canvas.rect(MET1, 2.2 * i - 0.125, y - 0.6, 2.2 * (i + 1) + 0.125, y + 0.6)
+    canvas.rect(MET1, -0.125, -HEAD / 2 - 0.16, 0.76, -HEAD / 2 + 0.16)
+    end = 2.2 * (count - 1)
+    if count % 2:
+        return {"a": (0.6, -HEAD / 2), "b": (end, length + HEAD / 2)}
+    canvas.rect(MET1, end - 0.125, -HEAD / 2 - 0.16, end + 0.76, -HEAD / 2 + 0.16)
+    return {"a": (0.6, -HEAD / 2), "b": (end + 0.6, -HEAD / 2)}
+
+
+# floorplan: stages 1 2 on the upper row, 4 3 mirrored below, ring wires in the channel between
+
+STAGE_PITCH = 40.0
+LOWER_Y = -35.6
+LOWER_SHIFT = 3.0
+VBN_RAIL = -14.6
+VSS_RAIL = -15.3
+LINK_TRACK = -16.0
+
+
+DECODER_N = [
+    ("th6", "b2", "d6a"), ("d6a", "b1", "d6b"), ("d6b", "b0", "vss"),
+    ("th5", "b2", "d5a"), ("d5a", "b1", "vss"),
+    ("th4", "b2", "d4a"), ("d4a", "b1", "vss"), ("d4a", "b0", "vss"),
+    ("th3", "b2", "vss"),
+    ("th2", "b2", "vss"), ("th2", "b1", "d2a"), ("d2a", "b0", "vss"),
+    ("th1", "b2", "vss"), ("th1", "b1", "vss"),
+    ("th0", "b2", "vss"), ("th0", "b1", "vss"), ("th0", "b0", "vss"),
+]
+DECODER_P = [
+    ("th6", "b2", "vdd"), ("th6", "b1", "vdd"), ("th6", "b0", "vdd"),
+    ("th5", "b2", "vdd"), ("th5", "b1", "vdd"),
+    ("th4", "b2", "vdd"), ("th4", "b1", "d4b"), ("d4b", "b0", "vdd"),
+    ("th3", "b2", "vdd"),
+    ("th2", "b2", "d2b"), ("d2b", "b1", "vdd"), ("d2b", "b0", "vdd"),
+    ("th1", "b2", "d1a"), ("d1a", "b1", "vdd"),
+    ("th0", "b2", "d0a"), ("d0a", "b1", "d0b"), ("d0b", "b0", "vdd"),
+]
+DECODER_INNER = ["d6a", "d6b", "d5a", "d4a", "d4b", "d2a", "d2b", "d1a", "d0a", "d0b"]
+
+
+def main(path):
+    library = gdstk.Library()
+    cell = library.new_cell("vco")
+    top = Canvas(cell)
+
+    stages = {
+        1: top.at(0, 0),
+        2: top.at(STAGE_PITCH, 0, flip_x=True),
+        3: top.at(STAGE_PITCH + LOWER_SHIFT, LOWER_Y, flip_y=True),
+        4: top.at(LOWER_SHIFT, LOWER_Y, flip_x=True, flip_y=True),
+    }
+    pins = {}
+    for k, canvas in stages.items():
+        stage(canvas)
+        pins[k] = {
+            "n": canvas.point(-NODE_X, NODE_Y),
+            "p": canvas.point(NODE_X, NODE_Y),
+            "a": canvas.point(-INPUT_X, -0.375),
+            "b": canvas.point(INPUT_X, -0.375),
+        }
+        for x, rail in ((-VBN_X, VBN_RAIL), (VSS_X, VSS_RAIL), (-SIDE_TAP, VSS_RAIL), (SIDE_TAP, VSS_RAIL)):
+            px, py = canvas.point(x, STAGE_BOTTOM)
+            vwire(top, 1, px, py, rail, 0.3)
+            stack(top, px, rail, 1, 2)
+
+    # ring wires, each on its own track in the channel
+    links = [((1, "p"), (2, "a")), ((1, "n"), (2, "b")), ((2, "p"), (3, "a")), ((2, "n"), (3, "b")),
+             ((3, "p"), (4, "a")), ((3, "n"), (4, "b")), ((4, "n"), (1, "a")), ((4, "p"), (1, "b"))]
+    for i, ends in enumerate(links):
+        y = LINK_TRACK - i * TRACK_PITCH
+        xs = []
+        for k, name in ends:
+            px, py = pins[k][name]
+            vwire(top, 4, px, py, y, 0.3)
+            stack(top, px, y, 3, 4)
+            xs.append(px)
+        hwire(top, 3, xs[0], xs[1], y, 0.3)
+    top.label(MET4, "outn", *pins[4]["n"])
+    top.label(MET4, "outp", *pins[4]["p"])
+
+    # band lines across each row, joined right of the ring
+    th_x = [64.0 + 0.8 * i for i in range(7)]
+    for y0, sign in ((0.0, 1), (LOWER_Y, -1)):
+        for y in BANK_Y:
+            hwire(top, 3, -19.0, th_x[-1] + 0.3, y0 + sign * y, 0.34)
+
+    # decoder
+    n, p = "nfet_01v8", "pfet_01v8"
+    small_n, small_p = (1, 0.15, 1), (2, 0.15, 1)
+    lower = [(n, small_n, dict(d=d, g=g, s=s), 0.0) for d, g, s in DECODER_N]
+    upper = [(p, small_p, dict(d=d, g=g, s=s), 0.0) for d, g, s in DECODER_P]
+    nets = ["vss", "vdd", "b0", "b1", "b2"] + ["th%d" % i for i in range(7)] + DECODER_INNER
+    decoder_x, decoder_y = 70.0, -20.0
+    tracks, width = block(top.at(decoder_x, decoder_y), lower, upper, nets)
+    for i, x in enumerate(th_x):
+        y = decoder_y + tracks["th%d" % i]
+        hwire(top, 3, x, decoder_x, y, 0.34)
+        ends = [BANK_Y[i], LOWER_Y - BANK_Y[i], y]
+        vwire(top, 2, x, min(ends), max(ends), 0.2)
+        for y in ends:
+            stack(top, x, y, 2, 3)
+    right = decoder_x + width
+    width_decoder = width
+    for net in ("b0", "b1", "b2"):
+        top.label(MET3, net, right - 0.2, decoder_y + tracks[net])
+    y = decoder_y + tracks["vdd"]
+    hwire(top, 3, right, right + 0.8, y, 0.34)
+    stack(top, right + 0.8, y, 2, 3)
+    vwire(top, 2, right + 0.8, LOWER_Y - STAGE_TOP, STAGE_TOP, 0.5)
+    y = decoder_y + tracks["vss"]
+    hwire(top, 3, decoder_x - 1.0, decoder_x, y, 0.34)
+    stack(top, decoder_x - 1.0, y, 3, 4)
+    vwire(top, 4, decoder_x - 1.0, min(y, VSS_RAIL) - 0.2, max(y, VSS_RAIL) + 0.2, 0.4)
+    hwire(top, 4, 56.0, decoder_x - 1.0, VSS_RAIL, 0.4)
+    stack(top, 56.0, VSS_RAIL, 2, 4, wide=True)
+
+    # v-to-i with its floor filter
+    res = "res"
+    lower = [
+        (n, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),
+        (n, (12, 8, 3), dict(d="vi", g="ivf", s="vss"), 0.0),
+        ("nfet_01v8_lvt", (60, 1, 12), dict(d="vi", g="vctrl", s="vs"), 0.0),
+        (n, (75, 0.5, 15), dict(d="vbn", g="vbn", s="vss"), 0.0),
+    ]
+    upper = [
+        ("pfet_01v8_lvt", (40, 0.75, 10), dict(d="vi", g="vi", s="vdd"), 0.0),
+        ("pfet_01v8_lvt", (40, 0.75, 10), dict(d="vbn", g="vi", s="vdd"), 0.0),
+    ]
+    upper += [(res, (11.5, 1), dict(a="vs", b="vss"), 2.0 if i == 0 else 0.0) for i in range(3)]
+    upper += [(res, (28, 1), dict(a="vi", b="vss"), 0.0) for i in range(3)]
+    upper += [(res, (24, 12), dict(a="ivco", b="ivf"), 0.0)]
+    nets = ["vss", "vdd", "vbn", "vi", "vs", "ivco", "ivf", "vctrl"]
+    vi_x, vi_y = -100.0, -14.0
+    tracks, width = block(top.at(vi_x, vi_y), lower, upper, nets)
+    right = vi_x + width
+    print("v-to-i from %.2f to %.2f, decoder from %.2f to %.2f" % (vi_x, right, decoder_x, decoder_x + width_decoder))
+    for net in ("vctrl", "ivco"):
+        top.label(MET3, net, vi_x + 0.2, vi_y + tracks[net])
+    for net, x, low, high in (("vdd", 0.8, LOWER_Y - STAGE_TOP, STAGE_TOP), ("vss", 1.8, VSS_RAIL, None),
+                              ("vbn", 2.8, VBN_RAIL, None)):
+        y = vi_y + tracks[net]
+        hwire(top, 3, right, right + x, y, 0.34)
+        stack(top, right + x, y, 2, 3)
+        vwire(top, 2, right + x, low, high if high is not None else y, 0.5 if net == "vdd" else 0.3)
+    hwire(top, 2, right + 2.8, 52.0, VBN_RAIL, 0.3)
+    hwire(top, 2, right + 1.8, 63.0, VSS_RAIL, 0.3)
+    for y in (STAGE_TOP, LOWER_Y - STAGE_TOP):
+        hwire(top, 2, right + 0.8, decoder_x + width + 0.8, y, 0.5)
+    top.label(MET2, "vdd", 0.0, STAGE_TOP)
+    top.label(MET2, "vss", 0.0, VSS_RAIL)
+
+    # filter capacitors left of the v-to-i, bottom plates on the vss track
+    cap_x = vi_x - 36.0
+    cap_y = vi_y + tracks["vss"] - 15.0
+    for y in (cap_y, cap_y + 32.0):
+        mim(top.at(cap_x, y), 30, 30)
+        hwire(top, 4, cap_x + 29.0, cap_x + 30.5, y + 15.0, 0.4)
+    top.rect(MET3, cap_x + 30.0, cap_y, cap_x + 31.66, cap_y + 62.0)
+    vwire(top, 4, cap_x + 30.5, cap_y + 15.0, cap_y + 47.0, 0.4)
+    hwire(top, 3, cap_x + 31.0, vi_x, vi_y + tracks["vss"], 0.34)
+    y = vi_y + tracks["ivf"]
+    hwire(top, 3, vi_x - 1.5, vi_x, y, 0.34)
+    stack(top, vi_x - 1.5, y, 3, 4)
+    hwire(top, 4, cap_x + 30.5, vi_x - 1.5, y, 0.4)
+
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vco.gds"
+    os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
+    main(target)
