@@ -117,15 +117,15 @@ def mos(canvas, kind, w, l, nf, tie=False):
         for y in licon_y:
             canvas.rect(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         canvas.rect(LI, x - 0.085, li_low, x + 0.085, li_high)
-        for y in mcon_y:
+        # met1 only at the bus end keeps drain and source strips apart
+        down = i % 2 == 0 and not tie
+        ends = mcon_y[:2] if down else mcon_y[-2:]
+        for y in ends:
             canvas.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        low = mcon_y[0] - 0.145
-        high = mcon_y[-1] + 0.145
-        if i % 2 == 0 and not tie:
-            low = -1.06
+        if down:
+            canvas.rect(MET1, x - 0.115, -1.06, x + 0.115, ends[-1] + 0.145)
         else:
-            high = w + 0.56
-        canvas.rect(MET1, x - 0.115, low, x + 0.115, high)
+            canvas.rect(MET1, x - 0.115, ends[0] - 0.145, x + 0.115, w + 0.56)
     if tie:
         canvas.rect(MET1, columns[0] - 0.115, w + 0.2, columns[-1] + 0.115, w + 0.56)
     else:
@@ -396,11 +396,12 @@ def serpentine(canvas, length, count):
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, ring wires in the channel between
 
 STAGE_PITCH = 40.0
-LOWER_Y = -35.6
+LOWER_Y = -39.0
 LOWER_SHIFT = 3.0
 VBN_RAIL = -14.6
 VSS_RAIL = -15.3
 LINK_TRACK = -16.0
+LINK_PITCH = 1.2
 
 
 DECODER_N = [
@@ -450,10 +451,11 @@ def main(path):
             stack(top, px, rail, 1, 2)
 
     # ring wires, each on its own track in the channel
-    links = [((1, "p"), (2, "a")), ((1, "n"), (2, "b")), ((2, "p"), (3, "a")), ((2, "n"), (3, "b")),
-             ((3, "p"), (4, "a")), ((3, "n"), (4, "b")), ((4, "n"), (1, "a")), ((4, "p"), (1, "b"))]
+    # in order of phase, so that neighbouring tracks are 45 degrees apart
+    links = [((1, "p"), (2, "a")), ((2, "p"), (3, "a")), ((3, "p"), (4, "a")), ((4, "p"), (1, "b")),
+             ((1, "n"), (2, "b")), ((2, "n"), (3, "b")), ((3, "n"), (4, "b")), ((4, "n"), (1, "a"))]
     for i, ends in enumerate(links):
-        y = LINK_TRACK - i * TRACK_PITCH
+        y = LINK_TRACK - i * LINK_PITCH
         xs = []
         for k, name in ends:
             px, py = pins[k][name]
@@ -540,9 +542,9 @@ def main(path):
     cap_y = vi_y + tracks["vss"] - 15.0
     for y in (cap_y, cap_y + 32.0):
         mim(top.at(cap_x, y), 30, 30)
-        hwire(top, 4, cap_x + 29.0, cap_x + 30.5, y + 15.0, 0.4)
+        hwire(top, 4, cap_x + 29.0, cap_x + 30.7, y + 15.0, 0.4)
     top.rect(MET3, cap_x + 30.0, cap_y, cap_x + 31.66, cap_y + 62.0)
-    vwire(top, 4, cap_x + 30.5, cap_y + 15.0, cap_y + 47.0, 0.4)
+    vwire(top, 4, cap_x + 30.5, cap_y + 14.8, cap_y + 47.2, 0.4)
     hwire(top, 3, cap_x + 31.0, vi_x, vi_y + tracks["vss"], 0.34)
     y = vi_y + tracks["ivf"]
     hwire(top, 3, vi_x - 1.5, vi_x, y, 0.34)
