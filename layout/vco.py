@@ -238,8 +238,9 @@ TAIL_X = 10.02
 TAIL_UPPER = -6.26
 TAIL_LOWER = -8.02
 NODE_Y = 4.38
-NODE_X = 8.0
-INPUT_X = 10.0
+NODE_X = 2.5
+DIODE_X = 7.7
+INPUT_X = 3.495
 VBN_X = 10.59
 VSS_X = 11.4
 STAGE_BOTTOM = -14.0
@@ -268,7 +269,7 @@ def half_stage(canvas):
 
     # pair sources joined across the centre, input pad
     canvas.rect(MET1, -0.6, -1.06, 0, -0.7)
-    canvas.rect(MET1, -INPUT_X - 0.16, -0.52, -PAIR_X - 0.42, -0.23)
+    canvas.rect(MCON, -INPUT_X - 0.085, -0.46, -INPUT_X + 0.085, -0.29)
     stack(canvas, -INPUT_X, -0.375, 1, 4, wide=True)
     stack(canvas, -NODE_X, NODE_Y, 1, 4, wide=True)
 
@@ -282,7 +283,8 @@ def half_stage(canvas):
     for spine, members in ((OUTER_SPINE, range(4)), (INNER_SPINE, range(4, 7))):
         tops = [BANK_ORIGINS[i][1] + BANK_WIDTHS[i] + 0.38 for i in members]
         vwire(canvas, 2, spine, min(tops + [NODE_Y]), max(tops + [NODE_Y]), 0.2)
-    hwire(canvas, 2, OUTER_SPINE, -NODE_X, 4.56, 0.76)
+    hwire(canvas, 2, OUTER_SPINE, -DIODE_X, 4.56, 0.76)
+    stack(canvas, -DIODE_X, NODE_Y, 1, 2)
 
     # substrate tap beside the bank
     tap(canvas, "ptap", -SIDE_TAP - 0.205, -13.0, -SIDE_TAP + 0.205, 15.5)
@@ -396,12 +398,11 @@ def serpentine(canvas, length, count):
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, ring wires in the channel between
 
 STAGE_PITCH = 40.0
-LOWER_Y = -39.0
-LOWER_SHIFT = 3.0
+LOWER_Y = -37.25
 VBN_RAIL = -14.6
 VSS_RAIL = -15.3
-LINK_TRACK = -16.0
-LINK_PITCH = 1.2
+BAND = (2.0, 3.2)
+CHANNEL = (-16.0, -17.2)
 
 
 DECODER_N = [
@@ -433,8 +434,8 @@ def main(path):
     stages = {
         1: top.at(0, 0),
         2: top.at(STAGE_PITCH, 0, flip_x=True),
-        3: top.at(STAGE_PITCH + LOWER_SHIFT, LOWER_Y, flip_y=True),
-        4: top.at(LOWER_SHIFT, LOWER_Y, flip_x=True, flip_y=True),
+        3: top.at(STAGE_PITCH, LOWER_Y, flip_y=True),
+        4: top.at(0, LOWER_Y, flip_x=True, flip_y=True),
     }
     pins = {}
     for k, canvas in stages.items():
@@ -450,19 +451,21 @@ def main(path):
             vwire(top, 1, px, py, rail, 0.3)
             stack(top, px, rail, 1, 2)
 
-    # ring wires, each on its own track in the channel
-    # in order of phase, so that neighbouring tracks are 45 degrees apart
-    links = [((1, "p"), (2, "a")), ((2, "p"), (3, "a")), ((3, "p"), (4, "a")), ((4, "p"), (1, "b")),
-             ((1, "n"), (2, "b")), ((2, "n"), (3, "b")), ((3, "n"), (4, "b")), ((4, "n"), (1, "a"))]
-    for i, ends in enumerate(links):
-        y = LINK_TRACK - i * LINK_PITCH
-        xs = []
-        for k, name in ends:
-            px, py = pins[k][name]
-            vwire(top, 4, px, py, y, 0.3)
-            stack(top, px, y, 3, 4)
-            xs.append(px)
-        hwire(top, 3, xs[0], xs[1], y, 0.3)
+    # ring wires: met4 down from a node, met3 across, met4 to the next stage's gate;
+    # along a row the jog lies between band lines, between rows it lies in the channel
+    links = [
+        ((1, "p"), (2, "a"), BAND[0]), ((1, "n"), (2, "b"), BAND[1]),
+        ((2, "p"), (3, "a"), CHANNEL[0]), ((2, "n"), (3, "b"), CHANNEL[1]),
+        ((3, "p"), (4, "a"), LOWER_Y - BAND[0]), ((3, "n"), (4, "b"), LOWER_Y - BAND[1]),
+        ((4, "p"), (1, "b"), CHANNEL[0]), ((4, "n"), (1, "a"), CHANNEL[1]),
+    ]
+    for (k, node), (j, gate), y in links:
+        (x1, y1), (x2, y2) = pins[k][node], pins[j][gate]
+        vwire(top, 4, x1, y1, y, 0.3)
+        stack(top, x1, y, 3, 4)
+        hwire(top, 3, x1, x2, y, 0.3)
+        stack(top, x2, y, 3, 4)
+        vwire(top, 4, x2, y, y2, 0.3)
     top.label(MET4, "outn", *pins[4]["n"])
     top.label(MET4, "outp", *pins[4]["p"])
 
