@@ -22,6 +22,8 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 CAPM = (89, 44)
 RPM = (86, 20)
 NSDM = (93, 44)
@@ -197,7 +199,7 @@ def mim(canvas, w, l):
 
 # wiring
 
-METALS = [None, MET1, MET2, MET3, MET4]
+METALS = [None, MET1, MET2, MET3, MET4, MET5]
 VIAS = [None, VIA1, VIA2, VIA3]
 VIA_SIZE = [None, 0.15, 0.2, 0.2]
 PAD = [None, 0.32, 0.38, 0.38, 0.38]
@@ -238,7 +240,7 @@ TAIL_X = 10.02
 TAIL_UPPER = -6.26
 TAIL_LOWER = -8.02
 NODE_Y = 4.38
-NODE_X = 2.5
+NODE_X = 2.2
 DIODE_X = 7.7
 INPUT_X = 3.495
 VBN_X = 10.59
@@ -246,9 +248,11 @@ VSS_X = 11.4
 STAGE_BOTTOM = -14.0
 STAGE_TOP = 16.0
 BANK_WIDTHS = [5.17, 4.62, 4.18, 3.93, 3.55, 3.41, 3.2]
-BANK_ORIGINS = [(-17.88, -8.0), (-17.88, -1.43), (-17.88, 5.5), (-17.88, 11.08),
-                (-13.88, -4.0), (-13.88, 0.95), (-13.88, 6.3)]
-BANK_Y = [y - 0.375 for x, y in BANK_ORIGINS]
+# (x, y, flipped) of each group's device; pairs share their source and drain bus, and the two
+# pairs whose bus lies on the node line need no spine
+BANK = [(-17.88, -1.17, False), (-17.88, 9.38, True), (-17.88, -2.69, True), (-17.88, -11.56, False),
+        (-13.88, -4.17, False), (-13.88, 8.17, True), (-13.88, 0.8, False)]
+BANK_Y = [y + (0.375 if flipped else -0.375) for x, y, flipped in BANK]
 OUTER_SPINE = -15.1
 SIDE_TAP = 19.4
 INNER_SPINE = -11.0
@@ -273,18 +277,17 @@ def half_stage(canvas):
     stack(canvas, -INPUT_X, -0.375, 1, 4, wide=True)
     stack(canvas, -NODE_X, NODE_Y, 1, 4, wide=True)
 
-    # bank: gates to their th lines on met3, sources and drains to the node spines
-    for (x, y), w in zip(BANK_ORIGINS, BANK_WIDTHS):
-        cap = mos(canvas.at(x, y), "nfet_01v8_lvt", w, 2, 1, tie=True)
-        stack(canvas, x - 0.57, y - 0.375, 1, 3)
-        spine = OUTER_SPINE if x < -15 else INNER_SPINE
-        canvas.rect(MET1, x + cap["columns"][1], y + w + 0.2, spine + 0.16, y + w + 0.56)
-        stack(canvas, spine, y + w + 0.38, 1, 2)
-    for spine, members in ((OUTER_SPINE, range(4)), (INNER_SPINE, range(4, 7))):
-        tops = [BANK_ORIGINS[i][1] + BANK_WIDTHS[i] + 0.38 for i in members]
-        vwire(canvas, 2, spine, min(tops + [NODE_Y]), max(tops + [NODE_Y]), 0.2)
-    hwire(canvas, 2, OUTER_SPINE, -DIODE_X, 4.56, 0.76)
-    stack(canvas, -DIODE_X, NODE_Y, 1, 2)
+    # bank: gates to their th lines on met3, sources and drains to the node line
+    for (x, y, flipped), w in zip(BANK, BANK_WIDTHS):
+        mos(canvas.at(x, y, flip_y=flipped), "nfet_01v8_lvt", w, 2, 1, tie=True)
+        stack(canvas, x - 0.57, y + (0.375 if flipped else -0.375), 1, 3)
+    canvas.rect(MET1, BANK[0][0] + 0.03, 4.2, -PAIR_X + 0.7, 4.56)
+    for spine, (x, y, flipped), w in ((OUTER_SPINE, BANK[3], BANK_WIDTHS[3]), (INNER_SPINE, BANK[4], BANK_WIDTHS[4])):
+        bus = y + w + 0.38
+        canvas.rect(MET1, x + 0.03, bus - 0.18, spine + 0.16, bus + 0.18)
+        stack(canvas, spine, bus, 1, 2)
+        stack(canvas, spine, NODE_Y, 1, 2)
+        vwire(canvas, 2, spine, bus, NODE_Y, 0.2)
 
     # substrate tap beside the bank
     tap(canvas, "ptap", -SIDE_TAP - 0.205, -13.0, -SIDE_TAP + 0.205, 15.5)
@@ -398,10 +401,10 @@ def serpentine(canvas, length, count):
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, ring wires in the channel between
 
 STAGE_PITCH = 40.0
-LOWER_Y = -37.25
+LOWER_Y = -43.8
 VBN_RAIL = -14.6
 VSS_RAIL = -15.3
-BAND = (2.0, 3.2)
+BAND = (-3.0, 8.3)
 CHANNEL = (-16.0, -17.2)
 
 
@@ -451,29 +454,35 @@ def main(path):
             vwire(top, 1, px, py, rail, 0.3)
             stack(top, px, rail, 1, 2)
 
-    # ring wires: met4 down from a node, met3 across, met4 to the next stage's gate;
-    # along a row the jog lies between band lines, between rows it lies in the channel
+    # ring wires: met4 from a node, across, met4 to the next stage's gate; along a row the p and n
+    # wires cross on met5 on either side of the node, 4 um apart, and between rows on met3 in the channel
     links = [
-        ((1, "p"), (2, "a"), BAND[0]), ((1, "n"), (2, "b"), BAND[1]),
-        ((2, "p"), (3, "a"), CHANNEL[0]), ((2, "n"), (3, "b"), CHANNEL[1]),
-        ((3, "p"), (4, "a"), LOWER_Y - BAND[0]), ((3, "n"), (4, "b"), LOWER_Y - BAND[1]),
-        ((4, "p"), (1, "b"), CHANNEL[0]), ((4, "n"), (1, "a"), CHANNEL[1]),
+        ((1, "p"), (2, "a"), BAND[0], 5), ((1, "n"), (2, "b"), BAND[1], 5),
+        ((2, "p"), (3, "a"), CHANNEL[0], 3), ((2, "n"), (3, "b"), CHANNEL[1], 3),
+        ((3, "p"), (4, "a"), LOWER_Y - BAND[0], 5), ((3, "n"), (4, "b"), LOWER_Y - BAND[1], 5),
+        ((4, "p"), (1, "b"), CHANNEL[0], 3), ((4, "n"), (1, "a"), CHANNEL[1], 3),
     ]
-    for (k, node), (j, gate), y in links:
+    for (k, node), (j, gate), y, level in links:
         (x1, y1), (x2, y2) = pins[k][node], pins[j][gate]
         vwire(top, 4, x1, y1, y, 0.3)
-        stack(top, x1, y, 3, 4)
-        hwire(top, 3, x1, x2, y, 0.3)
-        stack(top, x2, y, 3, 4)
         vwire(top, 4, x2, y, y2, 0.3)
+        if level == 3:
+            stack(top, x1, y, 3, 4)
+            stack(top, x2, y, 3, 4)
+            hwire(top, 3, x1, x2, y, 0.3)
+        else:
+            for x in (x1, x2):
+                top.rect(MET4, x - 0.59, y - 0.59, x + 0.59, y + 0.59)
+                top.rect(VIA4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+            hwire(top, 5, min(x1, x2) - 0.8, max(x1, x2) + 0.8, y, 1.6)
     top.label(MET4, "outn", *pins[4]["n"])
     top.label(MET4, "outp", *pins[4]["p"])
 
     # band lines across each row, joined right of the ring
     th_x = [64.0 + 0.8 * i for i in range(7)]
     for y0, sign in ((0.0, 1), (LOWER_Y, -1)):
-        for y in BANK_Y:
-            hwire(top, 3, -19.0, th_x[-1] + 0.3, y0 + sign * y, 0.34)
+        for x, y in zip(th_x, BANK_Y):
+            hwire(top, 3, -19.0, x + 0.3, y0 + sign * y, 0.34)
 
     # decoder
     n, p = "nfet_01v8", "pfet_01v8"
@@ -481,8 +490,12 @@ def main(path):
     lower = [(n, small_n, dict(d=d, g=g, s=s), 0.0) for d, g, s in DECODER_N]
     upper = [(p, small_p, dict(d=d, g=g, s=s), 0.0) for d, g, s in DECODER_P]
     nets = ["vss", "vdd", "b0", "b1", "b2"] + ["th%d" % i for i in range(7)] + DECODER_INNER
-    decoder_x, decoder_y = 70.0, -20.0
+    decoder_x, decoder_y = 70.0, -32.3
     tracks, width = block(top.at(decoder_x, decoder_y), lower, upper, nets)
+
+    # the decoder's band tracks run left between the two rows' band lines
+    rows = [y0 + sign * y for y0, sign in ((0.0, 1), (LOWER_Y, -1)) for y in BANK_Y]
+    assert all(abs(decoder_y + tracks["th%d" % i] - y) > 0.7 for i in range(7) for y in rows)
     for i, x in enumerate(th_x):
         y = decoder_y + tracks["th%d" % i]
         hwire(top, 3, x, decoder_x, y, 0.34)
