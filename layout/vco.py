@@ -504,7 +504,6 @@ def main(path):
         for y in ends:
             stack(top, x, y, 2, 3)
     right = decoder_x + width
-    width_decoder = width
     for net in ("b0", "b1", "b2"):
         top.label(MET3, net, right - 0.2, decoder_y + tracks[net])
     y = decoder_y + tracks["vdd"]
@@ -537,7 +536,6 @@ def main(path):
     vi_x, vi_y = -100.0, -14.0
     tracks, width = block(top.at(vi_x, vi_y), lower, upper, nets)
     right = vi_x + width
-    print("v-to-i from %.2f to %.2f, decoder from %.2f to %.2f" % (vi_x, right, decoder_x, decoder_x + width_decoder))
     for net in ("vctrl", "ivco"):
         top.label(MET3, net, vi_x + 0.2, vi_y + tracks[net])
     for net, x, low, high in (("vdd", 0.8, LOWER_Y - STAGE_TOP, STAGE_TOP), ("vss", 1.8, VSS_RAIL, None),
