@@ -22,8 +22,6 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
-VIA4 = (71, 44)
-MET5 = (72, 20)
 CAPM = (89, 44)
 RPM = (86, 20)
 NSDM = (93, 44)
@@ -199,7 +197,7 @@ def mim(canvas, w, l):
 
 # wiring
 
-METALS = [None, MET1, MET2, MET3, MET4, MET5]
+METALS = [None, MET1, MET2, MET3, MET4]
 VIAS = [None, VIA1, VIA2, VIA3]
 VIA_SIZE = [None, 0.15, 0.2, 0.2]
 PAD = [None, 0.32, 0.38, 0.38, 0.38]
@@ -401,10 +399,10 @@ def serpentine(canvas, length, count):
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, ring wires in the channel between
 
 STAGE_PITCH = 40.0
-LOWER_Y = -43.8
+LOWER_Y = -38.55
 VBN_RAIL = -14.6
 VSS_RAIL = -15.3
-BAND = (-3.0, 8.3)
+BAND = (2.5, 5.675)
 CHANNEL = (-16.0, -17.2)
 
 
@@ -454,27 +452,22 @@ def main(path):
             vwire(top, 1, px, py, rail, 0.3)
             stack(top, px, rail, 1, 2)
 
-    # ring wires: met4 from a node, across, met4 to the next stage's gate; along a row the p and n
-    # wires cross on met5 on either side of the node, 4 um apart, and between rows on met3 in the channel
+    # ring wires: met4 from a node, met3 across, met4 to the next stage's gate; along a row the p wire
+    # crosses between gate and node and the n wire beyond the node, where the two are equally long,
+    # and between rows the jogs lie in the channel
     links = [
-        ((1, "p"), (2, "a"), BAND[0], 5), ((1, "n"), (2, "b"), BAND[1], 5),
-        ((2, "p"), (3, "a"), CHANNEL[0], 3), ((2, "n"), (3, "b"), CHANNEL[1], 3),
-        ((3, "p"), (4, "a"), LOWER_Y - BAND[0], 5), ((3, "n"), (4, "b"), LOWER_Y - BAND[1], 5),
-        ((4, "p"), (1, "b"), CHANNEL[0], 3), ((4, "n"), (1, "a"), CHANNEL[1], 3),
+        ((1, "p"), (2, "a"), BAND[0]), ((1, "n"), (2, "b"), BAND[1]),
+        ((2, "p"), (3, "a"), CHANNEL[0]), ((2, "n"), (3, "b"), CHANNEL[1]),
+        ((3, "p"), (4, "a"), LOWER_Y - BAND[0]), ((3, "n"), (4, "b"), LOWER_Y - BAND[1]),
+        ((4, "p"), (1, "b"), CHANNEL[0]), ((4, "n"), (1, "a"), CHANNEL[1]),
     ]
-    for (k, node), (j, gate), y, level in links:
+    for (k, node), (j, gate), y in links:
         (x1, y1), (x2, y2) = pins[k][node], pins[j][gate]
         vwire(top, 4, x1, y1, y, 0.3)
+        stack(top, x1, y, 3, 4)
+        hwire(top, 3, x1, x2, y, 0.3)
+        stack(top, x2, y, 3, 4)
         vwire(top, 4, x2, y, y2, 0.3)
-        if level == 3:
-            stack(top, x1, y, 3, 4)
-            stack(top, x2, y, 3, 4)
-            hwire(top, 3, x1, x2, y, 0.3)
-        else:
-            for x in (x1, x2):
-                top.rect(MET4, x - 0.59, y - 0.59, x + 0.59, y + 0.59)
-                top.rect(VIA4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-            hwire(top, 5, min(x1, x2) - 0.8, max(x1, x2) + 0.8, y, 1.6)
     top.label(MET4, "outn", *pins[4]["n"])
     top.label(MET4, "outp", *pins[4]["p"])
 
@@ -490,12 +483,14 @@ def main(path):
     lower = [(n, small_n, dict(d=d, g=g, s=s), 0.0) for d, g, s in DECODER_N]
     upper = [(p, small_p, dict(d=d, g=g, s=s), 0.0) for d, g, s in DECODER_P]
     nets = ["vss", "vdd", "b0", "b1", "b2"] + ["th%d" % i for i in range(7)] + DECODER_INNER
-    decoder_x, decoder_y = 70.0, -32.3
+    decoder_x, decoder_y = 70.0, -28.0
     tracks, width = block(top.at(decoder_x, decoder_y), lower, upper, nets)
 
-    # the decoder's band tracks run left between the two rows' band lines
-    rows = [y0 + sign * y for y0, sign in ((0.0, 1), (LOWER_Y, -1)) for y in BANK_Y]
-    assert all(abs(decoder_y + tracks["th%d" % i] - y) > 0.7 for i in range(7) for y in rows)
+    # a decoder band track runs left under the ends of the row lines of higher groups
+    for i in range(7):
+        for j in range(i + 1, 7):
+            for y in (BANK_Y[j], LOWER_Y - BANK_Y[j]):
+                assert abs(decoder_y + tracks["th%d" % i] - y) > 0.7, (i, j)
     for i, x in enumerate(th_x):
         y = decoder_y + tracks["th%d" % i]
         hwire(top, 3, x, decoder_x, y, 0.34)
