@@ -498,7 +498,7 @@ def main(path):
         vwire(top, 2, x, min(ends), max(ends), 0.2)
         for y in ends:
             stack(top, x, y, 2, 3)
-    right = decoder_x + width
+    right = decoder_right = decoder_x + width
     for net in ("b0", "b1", "b2"):
         top.label(MET3, net, right - 0.2, decoder_y + tracks[net])
     y = decoder_y + tracks["vdd"]
@@ -542,23 +542,24 @@ def main(path):
     hwire(top, 2, right + 2.8, 52.0, VBN_RAIL, 0.3)
     hwire(top, 2, right + 1.8, 63.0, VSS_RAIL, 0.3)
     for y in (STAGE_TOP, LOWER_Y - STAGE_TOP):
-        hwire(top, 2, right + 0.8, decoder_x + width + 0.8, y, 0.5)
+        hwire(top, 2, right + 0.8, decoder_right + 0.8, y, 0.5)
     top.label(MET2, "vdd", 0.0, STAGE_TOP)
     top.label(MET2, "vss", 0.0, VSS_RAIL)
 
-    # filter capacitors left of the v-to-i, bottom plates on the vss track
-    cap_x = vi_x - 36.0
-    cap_y = vi_y + tracks["vss"] - 15.0
-    for y in (cap_y, cap_y + 32.0):
-        mim(top.at(cap_x, y), 30, 30)
-        hwire(top, 4, cap_x + 29.0, cap_x + 30.7, y + 15.0, 0.4)
-    top.rect(MET3, cap_x + 30.0, cap_y, cap_x + 31.66, cap_y + 62.0)
-    vwire(top, 4, cap_x + 30.5, cap_y + 14.8, cap_y + 47.2, 0.4)
-    hwire(top, 3, cap_x + 31.0, vi_x, vi_y + tracks["vss"], 0.34)
+    # filter capacitors under the v-to-i, bottom plates joined along their lower edge
+    cap_y = vi_y - 34.0
+    for k in range(2):
+        mim(top.at(vi_x + 33.5 * k, cap_y), 30, 30)
+    top.rect(MET3, vi_x - 3.2, cap_y - 1.2, vi_x + 65.36, cap_y - 0.2)
+    hwire(top, 4, vi_x + 29.0, vi_x + 34.5, cap_y + 15.0, 0.4)
+    y = vi_y + tracks["vss"]
+    hwire(top, 3, vi_x - 3.2, vi_x, y, 0.34)
+    vwire(top, 3, vi_x - 3.0, cap_y - 1.2, y + 0.17, 0.4)
     y = vi_y + tracks["ivf"]
     hwire(top, 3, vi_x - 1.5, vi_x, y, 0.34)
     stack(top, vi_x - 1.5, y, 3, 4)
-    hwire(top, 4, cap_x + 30.5, vi_x - 1.5, y, 0.4)
+    vwire(top, 4, vi_x - 1.5, cap_y + 14.8, y, 0.4)
+    hwire(top, 4, vi_x - 1.7, vi_x + 1.0, cap_y + 15.0, 0.4)
 
     library.write_gds(path)
 
