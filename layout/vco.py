@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Layout of the ring oscillator cell vco on SKY130, written as GDS by gdstk."""
-
 import math
 import os
 import sys
@@ -80,9 +78,8 @@ def contacts(canvas, layer, x, y1, y2, size, pitch, margin):
 
 
 def mos(canvas, kind, w, l, nf, tie=False):
-    """Fingered transistor in local units: diffusion from (0, 0), gates upright,
-    gate bar and source bus below, drain bus above, gate pad on met1 left of the bar.
-    Returns local pin positions, which the caller maps through the canvas."""
+    """Fingers in local units: diffusion from (0, 0), gates upright, gate bar and source bus below,
+    drain bus above, gate pad on met1 left of the bar; tie takes every column to the upper bus."""
     pitch = l + SD
     length = nf * l + (nf + 1) * SD
     gates = [SD + i * pitch for i in range(nf)]
@@ -132,13 +129,7 @@ def mos(canvas, kind, w, l, nf, tie=False):
         canvas.rect(MET1, columns[0] - 0.115, -1.06, columns[-1] + 0.115, -0.7)
         last = columns[-1 if nf % 2 else -2]
         canvas.rect(MET1, columns[1] - 0.115, w + 0.2, last + 0.115, w + 0.56)
-    return {
-        "length": length,
-        "columns": columns,
-        "gate": (-0.535, -0.375),
-        "source": -0.88,
-        "drain": w + 0.38,
-    }
+    return {"length": length, "columns": columns}
 
 
 def tap(canvas, kind, x1, y1, x2, y2):
@@ -175,12 +166,10 @@ def resistor(canvas, l):
         canvas.rect(LI, -0.175, low - 0.08, 0.175, high + 0.08)
         contacts(canvas, MCON, 0, low, high, 0.17, 0.36, 0.0)
         canvas.rect(MET1, -0.125, low - 0.05, 0.125, high + 0.05)
-    return {"bottom": -HEAD / 2, "top": l + HEAD / 2}
 
 
 def mim(canvas, w, l):
-    """cap_mim_m3_1, plate from (0, 0); the bottom plate reaches 1.7 um right for its own contacts."""
-    canvas.rect(MET3, -0.2, -0.2, w + 1.86, l + 0.2)
+    canvas.rect(MET3, -0.2, -0.2, w + 0.2, l + 0.2)
     canvas.rect(CAPM, 0, 0, w, l)
     canvas.rect(MET4, 0.195, 0.195, w - 0.195, l - 0.195)
     n_x = int(math.floor((w - 0.6 - 0.2) / 0.4)) + 1
@@ -192,7 +181,6 @@ def mim(canvas, w, l):
             x = x0 + 0.4 * i
             y = y0 + 0.4 * j
             canvas.rect(VIA3, x, y, x + 0.2, y + 0.2)
-    return {"bottom_x": w + 1.2}
 
 
 # wiring
@@ -257,7 +245,6 @@ INNER_SPINE = -11.0
 
 
 def half_stage(canvas):
-    """One side of a stage, mirrored for the other; returns the local pins of its node and input."""
     # pair device and its diode load, their drain buses are the node
     pair = mos(canvas.at(-PAIR_X, 0), "nfet_01v8_lvt", 4, 0.3, 14)
     mos(canvas.at(-LOAD_X, LOAD_Y, flip_y=True), "pfet_01v8_lvt", 4, 0.35, 7)
@@ -396,7 +383,7 @@ def serpentine(canvas, length, count):
     return {"a": (0.6, -HEAD / 2), "b": (end + 0.6, -HEAD / 2)}
 
 
-# floorplan: stages 1 2 on the upper row, 4 3 mirrored below, ring wires in the channel between
+# floorplan: stages 1 2 on the upper row, 4 3 mirrored below, supply rails in the channel between
 
 STAGE_PITCH = 40.0
 LOWER_Y = -38.55
@@ -550,7 +537,7 @@ def main(path):
     cap_y = vi_y - 34.0
     for k in range(2):
         mim(top.at(vi_x + 33.5 * k, cap_y), 30, 30)
-    top.rect(MET3, vi_x - 3.2, cap_y - 1.2, vi_x + 65.36, cap_y - 0.2)
+    top.rect(MET3, vi_x - 3.2, cap_y - 1.2, vi_x + 63.7, cap_y - 0.2)
     hwire(top, 4, vi_x + 29.0, vi_x + 34.5, cap_y + 15.0, 0.4)
     y = vi_y + tracks["vss"]
     hwire(top, 3, vi_x - 3.2, vi_x, y, 0.34)
