@@ -1,11 +1,13 @@
 PYTHON ?= python3
+# the kit's klayout module renders the layout
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install osdi model-cosim cosim lint sizing settle loop loop-full model logic test pytest signoff plots pending corners crossings clean
+.PHONY: all install osdi model-cosim cosim lint sizing gds settle loop loop-full model logic test pytest signoff plots pending corners crossings clean
 
-all: install osdi model-cosim cosim lint sizing
+all: install osdi model-cosim cosim lint sizing gds
 	$(SIGNOFF) sim signoff/julock.toml model settle --corner tt -j 2
 
 OPENVAF ?= openvaf
@@ -48,11 +50,9 @@ lint:
 	yosys -q -l build/synth/julock_ctrl.log -p "read_slang rtl/julock_ctrl.sv; synth -top julock_ctrl; check -assert"
 
 # the drawn ring, built from its script and never committed
-.PHONY: gds
-
 gds: build/gds/vco.gds
 
-build/gds/vco.gds: layout/vco.py
+build/gds/vco.gds: layout/vco.py build/.installed
 	$(PYTHON) layout/vco.py $@
 
 install: build/.installed
@@ -66,38 +66,38 @@ sizing: install
 
 RELTOL ?= 1e-3
 
-settle: install osdi
+settle: install osdi gds
 	$(SIGNOFF) sim signoff/julock.toml settle --corner tt --out build/signoff/settle
 
-loop: install osdi
+loop: install osdi gds
 	$(SIGNOFF) sim signoff/julock.toml loop --corner tt
 
-loop-full: install
+loop-full: install gds
 	$(SIGNOFF) sim -D reltol=$(RELTOL) signoff/julock.toml loop_full --corner tt --out build/signoff/loop_full_$(RELTOL)
 
 logic: install osdi cosim
 	$(SIGNOFF) sim signoff/julock.toml reset logic
 
-model: install osdi model-cosim
+model: install osdi model-cosim gds
 	$(SIGNOFF) sim signoff/julock.toml model --corner tt
 
-corners: install
+corners: install gds
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
 # block benches at the crossed corners, outside sign-off
 CROSSED := ring buf spur pfd div pump
 
-crossings: install
+crossings: install gds
 	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ss --at temp=-40 --samples 0 -j 2 --out build/crossings/ss_cold
 	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ff --at temp=125 --at vdd=1.71 --samples 0 -j 2 --out build/crossings/ff_hot
 	$(SIGNOFF) sim crossings/julock_rc.toml $(CROSSED) --corner ss,ff -j 2 --out build/crossings/rc
 
-test: osdi model-cosim cosim lint pytest signoff pending
+test: osdi model-cosim cosim lint gds pytest signoff pending
 
 pytest: install osdi
 	$(PYTHON) -m pytest -q tests
 
-signoff: install osdi model-cosim cosim
+signoff: install osdi model-cosim cosim gds
 	@set -e; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not pass"; exit 1; }; \
@@ -107,10 +107,11 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-plots: install
+plots: install gds
 	$(PYTHON) doc/plot_tuning.py build/signoff/julock.sim.ring/spec/ring/tt/tuning.csv --output doc/tuning_tt.png
 	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-3/spec/loop_full/tt doc/lock_tt.png "whole transistor loop at tt, reltol 1e-3, schematic"
 	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-4/spec/loop_full/tt doc/lock_tt_tight.png "whole transistor loop at tt, reltol 1e-4, schematic"
+	$(PYTHON_EXE) doc/plot_layout.py build/gds/vco.gds --output doc/layout_vco.png
 	$(PYTHON) doc/plot_noise.py build/signoff/julock.sim.noise/spec/noise/tt/phase_noise.csv --output doc/phase_noise_tt.png
 
 clean:

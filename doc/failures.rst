@@ -51,6 +51,30 @@ Sweep points read up to 0.3% off
 Trim codes out of range with a 0.265 uA unit
    With the unit current first cut to 0.265 uA the codes of every lock point from 600 to 800 MHz ran from 6 to 15 at tt and from 8 to 16 at ff, because each band's gain falls toward the top of the control range. A unit of 0.30 uA (trim constant 4.275) keeps them within the code range at tt, ss and ff.
 
+Ring layout
+-----------
+
+Ring wires in one shared channel
+   The first routing ran all eight ring wires on parallel met3 tracks 0.7 um apart in one channel, which gave 40 to 46 fF a node and 2 to 3 fF between complementary nodes. Each ring wire now runs directly between neighbouring stages: met4 down from the node, a met3 jog between the band lines or in the channel, and met4 to the next stage's gate.
+
+Met1 along every finger
+   Met1 over the whole length of each finger put drain and source metal side by side and added about 10 fF a node. Met1 is drawn only at the bus end of a finger, with li along it.
+
+Long bank spines
+   Long met2 spines to the bank and a wide join cost about 9 fF a node. The bank devices now share buses in pairs along the node line, with two short spines.
+
+Resistor model of the drawn 0.35 um res_high_po
+   Magic extracts a 0.35 um wide res_high_po as ``res_high_po_0p35``, whose model gives 10 to 14% more resistance than the generic model at that width (13.32 against 12.13 kOhm at 11.5 um, tt). The schematic now names the 0p35 device at the same sizes, so the converter's gain and floor current fell by about 10%.
+
+Band tracks shorted in the decoder
+   The decoder's band tracks overlapped the row band lines where they are joined, which shorted band nets. LVS caught it. The decoder was moved, and the script asserts the clearance.
+
+MIM plates shorted
+   A via stack on the MIM's top plate reached its met3 bottom plate. LVS caught it. The top plates are joined on met4 only.
+
+Extracted ring 4.4 times slower to simulate
+   Magic extracts every finger as its own transistor, so the first drawing gave 529 devices against 125 in the schematic, where a device's fingers are one ngspice instance. A 12 ns run of the ring bench's circuit at ss took 26 s of CPU against 6 s for the schematic, and 7.4 s with the extracted parallel fingers merged. FINGERS_FIX
+
 Output buffer
 -------------
 
