@@ -19,22 +19,22 @@ xmpo vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=10 ad=5.8 as=6.96
 xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ tail reference, 3/10 of a tail, so that its flicker reaches the tails less amplified
 
 * ring, four stages, crossed from outp outn back to stage 1
-xmt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ l 0.5 for lower flicker, w/l of the former 0.3 um tail keeps its headroom
+xmt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ l 0.5 for lower flicker, w/l of the former 0.3 um tail keeps its headroom
 xma1 n1 outn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ low vt and 2x min l, gain 2.6 over the load
 xmb1 p1 outp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmla1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ low vt diode lifts the common mode to about 1 v
 xmlb1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
-xmt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ matches mt1
+xmt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
 xma2 n2 p1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmb2 p2 n1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmla2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
 xmlb2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
-xmt3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ matches mt1
+xmt3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
 xma3 n3 p2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmb3 p3 n2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmla3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
 xmlb3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1
-xmt4 tail4 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ matches mt1
+xmt4 tail4 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
 xma4 outn p3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmb4 outp n3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
 xmla4 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches mla1

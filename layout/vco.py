@@ -38,20 +38,27 @@ def snap(value):
 
 
 class Canvas:
-    """Rectangles in one cell, through a shift and an optional mirror on each axis."""
+    """Rectangles in one cell, through a shift, an optional mirror on each axis and an optional turn
+    that lays the local x axis along y."""
 
-    def __init__(self, cell, x=0.0, y=0.0, sign_x=1, sign_y=1):
+    def __init__(self, cell, x=0.0, y=0.0, matrix=(1, 0, 0, 1)):
         self.cell = cell
         self.origin = (x, y)
-        self.sign = (sign_x, sign_y)
+        self.matrix = matrix
 
-    def at(self, x, y, flip_x=False, flip_y=False):
+    def at(self, x, y, flip_x=False, flip_y=False, turn=False):
         ox, oy = self.point(x, y, rounded=False)
-        return Canvas(self.cell, ox, oy, self.sign[0] * (-1 if flip_x else 1), self.sign[1] * (-1 if flip_y else 1))
+        sx = -1 if flip_x else 1
+        sy = -1 if flip_y else 1
+        local = (0, sy, sx, 0) if turn else (sx, 0, 0, sy)
+        a, b, c, d = self.matrix
+        p, q, r, s = local
+        return Canvas(self.cell, ox, oy, (a * p + b * r, a * q + b * s, c * p + d * r, c * q + d * s))
 
     def point(self, x, y, rounded=True):
-        px = self.origin[0] + self.sign[0] * x
-        py = self.origin[1] + self.sign[1] * y
+        a, b, c, d = self.matrix
+        px = self.origin[0] + a * x + b * y
+        py = self.origin[1] + c * x + d * y
         return (snap(px), snap(py)) if rounded else (px, py)
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -77,9 +84,10 @@ def contacts(canvas, layer, x, y1, y2, size, pitch, margin):
         canvas.rect(layer, x - size / 2, y1 + yc - size / 2, x + size / 2, y1 + yc + size / 2)
 
 
-def mos(canvas, kind, w, l, nf, tie=False):
+def mos(canvas, kind, w, l, nf, tie=False, strap=False):
     """Fingers in local units: diffusion from (0, 0), gates upright, gate bar and source bus below,
-    drain bus above, gate pad on met1 left of the bar; tie takes every column to the upper bus."""
+    drain bus above, gate pad on met1 left of the bar; tie takes every column to the upper bus, and
+    strap runs met1 along the whole of every column for long fingers."""
     pitch = l + SD
     length = nf * l + (nf + 1) * SD
     gates = [SD + i * pitch for i in range(nf)]
@@ -116,7 +124,7 @@ def mos(canvas, kind, w, l, nf, tie=False):
         canvas.rect(LI, x - 0.085, li_low, x + 0.085, li_high)
         # met1 only at the bus end keeps drain and source strips apart
         down = i % 2 == 0 and not tie
-        ends = mcon_y[:2] if down else mcon_y[-2:]
+        ends = mcon_y if strap else mcon_y[:2] if down else mcon_y[-2:]
         for y in ends:
             canvas.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         if down:
@@ -222,15 +230,17 @@ def pins(device, w):
 PAIR_X = 8.95
 LOAD_X = 7.06
 LOAD_Y = 8.76
-TAIL_X = 10.02
-TAIL_UPPER = -6.26
-TAIL_LOWER = -8.02
+TAIL_X = 12.5
+TAIL_Y = -13.3
+TAIL_WIDTH = 25
+TAIL_FINGERS = 10
+PAIR_TAP = -3.0
 NODE_Y = 4.38
 NODE_X = 2.2
 DIODE_X = 7.7
 INPUT_X = 3.495
-VBN_X = 10.59
-VSS_X = 11.4
+VBN_X = 12.875
+VSS_X = -13.72
 STAGE_BOTTOM = -14.0
 STAGE_TOP = 16.0
 BANK_WIDTHS = [5.17, 4.62, 4.18, 3.93, 3.55, 3.41, 3.2]
@@ -283,25 +293,28 @@ def stage(canvas):
     half_stage(canvas)
     half_stage(canvas.at(0, 0, flip_x=True))
 
-    # tail, two rows with their sources together
-    for row in (canvas.at(-TAIL_X, TAIL_UPPER), canvas.at(-TAIL_X, TAIL_LOWER, flip_y=True)):
-        mos(row, "nfet_01v8", 5, 0.5, 25)
-    vwire(canvas, 1, -VBN_X, STAGE_BOTTOM, TAIL_UPPER - 0.23, 0.3)
+    # tail, fingers along x under the pairs, sources to the bus and tap on the left
+    tail = mos(canvas.at(-TAIL_X, TAIL_Y, turn=True), "nfet_01v8", TAIL_WIDTH, 0.5, TAIL_FINGERS, strap=True)
+    top = TAIL_Y + tail["length"]
+    vwire(canvas, 1, -VBN_X, STAGE_BOTTOM, TAIL_Y - 0.42, 0.3)
     vwire(canvas, 1, 0, 10.41, STAGE_TOP, 0.4)
     stack(canvas, 0, STAGE_TOP, 1, 2)
+    tap(canvas, "ptap", -TAIL_X - 1.8, TAIL_Y, -TAIL_X - 1.39, top)
+    canvas.rect(MET1, -TAIL_X - 1.74, TAIL_Y, -TAIL_X - 0.7, top)
+    vwire(canvas, 1, VSS_X, STAGE_BOTTOM, TAIL_Y + 0.5, 0.3)
 
-    # tail node: upper row drains, pair sources and the lower row's drains
+    # substrate tap between the pairs and the tail, on the tail's last source strip
+    tap(canvas, "ptap", -10.0, PAIR_TAP - 0.205, 10.0, PAIR_TAP + 0.205)
+    for x in (-9.0, 9.0):
+        vwire(canvas, 1, x, TAIL_Y + tail["columns"][-1], PAIR_TAP, 0.3)
+
+    # tail node: every drain strip up to the pair sources
+    drains = [TAIL_Y + y for y in tail["columns"][1::2]]
     for x in (-6.0, 0.0, 6.0):
         stack(canvas, x, -0.88, 1, 2)
-        stack(canvas, x, TAIL_LOWER - 5.38, 1, 2)
-        vwire(canvas, 2, x, TAIL_LOWER - 5.38, -0.88, 0.3)
-
-    # tail sources to the substrate tap on the right, a second tap on the left
-    tap(canvas, "ptap", -11.6, -13.0, -11.19, -5.0)
-    canvas.rect(MET1, TAIL_X - 0.2, -7.32, 10.8, -6.96)
-    tap(canvas, "ptap", 10.45, -13.0, 10.86, -1.5)
-    canvas.rect(MET1, 10.51, -13.0, VSS_X + 0.15, -12.7)
-    vwire(canvas, 1, VSS_X, STAGE_BOTTOM, -12.7, 0.3)
+        vwire(canvas, 2, x, drains[0], -0.88, 0.3)
+        for y in drains:
+            stack(canvas, x, y, 1, 2)
 
 
 # rows of small devices on either side of their own horizontal tracks
@@ -351,7 +364,7 @@ def block(canvas, lower, upper, nets):
             for pin, net in connect.items():
                 px, py = ends[pin]
                 stack(place, px, py, 1, 2)
-                ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.sign[1]
+                ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.matrix[3]
                 vwire(place, 2, px, py, ty, 0.2)
                 stack(place, px, ty, 2, 3)
         right = max(right, x)
@@ -526,7 +539,7 @@ def main(path):
         hwire(top, 3, right, right + x, y, 0.34)
         stack(top, right + x, y, 2, 3)
         vwire(top, 2, right + x, low, high if high is not None else y, 0.5 if net == "vdd" else 0.3)
-    hwire(top, 2, right + 2.8, 52.0, VBN_RAIL, 0.3)
+    hwire(top, 2, right + 2.8, STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
     hwire(top, 2, right + 1.8, 63.0, VSS_RAIL, 0.3)
     for y in (STAGE_TOP, LOWER_Y - STAGE_TOP):
         hwire(top, 2, right + 0.8, decoder_right + 0.8, y, 0.5)
