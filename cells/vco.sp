@@ -3,20 +3,20 @@
 * v-to-i
 xmdi ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ terminates the 20 uA from bias, l 8 for low flicker
 * the floor filter settles in about 1 us after the bias cell turns on
-xmflo vi ivf vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.5 times mdi, 30 uA floor keeps the ring running
+xmflo vi ivf vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 times mdi, 30 uA floor keeps the ring running
 xrflt ivco ivf vss sky130_fd_pr__res_high_po_0p35 l=288 $ 320 kohm with 3.6 pf, a 140 khz corner that keeps the bias cell's flicker off the floor
 xcflt1 ivf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter capacitor
 xcflt2 ivf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter capacitor
-xmvi vi vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ wide low vt, conducts from the bottom of the control range
+xmvi vi vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ wide low vt, conducts from the bottom of the control range
 xrs vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ three in parallel, 4.4 kohm sets the control gain
 xrs2 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
 xrs3 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
 xrf vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ three in parallel, 10.5 kohm floor current, scales as 1/r like the control gain
 xrf2 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
 xrf3 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xmpi vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ about 200 uA at mid-range, l 0.75 keeps the vi pole above 100 mhz
-xmpo vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ copies mpi 1:1
-xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ tail reference, 3/10 of a tail, so that its flicker reaches the tails less amplified
+xmpi vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 200 uA at mid-range, l 0.75 keeps the vi pole above 100 mhz
+xmpo vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copies mpi 1:1
+xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ tail reference, 3/10 of a tail, so that its flicker reaches the tails less amplified
 
 * ring, four stages, crossed from outp outn back to stage 1
 xmt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ l 0.5 for lower flicker, w/l of the former 0.3 um tail keeps its headroom

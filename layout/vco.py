@@ -352,12 +352,16 @@ def block(canvas, lower, upper, nets):
                 w, l, nf = size
                 base = last + 1.2 + w / nf + 0.56 if flip else 0.0
                 place = canvas.at(x, base, flip_y=flip)
-                device = mos(place, kind, w / nf, l, nf)
+                device = mos(place, kind, w / nf, l, nf, strap=w / nf >= 10)
                 ends = pins(device, w / nf)
                 x += device["length"] + 2.0
                 body = "vdd" if kind.startswith("pfet") else "vss"
                 tap(place, "ntap" if body == "vdd" else "ptap", 0, -2.2, device["length"] + 0.8, -1.79)
                 ends["t"] = (device["length"] + 0.6, -1.995)
+                if w / nf > 12:
+                    # a second tap above the drain bus keeps long fingers within reach of a tap
+                    tap(place, "ntap" if body == "vdd" else "ptap", 0, w / nf + 0.9, device["length"] + 0.8, w / nf + 1.31)
+                    stack(place, device["length"] + 0.6, w / nf + 1.105, 1, 2)
                 connect = dict(connect, t=body)
                 if body == "vdd":
                     place.rect(NWELL, -1.3, -2.6, device["length"] + 1.2, w / nf + 0.6)
@@ -516,19 +520,19 @@ def main(path):
     res = "res"
     lower = [
         (n, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),
-        (n, (12, 8, 3), dict(d="vi", g="ivf", s="vss"), 0.0),
-        ("nfet_01v8_lvt", (60, 1, 12), dict(d="vi", g="vctrl", s="vs"), 0.0),
-        (n, (75, 0.5, 15), dict(d="vbn", g="vbn", s="vss"), 0.0),
+        (n, (12, 8, 1), dict(d="vi", g="ivf", s="vss"), 0.0),
+        ("nfet_01v8_lvt", (60, 1, 4), dict(d="vi", g="vctrl", s="vs"), 0.0),
+        (n, (75, 0.5, 5), dict(d="vbn", g="vbn", s="vss"), 0.0),
     ]
     upper = [
-        ("pfet_01v8_lvt", (40, 0.75, 10), dict(d="vi", g="vi", s="vdd"), 0.0),
-        ("pfet_01v8_lvt", (40, 0.75, 10), dict(d="vbn", g="vi", s="vdd"), 0.0),
+        ("pfet_01v8_lvt", (40, 0.75, 4), dict(d="vi", g="vi", s="vdd"), 0.0),
+        ("pfet_01v8_lvt", (40, 0.75, 4), dict(d="vbn", g="vi", s="vdd"), 0.0),
     ]
     upper += [(res, (11.5, 1), dict(a="vs", b="vss"), 2.0 if i == 0 else 0.0) for i in range(3)]
     upper += [(res, (28, 1), dict(a="vi", b="vss"), 0.0) for i in range(3)]
     upper += [(res, (24, 12), dict(a="ivco", b="ivf"), 0.0)]
     nets = ["vss", "vdd", "vbn", "vi", "vs", "ivco", "ivf", "vctrl"]
-    vi_x, vi_y = -100.0, -14.0
+    vi_x, vi_y = -100.0, -19.5
     tracks, width = block(top.at(vi_x, vi_y), lower, upper, nets)
     right = vi_x + width
     for net in ("vctrl", "ivco"):
