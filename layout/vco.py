@@ -87,7 +87,7 @@ def contacts(canvas, layer, x, y1, y2, size, pitch, margin):
 def mos(canvas, kind, w, l, nf, tie=False, strap=False):
     """Fingers in local units: diffusion from (0, 0), gates upright, gate bar and source bus below,
     drain bus above, gate pad on met1 left of the bar; tie takes every column to the upper bus, and
-    strap runs met1 along the whole of every column for long fingers."""
+    strap runs met1 from each column's bus along the whole column (True) or along the given length."""
     pitch = l + SD
     length = nf * l + (nf + 1) * SD
     gates = [SD + i * pitch for i in range(nf)]
@@ -124,7 +124,12 @@ def mos(canvas, kind, w, l, nf, tie=False, strap=False):
         canvas.rect(LI, x - 0.085, li_low, x + 0.085, li_high)
         # met1 only at the bus end keeps drain and source strips apart
         down = i % 2 == 0 and not tie
-        ends = mcon_y if strap else mcon_y[:2] if down else mcon_y[-2:]
+        if strap is True:
+            ends = mcon_y
+        elif strap:
+            ends = [y for y in mcon_y if (y <= strap if down else y >= w - strap)]
+        else:
+            ends = mcon_y[:2] if down else mcon_y[-2:]
         for y in ends:
             canvas.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         if down:
@@ -137,7 +142,7 @@ def mos(canvas, kind, w, l, nf, tie=False, strap=False):
         canvas.rect(MET1, columns[0] - 0.115, -1.06, columns[-1] + 0.115, -0.7)
         last = columns[-1 if nf % 2 else -2]
         canvas.rect(MET1, columns[1] - 0.115, w + 0.2, last + 0.115, w + 0.56)
-    return {"length": length, "columns": columns}
+    return {"length": length, "columns": columns, "contacts": mcon_y}
 
 
 def tap(canvas, kind, x1, y1, x2, y2):
@@ -229,7 +234,11 @@ def pins(device, w):
 
 PAIR_X = 8.95
 LOAD_X = 7.06
-LOAD_Y = 8.76
+LOAD_Y = 18.76
+LOAD_WIDTH = 14
+LOAD_FINGERS = 2
+# drain and supply straps overlap over a third of the finger, to keep the node's coupling low
+LOAD_STRAP = 9.4
 TAIL_X = 12.5
 TAIL_Y = -13.3
 TAIL_WIDTH = 25
@@ -242,7 +251,7 @@ INPUT_X = 3.495
 VBN_X = 12.875
 VSS_X = -13.72
 STAGE_BOTTOM = -14.0
-STAGE_TOP = 16.0
+STAGE_TOP = 21.0
 BANK_WIDTHS = [5.17, 4.62, 4.18, 3.93, 3.55, 3.41, 3.2]
 # (x, y, flipped) of each group's device; pairs share their source and drain bus, and the two
 # pairs whose bus lies on the node line need no spine
@@ -257,14 +266,23 @@ INNER_SPINE = -11.0
 def half_stage(canvas):
     # pair device and its diode load, their drain buses are the node
     pair = mos(canvas.at(-PAIR_X, 0), "nfet_01v8_lvt", 4, 0.3, 14)
-    mos(canvas.at(-LOAD_X, LOAD_Y, flip_y=True), "pfet_01v8_lvt", 4, 0.35, 7)
-    canvas.rect(MET1, -LOAD_X - 0.72, 4.2, -LOAD_X - 0.42, LOAD_Y + 0.52)
     canvas.rect(MET1, -PAIR_X + pair["columns"][1] - 0.115, 4.2, -LOAD_X - 0.42, 4.56)
 
-    # load supply bus to the well tap
-    canvas.rect(MET1, -LOAD_X + 0.03, 9.46, 0, 10.41)
-    tap(canvas, "ntap", -LOAD_X, 10.06, 0, 10.47)
-    canvas.rect(NWELL, -8.0, 4.4, 0, 10.8)
+    # load, its gate taken to the drain strip at the far end of the fingers
+    load_canvas = canvas.at(-LOAD_X, LOAD_Y, flip_y=True)
+    load = mos(load_canvas, "pfet_01v8_lvt", LOAD_WIDTH, 0.35, LOAD_FINGERS, strap=LOAD_STRAP)
+    x = load["columns"][1]
+    y = load["contacts"][0]
+    for low in (-0.46, y - 0.085):
+        load_canvas.rect(MCON, x - 0.085, low, x + 0.085, low + 0.17)
+    load_canvas.rect(MET1, x - 0.115, -0.52, x + 0.115, y + 0.145)
+
+    # load supply bus to the well taps
+    canvas.rect(MET1, -LOAD_X + 0.03, LOAD_Y + 0.7, 0, LOAD_Y + 1.65)
+    tap(canvas, "ntap", -LOAD_X, LOAD_Y + 1.3, 0, LOAD_Y + 1.71)
+    tap(canvas, "ntap", -4.9, 5.0, -4.49, LOAD_Y + 1.0)
+    canvas.rect(NSDM, -5.025, LOAD_Y + 1.0, -4.365, LOAD_Y + 1.3)
+    canvas.rect(NWELL, -8.0, 4.4, 0, LOAD_Y + 2.04)
 
     # pair sources joined across the centre, input pad
     canvas.rect(MET1, -0.6, -1.06, 0, -0.7)
@@ -297,7 +315,7 @@ def stage(canvas):
     tail = mos(canvas.at(-TAIL_X, TAIL_Y, turn=True), "nfet_01v8", TAIL_WIDTH, 0.5, TAIL_FINGERS, strap=True)
     top = TAIL_Y + tail["length"]
     vwire(canvas, 1, -VBN_X, STAGE_BOTTOM, TAIL_Y - 0.42, 0.3)
-    vwire(canvas, 1, 0, 10.41, STAGE_TOP, 0.4)
+    vwire(canvas, 1, 0, LOAD_Y + 1.65, STAGE_TOP, 0.4)
     stack(canvas, 0, STAGE_TOP, 1, 2)
     tap(canvas, "ptap", -TAIL_X - 1.8, TAIL_Y, -TAIL_X - 1.39, top)
     canvas.rect(MET1, -TAIL_X - 1.74, TAIL_Y, -TAIL_X - 0.7, top)
