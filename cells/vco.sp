@@ -20,23 +20,23 @@ xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=13.05 as=13.05 p
 
 * ring, four stages, crossed from outp outn back to stage 1
 xmt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ l 0.5 for lower flicker, w/l of the former 0.3 um tail keeps its headroom
-xma1 n1 outn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ low vt and 2x min l, gain 2.6 over the load
-xmb1 p1 outp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
+xma1 n1 outn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ low vt and 2x min l, gain 2.6 over the load
+xmb1 p1 outp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ low vt diode lifts the common mode to about 1 v
 xmlb1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
-xma2 n2 p1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
-xmb2 p2 n1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
+xma2 n2 p1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
+xmb2 p2 n1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmlb2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmt3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
-xma3 n3 p2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
-xmb3 p3 n2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
+xma3 n3 p2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
+xmb3 p3 n2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmlb3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmt4 tail4 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
-xma4 outn p3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
-xmb4 outp n3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches ma1
+xma4 outn p3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
+xmb4 outp n3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla4 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmlb4 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 

@@ -232,25 +232,28 @@ def pins(device, w):
 
 # ring stage, drawn about its centre line; ma, mla and bank n on the left
 
-PAIR_X = 8.95
+PAIR_X = 5.015
+PAIR_Y = -10.0
+PAIR_WIDTH = 14
+PAIR_FINGERS = 4
 LOAD_X = 7.06
 LOAD_Y = 18.76
 LOAD_WIDTH = 14
 LOAD_FINGERS = 2
-# drain and supply straps overlap over a third of the finger, to keep the node's coupling low
-LOAD_STRAP = 9.4
+# pair and load straps cover the half of each column next to its bus, so that drain and source
+# straps never run side by side along a ring node
+STRAP = 7.0
 TAIL_X = 12.5
-TAIL_Y = -13.3
+TAIL_Y = -20.0
 TAIL_WIDTH = 25
 TAIL_FINGERS = 10
-PAIR_TAP = -3.0
+PAIR_TAP_X = 6.415
 NODE_Y = 4.38
 NODE_X = 2.2
-DIODE_X = 7.7
-INPUT_X = 3.495
+INPUT_X = 4.28
 VBN_X = 12.875
 VSS_X = -13.72
-STAGE_BOTTOM = -14.0
+STAGE_BOTTOM = -20.8
 STAGE_TOP = 21.0
 BANK_WIDTHS = [5.17, 4.62, 4.18, 3.93, 3.55, 3.41, 3.2]
 # (x, y, flipped) of each group's device; pairs share their source and drain bus, and the two
@@ -264,13 +267,19 @@ INNER_SPINE = -11.0
 
 
 def half_stage(canvas):
-    # pair device and its diode load, their drain buses are the node
-    pair = mos(canvas.at(-PAIR_X, 0), "nfet_01v8_lvt", 4, 0.3, 14)
-    canvas.rect(MET1, -PAIR_X + pair["columns"][1] - 0.115, 4.2, -LOAD_X - 0.42, 4.56)
+    # pair, its drain bus on the node line and its input pad on a drain column
+    pair = mos(canvas.at(-PAIR_X, PAIR_Y), "nfet_01v8_lvt", PAIR_WIDTH, 0.3, PAIR_FINGERS, strap=STRAP)
+    stack(canvas, -NODE_X, NODE_Y, 1, 4, wide=True)
+    canvas.rect(MCON, -INPUT_X - 0.085, PAIR_Y - 0.46, -INPUT_X + 0.085, PAIR_Y - 0.29)
+    stack(canvas, -INPUT_X, PAIR_Y - 0.375, 1, 4, wide=True)
+
+    # pair sources joined across the centre, substrate tap beside the pair
+    canvas.rect(MET1, -PAIR_X + pair["length"] - 0.2, PAIR_Y - 1.06, 0, PAIR_Y - 0.7)
+    tap(canvas, "ptap", -PAIR_TAP_X - 0.205, PAIR_Y, -PAIR_TAP_X + 0.205, 3.6)
 
     # load, its gate taken to the drain strip at the far end of the fingers
     load_canvas = canvas.at(-LOAD_X, LOAD_Y, flip_y=True)
-    load = mos(load_canvas, "pfet_01v8_lvt", LOAD_WIDTH, 0.35, LOAD_FINGERS, strap=LOAD_STRAP)
+    load = mos(load_canvas, "pfet_01v8_lvt", LOAD_WIDTH, 0.35, LOAD_FINGERS, strap=STRAP)
     x = load["columns"][1]
     y = load["contacts"][0]
     for low in (-0.46, y - 0.085):
@@ -284,17 +293,11 @@ def half_stage(canvas):
     canvas.rect(NSDM, -5.025, LOAD_Y + 1.0, -4.365, LOAD_Y + 1.3)
     canvas.rect(NWELL, -8.0, 4.4, 0, LOAD_Y + 2.04)
 
-    # pair sources joined across the centre, input pad
-    canvas.rect(MET1, -0.6, -1.06, 0, -0.7)
-    canvas.rect(MCON, -INPUT_X - 0.085, -0.46, -INPUT_X + 0.085, -0.29)
-    stack(canvas, -INPUT_X, -0.375, 1, 4, wide=True)
-    stack(canvas, -NODE_X, NODE_Y, 1, 4, wide=True)
-
     # bank: gates to their th lines on met3, sources and drains to the node line
     for (x, y, flipped), w in zip(BANK, BANK_WIDTHS):
         mos(canvas.at(x, y, flip_y=flipped), "nfet_01v8_lvt", w, 2, 1, tie=True)
         stack(canvas, x - 0.57, y + (0.375 if flipped else -0.375), 1, 3)
-    canvas.rect(MET1, BANK[0][0] + 0.03, 4.2, -PAIR_X + 0.7, 4.56)
+    canvas.rect(MET1, BANK[0][0] + 0.03, 4.2, -NODE_X, 4.56)
     for spine, (x, y, flipped), w in ((OUTER_SPINE, BANK[3], BANK_WIDTHS[3]), (INNER_SPINE, BANK[4], BANK_WIDTHS[4])):
         bus = y + w + 0.38
         canvas.rect(MET1, x + 0.03, bus - 0.18, spine + 0.16, bus + 0.18)
@@ -321,16 +324,15 @@ def stage(canvas):
     canvas.rect(MET1, -TAIL_X - 1.74, TAIL_Y, -TAIL_X - 0.7, top)
     vwire(canvas, 1, VSS_X, STAGE_BOTTOM, TAIL_Y + 0.5, 0.3)
 
-    # substrate tap between the pairs and the tail, on the tail's last source strip
-    tap(canvas, "ptap", -10.0, PAIR_TAP - 0.205, 10.0, PAIR_TAP + 0.205)
-    for x in (-9.0, 9.0):
-        vwire(canvas, 1, x, TAIL_Y + tail["columns"][-1], PAIR_TAP, 0.3)
+    # pair taps down to the tail's last source strip
+    for x in (-PAIR_TAP_X, PAIR_TAP_X):
+        vwire(canvas, 1, x, TAIL_Y + tail["columns"][-1], PAIR_Y + 0.2, 0.3)
 
     # tail node: every drain strip up to the pair sources
     drains = [TAIL_Y + y for y in tail["columns"][1::2]]
-    for x in (-6.0, 0.0, 6.0):
-        stack(canvas, x, -0.88, 1, 2)
-        vwire(canvas, 2, x, drains[0], -0.88, 0.3)
+    for x in (-1.7, 0.0, 1.7):
+        stack(canvas, x, PAIR_Y - 0.88, 1, 2)
+        vwire(canvas, 2, x, drains[0], PAIR_Y - 0.88, 0.3)
         for y in drains:
             stack(canvas, x, y, 1, 2)
 
@@ -421,11 +423,11 @@ def serpentine(canvas, length, count):
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, supply rails in the channel between
 
 STAGE_PITCH = 40.0
-LOWER_Y = -38.55
-VBN_RAIL = -14.6
-VSS_RAIL = -15.3
-BAND = (2.5, 5.675)
-CHANNEL = (-16.0, -17.2)
+LOWER_Y = -60.75
+VBN_RAIL = -21.4
+VSS_RAIL = -22.1
+BAND = (2.5, 6.46)
+CHANNEL = (-22.8, -24.0)
 
 
 DECODER_N = [
@@ -466,8 +468,8 @@ def main(path):
         pins[k] = {
             "n": canvas.point(-NODE_X, NODE_Y),
             "p": canvas.point(NODE_X, NODE_Y),
-            "a": canvas.point(-INPUT_X, -0.375),
-            "b": canvas.point(INPUT_X, -0.375),
+            "a": canvas.point(-INPUT_X, PAIR_Y - 0.375),
+            "b": canvas.point(INPUT_X, PAIR_Y - 0.375),
         }
         for x, rail in ((-VBN_X, VBN_RAIL), (VSS_X, VSS_RAIL), (-SIDE_TAP, VSS_RAIL), (SIDE_TAP, VSS_RAIL)):
             px, py = canvas.point(x, STAGE_BOTTOM)
@@ -550,7 +552,7 @@ def main(path):
     upper += [(res, (28, 1), dict(a="vi", b="vss"), 0.0) for i in range(3)]
     upper += [(res, (24, 12), dict(a="ivco", b="ivf"), 0.0)]
     nets = ["vss", "vdd", "vbn", "vi", "vs", "ivco", "ivf", "vctrl"]
-    vi_x, vi_y = -100.0, -19.5
+    vi_x, vi_y = -100.0, -38.0
     tracks, width = block(top.at(vi_x, vi_y), lower, upper, nets)
     right = vi_x + width
     for net in ("vctrl", "ivco"):
