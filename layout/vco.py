@@ -423,7 +423,7 @@ def serpentine(canvas, length, count):
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, supply rails in the channel between
 
 STAGE_PITCH = 40.0
-LOWER_Y = -60.75
+LOWER_Y = -58.55
 VBN_RAIL = -21.4
 VSS_RAIL = -22.1
 BAND = (2.5, 6.46)
@@ -476,13 +476,13 @@ def main(path):
             vwire(top, 1, px, py, rail, 0.3)
             stack(top, px, rail, 1, 2)
 
-    # ring wires: met4 from a node, met3 across, met4 to the next stage's gate; along a row the p wire
-    # crosses between gate and node and the n wire beyond the node, where the two are equally long,
-    # and between rows the jogs lie in the channel
+    # ring wires: met4 from a node, met3 across, met4 to the next stage's gate; along a row the wire
+    # with the shorter run across jogs beyond the node and the other crosses between node and gate,
+    # so that the two are equally long, and between rows the jogs lie in the channel
     links = [
         ((1, "p"), (2, "a"), BAND[0]), ((1, "n"), (2, "b"), BAND[1]),
         ((2, "p"), (3, "a"), CHANNEL[0]), ((2, "n"), (3, "b"), CHANNEL[1]),
-        ((3, "p"), (4, "a"), LOWER_Y - BAND[0]), ((3, "n"), (4, "b"), LOWER_Y - BAND[1]),
+        ((3, "p"), (4, "a"), LOWER_Y - BAND[1]), ((3, "n"), (4, "b"), LOWER_Y - BAND[0]),
         ((4, "p"), (1, "b"), CHANNEL[0]), ((4, "n"), (1, "a"), CHANNEL[1]),
     ]
     for (k, node), (j, gate), y in links:
