@@ -38,20 +38,27 @@ def snap(value):
 
 
 class Canvas:
-    """Rectangles in one cell, through a shift and an optional mirror on each axis."""
+    """Rectangles in one cell, through a shift, an optional mirror on each axis and an optional turn
+    that lays the local x axis along y."""
 
-    def __init__(self, cell, x=0.0, y=0.0, sign_x=1, sign_y=1):
+    def __init__(self, cell, x=0.0, y=0.0, matrix=(1, 0, 0, 1)):
         self.cell = cell
         self.origin = (x, y)
-        self.sign = (sign_x, sign_y)
+        self.matrix = matrix
 
-    def at(self, x, y, flip_x=False, flip_y=False):
+    def at(self, x, y, flip_x=False, flip_y=False, turn=False):
         ox, oy = self.point(x, y, rounded=False)
-        return Canvas(self.cell, ox, oy, self.sign[0] * (-1 if flip_x else 1), self.sign[1] * (-1 if flip_y else 1))
+        sx = -1 if flip_x else 1
+        sy = -1 if flip_y else 1
+        local = (0, sy, sx, 0) if turn else (sx, 0, 0, sy)
+        a, b, c, d = self.matrix
+        p, q, r, s = local
+        return Canvas(self.cell, ox, oy, (a * p + b * r, a * q + b * s, c * p + d * r, c * q + d * s))
 
     def point(self, x, y, rounded=True):
-        px = self.origin[0] + self.sign[0] * x
-        py = self.origin[1] + self.sign[1] * y
+        a, b, c, d = self.matrix
+        px = self.origin[0] + a * x + b * y
+        py = self.origin[1] + c * x + d * y
         return (snap(px), snap(py)) if rounded else (px, py)
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -77,9 +84,10 @@ def contacts(canvas, layer, x, y1, y2, size, pitch, margin):
         canvas.rect(layer, x - size / 2, y1 + yc - size / 2, x + size / 2, y1 + yc + size / 2)
 
 
-def mos(canvas, kind, w, l, nf, tie=False):
+def mos(canvas, kind, w, l, nf, tie=False, strap=False):
     """Fingers in local units: diffusion from (0, 0), gates upright, gate bar and source bus below,
-    drain bus above, gate pad on met1 left of the bar; tie takes every column to the upper bus."""
+    drain bus above, gate pad on met1 left of the bar; tie takes every column to the upper bus, and
+    strap runs met1 from each column's bus along the whole column (True) or along the given length."""
     pitch = l + SD
     length = nf * l + (nf + 1) * SD
     gates = [SD + i * pitch for i in range(nf)]
@@ -116,7 +124,12 @@ def mos(canvas, kind, w, l, nf, tie=False):
         canvas.rect(LI, x - 0.085, li_low, x + 0.085, li_high)
         # met1 only at the bus end keeps drain and source strips apart
         down = i % 2 == 0 and not tie
-        ends = mcon_y[:2] if down else mcon_y[-2:]
+        if strap is True:
+            ends = mcon_y
+        elif strap:
+            ends = [y for y in mcon_y if (y <= strap if down else y >= w - strap)]
+        else:
+            ends = mcon_y[:2] if down else mcon_y[-2:]
         for y in ends:
             canvas.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         if down:
@@ -129,7 +142,7 @@ def mos(canvas, kind, w, l, nf, tie=False):
         canvas.rect(MET1, columns[0] - 0.115, -1.06, columns[-1] + 0.115, -0.7)
         last = columns[-1 if nf % 2 else -2]
         canvas.rect(MET1, columns[1] - 0.115, w + 0.2, last + 0.115, w + 0.56)
-    return {"length": length, "columns": columns}
+    return {"length": length, "columns": columns, "contacts": mcon_y}
 
 
 def tap(canvas, kind, x1, y1, x2, y2):
@@ -219,20 +232,29 @@ def pins(device, w):
 
 # ring stage, drawn about its centre line; ma, mla and bank n on the left
 
-PAIR_X = 8.95
+PAIR_X = 5.015
+PAIR_Y = -10.0
+PAIR_WIDTH = 14
+PAIR_FINGERS = 4
 LOAD_X = 7.06
-LOAD_Y = 8.76
-TAIL_X = 10.02
-TAIL_UPPER = -6.26
-TAIL_LOWER = -8.02
+LOAD_Y = 18.76
+LOAD_WIDTH = 14
+LOAD_FINGERS = 2
+# pair and load straps cover the half of each column next to its bus, so that drain and source
+# straps never run side by side along a ring node
+STRAP = 7.0
+TAIL_X = 12.5
+TAIL_Y = -20.0
+TAIL_WIDTH = 25
+TAIL_FINGERS = 10
+PAIR_TAP_X = 6.415
 NODE_Y = 4.38
 NODE_X = 2.2
-DIODE_X = 7.7
-INPUT_X = 3.495
-VBN_X = 10.59
-VSS_X = 11.4
-STAGE_BOTTOM = -14.0
-STAGE_TOP = 16.0
+INPUT_X = 4.28
+VBN_X = 12.875
+VSS_X = -13.72
+STAGE_BOTTOM = -20.8
+STAGE_TOP = 21.0
 BANK_WIDTHS = [5.17, 4.62, 4.18, 3.93, 3.55, 3.41, 3.2]
 # (x, y, flipped) of each group's device; pairs share their source and drain bus, and the two
 # pairs whose bus lies on the node line need no spine
@@ -245,28 +267,37 @@ INNER_SPINE = -11.0
 
 
 def half_stage(canvas):
-    # pair device and its diode load, their drain buses are the node
-    pair = mos(canvas.at(-PAIR_X, 0), "nfet_01v8_lvt", 4, 0.3, 14)
-    mos(canvas.at(-LOAD_X, LOAD_Y, flip_y=True), "pfet_01v8_lvt", 4, 0.35, 7)
-    canvas.rect(MET1, -LOAD_X - 0.72, 4.2, -LOAD_X - 0.42, LOAD_Y + 0.52)
-    canvas.rect(MET1, -PAIR_X + pair["columns"][1] - 0.115, 4.2, -LOAD_X - 0.42, 4.56)
-
-    # load supply bus to the well tap
-    canvas.rect(MET1, -LOAD_X + 0.03, 9.46, 0, 10.41)
-    tap(canvas, "ntap", -LOAD_X, 10.06, 0, 10.47)
-    canvas.rect(NWELL, -8.0, 4.4, 0, 10.8)
-
-    # pair sources joined across the centre, input pad
-    canvas.rect(MET1, -0.6, -1.06, 0, -0.7)
-    canvas.rect(MCON, -INPUT_X - 0.085, -0.46, -INPUT_X + 0.085, -0.29)
-    stack(canvas, -INPUT_X, -0.375, 1, 4, wide=True)
+    # pair, its drain bus on the node line and its input pad on a drain column
+    pair = mos(canvas.at(-PAIR_X, PAIR_Y), "nfet_01v8_lvt", PAIR_WIDTH, 0.3, PAIR_FINGERS, strap=STRAP)
     stack(canvas, -NODE_X, NODE_Y, 1, 4, wide=True)
+    canvas.rect(MCON, -INPUT_X - 0.085, PAIR_Y - 0.46, -INPUT_X + 0.085, PAIR_Y - 0.29)
+    stack(canvas, -INPUT_X, PAIR_Y - 0.375, 1, 4, wide=True)
+
+    # pair sources joined across the centre, substrate tap beside the pair
+    canvas.rect(MET1, -PAIR_X + pair["length"] - 0.2, PAIR_Y - 1.06, 0, PAIR_Y - 0.7)
+    tap(canvas, "ptap", -PAIR_TAP_X - 0.205, PAIR_Y, -PAIR_TAP_X + 0.205, 3.6)
+
+    # load, its gate taken to the drain strip at the far end of the fingers
+    load_canvas = canvas.at(-LOAD_X, LOAD_Y, flip_y=True)
+    load = mos(load_canvas, "pfet_01v8_lvt", LOAD_WIDTH, 0.35, LOAD_FINGERS, strap=STRAP)
+    x = load["columns"][1]
+    y = load["contacts"][0]
+    for low in (-0.46, y - 0.085):
+        load_canvas.rect(MCON, x - 0.085, low, x + 0.085, low + 0.17)
+    load_canvas.rect(MET1, x - 0.115, -0.52, x + 0.115, y + 0.145)
+
+    # load supply bus to the well taps
+    canvas.rect(MET1, -LOAD_X + 0.03, LOAD_Y + 0.7, 0, LOAD_Y + 1.65)
+    tap(canvas, "ntap", -LOAD_X, LOAD_Y + 1.3, 0, LOAD_Y + 1.71)
+    tap(canvas, "ntap", -4.9, 5.0, -4.49, LOAD_Y + 1.0)
+    canvas.rect(NSDM, -5.025, LOAD_Y + 1.0, -4.365, LOAD_Y + 1.3)
+    canvas.rect(NWELL, -8.0, 4.4, 0, LOAD_Y + 2.04)
 
     # bank: gates to their th lines on met3, sources and drains to the node line
     for (x, y, flipped), w in zip(BANK, BANK_WIDTHS):
         mos(canvas.at(x, y, flip_y=flipped), "nfet_01v8_lvt", w, 2, 1, tie=True)
         stack(canvas, x - 0.57, y + (0.375 if flipped else -0.375), 1, 3)
-    canvas.rect(MET1, BANK[0][0] + 0.03, 4.2, -PAIR_X + 0.7, 4.56)
+    canvas.rect(MET1, BANK[0][0] + 0.03, 4.2, -NODE_X, 4.56)
     for spine, (x, y, flipped), w in ((OUTER_SPINE, BANK[3], BANK_WIDTHS[3]), (INNER_SPINE, BANK[4], BANK_WIDTHS[4])):
         bus = y + w + 0.38
         canvas.rect(MET1, x + 0.03, bus - 0.18, spine + 0.16, bus + 0.18)
@@ -283,25 +314,27 @@ def stage(canvas):
     half_stage(canvas)
     half_stage(canvas.at(0, 0, flip_x=True))
 
-    # tail, two rows with their sources together
-    for row in (canvas.at(-TAIL_X, TAIL_UPPER), canvas.at(-TAIL_X, TAIL_LOWER, flip_y=True)):
-        mos(row, "nfet_01v8", 5, 0.5, 25)
-    vwire(canvas, 1, -VBN_X, STAGE_BOTTOM, TAIL_UPPER - 0.23, 0.3)
-    vwire(canvas, 1, 0, 10.41, STAGE_TOP, 0.4)
+    # tail, fingers along x under the pairs, sources to the bus and tap on the left
+    tail = mos(canvas.at(-TAIL_X, TAIL_Y, turn=True), "nfet_01v8", TAIL_WIDTH, 0.5, TAIL_FINGERS, strap=True)
+    top = TAIL_Y + tail["length"]
+    vwire(canvas, 1, -VBN_X, STAGE_BOTTOM, TAIL_Y - 0.42, 0.3)
+    vwire(canvas, 1, 0, LOAD_Y + 1.65, STAGE_TOP, 0.4)
     stack(canvas, 0, STAGE_TOP, 1, 2)
+    tap(canvas, "ptap", -TAIL_X - 1.8, TAIL_Y, -TAIL_X - 1.39, top)
+    canvas.rect(MET1, -TAIL_X - 1.74, TAIL_Y, -TAIL_X - 0.7, top)
+    vwire(canvas, 1, VSS_X, STAGE_BOTTOM, TAIL_Y + 0.5, 0.3)
 
-    # tail node: upper row drains, pair sources and the lower row's drains
-    for x in (-6.0, 0.0, 6.0):
-        stack(canvas, x, -0.88, 1, 2)
-        stack(canvas, x, TAIL_LOWER - 5.38, 1, 2)
-        vwire(canvas, 2, x, TAIL_LOWER - 5.38, -0.88, 0.3)
+    # pair taps down to the tail's last source strip
+    for x in (-PAIR_TAP_X, PAIR_TAP_X):
+        vwire(canvas, 1, x, TAIL_Y + tail["columns"][-1], PAIR_Y + 0.2, 0.3)
 
-    # tail sources to the substrate tap on the right, a second tap on the left
-    tap(canvas, "ptap", -11.6, -13.0, -11.19, -5.0)
-    canvas.rect(MET1, TAIL_X - 0.2, -7.32, 10.8, -6.96)
-    tap(canvas, "ptap", 10.45, -13.0, 10.86, -1.5)
-    canvas.rect(MET1, 10.51, -13.0, VSS_X + 0.15, -12.7)
-    vwire(canvas, 1, VSS_X, STAGE_BOTTOM, -12.7, 0.3)
+    # tail node: every drain strip up to the pair sources
+    drains = [TAIL_Y + y for y in tail["columns"][1::2]]
+    for x in (-1.7, 0.0, 1.7):
+        stack(canvas, x, PAIR_Y - 0.88, 1, 2)
+        vwire(canvas, 2, x, drains[0], PAIR_Y - 0.88, 0.3)
+        for y in drains:
+            stack(canvas, x, y, 1, 2)
 
 
 # rows of small devices on either side of their own horizontal tracks
@@ -339,19 +372,23 @@ def block(canvas, lower, upper, nets):
                 w, l, nf = size
                 base = last + 1.2 + w / nf + 0.56 if flip else 0.0
                 place = canvas.at(x, base, flip_y=flip)
-                device = mos(place, kind, w / nf, l, nf)
+                device = mos(place, kind, w / nf, l, nf, strap=w / nf >= 10)
                 ends = pins(device, w / nf)
                 x += device["length"] + 2.0
                 body = "vdd" if kind.startswith("pfet") else "vss"
                 tap(place, "ntap" if body == "vdd" else "ptap", 0, -2.2, device["length"] + 0.8, -1.79)
                 ends["t"] = (device["length"] + 0.6, -1.995)
+                if w / nf > 12:
+                    # a second tap above the drain bus keeps long fingers within reach of a tap
+                    tap(place, "ntap" if body == "vdd" else "ptap", 0, w / nf + 0.9, device["length"] + 0.8, w / nf + 1.31)
+                    stack(place, device["length"] + 0.6, w / nf + 1.105, 1, 2)
                 connect = dict(connect, t=body)
                 if body == "vdd":
                     place.rect(NWELL, -1.3, -2.6, device["length"] + 1.2, w / nf + 0.6)
             for pin, net in connect.items():
                 px, py = ends[pin]
                 stack(place, px, py, 1, 2)
-                ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.sign[1]
+                ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.matrix[3]
                 vwire(place, 2, px, py, ty, 0.2)
                 stack(place, px, ty, 2, 3)
         right = max(right, x)
@@ -386,11 +423,11 @@ def serpentine(canvas, length, count):
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, supply rails in the channel between
 
 STAGE_PITCH = 40.0
-LOWER_Y = -38.55
-VBN_RAIL = -14.6
-VSS_RAIL = -15.3
-BAND = (2.5, 5.675)
-CHANNEL = (-16.0, -17.2)
+LOWER_Y = -58.55
+VBN_RAIL = -21.4
+VSS_RAIL = -22.1
+BAND = (2.5, 6.46)
+CHANNEL = (-22.8, -24.0)
 
 
 DECODER_N = [
@@ -431,21 +468,21 @@ def main(path):
         pins[k] = {
             "n": canvas.point(-NODE_X, NODE_Y),
             "p": canvas.point(NODE_X, NODE_Y),
-            "a": canvas.point(-INPUT_X, -0.375),
-            "b": canvas.point(INPUT_X, -0.375),
+            "a": canvas.point(-INPUT_X, PAIR_Y - 0.375),
+            "b": canvas.point(INPUT_X, PAIR_Y - 0.375),
         }
         for x, rail in ((-VBN_X, VBN_RAIL), (VSS_X, VSS_RAIL), (-SIDE_TAP, VSS_RAIL), (SIDE_TAP, VSS_RAIL)):
             px, py = canvas.point(x, STAGE_BOTTOM)
             vwire(top, 1, px, py, rail, 0.3)
             stack(top, px, rail, 1, 2)
 
-    # ring wires: met4 from a node, met3 across, met4 to the next stage's gate; along a row the p wire
-    # crosses between gate and node and the n wire beyond the node, where the two are equally long,
-    # and between rows the jogs lie in the channel
+    # ring wires: met4 from a node, met3 across, met4 to the next stage's gate; along a row the wire
+    # with the shorter run across jogs beyond the node and the other crosses between node and gate,
+    # so that the two are equally long, and between rows the jogs lie in the channel
     links = [
         ((1, "p"), (2, "a"), BAND[0]), ((1, "n"), (2, "b"), BAND[1]),
         ((2, "p"), (3, "a"), CHANNEL[0]), ((2, "n"), (3, "b"), CHANNEL[1]),
-        ((3, "p"), (4, "a"), LOWER_Y - BAND[0]), ((3, "n"), (4, "b"), LOWER_Y - BAND[1]),
+        ((3, "p"), (4, "a"), LOWER_Y - BAND[1]), ((3, "n"), (4, "b"), LOWER_Y - BAND[0]),
         ((4, "p"), (1, "b"), CHANNEL[0]), ((4, "n"), (1, "a"), CHANNEL[1]),
     ]
     for (k, node), (j, gate), y in links:
@@ -503,19 +540,19 @@ def main(path):
     res = "res"
     lower = [
         (n, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),
-        (n, (12, 8, 3), dict(d="vi", g="ivf", s="vss"), 0.0),
-        ("nfet_01v8_lvt", (60, 1, 12), dict(d="vi", g="vctrl", s="vs"), 0.0),
-        (n, (75, 0.5, 15), dict(d="vbn", g="vbn", s="vss"), 0.0),
+        (n, (12, 8, 1), dict(d="vi", g="ivf", s="vss"), 0.0),
+        ("nfet_01v8_lvt", (60, 1, 4), dict(d="vi", g="vctrl", s="vs"), 0.0),
+        (n, (75, 0.5, 5), dict(d="vbn", g="vbn", s="vss"), 0.0),
     ]
     upper = [
-        ("pfet_01v8_lvt", (40, 0.75, 10), dict(d="vi", g="vi", s="vdd"), 0.0),
-        ("pfet_01v8_lvt", (40, 0.75, 10), dict(d="vbn", g="vi", s="vdd"), 0.0),
+        ("pfet_01v8_lvt", (40, 0.75, 4), dict(d="vi", g="vi", s="vdd"), 0.0),
+        ("pfet_01v8_lvt", (40, 0.75, 4), dict(d="vbn", g="vi", s="vdd"), 0.0),
     ]
     upper += [(res, (11.5, 1), dict(a="vs", b="vss"), 2.0 if i == 0 else 0.0) for i in range(3)]
     upper += [(res, (28, 1), dict(a="vi", b="vss"), 0.0) for i in range(3)]
     upper += [(res, (24, 12), dict(a="ivco", b="ivf"), 0.0)]
     nets = ["vss", "vdd", "vbn", "vi", "vs", "ivco", "ivf", "vctrl"]
-    vi_x, vi_y = -100.0, -14.0
+    vi_x, vi_y = -100.0, -38.0
     tracks, width = block(top.at(vi_x, vi_y), lower, upper, nets)
     right = vi_x + width
     for net in ("vctrl", "ivco"):
@@ -526,7 +563,7 @@ def main(path):
         hwire(top, 3, right, right + x, y, 0.34)
         stack(top, right + x, y, 2, 3)
         vwire(top, 2, right + x, low, high if high is not None else y, 0.5 if net == "vdd" else 0.3)
-    hwire(top, 2, right + 2.8, 52.0, VBN_RAIL, 0.3)
+    hwire(top, 2, right + 2.8, STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
     hwire(top, 2, right + 1.8, 63.0, VSS_RAIL, 0.3)
     for y in (STAGE_TOP, LOWER_Y - STAGE_TOP):
         hwire(top, 2, right + 0.8, decoder_right + 0.8, y, 0.5)
