@@ -73,7 +73,13 @@ MIM plates shorted
    A via stack on the MIM's top plate reached its met3 bottom plate. LVS caught it. The top plates are joined on met4 only.
 
 Extracted ring 4.4 times slower to simulate
-   Magic extracts every finger as its own transistor, so the first drawing gave 529 devices against 125 in the schematic, where a device's fingers are one ngspice instance. A 12 ns run of the ring bench's circuit at ss took 26 s of CPU against 6 s for the schematic, and 7.4 s with the extracted parallel fingers merged. FINGERS_FIX
+   Magic extracts every finger as its own transistor, so the first drawing gave 529 devices against 125 in the schematic, where a device's fingers are one ngspice instance. A 12 ns run of the ring bench's circuit at ss took 26 s of CPU against 6 s for the schematic, and 7.4 s with the extracted parallel fingers merged. The tails were redrawn as ten fingers of 25 um, the pairs as four of 14 um, the loads as two of 14 um and the converter with four or five longer fingers, which leaves 217 devices and the ring nodes at or below their former 28 to 29 fF. The schematic's nf and junction areas follow the drawing.
+
+Latch-up spacing after the tails were turned
+   With the tails' side taps gone, the pairs and the converter's 15 um fingers lay more than 15 um from a substrate tap, and the 14 um load fingers from a well tap (Magic's LU.2 and LU.3). A substrate tap now stands beside each pair, the long converter fingers have a second tap above their drain bus, and a well-tap column stands beside each load.
+
+Straps along both drain and source
+   Met1 straps over the whole length of the 14 um load fingers put drain and source straps side by side and raised the ring nodes to 30.8 fF. The pair and load straps now cover the half of each finger next to its bus.
 
 Output buffer
 -------------
