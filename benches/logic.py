@@ -15,7 +15,7 @@ from tb import scripts
 
 DECK = ROOT / "benches" / "logic.sp"
 LIBRARY = ROOT / "build" / "cosim" / "julock_cosim.so"
-PARALLEL = 2
+PARALLEL = 4
 MINUTES = 20
 
 # the last script is the model bench's; run lengths are reference cycles

@@ -36,7 +36,26 @@ def overlap_pct(table):
     return min(shares)
 
 
+def top_only():
+    """Band 7 alone over the compliance range, then at vctrl = VDD: the drawn ring's one row."""
+    corner()
+    low, high = ring.compliance()
+    volts = np.linspace(low, high, POINTS_PER_BAND)
+    points = [(7, float(vctrl)) for vctrl in volts] + [(7, supply())]
+    found, _ = ring.sweep(points, name="ring_top")
+    figure("band_high_mhz", found[:-1].max() / 1e6)
+    figure("kvco7_mhz_per_v", (found[POINTS_PER_BAND // 2 + 1] - found[POINTS_PER_BAND // 2 - 1])
+           / (volts[POINTS_PER_BAND // 2 + 1] - volts[POINTS_PER_BAND // 2 - 1]) / 1e6)
+    figure("top_mhz", found[-1] / 1e6)
+    print(f"ngspice cpu time {child_cpu():.1f} s", file=sys.stderr)
+
+
 def main():
+    if sys.argv[1:] == ["top"]:
+        top_only()
+        return
+    if sys.argv[1:]:
+        raise ValueError(f"unknown ring bench mode {' '.join(sys.argv[1:])!r}: none or top")
     name = corner()
     volts, points = plan()
     found, waves = ring.sweep(points, name="ring")

@@ -81,6 +81,12 @@ Latch-up spacing after the tails were turned
 Straps along both drain and source
    Met1 straps over the whole length of the 14 um load fingers put drain and source straps side by side and raised the ring nodes to 30.8 fF. The pair and load straps now cover the half of each finger next to its bus.
 
+Extracted ring off frequency in the transistor run
+   On the extracted ring the loop bench's transistor run started 0.43% slow at tt (796.5 MHz), so its 12 cycles held a frequency error as well as the phase step, and static_phase_ps read 594 ps and agree_pct 26.7%. The ring bench tunes at a 10 ps step, while the transistor run uses device bypass and a 25 ps step, which slow the simulated ring by that much (800.0 against 796.5 MHz in a 40 ns run of the same circuit). The transistor run now starts at the control voltage where the ring makes 800 MHz under its own settings, one Newton step from the lock point with its Kvco.
+
+CI time with the extracted ring
+   The extracted ring simulates about twice as slowly as the schematic, which took the whole CI run past 110 minutes. The drawn ring's own configuration sweeps band 7 alone, the model bench measures the ring's lower and upper bands and its other blocks side by side, and the logic bench runs its four runs at once.
+
 Output buffer
 -------------
 

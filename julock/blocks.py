@@ -1,5 +1,6 @@
 import importlib.util
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,18 +24,31 @@ def _bench(name):
 
 
 def ring_curves():
-    """Frequency in Hz of every band at model.CURVE_POINTS control voltages over the compliance range."""
+    """Frequency in Hz of every band at model.CURVE_POINTS control voltages over the compliance range.
+
+    The lower and upper four bands run as two transients side by side, to halve the wait.
+    """
     low, high = ring.compliance()
     volts = np.linspace(low, high, model.CURVE_POINTS)
-    points = []
-    # snake through the bands so that each step moves the code or vctrl by one point
-    for band in ring.BANDS:
-        order = volts if band % 2 == 0 else volts[::-1]
-        points += [(band, float(vctrl)) for vctrl in order]
-    found, _ = ring.sweep(points, name="blocks_ring")
+
+    def sweep(bands, name):
+        # snake through the bands so that each step moves the code or vctrl by one point
+        points = []
+        for band in bands:
+            order = volts if band % 2 == 0 else volts[::-1]
+            points += [(band, float(vctrl)) for vctrl in order]
+        found, _ = ring.sweep(points, name=name)
+        return zip(points, found)
+
+    halves = ((ring.BANDS[:4], "blocks_ring_low"), (ring.BANDS[4:], "blocks_ring_high"))
+    with ThreadPoolExecutor(len(halves)) as pool:
+        results = [pool.submit(sweep, *half) for half in halves]
+        found = [item for result in results for item in result.result()]
     table = np.zeros((len(ring.BANDS), model.CURVE_POINTS))
-    for (band, vctrl), hertz in zip(points, found):
+    for (band, vctrl), hertz in found:
         table[band][int(np.argmin(np.abs(volts - vctrl)))] = hertz
+    if not np.all(table > 0):
+        raise SimulationError("the ring sweep left a band point unmeasured")
     return volts, table
 
 
@@ -136,11 +150,17 @@ def measure_blocks(target=TARGET):
     missing = {"bias", "vco", "obuf", "cp", "lpf", "dpfd", "refbuf", "div"} - {name.lower() for name in netlist_cells()}
     if missing:
         raise SimulationError(f"the netlist lacks {', '.join(sorted(missing))}")
-    volts, table = ring_curves()
-    band, vctrl, kvco = lock_point(volts, table, target)
-    r, c1, c2 = filter_values()
-    delay = divider.clock_to_fb(target, 16)
+    # the other blocks run beside the ring's sweeps
+    with ThreadPoolExecutor(2) as pool:
+        others = {name: pool.submit(function) for name, function in (
+            ("icp", pump_currents), ("filter", filter_values), ("cvco", ring_load), ("treset", reset_pulse),
+            ("delay", lambda: divider.clock_to_fb(target, 16)))}
+        volts, table = ring_curves()
+        band, vctrl, kvco = lock_point(volts, table, target)
+        found = {name: future.result() for name, future in others.items()}
+    r, c1, c2 = found["filter"]
     return model.Blocks(vdd=supply(), vlow=float(volts[0]), vhigh=float(volts[-1]),
                         curves=tuple(tuple(float(value) for value in row) for row in table),
-                        lock_band=band, lock_v=vctrl, lock_f=target, lock_k=kvco, icp=pump_currents(),
-                        r=r, c1=c1, c2=c2, cvco=ring_load(), treset=reset_pulse(), tdiv=delay, tpre=delay)
+                        lock_band=band, lock_v=vctrl, lock_f=target, lock_k=kvco, icp=found["icp"],
+                        r=r, c1=c1, c2=c2, cvco=found["cvco"], treset=found["treset"], tdiv=found["delay"],
+                        tpre=found["delay"])
