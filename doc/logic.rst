@@ -168,7 +168,7 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 768 CPU seconds, two at a time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The table's codes come from that run, made with the trim constant of a 0.265 µA pump unit (4.84). After the constant moved to 4.275 the same bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48`` again (799 CPU seconds), with code 2 on the typical bands and code 8 on band 3 of the fast ring.
+From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 768 CPU seconds, then two at a time (they now run all four at once). Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The table's codes come from that run, made with the trim constant of a 0.265 µA pump unit (4.84). After the constant moved to 4.275 the same bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48`` again (799 CPU seconds), with code 2 on the typical bands and code 8 on band 3 of the fast ring.
 
 ============================== ====== ==================================================================
 case                           result figures

@@ -132,7 +132,8 @@ folders, so the loop bench calls the same ones.
 parameter                        measurement
 ================================ ============================================================================
 band curves                      ``ring_curves``: every band at seven control voltages over the compliance
-                                 range in one ring sweep (``julock.ring.sweep``), bias, ring and both obuf
+                                 range in two ring sweeps side by side, bands 0 to 3 and 4 to 7
+                                 (``julock.ring.sweep``), bias, ring and both obuf
 lock band, lock_v, lock_k        ``lock_point``: the band nearest 800 MHz at VDD/2, the ring's own secant
                                  (``julock.ring.tune``) and its local Kvco (``julock.ring.kvco``)
 Icp at each code                 ``pump_currents``: the pump bench's static deck, up and down currents at
@@ -145,6 +146,9 @@ reset pulse                      ``reset_pulse``: UP and DN width of the transis
 tdiv, tpre                       ``julock.divider.clock_to_fb``: the divider's clock to fb delay at
                                  800 MHz, M = 16
 ================================ ============================================================================
+
+The model bench runs the measurements other than the ring's two at a time beside the ring's
+sweeps, so it holds up to four ngspice runs at once.
 
 Model bench
 -----------
