@@ -6,7 +6,7 @@ analysis and its devices are silent in transient, so the noise bench (``benches/
 combines two kinds of simulation: charge kicks in a transient of the free-running ring give its
 impulse sensitivity function (ISF), and ``.noise`` at fixed operating points gives the noise
 density of every device. The loop's linear model (``model/loop.py``) then shapes each source, and
-the sum is integrated from 10 kHz to 100 MHz. Every figure on this page comes from the schematic.
+the sum is integrated from 10 kHz to 100 MHz. The Results come from the extracted ring with the other blocks as schematics, and the other corners from the schematic before the drawing.
 
 Lock point
 ----------
@@ -112,31 +112,29 @@ The output phase noise of each source is integrated from 10 kHz to 100 MHz, and 
 Results
 -------
 
-The figures below come from one run of the noise bench on the schematic at the typical corner. They
-are estimates. The run used the folder, header, netlist and environment that ``signoff sim
-signoff/julock.toml noise --corner tt`` prepares, with the bench started as ``python3 -P
-benches/noise.py``, because under signoff the bench's import of ``model.loop`` finds
-``benches/model.py`` first and stops.
+The figures below come from the noise bench in the sign-off run of this release (``.ci/run``,
+``signoff run signoff/julock.toml``) at the typical corner, on the extracted ring with the other
+blocks as schematics. They are estimates.
 
-The lock point is band 5 at vctrl = 0.778 V, with Kvco = 317 MHz/V. The logic's trim code is 2, so
-Icp = 5.42 µA and the loop's -3 dB bandwidth is 1.01 MHz. The pump conducts for 1.17% of the time.
+The lock point is band 4 at vctrl = 1.035 V, with Kvco = 267 MHz/V. The logic's trim code is 5, so
+Icp = 6.32 µA and the loop's -3 dB bandwidth is 0.99 MHz. The pump conducts for 1.17% of the time.
 
 ================================= =========== ==============================================
 figure                            value       note
 ================================= =========== ==============================================
-``isf_rms_rad_per_fc``            0.00427     ISF of ``p1``, rms over the cycle
-``isf_dc_rad_per_fc``             -0.00081    ISF of ``p1``, mean over the cycle
-``isf_tail_rms_rad_per_fc``       0.00236     ISF of ``tail1``
-``isf_tail_dc_rad_per_fc``        -0.00106    ISF of ``tail1``
-``isf_linearity_pct``             3.8         10 fC against 5 fC kicks, rms of the ISF
-``isf_symmetry_pct``              2.4         ``n3`` against the shifted ``p1`` curve
-``ring_devices_pn_1mhz_dbc``      -95.5       ring devices alone, free-running
-``ring_corner_khz``               408         1/f³ corner of the ring devices
-``ring_pn_1mhz_dbc``              -87.6       whole oscillator cell with its bias, free-running
-``mirror_check_db``               0.42        tail mirror through the tails' ISF, against vctrl
+``isf_rms_rad_per_fc``            0.00344     ISF of ``p1``, rms over the cycle
+``isf_dc_rad_per_fc``             -0.00060    ISF of ``p1``, mean over the cycle
+``isf_tail_rms_rad_per_fc``       0.00192     ISF of ``tail1``
+``isf_tail_dc_rad_per_fc``        -0.00084    ISF of ``tail1``
+``isf_linearity_pct``             2.9         10 fC against 5 fC kicks, rms of the ISF
+``isf_symmetry_pct``              2.2         ``n3`` against the shifted ``p1`` curve
+``ring_devices_pn_1mhz_dbc``      -96.5       ring devices alone, free-running
+``ring_corner_khz``               416         1/f³ corner of the ring devices
+``ring_pn_1mhz_dbc``              -88.7       whole oscillator cell with its bias, free-running
+``mirror_check_db``               0.60        tail mirror through the tails' ISF, against vctrl
 ``refbuf_edge_fs``                1506        rms of one reference edge, upper estimate
-``divider_edge_fs``               608         rms of one ``fb`` edge with its buffer copy
-``obuf_edge_fs``                  390         rms of one ``clk_out`` edge, input pair alone
+``divider_edge_fs``               598         rms of one ``fb`` edge with its buffer copy
+``obuf_edge_fs``                  374         rms of one ``clk_out`` edge, input pair alone
 ================================= =========== ==============================================
 
 Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
@@ -144,35 +142,41 @@ Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
 ======================= =========== ========
 source                  jitter (ps) share
 ======================= =========== ========
-tail mirror (``xmbn``)  21.5        76.9%
-V-to-I and bias         7.4         9.2%
-ring devices            8.7         12.7%
-filter resistor         2.4         1.0%
-pump                    1.2         0.23%
+tail mirror (``xmbn``)  19.1        77.1%
+ring devices            7.9         13.0%
+V-to-I and bias         6.4         8.7%
+filter resistor         2.1         0.9%
+pump                    1.1         0.24%
 reference buffer        0.34        0.02%
-divider                 0.14        <0.01%
-output buffer           0.14        <0.01%
-total (``jitter_ps``)   24.5
+divider                 0.13        <0.01%
+output buffer           0.13        <0.01%
+total (``jitter_ps``)   21.8
 ======================= =========== ========
 
+The extracted ring's devices are found by their nets, since the extraction renumbers them and
+lists each finger apart (``ring_devices`` in ``benches/noise.py``). The ring devices' ISF is
+lower than on the schematic, whose 40 fF wire estimates were heavier than the drawn wiring, and
+the lock point moved from band 5 (317 MHz/V) to band 4 (267 MHz/V), which lowers the converter's
+share. On the schematic before the drawing the same bench estimated 24.5 ps, with 21.5 ps from
+the tail mirror and 8.7 ps from the ring devices (710 s of ngspice CPU time).
+
 The estimate misses the specification's 15 ps and the stretch of 12 ps. The ring devices alone
-come close to the plan (-95.5 dBc/Hz at 1 MHz against -96, 8.7 ps against 9.5), but their 1/f³
-corner lies at 408 kHz, not below 300 kHz. The loss comes from the converter that sets the tail
+meet the plan (-96.5 dBc/Hz at 1 MHz against -96, 7.9 ps against 9.5), but their 1/f³ corner
+lies at 416 kHz, not below 300 kHz. The loss comes from the converter that sets the tail
 currents. Its output node ``vbn`` drives all four tails at once, so the flicker noise of the tail
 mirror's reference (``xmbn``, 3/10 of a tail) moves every tail current together, scaled up 3.3
 times by the mirror ratio. Referred to vctrl the converter's noise is 0.17 µV/√Hz at 1 MHz (a separate ``.noise`` of the bias
 and vco cells at vctrl = 0.8 V in band 5), and
-through Kvco it sets the oscillator at -87.6 dBc/Hz at 1 MHz. The route through the
+through Kvco it sets the oscillator at -88.7 dBc/Hz at 1 MHz on the extracted ring. The route through the
 tails' ISF agrees within 0.5 dB. The next devices in that path are ``xmpo`` and ``xmpi``.
 
-With the ring devices, the resistor and the pump as they are, 15 ps leaves about 12 ps for the
-converter and the tail mirror together, against 22.7 ps now. Their noise power relative to the tail
-current must therefore fall by about 6 dB more. The stretch of 12 ps needs about 9 dB more, unless the ring
+With the ring devices, the resistor and the pump as they are, 15 ps leaves about 12.6 ps for the
+converter and the tail mirror together, against 20.2 ps now. Their noise power relative to the tail
+current must therefore fall by about 4 dB more. The stretch of 12 ps needs about 9 dB more, unless the ring
 devices' flicker comes down as well.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
-``phase_noise.csv``). The bench took 710 s of ngspice CPU time, in a run that shared the machine
-with other simulations.
+``phase_noise.csv``). The bench took 1243 s of ngspice CPU time in the sign-off run.
 
 Other corners
 -------------
@@ -200,5 +204,5 @@ Limits of the estimate
   whose amplitude follows the bias over the cycle.
 * The output buffers' converter stages after the input pair, the counters' clock path in the
   divider and the noise of the reference source are not included.
-* The figures are from the schematic with estimated wire loads. An extracted ring runs slower and
-  its ISF will differ.
+* The extraction holds wiring capacitance only, so the ring's wire resistance is not in the ISF
+  or the device noise.
