@@ -47,11 +47,6 @@ SETTLE_STEP = "100p"
 
 # klu and device bypass halve the time per step of this 500-device deck
 OPTIONS = "klu bypass=1"
-TRANSISTOR_STEP = 25e-12
-# device bypass at the transistor run's 25 ps step runs the simulated ring 0.4 to 0.6% slower
-# than the ring bench's 10 ps does, so the run starts where the ring makes 800 MHz under its
-# own settings, read over a 40 ns window
-START_WINDOW = 40e-9
 
 
 def bits(value, count):
@@ -218,8 +213,7 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.clk_div)", "v(xtop.vctrl)", "v(xtop.vc1)",
                "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
     before = child_cpu()
-    waves = simulate("loop_transistor", transistor_deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}",
-                     f"{TRANSISTOR_STEP:.6g}",
+    waves = simulate("loop_transistor", transistor_deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
                      options=OPTIONS, minutes=80)
     cpu = child_cpu() - before
     stop = waves["time"][-1]
@@ -323,17 +317,6 @@ def tune_ring(vdd):
     figure("kvco_mhz_per_v", kvco / 1e6)
     figure("trim_code", code)
     return band, vctrl, kvco, code
-
-
-def transistor_start(band, vctrl, kvco):
-    """Control voltage at which the ring runs at TARGET under the transistor run's settings,
-    one Newton step from the lock point with its Kvco."""
-    found = ring.sweep([(band, vctrl)], name="ring_transistor_start", window=START_WINDOW, options=OPTIONS,
-                       step=TRANSISTOR_STEP)[0][0]
-    start = vctrl + (TARGET - found) / kvco
-    figure("tran_settings_mhz", found / 1e6)
-    figure("tran_vctrl_v", start)
-    return start
 
 
 def write_records(folder, errors, waves, stop, node="v(xtop.vctrl)"):
@@ -446,8 +429,7 @@ def main():
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
         settling = pool.submit(settle_side, vdd, band, code, vctrl, kvco)
         try:
-            start = transistor_start(band, vctrl, kvco)
-            transistor = transistor_run(vdd, band, code, start, lambda: settling.result()[2])
+            transistor = transistor_run(vdd, band, code, vctrl, lambda: settling.result()[2])
         except Exception:
             # keep the settle run's figures when the transistor run fails
             if settling.done() and settling.exception() is None:

@@ -82,10 +82,13 @@ Straps along both drain and source
    Met1 straps over the whole length of the 14 um load fingers put drain and source straps side by side and raised the ring nodes to 30.8 fF. The pair and load straps now cover the half of each finger next to its bus.
 
 Extracted ring off frequency in the transistor run
-   On the extracted ring the loop bench's transistor run started 0.43% slow at tt (796.5 MHz), so its 12 cycles held a frequency error as well as the phase step, and static_phase_ps read 594 ps and agree_pct 26.7%. The ring bench tunes at a 10 ps step, while the transistor run uses device bypass and a 25 ps step, which slow the simulated ring by that much (800.0 against 796.5 MHz in a 40 ns run of the same circuit). The transistor run now starts at the control voltage where the ring makes 800 MHz under its own settings, one Newton step from the lock point with its Kvco.
+   On the extracted ring the loop bench's transistor run started 0.43% slow at tt (796.5 MHz), so its 12 cycles held a frequency error as well as the phase step, and static_phase_ps read 594 ps and agree_pct 26.7%. The ring bench tunes at a 10 ps step, while the transistor run uses device bypass and a 25 ps step, which slow the simulated ring by that much (800.0 against 796.5 MHz in a 40 ns run of the same circuit). A start one Newton step away, where the ring makes 800 MHz under the transistor run's own settings, brought the start to 800.01 MHz at tt and 800.04 MHz at ss, but the rows still missed (next entry), so that change was taken out again.
+
+Transistor loop slower than the model on the extracted ring
+   With the start at 800 MHz the extracted ring's transistor run still missed two rows: static_phase_ps read 246 ps at tt and 355 ps at ss, and agree_pct 21.2 and 23.3%. The transistor run corrects the 2 ns step more slowly than the model (at tt from 1562 ps to 320 ps in 12 cycles, the model to 9 ps), and its filter charge per comparison reads 30 to 60% of Icp times the net UP width, which the UP and DN pulses themselves do not show (net UP width equals the error plus 50 ps). Averaging the charge over 5 ns to remove the 2.3 mV of ring ripple that the extraction couples onto vctrl changed the figure by 5 ps, and device bypass leaves the ring's gain for a 5 mV step at 280 against 267 MHz/V, so neither explains it. At ff the transistor run passed 33 CPU minutes without finishing, against 548 s on the schematic. The cause is not found, and the loop benches keep the schematic with wire estimates (``cells/vco_wired.sp``) until it is.
 
 CI time with the extracted ring
-   The extracted ring simulates about twice as slowly as the schematic, which took the whole CI run past 110 minutes. The drawn ring's own configuration sweeps band 7 alone, the model bench measures the ring's lower and upper bands and its other blocks side by side, and the logic bench runs its four runs at once.
+   The extracted ring simulates about twice as slowly as the schematic, and a whole CI run with it in every bench passed 110 minutes. The drawn ring's own configuration sweeps band 7 alone, the model bench measures the ring's lower and upper bands and its other blocks side by side, and the logic bench runs its four runs at once.
 
 Output buffer
 -------------

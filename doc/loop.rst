@@ -41,7 +41,7 @@ After both runs the model's event view (``julock.model.response``) runs with the
 
 The model's oscillator must start at the transistor ring's frequency, because a frequency offset of 0.2% alone moves agree_pct by about 20%. The model's lock point is therefore the ring's own frequency and vctrl over the last 60 ns of the transistor run's hold, where the detectors are cleared and the ring carries the loop's own loads, with the local Kvco as slope.
 
-The transistor run itself must also start at 800 MHz, or its 12 cycles hold a frequency error on top of the phase step. It runs with device bypass and a 25 ps maximum step, which slow the simulated ring against the ring bench's 10 ps step: on the extracted ring at tt the same circuit ran at 796.5 MHz under the transistor run's settings and at 800.0 MHz under the ring bench's (40 ns runs at the lock point, band 4 at 1.0346 V). The bench therefore reads the ring at the lock point under the transistor run's settings in a 40 ns window (``tran_settings_mhz``) and starts the transistor run one Newton step away with the local Kvco (``tran_vctrl_v``). At tt that start reads 799.98 MHz under the same settings. The settle run and the model keep the ring bench's lock point.
+On the extracted ring the transistor run's device bypass and 25 ps step run the ring 0.43% slower than the ring bench's 10 ps step (796.5 against 800.0 MHz at tt in 40 ns runs of the same circuit), and the loop bench missed static_phase and model_agreement there even with its start moved to 800 MHz (``doc/failures.rst``), so the loop bench runs the schematic with wire estimates.
 
 Figures
 -------

@@ -6,7 +6,7 @@ analysis and its devices are silent in transient, so the noise bench (``benches/
 combines two kinds of simulation: charge kicks in a transient of the free-running ring give its
 impulse sensitivity function (ISF), and ``.noise`` at fixed operating points gives the noise
 density of every device. The loop's linear model (``model/loop.py``) then shapes each source, and
-the sum is integrated from 10 kHz to 100 MHz. The Results come from the extracted ring with the other blocks as schematics, and the other corners from the schematic before the drawing.
+the sum is integrated from 10 kHz to 100 MHz. The Results come from the extracted ring with the other blocks as schematics, the plot and the other corners from the schematic.
 
 Lock point
 ----------
@@ -112,9 +112,11 @@ The output phase noise of each source is integrated from 10 kHz to 100 MHz, and 
 Results
 -------
 
-The figures below come from the noise bench in the sign-off run of this release (``.ci/run``,
-``signoff run signoff/julock.toml``) at the typical corner, on the extracted ring with the other
-blocks as schematics. They are estimates.
+The figures below come from the noise bench at the typical corner on the extracted ring, with
+the other blocks as schematics, in a run of ``signoff run signoff/julock.toml`` on a clean clone
+with the drawn ring in every bench (stopped later at the loop bench). They are estimates. The
+sign-off run of this release judges the schematic with wire estimates, for which the same bench
+gives 24.5 ps.
 
 The lock point is band 4 at vctrl = 1.035 V, with Kvco = 267 MHz/V. The logic's trim code is 5, so
 Icp = 6.32 µA and the loop's -3 dB bandwidth is 0.99 MHz. The pump conducts for 1.17% of the time.
@@ -176,7 +178,8 @@ current must therefore fall by about 4 dB more. The stretch of 12 ps needs about
 devices' flicker comes down as well.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
-``phase_noise.csv``). The bench took 1243 s of ngspice CPU time in the sign-off run.
+``phase_noise.csv``) for the schematic with wire estimates. On the extracted ring the bench took
+1243 s of ngspice CPU time.
 
 Other corners
 -------------
