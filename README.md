@@ -49,7 +49,7 @@ Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 
 | logic_cases | ≥ 6 | 14 | | | logic, model with the RTL | met |
 | reset_known (unknowns) | 0 | 0 | | | reset, RTL in Icarus | met |
 | route_clean, slack_slow, slack_fast | | | | | flow | not built (pending) |
-| band_high_drawn (MHz), `julock_ring.toml` | ≥ 800 | 1207.5 | 902.3 | 1603.8 | ring, extracted | met |
+| band_high_drawn (MHz), `julock_ring.toml` | ≥ 800 | 1207.7 | 902.4 | 1604.1 | ring (band 7 only), extracted | met |
 
 The project adds rows of its own:
 
