@@ -83,12 +83,8 @@ def _pwl(values, window):
     return f"pwl({' '.join(points)})"
 
 
-def sweep(points, name="ring_sweep", window=None, options="", step=STEP):
-    """Frequency in Hz of each (band, vctrl) point, all in one transient, one window a point.
-
-    options and step default to the ring bench's own; a deck that runs the ring under other
-    simulator settings can read the ring's frequency under those.
-    """
+def sweep(points, name="ring_sweep", window=None):
+    """Frequency in Hz of each (band, vctrl) point, all in one transient, one window a point."""
     window = window or WINDOW
     points = [(int(band), float(vctrl)) for band, vctrl in points]
     if not points:
@@ -98,7 +94,7 @@ def sweep(points, name="ring_sweep", window=None, options="", step=STEP):
     control = _pwl([vctrl for _, vctrl in points], window)
     body = ring_body(bits, control)
     waves = simulate(name, body, ["v(ring_p)", "v(ring_n)", "i(vsupply)", "i(vring)"],
-                     LEAD + len(points) * window, step, options=options, cells=RING_CELLS)
+                     LEAD + len(points) * window, STEP, cells=RING_CELLS)
     time = waves["time"]
     difference = waves["v(ring_p)"] - waves["v(ring_n)"]
     result = []
