@@ -66,28 +66,28 @@ sizing: install
 
 RELTOL ?= 1e-3
 
-settle: install osdi gds
+settle: install osdi
 	$(SIGNOFF) sim signoff/julock.toml settle --corner tt --out build/signoff/settle
 
-loop: install osdi gds
+loop: install osdi
 	$(SIGNOFF) sim signoff/julock.toml loop --corner tt
 
-loop-full: install gds
+loop-full: install
 	$(SIGNOFF) sim -D reltol=$(RELTOL) signoff/julock.toml loop_full --corner tt --out build/signoff/loop_full_$(RELTOL)
 
 logic: install osdi cosim
 	$(SIGNOFF) sim signoff/julock.toml reset logic
 
-model: install osdi model-cosim gds
+model: install osdi model-cosim
 	$(SIGNOFF) sim signoff/julock.toml model --corner tt
 
-corners: install gds
+corners: install
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
 # block benches at the crossed corners, outside sign-off
 CROSSED := ring buf spur pfd div pump
 
-crossings: install gds
+crossings: install
 	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ss --at temp=-40 --samples 0 -j 2 --out build/crossings/ss_cold
 	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ff --at temp=125 --at vdd=1.71 --samples 0 -j 2 --out build/crossings/ff_hot
 	$(SIGNOFF) sim crossings/julock_rc.toml $(CROSSED) --corner ss,ff -j 2 --out build/crossings/rc
