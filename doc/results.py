@@ -129,13 +129,12 @@ def load_config(path, root=ROOT):
         data = _read_toml(source)
         if not included:
             name = data.get("name", path.stem)
-        specification = source.name.endswith(".limits.toml")
         for corner in data.get("corner", []):
             if "name" not in corner:
                 raise ResultsError(f"{source}: a [[corner]] has no name")
             corners.append(corner["name"])
         for spec in data.get("spec", []):
-            rows.append(_spec_row(spec, name, source, specification))
+            rows.append(_spec_row(spec, name, source, included))
         includes = data.get("include", [])
         for include in [includes] if isinstance(includes, str) else includes:
             pending.append((root / include, True))
