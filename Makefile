@@ -109,6 +109,7 @@ pending:
 
 plots: install gds
 	$(PYTHON) doc/plot_tuning.py build/signoff/julock/spec/ring/tt/tuning.csv --view "schematic with wire estimates" --output doc/tuning_tt.png
+	$(PYTHON) doc/plot_tuning.py $(foreach corner,tt ss ff,build/signoff/julock/spec/ring/$(corner)/tuning.csv) --view "schematic with wire estimates" --output doc/tuning_corners.png
 	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-3/spec/loop_full/tt doc/lock_tt.png "whole transistor loop at tt, reltol 1e-3, schematic"
 	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-4/spec/loop_full/tt doc/lock_tt_tight.png "whole transistor loop at tt, reltol 1e-4, schematic"
 	$(PYTHON_EXE) doc/plot_layout.py build/gds/vco.gds --output doc/layout_vco.png

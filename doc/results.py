@@ -407,6 +407,8 @@ def main(argv=None):
     parser.add_argument("--output", default=str(ROOT / "doc" / "results.rst"))
     arguments = parser.parse_args(argv)
 
+    if not arguments.run.strip() or not arguments.date.strip():
+        parser.error("--run and --date must name the run and its date")
     root = Path(arguments.root)
     configs = arguments.config or CONFIGS
     try:

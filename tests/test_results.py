@@ -173,3 +173,9 @@ def test_main_fails_on_garbled_values(tmp_path, capsys):
     assert code == 1
     assert not output.exists()
     assert "not a number" in capsys.readouterr().err
+
+
+def test_main_needs_the_run_named(tmp_path):
+    with pytest.raises(SystemExit):
+        results.main(["--config", CONFIG, "--values", "tests/cases/results_values.csv", "--root", str(ROOT),
+                      "--run", " ", "--date", "1 March", "--output", str(tmp_path / "results.rst")])
