@@ -118,11 +118,11 @@ def load_config(path, root=ROOT):
     name = None
     corners = []
     rows = []
-    pending = [(root / path if not path.is_absolute() else path, False)]
+    queue = [(root / path, False)]
     seen = set()
 
-    while pending:
-        source, included = pending.pop(0)
+    while queue:
+        source, included = queue.pop(0)
         if source in seen:
             raise ResultsError(f"{source} is included twice")
         seen.add(source)
@@ -137,7 +137,7 @@ def load_config(path, root=ROOT):
             rows.append(_spec_row(spec, name, source, included))
         includes = data.get("include", [])
         for include in [includes] if isinstance(includes, str) else includes:
-            pending.append((root / include, True))
+            queue.append((root / include, True))
 
     if not corners:
         raise ResultsError(f"{path}: no [[corner]] in the configuration or its includes")
@@ -313,7 +313,8 @@ def _bench_text(row, entries):
 def tabulate(config, entries, pending, columns):
     table = []
     for row in config.rows:
-        required = row.corners or (["tt"] if row.samples else config.corners)
+        # mismatch samples run at the typical corner, which the limits list first
+        required = row.corners or (config.corners[:1] if row.samples else config.corners)
         shown = row.corners or config.corners
         mine = [entry for entry in entries if entry.row == row.name]
         by_corner = {corner: [entry for entry in mine if entry.corner == corner] for corner in shown}
