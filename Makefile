@@ -87,7 +87,7 @@ corners: install
 # block benches at the crossed corners, outside sign-off
 CROSSED := ring buf spur pfd div pump
 
-crossings: install
+crossings: install gds
 	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ss --at temp=-40 --samples 0 -j 2 --out build/crossings/ss_cold
 	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ff --at temp=125 --at vdd=1.71 --samples 0 -j 2 --out build/crossings/ff_hot
 	$(SIGNOFF) sim crossings/julock_rc.toml $(CROSSED) --corner ss,ff -j 2 --out build/crossings/rc

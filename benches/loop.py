@@ -45,8 +45,9 @@ SETTLE_CYCLES = 150
 SETTLE_HOLD = 2 * PERIOD
 SETTLE_STEP = "100p"
 
-# klu and device bypass halve the time per step of this 500-device deck
-OPTIONS = "klu bypass=1"
+# no device bypass: on the extracted ring it skipped the converter's gate charge and sent a
+# false 250 nA from vctrl into the ring's input, a third of the pump's charge
+OPTIONS = "klu"
 
 
 def bits(value, count):
@@ -78,7 +79,7 @@ def reference_source():
 
 def transistor_deck(band, code, vctrl, vdd, release):
     lines = [f'.include "{ROOT / "cells" / "julock.sp"}"',
-             "xtop ref_in clk_out fpre en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 vdd 0 julock",
+             "xtop ref_in clk_out fpre en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 ref fb vdd 0 julock",
              "vsupply vdd 0 {vdd}",
              "cload clk_out 0 100f",
              "cw_fpre fpre 0 5f"]

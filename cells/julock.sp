@@ -1,5 +1,5 @@
 * julock analog top
-.subckt julock ref_in clk_out fpre en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 vdd vss
+.subckt julock ref_in clk_out fpre en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 ref fb vdd vss
 
 * reference path and detector
 xrefbuf ref_in ref vdd vss refbuf

@@ -42,6 +42,8 @@ b0 to b2    in        logic        band code, band 7 fastest
 d0 to d3    in        logic        pump trim code, Icp = I_u·(16 + code) with I_u about 0.30 µA at tt
 p0 to p2    in        logic        program count P
 s0, s1      in        logic        swallow count S
+ref         out       reference    buffered reference, the logic's clock
+fb          out       reference    divider output, 25 MHz in lock, low while ``rst`` is high
 vdd, vss    supply                 1.8 V supply and ground
 =========== ========= ============ ===================================================================
 
@@ -71,8 +73,6 @@ lol            out       reference       loss of lock, sticky
 ============== ========= =============== ==============================================================
 
 ``pre``, ``div_rst`` and ``clr`` change on the reference falling edge, so the preset, the divider and both detectors are released together and the first fb rising edge meets the next reference rising edge. ``lock`` and ``lol`` are also driven by a watchdog in the ``fpre`` domain, which acts when the reference stops.
-
-Note that ``cells/julock.sp`` in this version brings out neither the buffered reference nor fb, which the logic's ``\ref`` and ``fb`` inputs need. In the benches the logic runs against the behavioural model, which provides both.
 
 Registers
 ---------
