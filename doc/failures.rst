@@ -85,10 +85,10 @@ Extracted ring off frequency in the transistor run
    On the extracted ring the loop bench's transistor run started 0.43% slow at tt (796.5 MHz), so its 12 cycles held a frequency error as well as the phase step, and static_phase_ps read 594 ps and agree_pct 26.7%. The ring bench tunes at a 10 ps step, while the transistor run uses device bypass and a 25 ps step, which slow the simulated ring by that much (800.0 against 796.5 MHz in a 40 ns run of the same circuit). A start one Newton step away, where the ring makes 800 MHz under the transistor run's own settings, brought the start to 800.01 MHz at tt and 800.04 MHz at ss, but the rows still missed (next entry), so that change was taken out again.
 
 Transistor loop slower than the model on the extracted ring
-   With the start at 800 MHz the extracted ring's transistor run still missed two rows: static_phase_ps read 246 ps at tt and 355 ps at ss, and agree_pct 21.2 and 23.3%. The transistor run corrects the 2 ns step more slowly than the model (at tt from 1562 ps to 320 ps in 12 cycles, the model to 9 ps), and its filter charge per comparison reads 30 to 60% of Icp times the net UP width, which the UP and DN pulses themselves do not show (net UP width equals the error plus 50 ps). Averaging the charge over 5 ns to remove the 2.3 mV of ring ripple that the extraction couples onto vctrl changed the figure by 5 ps, and device bypass leaves the ring's gain for a 5 mV step at 280 against 267 MHz/V, so neither explains it. At ff the transistor run passed 33 CPU minutes without finishing, against 548 s on the schematic. The cause is not found, and the loop benches keep the schematic with wire estimates (``cells/vco_wired.sp``) until it is.
+   With the start at 800 MHz the extracted ring's transistor run still missed two rows: static_phase_ps read 246 ps at tt and 355 ps at ss, and agree_pct 21.2 and 23.3%. The transistor run corrected the 2 ns step more slowly than the model (at tt from 1562 ps to 320 ps in 12 cycles, the model to 9 ps), and its filter charge per comparison read 30 to 60% of Icp times the net UP width. Zero-volt probes in the pump's, the filter's and the ring's vctrl pins of a copy of the transistor deck (tt, band 4, code 4) showed where the charge went: the pump delivered 99% of Icp times the net UP width, but 104 of its 285 fC over 11 cycles flowed into the ring's vctrl pin, a steady 200 to 300 nA, where the schematic with wire estimates took 15 fC. The pin holds only the gates of the converter's input devices, which carry 60 uA rms of ring-frequency current through their gate capacitance on the extraction (5 uA on the schematic), so a net current there is a charge error of the simulator. Device bypass caused it. The same deck without bypass sent 1 fC into the pin, and the error fell from 1724 ps to 227 ps in 11 cycles. The loop bench now runs without bypass, at about 1.3 times the CPU time, and the 0.43% slow start of the previous entry shrank to 0.11% at tt.
 
 CI time with the extracted ring
-   The extracted ring simulates about twice as slowly as the schematic, and a whole CI run with it in every bench passed 110 minutes. The drawn ring's own configuration sweeps band 7 alone, the model bench measures the ring's lower and upper bands and its other blocks side by side, and the logic bench runs its four runs at once.
+   The extracted ring simulates about twice as slowly as the schematic, and a whole CI run with it in every bench, and with device bypass in the loop bench, passed 110 minutes, most of it in the loop bench's ff transistor run. The drawn ring's own configuration sweeps band 7 alone, the model bench measures the ring's lower and upper bands and its other blocks side by side, and the logic bench runs its four runs at once.
 
 Output buffer
 -------------
@@ -175,7 +175,7 @@ Closed loop
 -----------
 
 Loop run too long for a corner
-   The first closed loop took 28 ms of CPU a time step (about 1.1 s a simulated nanosecond, 500 transistors at 4.5 Newton iterations a step), so 4 us would have taken 80 minutes. The KLU solver and device bypass bring it to about 0.55 s a nanosecond. The divider's first cut was cut from about 370 to 225 transistors for the same reason.
+   The first closed loop took 28 ms of CPU a time step (about 1.1 s a simulated nanosecond, 500 transistors at 4.5 Newton iterations a step), so 4 us would have taken 80 minutes. The KLU solver and device bypass brought it to about 0.55 s a nanosecond. The divider's first cut was cut from about 370 to 225 transistors for the same reason. Device bypass was later dropped, because it broke the charge balance on the extracted ring (Ring layout).
 
 First phase error of 1.2 ns instead of 2 ns
    The divider starts counting on the first clock edge after rst falls, which comes anywhere in the next ring period. The release is now half a ring period later, so the first comparison lands near 2 ns on average.
@@ -185,6 +185,9 @@ Loop bench stopped before printing power
 
 Transistor run past its time at ff
    The two-run loop bench's transistor run at ff passed its 28-minute limit with 20 cycles after the release, and again with 12, on a machine shared with other simulations. Its length was cut for this, and the cause of the ff deck's cost is not found yet.
+
+Analog top without ref and fb
+   The analog top brought out neither the buffered reference nor fb, which the logic's clock and fb inputs need, so the logic could not be connected to it as drawn. The benches had not shown it, because the logic runs against the model, which provides both. Both are now ports of ``cells/julock.sp``.
 
 Model comparison 26.8% off at tt
    The model was started at 800 MHz at the secant's vctrl, where the loop's ring ran at 798.2 MHz. The model's lock point is now the ring's own frequency over the end of the hold, which gives 4.2% on the same records.

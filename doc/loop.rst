@@ -19,7 +19,7 @@ Both runs start with vctrl and vc1 at that voltage.
 Transistor run
 --------------
 
-The transistor run is the analog top ``cells/julock.sp`` whole, with every block in transistors and no behavioural element. It holds reset for three reference cycles and then runs for 12 reference cycles after the release. The count was cut from 30, and then from 20, because the deck ran at 733 CPU seconds a simulated microsecond at tt and at more than 1500 at ff on a loaded machine, and a 20-cycle run at ff passed its 28-minute limit. The run uses trapezoidal integration, a maximum step of 25 ps (1/50 of the 800 MHz period), the KLU solver and device bypass.
+The transistor run is the analog top ``cells/julock.sp`` whole, with every block in transistors and no behavioural element, and the ring as extracted from its layout. It holds reset for three reference cycles and then runs for 12 reference cycles after the release. The count was cut from 30, and then from 20, because the deck ran at 733 CPU seconds a simulated microsecond at tt and at more than 1500 at ff on a loaded machine, and a 20-cycle run at ff passed its 28-minute limit. The run uses trapezoidal integration, a maximum step of 25 ps (1/50 of the 800 MHz period) and the KLU solver. Device bypass is off in both runs, because on the extracted ring it sent a false current of 200 to 300 nA from vctrl into the converter's gates, a third of the pump's charge (``doc/failures.rst``).
 
 Settle run
 ----------
@@ -41,7 +41,7 @@ After both runs the model's event view (``julock.model.response``) runs with the
 
 The model's oscillator must start at the transistor ring's frequency, because a frequency offset of 0.2% alone moves agree_pct by about 20%. The model's lock point is therefore the ring's own frequency and vctrl over the last 60 ns of the transistor run's hold, where the detectors are cleared and the ring carries the loop's own loads, with the local Kvco as slope.
 
-On the extracted ring the transistor run's device bypass and 25 ps step run the ring 0.43% slower than the ring bench's 10 ps step (796.5 against 800.0 MHz at tt in 40 ns runs of the same circuit), and the loop bench missed static_phase and model_agreement there even with its start moved to 800 MHz (``doc/failures.rst``), so the loop bench runs the schematic with wire estimates.
+The transistor run's 25 ps step still runs the extracted ring slightly slower than the ring bench's 10 ps step, so the ring starts at 799.11, 798.84 and 799.21 MHz at tt, ss and ff (design runs of the loop bench, commit of the extracted configuration), and this frequency, not 800 MHz, is the model's lock point.
 
 Figures
 -------
