@@ -42,6 +42,7 @@ class Row:
     corners: list | None = None
     samples: int | None = None
     at: dict | None = None
+    drawn: list = field(default_factory=list)
 
     @property
     def bench(self):
@@ -120,6 +121,9 @@ def load_config(path, root=ROOT):
     rows = []
     queue = [(root / path, False)]
     seen = set()
+    library_layout = ""
+    layouts = {}
+    bench_cells = {}
 
     while queue:
         source, included = queue.pop(0)
@@ -135,6 +139,13 @@ def load_config(path, root=ROOT):
             corners.append(corner["name"])
         for spec in data.get("spec", []):
             rows.append(_spec_row(spec, name, source, included))
+        library_layout = data.get("library", {}).get("layout", library_layout)
+        for cell in data.get("cell", []):
+            if "layout" in cell:
+                layouts[cell.get("name")] = cell["layout"]
+        for bench in data.get("bench", []):
+            cells = bench.get("cell", [])
+            bench_cells[bench.get("name")] = [cells] if isinstance(cells, str) else list(cells)
         includes = data.get("include", [])
         for include in [includes] if isinstance(includes, str) else includes:
             queue.append((root / include, True))
@@ -148,6 +159,7 @@ def load_config(path, root=ROOT):
     if doubled:
         raise ResultsError(f"{path}: rows named twice: {', '.join(doubled)}")
     for row in rows:
+        row.drawn = [cell for cell in bench_cells.get(row.bench, []) if layouts.get(cell, library_layout)]
         unknown = set(row.corners or []) - set(corners)
         if unknown:
             raise ResultsError(f"{path}: row {row.name} names unknown corners {', '.join(sorted(unknown))}")
@@ -300,6 +312,9 @@ def row_view(row, entries):
         view = NETLIST_VIEWS.get(entry.netlist)
         if view is None:
             raise ResultsError(f"row {row.name}: netlist {entry.netlist!r} names no known view")
+        # signoff calls a netlist with any schematic cell a schematic; name the drawn cells in it
+        if view == "schematic" and row.drawn:
+            view = f"schematic with {', '.join(row.drawn)} extracted"
         if view not in views:
             views.append(view)
     return " and ".join(views) if views else "no figure"

@@ -179,3 +179,14 @@ def test_main_needs_the_run_named(tmp_path):
     with pytest.raises(SystemExit):
         results.main(["--config", CONFIG, "--values", "tests/cases/results_values.csv", "--root", str(ROOT),
                       "--run", " ", "--date", "1 March", "--output", str(tmp_path / "results.rst")])
+
+
+def test_drawn_cell_named_in_a_schematic_view():
+    config = results.load_config("tests/cases/results_drawn.toml", ROOT)
+    rows = {row.name: row for row in config.rows}
+    assert rows["band_high"].drawn == ["vco"]
+    assert rows["duty_mismatch"].drawn == []
+    entry = results.Entry("band_high", "tt", None, {}, 900.0, "MHz", "schematic", 2)
+    assert results.row_view(rows["band_high"], [entry]) == "schematic with vco extracted"
+    entry = results.Entry("duty_mismatch", "tt", 3, {}, 50.1, "%", "schematic", 2)
+    assert results.row_view(rows["duty_mismatch"], [entry]) == "schematic"
