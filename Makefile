@@ -81,7 +81,7 @@ logic: install osdi cosim
 model: install osdi model-cosim
 	$(SIGNOFF) sim signoff/julock.toml model --corner tt
 
-corners: install
+corners: install gds
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
 # block benches at the crossed corners, outside sign-off

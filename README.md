@@ -20,7 +20,7 @@ Two tri-state phase-frequency detectors, one on rising and one on falling refere
  +------------------------------------------------------------+     +------------------------+
 ```
 
-Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `cells/`, with junction areas on every device and estimated wire loads as `cw_*` capacitors. The ring oscillator with its band bank (`vco`) is drawn by a gdstk script, `layout/vco.py`, matching `cells/vco.sp`, and is checked, extracted and simulated through `signoff/julock_ring.toml`. The benches of `signoff/julock.toml` still simulate the ring's schematic with wire estimates, `cells/vco_wired.sp`, because the whole transistor loop on the extracted ring is not yet understood (`doc/ring.rst`). `cells/julock.sp` is the analog top. The logic is `rtl/julock_ctrl.sv`. The behavioural model (`model/`) has an event view, in which the logic runs in ngspice through d_cosim and Verilator, and a phase-domain view for the closed-loop response.
+Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `cells/`, with junction areas on every device and estimated wire loads as `cw_*` capacitors. The ring oscillator with its band bank (`vco`) is drawn by a gdstk script, `layout/vco.py`, matching `cells/vco.sp`. It is checked and extracted through `signoff/julock_ring.toml`, and every bench of `signoff/julock.toml` that holds the ring simulates its extraction. `cells/julock.sp` is the analog top. The logic is `rtl/julock_ctrl.sv`. The behavioural model (`model/`) has an event view, in which the logic runs in ngspice through d_cosim and Verilator, and a phase-domain view for the closed-loop response.
 
 ## Results
 
@@ -103,6 +103,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus
 
 ## Documents
 
+- `doc/datasheet.rst`: the reference manual for integrating julock, with pins, registers, operating conditions, start-up and the results table (`doc/results.rst`, written by `doc/results.py` from a whole sign-off run).
 - `doc/ring.rst`: the ring oscillator, its band plan, layout and extraction, sweep windows and trim margin.
 - `doc/loop.rst`: the loop bench's two runs, the whole transistor loop and their CPU time.
 - `doc/model.rst`: the behavioural model, its views and parameters.
