@@ -14,7 +14,7 @@ xmclrp clrb clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmru1 ru_s1 rr_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ arms a while reset is low
 xmru2 ru_a ref ru_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ arms a while the clock is low
 xmru3 ru_a rr_rst vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clears a fast, sets the reset pulse edge
-xmru4 ru_b ru_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores b when a is cleared
+xmru4 ru_b ru_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, so b is restored in the same time after a short or a long pulse
 xmru5 ru_b ref ru_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b
 xmru6 ru_s2 ru_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with the clock device
 xmruai1 ru_an ru_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
@@ -30,7 +30,7 @@ xmrubk2 ru_b ru_bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1
 xmrd1 rd_s1 rr_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ arms a while reset is low
 xmrd2 rd_a fb rd_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ arms a while the clock is low
 xmrd3 rd_a rr_rst vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clears a fast, sets the reset pulse edge
-xmrd4 rd_b rd_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores b when a is cleared
+xmrd4 rd_b rd_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, so b is restored in the same time after a short or a long pulse
 xmrd5 rd_b fb rd_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b
 xmrd6 rd_s2 rd_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with the clock device
 xmrdai1 rd_an rd_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
@@ -42,13 +42,17 @@ xmrdbi2 rd_bn rd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xmrdbk1 rd_b rd_bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
 xmrdbk2 rd_b rd_bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
 
-* rr reset when both flops fired or clear, one oai gate
-xmrrn1 rr_rst ru_b rr_h vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
-xmrrn2 rr_rst rd_b rr_h vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
+* rr reset when both flops fired or clear, oai gate and delay
+xmrrn1 rr_req ru_b rr_h vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-down while either flop is idle
+xmrrn2 rr_req rd_b rr_h vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-down while either flop is idle
 xmrrn3 rr_h clrb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series device, wider
 xmrrp1 rr_g ru_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
-xmrrp2 rr_rst rd_b rr_g vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
-xmrrp3 rr_rst clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear pull-up, static
+xmrrp2 rr_req rd_b rr_g vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
+xmrrp3 rr_req clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear pull-up, static
+xmrrd1n rr_reqb rr_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um long sets the deliberate delay, 190 to 320 ps pulses
+xmrrd1p rr_reqb rr_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ p/n ratio for equal edges
+xmrrd2n rr_rst rr_reqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
+xmrrd2p rr_rst rr_reqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives four clear gates
 
 * falling-edge detector
 
@@ -56,7 +60,7 @@ xmrrp3 rr_rst clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xmfu1 fu_s1 fr_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ arms a while reset is low
 xmfu2 fu_a refb fu_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ arms a while the clock is low
 xmfu3 fu_a fr_rst vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clears a fast, sets the reset pulse edge
-xmfu4 fu_b fu_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores b when a is cleared
+xmfu4 fu_b fu_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, so b is restored in the same time after a short or a long pulse
 xmfu5 fu_b refb fu_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b
 xmfu6 fu_s2 fu_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with the clock device
 xmfuai1 fu_an fu_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
@@ -72,7 +76,7 @@ xmfubk2 fu_b fu_bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1
 xmfd1 fd_s1 fr_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ arms a while reset is low
 xmfd2 fd_a fbb fd_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ arms a while the clock is low
 xmfd3 fd_a fr_rst vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clears a fast, sets the reset pulse edge
-xmfd4 fd_b fd_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores b when a is cleared
+xmfd4 fd_b fd_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, so b is restored in the same time after a short or a long pulse
 xmfd5 fd_b fbb fd_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock edge discharges b
 xmfd6 fd_s2 fd_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with the clock device
 xmfdai1 fd_an fd_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense inverter
@@ -84,13 +88,17 @@ xmfdbi2 fd_bn fd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xmfdbk1 fd_b fd_bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
 xmfdbk2 fd_b fd_bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, loses to every driver
 
-* fr reset when both flops fired or clear, one oai gate
-xmfrn1 fr_rst fu_b fr_h vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
-xmfrn2 fr_rst fd_b fr_h vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
+* fr reset when both flops fired or clear, oai gate and delay
+xmfrn1 fr_req fu_b fr_h vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-down while either flop is idle
+xmfrn2 fr_req fd_b fr_h vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-down while either flop is idle
 xmfrn3 fr_h clrb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series device, wider
 xmfrp1 fr_g fu_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
-xmfrp2 fr_rst fd_b fr_g vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
-xmfrp3 fr_rst clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear pull-up, static
+xmfrp2 fr_req fd_b fr_g vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
+xmfrp3 fr_req clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear pull-up, static
+xmfrd1n fr_reqb fr_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um long sets the deliberate delay, 190 to 320 ps pulses
+xmfrd1p fr_reqb fr_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ p/n ratio for equal edges
+xmfrd2n fr_rst fr_reqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
+xmfrd2p fr_rst fr_reqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives four clear gates
 
 * up output, or of both detectors
 xmupo1 up_x ru_b up_h1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand of the b nodes is the or of the flops
@@ -137,7 +145,9 @@ cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
 cw_rr_rst rr_rst vss 2f
+cw_rr_req rr_req vss 1f
 cw_fr_rst fr_rst vss 2f
+cw_fr_req fr_req vss 1f
 cw_refb refb vss 1f
 cw_fbb fbb vss 1f
 .ends dpfd
