@@ -49,7 +49,7 @@ xmrrn3 rr_h clrb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 xmrrp1 rr_g ru_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
 xmrrp2 rr_req rd_b rr_g vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
 xmrrp3 rr_req clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear pull-up, static
-xmrrd1n rr_reqb rr_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um long sets the deliberate delay, 190 to 320 ps pulses
+xmrrd1n rr_reqb rr_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um long sets the deliberate delay
 xmrrd1p rr_reqb rr_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ p/n ratio for equal edges
 xmrrd2n rr_rst rr_reqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
 xmrrd2p rr_rst rr_reqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives four clear gates
@@ -95,7 +95,7 @@ xmfrn3 fr_h clrb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 xmfrp1 fr_g fu_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
 xmfrp2 fr_req fd_b fr_g vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pull-up sets the reset edge
 xmfrp3 fr_req clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear pull-up, static
-xmfrd1n fr_reqb fr_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um long sets the deliberate delay, 190 to 320 ps pulses
+xmfrd1n fr_reqb fr_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um long sets the deliberate delay
 xmfrd1p fr_reqb fr_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ p/n ratio for equal edges
 xmfrd2n fr_rst fr_reqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four clear gates
 xmfrd2p fr_rst fr_reqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives four clear gates
