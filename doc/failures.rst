@@ -145,7 +145,7 @@ Slow detector outputs
    A pass gate and latch hung on a 1 um NAND gave 400 ps edges and swallowed narrow pulses. The output stage now has strong drivers.
 
 Reset pulse of 1.1 ns
-   Long-channel delay inverters in the reset path made the pulse long and corner-sensitive. A single reset gate a detector gives 217 to 290 ps over the corners.
+   Long-channel delay inverters in the reset path made the pulse long and corner-sensitive. A single reset gate a detector gave 217 to 290 ps over the corners. The pulse is now set by two short inverters after that gate (next entries), and runs from 219 ps at ff to 376 ps at ss.
 
 Rising and falling pulses 52 ps apart
    The input order of the NAND that ORs the two detectors favoured one of them. The NAND now has two stacks in swapped order.
@@ -166,7 +166,10 @@ Biased offset search in the spur bench
    The drift of vc1 carried the R·C2 settling. The search now uses the charge-weighted drift (C1·vc1 + C2·vctrl).
 
 Detector dead at ss and -40 C
-   Each flop's keeper NMOS held node ``a`` at 0.53 V against the two series PMOS that arm it, so the flops never armed and the detector gave no pulses. The keepers are now 3 um long. The gain there is 2.48, above the 2.4 of the project's row, which stays open.
+   Each flop's keeper NMOS held node ``a`` at 0.53 V against the two series PMOS that arm it, so the flops never armed and the detector gave no pulses. The keepers are now 3 um long. The gain there was then 2.48, above the 2.4 of the row (next entry).
+
+Detector gain 2.48 at ss and -40 C
+   The late flop's short pulse ended sooner than the early flop's long one, because its b node came back faster against a keeper that had not fully flipped, and its OR gate's output never reached the rail. Together they added up to 138 ps to each comparison at ss and -40 C and 50 ps at tt. The b restore PMOS were doubled to 1.68 um, and a two-inverter delay after each reset gate now sets the pulse, which every pulse shares. The gain is 2.03 to 2.04 at every corner and at -40 C (pfd bench, schematic, design runs), and 2.17 to 2.25 at a 20 ps offset.
 
 Spur bench passed a dead detector
    With no pump current the filter did not move, and the bench read a spur of -228 dBc. It now fails unless the filter's drift follows the feedback offset at half or more of 2·Icp/(T·(C1 + C2)).
