@@ -162,7 +162,7 @@ def settle_run(vdd, band, code, vctrl, kvco, fit):
     waves = simulate("loop_settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"], f"{stop:.9g}", SETTLE_STEP,
                      options=OPTIONS, minutes=60)
     cpu = child_cpu() - before
-    errors = comparisons(waves, vdd, release, prefix="")
+    errors = comparisons(waves, vdd, release)
     if len(errors) < 2 * SETTLE_CYCLES - 10:
         raise SimulationError(f"settle run: only {len(errors)} comparisons after the release")
     folder = Path(os.environ["SIGNOFF_DIR"]) / "settle"
@@ -211,7 +211,7 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     """
     release = release_time(TRANSISTOR_HOLD)
     stop = release + TRANSISTOR_CYCLES * PERIOD
-    signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.clk_div)", "v(xtop.vctrl)", "v(xtop.vc1)",
+    signals = ["v(ref)", "v(fb)", "v(xtop.clk_div)", "v(xtop.vctrl)", "v(xtop.vc1)",
                "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
     before = child_cpu()
     waves = simulate("loop_transistor", transistor_deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
@@ -237,7 +237,7 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     # 2M divider clock cycles in every fb period
     keep = time_axis >= release
     clock = measure.crossings(time_axis[keep], waves["v(xtop.clk_div)"][keep], vdd / 2, "rise")
-    fb = measure.crossings(time_axis[keep], waves["v(xtop.fb)"][keep], vdd / 2, "rise")
+    fb = measure.crossings(time_axis[keep], waves["v(fb)"][keep], vdd / 2, "rise")
     counts = measure.cycles_per_period(clock, fb)
     figure("tran_fb_periods", len(counts))
     count_ok = int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == 2 * MODULUS for count in counts))
@@ -270,19 +270,18 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     return {"errors": errors[start:], "ok": count_ok and sign_ok, "state": state, "lock": (start_vctrl, start_hz)}
 
 
-def comparisons(waves, vdd, start, prefix="xtop."):
+def comparisons(waves, vdd, start):
     time_axis = waves["time"]
     keep = time_axis >= start
-    return measure.phase_errors(time_axis[keep], waves[f"v({prefix}ref)"][keep],
-                                time_axis[keep], waves[f"v({prefix}fb)"][keep], vdd / 2)
+    return measure.phase_errors(time_axis[keep], waves["v(ref)"][keep], time_axis[keep], waves["v(fb)"][keep], vdd / 2)
 
 
 def pulse_sides(waves, vdd, start):
     """Count UP and DN pulses that start near rising and near falling reference edges."""
     time_axis = waves["time"]
     keep = time_axis >= start
-    rising = measure.crossings(time_axis[keep], waves["v(xtop.ref)"][keep], vdd / 2, "rise")
-    falling = measure.crossings(time_axis[keep], waves["v(xtop.ref)"][keep], vdd / 2, "fall")
+    rising = measure.crossings(time_axis[keep], waves["v(ref)"][keep], vdd / 2, "rise")
+    falling = measure.crossings(time_axis[keep], waves["v(ref)"][keep], vdd / 2, "fall")
     counts = {}
     for signal in ("up", "dn"):
         starts = measure.crossings(time_axis[keep], waves[f"v(xtop.{signal})"][keep], vdd / 2, "rise")
@@ -302,8 +301,7 @@ def static_phase(waves, errors, c1, c2, vdd, start, prefix="xtop."):
     charges = measure.comparison_charges(time_axis, filter_charge(waves, c1, c2, prefix), errors, PERIOD / 4)
     zero_rise, zero_fall = measure.zero_charge_errors(charges)
     keep = time_axis >= start
-    excess = measure.high_excess(time_axis[keep], waves[f"v({prefix}ref)"][keep],
-                                 time_axis[keep], waves[f"v({prefix}fb)"][keep], vdd / 2)
+    excess = measure.high_excess(time_axis[keep], waves["v(ref)"][keep], time_axis[keep], waves["v(fb)"][keep], vdd / 2)
     rise, fall = measure.settled_errors(zero_rise, zero_fall, excess)
     return charges, zero_rise, zero_fall, excess, rise, fall
 
@@ -340,7 +338,7 @@ def full_run(vdd, reltol):
 
     release = release_time(FULL_HOLD)
     stop = release + FULL_CYCLES * PERIOD
-    signals = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.vc1)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
+    signals = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "v(xtop.vc1)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
     before = child_cpu()
     waves = simulate("loop_full", transistor_deck(band, code, vctrl, vdd, release), signals, f"{stop:.9g}", "25p",
                      options=f"{OPTIONS} reltol={reltol:g}", minutes=175)
