@@ -10,6 +10,9 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # slang is built into this yosys, so the frontend loads no plugin
 export SYNTH_HDL_FRONTEND = slang
 
+# the platform's adder map gives ripple chains of half adders, too slow for the fpre counters
+export ADDER_MAP_FILE :=
+
 # slow at the hot end below the lowest supply, fast at the cold end above the highest
 export LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

@@ -92,61 +92,95 @@ module julock_ctrl #(
     end
 
     // prescaler domain: window counters
+    //
+    // Each count is held carry-save (julock_counter), so no carry runs further than a few bits
+    // in one fpre period, and the reference domain adds the pending carries when it takes the
+    // count. The start and the enables are registered a cycle ahead from the synchronisers,
+    // pre_full and fb_full track the two saturating counts, and the falling-edge sample is
+    // added a cycle late, so that no logic but a flip-flop sits in half a period.
     logic run;
     logic run_meta, run_sync, run_last;
-    logic [COUNT_BITS-1:0] pre_count;
-    logic [5:0] fb_edges;
-    logic [COUNT_BITS-1:0] xor_high;
-    logic fb_meta, fb_sync, fb_last;
-    logic xor_sample;
+    logic window_clear, count_enable, pre_full, fb_full;
+    logic fb_meta, fb_sync, fb_rise;
+    logic xor_sample, xor_late, xor_count;
+    logic [COUNT_BITS-1:0] pre_held, pre_count, xor_high;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [COUNT_BITS-1:0] xor_held;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [5:0] fb_held, fb_edges;
+    logic pre_next_full, fb_step;
 
-    always_ff @(negedge fpre or negedge pre_rst_n) begin
-        if (!pre_rst_n) begin
-            xor_sample <= 1'b0;
-        end else begin
-            xor_sample <= \ref ^ fb;
-        end
+    // no reset, to avoid a recovery check in half a period; nothing reads the sample before
+    // a window has started, by which time it has been taken afresh
+    always_ff @(negedge fpre) begin
+        xor_sample <= \ref ^ fb;
     end
+
+    assign pre_next_full = !window_clear && (pre_full || (count_enable && pre_held == COUNT_BITS'(COUNT_MAX - 1)));
+    assign fb_step = count_enable && fb_rise && !fb_full;
 
     always_ff @(posedge fpre or negedge pre_rst_n) begin
         if (!pre_rst_n) begin
             run_meta <= 1'b0;
             run_sync <= 1'b0;
             run_last <= 1'b0;
+            window_clear <= 1'b0;
+            count_enable <= 1'b0;
+            pre_full <= 1'b0;
             fb_meta <= 1'b0;
             fb_sync <= 1'b0;
-            fb_last <= 1'b0;
-            pre_count <= '0;
-            fb_edges <= '0;
-            xor_high <= '0;
+            fb_rise <= 1'b0;
+            fb_full <= 1'b0;
+            xor_late <= 1'b0;
+            xor_count <= 1'b0;
         end else begin
             run_meta <= run;
             run_sync <= run_meta;
             run_last <= run_sync;
+            window_clear <= run_meta && !run_sync;
+            count_enable <= run_meta && run_sync && !pre_next_full;
+            pre_full <= pre_next_full;
             fb_meta <= fb;
             fb_sync <= fb_meta;
-            fb_last <= fb_sync;
-            if (run_sync && !run_last) begin
-                pre_count <= '0;
-                fb_edges <= '0;
-                xor_high <= '0;
-            end else if (run_sync && pre_count != COUNT_MAX[COUNT_BITS-1:0]) begin
-                pre_count <= pre_count + 1'b1;
-                xor_high <= xor_high + {{(COUNT_BITS - 1){1'b0}}, xor_sample};
-                if (fb_sync && !fb_last && fb_edges != 6'h3f) fb_edges <= fb_edges + 1'b1;
+            fb_rise <= fb_meta && !fb_sync;
+            if (window_clear) begin
+                fb_full <= 1'b0;
+            end else if (fb_step) begin
+                fb_full <= fb_held == 6'h3e;
             end
+            xor_late <= xor_sample;
+            xor_count <= count_enable;
         end
     end
 
+    julock_counter #(.WIDTH(COUNT_BITS), .GROUP(4)) pre_counter (
+        .clk(fpre), .rst_n(pre_rst_n), .clear(window_clear), .step(count_enable),
+        .held(pre_held), .total(pre_count));
+
+    julock_counter #(.WIDTH(6), .GROUP(3)) fb_counter (
+        .clk(fpre), .rst_n(pre_rst_n), .clear(window_clear), .step(fb_step),
+        .held(fb_held), .total(fb_edges));
+
+    // a cycle behind the others, with its own delayed clear
+    logic xor_clear;
+    always_ff @(posedge fpre or negedge pre_rst_n) begin
+        if (!pre_rst_n) xor_clear <= 1'b0;
+        else xor_clear <= window_clear;
+    end
+
+    julock_counter #(.WIDTH(COUNT_BITS), .GROUP(4)) xor_counter (
+        .clk(fpre), .rst_n(pre_rst_n), .clear(xor_clear), .step(xor_count && xor_late),
+        .held(xor_held), .total(xor_high));
+
     // prescaler domain: reference watchdog
-    logic ref_meta, ref_sync, ref_last;
+    logic ref_meta, ref_sync, ref_rise;
     logic [6:0] ref_quiet;
     logic ref_lost, lost_ack, lost_ack_meta, lost_ack_sync;
     always_ff @(posedge fpre or negedge pre_rst_n) begin
         if (!pre_rst_n) begin
             ref_meta <= 1'b0;
             ref_sync <= 1'b0;
-            ref_last <= 1'b0;
+            ref_rise <= 1'b0;
             ref_quiet <= '0;
             ref_lost <= 1'b0;
             lost_ack_meta <= 1'b0;
@@ -154,10 +188,10 @@ module julock_ctrl #(
         end else begin
             ref_meta <= \ref ;
             ref_sync <= ref_meta;
-            ref_last <= ref_sync;
+            ref_rise <= ref_meta && !ref_sync;
             lost_ack_meta <= lost_ack;
             lost_ack_sync <= lost_ack_meta;
-            if (ref_sync && !ref_last) begin
+            if (ref_rise) begin
                 ref_quiet <= '0;
             end else if (ref_quiet != 7'(WATCHDOG)) begin
                 ref_quiet <= ref_quiet + 1'b1;
@@ -694,3 +728,53 @@ module julock_ctrl #(
     assign lol = lol_flag || ref_lost;
 
 endmodule
+
+
+/* verilator lint_off DECLFILENAME */
+// A counter held carry-save in groups of GROUP bits. A group that wraps leaves a carry that the
+// next group takes on the following clock, so total (held plus the pending carries) is the
+// count at every clock, and is read only while the counter is still. A carry is pending only
+// while its group is zero.
+module julock_counter #(
+    parameter int WIDTH = 12,
+    parameter int GROUP = 4
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             clear,
+    input  logic             step,
+    output logic [WIDTH-1:0] held,
+    output logic [WIDTH-1:0] total
+);
+
+    localparam int GROUPS = WIDTH / GROUP;
+
+    logic [GROUPS-1:0] carry_in;
+    logic [GROUPS-2:0] carry;
+
+    assign carry_in = {carry, step};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            held <= '0;
+            carry <= '0;
+        end else if (clear) begin
+            held <= '0;
+            carry <= '0;
+        end else begin
+            for (int index = 0; index < GROUPS; index++) begin
+                if (carry_in[index]) held[index*GROUP +: GROUP] <= held[index*GROUP +: GROUP] + 1'b1;
+                if (index < GROUPS - 1) carry[index] <= carry_in[index] && &held[index*GROUP +: GROUP];
+            end
+        end
+    end
+
+    always_comb begin
+        total = held;
+        for (int index = 0; index < GROUPS - 1; index++) begin
+            total = total + (WIDTH'(carry[index]) << ((index + 1) * GROUP));
+        end
+    end
+
+endmodule
+/* verilator lint_on DECLFILENAME */
