@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install osdi model-cosim cosim lint sizing gds settle loop loop-full model logic test pytest signoff plots pending corners crossings clean
+.PHONY: all install osdi model-cosim cosim lint sizing gds settle loop loop-full model logic flow test pytest signoff plots pending corners crossings clean
 
 all: install osdi model-cosim cosim lint sizing gds
 	$(SIGNOFF) sim signoff/julock.toml model settle --corner tt -j 2
@@ -77,6 +77,10 @@ loop-full: install
 
 logic: install osdi cosim
 	$(SIGNOFF) sim signoff/julock.toml reset logic
+
+# the logic through the stock OpenROAD flow; only the final GDS and database stay in build/flow
+flow: install
+	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
 
 model: install osdi model-cosim
 	$(SIGNOFF) sim signoff/julock.toml model --corner tt

@@ -9,8 +9,10 @@ set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
 set report $::env(REPORTS_DIR)/6_corner_$corner.rpt
-puts "corner $corner"
-report_worst_slack -max -digits 3 > $report
+set file [open $report w]
+puts $file "corner $corner"
+close $file
+report_worst_slack -max -digits 3 >> $report
 report_worst_slack -min -digits 3 >> $report
 report_checks -path_delay max -group_path_count 3 -digits 3 >> $report
 report_checks -path_delay min -group_path_count 3 -digits 3 >> $report

@@ -18,11 +18,15 @@ work=$(cd "$1" && pwd)
 # yosys's abc hangs under a long TMPDIR
 export TMPDIR=/tmp
 
+flow() {
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "$@"
+}
+
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" finish
+flow finish
 
-
+# the flow's own timer at each corner alone, and a count of unrouted nets, on the final database
 for corner in slow fast; do
-    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" run \
-        RUN_SCRIPT="$here/corner.tcl" RUN_LOG_NAME_STEM="6_corner_$corner" CORNER=$corner
+    flow run RUN_SCRIPT="$here/corner.tcl" RUN_LOG_NAME_STEM="6_corner_$corner" CORNER=$corner
 done
+flow run RUN_SCRIPT="$here/routed.tcl" RUN_LOG_NAME_STEM=6_unrouted

@@ -33,7 +33,6 @@ module julock_ctrl #(
 );
 
     localparam int COUNT_BITS = 12;
-    localparam int COUNT_MAX = (1 << COUNT_BITS) - 1;
 
     // preset taps as decoded by vpre
     localparam logic [1:0] TAP_LOW = 2'b00;
@@ -93,22 +92,22 @@ module julock_ctrl #(
 
     // prescaler domain: window counters
     //
-    // Each count is held carry-save (julock_counter), so no carry runs further than a few bits
-    // in one fpre period, and the reference domain adds the pending carries when it takes the
-    // count. The start and the enables are registered a cycle ahead from the synchronisers,
-    // pre_full and fb_full track the two saturating counts, and the falling-edge sample is
-    // added a cycle late, so that no logic but a flip-flop sits in half a period.
+    // The counts are held carry-save (julock_counter) and their start and enable are registered
+    // a cycle ahead from the synchronisers, so that the domain closes at the fastest fpre at the
+    // slow corner. The falling-edge sample is added a cycle late, so only a flip-flop sits in half
+    // a period; the reference domain takes the counts well after that last addition.
     logic run;
     logic run_meta, run_sync, run_last;
     logic window_clear, count_enable, pre_full, fb_full;
-    logic fb_meta, fb_sync, fb_rise;
-    logic xor_sample, xor_late, xor_count;
-    logic [COUNT_BITS-1:0] pre_held, pre_count, xor_high;
+    logic fb_meta, fb_sync, fb_armed;
+    logic xor_sample, xor_late, xor_clear, xor_count;
+    logic [COUNT_BITS-1:0] pre_count, xor_high;
+    logic [5:0] fb_edges;
+    logic pre_near_top, fb_near_top;
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [COUNT_BITS-1:0] xor_held;
+    logic xor_near_top;
     /* verilator lint_on UNUSEDSIGNAL */
-    logic [5:0] fb_held, fb_edges;
-    logic pre_next_full, fb_step;
+    logic pre_next_full, fb_next_full, fb_step;
 
     // no reset, to avoid a recovery check in half a period; nothing reads the sample before
     // a window has started, by which time it has been taken afresh
@@ -116,8 +115,9 @@ module julock_ctrl #(
         xor_sample <= \ref ^ fb;
     end
 
-    assign pre_next_full = !window_clear && (pre_full || (count_enable && pre_held == COUNT_BITS'(COUNT_MAX - 1)));
-    assign fb_step = count_enable && fb_rise && !fb_full;
+    assign pre_next_full = !window_clear && (pre_full || (count_enable && pre_near_top));
+    assign fb_step = count_enable && fb_armed;
+    assign fb_next_full = !window_clear && (fb_full || (fb_step && fb_near_top));
 
     always_ff @(posedge fpre or negedge pre_rst_n) begin
         if (!pre_rst_n) begin
@@ -129,9 +129,10 @@ module julock_ctrl #(
             pre_full <= 1'b0;
             fb_meta <= 1'b0;
             fb_sync <= 1'b0;
-            fb_rise <= 1'b0;
+            fb_armed <= 1'b0;
             fb_full <= 1'b0;
             xor_late <= 1'b0;
+            xor_clear <= 1'b0;
             xor_count <= 1'b0;
         end else begin
             run_meta <= run;
@@ -142,46 +143,42 @@ module julock_ctrl #(
             pre_full <= pre_next_full;
             fb_meta <= fb;
             fb_sync <= fb_meta;
-            fb_rise <= fb_meta && !fb_sync;
-            if (window_clear) begin
-                fb_full <= 1'b0;
-            end else if (fb_step) begin
-                fb_full <= fb_held == 6'h3e;
-            end
+            fb_armed <= fb_meta && !fb_sync && !fb_next_full;
+            fb_full <= fb_next_full;
             xor_late <= xor_sample;
+            xor_clear <= window_clear;
             xor_count <= count_enable;
         end
     end
 
     julock_counter #(.WIDTH(COUNT_BITS), .GROUP(4)) pre_counter (
         .clk(fpre), .rst_n(pre_rst_n), .clear(window_clear), .step(count_enable),
-        .held(pre_held), .total(pre_count));
+        .near_top(pre_near_top), .total(pre_count));
 
     julock_counter #(.WIDTH(6), .GROUP(3)) fb_counter (
         .clk(fpre), .rst_n(pre_rst_n), .clear(window_clear), .step(fb_step),
-        .held(fb_held), .total(fb_edges));
-
-    // a cycle behind the others, with its own delayed clear
-    logic xor_clear;
-    always_ff @(posedge fpre or negedge pre_rst_n) begin
-        if (!pre_rst_n) xor_clear <= 1'b0;
-        else xor_clear <= window_clear;
-    end
+        .near_top(fb_near_top), .total(fb_edges));
 
     julock_counter #(.WIDTH(COUNT_BITS), .GROUP(4)) xor_counter (
         .clk(fpre), .rst_n(pre_rst_n), .clear(xor_clear), .step(xor_count && xor_late),
-        .held(xor_held), .total(xor_high));
+        .near_top(xor_near_top), .total(xor_high));
 
     // prescaler domain: reference watchdog
     logic ref_meta, ref_sync, ref_rise;
     logic [6:0] ref_quiet;
+    logic quiet_top, quiet_next_top;
     logic ref_lost, lost_ack, lost_ack_meta, lost_ack_sync;
+
+    // quiet_top is ref_quiet == WATCHDOG, a clock ahead
+    assign quiet_next_top = !ref_rise && (quiet_top || ref_quiet == 7'(WATCHDOG - 1));
+
     always_ff @(posedge fpre or negedge pre_rst_n) begin
         if (!pre_rst_n) begin
             ref_meta <= 1'b0;
             ref_sync <= 1'b0;
             ref_rise <= 1'b0;
             ref_quiet <= '0;
+            quiet_top <= 1'b0;
             ref_lost <= 1'b0;
             lost_ack_meta <= 1'b0;
             lost_ack_sync <= 1'b0;
@@ -191,12 +188,13 @@ module julock_ctrl #(
             ref_rise <= ref_meta && !ref_sync;
             lost_ack_meta <= lost_ack;
             lost_ack_sync <= lost_ack_meta;
+            quiet_top <= quiet_next_top;
             if (ref_rise) begin
                 ref_quiet <= '0;
-            end else if (ref_quiet != 7'(WATCHDOG)) begin
+            end else if (!quiet_top) begin
                 ref_quiet <= ref_quiet + 1'b1;
             end
-            if (ref_quiet == 7'(WATCHDOG)) begin
+            if (quiet_top) begin
                 ref_lost <= 1'b1;
             end else if (lost_ack_sync) begin
                 ref_lost <= 1'b0;
@@ -734,7 +732,9 @@ endmodule
 // A counter held carry-save in groups of GROUP bits. A group that wraps leaves a carry that the
 // next group takes on the following clock, so total (held plus the pending carries) is the
 // count at every clock, and is read only while the counter is still. A carry is pending only
-// while its group is zero.
+// while its group is zero, so near_top (the count is the largest but one) needs no carry.
+// The upper groups cannot change on the clock before the lowest reaches its largest but one,
+// so their compare is taken a clock early.
 module julock_counter #(
     parameter int WIDTH = 12,
     parameter int GROUP = 4
@@ -743,28 +743,35 @@ module julock_counter #(
     input  logic             rst_n,
     input  logic             clear,
     input  logic             step,
-    output logic [WIDTH-1:0] held,
+    output logic             near_top,
     output logic [WIDTH-1:0] total
 );
 
     localparam int GROUPS = WIDTH / GROUP;
 
+    logic [WIDTH-1:0] held;
     logic [GROUPS-1:0] carry_in;
     logic [GROUPS-2:0] carry;
+    logic upper_top;
 
     assign carry_in = {carry, step};
+    assign near_top = upper_top && held[GROUP-1:0] == GROUP'((1 << GROUP) - 2);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             held <= '0;
             carry <= '0;
-        end else if (clear) begin
-            held <= '0;
-            carry <= '0;
+            upper_top <= 1'b0;
         end else begin
-            for (int index = 0; index < GROUPS; index++) begin
-                if (carry_in[index]) held[index*GROUP +: GROUP] <= held[index*GROUP +: GROUP] + 1'b1;
-                if (index < GROUPS - 1) carry[index] <= carry_in[index] && &held[index*GROUP +: GROUP];
+            upper_top <= &held[WIDTH-1:GROUP];
+            if (clear) begin
+                held <= '0;
+                carry <= '0;
+            end else begin
+                for (int index = 0; index < GROUPS; index++) begin
+                    if (carry_in[index]) held[index*GROUP +: GROUP] <= held[index*GROUP +: GROUP] + 1'b1;
+                    if (index < GROUPS - 1) carry[index] <= carry_in[index] && &held[index*GROUP +: GROUP];
+                end
             end
         end
     end
