@@ -25,7 +25,7 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
 export OR_SEED = 7

@@ -29,4 +29,4 @@ flow finish
 for corner in slow fast; do
     flow run RUN_SCRIPT="$here/corner.tcl" RUN_LOG_NAME_STEM="6_corner_$corner" CORNER=$corner
 done
-flow run RUN_SCRIPT="$here/routed.tcl" RUN_LOG_NAME_STEM=6_unrouted
+flow run RUN_SCRIPT="$here/routed.tcl" RUN_LOG_NAME_STEM=6_routed

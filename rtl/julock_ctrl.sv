@@ -151,7 +151,7 @@ module julock_ctrl #(
         end
     end
 
-    julock_counter #(.WIDTH(COUNT_BITS), .GROUP(4)) pre_counter (
+    julock_counter #(.WIDTH(COUNT_BITS), .GROUP(3)) pre_counter (
         .clk(fpre), .rst_n(pre_rst_n), .clear(window_clear), .step(count_enable),
         .near_top(pre_near_top), .total(pre_count));
 
@@ -159,7 +159,7 @@ module julock_ctrl #(
         .clk(fpre), .rst_n(pre_rst_n), .clear(window_clear), .step(fb_step),
         .near_top(fb_near_top), .total(fb_edges));
 
-    julock_counter #(.WIDTH(COUNT_BITS), .GROUP(4)) xor_counter (
+    julock_counter #(.WIDTH(COUNT_BITS), .GROUP(3)) xor_counter (
         .clk(fpre), .rst_n(pre_rst_n), .clear(xor_clear), .step(xor_count && xor_late),
         .near_top(xor_near_top), .total(xor_high));
 
