@@ -41,8 +41,10 @@ def main():
         raise flow.ReportError(f"the router's log leaves {routed} violations but its report lists {listed}")
     layout = flow.read(reports / "6_routed.rpt")
     unrouted = flow.unrouted_nets(layout)
-    slack = {corner: flow.corner_slack(flow.read(reports / f"6_corner_{corner}.rpt"), corner)
-             for corner in flow.CORNERS}
+    timing = {}
+    for corner in flow.CORNERS:
+        text = flow.read(reports / f"6_corner_{corner}.rpt")
+        timing[corner] = (flow.corner_worst(text, corner), *flow.corner_slack(text, corner))
     core_area = flow.core_area(layout)
     cells = flow.cell_count(flow.read(logs / "6_report.log"))
 
@@ -54,7 +56,10 @@ def main():
     figure("drc_violations", routed)
     figure("unrouted_nets", unrouted)
     for corner in flow.CORNERS:
-        figure(f"slack_{corner}_ns", slack[corner])
+        worst, setup, hold = timing[corner]
+        figure(f"slack_{corner}_ns", worst)
+        figure(f"setup_{corner}_ns", setup)
+        figure(f"hold_{corner}_ns", hold)
     figure("cells", cells)
     figure("core_area_um2", core_area)
     figure("flow_wall_s", wall)

@@ -87,11 +87,16 @@ def worst_slack(report):
 
 
 def corner_slack(report, corner):
-    """The smaller of setup and hold slack at a corner, checked against the report's own name."""
+    """Worst setup and hold slack in ns at a corner, checked against the report's own name."""
     named = re.findall(r"^corner (\S+)\s*$", report, re.M)
     if named != [corner]:
         raise ReportError(f"the {corner} report names corner {named}")
-    return min(worst_slack(report))
+    return worst_slack(report)
+
+
+def corner_worst(report, corner):
+    """The smaller of setup and hold slack at a corner."""
+    return min(corner_slack(report, corner))
 
 
 def core_area(report):

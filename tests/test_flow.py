@@ -53,10 +53,15 @@ def test_worst_slack_reads_setup_and_hold_in_either_order():
     assert flow.worst_slack("worst slack min 0.350\nworst slack max 0.120\n") == (0.120, 0.350)
 
 
-def test_corner_slack_picks_the_worse_of_setup_and_hold():
+def test_corner_slack_keeps_setup_and_hold_apart():
     # setup is the worse at slow, hold (and negative) at fast
-    assert flow.corner_slack(case("flow_corner_slow.rpt"), "slow") == pytest.approx(0.120)
-    assert flow.corner_slack(case("flow_corner_fast.rpt"), "fast") == pytest.approx(-0.046)
+    assert flow.corner_slack(case("flow_corner_slow.rpt"), "slow") == (0.120, 0.350)
+    assert flow.corner_slack(case("flow_corner_fast.rpt"), "fast") == (0.882, -0.046)
+
+
+def test_corner_worst_picks_the_worse_of_setup_and_hold():
+    assert flow.corner_worst(case("flow_corner_slow.rpt"), "slow") == pytest.approx(0.120)
+    assert flow.corner_worst(case("flow_corner_fast.rpt"), "fast") == pytest.approx(-0.046)
 
 
 def test_swapped_corner_reports_fail():
