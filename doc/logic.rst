@@ -195,3 +195,48 @@ dead_ring                      passed every band bad and ``cal_fail`` after the 
 The false-lock case was also run, outside the bench, on a copy of the logic with the ref XOR fb rule taken out of the lock and restart conditions. That copy asserted lock 12.9 µs after the ratio write that started the late releases, on counts alone, so the case fails without the rule.
 
 The planted fault ``tests/faults/search_wrong_way.patch`` makes each search trial keep a band bit when the count is at or above the target. Applied to a copy of the project and rebuilt with ``make cosim``, the logic bench printed ``failures = 11`` and ``cases = 10`` (963 CPU seconds), so the row ``logic_bench`` fails. The search then picks band 1 or band 7, the band checks fail, and the first run ends before its last cases give a verdict.
+
+Hardened logic
+--------------
+
+The logic is taken through the stock OpenROAD-flow-scripts flow on sky130hd by ``flow/run.sh``, with the configuration ``flow/config.mk`` and the constraints ``flow/constraint.sdc``. The flow reads the SystemVerilog through its slang front end, which is built into this yosys. The platform's adder map is switched off, because its half-adder chains are far too slow for the ``fpre`` counters. Detailed routing runs with a fixed seed (``OR_SEED``) on three threads. After ``finish`` the script times the final database at each corner on its own, with that corner's Liberty alone and the flow's extracted parasitics, and counts the signal nets that have no wire.
+
+The flow repairs timing at two corners at once:
+
+====== ===================================== =================================================
+corner Liberty                               reason
+====== ===================================== =================================================
+slow   ``sky130_fd_sc_hd__ss_100C_1v60``     slowest view at the hot end, below the 1.71 V supply
+fast   ``sky130_fd_sc_hd__ff_n40C_1v95``     fastest view at the cold end, above the 1.89 V supply
+====== ===================================== =================================================
+
+Cell and net delays are derated by 5% early and late at both corners, and timing repair works to a setup margin of 0.2 ns and a hold margin of 0.1 ns.
+
+====== ========= =========================================================================================
+clock  period    reason
+====== ========= =========================================================================================
+ref    40 ns     the 25 MHz reference
+fpre   2.37 ns   a quarter of 1689 MHz, which is 10% above the 1535 MHz of band 7 at the top preset tap (2/3 of 1.89 V) in the ring bench at ff (schematic with wire estimates)
+====== ========= =========================================================================================
+
+The two clocks are asynchronous clock groups, since counts cross between them only through synchronisers and a hand-back that waits for the echo of ``run``. Every other input and output is constrained against ``ref`` with 4 ns (a tenth of the period) outside the logic, because the analog pins and the register port switch far more slowly than a reference period.
+
+With the former counters the ``fpre`` domain missed setup at the slow corner by 4.6 ns after floorplanning, and still by 1.0 ns at the end of the flow with the adder map off and the XOR sample retimed. The 12-bit counters carried through their full width within one period, behind a compare with the saturated count, and the falling-edge sample of ref XOR fb fed a 12-bit adder in half a period. The counters are now ``julock_counter`` instances held carry-save in groups of 3 bits, and the reference domain adds the pending carries when it takes a count. The window start, the count enable, the armed fb edge and the saturation flags are registered a cycle ahead from the synchronisers, and the XOR sample is retimed to the rising edge and added a cycle late. The watchdog's top count is registered a cycle ahead as well. The logic's outputs are unchanged cycle for cycle: every count is final by the ``fpre`` edge on which the echo of ``run`` falls, and the reference domain takes it at least one reference period later. An Icarus run outside the benches compared the outputs and register reads of the present and the former logic at every reference edge, under random register writes, ring rates, fb phases, stopped clocks and resets, with both saturating counts reached, over six seeds of about 3.5 ms each, and found no difference. A copy with the window start one cycle late gave 5521 differences.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/julock.toml flow`` on this version: the command bench ``flow`` (``benches/flow.py``) runs ``flow/run.sh``, reads the flow's own reports and then keeps only ``6_final.gds`` and ``6_final.odb``. The figures are from the routed layout, sky130hd slow and fast corners, with the flow's extracted parasitics.
+
+============================== ============== ===============================================================
+figure                         value          source
+============================== ============== ===============================================================
+cells                          2648           finish stage's cell type report, without fill and tap cells
+core area                      56495 µm²      final database
+violations                     0              detailed router's last iteration (0), unrouted nets (0)
+worst slack, slow corner       0.070 ns       setup (hold 0.29 ns or more), slow Liberty alone
+worst slack, fast corner       0.138 ns       hold, fast Liberty alone
+flow time                      872 s, 1763 s  wall and CPU, three threads on a shared machine
+============================== ============== ===============================================================
+
+The bench prints ``violations`` (routing DRC violations plus unrouted nets), ``slack_slow_ns`` and ``slack_fast_ns`` (the smaller of setup and hold at each corner), and beside them ``drc_violations``, ``unrouted_nets``, ``cells``, ``core_area_um2``, ``flow_wall_s`` and ``flow_cpu_s``. ``make flow`` runs the same bench into ``build/flow``.
