@@ -199,7 +199,7 @@ The planted fault ``tests/faults/search_wrong_way.patch`` makes each search tria
 Hardened logic
 --------------
 
-The logic is taken through the stock OpenROAD-flow-scripts flow on sky130hd by ``flow/run.sh``, with the configuration ``flow/config.mk`` and the constraints ``flow/constraint.sdc``. The flow reads the SystemVerilog through its slang front end, which is built into this yosys. The platform's adder map is switched off, because its half-adder chains are far too slow for the ``fpre`` counters. Detailed routing runs with a fixed seed (``OR_SEED``) on three threads. After ``finish`` the script times the final database at each corner on its own, with that corner's Liberty alone and the flow's extracted parasitics, and counts the signal nets that have no wire.
+The logic is taken through the stock OpenROAD-flow-scripts flow on sky130hd by ``flow/run.sh``, with the configuration ``flow/config.mk`` and the constraints ``flow/constraint.sdc``. The flow reads the SystemVerilog through its slang front end, which is built into this yosys. The platform's adder map is switched off, because its half-adder chains are far too slow for the ``fpre`` counters. The flow runs on three threads, and detailed routing takes a fixed seed (``OR_SEED``). After ``finish`` the script times the final database at each corner on its own, with that corner's Liberty alone and the flow's extracted parasitics, and counts the signal nets that have no wire.
 
 The flow repairs timing at two corners at once:
 
