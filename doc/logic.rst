@@ -221,7 +221,7 @@ fpre   2.37 ns   a quarter of 1689 MHz, which is 10% above the 1535 MHz of band 
 
 The two clocks are asynchronous clock groups, since counts cross between them only through synchronisers and a hand-back that waits for the echo of ``run``. Every other input and output is constrained against ``ref`` with 4 ns (a tenth of the period) outside the logic, because the analog pins and the register port switch far more slowly than a reference period.
 
-With the former counters the ``fpre`` domain missed setup at the slow corner by 4.6 ns after floorplanning, and still by 1.0 ns at the end of the flow with the adder map off and the XOR sample retimed. The 12-bit counters carried through their full width within one period, behind a compare with the saturated count, and the falling-edge sample of ref XOR fb fed a 12-bit adder in half a period. The counters are now ``julock_counter`` instances held carry-save in groups of 3 bits, and the reference domain adds the pending carries when it takes a count. The window start, the count enable, the armed fb edge and the saturation flags are registered a cycle ahead from the synchronisers, and the XOR sample is retimed to the rising edge and added a cycle late. The watchdog's top count is registered a cycle ahead as well. The logic's outputs are unchanged cycle for cycle: every count is final by the ``fpre`` edge on which the echo of ``run`` falls, and the reference domain takes it at least one reference period later. An Icarus run outside the benches compared the outputs and register reads of the present and the former logic at every reference edge, under random register writes, ring rates, fb phases, stopped clocks and resets, with both saturating counts reached, over six seeds of about 3.5 ms each, and found no difference. A copy with the window start one cycle late gave 5521 differences.
+With the former counters the ``fpre`` domain missed setup at the slow corner by 4.6 ns after floorplanning, and still by 1.0 ns at the end of the flow with the adder map off and the XOR sample retimed. The 12-bit counters carried through their full width within one period, behind a compare with the saturated count, and the falling-edge sample of ref XOR fb fed a 12-bit adder in half a period. The counters are now ``julock_counter`` instances held carry-save in groups of 3 bits, and the reference domain adds the pending carries when it takes a count. The window start, the count enable, the armed fb edge and the saturation flags are registered a cycle ahead from the synchronisers, and the XOR sample is retimed to the rising edge and added a cycle late. The watchdog's top count is registered a cycle ahead as well. The logic's outputs are unchanged cycle for cycle: every count is final by the ``fpre`` edge on which the echo of ``run`` falls, and the reference domain takes it at least one reference period later. An Icarus run outside the benches compared the outputs and register reads of the present and the former logic at every reference edge, under random register writes, ring rates, fb phases, stopped clocks and resets, in six runs of about 3.5 ms (three seeds, each with and without a ring fast enough to saturate the prescaler count), which reached both saturating counts and lock, and found no difference. A copy with the window start one cycle late gave 5521 differences.
 
 Results
 ~~~~~~~
@@ -234,9 +234,11 @@ figure                         value          source
 cells                          2648           finish stage's cell type report, without fill and tap cells
 core area                      56495 µm²      final database
 violations                     0              detailed router's last iteration (0), unrouted nets (0)
-worst slack, slow corner       0.070 ns       setup (hold 0.29 ns or more), slow Liberty alone
-worst slack, fast corner       0.138 ns       hold, fast Liberty alone
-flow time                      872 s, 1763 s  wall and CPU, three threads on a shared machine
+slack at the slow corner       0.070 ns       setup 0.070 ns, hold 0.314 ns, slow Liberty alone
+slack at the fast corner       0.138 ns       setup 0.876 ns, hold 0.138 ns, fast Liberty alone
+flow time                      906 s, 1756 s  wall and CPU on three threads of a shared machine
 ============================== ============== ===============================================================
 
-The bench prints ``violations`` (routing DRC violations plus unrouted nets), ``slack_slow_ns`` and ``slack_fast_ns`` (the smaller of setup and hold at each corner), and beside them ``drc_violations``, ``unrouted_nets``, ``cells``, ``core_area_um2``, ``flow_wall_s`` and ``flow_cpu_s``. ``make flow`` runs the same bench into ``build/flow``.
+An earlier run of the bench, before it printed setup and hold apart, gave the same figures but the times.
+
+The bench prints ``violations`` (routing DRC violations plus unrouted nets), ``slack_slow_ns`` and ``slack_fast_ns`` (the smaller of setup and hold at each corner), and beside them ``setup_slow_ns``, ``hold_slow_ns``, ``setup_fast_ns``, ``hold_fast_ns``, ``drc_violations``, ``unrouted_nets``, ``cells``, ``core_area_um2``, ``flow_wall_s`` and ``flow_cpu_s``. ``make flow`` runs the same bench into ``build/flow``.
