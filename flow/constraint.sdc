@@ -17,7 +17,7 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
-# The analog pins and the register port switch far slower than a reference period,
+# the analog pins and the register port switch far slower than a reference period,
 # so a tenth of the period is left outside on each side.
 set port_delay [expr {0.1 * $ref_period}]
 set_input_delay $port_delay -clock ref [all_inputs -no_clocks]
