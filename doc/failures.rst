@@ -231,6 +231,15 @@ Trim constant of the logic behind the pump
 Control logic
 -------------
 
+fpre domain 4.6 ns short at the slow corner
+   At the 2.37 ns fpre period the first routed logic missed setup by 4.58 ns at the slow corner. The platform's adder map built ripple chains of half adders, the 12-bit counts carried through their full width behind their saturation compares, and the falling-edge XOR sample fed an adder in half a period. The adder map is off, each count is held carry-save in 3-bit groups that the reference domain adds when it reads the count, the enables are registered a cycle ahead, and the sample is retimed, which leaves the behaviour unchanged cycle for cycle.
+
+Half-period recovery check on the XOR sample
+   The falling-edge flop that samples ref XOR fb had an asynchronous reset, which the timer checked in half an fpre period. The reset was taken off, since nothing reads the sample before a window has started.
+
+Synthesis aimed at the wrong period
+   The flow takes ABC's target from the first period in the SDC, which is set through a Tcl variable and was read wrong. The configuration sets ``ABC_CLOCK_PERIOD_IN_PS`` to 2370.
+
 Ratio write froze the search
    The request branch re-entered search every cycle, because only the search's first step cleared the pending flag and that step never ran. The request branch now applies the ratio and clears the flag itself.
 

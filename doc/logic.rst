@@ -109,7 +109,7 @@ Timing constants are module parameters: 64 bias cycles, 13 cycles of preset sett
 Verification
 ------------
 
-``make lint`` runs ``verilator --lint-only -Wall`` on the module and synthesises it with yosys (``read_slang``, ``synth``, ``check -assert``). Generic synthesis gives 370 flip-flops and about 2100 other cells.
+``make lint`` runs ``verilator --lint-only -Wall`` on the module and synthesises it with yosys (``read_slang``, ``synth``, ``check -assert``). Generic synthesis gives 387 flip-flops and about 2230 other cells.
 
 Reset test
 ~~~~~~~~~~
