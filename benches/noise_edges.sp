@@ -11,7 +11,8 @@ rref ref_source ref_in 50
 xrefbuf ref_in ref vdd 0 refbuf
 vfb fb_source 0 pulse(0 {vdd} 2.15n 100p 100p {period / 2 - 100p} {period})
 rfb fb_source fb 200
-vclr clr 0 0
+* both detectors are cleared before the first edge, whatever state the operating point left them in
+vclr clr 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xdpfd ref fb clr up upb dn dnb vdd 0 dpfd
 cw_ref ref 0 8f
 cw_fb fb 0 8f

@@ -5,7 +5,7 @@ The sign-off corners pair slow devices with 125 C and the low supply, and fast d
 -40 C and the high supply. The specification's ranges (1.71 to 1.89 V, -40 to 125 C) also allow
 crossings in which temperature or the passives pull against the devices. Each block's shortest
 bench runs once at four of them with ``make crossings``, outside sign-off. Every figure below
-comes from the schematic.
+comes from the schematics of the blocks with the ring's extraction.
 
 ======================= ======= ========== ============ ======= ====================================
 crossing                devices R and C    temperature  VDD     run
@@ -29,50 +29,39 @@ read against the limits by hand.
 Results
 -------
 
-The runs used the commands of ``make crossings`` (``ss_cold``, ``ff_hot`` and ``rc``), one
-corner at a time on one core, schematic. The detector and spur figures at slow cold are from a
-second run of those two benches after the detector's keepers were changed (see Failures). At
-fast hot the detector bench was run again after the change (2.16 before it), and the spur figures
-are from before it. The two R and C crossings were run after it.
+The runs used the commands of ``make crossings``, two benches at a time on a machine shared with
+the sign-off run, in two parts: ring, buf, div and pump (``ss_cold``, ``ff_hot`` and ``rc``), then
+pfd and spur after the detector's reset path was changed (``ss_cold_detector``, ``ff_hot_detector``
+and ``rc_detector``). Both parts ran on the design of this release, with the extracted ring.
 
 =================== ================ ========== ========== ========== ==========
 figure              limit            slow cold  fast hot   ss, low RC ff, high RC
 =================== ================ ========== ========== ========== ==========
-band_low_mhz        at most 600      325.9      462.4      400.8      457.9
-band_high_mhz       at least 800     1082.8     1151.7     1241.3     1199.9
-overlap_pct         at least 10      65.2       23.2       56.7       44.7
-top_mhz                              1189.0     1262.6     1326.1     1337.7
-trim_margin         at least 1       -2         -8         3          -3
-trim_code_800                        -2         11         3          5
-trim_code_low                        -2         11         3          5
-trim_code_high                       3          23         11         18
-duty_pct            45 to 55         49.25      51.55      50.04      49.86
-detector_gain       1.6 to 2.4       2.48       2.17       2.24       2.15
-spur25_dbc          at most -35      -74.3      -72.1      -71.0      -79.5
-spur50_dbc          at most -35      -74.8      -86.6      -81.0      -93.4
-static_offset_ps                     -17.0      6.3        -2.1       2.8
-div_errors          at most 0        0          0          0          0
-clk_to_fb_ps                         547.2      375.9      493.8      348.6
+band_low_mhz        at most 600      351.2      477.9      423.7      474.5
+band_high_mhz       at least 800     1094.3     1125.9     1235.1     1180.0
+overlap_pct         at least 10      68.8       33.2       60.2       51.9
+top_mhz                              1190.5     1244.3     1317.3     1319.0
+trim_margin         at least 1       -3         -7         1          1
+trim_code_800                        -2         8          5          7
+trim_code_low                        -3         8          1          2
+trim_code_high                       3          22         9          14
+duty_pct            45 to 55         49.2       51.6       50.0       49.9
+detector_gain       1.6 to 2.4       2.04       2.03       2.03       2.03
+spur25_dbc          at most -35      -79.8      -75.4      -75.2      -83.3
+spur50_dbc          at most -35      -96.9      -104.2     -99.5      -108.7
+static_offset_ps                     7.1        16.6       16.6       12.5
+div_errors          at most 0        2          0          0          0
+clk_to_fb_ps                         547.1      375.6      493.4      348.3
 mismatch_pct        at most 5        0.72       0.55       0.37       0.21
 dump_error_mv       at most 20       0.58       1.59       0.82       0.51
 icp_code7_ua                         6.07       7.01       8.35       5.85
 icp_r_over_vdd                       0.716      0.723      0.721      0.722
 =================== ================ ========== ========== ========== ==========
 
-ngspice CPU time of each bench, in seconds (buf and div print only their main transient):
-
-======= ========== ========== ========== ==========
-bench   slow cold  fast hot   ss, low RC ff, high RC
-======= ========== ========== ========== ==========
-ring    256        272        260        300
-spur    440        445        553        449
-buf     9          11         10         13
-div     267        242        256        258
-pump    68         60         80         69
-======= ========== ========== ========== ==========
-
-The whole runs, pfd included, took 1250 s of CPU time at slow cold, 1175 s at fast hot, 1306 s
-with slow devices and low R and C, and 1253 s with fast devices and high R and C.
+The trim's range misses at slow cold and fast hot, and the divider bench's reset check fails at
+slow cold (see Failures). Every other row holds at every crossing. The earlier runs, on the
+schematic with 40 fF wire estimates and the first converter, gave trim margins of -2, -8, 3 and -3
+and a detector gain of 2.48 at slow cold.
 
 Failures
 --------
@@ -91,16 +80,25 @@ Spur bench blind to a dead detector
    2 Icp / (T (C1 + C2)), and fails otherwise.
 
 Detector gain at slow cold
-   With the flops arming, the detector gain at slow cold is 2.48, above the 2.4 of the row.
-   The net UP time per period is 1277 ps for a 0.5 ns lag and -1204 ps for a 0.5 ns lead,
-   against 1000 ps for two exact comparisons, so the lagging side reads 28% high and the leading side
-   20%. This is not mended.
+   With the flops arming, the detector gain at slow cold was 2.48, above the 2.4 of the row,
+   because the late flop's short pulse ended sooner than the early flop's long one. The reset
+   pulse is now set by a delay that every pulse shares, and the gain is 2.04 there.
+
+Divider reset at slow cold
+   For M = 16 at slow cold the divider bench reads fb high 5.5 ns (1309 MHz) and 8.4 ns (800 MHz)
+   into its run, while rst is high, where the bench expects fb low from the fourth clock period.
+   The DC solution starts fb high, and rst reaches the counters and the toggle only through its
+   two-flop retiming and the prescaler's count, so fb clears some seven clock periods after the
+   start. The logic holds rst for many reference periods, so the loop does not see it, but
+   neither the bench's window nor the reset path is changed yet.
 
 Trim range at the temperature crossings
    Kvco/f of the ring rises at low temperature and falls at high temperature and with high
    resistors. Over every lock point from 600 to 800 MHz, g runs from 0.228 to 0.311 at slow
    cold, from 0.109 to 0.160 at fast hot and from 0.125 to 0.204 with fast devices and high R
-   and C, while codes 0 to 15 hold a ratio of 1.94:1. The computed code clips at 0 at slow cold,
+   and C on the first converter, while codes 0 to 15 hold a ratio of 1.94:1. On the extracted
+   ring with the present converter the margins are -3 at slow cold and -7 at fast hot, and the
+   crossing with fast devices and high R and C now holds (margin 1). The computed code clips at 0 at slow cold,
    where Icp·Kvco/f can then be up to 17% above the design value, and at 15 at fast hot, where
    it can be 21% below (10% with fast devices and high R and C, at code 18). This is not
    mended. It needs a ring whose Kvco/f holds over temperature and resistor corner, or a wider

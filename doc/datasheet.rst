@@ -222,7 +222,7 @@ The plots are remade from the last bench runs by ``make plots``.
 
 .. figure:: tuning_corners.png
 
-   Tuning curves of the eight bands at tt, ss and ff, from the ring bench of a whole run of ``signoff/julock.toml`` on the schematic with wire estimates (``doc/plot_tuning.py``). The shaded band is 600 to 800 MHz. Their band limits match the ring rows of the results table.
+   Tuning curves of the eight bands at tt, ss and ff, from the ring bench of the whole sign-off run of this release on the extracted ring (``doc/plot_tuning.py``). The shaded band is 600 to 800 MHz. Their band limits match the ring rows of the results table.
 
 .. figure:: lock_tt.png
 
@@ -230,7 +230,7 @@ The plots are remade from the last bench runs by ``make plots``.
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt for the schematic with wire estimates, from the noise bench (``doc/plot_noise.py``). It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block.
+   Phase noise by source at tt on the extracted ring, from a run of the noise bench (``doc/plot_noise.py``). It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block.
 
 .. figure:: layout_vco.png
 

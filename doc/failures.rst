@@ -45,6 +45,15 @@ Mirror between unequal lengths
 Converter too slow for the ring bench
    A first set of long devices (tails 500/1 um, ``xmbn`` 150/1 um, ``xmpi`` and ``xmpo`` 252/3 um) cut the control noise at 1 MHz by 12 dB but moved the converter's pole from 97 to 21 MHz. The ring bench settles each point for 8 ns, so it read wrong local gains, with trim_margin 0 at tt and -27 at ss. The lengths were cut until the pole stood at 116 MHz, which gave back about 4 dB of the noise gain. Poles and noise densities here come from an ``.ac`` and a ``.noise`` of the bias and vco cells at vctrl = 0.8 V and tt.
 
+Jitter still 20 ps after the drawing
+   On the drawn ring's bare schematic the noise bench estimated 20.2 ps at tt, 76% of it from ``xmbn``. Three more changes to the converter were run as design runs on copies of ``cells/vco.sp`` (noise bench at tt and ring bench at tt and ss, schematic, estimates), none of them drawn yet:
+
+   * 175 Ohm under each tail and 580 Ohm under ``xmbn`` (``res_high_po_5p73``) feed each device's flicker back through its source, and gave 9.7 ps, but the 0.1 V drop pushed the tails toward triode at the top of the range, and trim_margin fell to 0 at ss. At 105 and 350 Ohm the estimate was 11.1 ps with the ring rows unchanged (trim_margin 3 at tt and ss).
+   * A 1:1 mirror (``xmbn`` 250/0.5 um like a tail) with the converter scaled by 10/3 to keep Kvco gave 12.8 ps with the ring rows unchanged, for 1.7 mW more at tt.
+   * Both together gave 8.0 ps.
+
+   A common longer length for ``xmbn`` and the tails at the same W/L was screened with an ``.ac`` and ``.noise`` of the bias and vco cells and gave at most 2.6 dB with the converter's pole above 60 MHz, which is too little. The noise bench knows a tail by its source on ground, so a degenerated tail needs the resistor's node taken as ground there. The degeneration resistors' own thermal noise is not in the ring's sum. The row stays open until the chosen change is drawn and extracted.
+
 Sweep points read up to 0.3% off
    The ring's frequency settles with a time constant of 1.2 to 1.7 ns after a step of vctrl or band, and the sweep counted from 3 ns after the step. Each point now settles for 8 ns before counting, which brings a sweep point within 0.002% of a single 70 ns run at tt.
 
@@ -257,6 +266,9 @@ Noise budget
 
 Switching-point sweeps over 10 minutes
    The per-gate ``.dc`` sweeps forced gmin stepping at every point with the detector's latches and the divider's dynamic gates in the deck. The detector is replaced by its 20 fF input load, and the divider is left out of the reference buffer's decks.
+
+Edges deck started with a detector set
+   After the detector's reset path was changed, the operating point of the noise bench's edges deck left the falling detector's DN high, so the first comparison had no whole pulse pair and the bench stopped. The deck had never cleared the detectors. It now holds clr for the first nanosecond, as the detector bench does.
 
 NaN thermal noise of a switch at ff
    At ff and -40 C the kit gives the fully-on ``xbias.xmlf`` a NaN thermal noise, which stopped the bench. The pump's noise is taken from the total and the flicker parts, and the log names the device.

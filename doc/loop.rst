@@ -92,37 +92,36 @@ The benches ``settle`` and ``loop_full`` have no row, so ``signoff run`` leaves 
 Results
 -------
 
-Loop bench at tt and ss on this design, ``signoff sim signoff/julock.toml loop --corner tt`` and ``--corner ss`` (schematic view for the transistor run; the settle run is mixed as above), run side by side with other simulations:
+Loop bench at tt, ss and ff in the sign-off run of this release (``.ci/run`` on a clean clone, 8 cores), with the extracted ring and the other blocks as schematics in the transistor run (the settle run is mixed as above):
 
-======================================== ============ ============= =============
-figure                                   run          tt            ss
-======================================== ============ ============= =============
-band, vctrl at 800 MHz (V)               lock point   5, 0.7781     7, 0.8269
-Kvco at lock (MHz/V), trim code          lock point   317, 2        320, 3
-tran_start_mhz                           transistor   797.78        798.70
-tran_first_error_ps                      transistor   2000          1882
-tran_count_ok (fb periods)               transistor   1 (11)        1 (11)
-tran_sign_ok                             transistor   1             1
-e0r, e0f (ps)                            transistor   -197.9, -24.6 -15.1, -60.9
-d (ps)                                   transistor   -63.8         -45.2
-static_phase_ps                          transistor   143.1         60.6
-power_mw                                 transistor   7.94          7.47
-detectors_active                         transistor   1             1
-tran_cpu_s, tran_cpu_s_per_us            transistor   466, 773      409, 679
-settle_first_error_ps                    settle       2995          3064
-settle_locked                            settle       1             1
-settle_mean_rise_ps, settle_mean_fall_ps settle       7.7, 16.2     0.8, 10.1
-settle_drift_ps                          settle       0.43          -0.55
-settle_cpu_s                             settle       386           364
-locked                                   both         1             1
-agree_pct                                model        4.2           6.4
-======================================== ============ ============= =============
+======================================== ============ ============= ============= =============
+figure                                   run          tt            ss            ff
+======================================== ============ ============= ============= =============
+band, vctrl at 800 MHz (V)               lock point   4, 1.0346     7, 0.8747     2, 0.9810
+Kvco at lock (MHz/V), trim code          lock point   267, 5        314, 3        249, 6
+tran_start_mhz                           transistor   799.11        798.84        799.21
+tran_first_error_ps                      transistor   1724          1906          1579
+tran_count_ok (fb periods)               transistor   1 (11)        1 (11)        1 (11)
+tran_sign_ok                             transistor   1             1             1
+e0r, e0f (ps)                            transistor   -72.0, -65.0  -94.1, -92.0  -58.1, -46.8
+d (ps)                                   transistor   -66.8         -52.9         -77.5
+static_phase_ps                          transistor   101.9         119.5         91.2
+power_mw                                 transistor   9.04          7.64          10.52
+detectors_active                         transistor   1             1             1
+tran_cpu_s, tran_cpu_s_per_us            transistor   891, 1478     781, 1295     1491, 2475
+settle_first_error_ps                    settle       3010          3064          2959
+settle_locked                            settle       1             1             1
+settle_mean_rise_ps, settle_mean_fall_ps settle       -3.3, 4.7     6.3, 16.2     -15.0, -10.0
+settle_drift_ps                          settle       -0.10         0.97          -0.63
+settle_cpu_s                             settle       697           675           778
+reset_pulse_ps                           detector     280           376           219
+locked                                   both         1             1             1
+agree_pct                                model        2.9           3.0           3.3
+======================================== ============ ============= ============= =============
 
-The ring's input load on vctrl is 118 fF on the resized converter (39 fF before), and R, C1 and C2 read 43.0 kΩ, 40.0 pF and 1.34 pF at tt and 51.6 kΩ, 44.9 pF and 1.50 pF at ss. Neither response crosses zero within the 12 cycles, so tran_zero_ns and model_zero_ns are not printed. The charge-balance static phase error at tt (143 ps) is far above the settle run's settled means (8 and 16 ps), because the 12-cycle run fits charges of comparisons whose errors still run from 2 ns down, and its numerical error at reltol 1e-3 is of the order of 30 ps.
+The ring's input load on vctrl is 137 fF at tt, and R, C1 and C2 read 43.0 kΩ, 40.0 pF and 1.34 pF at tt, 51.6 kΩ, 44.9 pF and 1.50 pF at ss and 35.9 kΩ, 35.4 pF and 1.18 pF at ff. Neither response crosses zero within the 12 cycles, so tran_zero_ns and model_zero_ns are not printed. The charge-balance static phase error (91 to 120 ps) stays above the settle run's settled means (-15 to 16 ps), because the 12-cycle run fits charges of comparisons whose errors still run from about 1.7 ns down. Without device bypass the ff transistor run costs 1.7 times tt's a simulated microsecond, and why the ff deck is dearer is not found.
 
-At ff (``signoff sim signoff/julock.toml loop --corner ff``, same views) the lock point is band 2 at 1.0876 V with 241 MHz/V and trim code 7. The transistor run starts at 798.14 MHz with a 1715 ps error, holds 2M divider clocks in each of its 11 fb periods with a correction of the right sign, and gives e0r = 28.9 ps, e0f = -78.6 ps and d = -68.2 ps, so static_phase_ps = 59.0. Power is 11.0 mW, both detectors are active, and agree_pct is 3.0%. The settle run settled in lock from 2960 ps, with settled means of -7.1 and -1.5 ps and 4.5 ps of drift. The transistor run took 732 CPU seconds (1214 a simulated microsecond) and the bench 26 minutes of wall time beside seven other simulations. An earlier attempt on this design, with a 28-minute limit beside more simulations, was stopped after 15 minutes so that this one could run with the bench's present limits (80 minutes for the transistor run, 90 for the bench). Why the ff deck costs 1.6 times the tt deck a simulated microsecond is not found.
-
-The sign-off run of this release (``.ci/run`` on a clean clone, 8 cores) printed the same loop figures at tt, ss and ff, with transistor runs of 798, 505 and 548 CPU seconds (1325, 838 and 910 a simulated microsecond) and settle runs of 535, 519 and 523 CPU seconds. The whole ``.ci/run`` took 4596 s (77 minutes), against the 30 minutes aimed at. Its spec check took 3043 s and its three planted faults 1494 s, the model bench rerun at every corner under the filter fault being the longest.
+Before the ring was drawn, on the schematic with wire estimates and the former detector, the same bench gave static_phase_ps of 143.1, 60.6 and 59.0 ps and agree_pct of 4.2, 6.4 and 3.0% at tt, ss and ff. A first run on the extracted ring with device bypass missed both rows (``doc/failures.rst``).
 
 The runs below were made on the first converter, before the pump's unit current moved to 0.30 µA and before the detector's keepers were lengthened.
 

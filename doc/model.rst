@@ -208,7 +208,24 @@ windows in reference cycles. After the write of M = 16 the search holds the divi
 release, the phase error stays within ±400 ps from 9.5 µs (ff), 10.4 µs (tt) and 11.6 µs (ss) after the
 write, and the flag rises after four good 32-cycle windows, 13.16 µs after the write.
 
-The sign-off run of this release, on the resized converter and with the logic's constant at 4.275, gave bw_mhz of 1.079, 1.134 and 0.948, peaking_db of 0.852, 0.683 and 1.144, and lock_us of 14.66, 11.70 and 13.18 at tt, ss and ff (model bench inside ``signoff run signoff/julock.toml``).
+The sign-off run of this release (model bench inside ``signoff run signoff/julock.toml``, ``.ci/run`` on a clean clone), fitted to the extracted ring and the detector with its new reset delay, gave:
+
+=============================================== ========== ========== ==========
+figure                                          tt         ss         ff
+=============================================== ========== ========== ==========
+lock band, vctrl at 800 MHz (V)                 4, 1.0346  7, 0.8747  2, 0.9810
+local Kvco at lock (MHz/V)                      266.8      314.1      249.1
+ring input load (fF)                            137.2      138.7      135.2
+detector reset pulse (ps)                       280.0      376.4      218.9
+divider clock to fb (ps)                        408.5      535.1      321.1
+trim code chosen by the logic at 800 MHz        4          3          6
+bw_mhz                                          0.948      1.056      0.984
+peaking_db                                      0.932      0.716      1.119
+lock_us                                         14.66      11.70      11.70
+block measurements, ngspice CPU (s)             972        929        993
+=============================================== ========== ========== ==========
+
+The previous release, on the schematic with wire estimates, gave bw_mhz of 1.079, 1.134 and 0.948, peaking_db of 0.852, 0.683 and 1.144, and lock_us of 14.66, 11.70 and 13.18.
 
 In the runs of the table above the logic chose code 8 or 9 where ``julock.trim`` gives 5 or 6, because the logic still held
 the trim constant of a unit current of 0.265 µA (4.84) while the pump's unit current was already 0.30 µA

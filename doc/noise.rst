@@ -113,10 +113,9 @@ Results
 -------
 
 The figures below come from the noise bench at the typical corner on the extracted ring, with
-the other blocks as schematics, in a run of ``signoff run signoff/julock.toml`` on a clean clone
-with the drawn ring in every bench (stopped later at the loop bench). They are estimates. The
-sign-off run of this release judges the schematic with wire estimates, for which the same bench
-gives 24.5 ps.
+the other blocks as schematics, in a run of the noise bench alone on this release (the sign-off
+run stopped in the bench's edges deck, which did not clear the detectors yet). They are
+estimates, and equal those of an earlier design run on the same drawing.
 
 The lock point is band 4 at vctrl = 1.035 V, with Kvco = 267 MHz/V. The logic's trim code is 5, so
 Icp = 6.32 µA and the loop's -3 dB bandwidth is 0.99 MHz. The pump conducts for 1.17% of the time.
@@ -178,8 +177,8 @@ current must therefore fall by about 4 dB more. The stretch of 12 ps needs about
 devices' flicker comes down as well.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
-``phase_noise.csv``) for the schematic with wire estimates. On the extracted ring the bench took
-1243 s of ngspice CPU time.
+``phase_noise.csv``) for the extracted ring, from a run of the noise bench alone at tt
+(``signoff sim signoff/julock.toml noise --corner tt``) on this release, which estimated 21.8 ps.
 
 Other corners
 -------------

@@ -24,52 +24,43 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `c
 
 ## Results
 
-Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures of `signoff/julock.toml` below were printed by its last whole sign-off run (`.ci/run` on a clean clone of the previous release), whose schematics and benches this release keeps (the model bench now runs its block measurements side by side, which gave the same figures at tt). Each names the bench that made it and its view: schematic (transistors with estimated wire loads, simulated in ngspice with the kit's models), extracted, model, or estimate. The whole CI run of this release was not completed (see the closing paragraph of this section).
+Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by the whole sign-off run of this release (`.ci/run` on a clean clone, 8 cores), except jitter, which comes from a run of the noise bench alone after its edges deck was mended (below). Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
 
 | row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_low (MHz) | ≤ 600 | 426.9 | 350.1 | 537.6 | ring, schematic | met |
-| band_high (MHz) | ≥ 800 | 1217.9 | 919.1 | 1603.8 | ring, schematic | met |
-| band_overlap (%) | ≥ 10 | 56.5 | 48.2 | 59.5 | ring, schematic | met |
-| bandwidth (MHz) | 0.7 to 1.4 | 1.08 | 1.13 | 0.95 | model | met |
-| peaking (dB) | ≤ 1.5 | 0.85 | 0.68 | 1.14 | model | met |
-| lock_time (µs) | ≤ 20 | 14.7 | 11.7 | 13.2 | model | met |
-| jitter (ps rms) | ≤ 15 (stretch 12) | 24.5 | | | noise, estimate | unmet (pending) |
-| spur_25m (dBc) | ≤ -35 | -75.2 | -74.0 | -82.0 | spur, schematic | met |
-| spur_50m (dBc) | ≤ -35 | -87.7 | -85.5 | -101.4 | spur, schematic | met |
-| spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | worst -65.5 and -84.1 over 10 samples | | | spur, schematic | met |
-| static_phase (ps) | ≤ 200 | 143.1 | 60.6 | 59.0 | loop transistor run, schematic | met |
-| duty (%) | 45 to 55 | 50.01 | 50.84 | 49.67 | buf, schematic | met |
-| duty_mismatch (%) | 45 to 55 | 47.98 to 51.84 over 20 samples | | | buf, schematic | met |
-| power (mW) | ≤ 30 | 7.94 | | | loop transistor run, schematic | met |
+| band_low (MHz) | ≤ 600 | 438.0 | 355.6 | 556.4 | ring, extracted ring | met |
+| band_high (MHz) | ≥ 800 | 1207.5 | 902.3 | 1603.8 | ring, extracted ring | met |
+| band_overlap (%) | ≥ 10 | 57.6 | 50.6 | 59.6 | ring, extracted ring | met |
+| bandwidth (MHz) | 0.7 to 1.4 | 0.95 | 1.06 | 0.98 | model, fitted to the extracted ring | met |
+| peaking (dB) | ≤ 1.5 | 0.93 | 0.72 | 1.12 | model | met |
+| lock_time (µs) | ≤ 20 | 14.7 | 11.7 | 11.7 | model | met |
+| jitter (ps rms) | ≤ 15 (stretch 12) | 21.8 | | | noise, extracted ring, estimate | unmet (pending) |
+| spur_25m (dBc) | ≤ -35 | -79.4 | -77.9 | -86.1 | spur, extracted ring | met |
+| spur_50m (dBc) | ≤ -35 | -104.6 | -104.2 | -102.5 | spur, extracted ring | met |
+| spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | worst -71.3 and -95.9 over 10 samples | | | spur, extracted ring | met |
+| static_phase (ps) | ≤ 200 | 101.9 | 119.5 | 91.2 | loop transistor run, extracted ring | met |
+| duty (%) | 45 to 55 | 50.00 | 50.81 | 49.67 | buf, extracted ring | met |
+| duty_mismatch (%) | 45 to 55 | 47.21 to 51.67 over 20 samples | | | buf, extracted ring | met |
+| power (mW) | ≤ 30 | 9.04 | | | loop transistor run, extracted ring | met |
 | lock_typical | 1 | 1 | | | loop, both runs | met |
 | lock | 1 | 1 | 1 | 1 | loop, both runs | met |
-| model_agreement (%) | ≤ 20 | 4.2 | 6.4 | 3.0 | loop, model against schematic | met |
+| model_agreement (%) | ≤ 20 | 2.9 | 3.0 | 3.3 | loop, model against the extracted ring | met |
 | logic_bench (failures) | 0 | 0 | | | logic, model with the RTL | met |
 | logic_cases | ≥ 6 | 14 | | | logic, model with the RTL | met |
 | reset_known (unknowns) | 0 | 0 | | | reset, RTL in Icarus | met |
-| route_clean, slack_slow, slack_fast | | | | | flow | not built (pending) |
+| route_clean (violations) | 0 | 0 | | | flow, routed logic | met |
+| slack_slow, slack_fast (ns) | ≥ 0 | 0.070 and 0.138 | | | flow, routed logic, 5% derate | met |
 | band_high_drawn (MHz), `julock_ring.toml` | ≥ 800 | 1207.7 | 902.4 | 1604.1 | ring (band 7 only), extracted | met |
 
-The project adds rows of its own:
+The project's own rows (detector gain 2.03 to 2.04 at every corner and at -40 °C, divider cases, pump match and dump, trim margin 2, 2 and 4, detectors active) are met, and listed in the datasheet.
 
-| row | limit | tt | ss | ff | bench, view | status |
-|---|---|---|---|---|---|---|
-| detector_gain | 1.6 to 2.4 | 2.19 | 2.23 | 2.17 | pfd, schematic | met |
-| detector_gain_cold (at -40 °C) | 1.6 to 2.4 | 2.25 | 2.48 | 2.17 | pfd, schematic | unmet at ss (pending) |
-| divider_cases (failed cases) | 0 | 0 | 0 | 0 | div, schematic | met |
-| pump_match (%) | ≤ 5 | 0.20 | 0.36 | 0.31 | pump, schematic | met |
-| pump_dump (mV) | ≤ 20 | 0.58 | 0.89 | 0.54 | pump, schematic | met |
-| trim_margin (codes) | ≥ 1 | 2 | 2 | 3 | ring, schematic | met |
-| detectors_active | 1 | 1 | 1 | 1 | loop transistor run, schematic | met |
+The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 5, 3 and 6 (band 4, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of 11 fb periods and a correction of the right sign. The transistor runs took 891, 781 and 1491 CPU seconds at tt, ss and ff and the settle runs 697, 675 and 778. On the extracted ring the transistor run must run without device bypass, which had sent a false current from vctrl into the converter's gates (`doc/failures.rst`).
 
-The drawn ring passes `signoff run signoff/julock_ring.toml` on its own (`SIGNOFF PASS`: no DRC violation in either deck, an LVS match, 1500 fF of extracted wiring, band_high_drawn met, and the planted missing bank contact caught by lvs). A run of `signoff/julock.toml` with the extracted ring in every bench, on a clean clone, met the band, overlap, trim, model, spur and noise figures on the extracted ring (band_low 438.0/355.6/556.4 MHz, overlap 57.6/50.6/59.6%, bandwidth 0.95/1.06/0.98 MHz, peaking 0.93/0.72/1.12 dB, lock time 14.7/11.7/11.7 µs, jitter 21.8 ps at tt, an estimate), but the loop bench's transistor run missed static_phase (246 and 355 ps) and model_agreement (21.2 and 23.3%) at tt and ss and passed 33 CPU minutes at ff without finishing, so that run was stopped and the configuration keeps the schematic with wire estimates (`doc/failures.rst`, `extracted_in_loop` in `signoff/pending`). The whole CI run of this release on the committed state was not run to its end in the time available.
+Jitter is the one row of the specification that is not met. The noise bench estimates 21.8 ps at tt on the extracted ring (a run of the noise bench alone, since the sign-off run stopped in its edges deck, whose detectors started from a set state after the detector's reset path changed; the deck now clears them). Three further converter designs were run on the schematic and estimate 8.0 to 12.8 ps with the ring rows intact, but none is drawn yet (`doc/failures.rst`, `signoff/pending`).
 
-The last whole run ended `SIGNOFF OPEN` (every miss is on the pending list) and took 77 minutes on 8 cores, against the 30 minutes aimed at. The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 2, 3 and 7 (band 5, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of 11 fb periods and a correction of the right sign. The transistor runs took 798, 505 and 548 CPU seconds at tt, ss and ff and the settle runs 535, 519 and 523. The static phase figure at tt (143 ps) is the charge-balance fit of a 12-cycle run that starts 2 ns off, while the settle run's settled means are 8 and 16 ps.
+The sign-off run took about 105 minutes on 8 cores of a machine that was also running the crossed corners for part of it, against the 30 minutes aimed at. Its spec check ended `OPEN` with 30 of 31 rows passed. The crossed corners (`make crossings`, `doc/crossings.rst`) were run again on this design: every block works, but the trim's range misses slow and cold (margin -3) and fast and hot (-7), and the divider bench's reset check fails slow and cold for M = 16.
 
-Other figures: over every band that can hold each ratio from 600 to 800 MHz the trim code stays within 2 to 11 (ring bench). Icp at code 7 is 6.89, 5.60 and 8.43 µA at tt, ss and ff, with Icp·R/VDD of 0.722, 0.722 and 0.721 (pump bench). At the crossed corners (`doc/crossings.rst`, run on the first converter) every block works and the band, duty, spur, divider and pump rows hold, but the trim's range does not (margin -2 slow and cold, -8 fast and hot, -3 fast with high R and C), and the detector gain reaches 2.48 slow and cold.
-
-The whole transistor loop, run for 100 reference cycles at tt outside CI (`make loop-full`), settles from a 2.4 ns error to within 25 ps in 1.6 µs. Its settled error wanders by about 17 ps at ngspice's default relative tolerance of 1e-3 and by 2.5 ps at 1e-4, so the wander of the first loop was numerical (`doc/loop.rst`).
+The whole transistor loop, run for 100 reference cycles at tt outside CI (`make loop-full`) on an earlier schematic, settles from a 2.4 ns error to within 25 ps in 1.6 µs. Its settled error wanders by about 17 ps at ngspice's default relative tolerance of 1e-3 and by 2.5 ps at 1e-4, so the wander of the first loop was numerical (`doc/loop.rst`).
 
 ## Use
 
@@ -80,9 +71,9 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 | `make` | installs the Python packages (`requirements.txt`), compiles the model's Verilog-A with OpenVAF and the logic with Verilator, lints and synthesises the logic, builds the sizing tables and the ring's GDS, and runs the model bench and the settle run at tt, printing their figures (about 15 minutes on two cores) |
 | `make test` | runs the pytest suite, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets: `make loop` runs the loop bench at tt (both runs and the model comparison); `make loop-full` runs the whole transistor loop for 100 reference cycles at tt (`RELTOL=1e-4` for the tight run); `make logic` runs the logic and reset benches; `make corners` runs the block benches and the loop at tt, ss and ff; `make crossings` runs the block benches at the crossed corners; `make plots` remakes the plots in `doc/` from the last bench runs; `make sizing` writes the gm/ID and delay tables to `build/sizing/`.
+Other targets: `make loop` runs the loop bench at tt (both runs and the model comparison); `make loop-full` runs the whole transistor loop for 100 reference cycles at tt (`RELTOL=1e-4` for the tight run); `make logic` runs the logic and reset benches; `make corners` runs the block benches and the loop at tt, ss and ff; `make crossings` runs the block benches at the crossed corners; `make flow` takes the logic through the stock OpenROAD flow (about 15 minutes on three threads); `make plots` remakes the plots in `doc/` from the last bench runs; `make sizing` writes the gm/ID and delay tables to `build/sizing/`.
 
-The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout (the klayout module of `$PYTHON_EXE` renders the layout plot), Python 3.11 with gdstk and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which is the state of this release.
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout (the klayout module of `$PYTHON_EXE` renders the layout plot), Python 3.11 with gdstk and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which is the state of this release.
 
 ## Repository
 
@@ -91,6 +82,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus
 | `cells/` | one subcircuit a file; `julock.sp` is the analog top |
 | `layout/` | `vco.py`, the gdstk script that draws the ring (`make gds` writes `build/gds/vco.gds`) |
 | `rtl/` | `julock_ctrl.sv`, the control logic |
+| `flow/` | the OpenROAD-flow-scripts configuration, constraints and script for the logic |
 | `tb/` | the logic's d_cosim harness and wrapper, its case scripts and the Icarus reset test |
 | `benches/` | ngspice decks and the Python command benches that fill, run and measure them |
 | `model/` | Verilog-A oscillator and divider, filter and pump, the event and phase-domain views, `loop.py` |
