@@ -58,7 +58,7 @@ The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 5, 3 and
 
 Jitter is the one row of the specification that is not met. The noise bench estimates 21.8 ps at tt on the extracted ring (a run of the noise bench alone, since the sign-off run stopped in its edges deck, whose detectors started from a set state after the detector's reset path changed; the deck now clears them). Three further converter designs were run on the schematic and estimate 8.0 to 12.8 ps with the ring rows intact, but none is drawn yet (`doc/failures.rst`, `signoff/pending`).
 
-The sign-off run took about 105 minutes on 8 cores of a machine that was also running the crossed corners for part of it, against the 30 minutes aimed at. Its spec check ended `OPEN` with 30 of 31 rows passed. The crossed corners (`make crossings`, `doc/crossings.rst`) were run again on this design: every block works, but the trim's range misses slow and cold (margin -3) and fast and hot (-7), and the divider bench's reset check fails slow and cold for M = 16.
+The whole `.ci/run` took 115 minutes (6885 s) on 8 cores of a machine that was also running the crossed corners and loop runs for its first 40 minutes, against the 30 minutes aimed at. `signoff run signoff/julock.toml` ended `SIGNOFF OPEN` (spec 30 of 31 rows passed, the three planted faults caught) and `signoff run signoff/julock_ring.toml` ended `SIGNOFF PASS`. The crossed corners (`make crossings`, `doc/crossings.rst`) were run again on this design: every block works, but the trim's range misses slow and cold (margin -3) and fast and hot (-7), and the divider bench's reset check fails slow and cold for M = 16.
 
 The whole transistor loop, run for 100 reference cycles at tt outside CI (`make loop-full`) on an earlier schematic, settles from a 2.4 ns error to within 25 ps in 1.6 µs. Its settled error wanders by about 17 ps at ngspice's default relative tolerance of 1e-3 and by 2.5 ps at 1e-4, so the wander of the first loop was numerical (`doc/loop.rst`).
 
