@@ -291,14 +291,14 @@ def pulse_sides(waves, vdd, start):
     return counts
 
 
-def filter_charge(waves, c1, c2, prefix="xtop."):
-    return c1 * waves[f"v({prefix}vc1)"] + c2 * waves[f"v({prefix}vctrl)"]
+def filter_charge(waves, c1, c2):
+    return c1 * waves["v(xtop.vc1)"] + c2 * waves["v(xtop.vctrl)"]
 
 
-def static_phase(waves, errors, c1, c2, vdd, start, prefix="xtop."):
+def static_phase(waves, errors, c1, c2, vdd, start):
     """Static phase error by the charge balance of rising and falling comparisons."""
     time_axis = waves["time"]
-    charges = measure.comparison_charges(time_axis, filter_charge(waves, c1, c2, prefix), errors, PERIOD / 4)
+    charges = measure.comparison_charges(time_axis, filter_charge(waves, c1, c2), errors, PERIOD / 4)
     zero_rise, zero_fall = measure.zero_charge_errors(charges)
     keep = time_axis >= start
     excess = measure.high_excess(time_axis[keep], waves["v(ref)"][keep], time_axis[keep], waves["v(fb)"][keep], vdd / 2)
