@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from julock import logic, model
-from julock.spice import SimulationError, run_deck, child_cpu, environment_file, figure, run_bench
+from julock.spice import SimulationError, run_deck, environment_file, figure, run_bench
 from tb import scripts
 
 DECK = ROOT / "benches" / "logic.sp"
@@ -105,7 +105,6 @@ def main():
     change = logs[0].lock_cycles
     if change:
         figure("ratio_change_lock_us", change[0] * logic.REFERENCE_PERIOD * 1e6)
-    figure("cpu_s", child_cpu())
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from julock import measure, noise, ring, trim
-from julock.spice import ERROR, SimulationError, child_cpu, corner, environment_file, figure, run_bench, supply
+from julock.spice import ERROR, SimulationError, corner, environment_file, figure, run_bench, supply
 from julock.wave import read_wrdata
 from model.loop import CORNERS, Loop
 
@@ -634,8 +634,6 @@ def main():
             writer.writerow([node, f"{phase:.4f}", f"{charge * 1e15:.2f}", f"{value * 1e-15:.6g}"])
         for phase, value in zip(*tail_isf):
             writer.writerow(["tail1", f"{phase:.4f}", f"{CHARGE * 1e15:.2f}", f"{value * 1e-15:.6g}"])
-    print(f"ngspice cpu time {child_cpu():.1f} s")
-    figure("cpu_s", child_cpu())
 
 
 if __name__ == "__main__":

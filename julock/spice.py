@@ -185,3 +185,6 @@ def run_bench(name, main):
     except (SimulationError, ValueError, KeyError, IndexError, OSError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+    # every simulation and tool that the bench ran, for the CI budget
+    figure("cpu_s", child_cpu())
