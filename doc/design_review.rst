@@ -148,3 +148,43 @@ The plan was changed after the first transistor loop (loop re-centred on the mea
      - medium
      - The settle run has no ring, so it runs with a 100 ps maximum step for a fixed count of reference cycles sized from the slow pole at ss. Each run prints its CPU time, and the loop bench is held to 30 minutes a corner.
      - ``loop`` bench figures settle_cpu_s and tran_cpu_s at tt, ss and ff, recorded in ``doc/loop.rst``.
+
+Faults of the review of the release plan
+----------------------------------------
+
+The plan was changed after the first drawn release (a degenerated 1:1 tail mirror, a drift budget with its bench, a wider trim span, the transistor run on the logic's own trim code, and a CI budget with the lock rows first in the limits) and reviewed again in the same way, with the release's measured figures and the loop equations as a calculator. No circuit was simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - At ss, 1.71 V and the top of band 7 the tails have 0.19 to 0.30 V of headroom, and 82 to 99 mV across a 105 Ω degeneration leaves 0.09 to 0.11 V, so the tails leave saturation and the counted gain falls below the local gain.
+     - high
+     - Each tail's drain voltage less its degeneration drop exceeds saturation by 50 mV at ss and slow cold, at band 7's top and at the 2·VDD/3 tap. The drop is kept small by a wider tail at higher gm/ID.
+     - Not built: the degenerated tail mirror and the ring bench's headroom figure (pending).
+   * - 18
+     - Held through the die's temperature swing after lock, the band's slope moves 1.2 to 1.8 times at ss, so a loop trimmed hot runs at 1.45 to 1.84 MHz when cold, and a ratio change after the swing uses a stale gain table.
+     - high
+     - Kvco/f at every lock point moves by at most 1.16:1 from -40 to 125 °C, a requirement on the converter's temperature coefficient, decided by a drift bench that also changes the ratio at the other extreme.
+     - Not built: the drift bench and its rows (pending).
+   * - 19
+     - Codes of -3 to 22 over the corners and crossings span 3.25:1 with a spare code at each end, and I_u·(8 + code) spans only 2.875:1.
+     - high
+     - Measure the spread again after faults 17 and 18, and size the DAC for it with a spare code at each end.
+     - Not built: the wider trim span (pending); ``ring`` bench row trim_margin at tt, ss and ff meanwhile.
+   * - 20
+     - The loop bench at ff is the sign-off's critical path. Its transistor run of 0.6 µs took about 25 minutes, and three reset cycles before the release cost 297 CPU s.
+     - medium
+     - The transistor run holds reset only as long as the release needs and runs ten counted cycles and one more. The bench prints the CPU of each run, and no bench run may take over 25 minutes.
+     - ``loop`` bench figures tran_cpu_s, settle_cpu_s and cpu_s at tt, ss and ff, recorded in ``doc/loop.rst``; the table of each bench's CPU in the README.
+   * - 21
+     - The CI budget counted only total CPU. The faults run after the spec check, so on two cores a run takes the spec check's CPU over two plus the faults' CPU.
+     - medium
+     - Total CPU stays under 220 core-minutes with the faults under 20, and no bench run takes over 25 minutes.
+     - The ``ci time`` line of ``.ci/run`` with its total CPU in core-minutes; every bench's ``cpu_s`` figure; the table of each bench's CPU in the README.
