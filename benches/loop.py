@@ -29,16 +29,19 @@ STEP_ERROR = 2e-9
 FULL_CYCLES = 100
 FULL_HOLD = 6 * PERIOD
 
-# the whole deck ran at 730 CPU seconds a simulated microsecond at tt and over 1500 at ff on a
-# loaded machine, so the run is cut to 12 cycles after a 3-cycle hold; ff still needs more than
-# 30 minutes there, so the time limits leave room for a loaded machine rather than time it out
-TRANSISTOR_CYCLES = 12
+# one reference cycle of hold, then ten counted cycles and one more. The ring and its bias settle
+# within 10 ns of the start, so the last 30 ns of the hold read the start frequency within 0.005%
+# of a 60 ns window at the end of a three-cycle hold
+TRANSISTOR_CYCLES = 11
 POWER_CYCLES = 10
-TRANSISTOR_HOLD = 3 * PERIOD
-HOLD_WINDOW = 60e-9
+TRANSISTOR_HOLD = PERIOD
+HOLD_WINDOW = 30e-9
 
 # comparisons that judge the transistor run's count and sign
 FIRST = 10
+
+# the logic's preset taps as shares of the supply
+TAPS = (1 / 3, 1 / 2, 2 / 3)
 
 # fixed count sized from the slow pole at ss, with no ring left in the run
 SETTLE_CYCLES = 150
@@ -48,6 +51,9 @@ SETTLE_STEP = "100p"
 # no device bypass: on the extracted ring it skipped the converter's gate charge and sent a
 # false 250 nA from vctrl into the ring's input, a third of the pump's charge
 OPTIONS = "klu"
+
+# carries the settle run's fit from the block side to the settle side; set before the workers fork
+handoff = None
 
 
 def bits(value, count):
@@ -191,16 +197,37 @@ def settle_fit():
     return fit
 
 
-def model_blocks(vdd, band, vctrl, kvco, fit):
+def block_side():
+    """The model's block figures, in a worker process beside the lock point's sweeps and the transistor run.
+
+    The ring's curves take two ngspice runs beside the lock point's one. The settle run's fit goes
+    to the settle side as soon as it is measured, so that no more than three runs go at once.
+    Returns the printed figures and the measured values.
+    """
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        try:
+            volts, curves = blocks.ring_curves()
+            fit = settle_fit()
+        except BaseException:
+            handoff.put(None)
+            raise
+        handoff.put(fit)
+        measured = {"volts": volts, "curves": curves, "fit": fit, "icp": blocks.pump_currents(),
+                    "treset": blocks.reset_pulse()}
+    return printed.getvalue(), measured
+
+
+def model_blocks(vdd, band, vctrl, kvco, code, measured):
     """The model's parameters at this corner, from the block benches and the ring's lock point."""
-    volts, curves = blocks.ring_curves()
+    volts, curves, fit = measured["volts"], measured["curves"], measured["fit"]
     fitted = model.Blocks(vdd=vdd, vlow=float(volts[0]), vhigh=float(volts[-1]),
                           curves=tuple(tuple(float(value) for value in row) for row in curves),
-                          lock_band=band, lock_v=vctrl, lock_f=TARGET, lock_k=kvco, icp=blocks.pump_currents(),
-                          r=fit["r"], c1=fit["c1"], c2=fit["c2"], cvco=fit["cvco"], treset=blocks.reset_pulse(),
+                          lock_band=band, lock_v=vctrl, lock_f=TARGET, lock_k=kvco, icp=measured["icp"],
+                          r=fit["r"], c1=fit["c1"], c2=fit["c2"], cvco=fit["cvco"], treset=measured["treset"],
                           tdiv=fit["delay"], tpre=fit["delay"])
     figure("reset_pulse_ps", fitted.treset * 1e12)
-    figure("model_icp_ua", fitted.icp[trim.code_from_kvco(kvco, TARGET, vdd)[1]] * 1e6)
+    figure("model_icp_ua", fitted.icp[code] * 1e6)
     return fitted
 
 
@@ -240,7 +267,7 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     fb = measure.crossings(time_axis[keep], waves["v(fb)"][keep], vdd / 2, "rise")
     counts = measure.cycles_per_period(clock, fb)
     figure("tran_fb_periods", len(counts))
-    count_ok = int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == 2 * MODULUS for count in counts))
+    count_ok = int(len(counts) >= TRANSISTOR_CYCLES - 1 and all(count == 2 * MODULUS for count in counts))
     figure("tran_count_ok", count_ok)
 
     fit = capacitors()
@@ -307,13 +334,24 @@ def static_phase(waves, errors, c1, c2, vdd, start):
 
 
 def tune_ring(vdd):
+    """Band, lock vctrl, local Kvco and the trim code that the logic would choose at this corner.
+
+    The logic counts the chosen band at its three preset taps and trims from their gain, so the
+    code comes from those taps; the local Kvco is only the settle run's and the model's slope.
+    """
     band = ring.band_for(TARGET)
     vctrl = ring.tune(band, TARGET)
     kvco = ring.kvco(band, vctrl)
-    code = trim.code_from_kvco(kvco, TARGET, vdd)[1]
+    taps, _ = ring.sweep([(band, vdd * share) for share in TAPS], name=f"ring_taps_b{band}")
+    gain = measure.counted_gain(*taps)
+    code = trim.code(gain)[1]
     figure("band", band)
     figure("vctrl_lock_v", vctrl)
     figure("kvco_mhz_per_v", kvco / 1e6)
+    figure("local_trim_code", trim.code_from_kvco(kvco, TARGET, vdd)[1])
+    for share, found in zip(("third", "half", "two_thirds"), taps):
+        figure(f"tap_{share}_mhz", found / 1e6)
+    figure("counted_gain", gain)
     figure("trim_code", code)
     return band, vctrl, kvco, code
 
@@ -395,15 +433,16 @@ def agreement(fitted, band, code, transistor):
             print(f"loop: the {name} response has no zero crossing: {error}", file=sys.stderr)
 
 
-def settle_side(vdd, band, code, vctrl, kvco, with_model=True):
-    """The settle run and the model's parameters; returns the printed figures, settle_locked,
-    the filter values and the model's blocks."""
+def settle_side(vdd, band, code, vctrl, kvco):
+    """The settle run in a worker process, from the fit that the block side hands over; returns
+    the printed figures and settle_locked."""
+    fit = handoff.get()
+    if fit is None:
+        raise SimulationError("the settle run has no fit, because the block measurements failed")
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
-        fit = settle_fit()
         locked = settle_run(vdd, band, code, vctrl, kvco, fit)
-        fitted = model_blocks(vdd, band, vctrl, kvco, fit) if with_model else None
-    return printed.getvalue(), locked, fit, fitted
+    return printed.getvalue(), locked
 
 
 def main():
@@ -417,27 +456,34 @@ def main():
         full_run(vdd, arguments.reltol)
         return
 
-    band, vctrl, kvco, code = tune_ring(vdd)
     if arguments.mode == "settle":
-        printed, _, _, _ = settle_side(vdd, band, code, vctrl, kvco, with_model=False)
-        print(printed, end="", flush=True)
+        band, vctrl, kvco, code = tune_ring(vdd)
+        settle_run(vdd, band, code, vctrl, kvco, settle_fit())
         return
 
-    # the settle run goes in a second process beside the transistor run, each one ngspice
-    # thread, so that the bench stays inside its 30 minutes at ff
-    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
+    # three lanes, each one ngspice thread but the ring's curves: the lock point and then the
+    # transistor run here, the block measurements in one worker and the settle run in the other
+    global handoff
+    fork = multiprocessing.get_context("fork")
+    handoff = fork.SimpleQueue()
+    with ProcessPoolExecutor(2, mp_context=fork) as pool:
+        measuring = pool.submit(block_side)
+        band, vctrl, kvco, code = tune_ring(vdd)
         settling = pool.submit(settle_side, vdd, band, code, vctrl, kvco)
         try:
-            transistor = transistor_run(vdd, band, code, vctrl, lambda: settling.result()[2])
+            transistor = transistor_run(vdd, band, code, vctrl, lambda: measuring.result()[1]["fit"])
         except Exception:
-            # keep the settle run's figures when the transistor run fails
-            if settling.done() and settling.exception() is None:
-                print(settling.result()[0], end="", flush=True)
+            # keep the other lanes' figures when the transistor run fails
+            for lane in (measuring, settling):
+                if lane.done() and lane.exception() is None:
+                    print(lane.result()[0], end="", flush=True)
             raise
-        printed, settled, _, fitted = settling.result()
+        printed, measured = measuring.result()
+        print(printed, end="", flush=True)
+        agreement(model_blocks(vdd, band, vctrl, kvco, code, measured), band, code, transistor)
+        printed, settled = settling.result()
     print(printed, end="", flush=True)
     figure("locked", int(settled and transistor["ok"]))
-    agreement(fitted, band, code, transistor)
 
 
 if __name__ == "__main__":

@@ -468,6 +468,17 @@ def cycles_per_period(clock_edges, fb_edges):
     return [int(count) for count in counts]
 
 
+def counted_gain(low, middle, high):
+    """Normalised gain g as the logic counts it: the frequency at the 2VDD/3 tap less that at the
+    VDD/3 tap, over the frequency at the VDD/2 tap."""
+    low = _number(low, "frequency at VDD/3", positive=True)
+    middle = _number(middle, "frequency at VDD/2", positive=True)
+    high = _number(high, "frequency at 2VDD/3", positive=True)
+    if not low < middle < high:
+        raise MeasureError(f"the taps' frequencies do not rise with vctrl: {low:.6g}, {middle:.6g} and {high:.6g} Hz")
+    return (high - low) / middle
+
+
 def agreement(reference, other):
     """Largest difference between two responses, comparison by comparison, as a percentage of
     the reference's first error. Both start at the same comparison; the shorter sets the length."""

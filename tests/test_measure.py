@@ -723,3 +723,26 @@ def test_zero_crossing_needs_a_sign_change():
         measure.zero_crossing(settled([2e-9, 1e-9, 0.5e-9]))
     with pytest.raises(MeasureError):
         measure.zero_crossing(settled([0.0, 1e-9]))
+
+
+def test_counted_gain_known_answer():
+    assert measure.counted_gain(600e6, 800e6, 1000e6) == pytest.approx(0.5, rel=1e-12)
+    assert measure.counted_gain(700e6, 800e6, 960e6) == pytest.approx(0.325, rel=1e-12)
+
+
+def test_counted_gain_divides_by_the_middle_tap():
+    assert measure.counted_gain(600e6, 900e6, 1000e6) == pytest.approx(400 / 900, rel=1e-12)
+
+
+@pytest.mark.parametrize("taps", [(1000e6, 800e6, 600e6), (800e6, 600e6, 1000e6), (600e6, 1000e6, 800e6),
+                                  (600e6, 600e6, 1000e6)])
+def test_counted_gain_needs_rising_taps(taps):
+    with pytest.raises(MeasureError):
+        measure.counted_gain(*taps)
+
+
+@pytest.mark.parametrize("taps", [(0.0, 800e6, 1000e6), (-600e6, 800e6, 1000e6), (600e6, float("nan"), 1000e6),
+                                  (600e6, 800e6, float("inf")), (None, 800e6, 1000e6), ("fast", 800e6, 1000e6)])
+def test_counted_gain_garbled(taps):
+    with pytest.raises(MeasureError):
+        measure.counted_gain(*taps)
