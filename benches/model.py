@@ -11,8 +11,9 @@ TARGET = 800e6
 COUNT_LIMIT = 0.2
 LOGIC = Path(__file__).resolve().parent.parent / "build" / "model_cosim" / "ctrl_cosim.so"
 
-# the cold start calibrates every band in about 150 us, so the write of M = 16 comes near 160 us
-LOCK_CYCLES = 5000
+# the cold start calibrates every band in about 150 us, so the write of M = 16 comes near 161 us,
+# and the run ends 27 us later, where a lock time at the row's 20 us limit still has its held tail
+LOCK_CYCLES = 4700
 
 
 def counted_gain(found, band):

@@ -21,9 +21,11 @@ def delays(frequency=800e6, modulus=16):
     The divider runs from the ring's output levels at its top frequency, as in the divider
     bench, through its obuf copy, with rst released between two clock edges. The first delay
     runs from the ring's edge to the divider's input clock, the second from that clock edge
-    to the fb edge it launches, the mean over two fb periods.
+    to the fb edge it launches, the mean of the first two fb edges.
     """
     bench = _bench()
+    # every fb edge shows the same delay to 0.01 ps, so one fb period after the first edge serves
+    bench.FB_PERIODS = 1
     if modulus not in bench.SETTINGS:
         raise ValueError(f"modulus must be 12 to 16: {modulus!r}")
     vdd = bench.supply()

@@ -80,6 +80,35 @@ class Blocks:
         return value
 
 
+TAPS = (1 / 3, 1 / 2, 2 / 3)
+
+
+def curve_from_taps(taps, hertz, volts):
+    """Frequencies in Hz at volts on the parabola through a band's frequencies at its three taps.
+
+    The logic reads each band only at its preset taps, so the model's curve passes through the
+    measured taps, and the parabola carries the bend of the ring's curve to the ends of the range.
+    """
+    taps = np.asarray(taps, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if taps.shape != (3,) or hertz.shape != (3,) or volts.ndim != 1 or volts.size < 2:
+        raise ValueError("a band needs three taps with a frequency each and two or more voltages")
+    if not (np.all(np.isfinite(taps)) and np.all(np.isfinite(hertz)) and np.all(np.isfinite(volts))):
+        raise ValueError("a tap, frequency or voltage is not finite")
+    if np.any(np.diff(taps) <= 0) or np.any(np.diff(volts) <= 0):
+        raise ValueError("taps and voltages must rise")
+    if hertz[0] <= 0 or np.any(np.diff(hertz) <= 0):
+        raise ValueError(f"frequencies at the taps must be positive and rise: {hertz}")
+    values = np.zeros_like(volts)
+    for index in range(3):
+        others = [tap for other, tap in enumerate(taps) if other != index]
+        values += hertz[index] * np.prod([(volts - tap) / (taps[index] - tap) for tap in others], axis=0)
+    if values[0] <= 0 or np.any(np.diff(values) <= 0):
+        raise ValueError(f"the parabola through the taps does not rise over {volts[0]:.3g} to {volts[-1]:.3g} V")
+    return values
+
+
 def nominal(vdd=1.8):
     """The plan's typical values, for runs without the kit."""
     volts = np.linspace(0.5, 1.3, CURVE_POINTS)

@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from julock import measure, model
+from julock import blocks, measure, model
 from julock.spice import SimulationError
 from model.loop import CORNERS, Loop
 
@@ -219,3 +219,103 @@ def test_event_view_pump_follows_the_code(tmp_path):
         pulls[code] = found[0][2] - found[4][2]
     assert pulls[0] > 0
     assert pulls[15] / pulls[0] == pytest.approx(LOCKED.icp[15] / LOCKED.icp[0], rel=0.1)
+
+
+def bent(volts):
+    return 700e6 + 300e6 * (np.asarray(volts) - 0.9) - 120e6 * (np.asarray(volts) - 0.9) ** 2
+
+
+TAPS = (0.6, 0.9, 1.2)
+SPAN = np.linspace(0.5, 1.3, 7)
+
+
+def test_curve_from_taps_gives_the_parabola_through_them():
+    found = model.curve_from_taps(TAPS, bent(TAPS), SPAN)
+    assert found == pytest.approx(bent(SPAN), rel=1e-12)
+    assert found[3] == pytest.approx(700e6, rel=1e-12)
+
+    # a straight band stays straight, and each tap moves the curve its own way
+    straight = model.curve_from_taps(TAPS, [600e6, 700e6, 800e6], SPAN)
+    assert straight == pytest.approx(700e6 + (SPAN - 0.9) / 0.3 * 100e6, rel=1e-12)
+    raised = model.curve_from_taps(TAPS, [600e6, 700e6, 820e6], SPAN)
+    assert raised[-1] - straight[-1] == pytest.approx(20e6 * (1.3 - 0.6) * (1.3 - 0.9) / (0.6 * 0.3), rel=1e-9)
+    assert raised[0] - straight[0] == pytest.approx(20e6 * (0.5 - 0.6) * (0.5 - 0.9) / (0.6 * 0.3), rel=1e-9)
+
+
+@pytest.mark.parametrize("taps, hertz, volts", [
+    (TAPS[:2], [600e6, 700e6], SPAN),
+    (TAPS, [600e6, 700e6], SPAN),
+    ((0.9, 0.6, 1.2), [600e6, 700e6, 800e6], SPAN),
+    (TAPS, [700e6, 600e6, 800e6], SPAN),
+    (TAPS, [0.0, 700e6, 800e6], SPAN),
+    (TAPS, [600e6, float("nan"), 800e6], SPAN),
+    (TAPS, [600e6, 700e6, 800e6], SPAN[::-1]),
+    (TAPS, [600e6, 700e6, 800e6], [0.9]),
+    # bends so hard that the parabola falls before the top of the range
+    (TAPS, [400e6, 700e6, 710e6], SPAN),
+])
+def test_curve_from_taps_rejects_garbled_bands(taps, hertz, volts):
+    with pytest.raises(ValueError):
+        model.curve_from_taps(taps, hertz, volts)
+
+
+def test_superposed_currents_add_each_bit():
+    measured = {0: 5e-6, 1: 5.3e-6, 2: 5.6e-6, 4: 6.2e-6, 8: 7.4e-6}
+    found = blocks.superposed_currents(measured)
+    assert len(found) == 16
+    assert found[0] == pytest.approx(5e-6) and found[8] == pytest.approx(7.4e-6)
+    assert found[5] == pytest.approx(5e-6 + 0.3e-6 + 1.2e-6)
+    assert found[10] == pytest.approx(5e-6 + 0.6e-6 + 2.4e-6)
+    assert found[15] == pytest.approx(9.5e-6)
+
+
+@pytest.mark.parametrize("measured", [
+    {0: 5e-6, 1: 5.3e-6, 2: 5.6e-6, 4: 6.2e-6},
+    {0: 5e-6, 1: 5.3e-6, 2: 5.6e-6, 4: 6.2e-6, 8: -7.4e-6},
+    {0: 5e-6, 1: 0.3e-6, 2: 0.6e-6, 4: 1.2e-6, 8: 1.4e-6},
+])
+def test_superposed_currents_reject_garbled_runs(measured):
+    with pytest.raises(SimulationError):
+        blocks.superposed_currents(measured)
+
+
+def pulses(widths, period=40e-9, first=10e-9, step=10e-12):
+    time = np.arange(0, first + len(widths) * period / 2 + period, step)
+    values = np.zeros_like(time)
+    for index, width in enumerate(widths):
+        start = first + index * period / 2
+        values[(time >= start) & (time < start + width)] = 1.8
+    return time, values
+
+
+def test_pulse_width_of_known_pulses():
+    time, up = pulses([300e-12, 280e-12, 280e-12, 280e-12, 280e-12])
+    _, dn = pulses([320e-12, 300e-12, 300e-12, 300e-12, 300e-12])
+    # the window holds the last four pulses of each
+    found = blocks.pulse_width(time, up, dn, 0.9, 25e-9, 105e-9, 4)
+    assert found == pytest.approx(290e-12, abs=11e-12)
+    assert blocks.pulse_width(time, up, up, 0.9, 25e-9, 105e-9, 4) == pytest.approx(280e-12, abs=11e-12)
+    assert blocks.pulse_width(time, dn, dn, 0.9, 25e-9, 105e-9, 4) == pytest.approx(300e-12, abs=11e-12)
+
+
+def test_pulse_width_needs_every_pulse():
+    time, up = pulses([280e-12] * 5)
+    _, dn = pulses([280e-12, 280e-12, 0.0, 280e-12, 280e-12])
+    with pytest.raises(SimulationError):
+        blocks.pulse_width(time, up, dn, 0.9, 25e-9, 105e-9, 4)
+    with pytest.raises(SimulationError):
+        blocks.pulse_width(time, up, up, 0.9, 25e-9, 105e-9, 5)
+    with pytest.raises(ValueError):
+        blocks.pulse_width(time, up, up[:-1], 0.9, 25e-9, 105e-9, 4)
+
+
+def test_curves_from_taps_fill_every_band(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    found = {(band, index): float(bent(tap)) * 1.1 ** band for band in range(8) for index, tap in enumerate(TAPS)}
+    volts, table = blocks.curves_from_taps(found)
+    assert volts == pytest.approx(SPAN)
+    for band in range(8):
+        assert table[band] == pytest.approx(bent(SPAN) * 1.1 ** band, rel=1e-12)
+    del found[(5, 2)]
+    with pytest.raises(SimulationError):
+        blocks.curves_from_taps(found)
