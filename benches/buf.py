@@ -15,8 +15,7 @@ SETTLE_CYCLES = 10
 CYCLES = 16
 STEPS_PER_CYCLE = 100
 
-# duty hardly depends on the exact frequency, so two secant steps and a 3% window are enough
-TUNING_STEPS = 2
+# duty hardly depends on the exact frequency, so a 3% window is enough
 TOLERANCE = 0.03
 
 BUFFER = re.compile(r"^(x\S+ \S+ \S+ \S+ \S+) vdd (\S+ obuf)$", re.M)
@@ -35,8 +34,7 @@ def main():
     corner()
     vdd = supply()
 
-    band = ring.band_for(TARGET)
-    vctrl = ring.tune(band, TARGET, steps=TUNING_STEPS)
+    band, vctrl, _ = ring.lock(TARGET)
 
     # one cycle for the phase of the first edge and one for a ring slower than the target
     stop = (SETTLE_CYCLES + CYCLES + 2) * PERIOD

@@ -127,9 +127,7 @@ def main():
     corner()
     volts = supply()
 
-    band = ring.band_for(TARGET)
-    vlock = ring.tune(band, TARGET, steps=2)
-    kvco = ring.kvco(band, vlock)
+    band, vlock, kvco = ring.lock(TARGET)
     code = trim.code_from_kvco(kvco, TARGET, volts)[1]
 
     # secant on the vc1 drift, a fixed number of steps

@@ -13,7 +13,14 @@ WINDOW = 13e-9
 # the bias cell starts up during this lead-in, which holds the first point's settings
 LEAD = 10e-9
 EDGE = 0.2e-9
-STEP = 10e-12
+
+# the notes' maximum step for a frequency is 1/50 of the fastest cycle. A sweep without a bound
+# on its fastest point takes a 2 GHz ring, above band 7 at vctrl = VDD at every corner, which
+# gives 10 ps. Trapezoidal integration runs the ring slow by about 4.2 (f h)^2, 0.17% at 1/50
+CYCLE_STEPS = 50
+FASTEST = 2e9
+# a sweep whose fastest point beat its bound runs once more at that point's step, with this margin
+RERUN_MARGIN = 0.02
 
 COMPLIANCE = 0.5
 
@@ -83,18 +90,41 @@ def _pwl(values, window):
     return f"pwl({' '.join(points)})"
 
 
-def sweep(points, name="ring_sweep", window=None):
-    """Frequency in Hz of each (band, vctrl) point, all in one transient, one window a point."""
+def step_for(fastest_hz):
+    """Maximum time step in s of a sweep whose points all run at fastest_hz or slower."""
+    fastest = float(fastest_hz)
+    if not np.isfinite(fastest) or fastest <= 0:
+        raise ValueError(f"a bound on the fastest point must be a frequency above zero: {fastest_hz!r}")
+    return float(f"{1.0 / (CYCLE_STEPS * fastest):.4g}")
+
+
+def sweep(points, name="ring_sweep", window=None, fastest=None):
+    """Frequency in Hz of each (band, vctrl) point, all in one transient, one window a point.
+
+    fastest is a bound in Hz on the fastest point, from which the step is set. A point that
+    runs faster than the bound makes the sweep run once more at that point's step.
+    """
     window = window or WINDOW
     points = [(int(band), float(vctrl)) for band, vctrl in points]
     if not points:
         raise ValueError("no points to sweep")
+    bound = FASTEST if fastest is None else float(fastest)
+    for attempt in range(2):
+        found, waves = _run(points, name if attempt == 0 else f"{name}_again", window, step_for(bound))
+        if found.max() <= bound:
+            return found, waves
+        bound = found.max() * (1 + RERUN_MARGIN)
+    raise SimulationError(f"{name}: the fastest point ran at {found.max() / 1e6:.1f} MHz, above "
+                          f"{bound / 1e6:.1f} MHz, the bound of its step")
+
+
+def _run(points, name, window, step):
     volts = supply()
     bits = [_pwl([volts * ((band >> bit) & 1) for band, _ in points], window) for bit in range(3)]
     control = _pwl([vctrl for _, vctrl in points], window)
     body = ring_body(bits, control)
     waves = simulate(name, body, ["v(ring_p)", "v(ring_n)", "i(vsupply)", "i(vring)"],
-                     LEAD + len(points) * window, STEP, cells=RING_CELLS)
+                     LEAD + len(points) * window, step, cells=RING_CELLS)
     time = waves["time"]
     difference = waves["v(ring_p)"] - waves["v(ring_n)"]
     result = []
@@ -119,31 +149,142 @@ def window_of(index, window=None):
     return LEAD + index * window + SETTLE, LEAD + (index + 1) * window
 
 
-def frequency(band, vctrl):
+def frequency(band, vctrl, fastest=None, name=None):
     """Ring frequency in Hz at one band and control voltage."""
-    return float(sweep([(band, vctrl)], name=f"ring_b{band}")[0][0])
+    return float(sweep([(band, vctrl)], name=name or f"ring_b{band}", fastest=fastest)[0][0])
 
 
-def kvco(band, vctrl, delta=0.05):
+def kvco(band, vctrl, delta=0.05, fastest=None):
     """Local gain in Hz/V from two points delta either side of vctrl."""
-    low, high = sweep([(band, vctrl - delta), (band, vctrl + delta)], name=f"ring_kvco_b{band}")[0]
+    low, high = sweep([(band, vctrl - delta), (band, vctrl + delta)], name=f"ring_kvco_b{band}", fastest=fastest)[0]
     return float((high - low) / (2 * delta))
 
 
-def band_for(target_hz):
-    """The band whose frequency at VDD/2 is nearest the target."""
+# a guess of how much faster a band runs than the band below it at one vctrl (the design step is
+# about 1.11), which sets the bound of an uncounted band's step; the sweep checks it
+BAND_RATIO = 1.25
+# the first trial of a search is bounded at twice the target
+FIRST_BOUND = 2.0
+
+
+def _search_bound(counted, band, target_hz):
+    above = [hertz for other, hertz in counted.items() if other > band]
+    if above:
+        # a band with more capacitance switched in is slower at every vctrl
+        return min(above) * (1 + RERUN_MARGIN)
+    if counted:
+        below = max(counted)
+        return counted[below] * BAND_RATIO ** (band - below)
+    return FIRST_BOUND * target_hz
+
+
+def search(target_hz):
+    """The band that the logic's search picks for target_hz, and each counted band's frequency at VDD/2.
+
+    As in the logic: a binary search of the band bits at VDD/2, one point a trial, that keeps a
+    band slower than the target. Band 0 is counted as a fourth step when the search ends on it.
+    Of the result and the next band up, which the search has counted, the one nearer the target
+    is picked, and a tie keeps the lower band.
+    """
+    target = float(target_hz)
+    if not np.isfinite(target) or target <= 0:
+        raise ValueError(f"the target must be a frequency above zero: {target_hz!r}")
     middle = supply() / 2
-    found = sweep([(band, middle) for band in BANDS], name="ring_bands")[0]
-    return int(np.argmin(np.abs(found - target_hz)))
+    counted = {}
+
+    def count(band):
+        if band not in counted:
+            counted[band] = frequency(band, middle, fastest=_search_bound(counted, band, target),
+                                      name=f"ring_search_b{band}")
+        return counted[band]
+
+    result = 0
+    for bit in (2, 1, 0):
+        trial = result | 1 << bit
+        if count(trial) < target:
+            result = trial
+    count(result)
+    if result < max(BANDS) and abs(count(result + 1) - target) < abs(counted[result] - target):
+        result += 1
+    return result, counted
 
 
-def tune(band, target_hz, steps=5):
+def band_for(target_hz):
+    """The band that the logic's search picks for the target."""
+    return search(target_hz)[0]
+
+
+# the first secant point lies where the band's frequency at VDD/2 would reach the target at this
+# Kvco/f (0.27 to 0.39 /V over bands and corners), at least SEPARATION away
+GAIN_GUESS = 0.33
+SEPARATION = 0.03
+# the lock point is read between two points this far either side of the secant's result, which
+# also give Kvco; a lock point outside them moves them once more. The pair keeps the 10 ps step,
+# since at 1/50 of its cycle the ring reads 0.1% slower, which moved the lock voltage by 3 mV and
+# the spur bench's 50 MHz spur by 0.15 dB
+DELTA = 0.05
+PAIRS = 2
+
+
+def _secant(first, second, target_hz):
+    (v0, f0), (v1, f1) = first, second
+    if not f1 != f0 or v1 == v0:
+        raise SimulationError(f"the ring gives {f0 / 1e6:.2f} MHz at {v0:.4f} V and {f1 / 1e6:.2f} MHz at "
+                              f"{v1:.4f} V: no secant")
+    return v1 - (f1 - target_hz) * (v1 - v0) / (f1 - f0)
+
+
+def lock_from_pair(centre, low_hz, high_hz, target_hz, delta=DELTA):
+    """Control voltage at target_hz and Kvco in Hz/V from two points delta either side of centre."""
+    if not high_hz > low_hz > 0:
+        raise SimulationError(f"the ring gives {low_hz / 1e6:.2f} MHz at {centre - delta:.4f} V and "
+                              f"{high_hz / 1e6:.2f} MHz at {centre + delta:.4f} V: it does not tune")
+    gain = (high_hz - low_hz) / (2 * delta)
+    return centre - delta + (target_hz - low_hz) / gain, gain
+
+
+def lock(target_hz):
+    """Band, control voltage and local Kvco in Hz/V at target_hz, with as few ring points as the logic.
+
+    The band comes from the logic's search. A secant from that band's frequency at VDD/2 and one
+    point at a guessed gain gives the lock voltage, and two points DELTA either side of it give
+    Kvco and the last secant step. The search and the first secant point take their step from a
+    bound set by the points before them.
+    """
+    band, counted = search(target_hz)
+    low, high = compliance()
+    middle = supply() / 2
+    start = counted[band]
+    guess = middle + (target_hz - start) / (GAIN_GUESS * start)
+    if abs(guess - middle) < SEPARATION:
+        guess = middle + (SEPARATION if target_hz >= start else -SEPARATION)
+    first = (middle, start)
+    guess = min(max(guess, low), high)
+    second = (guess, frequency(band, guess, fastest=(1 + 3 * RERUN_MARGIN) * max(start, target_hz),
+                               name=f"ring_secant_b{band}"))
+    centre = min(max(_secant(first, second, target_hz), low), high)
+    for attempt in range(PAIRS):
+        pair, _ = sweep([(band, centre - DELTA), (band, centre + DELTA)], name=f"ring_lock{attempt}_b{band}")
+        vctrl, gain = lock_from_pair(centre, pair[0], pair[1], target_hz)
+        if abs(vctrl - centre) <= DELTA:
+            break
+        centre = min(max(vctrl, low), high)
+    else:
+        raise SimulationError(f"{target_hz / 1e6:.1f} MHz lies outside the last pair of band {band}, "
+                              f"{pair[0] / 1e6:.2f} to {pair[1] / 1e6:.2f} MHz")
+    if not low <= vctrl <= high:
+        raise SimulationError(f"{target_hz / 1e6:.1f} MHz needs {vctrl:.3f} V in band {band}, outside the "
+                              f"compliance range {low:.2f} to {high:.2f} V")
+    return band, float(vctrl), float(gain)
+
+
+def tune(band, target_hz, steps=5, fastest=None):
     """Control voltage that puts a band at target_hz, by a fixed count of secant steps.
 
     The target must lie inside the band's frequency range over the compliance range.
     """
     low, high = compliance()
-    f_low, f_high = sweep([(band, low), (band, high)], name=f"ring_tune_b{band}")[0]
+    f_low, f_high = sweep([(band, low), (band, high)], name=f"ring_tune_b{band}", fastest=fastest)[0]
     if not f_low <= target_hz <= f_high:
         raise ValueError(f"{target_hz / 1e6:.1f} MHz is outside band {band}: "
                          f"{f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz")
@@ -152,5 +293,5 @@ def tune(band, target_hz, steps=5):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         guess = v1 - (f1 - target_hz) * (v1 - v0) / (f1 - f0) if f1 != f0 else 0.5 * (v0 + v1)
         guess = min(max(guess, low), high)
-        points.append((guess, frequency(band, guess)))
+        points.append((guess, frequency(band, guess, fastest=fastest)))
     return min(points, key=lambda point: abs(point[1] - target_hz))[0]

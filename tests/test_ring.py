@@ -67,3 +67,154 @@ def test_overlap_is_the_least_pair_in_either_order(bench):
 def test_overlap_of_bands_that_do_not_meet_is_negative(bench):
     spans = {band: np.array([100.0, 105.0]) * 1.2 ** band for band in ring.BANDS}
     assert bench.overlap_pct(spans) < 0
+
+
+def test_step_is_a_fiftieth_of_the_bound_cycle():
+    assert ring.step_for(2e9) == pytest.approx(10e-12)
+    assert ring.step_for(800e6) == pytest.approx(25e-12)
+    for value in (0, -1e9, float("nan"), float("inf"), "fast"):
+        with pytest.raises(ValueError):
+            ring.step_for(value)
+
+
+@pytest.fixture
+def runs(monkeypatch, vdd):
+    """The sweep's transients replaced by a table of frequencies, recording each run's step."""
+    class Runs(list):
+        hertz = []
+
+    made = Runs()
+
+    def run(points, name, window, step):
+        made.append((name, step, list(points)))
+        return np.array(made.hertz[len(made) - 1][:len(points)]), {}
+
+    monkeypatch.setattr(ring, "_run", run)
+    return made
+
+
+def test_a_sweep_within_its_bound_runs_once(runs):
+    runs.hertz = [[700e6, 790e6]]
+    found, _ = ring.sweep([(4, 0.9), (4, 1.0)], fastest=800e6)
+    assert list(found) == [700e6, 790e6]
+    assert [step for _, step, _ in runs] == [pytest.approx(25e-12)]
+
+
+def test_a_sweep_without_a_bound_keeps_ten_picoseconds(runs):
+    runs.hertz = [[1.3e9]]
+    ring.sweep([(7, 1.8)])
+    assert runs[0][1] == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("order", [(900e6, 700e6), (700e6, 900e6)])
+def test_a_point_above_the_bound_runs_again_at_its_step(runs, order):
+    runs.hertz = [list(order), list(order)]
+    found, _ = ring.sweep([(4, 0.9), (4, 1.0)], name="pair", fastest=800e6)
+    assert list(found) == list(order)
+    assert [name for name, _, _ in runs] == ["pair", "pair_again"]
+    assert runs[1][1] == pytest.approx(1 / (50 * 900e6 * 1.02), rel=1e-3)
+
+
+def test_a_point_above_the_bound_twice_fails(runs):
+    runs.hertz = [[900e6], [1000e6]]
+    with pytest.raises(SimulationError, match="above"):
+        ring.sweep([(4, 0.9)], fastest=800e6)
+
+
+def curve(band, vctrl):
+    """A ring whose bands step by 1.11 and whose gain falls over the control range."""
+    return 480e6 * 1.11 ** band * (1 + 0.45 * (vctrl - 0.5) - 0.08 * (vctrl - 0.5) ** 2)
+
+
+@pytest.fixture
+def model_ring(monkeypatch, vdd):
+    """Every ring point from curve(), each sweep recorded with its points and bound."""
+    made = []
+
+    def sweep(points, name="ring_sweep", window=None, fastest=None):
+        made.append((name, list(points), fastest))
+        return np.array([curve(band, vctrl) for band, vctrl in points]), {}
+
+    monkeypatch.setattr(ring, "sweep", sweep)
+    return made
+
+
+def nearest(target):
+    return int(np.argmin([abs(curve(band, 0.9) - target) for band in ring.BANDS]))
+
+
+@pytest.mark.parametrize("target", [420e6, 560e6, 600e6, 700e6, 800e6, 1000e6, 1400e6])
+def test_search_picks_the_nearest_band_in_three_or_four_points(model_ring, target):
+    band, counted = ring.search(target)
+    assert band == nearest(target)
+    assert counted == {other: pytest.approx(curve(other, 0.9)) for other in counted}
+    assert len(model_ring) == len(counted) <= (4 if 0 in counted else 3)
+    assert all(points == [(other, 0.9)] for (_, points, _), other in zip(model_ring, counted))
+
+
+def test_search_counts_band_zero_as_a_fourth_step(model_ring):
+    band, counted = ring.search(300e6)
+    assert band == 0
+    assert list(counted) == [4, 2, 1, 0]
+
+
+def test_search_order_and_bounds(model_ring):
+    ring.search(900e6)
+    trials = [points[0][0] for _, points, _ in model_ring]
+    assert trials == [4, 6, 5]
+    # the first trial at twice the target, a faster band from the band below, a slower one from above
+    assert model_ring[0][2] == pytest.approx(1.8e9)
+    assert model_ring[1][2] == pytest.approx(curve(4, 0.9) * 1.25 ** 2)
+    assert model_ring[2][2] == pytest.approx(curve(6, 0.9) * 1.02)
+
+
+def test_search_tie_keeps_the_lower_band(model_ring):
+    middle = 0.5 * (curve(4, 0.9) + curve(5, 0.9))
+    assert ring.search(middle)[0] == 4
+    assert ring.search(middle * 1.001)[0] == 5
+
+
+def test_search_needs_a_target():
+    for value in (0, -8e8, float("nan")):
+        with pytest.raises(ValueError):
+            ring.search(value)
+
+
+def exact_lock(band, target):
+    volts = np.linspace(0.3, 1.5, 120001)
+    hertz = curve(band, volts)
+    vctrl = float(np.interp(target, hertz, volts))
+    return vctrl, float(np.gradient(hertz, volts)[np.argmin(np.abs(volts - vctrl))])
+
+
+@pytest.mark.parametrize("target", [600e6, 650e6, 700e6, 750e6, 800e6])
+def test_lock_finds_the_lock_point_and_its_gain(model_ring, target):
+    band, vctrl, gain = ring.lock(target)
+    exact, slope = exact_lock(band, target)
+    assert band == nearest(target)
+    assert vctrl == pytest.approx(exact, abs=1e-3)
+    assert gain == pytest.approx(slope, rel=5e-3)
+    points = sum(len(points) for _, points, _ in model_ring)
+    searched = 4 if any(points == [(0, 0.9)] for _, points, _ in model_ring) else 3
+    assert points == searched + 1 + 2
+
+
+def test_lock_outside_the_compliance_range_fails(model_ring):
+    # band 7 at VDD/2 is the nearest band, and 1.6 GHz needs more than VDD - 0.5 there
+    with pytest.raises(SimulationError, match="compliance|outside"):
+        ring.lock(1.6e9)
+
+
+def test_pair_gives_the_crossing_and_the_chord():
+    vctrl, gain = ring.lock_from_pair(1.0, 790e6, 820e6, 800e6)
+    assert gain == pytest.approx(300e6)
+    assert vctrl == pytest.approx(0.95 + 10e6 / 300e6)
+    # the target above the pair reads beyond it, not inside
+    vctrl, _ = ring.lock_from_pair(1.0, 790e6, 820e6, 830e6)
+    assert vctrl == pytest.approx(1.0 + 0.05 + 10e6 / 300e6)
+
+
+@pytest.mark.parametrize("pair", [(820e6, 790e6), (800e6, 800e6), (float("nan"), 800e6), (0.0, 800e6)])
+def test_pair_that_does_not_tune_fails(pair):
+    with pytest.raises(SimulationError, match="does not tune"):
+        ring.lock_from_pair(1.0, *pair, 800e6)
