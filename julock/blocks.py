@@ -23,11 +23,13 @@ def _bench(name):
     return module
 
 
-# the lower and upper four bands run as two sweeps side by side, to halve the wait
-HALVES = ((tuple(ring.BANDS[:4]), "blocks_ring_low"), (tuple(ring.BANDS[4:]), "blocks_ring_high"))
+# the lower and upper four bands run as two sweeps side by side, each with a bound on its fastest
+# tap about 12% above the fastest at ff (973 and 1537 MHz), from which julock.ring.sweep sets the
+# step; a faster tap makes the sweep run again at its own step
+HALVES = ((tuple(ring.BANDS[:4]), "blocks_ring_low", 1.1e9), (tuple(ring.BANDS[4:]), "blocks_ring_high", 1.7e9))
 
 
-def tap_sweep(bands, name):
+def tap_sweep(bands, name, fastest=None):
     """Frequency in Hz of each band at the logic's three preset taps, as {(band, tap index): hertz}."""
     taps = [supply() * share for share in model.TAPS]
     # snake through the bands so that each step moves the code or vctrl by one tap
@@ -35,7 +37,7 @@ def tap_sweep(bands, name):
     for band in bands:
         order = range(len(taps)) if band % 2 == 0 else reversed(range(len(taps)))
         points += [(band, index) for index in order]
-    found, _ = ring.sweep([(band, taps[index]) for band, index in points], name=name)
+    found, _ = ring.sweep([(band, taps[index]) for band, index in points], name=name, fastest=fastest)
     return dict(zip(points, (float(hertz) for hertz in found)))
 
 
@@ -71,15 +73,41 @@ def ring_curves():
 def lock_point(volts, table, target=TARGET):
     """Band, control voltage and local Kvco of the transistor ring at target.
 
-    The band is the one nearest target at VDD/2, as the band search picks it; the voltage
-    comes from the ring's own secant in settled windows.
+    The band is the one nearest target at VDD/2, as the band search picks it. As in
+    julock.ring.lock, which would count the bands at VDD/2 once more, a secant from that band's
+    tap at VDD/2 and one point at a guessed gain gives the lock voltage, and two settled points
+    julock.ring.DELTA either side of it give Kvco and the secant's last step.
     """
     middle = int(np.argmin(np.abs(volts - supply() / 2)))
     if abs(volts[middle] - supply() / 2) > 1e-6:
         raise SimulationError(f"the curves hold no point at VDD/2 but {volts[middle]:.4g} V")
     band = int(np.argmin(np.abs(table[:, middle] - target)))
-    vctrl = ring.tune(band, target)
-    return band, vctrl, ring.kvco(band, vctrl)
+    low, high = ring.compliance()
+    start_v, start_hz = float(volts[middle]), float(table[band][middle])
+    guess = start_v + (target - start_hz) / (ring.GAIN_GUESS * start_hz)
+    if abs(guess - start_v) < ring.SEPARATION:
+        guess = start_v + (ring.SEPARATION if target >= start_hz else -ring.SEPARATION)
+    guess = min(max(guess, low), high)
+    guess_hz = ring.frequency(band, guess, fastest=(1 + 3 * ring.RERUN_MARGIN) * max(start_hz, target),
+                              name=f"ring_secant_b{band}")
+    if guess_hz == start_hz:
+        raise SimulationError(f"band {band} gives {start_hz / 1e6:.2f} MHz at {start_v:.4f} and {guess:.4f} V: no secant")
+    centre = guess - (guess_hz - target) * (guess - start_v) / (guess_hz - start_hz)
+    centre = min(max(centre, low), high)
+    for attempt in range(ring.PAIRS):
+        pair, _ = ring.sweep([(band, centre - ring.DELTA), (band, centre + ring.DELTA)],
+                             name=f"ring_lock{attempt}_b{band}")
+        vctrl, kvco = ring.lock_from_pair(centre, pair[0], pair[1], target)
+        if abs(vctrl - centre) <= ring.DELTA:
+            break
+        centre = min(max(vctrl, low), high)
+    else:
+        raise SimulationError(f"{target / 1e6:.1f} MHz lies outside the last pair of band {band}, "
+                              f"{pair[0] / 1e6:.2f} to {pair[1] / 1e6:.2f} MHz")
+    if not low <= vctrl <= high:
+        raise SimulationError(f"{target / 1e6:.1f} MHz needs {vctrl:.3f} V in band {band}, outside the "
+                              f"compliance range {low:.2f} to {high:.2f} V")
+    return band, float(vctrl), float(kvco)
 
 
 # code 0 and each bit alone; every other code is their sum

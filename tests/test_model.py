@@ -319,3 +319,46 @@ def test_curves_from_taps_fill_every_band(monkeypatch):
     del found[(5, 2)]
     with pytest.raises(SimulationError):
         blocks.curves_from_taps(found)
+
+
+def bent_ring(band, vctrl):
+    return float(bent(vctrl)) * 1.1 ** (band - 4)
+
+
+def fake_ring(monkeypatch, curve):
+    from julock import ring
+
+    def sweep(points, name="ring_sweep", window=None, fastest=None):
+        return np.array([curve(band, vctrl) for band, vctrl in points]), {}
+
+    def frequency(band, vctrl, fastest=None, name=None):
+        return curve(band, vctrl)
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(ring, "sweep", sweep)
+    monkeypatch.setattr(ring, "frequency", frequency)
+
+
+def test_lock_point_of_a_known_ring(monkeypatch):
+    fake_ring(monkeypatch, bent_ring)
+    volts = SPAN
+    table = np.array([[bent_ring(band, v) for v in volts] for band in range(8)])
+    band, vctrl, kvco = blocks.lock_point(volts, table, 800e6)
+
+    # band 5 runs at 770 MHz at VDD/2, band 6 at 847 MHz
+    assert band == 5
+    roots = np.roots(np.array([-120e6, 300e6, 700e6 - 800e6 / 1.1]))
+    exact = 0.9 + min(root.real for root in roots if root.real > 0)
+    assert vctrl == pytest.approx(exact, abs=2e-3)
+    assert kvco == pytest.approx(1.1 * (300e6 - 240e6 * (exact - 0.9)), rel=0.01)
+
+    # a target below VDD/2 in its band moves the other way
+    band, vctrl, _ = blocks.lock_point(volts, table, 760e6)
+    assert band == 5 and vctrl < 0.9
+
+
+def test_lock_point_of_a_ring_that_does_not_tune_fails(monkeypatch):
+    fake_ring(monkeypatch, lambda band, vctrl: 700e6 * 1.1 ** (band - 4))
+    table = np.array([[700e6 * 1.1 ** (band - 4)] * 7 for band in range(8)])
+    with pytest.raises(SimulationError):
+        blocks.lock_point(SPAN, table, 800e6)
