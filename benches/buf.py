@@ -34,7 +34,9 @@ def main():
     corner()
     vdd = supply()
 
+    before = child_cpu()
     band, vctrl, _ = ring.lock(TARGET)
+    figure("lock_cpu_s", child_cpu() - before)
 
     # one cycle for the phase of the first edge and one for a ring slower than the target
     stop = (SETTLE_CYCLES + CYCLES + 2) * PERIOD

@@ -127,7 +127,9 @@ def main():
     corner()
     volts = supply()
 
+    before = child_cpu()
     band, vlock, kvco = ring.lock(TARGET)
+    figure("lock_cpu_s", child_cpu() - before)
     code = trim.code_from_kvco(kvco, TARGET, volts)[1]
 
     # secant on the vc1 drift, a fixed number of steps
