@@ -29,13 +29,20 @@ alogic [dref dfpre dfb drun2 drun1 drun0]
 + [dref_out den dpre dsel1 dsel0 drst dclr db2 db1 db0 dd3 dd2 dd1 dd0 dp2 dp1 dp0 ds1 ds0 dlock dwritten dfinished dfailed]
 + harness
 .model harness d_cosim (simulation="build/cosim/julock_cosim.so" delay=10e-12)
-aout [dref_out den dpre dsel1 dsel0 drst dclr db2 db1 db0 dd3 dd2 dd1 dd0 dp2 dp1 dp0 ds1 ds0 dlock dwritten dfinished dfailed]
-+ [ref en pre sel1 sel0 rst clr b2 b1 b0 d3 d2 d1 d0 p2 p1 p0 s1 s0 lock written finished failed] drive
+
+* each bridge clears a partial for every pair of its ports at every iteration, so the outputs
+* go out in small groups; lock, written and failed stay digital, since the model takes none of them
+aclock [dref_out dfinished] [ref finished] drive
+asequence [den dpre dsel1 dsel0 drst dclr] [en pre sel1 sel0 rst clr] drive
+aband [db2 db1 db0 dd3 dd2 dd1 dd0] [b2 b1 b0 d3 d2 d1 d0] drive
+aratio [dp2 dp1 dp0 ds1 ds0] [p2 p1 p0 s1 s0] drive
 .model drive dac_bridge (out_low=0 out_high={ev_vdd} t_rise=100e-12 t_fall=100e-12)
 
 xloop ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 fb fpre vdd 0 julock_event
 
 .options method=trap
+* the harness prints every result, so only the stop condition's node is kept
+.save v(finished)
 .tran 100p {stop_cycles * 40n} 0 100p
 
 .control
