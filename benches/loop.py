@@ -36,6 +36,10 @@ TRANSISTOR_CYCLES = 11
 POWER_CYCLES = 10
 TRANSISTOR_HOLD = PERIOD
 HOLD_WINDOW = 30e-9
+# a clock edge within about 150 ps after rst falls may or may not be counted, which moves the first
+# fb edge by a whole ring period. At this lead the one-cycle hold puts the first clock edge 0.5 to
+# 0.8 ns after the release at tt, ss and ff; tran_release_edge_ps prints the gap
+TRANSISTOR_LEAD = 0.225e-9
 
 # comparisons that judge the transistor run's count and sign
 FIRST = 10
@@ -98,11 +102,11 @@ def transistor_deck(band, code, vctrl, vdd, release):
     return "\n".join(lines)
 
 
-def release_time(hold):
+def release_time(hold, lead=0.5 / TARGET):
     # release the divider just after a reference falling edge, placed so that the first
     # feedback edge trails its reference edge by about the phase step; the divider starts
     # counting on the next clock edge, half a ring period later on average
-    return hold + STEP_ERROR + 0.5 / TARGET
+    return hold + STEP_ERROR + lead
 
 
 def compile_models():
@@ -236,7 +240,7 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
 
     capacitors returns C1 and C2, which are measured beside this run.
     """
-    release = release_time(TRANSISTOR_HOLD)
+    release = release_time(TRANSISTOR_HOLD, TRANSISTOR_LEAD)
     stop = release + TRANSISTOR_CYCLES * PERIOD
     signals = ["v(ref)", "v(fb)", "v(xtop.clk_div)", "v(xtop.vctrl)", "v(xtop.vc1)",
                "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
@@ -264,6 +268,9 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     # 2M divider clock cycles in every fb period
     keep = time_axis >= release
     clock = measure.crossings(time_axis[keep], waves["v(xtop.clk_div)"][keep], vdd / 2, "rise")
+    if not len(clock):
+        raise SimulationError("transistor run: the divider's clock has no rising edge after the release")
+    figure("tran_release_edge_ps", (clock[0] - release) * 1e12)
     fb = measure.crossings(time_axis[keep], waves["v(fb)"][keep], vdd / 2, "rise")
     counts = measure.cycles_per_period(clock, fb)
     figure("tran_fb_periods", len(counts))
