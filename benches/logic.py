@@ -18,7 +18,8 @@ from tb import scripts
 DECK = ROOT / "benches" / "logic.sp"
 LIBRARY = ROOT / "build" / "cosim" / "julock_cosim.so"
 SERIAL = ROOT / "tb" / "openmp_serial.c"
-PARALLEL = 4
+# signoff counts a command bench as one core, so only two of its runs go at once
+PARALLEL = 2
 MINUTES = 20
 
 # the last script is the model bench's; run lengths are reference cycles
