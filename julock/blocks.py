@@ -30,15 +30,24 @@ HALVES = ((tuple(ring.BANDS[:4]), "blocks_ring_low", 1.1e9), (tuple(ring.BANDS[4
 
 
 def tap_sweep(bands, name, fastest=None):
-    """Frequency in Hz of each band at the logic's three preset taps, as {(band, tap index): hertz}."""
+    """Frequency in Hz of each band at the logic's three preset taps, as {(band, tap index): hertz},
+    and the highest and lowest level of ring_p in each tap's window, as {(band, tap index): (V, V)}."""
     taps = [supply() * share for share in model.TAPS]
     # snake through the bands so that each step moves the code or vctrl by one tap
     points = []
     for band in bands:
         order = range(len(taps)) if band % 2 == 0 else reversed(range(len(taps)))
         points += [(band, index) for index in order]
-    found, _ = ring.sweep([(band, taps[index]) for band, index in points], name=name, fastest=fastest)
-    return dict(zip(points, (float(hertz) for hertz in found)))
+    found, waves = ring.sweep([(band, taps[index]) for band, index in points], name=name, fastest=fastest)
+    levels = {}
+    for position, point in enumerate(points):
+        start, stop = ring.window_of(position)
+        inside = (waves["time"] >= start) & (waves["time"] <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise SimulationError(f"{name}: no samples in the window of band {point[0]} at tap {point[1]}")
+        output = waves["v(ring_p)"][inside]
+        levels[point] = (float(np.max(output)), float(np.min(output)))
+    return dict(zip(points, (float(hertz) for hertz in found))), levels
 
 
 def curves_from_taps(found):
@@ -66,7 +75,7 @@ def ring_curves():
     """
     with ThreadPoolExecutor(len(HALVES)) as pool:
         results = [pool.submit(tap_sweep, *half) for half in HALVES]
-        found = {key: value for result in results for key, value in result.result().items()}
+        found = {key: value for result in results for key, value in result.result()[0].items()}
     return curves_from_taps(found)
 
 
@@ -267,13 +276,19 @@ def measure_blocks(target=TARGET):
         halves = [pool.submit(tap_sweep, *half) for half in HALVES]
 
         def curves_and_lock():
-            found = {key: value for half in halves for key, value in half.result().items()}
+            found = {key: value for half in halves for key, value in half.result()[0].items()}
             volts, table = curves_from_taps(found)
             return volts, table, lock_point(volts, table, target)
 
+        # the divider runs from the ring's levels in band 7 at the top tap, not at vctrl = VDD as in
+        # the divider bench, which moves the clock to fb delay by 0.04% at tt and saves a ring run
+        def delay():
+            levels = {key: value for half in halves for key, value in half.result()[1].items()}
+            return divider.clock_to_fb(target, 16, levels=levels[max(ring.BANDS), len(model.TAPS) - 1])
+
         ring_result = pool.submit(curves_and_lock)
         others = {name: pool.submit(function) for name, function in (
-            ("delay", lambda: divider.clock_to_fb(target, 16)), ("treset", reset_pulse), ("cvco", ring_load),
+            ("delay", delay), ("treset", reset_pulse), ("cvco", ring_load),
             ("icp", pump_currents), ("filter", filter_values))}
         volts, table, (band, vctrl, kvco) = ring_result.result()
         found = {name: future.result() for name, future in others.items()}

@@ -15,13 +15,14 @@ def _bench():
     return module
 
 
-def delays(frequency=800e6, modulus=16):
+def delays(frequency=800e6, modulus=16, levels=None):
     """Delays in seconds of the divider at this corner: (ring edge to clk, clk to fb).
 
     The divider runs from the ring's output levels at its top frequency, as in the divider
     bench, through its obuf copy, with rst released between two clock edges. The first delay
     runs from the ring's edge to the divider's input clock, the second from that clock edge
-    to the fb edge it launches, the mean of the first two fb edges.
+    to the fb edge it launches, the mean of the first two fb edges. levels, the ring's highest
+    and lowest output level in V, replaces the divider bench's run of the ring at the top.
     """
     bench = _bench()
     # every fb edge shows the same delay to 0.01 ps, so one fb period after the first edge serves
@@ -29,7 +30,12 @@ def delays(frequency=800e6, modulus=16):
     if modulus not in bench.SETTINGS:
         raise ValueError(f"modulus must be 12 to 16: {modulus!r}")
     vdd = bench.supply()
-    _, high, low = bench.ring_top(vdd)
+    if levels is None:
+        _, high, low = bench.ring_top(vdd)
+        levels = (high, low)
+    high, low = (float(level) for level in levels)
+    if not 0 <= low < high <= vdd:
+        raise SimulationError(f"the ring's levels {high:.3g} and {low:.3g} V do not lie within the supply")
     levels = (high, low)
     clock = bench.clock_delay(frequency, levels)
     waves = bench.run(frequency, levels, clock, modulus, 0)
@@ -42,9 +48,9 @@ def delays(frequency=800e6, modulus=16):
     return float(clock), float(found["delay"])
 
 
-def clock_to_fb(frequency=800e6, modulus=16):
+def clock_to_fb(frequency=800e6, modulus=16, levels=None):
     """Delay in seconds from the divider's input clock edge to the fb edge it launches."""
-    return delays(frequency, modulus)[1]
+    return delays(frequency, modulus, levels)[1]
 
 
 def ring_to_fb(frequency=800e6, modulus=16):

@@ -362,3 +362,30 @@ def test_lock_point_of_a_ring_that_does_not_tune_fails(monkeypatch):
     table = np.array([[700e6 * 1.1 ** (band - 4)] * 7 for band in range(8)])
     with pytest.raises(SimulationError):
         blocks.lock_point(SPAN, table, 800e6)
+
+
+def test_tap_sweep_snakes_through_the_taps_and_reads_each_window(monkeypatch):
+    from julock import ring
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    swept = []
+
+    def sweep(points, name="ring_sweep", window=None, fastest=None):
+        swept.extend(points)
+        time = np.linspace(0, ring.LEAD + len(points) * ring.WINDOW, 20001)
+        ring_p = np.full_like(time, 0.9)
+        for position, (band, vctrl) in enumerate(points):
+            start, stop = ring.window_of(position)
+            inside = (time >= start) & (time <= stop)
+            # each window swings by its band and tap, so a shifted window reads another swing
+            ring_p[inside] = 0.9 + (0.1 * band + vctrl / 10) * np.sin(2e9 * np.pi * time[inside])
+        return np.array([1e8 * band + 1e9 * vctrl for band, vctrl in points]), {"time": time, "v(ring_p)": ring_p}
+
+    monkeypatch.setattr(ring, "sweep", sweep)
+    found, levels = blocks.tap_sweep((2, 3), "taps")
+    assert swept == [(2, 0.6), (2, 0.9), (2, 1.2), (3, 1.2), (3, 0.9), (3, 0.6)]
+    assert found[(3, 0)] == pytest.approx(3e8 + 0.6e9)
+    assert found[(2, 2)] == pytest.approx(2e8 + 1.2e9)
+    high, low = levels[(3, 2)]
+    assert high == pytest.approx(0.9 + 0.3 + 0.12, abs=2e-3)
+    assert low == pytest.approx(0.9 - 0.3 - 0.12, abs=2e-3)
+    assert levels[(2, 0)][0] == pytest.approx(0.9 + 0.2 + 0.06, abs=2e-3)
