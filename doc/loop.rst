@@ -3,23 +3,35 @@ Closed loop
 
 The loop bench (``benches/loop.py``) judges lock, static phase error, power and the model's agreement from two runs, since the whole transistor loop cannot settle from a phase step within the 30 minutes that a corner may take. Each figure's name says which run made it. A third run, the whole transistor loop settling for 100 reference cycles, is kept as a make target outside CI, and its results are recorded below.
 
-Every run holds the logic's outputs with bench sources at the preset codes that the logic would choose, because no logic acts during the run. The reference is 25 MHz at 50.0% duty through 50 Ω with 200 ps edges, ``clk_out`` drives 100 fF, and the divider runs at P = 4 and S = 0 (N = 32). The divider and both detectors are held in reset while the bias and the ring start. rst and clr fall together 2.6 ns after a reference falling edge, so the first feedback edge trails its reference edge by 2.4 to 2.7 ns.
+Every run holds the logic's outputs with bench sources at the preset codes that the logic would choose, because no logic acts during the run. The reference is 25 MHz at 50.0% duty through 50 Ω with 200 ps edges, ``clk_out`` drives 100 fF, and the divider runs at P = 4 and S = 0 (N = 32). The divider and both detectors are held in reset while the bias and the ring start. rst and clr fall together shortly after a reference falling edge, 2.6 ns after it in the settle run and the whole transistor loop and 2.2 ns after it in the transistor run, and the divider counts from the next clock edge of the ring. The first feedback edge then trails its reference edge by 1.5 to 3.0 ns.
+
+A clock edge that comes within about 150 ps after rst falls may or may not be counted, and moves the first feedback edge by a whole ring period. The transistor run's earlier release puts the first clock edge 0.5 to 0.8 ns after rst falls at tt, ss and ff, and the run prints that gap as tran_release_edge_ps. With a 2.6 ns release after its one-cycle hold, the first clock edge at ff came 100 ps after rst fell and was not counted, so the first error read 2.75 ns instead of 1.5 ns, static_phase_ps 164 ps instead of 99 ps and agree_pct 1.6% instead of 3.7% (``signoff sim signoff/julock.toml loop --corner ff`` on the commit that shortened the hold).
 
 Lock point and trim
 -------------------
 
 Before either run the bench finds the lock point at the corner, with the ring, its bias and both output buffers in transistors:
 
-#. The band nearest 800 MHz at VDD/2 is chosen (``julock.ring.band_for``).
-#. Five secant steps on settled windows find the vctrl at which that band runs at 800 MHz (``julock.ring.tune``), and the local Kvco is read 50 mV either side (``julock.ring.kvco``).
-#. The trim code comes from the normalised gain g = (Kvco/f)·VDD/3 by the logic's rule (``julock.trim``), code = round(4.275/g) - 16, clipped to 0 to 15.
+#. The band is the one that the logic's band search picks for 800 MHz at VDD/2 (``julock.ring.band_for``).
+#. Secant steps on settled windows find the vctrl at which that band runs at 800 MHz (``julock.ring.tune``), and the local Kvco is read 50 mV either side (``julock.ring.kvco``).
+#. The chosen band runs at the logic's three preset taps, VDD/3, VDD/2 and 2·VDD/3, in one sweep of three points. The trim code comes from the counted gain g = (f(2·VDD/3) - f(VDD/3))/f(VDD/2) by the logic's rule (``julock.trim``), code = round(4.275/g) - 16, clipped to 0 to 15, which is the code that the logic would choose from its counts.
 
-Both runs start with vctrl and vc1 at that voltage.
+Both runs start with vctrl and vc1 at that voltage and run at that code. The local Kvco is only the slope of the settle run's oscillator and of the model's lock point. Its code by the same rule is printed as local_trim_code for comparison.
 
 Transistor run
 --------------
 
-The transistor run is the analog top ``cells/julock.sp`` whole, with every block in transistors and no behavioural element, and the ring as extracted from its layout. It holds reset for three reference cycles and then runs for 12 reference cycles after the release. The count was cut from 30, and then from 20, because the deck ran at 733 CPU seconds a simulated microsecond at tt and at more than 1500 at ff on a loaded machine, and a 20-cycle run at ff passed its 28-minute limit. The run uses trapezoidal integration, a maximum step of 25 ps (1/50 of the 800 MHz period) and the KLU solver. Device bypass is off in both runs, because on the extracted ring it sent a false current of 200 to 300 nA from vctrl into the converter's gates, a third of the pump's charge (``doc/failures.rst``).
+The transistor run is the analog top ``cells/julock.sp`` whole, with every block in transistors and no behavioural element, and the ring as extracted from its layout. It holds reset for one reference cycle and then runs for 11 reference cycles after the release, ten counted cycles and one more, which leave room for power over the last ten. The ring and its bias settle within 10 ns of the start, so the start frequency read over the last 30 ns of the one-cycle hold equals the frequency at the end of the former three-cycle hold within 0.005%:
+
+====== ========================================= ========================================= ==========
+corner last 60 ns of a three-cycle hold (MHz)    last 30 ns of a one-cycle hold (MHz)      difference
+====== ========================================= ========================================= ==========
+tt     799.1038                                  799.0956                                  -0.0010%
+ss     798.8303                                  798.7960                                  -0.0043%
+ff     799.1869                                  799.2147                                  +0.0035%
+====== ========================================= ========================================= ==========
+
+Both windows come from one run at each corner of a copy of the transistor deck held in reset for 122 ns, at the preceding release's lock points (band 4 at 1.0346 V, band 7 at 0.8747 V and band 2 at 0.9810 V), with the extracted ring, read by the bench's own frequency measurement on ``clk_div``. The windows agree within the scatter of 20 ns windows along the hold, and the start vctrl reads 1.0346, 0.8747 and 0.9810 V in both. An offset of 0.23% in the model's start frequency moved agree_pct by 22.6 percentage points (below), so an offset of 0.005% moves it by up to about half a point. The run uses trapezoidal integration, a maximum step of 25 ps (1/50 of the 800 MHz period) and the KLU solver. Device bypass is off in both runs, because on the extracted ring it sent a false current of 200 to 300 nA from vctrl into the converter's gates, a third of the pump's charge (``doc/failures.rst``).
 
 Settle run
 ----------
@@ -32,40 +44,54 @@ The settle run keeps the reference buffer, the detector, the pump, the filter, t
 
 The run starts from the same codes, lock voltage and phase step as the transistor run and lasts 150 reference cycles after the release, a count sized from the slow pole at ss. With no ring left in it, its maximum step is 100 ps. The oscillator bounds the step to 5 ps inside its own output edges, so the detector sees each fb edge on time.
 
-The settle run runs in a second process beside the transistor run, each with one ngspice thread. The model's remaining parameters (every band's curve, the pump current at each code and the detector's reset pulse) are measured in that process after the settle run.
+The bench runs in three lanes, each with one ngspice thread except the ring's curves, so that no more than three simulations run at once:
+
+=========================== ================================================================================================
+lane                        runs, in order
+=========================== ================================================================================================
+main process                lock point and trim code, transistor run, then the model's response and the comparison
+block measurements          every band's curve (two simulations at once, beside the lock point), the filter, the ring's load on vctrl and the divider's delay, the pump current at each code, the detector's reset pulse
+settle run                  the settle run, which starts as soon as the block lane has measured its fit
+=========================== ================================================================================================
+
+Only the model's response and the comparison follow the transistor run.
 
 Model comparison
 ----------------
 
 After both runs the model's event view (``julock.model.response``) runs with the same band, trim code and M from the transistor run's first rising comparison: its vctrl, vc1 and phase error. The comparisons of the two responses are paired in order from that comparison.
 
-The model's oscillator must start at the transistor ring's frequency, because a frequency offset of 0.2% alone moves agree_pct by about 20%. The model's lock point is therefore the ring's own frequency and vctrl over the last 60 ns of the transistor run's hold, where the detectors are cleared and the ring carries the loop's own loads, with the local Kvco as slope.
+The model's oscillator must start at the transistor ring's frequency, because a frequency offset of 0.2% alone moves agree_pct by about 20%. The model's lock point is therefore the ring's own frequency and vctrl over the last 30 ns of the transistor run's hold (12.6 to 40.6 ns), where the detectors are cleared and the ring carries the loop's own loads, with the local Kvco as slope.
 
-The transistor run's 25 ps step still runs the extracted ring slightly slower than the ring bench's 10 ps step, so the ring starts at 799.11, 798.84 and 799.21 MHz at tt, ss and ff (design runs of the loop bench, commit of the extracted configuration), and this frequency, not 800 MHz, is the model's lock point.
+The transistor run's 25 ps step still runs the extracted ring slightly slower than the ring bench's 10 ps step, so the ring starts at 799.09, 798.80 and 799.20 MHz at tt, ss and ff (the runs of the results below), and this frequency, not 800 MHz, is the model's lock point.
 
 Figures
 -------
 
 The phase error is the time from a reference edge to the matching fb edge at the detector inputs (``ref`` after the reference buffer, ``fb`` from the divider), positive when fb is late, on rising and falling edges both.
 
-=================== ========== =================================================================================
-figure              run        definition
-=================== ========== =================================================================================
-tran_count_ok       transistor 1 when every fb period after the release holds exactly 2M rising edges of the divider's input clock ``clk_div``
-tran_sign_ok        transistor 1 when each of the first ten comparisons moves the filter's charge C1·vc1 + C2·vctrl the way that closes its error, and the error of each edge is smaller at its last than at its first of those ten
-static_phase_ps     transistor larger of \|e_r\| and \|e_f\| (below)
-power_mw            transistor mean supply power over the last ten reference cycles, which the 12-cycle run leaves room for
-detectors_active    transistor 1 when UP and DN pulses start at both rising and falling reference edges over the last ten reference cycles
-tran_cpu_s_per_us   transistor ngspice CPU seconds over simulated microseconds
-settle_locked       settle     1 when the last 20 comparisons lie within ±400 ps and the means of their two halves differ by less than 10 ps
-settle_mean_rise_ps settle     mean rising error of the last 20 comparisons
-settle_mean_fall_ps settle     mean falling error of the last 20 comparisons
-settle_cpu_s        settle     ngspice CPU seconds of the settle run
-locked              both       1 when settle_locked, tran_count_ok and tran_sign_ok are all 1
-agree_pct           model      largest difference between the model's and the transistor run's errors, comparison by comparison, as a percentage of the first error
-tran_zero_ns        transistor time from the first comparison to the first sign change of the error, printed only when the error changes sign within the run
-model_zero_ns       model      the same for the model's response
-=================== ========== =================================================================================
+==================== ========== =================================================================================
+figure               run        definition
+==================== ========== =================================================================================
+counted_gain         lock point the logic's normalised gain from the chosen band at its three taps, (f(2·VDD/3) - f(VDD/3))/f(VDD/2)
+trim_code            lock point the code by the logic's rule from counted_gain, at which both runs run
+tran_release_edge_ps transistor time from the fall of rst to the divider clock's first rising edge
+tran_count_ok        transistor 1 when the run holds at least ten fb periods after the release and every one holds exactly 2M rising edges of the divider's input clock ``clk_div``
+tran_sign_ok         transistor 1 when each of the first ten comparisons moves the filter's charge C1·vc1 + C2·vctrl the way that closes its error, and the error of each edge is smaller at its last than at its first of those ten
+static_phase_ps      transistor larger of \|e_r\| and \|e_f\| (below)
+power_mw             transistor mean supply power over the last ten reference cycles
+detectors_active     transistor 1 when UP and DN pulses start at both rising and falling reference edges over the last ten reference cycles
+tran_cpu_s_per_us    transistor ngspice CPU seconds over simulated microseconds
+settle_locked        settle     1 when the last 20 comparisons lie within ±400 ps and the means of their two halves differ by less than 10 ps
+settle_mean_rise_ps  settle     mean rising error of the last 20 comparisons
+settle_mean_fall_ps  settle     mean falling error of the last 20 comparisons
+settle_cpu_s         settle     ngspice CPU seconds of the settle run
+cpu_s                all        CPU seconds of every simulation that the bench ran
+locked               both       1 when settle_locked, tran_count_ok and tran_sign_ok are all 1
+agree_pct            model      largest difference between the model's and the transistor run's errors, comparison by comparison, as a percentage of the first error
+tran_zero_ns         transistor time from the first comparison to the first sign change of the error, printed only when the error changes sign within the run
+model_zero_ns        model      the same for the model's response
+==================== ========== =================================================================================
 
 Static phase error. The dual loop balances charge over a whole reference period, not at each comparison, so the static error is taken from the charge balance. The net charge that each comparison moves onto the filter is the change of C1·vc1 + C2·vctrl across a window of a quarter period either side of its reference edge, with C1 and C2 measured on the filter cell at the corner. A straight line fitted to that charge against the comparison's error, rising and falling comparisons apart, crosses zero at e0r and e0f. With d the mean fb high time less the mean reference high time in the same run, the loop settles at
 
@@ -92,34 +118,61 @@ The benches ``settle`` and ``loop_full`` have no row, so ``signoff run`` leaves 
 Results
 -------
 
-Loop bench at tt, ss and ff in the sign-off run of this release (``.ci/run`` on a clean clone, 8 cores), with the extracted ring and the other blocks as schematics in the transistor run (the settle run is mixed as above):
+Loop bench at tt, ss and ff on this commit's design, ``signoff sim signoff/julock.toml loop --corner CORNER --samples 0 -j 1``, one corner at a time on 8 cores shared with other runs (load average about 5), with the extracted ring and the other blocks as schematics in the transistor run (the settle run is mixed as above):
 
 ======================================== ============ ============= ============= =============
 figure                                   run          tt            ss            ff
 ======================================== ============ ============= ============= =============
 band, vctrl at 800 MHz (V)               lock point   4, 1.0346     7, 0.8747     2, 0.9810
-Kvco at lock (MHz/V), trim code          lock point   267, 5        314, 3        249, 6
-tran_start_mhz                           transistor   799.11        798.84        799.21
-tran_first_error_ps                      transistor   1724          1906          1579
-tran_count_ok (fb periods)               transistor   1 (11)        1 (11)        1 (11)
+Kvco at lock (MHz/V), local_trim_code    lock point   267, 5        314, 3        249, 6
+taps at VDD/3, VDD/2, 2·VDD/3 (MHz)      lock point   682.0, 763.6, 705.7, 793.5, 713.3, 791.1,
+                                                      843.3         881.7         868.2
+counted_gain, trim_code                  lock point   0.2113, 4     0.2217, 3     0.1958, 6
+tran_start_mhz                           transistor   799.085       798.795       799.203
+tran_release_edge_ps                     transistor   635           769           500
+tran_first_error_ps                      transistor   1634          1791          1502
+tran_count_ok (fb periods)               transistor   1 (10)        1 (10)        1 (10)
 tran_sign_ok                             transistor   1             1             1
-e0r, e0f (ps)                            transistor   -72.0, -65.0  -94.1, -92.0  -58.1, -46.8
-d (ps)                                   transistor   -66.8         -52.9         -77.5
-static_phase_ps                          transistor   101.9         119.5         91.2
+e0r, e0f (ps)                            transistor   -90.2, -81.4  -108.3,       -64.9, -57.1
+                                                                    -106.4
+d (ps)                                   transistor   -64.1         -50.8         -76.9
+static_phase_ps                          transistor   117.9         132.8         99.5
 power_mw                                 transistor   9.04          7.64          10.52
 detectors_active                         transistor   1             1             1
-tran_cpu_s, tran_cpu_s_per_us            transistor   891, 1478     781, 1295     1491, 2475
+tran_cpu_s, tran_cpu_s_per_us            transistor   300, 622      294, 610      565, 1172
 settle_first_error_ps                    settle       3010          3064          2959
 settle_locked                            settle       1             1             1
-settle_mean_rise_ps, settle_mean_fall_ps settle       -3.3, 4.7     6.3, 16.2     -15.0, -10.0
-settle_drift_ps                          settle       -0.10         0.97          -0.63
-settle_cpu_s                             settle       697           675           778
+settle_mean_rise_ps, settle_mean_fall_ps settle       -2.0, 4.8     6.3, 16.2     -15.0, -10.0
+settle_drift_ps                          settle       3.07          0.97          -0.63
+settle_cpu_s                             settle       225           215           260
 reset_pulse_ps                           detector     280           376           219
 locked                                   both         1             1             1
-agree_pct                                model        2.9           3.0           3.3
+agree_pct                                model        2.79          3.41          3.71
+cpu_s (the whole bench)                  all          755           722           1077
+wall time (s)                            all          405           390           665
 ======================================== ============ ============= ============= =============
 
-The ring's input load on vctrl is 137 fF at tt, and R, C1 and C2 read 43.0 kΩ, 40.0 pF and 1.34 pF at tt, 51.6 kΩ, 44.9 pF and 1.50 pF at ss and 35.9 kΩ, 35.4 pF and 1.18 pF at ff. Neither response crosses zero within the 12 cycles, so tran_zero_ns and model_zero_ns are not printed. The charge-balance static phase error (91 to 120 ps) stays above the settle run's settled means (-15 to 16 ps), because the 12-cycle run fits charges of comparisons whose errors still run from about 1.7 ns down. Without device bypass the ff transistor run costs 1.7 times tt's a simulated microsecond, and why the ff deck is dearer is not found.
+The ring's input load on vctrl is 137 fF at tt, and R, C1 and C2 read 43.0 kΩ, 40.0 pF and 1.34 pF at tt, 51.6 kΩ, 44.9 pF and 1.50 pF at ss and 35.9 kΩ, 35.4 pF and 1.18 pF at ff. Neither response crosses zero within the 11 cycles, so tran_zero_ns and model_zero_ns are not printed. The charge-balance static phase error (100 to 133 ps) stays above the settle run's settled means (-15 to 16 ps), because the 11-cycle run fits charges of comparisons whose errors still run from about 1.5 to 1.8 ns down.
+
+Against the preceding release (its sign-off run, 12 cycles after a three-cycle hold, and the code from the local Kvco), these figures moved by more than 1%:
+
+======================== ============================ ============================ ============================ ===========================================================================
+figure                   tt                           ss                           ff                           cause
+======================== ============================ ============================ ============================ ===========================================================================
+trim_code                5 to 4                                                                                 the code now comes from the counted gain, as the logic's would
+tran_first_error_ps      1724 to 1634 (-5.2%)         1906 to 1791 (-6.0%)         1579 to 1502 (-4.9%)         the shorter hold and the earlier release meet the ring at another phase, so the divider's first counted edge comes 89 to 115 ps earlier after its reference edge
+e0r, e0f                 -72.0, -65.0 to -90.2, -81.4 -94.1, -92.0 to -108.3,      -58.1, -46.8 to -64.9, -57.1 the fit over one cycle fewer, from a smaller first error, and at tt the code
+                                                      -106.4
+static_phase_ps          101.9 to 117.9 (+15.7%)      119.5 to 132.8 (+11.1%)      91.2 to 99.5 (+9.1%)         as for e0r and e0f; every move lies within the fit's 25 ps accuracy (below)
+d (ps)                   -66.8 to -64.1 (-4.0%)       -52.9 to -50.8 (-4.0%)                                    the shorter run, over one fb period fewer, and the smaller first error
+agree_pct                2.9 to 2.79 (-3.8%)          3.0 to 3.41 (+14%)           3.3 to 3.71 (+12%)           the smaller first error, by which the difference is divided, the start frequency read over 30 ns instead of 60 ns (up to half a point), and at tt the code
+settle_mean_rise_ps      -3.3 to -2.0                                                                           code 4 at tt
+settle_drift_ps          -0.10 to 3.07                                                                          code 4 at tt, within the lock test's 10 ps
+tran_cpu_s               891 to 300                   781 to 294                   1491 to 565                  a run 20% shorter (0.482 against 0.603 µs, 20,288 against 25,341 time points at tt and 22,155 against 27,588 at ff), and a machine less loaded than the release's sign-off run
+settle_cpu_s             697 to 225                   675 to 215                   778 to 260                   the machine's load alone, since the settle run is unchanged at ss and ff and prints the same figures there
+======================== ============================ ============================ ============================ ===========================================================================
+
+tran_start_mhz moved by -0.003, -0.006 and -0.001% and power_mw by less than 0.1%. The settle runs took three times less CPU than in the release's sign-off run with unchanged decks, so CPU figures taken under different loads compare only roughly. The ratio of ff's to tt's transistor CPU a simulated microsecond, 1.9 here, is the cost of the output buffer's dummy at ff (below).
 
 Before the ring was drawn, on the schematic with wire estimates and the former detector, the same bench gave static_phase_ps of 143.1, 60.6 and 59.0 ps and agree_pct of 4.2, 6.4 and 3.0% at tt, ss and ff. A first run on the extracted ring with device bypass missed both rows (``doc/failures.rst``).
 
@@ -155,7 +208,30 @@ The block figures measured in the same run were R = 43.0 kΩ, C1 = 40.0 pF, C2 =
 
 The agree_pct of 26.8% in that run came from a model started at 800 MHz at the secant's vctrl. The transistor ring ran at 798.2 MHz there over the end of the hold, 0.23% slow, and the model's response crossed zero at 478 ns while the transistor run's did not cross within 20 cycles. With the model's lock point moved to the ring's own 798.2 MHz at 0.7994 V, the bench's comparison run again on the same transistor run's records gives agree_pct = 4.2%, and neither response crosses zero within 20 cycles. The bench now takes the lock point that way.
 
-At ff (band 3, vctrl 0.797 V, Kvco 257 MHz/V, trim code 8) the 20-cycle transistor run passed its 28-minute limit after 24 CPU minutes, at more than 1500 CPU seconds a simulated microsecond, so the bench failed and printed no figure. The settle run of that attempt finished, and its records give settle_locked = 1 from a first error of 2959 ps, settled means of -17.8 ps (rising) and -12.9 ps (falling), and 0.35 ps of drift. The transistor run was then cut to 12 cycles (0.6 µs of simulated time), and at ff that run too passed its 28-minute limit as well, after more than 24 CPU minutes, so the ff deck's cost does not scale with the run's length. Where its time steps go is not found yet. The ss corner was not run.
+At ff (band 3, vctrl 0.797 V, Kvco 257 MHz/V, trim code 8) the 20-cycle transistor run passed its 28-minute limit after 24 CPU minutes, at more than 1500 CPU seconds a simulated microsecond, so the bench failed and printed no figure. The settle run of that attempt finished, and its records give settle_locked = 1 from a first error of 2959 ps, settled means of -17.8 ps (rising) and -12.9 ps (falling), and 0.35 ps of drift. The transistor run was then cut to 12 cycles (0.6 µs of simulated time), and at ff that run too passed its 28-minute limit as well, after more than 24 CPU minutes, so the ff deck's cost does not scale with the run's length. Its extra Newton iterations were later traced to the output buffer's dummy driver (below). The ss corner was not run.
+
+Cost of the ff deck
+-------------------
+
+The ff transistor deck took 1.7 times tt's CPU time a simulated microsecond, with the step at its 25 ps maximum nearly throughout at both corners, through more Newton iterations a time point (7.6 against 4.9). The first 40 ns of the hold show the same excess, so copies of the transistor deck were run for those 40 ns with one block at a time removed and its outputs held by bench sources, and ngspice's ``rusage all`` counted the iterations. The decks are the transistor deck as the preceding release wrote it, at its lock points (band 4 at 1.0346 V and code 5 at tt, band 2 at 0.9810 V and code 6 at ff), with the extracted ring.
+
+================================================================ ============ ============
+deck, first 40 ns of the hold                                    ff           tt
+================================================================ ============ ============
+whole transistor deck                                            6.69         4.42
+whole deck, ff devices at 27 °C                                  4.56
+whole deck, tt devices at -40 °C                                              4.61
+without the divider, detector, pump, preset or reference buffer  6.69 to 6.88
+without the clock output buffer                                  5.83
+without the divider's copy of the buffer                         5.49
+without both output buffers                                      3.97
+ring, bias and both buffers alone                                6.92         4.11
+ring, bias and both buffers, the buffers' dummy driver removed   4.15
+ring, bias and both buffers, the dummy's wire load 20 fF         4.20
+whole deck, the dummy's wire load 20 fF                          4.57         4.29
+================================================================ ============ ============
+
+The figures are Newton iterations a time point. Only fast devices and cold together raise them, and the excess is in the output buffer ``obuf``, in its dummy driver. That inverter copies the output driver (6 µm and 13 µm wide) so that b3 carries the load that the driver puts on a3, but its output node ``dummy`` carries only its own drains and 2 fF of wire, the lightest load behind the largest driver of the buffer. Where the devices are strongest, fast and cold, that node's edges take the extra Newton iterations. With the node loaded by 20 fF, or with the dummy removed, the ff deck converges as tt's does. The cause lies inside the cell, not in the deck, so the bench keeps the cell as drawn. Loading the dummy as the driver is loaded (the divider's clock input or the 100 fF output load) would remove it, and the buffer bench's duty figures would need a new run.
 
 Whole transistor loop
 ---------------------
