@@ -135,6 +135,8 @@ outputs ref (to the model), en, pre, sel1, sel0, rst, clr, b2, b1, b0, d3, d2, d
 
 The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 2 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 8) and band 7 at 0.2/V (g = 0.12, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
 
+The bench runs its four runs two at a time, since signoff counts a command bench as one core. Each run stops on the harness's ``finished`` output, one reference cycle after its last verdict, and saves no other vector. The harness's outputs reach the model through four bridges of one to seven ports, because ngspice clears a partial derivative for every pair of a bridge's ports at every iteration. ``lock``, ``written`` and ``failed`` stay digital. The bench builds ``tb/openmp_serial.c`` into its run folder and preloads it into ngspice. ngspice loads each compiled model inside an OpenMP region, and that region's barrier makes two futex calls at every iteration even on one thread. The preloaded entry runs each region on the calling thread, with the same arithmetic in the same order, so the runs give the same time points and results.
+
 Beside the harness's own checks, the bench compares each printed gain table with the g that the model's curves give at the three taps, within 2% and half a unit of G. It prints ``failures`` (cases failed or without a verdict), ``cases`` (cases that gave a verdict), ``ratio_change_lock_us`` (from the ratio write to the logic's lock flag in ``ratio_change_600_800``) and ``cpu_s``.
 
 ============================== === ==================================================================
@@ -168,13 +170,13 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48``. Its four runs took 768 CPU seconds, then two at a time (they now run all four at once). Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The table's codes come from that run, made with the trim constant of a 0.265 µA pump unit (4.84). After the constant moved to 4.275 the same bench printed ``failures = 0``, ``cases = 14`` and ``ratio_change_lock_us = 14.48`` again (799 CPU seconds), with code 2 on the typical bands and code 8 on band 3 of the fast ring.
+From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14``, ``ratio_change_lock_us = 14.48`` and ``cpu_s = 185.6``, in 106 s of wall time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag.
 
 ============================== ====== ==================================================================
 case                           result figures
 ============================== ====== ==================================================================
 registers                      passed
-cold_start_800                 passed lock at cycle 4016 (161 µs), band 4, code 4; G of 122 to 124 on every band
+cold_start_800                 passed lock at cycle 4016 (161 µs), band 4, code 2; G of 122 to 124 on every band
                                       (g = 0.238 to 0.242, the model gives 0.240)
 target_above_band_centre       passed band 4, lock 13.0 µs after the write
 lock_m13_m14_m15               passed bands 2, 3 and 4, lock 14.9, 11.6 and 13.0 µs after each write
@@ -184,17 +186,46 @@ reference_stops                passed loss of lock 9 cycles after the reference 
 half_period_false_lock         passed no lock while releases were held to the rising edge, acquire time-out after
                                       775 cycles, lock 7.1 µs after releases returned to the falling edge
 ratio_write_in_calibration     passed calibration ran to the end; G of 122 to 124 on every band
-cold_start_600                 passed lock at cycle 3979 (159 µs), band 2, code 4
+cold_start_600                 passed lock at cycle 3979 (159 µs), band 2, code 2
 band0_fourth_step              passed lock at cycle 4021 on band 0
 band_out_of_range_600_800      passed bad bands 2 and 7 (G = 0 and 61); band 3 with G = 93 (g = 0.182, the model
-                                      gives 0.180) takes code 11 at 800 MHz after code 4 on band 0 at 600 MHz
+                                      gives 0.180) takes code 8 at 800 MHz after code 2 on band 0 at 600 MHz
 calibration_fails              passed ``cal_fail`` on band 2 at M = 14, lock on band 0 at M = 12
 dead_ring                      passed every band bad and ``cal_fail`` after the calibration's time-outs
 ============================== ====== ==================================================================
 
 The false-lock case was also run, outside the bench, on a copy of the logic with the ref XOR fb rule taken out of the lock and restart conditions. That copy asserted lock 12.9 µs after the ratio write that started the late releases, on counts alone, so the case fails without the rule.
 
-The planted fault ``tests/faults/search_wrong_way.patch`` makes each search trial keep a band bit when the count is at or above the target. Applied to a copy of the project and rebuilt with ``make cosim``, the logic bench printed ``failures = 11`` and ``cases = 10`` (963 CPU seconds), so the row ``logic_bench`` fails. The search then picks band 1 or band 7, the band checks fail, and the first run ends before its last cases give a verdict.
+The planted fault ``tests/faults/search_wrong_way.patch`` makes each search trial keep a band bit when the count is at or above the target. Applied to a copy of the project and rebuilt with ``make -B cosim``, the logic bench printed ``failures = 11`` and ``cases = 10`` (244 CPU seconds through ``signoff sim``), so the row ``logic_bench`` fails. The search then picks band 1 or band 7, the band checks fail, and runs 0 and 2 reach their bounds of 12500 and 7500 cycles before their last cases give a verdict.
+
+Bench CPU
+~~~~~~~~~
+
+The bench's CPU was measured on a machine shared with other runs, on the commit before the changes above and on this one. Each figure is the bench's ``cpu_s``, with its runs one at a time under signoff's start-up file for ngspice, or through ``signoff sim`` with two runs at a time, which the shared machine makes dearer. Every verdict, cycle number, gain and lock time was the same before and after, in the bench and in the fault.
+
+================================================================== ========== =========
+bench run                                                          before     after
+================================================================== ========== =========
+logic bench, runs one at a time                                    471 s      199 s
+logic bench, ``signoff sim signoff/julock.toml logic``                        186 s
+planted fault ``search_wrong_way``, runs one at a time             555 s      208 s
+planted fault, ``signoff sim signoff/julock.toml logic`` in a copy            244 s
+================================================================== ========== =========
+
+``rusage all`` in a copy of each run's deck gave the cost of each run, in a first measurement of the former bench without the start-up file, in which ngspice also printed its progress (504 s in all). A 400-cycle copy of run 0 took the same 172017 time points and 395188 iterations before and after the changes.
+
+===== ========== =========== =========== ===========
+run   cycles     time points iterations  CPU before
+===== ========== =========== =========== ===========
+0     10162      4494613     10805643    224 s
+1     4286       1852967     4464044     89 s
+2     6074       2645984     6450665     120 s
+3     4260       1832250     3796599     71 s
+===== ========== =========== =========== ===========
+
+A reference cycle takes about 430 time points, 400 at the 100 ps maximum step and about 15 more at each reference edge, where the source's corners and the bridges' events shorten the step. A point took 2.4 iterations and about 50 µs, 72% of it in device load. Run 3, whose ring is held off, takes as many points a cycle as the others, so the ring's edges set no step. A profile of run 0 found eight futex calls an iteration from the OpenMP regions (37% of the CPU), and cachegrind counted a fifth of the remaining instructions in clearing the partials of the single 23-port output bridge. The preloaded entry and the four small bridges remove most of both.
+
+No other cost was found that serves no case. Each run already stops one cycle after its last verdict, and the fb edges are not bounded (``ev_tres = 0``). Each run's calibration of 3500 to 4000 cycles serves a start that no other run gives, which is reset with M = 16, a ratio write during calibration, the fast ring or the dead ring. A shorter reference edge, the clock bridge alone and a 1 ps output delay in d_cosim were tried in 60-cycle runs and saved no time points.
 
 Hardened logic
 --------------
