@@ -231,7 +231,7 @@ ring, bias and both buffers, the dummy's wire load 20 fF         4.20
 whole deck, the dummy's wire load 20 fF                          4.57         4.29
 ================================================================ ============ ============
 
-The figures are Newton iterations a time point. Only fast devices and cold together raise them, and the excess is in the output buffer ``obuf``, in its dummy driver. That inverter copies the output driver (6 µm and 13 µm wide) so that b3 carries the load that the driver puts on a3, but its output node ``dummy`` carries only its own drains and 2 fF of wire, the lightest load behind the largest driver of the buffer. Where the devices are strongest, fast and cold, that node's edges take the extra Newton iterations. With the node loaded by 20 fF, or with the dummy removed, the ff deck converges as tt's does. The cause lies inside the cell, not in the deck, so the bench keeps the cell as drawn. Loading the dummy as the driver is loaded (the divider's clock input or the 100 fF output load) would remove it, and the buffer bench's duty figures would need a new run.
+The figures are Newton iterations a time point. Only fast devices and cold together raise them, and the excess is in the output buffer ``obuf``, in its dummy driver. That inverter copies the output driver (6 µm and 13 µm wide) so that b3 carries the load that the driver puts on a3, but its output node ``dummy`` carries only its own drains and 2 fF of wire, the lightest load behind the largest driver of the buffer. Where the devices are strongest, fast and cold, that node's edges take the extra Newton iterations. With the node loaded by 20 fF, or with the dummy removed, the ff deck converges as tt's does. The ff transistor run of the results above, rerun whole with and without 20 fF on the dummy's node, the two runs side by side on the same machine, took 113,000 against 172,024 Newton iterations (4.7 against 7.0 a time point) and 447 s against 641 s of transient analysis, and its phase errors moved by 4 ps at most. The cause lies inside the cell, not in the deck, so the bench keeps the cell as drawn. Loading the dummy as the driver is loaded (the divider's clock input or the 100 fF output load) would remove it, and the buffer bench's duty figures would need a new run.
 
 Whole transistor loop
 ---------------------
