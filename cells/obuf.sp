@@ -34,6 +34,7 @@ xdrvn out a3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd
 xdrvp out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.828 pd=14.16 ps=21.24 $ 2.2x n: equal delays to the 50% level, which centres the duty
 xdumn dummy b3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ copy of xdrvn
 xdump dummy b3 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.828 pd=14.16 ps=21.24 $ copy of xdrvp
+xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, near the divider copy's load, so the dummy's edges and Miller charge on b3 follow the driver's; left at its 2 fF of wire, its edge took ngspice half again the Newton iterations at ff and -40 C
 
 * wire estimates
 cw_a1 a1 vss 3f
