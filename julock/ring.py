@@ -219,10 +219,12 @@ def band_for(target_hz):
 GAIN_GUESS = 0.33
 SEPARATION = 0.03
 # the lock point is read between two points this far either side of the secant's result, which
-# also give Kvco; a lock point outside them moves them once more. The pair keeps the 10 ps step,
-# since at 1/50 of its cycle the ring reads 0.1% slower, which moved the lock voltage by 3 mV and
-# the spur bench's 50 MHz spur by 0.15 dB
+# also give Kvco. A lock point more than CENTRED from their centre moves them once more, since
+# Kvco bends by up to 0.1% a millivolt low in a band. The secant point and the pair keep the
+# 10 ps step: at 1/50 of its cycle the ring reads 0.1% slow, which put the pair 2 to 7 mV above
+# the lock point, and moved Kvco by up to 0.44% and the 50 MHz spur by 0.15 dB
 DELTA = 0.05
+CENTRED = 1.5e-3
 PAIRS = 2
 
 
@@ -248,8 +250,8 @@ def lock(target_hz):
 
     The band comes from the logic's search. A secant from that band's frequency at VDD/2 and one
     point at a guessed gain gives the lock voltage, and two points DELTA either side of it give
-    Kvco and the last secant step. The search and the first secant point take their step from a
-    bound set by the points before them.
+    Kvco and the last secant step. The search takes its step from a bound set by the points
+    before it.
     """
     band, counted = search(target_hz)
     low, high = compliance()
@@ -260,16 +262,15 @@ def lock(target_hz):
         guess = middle + (SEPARATION if target_hz >= start else -SEPARATION)
     first = (middle, start)
     guess = min(max(guess, low), high)
-    second = (guess, frequency(band, guess, fastest=(1 + 3 * RERUN_MARGIN) * max(start, target_hz),
-                               name=f"ring_secant_b{band}"))
+    second = (guess, frequency(band, guess, name=f"ring_secant_b{band}"))
     centre = min(max(_secant(first, second, target_hz), low), high)
     for attempt in range(PAIRS):
         pair, _ = sweep([(band, centre - DELTA), (band, centre + DELTA)], name=f"ring_lock{attempt}_b{band}")
         vctrl, gain = lock_from_pair(centre, pair[0], pair[1], target_hz)
-        if abs(vctrl - centre) <= DELTA:
+        if abs(vctrl - centre) <= CENTRED or attempt == PAIRS - 1:
             break
         centre = min(max(vctrl, low), high)
-    else:
+    if abs(vctrl - centre) > DELTA:
         raise SimulationError(f"{target_hz / 1e6:.1f} MHz lies outside the last pair of band {band}, "
                               f"{pair[0] / 1e6:.2f} to {pair[1] / 1e6:.2f} MHz")
     if not low <= vctrl <= high:

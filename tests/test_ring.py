@@ -218,3 +218,25 @@ def test_pair_gives_the_crossing_and_the_chord():
 def test_pair_that_does_not_tune_fails(pair):
     with pytest.raises(SimulationError, match="does not tune"):
         ring.lock_from_pair(1.0, *pair, 800e6)
+
+
+@pytest.mark.parametrize("miss", [-0.02, 0.004, 0.08])
+def test_a_pair_off_the_lock_point_moves_once(model_ring, monkeypatch, miss):
+    secant = ring._secant
+    monkeypatch.setattr(ring, "_secant", lambda *points: secant(*points) + miss)
+    band, vctrl, gain = ring.lock(800e6)
+    exact, slope = exact_lock(band, 800e6)
+    pairs = [points for name, points, _ in model_ring if name.startswith("ring_lock")]
+    assert len(pairs) == 2
+    assert pairs[0][0][1] == pytest.approx(exact + miss - ring.DELTA, abs=1e-3)
+    assert pairs[1][0][1] == pytest.approx(exact - ring.DELTA, abs=1e-3)
+    assert vctrl == pytest.approx(exact, abs=1e-3)
+    assert gain == pytest.approx(slope, rel=2e-3)
+
+
+def test_a_lock_point_outside_the_last_pair_fails(model_ring, monkeypatch):
+    secant = ring._secant
+    monkeypatch.setattr(ring, "_secant", lambda *points: secant(*points) + 0.08)
+    monkeypatch.setattr(ring, "PAIRS", 1)
+    with pytest.raises(SimulationError, match="outside the last pair"):
+        ring.lock(800e6)
