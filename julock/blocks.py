@@ -79,6 +79,11 @@ def ring_curves():
     return curves_from_taps(found)
 
 
+# a lock point further than this from its pair's centre moves the pair once more, because Kvco
+# bends by up to 0.1% a millivolt low in a band
+CENTRED = 1.5e-3
+
+
 def lock_point(volts, table, target=TARGET):
     """Band, control voltage and local Kvco of the transistor ring at target.
 
@@ -97,8 +102,9 @@ def lock_point(volts, table, target=TARGET):
     if abs(guess - start_v) < ring.SEPARATION:
         guess = start_v + (ring.SEPARATION if target >= start_hz else -ring.SEPARATION)
     guess = min(max(guess, low), high)
-    guess_hz = ring.frequency(band, guess, fastest=(1 + 3 * ring.RERUN_MARGIN) * max(start_hz, target),
-                              name=f"ring_secant_b{band}")
+    # the secant point keeps the 10 ps step: a step bounded at 1.06 times the target read the ring
+    # 0.12% slow and put the pair 2 to 3 mV above the lock point
+    guess_hz = ring.frequency(band, guess, name=f"ring_secant_b{band}")
     if guess_hz == start_hz:
         raise SimulationError(f"band {band} gives {start_hz / 1e6:.2f} MHz at {start_v:.4f} and {guess:.4f} V: no secant")
     centre = guess - (guess_hz - target) * (guess - start_v) / (guess_hz - start_hz)
@@ -107,10 +113,10 @@ def lock_point(volts, table, target=TARGET):
         pair, _ = ring.sweep([(band, centre - ring.DELTA), (band, centre + ring.DELTA)],
                              name=f"ring_lock{attempt}_b{band}")
         vctrl, kvco = ring.lock_from_pair(centre, pair[0], pair[1], target)
-        if abs(vctrl - centre) <= ring.DELTA:
+        if abs(vctrl - centre) <= CENTRED or attempt == ring.PAIRS - 1:
             break
         centre = min(max(vctrl, low), high)
-    else:
+    if abs(vctrl - centre) > ring.DELTA:
         raise SimulationError(f"{target / 1e6:.1f} MHz lies outside the last pair of band {band}, "
                               f"{pair[0] / 1e6:.2f} to {pair[1] / 1e6:.2f} MHz")
     if not low <= vctrl <= high:

@@ -325,10 +325,12 @@ def bent_ring(band, vctrl):
     return float(bent(vctrl)) * 1.1 ** (band - 4)
 
 
-def fake_ring(monkeypatch, curve):
+def fake_ring(monkeypatch, curve, swept=None):
     from julock import ring
 
     def sweep(points, name="ring_sweep", window=None, fastest=None):
+        if swept is not None:
+            swept.append(list(points))
         return np.array([curve(band, vctrl) for band, vctrl in points]), {}
 
     def frequency(band, vctrl, fastest=None, name=None):
@@ -340,10 +342,13 @@ def fake_ring(monkeypatch, curve):
 
 
 def test_lock_point_of_a_known_ring(monkeypatch):
-    fake_ring(monkeypatch, bent_ring)
+    swept = []
+    fake_ring(monkeypatch, bent_ring, swept)
     volts = SPAN
     table = np.array([[bent_ring(band, v) for v in volts] for band in range(8)])
     band, vctrl, kvco = blocks.lock_point(volts, table, 800e6)
+
+    assert abs(vctrl - np.mean([point for _, point in swept[-1]])) <= blocks.CENTRED
 
     # band 5 runs at 770 MHz at VDD/2, band 6 at 847 MHz
     assert band == 5
@@ -389,3 +394,21 @@ def test_tap_sweep_snakes_through_the_taps_and_reads_each_window(monkeypatch):
     assert high == pytest.approx(0.9 + 0.3 + 0.12, abs=2e-3)
     assert low == pytest.approx(0.9 - 0.3 - 0.12, abs=2e-3)
     assert levels[(2, 0)][0] == pytest.approx(0.9 + 0.2 + 0.06, abs=2e-3)
+
+
+def test_lock_point_moves_an_off_centre_pair(monkeypatch):
+    def steep(band, vctrl):
+        return 700e6 * 1.1 ** (band - 4) * (1 + 0.5 * (vctrl - 0.9) - 1.0 * (vctrl - 0.9) ** 2)
+
+    swept = []
+    fake_ring(monkeypatch, steep, swept)
+    table = np.array([[steep(band, v) for v in SPAN] for band in range(8)])
+    band, vctrl, kvco = blocks.lock_point(SPAN, table, 800e6)
+
+    # the secant's bend leaves the first pair off centre, so a second pair is centred on the lock point
+    centres = [np.mean([point for _, point in pair]) for pair in swept]
+    assert band == 5 and len(swept) == 2
+    assert abs(vctrl - centres[0]) > blocks.CENTRED >= abs(vctrl - centres[1])
+    # the pair's chord reads the bend's 0.24% at the lock point, and its slope is the slope at its centre
+    assert steep(5, vctrl) == pytest.approx(800e6, rel=3e-3)
+    assert kvco == pytest.approx(770e6 * (0.5 - 2.0 * (centres[1] - 0.9)), rel=1e-9)
