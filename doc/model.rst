@@ -131,24 +131,59 @@ folders, so the loop bench calls the same ones.
 ================================ ============================================================================
 parameter                        measurement
 ================================ ============================================================================
-band curves                      ``ring_curves``: every band at seven control voltages over the compliance
-                                 range in two ring sweeps side by side, bands 0 to 3 and 4 to 7
-                                 (``julock.ring.sweep``), bias, ring and both obuf
-lock band, lock_v, lock_k        ``lock_point``: the band nearest 800 MHz at VDD/2, the ring's own secant
-                                 (``julock.ring.tune``) and its local Kvco (``julock.ring.kvco``)
-Icp at each code                 ``pump_currents``: the pump bench's static deck, up and down currents at
-                                 0.5 V and VDD - 0.5 V averaged at each code
+band curves                      ``ring_curves``: every band at the logic's three preset taps, VDD/3, VDD/2
+                                 and 2VDD/3, in two ring sweeps side by side, bands 0 to 3 and 4 to 7
+                                 (``julock.ring.sweep``), bias, ring and both obuf, and the curve's seven
+                                 points on the parabola through the taps (``julock.model.curve_from_taps``)
+lock band, lock_v, lock_k        ``lock_point``: the band nearest 800 MHz at VDD/2, then the ring's own
+                                 secant from that band's tap at VDD/2 and one point at a guessed gain, and
+                                 two points 50 mV either side of its result, which give the lock voltage
+                                 and the local Kvco, moved once when the lock voltage lies more than
+                                 1.5 mV from their centre, as ``julock.ring.lock`` does
+Icp at each code                 ``pump_currents``: the pump bench's static deck at code 0 and at each bit
+                                 alone, up and down currents at 0.5 V and VDD - 0.5 V averaged, and each
+                                 code's current as code 0's plus the step of each bit that it holds
 R, C1, C2                        ``filter_values``: the lpf cell with both terminals ramped together (C1 and
                                  C2, wire loads included), then held 0.1 V apart (R)
 ring input load                  ``ring_load``: the vctrl current of the ring while vctrl ramps by 0.1 V
 reset pulse                      ``reset_pulse``: UP and DN width of the transistor detector with its
-                                 inputs in phase, from the detector bench's deck
+                                 inputs in phase, from the detector bench's deck, over the last two of
+                                 three and a quarter reference periods
 tdiv, tpre                       ``julock.divider.clock_to_fb``: the divider's clock to fb delay at
-                                 800 MHz, M = 16
+                                 800 MHz, M = 16, the mean of the first two fb edges after the release,
+                                 driven at the ring's output levels in band 7 at 2VDD/3 from the tap
+                                 sweep
 ================================ ============================================================================
 
-The model bench runs the measurements other than the ring's two at a time beside the ring's
-sweeps, so it holds up to four ngspice runs at once.
+The model bench runs its measurements two at a time: the ring's two sweeps first, then the ring's lock
+point beside the other blocks.
+
+Band curves from three taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic reads each band's curve only at its three preset taps, where calibration counts, and at
+VDD/2, where the band search counts. The model therefore measures the ring at those taps and nowhere
+else along the bands, 24 ring points instead of the 56 of seven points a band. Each sweep takes its
+maximum step from a bound on its fastest tap (``julock.ring.sweep``), 1.1 GHz for bands 0 to 3 and
+1.7 GHz for bands 4 to 7, about 12% above the fastest taps at ff, so the steps are 18.2 and 11.8 ps
+instead of 10 ps. A tap faster than its bound makes its sweep run again at that tap's own step.
+
+The oscillator's parameters and the Verilog-A stay as they were, so the event view, the logic bench
+and the loop bench take the curves as before. Each band's seven points from 0.5 V to VDD - 0.5 V lie
+on the parabola through its three taps, so the curve passes through the frequencies that the logic
+counts, and the parabola carries the ring's bend, which a straight line through the outer taps would
+lose, to the ends of the range. The lock band is replaced near the lock point by the ring's own secant
+and local Kvco, as before.
+
+At tt (``signoff sim signoff/julock.toml model --corner tt --samples 0 -j 1``, extracted ring) the
+parabolas lie within 0.12% of the ring's frequency measured at the seven points from 0.63 V to 1.3 V
+at a 10 ps step, and from 0.58% (band 0) to 0.81% (band 7) low at 0.5 V, which lies 0.1 V below the
+lowest tap. The middle taps agree with the seven-point sweep within 0.03%, and the outer taps lie 0.10
+to 0.12% below the seven-point curve's chord at VDD/3, where the curve bends most, and within 0.03% of
+it at 2VDD/3. The parabolas must rise over the whole range, or the bench fails.
+
+Icp at each code is the sum of code 0's current and the step of each bit. At tt this matches the run of
+all 16 codes within 0.16% (code 15, 9.276 against 9.262 µA) and within 0.03% at codes 0 to 6.
 
 Model bench
 -----------
@@ -165,7 +200,9 @@ Model bench
    M = 12 written after reset, calibrates every band, searches and locks at 600 MHz. Sixteen
    reference cycles after its lock flag rises, M = 16 is written. ``lock_us`` runs from that write
    to the first comparison after which every comparison lies within ±400 ps with the lock flag high,
-   and at least 40 comparisons must follow.
+   and at least 40 comparisons must follow. The run lasts 4700 reference cycles (188 µs). The write
+   comes about 161 µs after the start, so a lock time up to the row's 20 µs limit is still followed by
+   its 40 comparisons.
 #. Takes the trim code and band that the logic chose at 800 MHz, and gives ``bw_mhz`` and
    ``peaking_db`` from the phase-domain view with that code's measured Icp and the lock point's
    local Kvco, N = 32.
@@ -175,6 +212,101 @@ the step to 5 ps inside fb edges, so that the behavioural detector sees every fb
 
 Results
 -------
+
+The model bench at each corner on this commit's design (``signoff sim signoff/julock.toml model
+--corner tt --samples 0 -j 1``, and likewise at ss and ff), with the drawn ring's extraction and the
+other blocks' schematics. The first group of rows is measured on the transistor blocks, the rest comes
+from the model. A change in parentheses is from the same command on the release's design, before the
+model's measurements were cut, run on this machine beside these runs. The count errors are numerical
+residue some five orders below their limit of 0.2 counts, and move with any change of the time steps.
+
+======================================== =================== =================== ===================
+figure                                   tt                  ss                  ff
+======================================== =================== =================== ===================
+lock band                                4                   7                   2
+vctrl at 800 MHz (V)                     1.0349 (+0.03%)     0.8750 (+0.03%)     0.9811 (+0.01%)
+local Kvco at lock (MHz/V)               266.70 (-0.02%)     314.23 (+0.04%)     249.18 (+0.01%)
+Icp at code 0 (µA)                       4.805 (0.00%)       3.904 (0.00%)       5.886 (0.00%)
+Icp at code 15 (µA)                      9.276 (+0.16%)      7.546 (+0.14%)      11.340 (+0.26%)
+R (kΩ)                                   43.02 (0.00%)       51.55 (0.00%)       35.93 (0.00%)
+C1 (pF)                                  40.03 (0.00%)       44.91 (0.00%)       35.40 (0.00%)
+C2 (pF)                                  1.336 (0.00%)       1.499 (0.00%)       1.181 (0.00%)
+ring input load (fF)                     137.2 (0.00%)       138.7 (0.00%)       135.2 (0.00%)
+detector reset pulse (ps)                280.0 (0.00%)       376.4 (0.00%)       218.9 (0.00%)
+divider clock to fb (ps)                 406.8 (-0.42%)      534.5 (-0.10%)      320.8 (-0.10%)
+count_reset_error                        3.2e-06             4.5e-06             3.9e-06
+count_running_error                      5.8e-06             4.7e-06             4.8e-06
+counted gain                             0.2116 (+0.46%)     0.2209 (+0.19%)     0.1955 (+0.22%)
+trim code from the counted gain          4                   3                   6
+write of M = 16 (µs)                     161.22 (0.00%)      158.26 (0.00%)      158.26 (0.00%)
+band chosen by the logic                 4                   7                   2
+trim code chosen by the logic            4                   3                   6
+bw_mhz                                   0.9482 (-0.02%)     1.0568 (+0.05%)     0.9844 (+0.05%)
+peaking_db                               0.9317 (+0.01%)     0.7161 (-0.03%)     1.1186 (-0.04%)
+lock_us                                  14.66 (0.00%)       11.70 (0.00%)       11.70 (0.00%)
+======================================== =================== =================== ===================
+
+No figure moved by more than 1%. The counted gain rose by 0.19 to 0.46% because the logic's taps at
+VDD/3 and 2VDD/3 are now measured, where the seven-point curve read them on its chords, which lie 0.10
+to 0.12% above the ring at VDD/3 at tt, where the curve bends most. The lock point moved by up to
+0.3 mV and its Kvco by up to 0.04%, because it now comes from a settled pair centred within 1.5 mV of
+it, where it came from the best of five secant points and a pair about it. Icp at code 15 rose by 0.14
+to 0.26% through the sum of the bits' steps. The divider's delay fell by 0.42% at tt and 0.10% at ss
+and ff. The ring's levels at the top tap moved it by -0.04 to +0.08%, and the 20 fF load that this
+design adds to the output buffer's dummy driver by -0.11 to -0.37%. The trim codes, bands and lock
+times are unchanged.
+
+CPU time
+~~~~~~~~
+
+ngspice CPU seconds as the bench prints them, ``cpu_s`` for the whole bench, ``blocks_cpu_s`` for the
+block measurements and ``model_cpu_s`` for the count check, lock run and phase-domain view. The runs
+shared the machine's eight cores with other runs, which moves a bench's CPU by up to 10% from run to
+run and the lock run's by up to 20%, more than the 6% that its shorter length saves.
+
+======================================== =================== =================== ===================
+ngspice CPU (s), before and after        tt                  ss                  ff
+======================================== =================== =================== ===================
+cpu_s                                    500.7, 234.5        432.1, 204.2        474.2, 188.8
+blocks_cpu_s                             409.1, 161.5        361.9, 135.5        402.2, 121.7
+model_cpu_s                              91.5, 73.0          70.2, 68.7          72.0, 67.1
+======================================== =================== =================== ===================
+
+Each deck of the tt runs, rerun by hand from its run folder two at a time, took these ngspice CPU
+seconds, user and system:
+
+=============================================== ============= ============
+part                                            before        after
+=============================================== ============= ============
+ring sweeps, 56 points before and 24 after      211.8         67.5
+lock point                                      65.7          16.9
+divider, with its own ring run before           31.2          14.3
+detector reset pulse                            21.1          9.7
+pump currents                                   15.4          5.2
+ring input load                                 15.2          12.6
+filter                                          0.3           0.3
+count check                                     1.0           1.5
+lock run                                        79.9          65.6
+phase-domain view                               0.0           0.0
+total                                           441.6         193.6
+=============================================== ============= ============
+
+The lock point took a sweep of the band's two ends, five single-point secant steps and a Kvco pair
+before, and takes one secant point and one pair now. The divider's M = 16 run fell from 22.1 to 12.4 s,
+of which 6 s come from the output buffer's dummy load, which this design adds, and the rest from its
+one fb period. The lock run took 5000 reference cycles before and 4700 now. The ring input load,
+filter and count check are unchanged, so their spread shows the spread of the reruns.
+
+The lock run is now the largest part. Its length is set by the logic's cold start, which calibrates
+every band for about 150 µs before the write of M = 16, and every model run keeps its maximum step of
+100 ps. About 11 of its CPU seconds at tt go to the kernel, in futex calls that libgomp makes at each
+of ngspice's OpenMP regions in the OSDI models' load, even with one thread. A stand-in for
+``GOMP_parallel`` that runs the region's body on the calling thread, preloaded into ngspice, cut a
+20 µs stretch of the lock run from 7.9 to 5.1 CPU s with the same output to the last digit, and the
+count check from 1.7 to 0.8 s. The transistor decks gain nothing from it.
+
+Earlier runs
+~~~~~~~~~~~~
 
 Model bench (``signoff sim signoff/julock.toml model``), one run at each corner, on the schematic
 blocks of the project's branches merged at 22:57 UTC. The first group of rows is measured on the
@@ -238,8 +370,13 @@ Planted fault
 ~~~~~~~~~~~~~
 
 ``tests/faults/filter_half_resistor.patch`` wires the first half of the filter resistor from vctrl
-straight to vc1, so the loop sees 21.5 kΩ. On a scratch copy with the patch, the model bench at tt
-measured R = 21.51 kΩ and gave bw_mhz = 0.650 and peaking_db = 2.03, both outside their limits.
+straight to vc1, so the loop sees 21.5 kΩ. On a scratch copy of this commit's design with the patch,
+built with ``make osdi model-cosim`` and with the ring's GDS written by ``layout/vco.py``, the model
+bench at tt (``signoff sim signoff/julock.toml model --corner tt --samples 0 -j 1``) measured
+R = 21.51 kΩ and gave bw_mhz = 0.526 and peaking_db = 2.45, both outside their limits. Its lock time
+was 19.22 µs after a write at 165.78 µs, so the lock and its 40 comparisons ended 2.2 µs before the
+lock run's end. It took 191.1 CPU s (blocks 119.6 s, model 71.5 s). An earlier design gave
+bw_mhz = 0.650 and peaking_db = 2.03 under the same fault.
 
 A swapped pair of DAC bits (d0 and d3) was considered first. At the codes that the logic chose it
 moves the bandwidth to 0.87 MHz at tt and 0.90 MHz at ss (code 8 becomes 1) and leaves ff unchanged
