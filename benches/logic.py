@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -17,7 +15,6 @@ from tb import scripts
 
 DECK = ROOT / "benches" / "logic.sp"
 LIBRARY = ROOT / "build" / "cosim" / "julock_cosim.so"
-SERIAL = ROOT / "tb" / "openmp_serial.c"
 # signoff counts a command bench as one core, so only two of its runs go at once
 PARALLEL = 2
 MINUTES = 20
@@ -54,25 +51,6 @@ def check_library():
         raise SimulationError(f"missing {LIBRARY.relative_to(ROOT)}: run make cosim")
 
 
-def serial_loads(folder):
-    """Build the library that runs ngspice's OpenMP regions on the calling thread, and preload it.
-
-    ngspice loads each compiled model inside an OpenMP region, whose barrier makes two futex calls
-    at every iteration even on one thread; they took 40% of this bench's CPU. The library replaces
-    the region's entry, so each model loads directly, with the same arithmetic in the same order.
-    """
-    library = folder / "openmp_serial.so"
-    library.unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["cc", "-O2", "-shared", "-fPIC", "-o", str(library), str(SERIAL)],
-                              capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SimulationError(f"no C compiler to build {SERIAL.relative_to(ROOT)}") from None
-    if done.returncode != 0 or not library.is_file():
-        raise SimulationError(f"{SERIAL.relative_to(ROOT)} did not build: {done.stderr.strip()}")
-    os.environ["LD_PRELOAD"] = " ".join(filter(None, [str(library), os.environ.get("LD_PRELOAD", "")]))
-
-
 def substitute(text, pattern, replacement):
     text, count = re.subn(pattern, lambda _: replacement, text, flags=re.M)
     if count != 1:
@@ -100,14 +78,13 @@ def simulate(run, folder):
     name = f"logic_run{run}"
     path = folder / f"{name}.sp"
     path.write_text(deck(run, folder))
-    return logic.parse(run_deck(path, MINUTES), run, SCRIPTS[run])
+    return logic.parse(run_deck(path, MINUTES, serial=True), run, SCRIPTS[run])
 
 
 def main():
     check_library()
     folder = environment_file("SIGNOFF_DIR")
     folder.mkdir(parents=True, exist_ok=True)
-    serial_loads(folder)
     with ThreadPoolExecutor(PARALLEL) as pool:
         futures = {run: pool.submit(simulate, run, folder) for run in SCRIPTS}
         logs = {run: future.result() for run, future in futures.items()}

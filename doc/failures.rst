@@ -210,6 +210,12 @@ Settled error wandering by 25 ps
 Settle run and transistor run in series over 30 minutes
    The settle run alone took 7.7 CPU minutes at tt. It now runs in a second process beside the transistor run, and its figures are printed even when the transistor run fails.
 
+Clock edge lost at the release after a one-cycle hold
+   With the transistor run's hold cut from three reference cycles to one, the ring's first clock edge at ff came 100 ps after rst fell and was not counted, so the first fb edge came a ring period late (2.75 ns of error instead of about 1.5 ns) and static_phase_ps read 164 ps instead of 99 ps. The release now comes 0.225 ns after the 2 ns step, which puts the first clock edge 0.5 to 0.8 ns after it at every corner, and the bench prints that gap as ``tran_release_edge_ps``.
+
+Transistor run at ff half again as costly as at tt
+   At ff and -40 C the whole deck took 6.7 Newton iterations a time point against 4.4 at tt, with the step at its 25 ps maximum at both. Removing one block at a time from a 40 ns copy of the deck traced it to the output buffers, and within them to the dummy driver, whose output carried only 2 fF of wire behind a 6/13 um inverter. The dummy now drives a 20 fF MIM capacitor, near the load of the divider's copy, which cut the ff run's iterations from 172,024 to 113,000 with its phase errors within 4 ps. The buffers' duty moved by less than 0.03 points and their power rose by about 0.1 mW.
+
 Measurement and model
 ---------------------
 
@@ -236,6 +242,18 @@ No operating point with a phase ramp
 
 Trim constant of the logic behind the pump
    The logic kept the constant of a 0.265 uA unit (4.84) after the pump's unit moved to 0.30 uA, so it chose codes 8 and 9 where the rule gives 5 and 6, and the model's bandwidth sat near 1.25 MHz. The logic now holds 4.275, and a test compares its 256 thresholds with ``julock/trim.py``.
+
+Lock pair read off centre
+   When the model bench's secant point ran at a step bounded by the fastest tap (1.06 times the target), it read the ring 0.12% slow, so the Kvco pair sat 2 to 3 mV above the lock point. The secant point runs at 10 ps, and the pair moves once when it lies more than 1.5 mV off centre.
+
+Pump current depending on its window
+   The pump's static current rings on alternate 1 ns steps under trapezoidal integration in the down phases (-13.9 to +4.3 uA on ``i(vhold)``), so a mean over a clipped window read up to 0.7% from the pump bench's own mean. The model takes the pump bench's mean, so that both agree.
+
+OpenMP barrier in every compiled model's load
+   ngspice loads each compiled Verilog-A model inside an OpenMP region, and libgomp's barrier made futex calls at every iteration even with one thread, 36 to 40% of the CPU of a model run and of the logic bench. The model's own decks and the logic bench's runs now preload ``tb/openmp_serial.c``, which runs the region's body on the calling thread, with the same output to the last digit. The transistor decks and the settle run, whose cost is in their transistors, gained nothing from it and run without it.
+
+Logic bench's outputs through one bridge
+   The harness's 23 outputs went through one dac bridge, which clears a partial for every pair of its ports at every iteration. They go through four bridges of two to seven ports, and lock, written and failed stay digital.
 
 Control logic
 -------------

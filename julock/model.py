@@ -173,7 +173,7 @@ def run(name, body, signals, stop, folder, step=MAX_STEP, events=None, minutes=2
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
     log = folder / f"{name}.log"
-    text = run_deck(deck, minutes)
+    text = run_deck(deck, minutes, serial=True)
     try:
         waves = read_wrdata(data) if analysis.startswith(".tran") else _read_sweep(data)
     except WaveformError as error:

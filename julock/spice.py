@@ -122,13 +122,42 @@ def simulate(name, body, signals, stop, step, options="", minutes=60, cells=()):
     return {"time": columns[0]} | dict(zip(signals, columns[1:]))
 
 
-def run_deck(path, minutes=60):
-    """Run one written deck in its own folder, keep its log beside it, and return the log's text."""
+SERIAL = ROOT / "tb" / "openmp_serial.c"
+
+
+def serial_openmp(library):
+    """Build the library that runs ngspice's OpenMP regions on the calling thread, at library.
+
+    ngspice loads each compiled Verilog-A model inside an OpenMP region, whose barrier makes futex
+    calls at every iteration even on one thread, 36 to 40% of a model run's CPU. Preloaded, the
+    library replaces the region's entry, so each model loads directly with the same arithmetic.
+    """
+    library = Path(library)
+    library.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["cc", "-O2", "-shared", "-fPIC", "-o", str(library), str(SERIAL)],
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError(f"no C compiler to build {SERIAL}") from None
+    if done.returncode != 0 or not library.is_file():
+        raise SimulationError(f"{SERIAL} did not build: {done.stderr.strip()}")
+    return library
+
+
+def run_deck(path, minutes=60, serial=False):
+    """Run one written deck in its own folder, keep its log beside it, and return the log's text.
+
+    serial preloads serial_openmp's library, for decks whose cost is in compiled models.
+    """
     path = Path(path)
     name, log = path.stem, path.with_suffix(".log")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if serial:
+        library = serial_openmp(path.with_suffix(".openmp.so"))
+        environment["LD_PRELOAD"] = " ".join(filter(None, [str(library), environment.get("LD_PRELOAD", "")]))
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                              timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                              timeout=minutes * 60, env=environment)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     except FileNotFoundError:

@@ -1,8 +1,5 @@
-import ctypes
 import importlib.util
-import os
 import re
-import threading
 from pathlib import Path
 
 import pytest
@@ -49,30 +46,6 @@ def test_missing_library_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "LIBRARY", tmp_path / "build" / "cosim" / "julock_cosim.so")
     with pytest.raises(SimulationError):
         bench.check_library()
-
-
-def test_serial_library_runs_a_region_once_on_the_calling_thread(monkeypatch, tmp_path):
-    monkeypatch.setenv("LD_PRELOAD", "other.so")
-    bench.serial_loads(tmp_path)
-    library = tmp_path / "openmp_serial.so"
-    assert os.environ["LD_PRELOAD"] == f"{library} other.so"
-
-    calls = []
-    body_type = ctypes.CFUNCTYPE(None, ctypes.c_void_p)
-    body = body_type(lambda data: calls.append((data, threading.get_ident())))
-    entry = ctypes.CDLL(str(library)).GOMP_parallel
-    entry.argtypes = [body_type, ctypes.c_void_p, ctypes.c_uint, ctypes.c_uint]
-    entry(body, 1234, 8, 0)
-    assert calls == [(1234, threading.get_ident())]
-
-
-def test_serial_library_without_its_source_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
-    monkeypatch.setattr(bench, "SERIAL", tmp_path / "tb" / "openmp_serial.c")
-    (tmp_path / "openmp_serial.so").write_text("stale")
-    with pytest.raises(SimulationError):
-        bench.serial_loads(tmp_path)
-    assert not (tmp_path / "openmp_serial.so").exists()
 
 
 def test_deck_keeps_the_stop_condition_node(tmp_path):

@@ -1,5 +1,7 @@
+import ctypes
 import math
 import subprocess
+import threading
 
 import numpy as np
 import pytest
@@ -224,3 +226,42 @@ def test_schematic_includes_unknown_cell_fails(tmp_path):
     netlist.write_text(".subckt vco a b\n.ends\n")
     with pytest.raises(SimulationError):
         spice.schematic_includes(netlist, ("nocell",))
+
+
+def test_serial_library_runs_a_region_once_on_the_calling_thread(tmp_path):
+    library = spice.serial_openmp(tmp_path / "deck.openmp.so")
+    calls = []
+    body_type = ctypes.CFUNCTYPE(None, ctypes.c_void_p)
+    body = body_type(lambda data: calls.append((data, threading.get_ident())))
+    entry = ctypes.CDLL(str(library)).GOMP_parallel
+    entry.argtypes = [body_type, ctypes.c_void_p, ctypes.c_uint, ctypes.c_uint]
+    entry(body, 1234, 8, 0)
+    assert calls == [(1234, threading.get_ident())]
+
+
+def test_serial_library_without_its_source_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "SERIAL", tmp_path / "tb" / "openmp_serial.c")
+    (tmp_path / "deck.openmp.so").write_text("stale")
+    with pytest.raises(SimulationError):
+        spice.serial_openmp(tmp_path / "deck.openmp.so")
+    assert not (tmp_path / "deck.openmp.so").exists()
+
+
+@pytest.mark.parametrize("serial", [False, True])
+def test_run_deck_preloads_only_when_asked(monkeypatch, tmp_path, serial):
+    seen = {}
+
+    def ngspice(command, cwd, env, **options):
+        seen.update(env)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    compile_library = subprocess.run
+    monkeypatch.setenv("LD_PRELOAD", "other.so")
+    monkeypatch.setattr(spice.subprocess, "run", lambda command, **options:
+                        ngspice(command, **options) if command[0] == "ngspice" else compile_library(command, **options))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    spice.run_deck(deck, serial=serial)
+    expected = f"{tmp_path / 'deck.openmp.so'} other.so" if serial else "other.so"
+    assert seen["LD_PRELOAD"] == expected
+    assert seen["OMP_NUM_THREADS"] == "1"
