@@ -135,7 +135,7 @@ outputs ref (to the model), en, pre, sel1, sel0, rst, clr, b2, b1, b0, d3, d2, d
 
 The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 2 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 8) and band 7 at 0.2/V (g = 0.12, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
 
-The bench runs its four runs two at a time, since signoff counts a command bench as one core. Each run stops on the harness's ``finished`` output, one reference cycle after its last verdict, and saves no other vector. The harness's outputs reach the model through four bridges of two to seven ports, because ngspice clears a partial derivative for every pair of a bridge's ports at every iteration. ``lock``, ``written`` and ``failed`` stay digital. The bench builds ``tb/openmp_serial.c`` into its run folder and preloads it into ngspice. ngspice loads each compiled model inside an OpenMP region, and that region's barrier makes two futex calls at every iteration even on one thread. The preloaded entry runs each region on the calling thread, with the same arithmetic in the same order, so the runs give the same time points and results.
+The bench runs its four runs two at a time, since signoff counts a command bench as one core. Each run stops on the harness's ``finished`` output, one reference cycle after its last verdict, and saves no other vector. The harness's outputs reach the model through four bridges of two to seven ports, because ngspice clears a partial derivative for every pair of a bridge's ports at every iteration. ``lock``, ``written`` and ``failed`` stay digital. Each run builds ``tb/openmp_serial.c`` into its run folder and preloads it into ngspice (``julock.spice.run_deck``). ngspice loads each compiled model inside an OpenMP region, and that region's barrier makes two futex calls at every iteration even on one thread. The preloaded entry runs each region on the calling thread, with the same arithmetic in the same order, so the runs give the same time points and results.
 
 Beside the harness's own checks, the bench compares each printed gain table with the g that the model's curves give at the three taps, within 2% and half a unit of G. It prints ``failures`` (cases failed or without a verdict), ``cases`` (cases that gave a verdict), ``ratio_change_lock_us`` (from the ratio write to the logic's lock flag in ``ratio_change_600_800``) and ``cpu_s``.
 

@@ -303,7 +303,11 @@ every band for about 150 µs before the write of M = 16, and every model run kee
 of ngspice's OpenMP regions in the OSDI models' load, even with one thread. A stand-in for
 ``GOMP_parallel`` that runs the region's body on the calling thread, preloaded into ngspice, cut a
 20 µs stretch of the lock run from 7.9 to 5.1 CPU s with the same output to the last digit, and the
-count check from 1.7 to 0.8 s. The transistor decks gain nothing from it.
+count check from 1.7 to 0.8 s. The transistor decks gain nothing from it. Every model run now preloads
+it (``julock.spice.run_deck``), and the model bench at tt on this design
+(``signoff sim signoff/julock.toml model --corner tt``, with the 20 fF load on the output buffer's dummy)
+took 148.6 CPU s, 118.3 s of block measurements and 30.3 s of model runs, with bw_mhz 0.9482,
+peaking_db 0.9317 and lock_us 14.66.
 
 Earlier runs
 ~~~~~~~~~~~~
