@@ -34,6 +34,11 @@ C1 = 40e-12
 C2 = 1.3e-12
 FIRST_OFFSETS = (100e-12, 300e-12)
 
+# the first two offsets only set the secant's slope, so they run one measured period at twice the
+# step, which moved the first secant offset by under 2 ps at tt, ss and ff
+FIRST_MEASURE_PERIODS = 1
+FIRST_STEP = 2 * STEP
+
 # a stuck detector or pump leaves vctrl still, which reads as a clean spur, so the drift must
 # follow the first two offsets at half or more of 2 Icp / (T (C1 + C2)) at the nominal unit current
 LEAST_RESPONSE = 0.5
@@ -49,8 +54,8 @@ def clock(delay, edge, periods):
     return f"pwl({' '.join(points)})"
 
 
-def deck(offset, code, vlock):
-    periods = SETTLE_PERIODS + MEASURE_PERIODS + 1
+def deck(offset, code, vlock, measured=MEASURE_PERIODS):
+    periods = SETTLE_PERIODS + measured + 1
     bits = [supply() * ((code >> bit) & 1) for bit in range(4)]
     lines = [
         "vsupply vdd 0 {vdd}",
@@ -81,15 +86,15 @@ def deck(offset, code, vlock):
         # and a running ring would multiply the run time
         f".ic v(vctrl)={vlock:.6g} v(vc1)={vlock:.6g}",
     ]
-    stop = FIRST_EDGE + (SETTLE_PERIODS + MEASURE_PERIODS) * PERIOD + PERIOD / 4
+    stop = FIRST_EDGE + (SETTLE_PERIODS + measured) * PERIOD + PERIOD / 4
     return "\n".join(lines), stop
 
 
-def run(name, offset, code, vlock):
-    body, stop = deck(offset, code, vlock)
-    waves = simulate(name, body, ["v(vctrl)", "v(vc1)", "v(ref)", "v(fb)"], stop, STEP, options=OPTIONS)
+def run(name, offset, code, vlock, measured=MEASURE_PERIODS, step=STEP):
+    body, stop = deck(offset, code, vlock, measured)
+    waves = simulate(name, body, ["v(vctrl)", "v(vc1)", "v(ref)", "v(fb)"], stop, step, options=OPTIONS)
     start = FIRST_EDGE - PERIOD / 4 + SETTLE_PERIODS * PERIOD
-    return waves, start, start + MEASURE_PERIODS * PERIOD
+    return waves, start, start + measured * PERIOD
 
 
 def drift(waves, start, stop):
@@ -132,20 +137,25 @@ def main():
     figure("lock_cpu_s", child_cpu() - before)
     code = trim.code_from_kvco(kvco, TARGET, volts)[1]
 
-    # secant on the vc1 drift, a fixed number of steps
+    # chord steps on the vc1 drift, a fixed count
     points = []
     for index, offset in enumerate(FIRST_OFFSETS):
-        waves, start, stop = run(f"spur_offset{index}", offset, code, vlock)
+        waves, start, stop = run(f"spur_offset{index}", offset, code, vlock, FIRST_MEASURE_PERIODS, FIRST_STEP)
         points.append((offset, drift(waves, start, stop), waves))
     response = check_response(points[0][:2], points[1][:2], trim.pump_current(code))
+    # every step takes the first pair's slope, which their coarse runs read well, while their
+    # drift itself is read a little high
+    (x0, y0, _), (x1, y1, _) = points
     for index in range(SECANT_STEPS):
-        (x0, y0, _), (x1, y1, _) = points[-2], points[-1]
         if y1 == y0:
             break
-        offset = max(x1 - y1 * (x1 - x0) / (y1 - y0), LEAST_OFFSET)
+        offset = max(points[-1][0] - points[-1][1] * (x1 - x0) / (y1 - y0), LEAST_OFFSET)
         waves, start, stop = run(f"spur_secant{index}", offset, code, vlock)
         points.append((offset, drift(waves, start, stop), waves))
-    offset, slope, waves = min(points, key=lambda point: abs(point[1]))
+    # the spur is read on the secant's own runs, which alone have the whole measured length
+    if len(points) == len(FIRST_OFFSETS):
+        raise SimulationError("the drift did not move between the first two offsets, so the secant has no run")
+    offset, slope, waves = min(points[len(FIRST_OFFSETS):], key=lambda point: abs(point[1]))
     start = FIRST_EDGE - PERIOD / 4 + SETTLE_PERIODS * PERIOD
     stop = start + MEASURE_PERIODS * PERIOD
 
