@@ -85,11 +85,16 @@ def window_mean(time, values, start, stop):
     return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def static_currents(vdd):
+def static_currents(vdd, codes=range(CODES), name="static"):
+    """Up and down currents at each code at both ends of the compliance range, the levels, and
+    the resistance of a copy of the bias cell's reference resistor.
+
+    Currents are keyed (code, level, side) and positive, each the mean over the end of its phase.
+    """
     width, length = bias_resistor()
     low, high = MARGIN, vdd - MARGIN
     phases = [(low, "up"), (low, "dn"), (high, "dn"), (high, "up")]
-    schedule = [(code, level, side) for code in range(CODES) for level, side in phases]
+    schedule = [(code, level, side) for code in codes for level, side in phases]
     stop = len(schedule) * PHASE
 
     lines = [DRIVER,
@@ -113,11 +118,13 @@ def static_currents(vdd):
     lines += [f"xrcheck rtop 0 0 sky130_fd_pr__res_high_po w={width} l={length}",
               "vrcheck rtop 0 {vdd/2}"]
 
-    waves = simulate("static", "\n".join(lines), ["i(vhold)", "i(vrcheck)"], stop, STATIC_STEP)
+    waves = simulate(name, "\n".join(lines), ["i(vhold)", "i(vrcheck)"], stop, STATIC_STEP)
     time = waves["time"]
     current = {}
     for index, (code, level, side) in enumerate(schedule):
         end = (index + 1) * PHASE
+        # trapezoidal ringing alternates the current at each step in the down phases, so the
+        # mean is always taken over this same window
         value = window_mean(time, waves["i(vhold)"], end - AVERAGE, end)
         current[code, level, side] = value if side == "up" else -value
     resistance = (vdd / 2) / abs(window_mean(time, waves["i(vrcheck)"], 0, stop))

@@ -79,50 +79,18 @@ def ring_curves():
     return curves_from_taps(found)
 
 
-# a lock point further than this from its pair's centre moves the pair once more, because Kvco
-# bends by up to 0.1% a millivolt low in a band
-CENTRED = 1.5e-3
-
-
 def lock_point(volts, table, target=TARGET):
     """Band, control voltage and local Kvco of the transistor ring at target.
 
-    The band is the one nearest target at VDD/2, as the band search picks it. As in
-    julock.ring.lock, which would count the bands at VDD/2 once more, a secant from that band's
-    tap at VDD/2 and one point at a guessed gain gives the lock voltage, and two settled points
-    julock.ring.DELTA either side of it give Kvco and the secant's last step.
+    The band is the one nearest target at VDD/2, as the band search picks it, and
+    julock.ring.lock_in_band starts from that band's tap at VDD/2.
     """
     middle = int(np.argmin(np.abs(volts - supply() / 2)))
     if abs(volts[middle] - supply() / 2) > 1e-6:
         raise SimulationError(f"the curves hold no point at VDD/2 but {volts[middle]:.4g} V")
     band = int(np.argmin(np.abs(table[:, middle] - target)))
-    low, high = ring.compliance()
-    start_v, start_hz = float(volts[middle]), float(table[band][middle])
-    guess = start_v + (target - start_hz) / (ring.GAIN_GUESS * start_hz)
-    if abs(guess - start_v) < ring.SEPARATION:
-        guess = start_v + (ring.SEPARATION if target >= start_hz else -ring.SEPARATION)
-    guess = min(max(guess, low), high)
-    # the secant point keeps the 10 ps step: a step bounded at 1.06 times the target read the ring
-    # 0.12% slow and put the pair 2 to 3 mV above the lock point
-    guess_hz = ring.frequency(band, guess, name=f"ring_secant_b{band}")
-    if guess_hz == start_hz:
-        raise SimulationError(f"band {band} gives {start_hz / 1e6:.2f} MHz at {start_v:.4f} and {guess:.4f} V: no secant")
-    centre = guess - (guess_hz - target) * (guess - start_v) / (guess_hz - start_hz)
-    centre = min(max(centre, low), high)
-    for attempt in range(ring.PAIRS):
-        pair, _ = ring.sweep([(band, centre - ring.DELTA), (band, centre + ring.DELTA)],
-                             name=f"ring_lock{attempt}_b{band}")
-        vctrl, kvco = ring.lock_from_pair(centre, pair[0], pair[1], target)
-        if abs(vctrl - centre) <= CENTRED or attempt == ring.PAIRS - 1:
-            break
-        centre = min(max(vctrl, low), high)
-    if abs(vctrl - centre) > ring.DELTA:
-        raise SimulationError(f"{target / 1e6:.1f} MHz lies outside the last pair of band {band}, "
-                              f"{pair[0] / 1e6:.2f} to {pair[1] / 1e6:.2f} MHz")
-    if not low <= vctrl <= high:
-        raise SimulationError(f"{target / 1e6:.1f} MHz needs {vctrl:.3f} V in band {band}, outside the "
-                              f"compliance range {low:.2f} to {high:.2f} V")
-    return band, float(vctrl), float(kvco)
+    vctrl, kvco = ring.lock_in_band(band, (float(volts[middle]), float(table[band][middle])), target)
+    return band, vctrl, kvco
 
 
 # code 0 and each bit alone; every other code is their sum
@@ -136,35 +104,10 @@ def pump_currents():
     plus the step of each bit that it holds. At tt this matches a run of all 16 codes within 0.15%.
     """
     pump = _bench("pump")
-    vdd = supply()
-    low, high = pump.MARGIN, vdd - pump.MARGIN
-    phases = [(low, "up"), (low, "dn"), (high, "dn"), (high, "up")]
-    schedule = [(code, level, side) for code in PUMP_CODES for level, side in phases]
-    steps = pump.steps
-    lines = [pump.DRIVER,
-             "vsupply vdd 0 {vdd}",
-             "xbias vdd icp ivco ibuf1 ibuf2 iamp vdd 0 bias",
-             pump.BIAS_LOADS.format(n=""),
-             "xpump up upb dn dnb d0 d1 d2 d3 icp iamp vctrl vdd 0 cp",
-             f"vhold vctrl 0 {pump.pwl(steps([level for _, level, _ in schedule], pump.PHASE))}",
-             f"vsup sup 0 {pump.pwl(steps([vdd * (side == 'up') for _, _, side in schedule], pump.PHASE))}",
-             f"vsupb supb 0 {pump.pwl(steps([vdd * (side != 'up') for _, _, side in schedule], pump.PHASE))}",
-             f"vsdn sdn 0 {pump.pwl(steps([vdd * (side == 'dn') for _, _, side in schedule], pump.PHASE))}",
-             f"vsdnb sdnb 0 {pump.pwl(steps([vdd * (side != 'dn') for _, _, side in schedule], pump.PHASE))}",
-             "xdup sup supb up upb vdd 0 drive",
-             "xddn sdn sdnb dn dnb vdd 0 drive"]
-    for bit in range(4):
-        levels = [vdd * ((code >> bit) & 1) for code, _, _ in schedule]
-        lines += [f"vsd{bit} sd{bit} 0 {pump.pwl(steps(levels, pump.PHASE))}",
-                  f"xdd{bit} sd{bit} 0 d{bit} d{bit}b vdd 0 drive"]
-    waves = simulate("blocks_pump", "\n".join(lines), ["i(vhold)"], len(schedule) * pump.PHASE, pump.STATIC_STEP)
+    current, _, _ = pump.static_currents(supply(), PUMP_CODES, "blocks_pump")
     measured = {}
-    for index, (code, _, side) in enumerate(schedule):
-        end = (index + 1) * pump.PHASE
-        # the pump bench's own mean, because trapezoidal ringing alternates the current at each
-        # step in the down phases, and a mean clipped at other instants reads up to 0.7% apart
-        value = pump.window_mean(waves["time"], waves["i(vhold)"], end - pump.AVERAGE, end)
-        measured.setdefault(code, []).append(value if side == "up" else -value)
+    for (code, _, _), value in current.items():
+        measured.setdefault(code, []).append(value)
     for code, values in measured.items():
         if min(values) <= 0:
             raise SimulationError(f"the pump gives no current at code {code}: {values}")

@@ -248,22 +248,28 @@ def lock_from_pair(centre, low_hz, high_hz, target_hz, delta=DELTA):
 def lock(target_hz):
     """Band, control voltage and local Kvco in Hz/V at target_hz, with as few ring points as the logic.
 
-    The band comes from the logic's search. A secant from that band's frequency at VDD/2 and one
-    point at a guessed gain gives the lock voltage, and two points DELTA either side of it give
-    Kvco and the last secant step. The search takes its step from a bound set by the points
-    before it.
+    The band comes from the logic's search, and lock_in_band starts from its count at VDD/2.
     """
     band, counted = search(target_hz)
+    vctrl, gain = lock_in_band(band, (supply() / 2, counted[band]), target_hz)
+    return band, vctrl, gain
+
+
+def lock_in_band(band, start, target_hz):
+    """Control voltage and local Kvco in Hz/V where a band meets target_hz.
+
+    start is a (vctrl, Hz) point of the band. A secant from it and one point at a guessed gain
+    gives the lock voltage, and two points DELTA either side of it give Kvco and the last
+    secant step.
+    """
     low, high = compliance()
-    middle = supply() / 2
-    start = counted[band]
-    guess = middle + (target_hz - start) / (GAIN_GUESS * start)
-    if abs(guess - middle) < SEPARATION:
-        guess = middle + (SEPARATION if target_hz >= start else -SEPARATION)
-    first = (middle, start)
+    start_v, start_hz = start
+    guess = start_v + (target_hz - start_hz) / (GAIN_GUESS * start_hz)
+    if abs(guess - start_v) < SEPARATION:
+        guess = start_v + (SEPARATION if target_hz >= start_hz else -SEPARATION)
     guess = min(max(guess, low), high)
     second = (guess, frequency(band, guess, name=f"ring_secant_b{band}"))
-    centre = min(max(_secant(first, second, target_hz), low), high)
+    centre = min(max(_secant(start, second, target_hz), low), high)
     for attempt in range(PAIRS):
         pair, _ = sweep([(band, centre - DELTA), (band, centre + DELTA)], name=f"ring_lock{attempt}_b{band}")
         vctrl, gain = lock_from_pair(centre, pair[0], pair[1], target_hz)
@@ -276,7 +282,7 @@ def lock(target_hz):
     if not low <= vctrl <= high:
         raise SimulationError(f"{target_hz / 1e6:.1f} MHz needs {vctrl:.3f} V in band {band}, outside the "
                               f"compliance range {low:.2f} to {high:.2f} V")
-    return band, float(vctrl), float(gain)
+    return float(vctrl), float(gain)
 
 
 def tune(band, target_hz, steps=5, fastest=None):

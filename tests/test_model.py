@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from julock import blocks, measure, model
+from julock import blocks, measure, model, ring
 from julock.spice import SimulationError
 from model.loop import CORNERS, Loop
 
@@ -326,7 +326,6 @@ def bent_ring(band, vctrl):
 
 
 def fake_ring(monkeypatch, curve, swept=None):
-    from julock import ring
 
     def sweep(points, name="ring_sweep", window=None, fastest=None):
         if swept is not None:
@@ -348,7 +347,7 @@ def test_lock_point_of_a_known_ring(monkeypatch):
     table = np.array([[bent_ring(band, v) for v in volts] for band in range(8)])
     band, vctrl, kvco = blocks.lock_point(volts, table, 800e6)
 
-    assert abs(vctrl - np.mean([point for _, point in swept[-1]])) <= blocks.CENTRED
+    assert abs(vctrl - np.mean([point for _, point in swept[-1]])) <= ring.CENTRED
 
     # band 5 runs at 770 MHz at VDD/2, band 6 at 847 MHz
     assert band == 5
@@ -370,7 +369,6 @@ def test_lock_point_of_a_ring_that_does_not_tune_fails(monkeypatch):
 
 
 def test_tap_sweep_snakes_through_the_taps_and_reads_each_window(monkeypatch):
-    from julock import ring
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     swept = []
 
@@ -408,7 +406,7 @@ def test_lock_point_moves_an_off_centre_pair(monkeypatch):
     # the secant's bend leaves the first pair off centre, so a second pair is centred on the lock point
     centres = [np.mean([point for _, point in pair]) for pair in swept]
     assert band == 5 and len(swept) == 2
-    assert abs(vctrl - centres[0]) > blocks.CENTRED >= abs(vctrl - centres[1])
+    assert abs(vctrl - centres[0]) > ring.CENTRED >= abs(vctrl - centres[1])
     # the pair's chord reads the bend's 0.24% at the lock point, and its slope is the slope at its centre
     assert steep(5, vctrl) == pytest.approx(800e6, rel=3e-3)
     assert kvco == pytest.approx(770e6 * (0.5 - 2.0 * (centres[1] - 0.9)), rel=1e-9)
