@@ -214,7 +214,7 @@ Clock edge lost at the release after a one-cycle hold
    With the transistor run's hold cut from three reference cycles to one, the ring's first clock edge at ff came 100 ps after rst fell and was not counted, so the first fb edge came a ring period late (2.75 ns of error instead of about 1.5 ns) and static_phase_ps read 164 ps instead of 99 ps. The release now comes 0.225 ns after the 2 ns step, which puts the first clock edge 0.5 to 0.8 ns after it at every corner, and the bench prints that gap as ``tran_release_edge_ps``.
 
 Transistor run at ff half again as costly as at tt
-   At ff and -40 C the whole deck took 6.7 Newton iterations a time point against 4.4 at tt, with the step at its 25 ps maximum at both. Removing one block at a time from a 40 ns copy of the deck traced it to the output buffers, and within them to the dummy driver, whose output carried only 2 fF of wire behind a 6/13 um inverter. The dummy now drives a 20 fF MIM capacitor, near the load of the divider's copy, which cut the ff run's iterations from 172,024 to 113,000 with its phase errors within 4 ps. The buffers' duty moved by less than 0.03 points and their power rose by about 0.1 mW.
+   At ff and -40 C the whole deck took 6.7 Newton iterations a time point against 4.4 at tt, with the step at its 25 ps maximum at both. Removing one block at a time from a 40 ns copy of the deck traced it to the output buffers, and within them to the dummy driver, whose output carried only 2 fF of wire behind a 6/13 um inverter. The dummy now drives a 20 fF MIM capacitor, near the load of the divider's copy, which cut the ff run's iterations from 172,024 to 113,000 with its phase errors within 4 ps. The buffers' duty moved by less than 0.03 points and the loop's power rose by about 0.1 mW. The capacitor is a new device, so every mismatch sample after it draws other values, which moved the worst duty sample from 47.21 to 46.95% and the worst 25 MHz spur sample from -71.3 to -70.9 dBc.
 
 Measurement and model
 ---------------------

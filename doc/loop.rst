@@ -210,6 +210,28 @@ The agree_pct of 26.8% in that run came from a model started at 800 MHz at the s
 
 At ff (band 3, vctrl 0.797 V, Kvco 257 MHz/V, trim code 8) the 20-cycle transistor run passed its 28-minute limit after 24 CPU minutes, at more than 1500 CPU seconds a simulated microsecond, so the bench failed and printed no figure. The settle run of that attempt finished, and its records give settle_locked = 1 from a first error of 2959 ps, settled means of -17.8 ps (rising) and -12.9 ps (falling), and 0.35 ps of drift. The transistor run was then cut to 12 cycles (0.6 µs of simulated time), and at ff that run too passed its 28-minute limit as well, after more than 24 CPU minutes, so the ff deck's cost does not scale with the run's length. Its extra Newton iterations were later traced to the output buffer's dummy driver (below). The ss corner was not run.
 
+Sign-off run
+~~~~~~~~~~~~
+
+The loop bench inside a whole ``.ci/run`` on a clean clone of this release's design (commit "Run the spur bench's first two drift offsets short and coarse", 8 cores, with the 20 fF load on the output buffer's dummy) gave:
+
+======================================== ============ ============= ============= =============
+figure                                   run          tt            ss            ff
+======================================== ============ ============= ============= =============
+trim_code                                lock point   4             3             6
+tran_start_mhz                           transistor   799.082       798.826       799.246
+static_phase_ps                          transistor   118.4         131.5         96.9
+power_mw                                 transistor   9.14          7.75          10.62
+locked                                   both         1             1             1
+agree_pct                                model        2.71          3.35          3.00
+tran_cpu_s                               transistor   201           177           215
+settle_cpu_s                             settle       168           164           174
+cpu_s (the whole bench)                  all          562           526           598
+wall time (min)                          all          6.9           6.4           7.6
+======================================== ============ ============= ============= =============
+
+Against the runs above, power rose by about 0.1 mW, which the dummy's 20 fF takes at 800 MHz in each buffer. static_phase_ps moved by 0.4 to 2.6 ps and agree_pct by up to 0.7 points with the dummy's load and the machine's run. The runs above were made beside other simulations, so their CPU figures are higher for the same decks.
+
 Cost of the ff deck
 -------------------
 
@@ -231,7 +253,7 @@ ring, bias and both buffers, the dummy's wire load 20 fF         4.20
 whole deck, the dummy's wire load 20 fF                          4.57         4.29
 ================================================================ ============ ============
 
-The figures are Newton iterations a time point. Only fast devices and cold together raise them, and the excess is in the output buffer ``obuf``, in its dummy driver. That inverter copies the output driver (6 µm and 13 µm wide) so that b3 carries the load that the driver puts on a3, but its output node ``dummy`` carries only its own drains and 2 fF of wire, the lightest load behind the largest driver of the buffer. Where the devices are strongest, fast and cold, that node's edges take the extra Newton iterations. With the node loaded by 20 fF, or with the dummy removed, the ff deck converges as tt's does. The ff transistor run of the results above, rerun whole with and without 20 fF on the dummy's node, the two runs side by side on the same machine, took 113,000 against 172,024 Newton iterations (4.7 against 7.0 a time point) and 447 s against 641 s of transient analysis, and its phase errors moved by 4 ps at most. The cause lies inside the cell, not in the deck, so the bench keeps the cell as drawn. Loading the dummy as the driver is loaded (the divider's clock input or the 100 fF output load) would remove it, and the buffer bench's duty figures would need a new run.
+The figures are Newton iterations a time point. Only fast devices and cold together raise them, and the excess is in the output buffer ``obuf``, in its dummy driver. That inverter copies the output driver (6 µm and 13 µm wide) so that b3 carries the load that the driver puts on a3, but its output node ``dummy`` carries only its own drains and 2 fF of wire, the lightest load behind the largest driver of the buffer. Where the devices are strongest, fast and cold, that node's edges take the extra Newton iterations. With the node loaded by 20 fF, or with the dummy removed, the ff deck converges as tt's does. The ff transistor run of the results above, rerun whole with and without 20 fF on the dummy's node, the two runs side by side on the same machine, took 113,000 against 172,024 Newton iterations (4.7 against 7.0 a time point) and 447 s against 641 s of transient analysis, and its phase errors moved by 4 ps at most. The cause lies inside the cell, not in the deck. The dummy now drives a 20 fF MIM capacitor (``cells/obuf.sp``), near the load of the divider's copy, and the buffer bench's duty moved by less than 0.03 points at tt, ss and ff (``signoff sim signoff/julock.toml buf``). In the sign-off run below the ff transistor run took 215 CPU s against 201 s at tt.
 
 Whole transistor loop
 ---------------------
