@@ -99,14 +99,14 @@ def clock_delay(frequency, levels):
     return (rises[0] - EDGE / 2) % period
 
 
-def run(frequency, levels, delay, modulus, phase):
+def run(frequency, levels, delay, modulus, phase, periods=FB_PERIODS):
     """Simulate one modulus with rst released phase clk cycles into the prescaler's count.
 
     The release falls midway between two clk edges at the divider's pin.
     """
     period = 1 / frequency
     release = (HOLD_CYCLES + phase + 0.5) * period + delay
-    stop = release + (modulus * (1 + 2 * FB_PERIODS) + 4) * period
+    stop = release + (modulus * (1 + 2 * periods) + 4) * period
     name = f"div_m{modulus}_{frequency / 1e6:.0f}"
     return simulate(name, deck(frequency, levels, modulus, release), SIGNALS, f"{stop:.6g}", f"{period / 50:.4g}",
                     options=SOLVER)
@@ -122,7 +122,7 @@ class Report:
             print(f"div: {message}", file=sys.stderr)
 
 
-def examine(waves, modulus, frequency, vdd, report):
+def examine(waves, modulus, frequency, vdd, report, periods=FB_PERIODS):
     period = 1 / frequency
     program, _ = SETTINGS[modulus]
     time = waves["time"]
@@ -149,9 +149,9 @@ def examine(waves, modulus, frequency, vdd, report):
     report.check(np.max(waves["v(fb)"][early]) < vdd / 2, f"{label}: fb rose while rst was high")
 
     fb = fb[fb > release]
-    if fb.size < FB_PERIODS + 1:
-        raise SimulationError(f"{label}: {fb.size} fb rises after the release, {FB_PERIODS + 1} expected")
-    fb = fb[:FB_PERIODS + 1]
+    if fb.size < periods + 1:
+        raise SimulationError(f"{label}: {fb.size} fb rises after the release, {periods + 1} expected")
+    fb = fb[:periods + 1]
 
     # each fb edge is launched by the clk edge before the fpre edge that clocks the toggle
     launch = np.array([clk[clk < fpre[fpre < edge][-1]][-1] for edge in fb])
@@ -161,7 +161,7 @@ def examine(waves, modulus, frequency, vdd, report):
 
     counts = [cycles(start, stop) for start, stop in zip(launch[:-1], launch[1:])]
     report.check(all(count == 2 * modulus for count in counts), f"{label}: fb periods of {counts} clk cycles")
-    ratio = (fb[-1] - fb[0]) / (FB_PERIODS * period)
+    ratio = (fb[-1] - fb[0]) / (periods * period)
 
     pulses = [int(np.count_nonzero((fpre > start) & (fpre <= stop))) for start, stop in zip(fb[:-1], fb[1:])]
     report.check(all(count == 2 * program for count in pulses), f"{label}: fpre pulses per fb period {pulses}")

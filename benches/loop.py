@@ -44,9 +44,6 @@ TRANSISTOR_LEAD = 0.225e-9
 # comparisons that judge the transistor run's count and sign
 FIRST = 10
 
-# the logic's preset taps as shares of the supply
-TAPS = (1 / 3, 1 / 2, 2 / 3)
-
 # fixed count sized from the slow pole at ss, with no ring left in the run
 SETTLE_CYCLES = 150
 SETTLE_HOLD = 2 * PERIOD
@@ -346,10 +343,8 @@ def tune_ring(vdd):
     The logic counts the chosen band at its three preset taps and trims from their gain, so the
     code comes from those taps; the local Kvco is only the settle run's and the model's slope.
     """
-    band = ring.band_for(TARGET)
-    vctrl = ring.tune(band, TARGET)
-    kvco = ring.kvco(band, vctrl)
-    taps, _ = ring.sweep([(band, vdd * share) for share in TAPS], name=f"ring_taps_b{band}")
+    band, vctrl, kvco = ring.lock(TARGET)
+    taps, _ = ring.sweep([(band, vdd * share) for share in model.TAPS], name=f"ring_taps_b{band}")
     gain = measure.counted_gain(*taps)
     code = trim.code(gain)[1]
     figure("band", band)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from julock import blocks, model, trim  # noqa: E402
+from julock import blocks, measure, model, trim  # noqa: E402
 from julock.spice import SimulationError, child_cpu, corner, environment_file, figure, run_bench, supply  # noqa: E402
 
 TARGET = 800e6
@@ -18,9 +18,7 @@ LOCK_CYCLES = 4700
 
 def counted_gain(found, band):
     """Normalised gain as the logic counts it: the taps' frequency difference over the middle one."""
-    vdd = found.vdd
-    low, middle, high = (found.frequency(band, vdd * share) for share in (1 / 3, 1 / 2, 2 / 3))
-    return (high - low) / middle
+    return measure.counted_gain(*(found.frequency(band, found.vdd * share) for share in model.TAPS))
 
 
 def main():

@@ -148,9 +148,7 @@ def on_offsets(frequency, density):
 # lock point and trim
 
 def lock_point():
-    band = ring.band_for(TARGET)
-    vctrl = ring.tune(band, TARGET)
-    gain = ring.kvco(band, vctrl)
+    band, vctrl, gain = ring.lock(TARGET)
     _, code = trim.code_from_kvco(gain, TARGET, supply())
     return band, vctrl, gain, code
 

@@ -11,8 +11,8 @@ the sum is integrated from 10 kHz to 100 MHz. The Results come from the extracte
 Lock point
 ----------
 
-The bench first finds the band nearest 800 MHz at VDD/2, the vctrl at which it runs at 800 MHz
-(``julock.ring.band_for`` and ``tune``) and the local Kvco there. The trim code is the one the
+The bench first finds the band that the logic's search picks for 800 MHz, the vctrl at which it
+runs at 800 MHz and the local Kvco there (``julock.ring.lock``). The trim code is the one the
 logic computes from that gain (``julock.trim``), and Icp is I_u·(16 + code) with I_u read from the
 bias cell's pump reference in the pump deck. The loop model uses that Icp, the measured Kvco,
 N = 32, the dual detector's gain Icp/π, and R, C1 and C2 of the filter at the corner.

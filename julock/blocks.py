@@ -108,9 +108,8 @@ def pump_currents():
     measured = {}
     for (code, _, _), value in current.items():
         measured.setdefault(code, []).append(value)
-    for code, values in measured.items():
-        if min(values) <= 0:
-            raise SimulationError(f"the pump gives no current at code {code}: {values}")
+    if min(current.values()) <= 0:
+        raise SimulationError(f"the pump gives no current at a code: {current}")
     return superposed_currents({code: float(np.mean(values)) for code, values in measured.items()})
 
 

@@ -25,22 +25,20 @@ def delays(frequency=800e6, modulus=16, levels=None):
     and lowest output level in V, replaces the divider bench's run of the ring at the top.
     """
     bench = _bench()
-    # every fb edge shows the same delay to 0.01 ps, so one fb period after the first edge serves
-    bench.FB_PERIODS = 1
     if modulus not in bench.SETTINGS:
         raise ValueError(f"modulus must be 12 to 16: {modulus!r}")
     vdd = bench.supply()
     if levels is None:
-        _, high, low = bench.ring_top(vdd)
-        levels = (high, low)
+        levels = bench.ring_top(vdd)[1:]
     high, low = (float(level) for level in levels)
     if not 0 <= low < high <= vdd:
         raise SimulationError(f"the ring's levels {high:.3g} and {low:.3g} V do not lie within the supply")
     levels = (high, low)
     clock = bench.clock_delay(frequency, levels)
-    waves = bench.run(frequency, levels, clock, modulus, 0)
+    # every fb edge shows the same delay to 0.01 ps, so one fb period after the first edge serves
+    waves = bench.run(frequency, levels, clock, modulus, 0, periods=1)
     report = bench.Report()
-    found = bench.examine(waves, modulus, frequency, vdd, report)
+    found = bench.examine(waves, modulus, frequency, vdd, report, periods=1)
     if report.errors:
         raise SimulationError(f"the divider miscounts at {frequency / 1e6:.0f} MHz with M = {modulus}")
     if not 0 < found["delay"] < 2 * modulus / frequency:

@@ -154,12 +154,6 @@ def frequency(band, vctrl, fastest=None, name=None):
     return float(sweep([(band, vctrl)], name=name or f"ring_b{band}", fastest=fastest)[0][0])
 
 
-def kvco(band, vctrl, delta=0.05, fastest=None):
-    """Local gain in Hz/V from two points delta either side of vctrl."""
-    low, high = sweep([(band, vctrl - delta), (band, vctrl + delta)], name=f"ring_kvco_b{band}", fastest=fastest)[0]
-    return float((high - low) / (2 * delta))
-
-
 # a guess of how much faster a band runs than the band below it at one vctrl (the design step is
 # about 1.11), which sets the bound of an uncounted band's step; the sweep checks it
 BAND_RATIO = 1.25
@@ -207,11 +201,6 @@ def search(target_hz):
     if result < max(BANDS) and abs(count(result + 1) - target) < abs(counted[result] - target):
         result += 1
     return result, counted
-
-
-def band_for(target_hz):
-    """The band that the logic's search picks for the target."""
-    return search(target_hz)[0]
 
 
 # the first secant point lies where the band's frequency at VDD/2 would reach the target at this
@@ -283,22 +272,3 @@ def lock_in_band(band, start, target_hz):
         raise SimulationError(f"{target_hz / 1e6:.1f} MHz needs {vctrl:.3f} V in band {band}, outside the "
                               f"compliance range {low:.2f} to {high:.2f} V")
     return float(vctrl), float(gain)
-
-
-def tune(band, target_hz, steps=5, fastest=None):
-    """Control voltage that puts a band at target_hz, by a fixed count of secant steps.
-
-    The target must lie inside the band's frequency range over the compliance range.
-    """
-    low, high = compliance()
-    f_low, f_high = sweep([(band, low), (band, high)], name=f"ring_tune_b{band}", fastest=fastest)[0]
-    if not f_low <= target_hz <= f_high:
-        raise ValueError(f"{target_hz / 1e6:.1f} MHz is outside band {band}: "
-                         f"{f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz")
-    points = [(low, f_low), (high, f_high)]
-    for step in range(steps):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        guess = v1 - (f1 - target_hz) * (v1 - v0) / (f1 - f0) if f1 != f0 else 0.5 * (v0 + v1)
-        guess = min(max(guess, low), high)
-        points.append((guess, frequency(band, guess, fastest=fastest)))
-    return min(points, key=lambda point: abs(point[1] - target_hz))[0]
