@@ -212,24 +212,25 @@ At ff (band 3, vctrl 0.797 V, Kvco 257 MHz/V, trim code 8) the 20-cycle transist
 Sign-off run
 ~~~~~~~~~~~~
 
-The loop bench inside a whole ``.ci/run`` on a clean clone of this release's design (commit "Run the spur bench's first two drift offsets short and coarse", 8 cores, with the 20 fF load on the output buffer's dummy) gave:
+The loop bench inside a whole ``.ci/run`` on a clean clone of this release's design (commit "Give the loop and noise benches the shared lock search", 8 cores, with the 20 fF load on the output buffer's dummy and the lock point from ``julock.ring.lock``) gave:
 
 ======================================== ============ ============= ============= =============
 figure                                   run          tt            ss            ff
 ======================================== ============ ============= ============= =============
+vctrl at 800 MHz (V)                     lock point   1.0349        0.8750        0.9811
 trim_code                                lock point   4             3             6
-tran_start_mhz                           transistor   799.082       798.826       799.246
-static_phase_ps                          transistor   118.4         131.5         96.9
+tran_start_mhz                           transistor   799.146       798.914       799.208
+static_phase_ps                          transistor   113.4         129.0         95.6
 power_mw                                 transistor   9.14          7.75          10.62
 locked                                   both         1             1             1
-agree_pct                                model        2.71          3.35          3.00
-tran_cpu_s                               transistor   201           177           215
-settle_cpu_s                             settle       168           164           174
-cpu_s (the whole bench)                  all          562           526           598
-wall time (min)                          all          6.9           6.4           7.6
+agree_pct                                model        2.87          3.35          4.00
+tran_cpu_s                               transistor   202           179           222
+settle_cpu_s                             settle       169           167           180
+cpu_s (the whole bench)                  all          510           479           554
+wall time (min)                          all          6.2           6.1           6.5
 ======================================== ============ ============= ============= =============
 
-Against the runs above, power rose by about 0.1 mW, which the dummy's 20 fF takes at 800 MHz in each buffer. static_phase_ps moved by 0.4 to 2.6 ps and agree_pct by up to 0.7 points with the dummy's load and the machine's run. The runs above were made beside other simulations, so their CPU figures are higher for the same decks.
+Against the runs above, power rose by about 0.1 mW, which the dummy's 20 fF takes at 800 MHz in each buffer. The lock point moved by 0.1 to 0.3 mV to that of the shorter search, and with it and the dummy's load static_phase_ps moved by 2 to 4 ps and agree_pct by up to 0.3 points at tt and ss. At ff agree_pct rose from 3.71 to 4.00%, within the half point by which the start window alone moves it. The runs above were made beside other simulations, so their CPU figures are higher for the same decks.
 
 Cost of the ff deck
 -------------------

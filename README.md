@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `c
 
 ## Results
 
-Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by one whole `.ci/run` on a clean clone of this release's design (commit "Run the spur bench's first two drift offsets short and coarse", 8 cores, 2026-12-21). Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
+Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by one whole `.ci/run` on a clean clone of this release's design (commit "Give the loop and noise benches the shared lock search", 8 cores, 2026-12-21). Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
 
 | row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
@@ -38,13 +38,13 @@ Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 
 | spur_25m (dBc) | ≤ -35 | -79.4 | -77.9 | -86.1 | spur, extracted ring | met |
 | spur_50m (dBc) | ≤ -35 | -104.6 | -104.3 | -102.7 | spur, extracted ring | met |
 | spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | worst -70.9 and -95.8 over 10 samples | | | spur, extracted ring | met |
-| static_phase (ps) | ≤ 200 | 118.4 | 131.5 | 96.9 | loop transistor run, extracted ring | met |
+| static_phase (ps) | ≤ 200 | 113.4 | 129.0 | 95.6 | loop transistor run, extracted ring | met |
 | duty (%) | 45 to 55 | 49.99 | 50.79 | 49.67 | buf, extracted ring | met |
 | duty_mismatch (%) | 45 to 55 | 46.95 to 51.67 over 20 samples | | | buf, extracted ring | met |
 | power (mW) | ≤ 30 | 9.14 | | | loop transistor run, extracted ring | met |
 | lock_typical | 1 | 1 | | | loop, both runs | met |
 | lock | 1 | 1 | 1 | 1 | loop, both runs | met |
-| model_agreement (%) | ≤ 20 | 2.7 | 3.4 | 3.0 | loop, model against the extracted ring | met |
+| model_agreement (%) | ≤ 20 | 2.9 | 3.3 | 4.0 | loop, model against the extracted ring | met |
 | logic_bench (failures) | 0 | 0 | | | logic, model with the RTL | met |
 | logic_cases | ≥ 6 | 14 | | | logic, model with the RTL | met |
 | reset_known (unknowns) | 0 | 0 | | | reset, RTL in Icarus | met |
@@ -54,9 +54,9 @@ Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 
 
 The project's own rows (detector gain 2.03 to 2.04 at every corner and at -40 °C, divider cases, pump match and dump, trim margin 2, 2 and 4, detectors active) are met, and listed in the datasheet.
 
-The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 4, 3 and 6 from the logic's counted gain (band 4, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of their fb periods and a correction of the right sign. The transistor run holds reset for one reference cycle and runs eleven after the release. The transistor runs took 201, 177 and 215 CPU seconds at tt, ss and ff and the settle runs 168, 164 and 174. On the extracted ring the transistor run must run without device bypass, which had sent a false current from vctrl into the converter's gates (`doc/failures.rst`).
+The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 4, 3 and 6 from the logic's counted gain (band 4, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of their fb periods and a correction of the right sign. The transistor run holds reset for one reference cycle and runs eleven after the release. The transistor runs took 202, 179 and 222 CPU seconds at tt, ss and ff and the settle runs 169, 167 and 180. On the extracted ring the transistor run must run without device bypass, which had sent a false current from vctrl into the converter's gates (`doc/failures.rst`).
 
-Against the previous release, static_phase moved from 101.9, 119.5 and 91.2 ps and model_agreement from 2.9, 3.0 and 3.3%, because the transistor run now trims with the logic's code (4 at tt, not 5 from the local Kvco), starts from a smaller first error at its new release and fits one cycle fewer (`doc/loop.rst`). Power rose by 0.1 mW, which the 20 fF load on each output buffer's dummy driver takes at 800 MHz (`doc/failures.rst`). That capacitor is a new device, so every mismatch sample after it draws other values, which moved the worst duty sample from 47.21 to 46.95% and the worst 25 MHz spur sample from -71.3 to -70.9 dBc. spur_50m moved by up to 0.24 dB because the spur bench now lands nearer zero drift (`doc/ring.rst`).
+Against the previous release, static_phase moved from 101.9, 119.5 and 91.2 ps and model_agreement from 2.9, 3.0 and 3.3%, because the transistor run now trims with the logic's code (4 at tt, not 5 from the local Kvco), starts from a smaller first error at its new release and fits one cycle fewer, and its lock point now comes from the same short search as the spur bench's (`doc/loop.rst`). Power rose by 0.1 mW, which the 20 fF load on each output buffer's dummy driver takes at 800 MHz (`doc/failures.rst`). That capacitor is a new device, so every mismatch sample after it draws other values, which moved the worst duty sample from 47.21 to 46.95% and the worst 25 MHz spur sample from -71.3 to -70.9 dBc. spur_50m moved by up to 0.24 dB because the spur bench now lands nearer zero drift (`doc/ring.rst`).
 
 Jitter is the one row of the specification that is not met. The noise bench estimates 21.8 ps at tt on the extracted ring. Three further converter designs were run on the schematic and estimate 8.0 to 12.8 ps with the ring rows intact, but none is drawn yet (`doc/failures.rst`, `signoff/pending`).
 
@@ -68,34 +68,34 @@ The whole transistor loop, run for 100 reference cycles at tt outside CI (`make 
 
 `.ci/run` installs what it uses, runs `make test` (the builds, pytest and `signoff run` on each configuration) and ends with a line `ci time: N s on C cores, cpu M core-minutes`, the CPU being the user and system time of every process that the run waited for. Every command bench prints `cpu_s`, the CPU of its own simulations and tools. The aim is 30 minutes on 8 cores, with total CPU under 220 core-minutes, the planted faults under 20 of it, and no bench run over 25 minutes.
 
-A `.ci/run` on a clean clone of this release's design (commit "Run the spur bench's first two drift offsets short and coarse", 8 otherwise idle cores, 2026-12-21) took 1283 s and 128.8 core-minutes. The spec check of `signoff/julock.toml` took 1044 s, its faults 178 s, and `signoff/julock_ring.toml` about 40 s. Its benches' CPU (`cpu_s` of each run, wall time from each run's log):
+A `.ci/run` on a clean clone of this release's design (commit "Give the loop and noise benches the shared lock search", 8 otherwise idle cores, 2026-12-21) took 1241 s and 126.2 core-minutes. The spec check of `signoff/julock.toml` took 1013 s, its faults 172 s, and `signoff/julock_ring.toml` about 40 s. Its benches' CPU (`cpu_s` of each run, wall time from each run's log):
 
 | bench | runs | CPU a run (s) | core-minutes | longest run (min) |
 |---|---|---|---|---|
-| loop | tt, ss, ff | 526 to 598 | 28.1 | 7.6 |
-| spur | 3 corners, 10 samples | 122 to 139 | 27.7 | 2.6 |
-| buf | 3 corners, 20 samples | 32 to 47 | 14.6 | 0.8 |
-| flow | one | 674 | 11.2 | 5.8 |
-| ring | 3 corners | 172 to 191 | 8.9 | 5.2 |
-| model | 3 corners | 146 to 153 | 7.5 | 2.8 |
-| noise | tt | 366 | 6.1 | 5.5 |
-| div | 3 corners | 85 to 87 | 4.3 | 1.6 |
-| pfd | 3 corners, and 3 at -40 °C | 27 to 33 | 3.0 | 0.7 |
-| logic | one | 138 | 2.3 | 1.5 |
-| pump | 3 corners | 23 to 25 | 1.2 | 0.5 |
+| loop | tt, ss, ff | 479 to 554 | 25.7 | 6.5 |
+| spur | 3 corners, 10 samples | 120 to 140 | 28.6 | 2.8 |
+| buf | 3 corners, 20 samples | 32 to 50 | 15.3 | 0.9 |
+| flow | one | 646 | 10.8 | 5.6 |
+| ring | 3 corners | 159 to 177 | 8.3 | 4.8 |
+| model | 3 corners | 133 to 149 | 7.0 | 2.7 |
+| noise | tt | 338 | 5.6 | 4.9 |
+| div | 3 corners | 91 to 95 | 4.7 | 1.9 |
+| pfd | 3 corners, and 3 at -40 °C | 30 to 35 | 3.2 | 0.7 |
+| logic | one | 144 | 2.4 | 1.6 |
+| pump | 3 corners | 24 to 26 | 1.3 | 0.5 |
 | reset | one | 0.2 | 0.0 | 0.0 |
-| spec check in all | 60 runs | | 114.9 | |
-| fault: filter resistor halved (model) | 3 corners | 127 to 135 | 6.6 | 1.5 |
-| fault: wrong-way search (logic) | one | 169 | 2.8 | 1.6 |
-| fault: falling detector uninverted (pfd) | 3 corners | 27 to 33 | 1.5 | 0.6 |
-| faults in all | 7 runs | | 11.0 | |
-| `julock_ring.toml` ring (band 7) | 3 corners | 23 to 26 | 1.2 | 0.4 |
+| spec check in all | 60 runs | | 112.9 | |
+| fault: filter resistor halved (model) | 3 corners | 120 to 135 | 6.3 | 1.5 |
+| fault: wrong-way search (logic) | one | 165 | 2.7 | 1.5 |
+| fault: falling detector uninverted (pfd) | 3 corners | 26 to 30 | 1.4 | 0.5 |
+| faults in all | 7 runs | | 10.5 | |
+| `julock_ring.toml` ring (band 7) | 3 corners | 22 to 25 | 1.2 | 0.4 |
 
-The rest of the 128.8 core-minutes went to the builds, pytest and the drawn ring's checks and extraction. By its CPU, the same run would take about 65 minutes on two cores.
+The rest of the 126.2 core-minutes went to the builds, pytest and the drawn ring's checks and extraction. By its CPU, the same run would take about 63 minutes on two cores.
 
 The previous release's run took 3379 s on 8 idle cores, about 410 core-minutes. The cuts, each keeping every row, corner, sample and fault:
 
-- the spur and buf benches find their band by the logic's own search and their lock point by a short secant, six ring points against fourteen (`doc/ring.rst`), and the spur bench runs its first two drift offsets short and at twice the step;
+- the spur, buf, loop and noise benches find their band by the logic's own search and their lock point by a short secant, six ring points against fourteen (`doc/ring.rst`), and the spur bench runs its first two drift offsets short and at twice the step;
 - the model bench measures the ring at the logic's three taps a band, 24 points against 56, and runs fewer pump codes and shorter block runs (`doc/model.rst`);
 - the loop bench's transistor run holds reset one reference cycle instead of three and runs eleven cycles after the release instead of twelve, its block measurements run beside it, and the output buffer's dummy driver now carries a load, which had made the ff run half again as costly as tt's (`doc/loop.rst`, `doc/failures.rst`);
 - the model's and the logic bench's runs preload a serial OpenMP entry, and the logic bench's outputs go through small bridges (`doc/logic.rst`);
