@@ -88,13 +88,13 @@ model: install osdi model-cosim
 corners: install gds
 	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
 
-# block benches at the crossed corners, outside sign-off
-CROSSED := ring buf spur pfd div pump
+# block benches at the crossed corners, outside CI; CROSSED="-j 2 crossings/julock_crossings.toml" bounds the cores
+CROSSED := crossings/julock_crossings.toml
 
 crossings: install gds
-	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ss --at temp=-40 --samples 0 -j 2 --out build/crossings/ss_cold
-	$(SIGNOFF) sim signoff/julock.toml $(CROSSED) --corner ff --at temp=125 --at vdd=1.71 --samples 0 -j 2 --out build/crossings/ff_hot
-	$(SIGNOFF) sim crossings/julock_rc.toml $(CROSSED) --corner ss,ff -j 2 --out build/crossings/rc
+	@mkdir -p build
+	@$(SIGNOFF) run $(CROSSED) > build/signoff-julock_crossings.log 2>&1; status=$$?; \
+	  tail -n 1 build/signoff-julock_crossings.log; exit $$status
 
 test: osdi model-cosim cosim lint gds pytest signoff pending
 

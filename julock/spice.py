@@ -31,9 +31,14 @@ def environment_file(name):
 
 
 def corner():
-    name = os.environ.get("SIGNOFF_CORNER", "")
-    if name not in ("tt", "ss", "ff"):
-        raise SimulationError(f"unknown corner {name!r}: expected tt, ss or ff")
+    """The name of signoff's corner, a label only.
+
+    A bench takes the process, supply, temperature and passives from SIGNOFF_PROCESS,
+    SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RES and SIGNOFF_CAP, so a crossed corner of any name serves.
+    """
+    name = os.environ.get("SIGNOFF_CORNER", "").strip()
+    if not name:
+        raise SimulationError("SIGNOFF_CORNER is not set: run this bench through signoff sim or signoff run")
     return name
 
 

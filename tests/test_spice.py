@@ -142,22 +142,22 @@ def test_ngspice_not_installed(run, monkeypatch):
 
 # corner and supply
 
-@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
-def test_known_corners(monkeypatch, name):
+@pytest.mark.parametrize("name", ["tt", "ss", "ff", "slow_cold", "fast_rc_high", "made_up_corner"])
+def test_any_corner_name(monkeypatch, name):
     monkeypatch.setenv("SIGNOFF_CORNER", name)
     assert spice.corner() == name
 
 
-@pytest.mark.parametrize("name", ["nokit", "TT", "sf", "typical", ""])
-def test_unknown_corner(monkeypatch, name):
+@pytest.mark.parametrize("name", ["", "   "])
+def test_empty_corner(monkeypatch, name):
     monkeypatch.setenv("SIGNOFF_CORNER", name)
-    with pytest.raises(SimulationError, match="corner"):
+    with pytest.raises(SimulationError, match="SIGNOFF_CORNER"):
         spice.corner()
 
 
 def test_corner_unset(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="SIGNOFF_CORNER"):
         spice.corner()
 
 
