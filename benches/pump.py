@@ -6,9 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
+from julock import trim
 from julock.spice import SimulationError, child_cpu, corner, environment_file, figure, run_bench, simulate, supply
 
-CODES = 16
+CODES = trim.CODES
 MARGIN = 0.5
 EDGE = 50e-12
 
@@ -140,12 +141,13 @@ def comparisons(vdd):
              "vsupply vdd 0 {vdd}",
              f"vpulse sp 0 pulse(0 {vdd:g} {FIRST_PULSE:g} {EDGE:g} {EDGE:g} {PULSE - EDGE:g} {COMPARISON:g})",
              f"vpulseb spb 0 pulse({vdd:g} 0 {FIRST_PULSE:g} {EDGE:g} {EDGE:g} {PULSE - EDGE:g} {COMPARISON:g})"]
-    # code 7; the 50 ohm wire to the filter also damps trapezoidal ringing through the
-    # ammeter, which otherwise stopped the run on a too small timestep at ss and -40 C
+    # code 15, whose 21 units the dump amplifier must carry; the 50 ohm wire to the filter also
+    # damps trapezoidal ringing through the ammeter, which otherwise stopped the run on a too
+    # small timestep at ss and -40 C
     for name, start in (("lo", low), ("hi", high)):
         lines += [f"xbias{name} vdd icp{name} ivco{name} ibuf1{name} ibuf2{name} iamp{name} vdd 0 bias",
                   BIAS_LOADS.format(n=name),
-                  f"xpump{name} up{name} upb{name} dn{name} dnb{name} vdd vdd vdd 0 icp{name} iamp{name} p{name} vdd 0 cp",
+                  f"xpump{name} up{name} upb{name} dn{name} dnb{name} vdd vdd vdd vdd icp{name} iamp{name} p{name} vdd 0 cp",
                   f"xdup{name} sp spb up{name} upb{name} vdd 0 drive",
                   f"xddn{name} sp spb dn{name} dnb{name} vdd 0 drive",
                   f"vmeter{name} p{name} m{name} 0",
@@ -177,12 +179,17 @@ def main():
     down = [current[code, level, "dn"] for code in range(CODES) for level in levels]
     mismatch = max(abs(u - d) / ((u + d) / 2) for u, d in zip(up, down))
     code7 = np.mean([current[7, level, side] for level in levels for side in ("up", "dn")])
+    largest = np.mean([current[CODES - 1, level, side] for level in levels for side in ("up", "dn")])
+    means = {code: float(np.mean([current[code, level, side] for level in levels for side in ("up", "dn")]))
+             for code in range(CODES)}
 
     charge, tracking = comparisons(vdd)
 
     figure("iup_min_ua", min(up) * 1e6)
     figure("idn_min_ua", min(down) * 1e6)
     figure("icp_code7_ua", code7 * 1e6)
+    figure("icp_code15_ua", largest * 1e6)
+    figure("dac_error_pct", 100 * trim.dac_error(means))
     figure("mismatch_pct", 100 * mismatch)
     figure("dump_error_mv", max(tracking.values()) * 1e3)
     figure("charge_fc_low", charge["lo"] * 1e15)

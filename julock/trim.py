@@ -2,13 +2,17 @@ import math
 
 # Icp Kvco / f held by the trim, in A/V
 DESIGN_PRODUCT = 2.1375e-6
-UNIT_CURRENT = 0.30e-6
 NOMINAL_VDD = 1.8
-FIXED_UNITS = 16
 CODES = 16
+FIXED_UNITS = 6
+# cp's reference units, which share the bias cell's icp current
+REFERENCE_UNITS = 8
 
-# DESIGN_PRODUCT * NOMINAL_VDD / (3 * UNIT_CURRENT)
-GAIN_CONSTANT = 4.275
+# The unit at tt centres the measured spread of Kvco/f in the code range on a log scale. When it
+# moves, the constant follows here, and the logic's GAIN_RANGE must be set to floor(1024 times
+# the constant), which a test compares at every stored gain.
+UNIT_CURRENT = 0.60e-6
+GAIN_CONSTANT = DESIGN_PRODUCT * NOMINAL_VDD / (3 * UNIT_CURRENT)
 
 
 def _positive(value, name):
@@ -50,3 +54,16 @@ def pump_current(trim, unit=UNIT_CURRENT):
     if int(trim) != trim or not 0 <= trim < CODES:
         raise ValueError(f"trim code must be 0 to {CODES - 1}: {trim!r}")
     return unit * (FIXED_UNITS + int(trim))
+
+
+def dac_error(currents, fixed=FIXED_UNITS):
+    """Largest deviation of Icp from code 0's current scaled by (fixed + code) / fixed, as a fraction.
+
+    currents maps every code to its current in A; the result keeps the sign of the worst code.
+    """
+    missing = [code for code in range(CODES) if code not in currents]
+    if missing:
+        raise ValueError(f"no current at codes {missing}")
+    values = {code: _positive(currents[code], f"current at code {code}") for code in range(CODES)}
+    errors = [values[code] / (values[0] * (fixed + code) / fixed) - 1 for code in range(CODES)]
+    return max(errors, key=abs)

@@ -39,23 +39,25 @@ module julock_ctrl #(
     localparam logic [1:0] TAP_MID = 2'b01;
     localparam logic [1:0] TAP_HIGH = 2'b10;
 
-    // the stored gain G = round(512 g) gives code round(2188.8 / G) - 16 (4.275 times 512, the
-    // trim rule of julock/trim.py), and round(2188.8 / G) reaches u while G <= 4377.6 / (2u - 1);
-    // comparisons stand in for a divider, and 4378 gives the same thresholds for u = 16 to 32
-    localparam int GAIN_RANGE = 4378;
+    // the stored gain G = round(512 g) gives code round(1094.4 / G) - 6 (2.1375 times 512, the
+    // trim rule of julock/trim.py), and round(1094.4 / G) reaches u while G <= 2188.8 / (2u - 1);
+    // comparisons stand in for a divider, and floor(2188.8) gives the same thresholds for every u
+    localparam int GAIN_RANGE = 2188;
+    localparam int FIXED_UNITS = 6;
 
     function automatic logic [7:0] gain_limit(input int units);
         return 8'(GAIN_RANGE / (2 * units - 1));
     endfunction
 
+    // exact codes from -0.5 to 15.5
     function automatic logic gain_in_range(input logic [7:0] gain);
-        return gain <= gain_limit(16) && gain > gain_limit(32);
+        return gain <= gain_limit(FIXED_UNITS) && gain > gain_limit(FIXED_UNITS + 16);
     endfunction
 
     function automatic logic [3:0] trim_code(input logic [7:0] gain);
         logic [3:0] code;
         code = 4'd0;
-        for (int units = 17; units <= 31; units++) begin
+        for (int units = FIXED_UNITS + 1; units <= FIXED_UNITS + 15; units++) begin
             if (gain <= gain_limit(units)) begin
                 code = code + 4'd1;
             end

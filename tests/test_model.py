@@ -11,9 +11,9 @@ from model.loop import CORNERS, Loop
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
-# the plan's loop at 800 MHz with a band of 240 MHz/V at code 11
+# the plan's loop at 800 MHz with a band of 240 MHz/V at code 6, 7.2 uA against the design product's 7.1
 LOCKED = replace(model.nominal(), lock_band=4, lock_v=0.9, lock_f=800e6, lock_k=240e6)
-ICP = LOCKED.icp[11]
+ICP = LOCKED.icp[6]
 
 
 def first_order(corner_hz):
@@ -159,7 +159,7 @@ def test_free_running_counts(tmp_path):
 
 @needs_ngspice
 def test_event_view_step_follows_loop_equations(tmp_path):
-    found, _ = model.response(LOCKED, 4, 11, 16, 0.9, 0.9, 2e-9, 100, tmp_path)
+    found, _ = model.response(LOCKED, 4, 6, 16, 0.9, 0.9, 2e-9, 100, tmp_path)
     times = np.array([at for _, at, _ in found])
     errors = np.array([error for _, _, error in found])
     assert [kind for kind, _, _ in found[:4]] == ["rise", "fall", "rise", "fall"]

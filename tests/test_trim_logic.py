@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from julock.trim import GAIN_CONSTANT
+from julock.trim import CODES, FIXED_UNITS, GAIN_CONSTANT
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE = re.compile(r"^gain (\d+) code (\d+) usable ([01])$")
@@ -11,7 +11,7 @@ LINE = re.compile(r"^gain (\d+) code (\d+) usable ([01])$")
 
 def rule(gain):
     """Unclipped code of the trim rule on a stored gain G = 512 g, halves rounded up."""
-    return math.floor(GAIN_CONSTANT * 512 / gain + 0.5) - 16
+    return math.floor(GAIN_CONSTANT * 512 / gain + 0.5) - FIXED_UNITS
 
 
 def logic_table(tmp_path):
@@ -36,9 +36,27 @@ def test_logic_trim_matches_the_rule(tmp_path):
             assert code == expected, f"G = {gain}"
 
 
+def test_logic_constants_follow_the_unit():
+    text = (ROOT / "rtl" / "julock_ctrl.sv").read_text()
+    assert int(re.search(r"localparam int GAIN_RANGE = (\d+);", text)[1]) == math.floor(1024 * GAIN_CONSTANT)
+    assert int(re.search(r"localparam int FIXED_UNITS = (\d+);", text)[1]) == FIXED_UNITS
+
+
 def test_known_points_of_the_rule():
-    # g = 0.24 (G = 123) gives round(17.8) - 16 = 2, g = 0.18 (G = 92) gives 8
-    assert rule(123) == 2
-    assert rule(92) == 8
-    assert rule(70) == 15 and rule(69) == 16
-    assert rule(141) == 0 and rule(142) == -1
+    # g = 0.24 (G = 123) gives round(8.90) - 6 = 3, g = 0.18 (G = 92) gives 6
+    assert rule(123) == 3
+    assert rule(92) == 6
+    assert rule(51) == 15 and rule(50) == 16
+    assert rule(198) == 0 and rule(199) == -1
+
+
+def test_logic_ends_and_resolution(tmp_path):
+    table = logic_table(tmp_path)
+    usable = [gain for gain, (_, ok) in table.items() if ok]
+    assert (min(usable), max(usable)) == (51, 198)
+    assert usable == list(range(51, 199))
+    # every code holds at least two stored gains, the fewest (three) at code 15, the smallest g
+    per_code = {code: [gain for gain in usable if table[gain][0] == code] for code in range(CODES)}
+    assert min(len(gains) for gains in per_code.values()) >= 2
+    assert per_code[15] == [51, 52, 53]
+    assert per_code[0] == list(range(169, 199))
