@@ -26,7 +26,7 @@ STOP_CYCLES = {0: 12500, 1: 6000, 2: 7500, 3: 4600}
 # the fast ring runs 15% above the plan's typical ring, so 600 MHz needs band 0; band 2 has
 # no gain, band 7 too little for the trim and band 3 a gain of its own
 FAST = 1.15
-FAST_SLOPES = {2: 0.0, 3: 0.3, 7: 0.2}
+FAST_SLOPES = {2: 0.0, 3: 0.3, 7: 0.12}
 TYPICAL_SLOPE = 0.4
 
 

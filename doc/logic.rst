@@ -64,9 +64,11 @@ For each band the logic stores the normalised gain g = (N_high - N_low) / N_mid,
 
 The trim code is computed in acquire from the stored gain of the band in use:
 
-    code = round(4.275 / g) - 16 = round(2188.8 / G) - 16
+    code = round(2.1375 / g) - 6 = round(1094.4 / G) - 6
 
-The constant 4.275 is the design loop product Icp·Kvco/f = 2.1375 µA/V times 1.8 V/3 over the unit current of 0.30 µA, and ``julock/trim.py`` holds the same rule for the benches. At lock Kvco/N is g·f_ref·3/VDD, so the code does not depend on N, and the supply cancels because Icp scales as VDD/R and the taps as VDD. The rule is implemented by comparing G with the seventeen thresholds floor(4378/(2n - 1)) for n = 16 to 32, with no divider. Halves round up, and valid codes need G from 70 to 141 (g from 0.137 to 0.275).
+The pump gives Icp = I_u·(6 + code), 6 to 21 units. The constant 2.1375 is the design loop product Icp·Kvco/f = 2.1375 µA/V times 1.8 V/3 over the unit current of 0.60 µA, and ``julock/trim.py`` holds the same rule for the benches and derives the constant from the unit. At lock Kvco/N is g·f_ref·3/VDD, so the code does not depend on N, and the supply cancels because Icp scales as VDD/R and the taps as VDD. The rule is implemented by comparing G with the seventeen thresholds floor(2188/(2n - 1)) for n = 6 to 22, with no divider. Since G is an integer, floor(2188.8) gives the same thresholds as 2188.8 for every n. Halves round up, and valid codes, from an exact code of -0.5 to one below 15.5, need G from 51 to 198 (g from 0.100 to 0.387).
+
+G resolves adjacent codes over the whole range. Codes 12 to 15, at the smallest g, hold three values of G each (code 15 holds 51 to 53), and code 0 holds thirty, so one count of G moves the code by at most one. At G = 51 one count is 2% of g, against the 4.8% between codes 14 and 15.
 
 Counting and lock
 -----------------
@@ -133,7 +135,7 @@ outputs ref (to the model), en, pre, sel1, sel0, rst, clr, b2, b1, b0, d3, d2, d
 
 ``written`` rises on the falling edge at which a script writes a new ratio for a timed lock, and the logic samples the write on the next rising edge, 20 ns later. Run 4, which the logic bench does not run, is a cold start at 600 MHz followed by a write of M = 16 timed to lock, for lock-time runs of the model.
 
-The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 2 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 8) and band 7 at 0.2/V (g = 0.12, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
+The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 3 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 6) and band 7 at 0.12/V (g = 0.072, G = 37, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
 
 The bench runs its four runs two at a time, since signoff counts a command bench as one core. Each run stops on the harness's ``finished`` output, one reference cycle after its last verdict, and saves no other vector. The harness's outputs reach the model through four bridges of two to seven ports, because ngspice clears a partial derivative for every pair of a bridge's ports at every iteration. ``lock``, ``written`` and ``failed`` stay digital. Each run builds ``tb/openmp_serial.c`` into its run folder and preloads it into ngspice (``julock.spice.run_deck``). ngspice loads each compiled model inside an OpenMP region, and that region's barrier makes two futex calls at every iteration even on one thread. The preloaded entry runs each region on the calling thread, with the same arithmetic in the same order, so the runs give the same time points and results.
 
@@ -160,7 +162,7 @@ ratio_write_in_calibration     1   M = 12 written at band 3 of the calibration: 
 cold_start_600                 1   lock at 600 MHz on band 2 after that calibration, trim by the rule
 band0_fourth_step              2   600 MHz on the fast ring: every trial too fast, band 0 counted and picked
 band_out_of_range_600_800      2   bands 2 and 7 bad without ``cal_fail``; lock at 600 MHz on band 0 (code
-                                   2), then at 800 MHz on band 3 (code 8)
+                                   3), then at 800 MHz on band 3 (code 6)
 calibration_fails              2   M = 14 picks the flat band 2: ``cal_fail``, no lock; M = 12: lock, and
                                    ``cal_fail`` clear
 dead_ring                      3   ring held off: calibration ends on time-outs, every band bad,
@@ -170,13 +172,13 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14``, ``ratio_change_lock_us = 14.48`` and ``cpu_s = 185.6``, in 106 s of wall time. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag.
+From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14``, ``ratio_change_lock_us = 14.48`` and ``cpu_s = 134.6``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The typical ring's code 3 and the fast band 3's code 6 give 5.4 and 7.2 µA, the currents of codes 2 and 8 under the former I_u·(16 + code) with a 0.30 µA unit, so every cycle number and lock time below is the same as with that DAC.
 
 ============================== ====== ==================================================================
 case                           result figures
 ============================== ====== ==================================================================
 registers                      passed
-cold_start_800                 passed lock at cycle 4016 (161 µs), band 4, code 2; G of 122 to 124 on every band
+cold_start_800                 passed lock at cycle 4016 (161 µs), band 4, code 3; G of 122 to 124 on every band
                                       (g = 0.238 to 0.242, the model gives 0.240)
 target_above_band_centre       passed band 4, lock 13.0 µs after the write
 lock_m13_m14_m15               passed bands 2, 3 and 4, lock 14.9, 11.6 and 13.0 µs after each write
@@ -186,10 +188,10 @@ reference_stops                passed loss of lock 9 cycles after the reference 
 half_period_false_lock         passed no lock while releases were held to the rising edge, acquire time-out after
                                       775 cycles, lock 7.1 µs after releases returned to the falling edge
 ratio_write_in_calibration     passed calibration ran to the end; G of 122 to 124 on every band
-cold_start_600                 passed lock at cycle 3979 (159 µs), band 2, code 2
+cold_start_600                 passed lock at cycle 3979 (159 µs), band 2, code 3
 band0_fourth_step              passed lock at cycle 4021 on band 0
-band_out_of_range_600_800      passed bad bands 2 and 7 (G = 0 and 61); band 3 with G = 93 (g = 0.182, the model
-                                      gives 0.180) takes code 8 at 800 MHz after code 2 on band 0 at 600 MHz
+band_out_of_range_600_800      passed bad bands 2 and 7 (G = 0 and 37); band 3 with G = 93 (g = 0.182, the model
+                                      gives 0.180) takes code 6 at 800 MHz after code 3 on band 0 at 600 MHz
 calibration_fails              passed ``cal_fail`` on band 2 at M = 14, lock on band 0 at M = 12
 dead_ring                      passed every band bad and ``cal_fail`` after the calibration's time-outs
 ============================== ====== ==================================================================

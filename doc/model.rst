@@ -182,8 +182,12 @@ lowest tap. The middle taps agree with the seven-point sweep within 0.03%, and t
 to 0.12% below the seven-point curve's chord at VDD/3, where the curve bends most, and within 0.03% of
 it at 2VDD/3. The parabolas must rise over the whole range, or the bench fails.
 
-Icp at each code is the sum of code 0's current and the step of each bit. At tt this matches the run of
-all 16 codes within 0.16% (code 15, 9.276 against 9.262 µA) and within 0.03% at codes 0 to 6.
+Icp at each code is the sum of code 0's current and the step of each bit. Against the pump bench's run
+of all 16 codes (``signoff sim signoff/julock.toml pump --corner tt,ss,ff``, schematic of bias and cp)
+it is high by at most 0.26% at tt (code 15, 12.633 against 12.600 µA), 0.22% at ss and 0.47% at ff
+(15.486 against 15.413 µA), and within 0.07% at codes 0 to 6. The DAC bends slightly with its current,
+so the sum of the single bits overshoots at the top. With the former I_u·(16 + code) the sum was within
+0.16% at tt (code 15, 9.276 against 9.262 µA).
 
 Model bench
 -----------
@@ -369,6 +373,66 @@ the trim constant of a unit current of 0.265 µA (4.84) while the pump's unit cu
 bench at tt on this design (``signoff sim signoff/julock.toml model --corner tt``, before the ring's
 control path was resized) chose band 5 and code 5 and gave bw_mhz = 1.088, peaking_db = 0.834 and
 lock_us = 13.18.
+
+Trim DAC and bandwidth budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's current is I_u·(6 + code), six fixed units and binary bits of 1, 2, 4 and 8 units, so codes 0
+to 15 span 6 to 21 units (3.5:1). Eight reference units share the bias cell's 4.8 µA, which gives a
+unit of 0.60 µA at tt. The former I_u·(16 + code) with a unit of 0.30 µA spanned 1.94:1, less than the
+2.92:1 over which Kvco/f of the lock points spread. With the new unit, the lock points that need 3.9 to
+11.4 µA for the design product lie at exact codes 0.5 and 13.0, about centred in the range on a log
+scale. ``julock/trim.py`` holds the unit and derives the logic's constant from it.
+
+The trim holds Icp·Kvco/f at its design value within the rounding of the code, the counted gain (1%)
+and the local Kvco against the counted chord (10%). Rounding costs at most half a step, and the step is
+largest at the bottom of the range. At the exact code 0.5, between codes 0 and 1, the half step is
+0.5/6.5 = 7.7%, and a trim margin of one code keeps every lock point at or above it. Half of the step
+from 6 units is 8.3%. The former DAC's worst half step was 3.1%. The DAC's own bend adds up to 1%: code
+15 lies 0.65, 0.53 and 1.02% below code 0's current times 21/6 at tt, ss and ff (pump bench,
+``dac_error_pct``). The budget takes these errors worst-case on the plan's loop (9.5 µA, 180 MHz/V,
+N = 32, 43 kΩ, 40 pF, 1.3 pF) at the filter corners of ``model/loop.py``, from the loop equations
+(``python3 model/loop.py --error 0.187 --error 0.193 --error 0.203``).
+
+=========================== ============== ================================ =====================
+half step                   product error  bandwidth over tt, ss, ff (MHz)  peaking at most (dB)
+=========================== ============== ================================ =====================
+3.1% (former DAC)           14.1%          0.847 to 1.179                   1.21
+7.7% (codes 0 and 1)        18.7%          0.803 to 1.229                   1.26
+8.3% (half of 1/6)          19.3%          0.797 to 1.235                   1.27
+8.3% and the DAC's 1%       20.3%          0.787 to 1.246                   1.28
+=========================== ============== ================================ =====================
+
+Every line lies within 0.7 to 1.4 MHz and 1.5 dB. The lowest bandwidth and the highest peaking fall at
+ff with the product low, and the highest bandwidth at ss with the product high.
+
+The pump bench (``signoff sim signoff/julock.toml pump --corner tt,ss,ff --samples 0 -j 2``, schematic
+of bias and cp) runs every code at 0.5 V and VDD - 0.5 V and its comparisons at code 15, the largest
+current. The former DAC's comparisons ran at code 7. The units are twice as wide as before, so each
+runs at the former current density, and the DAC's cascodes are twice as wide, so their source falls
+less over the wider current range. With units of the former width the DAC bent to 2.0% at code 15 at tt
+and 3.6% at ff. The change of current from 0.5 V to VDD - 0.5 V is largest at code 15 on the up side,
+0.27, 0.47 and 0.42% at tt, ss and ff, against at most 0.30% before. Each current is the mean of up and
+down at both ends, and the former dac_error_pct comes from the former run's currents with 16 fixed
+units.
+
+=============================== ======================== ======================== ========================
+figure                          tt (former, now)         ss (former, now)         ff (former, now)
+=============================== ======================== ======================== ========================
+Icp at code 0 (µA)              4.805, 3.624             3.904, 2.941             5.886, 4.449
+Icp at code 7 (µA)              6.891, 7.829             5.603, 6.359             8.431, 9.599
+Icp at code 15 (µA)             9.262, 12.600            7.536, 10.239            11.311, 15.413
+dac_error_pct                   -0.51, -0.65             -0.37, -0.53             -0.82, -1.02
+mismatch_pct (limit 5)          0.198, 0.390             0.358, 0.542             0.309, 0.731
+dump_error_mv (limit 20)        0.581, 0.548             0.885, 0.912             0.540, 0.809
+=============================== ======================== ======================== ========================
+
+The model bench at tt on this design (``signoff sim signoff/julock.toml model --corner tt``, extracted
+ring, the converter of the previous release) measured Icp of 3.62 µA at code 0 and 12.64 µA at code 15.
+The logic chose band 4 and code 4 from a counted gain of 0.2116, as the rule gives, and the model gave
+bw_mhz = 0.953, peaking_db = 0.928 and lock_us = 14.66 in 122.4 CPU s. Code 4 is 10 units of 0.60 µA,
+the 6.0 µA of code 4 under the former DAC (20 units of 0.30 µA), so these figures stay within 0.6% of
+the former 0.948, 0.932 and 14.66.
 
 Planted fault
 ~~~~~~~~~~~~~

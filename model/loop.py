@@ -220,6 +220,24 @@ NOMINAL = Loop(icp=9.5e-6, kvco=180e6, n=32, r=43e3, c1=40e-12, c2=1.3e-12)
 CORNERS = {"tt": (1.0, 1.0), "ss": (1.21, 1.115), "ff": (0.83, 0.885)}
 
 
+def budget(loop, error, corners=None):
+    """Lowest and highest bandwidth in Hz and highest peaking in dB over the filter corners, with
+    Icp Kvco anywhere within a fraction error of its design value."""
+    if not 0 <= error < 1:
+        raise ValueError(f"product error must be a fraction from 0 to below 1, got {error!r}")
+    corners = CORNERS if corners is None else corners
+    if not corners:
+        raise ValueError("no corners to budget")
+    bandwidths, peakings = [], []
+    for r_scale, c_scale in corners.values():
+        # bandwidth and peaking are monotonic in the product, so its ends and the design value suffice
+        for scale in (1 - error, 1.0, 1 + error):
+            moved = replace(loop, icp=loop.icp * scale).at_corner(r_scale, c_scale)
+            bandwidths.append(moved.bandwidth_hz())
+            peakings.append(moved.peaking_db())
+    return min(bandwidths), max(bandwidths), max(peakings)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Print the loop's linear figures at each corner.")
     parser.add_argument("--icp", type=float, default=NOMINAL.icp)
@@ -230,6 +248,8 @@ def main():
     parser.add_argument("--c2", type=float, default=NOMINAL.c2)
     parser.add_argument("--step", type=float, default=2e-9)
     parser.add_argument("--tolerance", type=float, default=20e-12)
+    parser.add_argument("--error", type=float, action="append", default=[],
+                        help="product error of the trim, a fraction; prints the bandwidth budget")
     options = parser.parse_args()
     loop = Loop(icp=options.icp, kvco=options.kvco, n=options.n, r=options.r, c1=options.c1, c2=options.c2)
 
@@ -241,6 +261,10 @@ def main():
     for corner, (r_scale, c_scale) in CORNERS.items():
         figures = loop.at_corner(r_scale, c_scale).summary(options.step, options.tolerance)
         print(f"{corner:6} " + " ".join(f"{figures[name]:16.4g}" for name in columns))
+    for error in options.error:
+        low, high, peaking = budget(loop, error)
+        print(f"Icp Kvco within {100 * error:.1f}% over tt, ss and ff: bandwidth {low / 1e6:.3f} to "
+              f"{high / 1e6:.3f} MHz, peaking at most {peaking:.2f} dB")
 
 
 if __name__ == "__main__":

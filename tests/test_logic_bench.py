@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from julock import model
+from julock import logic, model, trim
 from julock.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +31,20 @@ def test_fast_ring_curves():
     # band 2 is flat, band 3 and band 7 have their own slopes
     assert fast.frequency(2, 0.6) == pytest.approx(fast.frequency(2, 1.2), rel=1e-12)
     assert fast.frequency(3, 1.2) / fast.frequency(3, 0.9) == pytest.approx(1.09, rel=1e-9)
-    assert fast.frequency(7, 0.6) / fast.frequency(7, 0.9) == pytest.approx(0.94, rel=1e-9)
+    assert fast.frequency(7, 0.6) / fast.frequency(7, 0.9) == pytest.approx(0.964, rel=1e-9)
+
+
+def test_fast_ring_bands_against_the_trim_range():
+    # band_out_of_range_600_800 expects band 7 marked bad for its gain, and band 3 and the
+    # typical bands trimmed within the range
+    fast = bench.fast_ring(model.nominal())
+    typical = model.nominal()
+    gain = {band: logic.expected_gain(lambda v, band=band: fast.frequency(band, v), fast.vdd) for band in range(8)}
+    assert trim.code(gain[7])[0] >= 16
+    assert round(512 * gain[7]) < 51
+    assert trim.code(gain[3]) == (6, 6)
+    assert trim.code(gain[0]) == (3, 3)
+    assert trim.code(logic.expected_gain(lambda v: typical.frequency(4, v), typical.vdd)) == (3, 3)
 
 
 def test_case_lists_follow_the_scripts():

@@ -1,9 +1,10 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from model.loop import CORNERS, NOMINAL, Loop
+from model.loop import CORNERS, NOMINAL, Loop, budget
 
 
 # Kd = 10 uA/rad, Ko = 1e9 rad/s/V, N = 10, C1 = 1 nF: wn = 1e6 rad/s, and R = 2 kOhm gives zeta = 1
@@ -122,3 +123,43 @@ def test_bad_tolerance_fails():
         NOMINAL.settling_time(step=2e-9, tolerance=3e-9)
     with pytest.raises(ValueError):
         NOMINAL.settling_time(step=2e-9, tolerance=0.0)
+
+
+def test_budget_without_error_spans_the_corners():
+    figures = [NOMINAL.at_corner(*scales) for scales in CORNERS.values()]
+    low, high, peaking = budget(NOMINAL, 0.0)
+    assert low == pytest.approx(min(loop.bandwidth_hz() for loop in figures))
+    assert high == pytest.approx(max(loop.bandwidth_hz() for loop in figures))
+    assert peaking == pytest.approx(max(loop.peaking_db() for loop in figures))
+
+
+def test_budget_of_the_former_trim():
+    # half step 3.1%, counted gain 1% and chord 10%: 0.85 to 1.18 MHz and 1.21 dB, low and peaking at
+    # ff with the product low, high at ss with the product high
+    low, high, peaking = budget(NOMINAL, 0.141)
+    assert low == pytest.approx(0.847e6, rel=2e-3)
+    assert high == pytest.approx(1.179e6, rel=2e-3)
+    assert peaking == pytest.approx(1.21, abs=0.01)
+    ff = NOMINAL.at_corner(*CORNERS["ff"])
+    assert low == pytest.approx(replace(ff, icp=ff.icp * 0.859).bandwidth_hz())
+
+
+def test_budget_widens_with_the_error_in_either_corner_order():
+    narrow, wide = budget(NOMINAL, 0.141), budget(NOMINAL, 0.193)
+    assert wide[0] < narrow[0] and wide[1] > narrow[1] and wide[2] > narrow[2]
+    reversed_corners = dict(reversed(list(CORNERS.items())))
+    assert budget(NOMINAL, 0.193, reversed_corners) == pytest.approx(wide)
+    # one corner alone gives a narrower span than all three
+    ss = budget(NOMINAL, 0.193, {"ss": CORNERS["ss"]})
+    assert ss[0] > wide[0] and ss[1] == pytest.approx(wide[1])
+
+
+@pytest.mark.parametrize("error", [-0.1, 1.0, float("nan")])
+def test_budget_refuses_a_garbled_error(error):
+    with pytest.raises(ValueError):
+        budget(NOMINAL, error)
+
+
+def test_budget_needs_corners():
+    with pytest.raises(ValueError):
+        budget(NOMINAL, 0.1, {})

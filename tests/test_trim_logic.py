@@ -55,8 +55,8 @@ def test_logic_ends_and_resolution(tmp_path):
     usable = [gain for gain, (_, ok) in table.items() if ok]
     assert (min(usable), max(usable)) == (51, 198)
     assert usable == list(range(51, 199))
-    # every code holds at least two stored gains, the fewest (three) at code 15, the smallest g
+    # every code holds at least three stored gains, the fewest at the smallest g
     per_code = {code: [gain for gain in usable if table[gain][0] == code] for code in range(CODES)}
-    assert min(len(gains) for gains in per_code.values()) >= 2
+    assert min(len(gains) for gains in per_code.values()) == 3
     assert per_code[15] == [51, 52, 53]
     assert per_code[0] == list(range(169, 199))
