@@ -101,7 +101,8 @@ def pump_currents():
     """Icp in A at each code, the mean of up and down at both ends of the compliance range.
 
     The pump bench's static deck runs code 0 and each bit alone, and a code's current is code 0's
-    plus the step of each bit that it holds. At tt this matches a run of all 16 codes within 0.15%.
+    plus the step of each bit that it holds. Against a run of all 16 codes the sum is high by at most
+    0.26% at tt and 0.47% at ff, at code 15, because the DAC bends slightly with its current.
     """
     pump = _bench("pump")
     current, _, _ = pump.static_currents(supply(), PUMP_CODES, "blocks_pump")
