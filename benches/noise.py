@@ -256,11 +256,12 @@ def device_table(folders, roles):
     for folder in folders:
         found = {}
         reference = []
-        for raw, kinds in (("ring_nodes.raw", ("a", "b", "la", "lb")), ("ring_tails.raw", ("t",))):
+        for raw, kinds in (("ring_nodes.raw", ("a", "b", "la", "lb")), ("ring_tails.raw", ("t", "rt"))):
             vectors = single_plot(folder / raw)
             frequency = np.real(vectors["frequency"])
             white_at = int(np.argmin(np.abs(frequency - 10e6)))
-            for device, (white, slow) in noise.device_noise(vectors, "m.xvco.").items():
+            parts = noise.device_noise(vectors, "m.xvco.") | noise.resistor_noise(vectors, "r.xvco.")
+            for device, (white, slow) in parts.items():
                 role = roles.get(instance_of(device))
                 if role is None:
                     continue
@@ -268,7 +269,7 @@ def device_table(folders, roles):
                     if raw == "ring_tails.raw":
                         reference.append((white, slow))
                     continue
-                if re.sub(r"^xm|[1-4]$", "", role) not in kinds:
+                if re.sub(r"^x[mr]|[1-4]$", "", role) not in kinds:
                     continue
                 if not (np.all(np.isfinite(white)) and np.all(np.isfinite(slow))):
                     raise SimulationError(f"ring device {role} has no finite noise in {folder / raw}")
@@ -296,7 +297,7 @@ def device_table(folders, roles):
         mirror_density = (white + slow) / gain
         mirror.append(on_offsets(frequency, mirror_density))
         rest.append(on_offsets(frequency, np.maximum(referred - mirror_density, 0.0)))
-    expected = 4 * 5
+    expected = len(set(roles.values()) - {MIRROR})
     if len(thermal) != expected or any(len(values) != len(folders) for values in thermal.values()):
         raise SimulationError(f"{len(thermal)} ring devices found at every bias point of the noise plots, {expected} expected")
     return ({name: np.array(values) for name, values in thermal.items()},
@@ -322,13 +323,53 @@ def subcircuit_lines(text, cell):
     return lines
 
 
-def device_role(drain, gate, source, model):
+def model_of(fields):
+    """The kit model of an instance line's fields: the first that names one, or None."""
+    for field in fields[1:]:
+        if field.startswith("sky130_fd_pr__"):
+            return field
+    return None
+
+
+def degenerated_sources(lines):
+    """The degenerated source of every device gated by vbn, as {net: drain}.
+
+    A degenerated source is a net that a kit resistor joins to vss, and it takes vss's place
+    in the device's role. A source on vss is no degenerated source."""
+    grounded = set()
+    for line in lines:
+        fields = line.lower().split()
+        model = model_of(fields)
+        if model and "res_" in model:
+            ends = fields[1:3]
+            if "vss" in ends and ends[0] != ends[1]:
+                grounded.add(ends[1] if ends[0] == "vss" else ends[0])
+    found = {}
+    for line in lines:
+        fields = line.lower().split()
+        model = model_of(fields)
+        if not model or "nfet" not in model or len(fields) < 6 or fields[2] != "vbn":
+            continue
+        drain, source = fields[1], fields[3]
+        for near, far in ((source, drain), (drain, source)):
+            if near in grounded:
+                if found.get(near, far) != far:
+                    raise SimulationError(f"degenerated source {near} serves both {found[near]} and {far}")
+                found[near] = far
+    return found
+
+
+def device_role(drain, gate, source, model, degenerated=None):
     """The ring device that a transistor of the vco cell belongs to, from its nets, or None.
 
     The extraction renumbers devices, lists fingers apart and may swap drain and source, so the
-    schematic's name is found from the nets alone."""
+    schematic's name is found from the nets alone. degenerated maps each degenerated source to
+    its device's drain (degenerated_sources); such a source stands for vss."""
     if "fet" not in model:
         return None, drain, source
+    if gate == "vbn" and degenerated:
+        drain = "vss" if drain in degenerated else drain
+        source = "vss" if source in degenerated else source
     if drain in ("vdd", "vss") or (drain.startswith("tail") and source not in ("vdd", "vss")):
         drain, source = source, drain
     if "pfet" in model:
@@ -351,22 +392,57 @@ def device_role(drain, gate, source, model):
     return None, drain, source
 
 
+def resistor_role(ends, model, degenerated):
+    """The tail whose degeneration a kit resistor is, or None, with the nets of its noise.
+
+    A tail's degeneration resistor injects its noise between the degenerated source and vss,
+    and the held tail node sees it through the tail, so its noise takes the tail's place."""
+    if "res_" not in model or "vss" not in ends or ends[0] == ends[1]:
+        return None, None, None
+    near = ends[1] if ends[0] == "vss" else ends[0]
+    drain = degenerated.get(near, "")
+    if re.fullmatch(r"tail[1-4]", drain):
+        return f"xrt{drain[4:]}", drain, "vss"
+    return None, None, None
+
+
+TAIL_RESISTORS = {f"xrt{stage}" for stage in range(1, 5)}
+
+
 def ring_devices():
-    """The ring device of every instance in the netlist's vco subcircuit, and each device's drain and source."""
+    """The ring device of every instance in the netlist's vco subcircuit, and each device's drain and source.
+
+    A degenerated tail's resistors are ring devices too (xrt1 to xrt4), each joined to its tail."""
+    lines = subcircuit_lines(environment_file("SIGNOFF_NETLIST").read_text(), "vco")
+    degenerated = degenerated_sources(lines)
     roles, nodes = {}, {}
-    for line in subcircuit_lines(environment_file("SIGNOFF_NETLIST").read_text(), "vco"):
+    for line in lines:
         fields = line.lower().split()
-        if fields[0][0] not in "xm" or len(fields) < 6:
+        model = model_of(fields)
+        if fields[0][0] not in "xm":
             continue
-        role, drain, source = device_role(fields[1], fields[2], fields[3], fields[5])
+        if model is None:
+            raise SimulationError(f"the vco subcircuit's instance {fields[0]} names no kit device")
+        if "res_" in model:
+            role, drain, source = resistor_role(fields[1:3], model, degenerated)
+        elif len(fields) >= 6:
+            role, drain, source = device_role(fields[1], fields[2], fields[3], model, degenerated)
+        else:
+            raise SimulationError(f"the vco subcircuit's instance {fields[0]} has too few nets")
+        if role is None and "nfet" in model and fields[2] == "vbn":
+            raise SimulationError(f"{fields[0]} is gated by vbn but is neither a tail nor the reference")
         if role is None:
             continue
         roles[fields[0]] = role
         if role != MIRROR:
             nodes[role] = (drain, source)
-    if len(nodes) != 20 or MIRROR not in roles.values():
+    resistors = TAIL_RESISTORS & set(nodes)
+    if resistors and resistors != TAIL_RESISTORS:
+        raise SimulationError(f"degeneration resistors under {len(resistors)} of the four tails")
+    expected = 20 + len(resistors)
+    if len(nodes) != expected or MIRROR not in roles.values():
         raise SimulationError(f"{len(nodes)} ring devices and {'a' if MIRROR in roles.values() else 'no'} "
-                              "tail mirror reference in the vco subcircuit, 20 and one expected")
+                              f"tail mirror reference in the vco subcircuit, {expected} and one expected")
     return roles, nodes
 
 

@@ -7,22 +7,29 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from julock import measure, ring, tuning  # noqa: E402
+from julock import measure, model, ring, tuning  # noqa: E402
 from julock.spice import child_cpu, corner, figure, run_bench, supply  # noqa: E402
 
 POINTS_PER_BAND = 7
 
 
+def tap():
+    """The highest control voltage at which calibration counts, 2 VDD / 3."""
+    return model.TAPS[-1] * supply()
+
+
 def plan():
+    """The grid's voltages, and the sweep's points: the grid of every band, band 7 at the
+    calibration's highest tap, and band 7 at vctrl = VDD last."""
     low, high = ring.compliance()
     volts = np.linspace(low, high, POINTS_PER_BAND)
     points = []
     # snake through the bands so that every step moves either the code or vctrl by one point,
-    # ending high in band 7 next to the top point
+    # ending high in band 7 next to the tap and the top point
     for band in ring.BANDS:
         order = volts[::-1] if band % 2 == 0 else volts
         points += [(band, float(vctrl)) for vctrl in order]
-    points.append((7, supply()))
+    points += [(7, tap()), (7, supply())]
     return volts, points
 
 
@@ -58,10 +65,13 @@ def main():
         raise ValueError(f"unknown ring bench mode {' '.join(sys.argv[1:])!r}: none or top")
     name = corner()
     volts, points = plan()
-    found, waves = ring.sweep(points, name="ring")
+    grid = len(ring.BANDS) * POINTS_PER_BAND
+    top = points.index((7, float(volts[-1])))
+    found, waves = ring.sweep(points, name="ring",
+                              means=[(signal, index) for index in (top, grid) for signal in ring.TAIL_SIGNALS])
 
     table = {band: np.zeros(POINTS_PER_BAND) for band in ring.BANDS}
-    for (band, vctrl), hertz in zip(points[:-1], found[:-1]):
+    for (band, vctrl), hertz in zip(points[:grid], found[:grid]):
         table[band][int(np.argmin(np.abs(volts - vctrl)))] = hertz
 
     figure("band_low_mhz", table[0].min() / 1e6)
@@ -89,6 +99,12 @@ def main():
     index = points.index((3, float(volts[centre])))
     start, stop = ring.window_of(index)
     figure("ring_power_mw", 1e3 * measure.mean_power(waves["time"], waves["i(vring)"], supply(), start, stop))
+
+    # tails' least headroom above saturation at band 7's top and at the calibration's highest tap
+    at_top, at_tap = ring.tail_headroom([ring.tail_bias(waves["means"], index) for index in (top, grid)])
+    figure("tail_headroom_top_mv", 1e3 * at_top)
+    figure("tail_headroom_tap_mv", 1e3 * at_tap)
+    figure("tail_headroom_mv", 1e3 * min(at_top, at_tap))
 
     output = Path(os.environ["SIGNOFF_DIR"]) / "tuning.csv"
     with output.open("w", newline="") as handle:

@@ -3,38 +3,63 @@
 * v-to-i
 xmdi ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ terminates the 20 uA from bias, l 8 for low flicker
 * the floor filter settles in about 1 us after the bias cell turns on
-xmflo vi ivf vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 times mdi, 30 uA floor keeps the ring running
+xmflo vi ivf vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 5 times mdi, a 100 uA floor that the 1:1 mirror passes to each tail keeps the ring running
 xrflt ivco ivf vss sky130_fd_pr__res_high_po_0p35 l=288 $ 320 kohm with 3.6 pf, a 140 khz corner that keeps the bias cell's flicker off the floor
 xcflt1 ivf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter capacitor
 xcflt2 ivf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter capacitor
-xmvi vi vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ wide low vt, conducts from the bottom of the control range
-xrs vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ three in parallel, 4.4 kohm sets the control gain
+xmvi vi vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ wide low vt, conducts from the bottom of the control range, 10/3 of the former 60 um with the current
+xrs vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ ten in parallel, 1.33 kohm sets the control gain at a tail's current
 xrs2 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
 xrs3 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrf vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ three in parallel, 10.5 kohm floor current, scales as 1/r like the control gain
+xrs4 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
+xrs5 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
+xrs6 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
+xrs7 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
+xrs8 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
+xrs9 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
+xrs10 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
+xrf vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ ten in parallel, 3.15 kohm floor current, scales as 1/r like the control gain
 xrf2 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
 xrf3 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xmpi vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 200 uA at mid-range, l 0.75 keeps the vi pole above 100 mhz
-xmpo vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copies mpi 1:1
-xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ tail reference, 3/10 of a tail, so that its flicker reaches the tails less amplified
+xrf4 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
+xrf5 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
+xrf6 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
+xrf7 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
+xrf8 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
+xrf9 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
+xrf10 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
+xmpi vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=0.75 nf=9 ad=21.75 as=21.75 pd=152.9 ps=152.9 $ a tail's current, about 670 uA at mid-range, l 0.75 keeps the vi pole above 100 mhz
+xmpo vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=0.75 nf=9 ad=21.75 as=21.75 pd=152.9 ps=152.9 $ copies mpi 1:1
+xmbn vbn vbn vbns vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ tail reference equal to a tail, so that its flicker reaches each tail 1:1
+xrbn1 vbns vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ two in parallel, 65 ohm, the same degeneration as under each tail
+xrbn2 vbns vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rbn1
 
 * ring, four stages, crossed from outp outn back to stage 1
-xmt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ l 0.5 for lower flicker, w/l of the former 0.3 um tail keeps its headroom
+* each tail's source is degenerated, so its drain keeps the name tail<i> and its source is tail<i>s
+xmt1 tail1 vbn tail1s vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ l 0.5 for lower flicker, w/l of the former 0.3 um tail keeps its headroom
+xrt1a tail1s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ two in parallel, 65 ohm, gm r of about 0.8 divides the mirror's flicker current by 1.8 for a 55 mv drop
+xrt1b tail1s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rt1a
 xma1 n1 outn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ low vt and 2x min l, gain 2.6 over the load
 xmb1 p1 outp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ low vt diode lifts the common mode to about 1 v
 xmlb1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
-xmt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
+xmt2 tail2 vbn tail2s vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
+xrt2a tail2s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ matches rt1a
+xrt2b tail2s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rt2a
 xma2 n2 p1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmb2 p2 n1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmlb2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
-xmt3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
+xmt3 tail3 vbn tail3s vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
+xrt3a tail3s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ matches rt1a
+xrt3b tail3s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rt3a
 xma3 n3 p2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmb3 p3 n2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmlb3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
-xmt4 tail4 vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
+xmt4 tail4 vbn tail4s vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
+xrt4a tail4s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ matches rt1a
+xrt4b tail4s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rt4a
 xma4 outn p3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmb4 outp n3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla4 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1

@@ -274,6 +274,37 @@ def device_noise(vectors, prefix):
     return found
 
 
+# a kit resistor is a subcircuit of r elements, and ngspice names each element's parts
+# onoise_r.<path>_thermal and onoise_r.<path>_1overf beside their sum onoise_r.<path>
+RESISTOR_PART = re.compile(r"^onoise_r\.(?P<path>.+)_(?P<part>thermal|1overf)$")
+
+
+def resistor_noise(vectors, prefix):
+    """Thermal and flicker output densities (squared, per Hz) of every resistor element whose name starts with prefix.
+
+    vectors is a noise1 plot with per-device contributions; an element's name is r.<path>, such
+    as r.xvco.xrt1a.x0.rbody. Returns {element: (thermal, flicker)} arrays over the plot's frequencies.
+    """
+    found = {}
+    for name, values in vectors.items():
+        match = RESISTOR_PART.match(name)
+        if not match:
+            continue
+        element = f"r.{match['path']}"
+        if not element.startswith(prefix):
+            continue
+        power = np.abs(np.asarray(values, dtype=float)) ** 2
+        thermal, flicker = found.get(element, (np.zeros_like(power), np.zeros_like(power)))
+        if match["part"] == "1overf":
+            flicker = flicker + power
+        else:
+            thermal = thermal + power
+        found[element] = (thermal, flicker)
+    if not found:
+        raise MeasureError(f"no resistor noise named {prefix}* in the noise plot")
+    return found
+
+
 def flicker_corner(offsets, total, flicker):
     """Offset (Hz) above which the flicker part of a spectrum falls below the rest, or nan if it never leads."""
     offsets = _array(offsets, "offsets", positive=True)

@@ -1,7 +1,9 @@
+import re
+
 import numpy as np
 
 from julock import measure
-from julock.spice import SimulationError, simulate, supply
+from julock.spice import ROOT, SimulationError, environment_file, run_deck, simulate, supply
 
 BANDS = range(8)
 
@@ -98,19 +100,24 @@ def step_for(fastest_hz):
     return float(f"{1.0 / (CYCLE_STEPS * fastest):.4g}")
 
 
-def sweep(points, name="ring_sweep", window=None, fastest=None):
+def sweep(points, name="ring_sweep", window=None, fastest=None, means=()):
     """Frequency in Hz of each (band, vctrl) point, all in one transient, one window a point.
 
     fastest is a bound in Hz on the fastest point, from which the step is set. A point that
-    runs faster than the bound makes the sweep run once more at that point's step.
+    runs faster than the bound makes the sweep run once more at that point's step. means lists
+    (signal, point index) pairs whose mean over that point's measured window is returned in
+    the waves as means, {(signal, index): value}.
     """
     window = window or WINDOW
     points = [(int(band), float(vctrl)) for band, vctrl in points]
     if not points:
         raise ValueError("no points to sweep")
+    means = [(str(signal), int(index)) for signal, index in means]
+    if any(not 0 <= index < len(points) for _, index in means):
+        raise ValueError(f"a mean names a point outside the sweep's {len(points)}")
     bound = FASTEST if fastest is None else float(fastest)
     for attempt in range(2):
-        found, waves = _run(points, name if attempt == 0 else f"{name}_again", window, step_for(bound))
+        found, waves = _run(points, name if attempt == 0 else f"{name}_again", window, step_for(bound), means)
         if found.max() <= bound:
             return found, waves
         bound = found.max() * (1 + RERUN_MARGIN)
@@ -118,14 +125,18 @@ def sweep(points, name="ring_sweep", window=None, fastest=None):
                           f"{bound / 1e6:.1f} MHz, the bound of its step")
 
 
-def _run(points, name, window, step):
+def _run(points, name, window, step, means=()):
     volts = supply()
     bits = [_pwl([volts * ((band >> bit) & 1) for band, _ in points], window) for bit in range(3)]
     control = _pwl([vctrl for _, vctrl in points], window)
     body = ring_body(bits, control)
-    waves = simulate(name, body, ["v(ring_p)", "v(ring_n)", "i(vsupply)", "i(vring)"],
+    # a .meas in the deck doubled the transient's cpu time, so the means come from written signals
+    extra = list(dict.fromkeys(signal for signal, _ in means))
+    waves = simulate(name, body, ["v(ring_p)", "v(ring_n)", "i(vsupply)", "i(vring)", *extra],
                      LEAD + len(points) * window, step, cells=RING_CELLS)
     time = waves["time"]
+    if means:
+        waves["means"] = {(signal, index): window_mean(time, waves[signal], index, window) for signal, index in means}
     difference = waves["v(ring_p)"] - waves["v(ring_n)"]
     result = []
     for index, (band, vctrl) in enumerate(points):
@@ -133,6 +144,22 @@ def _run(points, name, window, step):
         inside = (time >= start) & (time <= stop)
         result.append(_frequency(time[inside], difference[inside], f"{name}: band {band} at vctrl {vctrl:.3f} V"))
     return np.array(result), waves
+
+
+def window_mean(time, values, index, window=None):
+    """Time-weighted mean of a signal over a sweep point's measured window."""
+    start, stop = window_of(index, window)
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape:
+        raise SimulationError(f"{values.size} values for {time.size} time points")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise SimulationError(f"sweep point {index} has no samples in its window")
+    if not np.all(np.isfinite(values[inside])):
+        raise SimulationError(f"a signal is not finite in sweep point {index}'s window")
+    span = time[inside][-1] - time[inside][0]
+    return float(np.trapezoid(values[inside], time[inside]) / span)
 
 
 def _frequency(time, difference, where):
@@ -272,3 +299,90 @@ def lock_in_band(band, start, target_hz):
         raise SimulationError(f"{target_hz / 1e6:.1f} MHz needs {vctrl:.3f} V in band {band}, outside the "
                               f"compliance range {low:.2f} to {high:.2f} V")
     return float(vctrl), float(gain)
+
+
+# tail headroom. The extraction renames devices but keeps labelled nets, so the tails are found
+# by their drains, degenerated sources and the mirror's gate, and the saturation voltage comes
+# from a deck of one schematic tail device at each tail's measured bias
+STAGES = range(1, 5)
+TAIL_GATE = "v(xvco.vbn)"
+TAIL_DRAINS = [f"v(xvco.tail{stage})" for stage in STAGES]
+TAIL_SOURCES = [f"v(xvco.tail{stage}s)" for stage in STAGES]
+TAIL_SIGNALS = [TAIL_GATE, *TAIL_DRAINS, *TAIL_SOURCES]
+TAIL_DEVICE = "xmt1"
+TAIL_MODEL = "sky130_fd_pr__nfet_01v8"
+
+
+def tail_bias(means, index):
+    """Gate, drain and source voltage of each tail at a sweep point, from the sweep's window means."""
+    missing = [signal for signal in TAIL_SIGNALS if (signal, index) not in means]
+    if missing:
+        raise SimulationError(f"the sweep measured no mean of {', '.join(missing)} at point {index}")
+    return [(means[(TAIL_GATE, index)], means[(drain, index)], means[(source, index)])
+            for drain, source in zip(TAIL_DRAINS, TAIL_SOURCES)]
+
+
+def tail_size(text):
+    """The instance parameters (w, l, nf and junctions) of the schematic's tail, from the vco cell's text."""
+    found = re.search(rf"^\s*{TAIL_DEVICE}\s+\S+\s+\S+\s+\S+\s+\S+\s+{TAIL_MODEL}\s+([^$\n]*)", text, re.M | re.I)
+    if not found:
+        raise SimulationError(f"the vco cell has no tail {TAIL_DEVICE} of {TAIL_MODEL}")
+    size = found.group(1).split()
+    names = {word.split("=")[0].lower() for word in size if "=" in word}
+    if not {"w", "l"} <= names or any("=" not in word for word in size):
+        raise SimulationError(f"the tail {TAIL_DEVICE} has no plain width and length: {found.group(1).strip()!r}")
+    return " ".join(size)
+
+
+def saturation_deck(biases, size):
+    """A DC deck of one tail device at each (gate, drain, source) bias, body on ground."""
+    if not biases:
+        raise ValueError("no tail biases")
+    lines = ["* tail saturation voltage", f'.include "{environment_file("SIGNOFF_HEADER")}"']
+    for index, (gate, drain, source) in enumerate(biases):
+        lines += [f"vg{index} g{index} 0 {gate:.6f}", f"vd{index} d{index} 0 {drain:.6f}",
+                  f"vs{index} s{index} 0 {source:.6f}",
+                  f"xtail{index} d{index} g{index} s{index} 0 {TAIL_MODEL} {size}"]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print @m.xtail{index}.m{TAIL_MODEL}[vdsat]" for index in range(len(biases))]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def saturation_voltages(text, count):
+    """The saturation voltage of each of count tail devices, in order, from the deck's log."""
+    found = {}
+    for index, value in re.findall(rf"^\s*@m\.xtail(\d+)\.m{TAIL_MODEL}\[vdsat\]\s*=\s*(\S+)", text, re.M | re.I):
+        try:
+            found[int(index)] = float(value)
+        except ValueError:
+            raise SimulationError(f"tail {index}'s saturation voltage is not a number: {value!r}") from None
+    if sorted(found) != list(range(count)):
+        raise SimulationError(f"{len(found)} tail saturation voltages read, {count} expected")
+    values = [found[index] for index in range(count)]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise SimulationError(f"a tail saturation voltage is not above zero: {values}")
+    return values
+
+
+def headroom(biases, saturations):
+    """Least of each tail's drain less its source less its saturation voltage, in V."""
+    if not biases or len(biases) != len(saturations):
+        raise ValueError(f"{len(biases)} tail biases and {len(saturations)} saturation voltages")
+    return min(drain - source - saturation for (_, drain, source), saturation in zip(biases, saturations))
+
+
+def tail_headroom(groups, name="tail_vdsat"):
+    """Least tail headroom in V of each group of tail biases, all groups in one DC deck."""
+    size = tail_size((ROOT / "cells" / "vco.sp").read_text())
+    biases = [bias for group in groups for bias in group]
+    folder = environment_file("SIGNOFF_DIR")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(saturation_deck(biases, size))
+    saturations = saturation_voltages(run_deck(path, minutes=5), len(biases))
+    result, start = [], 0
+    for group in groups:
+        result.append(headroom(group, saturations[start:start + len(group)]))
+        start += len(group)
+    return result

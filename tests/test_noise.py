@@ -219,3 +219,57 @@ def test_slope_and_pulse_widths_of_known_edges():
         noise.shorter_pulse(time, up, np.zeros_like(time), 0.9)
     with pytest.raises(MeasureError):
         noise.crossing_slope(time, np.zeros_like(time), 0.9)
+
+
+RESISTOR_RAW = """Title: * ring
+Date: now
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 7
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise_r.xvco.xrt1a.x0.rbody\tvoltage-density
+\t3\tonoise_r.xvco.xrt1a.x0.rbody_1overf\tvoltage-density
+\t4\tonoise_r.xvco.xrt1a.x0.rbody_thermal\tvoltage-density
+\t5\tonoise_r.xvco.xrt1a.x0.rhead_thermal\tvoltage-density
+\t6\tonoise_r.xbias.xrs.x0.rbody_thermal\tvoltage-density
+Values:
+ 0\t1.000000000000000e+03
+\t9.000000000000000e-09
+\t5.000000000000000e-09
+\t4.000000000000000e-09
+\t3.000000000000000e-09
+\t2.000000000000000e-09
+\t7.000000000000000e-09
+
+ 1\t1.000000000000000e+06
+\t9.000000000000000e-09
+\t3.000000000000000e-09
+\t0.000000000000000e+00
+\t3.000000000000000e-09
+\t2.000000000000000e-09
+\t7.000000000000000e-09
+
+"""
+
+
+def test_resistor_parts_by_element(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RESISTOR_RAW)
+    (_, vectors), = noise.read_raw(path)
+    parts = noise.resistor_noise(vectors, "r.xvco.")
+    # the element's sum (rbody without a suffix) is not counted again
+    assert sorted(parts) == ["r.xvco.xrt1a.x0.rbody", "r.xvco.xrt1a.x0.rhead"]
+    thermal, flicker = parts["r.xvco.xrt1a.x0.rbody"]
+    assert thermal == pytest.approx([9e-18, 9e-18])
+    assert flicker == pytest.approx([16e-18, 0.0])
+    thermal, flicker = parts["r.xvco.xrt1a.x0.rhead"]
+    assert thermal == pytest.approx([4e-18, 4e-18])
+    assert flicker == pytest.approx([0.0, 0.0])
+    # resistors are not transistors, and a prefix that names none fails
+    with pytest.raises(MeasureError, match="no device noise"):
+        noise.device_noise(vectors, "m.xvco.")
+    with pytest.raises(MeasureError, match="no resistor noise"):
+        noise.resistor_noise(vectors, "r.xcp.")

@@ -85,7 +85,7 @@ def runs(monkeypatch, vdd):
 
     made = Runs()
 
-    def run(points, name, window, step):
+    def run(points, name, window, step, means=()):
         made.append((name, step, list(points)))
         return np.array(made.hertz[len(made) - 1][:len(points)]), {}
 
@@ -240,3 +240,157 @@ def test_a_lock_point_outside_the_last_pair_fails(model_ring, monkeypatch):
     monkeypatch.setattr(ring, "PAIRS", 1)
     with pytest.raises(SimulationError, match="outside the last pair"):
         ring.lock(800e6)
+
+
+def test_plan_ends_with_the_tap_and_the_top_point(bench, vdd):
+    volts, points = bench.plan()
+    grid = len(ring.BANDS) * bench.POINTS_PER_BAND
+    assert len(points) == grid + 2
+    assert points[grid] == (7, pytest.approx(1.2))
+    assert points[-1] == (7, pytest.approx(1.8))
+    # the grid ends high in band 7 beside the tap, and the tap is no grid point
+    assert points[grid - 1] == (7, pytest.approx(1.3))
+    assert not np.any(np.isclose(volts, 1.2))
+
+
+def tail_means(index=57, gate=0.78, drains=(0.42, 0.40, 0.43, 0.41), sources=(0.045, 0.046, 0.044, 0.047)):
+    means = {(ring.TAIL_GATE, index): gate}
+    means |= {(signal, index): value for signal, value in zip(ring.TAIL_DRAINS, drains)}
+    means |= {(signal, index): value for signal, value in zip(ring.TAIL_SOURCES, sources)}
+    return means
+
+
+def test_tail_bias_pairs_each_drain_with_its_own_source():
+    means = tail_means() | tail_means(index=50, gate=0.7, drains=(0.3, 0.3, 0.3, 0.3))
+    assert ring.tail_bias(means, 57) == [(0.78, 0.42, 0.045), (0.78, 0.40, 0.046), (0.78, 0.43, 0.044), (0.78, 0.41, 0.047)]
+    assert ring.tail_bias(means, 50)[1] == (0.7, 0.3, 0.046)
+
+
+def test_tail_bias_without_a_mean_fails():
+    means = tail_means()
+    del means[(ring.TAIL_SOURCES[2], 57)]
+    with pytest.raises(SimulationError, match="tail3s"):
+        ring.tail_bias(means, 57)
+    with pytest.raises(SimulationError):
+        ring.tail_bias(tail_means(), 56)
+
+
+def test_window_mean_is_time_weighted_over_the_measured_window():
+    start, stop = ring.window_of(1)
+    # coarse samples before the window and a ramp inside it, finer in its second half
+    time = np.concatenate([np.linspace(0, start, 7, endpoint=False), np.linspace(start, start + 2e-9, 5),
+                           np.linspace(start + 2.1e-9, stop, 400), [stop + 1e-9]])
+    values = np.where(time < start, 9.0, 0.3 + 0.1 * (time - start) / (stop - start))
+    assert ring.window_mean(time, values, 1) == pytest.approx(0.35, rel=1e-4)
+
+
+def test_window_mean_of_a_bad_signal_fails():
+    start, stop = ring.window_of(0)
+    time = np.linspace(0, stop, 2001)
+    values = np.full_like(time, 0.4)
+    values[-3] = np.nan
+    with pytest.raises(SimulationError, match="not finite"):
+        ring.window_mean(time, values, 0)
+    with pytest.raises(SimulationError, match="no samples"):
+        ring.window_mean(time, np.full_like(time, 0.4), 3)
+    with pytest.raises(SimulationError):
+        ring.window_mean(time, values[:-1], 0)
+
+
+def test_a_sweep_measures_each_mean_over_its_points_window(monkeypatch, vdd):
+    made = {}
+
+    def simulate(name, body, signals, stop, step, cells=()):
+        made["signals"] = signals
+        time = np.arange(0, stop, 1e-12)
+        wave = 0.2 * np.sin(2 * np.pi * 1e9 * time)
+        # the tail sits at 0.42 V in the second point's window and 0.30 V elsewhere
+        start, end = ring.window_of(1)
+        tail = np.where((time >= start) & (time <= end), 0.42, 0.30)
+        return {"time": time, "v(ring_p)": wave, "v(ring_n)": -wave, "i(vsupply)": time, "i(vring)": time,
+                "v(xvco.tail1)": tail, "v(xvco.tail1s)": np.full_like(time, 0.05)}
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    found, waves = ring.sweep([(7, 1.2), (7, 1.3)], name="pair", fastest=1.1e9,
+                              means=[("v(xvco.tail1)", 1), ("v(xvco.tail1)", 0), ("v(xvco.tail1s)", 0)])
+    assert found == pytest.approx([1e9, 1e9], rel=1e-4)
+    assert made["signals"][4:] == ["v(xvco.tail1)", "v(xvco.tail1s)"]
+    assert waves["means"] == {("v(xvco.tail1)", 1): pytest.approx(0.42), ("v(xvco.tail1)", 0): pytest.approx(0.30),
+                              ("v(xvco.tail1s)", 0): pytest.approx(0.05)}
+    with pytest.raises(ValueError):
+        ring.sweep([(7, 1.2)], means=[("v(xvco.tail1)", 1)])
+
+
+@pytest.mark.parametrize("order", [(0.12, 0.08), (0.08, 0.12)])
+def test_headroom_is_the_least_tail_in_either_order(order):
+    biases = [(0.78, 0.42, 0.05), (0.78, 0.40, 0.05)]
+    assert ring.headroom(biases, list(order)) == pytest.approx(min(0.42 - 0.05 - order[0], 0.40 - 0.05 - order[1]))
+    # the source counts against the drain, not for it
+    assert ring.headroom([(0.78, 0.42, 0.10)], [0.1]) == pytest.approx(0.22)
+    with pytest.raises(ValueError):
+        ring.headroom(biases, [0.1])
+    with pytest.raises(ValueError):
+        ring.headroom([], [])
+
+
+CELL = """.subckt vco vctrl b0 b1 b2 ivco outp outn vdd vss
+xmbn vbn vbn vbns vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 $ reference
+xmt1 tail1 vbn tail1s vss sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=20 ad=72.5 as=76.13 $ tail, 500 um
+.ends vco
+"""
+
+
+def test_tail_size_is_read_from_the_first_tail():
+    assert ring.tail_size(CELL) == "w=500 l=0.5 nf=20 ad=72.5 as=76.13"
+
+
+@pytest.mark.parametrize("text", [CELL.replace("xmt1", "xmt9"),
+                                  CELL.replace("w=500 l=0.5", "500 0.5"),
+                                  CELL.replace("sky130_fd_pr__nfet_01v8 w=500", "sky130_fd_pr__pfet_01v8 w=500")])
+def test_a_missing_or_garbled_tail_fails(text):
+    with pytest.raises(SimulationError):
+        ring.tail_size(text)
+
+
+def test_saturation_deck_holds_each_bias(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    deck = ring.saturation_deck([(0.78, 0.42, 0.05), (0.70, 0.30, 0.04)], "w=500 l=0.5 nf=20")
+    assert "vg1 g1 0 0.700000" in deck and "vd1 d1 0 0.300000" in deck and "vs1 s1 0 0.040000" in deck
+    assert "xtail0 d0 g0 s0 0 sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=20" in deck
+    assert "print @m.xtail1.msky130_fd_pr__nfet_01v8[vdsat]" in deck
+
+
+LOG = """Circuit: * tail saturation voltage
+@m.xtail1.msky130_fd_pr__nfet_01v8[vdsat] = 9.500000e-02
+@m.xtail0.msky130_fd_pr__nfet_01v8[vdsat] = 1.100000e-01
+"""
+
+
+def test_saturation_voltages_are_read_in_order():
+    assert ring.saturation_voltages(LOG, 2) == [pytest.approx(0.11), pytest.approx(0.095)]
+
+
+@pytest.mark.parametrize("text", ["", LOG.replace("xtail1", "xtail2"), LOG.replace("9.500000e-02", "nan"),
+                                  LOG.replace("9.500000e-02", "-9.5e-02"), LOG.replace("9.500000e-02", "9.5e-0x2")])
+def test_missing_or_garbled_saturation_voltages_fail(text):
+    with pytest.raises(SimulationError):
+        ring.saturation_voltages(text, 2)
+
+
+def test_tail_headroom_reads_each_group_from_one_deck(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+
+    def run_deck(path, minutes=60):
+        decks.append(path.read_text())
+        return "\n".join(f"@m.xtail{index}.msky130_fd_pr__nfet_01v8[vdsat] = {0.1 + 0.01 * index}" for index in range(3))
+
+    monkeypatch.setattr(ring, "run_deck", run_deck)
+    groups = [[(0.78, 0.42, 0.05), (0.78, 0.30, 0.05)], [(0.78, 0.40, 0.06)]]
+    assert ring.tail_headroom(groups) == [pytest.approx(0.30 - 0.05 - 0.11), pytest.approx(0.40 - 0.06 - 0.12)]
+    assert len(decks) == 1 and "xtail2 d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w=" in decks[0]

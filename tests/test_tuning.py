@@ -41,10 +41,13 @@ def test_known_slope_gives_known_code():
     assert points[0]["gain"] == pytest.approx(0.2)
     assert points[0]["code"] == 5
     assert tuning.margin(points) == 5
-    # half the slope moves the code past the top
+    # with six fixed units, half the slope takes the top code and a third of it passes the top
     points = tuning.lock_points(VOLTS, {4: straight(750e6, 125e6)}, 1.8, ratios=[15])
-    assert points[0]["code"] == 27
-    assert tuning.margin(points) == -12
+    assert points[0]["code"] == 15
+    assert tuning.margin(points) == 0
+    points = tuning.lock_points(VOLTS, {4: straight(750e6, 250e6 / 3)}, 1.8, ratios=[15])
+    assert points[0]["code"] == 26
+    assert tuning.margin(points) == -11
 
 
 def test_every_band_that_holds_a_ratio_counts():
