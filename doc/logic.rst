@@ -81,7 +81,7 @@ The expected count of a 32-cycle window is 64P while the divider runs (192 for M
 
 A window in which more than half the samples find ref XOR fb high is the half-period false lock of the dual detector, in which the rising and falling detectors give equal and opposite pulses at the right frequency. The logic then holds the divider and both detectors for 2 cycles and releases them on a falling edge again. XOR samples are taken on the ``fpre`` falling edge because the fb edge coincides with an ``fpre`` rising edge.
 
-A watchdog in the ``fpre`` domain counts ``fpre`` cycles since the last reference edge. After 64 cycles (about ten reference periods) it forces ``lock`` low and ``lol`` high, because every reference-domain flip-flop has stopped with the reference. When the reference returns, the reference domain records the loss of lock, searches again and only then clears the watchdog's flag.
+A watchdog in the ``fpre`` domain counts ``fpre`` cycles since the last reference edge, in a 7-bit linear feedback shift register (x^7 + x^6 + 1) whose next state is one gate deep. After 64 cycles (about ten reference periods) it forces ``lock`` low and ``lol`` high, because every reference-domain flip-flop has stopped with the reference. When the reference returns, the reference domain records the loss of lock, searches again and only then clears the watchdog's flag.
 
 Registers
 ---------
@@ -256,6 +256,8 @@ The two clocks are asynchronous clock groups, since counts cross between them on
 
 With the former counters the ``fpre`` domain missed setup at the slow corner by 4.6 ns after floorplanning, and still by 1.0 ns at the end of the flow with the adder map off and the XOR sample retimed. The 12-bit counters carried through their full width within one period, behind a compare with the saturated count, and the falling-edge sample of ref XOR fb fed a 12-bit adder in half a period. The counters are now ``julock_counter`` instances held carry-save in groups of 3 bits, and the reference domain adds the pending carries when it takes a count. The window start, the count enable, the armed fb edge and the saturation flags are registered a cycle ahead from the synchronisers, and the XOR sample is retimed to the rising edge and added a cycle late. The watchdog's top count is registered a cycle ahead as well. The logic's outputs are unchanged cycle for cycle: every count is final by the ``fpre`` edge on which the echo of ``run`` falls, and the reference domain takes it at least one reference period later. An Icarus run outside the benches compared the outputs and register reads of the present and the former logic at every reference edge, under random register writes, ring rates, fb phases, stopped clocks and resets, in six runs of about 3.5 ms (three seeds, each with and without a ring fast enough to saturate the prescaler count), which reached both saturating counts and lock, and found no difference. A copy with the window start one cycle late gave 5521 differences.
 
+When the trim's thresholds moved for the pump's I_u·(6 + code), the new placement left the watchdog's 7-bit binary count 0.02 ns short of setup at the slow corner, on its carry from bit 0 to bit 5. The count is now a shift register with one XOR of feedback, which reaches its 64th state after the same number of cycles. An Icarus run outside the benches compared the watchdog's flag, ``lock`` and ``lol`` of the two versions at every ``fpre`` edge, under reference gaps of 20 to 420 ns and of 140 to 170 ns around the 64-cycle limit, over 659 watchdog trips, and found no difference.
+
 Results
 ~~~~~~~
 
@@ -264,14 +266,14 @@ From ``signoff sim signoff/julock.toml flow`` on this version: the command bench
 ============================== ============== ===============================================================
 figure                         value          source
 ============================== ============== ===============================================================
-cells                          2648           finish stage's cell type report, without fill and tap cells
-core area                      56495 µm²      final database
+cells                          2680           finish stage's cell type report, without fill and tap cells
+core area                      57695 µm²      final database
 violations                     0              detailed router's last iteration (0), unrouted nets (0)
-slack at the slow corner       0.070 ns       setup 0.070 ns, hold 0.314 ns, slow Liberty alone
-slack at the fast corner       0.138 ns       setup 0.876 ns, hold 0.138 ns, fast Liberty alone
-flow time                      906 s, 1756 s  wall and CPU on three threads of a shared machine
+slack at the slow corner       0.005 ns       setup 0.005 ns, hold 0.353 ns, slow Liberty alone
+slack at the fast corner       0.155 ns       setup 0.892 ns, hold 0.155 ns, fast Liberty alone
+flow time                      274 s, 600 s   wall and CPU on three threads of a shared machine
 ============================== ============== ===============================================================
 
-An earlier run of the bench, before it printed setup and hold apart, gave the same figures but the times.
+The logic before the trim's move to I_u·(6 + code) gave 2648 cells, 56495 µm², a slow slack of 0.070 ns (hold 0.314 ns) and a fast slack of 0.138 ns (setup 0.876 ns). With the new thresholds and the binary watchdog the slow setup slack was -0.020 ns, on the watchdog's carry, with 2687 cells.
 
 The bench prints ``violations`` (routing DRC violations plus unrouted nets), ``slack_slow_ns`` and ``slack_fast_ns`` (the smaller of setup and hold at each corner), and beside them ``setup_slow_ns``, ``hold_slow_ns``, ``setup_fast_ns``, ``hold_fast_ns``, ``drc_violations``, ``unrouted_nets``, ``cells``, ``core_area_um2``, ``flow_wall_s`` and ``flow_cpu_s``. ``make flow`` runs the same bench into ``build/flow``.

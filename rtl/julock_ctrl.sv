@@ -65,6 +65,21 @@ module julock_ctrl #(
         return code;
     endfunction
 
+    localparam logic [6:0] QUIET_START = 7'd1;
+
+    function automatic logic [6:0] quiet_step(input logic [6:0] state);
+        return {state[5:0], state[6] ^ state[5]};
+    endfunction
+
+    function automatic logic [6:0] quiet_after(input int steps);
+        logic [6:0] state;
+        state = QUIET_START;
+        for (int index = 0; index < steps; index++) state = quiet_step(state);
+        return state;
+    endfunction
+
+    localparam logic [6:0] QUIET_END = quiet_after(WATCHDOG - 1);
+
     function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] a, input logic [COUNT_BITS-1:0] b);
         return (a > b) ? a - b : b - a;
     endfunction
@@ -171,15 +186,17 @@ module julock_ctrl #(
     logic quiet_top, quiet_next_top;
     logic ref_lost, lost_ack, lost_ack_meta, lost_ack_sync;
 
-    // quiet_top is ref_quiet == WATCHDOG, a clock ahead
-    assign quiet_next_top = !ref_rise && (quiet_top || ref_quiet == 7'(WATCHDOG - 1));
+    // quiet_top is the quiet count reaching WATCHDOG, a clock ahead. The count is a 7-bit LFSR
+    // (x^7 + x^6 + 1, period 127, so WATCHDOG up to 127), one gate deep where a binary count's carry
+    // missed setup at the slow corner.
+    assign quiet_next_top = !ref_rise && (quiet_top || ref_quiet == QUIET_END);
 
     always_ff @(posedge fpre or negedge pre_rst_n) begin
         if (!pre_rst_n) begin
             ref_meta <= 1'b0;
             ref_sync <= 1'b0;
             ref_rise <= 1'b0;
-            ref_quiet <= '0;
+            ref_quiet <= QUIET_START;
             quiet_top <= 1'b0;
             ref_lost <= 1'b0;
             lost_ack_meta <= 1'b0;
@@ -192,9 +209,9 @@ module julock_ctrl #(
             lost_ack_sync <= lost_ack_meta;
             quiet_top <= quiet_next_top;
             if (ref_rise) begin
-                ref_quiet <= '0;
+                ref_quiet <= QUIET_START;
             end else if (!quiet_top) begin
-                ref_quiet <= ref_quiet + 1'b1;
+                ref_quiet <= quiet_step(ref_quiet);
             end
             if (quiet_top) begin
                 ref_lost <= 1'b1;
