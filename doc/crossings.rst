@@ -3,65 +3,124 @@ Crossed corners
 
 The sign-off corners pair slow devices with 125 C and the low supply, and fast devices with
 -40 C and the high supply. The specification's ranges (1.71 to 1.89 V, -40 to 125 C) also allow
-crossings in which temperature or the passives pull against the devices. Each block's shortest
-bench runs once at four of them with ``make crossings``, outside sign-off. Every figure below
-comes from the schematics of the blocks with the ring's extraction.
+crossings in which temperature or the passives pull against the devices. The configuration
+``crossings/julock_crossings.toml`` runs each block's shortest bench at four of them. It includes
+the locked limits of the crossed corners, which hold the four corners and the specification's
+block rows, and adds the project's own rows that the same benches print, with the limits that
+``signoff/julock.toml`` gives them. Its library and the drawn ring's entry are those of
+``signoff/julock.toml``, so every bench that holds the ring simulates the ring's extraction, and
+the other blocks run from their schematics. ``make crossings`` runs it outside CI, writes the log
+to ``build/signoff-julock_crossings.log`` and prints the log's last line.
 
-======================= ======= ========== ============ ======= ====================================
-crossing                devices R and C    temperature  VDD     run
-======================= ======= ========== ============ ======= ====================================
-slow cold               ss      high       -40 C        1.71 V  ``signoff/julock.toml``, corner ss,
-                                                                ``--at temp=-40``
-fast hot                ff      low        125 C        1.71 V  ``signoff/julock.toml``, corner ff,
-                                                                ``--at temp=125 --at vdd=1.71``
-slow, low R and C       ss      low        27 C         1.8 V   ``crossings/julock_rc.toml``,
-                                                                corner ss
-fast, high R and C      ff      high       27 C         1.8 V   ``crossings/julock_rc.toml``,
-                                                                corner ff
-======================= ======= ========== ============ ======= ====================================
+============== ======= ======== ============ =======
+corner         devices R and C  temperature  VDD
+============== ======= ======== ============ =======
+slow_cold      ss      high     -40 C        1.71 V
+fast_hot       ff      low      125 C        1.71 V
+slow_rc_low    ss      low      27 C         1.8 V
+fast_rc_high   ff      high     27 C         1.8 V
+============== ======= ======== ============ =======
 
-The first two runs take signoff's own corners with another temperature and supply, so signoff
-judges every row there. R and C are corner keys that ``--at`` can't set, so the last two need a
-configuration of their own. It can't include the locked limits, whose corners carry the same
-names, and the benches accept only the corner names tt, ss and ff. Its figures are therefore
-read against the limits by hand.
+The benches take the devices, supply, temperature and passives from the variables that signoff
+sets (``SIGNOFF_PROCESS``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP``, ``SIGNOFF_RES`` and ``SIGNOFF_CAP``)
+and from the model header, and use the corner's name only as a label. A bench still fails when
+``SIGNOFF_CORNER`` is unset or empty.
+
+================ ====================== ================== ====================
+row              figure                 limit              source
+================ ====================== ================== ====================
+band_low         ``ring.band_low_mhz``  at most 600 MHz    locked limits
+band_high        ``ring.band_high_mhz`` at least 800 MHz   locked limits
+band_overlap     ``ring.overlap_pct``   at least 10%       locked limits
+spur_25m         ``spur.spur25_dbc``    at most -35 dBc    locked limits
+spur_50m         ``spur.spur50_dbc``    at most -35 dBc    locked limits
+duty             ``buf.duty_pct``       45 to 55%          locked limits
+trim_margin      ``ring.trim_margin``   at least 1         the project's own
+detector_gain    ``pfd.detector_gain``  1.6 to 2.4         the project's own
+divider_cases    ``div.div_errors``     at most 0          the project's own
+pump_match       ``pump.mismatch_pct``  at most 5%         the project's own
+pump_dump        ``pump.dump_error_mv`` at most 20 mV      the project's own
+================ ====================== ================== ====================
 
 Results
 -------
 
-The runs used the commands of ``make crossings``, two benches at a time on a machine shared with
-the sign-off run, in two parts: ring, buf, div and pump (``ss_cold``, ``ff_hot`` and ``rc``), then
-pfd and spur after the detector's reset path was changed (``ss_cold_detector``, ``ff_hot_detector``
-and ``rc_detector``). Both parts ran on the design of this release, with the extracted ring.
+``make crossings`` ran twice, each time as ``make crossings CROSSED="-j 2
+crossings/julock_crossings.toml"`` (``signoff run -j 2 crossings/julock_crossings.toml``) in a
+clean clone of one commit. The first run used commit "Run the crossed corners from one
+configuration that includes their locked limits", whose design is the release's, with the trim
+DAC I_u·(16 + code) and I_u = 0.30 µA. The second used commit "Give the pump superposition's
+measured error for the I_u*(6 + code) DAC in its docstring", with the trim DAC I_u·(6 + code) and
+I_u = 0.60 µA. Both hold the drawn ring with its first converter, before the degenerated tail
+mirror. Every figure comes from the ring's extraction with the other blocks' schematics, which
+signoff prints as "met on the schematic" because every block but the ring is a schematic.
 
-=================== ================ ========== ========== ========== ==========
-figure              limit            slow cold  fast hot   ss, low RC ff, high RC
-=================== ================ ========== ========== ========== ==========
-band_low_mhz        at most 600      351.2      477.9      423.7      474.5
-band_high_mhz       at least 800     1094.3     1125.9     1235.1     1180.0
-overlap_pct         at least 10      68.8       33.2       60.2       51.9
-top_mhz                              1190.5     1244.3     1317.3     1319.0
-trim_margin         at least 1       -3         -7         1          1
-trim_code_800                        -2         8          5          7
-trim_code_low                        -3         8          1          2
-trim_code_high                       3          22         9          14
-duty_pct            45 to 55         49.2       51.6       50.0       49.9
-detector_gain       1.6 to 2.4       2.04       2.03       2.03       2.03
-spur25_dbc          at most -35      -79.8      -75.4      -75.2      -83.3
-spur50_dbc          at most -35      -96.9      -104.2     -99.5      -108.7
-static_offset_ps                     7.1        16.6       16.6       12.5
-div_errors          at most 0        2          0          0          0
-clk_to_fb_ps                         547.1      375.6      493.4      348.3
-mismatch_pct        at most 5        0.72       0.55       0.37       0.21
-dump_error_mv       at most 20       0.58       1.59       0.82       0.51
-icp_code7_ua                         6.07       7.01       8.35       5.85
-icp_r_over_vdd                       0.716      0.723      0.721      0.722
-=================== ================ ========== ========== ========== ==========
+================ ========== ============== =======================================
+trim DAC         wall time  bench CPU      last line
+================ ========== ============== =======================================
+I_u·(16 + code)  15 min     29.6 core-min  ``SIGNOFF FAIL``, spec 10 of 11 rows
+I_u·(6 + code)   14 min     27.9 core-min  ``SIGNOFF PASS``, spec 11 of 11 rows
+================ ========== ============== =======================================
 
-The trim's range misses at slow cold and fast hot, and the divider bench's reset check fails at
-slow cold (see Failures). Every other row holds at every crossing. The earlier runs, on the
-schematic with 40 fF wire estimates and the first converter, gave trim margins of -2, -8, 3 and -3
-and a detector gain of 2.48 at slow cold.
+With the trim DAC I_u·(6 + code) every row holds at every crossing. The figures of that run:
+
+================= ================ ========== ========== =========== ============ ========
+row or figure     limit            slow_cold  fast_hot   slow_rc_low fast_rc_high status
+================= ================ ========== ========== =========== ============ ========
+band_low (MHz)    at most 600      351.2      477.9      423.7       474.5        met
+band_high (MHz)   at least 800     1094.3     1125.9     1235.1      1180.0       met
+band_overlap (%)  at least 10      68.8       33.2       60.2        51.9         met
+spur_25m (dBc)    at most -35      -80.9      -75.4      -75.5       -83.4        met
+spur_50m (dBc)    at most -35      -96.3      -102.4     -98.0       -107.5       met
+duty (%)          45 to 55         49.20      51.52      49.98       49.86        met
+trim_margin       at least 1       1          2          3           3            met
+detector_gain     1.6 to 2.4       2.04       2.03       2.03        2.03         met
+divider_cases     at most 0        0          0          0           0            met
+pump_match (%)    at most 5        1.87       0.75       0.79        0.35         met
+pump_dump (mV)    at most 20       1.80       1.67       0.96        0.48         met
+top_mhz                            1190.5     1244.3     1317.3      1319.0
+trim_code_800                      1          6          4           5
+trim_code_low                      1          6          3           3
+trim_code_high                     3          13         6           9
+kvco_mhz_per_v                     445.1      254.5      278.0       251.0
+static_offset_ps                   6.0        16.5       13.6        9.0
+clk_to_fb_ps                       543.5      374.4      491.4       347.1
+icp_code7_ua                       6.94       7.95       9.47        6.66
+icp_code15_ua                      11.08      12.80      15.25       10.71
+dac_error_pct                      -1.70      -0.48      -0.61       -0.82
+icp_r_over_vdd                     0.818      0.820      0.818       0.821
+ring_power_mw                      3.60       6.51       6.21        5.29
+================= ================ ========== ========== =========== ============ ========
+
+kvco_mhz_per_v is the spur bench's, at its lock point near 800 MHz. The least margin is at
+slow_cold, where the lowest code over every lock point is 1.
+
+With the release's trim DAC I_u·(16 + code) the ring, buffer, detector and divider figures are
+the same to their printed digits, and trim_margin misses at slow_cold and fast_hot. The figures
+that differ:
+
+================= ================ ========== ========== =========== ============ ========
+row or figure     limit            slow_cold  fast_hot   slow_rc_low fast_rc_high status
+================= ================ ========== ========== =========== ============ ========
+spur_25m (dBc)    at most -35      -79.8      -75.4      -75.2       -83.3        met
+spur_50m (dBc)    at most -35      -97.1      -104.4     -99.6       -108.8       met
+trim_margin       at least 1       -3         -7         1           1            missed
+pump_match (%)    at most 5        0.72       0.55       0.37        0.21         met
+pump_dump (mV)    at most 20       0.58       1.59       0.82        0.51         met
+trim_code_800                      -2         8          5           7
+trim_code_low                      -3         8          1           2
+trim_code_high                     3          22         9           14
+static_offset_ps                   7.5        17.0       17.0        12.6
+icp_code7_ua                       6.07       7.01       8.35        5.85
+icp_r_over_vdd                     0.716      0.723      0.721       0.722
+================= ================ ========== ========== =========== ============ ========
+
+Against the previous record of these crossings, made on an earlier state of the release's design
+with ``signoff sim`` and ``--at``, the ring, detector and pump figures are the same to their
+printed digits. Duty at fast_hot moved from 51.6 to 51.5%. The 20 fF load on the output
+buffer's dummy driver moved the divider's clock to fb delay at slow_cold from 547.1 to 543.5 ps,
+and the divider bench now passes at slow_cold (see Failures). spur_50m moved by up to 0.2 dB and
+the static offset by up to 0.4 ps after the spur bench's lock search and drift steps changed.
 
 Failures
 --------
@@ -85,21 +144,24 @@ Detector gain at slow cold
    pulse is now set by a delay that every pulse shares, and the gain is 2.04 there.
 
 Divider reset at slow cold
-   For M = 16 at slow cold the divider bench reads fb high 5.5 ns (1309 MHz) and 8.4 ns (800 MHz)
-   into its run, while rst is high, where the bench expects fb low from the fourth clock period.
-   The DC solution starts fb high, and rst reaches the counters and the toggle only through its
-   two-flop retiming and the prescaler's count, so fb clears some seven clock periods after the
-   start. The logic holds rst for many reference periods, so the loop does not see it, but
-   neither the bench's window nor the reset path is changed yet.
+   For M = 16 at slow cold the divider bench read fb high 5.5 ns (1309 MHz) and 8.4 ns (800 MHz)
+   into its run, while rst was high, where the bench expects fb low from the fourth clock period.
+   The DC solution started fb high, and rst reaches the counters and the toggle only through its
+   two-flop retiming and the prescaler's count, so fb cleared some seven clock periods after the
+   start. Since the 20 fF load on the output buffer's dummy driver, the operating point starts fb
+   low and the case passes (``signoff sim signoff/julock.toml div --corner ss --at temp=-40``
+   gives div_errors 2 on the commit before that load and 0 on the commit that adds it, and the
+   M = 16 decks at slow_cold start fb low with KLU and with the default solver alike). The reset
+   path itself is unchanged, so the case passes through the operating point, not through a
+   reset that acts at once. The logic holds rst for many reference periods, so the loop does not
+   see it.
 
 Trim range at the temperature crossings
    Kvco/f of the ring rises at low temperature and falls at high temperature and with high
-   resistors. Over every lock point from 600 to 800 MHz, g runs from 0.228 to 0.311 at slow
-   cold, from 0.109 to 0.160 at fast hot and from 0.125 to 0.204 with fast devices and high R
-   and C on the first converter, while codes 0 to 15 hold a ratio of 1.94:1. On the extracted
-   ring with the present converter the margins are -3 at slow cold and -7 at fast hot, and the
-   crossing with fast devices and high R and C now holds (margin 1). The computed code clips at 0 at slow cold,
-   where Icp·Kvco/f can then be up to 17% above the design value, and at 15 at fast hot, where
-   it can be 21% below (10% with fast devices and high R and C, at code 18). This is not
-   mended. It needs a ring whose Kvco/f holds over temperature and resistor corner, or a wider
-   trim.
+   resistors. On the extracted ring with the first converter, g runs from 0.225 to 0.324 over
+   every lock point from 600 to 800 MHz at slow cold, from 0.114 to 0.181 at fast hot, from 0.174
+   to 0.246 with slow devices and low R and C, and from 0.143 to 0.238 with fast devices and high
+   R and C, 2.84:1 over the four crossings. The release's DAC I_u·(16 + code) holds 1.94:1, so the
+   computed code ran from -3 to 3 at slow cold and from 8 to 22 at fast hot, with margins of -3
+   and -7. The DAC I_u·(6 + code) spans 6 to 21 units (3.5:1) with a unit of 0.60 µA, and the
+   same lock points then take codes 1 to 13, with margins of 1, 2, 3 and 3 at the four crossings.
