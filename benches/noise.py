@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from julock import measure, noise, ring, trim
-from julock.spice import ERROR, SimulationError, corner, environment_file, figure, run_bench, supply
+from julock.spice import ERROR, SimulationError, corner, environment_file, figure, passives, run_bench, supply
 from julock.wave import read_wrdata
 from model.loop import CORNERS, Loop
 
@@ -560,6 +560,13 @@ def edge_sigma(folders, stages, waves):
 
 # budget
 
+def filter_scales(res, cap):
+    """Scales of the filter's resistor and capacitors at signoff's passive corners."""
+    typical, high, low = (1.0, 1.0), CORNERS["ss"], CORNERS["ff"]
+    table = {"typ": typical, "high": high, "low": low}
+    return table[res][0], table[cap][1]
+
+
 def shaped(loop, kind, phase_noise):
     if kind == "vco":
         return np.abs(loop.error_transfer(OFFSETS)) ** 2 * phase_noise
@@ -628,7 +635,7 @@ def main():
     # loop at the trim code
     share = COMPARISONS * REFERENCE * on_time(read_wrdata(edge_folder / "edges.dat"))
     icp, pump = pump_density(vctrl, code, share)
-    r_scale, c_scale = CORNERS[name]
+    r_scale, c_scale = filter_scales(*passives())
     loop = Loop(icp=icp, kvco=gain, n=DIVIDE, r=RESISTOR * r_scale, c1=C1 * c_scale, c2=C2 * c_scale,
                 f_ref=REFERENCE, comparisons=COMPARISONS)
     resistor = filter_density(vctrl)
