@@ -172,7 +172,7 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14``, ``ratio_change_lock_us = 14.48`` and ``cpu_s = 134.6``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The typical ring's code 3 and the fast band 3's code 6 give 5.4 and 7.2 µA, the currents of codes 2 and 8 under the former I_u·(16 + code) with a 0.30 µA unit, so every cycle number and lock time below is the same as with that DAC.
+From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14``, ``ratio_change_lock_us = 14.48`` and ``cpu_s = 135.2``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The typical ring's code 3 and the fast band 3's code 6 give 5.4 and 7.2 µA, the currents of codes 2 and 8 under the former I_u·(16 + code) with a 0.30 µA unit, so every cycle number and lock time below is the same as with that DAC.
 
 ============================== ====== ==================================================================
 case                           result figures

@@ -430,7 +430,7 @@ dump_error_mv (limit 20)        0.581, 0.548             0.885, 0.912           
 The model bench at tt on this design (``signoff sim signoff/julock.toml model --corner tt``, extracted
 ring, the converter of the previous release) measured Icp of 3.62 µA at code 0 and 12.64 µA at code 15.
 The logic chose band 4 and code 4 from a counted gain of 0.2116, as the rule gives, and the model gave
-bw_mhz = 0.953, peaking_db = 0.928 and lock_us = 14.66 in 122.4 CPU s. Code 4 is 10 units of 0.60 µA,
+bw_mhz = 0.954, peaking_db = 0.928 and lock_us = 14.66 in 125.3 CPU s. Code 4 is 10 units of 0.60 µA,
 the 6.0 µA of code 4 under the former DAC (20 units of 0.30 µA), so these figures stay within 0.6% of
 the former 0.948, 0.932 and 14.66.
 
