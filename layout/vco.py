@@ -181,6 +181,37 @@ def resistor(canvas, l):
         canvas.rect(MET1, -0.125, low - 0.05, 0.125, high + 0.05)
 
 
+def wide_resistor(canvas, w, l):
+    """res_high_po of width w along y, centred on x = 0, body from y = 0 to l; each head has a row of
+    contact slots and is covered by li and met1 with a grid of mcons."""
+    half = w / 2
+    canvas.rect(POLY, -half, -HEAD, half, l + HEAD)
+    canvas.rect(POLY_RES, -half, 0, half, l)
+    canvas.rect(RPM, -half - 0.46, -HEAD - 0.2, half + 0.46, l + HEAD + 0.2)
+    canvas.rect(PSDM, -half - 0.11, -HEAD - 0.11, half + 0.11, l + HEAD + 0.11)
+    canvas.rect(NPC, -half - 0.095, -HEAD - 0.095, half + 0.095, l + HEAD + 0.095)
+    slots = [x - half for x in column(w, 0.71, 0.19, 0.08)]
+    left = slots[0] - 0.175
+    right = slots[-1] + 0.175
+    for low, high in ((-HEAD + 0.08, 0.0), (l, l + HEAD - 0.08)):
+        for x in slots:
+            canvas.rect(LICON, x - 0.095, low, x + 0.095, high)
+        canvas.rect(LI, left, low - 0.08, right, high + 0.08)
+        for x in column(right - left, 0.36, 0.17, 0.07):
+            contacts(canvas, MCON, left + x, low, high, 0.17, 0.36, 0.0)
+        canvas.rect(MET1, left, low - 0.05, right, high + 0.05)
+    return {"left": left, "right": right, "low": -HEAD + 0.03, "high": l + HEAD - 0.03}
+
+
+def via_grid(canvas, x1, y1, x2, y2, low=1):
+    """Vias between metal low and the one above, filling a rectangle that both metals cover."""
+    size = VIA_SIZE[low]
+    pitch = size + 0.2
+    for x in column(x2 - x1, pitch, size, 0.09):
+        for y in column(y2 - y1, pitch, size, 0.09):
+            canvas.rect(VIAS[low], x1 + x - size / 2, y1 + y - size / 2, x1 + x + size / 2, y1 + y + size / 2)
+
+
 def mim(canvas, w, l):
     canvas.rect(MET3, -0.2, -0.2, w + 0.2, l + 0.2)
     canvas.rect(CAPM, 0, 0, w, l)
@@ -252,7 +283,19 @@ NODE_Y = 4.38
 NODE_X = 2.2
 INPUT_X = 4.28
 VBN_X = 12.875
-VSS_X = -13.72
+VSS_X = -14.095
+DRAIN_X = (-1.7, 0.0, 1.7)
+# the tail's sources reach a plate on each side of the drain wires, and each plate comes down to a
+# resistor of 5.73 um outside the ring wires' crossing below the stage
+PLATE_INNER = 2.3
+PLATE_OUTER = 12.1
+RES_WIDTH = 5.73
+RES_LENGTH = 1.0
+RES_X = 8.335
+RES_TOP = -21.3
+PAIR_TAP_Y = PAIR_Y + 0.4
+DRAIN_JOIN = -20.95
+RIGHT_TAP_X = 13.7
 STAGE_BOTTOM = -20.8
 STAGE_TOP = 21.0
 BANK_WIDTHS = [5.17, 4.62, 4.18, 3.93, 3.55, 3.41, 3.2]
@@ -310,31 +353,78 @@ def half_stage(canvas):
     vwire(canvas, 1, -SIDE_TAP, STAGE_BOTTOM, -13.0, 0.3)
 
 
+def tail(canvas):
+    """A tail or the mirror's reference in stage units: the device with its fingers along x, a
+    substrate tap on the left, and its two degeneration resistors below it, each joined to the
+    sources by a met2 plate over half of the device. Returns the device and the resistors' heads."""
+    device = mos(canvas.at(-TAIL_X, TAIL_Y, turn=True), "nfet_01v8", TAIL_WIDTH, 0.5, TAIL_FINGERS, strap=True)
+    top = TAIL_Y + device["length"]
+    vwire(canvas, 1, -VBN_X, STAGE_BOTTOM, TAIL_Y - 0.42, 0.3)
+    tap(canvas, "ptap", -TAIL_X - 1.8, TAIL_Y, -TAIL_X - 1.39, top)
+    vwire(canvas, 1, VSS_X, STAGE_BOTTOM, TAIL_Y + 0.5, 0.29)
+
+    # source strips to a plate on each side of the drain wires, a row of vias on every strip
+    sources = [TAIL_Y + y for y in device["columns"][0::2]]
+    heads = []
+    for side in (-1, 1):
+        inner, outer = sorted((side * PLATE_INNER, side * PLATE_OUTER))
+        for y in sources:
+            canvas.rect(MET1, inner - 0.1, y - 0.16, outer + 0.1, y + 0.16)
+            via_grid(canvas, inner - 0.1, y - 0.16, outer + 0.1, y + 0.16)
+        canvas.rect(MET2, inner - 0.1, TAIL_Y - 0.3, outer + 0.1, top + 0.1)
+
+        # resistor below, its upper head under the plate's lower part
+        centre = side * RES_X
+        head = wide_resistor(canvas.at(centre, RES_TOP - HEAD - RES_LENGTH), RES_WIDTH, RES_LENGTH)
+        left, right = centre + head["left"], centre + head["right"]
+        upper = RES_TOP - HEAD - RES_LENGTH + head["high"]
+        lower = RES_TOP - HEAD - RES_LENGTH + head["low"]
+        canvas.rect(MET2, left, upper - HEAD + 0.1, right, TAIL_Y - 0.3)
+        via_grid(canvas, left, upper - HEAD + 0.1, right, upper)
+        heads.append((left, right, lower))
+    return device, heads
+
+
 def stage(canvas):
     half_stage(canvas)
     half_stage(canvas.at(0, 0, flip_x=True))
-
-    # tail, fingers along x under the pairs, sources to the bus and tap on the left
-    tail = mos(canvas.at(-TAIL_X, TAIL_Y, turn=True), "nfet_01v8", TAIL_WIDTH, 0.5, TAIL_FINGERS, strap=True)
-    top = TAIL_Y + tail["length"]
-    vwire(canvas, 1, -VBN_X, STAGE_BOTTOM, TAIL_Y - 0.42, 0.3)
+    device, heads = tail(canvas)
     vwire(canvas, 1, 0, LOAD_Y + 1.65, STAGE_TOP, 0.4)
     stack(canvas, 0, STAGE_TOP, 1, 2)
-    tap(canvas, "ptap", -TAIL_X - 1.8, TAIL_Y, -TAIL_X - 1.39, top)
-    canvas.rect(MET1, -TAIL_X - 1.74, TAIL_Y, -TAIL_X - 0.7, top)
-    vwire(canvas, 1, VSS_X, STAGE_BOTTOM, TAIL_Y + 0.5, 0.3)
 
-    # pair taps down to the tail's last source strip
-    for x in (-PAIR_TAP_X, PAIR_TAP_X):
-        vwire(canvas, 1, x, TAIL_Y + tail["columns"][-1], PAIR_Y + 0.2, 0.3)
+    # pair taps on met2 over the pairs' corners to the bank's side taps
+    for side in (-1, 1):
+        stack(canvas, side * PAIR_TAP_X, PAIR_TAP_Y, 1, 2)
+        hwire(canvas, 2, side * PAIR_TAP_X, side * SIDE_TAP, PAIR_TAP_Y, 0.3)
+        stack(canvas, side * SIDE_TAP, PAIR_TAP_Y, 1, 2)
 
     # tail node: every drain strip up to the pair sources
-    drains = [TAIL_Y + y for y in tail["columns"][1::2]]
-    for x in (-1.7, 0.0, 1.7):
+    drains = [TAIL_Y + y for y in device["columns"][1::2]]
+    for x in DRAIN_X:
         stack(canvas, x, PAIR_Y - 0.88, 1, 2)
         vwire(canvas, 2, x, drains[0], PAIR_Y - 0.88, 0.3)
         for y in drains:
             stack(canvas, x, y, 1, 2)
+    return heads
+
+
+def reference(canvas):
+    """The mirror's reference, drawn as a tail, its drain strips joined on met2 and taken down on
+    met1 below the device to meet the gate on the vbn rail."""
+    device, heads = tail(canvas)
+    top = TAIL_Y + device["length"]
+    drains = [TAIL_Y + y for y in device["columns"][1::2]]
+
+    # without pairs above it, the reference needs a second substrate tap within reach of its right end
+    tap(canvas, "ptap", RIGHT_TAP_X - 0.205, TAIL_Y, RIGHT_TAP_X + 0.205, top)
+    vwire(canvas, 1, RIGHT_TAP_X, STAGE_BOTTOM, TAIL_Y + 0.5, 0.29)
+    for x in DRAIN_X:
+        vwire(canvas, 2, x, DRAIN_JOIN, drains[-1], 0.3)
+        for y in drains:
+            stack(canvas, x, y, 1, 2)
+    hwire(canvas, 2, DRAIN_X[0], DRAIN_X[-1], DRAIN_JOIN, 0.3)
+    stack(canvas, 0, DRAIN_JOIN, 1, 2)
+    return heads
 
 
 # rows of small devices on either side of their own horizontal tracks
@@ -384,7 +474,8 @@ def block(canvas, lower, upper, nets):
                     stack(place, device["length"] + 0.6, w / nf + 1.105, 1, 2)
                 connect = dict(connect, t=body)
                 if body == "vdd":
-                    place.rect(NWELL, -1.3, -2.6, device["length"] + 1.2, w / nf + 0.6)
+                    well_top = w / nf + (1.6 if w / nf > 12 else 0.6)
+                    place.rect(NWELL, -1.3, -2.6, device["length"] + 1.2, well_top)
             for pin, net in connect.items():
                 px, py = ends[pin]
                 stack(place, px, py, 1, 2)
@@ -424,8 +515,10 @@ def serpentine(canvas, length, count):
 
 STAGE_PITCH = 40.0
 LOWER_Y = -58.55
-VBN_RAIL = -21.4
-VSS_RAIL = -22.1
+VBN_RAIL = -27.9
+VSS_RAIL = -29.45
+VSS_WIDTH = 1.0
+REFERENCE_X = -40.0
 BAND = (2.5, 6.46)
 CHANNEL = (-22.8, -24.0)
 
@@ -462,9 +555,18 @@ def main(path):
         3: top.at(STAGE_PITCH, LOWER_Y, flip_y=True),
         4: top.at(0, LOWER_Y, flip_x=True, flip_y=True),
     }
+    def ground(canvas, heads):
+        # each resistor's lower head runs on met1 as wide as the head to the vss rail
+        for left, right, y in heads:
+            (x1, y1), (x2, inside) = canvas.point(left, y), canvas.point(right, y + 0.2)
+            half = VSS_WIDTH / 2
+            far = VSS_RAIL - half if y1 > VSS_RAIL else VSS_RAIL + half
+            top.rect(MET1, min(x1, x2), min(inside, far), max(x1, x2), max(inside, far))
+            via_grid(top, min(x1, x2), VSS_RAIL - half, max(x1, x2), VSS_RAIL + half)
+
     pins = {}
     for k, canvas in stages.items():
-        stage(canvas)
+        ground(canvas, stage(canvas))
         pins[k] = {
             "n": canvas.point(-NODE_X, NODE_Y),
             "p": canvas.point(NODE_X, NODE_Y),
@@ -475,6 +577,18 @@ def main(path):
             px, py = canvas.point(x, STAGE_BOTTOM)
             vwire(top, 1, px, py, rail, 0.3)
             stack(top, px, rail, 1, 2)
+        top.label(MET2, "tail%d" % k, *canvas.point(0, PAIR_Y - 0.88))
+        top.label(MET2, "tail%ds" % k, *canvas.point(-RES_X, TAIL_Y - 1.0))
+
+    # the mirror's reference left of stage 1, drawn as a tail on the same rails
+    canvas = top.at(REFERENCE_X, 0)
+    ground(canvas, reference(canvas))
+    for x, rail in ((-VBN_X, VBN_RAIL), (VSS_X, VSS_RAIL), (RIGHT_TAP_X, VSS_RAIL), (0, VBN_RAIL)):
+        px, py = canvas.point(x, STAGE_BOTTOM if x else DRAIN_JOIN)
+        vwire(top, 1, px, py, rail, 0.3)
+        stack(top, px, rail, 1, 2)
+    top.label(MET2, "vbn", REFERENCE_X, VBN_RAIL)
+    top.label(MET2, "vbns", *canvas.point(-RES_X, TAIL_Y - 1.0))
 
     # ring wires: met4 from a node, met3 across, met4 to the next stage's gate; along a row the wire
     # with the shorter run across jogs beyond the node and the other crosses between node and gate,
@@ -540,19 +654,18 @@ def main(path):
     res = "res"
     lower = [
         (n, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),
-        (n, (12, 8, 1), dict(d="vi", g="ivf", s="vss"), 0.0),
-        ("nfet_01v8_lvt", (60, 1, 4), dict(d="vi", g="vctrl", s="vs"), 0.0),
-        (n, (75, 0.5, 5), dict(d="vbn", g="vbn", s="vss"), 0.0),
+        (n, (40, 8, 2), dict(d="vi", g="ivf", s="vss"), 0.0),
+        ("nfet_01v8_lvt", (200, 1, 10), dict(d="vi", g="vctrl", s="vs"), 0.0),
     ]
+    lower += [(res, (11.5, 1), dict(a="vs", b="vss"), 1.0 if i == 0 else 0.0) for i in range(10)]
     upper = [
-        ("pfet_01v8_lvt", (40, 0.75, 4), dict(d="vi", g="vi", s="vdd"), 0.0),
-        ("pfet_01v8_lvt", (40, 0.75, 4), dict(d="vbn", g="vi", s="vdd"), 0.0),
+        ("pfet_01v8_lvt", (135, 0.75, 9), dict(d="vi", g="vi", s="vdd"), 0.0),
+        ("pfet_01v8_lvt", (135, 0.75, 9), dict(d="vbn", g="vi", s="vdd"), 0.0),
     ]
-    upper += [(res, (11.5, 1), dict(a="vs", b="vss"), 2.0 if i == 0 else 0.0) for i in range(3)]
-    upper += [(res, (28, 1), dict(a="vi", b="vss"), 0.0) for i in range(3)]
+    upper += [(res, (28, 1), dict(a="vi", b="vss"), 2.0 if i == 0 else 0.0) for i in range(10)]
     upper += [(res, (24, 12), dict(a="ivco", b="ivf"), 0.0)]
     nets = ["vss", "vdd", "vbn", "vi", "vs", "ivco", "ivf", "vctrl"]
-    vi_x, vi_y = -100.0, -38.0
+    vi_x, vi_y = -137.0, -38.0
     tracks, width = block(top.at(vi_x, vi_y), lower, upper, nets)
     right = vi_x + width
     for net in ("vctrl", "ivco"):
@@ -564,7 +677,7 @@ def main(path):
         stack(top, right + x, y, 2, 3)
         vwire(top, 2, right + x, low, high if high is not None else y, 0.5 if net == "vdd" else 0.3)
     hwire(top, 2, right + 2.8, STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
-    hwire(top, 2, right + 1.8, 63.0, VSS_RAIL, 0.3)
+    hwire(top, 2, right + 1.8, 63.0, VSS_RAIL, VSS_WIDTH)
     for y in (STAGE_TOP, LOWER_Y - STAGE_TOP):
         hwire(top, 2, right + 0.8, decoder_right + 0.8, y, 0.5)
     top.label(MET2, "vdd", 0.0, STAGE_TOP)
