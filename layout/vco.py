@@ -517,7 +517,7 @@ STAGE_PITCH = 40.0
 LOWER_Y = -58.55
 VBN_RAIL = -27.9
 VSS_RAIL = -29.45
-VSS_WIDTH = 1.0
+VSS_WIDTH = 2.2
 REFERENCE_X = -40.0
 BAND = (2.5, 6.46)
 CHANNEL = (-22.8, -24.0)
@@ -599,6 +599,7 @@ def main(path):
         ((3, "p"), (4, "a"), LOWER_Y - BAND[1]), ((3, "n"), (4, "b"), LOWER_Y - BAND[0]),
         ((4, "p"), (1, "b"), CHANNEL[0]), ((4, "n"), (1, "a"), CHANNEL[1]),
     ]
+    crossings = []
     for (k, node), (j, gate), y in links:
         (x1, y1), (x2, y2) = pins[k][node], pins[j][gate]
         vwire(top, 4, x1, y1, y, 0.3)
@@ -606,6 +607,7 @@ def main(path):
         hwire(top, 3, x1, x2, y, 0.3)
         stack(top, x2, y, 3, 4)
         vwire(top, 4, x2, y, y2, 0.3)
+        crossings += [x for x, low, high in ((x1, y1, y), (x2, y, y2)) if min(low, high) < VSS_RAIL < max(low, high)]
     top.label(MET4, "outn", *pins[4]["n"])
     top.label(MET4, "outp", *pins[4]["p"])
 
@@ -678,6 +680,15 @@ def main(path):
         vwire(top, 2, right + x, low, high if high is not None else y, 0.5 if net == "vdd" else 0.3)
     hwire(top, 2, right + 2.8, STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
     hwire(top, 2, right + 1.8, 63.0, VSS_RAIL, VSS_WIDTH)
+
+    # met3 over the vss rail from the reference to the decoder's drop, so that the tails' grounds
+    # sit within a millivolt of the reference's; it stops short of the ring wires that cross it,
+    # which keeps their capacitance
+    half = VSS_WIDTH / 2
+    ends = [right + 1.8] + [x + sign for x in sorted(crossings) for sign in (-1.0, 1.0)] + [56.0]
+    for x1, x2 in zip(ends[0::2], ends[1::2]):
+        top.rect(MET3, x1, VSS_RAIL - half, x2, VSS_RAIL + half)
+        via_grid(top, x1, VSS_RAIL - half, min(x2, 55.4), VSS_RAIL + half, low=2)
     for y in (STAGE_TOP, LOWER_Y - STAGE_TOP):
         hwire(top, 2, right + 0.8, decoder_right + 0.8, y, 0.5)
     top.label(MET2, "vdd", 0.0, STAGE_TOP)
