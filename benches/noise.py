@@ -486,7 +486,7 @@ def pump_density(vctrl, code, share):
 
     # a gated source: white noise scales with the on-time share, slow noise with its square
     density = share * white + share ** 2 * slow
-    return reference * (16 + code) / 16, on_offsets(frequency, density)
+    return reference * (trim.FIXED_UNITS + code) / trim.REFERENCE_UNITS, on_offsets(frequency, density)
 
 
 def filter_density(vctrl):

@@ -73,19 +73,19 @@
 .param ev_f7_4=1.106e+09
 .param ev_f7_5=1.162e+09
 .param ev_f7_6=1.218e+09
-.param ev_icp0=4.8e-06
-.param ev_icp1=5.1e-06
-.param ev_icp2=5.4e-06
-.param ev_icp3=5.7e-06
+.param ev_icp0=3.6e-06
+.param ev_icp1=4.2e-06
+.param ev_icp2=4.8e-06
+.param ev_icp3=5.4e-06
 .param ev_icp4=6e-06
-.param ev_icp5=6.3e-06
-.param ev_icp6=6.6e-06
-.param ev_icp7=6.9e-06
-.param ev_icp8=7.2e-06
-.param ev_icp9=7.5e-06
-.param ev_icp10=7.8e-06
-.param ev_icp11=8.1e-06
-.param ev_icp12=8.4e-06
-.param ev_icp13=8.7e-06
-.param ev_icp14=9e-06
-.param ev_icp15=9.3e-06
+.param ev_icp5=6.6e-06
+.param ev_icp6=7.2e-06
+.param ev_icp7=7.8e-06
+.param ev_icp8=8.4e-06
+.param ev_icp9=9e-06
+.param ev_icp10=9.6e-06
+.param ev_icp11=1.02e-05
+.param ev_icp12=1.08e-05
+.param ev_icp13=1.14e-05
+.param ev_icp14=1.2e-05
+.param ev_icp15=1.26e-05

@@ -112,10 +112,10 @@ module julock_harness (
     assign clr = clr_logic || (late_release && late_clr);
     assign band = disturb ? band_logic - 3'd1 : band_logic;
 
-    // trim rule on a stored gain G = 512 g: round(4.275 / g) - 16
+    // trim rule on a stored gain G = 512 g: round(2.1375 / g) - 6
     function automatic int rule_code(input logic [7:0] gain);
         if (gain == 0) return -1;
-        return (2 * 4275 * 512 / int'(gain) + 1000) / 2000 - 16;
+        return (2 * 21375 * 512 / int'(gain) + 10000) / 20000 - 6;
     endfunction
 
     // script engine, on the falling edge so that the logic samples settled inputs
