@@ -430,6 +430,7 @@ def reference(canvas):
 # rows of small devices on either side of their own horizontal tracks
 
 TRACK_PITCH = 0.7
+SOURCE_WIRE = 0.8
 
 
 def block(canvas, lower, upper, nets):
@@ -482,6 +483,15 @@ def block(canvas, lower, upper, nets):
                 ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.matrix[3]
                 vwire(place, 2, px, py, ty, 0.2)
                 stack(place, px, ty, 2, 3)
+                if pin == "s" and kind != "res" and l >= 0.75:
+                    # the source of a long-gate device carries up to 0.7 mA, which in the V-to-I's
+                    # input flows in series with its 1.33 kohm, so it gets a wide wire and vias in pairs
+                    x1, x2 = px - 0.1, px + SOURCE_WIRE - 0.1
+                    place.rect(MET2, x1, min(py, ty) - 0.19, x2, max(py, ty) + 0.19)
+                    place.rect(MET1, x1, py - 0.18, x2, py + 0.18)
+                    via_grid(place, px + 0.22, py - 0.18, x2, py + 0.18)
+                    place.rect(MET3, x1, ty - 0.19, x2, ty + 0.19)
+                    via_grid(place, px + 0.22, ty - 0.19, x2, ty + 0.19, low=2)
         right = max(right, x)
     shared = [net for net in nets if net in heights[0] and net in heights[1]]
     end = right + 0.6 * len(shared) + 0.6
