@@ -52,7 +52,16 @@ Jitter still 20 ps after the drawing
    * A 1:1 mirror (``xmbn`` 250/0.5 um like a tail) with the converter scaled by 10/3 to keep Kvco gave 12.8 ps with the ring rows unchanged, for 1.7 mW more at tt.
    * Both together gave 8.0 ps.
 
-   A common longer length for ``xmbn`` and the tails at the same W/L was screened with an ``.ac`` and ``.noise`` of the bias and vco cells and gave at most 2.6 dB with the converter's pole above 60 MHz, which is too little. The noise bench knows a tail by its source on ground, so a degenerated tail needs the resistor's node taken as ground there. The degeneration resistors' own thermal noise is not in the ring's sum. The row stays open until the chosen change is drawn and extracted.
+   A common longer length for ``xmbn`` and the tails at the same W/L was screened with an ``.ac`` and ``.noise`` of the bias and vco cells and gave at most 2.6 dB with the converter's pole above 60 MHz, which is too little. The noise bench knows a tail by its source on ground, so a degenerated tail needs the resistor's node taken as ground there. The noise bench now takes a tail's degenerated source for ground and counts the degeneration resistors' own thermal noise. Both changes together are now drawn (see Tails degenerated at 65 Ohm).
+
+Tails degenerated at 65 Ohm
+   The 1:1 mirror with 65 Ohm under ``xmbn`` and under each tail (two 1 um ``res_high_po_5p73`` in parallel) estimated 9.55 ps at tt on the schematic and 9.86 ps on the extracted ring (noise bench, estimates), with the ring rows met at tt, ss and ff. Before it was chosen, 50 Ohm gave 9.38 ps and 101 mV of tail headroom at ss, 1.71 V and -40 C, and 65 Ohm 8.90 ps and 90 mV (schematic, before the resistors' own noise was counted).
+
+Wider tails slowed the top band
+   Tails and reference of 500/0.5 um on 25 Ohm kept 145 mV of headroom at ss, 1.71 V and -40 C against 101 mV at 250/0.5 um on 50 Ohm, but their drain capacitance slowed band 7's top by 9% (1266 to 1150 MHz on the schematic), which after extraction would put band_high near 800 MHz at ss. The tails keep 250/0.5 um, on 65 Ohm.
+
+Headroom measures doubled the sweep's cost
+   A ``.meas`` of each tail voltage in the ring sweep's deck doubled ngspice's CPU time (29.5 against 14.7 s on a 120 ns cut), and ngspice printed each measure twice. The window means now come from the written signals.
 
 Sweep points read up to 0.3% off
    The ring's frequency settles with a time constant of 1.2 to 1.7 ns after a step of vctrl or band, and the sweep counted from 3 ns after the step. Each point now settles for 8 ns before counting, which brings a sweep point within 0.002% of a single 70 ns run at tt.
@@ -68,6 +77,12 @@ Ring wires in one shared channel
 
 Met1 along every finger
    Met1 over the whole length of each finger put drain and source metal side by side and added about 10 fF a node. Met1 is drawn only at the bus end of a finger, with li along it.
+
+Reference without a substrate tap in reach
+   The reference ``xmbn``, drawn as a fifth tail with no pair above it, had n-diffusion more than 15 um from a p-tap at its right end (LU.2). A second substrate tap on its right fixed it.
+
+Wide PMOS taps outside the well
+   With 15 um fingers the V-to-I's PMOS devices got a second n-tap above the drain bus, but the block's n-well stopped short of it (tap.10 and LU.3). The well now extends 1 um further where that tap is drawn.
 
 Long bank spines
    Long met2 spines to the bank and a wide join cost about 9 fF a node. The bank devices now share buses in pairs along the node line, with two short spines.
@@ -123,6 +138,9 @@ Feedback duty skew of 81 ps at ss
 Too many devices for the loop run
    The first cut had about 370 transistors, which made each step of the loop run expensive. A 2-bit count and decode replaced the general 3-bit program and 2-bit swallow counters.
 
+Trim codes outside the DAC at the crossed corners
+   Over the three corners and the four crossings the lock points' Kvco/f spans 2.84:1 (extracted ring), and I_u·(16 + code) holds only 1.94:1, so the codes ran from -3 at ss, 1.71 V and -40 C to 22 at ff, 1.71 V and 125 C. The DAC is now I_u·(6 + code) with a 0.60 uA unit, 3.5:1 in all, which puts every lock point between codes 1 and 13.
+
 Bias and charge pump
 --------------------
 
@@ -143,6 +161,9 @@ Net charge of -0.4 fC per comparison
 
 Timestep too small at ss and -40 C
    Trapezoidal ringing through the 0 V ammeter of the pump bench. A 50 ohm wire between ammeter and filter fixed it.
+
+DAC 3.6% low at its top code with a doubled unit
+   With 8 reference units the unit current doubled to 0.60 uA, and the units of 0.5/4 um then sat about 30 mV above saturation, so code 15 came out 2.0% low at tt and 3.6% low at ff. Units of 1/4 um (the former current density) and cascodes of twice the width brought it to 0.65% and 1.02%.
 
 Slow settling after a code change
    1/8 um DAC units gave a time constant of about 40 ns. 0.5/4 um units fixed it.
@@ -275,6 +296,9 @@ Lock glitch when the reference returns
 
 First false-lock case measured nothing
    Inverting the reference to the model only let the model's detectors settle half a period off their own reference, which is a true lock for the logic. The case now holds the divider's release to the reference rising edge.
+
+Watchdog setup miss after the trim thresholds moved
+   With the thresholds of I_u·(6 + code) the routed logic missed setup at the slow corner by 0.020 ns on the carry of the reference watchdog's binary counter, a placement shift. The watchdog now counts in a 7-bit LFSR whose next state is one gate deep, which gives 0.005 ns of slack there. An Icarus comparison against the binary counter over 659 watchdog trips found the same flag, lock and loss-of-lock events.
 
 Logic bench at 1.45 s a simulated microsecond
    The model's 5 ps edge refinement dominated the bench. The logic bench sets ``ev_tres = 0`` and runs at 0.75 s a microsecond with the maximum step still 100 ps.
