@@ -275,8 +275,8 @@ def transistor_run(vdd, band, code, vctrl, capacitors):
     figure("tran_count_ok", count_ok)
 
     fit = capacitors()
-    c1, c2 = fit["c1"], fit["c2"]
-    charges, zero_rise, zero_fall, excess, rise, fall = static_phase(waves, errors, c1, c2, vdd, release + PERIOD)
+    charges, zero_rise, zero_fall, excess, rise, fall = static_phase(waves, errors, fit["c1"], fit["c2"] + fit["cvco"],
+                                                                     vdd, release + PERIOD)
     figure("tran_first_error_ps", errors[0][2] * 1e12)
     sign_ok = measure.correction_ok(charges, FIRST)
     figure("tran_sign_ok", sign_ok)
@@ -322,14 +322,18 @@ def pulse_sides(waves, vdd, start):
     return counts
 
 
-def filter_charge(waves, c1, c2):
-    return c1 * waves["v(xtop.vc1)"] + c2 * waves["v(xtop.vctrl)"]
+def filter_charge(waves, c1, c_vctrl):
+    return c1 * waves["v(xtop.vc1)"] + c_vctrl * waves["v(xtop.vctrl)"]
 
 
-def static_phase(waves, errors, c1, c2, vdd, start):
-    """Static phase error by the charge balance of rising and falling comparisons."""
+def static_phase(waves, errors, c1, c_vctrl, vdd, start):
+    """Static phase error by the charge balance of rising and falling comparisons.
+
+    c_vctrl is every capacitance on vctrl, the filter's C2 and the ring's input together: the
+    ring's share moves with vctrl as C2's does, and leaving it out biases both zero-charge errors.
+    """
     time_axis = waves["time"]
-    charges = measure.comparison_charges(time_axis, filter_charge(waves, c1, c2), errors, PERIOD / 4)
+    charges = measure.comparison_charges(time_axis, filter_charge(waves, c1, c_vctrl), errors, PERIOD / 4)
     zero_rise, zero_fall = measure.zero_charge_errors(charges)
     keep = time_axis >= start
     excess = measure.high_excess(time_axis[keep], waves["v(ref)"][keep], time_axis[keep], waves["v(fb)"][keep], vdd / 2)
@@ -372,8 +376,10 @@ def full_run(vdd, reltol):
     """The whole transistor loop settling from the phase step, 100 reference cycles."""
     band, vctrl, kvco, code = tune_ring(vdd)
     _, c1, c2 = blocks.filter_values()
+    cvco = blocks.ring_load()
     figure("c1_pf", c1 * 1e12)
     figure("c2_pf", c2 * 1e12)
+    figure("ring_load_ff", cvco * 1e15)
     figure("full_reltol", reltol)
 
     release = release_time(FULL_HOLD)
@@ -400,7 +406,7 @@ def full_run(vdd, reltol):
     figure("full_scatter_ps", measure.scatter(errors, 40) * 1e12)
     figure("full_wander_ps", measure.wander(errors, 40, 10) * 1e12)
 
-    _, zero_rise, zero_fall, excess, rise, fall = static_phase(waves, errors, c1, c2, vdd, release + PERIOD)
+    _, zero_rise, zero_fall, excess, rise, fall = static_phase(waves, errors, c1, c2 + cvco, vdd, release + PERIOD)
     figure("full_zero_rise_ps", zero_rise * 1e12)
     figure("full_zero_fall_ps", zero_fall * 1e12)
     figure("full_duty_excess_ps", excess * 1e12)
