@@ -48,6 +48,9 @@ FIRST = 10
 SETTLE_CYCLES = 150
 SETTLE_HOLD = 2 * PERIOD
 SETTLE_STEP = "100p"
+# at the default 1e-3 the settled error wanders by about 10 ps, as much as the drift that the lock
+# rule allows, over a true drift of about 1 ps
+SETTLE_RELTOL = 1e-4
 
 # no device bypass: on the extracted ring it skipped the converter's gate charge and sent a
 # false 250 nA from vctrl into the ring's input, a third of the pump's charge
@@ -167,7 +170,7 @@ def settle_run(vdd, band, code, vctrl, kvco, fit):
     body = settle_deck(band, code, vctrl, kvco, fit, vdd, release, library)
     before = child_cpu()
     waves = simulate("loop_settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"], f"{stop:.9g}", SETTLE_STEP,
-                     options=OPTIONS, minutes=60)
+                     options=f"{OPTIONS} reltol={SETTLE_RELTOL:g}", minutes=60)
     cpu = child_cpu() - before
     errors = comparisons(waves, vdd, release)
     if len(errors) < 2 * SETTLE_CYCLES - 10:

@@ -112,7 +112,7 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 | `make` | installs the Python packages (`requirements.txt`), compiles the model's Verilog-A with OpenVAF and the logic with Verilator, lints and synthesises the logic, builds the sizing tables and the ring's GDS, and runs the model bench and the settle run at tt, printing their figures (about 15 minutes on two cores) |
 | `make test` | runs the pytest suite, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets: `make loop` runs the loop bench at tt (both runs and the model comparison); `make loop-full` runs the whole transistor loop for 100 reference cycles at tt (`RELTOL=1e-4` for the tight run); `make logic` runs the logic and reset benches; `make corners` runs the block benches and the loop at tt, ss and ff; `make crossings` runs the block benches at the crossed corners; `make flow` takes the logic through the stock OpenROAD flow (about 15 minutes on three threads); `make plots` remakes the plots in `doc/` from the last bench runs; `make sizing` writes the gm/ID and delay tables to `build/sizing/`.
+Other targets: `make loop` runs the loop bench at tt (both runs and the model comparison); `make loop-full` runs the whole transistor loop for 100 reference cycles at tt (`RELTOL=1e-4` for the tight run); `make logic` runs the logic and reset benches; `make corners` runs the block benches and the loop at tt, ss and ff; `make crossings` runs `signoff run crossings/julock_crossings.toml`, the block benches and their rows at the four crossed corners, outside CI; `make flow` takes the logic through the stock OpenROAD flow (about 15 minutes on three threads); `make plots` remakes the plots in `doc/` from the last bench runs; `make sizing` writes the gm/ID and delay tables to `build/sizing/`.
 
 The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout (the klayout module of `$PYTHON_EXE` renders the layout plot), Python 3.11 with gdstk and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which is the state of this release.
 
@@ -129,7 +129,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus
 | `model/` | Verilog-A oscillator and divider, filter and pump, the event and phase-domain views, `loop.py` |
 | `julock/` | Python measurement code, the trim rule, block measurements, the model runner and the ngspice runner |
 | `sizing/` | gm/ID and delay sweeps that write tables to `build/sizing/` |
-| `crossings/` | the configuration for the crossed R and C corners |
+| `crossings/` | the configuration of the crossed corners and its locked limits |
 | `signoff/` | `julock.toml`, `julock_ring.toml` (the drawn ring), the copies of the locked limits, and `pending` |
 | `doc/` | block pages, design review, design failures, plots and their generators |
 | `tests/` | pytest tests, planted faults (`tests/faults/`), and inputs the tests wrote (`tests/cases/`) |
