@@ -7,7 +7,7 @@ crossings in which temperature or the passives pull against the devices. The con
 ``crossings/julock_crossings.toml`` runs each block's shortest bench at four of them. It includes
 the locked limits of the crossed corners, which hold the four corners and the specification's
 block rows, and adds the project's own rows that the same benches print, with the limits that
-``signoff/julock.toml`` gives them. Its library and the drawn ring's entry are those of
+``signoff/julock.toml`` gives them, tail_headroom among them. Its library and the drawn ring's entry are those of
 ``signoff/julock.toml``, so every bench that holds the ring simulates the ring's extraction, and
 the other blocks run from their schematics. ``make crossings`` runs it outside CI, writes the log
 to ``build/signoff-julock_crossings.log`` and prints the log's last line.
@@ -26,101 +26,77 @@ sets (``SIGNOFF_PROCESS``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP``, ``SIGNOFF_RES`` an
 and from the model header, and use the corner's name only as a label. A bench still fails when
 ``SIGNOFF_CORNER`` is unset or empty.
 
-================ ====================== ================== ====================
-row              figure                 limit              source
-================ ====================== ================== ====================
-band_low         ``ring.band_low_mhz``  at most 600 MHz    locked limits
-band_high        ``ring.band_high_mhz`` at least 800 MHz   locked limits
-band_overlap     ``ring.overlap_pct``   at least 10%       locked limits
-spur_25m         ``spur.spur25_dbc``    at most -35 dBc    locked limits
-spur_50m         ``spur.spur50_dbc``    at most -35 dBc    locked limits
-duty             ``buf.duty_pct``       45 to 55%          locked limits
-trim_margin      ``ring.trim_margin``   at least 1         the project's own
-detector_gain    ``pfd.detector_gain``  1.6 to 2.4         the project's own
-divider_cases    ``div.div_errors``     at most 0          the project's own
-pump_match       ``pump.mismatch_pct``  at most 5%         the project's own
-pump_dump        ``pump.dump_error_mv`` at most 20 mV      the project's own
-================ ====================== ================== ====================
+============= ========================= ================ =================
+row           figure                    limit            source
+============= ========================= ================ =================
+band_low      ``ring.band_low_mhz``     at most 600 MHz  locked limits
+band_high     ``ring.band_high_mhz``    at least 800 MHz locked limits
+band_overlap  ``ring.overlap_pct``      at least 10%     locked limits
+spur_25m      ``spur.spur25_dbc``       at most -35 dBc  locked limits
+spur_50m      ``spur.spur50_dbc``       at most -35 dBc  locked limits
+duty          ``buf.duty_pct``          45 to 55%        locked limits
+trim_margin   ``ring.trim_margin``      at least 1       the project's own
+tail_headroom ``ring.tail_headroom_mv`` at least 50 mV   the project's own
+detector_gain ``pfd.detector_gain``     1.6 to 2.4       the project's own
+divider_cases ``div.div_errors``        at most 0        the project's own
+pump_match    ``pump.mismatch_pct``     at most 5%       the project's own
+pump_dump     ``pump.dump_error_mv``    at most 20 mV    the project's own
+============= ========================= ================ =================
 
 Results
 -------
 
-``make crossings`` ran twice, each time as ``make crossings CROSSED="-j 2
-crossings/julock_crossings.toml"`` (``signoff run -j 2 crossings/julock_crossings.toml``) in a
-clean clone of one commit. The first run used commit "Run the crossed corners from one
-configuration that includes their locked limits", whose design is the release's, with the trim
-DAC I_u·(16 + code) and I_u = 0.30 µA. The second used commit "Give the pump superposition's
-measured error for the I_u*(6 + code) DAC in its docstring", with the trim DAC I_u·(6 + code) and
-I_u = 0.60 µA. Both hold the drawn ring with its first converter, before the degenerated tail
-mirror. Every figure comes from the ring's extraction with the other blocks' schematics, which
-signoff prints as "met on the schematic" because every block but the ring is a schematic.
-
-================ ========== ============== =======================================
-trim DAC         wall time  bench CPU      last line
-================ ========== ============== =======================================
-I_u·(16 + code)  15 min     29.6 core-min  ``SIGNOFF FAIL``, spec 10 of 11 rows
-I_u·(6 + code)   14 min     27.9 core-min  ``SIGNOFF PASS``, spec 11 of 11 rows
-================ ========== ============== =======================================
-
-With the trim DAC I_u·(6 + code) every row holds at every crossing. The figures of that run:
+``make crossings CROSSED="-j 2 crossings/julock_crossings.toml"`` (``signoff run -j 2
+crossings/julock_crossings.toml``) on commit "Drop the jitter, trim span, degenerated mirror,
+crossings and trim centre items from pending", which holds the drawn ring with the degenerated
+1:1 tail mirror and the trim DAC I_u·(6 + code) with I_u = 0.60 µA, ended
+``SIGNOFF PASS julock_crossings: 2 passed``, with spec 12 of 12 rows met, in 25 minutes of wall
+time and 40.9 core-minutes of bench CPU beside a sign-off run of ``signoff/julock.toml`` on the
+same 8 cores. Every figure comes from the ring's extraction with the other blocks' schematics,
+which signoff prints as "met on the schematic" because every block but the ring is a schematic.
 
 ================= ================ ========== ========== =========== ============ ========
 row or figure     limit            slow_cold  fast_hot   slow_rc_low fast_rc_high status
 ================= ================ ========== ========== =========== ============ ========
-band_low (MHz)    at most 600      351.2      477.9      423.7       474.5        met
-band_high (MHz)   at least 800     1094.3     1125.9     1235.1      1180.0       met
-band_overlap (%)  at least 10      68.8       33.2       60.2        51.9         met
-spur_25m (dBc)    at most -35      -80.9      -75.4      -75.5       -83.4        met
-spur_50m (dBc)    at most -35      -96.3      -102.4     -98.0       -107.5       met
-duty (%)          45 to 55         49.20      51.52      49.98       49.86        met
-trim_margin       at least 1       1          2          3           3            met
+band_low (MHz)    at most 600      355.6      478.8      426.1       475.5        met
+band_high (MHz)   at least 800     1090.2     1130.9     1234.3      1190.2       met
+band_overlap (%)  at least 10      69.6       34.3       61.3        52.6         met
+spur_25m (dBc)    at most -35      -80.7      -75.7      -75.3       -83.2        met
+spur_50m (dBc)    at most -35      -96.8      -123.8     -97.4       -106.7       met
+duty (%)          45 to 55         49.21      51.19      49.98       49.86        met
+trim_margin       at least 1       1          3          2           3            met
+tail_headroom     at least 50 mV   86.2       302.8      118.8       364.9        met
 detector_gain     1.6 to 2.4       2.04       2.03       2.03        2.03         met
 divider_cases     at most 0        0          0          0           0            met
 pump_match (%)    at most 5        1.87       0.75       0.79        0.35         met
 pump_dump (mV)    at most 20       1.80       1.67       0.96        0.48         met
-top_mhz                            1190.5     1244.3     1317.3      1319.0
-trim_code_800                      1          6          4           5
-trim_code_low                      1          6          3           3
-trim_code_high                     3          13         6           9
-kvco_mhz_per_v                     445.1      254.5      278.0       251.0
-static_offset_ps                   6.0        16.5       13.6        9.0
-clk_to_fb_ps                       543.5      374.4      491.4       347.1
+top_mhz                            1153.0     1250.1     1296.8      1332.8
+trim_code_800                      1          8          4           5
+trim_code_low                      1          6          2           3
+trim_code_high                     4          12         7           8
+kvco_mhz_per_v                     452.8      212.4      285.5       258.9
+static_offset_ps                   3.8        19.5       13.6        9.0
+clk_to_fb_ps                       543.4      374.4      491.4       347.1
 icp_code7_ua                       6.94       7.95       9.47        6.66
 icp_code15_ua                      11.08      12.80      15.25       10.71
 dac_error_pct                      -1.70      -0.48      -0.61       -0.82
-icp_r_over_vdd                     0.818      0.820      0.818       0.821
-ring_power_mw                      3.60       6.51       6.21        5.29
+ring_power_mw                      4.86       8.44       8.24        6.86
 ================= ================ ========== ========== =========== ============ ========
 
-kvco_mhz_per_v is the spur bench's, at its lock point near 800 MHz. The least margin is at
-slow_cold, where the lowest code over every lock point is 1.
+kvco_mhz_per_v is the spur bench's, at its lock point near 800 MHz, and ring_power_mw the ring,
+V-to-I and decoder at band 3 mid-range. The least trim margin is at slow_cold, where the lowest
+code over every lock point is 1, and the least tail headroom is there too, at band 7's top.
+Over every lock point of tt, ss, ff and the four crossings the normalised gain g runs from
+0.117 (fast_hot) to 0.320 (slow_cold), 2.73:1, which the codes 1 to 12 hold. Since the margin
+is set by rounding at both ends, no unit current gives a margin of 2 at both ends of this
+spread, and 0.60 µA leaves 1 at slow_cold and 3 at fast_hot.
 
-With the release's trim DAC I_u·(16 + code) the ring, buffer, detector and divider figures are
-the same to their printed digits, and trim_margin misses at slow_cold and fast_hot. The figures
-that differ:
-
-================= ================ ========== ========== =========== ============ ========
-row or figure     limit            slow_cold  fast_hot   slow_rc_low fast_rc_high status
-================= ================ ========== ========== =========== ============ ========
-spur_25m (dBc)    at most -35      -79.8      -75.4      -75.2       -83.3        met
-spur_50m (dBc)    at most -35      -97.1      -104.4     -99.6       -108.8       met
-trim_margin       at least 1       -3         -7         1           1            missed
-pump_match (%)    at most 5        0.72       0.55       0.37        0.21         met
-pump_dump (mV)    at most 20       0.58       1.59       0.82        0.51         met
-trim_code_800                      -2         8          5           7
-trim_code_low                      -3         8          1           2
-trim_code_high                     3          22         9           14
-static_offset_ps                   7.5        17.0       17.0        12.6
-icp_code7_ua                       6.07       7.01       8.35        5.85
-icp_r_over_vdd                     0.716      0.723      0.721       0.722
-================= ================ ========== ========== =========== ============ ========
-
-Against the previous record of these crossings, made on an earlier state of the release's design
-with ``signoff sim`` and ``--at``, the ring, detector and pump figures are the same to their
-printed digits. Duty at fast_hot moved from 51.6 to 51.5%. The 20 fF load on the output
-buffer's dummy driver moved the divider's clock to fb delay at slow_cold from 547.1 to 543.5 ps,
-and the divider bench now passes at slow_cold (see Failures). spur_50m moved by up to 0.2 dB and
-the static offset by up to 0.4 ps after the spur bench's lock search and drift steps changed.
+The same configuration ran twice before, on the drawn ring of the first converter: with the
+release's DAC I_u·(16 + code) it ended ``SIGNOFF FAIL`` with trim_margin at -3 (slow_cold) and
+-7 (fast_hot), and with I_u·(6 + code) it ended ``SIGNOFF PASS`` with margins of 1, 2, 3 and 3.
+Against that second run the degenerated converter moved band_high at slow_cold from 1094.3 to
+1090.2 MHz and band_overlap at fast_hot from 33.2 to 34.3%, and raised the ring's power by 1.3 to
+2.0 mW.
 
 Failures
 --------
