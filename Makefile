@@ -117,7 +117,7 @@ plots: install gds
 	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-3/spec/loop_full/tt doc/lock_tt.png "whole transistor loop at tt, reltol 1e-3, schematic"
 	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-4/spec/loop_full/tt doc/lock_tt_tight.png "whole transistor loop at tt, reltol 1e-4, schematic"
 	$(PYTHON_EXE) doc/plot_layout.py build/gds/vco.gds --output doc/layout_vco.png
-	$(PYTHON) doc/plot_noise.py build/signoff/julock/spec/noise/tt/phase_noise.csv --view "extracted ring, an estimate" --output doc/phase_noise_tt.png
+	$(PYTHON) doc/plot_noise.py build/signoff/julock/spec/noise/tt/phase_noise.csv --view "extracted ring" --output doc/phase_noise_tt.png
 
 clean:
 	rm -rf build

@@ -13,8 +13,8 @@ Lock point
 
 The bench first finds the band that the logic's search picks for 800 MHz, the vctrl at which it
 runs at 800 MHz and the local Kvco there (``julock.ring.lock``). The trim code is the one the
-logic computes from that gain (``julock.trim``), and Icp is I_u·(16 + code) with I_u read from the
-bias cell's pump reference in the pump deck. The loop model uses that Icp, the measured Kvco,
+logic computes from that gain (``julock.trim``), and Icp is I_u·(6 + code), with I_u an eighth of
+the bias cell's pump reference read in the pump deck. The loop model uses that Icp, the measured Kvco,
 N = 32, the dual detector's gain Icp/π, and R, C1 and C2 of the filter at the corner.
 
 Impulse sensitivity
@@ -62,6 +62,14 @@ The V-to-I converter and the tail mirror drive all four tails together, so their
 the frequency as vctrl does. The same decks run a third ``.noise`` analysis at ``vbn`` with vctrl
 as its input. The input-referred density S_v then gives L(f) = Kvco²·S_v / (2f²). The tail
 mirror's reference (``xmbn``) is kept apart from the rest of the converter and the bias cell.
+
+Each tail and ``xmbn`` sit on their own degeneration resistors. The bench finds a tail by the
+resistor that joins its source to ground and takes that source node for ground in the tail's ISF,
+so a tail's own noise current flows from its drain node to its degenerated source. The tail
+resistors' thermal noise is counted with the ring devices at their tail's node, and the resistor
+under ``xmbn`` with the converter's other resistors in the control-referred sum. A device gated
+by ``vbn`` that is neither a tail nor the reference, or degeneration under some tails only, fails
+the bench.
 
 The tail mirror's figure is checked by a second route that does not use Kvco. Its contribution to
 the sum of the four held tail currents, at each bias point, is injected equally into the four tail
@@ -112,80 +120,72 @@ The output phase noise of each source is integrated from 10 kHz to 100 MHz, and 
 Results
 -------
 
-The figures below come from the noise bench at the typical corner on the extracted ring, with
-the other blocks as schematics, in a run of the noise bench alone on this release (the sign-off
-run stopped in the bench's edges deck, which did not clear the detectors yet). They are
-estimates, and equal those of an earlier design run on the same drawing.
+The figures below come from the noise bench at the typical corner on the extracted ring, with the
+other blocks as schematics, in the sign-off run ``signoff run signoff/julock.toml`` on commit
+"Drop the jitter, trim span, degenerated mirror, crossings and trim centre items from pending"
+(the drawn ring with the degenerated 1:1 tail mirror). They are estimates.
 
-The lock point is band 4 at vctrl = 1.035 V, with Kvco = 267 MHz/V. The logic's trim code is 5, so
-Icp = 6.32 µA and the loop's -3 dB bandwidth is 0.99 MHz. The pump conducts for 1.17% of the time.
+The lock point is band 4 at vctrl = 1.010 V, with Kvco = 276 MHz/V. The logic's trim code is 4, so
+Icp = 6.02 µA and the loop's -3 dB bandwidth is 0.97 MHz. The pump conducts for 1.36% of the time.
 
 ================================= =========== ==============================================
 figure                            value       note
 ================================= =========== ==============================================
-``isf_rms_rad_per_fc``            0.00344     ISF of ``p1``, rms over the cycle
-``isf_dc_rad_per_fc``             -0.00060    ISF of ``p1``, mean over the cycle
-``isf_tail_rms_rad_per_fc``       0.00192     ISF of ``tail1``
-``isf_tail_dc_rad_per_fc``        -0.00084    ISF of ``tail1``
-``isf_linearity_pct``             2.9         10 fC against 5 fC kicks, rms of the ISF
+``isf_rms_rad_per_fc``            0.00347     ISF of ``p1``, rms over the cycle
+``isf_dc_rad_per_fc``             -0.00062    ISF of ``p1``, mean over the cycle
+``isf_tail_rms_rad_per_fc``       0.00196     ISF of ``tail1``
+``isf_tail_dc_rad_per_fc``        -0.00086    ISF of ``tail1``
+``isf_linearity_pct``             1.7         10 fC against 5 fC kicks, rms of the ISF
 ``isf_symmetry_pct``              2.2         ``n3`` against the shifted ``p1`` curve
-``ring_devices_pn_1mhz_dbc``      -96.5       ring devices alone, free-running
-``ring_corner_khz``               416         1/f³ corner of the ring devices
-``ring_pn_1mhz_dbc``              -88.7       whole oscillator cell with its bias, free-running
-``mirror_check_db``               0.60        tail mirror through the tails' ISF, against vctrl
+``ring_devices_pn_1mhz_dbc``      -98.5       ring devices alone, free-running
+``ring_corner_khz``               128         1/f³ corner of the ring devices
+``ring_pn_1mhz_dbc``              -95.7       whole oscillator cell with its bias, free-running
+``mirror_check_db``               0.42        tail mirror through the tails' ISF, against vctrl
 ``refbuf_edge_fs``                1506        rms of one reference edge, upper estimate
-``divider_edge_fs``               598         rms of one ``fb`` edge with its buffer copy
-``obuf_edge_fs``                  374         rms of one ``clk_out`` edge, input pair alone
+``divider_edge_fs``               600         rms of one ``fb`` edge with its buffer copy
+``obuf_edge_fs``                  376         rms of one ``clk_out`` edge, input pair alone
 ================================= =========== ==============================================
 
 Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
 
-======================= =========== ========
-source                  jitter (ps) share
-======================= =========== ========
-tail mirror (``xmbn``)  19.1        77.1%
-ring devices            7.9         13.0%
-V-to-I and bias         6.4         8.7%
-filter resistor         2.1         0.9%
-pump                    1.1         0.24%
-reference buffer        0.34        0.02%
-divider                 0.13        <0.01%
-output buffer           0.13        <0.01%
-total (``jitter_ps``)   21.8
-======================= =========== ========
+=========================== =========== ========
+source                      jitter (ps) share
+=========================== =========== ========
+ring devices                5.98        36.8%
+tail mirror (``xmbn``)      5.73        33.8%
+V-to-I and bias             4.71        22.8%
+filter resistor             2.17        4.8%
+pump                        1.21        1.5%
+reference buffer            0.34        0.12%
+divider                     0.13        0.02%
+output buffer               0.13        0.02%
+total (``jitter_ps``)       9.86
+=========================== =========== ========
 
-The extracted ring's devices are found by their nets, since the extraction renumbers them and
-lists each finger apart (``ring_devices`` in ``benches/noise.py``). The ring devices' ISF is
-lower than on the schematic, whose 40 fF wire estimates were heavier than the drawn wiring, and
-the lock point moved from band 5 (317 MHz/V) to band 4 (267 MHz/V), which lowers the converter's
-share. On the schematic before the drawing the same bench estimated 24.5 ps, with 21.5 ps from
-the tail mirror and 8.7 ps from the ring devices (710 s of ngspice CPU time).
+The estimate meets the specification's 15 ps and the stretch of 12 ps. The bench's CPU was 354 s.
+On the first drawn ring, whose tail mirror ran at 1:3.3 without degeneration, the same bench
+estimated 21.8 ps, 19.1 ps of it from ``xmbn``, whose flicker noise the mirror carried into all four
+tails at once. The 1:1 mirror passes it to each tail unamplified, and the 65 Ohm under each device
+feeds its own flicker back through its source, which took the tail mirror's part from 19.1 to
+5.7 ps and the ring devices' from 7.9 to 6.0 ps (their 1/f³ corner from 416 to 128 kHz). The V-to-I
+now carries 10/3 of its former current and gives 4.7 ps against 6.4 ps, most of it from the
+flicker of the PMOS mirror ``xmpi`` and ``xmpo``. On the bare schematic of the same design the
+bench estimated 9.55 ps, so the drawing adds about 0.3 ps.
 
-The estimate misses the specification's 15 ps and the stretch of 12 ps. The ring devices alone
-meet the plan (-96.5 dBc/Hz at 1 MHz against -96, 7.9 ps against 9.5), but their 1/f³ corner
-lies at 416 kHz, not below 300 kHz. The loss comes from the converter that sets the tail
-currents. Its output node ``vbn`` drives all four tails at once, so the flicker noise of the tail
-mirror's reference (``xmbn``, 3/10 of a tail) moves every tail current together, scaled up 3.3
-times by the mirror ratio. Referred to vctrl the converter's noise is 0.17 µV/√Hz at 1 MHz (a separate ``.noise`` of the bias
-and vco cells at vctrl = 0.8 V in band 5), and
-through Kvco it sets the oscillator at -88.7 dBc/Hz at 1 MHz on the extracted ring. The route through the
-tails' ISF agrees within 0.5 dB. The next devices in that path are ``xmpo`` and ``xmpi``.
+Against the plan's budget (the tail mirror and converter together at most 6 ps, the ring's devices
+8 ps, the rest 3 ps), the converter and tail mirror give 7.4 ps together, 1.4 ps over their part,
+while the ring's devices and the rest stay within theirs. The next step in the converter would be
+degeneration of the PMOS mirror.
 
-With the ring devices, the resistor and the pump as they are, 15 ps leaves about 12.6 ps for the
-converter and the tail mirror together, against 20.2 ps now. Their noise power relative to the tail
-current must therefore fall by about 4 dB more. The stretch of 12 ps needs about 9 dB more, unless the ring
-devices' flicker comes down as well.
-
-The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the run's
-``phase_noise.csv``) for the extracted ring, from a run of the noise bench alone at tt
-(``signoff sim signoff/julock.toml noise --corner tt``) on this release, which estimated 21.8 ps.
+The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the same
+run's ``phase_noise.csv``), an estimate on the extracted ring.
 
 Other corners
 -------------
 
 The specification states the jitter at the typical corner only. The same bench was also run once at
 ss and ff (``signoff sim ... --corner ss`` and ``ff``, schematic) to show that it works there. Both
-runs predate the present sizes of the converter and the tail mirror (1:10 mirror, 0.3 um tails):
+runs predate the present sizes of the converter and the tail mirror (1:10 mirror, 0.3 um tails), and were not repeated:
 
 ======= ====== ============ ==== =========== ================ =================
 corner  band   Kvco (MHz/V) code jitter (ps) tail mirror (ps) ring devices (ps)
