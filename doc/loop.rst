@@ -41,7 +41,7 @@ The settle run keeps the reference buffer, the detector, the pump, the filter, t
 * the ring's input capacitance on vctrl, measured on a slow vctrl ramp (``julock.blocks.ring_load``), loads vctrl;
 * fb and the prescaler output lag the oscillator's phase by the delay from the ring's edge to fb through the divider's obuf copy and the divider (``julock.divider.ring_to_fb``).
 
-The run starts from the same codes, lock voltage and phase step as the transistor run and lasts 150 reference cycles after the release, a count sized from the slow pole at ss. With no ring left in it, its maximum step is 100 ps. The oscillator bounds the step to 5 ps inside its own output edges, so the detector sees each fb edge on time.
+The run starts from the same codes, lock voltage and phase step as the transistor run and lasts 150 reference cycles after the release, a count sized from the slow pole at ss. With no ring left in it, its maximum step is 100 ps. It runs at reltol 1e-4: at ngspice's default of 1e-3 its settled error wanders by about 10 ps, as much as the drift that settle_locked allows, and at tt on the degenerated converter the drift read 10.8 ps where 1e-4 gives 1.2 ps, for 1.4 times the settle run's CPU. The oscillator bounds the step to 5 ps inside its own output edges, so the detector sees each fb edge on time.
 
 The bench runs in three lanes, each with one ngspice thread except the ring's curves, so that no more than three simulations run at once:
 
@@ -76,7 +76,7 @@ counted_gain         lock point the logic's normalised gain from the chosen band
 trim_code            lock point the code by the logic's rule from counted_gain, at which both runs run
 tran_release_edge_ps transistor time from the fall of rst to the divider clock's first rising edge
 tran_count_ok        transistor 1 when the run holds at least ten fb periods after the release and every one holds exactly 2M rising edges of the divider's input clock ``clk_div``
-tran_sign_ok         transistor 1 when each of the first ten comparisons moves the filter's charge C1·vc1 + C2·vctrl the way that closes its error, and the error of each edge is smaller at its last than at its first of those ten
+tran_sign_ok         transistor 1 when each of the first ten comparisons moves the charge C1·vc1 + (C2 + C_vco)·vctrl the way that closes its error, and the error of each edge is smaller at its last than at its first of those ten
 static_phase_ps      transistor larger of \|e_r\| and \|e_f\| (below)
 power_mw             transistor mean supply power over the last ten reference cycles
 detectors_active     transistor 1 when UP and DN pulses start at both rising and falling reference edges over the last ten reference cycles
@@ -92,7 +92,7 @@ tran_zero_ns         transistor time from the first comparison to the first sign
 model_zero_ns        model      the same for the model's response
 ==================== ========== =================================================================================
 
-Static phase error. The dual loop balances charge over a whole reference period, not at each comparison, so the static error is taken from the charge balance. The net charge that each comparison moves onto the filter is the change of C1·vc1 + C2·vctrl across a window of a quarter period either side of its reference edge, with C1 and C2 measured on the filter cell at the corner. A straight line fitted to that charge against the comparison's error, rising and falling comparisons apart, crosses zero at e0r and e0f. With d the mean fb high time less the mean reference high time in the same run, the loop settles at
+Static phase error. The dual loop balances charge over a whole reference period, not at each comparison, so the static error is taken from the charge balance. The net charge that each comparison moves onto the filter and the ring's input is the change of C1·vc1 + (C2 + C_vco)·vctrl across a window of a quarter period either side of its reference edge, with C1 and C2 measured on the filter cell at the corner and C_vco the ring's input capacitance on vctrl (``ring_load_ff``, measured on a slow vctrl ramp). C_vco moves with vctrl as C2 does, so it takes part of each comparison's charge, and the charge that moves through R from C2 to C1 after a comparison leaves a bias in both zero-charge errors where C_vco is left out. With the degenerated converter's 425 fF the filter's capacitors alone read static_phase_ps of 257, 312 and 199 ps at tt, ss and ff, where the whole node gives 45, 50 and 51 ps, and the 137 fF of the previous converter had raised its figures by about 70 ps in the same way. A straight line fitted to that charge against the comparison's error, rising and falling comparisons apart, crosses zero at e0r and e0f. With d the mean fb high time less the mean reference high time in the same run, the loop settles at
 
    e_r = (e0r + e0f - d)/2,  e_f = e_r + d.
 
@@ -151,7 +151,7 @@ cpu_s (the whole bench)                  all          755           722         
 wall time (s)                            all          405           390           665
 ======================================== ============ ============= ============= =============
 
-The ring's input load on vctrl is 137 fF at tt, and R, C1 and C2 read 43.0 kΩ, 40.0 pF and 1.34 pF at tt, 51.6 kΩ, 44.9 pF and 1.50 pF at ss and 35.9 kΩ, 35.4 pF and 1.18 pF at ff. Neither response crosses zero within the 11 cycles, so tran_zero_ns and model_zero_ns are not printed. The charge-balance static phase error (100 to 133 ps) stays above the settle run's settled means (-15 to 16 ps), because the 11-cycle run fits charges of comparisons whose errors still run from about 1.5 to 1.8 ns down.
+The ring's input load on vctrl is 137 fF at tt, and R, C1 and C2 read 43.0 kΩ, 40.0 pF and 1.34 pF at tt, 51.6 kΩ, 44.9 pF and 1.50 pF at ss and 35.9 kΩ, 35.4 pF and 1.18 pF at ff. Neither response crosses zero within the 11 cycles, so tran_zero_ns and model_zero_ns are not printed. The charge-balance static phase error of these runs (100 to 133 ps) stays above the settle run's settled means (-15 to 16 ps). They counted the filter's capacitors without the ring's input, which biased both zero-charge errors (see Static phase error above and the run on the degenerated converter below).
 
 Against the preceding release (its sign-off run, 12 cycles after a three-cycle hold, and the code from the local Kvco), these figures moved by more than 1%:
 
@@ -231,6 +231,42 @@ wall time (min)                          all          6.2           6.1         
 ======================================== ============ ============= ============= =============
 
 Against the runs above, power rose by about 0.1 mW, which the dummy's 20 fF takes at 800 MHz in each buffer. The lock point moved by 0.1 to 0.3 mV to that of the shorter search, and with it and the dummy's load static_phase_ps moved by 2 to 4 ps and agree_pct by up to 0.3 points at tt and ss. At ff agree_pct rose from 3.71 to 4.00%, within the half point by which the start window alone moves it. The runs above were made beside other simulations, so their CPU figures are higher for the same decks.
+
+Run on the degenerated converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the degenerated 1:1 tail mirror drawn, the trim DAC at I_u·(6 + code), the ring's input
+counted in the charge balance and the settle run at reltol 1e-4, the loop bench
+(``signoff sim signoff/julock.toml loop --corner tt,ss,ff -j 3``, extracted ring, on the commit
+that runs the settle run at reltol 1e-4) gave:
+
+======================================== ============ ============= ============= =============
+figure                                   run          tt            ss            ff
+======================================== ============ ============= ============= =============
+band, vctrl at 800 MHz (V)               lock point   4, 1.0096     7, 0.8698     2, 0.9551
+Kvco at lock (MHz/V), local_trim_code    lock point   276, 4        320, 3        257, 5
+counted_gain, trim_code                  lock point   0.2156, 4     0.2241, 4     0.1999, 5
+tran_start_mhz                           transistor   799.172       798.858       799.251
+tran_first_error_ps                      transistor   1486          1622          1374
+e0r, e0f (ps)                            transistor   -14.4, -16.4  -24.5, -28.2  -16.6, -11.8
+d (ps)                                   transistor   -59.4         -47.0         -73.1
+static_phase_ps                          transistor   45.1          49.9          50.8
+power_mw                                 transistor   10.96         9.19          12.75
+ring_load_ff                             blocks       425           430           419
+settle_mean_rise_ps, settle_mean_fall_ps settle       -6.5, 0.7     -10.2, 2.6    1.8, 1.4
+settle_drift_ps                          settle       1.19          2.09          0.52
+locked                                   both         1             1             1
+agree_pct                                model        3.24          4.03          3.95
+tran_cpu_s                               transistor   152           136           169
+settle_cpu_s                             settle       202           199           207
+cpu_s (the whole bench)                  all          492           466           524
+======================================== ============ ============= ============= =============
+
+Against the sign-off run above, power rose by 1.4 to 2.1 mW, which the converter's 10/3 current
+takes, and the ring's input on vctrl rose from 137 to 425 fF with the wider ``xmvi``. The zero-charge
+errors now lie within 30 ps of zero, near the settle run's settled means, as the charge balance
+and the settled loop should agree. The trim code at ss rose from 3 to 4 with the new DAC at the
+same counted gain.
 
 Cost of the ff deck
 -------------------
