@@ -250,28 +250,33 @@ def read_raw(path):
 NOISE_PART = re.compile(r"^onoise\.(?P<device>.+?)\.(?P<part>id|1overf|rd|rs|rg|igs|igd|igb|rbpb|rbpd|rbps|rbdb|rbsb)$")
 
 
+def _noise_parts(vectors, pattern, name_of, prefix, kind):
+    """Sum the squared thermal and flicker parts of each element whose name, from name_of, starts with prefix."""
+    found = {}
+    for name, values in vectors.items():
+        match = pattern.match(name)
+        if not match or not name_of(match).startswith(prefix):
+            continue
+        element = name_of(match)
+        power = np.abs(np.asarray(values, dtype=float)) ** 2
+        thermal, flicker = found.get(element, (np.zeros_like(power), np.zeros_like(power)))
+        if match["part"] == "1overf":
+            flicker = flicker + power
+        else:
+            thermal = thermal + power
+        found[element] = (thermal, flicker)
+    if not found:
+        raise MeasureError(f"no {kind} noise named {prefix}* in the noise plot")
+    return found
+
+
 def device_noise(vectors, prefix):
     """Thermal and flicker output densities (squared, per Hz) of every MOS device whose name starts with prefix.
 
     vectors is a noise1 plot with per-device contributions (onoise.m.<device>...), which ngspice
     writes as root densities. Returns {device: (thermal, flicker)} arrays over the plot's frequencies.
     """
-    found = {}
-    for name, values in vectors.items():
-        match = NOISE_PART.match(name)
-        if not match or not match["device"].startswith(prefix):
-            continue
-        device = match["device"]
-        thermal, flicker = found.get(device, (0.0, 0.0))
-        power = np.abs(np.asarray(values, dtype=float)) ** 2
-        if match["part"] == "1overf":
-            flicker = flicker + power
-        else:
-            thermal = thermal + power
-        found[device] = (thermal, flicker)
-    if not found:
-        raise MeasureError(f"no device noise named {prefix}* in the noise plot")
-    return found
+    return _noise_parts(vectors, NOISE_PART, lambda match: match["device"], prefix, "device")
 
 
 # a kit resistor is a subcircuit of r elements, and ngspice names each element's parts
@@ -285,24 +290,7 @@ def resistor_noise(vectors, prefix):
     vectors is a noise1 plot with per-device contributions; an element's name is r.<path>, such
     as r.xvco.xrt1a.x0.rbody. Returns {element: (thermal, flicker)} arrays over the plot's frequencies.
     """
-    found = {}
-    for name, values in vectors.items():
-        match = RESISTOR_PART.match(name)
-        if not match:
-            continue
-        element = f"r.{match['path']}"
-        if not element.startswith(prefix):
-            continue
-        power = np.abs(np.asarray(values, dtype=float)) ** 2
-        thermal, flicker = found.get(element, (np.zeros_like(power), np.zeros_like(power)))
-        if match["part"] == "1overf":
-            flicker = flicker + power
-        else:
-            thermal = thermal + power
-        found[element] = (thermal, flicker)
-    if not found:
-        raise MeasureError(f"no resistor noise named {prefix}* in the noise plot")
-    return found
+    return _noise_parts(vectors, RESISTOR_PART, lambda match: f"r.{match['path']}", prefix, "resistor")
 
 
 def flicker_corner(offsets, total, flicker):
