@@ -222,16 +222,16 @@ The plots are remade from the last bench runs by ``make plots``.
 
 .. figure:: tuning_corners.png
 
-   Tuning curves of the eight bands at tt, ss and ff, from the ring bench of the whole sign-off run of this release on the extracted ring (``doc/plot_tuning.py``). The shaded band is 600 to 800 MHz. Their band limits match the ring rows of the results table.
+   Tuning curves of the eight bands at tt, ss and ff, from the ring bench of the sign-off run ``signoff run signoff/julock.toml`` on the degenerated converter, on the extracted ring (``doc/plot_tuning.py``). The shaded band is 600 to 800 MHz. Their band limits match the ring rows of the results table.
 
 .. figure:: lock_tt.png
 
-   Lock transient of the whole transistor loop at tt, schematic, reltol 1e-3 (``make loop-full``, ``doc/plot_lock.py``). The run starts 2.4 ns off. It was made on an earlier schematic, before the pump unit moved to 0.30 µA, the detector's keepers were lengthened, the ring's control path was resized and the ring was drawn.
+   Lock transient of the whole transistor loop at tt, schematic, reltol 1e-3 (``make loop-full``, ``doc/plot_lock.py``). The run starts 2.4 ns off. It was made on an earlier schematic, before the pump unit moved to 0.30 µA and then to 0.60 µA, the detector's keepers were lengthened, the ring's control path was resized, the ring was drawn and its converter degenerated.
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt on the extracted ring, from a run of the noise bench (``doc/plot_noise.py``). It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block.
+   Phase noise by source at tt on the extracted ring, from the noise bench of the same sign-off run (``doc/plot_noise.py``), 9.86 ps integrated. It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block.
 
 .. figure:: layout_vco.png
 
-   The drawn ring with its band bank, 228.3 by 101.2 µm, rendered by ``doc/plot_layout.py`` from the GDS that ``make gds`` builds.
+   The drawn ring with its band bank and the degenerated converter, 265.3 by 104.8 µm, rendered by ``doc/plot_layout.py`` from the GDS that ``make gds`` builds.
