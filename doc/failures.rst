@@ -237,6 +237,12 @@ Clock edge lost at the release after a one-cycle hold
 Transistor run at ff half again as costly as at tt
    At ff and -40 C the whole deck took 6.7 Newton iterations a time point against 4.4 at tt, with the step at its 25 ps maximum at both. Removing one block at a time from a 40 ns copy of the deck traced it to the output buffers, and within them to the dummy driver, whose output carried only 2 fF of wire behind a 6/13 um inverter. The dummy now drives a 20 fF MIM capacitor, near the load of the divider's copy, which cut the ff run's iterations from 172,024 to 113,000 with its phase errors within 4 ps. The buffers' duty moved by less than 0.03 points and the loop's power rose by about 0.1 mW. The capacitor is a new device, so every mismatch sample after it draws other values, which moved the worst duty sample from 47.21 to 46.95% and the worst 25 MHz spur sample from -71.3 to -70.9 dBc.
 
+Static phase read 199 to 312 ps on the degenerated converter
+   The loop bench's charge balance counted C1·vc1 + C2·vctrl and left out the ring's input capacitance on vctrl, which the 1:1 converter's wider ``xmvi`` raised from 137 to 425 fF. That capacitance takes part of each comparison's charge, and the charge that moves through R from C2 to C1 after a comparison then reads as a net charge, so both zero-charge errors moved by about -200 ps and static_phase_ps read 257, 312 and 199 ps at tt, ss and ff. The balance now counts (C2 + C_vco)·vctrl, which gives 45, 50 and 51 ps, near the settle run's settled means. The previous converter's 137 fF had raised its figures by about 70 ps in the same way.
+
+Settle run missed its drift test at tt
+   On the degenerated converter the settle run at tt drifted by 10.8 ps between the two halves of its last 20 comparisons, over the 10 ps of the lock rule, so lock_typical and lock read 0. At reltol 1e-3 its settled error wanders by about 10 ps on a slow tail of about 1 us, and a rerun of the same deck at reltol 1e-4 gave 1.2 ps and settled in lock, for 1.4 times the CPU. The settle run now runs at reltol 1e-4.
+
 Measurement and model
 ---------------------
 

@@ -24,43 +24,41 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `c
 
 ## Results
 
-Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by one whole `.ci/run` on a clean clone of this release's design (commit "Give the loop and noise benches the shared lock search", 8 cores, 2026-12-21). Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
+Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by one whole `.ci/run` on a clean clone of this release's design (commit "Give the ring page the degenerated converter's figures on the extracted ring", 8 cores, 2026-12-22), and equal those of the design runs named in `doc/`. Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
 
 | row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_low (MHz) | ≤ 600 | 438.0 | 355.6 | 556.4 | ring, extracted ring | met |
-| band_high (MHz) | ≥ 800 | 1207.5 | 902.3 | 1603.8 | ring, extracted ring | met |
-| band_overlap (%) | ≥ 10 | 57.6 | 50.6 | 59.6 | ring, extracted ring | met |
-| bandwidth (MHz) | 0.7 to 1.4 | 0.95 | 1.06 | 0.98 | model, fitted to the extracted ring | met |
-| peaking (dB) | ≤ 1.5 | 0.93 | 0.72 | 1.12 | model | met |
+| band_low (MHz) | ≤ 600 | 439.4 | 356.0 | 558.8 | ring, extracted ring | met |
+| band_high (MHz) | ≥ 800 | 1218.2 | 904.5 | 1626.3 | ring, extracted ring | met |
+| band_overlap (%) | ≥ 10 | 58.5 | 51.7 | 60.3 | ring, extracted ring | met |
+| bandwidth (MHz) | 0.7 to 1.4 | 1.01 | 1.14 | 1.05 | model, fitted to the extracted ring | met |
+| peaking (dB) | ≤ 1.5 | 0.95 | 0.74 | 1.13 | model | met |
 | lock_time (µs) | ≤ 20 | 14.7 | 11.7 | 11.7 | model | met |
-| jitter (ps rms) | ≤ 15 (stretch 12) | 21.8 | | | noise, extracted ring, estimate | unmet (pending) |
-| spur_25m (dBc) | ≤ -35 | -79.4 | -77.9 | -86.1 | spur, extracted ring | met |
-| spur_50m (dBc) | ≤ -35 | -104.6 | -104.3 | -102.7 | spur, extracted ring | met |
-| spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | worst -70.9 and -95.8 over 10 samples | | | spur, extracted ring | met |
-| static_phase (ps) | ≤ 200 | 113.4 | 129.0 | 95.6 | loop transistor run, extracted ring | met |
+| jitter (ps rms) | ≤ 15 (stretch 12) | 9.86 | | | noise, extracted ring, estimate | met, stretch met |
+| spur_25m (dBc) | ≤ -35 | -79.3 | -78.0 | -85.1 | spur, extracted ring | met |
+| spur_50m (dBc) | ≤ -35 | -102.4 | -102.9 | -101.3 | spur, extracted ring | met |
+| spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | worst -70.4 and -91.9 over 10 samples | | | spur, extracted ring | met |
+| static_phase (ps) | ≤ 200 | 45.1 | 49.9 | 50.8 | loop transistor run, extracted ring | met |
 | duty (%) | 45 to 55 | 49.99 | 50.79 | 49.67 | buf, extracted ring | met |
-| duty_mismatch (%) | 45 to 55 | 46.95 to 51.67 over 20 samples | | | buf, extracted ring | met |
-| power (mW) | ≤ 30 | 9.14 | | | loop transistor run, extracted ring | met |
+| duty_mismatch (%) | 45 to 55 | 48.33 to 52.59 over 20 samples | | | buf, extracted ring | met |
+| power (mW) | ≤ 30 | 10.96 | | | loop transistor run, extracted ring | met |
 | lock_typical | 1 | 1 | | | loop, both runs | met |
 | lock | 1 | 1 | 1 | 1 | loop, both runs | met |
-| model_agreement (%) | ≤ 20 | 2.9 | 3.3 | 4.0 | loop, model against the extracted ring | met |
+| model_agreement (%) | ≤ 20 | 3.2 | 4.0 | 3.9 | loop, model against the extracted ring | met |
 | logic_bench (failures) | 0 | 0 | | | logic, model with the RTL | met |
 | logic_cases | ≥ 6 | 14 | | | logic, model with the RTL | met |
 | reset_known (unknowns) | 0 | 0 | | | reset, RTL in Icarus | met |
 | route_clean (violations) | 0 | 0 | | | flow, routed logic | met |
-| slack_slow, slack_fast (ns) | ≥ 0 | 0.070 and 0.138 | | | flow, routed logic, 5% derate | met |
-| band_high_drawn (MHz), `julock_ring.toml` | ≥ 800 | 1207.7 | 902.4 | 1604.1 | ring (band 7 only), extracted | met |
+| slack_slow, slack_fast (ns) | ≥ 0 | 0.005 and 0.155 | | | flow, routed logic, 5% derate | met |
+| band_high_drawn (MHz), `julock_ring.toml` | ≥ 800 | 1218.4 | 904.7 | 1626.7 | ring (band 7 only), extracted | met |
 
-The project's own rows (detector gain 2.03 to 2.04 at every corner and at -40 °C, divider cases, pump match and dump, trim margin 2, 2 and 4, detectors active) are met, and listed in the datasheet.
+The project's own rows (detector gain 2.03 to 2.04 at every corner and at -40 °C, divider cases, pump match and dump, trim margin 3, 3 and 4, tail headroom 244, 203 and 310 mV, detectors active) are met, and listed in the datasheet.
 
-The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 4, 3 and 6 from the logic's counted gain (band 4, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of their fb periods and a correction of the right sign. The transistor run holds reset for one reference cycle and runs eleven after the release. The transistor runs took 202, 179 and 222 CPU seconds at tt, ss and ff and the settle runs 169, 167 and 180. On the extracted ring the transistor run must run without device bypass, which had sent a false current from vctrl into the converter's gates (`doc/failures.rst`).
+The ring's converter runs a 1:1 tail mirror with 65 Ω of degeneration under the reference and under each tail (`doc/ring.rst`). The noise bench estimates 9.86 ps at tt on the extracted ring, against 21.8 ps for the previous 1:3.3 mirror, whose reference's flicker noise moved all four tails at once (`doc/noise.rst`). The converter carries 10/3 of its former current for it, which raised power from 9.14 to 10.96 mW at tt. The pump's trim is I_u·(6 + code) with a 0.60 µA unit, 3.5:1 against the former 1.94:1, so that every lock point at the three corners and at the four crossed corners trims inside the code range (`doc/logic.rst`, `doc/model.rst`).
 
-Against the previous release, static_phase moved from 101.9, 119.5 and 91.2 ps and model_agreement from 2.9, 3.0 and 3.3%, because the transistor run now trims with the logic's code (4 at tt, not 5 from the local Kvco), starts from a smaller first error at its new release and fits one cycle fewer, and its lock point now comes from the same short search as the spur bench's (`doc/loop.rst`). Power rose by 0.1 mW, which the 20 fF load on each output buffer's dummy driver takes at 800 MHz (`doc/failures.rst`). That capacitor is a new device, so every mismatch sample after it draws other values, which moved the worst duty sample from 47.21 to 46.95% and the worst 25 MHz spur sample from -71.3 to -70.9 dBc. spur_50m moved by up to 0.24 dB because the spur bench now lands nearer zero drift (`doc/ring.rst`).
+The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 4, 4 and 5 from the logic's counted gain (band 4, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of their fb periods and a correction of the right sign. The transistor run holds reset for one reference cycle and runs eleven after the release. static_phase now counts the ring's input capacitance on vctrl with the filter's C2 in the charge balance. Leaving it out biased both zero-charge errors, by about 70 ps with the previous converter's 137 fF and by up to 260 ps with the new converter's 425 fF. The settle run runs at reltol 1e-4, since at 1e-3 its numerical wander alone took the drift test to 10.8 ps at tt, over the 10 ps allowed (`doc/failures.rst`).
 
-Jitter is the one row of the specification that is not met. The noise bench estimates 21.8 ps at tt on the extracted ring. Three further converter designs were run on the schematic and estimate 8.0 to 12.8 ps with the ring rows intact, but none is drawn yet (`doc/failures.rst`, `signoff/pending`).
-
-`signoff run signoff/julock.toml` ended `SIGNOFF OPEN` (spec 30 of 31 rows passed, the three planted faults caught) and `signoff run signoff/julock_ring.toml` ended `SIGNOFF PASS`. The crossed corners (`make crossings`, `doc/crossings.rst`) were last run on the previous release's design: every block worked, but the trim's range missed slow and cold (margin -3) and fast and hot (-7), and the divider bench's reset check failed slow and cold for M = 16.
+`signoff run signoff/julock.toml` and `signoff run signoff/julock_ring.toml` both ended `SIGNOFF PASS` (spec 32 of 32 rows and the three planted faults caught, and the drawn ring's DRC, LVS, extraction, row and fault). The crossed corners (`make crossings`, `signoff run crossings/julock_crossings.toml`, outside CI) ended `SIGNOFF PASS` on the same design, with trim margins of 1 to 3 and tail headroom of 86 mV and more (`doc/crossings.rst`).
 
 The whole transistor loop, run for 100 reference cycles at tt outside CI (`make loop-full`) on an earlier schematic, settles from a 2.4 ns error to within 25 ps in 1.6 µs. Its settled error wanders by about 17 ps at ngspice's default relative tolerance of 1e-3 and by 2.5 ps at 1e-4, so the wander of the first loop was numerical (`doc/loop.rst`).
 
