@@ -238,7 +238,7 @@ Run on the degenerated converter
 With the degenerated 1:1 tail mirror drawn, the trim DAC at I_u·(6 + code), the ring's input
 counted in the charge balance and the settle run at reltol 1e-4, the loop bench
 (``signoff sim signoff/julock.toml loop --corner tt,ss,ff -j 3``, extracted ring, on the commit
-that runs the settle run at reltol 1e-4) gave:
+that runs the settle run at reltol 1e-4, and in the ``.ci/run`` on a clean clone of commit "Give the ring page the degenerated converter's figures on the extracted ring", which printed the same figures) gave:
 
 ======================================== ============ ============= ============= =============
 figure                                   run          tt            ss            ff

@@ -123,7 +123,7 @@ Results
 The figures below come from the noise bench at the typical corner on the extracted ring, with the
 other blocks as schematics, in the sign-off run ``signoff run signoff/julock.toml`` on commit
 "Drop the jitter, trim span, degenerated mirror, crossings and trim centre items from pending"
-(the drawn ring with the degenerated 1:1 tail mirror). They are estimates.
+(the drawn ring with the degenerated 1:1 tail mirror). They are estimates. The ``.ci/run`` on a clean clone of commit "Give the ring page the degenerated converter's figures on the extracted ring" printed the same figures.
 
 The lock point is band 4 at vctrl = 1.010 V, with Kvco = 276 MHz/V. The logic's trim code is 4, so
 Icp = 6.02 µA and the loop's -3 dB bandwidth is 0.97 MHz. The pump conducts for 1.36% of the time.

@@ -66,30 +66,30 @@ The whole transistor loop, run for 100 reference cycles at tt outside CI (`make 
 
 `.ci/run` installs what it uses, runs `make test` (the builds, pytest and `signoff run` on each configuration) and ends with a line `ci time: N s on C cores, cpu M core-minutes`, the CPU being the user and system time of every process that the run waited for. Every command bench prints `cpu_s`, the CPU of its own simulations and tools. The aim is 30 minutes on 8 cores, with total CPU under 220 core-minutes, the planted faults under 20 of it, and no bench run over 25 minutes.
 
-A `.ci/run` on a clean clone of this release's design (commit "Give the loop and noise benches the shared lock search", 8 otherwise idle cores, 2026-12-21) took 1241 s and 126.2 core-minutes. The spec check of `signoff/julock.toml` took 1013 s, its faults 172 s, and `signoff/julock_ring.toml` about 40 s. Its benches' CPU (`cpu_s` of each run, wall time from each run's log):
+A `.ci/run` on a clean clone of this release's design (commit "Give the ring page the degenerated converter's figures on the extracted ring", 8 otherwise idle cores, 2026-12-22) took 1209 s and 122.8 core-minutes. The spec check of `signoff/julock.toml` took 957 s, its faults 191 s, and `signoff/julock_ring.toml` about 50 s. Its benches' CPU (`cpu_s` of each run, wall time from each run's log):
 
 | bench | runs | CPU a run (s) | core-minutes | longest run (min) |
 |---|---|---|---|---|
-| loop | tt, ss, ff | 479 to 554 | 25.7 | 6.5 |
-| spur | 3 corners, 10 samples | 120 to 140 | 28.6 | 2.8 |
-| buf | 3 corners, 20 samples | 32 to 50 | 15.3 | 0.9 |
-| flow | one | 646 | 10.8 | 5.6 |
-| ring | 3 corners | 159 to 177 | 8.3 | 4.8 |
-| model | 3 corners | 133 to 149 | 7.0 | 2.7 |
-| noise | tt | 338 | 5.6 | 4.9 |
-| div | 3 corners | 91 to 95 | 4.7 | 1.9 |
-| pfd | 3 corners, and 3 at -40 °C | 30 to 35 | 3.2 | 0.7 |
-| logic | one | 144 | 2.4 | 1.6 |
-| pump | 3 corners | 24 to 26 | 1.3 | 0.5 |
+| loop | tt, ss, ff | 495 to 563 | 26.5 | 6.9 |
+| spur | 3 corners, 10 samples | 108 to 125 | 25.0 | 2.3 |
+| buf | 3 corners, 20 samples | 34 to 47 | 15.3 | 0.8 |
+| flow | one | 618 | 10.3 | 5.0 |
+| ring | 3 corners | 174 to 189 | 9.0 | 5.0 |
+| model | 3 corners | 133 to 148 | 7.0 | 2.7 |
+| noise | tt | 336 | 5.6 | 4.8 |
+| div | 3 corners | 80 to 85 | 4.1 | 1.7 |
+| pfd | 3 corners, and 3 at -40 °C | 27 to 31 | 2.9 | 0.6 |
+| logic | one | 131 | 2.2 | 1.5 |
+| pump | 3 corners | 18 to 20 | 1.0 | 0.4 |
 | reset | one | 0.2 | 0.0 | 0.0 |
-| spec check in all | 60 runs | | 112.9 | |
-| fault: filter resistor halved (model) | 3 corners | 120 to 135 | 6.3 | 1.5 |
-| fault: wrong-way search (logic) | one | 165 | 2.7 | 1.5 |
+| spec check in all | 60 runs | | 108.8 | |
+| fault: filter resistor halved (model) | 3 corners | 130 to 148 | 6.9 | 1.6 |
+| fault: wrong-way search (logic) | one | 160 | 2.7 | 1.5 |
 | fault: falling detector uninverted (pfd) | 3 corners | 26 to 30 | 1.4 | 0.5 |
-| faults in all | 7 runs | | 10.5 | |
-| `julock_ring.toml` ring (band 7) | 3 corners | 22 to 25 | 1.2 | 0.4 |
+| faults in all | 7 runs | | 11.0 | |
+| `julock_ring.toml` ring (band 7) | 3 corners | 25 to 28 | 1.3 | 0.5 |
 
-The rest of the 126.2 core-minutes went to the builds, pytest and the drawn ring's checks and extraction. By its CPU, the same run would take about 63 minutes on two cores.
+The rest of the 122.8 core-minutes went to the builds, pytest and the drawn ring's checks and extraction. By its CPU, the same run would take about 61 minutes on two cores. Against the previous run (1241 s, 126.2 core-minutes), the loop bench's settle run at reltol 1e-4 costs about 40 CPU seconds more a corner and the degenerated converter's extracted ring about 10 more a ring bench, while the spur and divider benches took 3.6 and 0.6 core-minutes less, which was not traced.
 
 The previous release's run took 3379 s on 8 idle cores, about 410 core-minutes. The cuts, each keeping every row, corner, sample and fault:
 
@@ -112,7 +112,7 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 
 Other targets: `make loop` runs the loop bench at tt (both runs and the model comparison); `make loop-full` runs the whole transistor loop for 100 reference cycles at tt (`RELTOL=1e-4` for the tight run); `make logic` runs the logic and reset benches; `make corners` runs the block benches and the loop at tt, ss and ff; `make crossings` runs `signoff run crossings/julock_crossings.toml`, the block benches and their rows at the four crossed corners, outside CI; `make flow` takes the logic through the stock OpenROAD flow (about 15 minutes on three threads); `make plots` remakes the plots in `doc/` from the last bench runs; `make sizing` writes the gm/ID and delay tables to `build/sizing/`.
 
-The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout (the klayout module of `$PYTHON_EXE` renders the layout plot), Python 3.11 with gdstk and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which is the state of this release.
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout (the klayout module of `$PYTHON_EXE` renders the layout plot), Python 3.11 with gdstk and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`). Both configurations of this release end `SIGNOFF PASS`, and `signoff/pending` lists the parts not built yet (the drift bench, the noise budget's remaining paths, the divider's reset path at slow cold and the whole transistor loop on the final design).
 
 ## Repository
 
