@@ -148,18 +148,7 @@ def _run(points, name, window, step, means=()):
 
 def window_mean(time, values, index, window=None):
     """Time-weighted mean of a signal over a sweep point's measured window."""
-    start, stop = window_of(index, window)
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape:
-        raise SimulationError(f"{values.size} values for {time.size} time points")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise SimulationError(f"sweep point {index} has no samples in its window")
-    if not np.all(np.isfinite(values[inside])):
-        raise SimulationError(f"a signal is not finite in sweep point {index}'s window")
-    span = time[inside][-1] - time[inside][0]
-    return float(np.trapezoid(values[inside], time[inside]) / span)
+    return measure.window_mean(time, values, *window_of(index, window))
 
 
 def _frequency(time, difference, where):

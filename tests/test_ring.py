@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from julock import ring
+from julock import measure, ring
 from julock.spice import SimulationError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "ring.py"
@@ -289,11 +289,11 @@ def test_window_mean_of_a_bad_signal_fails():
     time = np.linspace(0, stop, 2001)
     values = np.full_like(time, 0.4)
     values[-3] = np.nan
-    with pytest.raises(SimulationError, match="not finite"):
+    with pytest.raises(measure.MeasureError, match="non-finite"):
         ring.window_mean(time, values, 0)
-    with pytest.raises(SimulationError, match="no samples"):
+    with pytest.raises(measure.MeasureError, match="not inside the run"):
         ring.window_mean(time, np.full_like(time, 0.4), 3)
-    with pytest.raises(SimulationError):
+    with pytest.raises(measure.MeasureError):
         ring.window_mean(time, values[:-1], 0)
 
 
