@@ -10,10 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from julock import measure, noise, ring, trim
-from julock.spice import ERROR, SimulationError, corner, environment_file, figure, passives, run_bench, supply
+from julock import blocks, measure, noise, ring, trim
+from julock.spice import ERROR, SimulationError, corner, environment_file, figure, run_bench, supply
 from julock.wave import read_wrdata
-from model.loop import CORNERS, Loop
+from model.loop import Loop
 
 BENCHES = Path(__file__).resolve().parent
 TARGET = 800e6
@@ -25,9 +25,6 @@ OFFSETS = np.logspace(4, 8, 161)
 PARALLEL = 2
 
 # loop filter at tt, scaled at the other corners as in the loop model
-RESISTOR = 43e3
-C1 = 40e-12
-C2 = 1.3e-12
 
 # charge kicks, 200 steps a cycle
 STEPS_PER_CYCLE = 200
@@ -486,7 +483,7 @@ def pump_density(vctrl, code, share):
 
     # a gated source: white noise scales with the on-time share, slow noise with its square
     density = share * white + share ** 2 * slow
-    return reference * (trim.FIXED_UNITS + code) / trim.REFERENCE_UNITS, on_offsets(frequency, density)
+    return trim.pump_current(code, unit=reference / trim.REFERENCE_UNITS), on_offsets(frequency, density)
 
 
 def filter_density(vctrl):
@@ -560,13 +557,6 @@ def edge_sigma(folders, stages, waves):
 
 # budget
 
-def filter_scales(res, cap):
-    """Scales of the filter's resistor and capacitors at signoff's passive corners."""
-    typical, high, low = (1.0, 1.0), CORNERS["ss"], CORNERS["ff"]
-    table = {"typ": typical, "high": high, "low": low}
-    return table[res][0], table[cap][1]
-
-
 def shaped(loop, kind, phase_noise):
     if kind == "vco":
         return np.abs(loop.error_transfer(OFFSETS)) ** 2 * phase_noise
@@ -635,8 +625,11 @@ def main():
     # loop at the trim code
     share = COMPARISONS * REFERENCE * on_time(read_wrdata(edge_folder / "edges.dat"))
     icp, pump = pump_density(vctrl, code, share)
-    r_scale, c_scale = filter_scales(*passives())
-    loop = Loop(icp=icp, kvco=gain, n=DIVIDE, r=RESISTOR * r_scale, c1=C1 * c_scale, c2=C2 * c_scale,
+    # the filter as measured at the corner, and the ring's input, which loads vctrl beside C2
+    resistance, c1, c2 = blocks.filter_values()
+    ring_load = blocks.ring_load()
+    figure("ring_load_ff", ring_load * 1e15)
+    loop = Loop(icp=icp, kvco=gain, n=DIVIDE, r=resistance, c1=c1, c2=c2 + ring_load,
                 f_ref=REFERENCE, comparisons=COMPARISONS)
     resistor = filter_density(vctrl)
 

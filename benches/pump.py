@@ -178,8 +178,6 @@ def main():
     up = [current[code, level, "up"] for code in range(CODES) for level in levels]
     down = [current[code, level, "dn"] for code in range(CODES) for level in levels]
     mismatch = max(abs(u - d) / ((u + d) / 2) for u, d in zip(up, down))
-    code7 = np.mean([current[7, level, side] for level in levels for side in ("up", "dn")])
-    largest = np.mean([current[CODES - 1, level, side] for level in levels for side in ("up", "dn")])
     means = {code: float(np.mean([current[code, level, side] for level in levels for side in ("up", "dn")]))
              for code in range(CODES)}
 
@@ -187,14 +185,14 @@ def main():
 
     figure("iup_min_ua", min(up) * 1e6)
     figure("idn_min_ua", min(down) * 1e6)
-    figure("icp_code7_ua", code7 * 1e6)
-    figure("icp_code15_ua", largest * 1e6)
+    figure("icp_code7_ua", means[7] * 1e6)
+    figure("icp_code15_ua", means[CODES - 1] * 1e6)
     figure("dac_error_pct", 100 * trim.dac_error(means))
     figure("mismatch_pct", 100 * mismatch)
     figure("dump_error_mv", max(tracking.values()) * 1e3)
     figure("charge_fc_low", charge["lo"] * 1e15)
     figure("charge_fc_high", charge["hi"] * 1e15)
-    figure("icp_r_over_vdd", code7 * resistance / vdd)
+    figure("icp_r_over_vdd", means[7] * resistance / vdd)
     print(f"ngspice cpu time {child_cpu():.1f} s", file=sys.stderr)
 
 

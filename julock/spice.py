@@ -42,17 +42,6 @@ def corner():
     return name
 
 
-def passives():
-    """The resistor and capacitor corners signoff gives, each typ, high or low."""
-    found = []
-    for name in ("SIGNOFF_RES", "SIGNOFF_CAP"):
-        text = os.environ.get(name, "").strip().lower()
-        if text not in ("typ", "high", "low"):
-            raise SimulationError(f"{name} is not typ, high or low: {text!r}")
-        found.append(text)
-    return tuple(found)
-
-
 def supply():
     text = os.environ.get("SIGNOFF_VDD", "")
     try:

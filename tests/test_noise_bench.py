@@ -157,18 +157,3 @@ def test_degeneration_under_some_tails_only_fails(monkeypatch, tmp_path):
     with pytest.raises(SimulationError, match="three of the four|3 of the four"):
         bench.ring_devices()
 
-
-@pytest.mark.parametrize("res, cap, scales", [
-    ("typ", "typ", (1.0, 1.0)),
-    ("high", "high", (1.21, 1.115)),
-    ("low", "low", (0.83, 0.885)),
-    ("high", "low", (1.21, 0.885)),
-    ("low", "high", (0.83, 1.115)),
-])
-def test_filter_scales_follow_the_passive_corners(res, cap, scales):
-    assert bench.filter_scales(res, cap) == pytest.approx(scales)
-
-
-def test_filter_scales_refuse_an_unknown_corner():
-    with pytest.raises(KeyError):
-        bench.filter_scales("nokit", "typ")

@@ -161,26 +161,6 @@ def test_corner_unset(monkeypatch):
         spice.corner()
 
 
-@pytest.mark.parametrize("res, cap", [("typ", "typ"), ("high", "low"), ("low", "high")])
-def test_passives(monkeypatch, res, cap):
-    monkeypatch.setenv("SIGNOFF_RES", res)
-    monkeypatch.setenv("SIGNOFF_CAP", cap.upper())
-    assert spice.passives() == (res, cap)
-
-
-@pytest.mark.parametrize("name", ["SIGNOFF_RES", "SIGNOFF_CAP"])
-@pytest.mark.parametrize("text", [None, "", "nokit", "1.21"])
-def test_bad_passives(monkeypatch, name, text):
-    monkeypatch.setenv("SIGNOFF_RES", "typ")
-    monkeypatch.setenv("SIGNOFF_CAP", "typ")
-    if text is None:
-        monkeypatch.delenv(name)
-    else:
-        monkeypatch.setenv(name, text)
-    with pytest.raises(SimulationError, match=name):
-        spice.passives()
-
-
 def test_supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     assert spice.supply() == pytest.approx(1.71)
