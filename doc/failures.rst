@@ -55,7 +55,7 @@ Jitter still 20 ps after the drawing
    A common longer length for ``xmbn`` and the tails at the same W/L was screened with an ``.ac`` and ``.noise`` of the bias and vco cells and gave at most 2.6 dB with the converter's pole above 60 MHz, which is too little. The noise bench knows a tail by its source on ground, so a degenerated tail needs the resistor's node taken as ground there. The noise bench now takes a tail's degenerated source for ground and counts the degeneration resistors' own thermal noise. Both changes together are now drawn (see Tails degenerated at 65 Ohm).
 
 Tails degenerated at 65 Ohm
-   The 1:1 mirror with 65 Ohm under ``xmbn`` and under each tail (two 1 um ``res_high_po_5p73`` in parallel) estimated 9.55 ps at tt on the schematic and 9.86 ps on the extracted ring (noise bench, estimates), with the ring rows met at tt, ss and ff. Before it was chosen, 50 Ohm gave 9.38 ps and 101 mV of tail headroom at ss, 1.71 V and -40 C, and 65 Ohm 8.90 ps and 90 mV (schematic, before the resistors' own noise was counted).
+   The 1:1 mirror with 65 Ohm under ``xmbn`` and under each tail (two 1 um ``res_high_po_5p73`` in parallel) estimated 9.55 ps at tt on the schematic and 10.23 ps on the extracted ring (noise bench, estimates, the latter with the measured filter and the ring's input on vctrl), with the ring rows met at tt, ss and ff. Before it was chosen, 50 Ohm gave 9.38 ps and 101 mV of tail headroom at ss, 1.71 V and -40 C, and 65 Ohm 8.90 ps and 90 mV (schematic, before the resistors' own noise was counted).
 
 Wider tails slowed the top band
    Tails and reference of 500/0.5 um on 25 Ohm kept 145 mV of headroom at ss, 1.71 V and -40 C against 101 mV at 250/0.5 um on 50 Ohm, but their drain capacitance slowed band 7's top by 9% (1266 to 1150 MHz on the schematic), which after extraction would put band_high near 800 MHz at ss. The tails keep 250/0.5 um, on 65 Ohm.
@@ -239,6 +239,9 @@ Transistor run at ff half again as costly as at tt
 
 Static phase read 199 to 312 ps on the degenerated converter
    The loop bench's charge balance counted C1·vc1 + C2·vctrl and left out the ring's input capacitance on vctrl, which the 1:1 converter's wider ``xmvi`` raised from 137 to 425 fF. That capacitance takes part of each comparison's charge, and the charge that moves through R from C2 to C1 after a comparison then reads as a net charge, so both zero-charge errors moved by about -200 ps and static_phase_ps read 257, 312 and 199 ps at tt, ss and ff. The balance now counts (C2 + C_vco)·vctrl, which gives 45, 50 and 51 ps, near the settle run's settled means. The previous converter's 137 fF had raised its figures by about 70 ps in the same way.
+
+Noise budget's loop without the ring's input
+   The noise bench shaped every source with the filter's nominal R, C1 and C2, scaled by a table of corner factors keyed by the corner's name, and left the ring's 425 fF input off vctrl, so its loop ran at 0.97 MHz where the model bench's ran at 1.01 MHz. It now measures the filter at the corner and adds the ring's input to C2, as the loop bench does, and the estimate at tt moved from 9.86 to 10.23 ps.
 
 Settle run missed its drift test at tt
    On the degenerated converter the settle run at tt drifted by 10.8 ps between the two halves of its last 20 comparisons, over the 10 ps of the lock rule, so lock_typical and lock read 0. At reltol 1e-3 its settled error wanders by about 10 ps on a slow tail of about 1 us, and a rerun of the same deck at reltol 1e-4 gave 1.2 ps and settled in lock, for 1.4 times the CPU. The settle run now runs at reltol 1e-4.

@@ -15,7 +15,7 @@ The bench first finds the band that the logic's search picks for 800 MHz, the vc
 runs at 800 MHz and the local Kvco there (``julock.ring.lock``). The trim code is the one the
 logic computes from that gain (``julock.trim``), and Icp is I_u·(6 + code), with I_u an eighth of
 the bias cell's pump reference read in the pump deck. The loop model uses that Icp, the measured Kvco,
-N = 32, the dual detector's gain Icp/π, and R, C1 and C2 of the filter at the corner.
+N = 32, the dual detector's gain Icp/π, and R, C1 and C2 measured on the filter cell at the corner (``julock.blocks.filter_values``), with the ring's input capacitance on vctrl (``julock.blocks.ring_load``, printed as ``ring_load_ff``) added to C2, as in the loop bench.
 
 Impulse sensitivity
 -------------------
@@ -121,12 +121,12 @@ Results
 -------
 
 The figures below come from the noise bench at the typical corner on the extracted ring, with the
-other blocks as schematics, in the sign-off run ``signoff run signoff/julock.toml`` on commit
-"Drop the jitter, trim span, degenerated mirror, crossings and trim centre items from pending"
+other blocks as schematics, in ``signoff sim signoff/julock.toml noise --corner tt`` on commit
+"Shape the noise budget with the filter measured at the corner and the ring's input on vctrl"
 (the drawn ring with the degenerated 1:1 tail mirror). They are estimates. The ``.ci/run`` on a clean clone of commit "Give the ring page the degenerated converter's figures on the extracted ring" printed the same figures.
 
 The lock point is band 4 at vctrl = 1.010 V, with Kvco = 276 MHz/V. The logic's trim code is 4, so
-Icp = 6.02 µA and the loop's -3 dB bandwidth is 0.97 MHz. The pump conducts for 1.36% of the time.
+Icp = 6.02 µA and the loop's -3 dB bandwidth is 1.01 MHz, with 425 fF of ring input on vctrl. The pump conducts for 1.36% of the time.
 
 ================================= =========== ==============================================
 figure                            value       note
@@ -151,15 +151,15 @@ Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
 =========================== =========== ========
 source                      jitter (ps) share
 =========================== =========== ========
-ring devices                5.98        36.8%
-tail mirror (``xmbn``)      5.73        33.8%
-V-to-I and bias             4.71        22.8%
-filter resistor             2.17        4.8%
-pump                        1.21        1.5%
-reference buffer            0.34        0.12%
+ring devices                6.23        37.1%
+tail mirror (``xmbn``)      5.95        33.9%
+V-to-I and bias             4.85        22.5%
+filter resistor             2.27        4.9%
+pump                        1.21        1.4%
+reference buffer            0.34        0.11%
 divider                     0.13        0.02%
 output buffer               0.13        0.02%
-total (``jitter_ps``)       9.86
+total (``jitter_ps``)       10.23
 =========================== =========== ========
 
 The estimate meets the specification's 15 ps and the stretch of 12 ps. The bench's CPU was 354 s.
@@ -167,13 +167,17 @@ On the first drawn ring, whose tail mirror ran at 1:3.3 without degeneration, th
 estimated 21.8 ps, 19.1 ps of it from ``xmbn``, whose flicker noise the mirror carried into all four
 tails at once. The 1:1 mirror passes it to each tail unamplified, and the 65 Ohm under each device
 feeds its own flicker back through its source, which took the tail mirror's part from 19.1 to
-5.7 ps and the ring devices' from 7.9 to 6.0 ps (their 1/f³ corner from 416 to 128 kHz). The V-to-I
-now carries 10/3 of its former current and gives 4.7 ps against 6.4 ps, most of it from the
-flicker of the PMOS mirror ``xmpi`` and ``xmpo``. On the bare schematic of the same design the
-bench estimated 9.55 ps, so the drawing adds about 0.3 ps.
+6.0 ps and the ring devices' from 7.9 to 6.2 ps (their 1/f³ corner from 416 to 128 kHz). The V-to-I
+now carries 10/3 of its former current and gives 4.9 ps against 6.4 ps, most of it from the
+flicker of the PMOS mirror ``xmpi`` and ``xmpo``.
+
+Until this commit the bench shaped the sources with the filter's nominal R, C1 and C2 scaled by
+a table of corner factors and left the ring's input off vctrl. The same run with those values
+estimated 9.86 ps with a loop bandwidth of 0.97 MHz. The measured filter and the 425 fF of ring
+input give 1.01 MHz, the model bench's bandwidth at tt, and 10.23 ps.
 
 Against the plan's budget (the tail mirror and converter together at most 6 ps, the ring's devices
-8 ps, the rest 3 ps), the converter and tail mirror give 7.4 ps together, 1.4 ps over their part,
+8 ps, the rest 3 ps), the converter and tail mirror give 7.7 ps together, 1.7 ps over their part,
 while the ring's devices and the rest stay within theirs. The next step in the converter would be
 degeneration of the PMOS mirror.
 

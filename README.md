@@ -34,7 +34,7 @@ Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 
 | bandwidth (MHz) | 0.7 to 1.4 | 1.01 | 1.14 | 1.05 | model, fitted to the extracted ring | met |
 | peaking (dB) | ≤ 1.5 | 0.95 | 0.74 | 1.13 | model | met |
 | lock_time (µs) | ≤ 20 | 14.7 | 11.7 | 11.7 | model | met |
-| jitter (ps rms) | ≤ 15 (stretch 12) | 9.86 | | | noise, extracted ring, estimate | met, stretch met |
+| jitter (ps rms) | ≤ 15 (stretch 12) | 10.23 | | | noise, extracted ring, estimate | met, stretch met |
 | spur_25m (dBc) | ≤ -35 | -79.3 | -78.0 | -85.1 | spur, extracted ring | met |
 | spur_50m (dBc) | ≤ -35 | -102.4 | -102.9 | -101.3 | spur, extracted ring | met |
 | spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | worst -70.4 and -91.9 over 10 samples | | | spur, extracted ring | met |
@@ -54,7 +54,7 @@ Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 
 
 The project's own rows (detector gain 2.03 to 2.04 at every corner and at -40 °C, divider cases, pump match and dump, trim margin 3, 3 and 4, tail headroom 244, 203 and 310 mV, detectors active) are met, and listed in the datasheet.
 
-The ring's converter runs a 1:1 tail mirror with 65 Ω of degeneration under the reference and under each tail (`doc/ring.rst`). The noise bench estimates 9.86 ps at tt on the extracted ring, against 21.8 ps for the previous 1:3.3 mirror, whose reference's flicker noise moved all four tails at once (`doc/noise.rst`). The converter carries 10/3 of its former current for it, which raised power from 9.14 to 10.96 mW at tt. The pump's trim is I_u·(6 + code) with a 0.60 µA unit, 3.5:1 against the former 1.94:1, so that every lock point at the three corners and at the four crossed corners trims inside the code range (`doc/logic.rst`, `doc/model.rst`).
+The ring's converter runs a 1:1 tail mirror with 65 Ω of degeneration under the reference and under each tail (`doc/ring.rst`). The noise bench estimates 10.23 ps at tt on the extracted ring, against 21.8 ps for the previous 1:3.3 mirror, whose reference's flicker noise moved all four tails at once (`doc/noise.rst`). The converter carries 10/3 of its former current for it, which raised power from 9.14 to 10.96 mW at tt. The pump's trim is I_u·(6 + code) with a 0.60 µA unit, 3.5:1 against the former 1.94:1, so that every lock point at the three corners and at the four crossed corners trims inside the code range (`doc/logic.rst`, `doc/model.rst`).
 
 The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 4, 4 and 5 from the logic's counted gain (band 4, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of their fb periods and a correction of the right sign. The transistor run holds reset for one reference cycle and runs eleven after the release. static_phase now counts the ring's input capacitance on vctrl with the filter's C2 in the charge balance. Leaving it out biased both zero-charge errors, by about 70 ps with the previous converter's 137 fF and by up to 260 ps with the new converter's 425 fF. The settle run runs at reltol 1e-4, since at 1e-3 its numerical wander alone took the drift test to 10.8 ps at tt, over the 10 ps allowed (`doc/failures.rst`).
 
