@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `c
 
 ## Results
 
-Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by one whole `.ci/run` on a clean clone of this release's design (commit "Give the ring page the degenerated converter's figures on the extracted ring", 8 cores, 2026-12-22), and equal those of the design runs named in `doc/`. Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
+Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by one whole `.ci/run` on a clean clone of this release's design (commit "Shape the noise budget with the filter measured at the corner and the ring's input on vctrl", 8 cores, 2026-12-22), and equal those of the design runs named in `doc/`. Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
 
 | row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
@@ -66,30 +66,30 @@ The whole transistor loop, run for 100 reference cycles at tt outside CI (`make 
 
 `.ci/run` installs what it uses, runs `make test` (the builds, pytest and `signoff run` on each configuration) and ends with a line `ci time: N s on C cores, cpu M core-minutes`, the CPU being the user and system time of every process that the run waited for. Every command bench prints `cpu_s`, the CPU of its own simulations and tools. The aim is 30 minutes on 8 cores, with total CPU under 220 core-minutes, the planted faults under 20 of it, and no bench run over 25 minutes.
 
-A `.ci/run` on a clean clone of this release's design (commit "Give the ring page the degenerated converter's figures on the extracted ring", 8 otherwise idle cores, 2026-12-22) took 1209 s and 122.8 core-minutes. The spec check of `signoff/julock.toml` took 957 s, its faults 191 s, and `signoff/julock_ring.toml` about 50 s. Its benches' CPU (`cpu_s` of each run, wall time from each run's log):
+A `.ci/run` on a clean clone of this release's design (commit "Shape the noise budget with the filter measured at the corner and the ring's input on vctrl", 8 otherwise idle cores, 2026-12-22) took 1269 s and 129.9 core-minutes. The spec check of `signoff/julock.toml` took 1017 s, its faults 188 s, and `signoff/julock_ring.toml` about 50 s. Its benches' CPU (`cpu_s` of each run, wall time from each run's log):
 
 | bench | runs | CPU a run (s) | core-minutes | longest run (min) |
 |---|---|---|---|---|
-| loop | tt, ss, ff | 495 to 563 | 26.5 | 6.9 |
-| spur | 3 corners, 10 samples | 108 to 125 | 25.0 | 2.3 |
-| buf | 3 corners, 20 samples | 34 to 47 | 15.3 | 0.8 |
-| flow | one | 618 | 10.3 | 5.0 |
-| ring | 3 corners | 174 to 189 | 9.0 | 5.0 |
-| model | 3 corners | 133 to 148 | 7.0 | 2.7 |
-| noise | tt | 336 | 5.6 | 4.8 |
-| div | 3 corners | 80 to 85 | 4.1 | 1.7 |
+| loop | tt, ss, ff | 576 to 631 | 30.2 | 7.7 |
+| spur | 3 corners, 10 samples | 110 to 128 | 25.4 | 2.5 |
+| buf | 3 corners, 20 samples | 33 to 49 | 15.7 | 0.9 |
+| flow | one | 635 | 10.6 | 5.2 |
+| ring | 3 corners | 190 to 202 | 9.8 | 5.5 |
+| model | 3 corners | 142 to 161 | 7.5 | 2.8 |
+| noise | tt | 377 | 6.3 | 5.4 |
+| div | 3 corners | 83 to 90 | 4.3 | 1.8 |
 | pfd | 3 corners, and 3 at -40 °C | 27 to 31 | 2.9 | 0.6 |
-| logic | one | 131 | 2.2 | 1.5 |
-| pump | 3 corners | 18 to 20 | 1.0 | 0.4 |
+| logic | one | 135 | 2.2 | 1.5 |
+| pump | 3 corners | 19 to 20 | 1.0 | 0.4 |
 | reset | one | 0.2 | 0.0 | 0.0 |
-| spec check in all | 60 runs | | 108.8 | |
-| fault: filter resistor halved (model) | 3 corners | 130 to 148 | 6.9 | 1.6 |
-| fault: wrong-way search (logic) | one | 160 | 2.7 | 1.5 |
+| spec check in all | 60 runs | | 115.8 | |
+| fault: filter resistor halved (model) | 3 corners | 127 to 146 | 6.8 | 1.6 |
+| fault: wrong-way search (logic) | one | 164 | 2.7 | 1.5 |
 | fault: falling detector uninverted (pfd) | 3 corners | 26 to 30 | 1.4 | 0.5 |
 | faults in all | 7 runs | | 11.0 | |
 | `julock_ring.toml` ring (band 7) | 3 corners | 25 to 28 | 1.3 | 0.5 |
 
-The rest of the 122.8 core-minutes went to the builds, pytest and the drawn ring's checks and extraction. By its CPU, the same run would take about 61 minutes on two cores. Against the previous run (1241 s, 126.2 core-minutes), the loop bench's settle run at reltol 1e-4 costs about 40 CPU seconds more a corner and the degenerated converter's extracted ring about 10 more a ring bench, while the spur and divider benches took 3.6 and 0.6 core-minutes less, which was not traced.
+The rest of the 129.9 core-minutes went to the builds, pytest and the drawn ring's checks and extraction. By its CPU, the same run would take about 65 minutes on two cores. A run of the commit before the noise budget measured its filter took 1209 s and 122.8 core-minutes on the same machine. Of the difference, the noise bench's filter and ring-input runs account for about 40 CPU seconds. The rest is spread over benches whose decks did not change (the loop bench's runs took 576 to 631 s against 495 to 563 s), which is the spread between runs on this machine, not traced further.
 
 The previous release's run took 3379 s on 8 idle cores, about 410 core-minutes. The cuts, each keeping every row, corner, sample and fault:
 
