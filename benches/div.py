@@ -29,6 +29,11 @@ FPRE_LOAD = "15f"
 HOLD_CYCLES = 16
 FB_PERIODS = 2
 
+# every run starts the toggle and fb high, so that fb low in reset rests on the reset path and not
+# on the state that the operating point happens to find
+TOGGLE_HIGH = {"xdiv.xtg.m": 1, "xdiv.xtg.mb": 0, "xdiv.xtg.mf": 1, "xdiv.xtg.s": 0,
+               "xdiv.fbq": 1, "xdiv.fbqb": 0, "xdiv.fbb": 0, "fb": 1}
+
 # the falling-edge detector reads half the high and low difference as a phase offset
 DUTY_SKEW = 20e-12
 
@@ -54,6 +59,10 @@ def ring_top(vdd):
     inside = (waves["time"] >= start) & (waves["time"] <= stop)
     output = waves["v(ring_p)"][inside]
     return frequencies[0], float(np.max(output)), float(np.min(output))
+
+
+def start_high(vdd):
+    return ".ic " + " ".join(f"v({node})={value * vdd:g}" for node, value in TOGGLE_HIGH.items())
 
 
 def deck(frequency, levels, modulus, release):
@@ -82,7 +91,8 @@ def deck(frequency, levels, modulus, release):
 
     lines += ["xdiv clk rst p0 p1 p2 s0 s1 fb fpre vdiv 0 div",
               f"cfb fb 0 {FB_LOAD}",
-              f"cfpre fpre 0 {FPRE_LOAD}"]
+              f"cfpre fpre 0 {FPRE_LOAD}",
+              start_high(supply())]
     return "\n".join(lines)
 
 
@@ -136,6 +146,9 @@ def examine(waves, modulus, frequency, vdd, report, periods=FB_PERIODS):
     label = f"m{modulus} at {frequency / 1e6:.0f} MHz"
     if np.min(np.abs(clk - release)) < period / 4:
         raise SimulationError(f"{label}: rst is released within a quarter period of a clk edge")
+
+    if waves["v(fb)"][0] < vdd / 2:
+        raise SimulationError(f"{label}: fb starts at {waves['v(fb)'][0]:.3f} V, not high as forced")
 
     def cycles(start, stop):
         return int(np.count_nonzero((clk > start) & (clk <= stop)))
