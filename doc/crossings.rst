@@ -122,15 +122,55 @@ Detector gain at slow cold
 Divider reset at slow cold
    For M = 16 at slow cold the divider bench read fb high 5.5 ns (1309 MHz) and 8.4 ns (800 MHz)
    into its run, while rst was high, where the bench expects fb low from the fourth clock period.
-   The DC solution started fb high, and rst reaches the counters and the toggle only through its
-   two-flop retiming and the prescaler's count, so fb cleared some seven clock periods after the
-   start. Since the 20 fF load on the output buffer's dummy driver, the operating point starts fb
-   low and the case passes (``signoff sim signoff/julock.toml div --corner ss --at temp=-40``
-   gives div_errors 2 on the commit before that load and 0 on the commit that adds it, and the
-   M = 16 decks at slow_cold start fb low with KLU and with the default solver alike). The reset
-   path itself is unchanged, so the case passes through the operating point, not through a
-   reset that acts at once. The logic holds rst for many reference periods, so the loop does not
-   see it.
+   The DC solution started fb high, and rst reached the toggle only through its two-flop
+   retiming and the prescaler's count. A later 20 fF load on the output buffer's dummy driver
+   moved the operating point so that fb started low, and the case passed with the reset path
+   unchanged. The window was right and the reset path was not. The architecture holds fb low
+   while rst is high, and in the logic's reset state the ring is stopped, so a reset that needs
+   the clock never reaches fb there.
+
+   The toggle flop now clears directly from rst. While rst is high the flop's two inverting
+   stages that feed its slave, now NAND gates on the inverted rst, are held high, and whichever
+   of the slave's pass gates is on takes it high, so fb goes low whether the clock runs or not.
+   The clear adds no gate to the clock-to-fb path. A first version cleared the slave's output
+   through a NOR gate, whose two PMOS devices in series added 14 ps at tt and 23 ps at slow cold
+   to the clock-to-fb delay. Its release needs no retiming, because the
+   retimed ``ld`` holds the toggle's input low until the third clock edge after the release, and
+   the prescaler and counters restart as before.
+
+   Every run of the divider bench now starts the toggle and fb high, through initial conditions
+   on the toggle's nodes, and a run that does not start high is refused. The check of fb low
+   from the fourth clock period therefore rests on the reset path and not on the operating
+   point. The test frequency at slow cold is now 1268 MHz. The figures below come from ``signoff sim crossings/julock_crossings.toml div --corner
+   slow_cold`` and ``signoff sim signoff/julock.toml div`` at tt, ss and ff, with the divider's
+   schematic clocked at the extracted ring's top frequency plus 10%, on the commit before the
+   clear (with the bench that forces the start) and on the commit that adds it.
+
+   ==================================== ============== ==============
+   figure, slow_cold                    before         after
+   ==================================== ============== ==============
+   div_errors                           6              0
+   fb low after the start, 1268 MHz     5.73 ns        0.39 ns
+   fb low after the start, 800 MHz      8.51 ns        0.39 ns
+   ==================================== ============== ==============
+
+   Two decks of that run, with the clock stopped high and low and rst held, took fb low
+   0.46 ns and 0.41 ns after the start. The clear adds a few picoseconds of clock-to-fb delay
+   through the extra load on the toggle's output, fb_duty_pct moves by 0.011 points at most, and
+   every case still passes at each corner.
+
+   ========= ============ ============ ============ ============ ========== ==========
+   corner    delay before delay after  power before power after  CPU before CPU after
+             (ps)         (ps)         (µW)         (µW)         (s)        (s)
+   ========= ============ ============ ============ ============ ========== ==========
+   tt        406.8        409.9        156.7        156.9        82.3       84.7
+   ss        534.1        536.5        148.9        149.2        82.6       83.3
+   ff        320.5        323.6        167.4        167.6        86.1       88.0
+   slow_cold 543.4        548.2        135.4        135.6        85.5       87.2
+   ========= ============ ============ ============ ============ ========== ==========
+
+   The delay is clk_to_fb_ps, the power power_mw and the CPU cpu_s of the divider bench. The
+   difference in CPU is within the spread between runs on this machine.
 
 Trim range at the temperature crossings
    Kvco/f of the ring rises at low temperature and falls at high temperature and with high
