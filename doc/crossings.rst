@@ -170,7 +170,21 @@ Divider reset at slow cold
    ========= ============ ============ ============ ============ ========== ==========
 
    The delay is clk_to_fb_ps, the power power_mw and the CPU cpu_s of the divider bench. The
-   difference in CPU is within the spread between runs on this machine.
+   difference in CPU is within the spread between runs on this machine. The loop bench, whose
+   transistor run holds rst for one reference period, gave these figures at tt before and after
+   the clear (``signoff sim signoff/julock.toml loop --corner tt``, extracted ring with the other
+   blocks' schematics).
+
+   ================== ========= =========
+   figure, tt         before    after
+   ================== ========= =========
+   locked             1         1
+   static_phase_ps    45.09     44.23
+   power_mw           10.964    10.964
+   agree_pct          3.24      3.48
+   ring_to_fb_ps      742.5     745.7
+   cpu_s              512.4     518.5
+   ================== ========= =========
 
 Trim range at the temperature crossings
    Kvco/f of the ring rises at low temperature and falls at high temperature and with high

@@ -57,7 +57,7 @@ def divider(bench, modulus, phase=0, cleared=0.3 * PERIOD, late=0, high_extra=0.
     falls = [cleared] + [at * PERIOD + FB_DELAY + high_extra for at in launches[1::2]]
     fb = levels(time, [0.0] + rises, falls)
 
-    # fpre every reset_count edges in reset, then the program's counts ending on each launch
+    # fpre every reset_count edges in reset, then counts of the program ending on each launch
     edges = list(range(reset_count, base + 1, reset_count))
     counts = fpre_per_half or [5] * swallow + [4] * (program - swallow)
     at = launch - modulus
@@ -93,7 +93,7 @@ def test_fb_cleared_before_the_fourth_period_passes(bench):
 
 
 def test_fb_high_in_reset_fails(bench, capsys):
-    # the old reset path at slow cold: fb cleared some seven periods into the run
+    # the old reset path cleared fb some seven periods into the run at slow cold
     _, errors = examined(bench, divider(bench, 16, cleared=7 * PERIOD), 16)
     assert errors == 1
     assert "fb rose while rst was high" in capsys.readouterr().err
