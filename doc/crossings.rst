@@ -170,7 +170,10 @@ Divider reset at slow cold
    ========= ============ ============ ============ ============ ========== ==========
 
    The delay is clk_to_fb_ps, the power power_mw and the CPU cpu_s of the divider bench. The
-   difference in CPU is within the spread between runs on this machine. The loop bench, whose
+   difference in CPU is within the spread between runs on this machine. At the other three
+   crossings the divider bench gives div_errors 0 after the clear, with clk_to_fb_ps of 377.5,
+   494.2 and 349.4 at fast_hot, slow_rc_low and fast_rc_high, against 374.4, 491.4 and 347.1 in
+   the results above. The loop bench, whose
    transistor run holds rst for one reference period, gave these figures at tt before and after
    the clear (``signoff sim signoff/julock.toml loop --corner tt``, extracted ring with the other
    blocks' schematics).
