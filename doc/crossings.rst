@@ -132,19 +132,21 @@ Divider reset at slow cold
    The toggle flop now clears directly from rst. While rst is high the flop's two inverting
    stages that feed its slave, now NAND gates on the inverted rst, are held high, and whichever
    of the slave's pass gates is on takes it high, so fb goes low whether the clock runs or not.
-   The clear adds no gate to the clock-to-fb path. A first version cleared the slave's output
-   through a NOR gate, whose two PMOS devices in series added 14 ps at tt and 23 ps at slow cold
-   to the clock-to-fb delay. Its release needs no retiming, because the
-   retimed ``ld`` holds the toggle's input low until the third clock edge after the release, and
-   the prescaler and counters restart as before.
+   The release needs no retiming, because the retimed ``ld`` holds the toggle's input low until
+   the third clock edge after the release, and the prescaler and counters restart as before. The
+   clear adds no gate to the clock-to-fb path. A first version cleared the slave's output through
+   a NOR gate, whose two PMOS devices in series added 14 ps at tt and 23 ps at slow cold to the
+   clock-to-fb delay.
 
    Every run of the divider bench now starts the toggle and fb high, through initial conditions
    on the toggle's nodes, and a run that does not start high is refused. The check of fb low
    from the fourth clock period therefore rests on the reset path and not on the operating
-   point. The test frequency at slow cold is now 1268 MHz. The figures below come from ``signoff sim crossings/julock_crossings.toml div --corner
-   slow_cold`` and ``signoff sim signoff/julock.toml div`` at tt, ss and ff, with the divider's
-   schematic clocked at the extracted ring's top frequency plus 10%, on the commit before the
-   clear (with the bench that forces the start) and on the commit that adds it.
+   point. The test frequency at slow cold is now 1268 MHz. The figures below come from
+   ``signoff sim crossings/julock_crossings.toml div --corner slow_cold`` and ``signoff sim
+   signoff/julock.toml div`` at tt, ss and ff, with the divider's schematic clocked at the
+   extracted ring's top frequency plus 10%. Before is the commit preceding the clear, run with
+   the bench that forces the start in the first table and with its own bench in the second.
+   After is the commit that adds the clear.
 
    ==================================== ============== ==============
    figure, slow_cold                    before         after
@@ -173,10 +175,9 @@ Divider reset at slow cold
    difference in CPU is within the spread between runs on this machine. At the other three
    crossings the divider bench gives div_errors 0 after the clear, with clk_to_fb_ps of 377.5,
    494.2 and 349.4 at fast_hot, slow_rc_low and fast_rc_high, against 374.4, 491.4 and 347.1 in
-   the results above. The loop bench, whose
-   transistor run holds rst for one reference period, gave these figures at tt before and after
-   the clear (``signoff sim signoff/julock.toml loop --corner tt``, extracted ring with the other
-   blocks' schematics).
+   the results above. The loop bench, whose transistor run holds rst for one reference period,
+   gave these figures at tt before and after the clear (``signoff sim signoff/julock.toml loop
+   --corner tt``, extracted ring with the other blocks' schematics).
 
    ================== ========= =========
    figure, tt         before    after
