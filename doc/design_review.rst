@@ -102,7 +102,7 @@ Cases of the second review
      - A band chosen at one temperature leaves about 2.5% of frequency for drift after lock, and the V-to-I alone can drift 0.165 V over temperature.
      - medium
      - Budget ring drift over temperature and supply after lock, and add a bench that holds the band chosen at one temperature extreme and checks vctrl at the other.
-     - Not built: drift bench (pending).
+     - ``drift`` bench rows drift_margin, drift_bandwidth and drift_peaking at tt, ss and ff (``doc/drift.rst``). The budget is the plan's section Drift after lock. The rows are not met, and stand in ``signoff/pending`` with their figures.
    * - 5
      - The static phase figure averaged rising and falling comparisons, which the dual loop drives to cancel, so +300 ps and -300 ps read as 0.
      - high
@@ -172,7 +172,7 @@ The plan was changed after the first drawn release (a degenerated 1:1 tail mirro
      - Held through the die's temperature swing after lock, the band's slope moves 1.2 to 1.8 times at ss, so a loop trimmed hot runs at 1.45 to 1.84 MHz when cold, and a ratio change after the swing uses a stale gain table.
      - high
      - Kvco/f at every lock point moves by at most 1.16:1 from -40 to 125 °C, a requirement on the converter's temperature coefficient, decided by a drift bench that also changes the ratio at the other extreme.
-     - Not built: the drift bench and its rows (pending).
+     - ``drift`` bench rows drift_margin, drift_bandwidth and drift_peaking at tt, ss and ff, whose cases include the ratio change at the other extreme with the stale gain table (``doc/drift.rst``). The rows are not met: the ring needs about 1.55 times the current hot for one frequency, and no resistor of the kit gives the converter's slope that coefficient. Three converter changes were run (``doc/drift.rst``, ``doc/failures.rst``), and the rows stand in ``signoff/pending``.
    * - 19
      - Codes of -3 to 22 over the corners and crossings span 3.25:1 with a spare code at each end, and I_u·(8 + code) spans only 2.875:1.
      - high

@@ -69,6 +69,20 @@ Sweep points read up to 0.3% off
 Trim codes out of range with a 0.265 uA unit
    With the unit current first cut to 0.265 uA the codes of every lock point from 600 to 800 MHz ran from 6 to 15 at tt and from 8 to 16 at ff, because each band's gain falls toward the top of the control range. A unit of 0.30 uA (trim constant 4.275) keeps them within the code range at tt, ss and ff.
 
+Lock point lost through the temperature swing
+   With the band and trim held from one temperature extreme to the other, the drift bench gives
+   margins of -500 mV at tt and ff and -422 mV at ss and bandwidths of 0.16 to 1.77 MHz (extracted
+   ring). The diode-loaded ring holds one frequency hot only with about 1.55 times the current it
+   takes cold, while the converter's slope stays flat or falls with every resistor of the kit, so
+   Kvco/f moves 1.23 to 1.81 times against the 1.16 allowed. Three converter changes were run at
+   ss on the schematic (``doc/drift.rst``): the slope resistor in res_xhigh_po, which is flat in
+   the kit's model (margin -500 mV, bandwidth 0.136 to 1.744 MHz); that and the whole floor from
+   the constant-gm bias (margin 185 mV, bandwidth 0.527 to 1.956 MHz, and trim code -1 at slow
+   cold); and the tail reference in low-threshold nfet for a mirror gain rising hot, which stopped
+   the ring at band 0's bottom tap. None was kept. A converter that scales its whole output with
+   temperature as the ring needs, through a current multiplier, or delay cells with a regulated
+   swing are the fixes left, and the drift rows stand in ``signoff/pending``.
+
 Ring layout
 -----------
 
@@ -134,6 +148,16 @@ Prescaler stuck after release
 
 Feedback duty skew of 81 ps at ss
    The toggle flop's inverted clock came from a minimum inverter that lagged the clock. The slaves now take the inverted clock from the first stage of the prescaler output buffer, and the output stage has a 3:1 PMOS to NMOS ratio, which leaves 3 to 12 ps of skew.
+
+Divider reset through the clock
+   rst reached the toggle only through two retiming flops, the load flop and the prescaler's count,
+   so from a start with the toggle high fb cleared about seven clock periods later (5.7 ns at
+   1268 MHz and 8.5 ns at 800 MHz, slow cold), and never with the ring stopped. The div bench had
+   passed at slow cold only because the operating point started fb low. The toggle's two inverting
+   stages ahead of its slave are now NAND gates on the inverted rst, so rst clears it at once with
+   the clock running or stopped (fb low within 0.4 ns), for 3 to 5 ps more clock-to-fb delay. Every
+   div bench run now starts with the toggle and fb forced high. A NOR gate on the slave's output,
+   tried first, cost 14 ps at tt and 23 ps at slow cold through its two PMOS devices in series.
 
 Too many devices for the loop run
    The first cut had about 370 transistors, which made each step of the loop run expensive. A 2-bit count and decode replaced the general 3-bit program and 2-bit swallow counters.

@@ -196,9 +196,7 @@ def search(target_hz):
     Of the result and the next band up, which the search has counted, the one nearer the target
     is picked, and a tie keeps the lower band.
     """
-    target = float(target_hz)
-    if not np.isfinite(target) or target <= 0:
-        raise ValueError(f"the target must be a frequency above zero: {target_hz!r}")
+    target = _target(target_hz)
     middle = supply() / 2
     counted = {}
 
@@ -208,15 +206,35 @@ def search(target_hz):
                                       name=f"ring_search_b{band}")
         return counted[band]
 
+    return search_rule(count, target), counted
+
+
+def _target(target_hz):
+    target = float(target_hz)
+    if not np.isfinite(target) or target <= 0:
+        raise ValueError(f"the target must be a frequency above zero: {target_hz!r}")
+    return target
+
+
+def search_rule(count, target_hz):
+    """The band that the logic's search keeps for target_hz, with count(band) giving a band's
+    frequency at VDD/2 (a callable, or a dict of every band's)."""
+    target = _target(target_hz)
+    if isinstance(count, dict):
+        table = count
+        missing = [band for band in BANDS if band not in table]
+        if missing:
+            raise ValueError(f"no frequency at VDD/2 for bands {missing}")
+        count = table.__getitem__
     result = 0
     for bit in (2, 1, 0):
         trial = result | 1 << bit
         if count(trial) < target:
             result = trial
-    count(result)
-    if result < max(BANDS) and abs(count(result + 1) - target) < abs(counted[result] - target):
+    low = count(result)
+    if result < max(BANDS) and abs(count(result + 1) - target) < abs(low - target):
         result += 1
-    return result, counted
+    return result
 
 
 # the first secant point lies where the band's frequency at VDD/2 would reach the target at this
@@ -274,20 +292,55 @@ def lock_in_band(band, start, target_hz):
         guess = start_v + (SEPARATION if target_hz >= start_hz else -SEPARATION)
     guess = min(max(guess, low), high)
     second = (guess, frequency(band, guess, name=f"ring_secant_b{band}"))
-    centre = min(max(_secant(start, second, target_hz), low), high)
-    for attempt in range(PAIRS):
-        pair, _ = sweep([(band, centre - DELTA), (band, centre + DELTA)], name=f"ring_lock{attempt}_b{band}")
-        vctrl, gain = lock_from_pair(centre, pair[0], pair[1], target_hz)
-        if abs(vctrl - centre) <= CENTRED or attempt == PAIRS - 1:
-            break
-        centre = min(max(vctrl, low), high)
-    if abs(vctrl - centre) > DELTA:
-        raise SimulationError(f"{target_hz / 1e6:.1f} MHz lies outside the last pair of band {band}, "
-                              f"{pair[0] / 1e6:.2f} to {pair[1] / 1e6:.2f} MHz")
+    centre = _secant(start, second, target_hz)
+    [(vctrl, gain)] = lock_pairs([(band, centre, target_hz)], f"ring_lock_b{band}_", (low, high))
     if not low <= vctrl <= high:
         raise SimulationError(f"{target_hz / 1e6:.1f} MHz needs {vctrl:.3f} V in band {band}, outside the "
                               f"compliance range {low:.2f} to {high:.2f} V")
-    return float(vctrl), float(gain)
+    return vctrl, gain
+
+
+def lock_pairs(wanted, name, bounds, fastest=None, beyond=False, rounds=None):
+    """Control voltage and local Kvco in Hz/V of each (band, centre, target_hz) in wanted.
+
+    Two points DELTA either side of each centre, all pairs of a round in one sweep, give the
+    crossing and the chord. A crossing more than CENTRED from its centre moves its pair, for
+    rounds in all (PAIRS unless given). Centres stay within bounds, a (low, high) pair of
+    voltages. A crossing outside its last pair fails, unless beyond is set and the pair already
+    sits at a bound, where the chord's crossing beyond it is returned: the band does not reach
+    the target within the bounds.
+    """
+    low, high = bounds
+    rounds = PAIRS if rounds is None else rounds
+    bands = [int(band) for band, _, _ in wanted]
+    targets = [float(target) for _, _, target in wanted]
+    centres = [min(max(float(centre), low), high) for _, centre, _ in wanted]
+    if not wanted:
+        raise ValueError("no lock points wanted")
+    found = [None] * len(wanted)
+    left = list(range(len(wanted)))
+    for attempt in range(rounds):
+        points = [(bands[index], centres[index] + side) for index in left for side in (-DELTA, DELTA)]
+        hertz, _ = sweep(points, name=f"{name}{attempt}", fastest=fastest)
+        moved = []
+        for position, index in enumerate(left):
+            pair = hertz[2 * position], hertz[2 * position + 1]
+            vctrl, gain = lock_from_pair(centres[index], *pair, targets[index])
+            found[index] = vctrl, gain
+            if abs(vctrl - centres[index]) <= CENTRED:
+                continue
+            if attempt == rounds - 1:
+                at_bound = (centres[index] == low and vctrl < low) or (centres[index] == high and vctrl > high)
+                if abs(vctrl - centres[index]) > DELTA and not (beyond and at_bound):
+                    raise SimulationError(f"{targets[index] / 1e6:.1f} MHz lies outside the last pair of band "
+                                          f"{bands[index]}, {pair[0] / 1e6:.2f} to {pair[1] / 1e6:.2f} MHz")
+                continue
+            centres[index] = min(max(vctrl, low), high)
+            moved.append(index)
+        left = moved
+        if not left:
+            break
+    return [(float(vctrl), float(gain)) for vctrl, gain in found]
 
 
 # tail headroom. The extraction renames devices but keeps labelled nets, so the tails are found

@@ -394,3 +394,66 @@ def test_tail_headroom_reads_each_group_from_one_deck(monkeypatch, tmp_path):
     groups = [[(0.78, 0.42, 0.05), (0.78, 0.30, 0.05)], [(0.78, 0.40, 0.06)]]
     assert ring.tail_headroom(groups) == [pytest.approx(0.30 - 0.05 - 0.11), pytest.approx(0.40 - 0.06 - 0.12)]
     assert len(decks) == 1 and "xtail2 d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w=" in decks[0]
+
+
+def flat_top(band, vctrl):
+    """A band that flattens at 790 MHz, so it never reaches 800 MHz."""
+    return 790e6 - 40e6 * max(1.2 - vctrl, 0.0) - 1e6 * (1.8 - vctrl)
+
+
+def test_lock_pairs_past_the_bound_return_the_chord_when_asked(monkeypatch, vdd):
+    monkeypatch.setattr(ring, "sweep", lambda points, name=None, fastest=None: (
+        np.array([flat_top(band, vctrl) for band, vctrl in points]), {}))
+    [(vctrl, gain)] = ring.lock_pairs([(3, 1.5, 800e6)], "pairs", (0.05, 1.75), beyond=True)
+    assert gain == pytest.approx(1e6)
+    assert vctrl > 1.75
+    with pytest.raises(SimulationError, match="outside the last pair"):
+        ring.lock_pairs([(3, 1.5, 800e6)], "pairs", (0.05, 1.75))
+
+
+def test_lock_pairs_below_the_low_bound(monkeypatch, vdd):
+    monkeypatch.setattr(ring, "sweep", lambda points, name=None, fastest=None: (
+        np.array([600e6 + 300e6 * vctrl for _, vctrl in points]), {}))
+    [(vctrl, gain)] = ring.lock_pairs([(0, 0.3, 600e6)], "pairs", (0.2, 1.6), beyond=True)
+    assert vctrl == pytest.approx(0.0)
+    assert gain == pytest.approx(300e6)
+    with pytest.raises(SimulationError, match="outside the last pair"):
+        ring.lock_pairs([(0, 0.3, 600e6)], "pairs", (0.2, 1.6))
+
+
+def test_lock_pairs_in_one_sweep_each_round(monkeypatch, vdd):
+    made = []
+
+    def sweep(points, name=None, fastest=None):
+        made.append((name, list(points)))
+        return np.array([curve(band, vctrl) for band, vctrl in points]), {}
+
+    monkeypatch.setattr(ring, "sweep", sweep)
+    wanted = [(band, exact_lock(band, target)[0] + miss, target) for band, target, miss in ((3, 700e6, 0.02), (5, 880e6, -0.03))]
+    found = ring.lock_pairs(wanted, "pairs", (0.5, 1.3))
+    for (band, _, target), (vctrl, gain) in zip(wanted, found):
+        exact, slope = exact_lock(band, target)
+        assert vctrl == pytest.approx(exact, abs=1e-3)
+        assert gain == pytest.approx(slope, rel=5e-3)
+    assert len(made[0][1]) == 4 and made[0][0] == "pairs0"
+    # both pairs were off by more than CENTRED, so both move together once
+    assert len(made) == 2 and len(made[1][1]) == 4
+
+
+def test_lock_pairs_on_a_flat_floor_reach_the_bound_in_a_third_round(monkeypatch, vdd):
+    # a band held up by its floor current near 612 MHz never reaches 600 MHz
+    made = []
+
+    def sweep(points, name=None, fastest=None):
+        made.append(list(points))
+        return np.array([612e6 + 0.3e6 * vctrl + 200e6 * max(vctrl - 0.5, 0.0) for _, vctrl in points]), {}
+
+    monkeypatch.setattr(ring, "sweep", sweep)
+    with pytest.raises(SimulationError, match="outside the last pair"):
+        ring.lock_pairs([(1, 0.55, 600e6)], "pairs", (0.05, 1.84), beyond=True)
+    made.clear()
+    [(vctrl, gain)] = ring.lock_pairs([(1, 0.55, 600e6)], "pairs", (0.05, 1.84), beyond=True, rounds=3)
+    assert len(made) == 3
+    assert made[-1][0][1] == pytest.approx(0.0)
+    assert gain == pytest.approx(0.3e6)
+    assert vctrl < -30
