@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -23,8 +24,6 @@ DIVIDE = 32
 BAND_LOW, BAND_HIGH = 10e3, 100e6
 OFFSETS = np.logspace(4, 8, 161)
 PARALLEL = 2
-
-# loop filter at tt, scaled at the other corners as in the loop model
 
 # charge kicks, 200 steps a cycle
 STEPS_PER_CYCLE = 200
@@ -46,11 +45,74 @@ STAGE_OUTPUTS = {1: "p1", 2: "p2", 3: "p3", 4: "outp"}
 STAGE_NODES = {1: ("n1", "p1"), 2: ("n2", "p2"), 3: ("n3", "p3"), 4: ("outn", "outp")}
 MIRROR = "xmbn"
 
-# gates of the edge paths: held input and output in the stage deck, output in the edge deck
-REFBUF_STAGES = [("ref_in", "xrefbuf.n1", "xrefbuf.n1"), ("xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n2"),
-                 ("xrefbuf.n2", "xrefbuf.n3", "xrefbuf.n3"), ("xrefbuf.n3", "ref", "ref")]
-DIVIDER_STAGES = [("xdiv.xtg.s", "xdiv.fbq", "xdiv.fbq"), ("xdiv.fbq", "xdiv.fbb", "xdiv.fbb"),
-                  ("xdiv.fbb", "fb", "div_fb")]
+# the reference crystal oscillator, a stated input of the datasheet (dBc/Hz at 1 kHz and far out)
+REFERENCE_AT_1KHZ = -130.0
+REFERENCE_FLOOR = -150.0
+
+
+@dataclass(frozen=True)
+class Stage:
+    """A gate of an edge path: its held input and output in the stage deck, and its output in a transient.
+
+    fixed holds the gate's other inputs, as fractions of the supply, at their level during the edge.
+    kind names the output's edges that the path passes, and share the fraction of the path's edges
+    that pass the gate. cell, when given, is the instance line that stands in the stage deck for
+    the whole divider."""
+    held: str
+    output: str
+    edge: str
+    fixed: tuple = ()
+    kind: str = "both"
+    share: float = 1.0
+    cell: str = ""
+
+
+REFBUF_STAGES = [Stage("ref_in", "xrefbuf.n1", "xrefbuf.n1"), Stage("xrefbuf.n1", "xrefbuf.n2", "xrefbuf.n2"),
+                 Stage("xrefbuf.n2", "xrefbuf.n3", "xrefbuf.n3"), Stage("xrefbuf.n3", "ref", "ref")]
+DIVIDER_STAGES = [Stage("xdiv.xtg.s", "xdiv.fbq", "xdiv.fbq"), Stage("xdiv.fbq", "xdiv.fbb", "xdiv.fbb"),
+                  Stage("xdiv.fbb", "fb", "div_fb")]
+
+# the divider's clock path to the toggle: a rising clk edge discharges the last prescaler flop's y
+# node, its output p4 rises, and two inverters raise pclk, whose rising edge moves the toggle's
+# slave. The slave's pass gate turns on as pclkb falls for a rising s and as pclk rises for a
+# falling s, so pclk's inverter and each direction of the pass gate time half the fb edges.
+# A clk held part way sets every flop of the divider between states, and Newton then takes some
+# hundred iterations at each point of the sweep, so the first gate is swept in a copy of its flop
+# alone, with p4 held low as it still is while y falls.
+CLOCK_PATH_STAGES = [
+    Stage("clk", "xq4.y", "xdiv.xq4.y", (("xq4.x", 1.0), ("p4", 0.0)), "fall",
+          cell="xq4 0 0 0 clk p4 vdd 0 div_tspc_nor3"),
+    Stage("xdiv.xq4.y", "xdiv.p4", "xdiv.p4", (("clk", 1.0),), "rise"),
+    Stage("xdiv.p4", "xdiv.pclkb", "xdiv.pclkb", (), "fall"),
+    Stage("xdiv.pclkb", "xdiv.pclk", "xdiv.pclk", (), "rise", 0.5),
+    Stage("xdiv.pclkb", "xdiv.xtg.s", "xdiv.xtg.s",
+          (("xdiv.pclk", 0.0), ("xdiv.xtg.mb", 1.0), ("xdiv.fbqb", 0.0)), "rise", 0.5),
+    Stage("xdiv.pclk", "xdiv.xtg.s", "xdiv.xtg.s",
+          (("xdiv.pclkb", 0.0), ("xdiv.xtg.mb", 0.0), ("xdiv.fbqb", 1.0)), "fall", 0.5),
+]
+
+
+def converter_stages(copy, output, edge_output, kind):
+    """The converter stages of an output buffer copy after its input pair, on its a side.
+
+    Each inverter of a cross-coupled pair is held with its partner at mid-supply, where the two
+    cross during the edge, so that the pair does not regenerate in the sweep. The next pair's b3
+    is held low, its level before a rising output edge, lest that pair sit balanced with a2 at
+    mid-supply. kind gives the directions of a2, a3 and the output that the path passes."""
+    return [Stage(f"{copy}.a1", f"{copy}.a2", f"{copy}.a2", ((f"{copy}.b2", 0.5), (f"{copy}.b3", 0.0)), kind[0]),
+            Stage(f"{copy}.a2", f"{copy}.a3", f"{copy}.a3", ((f"{copy}.b3", 0.5),), kind[1]),
+            Stage(f"{copy}.a3", output, edge_output, (), kind[2])]
+
+
+# the clock copy's edges in the ring's transient, both directions at clk_out; the feed copy's in
+# the edge deck, where it clocks the divider on its rising edges. The feed copy's driver, whose
+# load is the divider, is held at the clock copy's driver's switching point (stage_jobs).
+CLOCK_CONVERTER_STAGES = converter_stages("xclk", "clk_out", "clk_out", ("both", "both", "both"))
+FEED_CONVERTER_STAGES = converter_stages("xfeed", "clk", "clk", ("rise", "fall", "rise"))
+
+# held input's sweep of each stage deck, as fractions of the supply, and its step in volts
+SWEEPS = {"refbuf": (0.0, 1.0, 2e-3), "divider": (0.35, 0.65, 3e-3), "clock_path": (0.1, 0.9, 5e-3),
+          "clock_converter": (0.0, 1.0, 5e-3), "feed_converter": (0.0, 1.0, 5e-3)}
 
 
 def deck(name, values=None, lines=None):
@@ -504,55 +566,92 @@ def pair_sigma(common_mode, waves):
 
     Each copy's pair is held at balance with both inputs at the ring's common mode, and its
     differential output noise is divided by that output's slope at its zero crossing in the ring's
-    transient. The converter after the pair regenerates, so its gates have no static switching
-    point and are left out.
+    transient. The converter stages after the pair have their own decks (converter_stages).
+    Returns the two copies' figures and the levels of their bias gates ibuf1 and ibuf2.
     """
     folder = environment_file("SIGNOFF_DIR") / "obuf_noise"
     run_all([(folder, "noise_obuf", deck("noise_obuf.sp", {"vdd": supply(), "cm": common_mode}),
-              ["obuf_clock.raw", "obuf_divider.raw"])])
+              ["obuf_op.raw", "obuf_clock.raw", "obuf_divider.raw"])])
     found = []
     for raw, copy in (("obuf_clock.raw", "xclk"), ("obuf_divider.raw", "xdiv")):
         frequency, density = spectrum(single_plot(folder / raw))
         volts = math.sqrt(noise.integrate(frequency, density, BAND_LOW, frequency[-1]))
         difference = waves[f"v({copy}.a1)"] - waves[f"v({copy}.b1)"]
         found.append(volts / noise.crossing_slope(waves["time"], difference, 0.0))
-    return found
+    operating = single_plot(folder / "obuf_op.raw")
+    levels = {}
+    for node in ("ibuf1", "ibuf2"):
+        if f"v({node})" not in operating:
+            raise SimulationError(f"the pair deck gives no level of {node}")
+        levels[node] = float(np.real(operating[f"v({node})"][0]))
+        if not 0 < levels[node] < supply():
+            raise SimulationError(f"the bias gate {node} sits at {levels[node]:.3f} V, outside the supply")
+    return found[0], found[1], levels
 
 
 def on_time(waves):
     return noise.shorter_pulse(waves["time"], waves["v(up)"], waves["v(dn)"], supply() / 2)
 
 
-def stage_jobs(block, stages):
+def stage_jobs(block, stages, common_mode=None, bias=None, held_at=None, first=0):
+    """A stage deck for each gate of a path, which holds its input at the gate's switching point.
+
+    The converter stages of the output buffer copies run in their own deck, with the divider on
+    the feed copy. The divider's dynamic gates make each point of a sweep slow, so it is left
+    out of the reference buffer's decks and of every converter deck but the feed copy's output.
+    That deck runs no sweep: held_at gives its input's level, the clock copy's switching point,
+    since the two drivers are one cell and a load of gates draws no current."""
     jobs = []
     volts = supply()
-    for index, (held, output, _) in enumerate(stages):
-        low, high, step = (0.0, volts, 2e-3) if block == "refbuf" else (0.35 * volts, 0.65 * volts, 3e-3)
-        # the divider's dynamic gates make each point of a sweep slow, so the reference buffer's
-        # gates are swept without it
-        others = {"xdiv ": ["* divider left out"]} if block == "refbuf" else {}
-        text = deck("noise_stage.sp", {"vdd": volts, "trip": volts / 2},
-                    others | {"vhold ": [f"vhold {held} 0 dc {volts / 2:.6g} ac 1"],
-                     "bout ": [f"bout out 0 v=v({output})"],
-                     ".dc ": [f".dc vhold {low:.6g} {high:.6g} {step:.6g}"],
-                     "meas dc trip": [f"meas dc trip find v({held}) when v(out)={volts / 2:.6g}"]})
+    low, high, step = SWEEPS[block]
+    for index, stage in enumerate(stages, first):
+        holds = [f"vfix{number} {node} 0 dc {level * volts:.6g}" for number, (node, level) in enumerate(stage.fixed)]
+        level = volts / 2 if held_at is None else held_at
+        lines = {"vhold ": [f"vhold {stage.held} 0 dc {level:.6g} ac 1"],
+                 "* held during the edge": holds or ["* held during the edge: none"],
+                 "bout ": [f"bout out 0 v=v({stage.output})"],
+                 ".dc ": [f".dc vhold {low * volts:.6g} {high * volts:.6g} {step:.6g}"],
+                 "meas dc trip": [f"meas dc trip find v({stage.held}) when v(out)={volts / 2:.6g}"]}
+        values = {"vdd": volts, "trip": volts / 2}
+        if block.endswith("converter"):
+            name = "noise_obuf_stage.sp"
+            values |= {"cm": common_mode} | bias
+            if stage.output != "clk":
+                lines["xdiv "] = ["* divider left out"]
+            if held_at is not None:
+                lines |= {".dc ": ["* no sweep: the input is held at the clock copy's switching point"],
+                          "run": [], "meas dc trip": [], "alter vhold": []}
+        else:
+            name = "noise_stage.sp"
+            # the divider's output loads go with it, since a node held by a capacitor alone makes
+            # the matrix singular at every point of the sweep
+            if block == "refbuf" or stage.cell:
+                lines |= {"xdiv ": [stage.cell or "* divider left out"], "cw_fb ": [], "cfpre ": []}
+            if "clk" in [stage.held] + [node for node, _ in stage.fixed]:
+                lines["vclk "] = ["* clk held below"]
+            # a clock held high or part way floats the dynamic flops' inner nodes, and Newton then
+            # fails at every point of the sweep; 1 GOhm from every node to ground gives them a path
+            if block == "clock_path":
+                lines[".options sparse"] = [".options sparse rshunt=1e9"]
         folder = environment_file("SIGNOFF_DIR") / f"stage_{block}_{index}"
-        jobs.append((folder, "noise_stage", text, ["stage_op.raw", "stage_noise.raw"]))
+        jobs.append((folder, name.removesuffix(".sp"), deck(name, values, lines), ["stage_op.raw", "stage_noise.raw"]))
     return jobs
 
 
 def edge_sigma(folders, stages, waves):
     """Rms timing noise (s) of one edge through the gates of a path, each gate's output noise over its slope."""
-    total = 0.0
-    for folder, (_, output, edge_node) in zip(folders, stages):
+    volts, slopes = [], []
+    for folder, stage in zip(folders, stages, strict=True):
         operating = single_plot(folder / "stage_op.raw")
-        level = float(np.real(operating[f"v({output})"][0]))
+        level = float(np.real(operating[f"v({stage.output})"][0]))
         if abs(level - supply() / 2) > 0.1 * supply():
-            raise SimulationError(f"gate output {output} sits at {level:.3f} V, not near its switching point")
+            raise SimulationError(f"gate output {stage.output} sits at {level:.3f} V, not near its switching point")
         frequency, density = spectrum(single_plot(folder / "stage_noise.raw"))
-        volts = math.sqrt(noise.integrate(frequency, density, BAND_LOW, frequency[-1]))
-        total += (volts / noise.crossing_slope(waves["time"], waves[f"v({edge_node})"], supply() / 2)) ** 2
-    return math.sqrt(total)
+        volts.append(math.sqrt(noise.integrate(frequency, density, BAND_LOW, frequency[-1])))
+        if f"v({stage.edge})" not in waves:
+            raise SimulationError(f"the transient holds no {stage.edge}")
+        slopes.append(noise.crossing_slope(waves["time"], waves[f"v({stage.edge})"], supply() / 2, stage.kind))
+    return noise.path_sigma(volts, slopes, [stage.share for stage in stages])
 
 
 # budget
@@ -633,17 +732,29 @@ def main():
                 f_ref=REFERENCE, comparisons=COMPARISONS)
     resistor = filter_density(vctrl)
 
-    # edge paths
+    # edge paths, every gate's deck in one batch
     edge_waves = read_wrdata(edge_folder / "edges.dat")
-    refbuf_folders = run_all(stage_jobs("refbuf", REFBUF_STAGES))
-    divider_folders = run_all(stage_jobs("divider", DIVIDER_STAGES))
-    refbuf_sigma = edge_sigma(refbuf_folders, REFBUF_STAGES, edge_waves)
     early = (ring_waves["time"] > FIRST_KICK - 10 / TARGET) & (ring_waves["time"] < FIRST_KICK)
     common_mode = float(np.mean(0.5 * (ring_waves["v(ring_p)"] + ring_waves["v(ring_n)"])[early]))
-    obuf_sigma, feed_sigma = pair_sigma(common_mode, ring_waves)
+    paths = {"refbuf": (REFBUF_STAGES, edge_waves), "divider": (DIVIDER_STAGES, edge_waves),
+             "clock_path": (CLOCK_PATH_STAGES, edge_waves), "clock_converter": (CLOCK_CONVERTER_STAGES, ring_waves),
+             "feed_converter": (FEED_CONVERTER_STAGES, edge_waves)}
+    obuf_sigma, feed_sigma, bias = pair_sigma(common_mode, ring_waves)
+    *feed_stages, feed_driver = FEED_CONVERTER_STAGES
+    jobs = [job for block, (stages, _) in paths.items()
+            for job in stage_jobs(block, feed_stages if block == "feed_converter" else stages, common_mode, bias)]
+    folders = run_all(jobs)
+    clock_driver = folders[len(jobs) - len(feed_stages) - 1]
+    held_at = float(np.real(single_plot(clock_driver / "stage_op.raw")[f"v({CLOCK_CONVERTER_STAGES[-1].held})"][0]))
+    folders += run_all(stage_jobs("feed_converter", [feed_driver], common_mode, bias, held_at, len(feed_stages)))
+    folders = iter(folders)
+    sigmas = {block: edge_sigma([next(folders) for _ in stages], stages, waves)
+              for block, (stages, waves) in paths.items()}
+    refbuf_sigma = sigmas["refbuf"]
 
-    # the divider's buffer copy clocks it, so its edge noise joins the divider's
-    divider_sigma = math.hypot(edge_sigma(divider_folders, DIVIDER_STAGES, edge_waves), feed_sigma)
+    # the divider's buffer copy clocks it, so its input pair's edge noise joins the divider's, and
+    # its converter stages join the converter's source at the detector
+    divider_sigma = math.hypot(sigmas["divider"], feed_sigma)
     edge_rate = COMPARISONS * REFERENCE
 
     # each source at the output, as single-sideband phase noise of the 800 MHz carrier
@@ -653,12 +764,21 @@ def main():
         "vtoi": shaped(loop, "vco", rest_free),
         "resistor": shaped(loop, "vco", noise.fm_phase_noise(OFFSETS, gain, resistor)),
         "pump": shaped(loop, "input", (DIVIDE / loop.kd) ** 2 * pump / 2),
+        # the crystal's phase at 25 MHz, multiplied by N at the output
+        "reference": shaped(loop, "input", DIVIDE ** 2 * noise.crystal_phase_noise(
+            OFFSETS, REFERENCE_FLOOR, REFERENCE_AT_1KHZ)),
         "refbuf": shaped(loop, "input", noise.timing_to_phase_noise(
             noise.edge_timing_density(refbuf_sigma, edge_rate, OFFSETS), TARGET)),
         "divider": shaped(loop, "input", noise.timing_to_phase_noise(
             noise.edge_timing_density(divider_sigma, edge_rate, OFFSETS), TARGET)),
+        "clock_path": shaped(loop, "input", noise.timing_to_phase_noise(
+            noise.edge_timing_density(sigmas["clock_path"], edge_rate, OFFSETS), TARGET)),
         "obuf": shaped(loop, "output", noise.timing_to_phase_noise(
             noise.edge_timing_density(obuf_sigma, 2 * TARGET, OFFSETS), TARGET)),
+        "converter": shaped(loop, "output", noise.timing_to_phase_noise(
+            noise.edge_timing_density(sigmas["clock_converter"], 2 * TARGET, OFFSETS), TARGET))
+        + shaped(loop, "input", noise.timing_to_phase_noise(
+            noise.edge_timing_density(sigmas["feed_converter"], edge_rate, OFFSETS), TARGET)),
     }
     total = sum(sources.values())
     jitters = {source: noise.jitter(OFFSETS, values, TARGET, BAND_LOW, BAND_HIGH) for source, values in sources.items()}
@@ -693,6 +813,9 @@ def main():
     figure("refbuf_edge_fs", refbuf_sigma * 1e15)
     figure("divider_edge_fs", divider_sigma * 1e15)
     figure("obuf_edge_fs", obuf_sigma * 1e15)
+    figure("clock_path_edge_fs", sigmas["clock_path"] * 1e15)
+    figure("converter_edge_fs", sigmas["clock_converter"] * 1e15)
+    figure("feed_converter_edge_fs", sigmas["feed_converter"] * 1e15)
 
     with (base / "phase_noise.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)

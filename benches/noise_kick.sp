@@ -32,6 +32,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata kick.dat v(ring_p) v(ring_n) v(xvco.p1) v(xvco.n1) v(xvco.p2) v(xvco.n2) v(xvco.p3) v(xvco.n3) v(xvco.tail1) v(xvco.tail2) v(xvco.tail3) v(xvco.tail4) v(xclk.a1) v(xclk.b1) v(xdiv.a1) v(xdiv.b1)
+wrdata kick.dat v(ring_p) v(ring_n) v(xvco.p1) v(xvco.n1) v(xvco.p2) v(xvco.n2) v(xvco.p3) v(xvco.n3) v(xvco.tail1) v(xvco.tail2) v(xvco.tail3) v(xvco.tail4) v(xclk.a1) v(xclk.b1) v(xdiv.a1) v(xdiv.b1) v(xclk.a2) v(xclk.a3) v(clk_out)
 .endc
 .end

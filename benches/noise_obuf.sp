@@ -20,6 +20,8 @@ cw_div_clk div_clk 0 8f
 .control
 set num_threads=1
 set filetype=ascii
+op
+write obuf_op.raw
 noise v(xclk.a1, xclk.b1) vcm dec 10 1k 100g 1
 setplot noise1
 write obuf_clock.raw

@@ -20,8 +20,9 @@ xdiv clk rst p0 p1 p2 s0 s1 fb fpre vdd 0 div
 cw_fb fb 0 8f
 cfpre fpre 0 5f
 
-* the held input, and the gate's output
+* the held input, the gate's other inputs at their level during the edge, and the gate's output
 vhold xrefbuf.n1 0 dc {trip} ac 1
+* held during the edge: none
 bout out 0 v=v(xrefbuf.n2)
 
 * the default solver, since klu gives wrong noise

@@ -313,18 +313,58 @@ def flicker_corner(offsets, total, flicker):
     return float(np.exp(np.interp(0.0, ratio[::-1], np.log(offsets[index:index + 2])[::-1])))
 
 
-def crossing_slope(time, values, level):
-    """Mean magnitude of the slope (per second) of a signal where it crosses level, both directions."""
+def crossing_slope(time, values, level, kind="both"):
+    """Mean magnitude of the slope (per second) of a signal where it crosses level.
+
+    kind is "rise", "fall" or "both", the crossings that count."""
+    if kind not in ("rise", "fall", "both"):
+        raise MeasureError(f"unknown crossing kind {kind!r}")
     found = []
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    for kind in ("rise", "fall"):
-        for at in crossings(time, values, level, kind):
+    for direction in (("rise", "fall") if kind == "both" else (kind,)):
+        for at in crossings(time, values, level, direction):
             index = int(np.searchsorted(time, at))
             if 1 <= index < time.size - 1:
                 found.append(abs((values[index + 1] - values[index - 1]) / (time[index + 1] - time[index - 1])))
     if not found:
         raise MeasureError(f"the signal never crosses {level:g} away from its ends")
     return float(np.mean(found))
+
+
+def path_sigma(volts, slopes, shares=None):
+    """Rms timing noise (s) of one edge through the stages of a path.
+
+    Each stage gives its rms output noise in volts and its output's slope in volts a second at the
+    crossing. shares are the fractions of the path's edges whose time each stage sets (1 for a
+    stage on every edge, 0.5 for a stage that only the rising or only the falling edges pass), and
+    weight each stage's variance.
+    """
+    volts = _array(volts, "stage noise")
+    slopes = _array(slopes, "stage slopes", positive=True)
+    shares = np.ones_like(volts) if shares is None else _array(shares, "stage shares", positive=True)
+    if not volts.ndim == slopes.ndim == shares.ndim == 1 or not volts.size == slopes.size == shares.size:
+        raise MeasureError("stage noise, slopes and shares must be one-dimensional and of one length")
+    if np.any(volts < 0):
+        raise MeasureError("a stage's noise is negative")
+    if np.any(shares > 1):
+        raise MeasureError("a stage's share of the edges is over one")
+    return float(math.sqrt(np.sum(shares * (volts / slopes) ** 2)))
+
+
+def crystal_phase_noise(offsets, floor, at_corner, corner=1e3):
+    """Single-sideband phase noise L(f) (1/Hz) of a crystal reference from two datasheet figures.
+
+    L(f) = floor + (at_corner - floor)·(corner/f)^2, in power a hertz, so that L(corner) is
+    at_corner and L(f) falls at 20 dB a decade onto the floor. floor and at_corner are in dBc/Hz.
+    """
+    offsets = _array(offsets, "offsets", positive=True)
+    floor = float(_array(floor, "floor"))
+    at_corner = float(_array(at_corner, "level at the corner"))
+    corner = float(_array(corner, "corner", positive=True))
+    if not at_corner > floor:
+        raise MeasureError(f"the level at {corner:g} Hz ({at_corner:g} dBc/Hz) must lie above the floor ({floor:g} dBc/Hz)")
+    low, high = 10 ** (floor / 10), 10 ** (at_corner / 10)
+    return low + (high - low) * (corner / offsets) ** 2
 
 
 def shorter_pulse(time, up, down, level):

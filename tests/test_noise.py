@@ -273,3 +273,70 @@ def test_resistor_parts_by_element(tmp_path):
         noise.device_noise(vectors, "m.xvco.")
     with pytest.raises(MeasureError, match="no resistor noise"):
         noise.resistor_noise(vectors, "r.xcp.")
+
+
+def test_slope_of_one_direction():
+    time = np.linspace(0, 10e-9, 10001)
+    ramp = np.interp(time, [0, 1e-9, 1.2e-9, 5e-9, 5.4e-9, 10e-9], [0, 0, 1.8, 1.8, 0, 0])
+    assert noise.crossing_slope(time, ramp, 0.9, "rise") == pytest.approx(9e9, rel=1e-3)
+    assert noise.crossing_slope(time, ramp, 0.9, "fall") == pytest.approx(4.5e9, rel=1e-3)
+    assert noise.crossing_slope(time, 1.8 - ramp, 0.9, "rise") == pytest.approx(4.5e9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        noise.crossing_slope(time, ramp, 0.9, "up")
+    with pytest.raises(MeasureError):
+        noise.crossing_slope(time, np.minimum(ramp, 0.5) + 0.6 * (time > 9.99e-9), 0.9, "fall")
+
+
+def test_path_sigma_adds_stage_variances():
+    # 1 mV over 1 V/ns is 1 ps, 2 mV over 4 V/ns is 0.5 ps
+    assert noise.path_sigma([1e-3, 2e-3], [1e9, 4e9]) == pytest.approx(math.hypot(1e-12, 0.5e-12))
+    assert noise.path_sigma([1e-3, 2e-3], [4e9, 1e9]) == pytest.approx(math.hypot(0.25e-12, 2e-12))
+    # a stage that half the edges pass adds half its variance
+    assert noise.path_sigma([1e-3, 2e-3], [1e9, 4e9], [1.0, 0.5]) == pytest.approx(math.sqrt(1e-24 + 0.125e-24))
+    assert noise.path_sigma([1e-3, 2e-3], [1e9, 4e9], [0.5, 1.0]) == pytest.approx(math.sqrt(0.5e-24 + 0.25e-24))
+    assert noise.path_sigma([0.0], [1e9]) == 0.0
+
+
+@pytest.mark.parametrize("volts, slopes, shares", [
+    ([1e-3], [0.0], None),
+    ([1e-3], [-1e9], None),
+    ([-1e-3], [1e9], None),
+    ([1e-3, 1e-3], [1e9], None),
+    ([1e-3], [1e9], [1.5]),
+    ([1e-3], [1e9], [0.0]),
+    ([1e-3], [1e9], [1.0, 1.0]),
+    ([float("nan")], [1e9], None),
+    (["one"], [1e9], None),
+    ([], [], None),
+])
+def test_garbled_path_fails(volts, slopes, shares):
+    with pytest.raises(MeasureError):
+        noise.path_sigma(volts, slopes, shares)
+
+
+def test_crystal_reference_meets_its_two_figures():
+    offsets = np.array([1e3, 2e3, 4e3, 10e3, 100e6])
+    level = noise.crystal_phase_noise(offsets, -150, -130)
+    assert 10 * np.log10(level[0]) == pytest.approx(-130, abs=1e-9)
+    assert 10 * np.log10(level[-1]) == pytest.approx(-150, abs=1e-6)
+    # 20 dB a decade above the floor: at 10 kHz the two terms are nearly equal
+    assert level[3] == pytest.approx(1e-15 + 0.99e-15)
+    above = level - 1e-15
+    assert above[1] / above[2] == pytest.approx(4.0)
+    assert above[0] / above[1] == pytest.approx(4.0)
+    # another corner offset moves the slope's reference point
+    assert noise.crystal_phase_noise([2e3], -150, -130, corner=2e3)[0] == pytest.approx(1e-13)
+
+
+@pytest.mark.parametrize("offsets, floor, level", [
+    ([1e3], -130, -150),
+    ([1e3], -140, -140),
+    ([0.0], -150, -130),
+    ([-1e3], -150, -130),
+    ([1e3], float("nan"), -130),
+    (["far"], -150, -130),
+    ([], -150, -130),
+])
+def test_garbled_crystal_figures_fail(offsets, floor, level):
+    with pytest.raises(MeasureError):
+        noise.crystal_phase_noise(offsets, floor, level)
