@@ -78,18 +78,21 @@ nodes and weighted by their ISF. ``mirror_check_db`` is the difference of the tw
 Loop sources
 ------------
 
-======================= ================================================ ===========================
+======================= ================================================ ==========================================
 source                  simulation                                       enters the loop
-======================= ================================================ ===========================
+======================= ================================================ ==========================================
 ring devices            kicks and ``.noise`` at 24 bias points            at the oscillator
 tail mirror (``xmbn``)  ``.noise`` at ``vbn``, referred to vctrl          at the oscillator
 V-to-I and bias         ``.noise`` at ``vbn``, referred to vctrl          at the oscillator
 filter resistor         ``.noise`` of the lpf cell at vctrl, pump open    at vctrl
 pump                    ``.noise`` of cp with up and down on              at the detector
+reference crystal       none, a stated input of the datasheet            at the detector
 reference buffer        ``.noise`` of each gate at its switching point    at the detector
 divider                 ``.noise`` of each gate at its switching point    at the detector
-output buffer           ``.noise`` of each copy's input pair at balance   at the output
-======================= ================================================ ===========================
+divider's clock path    ``.noise`` of each gate at its switching point    at the detector
+output buffer           ``.noise`` of each copy's input pair at balance   at the output, the feed copy's in the divider
+converter stages        ``.noise`` of each gate at its switching point    at the output, the feed copy's at the detector
+======================= ================================================ ==========================================
 
 The pump conducts only during the reset pulse of each comparison, which is the shorter of the up
 and down pulses at the detector (``benches/noise_edges.sp``). With two comparisons a reference
@@ -100,20 +103,70 @@ The reference buffer's and the divider's jitter is taken gate by gate. Each gate
 its static switching point, found by a ``.dc`` sweep (``benches/noise_stage.sp``), and its output
 noise is integrated from 10 kHz to 100 GHz and divided by the output's slope at mid-supply in the
 edge transient. The gates' variances add. Holding a gate at its switching point gives it its full
-small-signal gain, which a real edge crosses only briefly, so these two figures are upper
+small-signal gain, which a real edge crosses only briefly, so these figures are upper
 estimates. The divider's estimate covers the toggle flop's output inverter and the two ``fb``
-inverters, not the counters that clock the toggle. Each edge's jitter is white at the 50 MHz
-comparison rate, a timing density of 2σ²/50 MHz.
+inverters. Each edge's jitter is white at the 50 MHz comparison rate, a timing density of
+2σ²/50 MHz. A gate's inputs other than the swept one are held at their level during the edge,
+and each gate's slope is taken on the edges of the direction that the path passes.
 
-The output buffer's converter regenerates, since its cross-coupled stages switch together, so its
-gates have no static switching point. Its estimate takes the input pair alone. The pair is held at
-balance with both inputs at the ring's common mode, and its differential output noise is divided by
-that output's slope at its zero crossing in the kick transient (``benches/noise_obuf.sp``). The
-copy that drives ``clk_out`` adds its edge jitter at the output, outside the loop, at 1.6·10⁹ edges
-a second. The copy that clocks the divider joins the divider's edge.
+The divider's clock path is every gate from the divider's clock input to the toggle flop's slave,
+which set the time of each ``fb`` edge. A rising clock edge discharges the node ``y`` of the last
+prescaler flop (``xq4``), its output ``p4`` rises, and two inverters raise ``pclk``. The slave's
+pass gate turns on as ``pclkb`` falls for a rising ``s`` and as ``pclk`` rises for a falling
+``s``. The inverter that drives ``pclk`` and each direction of the pass gate therefore set the
+time of half the ``fb`` edges, and each adds half its variance. For ``y`` the flop's precharged
+node is held high, for ``p4`` the clock is held high, and for ``s`` the master is held at the new
+level and the keeper's input at the old. A clock held part way sets every flop of the divider between states, and Newton
+then takes some hundred iterations at each point of the sweep. The first gate is therefore swept
+in a copy of its flop alone, with ``p4`` held low as it still is while ``y`` falls. The clock held
+high leaves the dynamic flops' inner nodes floating, so the other clock path decks carry 1 GOhm
+from every node to ground (``rshunt``).
+
+The edge deck clocks the divider through the output buffer's feed copy, driven by an 800 MHz sine
+of the typical ring's swing (1.1 V common mode, 0.18 V on each side), so that the clock path's
+slopes are those of the buffer's edges into the divider's load.
+
+The reference is a 25 MHz crystal oscillator, a stated input of the datasheet, with single-sideband
+phase noise of -130 dBc/Hz at 1 kHz and a floor of -150 dBc/Hz. The bench takes it as
+
+.. math::
+
+   L_{ref}(f) = L_{floor} + (L_{1k} - L_{floor}) \left(\frac{1\,\mathrm{kHz}}{f}\right)^2
+
+with each L as a power ratio a hertz, so that it is -130 dBc/Hz at 1 kHz and falls at 20 dB a
+decade onto the floor, -147 dBc/Hz at 10 kHz. A 1/f² slope from the 1 kHz figure meets the floor at
+10 kHz and a 1/f³ slope at 4.6 kHz. The 1/f² form is the larger at every offset above 1 kHz, so it
+is the upper estimate of the two in the integration band, which starts at 10 kHz. The floor is
+taken as flat at every offset, since the detector's sampling folds a white floor into a white
+floor. The loop multiplies the reference's phase by N, so L_ref·N² (30.1 dB at N = 32) enters
+at the detector.
+
+The output buffer's input pair is held at balance with both inputs at the ring's common mode, and
+its differential output noise is divided by that output's slope at its zero crossing in the kick
+transient (``benches/noise_obuf.sp``).
+
+The converter after the pair regenerates, since its cross-coupled stages switch together, so as it
+stands its gates have no static switching point. Its stages are taken on the a side (``a2``,
+``a3`` and the driver) in their own deck (``benches/noise_obuf_stage.sp``), each inverter of a
+cross-coupled pair with its partner held at mid-supply, where the two cross during the edge. The
+next pair's ``b3`` is held low, its level before a rising output edge, so that no pair is left
+balanced in the sweep. The b side's noise, which the cross-coupled pairs share into the a side's
+crossing, is not added again, and the a side alone at full weight is an upper estimate. The clock
+copy's slopes come from the kick transient, on both directions at ``clk_out``, and the feed copy's
+from the edge deck, on the directions that lead to a rising divider clock. The feed copy's driver
+carries the divider as its load. Its deck runs no sweep and holds ``a3`` at the clock copy's
+driver's switching point, since the two drivers are one cell and a load of gates draws no current.
+The bias cell's start-up sends every point of a sweep to gmin stepping, so these decks hold the
+copies' bias gates at the levels that the bias cell gives in the pair deck. The stages after the
+pair do not use them.
+
+The copy that drives ``clk_out`` adds its edge jitter at the output, outside the loop, at 1.6·10⁹
+edges a second. The copy that clocks the divider joins the divider's edge, its input pair in the
+divider's figure and its converter stages in the converter's.
 
 The sources at the oscillator and at vctrl are shaped by the loop's error transfer 1/(1 + G), and
-those at the detector by the closed-loop transfer times N. The output buffer's noise is not shaped.
+those at the detector, the reference crystal among them, by the closed-loop transfer times N. The
+clock copy's output buffer noise is not shaped.
 The output phase noise of each source is integrated from 10 kHz to 100 MHz, and the rms jitter is
 √(2∫L df)/(2π·800 MHz). Sources add in power.
 
@@ -122,8 +175,8 @@ Results
 
 The figures below come from the noise bench at the typical corner on the extracted ring, with the
 other blocks as schematics, in ``signoff sim signoff/julock.toml noise --corner tt`` on commit
-"Shape the noise budget with the filter measured at the corner and the ring's input on vctrl"
-(the drawn ring with the degenerated 1:1 tail mirror). They are estimates. The ``.ci/run`` on a clean clone of commit "Give the ring page the degenerated converter's figures on the extracted ring" printed the same figures.
+"Count the noise budget's missing paths" (the drawn ring with the degenerated 1:1 tail mirror, and
+the divider with the toggle's direct reset). They are estimates.
 
 The lock point is band 4 at vctrl = 1.010 V, with Kvco = 276 MHz/V. The logic's trim code is 4, so
 Icp = 6.02 µA and the loop's -3 dB bandwidth is 1.01 MHz, with 425 fF of ring input on vctrl. The pump conducts for 1.36% of the time.
@@ -141,28 +194,46 @@ figure                            value       note
 ``ring_corner_khz``               128         1/f³ corner of the ring devices
 ``ring_pn_1mhz_dbc``              -95.7       whole oscillator cell with its bias, free-running
 ``mirror_check_db``               0.42        tail mirror through the tails' ISF, against vctrl
-``refbuf_edge_fs``                1506        rms of one reference edge, upper estimate
-``divider_edge_fs``               600         rms of one ``fb`` edge with its buffer copy
+``refbuf_edge_fs``                1508        rms of one reference edge, upper estimate
+``divider_edge_fs``               611         toggle and ``fb`` inverters with the feed copy's pair
+``clock_path_edge_fs``            349         the divider's clock path, upper estimate
 ``obuf_edge_fs``                  376         rms of one ``clk_out`` edge, input pair alone
+``converter_edge_fs``             213         the clock copy's converter stages, upper estimate
+``feed_converter_edge_fs``        205         the feed copy's converter stages, upper estimate
 ================================= =========== ==============================================
 
 Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
 
-=========================== =========== ========
-source                      jitter (ps) share
-=========================== =========== ========
-ring devices                6.23        37.1%
-tail mirror (``xmbn``)      5.95        33.9%
-V-to-I and bias             4.85        22.5%
-filter resistor             2.27        4.9%
-pump                        1.21        1.4%
-reference buffer            0.34        0.11%
-divider                     0.13        0.02%
-output buffer               0.13        0.02%
-total (``jitter_ps``)       10.23
-=========================== =========== ========
+=============================== =========== ======== ===================
+source                          jitter (ps) share    before the new paths
+=============================== =========== ======== ===================
+ring devices                    6.23        37.0%    6.23
+tail mirror (``xmbn``)          5.95        33.9%    5.95
+V-to-I and bias                 4.85        22.5%    4.85
+filter resistor                 2.27        4.9%     2.27
+pump                            1.21        1.4%     1.21
+reference crystal               0.32        0.10%    not counted
+reference buffer                0.34        0.11%    0.34
+divider                         0.14        0.02%    0.13
+divider's clock path            0.08        0.01%    not counted
+output buffer, input pair       0.13        0.02%    0.13
+output buffers' converters      0.09        0.01%    not counted
+total (``jitter_ps``)           10.23                10.23
+=============================== =========== ======== ===================
 
-The estimate meets the specification's 15 ps and the stretch of 12 ps. The bench's CPU was 354 s.
+The estimate meets the specification's 15 ps and the stretch of 12 ps. The three paths added by
+this commit give 0.32, 0.08 and 0.09 ps, and the total moves from 10.225 to 10.231 ps, since
+sources add in power. The reference crystal's part is almost all its floor, -120 dBc/Hz at the
+output within the loop's bandwidth. The divider's and reference buffer's edges moved from 600 to
+611 fs and from 1506 to 1508 fs, because the edge deck now clocks the divider through its buffer
+copy and the toggle flop now carries its direct reset. The before column is the same bench on
+commit "Record the clean-clone CI run after the noise budget's filter change" (10.225 ps), whose
+divider lacked that reset.
+
+The bench's CPU was 384 s, against 345 s for the run before the new paths on the same machine. The
+clock path's six decks, the six converter decks and the buffer copy in the edge deck add about
+40 s, about 0.7 core-minutes to a CI run.
+
 On the first drawn ring, whose tail mirror ran at 1:3.3 without degeneration, the same bench
 estimated 21.8 ps, 19.1 ps of it from ``xmbn``, whose flicker noise the mirror carried into all four
 tails at once. The 1:1 mirror passes it to each tail unamplified, and the 65 Ohm under each device
@@ -171,18 +242,21 @@ feeds its own flicker back through its source, which took the tail mirror's part
 now carries 10/3 of its former current and gives 4.9 ps against 6.4 ps, most of it from the
 flicker of the PMOS mirror ``xmpi`` and ``xmpo``.
 
-Until this commit the bench shaped the sources with the filter's nominal R, C1 and C2 scaled by
+Until commit "Shape the noise budget with the filter measured at the corner and the ring's input on
+vctrl" the bench shaped the sources with the filter's nominal R, C1 and C2 scaled by
 a table of corner factors and left the ring's input off vctrl. The same run with those values
 estimated 9.86 ps with a loop bandwidth of 0.97 MHz. The measured filter and the 425 fF of ring
 input give 1.01 MHz, the model bench's bandwidth at tt, and 10.23 ps.
 
 Against the plan's budget (the tail mirror and converter together at most 6 ps, the ring's devices
 8 ps, the rest 3 ps), the converter and tail mirror give 7.7 ps together, 1.7 ps over their part,
-while the ring's devices and the rest stay within theirs. The next step in the converter would be
-degeneration of the PMOS mirror.
+while the ring's devices and the rest stay within theirs. The rest, with the reference crystal and
+the edge paths counted, is 2.6 ps. The next step in the converter would be degeneration of the
+PMOS mirror.
 
-The phase noise by source is plotted in ``doc/phase_noise_tt.png`` (``make plots``, from the same
-run's ``phase_noise.csv``), an estimate on the extracted ring.
+The phase noise by source is plotted in ``doc/phase_noise_tt.png``, drawn by ``doc/plot_noise.py``
+from the same run's ``phase_noise.csv`` (``make plots`` draws it from a sign-off run's table), an
+estimate on the extracted ring. Its legend names the eleven sources of the table above.
 
 Other corners
 -------------
@@ -208,7 +282,12 @@ Limits of the estimate
 
 * Device noise follows the bias quasi-statically, and flicker is taken as a stationary process
   whose amplitude follows the bias over the cycle.
-* The output buffers' converter stages after the input pair, the counters' clock path in the
-  divider and the noise of the reference source are not included.
+* The edge paths' gates are held at their static switching points, which gives each its full
+  small-signal gain, and the output buffers' converter stages count their a side alone at full
+  weight, so the reference buffer's, divider's, clock path's and converters' figures are upper
+  estimates.
+* The reference crystal is the datasheet's stated input, -130 dBc/Hz at 1 kHz falling as 1/f² onto
+  a -150 dBc/Hz floor, not a simulated source. A crystal with a higher floor moves the total as
+  the floor's part, 0.32 ps at -150 dBc/Hz, grows by √10 for each 10 dB.
 * The extraction holds wiring capacitance only, so the ring's wire resistance is not in the ISF
   or the device noise.
