@@ -111,7 +111,7 @@ CLOCK_CONVERTER_STAGES = converter_stages("xclk", "clk_out", "clk_out", ("both",
 FEED_CONVERTER_STAGES = converter_stages("xfeed", "clk", "clk", ("rise", "fall", "rise"))
 
 # held input's sweep of each stage deck, as fractions of the supply, and its step in volts
-SWEEPS = {"refbuf": (0.0, 1.0, 2e-3), "divider": (0.35, 0.65, 3e-3), "clock_path": (0.1, 0.9, 5e-3),
+SWEEPS = {"refbuf": (0.0, 1.0, 2e-3), "divider": (0.35, 0.65, 3e-3), "clock_path": (0.3, 0.7, 5e-3),
           "clock_converter": (0.0, 1.0, 5e-3), "feed_converter": (0.0, 1.0, 5e-3)}
 
 
@@ -630,7 +630,7 @@ def stage_jobs(block, stages, common_mode=None, bias=None, held_at=None, first=0
             if "clk" in [stage.held] + [node for node, _ in stage.fixed]:
                 lines["vclk "] = ["* clk held below"]
             # a clock held high or part way floats the dynamic flops' inner nodes, and Newton then
-            # fails at every point of the sweep; 1 GOhm from every node to ground gives them a path
+            # fails at every point of the sweep. 1 GOhm from every node to ground gives them a path.
             if block == "clock_path":
                 lines[".options sparse"] = [".options sparse rshunt=1e9"]
         folder = environment_file("SIGNOFF_DIR") / f"stage_{block}_{index}"
@@ -740,6 +740,8 @@ def main():
              "clock_path": (CLOCK_PATH_STAGES, edge_waves), "clock_converter": (CLOCK_CONVERTER_STAGES, ring_waves),
              "feed_converter": (FEED_CONVERTER_STAGES, edge_waves)}
     obuf_sigma, feed_sigma, bias = pair_sigma(common_mode, ring_waves)
+    # the feed copy's driver waits for the clock copy's switching point, so it runs last, and the
+    # feed copy stays last among the paths
     *feed_stages, feed_driver = FEED_CONVERTER_STAGES
     jobs = [job for block, (stages, _) in paths.items()
             for job in stage_jobs(block, feed_stages if block == "feed_converter" else stages, common_mode, bias)]

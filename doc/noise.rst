@@ -230,9 +230,9 @@ copy and the toggle flop now carries its direct reset. The before column is the 
 commit "Record the clean-clone CI run after the noise budget's filter change" (10.225 ps), whose
 divider lacked that reset.
 
-The bench's CPU was 384 s, against 345 s for the run before the new paths on the same machine. The
+The bench's CPU was 378 s, against 345 s for the run before the new paths on the same machine. The
 clock path's six decks, the six converter decks and the buffer copy in the edge deck add about
-40 s, about 0.7 core-minutes to a CI run.
+33 s, about 0.6 core-minutes to a CI run.
 
 On the first drawn ring, whose tail mirror ran at 1:3.3 without degeneration, the same bench
 estimated 21.8 ps, 19.1 ps of it from ``xmbn``, whose flicker noise the mirror carried into all four

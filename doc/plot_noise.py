@@ -45,10 +45,11 @@ def main():
 
     figure, axes = plt.subplots(figsize=(8, 4.2), dpi=100)
     offsets = table["offset_hz"]
-    # eleven sources outrun the default ten colours
+    # eleven sources outrun the default ten colours: the strong shades first, then the light
     colours = plt.get_cmap("tab20").colors
-    for index, source in enumerate(SOURCES):
-        axes.semilogx(offsets, table[f"{source}_dbc"], linewidth=1, label=LABELS[source], color=colours[2 * index % 20 + index // 10])
+    palette = colours[0::2] + colours[1::2]
+    for source, colour in zip(SOURCES, palette):
+        axes.semilogx(offsets, table[f"{source}_dbc"], linewidth=1, label=LABELS[source], color=colour)
     axes.semilogx(offsets, table["total_dbc"], color="black", linewidth=1.8, label="total, locked")
     axes.semilogx(offsets, table["free_vco_dbc"], color="black", linestyle="--", linewidth=1, label="oscillator, free-running")
     axes.set_xlim(offsets[0], offsets[-1])

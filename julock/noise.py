@@ -362,7 +362,7 @@ def crystal_phase_noise(offsets, floor, at_corner, corner=1e3):
     at_corner = float(_array(at_corner, "level at the corner"))
     corner = float(_array(corner, "corner", positive=True))
     if not at_corner > floor:
-        raise MeasureError(f"the level at {corner:g} Hz ({at_corner:g} dBc/Hz) must lie above the floor ({floor:g} dBc/Hz)")
+        raise MeasureError(f"the level at {corner:g} Hz ({at_corner:g} dBc/Hz) is not above the floor ({floor:g})")
     low, high = 10 ** (floor / 10), 10 ** (at_corner / 10)
     return low + (high - low) * (corner / offsets) ** 2
 
