@@ -86,7 +86,7 @@ model: install osdi model-cosim
 	$(SIGNOFF) sim signoff/julock.toml model --corner tt
 
 corners: install gds
-	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump loop --corner tt,ss,ff
+	$(SIGNOFF) sim signoff/julock.toml ring buf spur pfd div pump drift loop --corner tt,ss,ff
 
 # block benches at the crossed corners, outside CI; CROSSED="-j 2 crossings/julock_crossings.toml" bounds the cores
 CROSSED := crossings/julock_crossings.toml
