@@ -262,15 +262,34 @@ Other corners
 -------------
 
 The specification states the jitter at the typical corner only. The same bench was also run once at
-ss and ff (``signoff sim ... --corner ss`` and ``ff``, schematic) to show that it works there. Both
-runs predate the present sizes of the converter and the tail mirror (1:10 mirror, 0.3 um tails), and were not repeated:
+ss and ff on the extracted ring, on this commit's design (``signoff sim signoff/julock.toml noise
+--corner ss`` and ``--corner ff``), to show that it works there, the new paths' decks included. The
+figures are estimates.
 
-======= ====== ============ ==== =========== ================ =================
-corner  band   Kvco (MHz/V) code jitter (ps) tail mirror (ps) ring devices (ps)
-======= ====== ============ ==== =========== ================ =================
-ss      7      302          4    56.7        51.7             9.0
-ff      3      261          5    50.8        47.7             9.6
-======= ====== ============ ==== =========== ================ =================
+========================== ======= ======= =======
+figure                     ss      tt      ff
+========================== ======= ======= =======
+band                       7       4       2
+Kvco (MHz/V)               320     276     257
+trim code                  3       4       5
+loop bandwidth (MHz)       1.03    1.01    1.04
+jitter (ps)                13.03   10.23   8.53
+ring devices (ps)          7.84    6.23    5.21
+tail mirror (ps)           7.28    5.95    5.16
+V-to-I and bias (ps)       6.39    4.85    3.90
+filter resistor (ps)       3.30    2.27    1.66
+pump (ps)                  1.79    1.21    0.87
+reference crystal (ps)     0.32    0.32    0.33
+reference buffer (ps)      0.46    0.34    0.26
+divider (ps)               0.21    0.14    0.10
+divider's clock path (ps)  0.12    0.08    0.06
+output buffer pair (ps)    0.19    0.13    0.10
+converter stages (ps)      0.22    0.09    0.06
+bench CPU (s)              355     378     687
+========================== ======= ======= =======
+
+At ss the estimate would miss the stretch of 12 ps, which the specification does not apply there.
+The new paths stay under 0.5 ps each at every corner.
 
 At ff and -40 °C the kit gives the bias ladder's fully-on switch (``xbias.xmlf``) no finite thermal
 noise, and ngspice leaves that part out of its total. The bench says so in its log. The switch sits
