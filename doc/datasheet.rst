@@ -230,7 +230,7 @@ The plots are remade from the last bench runs by ``make plots``.
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt on the extracted ring, from the noise bench at tt on the degenerated converter (``doc/plot_noise.py``), 10.23 ps integrated. It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block.
+   Phase noise by source at tt on the extracted ring, from the noise bench at tt on the degenerated converter (``doc/plot_noise.py``), 10.23 ps integrated. It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block. The reference is taken as a 25 MHz crystal oscillator of -130 dBc/Hz at 1 kHz and a -150 dBc/Hz floor, an input that this figure assumes.
 
 .. figure:: layout_vco.png
 

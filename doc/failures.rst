@@ -270,6 +270,17 @@ Noise budget's loop without the ring's input
 Settle run missed its drift test at tt
    On the degenerated converter the settle run at tt drifted by 10.8 ps between the two halves of its last 20 comparisons, over the 10 ps of the lock rule, so lock_typical and lock read 0. At reltol 1e-3 its settled error wanders by about 10 ps on a slow tail of about 1 us, and a rerun of the same deck at reltol 1e-4 gave 1.2 ps and settled in lock, for 1.4 times the CPU. The settle run now runs at reltol 1e-4.
 
+Noise decks of the added paths stuck in their operating points
+   The decks that hold each gate of the divider's clock path and of the output buffers' converter
+   stages at its switching point first took 60 to 260 s a deck. With the clock held part way or
+   high, the divider's dynamic flops left inner nodes floating or between states, and capacitors
+   left behind on removed outputs made the matrix singular. The bias cell's start-up sent every DC
+   point into gmin stepping, and the buffers' cross-coupled pairs regenerated when left balanced.
+   The first clock gate is now swept in a copy of its flop alone, the other clock-path decks carry
+   1 GOhm from every node to ground, the removed outputs take their capacitors with them, the
+   buffers' bias gates are held at the bias cell's levels, and each cross-coupled partner is held
+   at mid-supply. The noise bench takes 378 s of CPU at tt with the three added paths.
+
 Measurement and model
 ---------------------
 
