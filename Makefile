@@ -114,8 +114,8 @@ pending:
 plots: install gds
 	$(PYTHON) doc/plot_tuning.py build/signoff/julock/spec/ring/tt/tuning.csv --view "extracted ring" --output doc/tuning_tt.png
 	$(PYTHON) doc/plot_tuning.py $(foreach corner,tt ss ff,build/signoff/julock/spec/ring/$(corner)/tuning.csv) --view "extracted ring" --output doc/tuning_corners.png
-	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-3/spec/loop_full/tt doc/lock_tt.png "whole transistor loop at tt, reltol 1e-3, schematic"
-	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-4/spec/loop_full/tt doc/lock_tt_tight.png "whole transistor loop at tt, reltol 1e-4, schematic"
+	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-3/spec/loop_full/tt doc/lock_tt.png "whole transistor loop at tt, reltol 1e-3, extracted ring"
+	$(PYTHON) doc/plot_lock.py build/signoff/loop_full_1e-4/spec/loop_full/tt doc/lock_tt_tight.png "whole transistor loop at tt, reltol 1e-4, extracted ring"
 	$(PYTHON_EXE) doc/plot_layout.py build/gds/vco.gds --output doc/layout_vco.png
 	$(PYTHON) doc/plot_noise.py build/signoff/julock/spec/noise/tt/phase_noise.csv --view "extracted ring" --output doc/phase_noise_tt.png
 

@@ -127,6 +127,9 @@ only the reference changes flavour, so that the tails' gain over the reference w
 reference's overdrive grows hot. The Kvco ratio is drift_gain_ratio, which also counts the held
 points that fell off their band.
 
+Each run's change and printed figures are recorded in ``doc/drift_runs/``, which the drift rows of
+``signoff/julock.toml`` name as their attempts.
+
 The xhigh slope resistor changed the slope by the 9% that the two resistors' coefficients differ,
 too little, and one band more fell off its target. The constant-gm floor held every lock point
 inside the compliance range with 185 mV to spare, but widened the bandwidth's spread, as the
