@@ -60,7 +60,7 @@ The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 4, 4 and
 
 `signoff run signoff/julock.toml` and `signoff run signoff/julock_ring.toml` both ended `SIGNOFF PASS` (spec 32 of 32 rows and the three planted faults caught, and the drawn ring's DRC, LVS, extraction, row and fault). The crossed corners (`make crossings`, `signoff run crossings/julock_crossings.toml`, outside CI) ended `SIGNOFF PASS` on the same design, with trim margins of 1 to 3 and tail headroom of 86 mV and more (`doc/crossings.rst`).
 
-The whole transistor loop, run for 100 reference cycles at tt outside CI (`make loop-full`) on an earlier schematic, settles from a 2.4 ns error to within 25 ps in 1.6 µs. Its settled error wanders by about 17 ps at ngspice's default relative tolerance of 1e-3 and by 2.5 ps at 1e-4, so the wander of the first loop was numerical (`doc/loop.rst`).
+The whole transistor loop on this release's design, with the drawn ring's extraction, run for 100 reference cycles at tt outside CI (`make loop-full`), locks from a 1.7 ns error with a static phase of 7.1 ps and 10.91 mW at ngspice's default relative tolerance of 1e-3, and of 8.2 ps at 1e-4, where the loop's slow tail keeps it outside 25 ps of its final error until 1.84 µs (`doc/loop.rst`, `doc/lock_tt.png`).
 
 ## CI
 
@@ -141,6 +141,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus
 - `doc/logic.rst`: the control logic as a reference manual, with the logic bench's cases.
 - `doc/noise.rst`: the noise budget and its jitter estimate.
 - `doc/crossings.rst`: the block benches at the crossed corners.
+- `doc/drift.rst`: the band and trim held through the temperature swing after lock, and why the drift rows are not met.
 - `doc/design_review.rst`: the faults found in the plan and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - Plots: `doc/layout_vco.png` (the drawn ring), `doc/tuning_tt.png` (tuning curves at tt, extracted ring), `doc/lock_tt.png` and `doc/lock_tt_tight.png` (the whole transistor loop at tt), `doc/phase_noise_tt.png` (phase noise by source at tt, an estimate).
