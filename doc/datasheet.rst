@@ -117,6 +117,14 @@ The reference must have 50% duty, because the falling-edge detector sees a duty 
 
 The design corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
+The band and the trim are chosen once, when the loop acquires. In this release the loop does not
+hold lock through a swing of the die's temperature across the whole range after that. A band
+chosen at -40 °C for 800 MHz cannot reach 800 MHz at 125 °C inside the compliance range at 1.89 V,
+and lock points that stay in range run at 0.52 to 1.72 MHz of bandwidth (drift bench,
+``doc/drift.rst``). The drift rows of the results table are unmet for this reason. A ratio write
+after the temperature has moved searches the band again and restores the lock point, but takes
+its trim from the gain counted at calibration, and the output is not locked while it searches.
+
 Start-up and calibration
 ------------------------
 
@@ -222,15 +230,15 @@ The plots are remade from the last bench runs by ``make plots``.
 
 .. figure:: tuning_corners.png
 
-   Tuning curves of the eight bands at tt, ss and ff, from the ring bench of the sign-off run ``signoff run signoff/julock.toml`` on the degenerated converter, on the extracted ring (``doc/plot_tuning.py``). The shaded band is 600 to 800 MHz. Their band limits match the ring rows of the results table.
+   Tuning curves of the eight bands at tt, ss and ff, from the ring bench of the release run ``signoff run --release signoff/julock.toml``, on the extracted ring (``doc/plot_tuning.py``). The shaded band is 600 to 800 MHz. Their band limits match the ring rows of the results table.
 
 .. figure:: lock_tt.png
 
-   Lock transient of the whole transistor loop at tt, schematic, reltol 1e-3 (``make loop-full``, ``doc/plot_lock.py``). The run starts 2.4 ns off. It was made on an earlier schematic, before the pump unit moved to 0.30 µA and then to 0.60 µA, the detector's keepers were lengthened, the ring's control path was resized, the ring was drawn and its converter degenerated.
+   Lock transient of the whole transistor loop at tt on this release's design with the drawn ring's extraction, reltol 1e-3 (``make loop-full``, ``doc/plot_lock.py``). The run starts 1.7 ns off, locks, and settles to a static phase of 7.1 ps.
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt on the extracted ring, from the noise bench at tt on the degenerated converter (``doc/plot_noise.py``), 10.23 ps integrated. It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block. The reference is taken as a 25 MHz crystal oscillator of -130 dBc/Hz at 1 kHz and a -150 dBc/Hz floor, an input that this figure assumes.
+   Phase noise by source at tt on the extracted ring, from the noise bench at tt of the release run (``doc/plot_noise.py``), 10.23 ps integrated. It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block. The reference is taken as a 25 MHz crystal oscillator of -130 dBc/Hz at 1 kHz and a -150 dBc/Hz floor, an input that this figure assumes.
 
 .. figure:: layout_vco.png
 

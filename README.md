@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `c
 
 ## Results
 
-Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by one whole `.ci/run` on a clean clone of this release's design (commit "Shape the noise budget with the filter measured at the corner and the ring's input on vctrl", 8 cores, 2026-12-22), and equal those of the design runs named in `doc/`. Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
+Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by `signoff run --release` of both configurations on a clean clone of this release's design (commit "Name the three recorded converter runs as the drift rows' attempts", 8 cores, 2026-12-22), and equal those of the design runs named in `doc/`. Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
 
 | row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
@@ -38,13 +38,13 @@ Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 
 | spur_25m (dBc) | ≤ -35 | -79.3 | -78.0 | -85.1 | spur, extracted ring | met |
 | spur_50m (dBc) | ≤ -35 | -102.4 | -102.9 | -101.3 | spur, extracted ring | met |
 | spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | worst -70.4 and -91.9 over 10 samples | | | spur, extracted ring | met |
-| static_phase (ps) | ≤ 200 | 45.1 | 49.9 | 50.8 | loop transistor run, extracted ring | met |
+| static_phase (ps) | ≤ 200 | 44.2 | 46.8 | 49.2 | loop transistor run, extracted ring | met |
 | duty (%) | 45 to 55 | 49.99 | 50.79 | 49.67 | buf, extracted ring | met |
 | duty_mismatch (%) | 45 to 55 | 48.33 to 52.59 over 20 samples | | | buf, extracted ring | met |
 | power (mW) | ≤ 30 | 10.96 | | | loop transistor run, extracted ring | met |
 | lock_typical | 1 | 1 | | | loop, both runs | met |
 | lock | 1 | 1 | 1 | 1 | loop, both runs | met |
-| model_agreement (%) | ≤ 20 | 3.2 | 4.0 | 3.9 | loop, model against the extracted ring | met |
+| model_agreement (%) | ≤ 20 | 3.5 | 4.1 | 4.5 | loop, model against the extracted ring | met |
 | logic_bench (failures) | 0 | 0 | | | logic, model with the RTL | met |
 | logic_cases | ≥ 6 | 14 | | | logic, model with the RTL | met |
 | reset_known (unknowns) | 0 | 0 | | | reset, RTL in Icarus | met |
@@ -52,13 +52,22 @@ Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 
 | slack_slow, slack_fast (ns) | ≥ 0 | 0.005 and 0.155 | | | flow, routed logic, 5% derate | met |
 | band_high_drawn (MHz), `julock_ring.toml` | ≥ 800 | 1218.4 | 904.7 | 1626.7 | ring (band 7 only), extracted | met |
 
-The project's own rows (detector gain 2.03 to 2.04 at every corner and at -40 °C, divider cases, pump match and dump, trim margin 3, 3 and 4, tail headroom 244, 203 and 310 mV, detectors active) are met, and listed in the datasheet.
+The project's own rows (detector gain 2.03 to 2.04 at every corner and at -40 °C, divider cases, pump match and dump, trim margin 3, 3 and 4, tail headroom 244, 203 and 310 mV, detectors active) are met, and listed in the datasheet, except the three drift rows.
+
+The drift rows are not met. With the band and trim that the logic picks at one temperature extreme held at the other (the drift bench, `doc/drift.rst`), a band chosen cold for 800 MHz cannot reach 800 MHz hot inside the compliance range at 1.89 V at any corner, so the loop would run vctrl to the rail (drift_margin -500, -422 and -500 mV at tt, ss and ff), and the lock points that stay in range run at 0.52 to 1.72 MHz of bandwidth. The diode-loaded ring needs about 1.55 times the current hot for one frequency, and no resistor of the kit gives the converter's slope that temperature coefficient. Three converter changes were run and recorded (`doc/drift_runs/`), none met the rows, and the rows stand in `signoff/pending` as out of reach in this design. A converter that scales its output with temperature through a current multiplier, or delay cells with a regulated swing, is the change that remains.
 
 The ring's converter runs a 1:1 tail mirror with 65 Ω of degeneration under the reference and under each tail (`doc/ring.rst`). The noise bench estimates 10.23 ps at tt on the extracted ring, against 21.8 ps for the previous 1:3.3 mirror, whose reference's flicker noise moved all four tails at once (`doc/noise.rst`). The converter carries 10/3 of its former current for it, which raised power from 9.14 to 10.96 mW at tt. The pump's trim is I_u·(6 + code) with a 0.60 µA unit, 3.5:1 against the former 1.94:1, so that every lock point at the three corners and at the four crossed corners trims inside the code range (`doc/logic.rst`, `doc/model.rst`).
 
 The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 4, 4 and 5 from the logic's counted gain (band 4, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of their fb periods and a correction of the right sign. The transistor run holds reset for one reference cycle and runs eleven after the release. static_phase now counts the ring's input capacitance on vctrl with the filter's C2 in the charge balance. Leaving it out biased both zero-charge errors, by about 70 ps with the previous converter's 137 fF and by up to 260 ps with the new converter's 425 fF. The settle run runs at reltol 1e-4, since at 1e-3 its numerical wander alone took the drift test to 10.8 ps at tt, over the 10 ps allowed (`doc/failures.rst`).
 
-`signoff run signoff/julock.toml` and `signoff run signoff/julock_ring.toml` both ended `SIGNOFF PASS` (spec 32 of 32 rows and the three planted faults caught, and the drawn ring's DRC, LVS, extraction, row and fault). The crossed corners (`make crossings`, `signoff run crossings/julock_crossings.toml`, outside CI) ended `SIGNOFF PASS` on the same design, with trim margins of 1 to 3 and tail headroom of 86 mV and more (`doc/crossings.rst`).
+The release run, `signoff run --release` on each configuration (clean clone of the commit named above, 8 cores, 2026-12-22, 1362 s and 40 s), ended:
+
+```
+SIGNOFF OPEN julock (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS julock_ring: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+`signoff/julock.toml` is open on the three drift rows alone (spec 32 of 35 rows, and the three planted faults caught). They stand in `signoff/pending` as out of reach in this design, each naming its three recorded design runs, so `julock` is not signed off. `signoff/julock_ring.toml` passes (the drawn ring's DRC, LVS, extraction, row and fault). The crossed corners (`make crossings`, `signoff run crossings/julock_crossings.toml`, outside CI) ended `SIGNOFF PASS` on the design before the divider's direct reset, with trim margins of 1 to 3 and tail headroom of 86 mV and more. The divider bench was run at the four crossings after that change, with no failed case (`doc/crossings.rst`).
 
 The whole transistor loop on this release's design, with the drawn ring's extraction, run for 100 reference cycles at tt outside CI (`make loop-full`), locks from a 1.7 ns error with a static phase of 7.1 ps and 10.91 mW at ngspice's default relative tolerance of 1e-3, and of 8.2 ps at 1e-4, where the loop's slow tail keeps it outside 25 ps of its final error until 1.84 µs (`doc/loop.rst`, `doc/lock_tt.png`).
 
@@ -112,7 +121,7 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 
 Other targets: `make loop` runs the loop bench at tt (both runs and the model comparison); `make loop-full` runs the whole transistor loop for 100 reference cycles at tt (`RELTOL=1e-4` for the tight run); `make logic` runs the logic and reset benches; `make corners` runs the block benches and the loop at tt, ss and ff; `make crossings` runs `signoff run crossings/julock_crossings.toml`, the block benches and their rows at the four crossed corners, outside CI; `make flow` takes the logic through the stock OpenROAD flow (about 15 minutes on three threads); `make plots` remakes the plots in `doc/` from the last bench runs; `make sizing` writes the gm/ID and delay tables to `build/sizing/`.
 
-The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout (the klayout module of `$PYTHON_EXE` renders the layout plot), Python 3.11 with gdstk and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`). Both configurations of this release end `SIGNOFF PASS`, and `signoff/pending` lists the parts not built yet (the drift bench, the noise budget's remaining paths, the divider's reset path at slow cold and the whole transistor loop on the final design).
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout (the klayout module of `$PYTHON_EXE` renders the layout plot), Python 3.11 with gdstk and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`). In this release `signoff/julock_ring.toml` ends `SIGNOFF PASS` and `signoff/julock.toml` ends `SIGNOFF OPEN`, with `signoff/pending` holding only the three drift rows, which are out of reach in this design (`doc/drift.rst`).
 
 ## Repository
 
