@@ -75,30 +75,30 @@ The whole transistor loop on this release's design, with the drawn ring's extrac
 
 `.ci/run` installs what it uses, runs `make test` (the builds, pytest and `signoff run` on each configuration) and ends with a line `ci time: N s on C cores, cpu M core-minutes`, the CPU being the user and system time of every process that the run waited for. Every command bench prints `cpu_s`, the CPU of its own simulations and tools. The aim is 30 minutes on 8 cores, with total CPU under 220 core-minutes, the planted faults under 20 of it, and no bench run over 25 minutes.
 
-A `.ci/run` on a clean clone of this release's design (commit "Shape the noise budget with the filter measured at the corner and the ring's input on vctrl", 8 otherwise idle cores, 2026-12-22) took 1269 s and 129.9 core-minutes. The spec check of `signoff/julock.toml` took 1017 s, its faults 188 s, and `signoff/julock_ring.toml` about 50 s. Its benches' CPU (`cpu_s` of each run, wall time from each run's log):
+A `.ci/run` on a clean clone of this release's design (commit "Record the release run", 8 otherwise idle cores, 2026-12-22) took 1436 s and 165.3 core-minutes. The spec check of `signoff/julock.toml` took 1170 s, its faults 200 s, and `signoff/julock_ring.toml` about 50 s. Its benches' CPU (`cpu_s` of each run, wall time from each run's log):
 
 | bench | runs | CPU a run (s) | core-minutes | longest run (min) |
 |---|---|---|---|---|
-| loop | tt, ss, ff | 576 to 631 | 30.2 | 7.7 |
-| spur | 3 corners, 10 samples | 110 to 128 | 25.4 | 2.5 |
-| buf | 3 corners, 20 samples | 33 to 49 | 15.7 | 0.9 |
-| flow | one | 635 | 10.6 | 5.2 |
-| ring | 3 corners | 190 to 202 | 9.8 | 5.5 |
-| model | 3 corners | 142 to 161 | 7.5 | 2.8 |
-| noise | tt | 377 | 6.3 | 5.4 |
-| div | 3 corners | 83 to 90 | 4.3 | 1.8 |
-| pfd | 3 corners, and 3 at -40 °C | 27 to 31 | 2.9 | 0.6 |
-| logic | one | 135 | 2.2 | 1.5 |
-| pump | 3 corners | 19 to 20 | 1.0 | 0.4 |
+| loop | tt, ss, ff | 624 to 693 | 32.8 | 8.3 |
+| spur | 3 corners, 10 samples | 121 to 143 | 28.5 | 2.8 |
+| drift | tt, ss, ff | 460 to 487 | 23.9 | 5.3 |
+| buf | 3 corners, 20 samples | 37 to 49 | 16.1 | 0.9 |
+| flow | one | 692 | 11.5 | 6.7 |
+| ring | 3 corners | 202 to 224 | 10.6 | 6.0 |
+| model | 3 corners | 152 to 167 | 8.1 | 3.0 |
+| noise | tt | 444 | 7.4 | 6.6 |
+| div | 3 corners | 97 to 105 | 5.0 | 2.5 |
+| pfd | 3 corners, and 3 at -40 °C | 28 to 33 | 3.1 | 0.9 |
+| logic | one | 141 | 2.3 | 1.7 |
+| pump | 3 corners | 22 | 1.1 | 0.6 |
 | reset | one | 0.2 | 0.0 | 0.0 |
-| spec check in all | 60 runs | | 115.8 | |
-| fault: filter resistor halved (model) | 3 corners | 127 to 146 | 6.8 | 1.6 |
-| fault: wrong-way search (logic) | one | 164 | 2.7 | 1.5 |
-| fault: falling detector uninverted (pfd) | 3 corners | 26 to 30 | 1.4 | 0.5 |
-| faults in all | 7 runs | | 11.0 | |
-| `julock_ring.toml` ring (band 7) | 3 corners | 25 to 28 | 1.3 | 0.5 |
+| spec check in all | 63 runs | | 150.3 | |
+| fault: filter resistor halved (model) | 3 corners | 139 to 155 | 7.3 | 1.7 |
+| fault: wrong-way search (logic) | one | 168 | 2.8 | 1.6 |
+| fault: falling detector uninverted (pfd) | 3 corners | 29 to 31 | 1.5 | 0.5 |
+| faults in all | 7 runs | | 11.7 | |
 
-The rest of the 129.9 core-minutes went to the builds, pytest and the drawn ring's checks and extraction. By its CPU, the same run would take about 65 minutes on two cores. A run of the commit before the noise budget measured its filter took 1209 s and 122.8 core-minutes on the same machine. Of the difference, the noise bench's filter and ring-input runs account for about 40 CPU seconds. The rest is spread over benches whose decks did not change (the loop bench's runs took 576 to 631 s against 495 to 563 s), which is the spread between runs on this machine, not traced further.
+The rest of the 165.3 core-minutes went to the builds, pytest and the drawn ring's configuration. By its CPU, the same run would take about 85 minutes on two cores. Against the previous release's run (1269 s, 129.9 core-minutes), the drift bench adds 23.9 core-minutes and about 170 s of wall time, the noise bench's three added paths about 1 core-minute, and the other benches ran 5 to 15% longer a run on decks that did not change, apart from the divider's, which is the spread between runs on this machine.
 
 The previous release's run took 3379 s on 8 idle cores, about 410 core-minutes. The cuts, each keeping every row, corner, sample and fault:
 
