@@ -1,13 +1,11 @@
-import importlib.util
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from julock import blocks
 from julock.spice import SimulationError
-
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "div.py"
 
 FREQUENCY = 1e9
 PERIOD = 1 / FREQUENCY
@@ -19,10 +17,7 @@ FB_DELAY = 0.4 * PERIOD
 
 @pytest.fixture
 def bench():
-    spec = importlib.util.spec_from_file_location("div_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return blocks._bench("div")
 
 
 def levels(time, rises, falls):
