@@ -284,6 +284,14 @@ Noise decks of the added paths stuck in their operating points
 Measurement and model
 ---------------------
 
+Drift bench stopped on a band that no longer reaches its target
+   The first drift runs stopped with "outside the last pair" at ss and ff. A band held from one
+   extreme to the other either topped out below its target at the top of the range or, at ff and
+   1.89 V, ran above 600 MHz on its floor current alone, so the pair's chord was nearly flat and
+   its crossing lay far outside the pair. The lock pairs now move for a third round, which reaches
+   the bound, and a crossing past a bound is returned when the caller asks for it. The drift bench
+   then takes the rail as the lock point, which reads as a -500 mV margin.
+
 Tone amplitude read 38% high
    A straight-line drift fit took part of every tone, so 1 mV at 50 MHz beside 10 mV at 25 MHz read up to 1.38 mV. The line and the tone are now fitted together under a raised-cosine weight.
 
