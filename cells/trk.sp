@@ -75,20 +75,20 @@ xmsn o track vtrk vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=
 xmsp o trackb vtrk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries the top of the range
 
 * preset follower, on only with trk_pre
-xmqs qs preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference switch
-xrq qs qr vss sky130_fd_pr__res_high_po w=0.69 l=170 $ 80k, 15 ua into the mirror
-xmqr qr qr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference diode
+xmqs qs preb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference switch
+xrq qs qr vss sky130_fd_pr__res_high_po w=0.69 l=85 $ 40k, 30 ua into the mirror
+xmqr qr qr vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference diode
 xmqz qr preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off
-xmqt qt qr vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice the reference, 30 ua slews 20 pf by 0.6 v in 0.4 us
-xmq1 qm vmid qt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm 0.3 ms settles ct in 70 ns
-xmq2 qo vtrk qt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ senses vtrk itself, so the switch drop is inside the loop
-xmql qm qm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror load
-xmqo qo qm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources the upward slew
+xmqt qt qr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice the reference, 60 ua slews 20 pf by 0.6 v in 0.2 us
+xmq1 qm vmid qt vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm 0.5 ms settles ct in 40 ns a time constant
+xmq2 qo vtrk qt vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ senses vtrk itself, so the switch drop is inside the loop
+xmql qm qm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load
+xmqo qo qm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sources the upward slew
 xmqu qm pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the load off
 * the follower's output rests at vmid when off, so its switch sees at most 0.6 v of leakage drive
 xmqh qo preb vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rests qo at vmid
-xmqsn qo pre vtrk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output switch, 30 ua with 0.2 v drop
-xmqsp qo preb vtrk vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the top of the range
+xmqsn qo pre vtrk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output switch, 60 ua with 0.2 v drop
+xmqsp qo preb vtrk vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the top of the range
 
 * ct, 11 units of 1.82 pf, bottom plates on vss
 xct1 vtrk vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 20.0 pf at tt sets gm_t/ct with the reference

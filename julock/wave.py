@@ -7,8 +7,11 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale names the first column: time for a transient, v-sweep or i-sweep for a dc sweep.
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"missing waveform file {path}")
@@ -17,8 +20,8 @@ def read_wrdata(path):
         raise WaveformError(f"{path}: empty file")
 
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: first column is not time")
+    if not names or names[0] != scale:
+        raise WaveformError(f"{path}: first column is not {scale}")
     if len(names) < 2:
         raise WaveformError(f"{path}: no signal columns")
     if len(set(names)) != len(names):
@@ -37,5 +40,5 @@ def read_wrdata(path):
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: non-finite sample")
     if np.any(np.diff(table[:, 0]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
+        raise WaveformError(f"{path}: {scale} runs backwards")
     return {name: table[:, column] for column, name in enumerate(names)}

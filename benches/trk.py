@@ -1,0 +1,37 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from julock import trk
+from julock.spice import corner, figure, run_bench
+
+
+def converter_figures(block):
+    """The converter's figures of this bench, from julock.multiplier's measure() with the
+    integrator's gm_t and Ct; none until the multiplier's measurement is in the project."""
+    return {}
+
+
+def main():
+    corner()
+    block = trk.measure()
+
+    figure("gm_t_us", block["gm_t"] * 1e6)
+    figure("ct_pf", block["ct"] * 1e12)
+    figure("i_clamp_na", block["i_clamp"] * 1e9)
+    # vtrk's own slew; referred to vctrl it is K_t/Kvco times this
+    figure("vtrk_slew_v_per_ms", block["slew"] * 1e-3)
+    figure("offset_mv", block["offset"] * 1e3)
+    figure("v_pre_v", block["v_pre"])
+    figure("preset_us", block["preset_time"] * 1e6)
+    figure("droop_mv", block["droop"] * 1e3)
+    figure("supply_ua", block["supply"] * 1e6)
+    for name, value in converter_figures(block).items():
+        figure(name, value)
+    print(f"trk: gm_t at vtrk low and high {block['gm_t_low'] * 1e9:.1f} and {block['gm_t_high'] * 1e9:.1f} nS",
+          file=sys.stderr)
+
+
+if __name__ == "__main__":
+    run_bench("trk", main)
