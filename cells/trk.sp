@@ -23,18 +23,18 @@ xr6 t5 vdd vss sky130_fd_pr__res_high_po w=0.69 l=280.8 $ ladder unit
 
 * ptat reference, nmos beta multiplier in weak inversion
 * with the body effect of mb2, i*r = ut*ln 8 whatever n is, so ip = ut*ln 8/r
-xmb1 nbg nbg vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 na a square, weak inversion
-xmb2a pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight times mb1
-xmb2b pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the wide side
-xmb2c pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the wide side
-xmb2d pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the wide side
-xmb2e pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the wide side
-xmb2f pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the wide side
-xmb2g pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the wide side
-xmb2h pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the wide side
+xmb1 nbg nbg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 14 na a square, weak inversion; 80 um2, since ip is squared
+xmb2a pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight times mb1
+xmb2b pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
+xmb2c pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
+xmb2d pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
+xmb2e pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
+xmb2f pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
+xmb2g pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
+xmb2h pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
 xrb s2 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=342 $ 1.08 meg, 50 na
-xmb3 pbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror load, long for matching
-xmb4 nbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies mb3
+xmb3 pbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load, long for matching
+xmb4 nbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copies mb3
 * nbg runs above the vdd/6 tap at every corner, so the start device is off once the loop has current
 xmbs pbg t1 nbg vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up from the zero-current state
 
@@ -42,31 +42,31 @@ xmbs pbg t1 nbg vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 * each pmos sits in its own well at its source and runs at 10 na a square, so the loop holds
 * for any n; the pair's gm = it/(2 n ut) then goes as ut/(r*vdd), which rises with heat as ct
 * and r fall at the kit's fast cold corner
-xmx1 xc nbg vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sinks ip from the stack
-xma xa xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ip, w/l 5
-xmb xb xb xa xa sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ip, w/l 5
-xmbc xc xc xb xb sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate of mc's cascode
+xmx1 xc nbg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sinks ip from the stack, matches mb1
+xma xa xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ip, w/l 5
+xmb xb xb xa xa sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ip, w/l 5
+xmbc xc xc xb xb sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate of mc's cascode
 * the cascodes hold mc and md at the diodes' own drain voltage; without them drain-induced
 * barrier lowering at l = 2 took it to four times its value
-xmc xcd xb xe xe sky130_fd_pr__pfet_01v8_lvt w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ ic, w/l 17
-xmcc vss xc xcd xcd sky130_fd_pr__pfet_01v8_lvt w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ cascode, same density
-xmd xdd xe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ip^2/ic, w/l 5 as the diodes
-xmdc tt xb xdd xdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, same density
-xmcs xe cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ic into the stack, a quarter of the reference
-xmcd cg cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ic reference diode
+xmc xcd xb xe xe sky130_fd_pr__pfet_01v8_lvt w=68 l=4 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ ic, w/l 17
+xmcc vss xc xcd xcd sky130_fd_pr__pfet_01v8_lvt w=68 l=4 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ cascode, same density
+xmd xdd xe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ip^2/ic, w/l 5 as the diodes
+xmdc tt xb xdd xdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, same density
+xmcs xe cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ic into the stack, a quarter of the reference
+xmcd cg cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ ic reference diode
 xrc cg vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=440 $ 1.4 meg, 1 ua
 
 * transconductor, always biased
-xmtd tt tt vss vss sky130_fd_pr__nfet_01v8 w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ takes the squarer output, seven times the tail
-xmt ts tt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, 10 na
-xmp1 pa vctrl ts vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.7 na a square, deep weak inversion; 12 um2 loads vctrl with under 0.1 pf
-xmp2 pb vmid ts vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches mp1
-xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, its mismatch is input-referred one to one
-xmpo o pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources the vctrl side
-xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches mpa
-xmpc nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the vmid side down
-xmnc nc nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2 as the pmos mirrors
-xmno o nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the vmid side
+xmtd tt tt vss vss sky130_fd_pr__nfet_01v8 w=28 l=16 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ takes the squarer output, seven times the tail
+xmt ts tt vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, 10 na; 64 um2, its mismatch moves gm_t
+xmp1 pa vctrl ts vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 na a square, deep weak inversion; 24 um2 loads vctrl with about 0.1 pf
+xmp2 pb vmid ts vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mp1
+xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2, its mismatch is input-referred one to one
+xmpo o pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources the vctrl side
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches mpa
+xmpc nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the vmid side down
+xmnc nc nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 um2 as the pmos mirrors
+xmno o nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the vmid side
 
 * output switch, open in hold and preset
 * o runs to a rail while open, so the switch is long and narrow to keep its leakage into vtrk
@@ -80,10 +80,10 @@ xrq qs qr vss sky130_fd_pr__res_high_po w=0.69 l=85 $ 40k, 30 ua into the mirror
 xmqr qr qr vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference diode
 xmqz qr preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off
 xmqt qt qr vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice the reference, 60 ua slews 20 pf by 0.6 v in 0.2 us
-xmq1 qm vmid qt vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm 0.5 ms settles ct in 40 ns a time constant
-xmq2 qo vtrk qt vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ senses vtrk itself, so the switch drop is inside the loop
-xmql qm qm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load
-xmqo qo qm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sources the upward slew
+xmq1 qm vmid qt vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm 0.5 ms settles ct in 40 ns a time constant; 40 um2 for the preset's offset
+xmq2 qo vtrk qt vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ senses vtrk itself, so the switch drop is inside the loop
+xmql qm qm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mirror load
+xmqo qo qm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ sources the upward slew
 xmqu qm pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the load off
 * the follower's output rests at vmid when off, so its switch sees at most 0.6 v of leakage drive
 xmqh qo preb vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rests qo at vmid
