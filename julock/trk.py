@@ -7,11 +7,11 @@ from julock.spice import (SimulationError, environment_file, run_deck, schematic
                           simulate, supply)
 from julock.wave import WaveformError, read_wrdata
 
-# vtrk's working range, VTRK_LOW to VDD - VTRK_MARGIN
+# vtrk's working range, VTRK_LOW to VTRK_HIGH times VDD, as the converter's taps set it
 VTRK_LOW = 0.3
-VTRK_MARGIN = 0.3
-# the converter's vtrk input until its own estimate is known
-LOAD = 50e-15
+VTRK_HIGH = 0.7
+# the converter's vtrk input, MOS gates only
+LOAD = 2e-12
 
 # vctrl swept about VDD/2, far enough past the linear range of about 80 mV to read the clamp
 SWING = 0.3
@@ -47,7 +47,7 @@ KEYS = ("gm_t", "ct", "offset", "i_clamp", "v_pre", "droop", "preset_time")
 
 
 def working_range(vdd):
-    return VTRK_LOW, vdd - VTRK_MARGIN
+    return VTRK_LOW * vdd, VTRK_HIGH * vdd
 
 
 def _samples(*arrays):

@@ -164,7 +164,7 @@ def test_capacitance_refuses_a_falling_vtrk():
 
 def transfer_result(centres=(0.9, 0.9, 0.9), clamps=(9e-9, 9e-9, 9e-9)):
     result = {key: {"vtrk": level, "centre": centre, "gm": GM, "clamp": current}
-              for key, level, centre, current in zip(("low", "mid", "high"), (0.3, 0.9, 1.5), centres, clamps)}
+              for key, level, centre, current in zip(("low", "mid", "high"), (0.54, 0.9, 1.26), centres, clamps)}
     return result | {"v_pre": 0.898, "supply": 3e-6}
 
 
@@ -255,7 +255,8 @@ def test_transfer_reads_the_source_currents(run_folder, monkeypatch):
     assert result["high"]["clamp"] == pytest.approx(8e-9, rel=1e-3)
     assert result["v_pre"] == pytest.approx(0.8985)
     assert result["supply"] == pytest.approx(3e-6)
-    assert "vhold_mid vt_mid 0 0.9" in (run_folder / "trk_transfer.sp").read_text()
+    deck = (run_folder / "trk_transfer.sp").read_text()
+    assert "vhold_low vt_low 0 0.54" in deck and "vhold_mid vt_mid 0 0.9" in deck and "vhold_high vt_high 0 1.26" in deck
 
 
 def test_transfer_refuses_a_swapped_output(run_folder, monkeypatch):
