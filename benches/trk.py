@@ -27,6 +27,7 @@ def main():
     figure("preset_us", block["preset_time"] * 1e6)
     figure("droop_mv", block["droop"] * 1e3)
     figure("supply_ua", block["supply"] * 1e6)
+    figure("supply_preset_ua", block["supply_preset"] * 1e6)
     for name, value in converter_figures(block).items():
         figure(name, value)
     print(f"trk: gm_t at vtrk low and high {block['gm_t_low'] * 1e9:.1f} and {block['gm_t_high'] * 1e9:.1f} nS",

@@ -32,16 +32,16 @@ xmb2e pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=
 xmb2f pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
 xmb2g pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
 xmb2h pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
-xrb s2 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=342 $ 1.08 meg, 50 na
+xrb s2 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=342 $ 1.08 meg, 73 na at tt
 xmb3 pbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load, long for matching
 xmb4 nbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copies mb3
 * nbg runs above the vdd/6 tap at every corner, so the start device is off once the loop has current
 xmbs pbg t1 nbg vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up from the zero-current state
 
 * squarer, it = ip^2/ic
-* each pmos sits in its own well at its source and runs at 10 na a square, so the loop holds
-* for any n; the pair's gm = it/(2 n ut) then goes as ut/(r*vdd), which rises with heat as ct
-* and r fall at the kit's fast cold corner
+* each pmos sits in its own well at its source and runs at 14.6 na a square, so the loop holds
+* for the model's slope factor. the pair's gm = it/(2 n ut) then goes as ut/(r*vdd), which rises
+* hot at ss, where the kit raises r and ct, and falls cold at ff, where it lowers them
 xmx1 xc nbg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sinks ip from the stack, matches mb1
 xma xa xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ip, w/l 5
 xmb xb xb xa xa sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ip, w/l 5

@@ -221,7 +221,7 @@ def transfer(vdd):
     # a preset instance gives v_pre, the follower alone setting vtrk
     lines += ["rvc_pre vc vc_pre 1", "ven_pre en_pre 0 0", f"vpre_pre pre_pre 0 {vdd:g}"]
     lines += _instance("pre")
-    signals = [f"i(vhold_{key})" for key in levels] + ["v(vt_pre)", "i(vsupply_mid)"]
+    signals = [f"i(vhold_{key})" for key in levels] + ["v(vt_pre)", "i(vsupply_mid)", "i(vsupply_pre)"]
     sweep = f"vsweep {vdd / 2 - SWING:.6g} {vdd / 2 + SWING:.6g} {SWEEP_STEP:g}"
     waves = run_sweep("trk_transfer", "\n".join(lines), signals, sweep)
 
@@ -232,6 +232,7 @@ def transfer(vdd):
         result[key] = {"vtrk": level, "centre": zero, "gm": gm, "clamp": clamp(waves[f"i(vhold_{key})"])}
     result["v_pre"] = float(np.mean(waves["v(vt_pre)"]))
     result["supply"] = float(-np.interp(vdd / 2, waves["sweep"], waves["i(vsupply_mid)"]))
+    result["supply_preset"] = float(-np.mean(waves["i(vsupply_pre)"]))
     return result
 
 
@@ -336,6 +337,7 @@ def summary(transfer_result, dynamics_result, hold_result, vdd):
         "gm_t_low": transfer_result["low"]["gm"],
         "gm_t_high": transfer_result["high"]["gm"],
         "supply": transfer_result["supply"],
+        "supply_preset": transfer_result["supply_preset"],
     }
 
 

@@ -165,7 +165,7 @@ def test_capacitance_refuses_a_falling_vtrk():
 def transfer_result(centres=(0.9, 0.9, 0.9), clamps=(9e-9, 9e-9, 9e-9)):
     result = {key: {"vtrk": level, "centre": centre, "gm": GM, "clamp": current}
               for key, level, centre, current in zip(("low", "mid", "high"), (0.54, 0.9, 1.26), centres, clamps)}
-    return result | {"v_pre": 0.898, "supply": 3e-6}
+    return result | {"v_pre": 0.898, "supply": 3e-6, "supply_preset": 90e-6}
 
 
 def dynamics_result(pre_low=0.6e-6, pre_high=0.7e-6):
@@ -243,7 +243,8 @@ def known_columns(sign=1.0):
             "i(vhold_mid)": lambda v: sign * pair(v, 0.901),
             "i(vhold_high)": lambda v: sign * pair(v, 0.8975, clamp=8e-9),
             "v(vt_pre)": lambda v: 0.8985,
-            "i(vsupply_mid)": lambda v: -3e-6}
+            "i(vsupply_mid)": lambda v: -3e-6,
+            "i(vsupply_pre)": lambda v: -90e-6}
 
 
 def test_transfer_reads_the_source_currents(run_folder, monkeypatch):
@@ -255,6 +256,7 @@ def test_transfer_reads_the_source_currents(run_folder, monkeypatch):
     assert result["high"]["clamp"] == pytest.approx(8e-9, rel=1e-3)
     assert result["v_pre"] == pytest.approx(0.8985)
     assert result["supply"] == pytest.approx(3e-6)
+    assert result["supply_preset"] == pytest.approx(90e-6)
     deck = (run_folder / "trk_transfer.sp").read_text()
     assert "vhold_low vt_low 0 0.54" in deck and "vhold_mid vt_mid 0 0.9" in deck and "vhold_high vt_high 0 1.26" in deck
 
