@@ -18,11 +18,15 @@ def main():
     block = trk.measure()
 
     figure("gm_t_us", block["gm_t"] * 1e6)
+    figure("gm_t_cold_us", block["gm_t_cold"] * 1e6)
+    figure("gm_t_hot_us", block["gm_t_hot"] * 1e6)
     figure("ct_pf", block["ct"] * 1e12)
     figure("i_clamp_na", block["i_clamp"] * 1e9)
     # vtrk's own slew; referred to vctrl it is K_t/Kvco times this
     figure("vtrk_slew_v_per_ms", block["slew"] * 1e-3)
     figure("offset_mv", block["offset"] * 1e3)
+    figure("offset_cold_mv", block["offset_cold"] * 1e3)
+    figure("offset_hot_mv", block["offset_hot"] * 1e3)
     figure("v_pre_v", block["v_pre"])
     figure("preset_us", block["preset_time"] * 1e6)
     figure("droop_mv", block["droop"] * 1e3)

@@ -38,27 +38,27 @@ xmb4 nbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 * nbg runs above the vdd/6 tap at every corner, so the start device is off once the loop has current
 xmbs pbg t1 nbg vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up from the zero-current state
 
-* squarer, it = ip^2/ic
-* each pmos sits in its own well at its source and runs at 14.6 na a square, so the loop holds
+* squarer, it = (ip/2)^2/ic
+* each pmos sits in its own well at its source and runs at 3.7 na a square, so the loop holds
 * for the model's slope factor. the pair's gm = it/(2 n ut) then goes as ut/(r*vdd), which rises
 * hot at ss, where the kit raises r and ct, and falls cold at ff, where it lowers them
-xmx1 xc nbg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sinks ip from the stack, matches mb1
-xma xa xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ip, w/l 5
-xmb xb xb xa xa sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ip, w/l 5
-xmbc xc xc xb xb sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate of mc's cascode
+xmx1 xc nbg vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sinks ip/2 from the stack; 160 um2, since ip is squared
+xma xa xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ ip/2, w/l 10
+xmb xb xb xa xa sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ ip/2, w/l 10
+xmbc xc xc xb xb sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate of mc's cascode
 * the cascodes hold mc and md at the diodes' own drain voltage; without them drain-induced
 * barrier lowering at l = 2 took it to four times its value
 xmc xcd xb xe xe sky130_fd_pr__pfet_01v8_lvt w=68 l=4 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ ic, w/l 17
 xmcc vss xc xcd xcd sky130_fd_pr__pfet_01v8_lvt w=68 l=4 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ cascode, same density
-xmd xdd xe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ip^2/ic, w/l 5 as the diodes
-xmdc tt xb xdd xdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, same density
-xmcs xe cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ic into the stack, a quarter of the reference
-xmcd cg cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ ic reference diode
-xrc cg vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=440 $ 1.4 meg, 1 ua
+xmd xdd xe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ (ip/2)^2/ic, w/l 10 as the diodes
+xmdc tt xb xdd xdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, same density
+xmcs xe cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ic, an eighth of the reference
+xmcd cg cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference diode, (vdd - vsg)/rc
+xrc cg vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=880 $ 2.8 meg, 0.5 ua
 
 * transconductor, always biased
-xmtd tt tt vss vss sky130_fd_pr__nfet_01v8 w=28 l=16 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ takes the squarer output, 9.3 times the tail
-xmt ts tt vss vss sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail, 6.5 na at tt sets gm_t; 48 um2, its mismatch moves gm_t
+xmtd tt tt vss vss sky130_fd_pr__nfet_01v8 w=28 l=16 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ takes the squarer output, 7.7 times the tail
+xmt ts tt vss vss sky130_fd_pr__nfet_01v8 w=3.65 l=16 ad=1.0585 as=1.0585 pd=7.88 ps=7.88 $ tail, 6.5 na at tt sets gm_t; 58 um2, its mismatch moves gm_t
 xmp1 pa vctrl ts vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 na a square, deep weak inversion; 24 um2 loads vctrl with about 0.1 pf
 xmp2 pb vmid ts vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mp1
 xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2, its mismatch is input-referred one to one

@@ -36,8 +36,12 @@ INJECT_FROM = 20e-6
 INJECT_TO = 80e-6
 TRANSIENT_STEP = 20e-9
 
+# the specification's temperature range
+COLD = -40.0
+HOT = 125.0
+
 # hold at 125 C: track briefly, drop trk_en, and watch vtrk for 20 us
-HOLD_TEMP = 125.0
+HOLD_TEMP = HOT
 HOLD_AT = 2e-6
 HOLD_SETTLE = 0.5e-6
 HOLD_TIME = 20e-6
@@ -185,11 +189,15 @@ def _instance(name, vtrk=None):
     return lines
 
 
-def run_sweep(name, body, signals, sweep):
-    """A dc sweep deck in the run folder, returned by name with the sweep as 'sweep'."""
+def run_sweep(name, body, signals, sweep, header=None):
+    """A dc sweep deck in the run folder, returned by name with the sweep as 'sweep'.
+
+    header replaces $SIGNOFF_HEADER, for a run at another temperature.
+    """
     folder = environment_file("SIGNOFF_DIR")
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = environment_file("SIGNOFF_HEADER"), environment_file("SIGNOFF_NETLIST")
+    header = header or environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
     data, log = folder / f"{name}.dat", folder / f"{name}.log"
     data.unlink(missing_ok=True)
     saves = " ".join(signals)
@@ -233,6 +241,25 @@ def transfer(vdd):
     result["v_pre"] = float(np.mean(waves["v(vt_pre)"]))
     result["supply"] = float(-np.interp(vdd / 2, waves["sweep"], waves["i(vsupply_mid)"]))
     result["supply_preset"] = float(-np.mean(waves["i(vsupply_pre)"]))
+    return result
+
+
+def extremes(vdd):
+    """gm_t and the centre with vtrk at VDD/2 at each temperature extreme, at the corner's process
+    and supply."""
+    source = environment_file("SIGNOFF_HEADER").read_text()
+    folder = environment_file("SIGNOFF_DIR")
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"vsweep vc 0 {vdd / 2:.6g}", "rvc_mid vc vc_mid 1", f"ven_mid en_mid 0 {vdd:g}",
+             "vpre_mid pre_mid 0 0", *_instance("mid", vdd / 2)]
+    sweep = f"vsweep {vdd / 2 - SWING:.6g} {vdd / 2 + SWING:.6g} {SWEEP_STEP:g}"
+    result = {}
+    for name, temp in (("cold", COLD), ("hot", HOT)):
+        header = folder / f"header_{name}.spice"
+        header.write_text(header_at(source, temp, vdd))
+        waves = run_sweep(f"trk_transfer_{name}", "\n".join(lines), ["i(vhold_mid)"], sweep, header)
+        zero, gm = centre(waves["sweep"], waves["i(vhold_mid)"])
+        result[name] = {"centre": zero, "gm": gm}
     return result
 
 
@@ -319,8 +346,9 @@ def _with_environment(values, function, *arguments, **keywords):
                 os.environ[key] = value
 
 
-def summary(transfer_result, dynamics_result, hold_result, vdd):
-    """The interface's figures from the three runs."""
+def summary(transfer_result, dynamics_result, hold_result, vdd, extremes_result=None):
+    """The interface's figures from the runs, and gm_t and the offset at the temperature extremes
+    when extremes_result is given."""
     levels = ("low", "mid", "high")
     if any(key not in transfer_result for key in levels):
         raise ValueError("the transfer run lacks a vtrk level")
@@ -338,15 +366,22 @@ def summary(transfer_result, dynamics_result, hold_result, vdd):
         "gm_t_high": transfer_result["high"]["gm"],
         "supply": transfer_result["supply"],
         "supply_preset": transfer_result["supply_preset"],
-    }
+    } | ({} if extremes_result is None else {
+        "gm_t_cold": extremes_result["cold"]["gm"],
+        "gm_t_hot": extremes_result["hot"]["gm"],
+        "offset_cold": extremes_result["cold"]["centre"] - vdd / 2,
+        "offset_hot": extremes_result["hot"]["centre"] - vdd / 2,
+    })
 
 
 def measure():
-    """trk's figures at the corner of $SIGNOFF_HEADER, the hold at 125 C."""
+    """trk's figures at the corner of $SIGNOFF_HEADER, the hold at 125 C, and gm_t and the offset
+    at -40 and 125 C."""
     vdd = supply()
     transfer_result = transfer(vdd)
     dynamics_result = dynamics(vdd)
     hold_result = hold(vdd)
+    extremes_result = extremes(vdd)
     if dynamics_result["up"] <= 0 or dynamics_result["down"] >= 0:
         raise SimulationError("vtrk does not slew up with vctrl above VDD/2 and down below it")
-    return summary(transfer_result, dynamics_result, hold_result, vdd)
+    return summary(transfer_result, dynamics_result, hold_result, vdd, extremes_result)

@@ -295,3 +295,22 @@ def test_garbled_sweep_table_fails():
 def test_sweep_table_needs_its_scale():
     with pytest.raises(WaveformError, match="v-sweep"):
         read_wrdata(CASES / "rc_pulse.dat", scale="v-sweep")
+
+
+def test_extremes_run_at_both_temperatures(run_folder, monkeypatch):
+    fake_sweep(monkeypatch, {"i(vhold_mid)": lambda v: pair(v, 0.9021)})
+    result = trk.extremes(1.8)
+    assert result["cold"]["centre"] == pytest.approx(0.9021, abs=0.2e-3)
+    assert result["hot"]["gm"] == pytest.approx(GM, rel=0.02)
+    assert ".temp -40" in (run_folder / "header_cold.spice").read_text()
+    assert ".temp 125" in (run_folder / "header_hot.spice").read_text()
+    assert "header_hot.spice" in (run_folder / "trk_transfer_hot.sp").read_text()
+
+
+def test_summary_with_the_extremes():
+    extremes = {"cold": {"centre": 0.897, "gm": 0.8 * GM}, "hot": {"centre": 0.904, "gm": 1.2 * GM}}
+    figures = trk.summary(transfer_result(), dynamics_result(), {"a": 0.0}, 1.8, extremes)
+    assert figures["gm_t_cold"] == pytest.approx(0.8 * GM)
+    assert figures["gm_t_hot"] == pytest.approx(1.2 * GM)
+    assert figures["offset_cold"] == pytest.approx(-3e-3)
+    assert figures["offset_hot"] == pytest.approx(4e-3)
