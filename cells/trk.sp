@@ -23,7 +23,7 @@ xr6 t5 vdd vss sky130_fd_pr__res_high_po w=0.69 l=280.8 $ ladder unit
 
 * ptat reference, nmos beta multiplier in weak inversion
 * with the body effect of mb2, i*r = ut*ln 8 whatever n is, so ip = ut*ln 8/r
-xmb1 nbg nbg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 14 na a square, weak inversion; 80 um2, since ip is squared
+xmb1 nbg nbg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 13 na a square, weak inversion; 80 um2, since ip is squared
 xmb2a pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight times mb1
 xmb2b pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
 xmb2c pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
@@ -32,7 +32,7 @@ xmb2e pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=
 xmb2f pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
 xmb2g pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
 xmb2h pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
-xrb s2 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=342 $ 1.08 meg, 73 na at tt
+xrb s2 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=342 $ 1.08 meg, 67 na at tt
 xmb3 pbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load, long for matching
 xmb4 nbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copies mb3
 * nbg runs above the vdd/6 tap at every corner, so the start device is off once the loop has current

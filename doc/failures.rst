@@ -380,4 +380,7 @@ Preset over 1 us at ss
    The preset follower's 24 uA tail slewed 22 pF too slowly at ss (1.12 us). The tail is now 60 uA at tt, which presets in 0.52 us at ss.
 
 gm_t spread under mismatch
-   With 20 um2 devices in the reference and the squarer, ten mismatch seeds spread gm_t by 15% (one sigma), because the tail goes as the square of the reference current. The reference, squarer and tail mirror devices are now four times the area, which brought it to 8%.
+   With 20 um2 devices in the reference and the squarer, ten mismatch seeds spread gm_t by 15% (one sigma), because the tail goes as the square of the reference current. The reference, squarer and tail mirror devices are now four times the area or more, which brought it to 7.2%.
+
+Reference stack out of headroom at ss and -40 C
+   The squarer's stack of three low-threshold diodes left its NMOS sink 34 mV of drain voltage at the slow corner, 1.71 V and -40 C, and gm_t fell to 38 nS there. The squarer now runs at a quarter of its current density, which leaves the sink 0.14 V.

@@ -57,8 +57,8 @@ about 3 nA a side. Its drain currents go through PMOS diodes (4/8 um) and are mi
 through a second mirror (``xmpc``, ``xmnc``, ``xmno``, NMOS 2/16 um). The output current is
 ``I_t·tanh((vctrl - vmid)/(2·n·UT))``, so gm_t is ``I_t/(2·n·UT)`` and the current is clamped at
 ``±I_t``. Their ratio, the linear range, is 73 mV of ``vctrl`` at tt (96 mV at ss and 57 mV at
-ff), and the clamp sets the slew of ``vtrk`` at ``I_t/Ct``. The mirrors are 32 um2 each, since each mirror's threshold mismatch
-appears one to one at the input in weak inversion. Their lengths set the output resistance, which
+ff), and the clamp sets the slew of ``vtrk`` at ``I_t/Ct``. The mirrors are 32 um2 each, since
+each mirror's threshold mismatch appears one to one at the input in weak inversion. Their lengths set the output resistance, which
 moves the settled centre by 2.6 mV and gm_t by 3% over ``vtrk``'s range.
 
 The output switch (``xmsn``, ``xmsp``, 0.42/2 um) joins ``o`` to ``vtrk`` in track only. While it
@@ -75,29 +75,44 @@ first design run, outside the window of ±25%. No resistor of the kit falls with
 these models (the kit's xhigh_po read 0.80 MOhm at tt and 0.92 MOhm at ss, its sheet corner
 alone), so the compensation comes from the thermal voltage. The tail current is
 
-    I_t = I_P^2 / I_C,  I_P = UT·ln 8 / R_b,  I_C = (VDD - V_SG) / R_c
+    I_t ∝ (I_P/2)^2 / I_C,  I_P = UT·ln 8 / R_b,  I_C = (VDD - V_SG) / (8·R_c)
 
-so gm_t goes as UT/(n·R·VDD). It rises by 1.33 hot at ss, where R and C rise, and falls cold at
-ff, where they fall.
+so gm_t goes as UT/(R·VDD) to first order, rising hot at ss, where R and C rise, and falling cold
+at ff, where they fall.
 
 I_P comes from an NMOS beta multiplier in weak inversion (``xmb1`` and eight units ``xmb2``,
 20/4 um each, on 1.08 MOhm of xhigh_po ``xrb``). With the wide side's body effect the loop settles
-at ``I_P·R_b = UT·ln 8`` whatever n is, about 73 nA at tt. The start device ``xmbs`` pulls the PMOS
+at ``I_P·R_b = UT·ln 8`` whatever n is, 67 nA at tt. The start device ``xmbs`` pulls the PMOS
 mirror's gate from the zero-current state. Its gate sits on the VDD/6 tap and its source on
 ``nbg``, which runs above that tap at every corner once the loop has current, so it is then off.
 
-I_C is a quarter of the current that 1.4 MOhm of xhigh_po (``xrc``) draws through a PMOS diode,
-about 250 nA at tt. The square is a translinear loop of low-threshold PMOS devices, each in its own
-well at its source: two stacked diodes carry I_P (``xma``, ``xmb``), ``xmc`` carries I_C with its
-gate at the stack's foot and its source fed by ``xmcs``, and ``xmd`` from ``vdd`` to that source
-carries I_P^2/I_C. Every loop device runs at the same current density (14.6 nA a square), so the
-loop holds for the model's current-dependent slope factor. The cascodes ``xmcc`` and ``xmdc`` hold
-``xmc`` and ``xmd`` at the diodes' own drain voltage. Without them drain-induced barrier lowering
-at 2 um length gave four times the intended current. A 9.3:1 NMOS mirror (28/16 to 3/16 um) takes
-the result to the pair's tail, 6.5 nA at tt.
+I_C is an eighth of the current that 2.8 MOhm of xhigh_po (``xrc``) draws through a PMOS diode,
+67 nA at tt. The square is a translinear loop of low-threshold PMOS devices, each in its own
+well at its source: two stacked diodes carry I_P/2 (``xma``, ``xmb``, 40/4 um), ``xmc`` (68/4 um)
+carries I_C with its gate at the stack's foot and its source fed by ``xmcs``, and ``xmd`` (40/4 um)
+from ``vdd`` to that source carries the square. Every loop device runs at the same current density
+(3.7 nA a square), so the loop holds for the model's current-dependent slope factor. The cascodes
+``xmcc`` and ``xmdc`` hold ``xmc`` and ``xmd`` at the diodes' own drain voltage. Without them
+drain-induced barrier lowering at 2 um length gave four times the intended current. The stack
+with the cascode's gate diode (``xmbc``) is three source-gate voltages deep, and the low density
+leaves its sink ``xmx1`` 0.14 V at ss and -40 C. A 7.7:1 NMOS mirror (28/16 to 3.65/16 um) takes
+the square to the pair's tail, 6.5 nA at tt.
 
-The loop devices are 80 um2 (``xmc`` 272 um2) and the multiplier's units 80 um2, since the tail
+The loop devices and the multiplier's units are 80 to 270 um2 and ``xmx1`` 160 um2, since the tail
 goes as the square of I_P and mismatch there moves gm_t twice.
+
+Temperature
+~~~~~~~~~~~
+
+At one process corner gm_t rises with the die's temperature. The bench prints gm_t at -40 and
+125 C at the corner's process, supply and passives: it moves 1.53, 1.59 and 1.65 times from cold
+to hot at tt, ss and ff. With k's own fall of about 5% over the range, the tracking loop's unity
+gain at tt then runs from about 1.6 kHz cold to 2.3 kHz hot (an estimate from the printed gm_t,
+Ct and the converter's K_t/Kvco), inside the window. The compensation of the corners relies on
+the kit's pairing of heat with high R and C, so the crossed corners fall outside: the slow corner
+at -40 C gives about 1.2 kHz and the fast corner at 125 C about 3.5 kHz, by the same estimate.
+A law flat in temperature would leave 1/(R·C) alone, which the constant-gm run above put at 0.74
+and 1.39 times its tt value at ss and ff.
 
 Preset follower
 ~~~~~~~~~~~~~~~
@@ -130,7 +145,7 @@ Bench
 -----
 
 Bench ``trk`` (``benches/trk.py``, ``julock/trk.py``) runs the cell alone at the corner with 2 pF on
-``vtrk``. Three decks are run:
+``vtrk``. Five decks are run:
 
 * a DC sweep of ``vctrl`` over VDD/2 ± 0.3 V in 5 mV steps with ``vtrk`` held at 0.3·VDD, VDD/2 and
   0.7·VDD (the converter's range), and a fourth instance in preset;
@@ -139,17 +154,22 @@ Bench ``trk`` (``benches/trk.py``, ``julock/trk.py``) runs the cell alone at the
   43 kOhm, and a 50 nA step into ``vtrk`` in hold;
 * a transient at 125 C at the corner's process and supply: 2 us of tracking, then hold for 20 us,
   from both ends and the middle of the range with ``vctrl`` on either side, and hold after a
-  preset.
+  preset;
+* the DC sweep again with ``vtrk`` at VDD/2 alone, at -40 and at 125 C.
 
 ================== ======================================================================
 figure             meaning
 ================== ======================================================================
 gm_t_us            slope of the output current at its zero, ``vtrk`` at VDD/2
+gm_t_cold_us,      the same at -40 and 125 C
+gm_t_hot_us
 ct_pf              capacitance on ``vtrk``, the 50 nA step over the rate of rise
 i_clamp_na         the least saturated output current over the three ``vtrk`` levels and both
                    signs
 vtrk_slew_v_per_ms the slower of the clamped slews of ``vtrk`` itself, up and down
 offset_mv          the zero's ``vctrl`` less VDD/2, the largest over the three ``vtrk`` levels
+offset_cold_mv,    the same at -40 and 125 C, ``vtrk`` at VDD/2
+offset_hot_mv
 v_pre_v            ``vtrk`` in preset
 preset_us          from ``trk_pre``'s edge until ``vtrk`` stays within 2 mV of its preset, the
                    slower end of the range
@@ -166,22 +186,27 @@ at tt, 2.80 at ss, 2.95 at ff), and are not printed by the bench.
 ====================== ======== ======== ========
 figure                 tt       ss       ff
 ====================== ======== ======== ========
-gm_t_us                0.0903   0.1167   0.0830
+gm_t_us                0.0897   0.1012   0.0945
+gm_t_cold_us           0.0769   0.0638   0.0945
+gm_t_hot_us            0.1173   0.1012   0.1562
 ct_pf                  22.24    24.69    19.91
-i_clamp_na             6.50     11.14    4.65
-vtrk_slew_v_per_ms     0.297    0.458    0.239
-offset_mv              2.88     2.37     2.94
+i_clamp_na             6.46     9.63     5.31
+vtrk_slew_v_per_ms     0.296    0.397    0.274
+offset_mv              2.89     2.42     2.90
+offset_cold_mv         1.43     1.25     1.60
+offset_hot_mv          1.54     1.34     1.68
 v_pre_v                0.8983   0.8540   0.9429
-preset_us              0.392    0.516    0.296
+preset_us              0.392    0.515    0.296
 droop_mv               0.122    0.114    0.129
-supply_ua              3.69     3.21     4.45
-supply_preset_ua       79.4     64.2     99.1
-cpu_s                  35.0     24.1     42.7
-unity gain, estimate   1.86 kHz 2.11 kHz 1.96 kHz
-slew at vctrl, est.    0.86     1.28     0.71 V/ms
+supply_ua              3.05     2.61     3.70
+supply_preset_ua       78.7     63.6     98.3
+cpu_s                  48.8     39.6     48.7
+unity gain, estimate   1.85 kHz 1.83 kHz 2.23 kHz
+slew at vctrl, est.    0.85     1.11     0.81 V/ms
 ====================== ======== ======== ========
 
-The offset is systematic, largest with ``vtrk`` at 0.7·VDD. The preset settles 1.7, 1.0 and
+The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` and
+``offset_hot_mv`` are taken with ``vtrk`` at VDD/2 only. The preset settles 1.7, 1.0 and
 2.1 mV below VDD/2 at tt, ss and ff, under 0.5% of M. The droop comes from the leakage of the two
 open switches at 125 C, about 140 pA.
 
@@ -192,10 +217,9 @@ The kit's mismatch was run outside the bench: ten seeds of the typical mismatch 
 the DC deck's three independent instances, at tt (a design run of ``julock.trk.transfer``,
 schematic). Over the 30 instances the settled centre lay 2.1 mV above VDD/2 on average with a
 standard deviation of 2.3 mV (the three ``vtrk`` levels included), 7.0 mV at most, against the
-20 mV limit. gm_t had a standard deviation of 7.8% (76 to 104 nS about 90 nS), which adds to the
-unity gain's spread over the corners. Twice the area in the reference's multiplier and in the tail
-mirror left it at 7.6%. The preset lay 1.5 mV below VDD/2 on average, with a standard deviation
-of 1.3 mV. The project has no mismatch row on this cell.
+20 mV limit. gm_t had a standard deviation of 7.2% (78 to 102 nS about 91 nS), which adds to the
+unity gain's spread over the corners. The preset lay 1.5 mV below VDD/2 on average, with a
+standard deviation of 1.3 mV. The project has no mismatch row on this cell.
 
 Not done
 --------

@@ -385,3 +385,35 @@ def measure():
     if dynamics_result["up"] <= 0 or dynamics_result["down"] >= 0:
         raise SimulationError("vtrk does not slew up with vctrl above VDD/2 and down below it")
     return summary(transfer_result, dynamics_result, hold_result, vdd, extremes_result)
+
+
+def tracking_ratio(vtrk, vctrl, tail, at_vtrk, at_vctrl):
+    """K_t/Kvco at one point of a grid of the converter's tail reference current.
+
+    tail is indexed [vtrk, vctrl]. The ring's frequency follows the tail current, so K_t/Kvco is
+    the slope of ln I_tail against vtrk over its slope against vctrl, each a central difference
+    at the grid points nearest to at_vtrk and at_vctrl.
+    """
+    vtrk, vctrl = _samples(vtrk, vtrk)[0], _samples(vctrl, vctrl)[0]
+    tail = np.asarray(tail, dtype=float)
+    if tail.shape != (len(vtrk), len(vctrl)) or not np.all(np.isfinite(tail)) or np.any(tail <= 0):
+        raise ValueError("the tail grid must hold a positive current for every (vtrk, vctrl) point")
+    row = int(np.argmin(np.abs(vtrk - at_vtrk)))
+    column = int(np.argmin(np.abs(vctrl - at_vctrl)))
+    rows = [max(row - 1, 0), min(row + 1, len(vtrk) - 1)]
+    columns = [max(column - 1, 0), min(column + 1, len(vctrl) - 1)]
+    if rows[0] == rows[1] or columns[0] == columns[1]:
+        raise ValueError("the grid needs two points on each axis")
+    ln = np.log(tail)
+    k = (ln[rows[1], column] - ln[rows[0], column]) / (vtrk[rows[1]] - vtrk[rows[0]])
+    g = (ln[row, columns[1]] - ln[row, columns[0]]) / (vctrl[columns[1]] - vctrl[columns[0]])
+    if k <= 0 or g <= 0:
+        raise ValueError("the tail current must rise with vtrk and with vctrl")
+    return float(k / g)
+
+
+def unity_hz(gm_t, ct, ratio):
+    """The tracking loop's unity gain gm_t*K_t/(Ct*Kvco) in Hz."""
+    if gm_t <= 0 or ct <= 0 or ratio <= 0:
+        raise ValueError("gm_t, Ct and K_t/Kvco must be positive")
+    return gm_t * ratio / (2 * np.pi * ct)

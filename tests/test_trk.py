@@ -314,3 +314,47 @@ def test_summary_with_the_extremes():
     assert figures["gm_t_hot"] == pytest.approx(1.2 * GM)
     assert figures["offset_cold"] == pytest.approx(-3e-3)
     assert figures["offset_hot"] == pytest.approx(4e-3)
+
+
+# the converter's side of the tracking loop
+
+def converter_grid(k=2.0, g=0.7, vdd=1.8):
+    """A tail current exp(k*(vtrk - VDD/2)) * exp(g*(vctrl - VDD/2)) on the multiplier's grid."""
+    vtrk = np.arange(0.3, 0.7 + 0.0125, 0.025) * vdd
+    vctrl = np.linspace(0.5, vdd - 0.5, 9)
+    tail = np.exp(k * (vtrk[:, None] - vdd / 2)) * np.exp(g * (vctrl[None, :] - vdd / 2)) * 20e-6
+    return vtrk, vctrl, tail
+
+
+def test_tracking_ratio_of_a_known_grid():
+    vtrk, vctrl, tail = converter_grid()
+    assert trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9) == pytest.approx(2.0 / 0.7, rel=1e-9)
+    assert trk.tracking_ratio(vtrk, vctrl, tail, 0.54, 0.9) == pytest.approx(2.0 / 0.7, rel=1e-9)
+
+
+def test_tracking_ratio_tells_a_steeper_multiplier():
+    vtrk, vctrl, tail = converter_grid(k=4.0)
+    assert trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9) == pytest.approx(4.0 / 0.7, rel=1e-9)
+
+
+def test_tracking_ratio_refuses_a_falling_multiplier():
+    vtrk, vctrl, tail = converter_grid(k=-2.0)
+    with pytest.raises(ValueError, match="rise"):
+        trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9)
+
+
+def test_tracking_ratio_refuses_a_garbled_grid():
+    vtrk, vctrl, tail = converter_grid()
+    with pytest.raises(ValueError):
+        trk.tracking_ratio(vtrk, vctrl, tail[:, :-1], 0.9, 0.9)
+    tail[3, 4] = np.nan
+    with pytest.raises(ValueError):
+        trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9)
+
+
+def test_unity_of_the_designed_loop():
+    # 90 nS into 22.2 pF with K_t/Kvco of 2.88 is 1.86 kHz; twice gm_t is twice that
+    assert trk.unity_hz(90e-9, 22.2e-12, 2.88) == pytest.approx(1858, rel=1e-3)
+    assert trk.unity_hz(180e-9, 22.2e-12, 2.88) == pytest.approx(3716, rel=1e-3)
+    with pytest.raises(ValueError):
+        trk.unity_hz(90e-9, 0.0, 2.88)
