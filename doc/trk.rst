@@ -207,8 +207,12 @@ slew at vctrl, est.    0.85     1.11     0.81 V/ms
 
 The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` and
 ``offset_hot_mv`` are taken with ``vtrk`` at VDD/2 only. The preset settles 1.7, 1.0 and
-2.1 mV below VDD/2 at tt, ss and ff, under 0.5% of M. The droop comes from the leakage of the two
-open switches at 125 C, about 140 pA.
+2.1 mV below VDD/2 at tt, ss and ff, under 0.5% of M. The largest droop follows a preset: after
+``trk_pre`` falls the follower's tail node settles for a few microseconds and couples into
+``vtrk`` through the gate of ``xmq2``. Held from tracking, ``vtrk`` drifts by 0.02 mV at most. A
+DC run of the cell in hold at 125 C with ``vtrk`` held at 0.3, 0.5 and 0.7·VDD and ``vctrl`` on
+either side (schematic, ss and ff) put the whole leakage into ``vtrk`` at 20 pA at most, most of
+it through the open output switch's NMOS.
 
 Mismatch
 ~~~~~~~~
