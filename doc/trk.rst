@@ -130,6 +130,8 @@ Ct
 
 Eleven cap_mim_m3_1 units of 30 x 30 um give 20.0 pF at tt, with the bottom plates on ``vss``.
 With the converter's 2 pF of MOS gates on ``vtrk`` the integrating capacitance is 22.2 pF at tt.
+The cell holds 3,900 um2 of gate area, 2,100 um2 of resistor body and 9,900 um2 of MIM capacitor,
+which can lie over the devices.
 
 Sizing against the converter
 ----------------------------
@@ -214,6 +216,27 @@ DC run of the cell in hold at 125 C with ``vtrk`` held at 0.3, 0.5 and 0.7·VDD 
 either side (schematic, ss and ff) put the whole leakage into ``vtrk`` at 20 pA at most, most of
 it through the open output switch's NMOS.
 
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``
+(``signoff sim crossings/julock_crossings.toml trk --corner slow_cold`` and likewise, schematic).
+Offset, preset and droop hold there. The unity gain, estimated as above, does not hold at the two
+corners that pair the temperature with the other end of R and C:
+
+============ ======== ======= ========== ========== ========== ====================
+corner       gm_t_us  ct_pf   offset_mv  preset_us  droop_mv   unity gain, estimate
+============ ======== ======= ========== ========== ========== ====================
+slow_cold    0.0638   24.69   2.49       0.483      0.114      1.21 kHz
+fast_hot     0.1546   19.91   2.43       0.352      0.132      3.46 kHz
+slow_rc_low  0.1016   19.91   2.79       0.315      0.140      2.34 kHz
+fast_rc_high 0.0816   24.69   2.97       0.475      0.105      1.51 kHz
+============ ======== ======= ========== ========== ========== ====================
+
+With a resistor setting gm_t, R·C alone moves the unity gain by 1.55 times between the last two
+corners at 27 C, and the temperature adds to it at the first two. A constant-gm law would have
+held the first two nearer but missed the window at ss and ff.
+
 Mismatch
 ~~~~~~~~
 
@@ -231,5 +254,5 @@ Not done
 The bench does not yet print the converter's figures of the same bench (``m_low``, ``m_high``,
 ``epsilon_low``, ``epsilon_high``, ``unity_khz_low``, ``unity_khz_high``). They are added in
 ``converter_figures`` in ``benches/trk.py`` once the multiplier's measurement is in the project,
-together with ``slew_v_per_ms`` referred to ``vctrl``. The crossed corners of
-``crossings/julock_crossings.toml`` were not run on this cell.
+together with ``slew_v_per_ms`` referred to ``vctrl``. The unity gain at the crossed corners
+slow_cold and fast_hot lies outside 2 kHz ±25% by the estimate above, and no row holds it there.
