@@ -12,7 +12,7 @@ xmnd4 trackb preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xmi3n track trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 xmi3p track trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
 
-* ladder, six equal units, always on
+* ladder, six equal units as vpre's, always on
 * 0.80 meg in all keeps the current at 2.3 ua at tt and under 3 ua at ff
 xr1 vss t1 vss sky130_fd_pr__res_high_po w=0.69 l=280.8 $ 133k a unit
 xr2 t1 t2 vss sky130_fd_pr__res_high_po w=0.69 l=280.8 $ ladder unit
@@ -35,8 +35,16 @@ xmb2h pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=
 xrb s2 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=342 $ 1.08 meg, 67 na at tt
 xmb3 pbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load, long for matching
 xmb4 nbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copies mb3
-* nbg runs above the vdd/6 tap at every corner, so the start device is off once the loop has current
-xmbs pbg t1 nbg vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up from the zero-current state
+* start-up: st rises while the loop has no current and pulls pbg down; once the loop runs, its
+* copy of ip outweighs the pull-up at every corner and holds the start device off
+xmsu1 su1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up in strong inversion, so it spreads little
+xmsu2 su2 vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second of six in series
+xmsu3 su3 vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ third of six in series
+xmsu4 su4 vss su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fourth of six in series
+xmsu5 su5 vss su4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fifth of six in series
+xmsu6 st vss su5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixth of six in series
+xmss st nbg vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ four times ip, three times the pull-up
+xmbs pbg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start device
 
 * squarer, it = (ip/2)^2/ic
 * each pmos sits in its own well at its source and runs at 3.7 na a square, so the loop holds
@@ -114,6 +122,7 @@ cw_nc nc vss 3f
 cw_ts ts vss 3f
 cw_nbg nbg vss 5f
 cw_pbg pbg vss 5f
+cw_st st vss 2f
 cw_xe xe vss 3f
 cw_tt tt vss 3f
 .ends trk

@@ -384,3 +384,6 @@ gm_t spread under mismatch
 
 Reference stack out of headroom at ss and -40 C
    The squarer's stack of three low-threshold diodes left its NMOS sink 34 mV of drain voltage at the slow corner, 1.71 V and -40 C, and gm_t fell to 38 nS there. The squarer now runs at a quarter of its current density, which leaves the sink 0.14 V.
+
+Reference that never started
+   The beta multiplier's first start device had its gate on the VDD/6 tap, a few hundred millivolts under threshold, and a power-up run with the supply ramped from zero left the reference off for 200 us at tt and at -40 C, although every operating point had found it running. A weak pull-up against a copy of the reference current now drives the start device, and the bench ramps the supply of one instance and fails when its vtrk does not slew.

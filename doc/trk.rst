@@ -42,8 +42,7 @@ Ladder
 ~~~~~~
 
 Six equal res_high_po units of 133 kOhm (0.69 x 280.8 um) run from ``vdd`` to ``vss`` and are
-always on. The middle tap ``vmid`` is the transconductor's reference and the preset, and the VDD/6
-tap ``t1`` gates the reference's start-up device. The ladder draws 2.26, 1.80 and 2.82 uA at tt,
+always on. The middle tap ``vmid`` is the transconductor's reference and the preset. The ladder draws 2.26, 1.80 and 2.82 uA at tt,
 ss and ff. A DC run of ``trk`` beside ``vpre`` (schematic) puts ``vmid`` 0.37, 1.80 and 1.39 mV from
 ``vpre``'s VDD/2 tap at tt, ss and ff. Each half of the ladder holds 850 um2 of resistor, so the
 tap's mismatch is about 0.3 mV (one sigma, from the kit's res_high_po matching).
@@ -82,9 +81,13 @@ at ff, where they fall.
 
 I_P comes from an NMOS beta multiplier in weak inversion (``xmb1`` and eight units ``xmb2``,
 20/4 um each, on 1.08 MOhm of xhigh_po ``xrb``). With the wide side's body effect the loop settles
-at ``I_P·R_b = UT·ln 8`` whatever n is, 67 nA at tt. The start device ``xmbs`` pulls the PMOS
-mirror's gate from the zero-current state. Its gate sits on the VDD/6 tap and its source on
-``nbg``, which runs above that tap at every corner once the loop has current, so it is then off.
+at ``I_P·R_b = UT·ln 8`` whatever n is, 67 nA at tt. A weak pull-up (six PMOS of 0.42/20 um in
+series, gates on ``vss``) raises ``st`` while the loop has no current, and ``st`` turns on the start
+device ``xmbs``, which pulls the PMOS mirror's gate down. Once the loop runs, ``xmss`` sinks four
+times I_P from ``st``, about three times what the pull-up gives, and holds ``st`` near 10 mV. A
+power-up run of the cell (supply ramped in 10 us, schematic) started the reference within 20 us at
+tt, at ss and ff at both temperature extremes, and at 1.71 V and -40 C. The bench repeats the
+check at its corner.
 
 I_C is an eighth of the current that 2.8 MOhm of xhigh_po (``xrc``) draws through a PMOS diode,
 67 nA at tt. The square is a translinear loop of low-threshold PMOS devices, each in its own
@@ -153,7 +156,8 @@ Bench ``trk`` (``benches/trk.py``, ``julock/trk.py``) runs the cell alone at the
   0.7·VDD (the converter's range), and a fourth instance in preset;
 * a transient at the corner: preset from both ends of the range with ``trk_pre`` rising in 200 ps
   through 2 kOhm, the clamped slew both ways with ``vctrl`` 0.3 V either side of VDD/2 through
-  43 kOhm, and a 50 nA step into ``vtrk`` in hold;
+  43 kOhm, a 50 nA step into ``vtrk`` in hold, and one more instance whose supply ramps from zero
+  in 10 us, which must then slew as fast as the others or the bench fails;
 * a transient at 125 C at the corner's process and supply: 2 us of tracking, then hold for 20 us,
   from both ends and the middle of the range with ``vctrl`` on either side, and hold after a
   preset;
@@ -188,9 +192,9 @@ at tt, 2.80 at ss, 2.95 at ff), and are not printed by the bench.
 ====================== ======== ======== ========
 figure                 tt       ss       ff
 ====================== ======== ======== ========
-gm_t_us                0.0897   0.1012   0.0945
+gm_t_us                0.0897   0.1013   0.0945
 gm_t_cold_us           0.0769   0.0638   0.0945
-gm_t_hot_us            0.1173   0.1012   0.1562
+gm_t_hot_us            0.1174   0.1013   0.1563
 ct_pf                  22.24    24.69    19.91
 i_clamp_na             6.46     9.63     5.31
 vtrk_slew_v_per_ms     0.296    0.397    0.274
@@ -200,9 +204,9 @@ offset_hot_mv          1.54     1.34     1.68
 v_pre_v                0.8983   0.8540   0.9429
 preset_us              0.392    0.515    0.296
 droop_mv               0.122    0.114    0.129
-supply_ua              3.05     2.61     3.70
-supply_preset_ua       78.7     63.6     98.3
-cpu_s                  48.8     39.6     48.7
+supply_ua              3.14     2.67     3.83
+supply_preset_ua       78.8     63.6     98.4
+cpu_s                  56.5     42.3     61.9
 unity gain, estimate   1.85 kHz 1.83 kHz 2.23 kHz
 slew at vctrl, est.    0.85     1.11     0.81 V/ms
 ====================== ======== ======== ========

@@ -29,6 +29,7 @@ VCTRL_RESISTANCE = 43e3
 PRESET_AT = 1e-6
 PRESET_WINDOW = 5e-6
 PRESET_TOLERANCE = 2e-3
+RAMP = 10e-6
 SLEW_FROM = 20e-6
 SLEW_TO = 120e-6
 INJECTION = 50e-9
@@ -179,9 +180,9 @@ def _logic(name, level_before, level_after, at, vdd):
     return [f"vs_{name} s_{name} 0 {source}", f"rs_{name} s_{name} {name} {DRIVE_RESISTANCE:g}"]
 
 
-def _instance(name, vtrk=None):
-    """One trk with its own nodes; vtrk is held by a source when given."""
-    lines = [f"vsupply_{name} vdd_{name} 0 {{vdd}}",
+def _instance(name, vtrk=None, supply="{vdd}"):
+    """One trk with its own nodes and supply; vtrk is held by a source when given."""
+    lines = [f"vsupply_{name} vdd_{name} 0 {supply}",
              f"x{name} vc_{name} en_{name} pre_{name} vt_{name} vdd_{name} 0 trk",
              f"cload_{name} vt_{name} 0 {LOAD:g}"]
     if vtrk is not None:
@@ -286,7 +287,12 @@ def dynamics(vdd):
         lines += _instance(key)
         lines.append(f".ic v(vt_{key})={start:.6g}")
     lines.append(f"iinject 0 vt_inject pwl(0 0 {INJECT_FROM:g} 0 {INJECT_FROM + 1e-9:g} {INJECTION:g})")
-    signals = [f"v(vt_{key})" for key in cases]
+
+    # from a supply ramp, since the operating point alone cannot show that the reference starts
+    lines += [f"vsvc_start svc_start 0 {mid + SWING:.6g}", f"rvc_start svc_start vc_start {VCTRL_RESISTANCE:g}",
+              *_logic("en_start", 1, 1, None, vdd), *_logic("pre_start", 0, 0, None, vdd),
+              *_instance("start", supply=_pwl([(0, 0), (RAMP, vdd)])), f".ic v(vt_start)={mid:.6g}"]
+    signals = [f"v(vt_{key})" for key in [*cases, "start"]]
     waves = simulate("trk_dynamics", "\n".join(lines), signals, stop, TRANSIENT_STEP, cells=["trk"])
     time = waves["time"]
 
@@ -299,7 +305,17 @@ def dynamics(vdd):
     result["up"] = slope(time, waves["v(vt_up)"], SLEW_FROM, SLEW_TO)
     result["down"] = slope(time, waves["v(vt_down)"], SLEW_FROM, SLEW_TO)
     result["ct"] = capacitance(time, waves["v(vt_inject)"], INJECTION, INJECT_FROM + 1e-6, INJECT_TO)
+    result["start"] = slope(time, waves["v(vt_start)"], SLEW_FROM, SLEW_TO)
     return result
+
+
+def started(start, up):
+    """Refuse a power-up whose vtrk does not slew at the clamp like the instance biased from the
+    operating point."""
+    if up <= 0 or not start >= 0.9 * up:
+        raise ValueError(f"after the supply ramp vtrk slews at {start:.4g} V/s against {up:.4g} V/s: "
+                         "the reference did not start")
+    return True
 
 
 def hold(vdd):
@@ -384,6 +400,7 @@ def measure():
     extremes_result = extremes(vdd)
     if dynamics_result["up"] <= 0 or dynamics_result["down"] >= 0:
         raise SimulationError("vtrk does not slew up with vctrl above VDD/2 and down below it")
+    started(dynamics_result["start"], dynamics_result["up"])
     return summary(transfer_result, dynamics_result, hold_result, vdd, extremes_result)
 
 

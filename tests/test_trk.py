@@ -358,3 +358,13 @@ def test_unity_of_the_designed_loop():
     assert trk.unity_hz(180e-9, 22.2e-12, 2.88) == pytest.approx(3716, rel=1e-3)
     with pytest.raises(ValueError):
         trk.unity_hz(90e-9, 0.0, 2.88)
+
+
+def test_started_accepts_a_matching_slew_and_refuses_a_dead_reference():
+    assert trk.started(468.0, 470.0)
+    with pytest.raises(ValueError, match="did not start"):
+        trk.started(3.0, 470.0)
+    with pytest.raises(ValueError, match="did not start"):
+        trk.started(-470.0, 470.0)
+    with pytest.raises(ValueError, match="did not start"):
+        trk.started(float("nan"), 470.0)
