@@ -232,7 +232,7 @@ corners that pair the temperature with the other end of R and C:
 corner       gm_t_us  ct_pf   offset_mv  preset_us  droop_mv   unity gain, estimate
 ============ ======== ======= ========== ========== ========== ====================
 slow_cold    0.0638   24.69   2.49       0.483      0.114      1.21 kHz
-fast_hot     0.1546   19.91   2.43       0.352      0.132      3.46 kHz
+fast_hot     0.1547   19.91   2.43       0.352      0.132      3.46 kHz
 slow_rc_low  0.1016   19.91   2.79       0.315      0.140      2.34 kHz
 fast_rc_high 0.0816   24.69   2.97       0.475      0.105      1.51 kHz
 ============ ======== ======= ========== ========== ========== ====================
