@@ -213,7 +213,9 @@ slew at vctrl, est.    0.85     1.11     0.81 V/ms
 
 The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` and
 ``offset_hot_mv`` are taken with ``vtrk`` at VDD/2 only. The preset settles 1.7, 1.0 and
-2.1 mV below VDD/2 at tt, ss and ff, under 0.5% of M. The largest droop follows a preset: after
+2.1 mV below VDD/2 at tt, ss and ff, under 0.5% of M. When ``trk_pre`` falls as ``trk_en`` rises,
+``vtrk`` steps by 1.8 mV as the two output switches change over, and then slews at the clamp (a
+design run at tt with ``vctrl`` 0.17 V above VDD/2, schematic). The largest droop follows a preset: after
 ``trk_pre`` falls the follower's tail node settles for a few microseconds and couples into
 ``vtrk`` through the gate of ``xmq2``. Held from tracking, ``vtrk`` drifts by 0.02 mV at most. A
 DC run of the cell in hold at 125 C with ``vtrk`` held at 0.3, 0.5 and 0.7·VDD and ``vctrl`` on
