@@ -150,14 +150,17 @@ Bench
 -----
 
 Bench ``trk`` (``benches/trk.py``, ``julock/trk.py``) runs the cell alone at the corner with 2 pF on
-``vtrk``. Five decks are run:
+``vtrk``. It runs:
 
 * a DC sweep of ``vctrl`` over VDD/2 ± 0.3 V in 5 mV steps with ``vtrk`` held at 0.3·VDD, VDD/2 and
-  0.7·VDD (the converter's range), and a fourth instance in preset;
-* a transient at the corner: preset from both ends of the range with ``trk_pre`` rising in 200 ps
-  through 2 kOhm, the clamped slew both ways with ``vctrl`` 0.3 V either side of VDD/2 through
-  43 kOhm, a 50 nA step into ``vtrk`` in hold, and one more instance whose supply ramps from zero
-  in 10 us, which must then slew as fast as the others or the bench fails;
+  0.7·VDD (the converter's range), and in preset, one deck for each, since the DC points of four
+  instances in one deck converged slowly and took twice as long;
+* a transient at the corner at a 20 ns step: preset from both ends of the range with ``trk_pre``
+  rising in 200 ps through 2 kOhm;
+* a transient at the corner at a 200 ns step: the clamped slew both ways with ``vctrl`` 0.3 V
+  either side of VDD/2 through 43 kOhm, a 50 nA step into ``vtrk`` in hold, and one more instance
+  whose supply ramps from zero in 10 us, which must then slew as fast as the others or the bench
+  fails;
 * a transient at 125 C at the corner's process and supply: 2 us of tracking, then hold for 20 us,
   from both ends and the middle of the range with ``vctrl`` on either side, and hold after a
   preset;
@@ -195,7 +198,7 @@ figure                 tt       ss       ff
 gm_t_us                0.0897   0.1013   0.0945
 gm_t_cold_us           0.0769   0.0638   0.0945
 gm_t_hot_us            0.1174   0.1013   0.1563
-ct_pf                  22.24    24.69    19.91
+ct_pf                  22.20    24.65    19.88
 i_clamp_na             6.46     9.63     5.31
 vtrk_slew_v_per_ms     0.296    0.397    0.274
 offset_mv              2.89     2.42     2.90
@@ -206,7 +209,7 @@ preset_us              0.392    0.515    0.296
 droop_mv               0.122    0.114    0.129
 supply_ua              3.14     2.67     3.83
 supply_preset_ua       78.8     63.6     98.4
-cpu_s                  56.5     42.3     61.9
+cpu_s                  24.8     24.9     38.2
 unity gain, estimate   1.85 kHz 1.83 kHz 2.23 kHz
 slew at vctrl, est.    0.85     1.11     0.81 V/ms
 ====================== ======== ======== ========

@@ -35,7 +35,8 @@ SLEW_TO = 120e-6
 INJECTION = 50e-9
 INJECT_FROM = 20e-6
 INJECT_TO = 80e-6
-TRANSIENT_STEP = 20e-9
+PRESET_STEP = 20e-9
+SLEW_STEP = 200e-9
 
 # the specification's temperature range
 COLD = -40.0
@@ -220,27 +221,30 @@ def run_sweep(name, body, signals, sweep, header=None):
 
 
 def transfer(vdd):
-    """Output current against vctrl with vtrk held at both ends and the middle of its range."""
+    """Output current against vctrl with vtrk held at both ends and the middle of its range, and
+    vtrk in preset."""
     low, high = working_range(vdd)
     levels = {"low": low, "mid": vdd / 2, "high": high}
-    lines = [f"vsweep vc 0 {vdd / 2:.6g}"]
-    for key, level in levels.items():
-        lines += [f"rvc_{key} vc vc_{key} 1", f"ven_{key} en_{key} 0 {vdd:g}", f"vpre_{key} pre_{key} 0 0"]
-        lines += _instance(key, level)
-    # a preset instance gives v_pre, the follower alone setting vtrk
-    lines += ["rvc_pre vc vc_pre 1", "ven_pre en_pre 0 0", f"vpre_pre pre_pre 0 {vdd:g}"]
-    lines += _instance("pre")
-    signals = [f"i(vhold_{key})" for key in levels] + ["v(vt_pre)", "i(vsupply_mid)", "i(vsupply_pre)"]
     sweep = f"vsweep {vdd / 2 - SWING:.6g} {vdd / 2 + SWING:.6g} {SWEEP_STEP:g}"
-    waves = run_sweep("trk_transfer", "\n".join(lines), signals, sweep)
 
-    # a source's current runs into its + terminal, which is the current that trk drives into vtrk
+    # one deck an instance: together they took twice as long, each point converging slowly
     result = {}
     for key, level in levels.items():
+        lines = [f"vsweep vc 0 {vdd / 2:.6g}", f"rvc_{key} vc vc_{key} 1", f"ven_{key} en_{key} 0 {vdd:g}",
+                 f"vpre_{key} pre_{key} 0 0", *_instance(key, level)]
+        signals = [f"i(vhold_{key})", f"i(vsupply_{key})"]
+        waves = run_sweep(f"trk_transfer_{key}", "\n".join(lines), signals, sweep)
+        # a source's current runs into its + terminal, which is the current that trk drives into vtrk
         zero, gm = centre(waves["sweep"], waves[f"i(vhold_{key})"])
         result[key] = {"vtrk": level, "centre": zero, "gm": gm, "clamp": clamp(waves[f"i(vhold_{key})"])}
+        if key == "mid":
+            result["supply"] = float(-np.interp(vdd / 2, waves["sweep"], waves["i(vsupply_mid)"]))
+
+    # the follower alone sets vtrk in preset
+    lines = [f"vsweep vc 0 {vdd / 2:.6g}", "rvc_pre vc vc_pre 1", "ven_pre en_pre 0 0", f"vpre_pre pre_pre 0 {vdd:g}",
+             *_instance("pre")]
+    waves = run_sweep("trk_transfer_pre", "\n".join(lines), ["v(vt_pre)", "i(vsupply_pre)"], sweep)
     result["v_pre"] = float(np.mean(waves["v(vt_pre)"]))
-    result["supply"] = float(-np.interp(vdd / 2, waves["sweep"], waves["i(vsupply_mid)"]))
     result["supply_preset"] = float(-np.mean(waves["i(vsupply_pre)"]))
     return result
 
@@ -264,44 +268,45 @@ def extremes(vdd):
     return result
 
 
+def _case_lines(key, vctrl, en, pre, start, vdd):
+    lines = [f"vsvc_{key} svc_{key} 0 {vctrl:.6g}", f"rvc_{key} svc_{key} vc_{key} {VCTRL_RESISTANCE:g}"]
+    lines += _logic(f"en_{key}", *en, vdd) + _logic(f"pre_{key}", *pre, vdd) + _instance(key)
+    return lines + [f".ic v(vt_{key})={start:.6g}"]
+
+
 def dynamics(vdd):
-    """Preset from both ends, the clamped slew both ways, and Ct from a current step in hold."""
+    """Preset from both ends, the clamped slew both ways, Ct from a current step in hold, and the
+    slew after a supply ramp."""
     low, high = working_range(vdd)
     mid = vdd / 2
-    stop = max(SLEW_TO, INJECT_TO) + 5e-6
+    on, off, preset = (1, 1, None), (0, 0, None), (0, 1, PRESET_AT)
+
     lines = []
-    cases = {
-        "pre_low": (mid, 0, (0, 1, PRESET_AT), low),
-        "pre_high": (mid, 0, (0, 1, PRESET_AT), high),
-        "up": (mid + SWING, 1, 0, mid),
-        "down": (mid - SWING, 1, 0, mid),
-        "inject": (mid, 0, 0, mid),
-    }
-    for key, (vctrl, en, pre, start) in cases.items():
-        lines += [f"vsvc_{key} svc_{key} 0 {vctrl:.6g}", f"rvc_{key} svc_{key} vc_{key} {VCTRL_RESISTANCE:g}"]
-        lines += _logic(f"en_{key}", en, en, None, vdd)
-        if isinstance(pre, tuple):
-            lines += _logic(f"pre_{key}", pre[0], pre[1], pre[2], vdd)
-        else:
-            lines += _logic(f"pre_{key}", pre, pre, None, vdd)
-        lines += _instance(key)
-        lines.append(f".ic v(vt_{key})={start:.6g}")
-    lines.append(f"iinject 0 vt_inject pwl(0 0 {INJECT_FROM:g} 0 {INJECT_FROM + 1e-9:g} {INJECTION:g})")
-
-    # from a supply ramp, since the operating point alone cannot show that the reference starts
-    lines += [f"vsvc_start svc_start 0 {mid + SWING:.6g}", f"rvc_start svc_start vc_start {VCTRL_RESISTANCE:g}",
-              *_logic("en_start", 1, 1, None, vdd), *_logic("pre_start", 0, 0, None, vdd),
-              *_instance("start", supply=_pwl([(0, 0), (RAMP, vdd)])), f".ic v(vt_start)={mid:.6g}"]
-    signals = [f"v(vt_{key})" for key in [*cases, "start"]]
-    waves = simulate("trk_dynamics", "\n".join(lines), signals, stop, TRANSIENT_STEP, cells=["trk"])
+    for key, start in (("pre_low", low), ("pre_high", high)):
+        lines += _case_lines(key, mid, off, preset, start, vdd)
+    stop = PRESET_AT + PRESET_WINDOW + 0.5e-6
+    waves = simulate("trk_preset", "\n".join(lines), ["v(vt_pre_low)", "v(vt_pre_high)"], stop, PRESET_STEP,
+                     cells=["trk"])
     time = waves["time"]
-
     result = {}
     for key in ("pre_low", "pre_high"):
         final = value_at(time, waves[f"v(vt_{key})"], PRESET_AT + PRESET_WINDOW)
         # the edge's midpoint starts the preset
         result[key] = settling_time(time, waves[f"v(vt_{key})"], PRESET_AT + EDGE / 2, final, PRESET_TOLERANCE)
         result[f"{key}_final"] = final
+
+    lines = []
+    for key, vctrl, en in (("up", mid + SWING, on), ("down", mid - SWING, on), ("inject", mid, off)):
+        lines += _case_lines(key, vctrl, en, off, mid, vdd)
+    lines.append(f"iinject 0 vt_inject pwl(0 0 {INJECT_FROM:g} 0 {INJECT_FROM + 1e-9:g} {INJECTION:g})")
+    # from a supply ramp, since the operating point alone cannot show that the reference starts
+    lines += [f"vsvc_start svc_start 0 {mid + SWING:.6g}", f"rvc_start svc_start vc_start {VCTRL_RESISTANCE:g}",
+              *_logic("en_start", *on, vdd), *_logic("pre_start", *off, vdd),
+              *_instance("start", supply=_pwl([(0, 0), (RAMP, vdd)])), f".ic v(vt_start)={mid:.6g}"]
+    signals = ["v(vt_up)", "v(vt_down)", "v(vt_inject)", "v(vt_start)"]
+    stop = max(SLEW_TO, INJECT_TO) + 5e-6
+    waves = simulate("trk_slew", "\n".join(lines), signals, stop, SLEW_STEP, cells=["trk"])
+    time = waves["time"]
     result["up"] = slope(time, waves["v(vt_up)"], SLEW_FROM, SLEW_TO)
     result["down"] = slope(time, waves["v(vt_down)"], SLEW_FROM, SLEW_TO)
     result["ct"] = capacitance(time, waves["v(vt_inject)"], INJECTION, INJECT_FROM + 1e-6, INJECT_TO)
@@ -335,11 +340,7 @@ def hold(vdd):
     cases["preset"] = (mid, (0, 0, None), (1, 0, HOLD_AT), mid)
     lines = []
     for key, (vctrl, en, pre, start) in cases.items():
-        lines += [f"vsvc_{key} svc_{key} 0 {vctrl:.6g}", f"rvc_{key} svc_{key} vc_{key} {VCTRL_RESISTANCE:g}"]
-        lines += _logic(f"en_{key}", *en, vdd)
-        lines += _logic(f"pre_{key}", *pre, vdd)
-        lines += _instance(key)
-        lines.append(f".ic v(vt_{key})={start:.6g}")
+        lines += _case_lines(key, vctrl, en, pre, start, vdd)
     signals = [f"v(vt_{key})" for key in cases]
     stop = HOLD_AT + HOLD_SETTLE + HOLD_TIME + 1e-6
     environment = {"SIGNOFF_HEADER": str(hot)}

@@ -230,8 +230,10 @@ def fake_sweep(monkeypatch, columns):
         sweep_line = next(line for line in text.splitlines() if line.startswith(".dc"))
         _, _, start, stop, step = sweep_line.split()
         vctrl = np.arange(float(start), float(stop) + float(step) / 2, float(step))
-        names = ["v-sweep"] + list(columns)
-        rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in (v, *(f(v) for f in columns.values())))
+        saved = next(line for line in text.splitlines() if line.startswith(".save")).split()[1:]
+        wanted = {name: function for name, function in columns.items() if name in saved}
+        names = ["v-sweep"] + list(wanted)
+        rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in (v, *(f(v) for f in wanted.values())))
                                     for v in vctrl]
         path.with_suffix(".dat").write_text("\n".join(rows) + "\n")
         return ""
@@ -243,7 +245,9 @@ def known_columns(sign=1.0):
             "i(vhold_mid)": lambda v: sign * pair(v, 0.901),
             "i(vhold_high)": lambda v: sign * pair(v, 0.8975, clamp=8e-9),
             "v(vt_pre)": lambda v: 0.8985,
+            "i(vsupply_low)": lambda v: -3.1e-6,
             "i(vsupply_mid)": lambda v: -3e-6,
+            "i(vsupply_high)": lambda v: -2.9e-6,
             "i(vsupply_pre)": lambda v: -90e-6}
 
 
@@ -257,8 +261,9 @@ def test_transfer_reads_the_source_currents(run_folder, monkeypatch):
     assert result["v_pre"] == pytest.approx(0.8985)
     assert result["supply"] == pytest.approx(3e-6)
     assert result["supply_preset"] == pytest.approx(90e-6)
-    deck = (run_folder / "trk_transfer.sp").read_text()
-    assert "vhold_low vt_low 0 0.54" in deck and "vhold_mid vt_mid 0 0.9" in deck and "vhold_high vt_high 0 1.26" in deck
+    assert "vhold_low vt_low 0 0.54" in (run_folder / "trk_transfer_low.sp").read_text()
+    assert "vhold_mid vt_mid 0 0.9" in (run_folder / "trk_transfer_mid.sp").read_text()
+    assert "vhold_high vt_high 0 1.26" in (run_folder / "trk_transfer_high.sp").read_text()
 
 
 def test_transfer_refuses_a_swapped_output(run_folder, monkeypatch):
