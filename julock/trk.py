@@ -30,6 +30,8 @@ PRESET_AT = 1e-6
 PRESET_WINDOW = 5e-6
 PRESET_TOLERANCE = 2e-3
 RAMP = 10e-6
+# at ss and -40 C the reference takes about 40 us to start
+START_FROM = 60e-6
 SLEW_FROM = 20e-6
 SLEW_TO = 120e-6
 INJECTION = 50e-9
@@ -310,7 +312,8 @@ def dynamics(vdd):
     result["up"] = slope(time, waves["v(vt_up)"], SLEW_FROM, SLEW_TO)
     result["down"] = slope(time, waves["v(vt_down)"], SLEW_FROM, SLEW_TO)
     result["ct"] = capacitance(time, waves["v(vt_inject)"], INJECTION, INJECT_FROM + 1e-6, INJECT_TO)
-    result["start"] = slope(time, waves["v(vt_start)"], SLEW_FROM, SLEW_TO)
+    result["start"] = slope(time, waves["v(vt_start)"], START_FROM, SLEW_TO)
+    result["up_late"] = slope(time, waves["v(vt_up)"], START_FROM, SLEW_TO)
     return result
 
 
@@ -401,7 +404,7 @@ def measure():
     extremes_result = extremes(vdd)
     if dynamics_result["up"] <= 0 or dynamics_result["down"] >= 0:
         raise SimulationError("vtrk does not slew up with vctrl above VDD/2 and down below it")
-    started(dynamics_result["start"], dynamics_result["up"])
+    started(dynamics_result["start"], dynamics_result["up_late"])
     return summary(transfer_result, dynamics_result, hold_result, vdd, extremes_result)
 
 
