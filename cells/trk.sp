@@ -32,7 +32,7 @@ xmb2e pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=
 xmb2f pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
 xmb2g pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
 xmb2h pbg nbg s2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the wide side
-xrb s2 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=342 $ 1.08 meg, 67 na at tt
+xrb s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=1083 $ 1.08 meg, 67 na at tt; high_po since ngspice drops xhigh_po's temperature coefficient
 xmb3 pbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load, long for matching
 xmb4 nbg pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copies mb3
 * start-up: st rises while the loop has no current and pulls pbg down; once the loop runs, its
@@ -62,7 +62,7 @@ xmd xdd xe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58
 xmdc tt xb xdd xdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, same density
 xmcs xe cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ic, an eighth of the reference
 xmcd cg cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference diode, (vdd - vsg)/rc
-xrc cg vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=880 $ 2.8 meg, 0.5 ua
+xrc cg vss vss sky130_fd_pr__res_high_po w=0.35 l=2808 $ 2.8 meg, 0.5 ua, the same type as xrb
 
 * transconductor, always biased
 xmtd tt tt vss vss sky130_fd_pr__nfet_01v8 w=28 l=16 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ takes the squarer output, 7.7 times the tail
