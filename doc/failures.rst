@@ -371,7 +371,7 @@ Tracking integrator
 -------------------
 
 Constant-gm tail out of the window at ss and ff
-   A weak-inversion pair on a constant-gm tail gives gm_t in proportion to 1/R, and the kit's corners move R and Ct up together at ss and down together at ff, so gm_t/Ct read 0.74 and 1.39 times its tt value. An xhigh_po reference resistor did not help, since the kit's xhigh_po shows no temperature coefficient in ngspice. The tail is now the square of a PTAT current over a resistor current, so gm_t goes as UT/(R·VDD).
+   A weak-inversion pair on a constant-gm tail gives gm_t in proportion to 1/R, and the kit's corners move R and Ct up together at ss and down together at ff, so gm_t/Ct read 0.74 and 1.39 times its tt value. An xhigh_po reference resistor did not help, since ngspice applies none of the kit's xhigh_po temperature coefficient (about -0.25%/K in its model), which would also part silicon from simulation; the cell's reference resistors are res_high_po. The tail is now the square of a PTAT current over a resistor current, so gm_t goes as UT/(R·VDD).
 
 Squarer at four times its current
    The translinear squarer's output device and its I_C device sat at over 1 V of drain voltage against the diodes' 0.4 V, and drain-induced barrier lowering at 2 um length lifted the output current fourfold. Cascodes now hold both at the diodes' drain voltage, and every loop device runs at one current density.
@@ -380,7 +380,7 @@ Preset over 1 us at ss
    The preset follower's 24 uA tail slewed 22 pF too slowly at ss (1.12 us). The tail is now 60 uA at tt, which presets in 0.52 us at ss.
 
 gm_t spread under mismatch
-   With 20 um2 devices in the reference and the squarer, ten mismatch seeds spread gm_t by 15% (one sigma), because the tail goes as the square of the reference current. The reference, squarer and tail mirror devices are now four times the area or more, which brought it to 7.2%.
+   With 20 um2 devices in the reference and the squarer, ten mismatch seeds spread gm_t by 15% (one sigma), because the tail goes as the square of the reference current. The reference, squarer and tail mirror devices are now four times the area or more, which brought it to about 8%.
 
 Reference stack out of headroom at ss and -40 C
    The squarer's stack of three low-threshold diodes left its NMOS sink 34 mV of drain voltage at the slow corner, 1.71 V and -40 C, and gm_t fell to 38 nS there. The squarer now runs at a quarter of its current density, which leaves the sink 0.14 V.

@@ -70,9 +70,12 @@ Tail current
 gm_t/Ct must hold at the three corners, and the kit moves resistors and MIM capacitors together
 with temperature there: ss is hot with R and C high, ff cold with both low. A constant-gm tail
 (gm_t in proportion to 1/R) left gm_t/Ct at 0.74 and 1.39 times its tt value at ss and ff in the
-first design run, outside the window of ±25%. No resistor of the kit falls with temperature in
-these models (the kit's xhigh_po read 0.80 MOhm at tt and 0.92 MOhm at ss, its sheet corner
-alone), so the compensation comes from the thermal voltage. The tail current is
+first design run, outside the window of ±25%. No resistor of the kit falls with temperature as
+ngspice simulates it, so the compensation comes from the thermal voltage. (The kit's xhigh_po
+model carries a coefficient of about -0.25%/K on a body resistance that depends on its own
+voltage, and ngspice does not apply it: 1.0789 MOhm at -40, 27 and 125 C at tt. The cell keeps
+to res_high_po for that reason, whose coefficient the simulation includes.) The tail current
+is
 
     I_t ∝ (I_P/2)^2 / I_C,  I_P = UT·ln 8 / R_b,  I_C = (VDD - V_SG) / (8·R_c)
 
@@ -80,9 +83,9 @@ so gm_t goes as UT/(R·VDD) to first order, rising hot at ss, where R and C rise
 at ff, where they fall.
 
 I_P comes from an NMOS beta multiplier in weak inversion (``xmb1`` and eight units ``xmb2``,
-20/4 um each, on 1.08 MOhm of xhigh_po ``xrb``). With the wide side's body effect the loop settles
-at ``I_P·R_b = UT·ln 8`` whatever n is, 67 nA at tt. A weak pull-up (six PMOS of 0.42/20 um in
-series, gates on ``vss``) raises ``st`` while the loop has no current, and ``st`` turns on the start
+20/4 um each, on 1.08 MOhm of 0.35 um res_high_po ``xrb``). With the wide side's body effect the
+loop settles at ``I_P·R_b = UT·ln 8`` whatever n is, 67 nA at tt. A weak pull-up (six PMOS of
+0.42/20 um in series, gates on ``vss``) raises ``st`` while the loop has no current, and ``st`` turns on the start
 device ``xmbs``, which pulls the PMOS mirror's gate down. Once the loop runs, ``xmss`` sinks four
 times I_P from ``st``, about three times what the pull-up gives, and holds ``st`` near 10 mV. A
 power-up run of the cell (supply ramped in 10 us, schematic) started the reference within 20 us at
@@ -90,7 +93,7 @@ tt, at ss and ff at both temperature extremes, and at 1.71 V and -40 C. The benc
 check at its corner, where the transconductor slews fully from about 40 us on at the slow corner
 and -40 C.
 
-I_C is an eighth of the current that 2.8 MOhm of xhigh_po (``xrc``) draws through a PMOS diode,
+I_C is an eighth of the current that 2.8 MOhm of res_high_po (``xrc``) draws through a PMOS diode,
 67 nA at tt. The square is a translinear loop of low-threshold PMOS devices, each in its own
 well at its source: two stacked diodes carry I_P/2 (``xma``, ``xmb``, 40/4 um), ``xmc`` (68/4 um)
 carries I_C with its gate at the stack's foot and its source fed by ``xmcs``, and ``xmd`` (40/4 um)
@@ -109,12 +112,12 @@ Temperature
 ~~~~~~~~~~~
 
 At one process corner gm_t rises with the die's temperature. The bench prints gm_t at -40 and
-125 C at the corner's process, supply and passives: it moves 1.53, 1.59 and 1.65 times from cold
+125 C at the corner's process, supply and passives: it moves 1.41, 1.46 and 1.54 times from cold
 to hot at tt, ss and ff. With k's own fall of about 5% over the range, the tracking loop's unity
-gain at tt then runs from about 1.6 kHz cold to 2.3 kHz hot (an estimate from the printed gm_t,
+gain at tt then runs from about 1.7 kHz cold to 2.2 kHz hot (an estimate from the printed gm_t,
 Ct and the converter's K_t/Kvco), inside the window. The compensation of the corners relies on
 the kit's pairing of heat with high R and C, so the crossed corners fall outside: the slow corner
-at -40 C gives about 1.2 kHz and the fast corner at 125 C about 3.5 kHz, by the same estimate.
+at -40 C gives about 1.3 kHz and the fast corner at 125 C about 3.2 kHz, by the same estimate.
 A law flat in temperature would leave 1/(R·C) alone, which the constant-gm run above put at 0.74
 and 1.39 times its tt value at ss and ff.
 
@@ -134,7 +137,7 @@ Ct
 
 Eleven cap_mim_m3_1 units of 30 x 30 um give 20.0 pF at tt, with the bottom plates on ``vss``.
 With the converter's 2 pF of MOS gates on ``vtrk`` the integrating capacitance is 22.2 pF at tt.
-The cell holds 3,900 um2 of gate area, 2,100 um2 of resistor body and 9,900 um2 of MIM capacitor,
+The cell holds 4,200 um2 of gate area, 2,600 um2 of resistor body and 9,900 um2 of MIM capacitor,
 which can lie over the devices.
 
 Sizing against the converter
@@ -196,23 +199,23 @@ at tt, 2.80 at ss, 2.95 at ff), and are not printed by the bench.
 ====================== ======== ======== ========
 figure                 tt       ss       ff
 ====================== ======== ======== ========
-gm_t_us                0.0897   0.1013   0.0945
-gm_t_cold_us           0.0769   0.0638   0.0945
-gm_t_hot_us            0.1174   0.1013   0.1563
+gm_t_us                0.0903   0.1005   0.0944
+gm_t_cold_us           0.0796   0.0688   0.0944
+gm_t_hot_us            0.1122   0.1005   0.1455
 ct_pf                  22.20    24.65    19.88
-i_clamp_na             6.46     9.63     5.31
-vtrk_slew_v_per_ms     0.296    0.397    0.274
-offset_mv              2.89     2.42     2.90
-offset_cold_mv         1.43     1.25     1.60
-offset_hot_mv          1.54     1.34     1.68
+i_clamp_na             6.50     9.56     5.31
+vtrk_slew_v_per_ms     0.298    0.394    0.274
+offset_mv              2.88     2.42     2.90
+offset_cold_mv         1.43     1.24     1.60
+offset_hot_mv          1.55     1.34     1.70
 v_pre_v                0.8983   0.8540   0.9429
 preset_us              0.392    0.515    0.296
 droop_mv               0.122    0.114    0.129
-supply_ua              3.14     2.67     3.83
+supply_ua              3.13     2.66     3.82
 supply_preset_ua       78.8     63.6     98.4
-cpu_s                  24.8     24.9     38.2
-unity gain, estimate   1.85 kHz 1.83 kHz 2.23 kHz
-slew at vctrl, est.    0.85     1.11     0.81 V/ms
+cpu_s                  26.1     24.6     33.3
+unity gain, estimate   1.86 kHz 1.82 kHz 2.23 kHz
+slew at vctrl, est.    0.86     1.10     0.81 V/ms
 ====================== ======== ======== ========
 
 The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` and
@@ -232,31 +235,32 @@ Crossed corners
 The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``
 (``signoff sim crossings/julock_crossings.toml trk --corner slow_cold`` and likewise, schematic).
 Offset, preset and droop hold there. The unity gain, estimated as above, does not hold at the two
-corners that pair the temperature with the other end of R and C:
+corners that pair the temperature with the other end of R and C, and lies on its lower edge at
+fast_rc_high:
 
 ============ ======== ======= ========== ========== ========== ====================
 corner       gm_t_us  ct_pf   offset_mv  preset_us  droop_mv   unity gain, estimate
 ============ ======== ======= ========== ========== ========== ====================
-slow_cold    0.0638   24.69   2.49       0.483      0.114      1.21 kHz
-fast_hot     0.1547   19.91   2.43       0.352      0.132      3.46 kHz
-slow_rc_low  0.1016   19.91   2.79       0.315      0.140      2.34 kHz
-fast_rc_high 0.0816   24.69   2.97       0.475      0.105      1.51 kHz
+slow_cold    0.0688   24.66   2.47       0.483      0.114      1.31 kHz
+fast_hot     0.1438   19.88   2.46       0.352      0.132      3.22 kHz
+slow_rc_low  0.1054   19.88   2.78       0.315      0.140      2.43 kHz
+fast_rc_high 0.0802   24.66   2.98       0.475      0.105      1.49 kHz
 ============ ======== ======= ========== ========== ========== ====================
 
-With a resistor setting gm_t, R·C alone moves the unity gain by 1.55 times between the last two
+With a resistor setting gm_t, R·C alone moves the unity gain by 1.63 times between the last two
 corners at 27 C, and the temperature adds to it at the first two. A constant-gm law would have
 held the first two nearer but missed the window at ss and ff.
 
 Mismatch
 ~~~~~~~~
 
-The kit's mismatch was run outside the bench: ten seeds of the typical mismatch models, each with
-the DC deck's three independent instances, at tt (a design run of ``julock.trk.transfer``,
-schematic). Over the 30 instances the settled centre lay 2.1 mV above VDD/2 on average with a
-standard deviation of 2.3 mV (the three ``vtrk`` levels included), 7.0 mV at most, against the
-20 mV limit. gm_t had a standard deviation of 7.2% (78 to 102 nS about 91 nS), which adds to the
-unity gain's spread over the corners. The preset lay 1.5 mV below VDD/2 on average, with a
-standard deviation of 1.3 mV. The project has no mismatch row on this cell.
+The kit's mismatch was run outside the bench: ten seeds of the typical mismatch models at tt,
+each through the DC sweeps at the three ``vtrk`` levels (a design run of ``julock.trk.transfer``,
+schematic). With ``vtrk`` at VDD/2 the settled centre lay 1.1 mV above VDD/2 on average with a
+standard deviation of 2.1 mV, and over all three levels it lay 5.8 mV from VDD/2 at most, against
+the 20 mV limit. gm_t had a standard deviation of 8.1% (80 to 101 nS about 90 nS), which adds to
+the unity gain's spread over the corners. The preset lay 2.0 mV below VDD/2 on average, with a
+standard deviation of 1.5 mV. The project has no mismatch row on this cell.
 
 Not done
 --------
@@ -265,4 +269,5 @@ The bench does not yet print the converter's figures of the same bench (``m_low`
 ``epsilon_low``, ``epsilon_high``, ``unity_khz_low``, ``unity_khz_high``). They are added in
 ``converter_figures`` in ``benches/trk.py`` once the multiplier's measurement is in the project,
 together with ``slew_v_per_ms`` referred to ``vctrl``. The unity gain at the crossed corners
-slow_cold and fast_hot lies outside 2 kHz ±25% by the estimate above, and no row holds it there.
+slow_cold and fast_hot lies outside 2 kHz ±25% by the estimate above, and at fast_rc_high on its
+edge (1.49 kHz); no row holds it there.
