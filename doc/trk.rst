@@ -42,7 +42,8 @@ Ladder
 ~~~~~~
 
 Six equal res_high_po units of 133 kOhm (0.69 x 280.8 um) run from ``vdd`` to ``vss`` and are
-always on. The middle tap ``vmid`` is the transconductor's reference and the preset. The ladder draws 2.26, 1.80 and 2.82 uA at tt,
+always on. The middle tap ``vmid`` is the transconductor's reference and the preset. The ladder
+draws 2.26, 1.80 and 2.82 uA at tt,
 ss and ff. A DC run of ``trk`` beside ``vpre`` (schematic) puts ``vmid`` 0.37, 1.80 and 1.39 mV from
 ``vpre``'s VDD/2 tap at tt, ss and ff. Each half of the ladder holds 850 um2 of resistor, so the
 tap's mismatch is about 0.3 mV (one sigma, from the kit's res_high_po matching).
@@ -57,7 +58,8 @@ through a second mirror (``xmpc``, ``xmnc``, ``xmno``, NMOS 2/16 um). The output
 ``I_t·tanh((vctrl - vmid)/(2·n·UT))``, so gm_t is ``I_t/(2·n·UT)`` and the current is clamped at
 ``±I_t``. Their ratio, the linear range, is 73 mV of ``vctrl`` at tt (96 mV at ss and 57 mV at
 ff), and the clamp sets the slew of ``vtrk`` at ``I_t/Ct``. The mirrors are 32 um2 each, since
-each mirror's threshold mismatch appears one to one at the input in weak inversion. Their lengths set the output resistance, which
+each mirror's threshold mismatch appears one to one at the input in weak inversion. Their lengths
+set the output resistance, which
 moves the settled centre by 2.6 mV and gm_t by 3% over ``vtrk``'s range.
 
 The output switch (``xmsn``, ``xmsp``, 0.42/2 um) joins ``o`` to ``vtrk`` in track only. While it
@@ -85,7 +87,8 @@ at ff, where they fall.
 I_P comes from an NMOS beta multiplier in weak inversion (``xmb1`` and eight units ``xmb2``,
 20/4 um each, on 1.08 MOhm of 0.35 um res_high_po ``xrb``). With the wide side's body effect the
 loop settles at ``I_P·R_b = UT·ln 8`` whatever n is, 67 nA at tt. A weak pull-up (six PMOS of
-0.42/20 um in series, gates on ``vss``) raises ``st`` while the loop has no current, and ``st`` turns on the start
+0.42/20 um in series, gates on ``vss``) raises ``st`` while the loop has no current, and ``st``
+turns on the start
 device ``xmbs``, which pulls the PMOS mirror's gate down. Once the loop runs, ``xmss`` sinks four
 times I_P from ``st``, about three times what the pull-up gives, and holds ``st`` near 10 mV. A
 power-up run of the cell (supply ramped in 10 us, schematic) started the reference within 20 us at
@@ -222,7 +225,8 @@ The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` 
 ``offset_hot_mv`` are taken with ``vtrk`` at VDD/2 only. The preset settles 1.7, 1.0 and
 2.1 mV below VDD/2 at tt, ss and ff, under 0.5% of M. When ``trk_pre`` falls as ``trk_en`` rises,
 ``vtrk`` steps by 1.8 mV as the two output switches change over, and then slews at the clamp (a
-design run at tt with ``vctrl`` 0.17 V above VDD/2, schematic). The largest droop follows a preset: after
+design run at tt with ``vctrl`` 0.17 V above VDD/2, schematic). The largest droop follows a preset:
+after
 ``trk_pre`` falls the follower's tail node settles for a few microseconds and couples into
 ``vtrk`` through the gate of ``xmq2``. Held from tracking, ``vtrk`` drifts by 0.02 mV at most. A
 DC run of the cell in hold at 125 C with ``vtrk`` held at 0.3, 0.5 and 0.7·VDD and ``vctrl`` on
