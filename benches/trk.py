@@ -10,10 +10,8 @@ from julock.spice import corner, figure, run_bench
 def converter_figures(block):
     """The converter's figures of this bench, none until julock.multiplier is in the project.
 
-    They come from the multiplier's measure() (m_low, m_high, epsilon_low, epsilon_high) and its
-    tail grid: trk.tracking_ratio at each end of vtrk's range with vctrl at VDD/2 gives K_t/Kvco,
-    trk.unity_hz with block's gm_t and ct gives unity_khz_low and unity_khz_high, and the ratio at
-    VDD/2 times block's slew gives slew_v_per_ms. The bench's cell list then takes vco too.
+    Then this returns trk.converter_figures(block, multiplier.measure(), *multiplier.grid(),
+    supply()), and the bench's cell list takes vco too.
     """
     return {}
 

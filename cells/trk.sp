@@ -65,8 +65,8 @@ xmcd cg cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58
 xrc cg vss vss sky130_fd_pr__res_high_po w=0.35 l=2808 $ 2.8 meg, 0.5 ua, the same type as xrb
 
 * transconductor, always biased
-xmtd tt tt vss vss sky130_fd_pr__nfet_01v8 w=28 l=16 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ takes the squarer output, 7.7 times the tail
-xmt ts tt vss vss sky130_fd_pr__nfet_01v8 w=3.65 l=16 ad=1.0585 as=1.0585 pd=7.88 ps=7.88 $ tail, 6.5 na at tt sets gm_t; 58 um2, its mismatch moves gm_t
+xmtd tt tt vss vss sky130_fd_pr__nfet_01v8 w=28 l=16 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ takes the squarer output, 5.6 times the tail
+xmt ts tt vss vss sky130_fd_pr__nfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail, 9.4 na at tt sets gm_t; 80 um2, its mismatch moves gm_t
 xmp1 pa vctrl ts vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 na a square, deep weak inversion; 24 um2 loads vctrl with about 0.1 pf
 xmp2 pb vmid ts vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mp1
 xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2, its mismatch is input-referred one to one

@@ -438,3 +438,22 @@ def unity_hz(gm_t, ct, ratio):
     if gm_t <= 0 or ct <= 0 or ratio <= 0:
         raise ValueError("gm_t, Ct and K_t/Kvco must be positive")
     return gm_t * ratio / (2 * np.pi * ct)
+
+
+def converter_figures(block, law, vtrk, vctrl, tail, vdd):
+    """The converter's figures of the trk bench.
+
+    block is this cell's measure(), law the multiplier's measure(), and vtrk, vctrl and tail the
+    multiplier's DC grid of the tail reference current. K_t/Kvco comes from the grid at each end
+    of M's range and at VDD/2, with vctrl at VDD/2.
+    """
+    missing = [key for key in ("m_low", "m_high", "epsilon_low", "epsilon_high", "v_low", "v_high") if key not in law]
+    if missing:
+        raise ValueError(f"the multiplier's figures lack {', '.join(missing)}")
+    figures = {key: float(law[key]) for key in ("m_low", "m_high", "epsilon_low", "epsilon_high")}
+    ratios = {end: tracking_ratio(vtrk, vctrl, tail, at, vdd / 2)
+              for end, at in (("low", law["v_low"]), ("mid", vdd / 2), ("high", law["v_high"]))}
+    for end in ("low", "high"):
+        figures[f"unity_khz_{end}"] = unity_hz(block["gm_t"], block["ct"], ratios[end]) * 1e-3
+    figures["slew_v_per_ms"] = block["slew"] * ratios["mid"] * 1e-3
+    return figures

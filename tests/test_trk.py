@@ -373,3 +373,41 @@ def test_started_accepts_a_matching_slew_and_refuses_a_dead_reference():
         trk.started(-470.0, 470.0)
     with pytest.raises(ValueError, match="did not start"):
         trk.started(float("nan"), 470.0)
+
+
+def multiplier_law(vdd=1.8):
+    return {"m_low": 0.55, "m_high": 1.54, "epsilon_low": 1.024, "epsilon_high": 0.987,
+            "v_low": 0.3 * vdd, "v_high": 0.65 * vdd}
+
+
+def test_converter_figures_of_a_known_loop():
+    vtrk, vctrl, tail = converter_grid(k=1.4, g=0.7)
+    block = {"gm_t": 90e-9, "ct": 22.2e-12, "slew": 300.0}
+    figures = trk.converter_figures(block, multiplier_law(), vtrk, vctrl, tail, 1.8)
+    # K_t/Kvco is 2: 2 pi * 1.29 kHz * 22.2 pF / 2 = 90 nS, and 0.3 V/ms of vtrk is 0.6 at vctrl
+    assert figures["unity_khz_low"] == pytest.approx(1.2904, rel=1e-3)
+    assert figures["unity_khz_high"] == pytest.approx(1.2904, rel=1e-3)
+    assert figures["slew_v_per_ms"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["epsilon_low"] == 1.024 and figures["m_high"] == 1.54
+
+
+def test_converter_figures_take_each_end_in_its_own_place():
+    vdd = 1.8
+    vtrk = np.arange(0.3, 0.7 + 0.0125, 0.025) * vdd
+    vctrl = np.linspace(0.5, vdd - 0.5, 9)
+    # k rises from 1 to 3 /V across the range; each end takes the step next to it, where k is a
+    # sixteenth of the rise inside the end
+    k = 1 + 2 * (vtrk - vtrk[0]) / (vtrk[-1] - vtrk[0])
+    ln_m = np.concatenate([[0], np.cumsum((k[1:] + k[:-1]) / 2 * np.diff(vtrk))])
+    tail = np.exp(ln_m[:, None]) * np.exp(0.7 * (vctrl[None, :] - vdd / 2))
+    block = {"gm_t": 90e-9, "ct": 22.2e-12, "slew": 300.0}
+    figures = trk.converter_figures(block, multiplier_law() | {"v_high": 0.7 * vdd}, vtrk, vctrl, tail, vdd)
+    assert figures["unity_khz_high"] / figures["unity_khz_low"] == pytest.approx((3 - 1 / 16) / (1 + 1 / 16), rel=1e-9)
+
+
+def test_converter_figures_need_the_multiplier_range():
+    vtrk, vctrl, tail = converter_grid()
+    law = multiplier_law()
+    del law["v_high"]
+    with pytest.raises(ValueError, match="v_high"):
+        trk.converter_figures({"gm_t": 90e-9, "ct": 22.2e-12, "slew": 300.0}, law, vtrk, vctrl, tail, 1.8)
