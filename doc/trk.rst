@@ -115,12 +115,9 @@ Temperature
 ~~~~~~~~~~~
 
 At one process corner gm_t rises with the die's temperature. The bench prints gm_t at -40 and
-125 C at the corner's process, supply and passives: it moves 1.41, 1.46 and 1.54 times from cold
-to hot at tt, ss and ff. With k's own fall of about 5% over the range, the tracking loop's unity
-gain at tt then runs from about 1.7 kHz cold to 2.2 kHz hot (an estimate from the printed gm_t,
-Ct and the converter's K_t/Kvco), inside the window. The compensation of the corners relies on
-the kit's pairing of heat with high R and C, so the crossed corners fall outside: the slow corner
-at -40 C gives about 1.3 kHz and the fast corner at 125 C about 3.2 kHz, by the same estimate.
+125 C at the corner's process, supply and passives: it moves 1.42, 1.48 and 1.56 times from cold
+to hot at tt, ss and ff. The compensation of the corners relies on the kit's pairing of heat with
+high R and C, so the crossed corners that pair them the other way fall outside the window (below).
 A law flat in temperature would leave 1/(R·C) alone, which the constant-gm run above put at 0.74
 and 1.39 times its tt value at ss and ff.
 
@@ -146,12 +143,14 @@ which can lie over the devices.
 Sizing against the converter
 ----------------------------
 
-The tracking loop's unity gain is ``gm_t·K_t/(Ct·Kvco)``, with ``K_t/Kvco = k/(ε·G/I_0)``. The
-converter's taps make both k and G/I_0 ratiometric to VDD (k·VDD about 3.6 and G·VDD about 1.25 on
-its schematic at tt), so K_t/Kvco is about 2.88 at every supply. k falls by about 3% from 27 to
-125 C and rises by about 2.5% at -40 C. gm_t is set by the tail mirror's ratio so that these
-estimates centre the unity gain between the corners. The same ratio sets the clamp: the slew of
-``vtrk`` referred to ``vctrl`` is K_t/Kvco times the printed ``vtrk_slew_v_per_ms``.
+The tracking loop's unity gain is ``gm_t·K_t/(Ct·Kvco)``. The ring's frequency follows the
+converter's tail reference current, so K_t/Kvco is the slope of its logarithm against ``vtrk``
+over its slope against ``vctrl``, both read from the multiplier's DC grid of that current
+(``julock.trk.tracking_ratio``). The converter's taps make both slopes ratiometric to VDD.
+gm_t is set by the tail mirror's ratio so that the unity gain at both ends of M's range is centred
+between the corners, on K_t/Kvco from a design run of the converter's multiplier measurement
+(the scratch-tree run below). The same ratio sets the clamp: the slew of ``vtrk`` referred to ``vctrl`` is
+K_t/Kvco at VDD/2 times the printed ``vtrk_slew_v_per_ms``.
 
 Bench
 -----
@@ -195,31 +194,48 @@ supply_preset_ua   supply current in preset
 ================== ======================================================================
 
 Figures on the schematic, from ``signoff sim signoff/julock.toml trk --corner tt`` and likewise at
-ss and ff, on the commit that adds this page. The unity gain and the slew referred to ``vctrl``
-are estimates from those figures with K_t/Kvco from the converter's schematic figures above (2.88
-at tt, 2.80 at ss, 2.95 at ff), and are not printed by the bench.
+ss and ff, on the commit that adds this page.
 
 ====================== ======== ======== ========
 figure                 tt       ss       ff
 ====================== ======== ======== ========
-gm_t_us                0.0903   0.1005   0.0944
-gm_t_cold_us           0.0796   0.0688   0.0944
-gm_t_hot_us            0.1122   0.1005   0.1455
+gm_t_us                0.1295   0.1455   0.1328
+gm_t_cold_us           0.1130   0.0985   0.1328
+gm_t_hot_us            0.1608   0.1455   0.2066
 ct_pf                  22.20    24.65    19.88
-i_clamp_na             6.50     9.56     5.31
-vtrk_slew_v_per_ms     0.298    0.394    0.274
-offset_mv              2.88     2.42     2.90
-offset_cold_mv         1.43     1.24     1.60
-offset_hot_mv          1.55     1.34     1.70
+i_clamp_na             9.39     13.97    7.53
+vtrk_slew_v_per_ms     0.433    0.577    0.390
+offset_mv              2.76     2.29     2.81
+offset_cold_mv         1.36     1.18     1.53
+offset_hot_mv          1.46     1.26     1.59
 v_pre_v                0.8983   0.8540   0.9429
-preset_us              0.392    0.515    0.296
+preset_us              0.393    0.516    0.297
 droop_mv               0.122    0.114    0.129
-supply_ua              3.13     2.66     3.82
+supply_ua              3.14     2.67     3.83
 supply_preset_ua       78.8     63.6     98.4
-cpu_s                  26.1     24.6     33.3
-unity gain, estimate   1.86 kHz 1.82 kHz 2.23 kHz
-slew at vctrl, est.    0.86     1.10     0.81 V/ms
+cpu_s                  23.2     20.6     31.4
 ====================== ======== ======== ========
+
+With the converter's branch merged in a scratch tree (the commit "Give the vco a
+threshold-cancelled linear converter, a tracking multiplier on vtrk and a current clamp", whose
+multiplier measurement reads M's range as 0.3 to 0.65·VDD) and ``converter_figures`` wired to its
+measurement, the same bench at the same corners gave, schematic:
+
+====================== ======== ======== ========
+figure                 tt       ss       ff
+====================== ======== ======== ========
+m_low                  0.550    0.543    0.549
+m_high                 1.540    1.547    1.538
+epsilon_low            1.024    1.030    1.018
+epsilon_high           0.987    0.982    0.988
+unity_khz_low          1.74     1.83     1.96
+unity_khz_high         1.83     1.87     2.26
+slew_v_per_ms          0.88     1.24     0.77
+cpu_s                  43       36       101
+====================== ======== ======== ========
+
+The unity gain lies within 2 kHz ±25% at both ends of M's range at the three corners. epsilon_low
+at ss is the converter's and lies outside 1 ± 0.025.
 
 The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` and
 ``offset_hot_mv`` are taken with ``vtrk`` at VDD/2 only. The preset settles 1.7, 1.0 and
@@ -236,24 +252,26 @@ it through the open output switch's NMOS.
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``
-(``signoff sim crossings/julock_crossings.toml trk --corner slow_cold`` and likewise, schematic).
-Offset, preset and droop hold there. The unity gain, estimated as above, does not hold at the two
-corners that pair the temperature with the other end of R and C, and lies on its lower edge at
-fast_rc_high:
+The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``, in
+the scratch tree with the converter's figures (``signoff sim crossings/julock_crossings.toml trk
+--corner slow_cold --schematic`` and likewise). Offset, preset and droop hold there. The unity gain
+does not hold at the two corners that pair the temperature with the other end of R and C, and at
+fast_rc_high it falls just under the window at the low end of M's range:
 
-============ ======== ======= ========== ========== ========== ====================
-corner       gm_t_us  ct_pf   offset_mv  preset_us  droop_mv   unity gain, estimate
-============ ======== ======= ========== ========== ========== ====================
-slow_cold    0.0688   24.66   2.47       0.483      0.114      1.31 kHz
-fast_hot     0.1438   19.88   2.46       0.352      0.132      3.22 kHz
-slow_rc_low  0.1054   19.88   2.78       0.315      0.140      2.43 kHz
-fast_rc_high 0.0802   24.66   2.98       0.475      0.105      1.49 kHz
-============ ======== ======= ========== ========== ========== ====================
+============ ======= ======= ========= ========= ======== ============= ==============
+corner       gm_t_us ct_pf   offset_mv preset_us droop_mv unity_khz_low unity_khz_high
+============ ======= ======= ========= ========= ======== ============= ==============
+slow_cold    0.0985  24.66   2.39      0.484     0.114    1.15          0.89
+fast_hot     0.2039  19.87   2.31      0.353     0.132    3.36          4.97
+slow_rc_low  0.1526  19.88   2.64      0.315     0.140    2.25          2.04
+fast_rc_high 0.1139  24.66   2.86      0.476     0.105    1.40          1.85
+============ ======= ======= ========= ========= ======== ============= ==============
 
-With a resistor setting gm_t, R·C alone moves the unity gain by 1.63 times between the last two
-corners at 27 C, and the temperature adds to it at the first two. A constant-gm law would have
-held the first two nearer but missed the window at ss and ff.
+With a resistor setting gm_t, R·C alone moves gm_t/Ct by 1.66 times between the last two corners
+at 27 C, and the temperature adds to it at the first two, where the converter's K_t/Kvco also moves
+most at the high end of M's range. A constant-gm law would have held the first two nearer but
+missed the window at ss and ff. epsilon_low lies outside 1 ± 0.025 at every crossed corner but
+fast_rc_high, which is the converter's.
 
 Mismatch
 ~~~~~~~~
@@ -262,16 +280,17 @@ The kit's mismatch was run outside the bench: ten seeds of the typical mismatch 
 each through the DC sweeps at the three ``vtrk`` levels (a design run of ``julock.trk.transfer``,
 schematic). With ``vtrk`` at VDD/2 the settled centre lay 1.1 mV above VDD/2 on average with a
 standard deviation of 2.1 mV, and over all three levels it lay 5.8 mV from VDD/2 at most, against
-the 20 mV limit. gm_t had a standard deviation of 8.1% (80 to 101 nS about 90 nS), which adds to
+the 20 mV limit. gm_t had a standard deviation of 8.1% (0.88 to 1.12 times its mean), which adds to
 the unity gain's spread over the corners. The preset lay 2.0 mV below VDD/2 on average, with a
 standard deviation of 1.5 mV. The project has no mismatch row on this cell.
 
 Not done
 --------
 
-The bench does not yet print the converter's figures of the same bench (``m_low``, ``m_high``,
-``epsilon_low``, ``epsilon_high``, ``unity_khz_low``, ``unity_khz_high``). They are added in
-``converter_figures`` in ``benches/trk.py`` once the multiplier's measurement is in the project,
-together with ``slew_v_per_ms`` referred to ``vctrl``. The unity gain at the crossed corners
-slow_cold and fast_hot lies outside 2 kHz ±25% by the estimate above, and at fast_rc_high on its
-edge (1.49 kHz); no row holds it there.
+The bench in this tree prints none of the converter's figures (``m_low``, ``m_high``,
+``epsilon_low``, ``epsilon_high``, ``unity_khz_low``, ``unity_khz_high``, and ``slew_v_per_ms``
+referred to ``vctrl``), because the multiplier's measurement and the converter with its ``vtrk``
+port are not in it. ``converter_figures`` in ``benches/trk.py`` then returns
+``julock.trk.converter_figures`` of the multiplier's measurement and grid, as in the scratch-tree
+runs above, and the bench's cell list takes ``vco``. The unity gain at the crossed corners
+slow_cold, fast_hot and fast_rc_high lies outside 2 kHz ±25%, and no row holds it there.
