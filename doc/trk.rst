@@ -52,7 +52,7 @@ Transconductor
 ~~~~~~~~~~~~~~
 
 An NMOS pair (``xmp1`` on ``vctrl``, ``xmp2`` on ``vmid``, 8/3 um) runs in deep weak inversion at
-about 3 nA a side. Its drain currents go through PMOS diodes (4/8 um) and are mirrored 1:1, the
+about 5 nA a side. Its drain currents go through PMOS diodes (4/8 um) and are mirrored 1:1, the
 ``vctrl`` side sourcing into the output node ``o`` (``xmpo``) and the ``vmid`` side sinking from it
 through a second mirror (``xmpc``, ``xmnc``, ``xmno``, NMOS 2/16 um). The output current is
 ``I_t·tanh((vctrl - vmid)/(2·n·UT))``, so gm_t is ``I_t/(2·n·UT)`` and the current is clamped at
@@ -105,8 +105,8 @@ from ``vdd`` to that source carries the square. Every loop device runs at the sa
 ``xmcc`` and ``xmdc`` hold ``xmc`` and ``xmd`` at the diodes' own drain voltage. Without them
 drain-induced barrier lowering at 2 um length gave four times the intended current. The stack
 with the cascode's gate diode (``xmbc``) is three source-gate voltages deep, and the low density
-leaves its sink ``xmx1`` 0.14 V at ss and -40 C. A 7.7:1 NMOS mirror (28/16 to 3.65/16 um) takes
-the square to the pair's tail, 6.5 nA at tt.
+leaves its sink ``xmx1`` 0.14 V at ss and -40 C. A 5.6:1 NMOS mirror (28/16 to 5/16 um) takes
+the square to the pair's tail, 9.4 nA at tt.
 
 The loop devices and the multiplier's units are 80 to 270 um2 and ``xmx1`` 160 um2, since the tail
 goes as the square of I_P and mismatch there moves gm_t twice.
@@ -149,7 +149,8 @@ over its slope against ``vctrl``, both read from the multiplier's DC grid of tha
 (``julock.trk.tracking_ratio``). The converter's taps make both slopes ratiometric to VDD.
 gm_t is set by the tail mirror's ratio so that the unity gain at both ends of M's range is centred
 between the corners, on K_t/Kvco from a design run of the converter's multiplier measurement
-(the scratch-tree run below). The same ratio sets the clamp: the slew of ``vtrk`` referred to ``vctrl`` is
+(the scratch-tree run below). The same ratio sets the clamp: the slew of ``vtrk`` referred to
+``vctrl`` is
 K_t/Kvco at VDD/2 times the printed ``vtrk_slew_v_per_ms``.
 
 Bench
