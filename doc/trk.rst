@@ -150,8 +150,7 @@ over its slope against ``vctrl``, both read from the multiplier's DC grid of tha
 gm_t is set by the tail mirror's ratio so that the unity gain at both ends of M's range is centred
 between the corners, on K_t/Kvco from a design run of the converter's multiplier measurement
 (the scratch-tree run below). The same ratio sets the clamp: the slew of ``vtrk`` referred to
-``vctrl`` is
-K_t/Kvco at VDD/2 times the printed ``vtrk_slew_v_per_ms``.
+``vctrl`` is K_t/Kvco at VDD/2 times the printed ``vtrk_slew_v_per_ms``.
 
 Bench
 -----
