@@ -6,6 +6,7 @@ pre_osdi build/osdi/vco_div.osdi
 pre_osdi build/osdi/filter.osdi
 pre_osdi build/osdi/pump.osdi
 pre_osdi build/osdi/preset.osdi
+pre_osdi build/osdi/trk.osdi
 .endc
 
 .include model/event.sp
@@ -38,7 +39,10 @@ aband [db2 db1 db0 dd3 dd2 dd1 dd0] [b2 b1 b0 d3 d2 d1 d0] drive
 aratio [dp2 dp1 dp0 ds1 ds0] [p2 p1 p0 s1 s0] drive
 .model drive dac_bridge (out_low=0 out_high={ev_vdd} t_rise=100e-12 t_fall=100e-12)
 
-xloop ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 fb fpre vdd 0 julock_event
+* M at its preset until the harness drives the tracking path
+vtrk_en trk_en 0 0
+vtrk_pre trk_pre 0 {ev_vdd}
+xloop ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 trk_en trk_pre fb fpre vtrk vdd 0 julock_event
 
 .options method=trap
 * the harness prints every result, so only the stop condition's node is kept

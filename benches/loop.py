@@ -150,9 +150,12 @@ def settle_deck(band, code, vctrl, kvco, fit, vdd, release, library):
              "xlbuf2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
     # oscillator and divider fitted to this corner's ring and divider
-    lines += [f"nvco vctrl en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd 0 julock_vco_div",
+    # M at its preset: the bench holds vtrk at the model's v_pre
+    lines += [f"nvco vctrl vtrk en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd 0 julock_vco_div",
+              f"vvtrk vtrk 0 {vdd / 2:.6g}",
               f".model julock_vco_div vco_div lock_band={band} lock_v={vctrl:.6g} lock_f={TARGET:.6g} "
-              f"lock_k={kvco:.6g} lock_span={vdd:.3g} tdiv={fit['delay']:.4g} tpre={fit['delay']:.4g} tedge=100p tres=5p",
+              f"lock_k={kvco:.6g} lock_span={vdd:.3g} v_pre={vdd / 2:.6g} "
+              f"tdiv={fit['delay']:.4g} tpre={fit['delay']:.4g} tedge=100p tres=5p",
               f"cmodel_vctrl vctrl 0 {fit['cvco']:.4g}",
               "cw_fpre fpre 0 5f"]
     lines += reference_source()

@@ -9,7 +9,7 @@ from julock.wave import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "osdi"
-MODULES = ("vco_div", "filter", "pump", "preset")
+MODULES = ("vco_div", "filter", "pump", "preset", "trk")
 EVENT = ROOT / "model" / "event.sp"
 PHASE = ROOT / "model" / "phase.sp"
 
@@ -28,7 +28,89 @@ EDGE = 100e-12
 # half-width of the lock point's line in the oscillator model (its lock_span)
 SPAN = 0.1
 
-PORTS = ("ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 fb fpre vdd vss").split()
+PORTS = ("ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 trk_en trk_pre fb fpre vtrk vdd vss").split()
+
+TRK_KEYS = ("gm_t", "ct", "offset", "i_clamp", "v_pre")
+MULTIPLIER_KEYS = ("k_low", "k_high", "m_low", "m_high", "exponent")
+
+# preset resistance of the tracking path's model, set so that vtrk settles to 1% in the measured preset time
+PRESET_SETTLED = np.log(100)
+
+
+@dataclass(frozen=True)
+class Tracking:
+    """Tracking integrator and multiplier as the model takes them.
+
+    M = exp(k (vtrk - v_pre)) within m_low to m_high, and the ring's frequency scales as M^exponent.
+    """
+
+    gm_t: float
+    ct: float
+    offset: float
+    i_clamp: float
+    v_pre: float
+    k: float
+    m_low: float
+    m_high: float
+    exponent: float
+    r_pre: float = 2e3
+
+    def __post_init__(self):
+        for name in ("gm_t", "ct", "offset", "i_clamp", "v_pre", "k", "m_low", "m_high", "exponent", "r_pre"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
+                raise ValueError(f"tracking figure {name} is not a finite number: {value!r}")
+        for name in ("gm_t", "ct", "i_clamp", "v_pre", "k", "exponent", "r_pre"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"tracking figure {name} must be positive: {getattr(self, name)!r}")
+        if not 0 < self.m_low <= 1 <= self.m_high:
+            raise ValueError(f"M's range {self.m_low!r} to {self.m_high!r} must hold its preset, 1")
+
+    def multiplier(self, vtrk):
+        return float(np.clip(np.exp(self.k * (vtrk - self.v_pre)), self.m_low, self.m_high))
+
+    def scale(self, vtrk):
+        """Factor on the ring's frequency at vtrk."""
+        return self.multiplier(vtrk) ** self.exponent
+
+    def unity_hz(self, frequency, kvco):
+        """Unity gain of the tracking loop in Hz: gm_t K_t / (2 pi Ct Kvco), with K_t = f a k at M's preset."""
+        return self.gm_t * frequency * self.exponent * self.k / (2 * np.pi * self.ct * kvco)
+
+
+def tracking_from(trk, multiplier):
+    """Tracking figures from julock.trk.measure() and julock.multiplier.measure() at one corner.
+
+    k is the mean of the slopes at M's two range ends, since the model's ln M is a straight line.
+    """
+    for name, found, keys in (("trk", trk, TRK_KEYS), ("multiplier", multiplier, MULTIPLIER_KEYS)):
+        if not isinstance(found, dict):
+            raise ValueError(f"the {name} measurement is missing")
+        missing = [key for key in keys if key not in found or found[key] is None]
+        if missing:
+            raise ValueError(f"the {name} measurement lacks {', '.join(missing)}")
+    preset = trk.get("preset_time")
+    values = {key: trk[key] for key in TRK_KEYS} | {"m_low": multiplier["m_low"], "m_high": multiplier["m_high"],
+                                                   "exponent": multiplier["exponent"]}
+    try:
+        values = {key: float(value) for key, value in values.items()}
+        slopes = (float(multiplier["k_low"]), float(multiplier["k_high"]))
+        preset = None if preset is None else float(preset)
+    except (TypeError, ValueError):
+        raise ValueError(f"a tracking figure is not a number: {values}") from None
+    if not all(np.isfinite(slope) and slope > 0 for slope in slopes):
+        raise ValueError(f"M's slopes must be positive: {slopes}")
+    if preset is not None and not (np.isfinite(preset) and preset > 0):
+        raise ValueError(f"the preset time must be positive: {preset!r}")
+    r_pre = 2e3 if preset is None else preset / (PRESET_SETTLED * values["ct"])
+    return Tracking(k=float(np.mean(slopes)), r_pre=r_pre, **values)
+
+
+def nominal_tracking(vdd=1.8):
+    """The plan's typical tracking path: 2 kHz unity gain at 800 MHz, vtrk slewing at 0.5 V/ms."""
+    return Tracking(gm_t=0.314e-6, ct=50e-12, offset=0.0, i_clamp=25e-9, v_pre=vdd / 2, k=1.2,
+                    m_low=float(np.exp(-1.2 * (vdd / 2 - 0.3))), m_high=float(np.exp(1.2 * (vdd / 2 - 0.3))),
+                    exponent=0.54)
 
 
 @dataclass(frozen=True)
@@ -51,8 +133,13 @@ class Blocks:
     treset: float
     tdiv: float
     tpre: float
+    tracking: Tracking = None
 
     def __post_init__(self):
+        if self.tracking is None:
+            object.__setattr__(self, "tracking", nominal_tracking(self.vdd))
+        if not isinstance(self.tracking, Tracking):
+            raise ValueError(f"tracking must be a Tracking: {self.tracking!r}")
         if len(self.curves) != BANDS or any(len(curve) != CURVE_POINTS for curve in self.curves):
             raise ValueError(f"curves must be {BANDS} bands of {CURVE_POINTS} frequencies")
         if len(self.icp) != CODES:
@@ -67,8 +154,9 @@ class Blocks:
         if min(min(curve) for curve in self.curves) <= 0 or min(self.icp) <= 0:
             raise ValueError("frequencies and pump currents must be positive")
 
-    def frequency(self, band, vctrl):
-        """Oscillator frequency in Hz as the model's curves give it, lock point included."""
+    def frequency(self, band, vctrl, vtrk=None):
+        """Oscillator frequency in Hz as the model's curves give it, lock point included, with M at
+        vtrk (at its preset when vtrk is None)."""
         volts = np.linspace(self.vlow, self.vhigh, CURVE_POINTS)
         index = min(max(int(np.floor(6 * (vctrl - self.vlow) / (self.vhigh - self.vlow))), 0), 5)
         curve = self.curves[band]
@@ -77,7 +165,7 @@ class Blocks:
             line = self.lock_f + self.lock_k * (vctrl - self.lock_v)
             blend = min(max((abs(vctrl - self.lock_v) - SPAN) / SPAN, 0.0), 1.0)
             value = blend * value + (1 - blend) * line
-        return value
+        return value if vtrk is None else value * self.tracking.scale(vtrk)
 
 
 TAPS = (1 / 3, 1 / 2, 2 / 3)
@@ -115,7 +203,7 @@ def nominal(vdd=1.8):
     curves = tuple(tuple(float((1050e6 + 420e6 * (v - 0.9)) / 1.11 ** (7 - band)) for v in volts) for band in range(BANDS))
     return Blocks(vdd=vdd, vlow=0.5, vhigh=1.3, curves=curves, lock_band=-1, lock_v=0.9, lock_f=800e6, lock_k=240e6,
                   icp=tuple(trim.pump_current(code) for code in range(CODES)), r=43e3, c1=40e-12, c2=1.3e-12,
-                  cvco=30e-15, treset=250e-12, tdiv=150e-12, tpre=150e-12)
+                  cvco=30e-15, treset=250e-12, tdiv=150e-12, tpre=150e-12, tracking=nominal_tracking(vdd))
 
 
 def parameters(blocks):
@@ -128,6 +216,10 @@ def parameters(blocks):
     for band, curve in enumerate(blocks.curves):
         values |= {f"ev_f{band}_{point}": hertz for point, hertz in enumerate(curve)}
     values |= {f"ev_icp{code}": current for code, current in enumerate(blocks.icp)}
+    tracking = blocks.tracking
+    values |= {"ev_gm_t": tracking.gm_t, "ev_ct": tracking.ct, "ev_trk_offset": tracking.offset,
+               "ev_i_clamp": tracking.i_clamp, "ev_v_pre": tracking.v_pre, "ev_r_pre": tracking.r_pre,
+               "ev_k": tracking.k, "ev_m_low": tracking.m_low, "ev_m_high": tracking.m_high, "ev_a": tracking.exponent}
     return values
 
 
@@ -265,7 +357,7 @@ def level_sources(levels, vdd):
 
 def fixed_levels(band, code, m):
     program, swallow = ratio_bits(m)
-    levels = {"en": 1, "pre": 0, "sel0": 0, "sel1": 0}
+    levels = {"en": 1, "pre": 0, "sel0": 0, "sel1": 0, "trk_en": 0, "trk_pre": 1}
     levels |= {f"b{bit}": value for bit, value in enumerate(_bits(band, 3))}
     levels |= {f"d{bit}": value for bit, value in enumerate(_bits(code, 4))}
     levels |= {f"p{bit}": value for bit, value in enumerate(_bits(program, 3))}
@@ -436,7 +528,7 @@ def count_check(blocks, folder, name="model_counts"):
         target = 2 * m * REFERENCE
         band = blocks.lock_band if m == 16 and blocks.lock_band >= 0 else band_for(blocks, target)
         vctrl = tune(blocks, band, target)
-        ports = [f"{port}_{m}" if port in ("fb", "fpre", "vctrl") else port for port in PORTS]
+        ports = [f"{port}_{m}" if port in ("fb", "fpre", "vtrk") else port for port in PORTS]
         for node, value in fixed_levels(band, 0, m).items():
             ports = [f"{node}_{m}" if port == node else port for port in ports]
             lines.append(f"v{node}_{m} {node}_{m} 0 {vdd * value:g}")
@@ -453,7 +545,9 @@ def count_check(blocks, folder, name="model_counts"):
 
 
 
-LOGIC_OUTPUTS = ("en pre sel1 sel0 rst clr b2 b1 b0 d3 d2 d1 d0 p2 p1 p0 s1 s0 lock lol written").split()
+LOGIC_OUTPUTS = ("en pre sel1 sel0 rst clr b2 b1 b0 d3 d2 d1 d0 p2 p1 p0 s1 s0 lock lol written trk_en trk_pre").split()
+# outputs that drive the event view
+LOGIC_DRIVES = LOGIC_OUTPUTS[:-5] + LOGIC_OUTPUTS[-2:]
 LOCK_WINDOW = 400e-12
 RESET_RELEASE = 100e-9
 
@@ -462,7 +556,7 @@ def logic_deck(blocks, library):
     """The event view closed by the logic in d_cosim, with its own register writes."""
     vdd = blocks.vdd
     digital = " ".join(f"d{name}" for name in LOGIC_OUTPUTS)
-    analog = " ".join(LOGIC_OUTPUTS[:-3])
+    analog = " ".join(LOGIC_DRIVES)
     lines = [f'.include "{EVENT}"', parameter_lines(blocks), f"vsupply vdd 0 {vdd:g}",
              f"vref ref 0 pulse(0 {vdd:g} {PERIOD / 2:.6g} 200p 200p {PERIOD / 2 - 200e-12:.6g} {PERIOD:.6g})",
              f"vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {vdd:g})",
@@ -470,7 +564,7 @@ def logic_deck(blocks, library):
              f".model sense adc_bridge (in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)",
              f"alogic [dref drst_n dfpre dfb] [{digital}] logic",
              f'.model logic d_cosim (simulation="{library}" delay=10e-12)',
-             f"aout [{' '.join(f'd{name}' for name in LOGIC_OUTPUTS[:-3])}] [{analog}] drive",
+             f"aout [{' '.join(f'd{name}' for name in LOGIC_DRIVES)}] [{analog}] drive",
              f".model drive dac_bridge (out_low=0 out_high={vdd:g} t_rise={EDGE:g} t_fall={EDGE:g})",
              instance(), f".ic v(xm.vctrl)={vdd / 2:g} v(xm.vc1)={vdd / 2:g}"]
     return "\n".join(lines)
