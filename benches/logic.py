@@ -22,7 +22,7 @@ MINUTES = 20
 
 # the last script is the model bench's; run lengths are reference cycles
 SCRIPTS = {run: scripts.cases_of(run) for run in range(4)}
-STOP_CYCLES = {0: 14500, 1: 36000, 2: 7500, 3: 4600}
+STOP_CYCLES = {0: 12500, 1: 36000, 2: 8500, 3: 4600}
 
 # the fast ring runs 15% above the plan's typical ring, so 600 MHz needs band 0; band 2 has
 # no gain, band 7 too little for the trim and band 3 a gain of its own

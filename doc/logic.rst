@@ -1,7 +1,7 @@
 Control logic
 =============
 
-The control logic (``rtl/julock_ctrl.sv``, module ``julock_ctrl``) starts the PLL, calibrates the oscillator bands, picks a band for the programmed ratio, trims the pump current for that band and watches the lock. It is synthesisable SystemVerilog clocked by the buffered reference. The prescaler output ``fpre`` is counted in its own clock domain, and each count is handed to the reference domain through a synchronised start and stop.
+The control logic (``rtl/julock_ctrl.sv``, module ``julock_ctrl``) starts the PLL, calibrates the oscillator bands, picks a band for the programmed ratio, trims the pump current for that band, watches the lock and turns the tracking path on once lock is declared. It is synthesisable SystemVerilog clocked by the buffered reference. The prescaler output ``fpre`` is counted in its own clock domain, and each count is handed to the reference domain through a synchronised start and stop.
 
 ``ref`` is a keyword of SystemVerilog, so the reference port is the escaped identifier ``\ref``. Netlists and instances must name it that way.
 
@@ -29,6 +29,8 @@ trim[3:0]      out       pump code, d0 to d3
 p[2:0], s[1:0] out       program and swallow counts: P = 3 and S = M - 12 for M = 12 to 15, P = 4 and S = 0 for M = 16
 lock           out       lock
 lol            out       loss of lock, sticky
+trk_en         out       tracking on: trk integrates vctrl - VDD/2 onto vtrk
+trk_pre        out       tracking forced to its preset (vtrk at VDD/2, M = 1), the inverse of ``trk_en``
 ============== ========= ===================================================================
 
 ``pre``, ``div_rst`` and ``clr`` are retimed on the reference falling edge, so the preset, the divider and both detectors are released together just after a falling edge and the first fb rising edge meets the next reference rising edge. ``clr`` is high whenever ``div_rst`` or ``pre`` is.
@@ -47,11 +49,20 @@ search    preset VDD/2, binary search of the band bits with 32-cycle counts, the
           next band up, whichever count lies nearer the target
 acquire   refuse a band without a usable gain entry, set the trim code from the stored gain, release the
           preset and the divider, count 32-cycle windows until lock or a time-out of 16 windows
-locked    count 32-cycle windows, leave on a loss of lock or a false lock
+locked    count 32-cycle windows, track while tracking is enabled, leave on a loss of lock or a false lock
 failed    preset at VDD/2, divider held, until a ratio write or a recalibration request
 ========= =============================================================================================
 
 The divider stays in reset through calibration and search, so the prescaler divides by 4 and a 32-cycle window at the target holds 16M pulses. Calibration runs once after reset and again on request. A ratio write is latched and acted on only in search, acquire, locked or failed, so bias and calibration always finish. A loss of lock and an acquire time-out both set ``lol`` and return to search.
+
+Tracking
+--------
+
+M tracks only in the locked state. ``trk_en`` rises one reference cycle after lock is declared, provided that ctrl bit 4 (tracking enable, 1 after reset) is set, and falls one cycle after the logic leaves lock or the bit is cleared. ``trk_pre`` is its inverse, so M sits at its preset in reset, bias, calibration, search, acquire and the failed state, and in lock with tracking disabled. Every calibration, search and acquire therefore counts the ring with M at its preset, and a ratio written after the tracking has moved M is searched on the band plan that the ring bench checks.
+
+trk returns vtrk to its preset within 1 µs of ``trk_pre`` rising. No count window opens outside lock until 25 reference cycles (``TRACK_SETTLE``, 1 µs) after tracking ended, so the first search window after a lock opens 12 cycles (0.48 µs) later than vctrl's 13-cycle preset alone would allow.
+
+The reference watchdog's flag, in the ``fpre`` domain, gates ``trk_en`` off and ``trk_pre`` on directly, with no reference-domain flip-flop in the path, because the reference domain stops with the reference. With the reference stopped both detectors hold DN, vctrl runs to the bottom rail, and tracking left on would wind M to the end of its range. The clock edge that takes the returning watchdog flag into the reference domain also clears the tracking flip-flop, before the flag itself is cleared, so ``trk_en`` does not rise again for the cycle between the two.
 
 The binary search tries band 4, then adds or clears bits from the top. A band whose count is below the target is kept. After three trials, the last band kept (the result) and the last band dropped (the result plus one, unless the result is 7) have both been counted. When the search ends on band 0, band 0 was never counted, so it is counted as a fourth step, because the fast corner needs band 0 for 600 MHz. The nearer of the two by count error is picked, and a tie keeps the lower band.
 
@@ -95,18 +106,20 @@ address name       bits  function
                    1     recalibrate: write 1 to request, reads 1 until calibration starts
                    2     manual band: the search takes the band of register 3
                    3     manual trim: the pump takes the code of register 4
+                   4     tracking enable, 1 after reset: M tracks while locked
 1       ratio      4:0   M, 12 to 16, 16 after reset; other values are ignored
 2       status     0     lock
                    1     loss of lock, sticky, write 1 to clear
                    2     cal_done
                    3     cal_fail
+                   4     tracking: ``trk_en`` as driven
 3       band       2:0   band in use, or the manual band; a write sets the manual band
 4       trim       3:0   trim code in use, or the manual code; a write sets the manual code
 5       bad bands  7:0   one bit a band that calibration marked bad, read only
 8 to 15 gain table 7:0   G = round(512 g) of band 0 to 7, read only
 ======= ========== ===== ============================================================================
 
-Timing constants are module parameters: 64 bias cycles, 13 cycles of preset settling, 5 cycles after a band change, 128-cycle calibration windows, 32-cycle search and lock windows, 8 cycles of hand-back time-out, a minimum difference of 32 counts, 16 windows of acquire time-out and a watchdog of 64 ``fpre`` cycles.
+Timing constants are module parameters: 64 bias cycles, 13 cycles of preset settling, 5 cycles after a band change, 128-cycle calibration windows, 32-cycle search and lock windows, 8 cycles of hand-back time-out, a minimum difference of 32 counts, 16 windows of acquire time-out, a watchdog of 64 ``fpre`` cycles and 25 cycles for M to reach its preset after tracking.
 
 Verification
 ------------

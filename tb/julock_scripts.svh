@@ -16,10 +16,11 @@ function automatic string case_name(input logic [7:0] index);
         8'd11: return "ratio_change_after_tracking";
         8'd12: return "reference_stopped_1ms";
         8'd13: return "band0_fourth_step";
-        8'd14: return "band_out_of_range_600_800";
-        8'd15: return "calibration_fails";
-        8'd16: return "dead_ring";
-        8'd17: return "model_ratio_change";
+        8'd14: return "preset_at_every_search";
+        8'd15: return "band_out_of_range_600_800";
+        8'd16: return "calibration_fails";
+        8'd17: return "dead_ring";
+        8'd18: return "model_ratio_change";
         default: return "unknown";
     endcase
 endfunction
@@ -252,35 +253,51 @@ function automatic command_t script(input logic [2:0] run_index, input logic [7:
             8'd7: return c(OP_TRIM, 0, 0);
             8'd8: return c(OP_HOLD, 0, 200);
             8'd9: return c(OP_CASE, 14, 0);
-            8'd10: return c(OP_READ, 5, 132);
-            8'd11: return c(OP_READ, 2, 21);
-            8'd12: return c(OP_GAINS, 0, 0);
-            8'd13: return c(OP_WRITE, 1, 16);
-            8'd14: return c(OP_WAIT, 0, 4);
-            8'd15: return c(OP_LOCK, 0, 1500);
-            8'd16: return c(OP_BAND, 3, 0);
-            8'd17: return c(OP_RATIO, 16, 0);
-            8'd18: return c(OP_TRIM, 0, 0);
-            8'd19: return c(OP_HOLD, 0, 200);
-            8'd20: return c(OP_CASE, 15, 0);
-            8'd21: return c(OP_WRITE, 1, 14);
-            8'd22: return c(OP_WAIT, 0, 4);
-            8'd23: return c(OP_FLAG, 3, 600);
-            8'd24: return c(OP_NO_LOCK, 0, 600);
-            8'd25: return c(OP_READ, 2, 12);
-            8'd26: return c(OP_READ, 3, 2);
-            8'd27: return c(OP_WRITE, 1, 12);
-            8'd28: return c(OP_WAIT, 0, 4);
-            8'd29: return c(OP_LOCK, 0, 1500);
-            8'd30: return c(OP_BAND, 0, 0);
-            8'd31: return c(OP_READ, 2, 21);
-            8'd32: return c(OP_HOLD, 0, 200);
+            8'd10: return c(OP_SEE, 2, 300);
+            8'd11: return c(OP_SET, 3, 1);
+            8'd12: return c(OP_FLAG, 1, 200);
+            8'd13: return c(OP_SET, 3, 0);
+            8'd14: return c(OP_LOCK, 0, 1500);
+            8'd15: return c(OP_BAND, 0, 0);
+            8'd16: return c(OP_RETURNS, 0, 0);
+            8'd17: return c(OP_WRITE, 2, 2);
+            8'd18: return c(OP_SEE, 2, 300);
+            8'd19: return c(OP_WRITE, 1, 12);
+            8'd20: return c(OP_WAIT, 0, 4);
+            8'd21: return c(OP_LOCK, 0, 1500);
+            8'd22: return c(OP_BAND, 0, 0);
+            8'd23: return c(OP_RETURNS, 0, 0);
+            8'd24: return c(OP_HOLD, 0, 100);
+            8'd25: return c(OP_CASE, 15, 0);
+            8'd26: return c(OP_READ, 5, 132);
+            8'd27: return c(OP_READ, 2, 21);
+            8'd28: return c(OP_GAINS, 0, 0);
+            8'd29: return c(OP_WRITE, 1, 16);
+            8'd30: return c(OP_WAIT, 0, 4);
+            8'd31: return c(OP_LOCK, 0, 1500);
+            8'd32: return c(OP_BAND, 3, 0);
+            8'd33: return c(OP_RATIO, 16, 0);
+            8'd34: return c(OP_TRIM, 0, 0);
+            8'd35: return c(OP_HOLD, 0, 200);
+            8'd36: return c(OP_CASE, 16, 0);
+            8'd37: return c(OP_WRITE, 1, 14);
+            8'd38: return c(OP_WAIT, 0, 4);
+            8'd39: return c(OP_FLAG, 3, 600);
+            8'd40: return c(OP_NO_LOCK, 0, 600);
+            8'd41: return c(OP_READ, 2, 12);
+            8'd42: return c(OP_READ, 3, 2);
+            8'd43: return c(OP_WRITE, 1, 12);
+            8'd44: return c(OP_WAIT, 0, 4);
+            8'd45: return c(OP_LOCK, 0, 1500);
+            8'd46: return c(OP_BAND, 0, 0);
+            8'd47: return c(OP_READ, 2, 21);
+            8'd48: return c(OP_HOLD, 0, 200);
             default: return c(OP_END, 0, 0);
         endcase
 
         // ring held off
         3'd3: case (index)
-            8'd0: return c(OP_CASE, 16, 0);
+            8'd0: return c(OP_CASE, 17, 0);
             8'd1: return c(OP_SET, 2, 1);
             8'd2: return c(OP_FLAG, 2, 4000);
             8'd3: return c(OP_FLAG, 3, 400);
@@ -292,7 +309,7 @@ function automatic command_t script(input logic [2:0] run_index, input logic [7:
 
         // the model bench's sequence: cold start at 600 MHz, then a ratio write to 800 MHz
         3'd4: case (index)
-            8'd0: return c(OP_CASE, 17, 0);
+            8'd0: return c(OP_CASE, 18, 0);
             8'd1: return c(OP_WAIT, 0, 4);
             8'd2: return c(OP_WRITE, 1, 12);
             8'd3: return c(OP_WAIT, 0, 4);

@@ -75,6 +75,9 @@ RUNS = [
     ("fast ring: 600 MHz on band 0, band 2 without gain, band 7 below the trim range", [
         ("case", "band0_fourth_step"), ("wait", 4), *new_ratio(12, ("lock", 6000)), ("band", 0), ("ratio", 12),
         ("trim",), ("hold", 200),
+        ("case", "preset_at_every_search"), ("see", ("m_away",), 300), ("set", "disturb", 1), ("flag", "lol", 200),
+        ("set", "disturb", 0), ("lock", 1500), ("band", 0), ("returns",), ("write", 2, 0x02),
+        ("see", ("m_away",), 300), *new_ratio(12, ("lock", 1500)), ("band", 0), ("returns",), ("hold", 100),
         ("case", "band_out_of_range_600_800"), ("read", 5, 0x84), ("read", 2, 0x15), ("gains", 0),
         *new_ratio(16, ("lock", 1500)), ("band", 3), ("ratio", 16), ("trim",), ("hold", 200),
         ("case", "calibration_fails"), *new_ratio(14, ("flag", "cal_fail", 600)), ("no_lock", 600),
