@@ -460,12 +460,23 @@ def _response(frequency, gain_db):
     return frequency, gain_db
 
 
-def phase_view(icp, kvco, n, r, c1, c2, cvco, folder, name="phase"):
-    """Closed-loop -3 dB bandwidth in Hz and peaking in dB of the phase-domain view."""
+def phase_view(icp, kvco, n, r, c1, c2, cvco, folder, name="phase", tracking=None):
+    """Closed-loop -3 dB bandwidth in Hz and peaking in dB of the phase-domain view.
+
+    With tracking (a Tracking) the tracking path is on: vtrk moves the ring by K_t = f a k at the
+    target f = n f_ref, which adds a zero at the tracking loop's unity gain and a pole at zero.
+    """
     values = {"ph_icp": icp, "ph_kvco": kvco, "ph_n": n, "ph_r": r, "ph_c1": c1, "ph_c2": c2, "ph_cvco": cvco}
     for key, value in values.items():
         if not (np.isfinite(value) and value > 0):
             raise ValueError(f"{key} must be positive: {value!r}")
+    if tracking is None:
+        values |= {"ph_gm_t": 0.0, "ph_ct": 1e-12, "ph_kt": 0.0}
+    elif isinstance(tracking, Tracking):
+        values |= {"ph_gm_t": tracking.gm_t, "ph_ct": tracking.ct,
+                   "ph_kt": n * REFERENCE * tracking.exponent * tracking.k}
+    else:
+        raise ValueError(f"tracking must be a Tracking or None: {tracking!r}")
     lines = [f'.include "{PHASE}"'] + [f".param {key}={value:.9g}" for key, value in values.items()]
     lines += ["vin phase_in 0 dc 0 ac 1", "xloop phase_in phase_fb julock_phase"]
     waves = run(name, "\n".join(lines), ["v(phase_fb)"], AC_STOP, folder, modules=("filter",),
@@ -474,7 +485,7 @@ def phase_view(icp, kvco, n, r, c1, c2, cvco, folder, name="phase"):
     return bandwidth(frequency, gain_db), peaking(frequency, gain_db), (frequency, gain_db)
 
 
-AC_START = 1e3
+AC_START = 100
 AC_STOP = 100e6
 AC_POINTS = 1000
 
@@ -655,3 +666,143 @@ HELD = 40
 if __name__ == "__main__":
     print("* event view parameters at the plan's typical values, written by python3 -m julock.model")
     print(parameter_lines(nominal()))
+
+
+# temperature ramp of the drift bench
+RAMP_COLD = -40.0
+RAMP_HOT = 125.0
+RAMP_LEG = 1e-3
+RAMP_SETTLE = 0.4e-3
+RAMP_STEP = 20e-9
+RAMP_VCTRL_LIMIT = 0.1
+RAMP_PHASE_LIMIT = 400e-12
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """The phase-domain view's temperature ramp, judged over both legs after the initial settling.
+
+    heating_mv and cooling_mv are the mean of vctrl - V_mid over the second half of each leg, the
+    tracker's lag behind the drift, signed.
+    """
+
+    held: int
+    vctrl_offset_mv: float
+    phase_peak_ps: float
+    heating_mv: float
+    cooling_mv: float
+    m_lowest: float
+    m_highest: float
+    clipped: bool
+    start_vctrl: float
+    waves: dict
+
+
+def _time_mean(time, values):
+    if len(time) < 2 or time[-1] <= time[0]:
+        raise SimulationError("the ramp run holds too few samples in a leg")
+    return float(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2) / (time[-1] - time[0]))
+
+
+def _curve(curve, label):
+    try:
+        volts, hertz = (np.asarray(part, dtype=float) for part in curve)
+    except (TypeError, ValueError):
+        raise ValueError(f"the {label} curve must be a pair of voltage and frequency sequences") from None
+    if volts.ndim != 1 or volts.shape != hertz.shape or len(volts) < 2:
+        raise ValueError(f"the {label} curve needs matching voltages and frequencies, two or more")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))):
+        raise ValueError(f"the {label} curve holds a value that is not finite")
+    if np.any(np.diff(volts) <= 0) or hertz[0] <= 0 or np.any(np.diff(hertz) <= 0):
+        raise ValueError(f"the {label} curve's voltages and frequencies must be positive and rise")
+    return volts, hertz
+
+
+def ramp(cold, hot, frequency, icp, r, c1, c2, cvco, tracking, vdd, folder, leg=RAMP_LEG, settle=RAMP_SETTLE,
+         start="cold", name="ramp"):
+    """The phase-domain view with the tracking path on, its temperature ramped from -40 to 125 C in leg
+    seconds and back (or from 125 C first when start is "hot").
+
+    cold and hot are the chosen band's curves (volts, hertz) at -40 and 125 C with M at its preset;
+    between them the ring's frequency is interpolated linearly in temperature and scales by
+    M^exponent. The run starts in lock at the first extreme with M at its preset (vtrk at v_pre,
+    vctrl at that curve's lock point, no phase error) and holds that temperature for settle seconds,
+    the initial settling, while the tracking path re-centres vctrl. held, vctrl_offset_mv and
+    phase_peak_ps are taken over the two legs that follow: held is 1 when vctrl stays within 100 mV
+    of V_mid = vdd/2 and the phase error within 400 ps throughout.
+    """
+    cold, hot = _curve(cold, "cold"), _curve(hot, "hot")
+    if not isinstance(tracking, Tracking):
+        raise ValueError(f"tracking must be a Tracking: {tracking!r}")
+    if start not in ("cold", "hot"):
+        raise ValueError(f"start must be cold or hot: {start!r}")
+    values = {"frequency": frequency, "icp": icp, "r": r, "c1": c1, "c2": c2, "cvco": cvco, "vdd": vdd, "leg": leg,
+              "settle": settle}
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not np.isfinite(value) \
+                or value <= 0:
+            raise ValueError(f"{key} must be a positive number: {value!r}")
+    first, other = (cold, hot) if start == "cold" else (hot, cold)
+    first_temp, other_temp = (RAMP_COLD, RAMP_HOT) if start == "cold" else (RAMP_HOT, RAMP_COLD)
+    if not first[1][0] < frequency < first[1][-1]:
+        raise ValueError(f"the {start} curve does not reach {frequency / 1e6:.1f} MHz with M at its preset")
+    vctrl = float(np.interp(frequency, first[1], first[0]))
+
+    n = frequency / REFERENCE
+    parameters = {"ph_icp": icp, "ph_n": n, "ph_r": r, "ph_c1": c1, "ph_c2": c2, "ph_cvco": cvco, "ph_vdd": vdd,
+                  "ph_f_ref": REFERENCE, "ph_gm_t": tracking.gm_t, "ph_ct": tracking.ct, "ph_offset": tracking.offset,
+                  "ph_i_clamp": tracking.i_clamp, "ph_v_pre": tracking.v_pre, "ph_k": tracking.k,
+                  "ph_scale_low": tracking.m_low ** tracking.exponent,
+                  "ph_scale_high": tracking.m_high ** tracking.exponent, "ph_a": tracking.exponent,
+                  "ph_t_cold": RAMP_COLD, "ph_t_hot": RAMP_HOT}
+    lines = [f'.include "{PHASE}"'] + [f".param {key}={value:.12g}" for key, value in parameters.items()]
+    for label, (volts, hertz) in (("cold", cold), ("hot", hot)):
+        points = ", ".join(f"{volt:.9g}, {hz / frequency:.12g}" for volt, hz in zip(volts, hertz))
+        lines.append(f".func ph_{label}(x) {{pwl(x, {points})}}")
+    stop = settle + 2 * leg
+    lines += ["vin phase_in 0 0",
+              f"vtemp temp 0 pwl(0 {first_temp:g} {settle:.9g} {first_temp:g} {settle + leg:.9g} {other_temp:g} "
+              f"{stop:.9g} {first_temp:g})",
+              "xloop phase_in temp phase_fb vctrl vtrk julock_phase_ramp",
+              f".ic v(vctrl)={vctrl:.9f} v(xloop.vc1)={vctrl:.9f} v(vtrk)={tracking.v_pre:.9f} v(xloop.phase_out)=0",
+              ".options reltol=1e-5 vntol=1e-9 abstol=1e-15"]
+    waves = run(name, "\n".join(lines), ["v(vctrl)", "v(vtrk)", "v(phase_fb)", "v(temp)"], stop, folder,
+                modules=("filter", "trk"), analysis=f".tran {RAMP_STEP:g} {stop:.9g} 0 {RAMP_STEP:g}")
+    return judge_ramp(waves, tracking, vdd, settle, leg, start, vctrl)
+
+
+def judge_ramp(waves, tracking, vdd, settle, leg, start="cold", start_vctrl=float("nan")):
+    """Ramp figures from the saved time, v(vctrl), v(vtrk) and v(phase_fb) of a ramp run."""
+    try:
+        time = np.asarray(waves["time"], dtype=float)
+        vctrl = np.asarray(waves["v(vctrl)"], dtype=float)
+        vtrk = np.asarray(waves["v(vtrk)"], dtype=float)
+        phase = np.asarray(waves["v(phase_fb)"], dtype=float)
+    except KeyError as error:
+        raise SimulationError(f"the ramp run lacks {error}") from None
+    if not (time.ndim == 1 and time.shape == vctrl.shape == vtrk.shape == phase.shape and len(time) > 2):
+        raise SimulationError("the ramp run's signals do not match its time points")
+    if not all(np.all(np.isfinite(values)) for values in (time, vctrl, vtrk, phase)):
+        raise SimulationError("the ramp run holds a sample that is not finite")
+    stop = settle + 2 * leg
+    if time[-1] < (1 - 1e-6) * stop:
+        raise SimulationError(f"the ramp run stopped at {time[-1]:.4g} s, before {stop:.4g} s")
+    legs = ((time >= settle) & (time <= settle + leg), (time >= settle + leg))
+    if min(np.count_nonzero(inside) for inside in legs) < 100:
+        raise SimulationError("the ramp run holds too few samples in a leg")
+
+    deviation = vctrl - vdd / 2
+    # ref leads at phase_in = 0, so fb's phase below it is fb late, a positive error
+    error = -phase / (2 * np.pi * REFERENCE)
+    judged = time >= settle
+    offset = float(np.max(np.abs(deviation[judged])))
+    peak = float(np.max(np.abs(error[judged])))
+    halves = ((time >= settle + leg / 2) & (time <= settle + leg), time >= settle + 1.5 * leg)
+    signed = [_time_mean(time[inside], deviation[inside]) for inside in halves]
+    heating, cooling = signed if start == "cold" else signed[::-1]
+    multiplier = np.clip(np.exp(tracking.k * (vtrk[judged] - tracking.v_pre)), tracking.m_low, tracking.m_high)
+    clipped = bool(np.any(multiplier <= tracking.m_low * (1 + 1e-9)) or np.any(multiplier >= tracking.m_high * (1 - 1e-9)))
+    held = int(offset <= RAMP_VCTRL_LIMIT and peak <= RAMP_PHASE_LIMIT)
+    return Ramp(held=held, vctrl_offset_mv=offset * 1e3, phase_peak_ps=peak * 1e12, heating_mv=heating * 1e3,
+                cooling_mv=cooling * 1e3, m_lowest=float(np.min(multiplier)), m_highest=float(np.max(multiplier)),
+                clipped=clipped, start_vctrl=start_vctrl, waves=dict(waves))

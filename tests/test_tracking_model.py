@@ -134,3 +134,134 @@ def test_tracking_from_measurements():
 def test_tracking_from_garbled_measurements_fails(trk, multiplier):
     with pytest.raises(ValueError):
         model.tracking_from(trk, multiplier)
+
+
+# a band of 260 MHz/V through 800 MHz at V_mid
+VOLTS = np.linspace(0.5, 1.3, 7)
+ICP, R, C1, C2, CVCO = 6e-6, 43e3, 40e-12, 1.3e-12, 30e-15
+
+
+def band(centre, slope=260e6):
+    return VOLTS, centre + slope * (VOLTS - 0.9)
+
+
+def run_ramp(folder, cold, hot, tracking=TRACKING, **options):
+    return model.ramp(cold, hot, 800e6, ICP, R, C1, C2, CVCO, tracking, VDD, folder, **options)
+
+
+def lag_mv(cold, hot, tracking=TRACKING, leg=model.RAMP_LEG):
+    """A first-order tracker's lag: the drift of vctrl at fixed M over the tracking loop's unity gain."""
+    kvco = 260e6
+    drift = (np.interp(0.9, *cold) - np.interp(0.9, *hot)) / kvco / leg
+    return 1e3 * drift / (2 * math.pi * tracking.unity_hz(800e6, kvco))
+
+
+@needs_ngspice
+def test_ramp_without_drift_gives_no_offset(tmp_path):
+    found = run_ramp(tmp_path, band(800e6), band(800e6))
+    assert found.held == 1
+    assert found.vctrl_offset_mv < 0.5
+    assert found.phase_peak_ps < 1
+    assert found.start_vctrl == pytest.approx(0.9)
+    assert found.m_lowest == pytest.approx(1, abs=1e-3) and found.m_highest == pytest.approx(1, abs=1e-3)
+
+
+@needs_ngspice
+def test_ramp_lag_follows_the_drift_and_its_direction(tmp_path):
+    # the ring slows by 12% from cold to hot at fixed vctrl and M
+    cold, hot = band(850e6), band(754e6)
+    found = run_ramp(tmp_path / "slows", cold, hot)
+    expected = lag_mv(cold, hot)
+    assert found.held == 1
+    assert found.heating_mv == pytest.approx(expected, rel=0.1)
+    assert found.cooling_mv == pytest.approx(-expected, rel=0.1)
+    assert found.m_highest > 1.1 and not found.clipped
+
+    # a ring that speeds up when hot lags the other way
+    faster = run_ramp(tmp_path / "speeds", hot, cold)
+    assert faster.heating_mv == pytest.approx(-expected, rel=0.1)
+    assert faster.cooling_mv == pytest.approx(expected, rel=0.1)
+
+    # started hot, the first leg cools
+    reverse = run_ramp(tmp_path / "reverse", cold, hot, start="hot")
+    assert reverse.cooling_mv == pytest.approx(-expected, rel=0.1)
+    assert reverse.heating_mv == pytest.approx(expected, rel=0.1)
+
+    # twice the rate, twice the lag of a first-order tracker
+    doubled = run_ramp(tmp_path / "doubled", cold, hot, leg=model.RAMP_LEG / 2)
+    assert doubled.heating_mv / found.heating_mv == pytest.approx(2, rel=0.1)
+    assert doubled.vctrl_offset_mv > 1.8 * found.vctrl_offset_mv
+
+
+@needs_ngspice
+def test_ramp_that_m_cannot_follow_is_not_held(tmp_path):
+    narrow = replace(TRACKING, m_high=1.05)
+    found = run_ramp(tmp_path, band(850e6), band(754e6), tracking=narrow)
+    assert found.clipped
+    assert found.m_highest == pytest.approx(1.05)
+    assert found.held == 0
+    assert found.vctrl_offset_mv > 100
+
+
+@needs_ngspice
+def test_ramp_phase_limit_alone_fails_the_hold(tmp_path):
+    # a pump a hundred times weaker leaves vctrl near the middle but the phase error far out
+    weak = model.ramp(band(850e6), band(754e6), 800e6, ICP / 100, R, C1, C2, CVCO, TRACKING, VDD, tmp_path)
+    assert weak.phase_peak_ps > 400
+    assert weak.held == 0
+
+
+@pytest.mark.parametrize("change", [
+    {"cold": (VOLTS, 800e6 - 260e6 * (VOLTS - 0.9))}, {"hot": (VOLTS, [float("nan")] * 7)},
+    {"cold": (VOLTS[:1], [800e6])}, {"hot": "curve"}, {"cold": band(1000e6)}, {"tracking": None},
+    {"icp": 0.0}, {"c1": float("inf")}, {"vdd": "1.8"}, {"leg": -1e-3}, {"start": "warm"}])
+def test_ramp_refuses_garbled_inputs(tmp_path, change):
+    values = dict(cold=band(800e6), hot=band(800e6), frequency=800e6, icp=ICP, r=R, c1=C1, c2=C2, cvco=CVCO,
+                  tracking=TRACKING, vdd=VDD, folder=tmp_path) | change
+    with pytest.raises(ValueError):
+        model.ramp(**values)
+
+
+def ramp_waves(stop=2.4e-3, count=1000):
+    time = np.linspace(0, stop, count)
+    return {"time": time, "v(vctrl)": np.full(count, 0.9), "v(vtrk)": np.full(count, 0.9), "v(phase_fb)": np.zeros(count)}
+
+
+def test_judge_ramp_of_known_waves():
+    waves = ramp_waves()
+    time = waves["time"]
+    # 50 mV high in the first leg, 120 mV low for a moment in the second, and 300 ps of phase
+    waves["v(vctrl)"] = 0.9 + 0.05 * ((time > 0.4e-3) & (time < 1.4e-3)) - 0.12 * ((time > 2e-3) & (time < 2.01e-3))
+    waves["v(phase_fb)"] = -2 * math.pi * 25e6 * 300e-12 * (time > 1e-3)
+    found = model.judge_ramp(waves, TRACKING, VDD, 0.4e-3, 1e-3)
+    assert found.vctrl_offset_mv == pytest.approx(120)
+    assert found.phase_peak_ps == pytest.approx(300)
+    assert found.held == 0
+    assert found.heating_mv == pytest.approx(50, rel=0.02)
+    assert found.cooling_mv < 0
+
+    # the settling before the legs is not judged
+    waves = ramp_waves()
+    waves["v(vctrl)"] = 0.9 + 0.3 * (waves["time"] < 0.3e-3)
+    assert model.judge_ramp(waves, TRACKING, VDD, 0.4e-3, 1e-3).held == 1
+
+    # a late fb is a positive error, and 500 ps alone fails the hold
+    waves = ramp_waves()
+    waves["v(phase_fb)"] = np.full(len(waves["time"]), -2 * math.pi * 25e6 * 500e-12)
+    found = model.judge_ramp(waves, TRACKING, VDD, 0.4e-3, 1e-3)
+    assert found.held == 0 and found.phase_peak_ps == pytest.approx(500)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "short", "early"])
+def test_judge_ramp_refuses_garbled_runs(damage):
+    waves = ramp_waves()
+    if damage == "missing":
+        del waves["v(vtrk)"]
+    elif damage == "nan":
+        waves["v(vctrl)"][500] = float("nan")
+    elif damage == "short":
+        waves["v(phase_fb)"] = waves["v(phase_fb)"][:-1]
+    else:
+        waves = ramp_waves(stop=2e-3)
+    with pytest.raises(model.SimulationError):
+        model.judge_ramp(waves, TRACKING, VDD, 0.4e-3, 1e-3)
