@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -166,6 +166,36 @@ class Blocks:
             blend = min(max((abs(vctrl - self.lock_v) - SPAN) / SPAN, 0.0), 1.0)
             value = blend * value + (1 - blend) * line
         return value if vtrk is None else value * self.tracking.scale(vtrk)
+
+
+def half_step(blocks, target):
+    """The model with every band scaled by one factor, so that target lies half a band step from the
+    centres (frequencies at VDD/2) of the two bands around it. The search then leaves the lock point
+    as far from V_mid as it can, where switching the tracking path on costs the most.
+
+    Returns the scaled blocks and the factor.
+    """
+    if not (np.isfinite(target) and target > 0):
+        raise ValueError(f"target must be positive: {target!r}")
+    middle = blocks.vdd / 2
+    centres = [blocks.frequency(band, middle) for band in range(BANDS)]
+    if not centres[0] / 1.5 < target < centres[-1] * 1.5:
+        raise ValueError(f"{target / 1e6:.1f} MHz lies far outside the bands' centres "
+                         f"{centres[0] / 1e6:.1f} to {centres[-1] / 1e6:.1f} MHz")
+    nearest = band_for(blocks, target)
+    other = nearest + 1 if target > centres[nearest] else nearest - 1
+    if not 0 <= other < BANDS:
+        other = nearest - 1 if other >= BANDS else nearest + 1
+    low, high = sorted((nearest, other))
+    scale = target / np.sqrt(centres[low] * centres[high])
+    curves = tuple(tuple(float(hertz * scale) for hertz in curve) for curve in blocks.curves)
+    return replace(blocks, curves=curves, lock_f=blocks.lock_f * scale, lock_k=blocks.lock_k * scale), float(scale)
+
+
+def relative_gain(blocks, band, vctrl, span=0.05):
+    """Kvco/f in 1/V of a band at vctrl, from the curve's chord over vctrl +- span."""
+    return (blocks.frequency(band, vctrl + span) - blocks.frequency(band, vctrl - span)) / (
+        2 * span * blocks.frequency(band, vctrl))
 
 
 TAPS = (1 / 3, 1 / 2, 2 / 3)
@@ -582,17 +612,18 @@ def logic_deck(blocks, library):
 
 
 def lock_run(blocks, library, folder, cycles, name="model_lock"):
-    """Cold start at 600 MHz and the write of M = 16, with the logic in d_cosim.
+    """Cold start at 600 MHz and the write of M = 16, with the logic in d_cosim, which switches the
+    tracking path on in lock.
 
-    Returns the write time, the comparisons after it, the lock flag's events and the
-    logic's band and trim code at the end of the run.
+    Returns the write time, the comparisons after it, the lock flag's events, the logic's band and
+    trim code at the end of the run, and the saved waves (vctrl and vtrk).
     """
     library = Path(library)
     if not library.is_file():
         raise SimulationError(f"missing logic library {library}: run make cosim")
     stop = cycles * PERIOD
     events = ["xm.refd", "xm.fbd", "dlock", "dwritten", "db2", "db1", "db0", "dd3", "dd2", "dd1", "dd0"]
-    waves = run(name, logic_deck(blocks, library), ["v(xm.vctrl)"], stop, folder, events=events,
+    waves = run(name, logic_deck(blocks, library), ["v(xm.vctrl)", "v(vtrk)"], stop, folder, events=events,
                 minutes=30, analysis=f".tran {MAX_STEP:g} {stop:.9g} 0 {MAX_STEP:g}")
     found = waves["events"]
     written = found["dwritten"]
@@ -661,6 +692,19 @@ def lock_time(write, comparisons, lock, window=LOCK_WINDOW):
 
 # comparisons that must follow the lock point in the run, so that lock is seen to hold
 HELD = 40
+
+
+def lock_state(write, lock, waves):
+    """vctrl and vtrk in V when the lock flag first rises after the write, where tracking switches on."""
+    times, levels = np.asarray(lock[0]), np.asarray(lock[1])
+    rises = _transitions(times, levels, 1)
+    rises = rises[rises > write]
+    if len(rises) == 0:
+        raise SimulationError("the lock flag never rises after the write")
+    time = waves["time"]
+    if not time[0] <= rises[0] <= time[-1]:
+        raise SimulationError("the lock flag rises outside the saved waves")
+    return float(np.interp(rises[0], time, waves["v(xm.vctrl)"])), float(np.interp(rises[0], time, waves["v(vtrk)"]))
 
 
 if __name__ == "__main__":

@@ -265,3 +265,88 @@ def test_judge_ramp_refuses_garbled_runs(damage):
         waves = ramp_waves(stop=2e-3)
     with pytest.raises(model.SimulationError):
         model.judge_ramp(waves, TRACKING, VDD, 0.4e-3, 1e-3)
+
+
+def test_half_step_puts_the_target_between_two_band_centres():
+    base = replace(model.nominal(), lock_band=4, lock_v=0.95, lock_f=790e6, lock_k=250e6)
+    for target in (800e6, 600e6, 1000e6):
+        found, scale = model.half_step(base, target)
+        centres = sorted(found.frequency(band, 0.9) for band in range(8))
+        below = max(centre for centre in centres if centre < target)
+        above = min(centre for centre in centres if centre > target)
+        assert target / below == pytest.approx(above / target, rel=1e-9)
+        # the nearest band before scaling is one of the two
+        nearest = model.band_for(base, target)
+        assert found.frequency(nearest, 0.9) in (pytest.approx(below), pytest.approx(above))
+        # every band and the lock line scale by one factor
+        for band, vctrl in ((0, 0.6), (4, 0.95), (4, 1.02), (7, 1.2)):
+            assert found.frequency(band, vctrl) == pytest.approx(scale * base.frequency(band, vctrl), rel=1e-12)
+        assert abs(scale - 1) < 0.1
+
+
+def test_half_step_of_a_target_on_a_centre_moves_it_half_a_step():
+    base = model.nominal()
+    centre = base.frequency(3, 0.9)
+    step = base.frequency(4, 0.9) / centre
+    found, scale = model.half_step(base, centre * 1.001)
+    assert scale == pytest.approx(1.001 / math.sqrt(step), rel=1e-9)
+    # below the centre it goes the other way, and beyond band 7 it takes bands 6 and 7
+    assert model.half_step(base, centre * 0.999)[1] == pytest.approx(0.999 * math.sqrt(step), rel=1e-9)
+    top = base.frequency(7, 0.9) * 1.02
+    assert model.half_step(base, top)[1] == pytest.approx(1.02 * math.sqrt(step), rel=1e-6)
+
+
+@pytest.mark.parametrize("target", [0.0, float("nan"), 5e9, 100e6])
+def test_half_step_refuses_garbled_targets(target):
+    with pytest.raises(ValueError):
+        model.half_step(model.nominal(), target)
+
+
+def test_relative_gain_of_a_straight_band():
+    base = model.nominal()
+    # the plan's bands are 420 MHz/V at 1050 MHz in band 7 at 0.9 V, one scale a band
+    assert model.relative_gain(base, 7, 0.9) == pytest.approx(420 / 1050, rel=1e-9)
+    assert model.relative_gain(base, 2, 0.9) == pytest.approx(420 / 1050, rel=1e-9)
+    assert model.relative_gain(base, 7, 1.1) == pytest.approx(420 / (1050 + 84), rel=1e-9)
+
+
+def test_lock_state_reads_the_first_rise_after_the_write():
+    waves = {"time": np.linspace(0, 10e-6, 101), "v(xm.vctrl)": np.linspace(0.7, 0.8, 101),
+             "v(vtrk)": np.linspace(0.9, 0.8, 101)}
+    lock = (np.array([0.0, 1e-6, 2e-6, 5e-6]), np.array([0, 1, 0, 1]))
+    assert model.lock_state(3e-6, lock, waves) == pytest.approx((0.75, 0.85))
+    assert model.lock_state(0.5e-6, lock, waves) == pytest.approx((0.71, 0.89))
+    with pytest.raises(model.SimulationError):
+        model.lock_state(6e-6, lock, waves)
+
+
+def test_missing_tracking_measurement_fails_plainly(monkeypatch):
+    from julock import blocks
+    real = blocks.importlib.import_module
+
+    def absent(name):
+        if name == "julock.trk":
+            raise ModuleNotFoundError(f"No module named {name!r}", name=name)
+        return real(name)
+
+    monkeypatch.setattr(blocks.importlib, "import_module", absent)
+    with pytest.raises(model.SimulationError, match="julock/trk.py"):
+        blocks.tracking_modules()
+
+
+def test_tracking_values_of_known_and_garbled_measurements():
+    from julock import blocks
+
+    class Stub:
+        def __init__(self, found):
+            self.found = found
+
+        def measure(self):
+            return self.found
+
+    found = blocks.tracking_values({"trk": Stub(TRK), "multiplier": Stub(MULTIPLIER)})
+    assert found.gm_t == 0.3e-6 and found.k == pytest.approx(1.2)
+    with pytest.raises(model.SimulationError):
+        blocks.tracking_values({"trk": Stub(TRK | {"ct": None}), "multiplier": Stub(MULTIPLIER)})
+    with pytest.raises(model.SimulationError):
+        blocks.tracking_values({"trk": Stub(TRK), "multiplier": Stub("no figures")})
