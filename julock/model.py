@@ -385,9 +385,10 @@ def level_sources(levels, vdd):
     return [f"v{node} {node} 0 {vdd * value:g}" for node, value in levels.items()]
 
 
-def fixed_levels(band, code, m):
+def fixed_levels(band, code, m, tracking=False):
+    """Control levels of the event view; M at its preset, or tracking on when tracking is true."""
     program, swallow = ratio_bits(m)
-    levels = {"en": 1, "pre": 0, "sel0": 0, "sel1": 0, "trk_en": 0, "trk_pre": 1}
+    levels = {"en": 1, "pre": 0, "sel0": 0, "sel1": 0, "trk_en": int(tracking), "trk_pre": int(not tracking)}
     levels |= {f"b{bit}": value for bit, value in enumerate(_bits(band, 3))}
     levels |= {f"d{bit}": value for bit, value in enumerate(_bits(code, 4))}
     levels |= {f"p{bit}": value for bit, value in enumerate(_bits(program, 3))}
@@ -395,13 +396,15 @@ def fixed_levels(band, code, m):
     return levels
 
 
-def response(blocks, band, code, m, vctrl, vc1, first_error, cycles, folder, name="model_response"):
+def response(blocks, band, code, m, vctrl, vc1, first_error, cycles, folder, name="model_response", tracking=False,
+             signals=()):
     """Comparisons of the event view with fixed codes, started from a transistor run's first comparison.
 
     vctrl and vc1 are the filter's voltages at that comparison (a rising reference edge) and
-    first_error its phase error, positive when fb is late. Returns cycles reference periods of
-    comparisons as julock.measure.phase_errors gives them: (kind, reference edge time, error),
-    with times counted from the first comparison.
+    first_error its phase error, positive when fb is late. With tracking true the tracking path is on
+    from the start, vtrk at v_pre. Returns cycles reference periods of comparisons as
+    julock.measure.phase_errors gives them: (kind, reference edge time, error), with times counted
+    from the first comparison, and the saved waves (signals added to the usual ones).
     """
     if not 0 <= band < BANDS or not 0 <= code < CODES:
         raise ValueError(f"band {band!r} or code {code!r} out of range")
@@ -431,8 +434,8 @@ def response(blocks, band, code, m, vctrl, vc1, first_error, cycles, folder, nam
              f"vrst rst 0 pwl(0 {vdd:g} {release - EDGE / 2:.12g} {vdd:g} {release + EDGE / 2:.12g} 0)",
              f"vclr clr 0 pwl(0 {vdd:g} {release - EDGE / 2:.12g} {vdd:g} {release + EDGE / 2:.12g} 0)",
              f".ic v(xm.vctrl)={start_vctrl:.7f} v(xm.vc1)={start_vc1:.7f}"]
-    lines += level_sources(fixed_levels(band, code, m), vdd)
-    signals = ["v(ref)", "v(fb)", "v(xm.vctrl)", "v(xm.vc1)"]
+    lines += level_sources(fixed_levels(band, code, m, tracking), vdd)
+    signals = ["v(ref)", "v(fb)", "v(xm.vctrl)", "v(xm.vc1)", *signals]
     waves = run(name, "\n".join(lines), signals, stop, folder)
     time = waves["time"]
     keep = time >= release

@@ -350,3 +350,33 @@ def test_tracking_values_of_known_and_garbled_measurements():
         blocks.tracking_values({"trk": Stub(TRK | {"ct": None}), "multiplier": Stub(MULTIPLIER)})
     with pytest.raises(model.SimulationError):
         blocks.tracking_values({"trk": Stub(TRK), "multiplier": Stub("no figures")})
+
+
+@needs_ngspice
+def test_event_view_tracking_slews_vctrl_back(tmp_path):
+    # locked 150 mV above V_mid on a 240 MHz/V line: the clamped integrator raises vtrk at i_clamp/Ct,
+    # and the loop brings vctrl down K_t/Kvco times as fast, K_t = 800 MHz a k
+    locked = replace(model.nominal(), lock_band=4, lock_v=1.05, lock_f=800e6, lock_k=240e6)
+    cycles = 250
+    found, waves = model.response(locked, 4, 6, 16, 1.05, 1.05, 2e-9, cycles, tmp_path, tracking=True,
+                                  signals=["v(vtrk)"])
+    time = waves["time"]
+    late = time > time[-1] - 2e-6
+    early = (time > time[-1] - 6e-6) & (time < time[-1] - 4e-6)
+    span = np.mean(time[late]) - np.mean(time[early])
+    vtrk_rate = (np.mean(waves["v(vtrk)"][late]) - np.mean(waves["v(vtrk)"][early])) / span
+    vc1_rate = (np.mean(waves["v(xm.vc1)"][late]) - np.mean(waves["v(xm.vc1)"][early])) / span
+    assert vtrk_rate == pytest.approx(TRACKING.i_clamp / TRACKING.ct, rel=0.02)
+    assert vc1_rate == pytest.approx(-vtrk_rate * 800e6 * TRACKING.exponent * TRACKING.k / 240e6, rel=0.1)
+    # the standing error that the slew costs, fb early while vctrl falls: the pump's mean current
+    # C dV/dt over Icp/pi per radian
+    standing = vc1_rate * (locked.c1 + locked.c2 + locked.cvco) / (locked.icp[6] / math.pi) / (2 * math.pi * 25e6)
+    late_errors = [error for _, at, error in found if at > 6e-6]
+    assert np.mean(late_errors) == pytest.approx(standing, rel=0.15)
+
+
+@needs_ngspice
+def test_event_view_with_m_at_its_preset_holds_vtrk(tmp_path):
+    locked = replace(model.nominal(), lock_band=4, lock_v=1.05, lock_f=800e6, lock_k=240e6)
+    _, waves = model.response(locked, 4, 6, 16, 1.05, 1.05, 2e-9, 20, tmp_path, signals=["v(vtrk)"])
+    assert np.max(np.abs(waves["v(vtrk)"] - TRACKING.v_pre)) == 0
