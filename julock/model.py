@@ -621,7 +621,8 @@ def lock_run(blocks, library, folder, cycles, name="model_lock"):
     Returns the write time, the comparisons after it, the lock flag's events, the logic's band and
     trim code at the end of the run, and the saved waves (vctrl and vtrk).
     """
-    library = Path(library)
+    # d_cosim looks a relative library up under ngspice's own folder
+    library = Path(library).resolve()
     if not library.is_file():
         raise SimulationError(f"missing logic library {library}: run make cosim")
     stop = cycles * PERIOD

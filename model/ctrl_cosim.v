@@ -41,7 +41,9 @@ module ctrl_cosim #(
         .p(p),
         .s(s),
         .lock(lock),
-        .lol(lol)
+        .lol(lol),
+        .trk_en(trk_en),
+        .trk_pre(trk_pre)
     );
 
     // the first ratio is written once after reset and the second after lock has held for HOLD_CYCLES,
@@ -76,10 +78,6 @@ module ctrl_cosim #(
             endcase
         end
     end
-
-    // tracking follows lock until julock_ctrl drives trk_en and trk_pre itself
-    assign trk_en = lock;
-    assign trk_pre = !lock;
 
     assign outputs = {en, pre, sel, div_rst, clr, band, trim, p, s, lock, lol, written, trk_en, trk_pre};
 
