@@ -67,7 +67,7 @@ nstep coarse vdd 0 step_model
 .options method=trap
 * the harness prints every result, so only the stop condition's node is kept
 .save v(finished)
-.tran 100p {stop_cycles * 40n} 0 1n
+.tran 100p {stop_cycles * 40n} 0 2n
 
 .control
 set num_threads=1

@@ -141,18 +141,26 @@ The harness ``tb/julock_harness.sv`` holds the logic, the register-port stimulus
 ======= ======================================================================================
 vector  bits, most significant first
 ======= ======================================================================================
-inputs  ref, fpre, fb, run[2:0]
+inputs  ref, fpre, fb, m_preset, m_away, m_moved, m_rail, run[2:0]
 outputs ref (to the model), en, pre, sel1, sel0, rst, clr, b2, b1, b0, d3, d2, d1, d0, p2, p1,
-        p0, s1, s0, lock, written, finished, failed
+        p0, s1, s0, trk_en, trk_pre, heat, coarse, lock, written, finished, failed
 ======= ======================================================================================
 
 ``written`` rises on the falling edge at which a script writes a new ratio for a timed lock, and the logic samples the write on the next rising edge, 20 ns later. Run 4, which the logic bench does not run, is a cold start at 600 MHz followed by a write of M = 16 timed to lock, for lock-time runs of the model.
 
 The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 3 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 6) and band 7 at 0.12/V (g = 0.072, G = 37, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
 
+The logic's ``trk_en`` and ``trk_pre`` drive the event view's tracking integrator (``trk`` in ``model/trk.va``), whose vtrk sets the oscillator's M = exp(k·(vtrk - VDD/2)) within m_low to m_high, and the ring's frequency scales as M^a. The bench takes the plan's typical tracking path (``julock.model.nominal_tracking``: k = 1.2/V, a = 0.54, Ct = 50 pF, M from 0.487 to 2.054) with gm_t and the clamp current ten times larger (3.14 µS and 250 nA), so that M moves 10% within a few hundred reference cycles, and a preset resistance of 4.34 kΩ, which returns vtrk to 1% of a step in exactly 1 µs, the slowest preset that trk may have. The faster tracker makes every disturbance that tracking gives the main loop ten times larger and leaves the logic's rules unchanged. Four comparators on vtrk reach the harness: M within 0.5% of its preset (a search window at 800 MHz counts 256, so one count is 0.4%), more than 2% from it, more than 10% from it, and at either end of its range.
+
+The harness can also heat the die, and the ring then becomes 5% slower at every vctrl and M over 20 µs, so the tracking raises M by a further 1/0.95^(1/a) = 1.10. vco_div scales its rate linearly with its enable input between 0.45 and 0.55 of the supply, so the bench drives that input at 0.55 of the logic's ``en``, lowered to 0.545 as the die heats.
+
+A reference stopped for 1 ms at the 100 ps step would take ten million time points. The bench's element ``step_limit`` (``tb/step_limit.va``) bounds the step to 100 ps unless the harness asks for the coarse step, and the transient's own maximum step is 2 ns. The harness asks for it only inside the 1 ms stop, from the cycle at which M is seen back at its preset to ten cycles before the reference returns. No reference edge then reaches the logic or the detectors, which both hold DN, and only the watchdog counts ``fpre``. Its pulses last 4 ns or more on the slowed ring, so each one is still seen.
+
+In every case the harness checks at each reference falling edge that ``trk_pre`` is the inverse of ``trk_en``, that ``trk_en`` is high only while lock is high in this or the last cycle and tracking is enabled, that it is high whenever lock and tracking enable have both been high for two cycles, that M never reaches the end of its range, and that M lies within 0.5% of its preset throughout every count window that opened outside lock. A window opened in lock runs to its end after a ratio write or a loss of lock, and its count is never used, so it is not checked.
+
 The bench runs its four runs two at a time, since signoff counts a command bench as one core. Each run stops on the harness's ``finished`` output, one reference cycle after its last verdict, and saves no other vector. The harness's outputs reach the model through four bridges of two to seven ports, because ngspice clears a partial derivative for every pair of a bridge's ports at every iteration. ``lock``, ``written`` and ``failed`` stay digital. Each run builds ``tb/openmp_serial.c`` into its run folder and preloads it into ngspice (``julock.spice.run_deck``). ngspice loads each compiled model inside an OpenMP region, and that region's barrier makes two futex calls at every iteration even on one thread. The preloaded entry runs each region on the calling thread, with the same arithmetic in the same order, so the runs give the same time points and results.
 
-Beside the harness's own checks, the bench compares each printed gain table with the g that the model's curves give at the three taps, within 2% and half a unit of G. It prints ``failures`` (cases failed or without a verdict), ``cases`` (cases that gave a verdict), ``ratio_change_lock_us`` (from the ratio write to the logic's lock flag in ``ratio_change_600_800``) and ``cpu_s``.
+Beside the harness's own checks, the bench compares each printed gain table with the g that the model's curves give at the three taps, within 2% and half a unit of G. It prints ``failures`` (cases failed or without a verdict), ``cases`` (cases that gave a verdict), ``ratio_change_lock_us`` (from the ratio write to the logic's lock flag in ``ratio_change_600_800``), ``tracked_ratio_change_lock_us`` (the same in ``ratio_change_after_tracking``) and ``cpu_s``.
 
 ============================== === ==================================================================
 case                           run checks
@@ -161,11 +169,16 @@ registers                      0   reset values and a read of every address; wri
                                    to 4; ratio writes of 11 and 17 ignored; writes to read-only addresses ignored
 cold_start_800                 0   lock within 6000 cycles of reset on band 4, P and S, trim by the rule,
                                    status, gain table against the model, no bad band, lock held
-target_above_band_centre       0   M = 15 (750 MHz, 8% above the centre of band 3): band 4 picked, lock
+tracking_only_in_locked        0   tracking on and M more than 2% from its preset in lock; ctrl bit 4
+                                   cleared: ``trk_pre`` within 3 cycles, M at its preset within 30, lock
+                                   held or regained without tracking; bit 4 set: tracking again
+target_above_band_centre       0   M = 15 (750 MHz, 8% above the centre of band 3) written with M moved:
+                                   the search counts with M at its preset, band 4 picked, lock
 lock_m13_m14_m15               0   lock on bands 2, 3 and 4 at M = 13, 14 and 15 with the 64P count
 ratio_change_600_800           0   lock at 600 MHz, then 800 MHz within 500 cycles (20 µs) of the write
-loss_of_lock_relock            0   the model's band one below the logic's: loss of lock within 200 cycles,
-                                   relock, sticky loss of lock cleared by a write
+loss_of_lock_relock            0   the model's band one below the logic's with M moved: loss of lock
+                                   within 200 cycles, relock with M at its preset in the search, sticky
+                                   loss of lock cleared by a write
 reference_stops                0   reference stopped for 40 cycles: lock low and loss of lock high while
                                    stopped, relock after
 half_period_false_lock         0   releases held to the rising edge: no lock for 1000 cycles, at least one
@@ -173,7 +186,16 @@ half_period_false_lock         0   releases held to the rising edge: no lock for
 ratio_write_in_calibration     1   M = 12 written at band 3 of the calibration: P and S unchanged, no lock,
                                    calibration runs to the end, every band has a gain entry
 cold_start_600                 1   lock at 600 MHz on band 2 after that calibration, trim by the rule
+ratio_change_after_tracking    1   lock at 800 MHz on band 4, the die heated until M is more than 10% above
+                                   its preset, then M = 12: lock within 500 cycles (20 µs) on band 2,
+                                   with M at its preset in the search
+reference_stopped_1ms          1   lock at 700 MHz on band 4 with M moved; reference stopped for 25000
+                                   cycles (1 ms): ``trk_pre`` within 16 cycles, M at its preset within 30
+                                   and held there, never at a rail; reference back: lock again, with M at
+                                   its preset in the search
 band0_fourth_step              2   600 MHz on the fast ring: every trial too fast, band 0 counted and picked
+preset_at_every_search         2   M moved on band 0: a loss of lock, then a rewrite of M = 12 with M moved
+                                   again; each search counts with M at its preset, lock on band 0 after both
 band_out_of_range_600_800      2   bands 2 and 7 bad without ``cal_fail``; lock at 600 MHz on band 0 (code
                                    3), then at 800 MHz on band 3 (code 6)
 calibration_fails              2   M = 14 picks the flat band 2: ``cal_fail``, no lock; M = 12: lock, and

@@ -48,7 +48,8 @@ module julock_harness (
         OP_RESTARTS, // at least one divider restart since the case opened
         OP_SEE,      // every sign of mask a high within b cycles
         OP_KEEP,     // every sign of mask a high for b cycles
-        OP_RETURNS   // a count window outside lock after M was away from its preset, since the case opened
+        OP_RETURNS,  // a count window outside lock after M was away from its preset, since the case opened
+        OP_WINDOW    // the logic's count window ends within b cycles
     } op_t;
 
 
@@ -434,6 +435,17 @@ module julock_harness (
                     end else begin
                         timer <= timer + 1'b1;
                     end
+                end
+
+                OP_WINDOW: if (logic_block.window_done) begin
+                    timer <= '0;
+                    pc <= pc + 1'b1;
+                end else if (timer >= command.b) begin
+                    `FAIL($sformatf("no count window ended within %0d cycles", command.b))
+                    timer <= '0;
+                    pc <= pc + 1'b1;
+                end else begin
+                    timer <= timer + 1'b1;
                 end
 
                 OP_RETURNS: begin

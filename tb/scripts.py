@@ -8,7 +8,7 @@ OPERATIONS = {"end": "OP_END", "case": "OP_CASE", "wait": "OP_WAIT", "write": "O
               "lock": "OP_LOCK", "hold": "OP_HOLD", "no_lock": "OP_NO_LOCK", "flag": "OP_FLAG", "band": "OP_BAND",
               "ratio": "OP_RATIO", "trim": "OP_TRIM", "set": "OP_SET", "mark": "OP_MARK", "timed": "OP_TIMED",
               "gains": "OP_GAINS", "restarts": "OP_RESTARTS", "see": "OP_SEE", "keep": "OP_KEEP",
-              "returns": "OP_RETURNS"}
+              "returns": "OP_RETURNS", "window": "OP_WINDOW"}
 
 
 def new_ratio(m, then):
@@ -29,6 +29,10 @@ REGISTERS = [
     ("write", 11, 0xff), *[("read", address, 0x00) for address in range(9, 15)],
     ("write", 2, 0xff), ("read", 2, 0x00), ("write", 6, 0xff), ("read", 6, 0x00), ("write", 7, 0xff), ("read", 7, 0x00),
 ]
+
+# A ratio write 22 cycles after a lock window ends lands 13 cycles before the next one ends, so
+# vctrl's preset alone would let the search count 13 cycles after the write.
+LATE_WRITE = [("window", 40), ("wait", 21)]
 
 # the reference stays stopped for 1 ms: this hold at the coarse step, about 25 cycles before it and 10 after
 STOP_KEEP = 24970
@@ -65,7 +69,7 @@ RUNS = [
         ("case", "cold_start_600"), ("lock", 1500), ("band", 2), ("ratio", 12), ("trim",), ("read", 2, 0x15),
         ("hold", 300),
         ("case", "ratio_change_after_tracking"), *new_ratio(16, ("lock", 1500)), ("band", 4), ("set", "heat", 1),
-        ("hold", 600), ("see", ("m_moved",), 1500), ("mark", 12), ("wait", 4), ("timed", 500), ("band", 2),
+        ("hold", 600), ("see", ("m_moved",), 1500), *LATE_WRITE, ("mark", 12), ("wait", 4), ("timed", 500), ("band", 2),
         ("ratio", 12), ("trim",), ("returns",), ("hold", 200),
         ("case", "reference_stopped_1ms"), *new_ratio(14, ("lock", 1500)), ("band", 4), ("see", ("trk_en", "m_away"), 300),
         ("set", "stop_ref", 1), ("see", ("trk_pre",), 16), ("see", ("trk_pre", "m_preset"), 30), ("set", "coarse", 1),
@@ -113,7 +117,7 @@ def command(step):
         a, b = STIMULI[arguments[0]], arguments[1]
     elif name in ("see", "keep"):
         a, b = sum(SIGNS[sign] for sign in set(arguments[0])), arguments[1]
-    elif name in ("wait", "lock", "hold", "no_lock", "timed", "mark", "gains"):
+    elif name in ("wait", "lock", "hold", "no_lock", "timed", "mark", "gains", "window"):
         a, b = 0, arguments[0]
     elif name in ("band", "ratio"):
         a, b = arguments[0], 0

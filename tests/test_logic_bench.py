@@ -107,9 +107,9 @@ def test_deck_keeps_the_stop_condition_node(tmp_path):
     # every model input comes from a bridge, and no bridge drives a node twice
     assert sorted(outputs) == sorted(("ref en pre sel1 sel0 rst clr b2 b1 b0 d3 d2 d1 d0 p2 p1 p0 s1 s0 "
                                       "trk_en trk_pre coarse finished").split())
-    # the bench's step limit is loaded by its absolute path, and holds 100 ps below the tran's 1 ns
+    # the bench's step limit is loaded by its absolute path, and holds 100 ps below the tran's 2 ns
     assert re.search(rf"^pre_osdi {re.escape(str(bench.STEP_LIMIT))}$", text, re.M)
     assert re.search(r"^\.model step_model step_limit \(fine=100e-12\)$", text, re.M)
-    assert re.search(r"^\.tran 100p \{stop_cycles \* 40n\} 0 1n$", text, re.M)
+    assert re.search(r"^\.tran 100p \{stop_cycles \* 40n\} 0 2n$", text, re.M)
     # nothing ties the tracking inputs of the event view
     assert not re.search(r"^v\w* trk_(en|pre) ", text, re.M)
