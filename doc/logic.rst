@@ -124,7 +124,7 @@ Timing constants are module parameters: 64 bias cycles, 13 cycles of preset sett
 Verification
 ------------
 
-``make lint`` runs ``verilator --lint-only -Wall`` on the module and synthesises it with yosys (``read_slang``, ``synth``, ``check -assert``). Generic synthesis gives 387 flip-flops and about 2230 other cells.
+``make lint`` runs ``verilator --lint-only -Wall`` on the module and synthesises it with yosys (``read_slang``, ``synth``, ``check -assert``). Generic synthesis gives 394 flip-flops and about 2210 other cells.
 
 Reset test
 ~~~~~~~~~~
@@ -158,7 +158,7 @@ A reference stopped for 1 ms at the 100 ps step would take ten million time poin
 
 In every case the harness checks at each reference falling edge that ``trk_pre`` is the inverse of ``trk_en``, that ``trk_en`` is high only while lock is high in this or the last cycle and tracking is enabled, that it is high whenever lock and tracking enable have both been high for two cycles, that M never reaches the end of its range, and that M lies within 0.5% of its preset throughout every count window that opened outside lock. A window opened in lock runs to its end after a ratio write or a loss of lock, and its count is never used, so it is not checked.
 
-The bench runs its four runs two at a time, since signoff counts a command bench as one core. Each run stops on the harness's ``finished`` output, one reference cycle after its last verdict, and saves no other vector. The harness's outputs reach the model through four bridges of two to seven ports, because ngspice clears a partial derivative for every pair of a bridge's ports at every iteration. ``lock``, ``written`` and ``failed`` stay digital. Each run builds ``tb/openmp_serial.c`` into its run folder and preloads it into ngspice (``julock.spice.run_deck``). ngspice loads each compiled model inside an OpenMP region, and that region's barrier makes two futex calls at every iteration even on one thread. The preloaded entry runs each region on the calling thread, with the same arithmetic in the same order, so the runs give the same time points and results.
+The bench runs its four runs two at a time, since signoff counts a command bench as one core. Each run stops on the harness's ``finished`` output, one reference cycle after its last verdict, and saves no other vector. A run also ends at its first failed case, because every case starts from the state that the one before should have left, and the bench counts each case left without a verdict as failed. The harness's outputs reach the model through four bridges of two to seven ports, because ngspice clears a partial derivative for every pair of a bridge's ports at every iteration. ``lock``, ``written`` and ``failed`` stay digital. Each run builds ``tb/openmp_serial.c`` into its run folder and preloads it into ngspice (``julock.spice.run_deck``). ngspice loads each compiled model inside an OpenMP region, and that region's barrier makes two futex calls at every iteration even on one thread. The preloaded entry runs each region on the calling thread, with the same arithmetic in the same order, so the runs give the same time points and results.
 
 Beside the harness's own checks, the bench compares each printed gain table with the g that the model's curves give at the three taps, within 2% and half a unit of G. It prints ``failures`` (cases failed or without a verdict), ``cases`` (cases that gave a verdict), ``ratio_change_lock_us`` (from the ratio write to the logic's lock flag in ``ratio_change_600_800``), ``tracked_ratio_change_lock_us`` (the same in ``ratio_change_after_tracking``) and ``cpu_s``.
 
@@ -207,7 +207,7 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``. The logic bench printed ``failures = 0``, ``cases = 14``, ``ratio_change_lock_us = 14.48`` and ``cpu_s = 135.2``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The typical ring's code 3 and the fast band 3's code 6 give 5.4 and 7.2 µA, the currents of codes 2 and 8 under the former I_u·(16 + code) with a 0.30 µA unit, so every cycle number and lock time below is the same as with that DAC.
+From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values with the bench's faster tracking path (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``, with ``trk_en`` and ``trk_pre`` among the outputs it checks. The logic bench printed ``failures = 0``, ``cases = 18``, ``ratio_change_lock_us = 15``, ``tracked_ratio_change_lock_us = 12.04`` and ``cpu_s = 271.8``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. Every search that follows a lock now waits for M's preset, so each lock time after a ratio write is 0.48 to 0.52 µs longer than before the tracking path.
 
 ============================== ====== ==================================================================
 case                           result figures
@@ -215,21 +215,34 @@ case                           result figures
 registers                      passed
 cold_start_800                 passed lock at cycle 4016 (161 µs), band 4, code 3; G of 122 to 124 on every band
                                       (g = 0.238 to 0.242, the model gives 0.240)
-target_above_band_centre       passed band 4, lock 13.0 µs after the write
-lock_m13_m14_m15               passed bands 2, 3 and 4, lock 14.9, 11.6 and 13.0 µs after each write
-ratio_change_600_800           passed band 2 to band 4, lock 14.5 µs after the write
-loss_of_lock_relock            passed loss of lock 16 cycles after the band moved, lock again 14.4 µs later
+tracking_only_in_locked        passed ``trk_pre`` 2 cycles after ctrl bit 4 was cleared, M at its preset 13 cycles
+                                      (0.52 µs) later; lock held throughout; tracking again within 3 cycles of
+                                      the bit being set
+target_above_band_centre       passed band 4, lock 13.5 µs after the write
+lock_m13_m14_m15               passed bands 2, 3 and 4, lock 15.0, 12.0 and 13.5 µs after each write
+ratio_change_600_800           passed band 2 to band 4, lock 15.0 µs after the write
+loss_of_lock_relock            passed loss of lock 15 cycles after the band moved, lock again 14.9 µs later
 reference_stops                passed loss of lock 9 cycles after the reference stopped
 half_period_false_lock         passed no lock while releases were held to the rising edge, acquire time-out after
-                                      775 cycles, lock 7.1 µs after releases returned to the falling edge
+                                      790 cycles, lock 6.0 µs after releases returned to the falling edge
 ratio_write_in_calibration     passed calibration ran to the end; G of 122 to 124 on every band
 cold_start_600                 passed lock at cycle 3979 (159 µs), band 2, code 3
+ratio_change_after_tracking    passed M more than 10% above its preset within 600 cycles of the heat; M = 12 written
+                                      13 cycles before a lock window ended: band 2, lock 12.0 µs after the write
+reference_stopped_1ms          passed lock at 700 MHz on band 4, 13.5 µs after the write; reference stopped at
+                                      cycle 6243 for 25004 cycles (1.0002 ms); lock low, loss of lock and
+                                      ``trk_pre`` 12 cycles after the stop, M at its preset 9 cycles later and
+                                      held there; lock 13.5 µs after the reference returned
 band0_fourth_step              passed lock at cycle 4021 on band 0
+preset_at_every_search         passed loss of lock 15 cycles after the band moved, lock again 15.1 µs later; lock
+                                      15.2 µs after the rewrite
 band_out_of_range_600_800      passed bad bands 2 and 7 (G = 0 and 37); band 3 with G = 93 (g = 0.182, the model
                                       gives 0.180) takes code 6 at 800 MHz after code 3 on band 0 at 600 MHz
 calibration_fails              passed ``cal_fail`` on band 2 at M = 14, lock on band 0 at M = 12
 dead_ring                      passed every band bad and ``cal_fail`` after the calibration's time-outs
 ============================== ====== ==================================================================
+
+Two copies of the logic were run in run 1 alone, outside the bench, to show that the tracking checks can fail. With the watchdog's gate taken out of ``trk_en`` (tracking from the reference domain alone), ``reference_stopped_1ms`` failed 13 cycles into the stop on tracking outside lock, and M reached the end of its range 2912 cycles (116 µs) into the stop. With ``TRACK_SETTLE`` at 0, ``ratio_change_after_tracking`` failed 17 cycles after the ratio write, on a search window that counted with M more than 0.5% from its preset. In that case the write is placed 13 cycles before a lock window ends, because a window already running in lock holds the search's first count back by up to 35 cycles, and at the bench's other writes that alone kept M's residue below 0.5%.
 
 The false-lock case was also run, outside the bench, on a copy of the logic with the ref XOR fb rule taken out of the lock and restart conditions. That copy asserted lock 12.9 µs after the ratio write that started the late releases, on counts alone, so the case fails without the rule.
 
@@ -238,7 +251,7 @@ The planted fault ``tests/faults/search_wrong_way.patch`` makes each search tria
 Bench CPU
 ~~~~~~~~~
 
-The bench's CPU was measured on a machine shared with other runs, on the commit before the changes above and on this one. Each figure is the bench's ``cpu_s``, with its runs one at a time under signoff's start-up file for ngspice, or through ``signoff sim`` with two runs at a time, which the shared machine makes dearer. Every verdict, cycle number, gain and lock time was the same before and after, in the bench and in the fault.
+Before the tracking path, the bench's CPU was measured on a machine shared with other runs, on the commit before a change that cut its cost and on that change. Each figure is the bench's ``cpu_s``, with its runs one at a time under signoff's start-up file for ngspice, or through ``signoff sim`` with two runs at a time, which the shared machine makes dearer. Every verdict, cycle number, gain and lock time was the same before and after, in the bench and in the fault.
 
 ================================================================== ========== =========
 bench run                                                          before     after
@@ -296,19 +309,19 @@ When the trim's thresholds moved for the pump's I_u·(6 + code), the new placeme
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/julock.toml flow`` on this version: the command bench ``flow`` (``benches/flow.py``) runs ``flow/run.sh``, reads the flow's own reports and then keeps only ``6_final.gds`` and ``6_final.odb``. The figures are from the routed layout, sky130hd slow and fast corners, with the flow's extracted parasitics.
+From ``make flow`` on this version of the logic, with ``trk_en``, ``trk_pre`` and the tracking registers: ``make flow`` runs the command bench ``flow`` (``benches/flow.py``) into ``build/flow``, which runs ``flow/run.sh``, reads the flow's own reports and then keeps only ``6_final.gds`` and ``6_final.odb``. The figures are from the routed layout, sky130hd slow and fast corners, with the flow's extracted parasitics.
 
 ============================== ============== ===============================================================
 figure                         value          source
 ============================== ============== ===============================================================
-cells                          2680           finish stage's cell type report, without fill and tap cells
-core area                      57695 µm²      final database
+cells                          2694           finish stage's cell type report, without fill and tap cells
+core area                      58685 µm²      final database
 violations                     0              detailed router's last iteration (0), unrouted nets (0)
-slack at the slow corner       0.005 ns       setup 0.005 ns, hold 0.353 ns, slow Liberty alone
-slack at the fast corner       0.155 ns       setup 0.892 ns, hold 0.155 ns, fast Liberty alone
-flow time                      274 s, 600 s   wall and CPU on three threads of a shared machine
+slack at the slow corner       0.178 ns       setup 0.178 ns, hold 0.250 ns, slow Liberty alone
+slack at the fast corner       0.116 ns       setup 0.886 ns, hold 0.116 ns, fast Liberty alone
+flow time                      307 s, 666 s   wall and CPU on three threads of a shared machine
 ============================== ============== ===============================================================
 
-The logic before the trim's move to I_u·(6 + code) gave 2648 cells, 56495 µm², a slow slack of 0.070 ns (hold 0.314 ns) and a fast slack of 0.138 ns (setup 0.876 ns). With the new thresholds and the binary watchdog the slow setup slack was -0.020 ns, on the watchdog's carry, with 2687 cells.
+The logic before the tracking outputs gave 2680 cells, 57695 µm², a slow slack of 0.005 ns (hold 0.353 ns) and a fast slack of 0.155 ns (setup 0.892 ns). The logic before the trim's move to I_u·(6 + code) gave 2648 cells, 56495 µm², a slow slack of 0.070 ns (hold 0.314 ns) and a fast slack of 0.138 ns (setup 0.876 ns). With the new thresholds and the binary watchdog the slow setup slack was -0.020 ns, on the watchdog's carry, with 2687 cells.
 
 The bench prints ``violations`` (routing DRC violations plus unrouted nets), ``slack_slow_ns`` and ``slack_fast_ns`` (the smaller of setup and hold at each corner), and beside them ``setup_slow_ns``, ``hold_slow_ns``, ``setup_fast_ns``, ``hold_fast_ns``, ``drc_violations``, ``unrouted_nets``, ``cells``, ``core_area_um2``, ``flow_wall_s`` and ``flow_cpu_s``. ``make flow`` runs the same bench into ``build/flow``.

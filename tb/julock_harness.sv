@@ -267,7 +267,15 @@ module julock_harness (
 
         if (!finished && cycle >= 4) begin
             case (command.op)
-                OP_CASE: begin
+                // every case starts from the state that the one before should have left, so a run
+                // ends at its first failed case
+                OP_CASE: if (case_open && case_failed) begin
+                    `CLOSE
+                    finished <= 1'b1;
+                    failed <= 1'b1;
+                    $display("run %0d finished at cycle %0d after a failed case", run, cycle);
+                    $fflush();
+                end else begin
                     `CLOSE
                     current <= command.a;
                     case_open <= 1'b1;
