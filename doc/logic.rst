@@ -55,18 +55,18 @@ failed    preset at VDD/2, divider held, until a ratio write or a recalibration 
 
 The divider stays in reset through calibration and search, so the prescaler divides by 4 and a 32-cycle window at the target holds 16M pulses. Calibration runs once after reset and again on request. A ratio write is latched and acted on only in search, acquire, locked or failed, so bias and calibration always finish. A loss of lock and an acquire time-out both set ``lol`` and return to search.
 
+The binary search tries band 4, then adds or clears bits from the top. A band whose count is below the target is kept. After three trials, the last band kept (the result) and the last band dropped (the result plus one, unless the result is 7) have both been counted. When the search ends on band 0, band 0 was never counted, so it is counted as a fourth step, because the fast corner needs band 0 for 600 MHz. The nearer of the two by count error is picked, and a tie keeps the lower band.
+
+Only the picked band can fail the sequence. A band that was never calibrated, or that calibration marked bad, sets ``cal_fail`` in acquire, and the logic waits in the failed state without lock. A later ratio write that picks a good band clears ``cal_fail``.
+
 Tracking
 --------
 
 M tracks only in the locked state. ``trk_en`` rises one reference cycle after lock is declared, provided that ctrl bit 4 (tracking enable, 1 after reset) is set, and falls one cycle after the logic leaves lock or the bit is cleared. ``trk_pre`` is its inverse, so M sits at its preset in reset, bias, calibration, search, acquire and the failed state, and in lock with tracking disabled. Every calibration, search and acquire therefore counts the ring with M at its preset, and a ratio written after the tracking has moved M is searched on the band plan that the ring bench checks.
 
-trk returns vtrk to its preset within 1 µs of ``trk_pre`` rising. No count window opens outside lock until 25 reference cycles (``TRACK_SETTLE``, 1 µs) after tracking ended, so the first search window after a lock opens 12 cycles (0.48 µs) later than vctrl's 13-cycle preset alone would allow.
+trk returns vtrk to its preset within 1 µs of ``trk_pre`` rising. No count window opens outside lock until 25 reference cycles (``TRACK_SETTLE``, 1 µs) after tracking ended, so the first search window after a lock can open up to 12 cycles (0.48 µs) later than vctrl's 13-cycle preset alone would allow.
 
 The reference watchdog's flag, in the ``fpre`` domain, gates ``trk_en`` off and ``trk_pre`` on directly, with no reference-domain flip-flop in the path, because the reference domain stops with the reference. With the reference stopped both detectors hold DN, vctrl runs to the bottom rail, and tracking left on would wind M to the end of its range. The clock edge that takes the returning watchdog flag into the reference domain also clears the tracking flip-flop, before the flag itself is cleared, so ``trk_en`` does not rise again for the cycle between the two.
-
-The binary search tries band 4, then adds or clears bits from the top. A band whose count is below the target is kept. After three trials, the last band kept (the result) and the last band dropped (the result plus one, unless the result is 7) have both been counted. When the search ends on band 0, band 0 was never counted, so it is counted as a fourth step, because the fast corner needs band 0 for 600 MHz. The nearer of the two by count error is picked, and a tie keeps the lower band.
-
-Only the picked band can fail the sequence. A band that was never calibrated, or that calibration marked bad, sets ``cal_fail`` in acquire, and the logic waits in the failed state without lock. A later ratio write that picks a good band clears ``cal_fail``.
 
 Calibration and trim
 --------------------
@@ -134,7 +134,7 @@ The command bench ``reset`` (``benches/reset.py``) runs ``tb/julock_reset_tb.sv`
 Logic bench
 ~~~~~~~~~~~
 
-The command bench ``logic`` (``benches/logic.py``) closes the logic around the model's event view (``julock_event`` in ``model/event.sp``) in ngspice, through d_cosim and Verilator. The deck ``benches/logic.sp`` can be run by hand from the project's root after ``make osdi cosim``.
+The command bench ``logic`` (``benches/logic.py``) closes the logic around the model's event view (``julock_event`` in ``model/event.sp``) in ngspice, through d_cosim and Verilator. The deck ``benches/logic.sp`` can be run by hand from the project's root after ``make osdi cosim``, and then takes the typical tracking path of ``model/event_typical.sp`` rather than the bench's faster one.
 
 The harness ``tb/julock_harness.sv`` holds the logic, the register-port stimulus and the checks of every case, and passes the logic's outputs to the model. Its scripts are written to ``tb/julock_scripts.svh`` by ``tb/scripts.py``. The input ``run`` picks one script, so one compiled library serves every run. ``tb/julock_cosim.v`` packs the ports into one vector each way, because vlnggen reorders ports. d_cosim lists each vector from its most significant bit:
 
@@ -158,7 +158,7 @@ A reference stopped for 1 ms at the 100 ps step would take ten million time poin
 
 In every case the harness checks at each reference falling edge that ``trk_pre`` is the inverse of ``trk_en``, that ``trk_en`` is high only while lock is high in this or the last cycle and tracking is enabled, that it is high whenever lock and tracking enable have both been high for two cycles, that M never reaches the end of its range, and that M lies within 0.5% of its preset throughout every count window that opened outside lock. A window opened in lock runs to its end after a ratio write or a loss of lock, and its count is never used, so it is not checked.
 
-The bench runs its four runs two at a time, since signoff counts a command bench as one core. Each run stops on the harness's ``finished`` output, one reference cycle after its last verdict, and saves no other vector. A run also ends at its first failed case, because every case starts from the state that the one before should have left, and the bench counts each case left without a verdict as failed. The harness's outputs reach the model through four bridges of two to seven ports, because ngspice clears a partial derivative for every pair of a bridge's ports at every iteration. ``lock``, ``written`` and ``failed`` stay digital. Each run builds ``tb/openmp_serial.c`` into its run folder and preloads it into ngspice (``julock.spice.run_deck``). ngspice loads each compiled model inside an OpenMP region, and that region's barrier makes two futex calls at every iteration even on one thread. The preloaded entry runs each region on the calling thread, with the same arithmetic in the same order, so the runs give the same time points and results.
+The bench runs its four runs two at a time, since signoff counts a command bench as one core. Each run stops on the harness's ``finished`` output, one reference cycle after its last verdict, and saves no other vector. A run also ends at its first failed case, because every case starts from the state that the one before should have left, and the bench counts each case left without a verdict as failed. The harness's outputs reach the model through five bridges of two to seven ports, and the heat through one of its own with 20 µs edges, because ngspice clears a partial derivative for every pair of a bridge's ports at every iteration. ``lock``, ``written`` and ``failed`` stay digital. Each run builds ``tb/openmp_serial.c`` into its run folder and preloads it into ngspice (``julock.spice.run_deck``). ngspice loads each compiled model inside an OpenMP region, and that region's barrier makes two futex calls at every iteration even on one thread. The preloaded entry runs each region on the calling thread, with the same arithmetic in the same order, so the runs give the same time points and results.
 
 Beside the harness's own checks, the bench compares each printed gain table with the g that the model's curves give at the three taps, within 2% and half a unit of G. It prints ``failures`` (cases failed or without a verdict), ``cases`` (cases that gave a verdict), ``ratio_change_lock_us`` (from the ratio write to the logic's lock flag in ``ratio_change_600_800``), ``tracked_ratio_change_lock_us`` (the same in ``ratio_change_after_tracking``) and ``cpu_s``.
 
@@ -187,8 +187,9 @@ ratio_write_in_calibration     1   M = 12 written at band 3 of the calibration: 
                                    calibration runs to the end, every band has a gain entry
 cold_start_600                 1   lock at 600 MHz on band 2 after that calibration, trim by the rule
 ratio_change_after_tracking    1   lock at 800 MHz on band 4, the die heated until M is more than 10% above
-                                   its preset, then M = 12: lock within 500 cycles (20 µs) on band 2,
-                                   with M at its preset in the search
+                                   its preset, then M = 12 written 13 cycles before a lock window ends:
+                                   lock within 500 cycles (20 µs) on band 2, with M at its preset in the
+                                   search
 reference_stopped_1ms          1   lock at 700 MHz on band 4 with M moved; reference stopped for 25000
                                    cycles (1 ms): ``trk_pre`` within 16 cycles, M at its preset within 30
                                    and held there, never at a rail; reference back: lock again, with M at
@@ -207,7 +208,7 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values with the bench's faster tracking path (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``, with ``trk_en`` and ``trk_pre`` among the outputs it checks. The logic bench printed ``failures = 0``, ``cases = 18``, ``ratio_change_lock_us = 15``, ``tracked_ratio_change_lock_us = 12.04`` and ``cpu_s = 271.8``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. Every search that follows a lock now waits for M's preset, so each lock time after a ratio write is 0.48 to 0.52 µs longer than before the tracking path.
+From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values with the bench's faster tracking path (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``, with ``trk_en`` and ``trk_pre`` among the outputs it checks. The logic bench printed ``failures = 0``, ``cases = 18``, ``ratio_change_lock_us = 15``, ``tracked_ratio_change_lock_us = 12.04`` and ``cpu_s = 270.7``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The lock times after ratio writes from lock are 0.1 to 0.5 µs longer than before the tracking path (15.0 µs against 14.5 µs in ``ratio_change_600_800``), because every search that follows a lock waits for M's preset.
 
 ============================== ====== ==================================================================
 case                           result figures
@@ -246,10 +247,12 @@ Two copies of the logic were run in run 1 alone, outside the bench, to show that
 
 The false-lock case was also run, outside the bench, on a copy of the logic with the ref XOR fb rule taken out of the lock and restart conditions. That copy asserted lock 12.9 µs after the ratio write that started the late releases, on counts alone, so the case fails without the rule.
 
-The planted fault ``tests/faults/search_wrong_way.patch`` makes each search trial keep a band bit when the count is at or above the target. Applied to a copy of the project and rebuilt with ``make -B cosim``, the logic bench printed ``failures = 11`` and ``cases = 10`` (244 CPU seconds through ``signoff sim``), so the row ``logic_bench`` fails. The search then picks band 1 or band 7, the band checks fail, and runs 0 and 2 reach their bounds of 12500 and 7500 cycles before their last cases give a verdict.
+The planted fault ``tests/faults/search_wrong_way.patch`` makes each search trial keep a band bit when the count is at or above the target. Applied to a copy of the project and rebuilt with ``make -B cosim``, the logic bench printed ``failures = 15`` and ``cases = 6`` (212.8 CPU seconds through ``signoff sim``), so the row ``logic_bench`` fails. The search then picks band 1 or band 7, so ``cold_start_800``, ``cold_start_600`` and ``band0_fourth_step`` find no lock, and runs 0, 1 and 2 end after those cases, at cycles 6414, 5483 and 6219. Before runs ended at their first failed case, the same fault took 363.9 CPU seconds and printed ``failures = 15`` and ``cases = 12``.
 
 Bench CPU
 ~~~~~~~~~
+
+With the tracking path the bench printed ``cpu_s = 270.7`` through ``signoff sim`` on this version, on a machine shared with other runs. Its runs took 10555, 31790, 7064 and 4260 reference cycles. ``rusage all`` in copies of the decks gave 4.70 million time points for run 0, 3.96 million for run 1 and 3.10 million for run 2 (about 100, 95 and 66 CPU seconds, one run at a time), about 438 points a cycle at the 100 ps step. The 25004 cycles of run 1's reference stop took about 0.98 million of them, 39 a cycle, where the 100 ps step would have taken 10.9 million. Runs 0 to 2 took 9.0 million time points before the tracking path (table below) and 11.8 million now.
 
 Before the tracking path, the bench's CPU was measured on a machine shared with other runs, on the commit before a change that cut its cost and on that change. Each figure is the bench's ``cpu_s``, with its runs one at a time under signoff's start-up file for ngspice, or through ``signoff sim`` with two runs at a time, which the shared machine makes dearer. Every verdict, cycle number, gain and lock time was the same before and after, in the bench and in the fault.
 
