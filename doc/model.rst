@@ -349,7 +349,8 @@ then:
 #. Runs the lock run on the scaled model: the event view closed by ``rtl/julock_ctrl.sv`` in d_cosim,
    built with its register writes in ``model/ctrl_cosim.v`` by ``make model-cosim``. The logic starts
    cold with M = 12 written after reset, calibrates every band, searches and locks at 600 MHz. Sixteen
-   reference cycles after its lock flag rises, M = 16 is written. The logic holds trk_pre high and
+   reference cycles after its lock flag rises, M = 16 is written. ``ctrl_cosim`` passes the logic's
+   trk_en and trk_pre to the event view, after its other outputs. The logic holds trk_pre high and
    trk_en low until it declares lock, and then switches tracking on, so the tracking path slews vctrl
    back to V_mid from where the search left it. ``lock_us`` runs from that write to the first
    comparison after which every comparison lies within ±400 ps with the lock flag high, and at least

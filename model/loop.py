@@ -263,16 +263,19 @@ def main():
     parser.add_argument("--r", type=float, default=NOMINAL.r)
     parser.add_argument("--c1", type=float, default=NOMINAL.c1)
     parser.add_argument("--c2", type=float, default=NOMINAL.c2)
+    parser.add_argument("--track-hz", type=float, default=0.0, help="tracking path's unity gain in Hz, 0 for none")
     parser.add_argument("--step", type=float, default=2e-9)
     parser.add_argument("--tolerance", type=float, default=20e-12)
     parser.add_argument("--error", type=float, action="append", default=[],
                         help="product error of the trim, a fraction; prints the bandwidth budget")
     options = parser.parse_args()
-    loop = Loop(icp=options.icp, kvco=options.kvco, n=options.n, r=options.r, c1=options.c1, c2=options.c2)
+    loop = Loop(icp=options.icp, kvco=options.kvco, n=options.n, r=options.r, c1=options.c1, c2=options.c2,
+                track_hz=options.track_hz)
 
     print(f"Icp {loop.icp * 1e6:.3g} uA, Kvco {loop.kvco / 1e6:.3g} MHz/V, N {loop.n:g}, "
           f"R {loop.r / 1e3:.3g} kOhm, C1 {loop.c1 * 1e12:.3g} pF, C2 {loop.c2 * 1e12:.3g} pF, "
-          f"Kd Icp/pi, step {options.step * 1e9:g} ns to {options.tolerance * 1e12:g} ps")
+          f"Kd Icp/pi, tracking {loop.track_hz / 1e3:g} kHz, step {options.step * 1e9:g} ns to "
+          f"{options.tolerance * 1e12:g} ps")
     columns = ["fn_khz", "zeta", "bw_mhz", "peaking_db", "crossover_khz", "phase_margin_deg", "slow_tau_us", "settle_us"]
     print("corner " + " ".join(f"{name:>16}" for name in columns))
     for corner, (r_scale, c_scale) in CORNERS.items():
