@@ -247,7 +247,8 @@ def tracking_values(modules=None):
 def measure_blocks(target=TARGET, tracking=False):
     """Every block figure that the model takes, at the corner of this run, the tracking path's too
     when tracking is true (otherwise the model's tracking path is the plan's)."""
-    missing = {"bias", "vco", "obuf", "cp", "lpf", "dpfd", "refbuf", "div"} - {name.lower() for name in netlist_cells()}
+    needed = {"bias", "vco", "obuf", "cp", "lpf", "dpfd", "refbuf", "div"} | ({"trk"} if tracking else set())
+    missing = needed - {name.lower() for name in netlist_cells()}
     if missing:
         raise SimulationError(f"the netlist lacks {', '.join(sorted(missing))}")
     # a missing measurement fails before any run
