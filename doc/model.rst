@@ -374,18 +374,37 @@ the step to 5 ps inside fb edges, so that the behavioural detector sees every fb
 Results
 -------
 
-The bench with the tracking path has not been run as a bench: this tree has neither
-``julock/trk.py`` nor ``julock/multiplier.py``, and ``signoff sim signoff/julock.toml model --corner tt``
-stops with "the tracking path's measurement julock/trk.py is missing" before it prints a figure. Its
-steps were run once at tt outside signoff with the plan's tracking path (``nominal_tracking``) in place
-of the two measurements, on the drawn ring's extraction and the other blocks' schematics, so these are
-model figures with estimated tracking values, not the rows' figures: the bands scaled by 0.9869, the
-logic kept band 5 and code 3 (band 4 is the lock band, code 4 the rule's), the search left vctrl
-133 mV below V_mid, lock_us 14.66, 127.5 ps of standing error while tracking slewed vctrl back, Kvco
-at V_mid 302.2 MHz/V, tracking unity gain 1.71 kHz, bw_mhz 0.993 and peaking_db 0.980, in 146.3
-ngspice CPU s (114.7 s of block measurements, 31.6 s of model runs). The lock time is set by the lock
-flag, as before, because tracking starts only at lock, and the standing error of about 130 ps that the
-plan expects stays inside the ±400 ps window.
+The bench with the tracking path has not been run as a bench: this tree has no
+``julock/multiplier.py``, and ``signoff sim signoff/julock.toml model --corner tt`` stops with "the
+tracking path's measurement julock/multiplier.py is missing" before it prints a figure. Its steps were
+run at tt outside signoff, on the drawn ring's extraction and the other blocks' schematics, with the trk
+cell's own measurement (``julock.trk.measure()``: gm_t 0.128 µS, Ct 20.2 pF, offset 4.1 mV, i_clamp
+9.1 nA) and the plan's multiplier (k = 1.2 /V, M from 0.487 to 2.054, a = 0.54) in place of the
+multiplier's measurement, and with the logic built from the julock_ctrl that drives trk_en and
+trk_pre. These are model figures with an estimated multiplier, not the rows' figures:
+
+======================================== ===============
+figure                                   tt
+======================================== ===============
+half_step_scale                          0.9869
+band and code chosen by the logic        5, 3
+search_offset_mv                         -133.1
+lock_us                                  14.98
+tracking_phase_ps                        112.5
+Kvco at V_mid (MHz/V)                    302.2
+trk_unity_khz                            1.73
+bw_mhz                                   0.993
+peaking_db                               0.980
+ngspice CPU (s): blocks, model, total    144.3, 32.1, 176.4
+======================================== ===============
+
+The lock band is 4 and the rule's code 4, but the scaled bands put 800 MHz between bands 4 and 5, and
+the logic kept band 5 with vctrl 133 mV below V_mid. The lock time is set by the lock flag, as before,
+because tracking starts only at lock. It is 0.32 µs longer than with M fixed at its preset (14.66 µs),
+because the logic waits for M to return to its preset after the 600 MHz lock before it opens a count
+window. The clamped integrator slews vtrk at 0.45 V/ms, and the loop holds a standing error of 112.5 ps
+while vctrl comes back, inside the ±400 ps window. The trk cell's three runs add 30 CPU s to the block
+measurements, and the multiplier's measurement will add its own.
 
 The tables below come from the design before the tracking path.
 
