@@ -400,7 +400,7 @@ ngspice CPU (s): blocks, model, total    144.3, 32.1, 176.4
 
 The lock band is 4 and the rule's code 4, but the scaled bands put 800 MHz between bands 4 and 5, and
 the logic kept band 5 with vctrl 133 mV below V_mid. The lock time is set by the lock flag, as before,
-because tracking starts only at lock. It is 0.32 µs longer than with M fixed at its preset (14.66 µs),
+because tracking starts only at lock. It is 0.32 µs longer than the release's 14.66 µs,
 because the logic waits for M to return to its preset after the 600 MHz lock before it opens a count
 window. The clamped integrator slews vtrk at 0.45 V/ms, and the loop holds a standing error of 112.5 ps
 while vctrl comes back, inside the ±400 ps window. The trk cell's three runs add 30 CPU s to the block
