@@ -377,34 +377,39 @@ Results
 The bench with the tracking path has not been run as a bench: this tree has no
 ``julock/multiplier.py``, and ``signoff sim signoff/julock.toml model --corner tt`` stops with "the
 tracking path's measurement julock/multiplier.py is missing" before it prints a figure. Its steps were
-run at tt outside signoff, on the drawn ring's extraction and the other blocks' schematics, with the trk
-cell's own measurement (``julock.trk.measure()``: gm_t 0.128 µS, Ct 20.2 pF, offset 4.1 mV, i_clamp
-9.1 nA) and the plan's multiplier (k = 1.2 /V, M from 0.487 to 2.054, a = 0.54) in place of the
-multiplier's measurement, and with the logic built from the julock_ctrl that drives trk_en and
-trk_pre. These are model figures with an estimated multiplier, not the rows' figures:
+run at tt, ss and ff outside signoff, on the drawn ring's extraction and the other blocks' schematics,
+with the trk cell's own measurement (``julock.trk.measure()``) and the plan's multiplier (k = 1.2 /V,
+M from 0.487 to 2.054, a = 0.54) in place of the multiplier's measurement, and with the logic built
+from the julock_ctrl that drives trk_en and trk_pre. These are model figures with an estimated
+multiplier, not the rows' figures:
 
-======================================== ===============
-figure                                   tt
-======================================== ===============
-half_step_scale                          0.9869
-band and code chosen by the logic        5, 3
-search_offset_mv                         -133.1
-lock_us                                  14.98
-tracking_phase_ps                        112.5
-Kvco at V_mid (MHz/V)                    302.2
-trk_unity_khz                            1.73
-bw_mhz                                   0.993
-peaking_db                               0.980
-ngspice CPU (s): blocks, model, total    144.3, 32.1, 176.4
-======================================== ===============
+======================================== ================= ================= =================
+figure                                   tt                ss                ff
+======================================== ================= ================= =================
+trk: gm_t (µS), Ct (pF), i_clamp (nA)    0.128, 20.2, 9.1  0.158, 22.7, 15.0 0.119, 17.9, 6.6
+half_step_scale                          0.9869            1.0540            0.9493
+lock band, band and code of the logic    4; 5, 3           7; 7, 4           2; 3, 4
+search_offset_mv                         -133.1            -114.5            -161.2
+lock_us                                  14.98             14.98             13.50
+tracking_phase_ps                        112.5             200.8             71.5
+Kvco at V_mid (MHz/V)                    302.2             321.7             266.3
+trk_unity_khz                            1.73              1.78              2.06
+bw_mhz                                   0.993             1.145             0.985
+peaking_db                               0.980             0.757             1.208
+ngspice CPU (s): blocks, model, total    144.3, 32.1,      146.2, 31.0,      156.0, 32.6,
+                                         176.4             177.2             188.6
+======================================== ================= ================= =================
 
-The lock band is 4 and the rule's code 4, but the scaled bands put 800 MHz between bands 4 and 5, and
-the logic kept band 5 with vctrl 133 mV below V_mid. The lock time is set by the lock flag, as before,
-because tracking starts only at lock. It is 0.32 µs longer than the release's 14.66 µs,
+At tt the lock band is 4 and the rule's code 4, but the scaled bands put 800 MHz between bands 4 and
+5, and the logic kept band 5 with vctrl 133 mV below V_mid. The lock time is set by the lock flag, as
+before, because tracking starts only at lock. At tt it is 0.32 µs longer than the release's 14.66 µs,
 because the logic waits for M to return to its preset after the 600 MHz lock before it opens a count
-window. The clamped integrator slews vtrk at 0.45 V/ms, and the loop holds a standing error of 112.5 ps
-while vctrl comes back, inside the ±400 ps window. The trk cell's three runs add 30 CPU s to the block
-measurements, and the multiplier's measurement will add its own.
+window. At ss and ff the release locked in 11.70 µs on bands whose lock points lay nearer the target,
+and the scaled bands cost the search and acquisition 3.28 and 1.80 µs more. The clamped integrator
+slews vtrk at 0.45 V/ms at tt, and the loop holds a standing error of 112.5 ps while vctrl comes
+back, inside the ±400 ps window. The trk cell's clamp gives 0.37 to 0.66 V/ms of vtrk over the
+corners, so the standing error runs from 71.5 ps (ff) to 200.8 ps (ss). The trk cell's three runs add
+about 30 CPU s to the block measurements, and the multiplier's measurement will add its own.
 
 The tables below come from the design before the tracking path.
 

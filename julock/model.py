@@ -107,7 +107,7 @@ def tracking_from(trk, multiplier):
 
 
 def nominal_tracking(vdd=1.8):
-    """The plan's typical tracking path: 2 kHz unity gain at 800 MHz, vtrk slewing at 0.5 V/ms."""
+    """The plan's typical tracking path: about 2 kHz unity gain at 800 MHz, vtrk slewing at 0.5 V/ms."""
     return Tracking(gm_t=0.314e-6, ct=50e-12, offset=0.0, i_clamp=25e-9, v_pre=vdd / 2, k=1.2,
                     m_low=float(np.exp(-1.2 * (vdd / 2 - 0.3))), m_high=float(np.exp(1.2 * (vdd / 2 - 0.3))),
                     exponent=0.54)
