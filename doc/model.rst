@@ -404,8 +404,9 @@ At tt the lock band is 4 and the rule's code 4, but the scaled bands put 800 MHz
 5, and the logic kept band 5 with vctrl 133 mV below V_mid. The lock time is set by the lock flag, as
 before, because tracking starts only at lock. At tt it is 0.32 µs longer than the release's 14.66 µs,
 because the logic waits for M to return to its preset after the 600 MHz lock before it opens a count
-window. At ss and ff the release locked in 11.70 µs on bands whose lock points lay nearer the target,
-and the scaled bands cost the search and acquisition 3.28 and 1.80 µs more. The clamped integrator
+window. At ss and ff the same lock run on the unscaled bands takes 12.02 µs, the release's 11.70 µs
+and the same wait, with lock points 15 and 10 mV from V_mid, so the half-step target costs 2.96 µs at
+ss and 1.48 µs at ff. The clamped integrator
 slews vtrk at 0.45 V/ms at tt, and the loop holds a standing error of 112.5 ps while vctrl comes
 back, inside the ±400 ps window. The trk cell's clamp gives 0.37 to 0.66 V/ms of vtrk over the
 corners, so the standing error runs from 71.5 ps (ff) to 200.8 ps (ss). The trk cell's three runs add
