@@ -380,3 +380,24 @@ def test_event_view_with_m_at_its_preset_holds_vtrk(tmp_path):
     locked = replace(model.nominal(), lock_band=4, lock_v=1.05, lock_f=800e6, lock_k=240e6)
     _, waves = model.response(locked, 4, 6, 16, 1.05, 1.05, 2e-9, 20, tmp_path, signals=["v(vtrk)"])
     assert np.max(np.abs(waves["v(vtrk)"] - TRACKING.v_pre)) == 0
+
+
+def test_block_measurements_stop_before_any_run_without_the_tracking_measurement(monkeypatch):
+    from julock import blocks
+    cells = {"bias", "vco", "obuf", "cp", "lpf", "dpfd", "refbuf", "div", "trk", "vpre"}
+    monkeypatch.setattr(blocks, "netlist_cells", lambda: cells)
+    runs = []
+    monkeypatch.setattr(blocks, "tap_sweep", lambda *args, **kwargs: runs.append(args))
+
+    def absent():
+        raise model.SimulationError("the tracking path's measurement julock/multiplier.py is missing")
+
+    monkeypatch.setattr(blocks, "tracking_modules", absent)
+    with pytest.raises(model.SimulationError, match="multiplier"):
+        blocks.measure_blocks(800e6, tracking=True)
+    assert runs == []
+
+    # and the trk cell must be in the netlist
+    monkeypatch.setattr(blocks, "netlist_cells", lambda: cells - {"trk"})
+    with pytest.raises(model.SimulationError, match="trk"):
+        blocks.measure_blocks(800e6, tracking=True)
