@@ -199,7 +199,7 @@ the deck, in volts equal to degrees.
 .. code-block:: python
 
    ramp(cold, hot, frequency, icp, r, c1, c2, cvco, tracking, vdd, folder,
-        leg=1e-3, settle=0.4e-3, start="cold", name="ramp") -> Ramp
+        leg=1e-3, settle=0.5e-3, start="cold", name="ramp") -> Ramp
 
 cold and hot are (volts, hertz) sequences of two or more points, rising, frequency is the target in
 Hz (N = frequency/25 MHz), icp the pump current at the trim code in use, r, c1, c2 and cvco the filter
@@ -207,9 +207,11 @@ and the ring's input load, tracking a ``julock.model.Tracking`` and vdd the supp
 The run starts in lock at the first extreme (-40 °C, or 125 °C with ``start="hot"``) with M at its
 preset: vtrk at v_pre, vctrl at that curve's lock point and no phase error. That temperature holds for
 ``settle`` seconds, the initial settling, in which the tracking path re-centres vctrl from wherever the
-curve put the lock point. The temperature then ramps to the other extreme in ``leg`` seconds and back
-in another ``leg``. The run uses trapezoidal integration with a maximum step of 20 ns and a relative
-tolerance of 1e-5, and costs about 1.2 ngspice CPU seconds for 2.4 ms.
+curve put the lock point. The default of 0.5 ms re-centres a lock point 0.16 V off through the
+slowest clamp of the trk cell (0.37 V/ms of vtrk at ff, with k = 1.2 /V) to within 1 mV (0.4 mV). The
+temperature then ramps to the other extreme in ``leg`` seconds and back in another ``leg``. The run
+uses trapezoidal integration with a maximum step of 20 ns and a relative tolerance of 1e-5, and costs
+about 1.2 ngspice CPU seconds for 2.5 ms.
 
 Over the two legs, after the settling, the result (``julock.model.Ramp``) holds:
 
