@@ -208,7 +208,7 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values with the bench's faster tracking path (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``, with ``trk_en`` and ``trk_pre`` among the outputs it checks. The logic bench printed ``failures = 0``, ``cases = 18``, ``ratio_change_lock_us = 15``, ``tracked_ratio_change_lock_us = 12.04`` and ``cpu_s = 270.7``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The lock times after ratio writes from lock are 0.1 to 0.5 µs longer than before the tracking path (15.0 µs against 14.5 µs in ``ratio_change_600_800``), because every search that follows a lock waits for M's preset.
+From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values with the bench's faster tracking path (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``, with ``trk_en`` and ``trk_pre`` among the outputs it checks. The logic bench printed ``failures = 0``, ``cases = 18``, ``ratio_change_lock_us = 15``, ``tracked_ratio_change_lock_us = 12.04`` and ``cpu_s = 285.4``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The lock times after ratio writes from lock are 0.1 to 0.5 µs longer than before the tracking path (15.0 µs against 14.5 µs in ``ratio_change_600_800``), because every search that follows a lock waits for M's preset.
 
 ============================== ====== ==================================================================
 case                           result figures
@@ -252,7 +252,7 @@ The planted fault ``tests/faults/search_wrong_way.patch`` makes each search tria
 Bench CPU
 ~~~~~~~~~
 
-With the tracking path the bench printed ``cpu_s = 270.7`` through ``signoff sim`` on this version, on a machine shared with other runs. Its runs took 10555, 31790, 7064 and 4260 reference cycles. ``rusage all`` in copies of the decks gave 4.70 million time points for run 0, 3.96 million for run 1 and 3.10 million for run 2 (about 100, 95 and 66 CPU seconds, one run at a time), about 438 points a cycle at the 100 ps step. The 25004 cycles of run 1's reference stop took about 0.98 million of them, 39 a cycle, where the 100 ps step would have taken 10.9 million. Runs 0 to 2 took 9.0 million time points before the tracking path (table below) and 11.8 million now.
+With the tracking path the bench printed ``cpu_s = 285.4`` through ``signoff sim`` on this version, on a machine shared with other runs, and 266.5 to 271.8 in three earlier runs of the same cases with the same verdicts and cycle numbers. Its runs took 10555, 31790, 7064 and 4260 reference cycles. ``rusage all`` in copies of the decks gave 4.70 million time points for run 0, 3.96 million for run 1 and 3.10 million for run 2 (about 100, 95 and 66 CPU seconds, one run at a time), about 438 points a cycle at the 100 ps step. The 25004 cycles of run 1's reference stop took about 0.98 million of them, 39 a cycle, where the 100 ps step would have taken 10.9 million. Runs 0 to 2 took 9.0 million time points before the tracking path (table below) and 11.8 million now.
 
 Before the tracking path, the bench's CPU was measured on a machine shared with other runs, on the commit before a change that cut its cost and on that change. Each figure is the bench's ``cpu_s``, with its runs one at a time under signoff's start-up file for ngspice, or through ``signoff sim`` with two runs at a time, which the shared machine makes dearer. Every verdict, cycle number, gain and lock time was the same before and after, in the bench and in the fault.
 
