@@ -243,7 +243,7 @@ calibration_fails              passed ``cal_fail`` on band 2 at M = 14, lock on 
 dead_ring                      passed every band bad and ``cal_fail`` after the calibration's time-outs
 ============================== ====== ==================================================================
 
-Two copies of the logic were run in run 1 alone, outside the bench, to show that the tracking checks can fail. With the watchdog's gate taken out of ``trk_en`` (tracking from the reference domain alone), ``reference_stopped_1ms`` failed 13 cycles into the stop on tracking outside lock, and M reached the end of its range 2912 cycles (116 µs) into the stop. With ``TRACK_SETTLE`` at 0, ``ratio_change_after_tracking`` failed 17 cycles after the ratio write, on a search window that counted with M more than 0.5% from its preset. In that case the write is placed 13 cycles before a lock window ends, because a window already running in lock holds the search's first count back by up to 35 cycles, and at the bench's other writes that alone kept M's residue below 0.5%.
+Two copies of the logic were run in run 1 alone, outside the bench, to show that the tracking checks can fail. With the watchdog's gate taken out of ``trk_en`` (tracking from the reference domain alone), ``reference_stopped_1ms`` failed 13 cycles into the stop on tracking outside lock, and M reached the end of its range 2912 cycles (116 µs) into the stop. With ``TRACK_SETTLE`` at 0, ``ratio_change_after_tracking`` failed 17 cycles after the ratio write, on a search window that counted with M more than 0.5% from its preset. That case places its write 13 cycles before a lock window ends. With the write placed as in the other cases, the same copy passed it, because a window already running in lock holds the search's first count back by up to 35 cycles, which alone let M come within 0.5% of its preset.
 
 The false-lock case was also run, outside the bench, on a copy of the logic with the ref XOR fb rule taken out of the lock and restart conditions. That copy asserted lock 12.9 µs after the ratio write that started the late releases, on counts alone, so the case fails without the rule.
 
@@ -252,7 +252,7 @@ The planted fault ``tests/faults/search_wrong_way.patch`` makes each search tria
 Bench CPU
 ~~~~~~~~~
 
-With the tracking path the bench printed ``cpu_s = 285.4`` through ``signoff sim`` on this version, on a machine shared with other runs, and 266.5 to 271.8 in three earlier runs of the same cases with the same verdicts and cycle numbers. Its runs took 10555, 31790, 7064 and 4260 reference cycles. ``rusage all`` in copies of the decks gave 4.70 million time points for run 0, 3.96 million for run 1 and 3.10 million for run 2 (about 100, 95 and 66 CPU seconds, one run at a time), about 438 points a cycle at the 100 ps step. The 25004 cycles of run 1's reference stop took about 0.98 million of them, 39 a cycle, where the 100 ps step would have taken 10.9 million. Runs 0 to 2 took 9.0 million time points before the tracking path (table below) and 11.8 million now.
+With the tracking path the bench printed ``cpu_s = 285.4`` through ``signoff sim`` on this version, on a machine shared with other runs, and 266.5 to 271.8 in three earlier runs of the same cases with the same verdicts. Its runs took 10555, 31790, 7064 and 4260 reference cycles. ``rusage all`` in copies of the decks gave 4.70 million time points for run 0, 3.96 million for run 1 and 3.10 million for run 2 (about 100, 95 and 66 CPU seconds, one run at a time), about 438 points a cycle at the 100 ps step. The 25004 cycles of run 1's reference stop took about 0.98 million of them, 39 a cycle, where the 100 ps step would have taken 10.9 million. Runs 0 to 2 took 9.0 million time points before the tracking path (table below) and 11.8 million now.
 
 Before the tracking path, the bench's CPU was measured on a machine shared with other runs, on the commit before a change that cut its cost and on that change. Each figure is the bench's ``cpu_s``, with its runs one at a time under signoff's start-up file for ngspice, or through ``signoff sim`` with two runs at a time, which the shared machine makes dearer. Every verdict, cycle number, gain and lock time was the same before and after, in the bench and in the fault.
 
