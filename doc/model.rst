@@ -199,7 +199,7 @@ the deck, in volts equal to degrees.
 .. code-block:: python
 
    ramp(cold, hot, frequency, icp, r, c1, c2, cvco, tracking, vdd, folder,
-        leg=1e-3, settle=0.4e-3, start="cold", name="ramp") -> Ramp
+        leg=1e-3, settle=0.5e-3, start="cold", name="ramp") -> Ramp
 
 cold and hot are (volts, hertz) sequences of two or more points, rising, frequency is the target in
 Hz (N = frequency/25 MHz), icp the pump current at the trim code in use, r, c1, c2 and cvco the filter
@@ -207,9 +207,11 @@ and the ring's input load, tracking a ``julock.model.Tracking`` and vdd the supp
 The run starts in lock at the first extreme (-40 °C, or 125 °C with ``start="hot"``) with M at its
 preset: vtrk at v_pre, vctrl at that curve's lock point and no phase error. That temperature holds for
 ``settle`` seconds, the initial settling, in which the tracking path re-centres vctrl from wherever the
-curve put the lock point. The temperature then ramps to the other extreme in ``leg`` seconds and back
-in another ``leg``. The run uses trapezoidal integration with a maximum step of 20 ns and a relative
-tolerance of 1e-5, and costs about 1.2 ngspice CPU seconds for 2.4 ms.
+curve put the lock point. The default of 0.5 ms re-centres a lock point 0.16 V off through the
+slowest clamp of the trk cell (0.37 V/ms of vtrk at ff, with k = 1.2 /V) to within 1 mV (0.4 mV). The
+temperature then ramps to the other extreme in ``leg`` seconds and back in another ``leg``. The run
+uses trapezoidal integration with a maximum step of 20 ns and a relative tolerance of 1e-5, and costs
+about 1.2 ngspice CPU seconds for 2.5 ms.
 
 Over the two legs, after the settling, the result (``julock.model.Ramp``) holds:
 
@@ -349,7 +351,8 @@ then:
 #. Runs the lock run on the scaled model: the event view closed by ``rtl/julock_ctrl.sv`` in d_cosim,
    built with its register writes in ``model/ctrl_cosim.v`` by ``make model-cosim``. The logic starts
    cold with M = 12 written after reset, calibrates every band, searches and locks at 600 MHz. Sixteen
-   reference cycles after its lock flag rises, M = 16 is written. The logic holds trk_pre high and
+   reference cycles after its lock flag rises, M = 16 is written. ``ctrl_cosim`` passes the logic's
+   trk_en and trk_pre to the event view, after its other outputs. The logic holds trk_pre high and
    trk_en low until it declares lock, and then switches tracking on, so the tracking path slews vctrl
    back to V_mid from where the search left it. ``lock_us`` runs from that write to the first
    comparison after which every comparison lies within ±400 ps with the lock flag high, and at least
@@ -373,18 +376,43 @@ the step to 5 ps inside fb edges, so that the behavioural detector sees every fb
 Results
 -------
 
-The bench with the tracking path has not been run as a bench: this tree has neither
-``julock/trk.py`` nor ``julock/multiplier.py``, and ``signoff sim signoff/julock.toml model --corner tt``
-stops with "the tracking path's measurement julock/trk.py is missing" before it prints a figure. Its
-steps were run once at tt outside signoff with the plan's tracking path (``nominal_tracking``) in place
-of the two measurements, on the drawn ring's extraction and the other blocks' schematics, so these are
-model figures with estimated tracking values, not the rows' figures: the bands scaled by 0.9869, the
-logic kept band 5 and code 3 (band 4 is the lock band, code 4 the rule's), the search left vctrl
-133 mV below V_mid, lock_us 14.66, 127.5 ps of standing error while tracking slewed vctrl back, Kvco
-at V_mid 302.2 MHz/V, tracking unity gain 1.71 kHz, bw_mhz 0.993 and peaking_db 0.980, in 146.3
-ngspice CPU s (114.7 s of block measurements, 31.6 s of model runs). The lock time is set by the lock
-flag, as before, because tracking starts only at lock, and the standing error of about 130 ps that the
-plan expects stays inside the ±400 ps window.
+The bench with the tracking path has not been run as a bench: this tree has no
+``julock/multiplier.py``, and ``signoff sim signoff/julock.toml model --corner tt`` stops with "the
+tracking path's measurement julock/multiplier.py is missing" before it prints a figure. Its steps were
+run at tt, ss and ff outside signoff, on the drawn ring's extraction and the other blocks' schematics,
+with the trk cell's own measurement (``julock.trk.measure()``) and the plan's multiplier (k = 1.2 /V,
+M from 0.487 to 2.054, a = 0.54) in place of the multiplier's measurement, and with the logic built
+from the julock_ctrl that drives trk_en and trk_pre. These are model figures with an estimated
+multiplier, not the rows' figures:
+
+======================================== ================= ================= =================
+figure                                   tt                ss                ff
+======================================== ================= ================= =================
+trk: gm_t (µS), Ct (pF), i_clamp (nA)    0.128, 20.2, 9.1  0.158, 22.7, 15.0 0.119, 17.9, 6.6
+half_step_scale                          0.9869            1.0540            0.9493
+lock band, band and code of the logic    4; 5, 3           7; 7, 4           2; 3, 4
+search_offset_mv                         -133.1            -114.5            -161.2
+lock_us                                  14.98             14.98             13.50
+tracking_phase_ps                        112.5             200.8             71.5
+Kvco at V_mid (MHz/V)                    302.2             321.7             266.3
+trk_unity_khz                            1.73              1.78              2.06
+bw_mhz                                   0.993             1.145             0.985
+peaking_db                               0.980             0.757             1.208
+ngspice CPU (s): blocks, model, total    144.3, 32.1,      146.2, 31.0,      156.0, 32.6,
+                                         176.4             177.2             188.6
+======================================== ================= ================= =================
+
+At tt the lock band is 4 and the rule's code 4, but the scaled bands put 800 MHz between bands 4 and
+5, and the logic kept band 5 with vctrl 133 mV below V_mid. The lock time is set by the lock flag, as
+before, because tracking starts only at lock. At tt it is 0.32 µs longer than the release's 14.66 µs,
+because the logic waits for M to return to its preset after the 600 MHz lock before it opens a count
+window. At ss and ff the same lock run on the unscaled bands takes 12.02 µs, the release's 11.70 µs
+and the same wait, with lock points 15 and 10 mV from V_mid, so the half-step target costs 2.96 µs at
+ss and 1.48 µs at ff. The clamped integrator
+slews vtrk at 0.45 V/ms at tt, and the loop holds a standing error of 112.5 ps while vctrl comes
+back, inside the ±400 ps window. The trk cell's clamp gives 0.37 to 0.66 V/ms of vtrk over the
+corners, so the standing error runs from 71.5 ps (ff) to 200.8 ps (ss). The trk cell's three runs add
+about 30 CPU s to the block measurements, and the multiplier's measurement will add its own.
 
 The tables below come from the design before the tracking path.
 

@@ -107,7 +107,7 @@ def tracking_from(trk, multiplier):
 
 
 def nominal_tracking(vdd=1.8):
-    """The plan's typical tracking path: 2 kHz unity gain at 800 MHz, vtrk slewing at 0.5 V/ms."""
+    """The plan's typical tracking path: about 2 kHz unity gain at 800 MHz, vtrk slewing at 0.5 V/ms."""
     return Tracking(gm_t=0.314e-6, ct=50e-12, offset=0.0, i_clamp=25e-9, v_pre=vdd / 2, k=1.2,
                     m_low=float(np.exp(-1.2 * (vdd / 2 - 0.3))), m_high=float(np.exp(1.2 * (vdd / 2 - 0.3))),
                     exponent=0.54)
@@ -720,7 +720,7 @@ if __name__ == "__main__":
 RAMP_COLD = -40.0
 RAMP_HOT = 125.0
 RAMP_LEG = 1e-3
-RAMP_SETTLE = 0.4e-3
+RAMP_SETTLE = 0.5e-3
 RAMP_STEP = 20e-9
 RAMP_VCTRL_LIMIT = 0.1
 RAMP_PHASE_LIMIT = 400e-12
