@@ -188,3 +188,43 @@ The plan was changed after the first drawn release (a degenerated 1:1 tail mirro
      - medium
      - Total CPU stays under 220 core-minutes with the faults under 20, and no bench run takes over 25 minutes.
      - The ``ci time`` line of ``.ci/run`` with its total CPU in core-minutes; every bench's ``cpu_s`` figure; the table of each bench's CPU in the README.
+
+Faults of the review of the tracking plan
+-----------------------------------------
+
+The plan was changed after the drift bench showed the release losing its lock point through the temperature swing: a tracking integrator (cell trk) holds vctrl at the VDD/2 tap by scaling the converter's whole output through a multiplier, the converter is made linear about that tap, the logic tracks only in lock, the range is extended to 1000 MHz and the divider is split so that its prescaler can be drawn. The changed plan was reviewed in the same way, with the loop equations, a square-law mirror and a square-law pair as calculators. No circuit was simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The search may leave vctrl 0.17 V from V_mid. Tracking switched on at lock with a 5 kHz unity gain would need 0.22 µA of pump current into 41.7 pF, a standing error of 0.7 ns for 18 µs, which breaks the lock time, while at 1 kHz a 165 °C ramp in 1 ms leaves vctrl 114 to 137 mV off.
+     - high
+     - The integrator's output current is clamped, so that vtrk referred to vctrl slews at about 1 V/ms. The tracking loop's unity gain is 2 kHz ±25% over M's range, with ln M close to linear in vtrk.
+     - REVIEW22
+   * - 23
+     - A tracked M held through search and acquire strands a later ratio: a 600 MHz lock half a step fast leaves M at 0.908, and a ratio-20 write then needs vctrl above the compliance range. With the reference stopped while locked, both detectors hold DN and M winds below 0.627 in 30 to 160 µs.
+     - high
+     - M tracks only in locked and sits at its preset in every other state. The reference watchdog drops trk_en and raises trk_pre through gates outside the stopped reference domain.
+     - REVIEW23
+   * - 24
+     - Neither proposed multiplier is proportional. A mirror ratioed by its output degeneration gives ε from 0.945 to 1.083 over M of 0.59 to 1.71, and a square-law splitter 0.83 to 1.34, which alone spreads the bandwidth from 0.79 to 1.25 MHz to 0.65 to 1.71 MHz.
+     - high
+     - ε = d ln(M·I_c)/d ln I_c within 1 ± 0.025 over M's range, and Kvco/f at V_mid within 1.10:1 between any two temperatures, M included.
+     - REVIEW24
+   * - 25
+     - Calibrated cold and heated at ss, M settles at 1.71, so band 7 at vctrl = VDD reaches about 1630 MHz, where the prescaler is proven to 1280 MHz. The fpre clock of 2.37 ns meets the slow corner by 5 ps, and a 14% faster band 7 gives -0.29 to -0.58 ns.
+     - high
+     - The ring's current is clamped at its value at band 7, vctrl = VDD, M at its preset and -40 °C. The divider, counters and fpre domain are proven at that top plus 10% at every corner, and fpre is divided by two in the divider and counted on both edges by the logic.
+     - REVIEW25
+   * - 26
+     - The added runs overrun the CI budget. With 1000 MHz in every run, the mismatch samples included, the release's 165.3 core-minutes grow by at least 80, to about 245 core-minutes and 124 minutes on two cores.
+     - medium
+     - Mismatch samples run at 800 MHz only, as the specification's mismatch rows are. Each bench measures both frequencies in one run with one band search, and the 1000 MHz mismatch samples are a recorded make target.
+     - REVIEW26
