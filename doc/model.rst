@@ -414,6 +414,17 @@ back, inside the ±400 ps window. The trk cell's clamp gives 0.37 to 0.66 V/ms o
 corners, so the standing error runs from 71.5 ps (ff) to 200.8 ps (ss). The trk cell's three runs add
 about 30 CPU s to the block measurements, and the multiplier's measurement will add its own.
 
+The whole bench ran once at tt on a scratch merge of this branch with the vco branch (bd378b2, the
+converter with its multiplier and ``julock/multiplier.py``) and the logic branch (dee3358), kept out of
+every branch (``signoff sim signoff/julock.toml model --corner tt --schematic``, schematic of every
+block, because that vco's drawn cell has no vtrk yet). The multiplier measured m_low 0.550, m_high
+1.540, k 1.549 /V (mean of its two ends) and a 0.562, and the trk cell gm_t 0.128 µS, Ct 20.2 pF,
+offset 4.1 mV and i_clamp 9.1 nA. The bands scaled by 0.9766, the lock band is 3 and the logic kept
+band 4 with code 3, the search left vctrl 137.5 mV below V_mid, and the bench gave lock_us 14.98,
+tracking_phase_ps 142.5, Kvco at V_mid 326.0 MHz/V, trk_unity_khz 2.15, bw_mhz 1.070 and peaking_db
+0.919, in 203.3 ngspice CPU s (165.9 s of block measurements, 37.4 s of model runs). The bench
+exits with 1 there, as it does on this branch, because it prints no 1000 MHz figures yet.
+
 The tables below come from the design before the tracking path.
 
 The model bench at each corner on the design of that time (``signoff sim signoff/julock.toml model
