@@ -29,15 +29,23 @@ VCTRL_RESISTANCE = 43e3
 PRESET_AT = 1e-6
 PRESET_WINDOW = 5e-6
 PRESET_TOLERANCE = 2e-3
+RAMP = 10e-6
+# at ss and -40 C the reference takes about 40 us to start
+START_FROM = 60e-6
 SLEW_FROM = 20e-6
 SLEW_TO = 120e-6
 INJECTION = 50e-9
 INJECT_FROM = 20e-6
 INJECT_TO = 80e-6
-TRANSIENT_STEP = 20e-9
+PRESET_STEP = 20e-9
+SLEW_STEP = 200e-9
+
+# the specification's temperature range
+COLD = -40.0
+HOT = 125.0
 
 # hold at 125 C: track briefly, drop trk_en, and watch vtrk for 20 us
-HOLD_TEMP = 125.0
+HOLD_TEMP = HOT
 HOLD_AT = 2e-6
 HOLD_SETTLE = 0.5e-6
 HOLD_TIME = 20e-6
@@ -175,9 +183,9 @@ def _logic(name, level_before, level_after, at, vdd):
     return [f"vs_{name} s_{name} 0 {source}", f"rs_{name} s_{name} {name} {DRIVE_RESISTANCE:g}"]
 
 
-def _instance(name, vtrk=None):
-    """One trk with its own nodes; vtrk is held by a source when given."""
-    lines = [f"vsupply_{name} vdd_{name} 0 {{vdd}}",
+def _instance(name, vtrk=None, supply="{vdd}"):
+    """One trk with its own nodes and supply; vtrk is held by a source when given."""
+    lines = [f"vsupply_{name} vdd_{name} 0 {supply}",
              f"x{name} vc_{name} en_{name} pre_{name} vt_{name} vdd_{name} 0 trk",
              f"cload_{name} vt_{name} 0 {LOAD:g}"]
     if vtrk is not None:
@@ -185,11 +193,15 @@ def _instance(name, vtrk=None):
     return lines
 
 
-def run_sweep(name, body, signals, sweep):
-    """A dc sweep deck in the run folder, returned by name with the sweep as 'sweep'."""
+def run_sweep(name, body, signals, sweep, header=None):
+    """A dc sweep deck in the run folder, returned by name with the sweep as 'sweep'.
+
+    header replaces $SIGNOFF_HEADER, for a run at another temperature.
+    """
     folder = environment_file("SIGNOFF_DIR")
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = environment_file("SIGNOFF_HEADER"), environment_file("SIGNOFF_NETLIST")
+    header = header or environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
     data, log = folder / f"{name}.dat", folder / f"{name}.log"
     data.unlink(missing_ok=True)
     saves = " ".join(signals)
@@ -211,68 +223,107 @@ def run_sweep(name, body, signals, sweep):
 
 
 def transfer(vdd):
-    """Output current against vctrl with vtrk held at both ends and the middle of its range."""
+    """Output current against vctrl with vtrk held at both ends and the middle of its range, and
+    vtrk in preset."""
     low, high = working_range(vdd)
     levels = {"low": low, "mid": vdd / 2, "high": high}
-    lines = [f"vsweep vc 0 {vdd / 2:.6g}"]
-    for key, level in levels.items():
-        lines += [f"rvc_{key} vc vc_{key} 1", f"ven_{key} en_{key} 0 {vdd:g}", f"vpre_{key} pre_{key} 0 0"]
-        lines += _instance(key, level)
-    # a preset instance gives v_pre, the follower alone setting vtrk
-    lines += ["rvc_pre vc vc_pre 1", "ven_pre en_pre 0 0", f"vpre_pre pre_pre 0 {vdd:g}"]
-    lines += _instance("pre")
-    signals = [f"i(vhold_{key})" for key in levels] + ["v(vt_pre)", "i(vsupply_mid)", "i(vsupply_pre)"]
     sweep = f"vsweep {vdd / 2 - SWING:.6g} {vdd / 2 + SWING:.6g} {SWEEP_STEP:g}"
-    waves = run_sweep("trk_transfer", "\n".join(lines), signals, sweep)
 
-    # a source's current runs into its + terminal, which is the current that trk drives into vtrk
+    # one deck an instance: together they took twice as long, each point converging slowly
     result = {}
     for key, level in levels.items():
+        lines = [f"vsweep vc 0 {vdd / 2:.6g}", f"rvc_{key} vc vc_{key} 1", f"ven_{key} en_{key} 0 {vdd:g}",
+                 f"vpre_{key} pre_{key} 0 0", *_instance(key, level)]
+        signals = [f"i(vhold_{key})", f"i(vsupply_{key})"]
+        waves = run_sweep(f"trk_transfer_{key}", "\n".join(lines), signals, sweep)
+        # a source's current runs into its + terminal, which is the current that trk drives into vtrk
         zero, gm = centre(waves["sweep"], waves[f"i(vhold_{key})"])
         result[key] = {"vtrk": level, "centre": zero, "gm": gm, "clamp": clamp(waves[f"i(vhold_{key})"])}
+        if key == "mid":
+            result["supply"] = float(-np.interp(vdd / 2, waves["sweep"], waves["i(vsupply_mid)"]))
+
+    # the follower alone sets vtrk in preset
+    lines = [f"vsweep vc 0 {vdd / 2:.6g}", "rvc_pre vc vc_pre 1", "ven_pre en_pre 0 0", f"vpre_pre pre_pre 0 {vdd:g}",
+             *_instance("pre")]
+    waves = run_sweep("trk_transfer_pre", "\n".join(lines), ["v(vt_pre)", "i(vsupply_pre)"], sweep)
     result["v_pre"] = float(np.mean(waves["v(vt_pre)"]))
-    result["supply"] = float(-np.interp(vdd / 2, waves["sweep"], waves["i(vsupply_mid)"]))
     result["supply_preset"] = float(-np.mean(waves["i(vsupply_pre)"]))
     return result
 
 
+def extremes(vdd):
+    """gm_t and the centre with vtrk at VDD/2 at each temperature extreme, at the corner's process
+    and supply."""
+    source = environment_file("SIGNOFF_HEADER").read_text()
+    folder = environment_file("SIGNOFF_DIR")
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"vsweep vc 0 {vdd / 2:.6g}", "rvc_mid vc vc_mid 1", f"ven_mid en_mid 0 {vdd:g}",
+             "vpre_mid pre_mid 0 0", *_instance("mid", vdd / 2)]
+    sweep = f"vsweep {vdd / 2 - SWING:.6g} {vdd / 2 + SWING:.6g} {SWEEP_STEP:g}"
+    result = {}
+    for name, temp in (("cold", COLD), ("hot", HOT)):
+        header = folder / f"header_{name}.spice"
+        header.write_text(header_at(source, temp, vdd))
+        waves = run_sweep(f"trk_transfer_{name}", "\n".join(lines), ["i(vhold_mid)"], sweep, header)
+        zero, gm = centre(waves["sweep"], waves["i(vhold_mid)"])
+        result[name] = {"centre": zero, "gm": gm}
+    return result
+
+
+def _case_lines(key, vctrl, en, pre, start, vdd):
+    lines = [f"vsvc_{key} svc_{key} 0 {vctrl:.6g}", f"rvc_{key} svc_{key} vc_{key} {VCTRL_RESISTANCE:g}"]
+    lines += _logic(f"en_{key}", *en, vdd) + _logic(f"pre_{key}", *pre, vdd) + _instance(key)
+    return lines + [f".ic v(vt_{key})={start:.6g}"]
+
+
 def dynamics(vdd):
-    """Preset from both ends, the clamped slew both ways, and Ct from a current step in hold."""
+    """Preset from both ends, the clamped slew both ways, Ct from a current step in hold, and the
+    slew after a supply ramp."""
     low, high = working_range(vdd)
     mid = vdd / 2
-    stop = max(SLEW_TO, INJECT_TO) + 5e-6
-    lines = []
-    cases = {
-        "pre_low": (mid, 0, (0, 1, PRESET_AT), low),
-        "pre_high": (mid, 0, (0, 1, PRESET_AT), high),
-        "up": (mid + SWING, 1, 0, mid),
-        "down": (mid - SWING, 1, 0, mid),
-        "inject": (mid, 0, 0, mid),
-    }
-    for key, (vctrl, en, pre, start) in cases.items():
-        lines += [f"vsvc_{key} svc_{key} 0 {vctrl:.6g}", f"rvc_{key} svc_{key} vc_{key} {VCTRL_RESISTANCE:g}"]
-        lines += _logic(f"en_{key}", en, en, None, vdd)
-        if isinstance(pre, tuple):
-            lines += _logic(f"pre_{key}", pre[0], pre[1], pre[2], vdd)
-        else:
-            lines += _logic(f"pre_{key}", pre, pre, None, vdd)
-        lines += _instance(key)
-        lines.append(f".ic v(vt_{key})={start:.6g}")
-    lines.append(f"iinject 0 vt_inject pwl(0 0 {INJECT_FROM:g} 0 {INJECT_FROM + 1e-9:g} {INJECTION:g})")
-    signals = [f"v(vt_{key})" for key in cases]
-    waves = simulate("trk_dynamics", "\n".join(lines), signals, stop, TRANSIENT_STEP, cells=["trk"])
-    time = waves["time"]
+    on, off, preset = (1, 1, None), (0, 0, None), (0, 1, PRESET_AT)
 
+    lines = []
+    for key, start in (("pre_low", low), ("pre_high", high)):
+        lines += _case_lines(key, mid, off, preset, start, vdd)
+    stop = PRESET_AT + PRESET_WINDOW + 0.5e-6
+    waves = simulate("trk_preset", "\n".join(lines), ["v(vt_pre_low)", "v(vt_pre_high)"], stop, PRESET_STEP,
+                     cells=["trk"])
+    time = waves["time"]
     result = {}
     for key in ("pre_low", "pre_high"):
         final = value_at(time, waves[f"v(vt_{key})"], PRESET_AT + PRESET_WINDOW)
         # the edge's midpoint starts the preset
         result[key] = settling_time(time, waves[f"v(vt_{key})"], PRESET_AT + EDGE / 2, final, PRESET_TOLERANCE)
         result[f"{key}_final"] = final
+
+    lines = []
+    for key, vctrl, en in (("up", mid + SWING, on), ("down", mid - SWING, on), ("inject", mid, off)):
+        lines += _case_lines(key, vctrl, en, off, mid, vdd)
+    lines.append(f"iinject 0 vt_inject pwl(0 0 {INJECT_FROM:g} 0 {INJECT_FROM + 1e-9:g} {INJECTION:g})")
+    # from a supply ramp, since the operating point alone cannot show that the reference starts
+    lines += [f"vsvc_start svc_start 0 {mid + SWING:.6g}", f"rvc_start svc_start vc_start {VCTRL_RESISTANCE:g}",
+              *_logic("en_start", *on, vdd), *_logic("pre_start", *off, vdd),
+              *_instance("start", supply=_pwl([(0, 0), (RAMP, vdd)])), f".ic v(vt_start)={mid:.6g}"]
+    signals = ["v(vt_up)", "v(vt_down)", "v(vt_inject)", "v(vt_start)"]
+    stop = max(SLEW_TO, INJECT_TO) + 5e-6
+    waves = simulate("trk_slew", "\n".join(lines), signals, stop, SLEW_STEP, cells=["trk"])
+    time = waves["time"]
     result["up"] = slope(time, waves["v(vt_up)"], SLEW_FROM, SLEW_TO)
     result["down"] = slope(time, waves["v(vt_down)"], SLEW_FROM, SLEW_TO)
     result["ct"] = capacitance(time, waves["v(vt_inject)"], INJECTION, INJECT_FROM + 1e-6, INJECT_TO)
+    result["start"] = slope(time, waves["v(vt_start)"], START_FROM, SLEW_TO)
+    result["up_late"] = slope(time, waves["v(vt_up)"], START_FROM, SLEW_TO)
     return result
+
+
+def started(start, up):
+    """Refuse a power-up whose vtrk does not slew at the clamp like the instance biased from the
+    operating point."""
+    if up <= 0 or not start >= 0.9 * up:
+        raise ValueError(f"after the supply ramp vtrk slews at {start:.4g} V/s against {up:.4g} V/s: "
+                         "the reference did not start")
+    return True
 
 
 def hold(vdd):
@@ -292,11 +343,7 @@ def hold(vdd):
     cases["preset"] = (mid, (0, 0, None), (1, 0, HOLD_AT), mid)
     lines = []
     for key, (vctrl, en, pre, start) in cases.items():
-        lines += [f"vsvc_{key} svc_{key} 0 {vctrl:.6g}", f"rvc_{key} svc_{key} vc_{key} {VCTRL_RESISTANCE:g}"]
-        lines += _logic(f"en_{key}", *en, vdd)
-        lines += _logic(f"pre_{key}", *pre, vdd)
-        lines += _instance(key)
-        lines.append(f".ic v(vt_{key})={start:.6g}")
+        lines += _case_lines(key, vctrl, en, pre, start, vdd)
     signals = [f"v(vt_{key})" for key in cases]
     stop = HOLD_AT + HOLD_SETTLE + HOLD_TIME + 1e-6
     environment = {"SIGNOFF_HEADER": str(hot)}
@@ -319,8 +366,9 @@ def _with_environment(values, function, *arguments, **keywords):
                 os.environ[key] = value
 
 
-def summary(transfer_result, dynamics_result, hold_result, vdd):
-    """The interface's figures from the three runs."""
+def summary(transfer_result, dynamics_result, hold_result, vdd, extremes_result=None):
+    """The interface's figures from the runs, and gm_t and the offset at the temperature extremes
+    when extremes_result is given."""
     levels = ("low", "mid", "high")
     if any(key not in transfer_result for key in levels):
         raise ValueError("the transfer run lacks a vtrk level")
@@ -338,15 +386,74 @@ def summary(transfer_result, dynamics_result, hold_result, vdd):
         "gm_t_high": transfer_result["high"]["gm"],
         "supply": transfer_result["supply"],
         "supply_preset": transfer_result["supply_preset"],
-    }
+    } | ({} if extremes_result is None else {
+        "gm_t_cold": extremes_result["cold"]["gm"],
+        "gm_t_hot": extremes_result["hot"]["gm"],
+        "offset_cold": extremes_result["cold"]["centre"] - vdd / 2,
+        "offset_hot": extremes_result["hot"]["centre"] - vdd / 2,
+    })
 
 
 def measure():
-    """trk's figures at the corner of $SIGNOFF_HEADER, the hold at 125 C."""
+    """trk's figures at the corner of $SIGNOFF_HEADER, the hold at 125 C, and gm_t and the offset
+    at -40 and 125 C."""
     vdd = supply()
     transfer_result = transfer(vdd)
     dynamics_result = dynamics(vdd)
     hold_result = hold(vdd)
+    extremes_result = extremes(vdd)
     if dynamics_result["up"] <= 0 or dynamics_result["down"] >= 0:
         raise SimulationError("vtrk does not slew up with vctrl above VDD/2 and down below it")
-    return summary(transfer_result, dynamics_result, hold_result, vdd)
+    started(dynamics_result["start"], dynamics_result["up_late"])
+    return summary(transfer_result, dynamics_result, hold_result, vdd, extremes_result)
+
+
+def tracking_ratio(vtrk, vctrl, tail, at_vtrk, at_vctrl):
+    """K_t/Kvco at one point of a grid of the converter's tail reference current.
+
+    tail is indexed [vtrk, vctrl]. The ring's frequency follows the tail current, so K_t/Kvco is
+    the slope of ln I_tail against vtrk over its slope against vctrl, each a central difference
+    at the grid points nearest to at_vtrk and at_vctrl.
+    """
+    vtrk, vctrl = _samples(vtrk, vtrk)[0], _samples(vctrl, vctrl)[0]
+    tail = np.asarray(tail, dtype=float)
+    if tail.shape != (len(vtrk), len(vctrl)) or not np.all(np.isfinite(tail)) or np.any(tail <= 0):
+        raise ValueError("the tail grid must hold a positive current for every (vtrk, vctrl) point")
+    row = int(np.argmin(np.abs(vtrk - at_vtrk)))
+    column = int(np.argmin(np.abs(vctrl - at_vctrl)))
+    rows = [max(row - 1, 0), min(row + 1, len(vtrk) - 1)]
+    columns = [max(column - 1, 0), min(column + 1, len(vctrl) - 1)]
+    if rows[0] == rows[1] or columns[0] == columns[1]:
+        raise ValueError("the grid needs two points on each axis")
+    ln = np.log(tail)
+    k = (ln[rows[1], column] - ln[rows[0], column]) / (vtrk[rows[1]] - vtrk[rows[0]])
+    g = (ln[row, columns[1]] - ln[row, columns[0]]) / (vctrl[columns[1]] - vctrl[columns[0]])
+    if k <= 0 or g <= 0:
+        raise ValueError("the tail current must rise with vtrk and with vctrl")
+    return float(k / g)
+
+
+def unity_hz(gm_t, ct, ratio):
+    """The tracking loop's unity gain gm_t*K_t/(Ct*Kvco) in Hz."""
+    if gm_t <= 0 or ct <= 0 or ratio <= 0:
+        raise ValueError("gm_t, Ct and K_t/Kvco must be positive")
+    return gm_t * ratio / (2 * np.pi * ct)
+
+
+def converter_figures(block, law, vtrk, vctrl, tail, vdd):
+    """The converter's figures of the trk bench.
+
+    block is this cell's measure(), law the multiplier's measure(), and vtrk, vctrl and tail the
+    multiplier's DC grid of the tail reference current. K_t/Kvco comes from the grid at each end
+    of M's range and at VDD/2, with vctrl at VDD/2.
+    """
+    missing = [key for key in ("m_low", "m_high", "epsilon_low", "epsilon_high", "v_low", "v_high") if key not in law]
+    if missing:
+        raise ValueError(f"the multiplier's figures lack {', '.join(missing)}")
+    figures = {key: float(law[key]) for key in ("m_low", "m_high", "epsilon_low", "epsilon_high")}
+    ratios = {end: tracking_ratio(vtrk, vctrl, tail, at, vdd / 2)
+              for end, at in (("low", law["v_low"]), ("mid", vdd / 2), ("high", law["v_high"]))}
+    for end in ("low", "high"):
+        figures[f"unity_khz_{end}"] = unity_hz(block["gm_t"], block["ct"], ratios[end]) * 1e-3
+    figures["slew_v_per_ms"] = block["slew"] * ratios["mid"] * 1e-3
+    return figures

@@ -230,8 +230,10 @@ def fake_sweep(monkeypatch, columns):
         sweep_line = next(line for line in text.splitlines() if line.startswith(".dc"))
         _, _, start, stop, step = sweep_line.split()
         vctrl = np.arange(float(start), float(stop) + float(step) / 2, float(step))
-        names = ["v-sweep"] + list(columns)
-        rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in (v, *(f(v) for f in columns.values())))
+        saved = next(line for line in text.splitlines() if line.startswith(".save")).split()[1:]
+        wanted = {name: function for name, function in columns.items() if name in saved}
+        names = ["v-sweep"] + list(wanted)
+        rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in (v, *(f(v) for f in wanted.values())))
                                     for v in vctrl]
         path.with_suffix(".dat").write_text("\n".join(rows) + "\n")
         return ""
@@ -243,7 +245,9 @@ def known_columns(sign=1.0):
             "i(vhold_mid)": lambda v: sign * pair(v, 0.901),
             "i(vhold_high)": lambda v: sign * pair(v, 0.8975, clamp=8e-9),
             "v(vt_pre)": lambda v: 0.8985,
+            "i(vsupply_low)": lambda v: -3.1e-6,
             "i(vsupply_mid)": lambda v: -3e-6,
+            "i(vsupply_high)": lambda v: -2.9e-6,
             "i(vsupply_pre)": lambda v: -90e-6}
 
 
@@ -257,8 +261,9 @@ def test_transfer_reads_the_source_currents(run_folder, monkeypatch):
     assert result["v_pre"] == pytest.approx(0.8985)
     assert result["supply"] == pytest.approx(3e-6)
     assert result["supply_preset"] == pytest.approx(90e-6)
-    deck = (run_folder / "trk_transfer.sp").read_text()
-    assert "vhold_low vt_low 0 0.54" in deck and "vhold_mid vt_mid 0 0.9" in deck and "vhold_high vt_high 0 1.26" in deck
+    assert "vhold_low vt_low 0 0.54" in (run_folder / "trk_transfer_low.sp").read_text()
+    assert "vhold_mid vt_mid 0 0.9" in (run_folder / "trk_transfer_mid.sp").read_text()
+    assert "vhold_high vt_high 0 1.26" in (run_folder / "trk_transfer_high.sp").read_text()
 
 
 def test_transfer_refuses_a_swapped_output(run_folder, monkeypatch):
@@ -295,3 +300,114 @@ def test_garbled_sweep_table_fails():
 def test_sweep_table_needs_its_scale():
     with pytest.raises(WaveformError, match="v-sweep"):
         read_wrdata(CASES / "rc_pulse.dat", scale="v-sweep")
+
+
+def test_extremes_run_at_both_temperatures(run_folder, monkeypatch):
+    fake_sweep(monkeypatch, {"i(vhold_mid)": lambda v: pair(v, 0.9021)})
+    result = trk.extremes(1.8)
+    assert result["cold"]["centre"] == pytest.approx(0.9021, abs=0.2e-3)
+    assert result["hot"]["gm"] == pytest.approx(GM, rel=0.02)
+    assert ".temp -40" in (run_folder / "header_cold.spice").read_text()
+    assert ".temp 125" in (run_folder / "header_hot.spice").read_text()
+    assert "header_hot.spice" in (run_folder / "trk_transfer_hot.sp").read_text()
+
+
+def test_summary_with_the_extremes():
+    extremes = {"cold": {"centre": 0.897, "gm": 0.8 * GM}, "hot": {"centre": 0.904, "gm": 1.2 * GM}}
+    figures = trk.summary(transfer_result(), dynamics_result(), {"a": 0.0}, 1.8, extremes)
+    assert figures["gm_t_cold"] == pytest.approx(0.8 * GM)
+    assert figures["gm_t_hot"] == pytest.approx(1.2 * GM)
+    assert figures["offset_cold"] == pytest.approx(-3e-3)
+    assert figures["offset_hot"] == pytest.approx(4e-3)
+
+
+# the converter's side of the tracking loop
+
+def converter_grid(k=2.0, g=0.7, vdd=1.8):
+    """A tail current exp(k*(vtrk - VDD/2)) * exp(g*(vctrl - VDD/2)) on the multiplier's grid."""
+    vtrk = np.arange(0.3, 0.7 + 0.0125, 0.025) * vdd
+    vctrl = np.linspace(0.5, vdd - 0.5, 9)
+    tail = np.exp(k * (vtrk[:, None] - vdd / 2)) * np.exp(g * (vctrl[None, :] - vdd / 2)) * 20e-6
+    return vtrk, vctrl, tail
+
+
+def test_tracking_ratio_of_a_known_grid():
+    vtrk, vctrl, tail = converter_grid()
+    assert trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9) == pytest.approx(2.0 / 0.7, rel=1e-9)
+    assert trk.tracking_ratio(vtrk, vctrl, tail, 0.54, 0.9) == pytest.approx(2.0 / 0.7, rel=1e-9)
+
+
+def test_tracking_ratio_tells_a_steeper_multiplier():
+    vtrk, vctrl, tail = converter_grid(k=4.0)
+    assert trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9) == pytest.approx(4.0 / 0.7, rel=1e-9)
+
+
+def test_tracking_ratio_refuses_a_falling_multiplier():
+    vtrk, vctrl, tail = converter_grid(k=-2.0)
+    with pytest.raises(ValueError, match="rise"):
+        trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9)
+
+
+def test_tracking_ratio_refuses_a_garbled_grid():
+    vtrk, vctrl, tail = converter_grid()
+    with pytest.raises(ValueError):
+        trk.tracking_ratio(vtrk, vctrl, tail[:, :-1], 0.9, 0.9)
+    tail[3, 4] = np.nan
+    with pytest.raises(ValueError):
+        trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9)
+
+
+def test_unity_of_the_designed_loop():
+    # 90 nS into 22.2 pF with K_t/Kvco of 2.88 is 1.86 kHz; twice gm_t is twice that
+    assert trk.unity_hz(90e-9, 22.2e-12, 2.88) == pytest.approx(1858, rel=1e-3)
+    assert trk.unity_hz(180e-9, 22.2e-12, 2.88) == pytest.approx(3716, rel=1e-3)
+    with pytest.raises(ValueError):
+        trk.unity_hz(90e-9, 0.0, 2.88)
+
+
+def test_started_accepts_a_matching_slew_and_refuses_a_dead_reference():
+    assert trk.started(468.0, 470.0)
+    with pytest.raises(ValueError, match="did not start"):
+        trk.started(3.0, 470.0)
+    with pytest.raises(ValueError, match="did not start"):
+        trk.started(-470.0, 470.0)
+    with pytest.raises(ValueError, match="did not start"):
+        trk.started(float("nan"), 470.0)
+
+
+def multiplier_law(vdd=1.8):
+    return {"m_low": 0.55, "m_high": 1.54, "epsilon_low": 1.024, "epsilon_high": 0.987,
+            "v_low": 0.3 * vdd, "v_high": 0.65 * vdd}
+
+
+def test_converter_figures_of_a_known_loop():
+    vtrk, vctrl, tail = converter_grid(k=1.4, g=0.7)
+    block = {"gm_t": 90e-9, "ct": 22.2e-12, "slew": 300.0}
+    figures = trk.converter_figures(block, multiplier_law(), vtrk, vctrl, tail, 1.8)
+    # K_t/Kvco is 2: 2 pi * 1.29 kHz * 22.2 pF / 2 = 90 nS, and 0.3 V/ms of vtrk is 0.6 at vctrl
+    assert figures["unity_khz_low"] == pytest.approx(1.2904, rel=1e-3)
+    assert figures["unity_khz_high"] == pytest.approx(1.2904, rel=1e-3)
+    assert figures["slew_v_per_ms"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["epsilon_low"] == 1.024 and figures["m_high"] == 1.54
+
+
+def test_converter_figures_take_each_end_in_its_own_place():
+    vdd = 1.8
+    vtrk = np.arange(0.3, 0.7 + 0.0125, 0.025) * vdd
+    vctrl = np.linspace(0.5, vdd - 0.5, 9)
+    # k rises from 1 to 3 /V across the range; each end takes the step next to it, where k is a
+    # sixteenth of the rise inside the end
+    k = 1 + 2 * (vtrk - vtrk[0]) / (vtrk[-1] - vtrk[0])
+    ln_m = np.concatenate([[0], np.cumsum((k[1:] + k[:-1]) / 2 * np.diff(vtrk))])
+    tail = np.exp(ln_m[:, None]) * np.exp(0.7 * (vctrl[None, :] - vdd / 2))
+    block = {"gm_t": 90e-9, "ct": 22.2e-12, "slew": 300.0}
+    figures = trk.converter_figures(block, multiplier_law() | {"v_high": 0.7 * vdd}, vtrk, vctrl, tail, vdd)
+    assert figures["unity_khz_high"] / figures["unity_khz_low"] == pytest.approx((3 - 1 / 16) / (1 + 1 / 16), rel=1e-9)
+
+
+def test_converter_figures_need_the_multiplier_range():
+    vtrk, vctrl, tail = converter_grid()
+    law = multiplier_law()
+    del law["v_high"]
+    with pytest.raises(ValueError, match="v_high"):
+        trk.converter_figures({"gm_t": 90e-9, "ct": 22.2e-12, "slew": 300.0}, law, vtrk, vctrl, tail, 1.8)
