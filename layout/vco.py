@@ -430,29 +430,54 @@ def reference(canvas):
 # rows of small devices on either side of their own horizontal tracks
 
 TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.34
 SOURCE_WIRE = 0.8
 
 
-def block(canvas, lower, upper, nets):
+def riser(place, x, y, track, width, track_width):
+    """A met2 riser from a pin on its bus at height y to its track, its left edge 0.1 left of the
+    pin; one wider than a via stack gets rows of vias at both ends."""
+    stack(place, x, y, 1, 2)
+    vwire(place, 2, x, y, track, 0.2)
+    stack(place, x, track, 2, 3)
+    if width <= 0.2:
+        return
+    x1, x2 = x - 0.1, x - 0.1 + width
+    reach = max(0.19, track_width / 2)
+    place.rect(MET2, x1, min(y, track) - reach, x2, max(y, track) + reach)
+    place.rect(MET1, x1, y - 0.18, x2, y + 0.18)
+    place.rect(MET3, x1, track - reach, x2, track + reach)
+    if width > 0.5:
+        via_grid(place, x + 0.22, y - 0.18, x2, y + 0.18)
+        via_grid(place, x + 0.22, track - reach, x2, track + reach, low=2)
+
+
+def block(canvas, lower, upper, nets, widths=None):
     """Lower items face up and upper items (flipped) face down onto met3 tracks between them.
     An item is (kind, size, nets, gap): mos kinds with (w, l, nf) and nets d g s; "res" with
-    (segment length, count) and nets a b. Returns the track heights and the block's width."""
+    (segment length, count) and nets a b. A net in widths gets a track of that width, and each
+    source or drain on it a riser from every column of its bus, as wide as the fingers allow.
+    Returns the track heights and the block's width."""
+    widths = widths or {}
     low_top = max(item[1][0] / item[1][2] + 0.56 if item[0] != "res" else item[1][0] + HEAD for item in lower)
-    first = low_top + 1.2
     used = [{net for item in items for net in item[2].values()} for items in (lower, upper)]
     used[0].add("vss")
     if any(item[0].startswith("pfet") for item in upper):
         used[1].add("vdd")
     bands = [[net for net in nets if net in band] for band in used]
     heights = [{}, {}]
+    edge = low_top + 1.2 - TRACK_WIDTH / 2
     for i, net in enumerate(bands[0] + bands[1]):
-        heights[i >= len(bands[0])][net] = first + i * TRACK_PITCH
-    last = first + (len(bands[0]) + len(bands[1]) - 1) * TRACK_PITCH
+        size = widths.get(net, TRACK_WIDTH)
+        heights[i >= len(bands[0])][net] = edge + size / 2
+        edge += size + TRACK_PITCH - TRACK_WIDTH
+    last = edge - TRACK_PITCH + TRACK_WIDTH / 2
     right = 0.0
     for items, flip in ((lower, False), (upper, True)):
         x = 1.0
         for kind, size, connect, gap in items:
             x += gap
+            columns = {}
             if kind == "res":
                 length, count = size
                 base = last + 1.2 + length + HEAD if flip else 0.0
@@ -465,6 +490,7 @@ def block(canvas, lower, upper, nets):
                 place = canvas.at(x, base, flip_y=flip)
                 device = mos(place, kind, w / nf, l, nf, strap=w / nf >= 10)
                 ends = pins(device, w / nf)
+                columns = {"s": device["columns"][0::2], "d": device["columns"][1::2]}
                 x += device["length"] + 2.0
                 body = "vdd" if kind.startswith("pfet") else "vss"
                 tap(place, "ntap" if body == "vdd" else "ptap", 0, -2.2, device["length"] + 0.8, -1.79)
@@ -479,30 +505,38 @@ def block(canvas, lower, upper, nets):
                     place.rect(NWELL, -1.3, -2.6, device["length"] + 1.2, well_top)
             for pin, net in connect.items():
                 px, py = ends[pin]
-                stack(place, px, py, 1, 2)
                 ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.matrix[3]
-                vwire(place, 2, px, py, ty, 0.2)
-                stack(place, px, ty, 2, 3)
-                if pin == "s" and kind != "res" and l >= 0.75:
+                if net in widths and pin in columns:
+                    # every column gets its own riser, so that no via carries more than its share
+                    width = min(SOURCE_WIRE, l + SD - 0.23, 0.5)
+                    for column_x in columns[pin]:
+                        riser(place, column_x, py, ty, width, widths[net])
+                elif pin == "s" and kind != "res" and l >= 0.75:
                     # the source of a long-gate device carries up to 0.7 mA, which in the V-to-I's
                     # input flows in series with its 1.33 kohm, so it gets a wide wire and vias in pairs
-                    x1, x2 = px - 0.1, px + SOURCE_WIRE - 0.1
-                    place.rect(MET2, x1, min(py, ty) - 0.19, x2, max(py, ty) + 0.19)
-                    place.rect(MET1, x1, py - 0.18, x2, py + 0.18)
-                    via_grid(place, px + 0.22, py - 0.18, x2, py + 0.18)
-                    place.rect(MET3, x1, ty - 0.19, x2, ty + 0.19)
-                    via_grid(place, px + 0.22, ty - 0.19, x2, ty + 0.19, low=2)
+                    riser(place, px, py, ty, SOURCE_WIRE, TRACK_WIDTH)
+                else:
+                    riser(place, px, py, ty, 0.2, TRACK_WIDTH)
         right = max(right, x)
     shared = [net for net in nets if net in heights[0] and net in heights[1]]
-    end = right + 0.6 * len(shared) + 0.6
+    jumpers = []
+    end = right + 0.6
+    for net in shared:
+        size = max(0.2, widths.get(net, 0.2))
+        jumpers.append((net, end + size / 2 - 0.1, size))
+        end += size + 0.4
     for band in heights:
         for net, y in band.items():
-            hwire(canvas, 3, 0, end, y, 0.34)
-    for i, net in enumerate(shared):
-        x = right + 0.6 + 0.6 * i
-        vwire(canvas, 2, x, heights[0][net], heights[1][net], 0.2)
-        stack(canvas, x, heights[0][net], 2, 3)
-        stack(canvas, x, heights[1][net], 2, 3)
+            hwire(canvas, 3, 0, end, y, widths.get(net, TRACK_WIDTH))
+    for net, x, size in jumpers:
+        low, high = heights[0][net], heights[1][net]
+        vwire(canvas, 2, x, low, high, size)
+        for y in (low, high):
+            stack(canvas, x, y, 2, 3)
+            if size > 0.38:
+                half = widths[net] / 2
+                canvas.rect(MET2, x - size / 2, y - half, x + size / 2, y + half)
+                via_grid(canvas, x - size / 2, y - half, x + size / 2, y + half, low=2)
     return dict(heights[1], **heights[0]), end
 
 
@@ -519,6 +553,115 @@ def serpentine(canvas, length, count):
         return {"a": (0.6, -HEAD / 2), "b": (end, length + HEAD / 2)}
     canvas.rect(MET1, end - 0.125, -HEAD / 2 - 0.16, end + 0.76, -HEAD / 2 + 0.16)
     return {"a": (0.6, -HEAD / 2), "b": (end + 0.6, -HEAD / 2)}
+
+
+# converter: blocks stacked downward from CONVERTER_TOP with their right edges on one line beside
+# the reference; each block's vdd, vss and vbn tracks run right to that net's column, and the nets
+# that several blocks or the capacitors share run on met4 spines at the left
+
+CONVERTER_RIGHT = -59.3
+CONVERTER_TOP = 25.02
+BLOCK_GAP = 1.5
+SPINE_PITCH = 1.5
+RAIL_GAP = 0.6
+PORTS = ("vctrl", "vtrk", "ivco")
+
+
+def extent(lower, upper, nets, widths):
+    """Width, lowest and highest point of a block drawn at the origin."""
+    scratch = Canvas(gdstk.Cell("scratch"))
+    tracks, width = block(scratch, lower, upper, nets, widths)
+    (x1, y1), (x2, y2) = scratch.cell.bounding_box()
+    return width, y1, y2
+
+
+def converter(top, blocks, capacitors, widths):
+    """blocks are (lower, upper, nets) from the top down; capacitors are (top plate net, bottom plate
+    net, w, l), in a row under the blocks for each top plate net, their bottom plates on one met3
+    strip along the row's lower edge. Returns the x of the vdd and vss columns and the converter's
+    left edge."""
+    placed = []
+    ceiling = CONVERTER_TOP
+    for lower, upper, nets in blocks:
+        width, low, high = extent(lower, upper, nets, widths)
+        x, y = snap(CONVERTER_RIGHT - width), snap(ceiling - high)
+        tracks, width = block(top.at(x, y), lower, upper, nets, widths)
+        placed.append((x, x + width, {net: y + height for net, height in tracks.items()}))
+        ceiling = y + low - BLOCK_GAP
+    left = min(x for x, right, tracks in placed)
+
+    # port labels at the left end of each port's first track
+    for net in PORTS:
+        for x, right, tracks in placed:
+            if net in tracks:
+                top.label(MET3, net, x + 0.2, tracks[net])
+                break
+
+    # rail columns right of the blocks
+    columns = {}
+    x = CONVERTER_RIGHT + RAIL_GAP
+    for net in ("vdd", "vss", "vbn"):
+        size = max(0.3, widths.get(net, 0.3))
+        columns[net] = x + size / 2
+        x += size + RAIL_GAP
+    reach = {"vdd": (LOWER_Y - STAGE_TOP, STAGE_TOP), "vss": (VSS_RAIL,), "vbn": (VBN_RAIL,)}
+    for net, column in columns.items():
+        size = max(0.3, widths.get(net, 0.3))
+        track = widths.get(net, TRACK_WIDTH)
+        ends = list(reach[net])
+        for x, right, tracks in placed:
+            if net in tracks:
+                y = tracks[net]
+                ends.append(y)
+                hwire(top, 3, right, column, y, track)
+                stack(top, column, y, 2, 3)
+                if size > 0.38:
+                    top.rect(MET2, column - size / 2, y - track / 2, column + size / 2, y + track / 2)
+                    via_grid(top, column - size / 2, y - track / 2, column + size / 2, y + track / 2, low=2)
+        vwire(top, 2, column, min(ends), max(ends), size)
+    hwire(top, 2, columns["vbn"], STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
+
+    # spines at the left for nets that two blocks or a capacitor share
+    users = {}
+    for x, right, tracks in placed:
+        for net in tracks:
+            users.setdefault(net, []).append(tracks[net])
+    cap_nets = [net for cap in capacitors for net in cap[:2]]
+    shared = [net for net in users if net not in columns and (len(users[net]) > 1 or net in cap_nets)]
+    if capacitors and "vss" in cap_nets:
+        shared.append("vss")
+    # nets on the capacitors' top plates go nearest the blocks, so their links to the plates cross
+    # no other spine
+    shared.sort(key=lambda net: net not in [cap[0] for cap in capacitors])
+    spines = {net: left - SPINE_PITCH * (i + 1) for i, net in enumerate(shared)}
+    for net, spine in spines.items():
+        for x, right, tracks in placed:
+            if net in tracks:
+                hwire(top, 3, spine, x, tracks[net], widths.get(net, TRACK_WIDTH))
+                stack(top, spine, tracks[net], 3, 4)
+
+    # capacitors in rows under the lowest block, one row for each top plate net
+    for net in dict.fromkeys(cap[0] for cap in capacitors):
+        row = [cap for cap in capacitors if cap[0] == net]
+        bottom = row[0][1]
+        assert all(cap[1] == bottom for cap in row), net
+        y = ceiling - max(cap[3] for cap in row) - 0.2
+        x = left
+        link = spines[net] - 0.2
+        for top_net, bottom_net, w, l in row:
+            mim(top.at(x, y), w, l)
+            users[net].append(y + l / 2)
+            hwire(top, 4, link, x + 1.0, y + l / 2, 0.4)
+            link = x + w - 1.0
+            x += w + 3.5
+        strip = y - 1.2
+        top.rect(MET3, spines[bottom] - 0.2, strip, x - 3.3, y - 0.2)
+        stack(top, spines[bottom], strip + 0.5, 3, 4)
+        users[bottom].append(strip + 0.5)
+        ceiling = strip - BLOCK_GAP
+    for net, spine in spines.items():
+        vwire(top, 4, spine, min(users[net]) - 0.2, max(users[net]) + 0.2, 0.4)
+    return columns["vdd"], columns["vss"], left
 
 
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, supply rails in the channel between
@@ -552,6 +695,26 @@ DECODER_P = [
     ("th0", "b2", "d0a"), ("d0a", "b1", "d0b"), ("d0b", "b0", "vdd"),
 ]
 DECODER_INNER = ["d6a", "d6b", "d5a", "d4a", "d4b", "d2a", "d2b", "d1a", "d0a", "d0b"]
+
+
+# v-to-i with its floor filter, one block
+
+N, P, N_LVT, P_LVT = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
+CONVERTER = [(
+    [
+        (N, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),
+        (N, (40, 8, 2), dict(d="vi", g="ivf", s="vss"), 0.0),
+        (N_LVT, (200, 1, 10), dict(d="vi", g="vctrl", s="vs"), 0.0),
+    ] + [("res", (11.5, 1), dict(a="vs", b="vss"), 1.0 if i == 0 else 0.0) for i in range(10)],
+    [
+        (P_LVT, (135, 0.75, 9), dict(d="vi", g="vi", s="vdd"), 0.0),
+        (P_LVT, (135, 0.75, 9), dict(d="vbn", g="vi", s="vdd"), 0.0),
+    ] + [("res", (28, 1), dict(a="vi", b="vss"), 2.0 if i == 0 else 0.0) for i in range(10)]
+      + [("res", (24, 12), dict(a="ivco", b="ivf"), 0.0)],
+    ["vss", "vdd", "vbn", "vi", "vs", "ivco", "ivf", "vctrl"],
+)]
+FILTER = [("ivf", "vss", 30, 30), ("ivf", "vss", 30, 30)]
+CONVERTER_WIDTHS = {}
 
 
 def main(path):
@@ -663,61 +826,21 @@ def main(path):
     stack(top, 56.0, VSS_RAIL, 2, 4, wide=True)
 
     # v-to-i with its floor filter
-    res = "res"
-    lower = [
-        (n, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),
-        (n, (40, 8, 2), dict(d="vi", g="ivf", s="vss"), 0.0),
-        ("nfet_01v8_lvt", (200, 1, 10), dict(d="vi", g="vctrl", s="vs"), 0.0),
-    ]
-    lower += [(res, (11.5, 1), dict(a="vs", b="vss"), 1.0 if i == 0 else 0.0) for i in range(10)]
-    upper = [
-        ("pfet_01v8_lvt", (135, 0.75, 9), dict(d="vi", g="vi", s="vdd"), 0.0),
-        ("pfet_01v8_lvt", (135, 0.75, 9), dict(d="vbn", g="vi", s="vdd"), 0.0),
-    ]
-    upper += [(res, (28, 1), dict(a="vi", b="vss"), 2.0 if i == 0 else 0.0) for i in range(10)]
-    upper += [(res, (24, 12), dict(a="ivco", b="ivf"), 0.0)]
-    nets = ["vss", "vdd", "vbn", "vi", "vs", "ivco", "ivf", "vctrl"]
-    vi_x, vi_y = -137.0, -38.0
-    tracks, width = block(top.at(vi_x, vi_y), lower, upper, nets)
-    right = vi_x + width
-    for net in ("vctrl", "ivco"):
-        top.label(MET3, net, vi_x + 0.2, vi_y + tracks[net])
-    for net, x, low, high in (("vdd", 0.8, LOWER_Y - STAGE_TOP, STAGE_TOP), ("vss", 1.8, VSS_RAIL, None),
-                              ("vbn", 2.8, VBN_RAIL, None)):
-        y = vi_y + tracks[net]
-        hwire(top, 3, right, right + x, y, 0.34)
-        stack(top, right + x, y, 2, 3)
-        vwire(top, 2, right + x, low, high if high is not None else y, 0.5 if net == "vdd" else 0.3)
-    hwire(top, 2, right + 2.8, STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
-    hwire(top, 2, right + 1.8, 63.0, VSS_RAIL, VSS_WIDTH)
+    vdd_x, vss_x, left = converter(top, CONVERTER, FILTER, CONVERTER_WIDTHS)
+    hwire(top, 2, vss_x, 63.0, VSS_RAIL, VSS_WIDTH)
 
     # met3 over the vss rail from the reference to the decoder's drop, so that the tails' grounds
     # sit within a millivolt of the reference's; it stops short of the ring wires that cross it,
     # which keeps their capacitance
     half = VSS_WIDTH / 2
-    ends = [right + 1.8] + [x + sign for x in sorted(crossings) for sign in (-1.0, 1.0)] + [56.0]
+    ends = [vss_x] + [x + sign for x in sorted(crossings) for sign in (-1.0, 1.0)] + [56.0]
     for x1, x2 in zip(ends[0::2], ends[1::2]):
         top.rect(MET3, x1, VSS_RAIL - half, x2, VSS_RAIL + half)
         via_grid(top, x1, VSS_RAIL - half, min(x2, 55.4), VSS_RAIL + half, low=2)
     for y in (STAGE_TOP, LOWER_Y - STAGE_TOP):
-        hwire(top, 2, right + 0.8, decoder_right + 0.8, y, 0.5)
+        hwire(top, 2, vdd_x, decoder_right + 0.8, y, 0.5)
     top.label(MET2, "vdd", 0.0, STAGE_TOP)
     top.label(MET2, "vss", 0.0, VSS_RAIL)
-
-    # filter capacitors under the v-to-i, bottom plates joined along their lower edge
-    cap_y = vi_y - 34.0
-    for k in range(2):
-        mim(top.at(vi_x + 33.5 * k, cap_y), 30, 30)
-    top.rect(MET3, vi_x - 3.2, cap_y - 1.2, vi_x + 63.7, cap_y - 0.2)
-    hwire(top, 4, vi_x + 29.0, vi_x + 34.5, cap_y + 15.0, 0.4)
-    y = vi_y + tracks["vss"]
-    hwire(top, 3, vi_x - 3.2, vi_x, y, 0.34)
-    vwire(top, 3, vi_x - 3.0, cap_y - 1.2, y + 0.17, 0.4)
-    y = vi_y + tracks["ivf"]
-    hwire(top, 3, vi_x - 1.5, vi_x, y, 0.34)
-    stack(top, vi_x - 1.5, y, 3, 4)
-    vwire(top, 4, vi_x - 1.5, cap_y + 14.8, y, 0.4)
-    hwire(top, 4, vi_x - 1.7, vi_x + 1.0, cap_y + 15.0, 0.4)
 
     library.write_gds(path)
 
