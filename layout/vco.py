@@ -452,6 +452,30 @@ def riser(place, x, y, track, width, track_width):
         via_grid(place, x + 0.22, track - reach, x2, track + reach, low=2)
 
 
+def joint(canvas, x, y, width, height, low=2):
+    """Vias between a vertical wire of the given width on metal low or low + 1 and a horizontal one
+    of the given height on the other, crossing at (x, y): one stack, or a grid over the whole
+    crossing once both are wide."""
+    if min(width, height) < 0.5:
+        stack(canvas, x, y, low, low + 1)
+        return
+    x1, y1, x2, y2 = x - width / 2, y - height / 2, x + width / 2, y + height / 2
+    canvas.rect(METALS[low], x1, y1, x2, y2)
+    canvas.rect(METALS[low + 1], x1, y1, x2, y2)
+    via_grid(canvas, x1, y1, x2, y2, low=low)
+
+
+def landing(canvas, x, y1, y2, width):
+    """A met4 column of the given width onto a met2 rail between y1 and y2, through met3."""
+    if min(width, y2 - y1) < 0.5:
+        stack(canvas, x, (y1 + y2) / 2, 2, 4)
+        return
+    for level in (2, 3, 4):
+        canvas.rect(METALS[level], x - width / 2, y1, x + width / 2, y2)
+    for level in (2, 3):
+        via_grid(canvas, x - width / 2, y1, x + width / 2, y2, low=level)
+
+
 def block(canvas, lower, upper, nets, widths=None):
     """Lower items face up and upper items (flipped) face down onto met3 tracks between them.
     An item is (kind, size, nets, gap): mos kinds with (w, l, nf) and nets d g s; "res" with
@@ -532,11 +556,7 @@ def block(canvas, lower, upper, nets, widths=None):
         low, high = heights[0][net], heights[1][net]
         vwire(canvas, 2, x, low, high, size)
         for y in (low, high):
-            stack(canvas, x, y, 2, 3)
-            if size > 0.38:
-                half = widths[net] / 2
-                canvas.rect(MET2, x - size / 2, y - half, x + size / 2, y + half)
-                via_grid(canvas, x - size / 2, y - half, x + size / 2, y + half, low=2)
+            joint(canvas, x, y, size, widths.get(net, TRACK_WIDTH))
     return dict(heights[1], **heights[0]), end
 
 
@@ -578,8 +598,8 @@ def extent(lower, upper, nets, widths):
 def converter(top, blocks, capacitors, widths):
     """blocks are (lower, upper, nets) from the top down; capacitors are (top plate net, bottom plate
     net, w, l), in a row under the blocks for each top plate net, their bottom plates on one met3
-    strip along the row's lower edge. Returns the x of the vdd and vss columns and the converter's
-    left edge."""
+    strip along the row's lower edge. Returns each rail column's centre and width, and the
+    converter's left edge."""
     placed = []
     ceiling = CONVERTER_TOP
     for lower, upper, nets in blocks:
@@ -597,29 +617,46 @@ def converter(top, blocks, capacitors, widths):
                 top.label(MET3, net, x + 0.2, tracks[net])
                 break
 
-    # rail columns right of the blocks
+    # rail columns right of the blocks, on met4, so that they cross the rails and the other nets'
+    # tracks; vdd lands on both vdd rails, vbn on a strip over its rail widened upward to carry the
+    # reference's current, vss on its rail under the strap
     columns = {}
     x = CONVERTER_RIGHT + RAIL_GAP
-    for net in ("vdd", "vss", "vbn"):
-        size = max(0.3, widths.get(net, 0.3))
-        columns[net] = x + size / 2
+    for net in ("vdd", "vbn", "vss"):
+        size = max(0.5, widths.get(net, 0.5))
+        columns[net] = (x + size / 2, size)
         x += size + RAIL_GAP
-    reach = {"vdd": (LOWER_Y - STAGE_TOP, STAGE_TOP), "vss": (VSS_RAIL,), "vbn": (VBN_RAIL,)}
-    for net, column in columns.items():
-        size = max(0.3, widths.get(net, 0.3))
+    vbn_top = VBN_RAIL + 0.85
+    landings = {
+        "vdd": [(y - 0.25, y + 0.25) for y in (LOWER_Y - STAGE_TOP, STAGE_TOP)],
+        "vbn": [(VBN_RAIL - 0.15, vbn_top)],
+        "vss": [(VSS_RAIL - VSS_WIDTH / 2, VSS_RAIL + VSS_WIDTH / 2)],
+    }
+    runs = []
+    for net, (column, size) in columns.items():
         track = widths.get(net, TRACK_WIDTH)
-        ends = list(reach[net])
+        ends = [y for pair in landings[net] for y in pair]
         for x, right, tracks in placed:
             if net in tracks:
                 y = tracks[net]
-                ends.append(y)
-                hwire(top, 3, right, column, y, track)
-                stack(top, column, y, 2, 3)
-                if size > 0.38:
-                    top.rect(MET2, column - size / 2, y - track / 2, column + size / 2, y + track / 2)
-                    via_grid(top, column - size / 2, y - track / 2, column + size / 2, y + track / 2, low=2)
-        vwire(top, 2, column, min(ends), max(ends), size)
-    hwire(top, 2, columns["vbn"], STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
+                ends += [y - track / 2, y + track / 2]
+                hwire(top, 3, right, column + size / 2, y, track)
+                runs.append((net, column + size / 2, y, track))
+                joint(top, column, y, size, track, low=3)
+        vwire(top, 4, column, min(ends), max(ends), size)
+        for y1, y2 in landings[net]:
+            landing(top, column, y1, y2, size)
+    for net, (column, size) in columns.items():
+        for y1, y2 in landings[net]:
+            for other, reach, y, track in runs:
+                if other != net and reach > column - size / 2:
+                    assert y + track / 2 + 0.4 < y1 or y - track / 2 - 0.4 > y2, (net, other)
+    column, size = columns["vbn"]
+    hwire(top, 2, column, STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
+    top.rect(MET2, column - size / 2, VBN_RAIL - 0.15, REFERENCE_X, vbn_top)
+    # the reference's drain strips already meet on met2 at DRAIN_JOIN; a plate under all three
+    # takes their current down to the rail
+    top.rect(MET2, REFERENCE_X + DRAIN_X[0] - 0.15, VBN_RAIL - 0.15, REFERENCE_X + DRAIN_X[-1] + 0.15, DRAIN_JOIN + 0.15)
 
     # spines at the left for nets that two blocks or a capacitor share
     users = {}
@@ -661,7 +698,7 @@ def converter(top, blocks, capacitors, widths):
         ceiling = strip - BLOCK_GAP
     for net, spine in spines.items():
         vwire(top, 4, spine, min(users[net]) - 0.2, max(users[net]) + 0.2, 0.4)
-    return columns["vdd"], columns["vss"], left
+    return columns, left
 
 
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, supply rails in the channel between
@@ -826,14 +863,16 @@ def main(path):
     stack(top, 56.0, VSS_RAIL, 2, 4, wide=True)
 
     # v-to-i with its floor filter
-    vdd_x, vss_x, left = converter(top, CONVERTER, FILTER, CONVERTER_WIDTHS)
+    columns, left = converter(top, CONVERTER, FILTER, CONVERTER_WIDTHS)
+    vdd_x = columns["vdd"][0]
+    vss_x, size = columns["vss"]
     hwire(top, 2, vss_x, 63.0, VSS_RAIL, VSS_WIDTH)
 
     # met3 over the vss rail from the reference to the decoder's drop, so that the tails' grounds
     # sit within a millivolt of the reference's; it stops short of the ring wires that cross it,
     # which keeps their capacitance
     half = VSS_WIDTH / 2
-    ends = [vss_x] + [x + sign for x in sorted(crossings) for sign in (-1.0, 1.0)] + [56.0]
+    ends = [vss_x + size / 2] + [x + sign for x in sorted(crossings) for sign in (-1.0, 1.0)] + [56.0]
     for x1, x2 in zip(ends[0::2], ends[1::2]):
         top.rect(MET3, x1, VSS_RAIL - half, x2, VSS_RAIL + half)
         via_grid(top, x1, VSS_RAIL - half, min(x2, 55.4), VSS_RAIL + half, low=2)
