@@ -479,7 +479,7 @@ def landing(canvas, x, y1, y2, width):
 def block(canvas, lower, upper, nets, widths=None):
     """Lower items face up and upper items (flipped) face down onto met3 tracks between them.
     An item is (kind, size, nets, gap): mos kinds with (w, l, nf) and nets d g s; "res" with
-    (segment length, count) and nets a b. A net in widths gets a track of that width, and each
+    (segment length, count) or (segment length, count, width) and nets a b. A net in widths gets a track of that width, and each
     source or drain on it a riser from every column of its bus, as wide as the fingers allow.
     Returns the track heights and the block's width."""
     widths = widths or {}
@@ -503,11 +503,11 @@ def block(canvas, lower, upper, nets, widths=None):
             x += gap
             columns = {}
             if kind == "res":
-                length, count = size
+                length, count, width = (size + (0.35,))[:3]
                 base = last + 1.2 + length + HEAD if flip else 0.0
-                place = canvas.at(x, base, flip_y=flip)
-                ends = serpentine(place, length, count)
-                x += 2.2 * count
+                place = canvas.at(x + width / 2 - 0.175, base, flip_y=flip)
+                ends = serpentine(place, length, count, width)
+                x += (width + 1.85) * count
             else:
                 w, l, nf = size
                 base = last + 1.2 + w / nf + 0.56 if flip else 0.0
@@ -560,19 +560,26 @@ def block(canvas, lower, upper, nets, widths=None):
     return dict(heights[1], **heights[0]), end
 
 
-def serpentine(canvas, length, count):
-    """count res_high_po segments in series, joined head to head on met1."""
+def serpentine(canvas, length, count, width=0.35):
+    """count res_high_po segments of the given width in series, joined head to head on met1."""
+    pitch = width + 1.85
     for i in range(count):
-        resistor(canvas.at(2.2 * i, 0), length)
+        if width > 0.35:
+            edge = wide_resistor(canvas.at(pitch * i, 0), width, length)["right"]
+        else:
+            resistor(canvas.at(pitch * i, 0), length)
+            edge = 0.125
     for i in range(count - 1):
         y = length + HEAD / 2 if i % 2 == 0 else -HEAD / 2
-        canvas.rect(MET1, 2.2 * i - 0.125, y - 0.6, 2.2 * (i + 1) + 0.125, y + 0.6)
-    canvas.rect(MET1, -0.125, -HEAD / 2 - 0.16, 0.76, -HEAD / 2 + 0.16)
-    end = 2.2 * (count - 1)
+        canvas.rect(MET1, pitch * i - edge, y - 0.6, pitch * (i + 1) + edge, y + 0.6)
+    end = pitch * (count - 1)
+    # the lower heads' pins sit on stubs beside the body, so that a riser passes no other pin
+    stub = 0.6 if width <= 0.35 else edge + 0.45
+    canvas.rect(MET1, -edge, -HEAD / 2 - 0.16, stub + 0.16, -HEAD / 2 + 0.16)
     if count % 2:
-        return {"a": (0.6, -HEAD / 2), "b": (end, length + HEAD / 2)}
-    canvas.rect(MET1, end - 0.125, -HEAD / 2 - 0.16, end + 0.76, -HEAD / 2 + 0.16)
-    return {"a": (0.6, -HEAD / 2), "b": (end + 0.6, -HEAD / 2)}
+        return {"a": (stub, -HEAD / 2), "b": (end, length + HEAD / 2)}
+    canvas.rect(MET1, end - edge, -HEAD / 2 - 0.16, end + stub + 0.16, -HEAD / 2 + 0.16)
+    return {"a": (stub, -HEAD / 2), "b": (end + stub, -HEAD / 2)}
 
 
 # converter: blocks stacked downward from CONVERTER_TOP with their right edges on one line beside
