@@ -434,10 +434,12 @@ TRACK_WIDTH = 0.34
 SOURCE_WIRE = 0.8
 
 
-def riser(place, x, y, track, width, track_width):
+def riser(place, x, y, track, width, track_width, bus=False):
     """A met2 riser from a pin on its bus at height y to its track, its left edge 0.1 left of the
-    pin; one wider than a via stack gets rows of vias at both ends."""
-    stack(place, x, y, 1, 2)
+    pin; one wider than a via stack gets rows of vias at both ends. bus says that the pin's bus
+    already has met2 and vias along it."""
+    if not bus:
+        stack(place, x, y, 1, 2)
     vwire(place, 2, x, y, track, 0.2)
     stack(place, x, track, 2, 3)
     if width <= 0.2:
@@ -531,10 +533,16 @@ def block(canvas, lower, upper, nets, widths=None):
                 px, py = ends[pin]
                 ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.matrix[3]
                 if net in widths and pin in columns:
-                    # every column gets its own riser, so that no via carries more than its share
+                    # every column gets its own riser, so that no via carries more than its share;
+                    # the source bus, which no other riser crosses, also gets met2 and vias along it
                     width = min(SOURCE_WIRE, l + SD - 0.23, 0.5)
+                    strip = pin == "s" and len(columns["s"]) > 1
+                    if strip:
+                        x1, x2 = columns["s"][0] - 0.115, columns["s"][-1] + 0.115
+                        place.rect(MET2, x1, -1.06, x2, -0.7)
+                        via_grid(place, x1, -1.06, x2, -0.7)
                     for column_x in columns[pin]:
-                        riser(place, column_x, py, ty, width, widths[net])
+                        riser(place, column_x, py, ty, width, widths[net], bus=strip)
                 elif pin == "s" and kind != "res" and l >= 0.75:
                     # the source of a long-gate device carries up to 0.7 mA, which in the V-to-I's
                     # input flows in series with its 1.33 kohm, so it gets a wide wire and vias in pairs
