@@ -547,6 +547,8 @@ def block(canvas, lower, upper, nets, widths=None):
                     # the source of a long-gate device carries up to 0.7 mA, which in the V-to-I's
                     # input flows in series with its 1.33 kohm, so it gets a wide wire and vias in pairs
                     riser(place, px, py, ty, SOURCE_WIRE, TRACK_WIDTH)
+                elif kind == "res" and width > 0.35:
+                    riser(place, px - 0.15, py, ty, 0.5, widths.get(net, TRACK_WIDTH), bus=True)
                 else:
                     riser(place, px, py, ty, 0.2, TRACK_WIDTH)
         right = max(right, x)
@@ -583,11 +585,20 @@ def serpentine(canvas, length, count, width=0.35):
     end = pitch * (count - 1)
     # the lower heads' pins sit on stubs beside the body, so that a riser passes no other pin
     stub = 0.6 if width <= 0.35 else edge + 0.45
+    ends = {"a": (stub, -HEAD / 2), "b": (end, length + HEAD / 2) if count % 2 else (end + stub, -HEAD / 2)}
+    if width > 0.35:
+        # a wide resistor carries a leg's current, so each pin gets a 0.5 um pad of met1 and met2
+        # over the head's height with a column of vias
+        for (x, y), centre in zip(ends.values(), (0.0, end)):
+            low, high = (-HEAD + 0.1, -0.1) if y < 0 else (length + 0.1, length + HEAD - 0.1)
+            canvas.rect(MET1, min(centre, x - 0.25), low, x + 0.25, high)
+            canvas.rect(MET2, x - 0.25, low, x + 0.25, high)
+            via_grid(canvas, x - 0.25, low, x + 0.25, high)
+        return ends
     canvas.rect(MET1, -edge, -HEAD / 2 - 0.16, stub + 0.16, -HEAD / 2 + 0.16)
-    if count % 2:
-        return {"a": (stub, -HEAD / 2), "b": (end, length + HEAD / 2)}
-    canvas.rect(MET1, end - edge, -HEAD / 2 - 0.16, end + stub + 0.16, -HEAD / 2 + 0.16)
-    return {"a": (stub, -HEAD / 2), "b": (end + stub, -HEAD / 2)}
+    if count % 2 == 0:
+        canvas.rect(MET1, end - edge, -HEAD / 2 - 0.16, end + stub + 0.16, -HEAD / 2 + 0.16)
+    return ends
 
 
 # converter: blocks stacked downward from CONVERTER_TOP with their right edges on one line beside
