@@ -488,8 +488,11 @@ def block(canvas, lower, upper, nets, widths=None):
     low_top = max(item[1][0] / item[1][2] + 0.56 if item[0] != "res" else item[1][0] + HEAD for item in lower)
     used = [{net for item in items for net in item[2].values()} for items in (lower, upper)]
     used[0].add("vss")
-    if any(item[0].startswith("pfet") for item in upper):
-        used[1].add("vdd")
+    for band, items in zip(used, (lower, upper)):
+        if any(item[0].startswith("pfet") for item in items):
+            band.add("vdd")
+        if any(item[0].startswith("nfet") for item in items):
+            band.add("vss")
     bands = [[net for net in nets if net in band] for band in used]
     heights = [{}, {}]
     edge = low_top + 1.2 - TRACK_WIDTH / 2
@@ -644,11 +647,11 @@ def converter(top, blocks, capacitors, widths):
                 break
 
     # rail columns right of the blocks, on met4, so that they cross the rails and the other nets'
-    # tracks; vdd lands on both vdd rails, vbn on a strip over its rail widened upward to carry the
-    # reference's current, vss on its rail under the strap
+    # tracks; vbn lands on a strip over its rail widened upward to carry the reference's current,
+    # vss on its rail under the strap, and vdd, the outermost, on both vdd rails
     columns = {}
     x = CONVERTER_RIGHT + RAIL_GAP
-    for net in ("vdd", "vbn", "vss"):
+    for net in ("vbn", "vss", "vdd"):
         size = max(0.5, widths.get(net, 0.5))
         columns[net] = (x + size / 2, size)
         x += size + RAIL_GAP
@@ -668,7 +671,13 @@ def converter(top, blocks, capacitors, widths):
                 ends += [y - track / 2, y + track / 2]
                 hwire(top, 3, right, column + size / 2, y, track)
                 runs.append((net, column + size / 2, y, track))
-                joint(top, column, y, size, track, low=3)
+                # a track that runs into a landing joins the column through the landing's vias
+                near = [i for i, (y1, y2) in enumerate(landings[net]) if y1 - 0.4 < y + track / 2 and y - track / 2 < y2 + 0.4]
+                for i in near:
+                    y1, y2 = landings[net][i]
+                    landings[net][i] = (min(y1, y - track / 2), max(y2, y + track / 2))
+                if not near:
+                    joint(top, column, y, size, track, low=3)
         vwire(top, 4, column, min(ends), max(ends), size)
         for y1, y2 in landings[net]:
             landing(top, column, y1, y2, size)
