@@ -75,7 +75,8 @@ def column(length, pitch, size, margin):
     """Centres of contacts along a strip of the given length."""
     count = max(1, int(math.floor((length - 2 * margin - size) / pitch + 1e-9)) + 1)
     span = (count - 1) * pitch + size
-    start = (length - span) / 2 + size / 2
+    # the first contact's edge stays on the grid, so that every contact keeps its size when snapped
+    start = math.floor((length - span) / 2 / GRID + 1e-6) * GRID + size / 2
     return [start + i * pitch for i in range(count)]
 
 
@@ -504,8 +505,13 @@ def block(canvas, lower, upper, nets, widths=None):
     right = 0.0
     for items, flip in ((lower, False), (upper, True)):
         x = 1.0
+        previous = None
         for kind, size, connect, gap in items:
             x += gap
+            if kind.startswith("pfet") and previous and previous.startswith("nfet"):
+                # a well must clear the substrate tap that the nfet before it ends with
+                x += 0.4
+            previous = kind
             columns = {}
             if kind == "res":
                 length, count, width = (size + (0.35,))[:3]
@@ -699,9 +705,7 @@ def converter(top, blocks, capacitors, widths):
         for net in tracks:
             users.setdefault(net, []).append(tracks[net])
     cap_nets = [net for cap in capacitors for net in cap[:2]]
-    shared = [net for net in users if net not in columns and (len(users[net]) > 1 or net in cap_nets)]
-    if capacitors and "vss" in cap_nets:
-        shared.append("vss")
+    shared = [net for net in users if (net not in columns and len(users[net]) > 1) or net in cap_nets]
     # nets on the capacitors' top plates go nearest the blocks, so their links to the plates cross
     # no other spine
     shared.sort(key=lambda net: net not in [cap[0] for cap in capacitors])
