@@ -773,24 +773,99 @@ DECODER_P = [
 DECODER_INNER = ["d6a", "d6b", "d5a", "d4a", "d4b", "d2a", "d2b", "d1a", "d0a", "d0b"]
 
 
-# v-to-i with its floor filter, one block
+# converter, multiplier and clamp in three blocks: the threshold-cancelled v-to-i with its tap
+# ladder, the pmos legs with their steering pairs, and the nmos legs with the clamp
 
 N, P, N_LVT, P_LVT = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
-CONVERTER = [(
-    [
-        (N, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),
-        (N, (40, 8, 2), dict(d="vi", g="ivf", s="vss"), 0.0),
-        (N_LVT, (200, 1, 10), dict(d="vi", g="vctrl", s="vs"), 0.0),
-    ] + [("res", (11.5, 1), dict(a="vs", b="vss"), 1.0 if i == 0 else 0.0) for i in range(10)],
-    [
-        (P_LVT, (135, 0.75, 9), dict(d="vi", g="vi", s="vdd"), 0.0),
-        (P_LVT, (135, 0.75, 9), dict(d="vbn", g="vi", s="vdd"), 0.0),
-    ] + [("res", (28, 1), dict(a="vi", b="vss"), 2.0 if i == 0 else 0.0) for i in range(10)]
-      + [("res", (24, 12), dict(a="ivco", b="ivf"), 0.0)],
-    ["vss", "vdd", "vbn", "vi", "vs", "ivco", "ivf", "vctrl"],
-)]
-FILTER = [("ivf", "vss", 30, 30), ("ivf", "vss", 30, 30)]
-CONVERTER_WIDTHS = {}
+CONVERTER = [
+    (
+        [
+            (N, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),  # xmdi
+            ("res", (20, 2), dict(a="vss", b="t20"), 1.0),  # xrd0 xrd1
+            ("res", (20, 1), dict(a="t20", b="t30"), 0.0),  # xrd2
+            ("res", (20, 1), dict(a="t30", b="t40"), 0.0),  # xrd3
+            ("res", (20, 1), dict(a="t40", b="t50"), 0.0),  # xrd4
+            ("res", (20, 1), dict(a="t50", b="t60"), 0.0),  # xrd5
+            ("res", (20, 1), dict(a="t60", b="t70"), 0.0),  # xrd6
+            ("res", (20, 1), dict(a="t70", b="t80"), 0.0),  # xrd7
+            ("res", (20, 2), dict(a="t80", b="vdd"), 0.0),  # xrd8 xrd9
+            (N_LVT, (300, 0.5, 20), dict(d="vi", g="vctrl", s="vs1"), 1.0),  # xmvi
+            ("res", (13.306, 1, 1.41), dict(a="vs1", b="vss"), 0.0),  # xrs1
+            (N_LVT, (430, 0.5, 29), dict(d="vi", g="t80", s="vs3"), 0.0),  # xmvh
+            ("res", (7.601, 1, 1.41), dict(a="vs3", b="vss"), 0.0),  # xrs3
+            (N_LVT, (270, 0.5, 18), dict(d="vy", g="t50", s="vs2"), 0.0),  # xmvm
+            ("res", (13.306, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2a
+            ("res", (7.601, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2b
+        ],
+        [
+            (P_LVT, (150, 0.5, 10), dict(d="vy", g="vy", s="vys"), 0.0),  # xmpy
+            ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys"), 0.0),  # xrpy
+            (P_LVT, (150, 0.5, 10), dict(d="vi", g="vy", s="vys2"), 0.0),  # xmpy2
+            ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys2"), 0.0),  # xrpy2
+            (P_LVT, (200, 1, 13), dict(d="vi", g="vi", s="vis"), 0.0),  # xmpi
+            ("res", (2.305, 1, 5.73), dict(a="vdd", b="vis"), 0.0),  # xrpi
+            (P_LVT, (75, 1, 5), dict(d="pf", g="vi", s="mpfs"), 0.0),  # xmpf
+            ("res", (8.29, 1, 5.73), dict(a="vdd", b="mpfs"), 0.0),  # xrpf
+            (P_LVT, (156.825, 1, 10), dict(d="vf", g="t30", s="pf"), 0.0),  # xmcpf
+        ],
+        ['vss', 'vdd', 'ivco', 'vctrl', 'vs1', 'vs2', 'vs3', 't20', 't30', 't40', 't50', 't60', 't70', 't80', 'vi', 'vy', 'vys', 'vys2', 'vis', 'mpfs', 'pf', 'vf'],
+    ),
+    (
+        [
+            (P_LVT, (154.316, 1, 10), dict(d="vbn", g="t20", s="pl20"), 0.0),  # xmla20
+            (P_LVT, (154.316, 1, 10), dict(d="vss", g="vtrk", s="pl20"), 0.0),  # xmlb20
+            (P_LVT, (212.027, 1, 14), dict(d="vbn", g="t30", s="pl30"), 0.0),  # xmla30
+            (P_LVT, (212.027, 1, 14), dict(d="vss", g="vtrk", s="pl30"), 0.0),  # xmlb30
+            (P_LVT, (292.322, 1, 19), dict(d="vbn", g="t40", s="pl40"), 0.0),  # xmla40
+            (P_LVT, (292.322, 1, 19), dict(d="vss", g="vtrk", s="pl40"), 0.0),  # xmlb40
+            (P_LVT, (600, 1, 40), dict(d="vbn", g="t40", s="pu"), 0.0),  # xmcu
+        ],
+        [
+            (P_LVT, (198, 1, 13), dict(d="vbn", g="vi", s="mlfs"), 0.0),  # xmlf
+            ("res", (2.341, 1, 5.73), dict(a="vdd", b="mlfs"), 0.0),  # xrlf
+            (P_LVT, (73.8, 1, 5), dict(d="pl20", g="vi", s="ml20s"), 0.0),  # xml20
+            ("res", (8.446, 1, 5.73), dict(a="vdd", b="ml20s"), 0.0),  # xrl20
+            (P_LVT, (101.4, 1, 7), dict(d="pl30", g="vi", s="ml30s"), 0.0),  # xml30
+            ("res", (5.797, 1, 5.73), dict(a="vdd", b="ml30s"), 0.0),  # xrl30
+            (P_LVT, (139.8, 1, 9), dict(d="pl40", g="vi", s="ml40s"), 0.0),  # xml40
+            ("res", (3.851, 1, 5.73), dict(a="vdd", b="ml40s"), 0.0),  # xrl40
+            (P_LVT, (250, 0.5, 17), dict(d="vu", g="vu", s="vdd"), 0.0),  # xmpu
+            (P_LVT, (250, 0.5, 17), dict(d="pu", g="vu", s="vdd"), 0.0),  # xmpu2
+        ],
+        ['vss', 'vbn', 'vdd', 't20', 't30', 't40', 'vtrk', 'pl20', 'pl30', 'pl40', 'pu', 'vu', 'vi', 'mlfs', 'ml20s', 'ml30s', 'ml40s'],
+    ),
+    (
+        [
+            (N_LVT, (150, 1, 10), dict(d="vf", g="t60", s="vfd"), 0.0),  # xmcn
+            (N_LVT, (30, 0.5, 2), dict(d="vfd", g="vf", s="vss"), 0.0),  # xmnf
+            (N_LVT, (77.04, 0.5, 5), dict(d="pu50", g="vf", s="vss"), 0.0),  # xmu50
+            (N_LVT, (106.08, 0.5, 7), dict(d="pu60", g="vf", s="vss"), 0.0),  # xmu60
+            (N_LVT, (108, 0.5, 7), dict(d="pu70", g="vf", s="vss"), 0.0),  # xmu70
+            (N, (15.625, 0.5, 1), dict(d="cmp", g="vbn", s="cms"), 0.0),  # xmcs
+            ("res", (3.313, 1, 1.41), dict(a="cms", b="vss"), 0.0),  # xrcs
+            (N_LVT, (60, 0.5, 4), dict(d="vq", g="t60", s="crs"), 0.0),  # xmcr
+            ("res", (5.381, 1), dict(a="crs", b="vss"), 0.0),  # xrcr
+        ],
+        [
+            (N_LVT, (189.518, 1, 13), dict(d="vu", g="vtrk", s="pu50"), 0.0),  # xmua50
+            (N_LVT, (189.518, 1, 13), dict(d="vdd", g="t50", s="pu50"), 0.0),  # xmub50
+            (N_LVT, (260.957, 1, 17), dict(d="vu", g="vtrk", s="pu60"), 0.0),  # xmua60
+            (N_LVT, (260.957, 1, 17), dict(d="vdd", g="t60", s="pu60"), 0.0),  # xmub60
+            (N_LVT, (265.68, 1, 18), dict(d="vu", g="vtrk", s="pu70"), 0.0),  # xmua70
+            (N_LVT, (265.68, 1, 18), dict(d="vdd", g="t70", s="pu70"), 0.0),  # xmub70
+            (P_LVT, (120, 2, 8), dict(d="vq", g="vq", s="cqs"), 0.0),  # xmcq
+            ("res", (22.469, 1, 5.73), dict(a="vdd", b="cqs"), 0.0),  # xrcq
+            (P_LVT, (120, 2, 8), dict(d="cmp", g="vq", s="cqs2"), 0.0),  # xmcq2
+            ("res", (22.469, 1, 5.73), dict(a="vdd", b="cqs2"), 0.0),  # xrcq2
+            (P, (200, 0.5, 13), dict(d="vu", g="cmp", s="vdd"), 0.0),  # xmsh
+        ],
+        ['vss', 'vf', 'vfd', 't60', 'pu50', 'pu60', 'pu70', 'vbn', 'cms', 'crs', 'vq', 'cmp', 'vdd', 'vu', 'vtrk', 't50', 't70', 'cqs', 'cqs2'],
+    ),
+]
+FILTER = []
+# nets that carry a tail reference's current or a leg's share of it
+CONVERTER_WIDTHS = {"vdd": 1.5, "vss": 1.5, "vbn": 1.0, "vu": 0.8, "pu": 0.8, "pl20": 0.5, "pl30": 0.5,
+                    "pl40": 0.5, "pu50": 0.5, "pu60": 0.5, "pu70": 0.6}
 
 
 def main(path):
@@ -901,7 +976,7 @@ def main(path):
     hwire(top, 4, 56.0, decoder_x - 1.0, VSS_RAIL, 0.4)
     stack(top, 56.0, VSS_RAIL, 2, 4, wide=True)
 
-    # v-to-i with its floor filter
+    # converter and multiplier
     columns, left = converter(top, CONVERTER, FILTER, CONVERTER_WIDTHS)
     vdd_x = columns["vdd"][0]
     vss_x, size = columns["vss"]
