@@ -1,4 +1,6 @@
 import csv
+import importlib
+import importlib.util
 import multiprocessing
 import os
 import sys
@@ -7,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from julock import blocks, drift, multiplier, ring  # noqa: E402
+from julock import blocks, drift, model, multiplier, ring  # noqa: E402
 from julock.spice import child_cpu, corner, environment_file, figure, run_bench  # noqa: E402
 
 # two supply and temperature conditions run side by side, each one ngspice thread
@@ -42,17 +44,29 @@ def counter(prefix):
     return count
 
 
+def tracking_integrator():
+    """julock.trk, or the reason why this tree cannot measure the tracking integrator."""
+    if importlib.util.find_spec("julock.trk") is None:
+        return None, "this tree has no julock/trk.py"
+    if "trk" not in {name.lower() for name in blocks.netlist_cells()}:
+        return None, "the bench's netlist holds no trk cell"
+    return importlib.import_module("julock.trk"), None
+
+
 def search(base, header, vdd, temp):
     """What the logic finds at one condition with M at its preset: the band that its search keeps
-    for each target and the points that it counted, and the multiplier, pump, filter and ring
-    load there."""
+    for each target and the points that it counted, and the multiplier, tracking integrator,
+    pump, filter and ring load there."""
     enter(base, header, vdd, temp)
     preset = vdd / 2
     cache = {}
     tasks = {target: drift.search_task(target, vdd / 2, preset) for target in drift.TARGETS}
     found = drift.run_rounds(tasks, counter("drift_search"), cache, SEARCH_ROUNDS)
+    figures = multiplier.measure()
+    integrator, _ = tracking_integrator()
+    tracking = None if integrator is None else model.tracking_from(integrator.measure(), figures)
     return {"picks": {target: band for target, (band, _) in found.items()}, "cache": cache,
-            "multiplier": drift.multiplier_table(multiplier.measure()), "icp": blocks.pump_currents(),
+            "multiplier": drift.multiplier_table(figures), "tracking": tracking, "icp": blocks.pump_currents(),
             "filter": blocks.filter_values(), "ring_load": blocks.ring_load()}
 
 
@@ -84,13 +98,14 @@ def report(judged, name):
         writer = csv.writer(stream)
         writer.writerow(["corner", "kind", "vdd_v", "first_c", "other_c", "target_mhz", "band", "code", "unclipped",
                          "vtrk_v", "m", "clipped", "vctrl_v", "margin_mv", "trk_margin_pct", "kvco_mhz_per_v",
-                         "gain_ratio", "bw_mhz", "peaking_db"])
+                         "gain_ratio", "track_khz", "bw_mhz", "peaking_db"])
         for case in judged:
             writer.writerow([name, case["kind"], f"{case['vdd']:g}", f"{case['first']:g}", f"{case['other']:g}",
                              f"{case['target'] / 1e6:g}", case["band"], case["code"], case["unclipped"],
                              f"{case['vtrk']:.4f}", f"{case['m']:.4f}", int(case["clipped"]), f"{case['vctrl']:.4f}",
                              f"{case['margin'] * 1e3:.1f}", f"{case['trk_margin'] * 100:.1f}",
-                             f"{case['kvco'] / 1e6:.1f}", f"{case['ratio']:.4f}", f"{case['bandwidth'] / 1e6:.3f}",
+                             f"{case['kvco'] / 1e6:.1f}", f"{case['ratio']:.4f}", f"{case['track_hz'] / 1e3:.3f}",
+                             f"{case['bandwidth'] / 1e6:.3f}",
                              f"{case['peaking']:.3f}"])
     for case in judged:
         ratio = f", Kvco {case['ratio']:.3f} of the first's" if case["kind"] == drift.HELD else ""
@@ -100,6 +115,23 @@ def report(judged, name):
               f"M {case['m']:.3f}{clipped} (margin {case['trk_margin'] * 100:.0f}%), vctrl {case['vctrl']:.3f} V "
               f"(margin {case['margin'] * 1e3:.0f} mV), Kvco {case['kvco'] / 1e6:.1f} MHz/V{ratio}, "
               f"bandwidth {case['bandwidth'] / 1e6:.3f} MHz, peaking {case['peaking']:.2f} dB")
+
+
+def ramp(base, picks, gains, taps, conditions):
+    """The phase-domain view's die ramp from -40 to 125 C and back at 800 MHz, started cold at each
+    supply end from the bench's own measurements."""
+    runs = []
+    for vdd in drift.SUPPLIES:
+        found = model.ramp(**drift.ramp_case(vdd, picks, gains, taps, conditions), folder=Path(base) / "ramp",
+                           name=f"ramp_{vdd:g}v")
+        print(f"ramp at {vdd:g} V: held {found.held}, vctrl within {found.vctrl_offset_mv:.1f} mV of V_mid "
+              f"({found.heating_mv:.1f} mV heating, {found.cooling_mv:.1f} mV cooling), phase error within "
+              f"{found.phase_peak_ps:.1f} ps, M {found.m_lowest:.3f} to {found.m_highest:.3f}"
+              f"{' (clipped)' if found.clipped else ''}")
+        runs.append(found)
+    figure("ramp_held", min(found.held for found in runs))
+    figure("vctrl_offset_mv", max(found.vctrl_offset_mv for found in runs))
+    figure("phase_peak_ps", max(found.phase_peak_ps for found in runs))
 
 
 def main():
@@ -118,8 +150,12 @@ def main():
                    for at in conditions}
         measured = {at: future.result() for at, future in futures.items()}
 
-    counted = {(*at, band): gain for at, (by_band, _, _) in measured.items() for band, gain in by_band.items()}
+    counted = {(*at, band): gain for at, (by_band, _, _) in measured.items() for band, (gain, _) in by_band.items()}
+    taps = {(*at, band): curve for at, (by_band, _, _) in measured.items() for band, (_, curve) in by_band.items()}
     settled = {(*at, *key): value for at, (_, by_point, _) in measured.items() for key, value in by_point.items()}
+    _, missing = tracking_integrator()
+    if missing:
+        print(f"{missing}, so the loop's response leaves out the tracking path's zero", file=sys.stderr)
     judged = drift.judge(cases, found, counted, settled)
     report(judged, name)
     worst = drift.worst(judged)
@@ -132,6 +168,10 @@ def main():
     figure("drift_gain_ratio", worst["ratio"])
     figure("drift_code_low", min(case["code"] for case in judged))
     figure("drift_code_high", max(case["code"] for case in judged))
+    if missing:
+        print(f"{missing}, so the temperature ramp does not run and ramp_held is not printed", file=sys.stderr)
+    else:
+        ramp(base, picks, counted, taps, found)
     print(f"ring points: {sum(len(result['cache']) for result in found.values())} in the searches and "
           f"{sum(added for _, _, added in measured.values())} for the gains and {len(settled)} settled points",
           file=sys.stderr)

@@ -145,10 +145,12 @@ def middle_bound(counted, band, target):
 def gain_task(band, vdd, preset, middle_hz):
     """The band's normalised gain as calibration counts it, at its three taps with M at its preset.
 
-    middle_hz bounds the band's frequency at VDD/2.
+    middle_hz bounds the band's frequency at VDD/2. Returns the gain and the taps' voltages and
+    frequencies.
     """
-    hertz = yield [(point(band, vdd * share, preset), TAP_SPAN * middle_hz) for share in model.TAPS]
-    return measure.counted_gain(*hertz)
+    volts = tuple(vdd * share for share in model.TAPS)
+    hertz = yield [(point(band, vctrl, preset), TAP_SPAN * middle_hz) for vctrl in volts]
+    return measure.counted_gain(*hertz), (volts, tuple(hertz))
 
 
 def next_vtrk(history, target, limits, slope):
@@ -297,12 +299,23 @@ def margin(vctrl, vdd):
     return min(vctrl - ring.COMPLIANCE, vdd - ring.COMPLIANCE - vctrl)
 
 
-def response(icp, kvco, target, filter_values, ring_load):
-    """Closed-loop bandwidth in Hz and peaking in dB of the dual-detector loop at a lock point."""
+def response(icp, kvco, target, filter_values, ring_load, track_hz=0.0):
+    """Closed-loop bandwidth in Hz and peaking in dB of the dual-detector loop at a lock point,
+    with the tracking path's zero at track_hz (0 leaves it out)."""
     r, c1, c2 = filter_values
     loop = Loop(icp=icp, kvco=kvco, n=target / tuning.REFERENCE, r=r, c1=c1, c2=c2 + ring_load,
-                f_ref=tuning.REFERENCE, comparisons=COMPARISONS)
+                f_ref=tuning.REFERENCE, comparisons=COMPARISONS, track_hz=track_hz)
     return loop.bandwidth_hz(), loop.peaking_db()
+
+
+def track_hz(tracking, kt, kvco):
+    """Unity gain in Hz of the tracking loop, gm_t K_t / (2 pi Ct Kvco), with K_t = d f/d vtrk as the
+    ring measures it at the lock point; 0 without a tracking integrator's figures."""
+    if tracking is None:
+        return 0.0
+    if not (kt > 0 and kvco > 0):
+        raise ValueError(f"the tracking loop needs a rising ring: K_t {kt!r} and Kvco {kvco!r}")
+    return tracking.gm_t * kt / (2 * math.pi * tracking.ct * kvco)
 
 
 def other_target(target):
@@ -340,8 +353,8 @@ def judge(cases, conditions, gains, settled):
     """Each case with its trim code, settled lock point, margins, gain ratio, bandwidth and peaking.
 
     conditions maps (vdd, temp) to a dict of icp, the pump's current at every code, filter,
-    (R, C1, C2), ring_load and multiplier, julock.drift.multiplier_table's, all at that supply and
-    temperature. gains maps (vdd, temp, band) to the counted normalised gain, and settled maps
+    (R, C1, C2), ring_load, multiplier, julock.drift.multiplier_table's, and tracking, a
+    julock.model.Tracking or None, all at that supply and temperature. gains maps (vdd, temp, band) to the counted normalised gain, and settled maps
     (vdd, temp, band, target) to settle_task's result. The code comes from the gain counted at
     the first extreme and acts with the pump, filter and ring of the other.
     """
@@ -357,8 +370,10 @@ def judge(cases, conditions, gains, settled):
             table["m_high"] if found["clipped"] else multiplier_at(table, found["vtrk"]))
         # a band that no longer reaches its target pins vctrl at a rail
         vctrl = min(max(found["vctrl"], 0.0), vdd)
-        bandwidth, peaking = response(there["icp"][code], found["kvco"], target, there["filter"], there["ring_load"])
-        result = dict(case, gain=gain, unclipped=unclipped, code=code, vtrk=found["vtrk"], m=m,
+        unity = track_hz(there["tracking"], found["kt"], found["kvco"])
+        bandwidth, peaking = response(there["icp"][code], found["kvco"], target, there["filter"], there["ring_load"],
+                                      unity)
+        result = dict(case, gain=gain, track_hz=unity, unclipped=unclipped, code=code, vtrk=found["vtrk"], m=m,
                       clipped=found["clipped"], vctrl=vctrl, kvco=found["kvco"], margin=margin(vctrl, vdd),
                       trk_margin=0.0 if found["clipped"] else trk_margin(m, table["m_low"], table["m_high"]),
                       bandwidth=bandwidth, peaking=peaking, ratio=math.nan)
@@ -366,6 +381,26 @@ def judge(cases, conditions, gains, settled):
             result["ratio"] = found["kvco"] / settled[vdd, first, band, target]["kvco"]
         judged.append(result)
     return judged
+
+
+def ramp_case(vdd, picks, gains, taps, conditions):
+    """Arguments of julock.model.ramp for a die ramp that starts cold at one supply at 800 MHz.
+
+    The band and code are those that the logic picks cold, and the ring's curves with M at its
+    preset are that band's taps at each extreme. The pump, filter, ring load and tracking path are
+    taken at the cold extreme. taps maps (vdd, temp, band) to (volts, hertz).
+    """
+    cold, hot = TEMPERATURES
+    target = max(TARGETS)
+    band = picks[vdd, cold, target]
+    code = trim.code(gains[vdd, cold, band])[1]
+    there = conditions[vdd, cold]
+    if there["tracking"] is None:
+        raise ValueError(f"the ramp at {vdd:g} V has no tracking integrator's figures")
+    r, c1, c2 = there["filter"]
+    return {"cold": taps[vdd, cold, band], "hot": taps[vdd, hot, band], "frequency": target,
+            "icp": there["icp"][code], "r": r, "c1": c1, "c2": c2, "cvco": there["ring_load"],
+            "tracking": there["tracking"], "vdd": vdd}
 
 
 def worst(judged):

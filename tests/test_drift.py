@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from julock import drift, ring, trim
+from julock import drift, model, ring, trim
 from julock.spice import SimulationError
 from model.loop import Loop
 
@@ -158,8 +158,9 @@ def test_search_that_ends_on_band_0_counts_it():
 
 def test_gain_is_counted_at_the_three_taps_with_m_at_its_preset():
     ring_model = Ring()
-    gain = drift.run_rounds({"g": drift.gain_task(3, 1.8, 0.9, 700e6)}, ring_model.count, {}, 1)["g"]
+    gain, (volts, hertz) = drift.run_rounds({"g": drift.gain_task(3, 1.8, 0.9, 700e6)}, ring_model.count, {}, 1)["g"]
     taps = [ring_model.hertz(3, 1.8 * share, 0.9) for share in (1 / 3, 1 / 2, 2 / 3)]
+    assert volts == pytest.approx((0.6, 0.9, 1.2)) and hertz == pytest.approx(taps, rel=1e-12)
     assert gain == pytest.approx((taps[2] - taps[0]) / taps[1], rel=1e-9)
     # with ln f rising 0.4 /V, (e^0.12 - e^-0.12) is about 0.24
     assert gain == pytest.approx(0.2406, rel=1e-3)
@@ -353,9 +354,10 @@ def test_plan_of_a_missing_pick_fails():
         drift.plan(picks)
 
 
-def condition(vdd, temp):
+def condition(vdd, temp, tracking=None):
     return {"icp": tuple(0.6e-6 * (6 + code) for code in range(16)), "filter": (40e3, 40e-12, 2e-12),
-            "ring_load": 0.4e-12, "multiplier": drift.multiplier_table(Ring(vdd=vdd).table(0.3, vdd - 0.3))}
+            "ring_load": 0.4e-12, "multiplier": drift.multiplier_table(Ring(vdd=vdd).table(0.3, vdd - 0.3)),
+            "tracking": tracking}
 
 
 @pytest.fixture
@@ -464,3 +466,69 @@ def test_worst_bandwidth_below_the_window_is_found():
 def test_worst_without_held_cases_or_a_margin_fails(judged):
     with pytest.raises(ValueError):
         drift.worst(judged)
+
+
+TRACKING = model.Tracking(gm_t=0.3e-6, ct=50e-12, offset=1e-3, i_clamp=25e-9, v_pre=0.9, k=1.2, m_low=0.5,
+                          m_high=2.0, exponent=0.54)
+
+
+def test_tracking_unity_gain_is_gm_t_kt_over_ct_kvco():
+    # 0.3 uS into 50 pF with K_t/Kvco = 2 is 12000 /s, 1910 Hz
+    assert drift.track_hz(TRACKING, 480e6, 240e6) == pytest.approx(0.3e-6 * 2 / (2 * math.pi * 50e-12), rel=1e-12)
+    assert drift.track_hz(TRACKING, 480e6, 240e6) == pytest.approx(1909.86, rel=1e-4)
+    assert drift.track_hz(None, 480e6, 240e6) == 0.0
+    with pytest.raises(ValueError):
+        drift.track_hz(TRACKING, -480e6, 240e6)
+
+
+def test_judge_puts_the_tracking_zero_of_the_other_extreme_into_the_response():
+    conditions = {(vdd, temp): condition(vdd, temp, TRACKING if temp > 0 else None)
+                  for vdd in drift.SUPPLIES for temp in drift.TEMPERATURES}
+    cases, gains, settled = drift.plan(picks_for())
+    judged = drift.judge(cases, conditions, gains_for(gains), settled_for(settled))
+    for case in judged:
+        there = conditions[case["vdd"], case["other"]]
+        if case["other"] > 0:
+            assert case["track_hz"] == pytest.approx(0.3e-6 * 300e6 / (2 * math.pi * 50e-12 * 240e6))
+        else:
+            assert case["track_hz"] == 0.0
+        expected = drift.response(there["icp"][case["code"]], case["kvco"], case["target"], there["filter"],
+                                  there["ring_load"], case["track_hz"])
+        assert case["bandwidth"] == pytest.approx(expected[0])
+        assert case["peaking"] == pytest.approx(expected[1])
+
+
+def test_tracking_zero_moves_the_response_only_a_little():
+    plain = drift.response(9.5e-6, 180e6, 800e6, (43e3, 40e-12, 1.3e-12), 0.4e-12)
+    tracked = drift.response(9.5e-6, 180e6, 800e6, (43e3, 40e-12, 1.3e-12), 0.4e-12, 2e3)
+    assert tracked[0] != plain[0]
+    assert tracked[0] == pytest.approx(plain[0], rel=0.01)
+    assert tracked[1] == pytest.approx(plain[1], abs=0.1)
+
+
+def test_ramp_starts_cold_in_the_band_and_code_picked_cold():
+    conditions = {(vdd, temp): condition(vdd, temp, TRACKING) for vdd in drift.SUPPLIES for temp in drift.TEMPERATURES}
+    conditions[1.71, 125.0] = dict(conditions[1.71, 125.0], icp=tuple(1e-6 for _ in range(16)))
+    picks = picks_for(cold=(2, 4), hot=(3, 5))
+    cases, gains, settled = drift.plan(picks)
+    taps = {key: ((0.57, 0.855, 1.14), (700e6 + key[2], 800e6, 900e6)) for key in gains}
+    found = drift.ramp_case(1.71, picks, gains_for(gains, cold=0.26, hot=0.20), taps, conditions)
+    assert found["frequency"] == 800e6
+    assert found["cold"] == taps[1.71, -40.0, 4] and found["hot"] == taps[1.71, 125.0, 4]
+    code = trim.code(0.26)[1]
+    assert found["icp"] == pytest.approx(0.6e-6 * (6 + code))
+    assert (found["r"], found["c1"], found["c2"], found["cvco"]) == (40e3, 40e-12, 2e-12, 0.4e-12)
+    assert found["tracking"] is TRACKING and found["vdd"] == 1.71
+
+
+def test_ramp_without_the_hot_taps_or_the_tracking_figures_fails():
+    conditions = {(vdd, temp): condition(vdd, temp, TRACKING) for vdd in drift.SUPPLIES for temp in drift.TEMPERATURES}
+    picks = picks_for()
+    cases, gains, settled = drift.plan(picks)
+    taps = {key: ((0.57, 0.855, 1.14), (700e6, 800e6, 900e6)) for key in gains}
+    del taps[1.71, 125.0, 4]
+    with pytest.raises(KeyError):
+        drift.ramp_case(1.71, picks, gains_for(gains), taps, conditions)
+    conditions[1.89, -40.0] = condition(1.89, -40.0, None)
+    with pytest.raises(ValueError, match="tracking"):
+        drift.ramp_case(1.89, picks, gains_for(gains), {key: value for key, value in taps.items()}, conditions)
