@@ -1,6 +1,4 @@
 import csv
-import importlib
-import importlib.util
 import multiprocessing
 import os
 import sys
@@ -9,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from julock import blocks, drift, model, multiplier, ring  # noqa: E402
+from julock import blocks, drift, model, multiplier, ring, trk  # noqa: E402
 from julock.spice import child_cpu, corner, environment_file, figure, run_bench  # noqa: E402
 
 # two supply and temperature conditions run side by side, each one ngspice thread
@@ -44,15 +42,6 @@ def counter(prefix):
     return count
 
 
-def tracking_integrator():
-    """julock.trk, or the reason why this tree cannot measure the tracking integrator."""
-    if importlib.util.find_spec("julock.trk") is None:
-        return None, "this tree has no julock/trk.py"
-    if "trk" not in {name.lower() for name in blocks.netlist_cells()}:
-        return None, "the bench's netlist holds no trk cell"
-    return importlib.import_module("julock.trk"), None
-
-
 def search(base, header, vdd, temp):
     """What the logic finds at one condition with M at its preset: the band that its search keeps
     for each target and the points that it counted, and the multiplier, tracking integrator,
@@ -63,8 +52,7 @@ def search(base, header, vdd, temp):
     tasks = {target: drift.search_task(target, vdd / 2, preset) for target in drift.TARGETS}
     found = drift.run_rounds(tasks, counter("drift_search"), cache, SEARCH_ROUNDS)
     figures = multiplier.measure()
-    integrator, _ = tracking_integrator()
-    tracking = None if integrator is None else model.tracking_from(integrator.measure(), figures)
+    tracking = model.tracking_from(trk.measure(), figures)
     return {"picks": {target: band for target, (band, _) in found.items()}, "cache": cache,
             "multiplier": drift.multiplier_table(figures), "tracking": tracking, "icp": blocks.pump_currents(),
             "filter": blocks.filter_values(), "ring_load": blocks.ring_load()}
@@ -153,9 +141,6 @@ def main():
     counted = {(*at, band): gain for at, (by_band, _, _) in measured.items() for band, (gain, _) in by_band.items()}
     taps = {(*at, band): curve for at, (by_band, _, _) in measured.items() for band, (_, curve) in by_band.items()}
     settled = {(*at, *key): value for at, (_, by_point, _) in measured.items() for key, value in by_point.items()}
-    _, missing = tracking_integrator()
-    if missing:
-        print(f"{missing}, so the loop's response leaves out the tracking path's zero", file=sys.stderr)
     judged = drift.judge(cases, found, counted, settled)
     report(judged, name)
     worst = drift.worst(judged)
@@ -168,10 +153,7 @@ def main():
     figure("drift_gain_ratio", worst["ratio"])
     figure("drift_code_low", min(case["code"] for case in judged))
     figure("drift_code_high", max(case["code"] for case in judged))
-    if missing:
-        print(f"{missing}, so the temperature ramp does not run and ramp_held is not printed", file=sys.stderr)
-    else:
-        ramp(base, picks, counted, taps, found)
+    ramp(base, picks, counted, taps, found)
     print(f"ring points: {sum(len(result['cache']) for result in found.values())} in the searches and "
           f"{sum(added for _, _, added in measured.values())} for the gains and {len(settled)} settled points",
           file=sys.stderr)

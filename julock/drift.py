@@ -301,7 +301,7 @@ def margin(vctrl, vdd):
 
 def response(icp, kvco, target, filter_values, ring_load, track_hz=0.0):
     """Closed-loop bandwidth in Hz and peaking in dB of the dual-detector loop at a lock point,
-    with the tracking path's zero at track_hz (0 leaves it out)."""
+    with the tracking path's zero at track_hz."""
     r, c1, c2 = filter_values
     loop = Loop(icp=icp, kvco=kvco, n=target / tuning.REFERENCE, r=r, c1=c1, c2=c2 + ring_load,
                 f_ref=tuning.REFERENCE, comparisons=COMPARISONS, track_hz=track_hz)
@@ -310,9 +310,7 @@ def response(icp, kvco, target, filter_values, ring_load, track_hz=0.0):
 
 def track_hz(tracking, kt, kvco):
     """Unity gain in Hz of the tracking loop, gm_t K_t / (2 pi Ct Kvco), with K_t = d f/d vtrk as the
-    ring measures it at the lock point; 0 without a tracking integrator's figures."""
-    if tracking is None:
-        return 0.0
+    ring measures it at the lock point and tracking a julock.model.Tracking."""
     if not (kt > 0 and kvco > 0):
         raise ValueError(f"the tracking loop needs a rising ring: K_t {kt!r} and Kvco {kvco!r}")
     return tracking.gm_t * kt / (2 * math.pi * tracking.ct * kvco)
@@ -354,7 +352,7 @@ def judge(cases, conditions, gains, settled):
 
     conditions maps (vdd, temp) to a dict of icp, the pump's current at every code, filter,
     (R, C1, C2), ring_load, multiplier, julock.drift.multiplier_table's, and tracking, a
-    julock.model.Tracking or None, all at that supply and temperature. gains maps (vdd, temp, band) to the counted normalised gain, and settled maps
+    julock.model.Tracking, all at that supply and temperature. gains maps (vdd, temp, band) to the counted normalised gain, and settled maps
     (vdd, temp, band, target) to settle_task's result. The code comes from the gain counted at
     the first extreme and acts with the pump, filter and ring of the other.
     """
@@ -395,8 +393,6 @@ def ramp_case(vdd, picks, gains, taps, conditions):
     band = picks[vdd, cold, target]
     code = trim.code(gains[vdd, cold, band])[1]
     there = conditions[vdd, cold]
-    if there["tracking"] is None:
-        raise ValueError(f"the ramp at {vdd:g} V has no tracking integrator's figures")
     r, c1, c2 = there["filter"]
     return {"cold": taps[vdd, cold, band], "hot": taps[vdd, hot, band], "frequency": target,
             "icp": there["icp"][code], "r": r, "c1": c1, "c2": c2, "cvco": there["ring_load"],

@@ -354,7 +354,11 @@ def test_plan_of_a_missing_pick_fails():
         drift.plan(picks)
 
 
-def condition(vdd, temp, tracking=None):
+TRACKING = model.Tracking(gm_t=0.3e-6, ct=50e-12, offset=1e-3, i_clamp=25e-9, v_pre=0.9, k=1.2, m_low=0.5,
+                          m_high=2.0, exponent=0.54)
+
+
+def condition(vdd, temp, tracking=TRACKING):
     return {"icp": tuple(0.6e-6 * (6 + code) for code in range(16)), "filter": (40e3, 40e-12, 2e-12),
             "ring_load": 0.4e-12, "multiplier": drift.multiplier_table(Ring(vdd=vdd).table(0.3, vdd - 0.3)),
             "tracking": tracking}
@@ -382,7 +386,9 @@ def test_judge_trims_at_the_first_extreme_and_acts_at_the_other(conditions):
         there = conditions[case["vdd"], case["other"]]
         assert case["code"] == trim.code(0.26 if case["first"] < 0 else 0.20)[1]
         kvco = 300e6 if case["other"] < 0 else 240e6
-        expected = drift.response(there["icp"][case["code"]], kvco, case["target"], there["filter"], there["ring_load"])
+        unity = drift.track_hz(there["tracking"], 300e6, kvco)
+        expected = drift.response(there["icp"][case["code"]], kvco, case["target"], there["filter"], there["ring_load"],
+                                  unity)
         assert case["bandwidth"] == pytest.approx(expected[0])
         assert case["peaking"] == pytest.approx(expected[1])
         assert case["margin"] == pytest.approx(case["vdd"] / 2 - 0.5)
@@ -468,30 +474,28 @@ def test_worst_without_held_cases_or_a_margin_fails(judged):
         drift.worst(judged)
 
 
-TRACKING = model.Tracking(gm_t=0.3e-6, ct=50e-12, offset=1e-3, i_clamp=25e-9, v_pre=0.9, k=1.2, m_low=0.5,
-                          m_high=2.0, exponent=0.54)
-
-
 def test_tracking_unity_gain_is_gm_t_kt_over_ct_kvco():
     # 0.3 uS into 50 pF with K_t/Kvco = 2 is 12000 /s, 1910 Hz
     assert drift.track_hz(TRACKING, 480e6, 240e6) == pytest.approx(0.3e-6 * 2 / (2 * math.pi * 50e-12), rel=1e-12)
     assert drift.track_hz(TRACKING, 480e6, 240e6) == pytest.approx(1909.86, rel=1e-4)
-    assert drift.track_hz(None, 480e6, 240e6) == 0.0
     with pytest.raises(ValueError):
         drift.track_hz(TRACKING, -480e6, 240e6)
 
 
 def test_judge_puts_the_tracking_zero_of_the_other_extreme_into_the_response():
-    conditions = {(vdd, temp): condition(vdd, temp, TRACKING if temp > 0 else None)
+    slower = model.Tracking(gm_t=0.1e-6, ct=50e-12, offset=1e-3, i_clamp=25e-9, v_pre=0.9, k=1.2, m_low=0.5,
+                            m_high=2.0, exponent=0.54)
+    conditions = {(vdd, temp): condition(vdd, temp, TRACKING if temp > 0 else slower)
                   for vdd in drift.SUPPLIES for temp in drift.TEMPERATURES}
     cases, gains, settled = drift.plan(picks_for())
     judged = drift.judge(cases, conditions, gains_for(gains), settled_for(settled))
     for case in judged:
         there = conditions[case["vdd"], case["other"]]
+        # K_t of 300 MHz/V against Kvco of 240 MHz/V hot and 300 MHz/V cold
         if case["other"] > 0:
             assert case["track_hz"] == pytest.approx(0.3e-6 * 300e6 / (2 * math.pi * 50e-12 * 240e6))
         else:
-            assert case["track_hz"] == 0.0
+            assert case["track_hz"] == pytest.approx(0.1e-6 / (2 * math.pi * 50e-12))
         expected = drift.response(there["icp"][case["code"]], case["kvco"], case["target"], there["filter"],
                                   there["ring_load"], case["track_hz"])
         assert case["bandwidth"] == pytest.approx(expected[0])
@@ -521,7 +525,7 @@ def test_ramp_starts_cold_in_the_band_and_code_picked_cold():
     assert found["tracking"] is TRACKING and found["vdd"] == 1.71
 
 
-def test_ramp_without_the_hot_taps_or_the_tracking_figures_fails():
+def test_ramp_without_the_hot_taps_fails():
     conditions = {(vdd, temp): condition(vdd, temp, TRACKING) for vdd in drift.SUPPLIES for temp in drift.TEMPERATURES}
     picks = picks_for()
     cases, gains, settled = drift.plan(picks)
@@ -529,6 +533,6 @@ def test_ramp_without_the_hot_taps_or_the_tracking_figures_fails():
     del taps[1.71, 125.0, 4]
     with pytest.raises(KeyError):
         drift.ramp_case(1.71, picks, gains_for(gains), taps, conditions)
-    conditions[1.89, -40.0] = condition(1.89, -40.0, None)
-    with pytest.raises(ValueError, match="tracking"):
-        drift.ramp_case(1.89, picks, gains_for(gains), {key: value for key, value in taps.items()}, conditions)
+    del conditions[1.89, -40.0]
+    with pytest.raises(KeyError):
+        drift.ramp_case(1.89, picks, gains_for(gains), taps, conditions)
