@@ -8,8 +8,13 @@ from julock.spice import corner, figure, run_bench
 
 
 def converter_figures(block):
-    """The converter's figures of this bench, from julock.multiplier's measure() with the
-    integrator's gm_t and Ct; none until the multiplier's measurement is in the project."""
+    """The converter's figures of this bench, none until julock.multiplier is in the project.
+
+    They come from the multiplier's measure() (m_low, m_high, epsilon_low, epsilon_high) and its
+    tail grid: trk.tracking_ratio at each end of vtrk's range with vctrl at VDD/2 gives K_t/Kvco,
+    trk.unity_hz with block's gm_t and ct gives unity_khz_low and unity_khz_high, and the ratio at
+    VDD/2 times block's slew gives slew_v_per_ms. The bench's cell list then takes vco too.
+    """
     return {}
 
 
@@ -18,15 +23,20 @@ def main():
     block = trk.measure()
 
     figure("gm_t_us", block["gm_t"] * 1e6)
+    figure("gm_t_cold_us", block["gm_t_cold"] * 1e6)
+    figure("gm_t_hot_us", block["gm_t_hot"] * 1e6)
     figure("ct_pf", block["ct"] * 1e12)
     figure("i_clamp_na", block["i_clamp"] * 1e9)
     # vtrk's own slew; referred to vctrl it is K_t/Kvco times this
     figure("vtrk_slew_v_per_ms", block["slew"] * 1e-3)
     figure("offset_mv", block["offset"] * 1e3)
+    figure("offset_cold_mv", block["offset_cold"] * 1e3)
+    figure("offset_hot_mv", block["offset_hot"] * 1e3)
     figure("v_pre_v", block["v_pre"])
     figure("preset_us", block["preset_time"] * 1e6)
     figure("droop_mv", block["droop"] * 1e3)
     figure("supply_ua", block["supply"] * 1e6)
+    figure("supply_preset_ua", block["supply_preset"] * 1e6)
     for name, value in converter_figures(block).items():
         figure(name, value)
     print(f"trk: gm_t at vtrk low and high {block['gm_t_low'] * 1e9:.1f} and {block['gm_t_high'] * 1e9:.1f} nS",

@@ -7,11 +7,11 @@ from julock.spice import (SimulationError, environment_file, run_deck, schematic
                           simulate, supply)
 from julock.wave import WaveformError, read_wrdata
 
-# vtrk's working range, VTRK_LOW to VDD - VTRK_MARGIN
+# vtrk's working range, VTRK_LOW to VTRK_HIGH times VDD, as the converter's taps set it
 VTRK_LOW = 0.3
-VTRK_MARGIN = 0.3
-# the converter's vtrk input until its own estimate is known
-LOAD = 50e-15
+VTRK_HIGH = 0.7
+# the converter's vtrk input, MOS gates only
+LOAD = 2e-12
 
 # vctrl swept about VDD/2, far enough past the linear range of about 80 mV to read the clamp
 SWING = 0.3
@@ -29,6 +29,7 @@ VCTRL_RESISTANCE = 43e3
 PRESET_AT = 1e-6
 PRESET_WINDOW = 5e-6
 PRESET_TOLERANCE = 2e-3
+RAMP = 10e-6
 SLEW_FROM = 20e-6
 SLEW_TO = 120e-6
 INJECTION = 50e-9
@@ -36,8 +37,12 @@ INJECT_FROM = 20e-6
 INJECT_TO = 80e-6
 TRANSIENT_STEP = 20e-9
 
+# the specification's temperature range
+COLD = -40.0
+HOT = 125.0
+
 # hold at 125 C: track briefly, drop trk_en, and watch vtrk for 20 us
-HOLD_TEMP = 125.0
+HOLD_TEMP = HOT
 HOLD_AT = 2e-6
 HOLD_SETTLE = 0.5e-6
 HOLD_TIME = 20e-6
@@ -47,7 +52,7 @@ KEYS = ("gm_t", "ct", "offset", "i_clamp", "v_pre", "droop", "preset_time")
 
 
 def working_range(vdd):
-    return VTRK_LOW, vdd - VTRK_MARGIN
+    return VTRK_LOW * vdd, VTRK_HIGH * vdd
 
 
 def _samples(*arrays):
@@ -175,9 +180,9 @@ def _logic(name, level_before, level_after, at, vdd):
     return [f"vs_{name} s_{name} 0 {source}", f"rs_{name} s_{name} {name} {DRIVE_RESISTANCE:g}"]
 
 
-def _instance(name, vtrk=None):
-    """One trk with its own nodes; vtrk is held by a source when given."""
-    lines = [f"vsupply_{name} vdd_{name} 0 {{vdd}}",
+def _instance(name, vtrk=None, supply="{vdd}"):
+    """One trk with its own nodes and supply; vtrk is held by a source when given."""
+    lines = [f"vsupply_{name} vdd_{name} 0 {supply}",
              f"x{name} vc_{name} en_{name} pre_{name} vt_{name} vdd_{name} 0 trk",
              f"cload_{name} vt_{name} 0 {LOAD:g}"]
     if vtrk is not None:
@@ -185,11 +190,15 @@ def _instance(name, vtrk=None):
     return lines
 
 
-def run_sweep(name, body, signals, sweep):
-    """A dc sweep deck in the run folder, returned by name with the sweep as 'sweep'."""
+def run_sweep(name, body, signals, sweep, header=None):
+    """A dc sweep deck in the run folder, returned by name with the sweep as 'sweep'.
+
+    header replaces $SIGNOFF_HEADER, for a run at another temperature.
+    """
     folder = environment_file("SIGNOFF_DIR")
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = environment_file("SIGNOFF_HEADER"), environment_file("SIGNOFF_NETLIST")
+    header = header or environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
     data, log = folder / f"{name}.dat", folder / f"{name}.log"
     data.unlink(missing_ok=True)
     saves = " ".join(signals)
@@ -221,7 +230,7 @@ def transfer(vdd):
     # a preset instance gives v_pre, the follower alone setting vtrk
     lines += ["rvc_pre vc vc_pre 1", "ven_pre en_pre 0 0", f"vpre_pre pre_pre 0 {vdd:g}"]
     lines += _instance("pre")
-    signals = [f"i(vhold_{key})" for key in levels] + ["v(vt_pre)", "i(vsupply_mid)"]
+    signals = [f"i(vhold_{key})" for key in levels] + ["v(vt_pre)", "i(vsupply_mid)", "i(vsupply_pre)"]
     sweep = f"vsweep {vdd / 2 - SWING:.6g} {vdd / 2 + SWING:.6g} {SWEEP_STEP:g}"
     waves = run_sweep("trk_transfer", "\n".join(lines), signals, sweep)
 
@@ -232,6 +241,26 @@ def transfer(vdd):
         result[key] = {"vtrk": level, "centre": zero, "gm": gm, "clamp": clamp(waves[f"i(vhold_{key})"])}
     result["v_pre"] = float(np.mean(waves["v(vt_pre)"]))
     result["supply"] = float(-np.interp(vdd / 2, waves["sweep"], waves["i(vsupply_mid)"]))
+    result["supply_preset"] = float(-np.mean(waves["i(vsupply_pre)"]))
+    return result
+
+
+def extremes(vdd):
+    """gm_t and the centre with vtrk at VDD/2 at each temperature extreme, at the corner's process
+    and supply."""
+    source = environment_file("SIGNOFF_HEADER").read_text()
+    folder = environment_file("SIGNOFF_DIR")
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"vsweep vc 0 {vdd / 2:.6g}", "rvc_mid vc vc_mid 1", f"ven_mid en_mid 0 {vdd:g}",
+             "vpre_mid pre_mid 0 0", *_instance("mid", vdd / 2)]
+    sweep = f"vsweep {vdd / 2 - SWING:.6g} {vdd / 2 + SWING:.6g} {SWEEP_STEP:g}"
+    result = {}
+    for name, temp in (("cold", COLD), ("hot", HOT)):
+        header = folder / f"header_{name}.spice"
+        header.write_text(header_at(source, temp, vdd))
+        waves = run_sweep(f"trk_transfer_{name}", "\n".join(lines), ["i(vhold_mid)"], sweep, header)
+        zero, gm = centre(waves["sweep"], waves["i(vhold_mid)"])
+        result[name] = {"centre": zero, "gm": gm}
     return result
 
 
@@ -258,7 +287,12 @@ def dynamics(vdd):
         lines += _instance(key)
         lines.append(f".ic v(vt_{key})={start:.6g}")
     lines.append(f"iinject 0 vt_inject pwl(0 0 {INJECT_FROM:g} 0 {INJECT_FROM + 1e-9:g} {INJECTION:g})")
-    signals = [f"v(vt_{key})" for key in cases]
+
+    # from a supply ramp, since the operating point alone cannot show that the reference starts
+    lines += [f"vsvc_start svc_start 0 {mid + SWING:.6g}", f"rvc_start svc_start vc_start {VCTRL_RESISTANCE:g}",
+              *_logic("en_start", 1, 1, None, vdd), *_logic("pre_start", 0, 0, None, vdd),
+              *_instance("start", supply=_pwl([(0, 0), (RAMP, vdd)])), f".ic v(vt_start)={mid:.6g}"]
+    signals = [f"v(vt_{key})" for key in [*cases, "start"]]
     waves = simulate("trk_dynamics", "\n".join(lines), signals, stop, TRANSIENT_STEP, cells=["trk"])
     time = waves["time"]
 
@@ -271,7 +305,17 @@ def dynamics(vdd):
     result["up"] = slope(time, waves["v(vt_up)"], SLEW_FROM, SLEW_TO)
     result["down"] = slope(time, waves["v(vt_down)"], SLEW_FROM, SLEW_TO)
     result["ct"] = capacitance(time, waves["v(vt_inject)"], INJECTION, INJECT_FROM + 1e-6, INJECT_TO)
+    result["start"] = slope(time, waves["v(vt_start)"], SLEW_FROM, SLEW_TO)
     return result
+
+
+def started(start, up):
+    """Refuse a power-up whose vtrk does not slew at the clamp like the instance biased from the
+    operating point."""
+    if up <= 0 or not start >= 0.9 * up:
+        raise ValueError(f"after the supply ramp vtrk slews at {start:.4g} V/s against {up:.4g} V/s: "
+                         "the reference did not start")
+    return True
 
 
 def hold(vdd):
@@ -318,8 +362,9 @@ def _with_environment(values, function, *arguments, **keywords):
                 os.environ[key] = value
 
 
-def summary(transfer_result, dynamics_result, hold_result, vdd):
-    """The interface's figures from the three runs."""
+def summary(transfer_result, dynamics_result, hold_result, vdd, extremes_result=None):
+    """The interface's figures from the runs, and gm_t and the offset at the temperature extremes
+    when extremes_result is given."""
     levels = ("low", "mid", "high")
     if any(key not in transfer_result for key in levels):
         raise ValueError("the transfer run lacks a vtrk level")
@@ -336,15 +381,56 @@ def summary(transfer_result, dynamics_result, hold_result, vdd):
         "gm_t_low": transfer_result["low"]["gm"],
         "gm_t_high": transfer_result["high"]["gm"],
         "supply": transfer_result["supply"],
-    }
+        "supply_preset": transfer_result["supply_preset"],
+    } | ({} if extremes_result is None else {
+        "gm_t_cold": extremes_result["cold"]["gm"],
+        "gm_t_hot": extremes_result["hot"]["gm"],
+        "offset_cold": extremes_result["cold"]["centre"] - vdd / 2,
+        "offset_hot": extremes_result["hot"]["centre"] - vdd / 2,
+    })
 
 
 def measure():
-    """trk's figures at the corner of $SIGNOFF_HEADER, the hold at 125 C."""
+    """trk's figures at the corner of $SIGNOFF_HEADER, the hold at 125 C, and gm_t and the offset
+    at -40 and 125 C."""
     vdd = supply()
     transfer_result = transfer(vdd)
     dynamics_result = dynamics(vdd)
     hold_result = hold(vdd)
+    extremes_result = extremes(vdd)
     if dynamics_result["up"] <= 0 or dynamics_result["down"] >= 0:
         raise SimulationError("vtrk does not slew up with vctrl above VDD/2 and down below it")
-    return summary(transfer_result, dynamics_result, hold_result, vdd)
+    started(dynamics_result["start"], dynamics_result["up"])
+    return summary(transfer_result, dynamics_result, hold_result, vdd, extremes_result)
+
+
+def tracking_ratio(vtrk, vctrl, tail, at_vtrk, at_vctrl):
+    """K_t/Kvco at one point of a grid of the converter's tail reference current.
+
+    tail is indexed [vtrk, vctrl]. The ring's frequency follows the tail current, so K_t/Kvco is
+    the slope of ln I_tail against vtrk over its slope against vctrl, each a central difference
+    at the grid points nearest to at_vtrk and at_vctrl.
+    """
+    vtrk, vctrl = _samples(vtrk, vtrk)[0], _samples(vctrl, vctrl)[0]
+    tail = np.asarray(tail, dtype=float)
+    if tail.shape != (len(vtrk), len(vctrl)) or not np.all(np.isfinite(tail)) or np.any(tail <= 0):
+        raise ValueError("the tail grid must hold a positive current for every (vtrk, vctrl) point")
+    row = int(np.argmin(np.abs(vtrk - at_vtrk)))
+    column = int(np.argmin(np.abs(vctrl - at_vctrl)))
+    rows = [max(row - 1, 0), min(row + 1, len(vtrk) - 1)]
+    columns = [max(column - 1, 0), min(column + 1, len(vctrl) - 1)]
+    if rows[0] == rows[1] or columns[0] == columns[1]:
+        raise ValueError("the grid needs two points on each axis")
+    ln = np.log(tail)
+    k = (ln[rows[1], column] - ln[rows[0], column]) / (vtrk[rows[1]] - vtrk[rows[0]])
+    g = (ln[row, columns[1]] - ln[row, columns[0]]) / (vctrl[columns[1]] - vctrl[columns[0]])
+    if k <= 0 or g <= 0:
+        raise ValueError("the tail current must rise with vtrk and with vctrl")
+    return float(k / g)
+
+
+def unity_hz(gm_t, ct, ratio):
+    """The tracking loop's unity gain gm_t*K_t/(Ct*Kvco) in Hz."""
+    if gm_t <= 0 or ct <= 0 or ratio <= 0:
+        raise ValueError("gm_t, Ct and K_t/Kvco must be positive")
+    return gm_t * ratio / (2 * np.pi * ct)

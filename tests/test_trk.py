@@ -164,8 +164,8 @@ def test_capacitance_refuses_a_falling_vtrk():
 
 def transfer_result(centres=(0.9, 0.9, 0.9), clamps=(9e-9, 9e-9, 9e-9)):
     result = {key: {"vtrk": level, "centre": centre, "gm": GM, "clamp": current}
-              for key, level, centre, current in zip(("low", "mid", "high"), (0.3, 0.9, 1.5), centres, clamps)}
-    return result | {"v_pre": 0.898, "supply": 3e-6}
+              for key, level, centre, current in zip(("low", "mid", "high"), (0.54, 0.9, 1.26), centres, clamps)}
+    return result | {"v_pre": 0.898, "supply": 3e-6, "supply_preset": 90e-6}
 
 
 def dynamics_result(pre_low=0.6e-6, pre_high=0.7e-6):
@@ -243,7 +243,8 @@ def known_columns(sign=1.0):
             "i(vhold_mid)": lambda v: sign * pair(v, 0.901),
             "i(vhold_high)": lambda v: sign * pair(v, 0.8975, clamp=8e-9),
             "v(vt_pre)": lambda v: 0.8985,
-            "i(vsupply_mid)": lambda v: -3e-6}
+            "i(vsupply_mid)": lambda v: -3e-6,
+            "i(vsupply_pre)": lambda v: -90e-6}
 
 
 def test_transfer_reads_the_source_currents(run_folder, monkeypatch):
@@ -255,7 +256,9 @@ def test_transfer_reads_the_source_currents(run_folder, monkeypatch):
     assert result["high"]["clamp"] == pytest.approx(8e-9, rel=1e-3)
     assert result["v_pre"] == pytest.approx(0.8985)
     assert result["supply"] == pytest.approx(3e-6)
-    assert "vhold_mid vt_mid 0 0.9" in (run_folder / "trk_transfer.sp").read_text()
+    assert result["supply_preset"] == pytest.approx(90e-6)
+    deck = (run_folder / "trk_transfer.sp").read_text()
+    assert "vhold_low vt_low 0 0.54" in deck and "vhold_mid vt_mid 0 0.9" in deck and "vhold_high vt_high 0 1.26" in deck
 
 
 def test_transfer_refuses_a_swapped_output(run_folder, monkeypatch):
@@ -292,3 +295,76 @@ def test_garbled_sweep_table_fails():
 def test_sweep_table_needs_its_scale():
     with pytest.raises(WaveformError, match="v-sweep"):
         read_wrdata(CASES / "rc_pulse.dat", scale="v-sweep")
+
+
+def test_extremes_run_at_both_temperatures(run_folder, monkeypatch):
+    fake_sweep(monkeypatch, {"i(vhold_mid)": lambda v: pair(v, 0.9021)})
+    result = trk.extremes(1.8)
+    assert result["cold"]["centre"] == pytest.approx(0.9021, abs=0.2e-3)
+    assert result["hot"]["gm"] == pytest.approx(GM, rel=0.02)
+    assert ".temp -40" in (run_folder / "header_cold.spice").read_text()
+    assert ".temp 125" in (run_folder / "header_hot.spice").read_text()
+    assert "header_hot.spice" in (run_folder / "trk_transfer_hot.sp").read_text()
+
+
+def test_summary_with_the_extremes():
+    extremes = {"cold": {"centre": 0.897, "gm": 0.8 * GM}, "hot": {"centre": 0.904, "gm": 1.2 * GM}}
+    figures = trk.summary(transfer_result(), dynamics_result(), {"a": 0.0}, 1.8, extremes)
+    assert figures["gm_t_cold"] == pytest.approx(0.8 * GM)
+    assert figures["gm_t_hot"] == pytest.approx(1.2 * GM)
+    assert figures["offset_cold"] == pytest.approx(-3e-3)
+    assert figures["offset_hot"] == pytest.approx(4e-3)
+
+
+# the converter's side of the tracking loop
+
+def converter_grid(k=2.0, g=0.7, vdd=1.8):
+    """A tail current exp(k*(vtrk - VDD/2)) * exp(g*(vctrl - VDD/2)) on the multiplier's grid."""
+    vtrk = np.arange(0.3, 0.7 + 0.0125, 0.025) * vdd
+    vctrl = np.linspace(0.5, vdd - 0.5, 9)
+    tail = np.exp(k * (vtrk[:, None] - vdd / 2)) * np.exp(g * (vctrl[None, :] - vdd / 2)) * 20e-6
+    return vtrk, vctrl, tail
+
+
+def test_tracking_ratio_of_a_known_grid():
+    vtrk, vctrl, tail = converter_grid()
+    assert trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9) == pytest.approx(2.0 / 0.7, rel=1e-9)
+    assert trk.tracking_ratio(vtrk, vctrl, tail, 0.54, 0.9) == pytest.approx(2.0 / 0.7, rel=1e-9)
+
+
+def test_tracking_ratio_tells_a_steeper_multiplier():
+    vtrk, vctrl, tail = converter_grid(k=4.0)
+    assert trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9) == pytest.approx(4.0 / 0.7, rel=1e-9)
+
+
+def test_tracking_ratio_refuses_a_falling_multiplier():
+    vtrk, vctrl, tail = converter_grid(k=-2.0)
+    with pytest.raises(ValueError, match="rise"):
+        trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9)
+
+
+def test_tracking_ratio_refuses_a_garbled_grid():
+    vtrk, vctrl, tail = converter_grid()
+    with pytest.raises(ValueError):
+        trk.tracking_ratio(vtrk, vctrl, tail[:, :-1], 0.9, 0.9)
+    tail[3, 4] = np.nan
+    with pytest.raises(ValueError):
+        trk.tracking_ratio(vtrk, vctrl, tail, 0.9, 0.9)
+
+
+def test_unity_of_the_designed_loop():
+    # 90 nS into 22.2 pF with K_t/Kvco of 2.88 is 1.86 kHz; twice gm_t is twice that
+    assert trk.unity_hz(90e-9, 22.2e-12, 2.88) == pytest.approx(1858, rel=1e-3)
+    assert trk.unity_hz(180e-9, 22.2e-12, 2.88) == pytest.approx(3716, rel=1e-3)
+    with pytest.raises(ValueError):
+        trk.unity_hz(90e-9, 0.0, 2.88)
+
+
+def test_started_accepts_a_matching_slew_and_refuses_a_dead_reference():
+    assert trk.started(468.0, 470.0)
+    with pytest.raises(ValueError, match="did not start"):
+        trk.started(3.0, 470.0)
+    with pytest.raises(ValueError, match="did not start"):
+        trk.started(-470.0, 470.0)
+    with pytest.raises(ValueError, match="did not start"):
+        trk.started(float("nan"), 470.0)
