@@ -44,18 +44,18 @@ def counter(prefix):
 
 def search(base, header, vdd, temp):
     """What the logic finds at one condition with M at its preset: the band that its search keeps
-    for each target and the points that it counted, and the multiplier, tracking integrator,
-    pump, filter and ring load there."""
+    for each target and the points that it counted, and the multiplier, pump, filter and ring
+    load there, and the tracking integrator at the cold extreme."""
     enter(base, header, vdd, temp)
     preset = vdd / 2
     cache = {}
     tasks = {target: drift.search_task(target, vdd / 2, preset) for target in drift.TARGETS}
     found = drift.run_rounds(tasks, counter("drift_search"), cache, SEARCH_ROUNDS)
-    figures = multiplier.measure()
-    tracking = model.tracking_from(trk.measure(), figures)
+    # the integrator measured cold gives gm_t and its offset at both extremes of this supply
+    integrator = trk.measure() if temp < 0 else None
     return {"picks": {target: band for target, (band, _) in found.items()}, "cache": cache,
-            "multiplier": drift.multiplier_table(figures), "tracking": tracking, "icp": blocks.pump_currents(),
-            "filter": blocks.filter_values(), "ring_load": blocks.ring_load()}
+            "multiplier": drift.multiplier_table(multiplier.measure()), "integrator": integrator,
+            "icp": blocks.pump_currents(), "filter": blocks.filter_values(), "ring_load": blocks.ring_load()}
 
 
 def settle(base, header, vdd, temp, gains, points, found):
@@ -129,6 +129,9 @@ def main():
     conditions = [(vdd, temp) for vdd in drift.SUPPLIES for temp in drift.TEMPERATURES]
     with ProcessPoolExecutor(LANES, mp_context=multiprocessing.get_context("fork")) as pool:
         found = dict(zip(conditions, pool.map(search, *zip(*[(base, header, *at) for at in conditions]))))
+        for (vdd, temp), result in found.items():
+            cold = found[vdd, min(drift.TEMPERATURES)]["integrator"]
+            result["tracking"] = drift.tracking_at(cold, result["multiplier"], temp)
         picks = {(*at, target): band for at, result in found.items() for target, band in result["picks"].items()}
         cases, gains, points = drift.plan(picks)
         futures = {at: pool.submit(settle, base, header, *at,

@@ -4,7 +4,8 @@ import re
 import numpy as np
 
 from julock import measure, model, ring, trim, tuning
-from julock.spice import SimulationError, simulate, supply
+from julock.model import tracking_from
+from julock.spice import SimulationError
 from model.loop import Loop
 
 # the specification's supply and temperature range
@@ -285,6 +286,19 @@ def secant_slope(table):
     return table["exponent"] * (table["k_low"] + table["k_high"]) / 2
 
 
+def tracking_at(integrator, table, temp):
+    """The tracking path at one temperature extreme as the model takes it.
+
+    integrator is julock.trk.measure() at either extreme of the same supply, which also gives
+    gm_t and the offset at -40 and 125 C; table is the multiplier's at this extreme.
+    """
+    side = "cold" if temp < 0 else "hot"
+    missing = [key for key in (f"gm_t_{side}", f"offset_{side}") if key not in integrator]
+    if missing:
+        raise ValueError(f"the tracking integrator's figures lack {', '.join(missing)}")
+    return tracking_from(dict(integrator, gm_t=integrator[f"gm_t_{side}"], offset=integrator[f"offset_{side}"]), table)
+
+
 def trk_margin(m, m_low, m_high):
     """Least distance of M from either end of its range, as a share of M; negative outside."""
     if not (m > 0 and 0 < m_low < m_high):
@@ -422,35 +436,9 @@ def worst(judged):
 def sweep(points, name, fastest):
     """Frequency in Hz of each (band, vctrl, vtrk) point, all in one transient, one window a point.
 
-    fastest bounds the fastest point, from which the step is set, and a point that runs faster
-    makes the sweep run once more at that point's step, as julock.ring.sweep does.
+    fastest bounds the fastest point, from which julock.ring.sweep sets the step.
     """
     points = [point(*where) for where in points]
-    if not points:
-        raise ValueError("no points to sweep")
-    bound = float(fastest)
-    for attempt in range(2):
-        hertz = _sweep(points, name if attempt == 0 else f"{name}_again", ring.step_for(bound))
-        if hertz.max() <= bound:
-            return hertz
-        bound = hertz.max() * (1 + ring.RERUN_MARGIN)
-    raise SimulationError(f"{name}: the fastest point ran at {hertz.max() / 1e6:.1f} MHz, above "
-                          f"{bound / 1e6:.1f} MHz, the bound of its step")
-
-
-def _sweep(points, name, step):
-    volts = supply()
-    window = ring.WINDOW
-    bits = [ring._pwl([volts * ((band >> bit) & 1) for band, _, _ in points], window) for bit in range(3)]
-    control = ring._pwl([vctrl for _, vctrl, _ in points], window)
-    tracking = ring._pwl([vtrk for _, _, vtrk in points], window)
-    waves = simulate(name, ring.ring_body(bits, control, vtrk=tracking), ["v(ring_p)", "v(ring_n)"],
-                     ring.LEAD + len(points) * window, step, cells=ring.RING_CELLS)
-    time, difference = waves["time"], waves["v(ring_p)"] - waves["v(ring_n)"]
-    found = []
-    for index, (band, vctrl, vtrk) in enumerate(points):
-        start, stop = ring.window_of(index, window)
-        inside = (time >= start) & (time <= stop)
-        found.append(ring._frequency(time[inside], difference[inside],
-                                     f"{name}: band {band} at vctrl {vctrl:.3f} V and vtrk {vtrk:.3f} V"))
-    return np.array(found)
+    found, _ = ring.sweep([(band, vctrl) for band, vctrl, _ in points], name=name, fastest=fastest,
+                          vtrk=[vtrk for _, _, vtrk in points])
+    return found

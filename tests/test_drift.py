@@ -536,3 +536,24 @@ def test_ramp_without_the_hot_taps_fails():
     del conditions[1.89, -40.0]
     with pytest.raises(KeyError):
         drift.ramp_case(1.89, picks, gains_for(gains), taps, conditions)
+
+
+INTEGRATOR = {"gm_t": 0.13e-6, "ct": 20e-12, "offset": 4e-3, "i_clamp": 9e-9, "v_pre": 0.855, "droop": 5e-5,
+              "preset_time": 0.4e-6, "gm_t_cold": 0.11e-6, "gm_t_hot": 0.16e-6, "offset_cold": 3e-3, "offset_hot": -2e-3}
+
+
+@pytest.mark.parametrize("temp, gm_t, offset", [(-40.0, 0.11e-6, 3e-3), (125.0, 0.16e-6, -2e-3)])
+def test_tracking_takes_gm_t_and_offset_at_its_own_extreme(temp, gm_t, offset):
+    table = drift.multiplier_table(Ring(k=1.2).table())
+    found = drift.tracking_at(INTEGRATOR, table, temp)
+    assert found.gm_t == gm_t and found.offset == offset
+    assert (found.ct, found.i_clamp, found.v_pre) == (20e-12, 9e-9, 0.855)
+    assert (found.m_low, found.m_high) == (table["m_low"], table["m_high"])
+    assert found.k == pytest.approx(1.2) and found.exponent == pytest.approx(0.54)
+
+
+@pytest.mark.parametrize("missing", ["gm_t_hot", "offset_hot", "ct"])
+def test_tracking_without_an_integrator_figure_fails(missing):
+    integrator = {key: value for key, value in INTEGRATOR.items() if key != missing}
+    with pytest.raises(ValueError):
+        drift.tracking_at(integrator, drift.multiplier_table(Ring().table()), 125.0)
