@@ -30,10 +30,14 @@ SETTLE_TOLERANCE = 1e-3
 SETTLE_POINTS = 5
 # a lock point at a clipped M is read between pairs on vctrl, as the ring's own lock pairs are
 PAIR_ROUNDS = 3
-# each sweep's step is bounded from the fastest point that its points are expected to reach
+# each sweep's step is bounded from the fastest point that its points are expected to reach, and a
+# point that runs faster makes the sweep run again, so these guesses err only on the side of CPU.
+# A band runs about BAND_STEP times faster than the band below it, and the 2 VDD/3 tap up to
+# TAP_SPAN times faster than VDD/2. The search's first band, 4, may run FIRST_SPAN above its target
 BOUND_MARGIN = 1.15
-# the taps above VDD/2 run up to this much faster than the band at VDD/2
-TAP_SPAN = 1.25
+BAND_STEP = 1.11
+TAP_SPAN = 1.2
+FIRST_SPAN = 1.15
 
 
 def header_at(text, temp, vdd):
@@ -131,26 +135,31 @@ def search_task(target, middle, preset):
         try:
             return ring.search_rule(count, target), counted
         except _Uncounted as missing:
-            [hertz] = yield [(point(missing.band, middle, preset), ring._search_bound(counted, missing.band, target))]
+            [hertz] = yield [(point(missing.band, middle, preset),
+                              BOUND_MARGIN * middle_estimate(counted, missing.band, target))]
             counted[missing.band] = hertz
 
 
-def middle_bound(counted, band, target):
-    """A bound in Hz on a band's frequency at VDD/2 with M at its preset, from the bands counted
-    there, {band: Hz}: its own count, or julock.ring's bound of an uncounted band."""
+def middle_estimate(counted, band, target):
+    """A band's frequency at VDD/2 with M at its preset: its count in counted, {band: Hz}, or the
+    nearest counted band's moved by BAND_STEP a band, or FIRST_SPAN above the target when none is
+    counted."""
     if band in counted:
         return counted[band]
-    return ring._search_bound(counted, band, target)
+    if not counted:
+        return FIRST_SPAN * target
+    nearest = min(counted, key=lambda other: (abs(other - band), other))
+    return counted[nearest] * BAND_STEP ** (band - nearest)
 
 
 def gain_task(band, vdd, preset, middle_hz):
     """The band's normalised gain as calibration counts it, at its three taps with M at its preset.
 
-    middle_hz bounds the band's frequency at VDD/2. Returns the gain and the taps' voltages and
-    frequencies.
+    middle_hz is the band's expected frequency at VDD/2. Returns the gain and the taps' voltages
+    and frequencies.
     """
     volts = tuple(vdd * share for share in model.TAPS)
-    hertz = yield [(point(band, vctrl, preset), TAP_SPAN * middle_hz) for vctrl in volts]
+    hertz = yield [(point(band, vctrl, preset), BOUND_MARGIN * TAP_SPAN * middle_hz) for vctrl in volts]
     return measure.counted_gain(*hertz), (volts, tuple(hertz))
 
 
@@ -190,7 +199,7 @@ def settle_task(band, target, vdd, preset, limits, slope, bounds, middle_hz):
     lock point's vctrl and Kvco. At a clipped M the lock point is searched on vctrl by pairs,
     whose centres stay within bounds; past a bound the chord's crossing beyond it is taken, a
     band that no longer reaches target.
-    middle_hz bounds the band's frequency at V_mid with M at its preset. Returns vtrk, clipped,
+    middle_hz is the band's expected frequency at V_mid with M at its preset. Returns vtrk, clipped,
     vctrl, kvco, kt, the ring's d f/d vtrk at V_mid near the settled M, and start, the band's
     frequency at V_mid with M at its preset.
     """

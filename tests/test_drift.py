@@ -557,3 +557,13 @@ def test_tracking_without_an_integrator_figure_fails(missing):
     integrator = {key: value for key, value in INTEGRATOR.items() if key != missing}
     with pytest.raises(ValueError):
         drift.tracking_at(integrator, drift.multiplier_table(Ring().table()), 125.0)
+
+
+def test_middle_estimate_takes_the_count_or_steps_from_the_nearest_band():
+    counted = {4: 700e6, 6: 860e6}
+    assert drift.middle_estimate(counted, 4, 800e6) == 700e6
+    assert drift.middle_estimate(counted, 7, 800e6) == pytest.approx(860e6 * 1.11)
+    assert drift.middle_estimate(counted, 2, 800e6) == pytest.approx(700e6 / 1.11 ** 2)
+    # band 5 lies as near band 4 as band 6, and the lower one is taken
+    assert drift.middle_estimate(counted, 5, 800e6) == pytest.approx(700e6 * 1.11)
+    assert drift.middle_estimate({}, 4, 800e6) == pytest.approx(1.15 * 800e6)
