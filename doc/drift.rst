@@ -22,9 +22,12 @@ At each condition the bench first does what the logic does with M at its preset 
   (its three binary trials, band 0 when the search ends there, and the next band up, which the
   trials have always counted). Both searches share their sweeps and their first trial;
 * the multiplier's figures from ``julock/multiplier.py`` (M against vtrk, its range m_low to
-  m_high over VTRK_LOW to VTRK_HIGH, the slopes k at both ends and the ring's exponent against M),
-  and the tracking integrator's from ``julock/trk.py`` where the tree holds it;
+  m_high over VTRK_LOW to VTRK_HIGH, the slopes k at both ends and the ring's exponent against M);
 * the pump's current at every code, the filter's R, C1 and C2, and the ring's input load on vctrl.
+
+The tracking integrator is measured once a supply, at the cold extreme, by ``julock/trk.py``, whose
+run also gives gm_t and the offset at -40 and 125 C. Each extreme takes its own gm_t and offset
+from it, and Ct, the clamp current and the preset from the cold run.
 
 Then, for each supply, each extreme as the first and 600 and 800 MHz, two cases:
 
@@ -52,8 +55,8 @@ cases of one condition ask for at one step run in one sweep.
 
 The loop's bandwidth and peaking come from ``model/loop.py`` with the dual detector, the pump's
 current at the held code, the measured Kvco, and the filter and ring load of the other extreme.
-With the tracking integrator's figures the loop also holds the tracking path's zero at its unity
-gain, gm_t·K_t/(2π·Ct·Kvco), with K_t the ring's df/dvtrk from the secant's last step. The tracking
+The loop also holds the tracking path's zero at its unity gain, gm_t·K_t/(2π·Ct·Kvco), with K_t
+the ring's df/dvtrk from the secant's last step and gm_t and Ct at the other extreme. The tracking
 margin is the settled M's least distance from m_low and m_high at that condition, as a share of M,
 and zero where M is clipped.
 
@@ -61,6 +64,7 @@ From the same measurements the bench runs the phase-domain view of ``julock/mode
 die ramp from -40 to 125 C in 1 ms and back at 800 MHz, started cold at each supply end. It takes
 the band and code that the logic picks cold, that band's three taps with M at its preset at each
 extreme, and the pump, filter, ring load, tracking integrator and multiplier at the cold extreme.
+The view takes one gm_t for the whole ramp, and the cold one is the lowest.
 
 The bench prints, over the sixteen cases of a corner:
 
