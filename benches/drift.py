@@ -36,8 +36,8 @@ def counter(prefix):
     """A count function for julock.drift.run_rounds whose sweeps are numbered in order."""
     rounds = iter(range(1000))
 
-    def count(points, bound):
-        return drift.sweep(points, f"{prefix}{next(rounds)}", bound)
+    def count(points, expected):
+        return drift.sweep(points, f"{prefix}{next(rounds)}", expected)
 
     return count
 

@@ -73,8 +73,9 @@ def run_rounds(tasks, count, cache, rounds):
     """Drive each task to its result, measuring the points that they ask for in shared rounds.
 
     A task is a generator that yields a list of (point, expected Hz) and takes back the
-    frequency of each point in order. count(points, bound) measures a list of points whose
-    fastest is expected near bound and returns their frequencies; it is called once a round,
+    frequency of each point in order. count(points, expected) measures a list of points, each
+    expected to run at or below its expected frequency, and returns their frequencies; it is
+    called once a round,
     for at most rounds rounds, with the points that no task has had measured yet. cache maps
     each measured point to its frequency, and is filled in place. Returns {key: result}.
     """
@@ -105,7 +106,7 @@ def run_rounds(tasks, count, cache, rounds):
                 if where not in cache:
                     wanted[where] = max(expected, wanted.get(where, 0.0))
         points = sorted(wanted)
-        hertz = [float(value) for value in count(points, max(wanted.values()))]
+        hertz = [float(value) for value in count(points, [wanted[where] for where in points])]
         if len(hertz) != len(points) or not all(np.isfinite(hertz)) or min(hertz) <= 0:
             raise SimulationError(f"a ring sweep of {len(points)} points gave {hertz}")
         cache.update(zip(points, hertz))
@@ -442,12 +443,21 @@ def worst(judged):
 
 # the ring with vtrk
 
-def sweep(points, name, fastest):
-    """Frequency in Hz of each (band, vctrl, vtrk) point, all in one transient, one window a point.
+def sweep(points, name, expected):
+    """Frequency in Hz of each (band, vctrl, vtrk) point, with expected bounding each point's.
 
-    fastest bounds the fastest point, from which julock.ring.sweep sets the step.
+    The multiplier's gates settle for well over 100 ns after a step of vtrk, against about 10 ns
+    after a step of vctrl, so each vtrk runs in a transient of its own, which starts from the
+    operating point at its first point. The points of one vtrk share one window each, and the
+    fastest of them sets the step, as julock.ring.sweep does.
     """
     points = [point(*where) for where in points]
-    found, _ = ring.sweep([(band, vctrl) for band, vctrl, _ in points], name=name, fastest=fastest,
-                          vtrk=[vtrk for _, _, vtrk in points])
-    return found
+    if len(expected) != len(points):
+        raise ValueError(f"{len(expected)} expected frequencies for {len(points)} points")
+    found = {}
+    for index, vtrk in enumerate(sorted({where[2] for where in points})):
+        group = [(where, bound) for where, bound in zip(points, expected) if where[2] == vtrk]
+        hertz, _ = ring.sweep([(band, vctrl) for (band, vctrl, _), _ in group], name=f"{name}_{index}",
+                              fastest=max(bound for _, bound in group), vtrk=[vtrk] * len(group))
+        found.update(zip((where for where, _ in group), hertz))
+    return [found[where] for where in points]

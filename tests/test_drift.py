@@ -40,8 +40,8 @@ class Ring:
         return (self.base * self.step ** band * math.exp(self.gain * (vctrl - self.vdd / 2))
                 * math.exp(self.exponent * self.log_m(vtrk)))
 
-    def count(self, points, bound):
-        self.sweeps.append((list(points), bound))
+    def count(self, points, expected):
+        self.sweeps.append((list(points), max(expected)))
         return [self.hertz(*where) for where in points]
 
     def vtrk_for(self, band, target):
@@ -116,7 +116,7 @@ def test_rounds_with_a_garbled_sweep_fail(hertz):
         yield [((1, 0.9, 0.9), 1e9)]
 
     with pytest.raises(SimulationError, match="gave"):
-        drift.run_rounds({"a": task()}, lambda points, bound: hertz, {}, 2)
+        drift.run_rounds({"a": task()}, lambda points, expected: hertz, {}, 2)
 
 
 def test_point_of_a_bad_band_or_voltage_fails():
@@ -248,7 +248,7 @@ def test_clipped_tracking_past_the_rail_gives_the_chord_beyond_it():
 
 def test_settled_tracking_that_does_not_converge_fails():
     # M steps the ring from 1% below the target to 1% above it, and never nearer
-    def count(points, bound):
+    def count(points, expected):
         return [800e6 * (0.99 + 0.02 * (vtrk > 1.0) + 1e-4 * vtrk) for _, _, vtrk in points]
 
     task = drift.settle_task(4, 800e6, 1.8, 0.9, (0.3, 1.5), 0.648, (0.05, 1.75), 800e6)
@@ -567,3 +567,21 @@ def test_middle_estimate_takes_the_count_or_steps_from_the_nearest_band():
     # band 5 lies as near band 4 as band 6, and the lower one is taken
     assert drift.middle_estimate(counted, 5, 800e6) == pytest.approx(700e6 * 1.11)
     assert drift.middle_estimate({}, 4, 800e6) == pytest.approx(1.15 * 800e6)
+
+
+def test_sweep_runs_each_vtrk_from_its_own_operating_point(monkeypatch):
+    runs = []
+
+    def fake(points, name, fastest, vtrk):
+        runs.append((name, list(points), fastest, list(vtrk)))
+        return [1e6 * band + 1e3 * vctrl + vtrk[0] for band, vctrl in points], {}
+
+    monkeypatch.setattr(ring, "sweep", fake)
+    points = [(3, 0.9, 1.1), (2, 0.8, 0.9), (3, 0.95, 1.1), (4, 0.9, 0.9)]
+    found = drift.sweep(points, "settle", [700e6, 650e6, 900e6, 820e6])
+    assert found == [3e6 + 900 + 1.1, 2e6 + 800 + 0.9, 3e6 + 950 + 1.1, 4e6 + 900 + 0.9]
+    assert [(name, fastest, vtrk) for name, _, fastest, vtrk in runs] == [
+        ("settle_0", 820e6, [0.9, 0.9]), ("settle_1", 900e6, [1.1, 1.1])]
+    assert runs[0][1] == [(2, 0.8), (4, 0.9)]
+    with pytest.raises(ValueError):
+        drift.sweep(points, "settle", [700e6])
