@@ -67,12 +67,11 @@ def settle(base, header, vdd, temp, gains, points, found):
     middle = drift.point(0, vdd / 2, preset)[1:]
     counted = {band: hertz for (band, *volts), hertz in cache.items() if tuple(volts) == middle}
     table = found["multiplier"]
-    limits = table["v_low"], table["v_high"]
     bounds = ring.DELTA, vdd - ring.DELTA
     tasks = {("gain", band): drift.gain_task(band, vdd, preset, drift.middle_estimate(counted, band, max(drift.TARGETS)))
              for band in gains}
-    tasks |= {("settled", band, target): drift.settle_task(band, target, vdd, preset, limits, drift.secant_slope(table),
-                                                           bounds, drift.middle_estimate(counted, band, target))
+    tasks |= {("settled", band, target): drift.settle_task(band, target, vdd, preset, table, bounds,
+                                                           drift.middle_estimate(counted, band, target))
               for band, target in points}
     results = drift.run_rounds(tasks, counter("drift_settle"), cache, SETTLE_ROUNDS)
     return ({band: results["gain", band] for band in gains},

@@ -25,7 +25,7 @@ RATIO_CHANGE = "ratio change"
 MULTIPLIER_KEYS = ("vtrk", "m", "m_low", "m_high", "k_low", "k_high", "exponent", "v_low", "v_high")
 
 # the tracking secant stops when the ring at V_mid reads within this share of its target, which
-# leaves vctrl about 2.5 mV from V_mid at Kvco/f of 0.4 /V; it may take this many points
+# leaves vctrl about 2.5 mV from V_mid at Kvco/f of 0.4 /V; it may take this many pairs
 SETTLE_TOLERANCE = 1e-3
 SETTLE_POINTS = 5
 # a lock point at a clipped M is read between pairs on vctrl, as the ring's own lock pairs are
@@ -164,19 +164,20 @@ def gain_task(band, vdd, preset, middle_hz):
     return measure.counted_gain(*hertz), (volts, tuple(hertz))
 
 
-def next_vtrk(history, target, limits, slope):
+def next_vtrk(history, target, limits, table):
     """The tracking secant's next vtrk, or None when M already sits at the limit it needs.
 
-    history lists (vtrk, Hz) at vctrl = V_mid in order. The first step takes slope, a guess of
-    d ln f / d vtrk; later steps take the secant of ln f through the last two points. The
-    result is held within limits, (VTRK_LOW, VTRK_HIGH).
+    history lists (vtrk, Hz) at vctrl = V_mid in order. The first step reads the vtrk that gives
+    the M wanted off the multiplier's measured law, table, with the ring's exponent against M;
+    later steps take the secant of ln f through the last two points. The result is held within
+    limits, (VTRK_LOW, VTRK_HIGH).
     """
     low, high = limits
     vtrk, hertz = history[-1]
     if len(history) == 1:
-        if not slope > 0:
-            raise ValueError(f"the secant needs a rising guess of d ln f/d vtrk: {slope!r}")
-        rate = slope
+        log_m = np.log(table["m"])
+        wanted_m = np.interp(vtrk, table["vtrk"], log_m) + math.log(target / hertz) / table["exponent"]
+        wanted = float(np.interp(wanted_m, log_m, table["vtrk"], left=-math.inf, right=math.inf))
     else:
         (before, before_hz), (now, now_hz) = history[-2], history[-1]
         if now == before:
@@ -185,77 +186,88 @@ def next_vtrk(history, target, limits, slope):
         if not rate > 0:
             raise SimulationError(f"the ring gives {before_hz / 1e6:.2f} MHz at vtrk {before:.4f} V and "
                                   f"{now_hz / 1e6:.2f} MHz at {now:.4f} V: M does not raise it")
-    wanted = vtrk + math.log(target / hertz) / rate
+        wanted = vtrk + math.log(target / hertz) / rate
     held = min(max(wanted, low), high)
     if held != wanted and abs(vtrk - held) < 1e-6:
         return None
     return held
 
 
-def settle_task(band, target, vdd, preset, limits, slope, bounds, middle_hz):
+def settle_task(band, target, vdd, preset, table, bounds, middle_hz):
     """The tracking path settled for one band and target at one condition, as a task.
 
-    A secant on vtrk with vctrl at V_mid = VDD/2 finds the M that holds target there, or M at its
-    limit, whichever comes first. A pair of points DELTA either side on vctrl then gives the
-    lock point's vctrl and Kvco. At a clipped M the lock point is searched on vctrl by pairs,
-    whose centres stay within bounds; past a bound the chord's crossing beyond it is taken, a
-    band that no longer reaches target.
+    A secant on vtrk with vctrl at V_mid = VDD/2 finds the M that holds target there, or M at the
+    limit of table's range (VTRK_LOW or VTRK_HIGH), whichever comes first. Each secant point is a
+    pair DELTA either side of V_mid on vctrl, whose chord gives the frequency at V_mid and, at the
+    settled M, the lock point's vctrl and Kvco. At a clipped M the lock point is searched on
+    vctrl by pairs, whose centres stay within bounds; past a bound the chord's crossing beyond it
+    is taken, a band that no longer reaches target.
     middle_hz is the band's expected frequency at V_mid with M at its preset. Returns vtrk, clipped,
     vctrl, kvco, kt, the ring's d f/d vtrk at V_mid near the settled M, and start, the band's
     frequency at V_mid with M at its preset.
     """
     middle = vdd / 2
+    delta = ring.DELTA
+    limits = table["v_low"], table["v_high"]
     fastest = BOUND_MARGIN * target
     [start] = yield [(point(band, middle, preset), BOUND_MARGIN * max(middle_hz, target))]
-    history = [(preset, start)]
+    history, pairs = [(preset, start)], {}
     clipped = False
     while abs(math.log(history[-1][1] / target)) > SETTLE_TOLERANCE:
         if len(history) > SETTLE_POINTS:
             raise SimulationError(f"band {band}: the tracking secant leaves the ring at "
                                   f"{history[-1][1] / 1e6:.3f} MHz against {target / 1e6:.1f} MHz after "
                                   f"{SETTLE_POINTS} points")
-        vtrk = next_vtrk(history, target, limits, slope)
+        vtrk = next_vtrk(history, target, limits, table)
         if vtrk is None:
             clipped = True
             break
-        [hertz] = yield [(point(band, middle, vtrk), fastest)]
-        history.append((vtrk, hertz))
+        pairs[vtrk] = yield [(point(band, middle + side, vtrk), fastest) for side in (-delta, delta)]
+        history.append((vtrk, sum(pairs[vtrk]) / 2))
     vtrk = history[-1][0]
-    kt = _tracking_gain(history, target, slope)
-
-    delta = ring.DELTA
+    kt = _tracking_gain(history, target, table)
+    if vtrk not in pairs:
+        pairs[vtrk] = yield [(point(band, middle + side, vtrk), fastest) for side in (-delta, delta)]
+    vctrl, kvco = ring.lock_from_pair(middle, *pairs[vtrk], target)
     if not clipped:
-        low_hz, high_hz = yield [(point(band, middle + side, vtrk), fastest) for side in (-delta, delta)]
-        vctrl, kvco = ring.lock_from_pair(middle, low_hz, high_hz, target)
         if abs(vctrl - middle) > delta:
             raise SimulationError(f"band {band}: {target / 1e6:.1f} MHz lies outside the settled pair, "
-                                  f"{low_hz / 1e6:.2f} to {high_hz / 1e6:.2f} MHz")
+                                  f"{pairs[vtrk][0] / 1e6:.2f} to {pairs[vtrk][1] / 1e6:.2f} MHz")
         return {"vtrk": vtrk, "clipped": False, "vctrl": vctrl, "kvco": kvco, "kt": kt, "start": start}
 
     low, high = bounds
-    centre = min(max(middle + math.log(target / history[-1][1]) / ring.GAIN_GUESS, low), high)
+    centre, (low_hz, high_hz) = middle, pairs[vtrk]
     for attempt in range(PAIR_ROUNDS):
-        low_hz, high_hz = yield [(point(band, centre + side, vtrk), fastest) for side in (-delta, delta)]
-        vctrl, kvco = ring.lock_from_pair(centre, low_hz, high_hz, target)
         if abs(vctrl - centre) <= ring.CENTRED:
             break
+        at_bound = (centre == low and vctrl < low) or (centre == high and vctrl > high)
+        if at_bound:
+            break
         if attempt == PAIR_ROUNDS - 1:
-            at_bound = (centre == low and vctrl < low) or (centre == high and vctrl > high)
-            if abs(vctrl - centre) > delta and not at_bound:
+            if abs(vctrl - centre) > delta:
                 raise SimulationError(f"band {band}: {target / 1e6:.1f} MHz lies outside the last pair at "
                                       f"vtrk {vtrk:.3f} V, {low_hz / 1e6:.2f} to {high_hz / 1e6:.2f} MHz")
             break
         centre = min(max(vctrl, low), high)
+        low_hz, high_hz = yield [(point(band, centre + side, vtrk), fastest) for side in (-delta, delta)]
+        vctrl, kvco = ring.lock_from_pair(centre, low_hz, high_hz, target)
     return {"vtrk": vtrk, "clipped": True, "vctrl": vctrl, "kvco": kvco, "kt": kt, "start": start}
 
 
-def _tracking_gain(history, target, slope):
-    """d f/d vtrk in Hz/V at the settled point: the last secant's slope of ln f times target, or
-    the guess when the preset already held target."""
-    if len(history) < 2:
-        return slope * target
-    (before, before_hz), (now, now_hz) = history[-2], history[-1]
-    return math.log(now_hz / before_hz) / (now - before) * target
+def _tracking_gain(history, target, table):
+    """d f/d vtrk in Hz/V at the settled point: the multiplier's local slope of ln M there, times
+    the ring's exponent against M over the secant's last step, or the multiplier's own exponent
+    when the preset already held target."""
+    log_m = np.log(table["m"])
+    vtrk = history[-1][0]
+    slope = float(np.interp(vtrk, table["vtrk"], np.gradient(log_m, table["vtrk"])))
+    exponent = table["exponent"]
+    if len(history) >= 2:
+        (before, before_hz), (now, now_hz) = history[-2], history[-1]
+        step = np.interp(now, table["vtrk"], log_m) - np.interp(before, table["vtrk"], log_m)
+        if step != 0:
+            exponent = math.log(now_hz / before_hz) / step
+    return slope * exponent * target
 
 
 # the multiplier
@@ -289,11 +301,6 @@ def multiplier_at(table, vtrk):
     if not table["vtrk"][0] - 1e-6 <= vtrk <= table["vtrk"][-1] + 1e-6:
         raise ValueError(f"vtrk {vtrk:.4f} V lies outside the multiplier's points")
     return float(np.exp(np.interp(vtrk, table["vtrk"], np.log(table["m"]))))
-
-
-def secant_slope(table):
-    """A guess of d ln f/d vtrk for the tracking secant's first step."""
-    return table["exponent"] * (table["k_low"] + table["k_high"]) / 2
 
 
 def tracking_at(integrator, table, temp):

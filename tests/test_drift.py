@@ -63,11 +63,14 @@ class Ring:
                 "epsilon_low": 1.0, "epsilon_high": 1.0}
 
 
-def settle(ring_model, band, target, limits=(0.3, 1.5), slope=None):
+def settle(ring_model, band, target, table=None):
     vdd = ring_model.vdd
-    slope = ring_model.exponent * ring_model.k if slope is None else slope
-    task = drift.settle_task(band, target, vdd, vdd / 2, limits, slope, (ring.DELTA, vdd - ring.DELTA), target)
+    table = drift.multiplier_table(ring_model.table() if table is None else table)
+    task = drift.settle_task(band, target, vdd, vdd / 2, table, (ring.DELTA, vdd - ring.DELTA), target)
     return drift.run_rounds({"point": task}, ring_model.count, {}, 12)["point"]
+
+
+LAW = drift.multiplier_table(Ring(k=1.2).table())
 
 
 # rounds
@@ -168,36 +171,41 @@ def test_gain_is_counted_at_the_three_taps_with_m_at_its_preset():
 
 # the tracking secant
 
-def test_secant_first_step_uses_the_guessed_slope_and_its_sign():
-    up = drift.next_vtrk([(0.9, 760e6)], 800e6, (0.3, 1.5), 0.648)
-    down = drift.next_vtrk([(0.9, 840e6)], 800e6, (0.3, 1.5), 0.648)
-    assert up == pytest.approx(0.9 + math.log(800 / 760) / 0.648)
-    assert down == pytest.approx(0.9 + math.log(800 / 840) / 0.648)
+def test_secant_first_step_reads_the_multiplier_law_and_its_sign():
+    up = drift.next_vtrk([(0.9, 760e6)], 800e6, (0.3, 1.5), LAW)
+    down = drift.next_vtrk([(0.9, 840e6)], 800e6, (0.3, 1.5), LAW)
+    # ln M = 1.2 (vtrk - 0.9) and f goes as M^0.54
+    assert up == pytest.approx(0.9 + math.log(800 / 760) / 0.648, abs=1e-9)
+    assert down == pytest.approx(0.9 + math.log(800 / 840) / 0.648, abs=1e-9)
     assert up > 0.9 > down
+
+
+def test_secant_first_step_follows_a_bent_law_from_where_it_starts():
+    bent = Ring(k=1.2, curve=0.8)
+    law = drift.multiplier_table(bent.table())
+    found = drift.next_vtrk([(1.0, 760e6)], 800e6, (0.3, 1.5), law)
+    wanted = bent.log_m(1.0) + math.log(800 / 760) / 0.54
+    # the table's points lie 0.1 V apart, so its straight pieces leave about 1 mV
+    assert bent.log_m(found) == pytest.approx(wanted, abs=2e-3)
 
 
 def test_secant_later_steps_take_the_slope_of_ln_f():
     history = [(0.9, 700e6), (1.0, 700e6 * math.exp(0.06))]
-    # 0.6 /V measured, so 800 MHz lies ln(800/700)/0.6 above 0.9 V, whatever the guess
-    assert drift.next_vtrk(history, 800e6, (0.3, 1.5), 5.0) == pytest.approx(0.9 + math.log(8 / 7) / 0.6)
+    # 0.6 /V measured, so 800 MHz lies ln(800/700)/0.6 above 0.9 V, whatever the law
+    assert drift.next_vtrk(history, 800e6, (0.3, 1.5), LAW) == pytest.approx(0.9 + math.log(8 / 7) / 0.6)
 
 
 def test_secant_holds_vtrk_at_its_limits_and_then_stops():
-    assert drift.next_vtrk([(0.9, 500e6)], 800e6, (0.3, 1.5), 0.648) == pytest.approx(1.5)
-    assert drift.next_vtrk([(0.9, 1200e6)], 800e6, (0.3, 1.5), 0.648) == pytest.approx(0.3)
-    assert drift.next_vtrk([(0.9, 500e6), (1.5, 600e6)], 800e6, (0.3, 1.5), 0.648) is None
-    assert drift.next_vtrk([(0.9, 1200e6), (0.3, 1000e6)], 800e6, (0.3, 1.5), 0.648) is None
+    assert drift.next_vtrk([(0.9, 500e6)], 800e6, (0.3, 1.5), LAW) == pytest.approx(1.5)
+    assert drift.next_vtrk([(0.9, 1200e6)], 800e6, (0.3, 1.5), LAW) == pytest.approx(0.3)
+    assert drift.next_vtrk([(0.9, 500e6), (1.5, 600e6)], 800e6, (0.3, 1.5), LAW) is None
+    assert drift.next_vtrk([(0.9, 1200e6), (0.3, 1000e6)], 800e6, (0.3, 1.5), LAW) is None
 
 
 @pytest.mark.parametrize("history", [[(0.9, 800e6), (1.0, 780e6)], [(0.9, 700e6), (0.9, 720e6)]])
 def test_secant_on_a_ring_that_m_does_not_raise_fails(history):
     with pytest.raises(SimulationError):
-        drift.next_vtrk(history, 760e6, (0.3, 1.5), 0.648)
-
-
-def test_secant_without_a_rising_guess_fails():
-    with pytest.raises(ValueError):
-        drift.next_vtrk([(0.9, 760e6)], 800e6, (0.3, 1.5), -0.648)
+        drift.next_vtrk(history, 760e6, (0.3, 1.5), LAW)
 
 
 @pytest.mark.parametrize("target, curve", [(800e6, 0.0), (650e6, 0.0), (800e6, -0.5), (620e6, 0.4)])
@@ -213,10 +221,21 @@ def test_settled_tracking_holds_the_target_at_v_mid(target, curve):
     assert found["start"] == pytest.approx(ring_model.hertz(4, 0.9, 0.9))
 
 
-def test_settled_tracking_converges_from_a_guess_twice_too_steep():
+def test_settled_tracking_converges_from_an_exponent_read_twice_too_high():
     ring_model = Ring(curve=0.3)
-    found = settle(ring_model, 4, 800e6, slope=2 * 0.648)
+    table = dict(ring_model.table(), exponent=2 * 0.54)
+    found = settle(ring_model, 4, 800e6, table=table)
     assert found["vtrk"] == pytest.approx(ring_model.vtrk_for(4, 800e6), abs=3e-3)
+    # K_t takes the ring's own exponent from the secant, not the multiplier's figure
+    local = 1.2 + 2 * 0.3 * (found["vtrk"] - 0.9)
+    assert found["kt"] == pytest.approx(0.54 * local * 800e6, rel=0.03)
+
+
+def test_settled_tracking_takes_one_pair_a_secant_point():
+    ring_model = Ring()
+    settle(ring_model, 4, 800e6)
+    # the start, then pairs at the law's vtrk, which holds the target at once on a straight law
+    assert [len(sweep) for sweep, _ in ring_model.sweeps] == [1, 2]
 
 
 def test_settled_tracking_at_the_preset_takes_no_secant_point():
@@ -251,7 +270,7 @@ def test_settled_tracking_that_does_not_converge_fails():
     def count(points, expected):
         return [800e6 * (0.99 + 0.02 * (vtrk > 1.0) + 1e-4 * vtrk) for _, _, vtrk in points]
 
-    task = drift.settle_task(4, 800e6, 1.8, 0.9, (0.3, 1.5), 0.648, (0.05, 1.75), 800e6)
+    task = drift.settle_task(4, 800e6, 1.8, 0.9, LAW, (0.05, 1.75), 800e6)
     with pytest.raises(SimulationError):
         drift.run_rounds({"point": task}, count, {}, 12)
 
@@ -263,7 +282,6 @@ def test_multiplier_at_interpolates_ln_m():
     assert drift.multiplier_at(table, 0.9) == pytest.approx(1.0)
     assert drift.multiplier_at(table, 1.25) == pytest.approx(math.exp(1.2 * 0.35), rel=1e-9)
     assert drift.multiplier_at(table, 0.3) == pytest.approx(math.exp(-0.72), rel=1e-9)
-    assert drift.secant_slope(table) == pytest.approx(0.648)
     with pytest.raises(ValueError):
         drift.multiplier_at(table, 1.6)
 
