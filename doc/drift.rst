@@ -39,24 +39,29 @@ Then, for each supply, each extreme as the first and 600 and 800 MHz, two cases:
 
 The gain of a band is counted as calibration counts it, at VDD/3, VDD/2 and 2·VDD/3 with M at its
 preset, and only for the bands that the cases use. The settled tracking of a band and target is
-found at vctrl = V_mid by a secant on vtrk, with ln f taken as linear in vtrk and its first step
-from the multiplier's k and exponent. It stops when the ring reads within 0.1% of the target
-(about 2.5 mV of vctrl), and it may take five points. When the secant asks for a vtrk beyond
-VTRK_LOW or VTRK_HIGH, the bench takes the ring at that limit, and if the target still lies beyond
-it, M is clipped: the lock point's vctrl is then searched at the clipped M by pairs of points on
-vctrl, as the ring's own lock pairs do. A pair of points 50 mV either side of the settled vctrl
-gives the lock point and Kvco there. A band that does not reach its target at a clipped M puts
-the lock point past a rail, where the loop would pin vctrl, and the bench takes the rail.
+found at vctrl = V_mid by a secant on vtrk. Its first step reads the vtrk of the wanted M off the
+multiplier's measured law, with the ring's exponent against M, and later steps take ln f as linear
+in vtrk through the last two points. Each secant point is a pair of points 50 mV either side of
+V_mid on vctrl, whose chord gives the frequency at V_mid and, at the last point, the lock point's
+vctrl and Kvco. The secant stops when the ring reads within 0.1% of the target (about 2.5 mV of
+vctrl), and it may take five points. When the secant asks for a vtrk beyond VTRK_LOW or VTRK_HIGH,
+the bench takes the ring at that limit, and if the target still lies beyond it, M is clipped: the
+lock point's vctrl is then searched at the clipped M by pairs on vctrl, as the ring's own lock
+pairs do. A band that does not reach its target at a clipped M puts the lock point past a rail,
+where the loop would pin vctrl, and the bench takes the rail. K_t, the ring's df/dvtrk there, is
+the law's local slope of ln M times the ring's exponent over the secant's last step.
 
 The settled point of a held band at its first extreme is the settled point of a ratio change, so
 the sixteen cases of a corner need sixteen settled points. Every ring point is kept by band,
 vctrl and vtrk and used again wherever a later case asks for it, and all the points that the
-cases of one condition ask for at one step run in one sweep.
+cases of one condition ask for at one step run together. After a step of vtrk the multiplier's
+steering gates settle for well over 100 ns, against about 10 ns after a step of vctrl or band, so
+each vtrk of a step runs in a transient of its own, which starts from the operating point.
 
 The loop's bandwidth and peaking come from ``model/loop.py`` with the dual detector, the pump's
 current at the held code, the measured Kvco, and the filter and ring load of the other extreme.
-The loop also holds the tracking path's zero at its unity gain, gm_t·K_t/(2π·Ct·Kvco), with K_t
-the ring's df/dvtrk from the secant's last step and gm_t and Ct at the other extreme. The tracking
+The loop also holds the tracking path's zero at its unity gain, gm_t·K_t/(2π·Ct·Kvco), with gm_t
+and Ct at the other extreme. The tracking
 margin is the settled M's least distance from m_low and m_high at that condition, as a share of M,
 and zero where M is clipped.
 
