@@ -28,8 +28,9 @@ MULTIPLIER_KEYS = ("vtrk", "m", "m_low", "m_high", "k_low", "k_high", "exponent"
 # leaves vctrl about 2.5 mV from V_mid at Kvco/f of 0.4 /V; it may take this many pairs
 SETTLE_TOLERANCE = 1e-3
 SETTLE_POINTS = 5
-# a lock point at a clipped M is read between pairs on vctrl, as the ring's own lock pairs are
-PAIR_ROUNDS = 3
+# a lock point at a clipped M is read between pairs on vctrl, as the ring's own lock pairs are,
+# the first at V_mid; a pair on a band's flat top or floor reaches the bound in the fourth
+PAIR_ROUNDS = 4
 # each sweep's step is bounded from the fastest point that its points are expected to reach, and a
 # point that runs faster makes the sweep run again, so these guesses err only on the side of CPU.
 # A band runs about BAND_STEP times faster than the band below it, and the 2 VDD/3 tap up to

@@ -603,3 +603,19 @@ def test_sweep_runs_each_vtrk_from_its_own_operating_point(monkeypatch):
     assert runs[0][1] == [(2, 0.8), (4, 0.9)]
     with pytest.raises(ValueError):
         drift.sweep(points, "settle", [700e6])
+
+
+def test_clipped_tracking_on_a_flat_top_reaches_the_bound():
+    # above 1.0 V the band's current clamps, and it creeps up by 5 MHz/V to 785 MHz at most
+    ring_model = Ring()
+
+    def count(points, expected):
+        found = []
+        for band, vctrl, vtrk in points:
+            hertz = ring_model.hertz(band, min(vctrl, 1.0), vtrk)
+            found.append(hertz + 5e6 * max(vctrl - 1.0, 0.0))
+        return found
+
+    task = drift.settle_task(0, 1000e6, 1.8, 0.9, LAW, (ring.DELTA, 1.8 - ring.DELTA), 500e6)
+    found = drift.run_rounds({"point": task}, count, {}, 12)["point"]
+    assert found["clipped"] and found["vctrl"] > 1.8
