@@ -157,7 +157,7 @@ def main():
     figure("drift_code_high", max(case["code"] for case in judged))
     ramp(base, picks, counted, taps, found)
     print(f"ring points: {sum(len(result['cache']) for result in found.values())} in the searches and "
-          f"{sum(added for _, _, added in measured.values())} for the gains and {len(settled)} settled points",
+          f"{sum(added for _, _, added in measured.values())} for the gains and the {len(settled)} settled points",
           file=sys.stderr)
     print(f"ngspice cpu time {child_cpu():.1f} s", file=sys.stderr)
 

@@ -103,7 +103,56 @@ folder.
 Results
 -------
 
-Not run yet on the design with the multiplier.
+``signoff sim signoff/julock.toml drift --corner ss|tt|ff --schematic``, on the schematic of the
+converter with the multiplier and current clamp (ss run on commit 56c37fd, tt and ff on c65126f,
+which differ only in the fourth pair of a clipped lock point, which no ss case reached):
+
+================== ======== ======== ========
+figure             ss       tt       ff
+================== ======== ======== ========
+drift_margin_mv    353      352      -500
+drift_bw_low_mhz   0.697    0.586    0.174
+drift_bw_high_mhz  1.719    1.710    1.661
+drift_peaking_db   0.99     1.32     6.21
+trk_margin_pct     0        0        0
+drift_gain_ratio   1.60     1.67     9.04
+drift_code_low     2        2        3
+drift_code_high    6        8        11
+ramp_held          0        0        1
+vctrl_offset_mv    318      131      46.5
+phase_peak_ps      281      245      175
+cpu_s              541      521      513
+================== ======== ======== ========
+
+drift_margin and drift_peaking are met at ss and tt, and no other row is met at any corner. The
+tracking path does hold vctrl: every settled lock point whose M stays inside its range sits within
+5 mV of V_mid, 347 to 445 mV inside the compliance range. Three faults of the converter remain:
+
+* M's range is short at the top. With the band chosen cold for 800 MHz at 1.89 V and the die
+  heated, the ring needs M above m_high (1.56 at ss, 1.58 at tt and ff), so M clips. At ss and tt
+  vctrl then settles 43 to 87 mV above V_mid, still inside the compliance range, and at ff the
+  band (band 1) tops out on the current clamp below 800 MHz and vctrl runs to the rail. The held
+  cases that stay in range leave M only 2.6 to 11% from m_high or m_low, against the 10% that
+  trk_margin asks.
+* Kvco/f at V_mid still moves with temperature at fixed frequency. At the held band's settled
+  points Kvco falls to 0.60 to 0.69 of its cold value when the die heats and rises 1.33 to 1.59
+  times when it cools, against the 1.10:1 that the bandwidth window leaves, so the bandwidth runs
+  0.59 to 0.75 MHz hot and 1.49 to 1.72 MHz cold. The multiplier scales the converter's current,
+  but G/I_0 at V_mid and the ring's exponent together do not stay put between the extremes.
+* The tracking loop's unity gain, gm_t·K_t/(2π·Ct·Kvco) at the settled points, lies at 0.58 to
+  1.74 kHz at ss, 0.90 to 2.83 kHz at tt and 1.35 to 3.57 kHz at ff, outside 2 kHz ±25%. It is
+  lowest cold, and the ramps at ss and tt lag by up to 318 mV of vctrl while heating.
+
+The ramp at ff reads held, but the static cases at ff show M clipping and vctrl at the rail for
+the same band and supply. The phase-domain view takes ln M as a straight line through the mean of
+the multiplier's end slopes, with the ring's frequency going as M to the multiplier's exponent and
+no current clamp, so it reaches the frequency with M of 1.36 where the transistor ring cannot at
+1.58. The ramp figure is therefore not evidence that the loop holds lock at ff.
+
+A corner takes 513 to 541 s of CPU, over the 480 s aimed at. Of the ss run, the tracking
+integrator's two runs take about 115 s, the multiplier's four about 51 s, the ring load about
+32 s, the pump 14 s and the two ramps about 40 s. The ring points (139 at ss, in 71 transients)
+take the rest, about 290 s.
 
 Why the ring drifts
 -------------------
