@@ -126,21 +126,22 @@ cpu_s              541      521      513
 
 drift_margin and drift_peaking are met at ss and tt, and no other row is met at any corner. The
 tracking path does hold vctrl: every settled lock point whose M stays inside its range sits within
-5 mV of V_mid, 347 to 445 mV inside the compliance range. Three faults of the converter remain:
+3.4 mV of V_mid, 352 to 445 mV inside the compliance range. Three faults of the converter remain:
 
 * M's range is short at the top. With the band chosen cold for 800 MHz at 1.89 V and the die
   heated, the ring needs M above m_high (1.56 at ss, 1.58 at tt and ff), so M clips. At ss and tt
-  vctrl then settles 43 to 87 mV above V_mid, still inside the compliance range, and at ff the
-  band (band 1) tops out on the current clamp below 800 MHz and vctrl runs to the rail. The held
-  cases that stay in range leave M only 2.6 to 11% from m_high or m_low, against the 10% that
-  trk_margin asks.
+  vctrl then settles 53 and 92 mV above V_mid, still inside the compliance range, and at ff the
+  band (band 1) tops out on the current clamp below 800 MHz and vctrl runs to the rail. Of the
+  cases whose M stays in range, the nearest leaves M 2.2 to 2.7% from m_high, against the 10%
+  that trk_margin asks.
 * Kvco/f at V_mid still moves with temperature at fixed frequency. At the held band's settled
   points Kvco falls to 0.60 to 0.69 of its cold value when the die heats and rises 1.33 to 1.59
-  times when it cools, against the 1.10:1 that the bandwidth window leaves, so the bandwidth runs
-  0.59 to 0.75 MHz hot and 1.49 to 1.72 MHz cold. The multiplier scales the converter's current,
+  times when it cools, against the 1.10:1 that the bandwidth window leaves, so over the cases in
+  range the bandwidth runs 0.58 to 1.07 MHz heated and 1.45 to 1.72 MHz cooled. The multiplier scales the converter's current,
   but G/I_0 at V_mid and the ring's exponent together do not stay put between the extremes.
 * The tracking loop's unity gain, gm_t·K_t/(2π·Ct·Kvco) at the settled points, lies at 0.58 to
-  1.74 kHz at ss, 0.90 to 2.83 kHz at tt and 1.35 to 3.57 kHz at ff, outside 2 kHz ±25%. It is
+  1.74 kHz at ss, 0.90 to 2.83 kHz at tt and 1.35 to 3.57 kHz at ff (the clipped case left
+  out), outside 2 kHz ±25%. It is
   lowest cold, and the ramps at ss and tt lag by up to 318 mV of vctrl while heating.
 
 The ramp at ff reads held, but the static cases at ff show M clipping and vctrl at the rail for
