@@ -98,7 +98,8 @@ phase_peak_ps      largest phase error over both ramps
 The specification's rows drift_margin (at least 50 mV), drift_bandwidth (0.7 to 1.4 MHz),
 drift_peaking (at most 1.5 dB) and ramp_held (1) and the project's row trk_margin (at least 10%)
 hold them at tt, ss and ff. Each corner's cases are written to ``drift.csv`` in the bench's run
-folder.
+folder. The bench runs 600 and 800 MHz only: the cases and the ramp at 1000 MHz, which the
+ramp_held row also names, wait for the extended range's faster ring.
 
 Results
 -------
