@@ -197,6 +197,8 @@ none   the schematic as it stands               -500       0.134 to 1.811 3.46  
 ====== ======================================== ========== ============== ========== ==========
 
 The fix is a converter whose whole output scales as the ring's need does. The multiplier does
-that in closed loop: it scales the V-to-I's current and slope together by M, so Kvco/f at V_mid,
-a·ε·G/I_0, no longer depends on where the lock point would have drifted, and the tracking
-integrator sets M from vctrl itself rather than from a temperature law.
+that in closed loop: it scales the V-to-I's current and slope together by M, and the tracking
+integrator sets M from vctrl itself rather than from a temperature law. Kvco/f at V_mid is then
+a·ε·G/I_0, which no longer depends on where the lock point would have drifted, but still on how
+G/I_0, a and ε move between the extremes, and the results above show that on the present
+converter they move too far.
