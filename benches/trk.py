@@ -7,15 +7,6 @@ from julock import trk
 from julock.spice import corner, figure, run_bench
 
 
-def converter_figures(block):
-    """The converter's figures of this bench, none until julock.multiplier is in the project.
-
-    Then this returns trk.converter_figures(block, multiplier.measure(), *multiplier.grid(),
-    supply()), and the bench's cell list takes vco too.
-    """
-    return {}
-
-
 def main():
     corner()
     block = trk.measure()
@@ -35,8 +26,6 @@ def main():
     figure("droop_mv", block["droop"] * 1e3)
     figure("supply_ua", block["supply"] * 1e6)
     figure("supply_preset_ua", block["supply_preset"] * 1e6)
-    for name, value in converter_figures(block).items():
-        figure(name, value)
     print(f"trk: gm_t at vtrk low and high {block['gm_t_low'] * 1e9:.1f} and {block['gm_t_high'] * 1e9:.1f} nS",
           file=sys.stderr)
 

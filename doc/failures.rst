@@ -387,3 +387,20 @@ Reference stack out of headroom at ss and -40 C
 
 Reference that never started
    The beta multiplier's first start device had its gate on the VDD/6 tap, a few hundred millivolts under threshold, and a power-up run with the supply ramped from zero left the reference off for 200 us at tt and at -40 C, although every operating point had found it running. A weak pull-up against a copy of the reference current now drives the start device, and the bench ramps the supply of one instance and fails when its vtrk does not slew.
+
+Tracking multiplier
+-------------------
+
+These failures were met on the multiplier converter's schematic (commit "Give the vco a threshold-cancelled linear converter", runs ``signoff sim signoff/julock.toml ring|drift|trk --corner tt|ss|ff --schematic``). That converter is not in the released design, so each note gives the cause and the fix still to be made.
+
+Slow settling after a step of vtrk or vctrl
+   At tt, 1.71 V and -40 C on band 4, the ring took 100 to 150 ns to settle after a 0.1 V step of vctrl (936 MHz at 2 ns, 962.5 MHz from 120 ns), and longer after a step of vtrk. The present converter settles in under 10 ns. The slow nodes are the high-resistance ladder taps on the steering pairs' gates and the legs' internal nodes. The fix is lower-resistance taps, or a bypass capacitor on each tap, so that the vctrl-to-current pole lies well above 20 MHz.
+
+M's top capped by the current clamp
+   The clamp holds the ring's current at its value at band 7, vctrl = VDD, M at its preset and -40 C. At V_mid that caps M at 1.54 to 1.58, below the 1.71 that the ring needs when it is calibrated cold and heated at ss. So trk_margin read 0 at tt, ss and ff. The fix is a clamp level that follows temperature, or a converter whose I_0 rises hot, so that M trims less.
+
+Kvco/f still moves with temperature
+   With the tracking settled at V_mid, Kvco/f of a held band fell to 0.60 to 0.69 of its cold value when heated, against the 1.10:1 allowed, so drift_bandwidth read 0.59 to 1.72 MHz. G/I_0 is a ladder ratio, but the ring's exponent a and the tail headroom still move. The fix is still to be found.
+
+k falls at the ends of M's range
+   k = d ln M/d vtrk is 1.5 to 1.7 /V at the low end and 0.6 to 0.9 /V at the top, where the clamp starts to bind. So the tracking loop's unity gain spread from 0.6 to 3.6 kHz over the drift cases. At ss, epsilon_low read 1.030, outside 1 ± 0.025.
