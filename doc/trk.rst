@@ -149,7 +149,7 @@ over its slope against ``vctrl``, both read from the multiplier's DC grid of tha
 (``julock.trk.tracking_ratio``). The converter's taps make both slopes ratiometric to VDD.
 gm_t is set by the tail mirror's ratio so that the unity gain at both ends of M's range is centred
 between the corners, on K_t/Kvco from a design run of the converter's multiplier measurement
-(the scratch-tree run below). The same ratio sets the clamp: the slew of ``vtrk`` referred to
+(the run with the multiplier converter below). The same ratio sets the clamp: the slew of ``vtrk`` referred to
 ``vctrl`` is K_t/Kvco at VDD/2 times the printed ``vtrk_slew_v_per_ms``.
 
 Bench
@@ -216,10 +216,10 @@ supply_preset_ua       78.8     63.6     98.4
 cpu_s                  23.2     20.6     31.4
 ====================== ======== ======== ========
 
-With the converter's branch merged in a scratch tree (the commit "Give the vco a
+With the multiplier converter in the tree (the commit "Give the vco a
 threshold-cancelled linear converter, a tracking multiplier on vtrk and a current clamp", whose
 multiplier measurement reads M's range as 0.3 to 0.65·VDD) and ``converter_figures`` wired to its
-measurement, the same bench at the same corners gave, schematic:
+measurement, the same bench at the same corners gave, schematic. That converter is not in the released design:
 
 ====================== ======== ======== ========
 figure                 tt       ss       ff
@@ -252,8 +252,8 @@ it through the open output switch's NMOS.
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``, in
-the scratch tree with the converter's figures (``signoff sim crossings/julock_crossings.toml trk
+The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``, with
+the multiplier converter in the tree (``signoff sim crossings/julock_crossings.toml trk
 --corner slow_cold --schematic`` and likewise). Offset, preset and droop hold there. The unity gain
 does not hold at the two corners that pair the temperature with the other end of R and C, and at
 fast_rc_high it falls just under the window at the low end of M's range:
@@ -290,7 +290,6 @@ Not done
 The bench in this tree prints none of the converter's figures (``m_low``, ``m_high``,
 ``epsilon_low``, ``epsilon_high``, ``unity_khz_low``, ``unity_khz_high``, and ``slew_v_per_ms``
 referred to ``vctrl``), because the multiplier's measurement and the converter with its ``vtrk``
-port are not in it. ``converter_figures`` in ``benches/trk.py`` then returns
-``julock.trk.converter_figures`` of the multiplier's measurement and grid, as in the scratch-tree
-runs above, and the bench's cell list takes ``vco``. The unity gain at the crossed corners
+port are not in it. With them, the bench prints ``julock.trk.converter_figures`` of the
+multiplier's measurement and grid, as in the runs above, and its cell list takes ``vco``. The unity gain at the crossed corners
 slow_cold, fast_hot and fast_rc_high lies outside 2 kHz ±25%, and no row holds it there.
