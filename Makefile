@@ -13,10 +13,17 @@ all: install osdi model-cosim cosim lint sizing gds
 OPENVAF ?= openvaf
 VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOG_A))
+# the logic bench's step limit
+BENCH_VERILOG_A := $(wildcard tb/*.va)
+OSDI += $(patsubst tb/%.va,build/osdi/%.osdi,$(BENCH_VERILOG_A))
 
 osdi: $(OSDI)
 
 build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	$(OPENVAF) $< -o $@
+
+build/osdi/%.osdi: tb/%.va
 	@mkdir -p build/osdi
 	$(OPENVAF) $< -o $@
 

@@ -14,6 +14,7 @@ from julock.spice import SimulationError, run_deck, environment_file, figure, ru
 from tb import scripts
 
 DECK = ROOT / "benches" / "logic.sp"
+STEP_LIMIT = model.OSDI / "step_limit.osdi"
 LIBRARY = ROOT / "build" / "cosim" / "julock_cosim.so"
 # signoff counts a command bench as one core, so only two of its runs go at once
 PARALLEL = 2
@@ -21,7 +22,7 @@ MINUTES = 20
 
 # the last script is the model bench's; run lengths are reference cycles
 SCRIPTS = {run: scripts.cases_of(run) for run in range(4)}
-STOP_CYCLES = {0: 12500, 1: 6000, 2: 7500, 3: 4600}
+STOP_CYCLES = {0: 12500, 1: 36000, 2: 8500, 3: 4600}
 
 # the fast ring runs 15% above the plan's typical ring, so 600 MHz needs band 0; band 2 has
 # no gain, band 7 too little for the trim and band 3 a gain of its own
@@ -40,8 +41,21 @@ def fast_ring(blocks):
     return replace(blocks, curves=tuple(curves))
 
 
+# The tracking path runs ten times faster than the plan's, so that M moves 10% within a few hundred
+# reference cycles; its preset is the slowest that trk may have (1% in 1 us).
+TRACK_SPEED = 10
+PRESET_TIME = 1e-6
+
+
+def tracking_of(blocks):
+    tracking = blocks.tracking
+    return replace(tracking, gm_t=TRACK_SPEED * tracking.gm_t, i_clamp=TRACK_SPEED * tracking.i_clamp,
+                   r_pre=PRESET_TIME / (model.PRESET_SETTLED * tracking.ct))
+
+
 def loop_of(run):
     blocks = model.nominal()
+    blocks = replace(blocks, tracking=tracking_of(blocks))
     return fast_ring(blocks) if run == 2 else blocks
 
 
@@ -49,6 +63,8 @@ def loop_of(run):
 def check_library():
     if not LIBRARY.is_file():
         raise SimulationError(f"missing {LIBRARY.relative_to(ROOT)}: run make cosim")
+    if not STEP_LIMIT.is_file():
+        raise SimulationError(f"missing {STEP_LIMIT.relative_to(ROOT)}: run make osdi")
 
 
 def substitute(text, pattern, replacement):
@@ -63,6 +79,7 @@ def deck(run, folder):
     text = DECK.read_text()
     for path in model.osdi_files():
         text = substitute(text, rf"^pre_osdi build/osdi/{path.name}$", f"pre_osdi {path}")
+    text = substitute(text, rf"^pre_osdi build/osdi/{STEP_LIMIT.name}$", f"pre_osdi {STEP_LIMIT}")
     parameters = folder / f"logic_run{run}_parameters.sp"
     parameters.write_text(f"* loop parameters of logic run {run}\n{model.parameter_lines(loop_of(run))}\n")
     text = substitute(text, r"^\.include model/event\.sp$", f".include {ROOT / 'model' / 'event.sp'}")
@@ -106,6 +123,9 @@ def main():
     change = logs[0].lock_cycles
     if change:
         figure("ratio_change_lock_us", change[0] * logic.REFERENCE_PERIOD * 1e6)
+    tracked = logs[1].lock_cycles
+    if tracked:
+        figure("tracked_ratio_change_lock_us", tracked[0] * logic.REFERENCE_PERIOD * 1e6)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from julock import blocks, divider, measure, model, ring, trim
+from julock import blocks, divider, measure, model, multiplier, ring, trim
 from julock.spice import SimulationError, child_cpu, corner, figure, run_bench, simulate, supply
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,7 +70,8 @@ def level(name, value, vdd):
 
 def controls(band, code, vdd, release):
     """Bench sources for the logic's outputs, holding the preset codes."""
-    logic = {"en": 1, "pre": 0, "sel0": 0, "sel1": 0}
+    # locked, so the tracking integrator runs
+    logic = {"en": 1, "pre": 0, "sel0": 0, "sel1": 0, "trk_en": 1, "trk_pre": 0}
     logic |= {f"b{bit}": value for bit, value in enumerate(bits(band, 3))}
     logic |= {f"d{bit}": value for bit, value in enumerate(bits(code, 4))}
     logic |= {f"p{bit}": value for bit, value in enumerate(bits(PROGRAM, 3))}
@@ -89,7 +90,7 @@ def reference_source():
 
 def transistor_deck(band, code, vctrl, vdd, release):
     lines = [f'.include "{ROOT / "cells" / "julock.sp"}"',
-             "xtop ref_in clk_out fpre en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 ref fb vdd 0 julock",
+             "xtop ref_in clk_out fpre en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 trk_en trk_pre ref fb vdd 0 julock",
              "vsupply vdd 0 {vdd}",
              "cload clk_out 0 100f",
              "cw_fpre fpre 0 5f"]
@@ -97,7 +98,7 @@ def transistor_deck(band, code, vctrl, vdd, release):
     lines += controls(band, code, vdd, release)
 
     # start from the lock voltage
-    lines += [f".ic v(xtop.vctrl)={vctrl:.5f} v(xtop.vc1)={vctrl:.5f}",
+    lines += [f".ic v(xtop.vctrl)={vctrl:.5f} v(xtop.vc1)={vctrl:.5f} v(xtop.vtrk)={vdd / 2:.5f}",
               f".ic v(xtop.xvco.p1)={0.75 * vdd:.4g} v(xtop.xvco.n1)={0.45 * vdd:.4g}"]
     return "\n".join(lines)
 
@@ -150,14 +151,18 @@ def settle_deck(band, code, vctrl, kvco, fit, vdd, release, library):
              "xlbuf2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
     # oscillator and divider fitted to this corner's ring and divider
-    lines += [f"nvco vctrl en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd 0 julock_vco_div",
+    # tracking integrator as transistors, its vtrk driving the model's multiplier
+    lines += ["xtrk vctrl trk_en trk_pre vtrk vdd 0 trk",
+              f"nvco vctrl vtrk en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd 0 julock_vco_div",
               f".model julock_vco_div vco_div lock_band={band} lock_v={vctrl:.6g} lock_f={TARGET:.6g} "
-              f"lock_k={kvco:.6g} lock_span={vdd:.3g} tdiv={fit['delay']:.4g} tpre={fit['delay']:.4g} tedge=100p tres=5p",
+              f"lock_k={kvco:.6g} lock_span={vdd:.3g} v_pre={vdd / 2:.6g} k={fit['k']:.6g} "
+              f"m_low={fit['m_low']:.6g} m_high={fit['m_high']:.6g} a={fit['exponent']:.6g} "
+              f"tdiv={fit['delay']:.4g} tpre={fit['delay']:.4g} tedge=100p tres=5p",
               f"cmodel_vctrl vctrl 0 {fit['cvco']:.4g}",
               "cw_fpre fpre 0 5f"]
     lines += reference_source()
     lines += controls(band, code, vdd, release)
-    lines += [f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}"]
+    lines += [f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f} v(vtrk)={vdd / 2:.5f}"]
     # the compiled model loads before the circuit is read
     lines += [".control", f"pre_osdi {library}", ".endc"]
     return "\n".join(lines)
@@ -193,11 +198,17 @@ def settle_fit():
     """Filter, the ring's load on vctrl and the divider's delay at this corner."""
     resistance, c1, c2 = blocks.filter_values()
     fit = {"r": resistance, "c1": c1, "c2": c2, "cvco": blocks.ring_load(), "delay": divider.ring_to_fb(TARGET, MODULUS)}
+    law = multiplier.measure()
+    # the model's ln M is one straight line through both range ends' slopes
+    fit |= {"k": 0.5 * (law["k_low"] + law["k_high"]), "m_low": law["m_low"], "m_high": law["m_high"],
+            "exponent": law["exponent"]}
     figure("r_kohm", resistance / 1e3)
     figure("c1_pf", c1 * 1e12)
     figure("c2_pf", c2 * 1e12)
     figure("ring_load_ff", fit["cvco"] * 1e15)
     figure("ring_to_fb_ps", fit["delay"] * 1e12)
+    figure("multiplier_k_per_v", fit["k"])
+    figure("multiplier_exponent", fit["exponent"])
     return fit
 
 

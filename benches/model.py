@@ -26,22 +26,31 @@ def main():
     folder = environment_file("SIGNOFF_DIR")
     vdd = supply()
 
-    found = blocks.measure_blocks(TARGET)
+    measured = blocks.measure_blocks(TARGET, tracking=True)
     blocks_cpu = child_cpu()
-    figure("band", found.lock_band)
-    figure("vctrl_lock_v", found.lock_v)
-    figure("kvco_mhz_per_v", found.lock_k / 1e6)
-    figure("icp_code0_ua", found.icp[0] * 1e6)
-    figure("icp_code15_ua", found.icp[15] * 1e6)
-    figure("r_kohm", found.r / 1e3)
-    figure("c1_pf", found.c1 * 1e12)
-    figure("c2_pf", found.c2 * 1e12)
-    figure("ring_load_ff", found.cvco * 1e15)
-    figure("reset_pulse_ps", found.treset * 1e12)
-    figure("divider_delay_ps", found.tdiv * 1e12)
+    tracking = measured.tracking
+    figure("band", measured.lock_band)
+    figure("vctrl_lock_v", measured.lock_v)
+    figure("kvco_mhz_per_v", measured.lock_k / 1e6)
+    figure("icp_code0_ua", measured.icp[0] * 1e6)
+    figure("icp_code15_ua", measured.icp[15] * 1e6)
+    figure("r_kohm", measured.r / 1e3)
+    figure("c1_pf", measured.c1 * 1e12)
+    figure("c2_pf", measured.c2 * 1e12)
+    figure("ring_load_ff", measured.cvco * 1e15)
+    figure("reset_pulse_ps", measured.treset * 1e12)
+    figure("divider_delay_ps", measured.tdiv * 1e12)
+    figure("gm_t_us", tracking.gm_t * 1e6)
+    figure("ct_pf", tracking.ct * 1e12)
+    figure("trk_offset_mv", tracking.offset * 1e3)
+    figure("i_clamp_na", tracking.i_clamp * 1e9)
+    figure("m_low", tracking.m_low)
+    figure("m_high", tracking.m_high)
+    figure("m_slope_per_v", tracking.k)
+    figure("m_exponent", tracking.exponent)
     figure("blocks_cpu_s", blocks_cpu)
 
-    counts = model.count_check(found, folder)
+    counts = model.count_check(measured, folder)
     reset_error = max(abs(reset - expected) for reset, expected, _, _ in counts.values())
     running_error = max(abs(running - expected) for _, _, running, expected in counts.values())
     figure("count_reset_error", reset_error)
@@ -50,6 +59,10 @@ def main():
         raise SimulationError(f"free-running counts are off by {max(reset_error, running_error):.3g}, "
                               f"over {COUNT_LIMIT}: {counts}")
 
+    # the ratio change runs on the measured bands scaled so that the target lies half a band step
+    # from the nearest centres, where the search leaves vctrl farthest from V_mid
+    found, scale = model.half_step(measured, TARGET)
+    figure("half_step_scale", scale)
     gain = counted_gain(found, found.lock_band)
     figure("counted_gain", gain)
     figure("rule_trim_code", trim.code(gain)[1])
@@ -59,29 +72,31 @@ def main():
     try:
         if not LOGIC.is_file():
             raise SimulationError(f"missing logic library {LOGIC}: run make model-cosim")
-        write, comparisons, lock, band, code, _ = model.lock_run(found, LOGIC, folder, LOCK_CYCLES)
+        write, comparisons, lock, band, code, waves = model.lock_run(found, LOGIC, folder, LOCK_CYCLES)
         figure("write_us", write * 1e6)
         figure("logic_band", band)
         figure("trim_code", code)
+        vctrl, vtrk = model.lock_state(write, lock, waves)
+        figure("search_offset_mv", (vctrl - vdd / 2) * 1e3)
+        figure("vtrk_end_v", waves["v(vtrk)"][-1])
         locked = model.lock_time(write, comparisons, lock)
         if locked is None:
             raise SimulationError(f"lock does not hold by the end of the run, "
                                   f"{(LOCK_CYCLES * model.PERIOD - write) * 1e6:.1f} us after the write of M = 16")
         figure("lock_us", locked * 1e6)
+        # the standing error while the tracking path slews vctrl back to V_mid
+        after = [abs(error) for _, at, error in comparisons if at >= write + locked]
+        figure("tracking_phase_ps", max(after) * 1e12)
     except SimulationError as error:
         failure = error
         print(f"lock run: {error}; bandwidth and peaking at the rule's code {code}", file=sys.stderr)
 
-    # another band than the lock point's takes its slope from the swept curve
-    kvco = found.lock_k
-    if band != found.lock_band:
-        vctrl = model.tune(found, band, TARGET)
-        kvco = (found.frequency(band, vctrl + 0.05) - found.frequency(band, vctrl - 0.05)) / 0.1
-        print(f"the logic chose band {band}, not the lock point's band {found.lock_band}; "
-              f"Kvco {kvco / 1e6:.1f} MHz/V from its swept curve", file=sys.stderr)
+    # with tracking on the loop settles at V_mid, where M keeps Kvco/f of the band at M's preset
+    kvco = TARGET * model.relative_gain(found, band, vdd / 2)
     figure("loop_kvco_mhz_per_v", kvco / 1e6)
-    bandwidth, peaking, _ = model.phase_view(found.icp[code], kvco, TARGET / model.REFERENCE,
-                                             found.r, found.c1, found.c2, found.cvco, folder)
+    figure("trk_unity_khz", tracking.unity_hz(TARGET, kvco) / 1e3)
+    bandwidth, peaking, _ = model.phase_view(found.icp[code], kvco, TARGET / model.REFERENCE, found.r, found.c1,
+                                             found.c2, found.cvco, folder, tracking=tracking)
     figure("bw_mhz", bandwidth / 1e6)
     figure("peaking_db", peaking)
     figure("model_cpu_s", child_cpu() - blocks_cpu)

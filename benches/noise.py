@@ -548,6 +548,21 @@ def pump_density(vctrl, code, share):
     return trim.pump_current(code, unit=reference / trim.REFERENCE_UNITS), on_offsets(frequency, density)
 
 
+def tracking_density(ct, centre):
+    """Noise density (V^2/Hz) of vtrk at each offset: the integrator's output current noise on Ct.
+
+    The current is read with vtrk held at its preset and vctrl at the integrator's settled centre,
+    centre volts above VDD/2. Every offset lies far above the tracking loop's unity gain, so Ct
+    alone integrates it."""
+    folder = environment_file("SIGNOFF_DIR") / "trk_noise"
+    values = {"vdd": supply(), "vctrl": supply() / 2 + centre, "vtrk": supply() / 2}
+    run_all([(folder, "noise_trk", deck("noise_trk.sp", values), ["trk_op.raw", "trk_noise.raw"])])
+    frequency, current = spectrum(single_plot(folder / "trk_noise.raw"))
+    if not np.all(np.isfinite(current)):
+        raise SimulationError("the tracking integrator's noise is not a finite number")
+    return on_offsets(frequency, current) / (2 * math.pi * OFFSETS * ct) ** 2
+
+
 def filter_density(vctrl):
     folder = environment_file("SIGNOFF_DIR") / "filter_noise"
     run_all([(folder, "noise_filter", deck("noise_filter.sp", {"vctrl": vctrl}), ["filter_noise.raw"])])

@@ -19,8 +19,10 @@ def tap():
 
 
 def plan():
-    """The grid's voltages, and the sweep's points: the grid of every band, band 7 at the
-    calibration's highest tap, and band 7 at vctrl = VDD last."""
+    """The grid's voltages, the sweep's points and each point's vtrk: the grid of every band,
+    band 7 at the calibration's highest tap and at vctrl = VDD with the multiplier at its preset,
+    then band 7 at VDD/2 with vtrk at the high end of its range, at the low end, and where the
+    tracking integrator's output can reach, 0.3 V below the supply, for the largest M."""
     low, high = ring.compliance()
     volts = np.linspace(low, high, POINTS_PER_BAND)
     points = []
@@ -30,7 +32,12 @@ def plan():
         order = volts[::-1] if band % 2 == 0 else volts
         points += [(band, float(vctrl)) for vctrl in order]
     points += [(7, tap()), (7, supply())]
-    return volts, points
+    vtrk = [ring.preset()] * len(points)
+    track_low, track_high = ring.track_range()
+    middle = supply() / 2
+    points += [(7, middle), (7, middle), (7, middle)]
+    vtrk += [track_high, track_low, supply() - ring.TRACK_REACH]
+    return volts, points, vtrk
 
 
 def overlap_pct(table):
@@ -64,11 +71,12 @@ def main():
     if sys.argv[1:]:
         raise ValueError(f"unknown ring bench mode {' '.join(sys.argv[1:])!r}: none or top")
     name = corner()
-    volts, points = plan()
+    volts, points, vtrk = plan()
     grid = len(ring.BANDS) * POINTS_PER_BAND
     top = points.index((7, float(volts[-1])))
-    found, waves = ring.sweep(points, name="ring",
-                              means=[(signal, index) for index in (top, grid) for signal in ring.TAIL_SIGNALS])
+    high_m, low_m, top_m = len(points) - 3, len(points) - 2, len(points) - 1
+    found, waves = ring.sweep(points, name="ring", vtrk=vtrk,
+                              means=[(signal, index) for index in (top, grid, top_m) for signal in ring.TAIL_SIGNALS])
 
     table = {band: np.zeros(POINTS_PER_BAND) for band in ring.BANDS}
     for (band, vctrl), hertz in zip(points[:grid], found[:grid]):
@@ -81,7 +89,11 @@ def main():
     for band in ring.BANDS:
         slope = (table[band][centre + 1] - table[band][centre - 1]) / (volts[centre + 1] - volts[centre - 1])
         figure(f"kvco{band}_mhz_per_v", slope / 1e6)
-    figure("top_mhz", found[-1] / 1e6)
+    figure("top_mhz", found[grid + 1] / 1e6)
+    # band 7 at VDD/2 with the multiplier at its range ends
+    figure("band7_m_high_mhz", found[high_m] / 1e6)
+    figure("band7_m_low_mhz", found[low_m] / 1e6)
+    figure("band7_m_top_mhz", found[top_m] / 1e6)
 
     # trim code at every lock point from 600 to 800 MHz
     locks = tuning.lock_points(volts, table, supply())
@@ -101,16 +113,19 @@ def main():
     figure("ring_power_mw", 1e3 * measure.mean_power(waves["time"], waves["i(vring)"], supply(), start, stop))
 
     # tails' least headroom above saturation at band 7's top and at the calibration's highest tap
-    at_top, at_tap = ring.tail_headroom([ring.tail_bias(waves["means"], index) for index in (top, grid)])
+    # with the multiplier at its preset, and at VDD/2 with the largest multiplier
+    at_top, at_tap, at_top_m = ring.tail_headroom([ring.tail_bias(waves["means"], index)
+                                                   for index in (top, grid, top_m)])
     figure("tail_headroom_top_mv", 1e3 * at_top)
     figure("tail_headroom_tap_mv", 1e3 * at_tap)
-    figure("tail_headroom_mv", 1e3 * min(at_top, at_tap))
+    figure("tail_headroom_m_top_mv", 1e3 * at_top_m)
+    figure("tail_headroom_mv", 1e3 * min(at_top, at_tap, at_top_m))
 
     output = Path(os.environ["SIGNOFF_DIR"]) / "tuning.csv"
     with output.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "band", "vctrl_v", "mhz"])
-        for (band, vctrl), hertz in zip(points, found):
+        for (band, vctrl), hertz in zip(points[:grid + 2], found):
             writer.writerow([name, band, f"{vctrl:.4f}", f"{hertz / 1e6:.2f}"])
 
     time, positive, negative = waves["time"], waves["v(ring_p)"], waves["v(ring_n)"]

@@ -1,35 +1,84 @@
-.subckt vco vctrl b0 b1 b2 ivco outp outn vdd vss
+.subckt vco vctrl vtrk b0 b1 b2 ivco outp outn vdd vss
+xmdi ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ terminates the 20 uA from bias, which the converter no longer uses
 
-* v-to-i
-xmdi ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ terminates the 20 uA from bias, l 8 for low flicker
-* the floor filter settles in about 1 us after the bias cell turns on
-xmflo vi ivf vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 5 times mdi, a 100 uA floor that the 1:1 mirror passes to each tail keeps the ring running
-xrflt ivco ivf vss sky130_fd_pr__res_high_po_0p35 l=288 $ 320 kohm with 3.6 pf, a 140 khz corner that keeps the bias cell's flicker off the floor
-xcflt1 ivf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter capacitor
-xcflt2 ivf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filter capacitor
-xmvi vi vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ wide low vt, conducts from the bottom of the control range, 10/3 of the former 60 um with the current
-xrs vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ ten in parallel, 1.33 kohm sets the control gain at a tail's current
-xrs2 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrs3 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrs4 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrs5 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrs6 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrs7 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrs8 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrs9 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrs10 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ parallel to rs
-xrf vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ ten in parallel, 3.15 kohm floor current, scales as 1/r like the control gain
-xrf2 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xrf3 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xrf4 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xrf5 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xrf6 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xrf7 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xrf8 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xrf9 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xrf10 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ parallel to rf
-xmpi vi vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=0.75 nf=9 ad=21.75 as=21.75 pd=152.9 ps=152.9 $ a tail's current, about 670 uA at mid-range, l 0.75 keeps the vi pole above 100 mhz
-xmpo vbn vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=0.75 nf=9 ad=21.75 as=21.75 pd=152.9 ps=152.9 $ copies mpi 1:1
+* ladder from vdd, taps for the converter and the multiplier
+xrd0 t10 vss vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ten equal steps of about 21 kohm, 9 uA, taps t10 to t90 at tenths of vdd
+xrd1 t20 t10 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+xrd2 t30 t20 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+xrd3 t40 t30 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+xrd4 t50 t40 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+xrd5 t60 t50 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+xrd6 t70 t60 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+xrd7 t80 t70 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+xrd8 t90 t80 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+xrd9 vdd t90 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+
+* v-to-i: I_c = (vctrl - v(t50))/rs1 + (v(t80) - v(t50))/rs3 into the diode mpi
+* thresholds cancel in mvm, which is subtracted through mpy and mpy2
+xmvi vi vctrl vs1 vss sky130_fd_pr__nfet_01v8_lvt w=300.000 l=0.5 nf=20 ad=87.000 as=87.000 pd=611.600 ps=611.600 $ wide low vt in weak inversion, so its 1/gm is a tenth of rs1
+xrs1 vs1 vss vss sky130_fd_pr__res_high_po_1p41 l=13.306 $ sets G, 1/(rs1 + 1/gm)
+xmvh vi t80 vs3 vss sky130_fd_pr__nfet_01v8_lvt w=430.000 l=0.5 nf=29 ad=124.700 as=124.700 pd=876.820 ps=876.820 $ at the density of mvi, so their thresholds cancel in mvm
+xrs3 vs3 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ sets I_0 = (v(t80) - v(t50))/rs3
+xmvm vy t50 vs2 vss sky130_fd_pr__nfet_01v8_lvt w=270.000 l=0.5 nf=18 ad=78.300 as=78.300 pd=550.440 ps=550.440 $ matched partner at the vdd/2 tap, carries mvi's and mvh's currents at vdd/2 and is subtracted
+xrs2a vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=13.306 $ equal to rs1
+xrs2b vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ equal to rs3
+xmpy vy vy vys vdd sky130_fd_pr__pfet_01v8_lvt w=150.000 l=0.5 nf=10 ad=43.500 as=43.500 pd=305.800 ps=305.800 $ subtraction mirror, degenerated for flicker
+xrpy vdd vys vss sky130_fd_pr__res_high_po_1p41 l=1.835 $ degeneration of mpy
+xmpy2 vi vy vys2 vdd sky130_fd_pr__pfet_01v8_lvt w=150.000 l=0.5 nf=10 ad=43.500 as=43.500 pd=305.800 ps=305.800 $ copies mpy into vi
+xrpy2 vdd vys2 vss sky130_fd_pr__res_high_po_1p41 l=1.835 $ equal to rpy
+xmpi vi vi vis vdd sky130_fd_pr__pfet_01v8_lvt w=200.000 l=1.0 nf=13 ad=58.000 as=58.000 pd=407.540 ps=407.540 $ converter output, a third of a tail's current at M = 1; l 1 for the mirror's output conductance
+xrpi vdd vis vss sky130_fd_pr__res_high_po_5p73 l=2.305 $ 50 mV, the drop of every leg
+
+* multiplier: legs of mpi's mirror, each degenerated like mpi, steered by vtrk into the
+* tail reference. the legs' weights rise geometrically with their taps 0.1 vdd apart, so
+* ln M is close to linear in vtrk; pmos pairs serve the taps below vdd/2, nmos pairs above
+xmlf vbn vi mlfs vdd sky130_fd_pr__pfet_01v8_lvt w=198.000 l=1.0 nf=13 ad=57.420 as=57.420 pd=403.540 ps=403.540 $ fixed leg, 0.33 of a tail, straight into the tail reference
+xrlf vdd mlfs vss sky130_fd_pr__res_high_po_5p73 l=2.341 $ equal drop
+* lower legs, pmos pairs: mla to the tail reference, mlb to vss
+xml20 pl20 vi ml20s vdd sky130_fd_pr__pfet_01v8_lvt w=73.800 l=1.0 nf=5 ad=21.402 as=21.402 pd=150.500 ps=150.500 $ leg at tap t20
+xrl20 vdd ml20s vss sky130_fd_pr__res_high_po_5p73 l=8.446
+xmla20 vbn t20 pl20 vdd sky130_fd_pr__pfet_01v8_lvt w=154.316 l=1.0 nf=10 ad=44.752 as=44.752 pd=314.432 ps=314.432 $ to the tail reference
+xmlb20 vss vtrk pl20 vdd sky130_fd_pr__pfet_01v8_lvt w=154.316 l=1.0 nf=10 ad=44.752 as=44.752 pd=314.432 ps=314.432 $ to vss when vtrk is above t20
+xml30 pl30 vi ml30s vdd sky130_fd_pr__pfet_01v8_lvt w=101.400 l=1.0 nf=7 ad=29.406 as=29.406 pd=206.860 ps=206.860 $ leg at tap t30
+xrl30 vdd ml30s vss sky130_fd_pr__res_high_po_5p73 l=5.797
+xmla30 vbn t30 pl30 vdd sky130_fd_pr__pfet_01v8_lvt w=212.027 l=1.0 nf=14 ad=61.488 as=61.488 pd=432.175 ps=432.175 $ to the tail reference
+xmlb30 vss vtrk pl30 vdd sky130_fd_pr__pfet_01v8_lvt w=212.027 l=1.0 nf=14 ad=61.488 as=61.488 pd=432.175 ps=432.175 $ to vss when vtrk is above t30
+xml40 pl40 vi ml40s vdd sky130_fd_pr__pfet_01v8_lvt w=139.800 l=1.0 nf=9 ad=40.542 as=40.542 pd=284.820 ps=284.820 $ leg at tap t40
+xrl40 vdd ml40s vss sky130_fd_pr__res_high_po_5p73 l=3.851
+xmla40 vbn t40 pl40 vdd sky130_fd_pr__pfet_01v8_lvt w=292.322 l=1.0 nf=19 ad=84.773 as=84.773 pd=595.664 ps=595.664 $ to the tail reference
+xmlb40 vss vtrk pl40 vdd sky130_fd_pr__pfet_01v8_lvt w=292.322 l=1.0 nf=19 ad=84.773 as=84.773 pd=595.664 ps=595.664 $ to vss when vtrk is above t40
+* upper legs, nmos pairs fed through mnf: mua to vu, mub to vdd
+xmpf pf vi mpfs vdd sky130_fd_pr__pfet_01v8_lvt w=75.000 l=1.0 nf=5 ad=21.750 as=21.750 pd=152.900 ps=152.900 $ feed of the nmos legs, 1/8 of a tail
+xrpf vdd mpfs vss sky130_fd_pr__res_high_po_5p73 l=8.290 $ equal drop
+xmcpf vf t30 pf vdd sky130_fd_pr__pfet_01v8_lvt w=156.825 l=1.0 nf=10 ad=45.479 as=45.479 pd=319.450 ps=319.450 $ cascode, puts mpf's drain near the legs' drains
+xmcn vf t60 vfd vss sky130_fd_pr__nfet_01v8_lvt w=150.000 l=1.0 nf=10 ad=43.500 as=43.500 pd=305.800 ps=305.800 $ cascode of the nmos diode, its drain near the legs' drains
+xmnf vfd vf vss vss sky130_fd_pr__nfet_01v8_lvt w=30.000 l=0.5 nf=2 ad=8.700 as=8.700 pd=61.160 ps=61.160 $ nmos diode of the upper legs
+xmu50 pu50 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=77.040 l=0.5 nf=5 ad=22.342 as=22.342 pd=156.980 ps=156.980 $ leg at tap t50
+xmua50 vu vtrk pu50 vss sky130_fd_pr__nfet_01v8_lvt w=189.518 l=1.0 nf=13 ad=54.960 as=54.960 pd=386.577 ps=386.577 $ to vu when vtrk is above t50
+xmub50 vdd t50 pu50 vss sky130_fd_pr__nfet_01v8_lvt w=189.518 l=1.0 nf=13 ad=54.960 as=54.960 pd=386.577 ps=386.577 $ to vdd
+xmu60 pu60 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=106.080 l=0.5 nf=7 ad=30.763 as=30.763 pd=216.220 ps=216.220 $ leg at tap t60
+xmua60 vu vtrk pu60 vss sky130_fd_pr__nfet_01v8_lvt w=260.957 l=1.0 nf=17 ad=75.677 as=75.677 pd=531.774 ps=531.774 $ to vu when vtrk is above t60
+xmub60 vdd t60 pu60 vss sky130_fd_pr__nfet_01v8_lvt w=260.957 l=1.0 nf=17 ad=75.677 as=75.677 pd=531.774 ps=531.774 $ to vdd
+xmu70 pu70 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=108.000 l=0.5 nf=7 ad=31.320 as=31.320 pd=220.060 ps=220.060 $ leg at tap t70
+xmua70 vu vtrk pu70 vss sky130_fd_pr__nfet_01v8_lvt w=265.680 l=1.0 nf=18 ad=77.047 as=77.047 pd=541.800 ps=541.800 $ to vu when vtrk is above t70
+xmub70 vdd t70 pu70 vss sky130_fd_pr__nfet_01v8_lvt w=265.680 l=1.0 nf=18 ad=77.047 as=77.047 pd=541.800 ps=541.800 $ to vdd
+xmpu vu vu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250.000 l=0.5 nf=17 ad=72.500 as=72.500 pd=509.860 ps=509.860 $ collects the upper legs' current
+xmpu2 pu vu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250.000 l=0.5 nf=17 ad=72.500 as=72.500 pd=509.860 ps=509.860 $ copies mpu into the tail reference
+xmcu vbn t40 pu vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=1.0 nf=40 ad=174.000 as=174.000 pd=1223.200 ps=1223.200 $ cascode, keeps mpu2's drain near mpu's
+
+* clamp: a 1/16 copy of the tail reference against a reference current at cmp; above it
+* msh starves the upper legs' collector, so M times I_c stays near its value at vctrl = vdd
+xmcs cmp vbn cms vss sky130_fd_pr__nfet_01v8 w=15.625 l=0.5 nf=1 ad=4.531 as=4.531 pd=31.830 ps=31.830 $ senses the tail reference at 1/16, degenerated like mbn
+xrcs cms vss vss sky130_fd_pr__res_high_po_1p41 l=3.313 $ 16 times the tail's 65 ohm
+xmcr vq t60 crs vss sky130_fd_pr__nfet_01v8_lvt w=60.000 l=0.5 nf=4 ad=17.400 as=17.400 pd=122.320 ps=122.320 $ clamp reference, (v(t60) - vgs)/rcr
+xrcr crs vss vss sky130_fd_pr__res_high_po_0p35 l=5.381 $ sets the clamp level
+xmcq vq vq cqs vdd sky130_fd_pr__pfet_01v8_lvt w=120.000 l=2.0 nf=8 ad=34.800 as=34.800 pd=244.640 ps=244.640 $ reference mirror, long for output resistance
+xrcq vdd cqs vss sky130_fd_pr__res_high_po_5p73 l=22.469 $ degeneration
+xmcq2 cmp vq cqs2 vdd sky130_fd_pr__pfet_01v8_lvt w=120.000 l=2.0 nf=8 ad=34.800 as=34.800 pd=244.640 ps=244.640 $ sources the reference into cmp against mcs
+xrcq2 vdd cqs2 vss sky130_fd_pr__res_high_po_5p73 l=22.469 $ equal to rcq
+xmsh vu cmp vdd vdd sky130_fd_pr__pfet_01v8 w=200.000 l=0.5 nf=13 ad=58.000 as=58.000 pd=407.540 ps=407.540 $ feeds vu when cmp falls, which starves mpu; standard vt so that it leaks nothing when off
+
+* tail reference
 xmbn vbn vbn vbns vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ tail reference equal to a tail, so that its flicker reaches each tail 1:1
 xrbn1 vbns vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ two in parallel, 65 ohm, the same degeneration as under each tail
 xrbn2 vbns vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rbn1

@@ -292,6 +292,13 @@ Drift bench stopped on a band that no longer reaches its target
    the bound, and a crossing past a bound is returned when the caller asks for it. The drift bench
    then takes the rail as the lock point, which reads as a -500 mV margin.
 
+Drift sweeps read the ring before vtrk had settled
+   After a step of vtrk the multiplier's steering gates settle for well over 100 ns (band 4 at tt,
+   1.71 V and -40 C on the schematic: 747 MHz 10 ns after a step to 0.3·VDD, 727 MHz at 80 ns and
+   still falling), while the ring sweeps count 8 ns after each step. The drift bench now runs each
+   vtrk in a transient of its own, which starts from the operating point at that vtrk, and steps
+   only band and vctrl inside a sweep, after which the ring settles within 0.1% in 10 ns.
+
 Tone amplitude read 38% high
    A straight-line drift fit took part of every tone, so 1 mV at 50 MHz beside 10 mV at 25 MHz read up to 1.38 mV. The line and the tone are now fitted together under a raised-cosine weight.
 

@@ -39,7 +39,8 @@ The settle run keeps the reference buffer, the detector, the pump, the filter, t
 
 * its frequency is the line through the ring's own lock point with the local Kvco as slope, over the whole control range;
 * the ring's input capacitance on vctrl, measured on a slow vctrl ramp (``julock.blocks.ring_load``), loads vctrl;
-* fb and the prescaler output lag the oscillator's phase by the delay from the ring's edge to fb through the divider's obuf copy and the divider (``julock.divider.ring_to_fb``).
+* fb and the prescaler output lag the oscillator's phase by the delay from the ring's edge to fb through the divider's obuf copy and the divider (``julock.divider.ring_to_fb``);
+* its multiplier input vtrk is held at VDD/2 by a bench source, and its v_pre is VDD/2, so M is exactly 1.
 
 The run starts from the same codes, lock voltage and phase step as the transistor run and lasts 150 reference cycles after the release, a count sized from the slow pole at ss. With no ring left in it, its maximum step is 100 ps. It runs at reltol 1e-4: at ngspice's default of 1e-3 its settled error wanders by about 10 ps, as much as the drift that settle_locked allows, and at tt on the degenerated converter the drift read 10.8 ps where 1e-4 gives 1.2 ps, for 1.4 times the settle run's CPU. The oscillator bounds the step to 5 ps inside its own output edges, so the detector sees each fb edge on time.
 

@@ -2,18 +2,20 @@ Behavioural loop model
 ======================
 
 The model is the PLL in behavioural form, used for the rows that a transistor run cannot reach within
-the CI time: bandwidth and peaking after trim, and lock time after a ratio change. It has two views of
-one set of parameters, and every parameter is measured on the transistor blocks at the corner in the
+the CI time: bandwidth and peaking after trim, lock time after a ratio change, and the temperature
+ramp of the drift bench. It has two views of one set of parameters, and every parameter is measured on the transistor blocks at the corner in the
 same command that runs the model (``julock/blocks.py``). No figure is cached or shared between runs.
 
 The event view (``model/event.sp``) has edges. It contains a behavioural dual detector, a Verilog-A
-pump, filter and preset, and the Verilog-A oscillator with its divider. It serves the lock run with the
+pump, filter, preset and tracking integrator, and the Verilog-A oscillator with its divider and its
+multiplier input. It serves the lock run with the
 control logic in d_cosim, the logic bench, the settle run of the loop bench and the model response that
 the loop bench compares with the transistor loop.
 
 The phase-domain view (``model/phase.sp``) replaces the detector and pump by their average gain and the
 oscillator by its phase integrator, so that an ``.ac`` analysis gives the closed-loop response at the
-trim code that the logic chose.
+trim code that the logic chose, with the tracking path on. Its large-signal form runs the temperature
+ramp as a long transient.
 
 Event view
 ----------
@@ -31,14 +33,17 @@ rst                       in        divider reset: fb low, prescaler running at 
 b0 b1 b2                  in        band code, b2 the most significant bit
 d0 d1 d2 d3               in        pump trim code, d3 the most significant bit
 p0 p1 p2, s0 s1           in        program and swallow counts, M = 4P + S
+trk_en                    in        tracking on: the integrator charges Ct from vctrl - V_mid
+trk_pre                   in        tracking preset: vtrk forced to v_pre, over trk_en
 fb                        out       divider output, 50% duty, period 2M ring cycles
 fpre                      out       prescaler output, P pulses every M ring cycles while running
+vtrk                      out       the multiplier's control voltage on Ct
 vdd, vss                  supply
 ========================= ========= ====================================================================
 
 The filter nodes are reachable as ``x<instance>.vctrl`` and ``x<instance>.vc1``. A deck that includes
-the view must load ``build/osdi/vco_div.osdi``, ``filter.osdi``, ``pump.osdi`` and ``preset.osdi`` with
-``pre_osdi`` and set every ``ev_`` parameter. ``julock.model.parameter_lines`` writes them from measured
+the view must load ``build/osdi/vco_div.osdi``, ``filter.osdi``, ``pump.osdi``, ``preset.osdi`` and
+``trk.osdi`` with ``pre_osdi`` and set every ``ev_`` parameter. ``julock.model.parameter_lines`` writes them from measured
 blocks, and ``model/event_typical.sp`` holds them at the plan's typical values for runs without the
 kit (written by ``python3 -m julock.model``).
 
@@ -55,8 +60,14 @@ the sizes of the vpre cell's ladder and pass gates, not measurements.
 Oscillator and divider
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``model/vco_div.va`` stands in for the ring, its two output buffers and the divider. Its ports are
-``vctrl en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd vss``. vctrl draws no current.
+``model/vco_div.va`` stands in for the ring with its multiplier, its two output buffers and the
+divider. Its ports are ``vctrl vtrk en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd vss``. vctrl and vtrk
+draw no current.
+
+The ring runs at f_band(vctrl)·M^a, with M = exp(k·(vtrk - v_pre)) clipped to m_low and m_high and a
+the ring's exponent of frequency against current. With vtrk at v_pre, M is exactly 1, so a deck that
+holds vtrk at v_pre runs the oscillator exactly as before the multiplier was added. The clip stands for
+the ends of M's range, beyond which the converter gives no more.
 
 The oscillator is a phase ramp in ring cycles, charged at the ring frequency through ``ddt``. OpenVAF
 has no working ``idtmod``, ``cross`` or ``transition``, so both outputs are shaped from continuous
@@ -80,6 +91,10 @@ lock_f                     800 MHz        frequency of the lock point
 lock_k                     270 MHz/V      local Kvco at the lock point
 lock_span                  0.1 V          the line holds within lock_span of lock_v and blends back
                                           to the curve over another lock_span
+k                          1.2 /V         slope of ln M against vtrk
+v_pre                      0.9 V          vtrk at which M = 1
+m_low, m_high              0.45, 2.2      ends of M's range
+a                          0.54           exponent of the ring's frequency against its current
 fmin                       10 MHz         least frequency of a curve
 tdiv                       0              clock to fb delay of the divider
 tpre                       0              clock to fpre delay of the divider
@@ -97,16 +112,50 @@ The ramps carry a leak of 1e-12 S on a capacitance of 1e-9, which gives them a z
 and a time constant of 1000 s. Their rate is gated with ``$abstime > 0``, because otherwise gmin
 parks a ramp at its rate over the leak at the operating point.
 
+Tracking integrator
+~~~~~~~~~~~~~~~~~~~
+
+``model/trk.va`` stands in for the trk cell, with its ports ``vctrl trk_en trk_pre vtrk vdd vss``.
+While trk_en is high it charges Ct on vtrk with gm_t·(vctrl - VDD/2 - offset), clamped at ±i_clamp.
+While trk_pre is high it forces vtrk to v_pre through r_pre, over trk_en. With both low vtrk holds.
+Both inputs are decoded like the oscillator's, with a 10% window around VDD/2. A leak of r_leak to
+v_pre gives vtrk its operating point, and the integrating current is gated with ``$abstime > 0``, so
+the operating point parks vtrk at v_pre (or at its ``.ic``).
+
+========================== ============== ==========================================================
+parameter                  default        meaning
+========================== ============== ==========================================================
+gm_t                       0.3 µS         transconductance from vctrl - V_mid to vtrk
+ct                         50 pF          integrating capacitor
+offset                     0              vctrl's settled centre less VDD/2
+i_clamp                    25 nA          largest output current, so vtrk slews at i_clamp/Ct
+v_pre                      0.9 V          preset of vtrk
+r_pre                      2 kΩ           preset resistance, ladder and switch together
+r_leak                     1e15 Ω         hold leak to v_pre
+========================== ============== ==========================================================
+
+The model has no hold droop. The trk bench's droop is at most 5 mV in 20 µs, 0.4% of frequency at
+most, and the model bench's runs hold vtrk only at its preset.
+
+In the event view vtrk moves the ring by K_t = df/dvtrk = f·a·k, and the tracking loop's unity gain
+is gm_t·K_t/(2π·Ct·Kvco) in Hz (``julock.model.Tracking.unity_hz``). The plan's values at 800 MHz
+and 270 MHz/V give 1.92 kHz. With vctrl 133 mV below V_mid the integrator is clamped, vtrk slews at
+0.5 V/ms, and the loop moves vctrl back at about 1 V/ms.
+
 Phase-domain view
 -----------------
 
 ``julock_phase`` takes ``phase_in`` and gives ``phase_fb``. A transconductance of Icp/π from the phase
 error drives vctrl, the filter is ``model/filter.va`` with the ring's input load, a transconductance of
 2π·Kvco charges a 1 F integrator for the output phase, and a gain of 1/N gives ``phase_fb``. The
-parameters are ``ph_icp``, ``ph_kvco``, ``ph_n``, ``ph_r``, ``ph_c1``, ``ph_c2`` and ``ph_cvco``.
-``julock.model.phase_view`` runs an ``.ac`` analysis from 1 kHz to 100 MHz at 1000 points a decade.
-The bandwidth is the first fall of the response through -3.01 dB above its peak, interpolated in log
-frequency, and the peaking is the top of a parabola through the three highest points.
+tracking path is a transconductance gm_t from vctrl into Ct on vtrk, and vtrk adds 2π·K_t to the
+output phase's rate, with K_t = f·a·k at the target f = N·f_ref. The parameters are ``ph_icp``,
+``ph_kvco``, ``ph_n``, ``ph_r``, ``ph_c1``, ``ph_c2``, ``ph_cvco``, ``ph_gm_t``, ``ph_ct`` and
+``ph_kt``. ``julock.model.phase_view`` sets them, with ``tracking=None`` for the loop without the
+tracking path (gm_t and K_t zero), and runs an ``.ac`` analysis from 100 Hz to 100 MHz at 1000 points
+a decade. The bandwidth is the first fall of the response through -3.01 dB above its peak,
+interpolated in log frequency, and the peaking is the top of a parabola through the three highest
+points.
 
 The same loop in closed form is ``model/loop.py``:
 
@@ -114,12 +163,90 @@ The same loop in closed form is ``model/loop.py``:
 
    Z(s) = \frac{1 + sRC_1}{s\,(C_1 + C_2)\,(1 + sRC_s)}, \qquad C_s = \frac{C_1 C_2}{C_1 + C_2}
 
-   G(s) = \frac{I_{cp}}{\pi} \cdot \frac{2\pi K_{vco}}{N s} \cdot Z(s), \qquad H(s) = \frac{G(s)}{1 + G(s)}
+   G(s) = \frac{I_{cp}}{\pi} \cdot \frac{2\pi K_{vco}}{N s} \cdot Z(s) \cdot \left(1 + \frac{\omega_t}{s}\right),
+   \qquad H(s) = \frac{G(s)}{1 + G(s)}, \qquad \omega_t = \frac{g_{m,t} K_t}{C_t K_{vco}}
 
-C2 there includes the ring's input load. ``tests/test_model.py`` checks that the phase-domain view
-and ``model/loop.py`` agree within 2% on bandwidth and 0.02 dB on peaking at the three filter corners
-of ``model/loop.py``, and that the event view's response to a 2 ns phase step follows the closed form
-within 5% of the step.
+C2 there includes the ring's input load. The tracking path adds a zero at its unity gain ω_t and a pole
+at zero (``Loop.track_hz`` is ω_t/2π, 0 without tracking). At the plan's loop and 2 kHz it raises the
+bandwidth by 0.18% and the peaking by 0.024 dB (``model/loop.py``), and its closed-loop pole lies at
+ω_t within 0.01%, so a phase step leaves a tail of 5·10⁻⁵ of the step, 20 µs after it, that decays at
+ω_t. ``tests/test_model.py`` checks that the phase-domain view and ``model/loop.py`` agree within 2% on
+bandwidth and 0.02 dB on peaking at the three filter corners of ``model/loop.py``, without tracking
+and with a tracker at 20 kHz, whose zero raises the peaking by more than 0.1 dB, and that the event
+view's response to a 2 ns phase step follows the closed form within 5% of the step.
+
+Temperature ramp
+~~~~~~~~~~~~~~~~
+
+``julock_phase_ramp`` in ``model/phase.sp`` is the same loop in large signal. vctrl and vtrk are in
+volts, the tracking integrator is ``model/trk.va`` with trk_en held high, and the ring runs at
+
+.. math::
+
+   f = \left[(1 - w)\, f_{cold}(v_{ctrl}) + w\, f_{hot}(v_{ctrl})\right] \cdot
+       \mathrm{clip}\left(e^{a k (v_{trk} - v_{pre})},\ m_{low}^a,\ m_{high}^a\right),
+   \qquad w = \frac{T + 40}{165}
+
+with f_cold and f_hot the chosen band's curves at -40 and 125 °C with M at its preset, linear between
+their points and beyond the end points, so the ring's centre frequency and gain move linearly in
+temperature. The deck defines the two curves as functions ``ph_cold`` and ``ph_hot`` in units of the
+target N·f_ref, and the oscillator's phase is kept less N times the reference's, so that the loop's
+small frequency error is not lost against the ring's frequency. The temperature is a node driven by
+the deck, in volts equal to degrees.
+
+``julock.model.ramp`` runs it:
+
+.. code-block:: python
+
+   ramp(cold, hot, frequency, icp, r, c1, c2, cvco, tracking, vdd, folder,
+        leg=1e-3, settle=0.5e-3, start="cold", name="ramp") -> Ramp
+
+cold and hot are (volts, hertz) sequences of two or more points, rising, frequency is the target in
+Hz (N = frequency/25 MHz), icp the pump current at the trim code in use, r, c1, c2 and cvco the filter
+and the ring's input load, tracking a ``julock.model.Tracking`` and vdd the supply, V_mid = vdd/2.
+The run starts in lock at the first extreme (-40 °C, or 125 °C with ``start="hot"``) with M at its
+preset: vtrk at v_pre, vctrl at that curve's lock point and no phase error. That temperature holds for
+``settle`` seconds, the initial settling, in which the tracking path re-centres vctrl from wherever the
+curve put the lock point. The default of 0.5 ms re-centres a lock point 0.16 V off through the
+slowest clamp of the trk cell (0.37 V/ms of vtrk at ff, with k = 1.2 /V) to within 1 mV (0.4 mV). The
+temperature then ramps to the other extreme in ``leg`` seconds and back in another ``leg``. The run
+uses trapezoidal integration with a maximum step of 20 ns and a relative tolerance of 1e-5, and costs
+about 1.2 ngspice CPU seconds for 2.5 ms.
+
+Over the two legs, after the settling, the result (``julock.model.Ramp``) holds:
+
+=================== ============================================================================
+field               meaning
+=================== ============================================================================
+held                1 when vctrl stays within 100 mV of V_mid and the phase error within ±400 ps
+                    throughout both legs, else 0
+vctrl_offset_mv     largest \|vctrl - V_mid\| in mV
+phase_peak_ps       largest \|phase error\| in ps, positive when fb is late
+heating_mv          mean of vctrl - V_mid over the second half of the heating leg, signed
+cooling_mv          the same over the cooling leg
+m_lowest, m_highest the range of M reached
+clipped             True when M reached m_low or m_high
+start_vctrl         the lock point at the start
+waves               the saved time, v(vctrl), v(vtrk), v(phase_fb) and v(temp)
+=================== ============================================================================
+
+The phase error is -v(phase_fb)/(2π·25 MHz). ``julock.model.judge_ramp`` takes the figures from a
+run's waves, and fails on a missing signal, a sample that is not finite, mismatched lengths or a run
+that stopped early. ``ramp`` fails with ValueError on a curve that does not rise, a target that the
+first curve does not reach with M at its preset, or a parameter that is not a positive number.
+
+Known answers (``tests/test_tracking_model.py``, model only, with the plan's tracking path and a band of
+260 MHz/V through 800 MHz at V_mid):
+
+- The same curve at both extremes gives an offset under 0.5 mV and a phase error under 1 ps.
+- A ring 12% slower hot than cold at fixed vctrl and M, 96 MHz over 1 ms or 0.37 V/ms of vctrl, lags
+  by the drift over ω_t (1.99 kHz), 29.5 mV, within 10%: heating_mv +29.7 and cooling_mv -29.1 mV, with
+  94 ps of phase error at the ramp's turns. A ring that
+  speeds up when hot gives the opposite signs, and a run started hot gives the same lag on each leg.
+- Half the leg, twice the rate, doubles heating_mv within 10% (57.8 mV, and 187 ps).
+- With m_high cut to 1.05, M clips, vctrl leaves V_mid by more than 100 mV (148 mV) and held is 0.
+- A pump a hundred times weaker keeps vctrl near V_mid but leaves more than 400 ps of phase error, so
+  held is 0 on the phase error alone.
 
 Block measurements
 ------------------
@@ -153,10 +280,25 @@ tdiv, tpre                       ``julock.divider.clock_to_fb``: the divider's c
                                  800 MHz, M = 16, the mean of the first two fb edges after the release,
                                  driven at the ring's output levels in band 7 at 2VDD/3 from the tap
                                  sweep
+gm_t, Ct, offset, i_clamp, v_pre ``tracking_values``: ``julock.trk.measure()`` at the corner, the trk
+                                 cell's own figures
+r_pre                            the trk measurement's preset_time, as the resistance that settles Ct to 1%
+                                 in that time, or 2 kΩ when it gives none
+k, m_low, m_high, a              ``julock.multiplier.measure()`` at the corner: k is the mean of k_low and
+                                 k_high, d ln M/d vtrk at the two ends of M's range, because the model's
+                                 ln M is a straight line; a is the measured exponent, d ln f/d ln M of
+                                 band 7 at V_mid
 ================================ ============================================================================
 
 The model bench runs its measurements two at a time: the ring's two sweeps first, then the ring's lock
-point beside the other blocks.
+point beside the other blocks and the tracking path's two measurements. ``measure_blocks`` takes the
+tracking path's figures only with ``tracking=True``, and then fails before any run when
+``julock/trk.py`` or ``julock/multiplier.py`` is missing or has no ``measure()``, and after the runs when
+a key is missing or a figure is not a positive number where it must be one
+(``julock.model.tracking_from``). Without it the model takes the plan's tracking path
+(``julock.model.nominal_tracking``: 0.314 µS, 50 pF, no offset, 25 nA, VDD/2, 1.2 /V, M from
+exp(-1.2·(VDD/2 - 0.3)) to exp(1.2·(VDD/2 - 0.3)), a = 0.54), which serves the loop bench, whose runs
+hold vtrk at its preset, and the tests.
 
 Band curves from three taps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -192,24 +334,41 @@ so the sum of the single bits overshoots at the top. With the former I_u·(16 + 
 Model bench
 -----------
 
-``benches/model.py`` is the command bench ``model``. It measures the blocks, then:
+``benches/model.py`` is the command bench ``model``. It measures the blocks with the tracking path,
+then:
 
-#. Runs the count check. The event view runs free with the detector cleared, at M = 16 on the lock
-   band at 800 MHz and at M = 12 at 600 MHz, and fpre is counted over 32 reference periods with the
-   edge index interpolated at both ends of the window. The counts must equal 16M in reset and 64P
-   while the divider runs within 0.2 (``count_reset_error``, ``count_running_error``), or the bench
-   fails.
-#. Runs the lock run: the event view closed by ``rtl/julock_ctrl.sv`` in d_cosim, built with its
-   register writes in ``model/ctrl_cosim.v`` by ``make model-cosim``. The logic starts cold with
-   M = 12 written after reset, calibrates every band, searches and locks at 600 MHz. Sixteen
-   reference cycles after its lock flag rises, M = 16 is written. ``lock_us`` runs from that write
-   to the first comparison after which every comparison lies within ±400 ps with the lock flag high,
-   and at least 40 comparisons must follow. The run lasts 4700 reference cycles (188 µs). The write
-   comes about 161 µs after the start, so a lock time up to the row's 20 µs limit is still followed by
-   its 40 comparisons.
+#. Runs the count check. The event view runs free with the detector cleared and M at its preset, at
+   M = 16 on the lock band at 800 MHz and at M = 12 at 600 MHz, and fpre is counted over 32 reference
+   periods with the edge index interpolated at both ends of the window. The counts must equal 16M in
+   reset and 64P while the divider runs within 0.2 (``count_reset_error``, ``count_running_error``),
+   or the bench fails.
+#. Scales every measured band by one factor, ``half_step_scale`` (``julock.model.half_step``), so
+   that 800 MHz lies half a band step from the centres of the two bands around it, their frequencies
+   at VDD/2 with M at its preset. Whichever band the search keeps, its lock point then lies as far from
+   V_mid as the band plan allows, where switching the tracking path on costs the most. The factor
+   stands for the spread of process and temperature, which puts a band's centre anywhere against the
+   target.
+#. Runs the lock run on the scaled model: the event view closed by ``rtl/julock_ctrl.sv`` in d_cosim,
+   built with its register writes in ``model/ctrl_cosim.v`` by ``make model-cosim``. The logic starts
+   cold with M = 12 written after reset, calibrates every band, searches and locks at 600 MHz. Sixteen
+   reference cycles after its lock flag rises, M = 16 is written. ``ctrl_cosim`` passes the logic's
+   trk_en and trk_pre to the event view, after its other outputs. The logic holds trk_pre high and
+   trk_en low until it declares lock, and then switches tracking on, so the tracking path slews vctrl
+   back to V_mid from where the search left it. ``lock_us`` runs from that write to the first
+   comparison after which every comparison lies within ±400 ps with the lock flag high, and at least
+   40 comparisons must follow. The run lasts 4700 reference cycles (188 µs). The write comes about
+   161 µs after the start, so a lock time up to the row's 20 µs limit is still followed by its 40
+   comparisons. ``search_offset_mv`` is vctrl - V_mid when the lock flag rises, and
+   ``tracking_phase_ps`` the largest phase error from the lock point to the end of the run, the
+   standing error while tracking slews.
 #. Takes the trim code and band that the logic chose at 800 MHz, and gives ``bw_mhz`` and
-   ``peaking_db`` from the phase-domain view with that code's measured Icp and the lock point's
-   local Kvco, N = 32.
+   ``peaking_db`` from the phase-domain view with the tracking path on, that code's measured Icp,
+   N = 32, and Kvco at V_mid, where the tracking path settles the loop: 800 MHz times the chosen
+   band's Kvco/f at V_mid (``julock.model.relative_gain``), which M leaves unchanged.
+   ``trk_unity_khz`` is the tracking loop's unity gain there.
+
+The bench prints the tracking path's figures as the model takes them (``gm_t_us``, ``ct_pf``,
+``trk_offset_mv``, ``i_clamp_na``, ``m_low``, ``m_high``, ``m_slope_per_v``, ``m_exponent``).
 
 Every model run uses trapezoidal integration with a maximum step of 100 ps, and the oscillator bounds
 the step to 5 ps inside fb edges, so that the behavioural detector sees every fb edge within 5 ps.
@@ -217,7 +376,58 @@ the step to 5 ps inside fb edges, so that the behavioural detector sees every fb
 Results
 -------
 
-The model bench at each corner on this commit's design (``signoff sim signoff/julock.toml model
+The bench with the tracking path has not been run as a bench: this tree has no
+``julock/multiplier.py``, and ``signoff sim signoff/julock.toml model --corner tt`` stops with "the
+tracking path's measurement julock/multiplier.py is missing" before it prints a figure. Its steps were
+run at tt, ss and ff outside signoff, on the drawn ring's extraction and the other blocks' schematics,
+with the trk cell's own measurement (``julock.trk.measure()``) and the plan's multiplier (k = 1.2 /V,
+M from 0.487 to 2.054, a = 0.54) in place of the multiplier's measurement, and with the logic built
+from the julock_ctrl that drives trk_en and trk_pre. These are model figures with an estimated
+multiplier, not the rows' figures:
+
+======================================== ================= ================= =================
+figure                                   tt                ss                ff
+======================================== ================= ================= =================
+trk: gm_t (µS), Ct (pF), i_clamp (nA)    0.128, 20.2, 9.1  0.158, 22.7, 15.0 0.119, 17.9, 6.6
+half_step_scale                          0.9869            1.0540            0.9493
+lock band, band and code of the logic    4; 5, 3           7; 7, 4           2; 3, 4
+search_offset_mv                         -133.1            -114.5            -161.2
+lock_us                                  14.98             14.98             13.50
+tracking_phase_ps                        112.5             200.8             71.5
+Kvco at V_mid (MHz/V)                    302.2             321.7             266.3
+trk_unity_khz                            1.73              1.78              2.06
+bw_mhz                                   0.993             1.145             0.985
+peaking_db                               0.980             0.757             1.208
+ngspice CPU (s): blocks, model, total    144.3, 32.1,      146.2, 31.0,      156.0, 32.6,
+                                         176.4             177.2             188.6
+======================================== ================= ================= =================
+
+At tt the lock band is 4 and the rule's code 4, but the scaled bands put 800 MHz between bands 4 and
+5, and the logic kept band 5 with vctrl 133 mV below V_mid. The lock time is set by the lock flag, as
+before, because tracking starts only at lock. At tt it is 0.32 µs longer than the release's 14.66 µs,
+because the logic waits for M to return to its preset after the 600 MHz lock before it opens a count
+window. At ss and ff the same lock run on the unscaled bands takes 12.02 µs, the release's 11.70 µs
+and the same wait, with lock points 15 and 10 mV from V_mid, so the half-step target costs 2.96 µs at
+ss and 1.48 µs at ff. The clamped integrator
+slews vtrk at 0.45 V/ms at tt, and the loop holds a standing error of 112.5 ps while vctrl comes
+back, inside the ±400 ps window. The trk cell's clamp gives 0.37 to 0.66 V/ms of vtrk over the
+corners, so the standing error runs from 71.5 ps (ff) to 200.8 ps (ss). The trk cell's three runs add
+about 30 CPU s to the block measurements, and the multiplier's measurement will add its own.
+
+The whole bench ran once at tt on a scratch merge of this branch with the vco branch (bd378b2, the
+converter with its multiplier and ``julock/multiplier.py``) and the logic branch (dee3358), kept out of
+every branch (``signoff sim signoff/julock.toml model --corner tt --schematic``, schematic of every
+block, because that vco's drawn cell has no vtrk yet). The multiplier measured m_low 0.550, m_high
+1.540, k 1.549 /V (mean of its two ends) and a 0.562, and the trk cell gm_t 0.128 µS, Ct 20.2 pF,
+offset 4.1 mV and i_clamp 9.1 nA. The bands scaled by 0.9766, the lock band is 3 and the logic kept
+band 4 with code 3, the search left vctrl 137.5 mV below V_mid, and the bench gave lock_us 14.98,
+tracking_phase_ps 142.5, Kvco at V_mid 326.0 MHz/V, trk_unity_khz 2.15, bw_mhz 1.070 and peaking_db
+0.919, in 203.3 ngspice CPU s (165.9 s of block measurements, 37.4 s of model runs). The bench
+exits with 1 there, as it does on this branch, because it prints no 1000 MHz figures yet.
+
+The tables below come from the design before the tracking path.
+
+The model bench at each corner on the design of that time (``signoff sim signoff/julock.toml model
 --corner tt --samples 0 -j 1``, and likewise at ss and ff), with the drawn ring's extraction and the
 other blocks' schematics. The first group of rows is measured on the transistor blocks, the rest comes
 from the model. A change in parentheses is from the same command on the release's design, before the

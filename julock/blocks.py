@@ -1,3 +1,4 @@
+import importlib
 import importlib.util
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -215,11 +216,43 @@ def netlist_cells():
     return set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
 
 
-def measure_blocks(target=TARGET):
-    """Every block figure that the model takes, at the corner of this run."""
-    missing = {"bias", "vco", "obuf", "cp", "lpf", "dpfd", "refbuf", "div"} - {name.lower() for name in netlist_cells()}
+TRACKING_MODULES = ("trk", "multiplier")
+
+
+def tracking_modules():
+    """julock.trk and julock.multiplier, whose measure() give the tracking path's figures."""
+    found = {}
+    for name in TRACKING_MODULES:
+        try:
+            found[name] = importlib.import_module(f"julock.{name}")
+        except ModuleNotFoundError as error:
+            if error.name != f"julock.{name}":
+                raise
+            raise SimulationError(f"the tracking path's measurement julock/{name}.py is missing") from None
+        if not callable(getattr(found[name], "measure", None)):
+            raise SimulationError(f"julock/{name}.py has no measure()")
+    return found
+
+
+def tracking_values(modules=None):
+    """The tracking integrator's and multiplier's figures at the corner, as the model takes them."""
+    modules = modules or tracking_modules()
+    trk, multiplier = modules["trk"].measure(), modules["multiplier"].measure()
+    try:
+        return model.tracking_from(trk, multiplier)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+
+
+def measure_blocks(target=TARGET, tracking=False):
+    """Every block figure that the model takes, at the corner of this run, the tracking path's too
+    when tracking is true (otherwise the model's tracking path is the plan's)."""
+    needed = {"bias", "vco", "obuf", "cp", "lpf", "dpfd", "refbuf", "div"} | ({"trk"} if tracking else set())
+    missing = needed - {name.lower() for name in netlist_cells()}
     if missing:
         raise SimulationError(f"the netlist lacks {', '.join(sorted(missing))}")
+    # a missing measurement fails before any run
+    modules = tracking_modules() if tracking else None
     # two runs at a time: the ring's two sweeps first, then its lock point beside the other blocks
     with ThreadPoolExecutor(2) as pool:
         halves = [pool.submit(tap_sweep, *half) for half in HALVES]
@@ -236,9 +269,11 @@ def measure_blocks(target=TARGET):
             return divider.clock_to_fb(target, 16, levels=levels[max(ring.BANDS), len(model.TAPS) - 1])
 
         ring_result = pool.submit(curves_and_lock)
-        others = {name: pool.submit(function) for name, function in (
-            ("delay", delay), ("treset", reset_pulse), ("cvco", ring_load),
-            ("icp", pump_currents), ("filter", filter_values))}
+        jobs = [("delay", delay), ("treset", reset_pulse), ("cvco", ring_load), ("icp", pump_currents),
+                ("filter", filter_values)]
+        if tracking:
+            jobs.append(("tracking", lambda: tracking_values(modules)))
+        others = {name: pool.submit(function) for name, function in jobs}
         volts, table, (band, vctrl, kvco) = ring_result.result()
         found = {name: future.result() for name, future in others.items()}
     r, c1, c2 = found["filter"]
@@ -246,4 +281,4 @@ def measure_blocks(target=TARGET):
                         curves=tuple(tuple(float(value) for value in row) for row in table),
                         lock_band=band, lock_v=vctrl, lock_f=target, lock_k=kvco, icp=found["icp"],
                         r=r, c1=c1, c2=c2, cvco=found["cvco"], treset=found["treset"], tdiv=found["delay"],
-                        tpre=found["delay"])
+                        tpre=found["delay"], tracking=found.get("tracking"))

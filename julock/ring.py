@@ -25,6 +25,11 @@ FASTEST = 2e9
 RERUN_MARGIN = 0.02
 
 COMPLIANCE = 0.5
+# vtrk's working range as shares of the supply, and its preset, where M is 1
+TRACK_RANGE = (0.3, 0.65)
+TRACK_PRESET = 0.5
+# the tracking integrator's output reaches this close to the supply, where M is at its largest
+TRACK_REACH = 0.3
 
 RING_CELLS = ("bias", "vco", "obuf")
 
@@ -32,6 +37,16 @@ RING_CELLS = ("bias", "vco", "obuf")
 def compliance():
     """Lowest and highest control voltage of the pump's compliance range at this supply."""
     return COMPLIANCE, supply() - COMPLIANCE
+
+
+def track_range():
+    """vtrk at the low and high end of the multiplier's range at this supply, VTRK_LOW and VTRK_HIGH."""
+    return TRACK_RANGE[0] * supply(), TRACK_RANGE[1] * supply()
+
+
+def preset():
+    """vtrk's preset, VDD/2, where the multiplier is 1."""
+    return TRACK_PRESET * supply()
 
 
 def _level(text_or_value):
@@ -51,11 +66,12 @@ def _bits(band):
     return [_level(bit) for bit in bits]
 
 
-def ring_body(band, vctrl, supply_source=True):
-    """Bias, ring and both output buffers, with the band code and vctrl from bench sources.
+def ring_body(band, vctrl, supply_source=True, vtrk=None):
+    """Bias, ring and both output buffers, with the band code, vctrl and vtrk from bench sources.
 
     band is a code 0 to 7, or three source values for b0, b1 and b2; vctrl is a voltage, a
-    source value such as a pwl, or None when the caller drives node vctrl itself. The ring's
+    source value such as a pwl, or None when the caller drives node vctrl itself. vtrk is the
+    multiplier's input, a voltage or source value, at its preset VDD/2 unless given. The ring's
     outputs are ring_p and ring_n, the buffered clock is clk_out and the divider's input div_clk.
     """
     lines = []
@@ -66,11 +82,12 @@ def ring_body(band, vctrl, supply_source=True):
         ring_supply = "vdd_ring"
     if vctrl is not None:
         lines.append(f"vvctrl vctrl 0 {_level(vctrl)}")
+    lines.append(f"vvtrk vtrk 0 {_level(preset() if vtrk is None else vtrk)}")
     for bit, value in enumerate(_bits(band)):
         lines.append(f"vb{bit} b{bit} 0 {value}")
     lines += [
         "xbias vdd icp ivco ibuf1 ibuf2 iamp vdd 0 bias",
-        f"xvco vctrl b0 b1 b2 ivco ring_p ring_n {ring_supply} 0 vco",
+        f"xvco vctrl vtrk b0 b1 b2 ivco ring_p ring_n {ring_supply} 0 vco",
         "xclk ring_p ring_n ibuf1 clk_out vdd 0 obuf",
         "cclk clk_out 0 100f",
         "xdiv ring_p ring_n ibuf2 div_clk vdd 0 obuf",
@@ -100,9 +117,10 @@ def step_for(fastest_hz):
     return float(f"{1.0 / (CYCLE_STEPS * fastest):.4g}")
 
 
-def sweep(points, name="ring_sweep", window=None, fastest=None, means=()):
+def sweep(points, name="ring_sweep", window=None, fastest=None, means=(), vtrk=None):
     """Frequency in Hz of each (band, vctrl) point, all in one transient, one window a point.
 
+    vtrk is None for the multiplier's preset at every point, or one vtrk a point.
     fastest is a bound in Hz on the fastest point, from which the step is set. A point that
     runs faster than the bound makes the sweep run once more at that point's step. means lists
     (signal, point index) pairs whose mean over that point's measured window is returned in
@@ -115,9 +133,13 @@ def sweep(points, name="ring_sweep", window=None, fastest=None, means=()):
     means = [(str(signal), int(index)) for signal, index in means]
     if any(not 0 <= index < len(points) for _, index in means):
         raise ValueError(f"a mean names a point outside the sweep's {len(points)}")
+    if vtrk is not None:
+        vtrk = [float(value) for value in vtrk]
+        if len(vtrk) != len(points):
+            raise ValueError(f"{len(vtrk)} vtrk values for {len(points)} points")
     bound = FASTEST if fastest is None else float(fastest)
     for attempt in range(2):
-        found, waves = _run(points, name if attempt == 0 else f"{name}_again", window, step_for(bound), means)
+        found, waves = _run(points, name if attempt == 0 else f"{name}_again", window, step_for(bound), means, vtrk)
         if found.max() <= bound:
             return found, waves
         bound = found.max() * (1 + RERUN_MARGIN)
@@ -125,11 +147,11 @@ def sweep(points, name="ring_sweep", window=None, fastest=None, means=()):
                           f"{bound / 1e6:.1f} MHz, the bound of its step")
 
 
-def _run(points, name, window, step, means=()):
+def _run(points, name, window, step, means=(), vtrk=None):
     volts = supply()
     bits = [_pwl([volts * ((band >> bit) & 1) for band, _ in points], window) for bit in range(3)]
     control = _pwl([vctrl for _, vctrl in points], window)
-    body = ring_body(bits, control)
+    body = ring_body(bits, control, vtrk=None if vtrk is None else _pwl(vtrk, window))
     # a .meas in the deck doubled the transient's cpu time, so the means come from written signals
     extra = list(dict.fromkeys(signal for signal, _ in means))
     waves = simulate(name, body, ["v(ring_p)", "v(ring_n)", "i(vsupply)", "i(vring)", *extra],

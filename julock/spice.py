@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|unable to open input file|no such command|"
-                   r"too (few|many) parameters for subcircuit|undefined parameter", re.I | re.M)
+                   r"too (few|many) parameters for subcircuit|undefined parameter|"
+                   r"message: .*(failed to|cannot open)", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

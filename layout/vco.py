@@ -75,7 +75,8 @@ def column(length, pitch, size, margin):
     """Centres of contacts along a strip of the given length."""
     count = max(1, int(math.floor((length - 2 * margin - size) / pitch + 1e-9)) + 1)
     span = (count - 1) * pitch + size
-    start = (length - span) / 2 + size / 2
+    # the first contact's edge stays on the grid, so that every contact keeps its size when snapped
+    start = math.floor((length - span) / 2 / GRID + 1e-6) * GRID + size / 2
     return [start + i * pitch for i in range(count)]
 
 
@@ -430,41 +431,101 @@ def reference(canvas):
 # rows of small devices on either side of their own horizontal tracks
 
 TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.34
 SOURCE_WIRE = 0.8
 
 
-def block(canvas, lower, upper, nets):
+def riser(place, x, y, track, width, track_width, bus=False):
+    """A met2 riser from a pin on its bus at height y to its track, its left edge 0.1 left of the
+    pin; one wider than a via stack gets rows of vias at both ends. bus says that the pin's bus
+    already has met2 and vias along it."""
+    if not bus:
+        stack(place, x, y, 1, 2)
+    vwire(place, 2, x, y, track, 0.2)
+    stack(place, x, track, 2, 3)
+    if width <= 0.2:
+        return
+    x1, x2 = x - 0.1, x - 0.1 + width
+    reach = max(0.19, track_width / 2)
+    place.rect(MET2, x1, min(y, track) - reach, x2, max(y, track) + reach)
+    place.rect(MET1, x1, y - 0.18, x2, y + 0.18)
+    place.rect(MET3, x1, track - reach, x2, track + reach)
+    if width > 0.5:
+        via_grid(place, x + 0.22, y - 0.18, x2, y + 0.18)
+        via_grid(place, x + 0.22, track - reach, x2, track + reach, low=2)
+
+
+def joint(canvas, x, y, width, height, low=2):
+    """Vias between a vertical wire of the given width on metal low or low + 1 and a horizontal one
+    of the given height on the other, crossing at (x, y): one stack, or a grid over the whole
+    crossing once both are wide."""
+    if min(width, height) < 0.5:
+        stack(canvas, x, y, low, low + 1)
+        return
+    x1, y1, x2, y2 = x - width / 2, y - height / 2, x + width / 2, y + height / 2
+    canvas.rect(METALS[low], x1, y1, x2, y2)
+    canvas.rect(METALS[low + 1], x1, y1, x2, y2)
+    via_grid(canvas, x1, y1, x2, y2, low=low)
+
+
+def landing(canvas, x, y1, y2, width):
+    """A met4 column of the given width onto a met2 rail between y1 and y2, through met3."""
+    if min(width, y2 - y1) < 0.5:
+        stack(canvas, x, (y1 + y2) / 2, 2, 4)
+        return
+    for level in (2, 3, 4):
+        canvas.rect(METALS[level], x - width / 2, y1, x + width / 2, y2)
+    for level in (2, 3):
+        via_grid(canvas, x - width / 2, y1, x + width / 2, y2, low=level)
+
+
+def block(canvas, lower, upper, nets, widths=None):
     """Lower items face up and upper items (flipped) face down onto met3 tracks between them.
     An item is (kind, size, nets, gap): mos kinds with (w, l, nf) and nets d g s; "res" with
-    (segment length, count) and nets a b. Returns the track heights and the block's width."""
+    (segment length, count) or (segment length, count, width) and nets a b. A net in widths gets a track of that width, and each
+    source or drain on it a riser from every column of its bus, as wide as the fingers allow.
+    Returns the track heights and the block's width."""
+    widths = widths or {}
     low_top = max(item[1][0] / item[1][2] + 0.56 if item[0] != "res" else item[1][0] + HEAD for item in lower)
-    first = low_top + 1.2
     used = [{net for item in items for net in item[2].values()} for items in (lower, upper)]
     used[0].add("vss")
-    if any(item[0].startswith("pfet") for item in upper):
-        used[1].add("vdd")
+    for band, items in zip(used, (lower, upper)):
+        if any(item[0].startswith("pfet") for item in items):
+            band.add("vdd")
+        if any(item[0].startswith("nfet") for item in items):
+            band.add("vss")
     bands = [[net for net in nets if net in band] for band in used]
     heights = [{}, {}]
+    edge = low_top + 1.2 - TRACK_WIDTH / 2
     for i, net in enumerate(bands[0] + bands[1]):
-        heights[i >= len(bands[0])][net] = first + i * TRACK_PITCH
-    last = first + (len(bands[0]) + len(bands[1]) - 1) * TRACK_PITCH
+        size = widths.get(net, TRACK_WIDTH)
+        heights[i >= len(bands[0])][net] = edge + size / 2
+        edge += size + TRACK_PITCH - TRACK_WIDTH
+    last = edge - TRACK_PITCH + TRACK_WIDTH / 2
     right = 0.0
     for items, flip in ((lower, False), (upper, True)):
         x = 1.0
+        previous = None
         for kind, size, connect, gap in items:
             x += gap
+            if kind.startswith("pfet") and previous and previous.startswith("nfet"):
+                # a well must clear the substrate tap that the nfet before it ends with
+                x += 0.4
+            previous = kind
+            columns = {}
             if kind == "res":
-                length, count = size
+                length, count, width = (size + (0.35,))[:3]
                 base = last + 1.2 + length + HEAD if flip else 0.0
-                place = canvas.at(x, base, flip_y=flip)
-                ends = serpentine(place, length, count)
-                x += 2.2 * count
+                place = canvas.at(x + width / 2 - 0.175, base, flip_y=flip)
+                ends = serpentine(place, length, count, width)
+                x += (width + 1.85) * count
             else:
                 w, l, nf = size
                 base = last + 1.2 + w / nf + 0.56 if flip else 0.0
                 place = canvas.at(x, base, flip_y=flip)
                 device = mos(place, kind, w / nf, l, nf, strap=w / nf >= 10)
                 ends = pins(device, w / nf)
+                columns = {"s": device["columns"][0::2], "d": device["columns"][1::2]}
                 x += device["length"] + 2.0
                 body = "vdd" if kind.startswith("pfet") else "vss"
                 tap(place, "ntap" if body == "vdd" else "ptap", 0, -2.2, device["length"] + 0.8, -1.79)
@@ -479,46 +540,204 @@ def block(canvas, lower, upper, nets):
                     place.rect(NWELL, -1.3, -2.6, device["length"] + 1.2, well_top)
             for pin, net in connect.items():
                 px, py = ends[pin]
-                stack(place, px, py, 1, 2)
                 ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.matrix[3]
-                vwire(place, 2, px, py, ty, 0.2)
-                stack(place, px, ty, 2, 3)
-                if pin == "s" and kind != "res" and l >= 0.75:
+                if net in widths and pin in columns:
+                    # every column gets its own riser, so that no via carries more than its share;
+                    # the source bus, which no other riser crosses, also gets met2 and vias along it
+                    width = min(SOURCE_WIRE, l + SD - 0.23, 0.5)
+                    strip = pin == "s" and len(columns["s"]) > 1
+                    if strip:
+                        x1, x2 = columns["s"][0] - 0.115, columns["s"][-1] + 0.115
+                        place.rect(MET2, x1, -1.06, x2, -0.7)
+                        via_grid(place, x1, -1.06, x2, -0.7)
+                    for column_x in columns[pin]:
+                        riser(place, column_x, py, ty, width, widths[net], bus=strip)
+                elif pin == "s" and kind != "res" and l >= 0.75:
                     # the source of a long-gate device carries up to 0.7 mA, which in the V-to-I's
                     # input flows in series with its 1.33 kohm, so it gets a wide wire and vias in pairs
-                    x1, x2 = px - 0.1, px + SOURCE_WIRE - 0.1
-                    place.rect(MET2, x1, min(py, ty) - 0.19, x2, max(py, ty) + 0.19)
-                    place.rect(MET1, x1, py - 0.18, x2, py + 0.18)
-                    via_grid(place, px + 0.22, py - 0.18, x2, py + 0.18)
-                    place.rect(MET3, x1, ty - 0.19, x2, ty + 0.19)
-                    via_grid(place, px + 0.22, ty - 0.19, x2, ty + 0.19, low=2)
+                    riser(place, px, py, ty, SOURCE_WIRE, TRACK_WIDTH)
+                elif kind == "res" and width > 0.35:
+                    riser(place, px - 0.15, py, ty, 0.5, widths.get(net, TRACK_WIDTH), bus=True)
+                else:
+                    riser(place, px, py, ty, 0.2, TRACK_WIDTH)
         right = max(right, x)
     shared = [net for net in nets if net in heights[0] and net in heights[1]]
-    end = right + 0.6 * len(shared) + 0.6
+    jumpers = []
+    end = right + 0.6
+    for net in shared:
+        size = max(0.2, widths.get(net, 0.2))
+        jumpers.append((net, end + size / 2 - 0.1, size))
+        end += size + 0.4
     for band in heights:
         for net, y in band.items():
-            hwire(canvas, 3, 0, end, y, 0.34)
-    for i, net in enumerate(shared):
-        x = right + 0.6 + 0.6 * i
-        vwire(canvas, 2, x, heights[0][net], heights[1][net], 0.2)
-        stack(canvas, x, heights[0][net], 2, 3)
-        stack(canvas, x, heights[1][net], 2, 3)
+            hwire(canvas, 3, 0, end, y, widths.get(net, TRACK_WIDTH))
+    for net, x, size in jumpers:
+        low, high = heights[0][net], heights[1][net]
+        vwire(canvas, 2, x, low, high, size)
+        for y in (low, high):
+            joint(canvas, x, y, size, widths.get(net, TRACK_WIDTH))
     return dict(heights[1], **heights[0]), end
 
 
-def serpentine(canvas, length, count):
-    """count res_high_po segments in series, joined head to head on met1."""
+def serpentine(canvas, length, count, width=0.35):
+    """count res_high_po segments of the given width in series, joined head to head on met1."""
+    pitch = width + 1.85
     for i in range(count):
-        resistor(canvas.at(2.2 * i, 0), length)
+        if width > 0.35:
+            edge = wide_resistor(canvas.at(pitch * i, 0), width, length)["right"]
+        else:
+            resistor(canvas.at(pitch * i, 0), length)
+            edge = 0.125
     for i in range(count - 1):
         y = length + HEAD / 2 if i % 2 == 0 else -HEAD / 2
-        canvas.rect(MET1, 2.2 * i - 0.125, y - 0.6, 2.2 * (i + 1) + 0.125, y + 0.6)
-    canvas.rect(MET1, -0.125, -HEAD / 2 - 0.16, 0.76, -HEAD / 2 + 0.16)
-    end = 2.2 * (count - 1)
-    if count % 2:
-        return {"a": (0.6, -HEAD / 2), "b": (end, length + HEAD / 2)}
-    canvas.rect(MET1, end - 0.125, -HEAD / 2 - 0.16, end + 0.76, -HEAD / 2 + 0.16)
-    return {"a": (0.6, -HEAD / 2), "b": (end + 0.6, -HEAD / 2)}
+        canvas.rect(MET1, pitch * i - edge, y - 0.6, pitch * (i + 1) + edge, y + 0.6)
+    end = pitch * (count - 1)
+    # the lower heads' pins sit on stubs beside the body, so that a riser passes no other pin
+    stub = 0.6 if width <= 0.35 else edge + 0.45
+    ends = {"a": (stub, -HEAD / 2), "b": (end, length + HEAD / 2) if count % 2 else (end + stub, -HEAD / 2)}
+    if width > 0.35:
+        # a wide resistor carries a leg's current, so each pin gets a 0.5 um pad of met1 and met2
+        # over the head's height with a column of vias
+        for (x, y), centre in zip(ends.values(), (0.0, end)):
+            low, high = (-HEAD + 0.1, -0.1) if y < 0 else (length + 0.1, length + HEAD - 0.1)
+            canvas.rect(MET1, min(centre, x - 0.25), low, x + 0.25, high)
+            canvas.rect(MET2, x - 0.25, low, x + 0.25, high)
+            via_grid(canvas, x - 0.25, low, x + 0.25, high)
+        return ends
+    canvas.rect(MET1, -edge, -HEAD / 2 - 0.16, stub + 0.16, -HEAD / 2 + 0.16)
+    if count % 2 == 0:
+        canvas.rect(MET1, end - edge, -HEAD / 2 - 0.16, end + stub + 0.16, -HEAD / 2 + 0.16)
+    return ends
+
+
+# converter: blocks stacked downward from CONVERTER_TOP with their right edges on one line beside
+# the reference; each block's vdd, vss and vbn tracks run right to that net's column, and the nets
+# that several blocks or the capacitors share run on met4 spines at the left
+
+CONVERTER_RIGHT = -59.3
+CONVERTER_TOP = 25.02
+BLOCK_GAP = 1.5
+SPINE_PITCH = 1.5
+RAIL_GAP = 0.6
+PORTS = ("vctrl", "vtrk", "ivco")
+
+
+def extent(lower, upper, nets, widths):
+    """Width, lowest and highest point of a block drawn at the origin."""
+    scratch = Canvas(gdstk.Cell("scratch"))
+    tracks, width = block(scratch, lower, upper, nets, widths)
+    (x1, y1), (x2, y2) = scratch.cell.bounding_box()
+    return width, y1, y2
+
+
+def converter(top, blocks, capacitors, widths):
+    """blocks are (lower, upper, nets) from the top down; capacitors are (top plate net, bottom plate
+    net, w, l), in a row under the blocks for each top plate net, their bottom plates on one met3
+    strip along the row's lower edge. Returns each rail column's centre and width, and the
+    converter's left edge."""
+    placed = []
+    ceiling = CONVERTER_TOP
+    for lower, upper, nets in blocks:
+        width, low, high = extent(lower, upper, nets, widths)
+        x, y = snap(CONVERTER_RIGHT - width), snap(ceiling - high)
+        tracks, width = block(top.at(x, y), lower, upper, nets, widths)
+        placed.append((x, x + width, {net: y + height for net, height in tracks.items()}))
+        ceiling = y + low - BLOCK_GAP
+    left = min(x for x, right, tracks in placed)
+
+    # port labels at the left end of each port's first track
+    for net in PORTS:
+        for x, right, tracks in placed:
+            if net in tracks:
+                top.label(MET3, net, x + 0.2, tracks[net])
+                break
+
+    # rail columns right of the blocks, on met4, so that they cross the rails and the other nets'
+    # tracks; vbn lands on a strip over its rail widened upward to carry the reference's current,
+    # vss on its rail under the strap, and vdd, the outermost, on both vdd rails
+    columns = {}
+    x = CONVERTER_RIGHT + RAIL_GAP
+    for net in ("vbn", "vss", "vdd"):
+        size = max(0.5, widths.get(net, 0.5))
+        columns[net] = (x + size / 2, size)
+        x += size + RAIL_GAP
+    vbn_top = VBN_RAIL + 0.85
+    landings = {
+        "vdd": [(y - 0.25, y + 0.25) for y in (LOWER_Y - STAGE_TOP, STAGE_TOP)],
+        "vbn": [(VBN_RAIL - 0.15, vbn_top)],
+        "vss": [(VSS_RAIL - VSS_WIDTH / 2, VSS_RAIL + VSS_WIDTH / 2)],
+    }
+    runs = []
+    for net, (column, size) in columns.items():
+        track = widths.get(net, TRACK_WIDTH)
+        ends = [y for pair in landings[net] for y in pair]
+        for x, right, tracks in placed:
+            if net in tracks:
+                y = tracks[net]
+                ends += [y - track / 2, y + track / 2]
+                hwire(top, 3, right, column + size / 2, y, track)
+                runs.append((net, column + size / 2, y, track))
+                # a track that runs into a landing joins the column through the landing's vias
+                near = [i for i, (y1, y2) in enumerate(landings[net]) if y1 - 0.4 < y + track / 2 and y - track / 2 < y2 + 0.4]
+                for i in near:
+                    y1, y2 = landings[net][i]
+                    landings[net][i] = (min(y1, y - track / 2), max(y2, y + track / 2))
+                if not near:
+                    joint(top, column, y, size, track, low=3)
+        vwire(top, 4, column, min(ends), max(ends), size)
+        for y1, y2 in landings[net]:
+            landing(top, column, y1, y2, size)
+    for net, (column, size) in columns.items():
+        for y1, y2 in landings[net]:
+            for other, reach, y, track in runs:
+                if other != net and reach > column - size / 2:
+                    assert y + track / 2 + 0.4 < y1 or y - track / 2 - 0.4 > y2, (net, other)
+    column, size = columns["vbn"]
+    hwire(top, 2, column, STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
+    top.rect(MET2, column - size / 2, VBN_RAIL - 0.15, REFERENCE_X, vbn_top)
+    # the reference's drain strips already meet on met2 at DRAIN_JOIN; a plate under all three
+    # takes their current down to the rail
+    top.rect(MET2, REFERENCE_X + DRAIN_X[0] - 0.15, VBN_RAIL - 0.15, REFERENCE_X + DRAIN_X[-1] + 0.15, DRAIN_JOIN + 0.15)
+
+    # spines at the left for nets that two blocks or a capacitor share
+    users = {}
+    for x, right, tracks in placed:
+        for net in tracks:
+            users.setdefault(net, []).append(tracks[net])
+    cap_nets = [net for cap in capacitors for net in cap[:2]]
+    shared = [net for net in users if (net not in columns and len(users[net]) > 1) or net in cap_nets]
+    # nets on the capacitors' top plates go nearest the blocks, so their links to the plates cross
+    # no other spine
+    shared.sort(key=lambda net: net not in [cap[0] for cap in capacitors])
+    spines = {net: left - SPINE_PITCH * (i + 1) for i, net in enumerate(shared)}
+    for net, spine in spines.items():
+        for x, right, tracks in placed:
+            if net in tracks:
+                hwire(top, 3, spine, x, tracks[net], widths.get(net, TRACK_WIDTH))
+                stack(top, spine, tracks[net], 3, 4)
+
+    # capacitors in rows under the lowest block, one row for each top plate net
+    for net in dict.fromkeys(cap[0] for cap in capacitors):
+        row = [cap for cap in capacitors if cap[0] == net]
+        bottom = row[0][1]
+        assert all(cap[1] == bottom for cap in row), net
+        y = ceiling - max(cap[3] for cap in row) - 0.2
+        x = left
+        link = spines[net] - 0.2
+        for top_net, bottom_net, w, l in row:
+            mim(top.at(x, y), w, l)
+            users[net].append(y + l / 2)
+            hwire(top, 4, link, x + 1.0, y + l / 2, 0.4)
+            link = x + w - 1.0
+            x += w + 3.5
+        strip = y - 1.2
+        top.rect(MET3, spines[bottom] - 0.2, strip, x - 3.3, y - 0.2)
+        stack(top, spines[bottom], strip + 0.5, 3, 4)
+        users[bottom].append(strip + 0.5)
+        ceiling = strip - BLOCK_GAP
+    for net, spine in spines.items():
+        vwire(top, 4, spine, min(users[net]) - 0.2, max(users[net]) + 0.2, 0.4)
+    return columns, left
 
 
 # floorplan: stages 1 2 on the upper row, 4 3 mirrored below, supply rails in the channel between
@@ -552,6 +771,101 @@ DECODER_P = [
     ("th0", "b2", "d0a"), ("d0a", "b1", "d0b"), ("d0b", "b0", "vdd"),
 ]
 DECODER_INNER = ["d6a", "d6b", "d5a", "d4a", "d4b", "d2a", "d2b", "d1a", "d0a", "d0b"]
+
+
+# converter, multiplier and clamp in three blocks: the threshold-cancelled v-to-i with its tap
+# ladder, the pmos legs with their steering pairs, and the nmos legs with the clamp
+
+N, P, N_LVT, P_LVT = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
+CONVERTER = [
+    (
+        [
+            (N, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),  # xmdi
+            ("res", (20, 2), dict(a="vss", b="t20"), 1.0),  # xrd0 xrd1
+            ("res", (20, 1), dict(a="t20", b="t30"), 0.0),  # xrd2
+            ("res", (20, 1), dict(a="t30", b="t40"), 0.0),  # xrd3
+            ("res", (20, 1), dict(a="t40", b="t50"), 0.0),  # xrd4
+            ("res", (20, 1), dict(a="t50", b="t60"), 0.0),  # xrd5
+            ("res", (20, 1), dict(a="t60", b="t70"), 0.0),  # xrd6
+            ("res", (20, 1), dict(a="t70", b="t80"), 0.0),  # xrd7
+            ("res", (20, 2), dict(a="t80", b="vdd"), 0.0),  # xrd8 xrd9
+            (N_LVT, (300, 0.5, 20), dict(d="vi", g="vctrl", s="vs1"), 1.0),  # xmvi
+            ("res", (13.306, 1, 1.41), dict(a="vs1", b="vss"), 0.0),  # xrs1
+            (N_LVT, (430, 0.5, 29), dict(d="vi", g="t80", s="vs3"), 0.0),  # xmvh
+            ("res", (7.601, 1, 1.41), dict(a="vs3", b="vss"), 0.0),  # xrs3
+            (N_LVT, (270, 0.5, 18), dict(d="vy", g="t50", s="vs2"), 0.0),  # xmvm
+            ("res", (13.306, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2a
+            ("res", (7.601, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2b
+        ],
+        [
+            (P_LVT, (150, 0.5, 10), dict(d="vy", g="vy", s="vys"), 0.0),  # xmpy
+            ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys"), 0.0),  # xrpy
+            (P_LVT, (150, 0.5, 10), dict(d="vi", g="vy", s="vys2"), 0.0),  # xmpy2
+            ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys2"), 0.0),  # xrpy2
+            (P_LVT, (200, 1, 13), dict(d="vi", g="vi", s="vis"), 0.0),  # xmpi
+            ("res", (2.305, 1, 5.73), dict(a="vdd", b="vis"), 0.0),  # xrpi
+            (P_LVT, (75, 1, 5), dict(d="pf", g="vi", s="mpfs"), 0.0),  # xmpf
+            ("res", (8.29, 1, 5.73), dict(a="vdd", b="mpfs"), 0.0),  # xrpf
+            (P_LVT, (156.825, 1, 10), dict(d="vf", g="t30", s="pf"), 0.0),  # xmcpf
+        ],
+        ['vss', 'vdd', 'ivco', 'vctrl', 'vs1', 'vs2', 'vs3', 't20', 't30', 't40', 't50', 't60', 't70', 't80', 'vi', 'vy', 'vys', 'vys2', 'vis', 'mpfs', 'pf', 'vf'],
+    ),
+    (
+        [
+            (P_LVT, (154.316, 1, 10), dict(d="vbn", g="t20", s="pl20"), 0.0),  # xmla20
+            (P_LVT, (154.316, 1, 10), dict(d="vss", g="vtrk", s="pl20"), 0.0),  # xmlb20
+            (P_LVT, (212.027, 1, 14), dict(d="vbn", g="t30", s="pl30"), 0.0),  # xmla30
+            (P_LVT, (212.027, 1, 14), dict(d="vss", g="vtrk", s="pl30"), 0.0),  # xmlb30
+            (P_LVT, (292.322, 1, 19), dict(d="vbn", g="t40", s="pl40"), 0.0),  # xmla40
+            (P_LVT, (292.322, 1, 19), dict(d="vss", g="vtrk", s="pl40"), 0.0),  # xmlb40
+            (P_LVT, (600, 1, 40), dict(d="vbn", g="t40", s="pu"), 0.0),  # xmcu
+        ],
+        [
+            (P_LVT, (198, 1, 13), dict(d="vbn", g="vi", s="mlfs"), 0.0),  # xmlf
+            ("res", (2.341, 1, 5.73), dict(a="vdd", b="mlfs"), 0.0),  # xrlf
+            (P_LVT, (73.8, 1, 5), dict(d="pl20", g="vi", s="ml20s"), 0.0),  # xml20
+            ("res", (8.446, 1, 5.73), dict(a="vdd", b="ml20s"), 0.0),  # xrl20
+            (P_LVT, (101.4, 1, 7), dict(d="pl30", g="vi", s="ml30s"), 0.0),  # xml30
+            ("res", (5.797, 1, 5.73), dict(a="vdd", b="ml30s"), 0.0),  # xrl30
+            (P_LVT, (139.8, 1, 9), dict(d="pl40", g="vi", s="ml40s"), 0.0),  # xml40
+            ("res", (3.851, 1, 5.73), dict(a="vdd", b="ml40s"), 0.0),  # xrl40
+            (P_LVT, (250, 0.5, 17), dict(d="vu", g="vu", s="vdd"), 0.0),  # xmpu
+            (P_LVT, (250, 0.5, 17), dict(d="pu", g="vu", s="vdd"), 0.0),  # xmpu2
+        ],
+        ['vss', 'vbn', 'vdd', 't20', 't30', 't40', 'vtrk', 'pl20', 'pl30', 'pl40', 'pu', 'vu', 'vi', 'mlfs', 'ml20s', 'ml30s', 'ml40s'],
+    ),
+    (
+        [
+            (N_LVT, (150, 1, 10), dict(d="vf", g="t60", s="vfd"), 0.0),  # xmcn
+            (N_LVT, (30, 0.5, 2), dict(d="vfd", g="vf", s="vss"), 0.0),  # xmnf
+            (N_LVT, (77.04, 0.5, 5), dict(d="pu50", g="vf", s="vss"), 0.0),  # xmu50
+            (N_LVT, (106.08, 0.5, 7), dict(d="pu60", g="vf", s="vss"), 0.0),  # xmu60
+            (N_LVT, (108, 0.5, 7), dict(d="pu70", g="vf", s="vss"), 0.0),  # xmu70
+            (N, (15.625, 0.5, 1), dict(d="cmp", g="vbn", s="cms"), 0.0),  # xmcs
+            ("res", (3.313, 1, 1.41), dict(a="cms", b="vss"), 0.0),  # xrcs
+            (N_LVT, (60, 0.5, 4), dict(d="vq", g="t60", s="crs"), 0.0),  # xmcr
+            ("res", (5.381, 1), dict(a="crs", b="vss"), 0.0),  # xrcr
+        ],
+        [
+            (N_LVT, (189.518, 1, 13), dict(d="vu", g="vtrk", s="pu50"), 0.0),  # xmua50
+            (N_LVT, (189.518, 1, 13), dict(d="vdd", g="t50", s="pu50"), 0.0),  # xmub50
+            (N_LVT, (260.957, 1, 17), dict(d="vu", g="vtrk", s="pu60"), 0.0),  # xmua60
+            (N_LVT, (260.957, 1, 17), dict(d="vdd", g="t60", s="pu60"), 0.0),  # xmub60
+            (N_LVT, (265.68, 1, 18), dict(d="vu", g="vtrk", s="pu70"), 0.0),  # xmua70
+            (N_LVT, (265.68, 1, 18), dict(d="vdd", g="t70", s="pu70"), 0.0),  # xmub70
+            (P_LVT, (120, 2, 8), dict(d="vq", g="vq", s="cqs"), 0.0),  # xmcq
+            ("res", (22.469, 1, 5.73), dict(a="vdd", b="cqs"), 0.0),  # xrcq
+            (P_LVT, (120, 2, 8), dict(d="cmp", g="vq", s="cqs2"), 0.0),  # xmcq2
+            ("res", (22.469, 1, 5.73), dict(a="vdd", b="cqs2"), 0.0),  # xrcq2
+            (P, (200, 0.5, 13), dict(d="vu", g="cmp", s="vdd"), 0.0),  # xmsh
+        ],
+        ['vss', 'vf', 'vfd', 't60', 'pu50', 'pu60', 'pu70', 'vbn', 'cms', 'crs', 'vq', 'cmp', 'vdd', 'vu', 'vtrk', 't50', 't70', 'cqs', 'cqs2'],
+    ),
+]
+FILTER = []
+# nets that carry a tail reference's current or a leg's share of it
+CONVERTER_WIDTHS = {"vdd": 1.5, "vss": 1.5, "vbn": 1.0, "vu": 0.8, "pu": 0.8, "pl20": 0.5, "pl30": 0.5,
+                    "pl40": 0.5, "pu50": 0.5, "pu60": 0.5, "pu70": 0.6}
 
 
 def main(path):
@@ -662,62 +976,24 @@ def main(path):
     hwire(top, 4, 56.0, decoder_x - 1.0, VSS_RAIL, 0.4)
     stack(top, 56.0, VSS_RAIL, 2, 4, wide=True)
 
-    # v-to-i with its floor filter
-    res = "res"
-    lower = [
-        (n, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),
-        (n, (40, 8, 2), dict(d="vi", g="ivf", s="vss"), 0.0),
-        ("nfet_01v8_lvt", (200, 1, 10), dict(d="vi", g="vctrl", s="vs"), 0.0),
-    ]
-    lower += [(res, (11.5, 1), dict(a="vs", b="vss"), 1.0 if i == 0 else 0.0) for i in range(10)]
-    upper = [
-        ("pfet_01v8_lvt", (135, 0.75, 9), dict(d="vi", g="vi", s="vdd"), 0.0),
-        ("pfet_01v8_lvt", (135, 0.75, 9), dict(d="vbn", g="vi", s="vdd"), 0.0),
-    ]
-    upper += [(res, (28, 1), dict(a="vi", b="vss"), 2.0 if i == 0 else 0.0) for i in range(10)]
-    upper += [(res, (24, 12), dict(a="ivco", b="ivf"), 0.0)]
-    nets = ["vss", "vdd", "vbn", "vi", "vs", "ivco", "ivf", "vctrl"]
-    vi_x, vi_y = -137.0, -38.0
-    tracks, width = block(top.at(vi_x, vi_y), lower, upper, nets)
-    right = vi_x + width
-    for net in ("vctrl", "ivco"):
-        top.label(MET3, net, vi_x + 0.2, vi_y + tracks[net])
-    for net, x, low, high in (("vdd", 0.8, LOWER_Y - STAGE_TOP, STAGE_TOP), ("vss", 1.8, VSS_RAIL, None),
-                              ("vbn", 2.8, VBN_RAIL, None)):
-        y = vi_y + tracks[net]
-        hwire(top, 3, right, right + x, y, 0.34)
-        stack(top, right + x, y, 2, 3)
-        vwire(top, 2, right + x, low, high if high is not None else y, 0.5 if net == "vdd" else 0.3)
-    hwire(top, 2, right + 2.8, STAGE_PITCH + VBN_X + 0.15, VBN_RAIL, 0.3)
-    hwire(top, 2, right + 1.8, 63.0, VSS_RAIL, VSS_WIDTH)
+    # converter and multiplier
+    columns, left = converter(top, CONVERTER, FILTER, CONVERTER_WIDTHS)
+    vdd_x = columns["vdd"][0]
+    vss_x, size = columns["vss"]
+    hwire(top, 2, vss_x, 63.0, VSS_RAIL, VSS_WIDTH)
 
     # met3 over the vss rail from the reference to the decoder's drop, so that the tails' grounds
     # sit within a millivolt of the reference's; it stops short of the ring wires that cross it,
     # which keeps their capacitance
     half = VSS_WIDTH / 2
-    ends = [right + 1.8] + [x + sign for x in sorted(crossings) for sign in (-1.0, 1.0)] + [56.0]
+    ends = [vss_x + size / 2] + [x + sign for x in sorted(crossings) for sign in (-1.0, 1.0)] + [56.0]
     for x1, x2 in zip(ends[0::2], ends[1::2]):
         top.rect(MET3, x1, VSS_RAIL - half, x2, VSS_RAIL + half)
         via_grid(top, x1, VSS_RAIL - half, min(x2, 55.4), VSS_RAIL + half, low=2)
     for y in (STAGE_TOP, LOWER_Y - STAGE_TOP):
-        hwire(top, 2, right + 0.8, decoder_right + 0.8, y, 0.5)
+        hwire(top, 2, vdd_x, decoder_right + 0.8, y, 0.5)
     top.label(MET2, "vdd", 0.0, STAGE_TOP)
     top.label(MET2, "vss", 0.0, VSS_RAIL)
-
-    # filter capacitors under the v-to-i, bottom plates joined along their lower edge
-    cap_y = vi_y - 34.0
-    for k in range(2):
-        mim(top.at(vi_x + 33.5 * k, cap_y), 30, 30)
-    top.rect(MET3, vi_x - 3.2, cap_y - 1.2, vi_x + 63.7, cap_y - 0.2)
-    hwire(top, 4, vi_x + 29.0, vi_x + 34.5, cap_y + 15.0, 0.4)
-    y = vi_y + tracks["vss"]
-    hwire(top, 3, vi_x - 3.2, vi_x, y, 0.34)
-    vwire(top, 3, vi_x - 3.0, cap_y - 1.2, y + 0.17, 0.4)
-    y = vi_y + tracks["ivf"]
-    hwire(top, 3, vi_x - 1.5, vi_x, y, 0.34)
-    stack(top, vi_x - 1.5, y, 3, 4)
-    vwire(top, 4, vi_x - 1.5, cap_y + 14.8, y, 0.4)
-    hwire(top, 4, vi_x - 1.7, vi_x + 1.0, cap_y + 15.0, 0.4)
 
     library.write_gds(path)
 

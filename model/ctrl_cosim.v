@@ -4,14 +4,14 @@ module ctrl_cosim #(
     parameter int HOLD_CYCLES = 16
 ) (
     input  wire [3:0]  inputs,
-    output wire [20:0] outputs
+    output wire [22:0] outputs
 );
 
-    // one vector each way because vlnggen reorders ports, and xspice lists bit 3 and bit 20 first
+    // one vector each way because vlnggen reorders ports, and xspice lists bit 3 and bit 22 first
     wire       clock = inputs[3];
     wire       rst_n = inputs[2];
     wire [7:0] rdata;
-    wire       en, pre, div_rst, clr, lock, lol;
+    wire       en, pre, div_rst, clr, lock, lol, trk_en, trk_pre;
     wire [1:0] sel, s;
     wire [2:0] band, p;
     wire [3:0] trim;
@@ -41,7 +41,9 @@ module ctrl_cosim #(
         .p(p),
         .s(s),
         .lock(lock),
-        .lol(lol)
+        .lol(lol),
+        .trk_en(trk_en),
+        .trk_pre(trk_pre)
     );
 
     // the first ratio is written once after reset and the second after lock has held for HOLD_CYCLES,
@@ -77,6 +79,6 @@ module ctrl_cosim #(
         end
     end
 
-    assign outputs = {en, pre, sel, div_rst, clr, band, trim, p, s, lock, lol, written};
+    assign outputs = {en, pre, sel, div_rst, clr, band, trim, p, s, lock, lol, written, trk_en, trk_pre};
 
 endmodule

@@ -1,6 +1,7 @@
-* julock event view: behavioural detector, pump, filter, preset, oscillator and divider
-* the deck loads build/osdi/{vco_div,filter,pump,preset}.osdi with pre_osdi and sets every ev_ parameter
-.subckt julock_event ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 fb fpre vdd vss
+* julock event view: behavioural detector, pump, filter, preset, tracking path, oscillator and divider
+* the deck loads build/osdi/{vco_div,filter,pump,preset,trk}.osdi with pre_osdi and sets every ev_ parameter
+.subckt julock_event ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 trk_en trk_pre fb fpre vtrk
++ vdd vss
 
 * ngspice drops the first parameter of an osdi model card written name(..., so every card has a space there
 
@@ -48,8 +49,13 @@ npreset vctrl vc1 pre sel0 sel1 vdd vss preset_model
 .model preset_model preset (ron={ev_ron} ron_vctrl={ev_ron_vctrl})
 cvco vctrl vss {ev_cvco}
 
+* tracking integrator
+ntrk vctrl trk_en trk_pre vtrk vdd vss trk_model
+.model trk_model trk (gm_t={ev_gm_t} ct={ev_ct} offset={ev_trk_offset} i_clamp={ev_i_clamp} v_pre={ev_v_pre}
++ r_pre={ev_r_pre})
+
 * oscillator, buffers and divider
-nring vctrl en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd vss ring_model
+nring vctrl vtrk en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd vss ring_model
 .model ring_model vco_div (vlow={ev_vlow} vhigh={ev_vhigh}
 + f0_0={ev_f0_0} f0_1={ev_f0_1} f0_2={ev_f0_2} f0_3={ev_f0_3} f0_4={ev_f0_4} f0_5={ev_f0_5} f0_6={ev_f0_6}
 + f1_0={ev_f1_0} f1_1={ev_f1_1} f1_2={ev_f1_2} f1_3={ev_f1_3} f1_4={ev_f1_4} f1_5={ev_f1_5} f1_6={ev_f1_6}
@@ -60,5 +66,6 @@ nring vctrl en rst b0 b1 b2 p0 p1 p2 s0 s1 fb fpre vdd vss ring_model
 + f6_0={ev_f6_0} f6_1={ev_f6_1} f6_2={ev_f6_2} f6_3={ev_f6_3} f6_4={ev_f6_4} f6_5={ev_f6_5} f6_6={ev_f6_6}
 + f7_0={ev_f7_0} f7_1={ev_f7_1} f7_2={ev_f7_2} f7_3={ev_f7_3} f7_4={ev_f7_4} f7_5={ev_f7_5} f7_6={ev_f7_6}
 + lock_band={ev_lock_band} lock_v={ev_lock_v} lock_f={ev_lock_f} lock_k={ev_lock_k}
++ k={ev_k} v_pre={ev_v_pre} m_low={ev_m_low} m_high={ev_m_high} a={ev_a}
 + tdiv={ev_tdiv} tpre={ev_tpre} tedge={ev_tedge} tres={ev_tres})
 .ends julock_event

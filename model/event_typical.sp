@@ -89,3 +89,13 @@
 .param ev_icp13=1.14e-05
 .param ev_icp14=1.2e-05
 .param ev_icp15=1.26e-05
+.param ev_gm_t=3.14e-07
+.param ev_ct=5e-11
+.param ev_trk_offset=0
+.param ev_i_clamp=2.5e-08
+.param ev_v_pre=0.9
+.param ev_r_pre=2000
+.param ev_k=1.2
+.param ev_m_low=0.486752256
+.param ev_m_high=2.05443321
+.param ev_a=0.54

@@ -16,6 +16,8 @@ class Loop:
     c2: float
     f_ref: float = 25e6
     comparisons: int = 2
+    # unity gain of the tracking path in Hz, which adds a zero there and a pole at zero; 0 is off
+    track_hz: float = 0.0
 
     def __post_init__(self):
         for name in ("icp", "kvco", "n", "r", "c1", "f_ref"):
@@ -23,6 +25,8 @@ class Loop:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)!r}")
         if self.c2 < 0:
             raise ValueError(f"c2 must not be negative, got {self.c2!r}")
+        if not (self.track_hz >= 0 and math.isfinite(self.track_hz)):
+            raise ValueError(f"track_hz must be zero or positive, got {self.track_hz!r}")
         if self.comparisons not in (1, 2):
             raise ValueError(f"comparisons must be 1 (one detector) or 2 (dual detector), got {self.comparisons!r}")
 
@@ -66,9 +70,13 @@ class Loop:
         s = np.asarray(s, dtype=complex)
         return (1 + s * self.r * self.c1) / (s * (self.c1 + self.c2 + s * self.r * self.c1 * self.c2))
 
+    @property
+    def track_w(self):
+        return 2 * math.pi * self.track_hz
+
     def open_loop(self, f):
         s = 2j * math.pi * np.asarray(f, dtype=float)
-        return self.gain * self.impedance(s) / s
+        return self.gain * self.impedance(s) * (1 + self.track_w / s) / s
 
     def closed_loop(self, f):
         """Output phase over input phase, normalised to 1 at DC (multiply by N for the output)."""
@@ -79,12 +87,16 @@ class Loop:
         return 1 / (1 + self.open_loop(f))
 
     def characteristic(self):
-        """Coefficients of (1 + G) s^2 (C1 + C2)(1 + s R Cs), highest power first; its roots are the poles."""
+        """Coefficients of (1 + G) s^2 (C1 + C2)(1 + s R Cs), times s with tracking, highest power first;
+        its roots are the poles."""
+        if self.track_hz == 0:
+            return np.array([self.r * self.c1 * self.c2, self.c1 + self.c2, self.gain * self.r * self.c1, self.gain])
         return np.array([
             self.r * self.c1 * self.c2,
             self.c1 + self.c2,
             self.gain * self.r * self.c1,
-            self.gain,
+            self.gain * (1 + self.r * self.c1 * self.track_w),
+            self.gain * self.track_w,
         ])
 
     def poles(self):
@@ -143,11 +155,16 @@ class Loop:
         """Phase error after a phase step (in any unit, seconds at the detector for example)."""
         times = np.linspace(0, stop, points)
 
-        # E(s)/s = N s (C1+C2)(1 + s R Cs) / characteristic, realised in controllable form
+        # E(s)/s = N s (C1+C2)(1 + s R Cs) / characteristic (times s with tracking), realised in controllable form
         denominator = self.characteristic()
-        numerator = np.array([self.r * self.c1 * self.c2, self.c1 + self.c2, 0.0])
-        numerator = numerator[-(len(denominator) - 1):] if self.c2 else numerator[1:]
-        denominator = denominator if self.c2 else denominator[1:]
+        numerator = np.array([self.r * self.c1 * self.c2, self.c1 + self.c2] + [0.0] * (len(denominator) - 3))
+        if not self.c2:
+            numerator, denominator = numerator[1:], denominator[1:]
+
+        # in time units of 1/wn, since the tracking pole lies far below the others
+        scale = self.wn
+        numerator = numerator * scale ** np.arange(len(numerator) - 1, -1, -1)
+        denominator = denominator * scale ** np.arange(len(denominator) - 1, -1, -1)
         numerator = numerator / denominator[0]
         denominator = denominator / denominator[0]
         order = len(denominator) - 1
@@ -158,12 +175,12 @@ class Loop:
         state = np.zeros(order)
         state[0] = 1.0
 
-        advance = _expm(matrix * (times[1] - times[0]))
+        advance = _expm(matrix * (times[1] - times[0]) * scale)
         error = np.empty(points)
         for index in range(points):
             error[index] = output @ state
             state = advance @ state
-        return times, step * error
+        return times, step * scale * error
 
     def settling_time(self, step=2e-9, tolerance=20e-12):
         """Last time the phase error after a step is outside the tolerance."""
@@ -246,16 +263,19 @@ def main():
     parser.add_argument("--r", type=float, default=NOMINAL.r)
     parser.add_argument("--c1", type=float, default=NOMINAL.c1)
     parser.add_argument("--c2", type=float, default=NOMINAL.c2)
+    parser.add_argument("--track-hz", type=float, default=0.0, help="tracking path's unity gain in Hz, 0 for none")
     parser.add_argument("--step", type=float, default=2e-9)
     parser.add_argument("--tolerance", type=float, default=20e-12)
     parser.add_argument("--error", type=float, action="append", default=[],
                         help="product error of the trim, a fraction; prints the bandwidth budget")
     options = parser.parse_args()
-    loop = Loop(icp=options.icp, kvco=options.kvco, n=options.n, r=options.r, c1=options.c1, c2=options.c2)
+    loop = Loop(icp=options.icp, kvco=options.kvco, n=options.n, r=options.r, c1=options.c1, c2=options.c2,
+                track_hz=options.track_hz)
 
     print(f"Icp {loop.icp * 1e6:.3g} uA, Kvco {loop.kvco / 1e6:.3g} MHz/V, N {loop.n:g}, "
           f"R {loop.r / 1e3:.3g} kOhm, C1 {loop.c1 * 1e12:.3g} pF, C2 {loop.c2 * 1e12:.3g} pF, "
-          f"Kd Icp/pi, step {options.step * 1e9:g} ns to {options.tolerance * 1e12:g} ps")
+          f"Kd Icp/pi, tracking {loop.track_hz / 1e3:g} kHz, step {options.step * 1e9:g} ns to "
+          f"{options.tolerance * 1e12:g} ps")
     columns = ["fn_khz", "zeta", "bw_mhz", "peaking_db", "crossover_khz", "phase_margin_deg", "slow_tau_us", "settle_us"]
     print("corner " + " ".join(f"{name:>16}" for name in columns))
     for corner, (r_scale, c_scale) in CORNERS.items():

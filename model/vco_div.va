@@ -1,11 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vco_div(vctrl, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vss);
-  input vctrl, en, rst, b0, b1, b2, p0, p1, p2, s0, s1;
+module vco_div(vctrl, vtrk, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vss);
+  input vctrl, vtrk, en, rst, b0, b1, b2, p0, p1, p2, s0, s1;
   output fb, fpre;
   inout vdd, vss;
-  electrical vctrl, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vss;
+  electrical vctrl, vtrk, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vss;
 
   // ring phase and divider phase, both in ring cycles
   electrical ring, count;
@@ -37,6 +37,13 @@ module vco_div(vctrl, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vs
   parameter real lock_k = 270e6;
   parameter real lock_span = 0.1 from (0:inf);
 
+  // multiplier: M = exp(k (vtrk - v_pre)) within m_low to m_high, and the ring's frequency scales as M^a
+  parameter real k = 1.2;
+  parameter real v_pre = 0.9;
+  parameter real m_low = 0.45 from (0:1];
+  parameter real m_high = 2.2 from [1:inf);
+  parameter real a = 0.54 from (0:inf);
+
   parameter real fmin = 10e6 from (0:inf);
   parameter real tdiv = 0 from [0:inf);
   parameter real tpre = 0 from [0:inf);
@@ -45,7 +52,7 @@ module vco_div(vctrl, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vs
   parameter real tres = 0 from [0:inf);
 
   real supply, run, hold, bit0, bit1, bit2, weight, curve, rate, width, line, blend;
-  real phase, local, length, distance_fb, distance_pre, m, p, s;
+  real phase, local, length, distance_fb, distance_pre, m, p, s, multiplier;
   integer band;
 
   analog function real curve7;
@@ -130,7 +137,8 @@ module vco_div(vctrl, en, rst, b0, b1, b2, p0, p1, p2, s0, s1, fb, fpre, vdd, vs
         rate = rate + weight * max(curve, fmin);
       end
     end
-    rate = rate * run;
+    multiplier = min(max(exp(k * (V(vtrk, vss) - v_pre)), m_low), m_high);
+    rate = rate * run * pow(multiplier, a);
 
     // the ramps are scaled to currents near 1 A, and the leak gives them a zero operating point
     // (the gate keeps it from parking them at rate over the leak)

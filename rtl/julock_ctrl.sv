@@ -9,7 +9,8 @@ module julock_ctrl #(
     parameter int ACQUIRE_WINDOWS = 16,
     parameter int LOCK_WINDOWS = 4,
     parameter int RESTART_CYCLES = 2,
-    parameter int WATCHDOG = 64
+    parameter int WATCHDOG = 64,
+    parameter int TRACK_SETTLE = 25
 ) (
     input  logic       \ref ,
     input  logic       rst_n,
@@ -29,7 +30,9 @@ module julock_ctrl #(
     output logic [2:0] p,
     output logic [1:0] s,
     output logic       lock,
-    output logic       lol
+    output logic       lol,
+    output logic       trk_en,
+    output logic       trk_pre
 );
 
     localparam int COUNT_BITS = 12;
@@ -298,7 +301,7 @@ module julock_ctrl #(
     end
 
     // registers
-    logic enable, cal_request, manual_band, manual_trim;
+    logic enable, cal_request, manual_band, manual_trim, track_enable;
     logic [4:0] ratio, ratio_used;
     logic ratio_pending;
     logic [2:0] band_manual;
@@ -330,6 +333,13 @@ module julock_ctrl #(
     logic hold_divider, hold_preset, restart;
     logic [1:0] tap_select;
 
+    // M returns to its preset within TRACK_SETTLE cycles of the end of tracking, so no count
+    // window opens outside lock before then
+    logic tracking;
+    logic [4:0] track_age;
+    logic track_settled;
+    assign track_settled = track_age == 5'(TRACK_SETTLE);
+
     logic [COUNT_BITS-1:0] search_target, lock_target, lock_error, edge_error;
     logic window_good, window_lost, window_false, window_idle;
     assign search_target = {3'd0, ratio_used, 4'd0};
@@ -339,7 +349,7 @@ module julock_ctrl #(
     assign window_good = lock_error <= 1 && edge_error <= 1 && {count_xor, 3'd0} < {3'd0, count};
     assign window_lost = lock_error > 2 || edge_error > 2;
     assign window_false = {count_xor, 1'b0} > {1'b0, count};
-    assign window_idle = window_state == W_IDLE && !window_start;
+    assign window_idle = window_state == W_IDLE && !window_start && track_settled;
 
     logic slow;
     logic [2:0] kept;
@@ -365,6 +375,7 @@ module julock_ctrl #(
             cal_request <= 1'b0;
             manual_band <= 1'b0;
             manual_trim <= 1'b0;
+            track_enable <= 1'b1;
             ratio <= 5'd16;
             ratio_used <= 5'd16;
             ratio_pending <= 1'b0;
@@ -412,6 +423,7 @@ module julock_ctrl #(
                 enable <= wdata[0];
                 manual_band <= wdata[2];
                 manual_trim <= wdata[3];
+                track_enable <= wdata[4];
                 if (wdata[1]) cal_request <= 1'b1;
             end
             if (write_ratio) begin
@@ -714,15 +726,31 @@ module julock_ctrl #(
         end
     end
 
+    // tracking in lock only; lost_sync drops it on the clock that acknowledges the watchdog,
+    // before the watchdog's own gate opens again
+    always_ff @(posedge \ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            tracking <= 1'b0;
+            track_age <= 5'(TRACK_SETTLE);
+        end else begin
+            tracking <= state == S_LOCKED && lock_flag && track_enable && enable && !lost_sync;
+            if (tracking) begin
+                track_age <= '0;
+            end else if (!track_settled) begin
+                track_age <= track_age + 1'b1;
+            end
+        end
+    end
+
     // register read
     always_ff @(posedge \ref or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             rdata <= '0;
         end else begin
             case (addr)
-                4'd0: rdata <= {4'd0, manual_trim, manual_band, cal_request, enable};
+                4'd0: rdata <= {3'd0, track_enable, manual_trim, manual_band, cal_request, enable};
                 4'd1: rdata <= {3'd0, ratio};
-                4'd2: rdata <= {4'd0, cal_fail, cal_done, lol, lock};
+                4'd2: rdata <= {3'd0, trk_en, cal_fail, cal_done, lol, lock};
                 4'd3: rdata <= {5'd0, manual_band ? band_manual : band_code};
                 4'd4: rdata <= {4'd0, trim};
                 4'd5: rdata <= bad;
@@ -743,6 +771,10 @@ module julock_ctrl #(
     assign s = (ratio_used == 5'd16) ? 2'd0 : ratio_used[1:0];
     assign lock = lock_flag && !ref_lost;
     assign lol = lol_flag || ref_lost;
+
+    // the watchdog's flag gates tracking directly, since the reference domain stops with the reference
+    assign trk_en = tracking && !ref_lost;
+    assign trk_pre = !trk_en;
 
 endmodule
 

@@ -2,6 +2,10 @@ module julock_harness (
     input  logic       ref_in,
     input  logic       fpre_in,
     input  logic       fb_in,
+    input  logic       m_preset,
+    input  logic       m_away,
+    input  logic       m_moved,
+    input  logic       m_rail,
     input  logic [2:0] run,
     output logic       ref_out,
     output logic       en,
@@ -13,6 +17,10 @@ module julock_harness (
     output logic [3:0] trim,
     output logic [2:0] p,
     output logic [1:0] s,
+    output logic       trk_en,
+    output logic       trk_pre,
+    output logic       heat,
+    output logic       coarse,
     output logic       lock,
     output logic       written,
     output logic       finished,
@@ -37,7 +45,11 @@ module julock_harness (
         OP_MARK,     // write ratio b and start the lock timer
         OP_TIMED,    // lock within b cycles of the mark, printed
         OP_GAINS,    // print the gain table; b = 1 expects every band calibrated
-        OP_RESTARTS  // at least one divider restart since the case opened
+        OP_RESTARTS, // at least one divider restart since the case opened
+        OP_SEE,      // every sign of mask a high within b cycles
+        OP_KEEP,     // every sign of mask a high for b cycles
+        OP_RETURNS,  // a count window outside lock after M was away from its preset, since the case opened
+        OP_WINDOW    // the logic's count window ends within b cycles
     } op_t;
 
 
@@ -52,6 +64,8 @@ module julock_harness (
     localparam logic [7:0] LATE_RELEASE = 8'd1;
     localparam logic [7:0] KILL_RING = 8'd2;
     localparam logic [7:0] DISTURB = 8'd3;
+    localparam logic [7:0] HEAT = 8'd4;
+    localparam logic [7:0] COARSE = 8'd5;
 
     function automatic command_t c(input op_t op, input int a, input int b);
         command_t value;
@@ -75,6 +89,7 @@ module julock_harness (
     logic ref_logic;
     logic en_logic, lol;
     logic [2:0] band_logic;
+    logic [4:0] signs;
 
     assign ref_logic = ref_in && !stop_ref;
     assign ref_out = ref_in && !stop_ref;
@@ -98,8 +113,13 @@ module julock_harness (
         .p(p),
         .s(s),
         .lock(lock),
-        .lol(lol)
+        .lol(lol),
+        .trk_en(trk_en),
+        .trk_pre(trk_pre)
     );
+
+    // M within 0.5% of its preset, more than 2% and 10% away from it, and tracking on or preset
+    assign signs = {trk_pre, trk_en, m_moved, m_away, m_preset};
 
     assign en = en_logic && !kill_ring;
 
@@ -130,12 +150,15 @@ module julock_harness (
     logic restart_last;
     logic [2:0] gain_index;
     logic lock_last, lol_last;
+    logic tracking_on, tracking_last;
+    logic run_last, away_seen, window_outside;
+    logic [15:0] returns;
     command_t command;
     logic [7:0] status;
     int expected_code;
 
     assign command = script(run, pc);
-    assign status = {4'd0, rdata[3:2], lol, lock};
+    assign status = {3'd0, trk_en, rdata[3:2], lol, lock};
 
     initial begin
         cycle = '0;
@@ -146,6 +169,8 @@ module julock_harness (
         late_clr = 1'b1;
         kill_ring = 1'b0;
         disturb = 1'b0;
+        heat = 1'b0;
+        coarse = 1'b0;
         addr = '0;
         wdata = '0;
         we = 1'b0;
@@ -162,6 +187,12 @@ module julock_harness (
         gain_index = '0;
         lock_last = 1'b0;
         lol_last = 1'b0;
+        tracking_on = 1'b1;
+        tracking_last = 1'b1;
+        run_last = 1'b0;
+        away_seen = 1'b0;
+        window_outside = 1'b0;
+        returns = '0;
         written = 1'b0;
         finished = 1'b0;
         failed = 1'b0;
@@ -169,10 +200,11 @@ module julock_harness (
 
 `define FAIL(reason) \
     begin \
-        if (!case_failed) begin \
+        if (!failed_now) begin \
             $display("case %s failed at cycle %0d: %s", case_name(current), cycle, reason); \
             $fflush(); \
         end \
+        failed_now = 1'b1; \
         case_failed <= 1'b1; \
     end
 
@@ -183,7 +215,11 @@ module julock_harness (
         $fflush(); \
     end
 
+    // one printed failure a case, however many checks fail in the same cycle
+    logic failed_now;
+
     always @(negedge ref_in) begin
+        failed_now = case_failed;
         cycle <= cycle + 1;
         if (cycle == 3) rst_n <= 1'b1;
         we <= 1'b0;
@@ -198,14 +234,54 @@ module julock_harness (
             $fflush();
         end
 
+        // tracking monitors, in every case; ctrl writes reach trk_en two reference edges later
+        tracking_last <= tracking_on;
+        // a window opened in lock runs on after lock drops, and its count is never used
+        run_last <= logic_block.run;
+        if (logic_block.run && !run_last) window_outside <= !logic_block.lock_flag;
+        if (m_away) away_seen <= 1'b1;
+        if (case_open && !finished && command.op != OP_CASE && command.op != OP_END) begin
+            if (trk_pre == trk_en) begin
+                `FAIL($sformatf("trk_en %0d with trk_pre %0d", trk_en, trk_pre))
+            end
+            if (trk_en && !lock && !lock_last) begin
+                `FAIL("tracking outside lock")
+            end
+            if (trk_en && !tracking_on && !tracking_last) begin
+                `FAIL("tracking while disabled")
+            end
+            if (!trk_en && lock && lock_last && tracking_on && tracking_last) begin
+                `FAIL("no tracking in lock")
+            end
+            if (m_rail) begin
+                `FAIL("M at the end of its range")
+            end
+            if (logic_block.run && (run_last ? window_outside : !logic_block.lock_flag) && !m_preset) begin
+                `FAIL("M away from its preset in a count window outside lock")
+            end
+            if (logic_block.run && !run_last && !logic_block.lock_flag && away_seen) begin
+                returns <= returns + 1'b1;
+                away_seen <= 1'b0;
+            end
+        end
+
         if (!finished && cycle >= 4) begin
             case (command.op)
-                OP_CASE: begin
+                // every case starts from the state that the one before should have left, so a run
+                // ends at its first failed case
+                OP_CASE: if (case_open && case_failed) begin
+                    `CLOSE
+                    finished <= 1'b1;
+                    failed <= 1'b1;
+                    $display("run %0d finished at cycle %0d after a failed case", run, cycle);
+                    $fflush();
+                end else begin
                     `CLOSE
                     current <= command.a;
                     case_open <= 1'b1;
                     case_failed <= 1'b0;
                     restarts <= '0;
+                    returns <= '0;
                     timer <= '0;
                     $display("case %s started at cycle %0d", case_name(command.a), cycle);
                     $fflush();
@@ -231,6 +307,7 @@ module julock_harness (
                     addr <= command.a[3:0];
                     wdata <= command.b[7:0];
                     we <= 1'b1;
+                    if (command.a == 0) tracking_on <= command.b[4];
                     pc <= pc + 1'b1;
                 end
 
@@ -334,8 +411,55 @@ module julock_harness (
                         LATE_RELEASE: late_release <= command.b[0];
                         KILL_RING: kill_ring <= command.b[0];
                         DISTURB: disturb <= command.b[0];
+                        HEAT: heat <= command.b[0];
+                        COARSE: coarse <= command.b[0];
                         default: ;
                     endcase
+                    $display("stimulus %0d set to %0d at cycle %0d", command.a, command.b[0], cycle);
+                    $fflush();
+                    pc <= pc + 1'b1;
+                end
+
+                OP_SEE: if ((signs & command.a[4:0]) == command.a[4:0]) begin
+                    $display("signs %02h seen at cycle %0d", command.a[4:0], cycle);
+                    $fflush();
+                    timer <= '0;
+                    pc <= pc + 1'b1;
+                end else if (timer >= command.b) begin
+                    `FAIL($sformatf("signs %02h of %02h not seen within %0d cycles", signs & command.a[4:0], command.a[4:0], command.b))
+                    timer <= '0;
+                    pc <= pc + 1'b1;
+                end else begin
+                    timer <= timer + 1'b1;
+                end
+
+                OP_KEEP: begin
+                    if ((signs & command.a[4:0]) != command.a[4:0]) begin
+                        `FAIL($sformatf("signs %02h of %02h where all should hold", signs & command.a[4:0], command.a[4:0]))
+                    end
+                    if (timer + 1 >= command.b) begin
+                        timer <= '0;
+                        pc <= pc + 1'b1;
+                    end else begin
+                        timer <= timer + 1'b1;
+                    end
+                end
+
+                OP_WINDOW: if (logic_block.window_done) begin
+                    timer <= '0;
+                    pc <= pc + 1'b1;
+                end else if (timer >= command.b) begin
+                    `FAIL($sformatf("no count window ended within %0d cycles", command.b))
+                    timer <= '0;
+                    pc <= pc + 1'b1;
+                end else begin
+                    timer <= timer + 1'b1;
+                end
+
+                OP_RETURNS: begin
+                    if (returns == 0) begin
+                        `FAIL("no count window outside lock after M was away from its preset")
+                    end
                     pc <= pc + 1'b1;
                 end
 

@@ -12,7 +12,7 @@ module julock_reset_tb;
     logic clocks = 1'b0;
 
     wire [7:0] rdata;
-    wire en, pre, div_rst, clr, lock, lol;
+    wire en, pre, div_rst, clr, lock, lol, trk_en, trk_pre;
     wire [1:0] sel, s;
     wire [2:0] band, p;
     wire [3:0] trim;
@@ -36,7 +36,9 @@ module julock_reset_tb;
         .p(p),
         .s(s),
         .lock(lock),
-        .lol(lol)
+        .lol(lol),
+        .trk_en(trk_en),
+        .trk_pre(trk_pre)
     );
 
     // clocks start only after reset is asserted, so that reset alone must define every output
@@ -44,9 +46,9 @@ module julock_reset_tb;
     always #2.6 if (clocks) fpre = ~fpre;
     always #20.5 if (clocks) fb = ~fb;
 
-    localparam int OUTPUTS = 12;
+    localparam int OUTPUTS = 14;
     logic [OUTPUTS-1:0] seen;
-    string names [OUTPUTS] = '{"rdata", "en", "pre", "sel", "div_rst", "clr", "band", "trim", "p", "s", "lock", "lol"};
+    string names [OUTPUTS] = '{"rdata", "en", "pre", "sel", "div_rst", "clr", "band", "trim", "p", "s", "lock", "lol", "trk_en", "trk_pre"};
 
     function automatic logic [OUTPUTS-1:0] unknown();
         unknown = '0;
@@ -62,6 +64,8 @@ module julock_reset_tb;
         unknown[9] = $isunknown(s);
         unknown[10] = $isunknown(lock);
         unknown[11] = $isunknown(lol);
+        unknown[12] = $isunknown(trk_en);
+        unknown[13] = $isunknown(trk_pre);
     endfunction
 
     task automatic check(input string when);

@@ -2,6 +2,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from julock import logic, model, trim
@@ -50,8 +51,43 @@ def test_fast_ring_bands_against_the_trim_range():
 def test_case_lists_follow_the_scripts():
     assert bench.SCRIPTS[0][0] == "registers"
     assert "dead_ring" in bench.SCRIPTS[3]
-    assert sum(len(cases) for cases in bench.SCRIPTS.values()) == 14
+    assert "reference_stopped_1ms" in bench.SCRIPTS[1]
+    assert "preset_at_every_search" in bench.SCRIPTS[2]
+    assert sum(len(cases) for cases in bench.SCRIPTS.values()) == 18
     assert set(bench.SCRIPTS) == set(bench.STOP_CYCLES)
+
+
+def test_tracking_runs_ten_times_faster_with_the_slowest_preset():
+    typical = model.nominal().tracking
+    tracking = bench.loop_of(0).tracking
+    assert tracking.gm_t == pytest.approx(10 * typical.gm_t, rel=1e-12)
+    assert tracking.i_clamp == pytest.approx(10 * typical.i_clamp, rel=1e-12)
+    assert tracking.ct == typical.ct and tracking.k == typical.k and tracking.exponent == typical.exponent
+    # vtrk settles to 1% of a step in exactly 1 us through the preset
+    assert np.exp(-1e-6 / (tracking.r_pre * tracking.ct)) == pytest.approx(0.01, rel=1e-9)
+    assert bench.loop_of(2).tracking == tracking
+
+
+def test_reference_stop_lasts_a_millisecond():
+    steps = bench.scripts.RUNS[1][1]
+    start = steps.index(("case", "reference_stopped_1ms"))
+    stop = steps.index(("set", "stop_ref", 1), start)
+    release = steps.index(("set", "stop_ref", 0), stop)
+    held = [step for step in steps[stop:release] if step[0] in ("keep", "see")]
+    # the keeps alone hold the stop for 1 ms less the two watchdog sees, which take 10 to 25 cycles
+    assert sum(step[2] for step in held if step[0] == "keep") + 20 >= 25000
+    coarse = steps.index(("set", "coarse", 1), stop)
+    fine = steps.index(("set", "coarse", 0), coarse)
+    # the coarse step starts only after M is seen at its preset and ends before the reference returns
+    assert steps[coarse - 1] == ("see", ("trk_pre", "m_preset"), 30)
+    assert stop < coarse < fine < release and steps[fine + 1][0] == "keep"
+
+
+def test_sign_masks():
+    assert bench.scripts.command(("see", ("trk_pre", "m_preset"), 30)) == "c(OP_SEE, 17, 30)"
+    assert bench.scripts.command(("keep", ("m_away",), 5)) == "c(OP_KEEP, 2, 5)"
+    with pytest.raises(KeyError):
+        bench.scripts.command(("see", ("m_unknown",), 5))
 
 
 def test_missing_library_fails(monkeypatch, tmp_path):
@@ -69,4 +105,11 @@ def test_deck_keeps_the_stop_condition_node(tmp_path):
     outputs = [name for _, names in bridges for name in names.split()]
     assert "finished" in outputs
     # every model input comes from a bridge, and no bridge drives a node twice
-    assert sorted(outputs) == sorted("ref en pre sel1 sel0 rst clr b2 b1 b0 d3 d2 d1 d0 p2 p1 p0 s1 s0 finished".split())
+    assert sorted(outputs) == sorted(("ref en pre sel1 sel0 rst clr b2 b1 b0 d3 d2 d1 d0 p2 p1 p0 s1 s0 "
+                                      "trk_en trk_pre coarse finished").split())
+    # the bench's step limit is loaded by its absolute path, and holds 100 ps below the tran's 2 ns
+    assert re.search(rf"^pre_osdi {re.escape(str(bench.STEP_LIMIT))}$", text, re.M)
+    assert re.search(r"^\.model step_model step_limit \(fine=100e-12\)$", text, re.M)
+    assert re.search(r"^\.tran 100p \{stop_cycles \* 40n\} 0 2n$", text, re.M)
+    # nothing ties the tracking inputs of the event view
+    assert not re.search(r"^v\w* trk_(en|pre) ", text, re.M)

@@ -163,3 +163,43 @@ def test_budget_refuses_a_garbled_error(error):
 def test_budget_needs_corners():
     with pytest.raises(ValueError):
         budget(NOMINAL, 0.1, {})
+
+
+TRACKED = replace(NOMINAL, track_hz=2e3)
+
+
+def test_tracking_adds_a_zero_at_its_unity_gain_and_a_pole_at_zero():
+    for f in (500.0, 2e3, 20e3, 1e6):
+        assert TRACKED.open_loop(f) / NOMINAL.open_loop(f) == pytest.approx(1 + 2e3 / (1j * f))
+    # the tracking pole of the closed loop sits at the tracker's unity gain, the loop's high gain there
+    assert TRACKED.slow_pole_tau() == pytest.approx(1 / (2 * math.pi * 2e3), rel=2e-3)
+    fast = sorted(TRACKED.poles().real)[:3]
+    assert fast == pytest.approx(sorted(NOMINAL.poles().real), rel=0.01)
+
+
+def test_tracking_at_one_to_five_hundred_barely_moves_the_loop():
+    assert TRACKED.bandwidth_hz() == pytest.approx(NOMINAL.bandwidth_hz(), rel=0.005)
+    assert TRACKED.bandwidth_hz() > NOMINAL.bandwidth_hz()
+    assert 0 < TRACKED.peaking_db() - NOMINAL.peaking_db() < 0.1
+    assert TRACKED.settling_time() == pytest.approx(NOMINAL.settling_time(), rel=0.02)
+
+
+def test_tracked_step_matches_its_residues():
+    denominator = TRACKED.characteristic()
+    numerator = np.array([TRACKED.r * TRACKED.c1 * TRACKED.c2, TRACKED.c1 + TRACKED.c2, 0.0, 0.0])
+    poles = np.roots(denominator)
+    slope = np.polyder(denominator)
+    times, error = TRACKED.step_error(1.0, 200e-6, points=4001)
+    expected = sum(np.polyval(numerator, pole) / np.polyval(slope, pole) * np.exp(pole * times) for pole in poles).real
+    assert np.max(np.abs(error - expected)) < 1e-9
+    assert error[0] == pytest.approx(1.0)
+    # the tracking pole leaves a small tail that decays at the tracker's unity gain
+    tail = error[times >= 20e-6]
+    assert 0 < np.max(np.abs(tail)) < 1e-4
+    assert tail[-1] / tail[0] == pytest.approx(math.exp(-2 * math.pi * 2e3 * 180e-6), rel=0.01)
+
+
+@pytest.mark.parametrize("value", [-1.0, float("nan"), float("inf")])
+def test_bad_tracking_fails(value):
+    with pytest.raises(ValueError):
+        replace(NOMINAL, track_hz=value)

@@ -144,6 +144,22 @@ def test_phase_view_agrees_with_loop_equations(tmp_path, corner):
 
 
 @needs_ngspice
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_phase_view_with_tracking_agrees_with_loop_equations(tmp_path, corner):
+    # a tracker at 20 kHz, ten times the design's, so that its zero shows against the 2% tolerance
+    tracking = replace(model.nominal_tracking(), gm_t=3.14e-6)
+    r_scale, c_scale = CORNERS[corner]
+    base = Loop(icp=ICP, kvco=240e6, n=32, r=43e3, c1=40e-12, c2=1.33e-12).at_corner(r_scale, c_scale)
+    loop = replace(base, track_hz=tracking.unity_hz(800e6, 240e6))
+    assert loop.track_hz == pytest.approx(20e3, rel=0.2)
+    bandwidth, peaking, _ = model.phase_view(loop.icp, loop.kvco, loop.n, loop.r, loop.c1, loop.c2 - 30e-15,
+                                             30e-15, tmp_path, tracking=tracking)
+    assert bandwidth == pytest.approx(loop.bandwidth_hz(), rel=0.02)
+    assert peaking == pytest.approx(loop.peaking_db(), abs=0.02)
+    assert peaking > base.peaking_db() + 0.1
+
+
+@needs_ngspice
 def test_phase_view_follows_pump_current(tmp_path):
     low, _, _ = model.phase_view(ICP, 240e6, 32, 43e3, 40e-12, 1.3e-12, 30e-15, tmp_path / "low")
     high, _, _ = model.phase_view(2 * ICP, 240e6, 32, 43e3, 40e-12, 1.3e-12, 30e-15, tmp_path / "high")

@@ -85,7 +85,7 @@ def runs(monkeypatch, vdd):
 
     made = Runs()
 
-    def run(points, name, window, step, means=()):
+    def run(points, name, window, step, means=(), vtrk=None):
         made.append((name, step, list(points)))
         return np.array(made.hertz[len(made) - 1][:len(points)]), {}
 
@@ -242,15 +242,38 @@ def test_a_lock_point_outside_the_last_pair_fails(model_ring, monkeypatch):
         ring.lock(800e6)
 
 
-def test_plan_ends_with_the_tap_and_the_top_point(bench, vdd):
-    volts, points = bench.plan()
+def test_plan_ends_with_the_tap_the_top_point_and_the_multiplier_ends(bench, vdd):
+    volts, points, vtrk = bench.plan()
     grid = len(ring.BANDS) * bench.POINTS_PER_BAND
-    assert len(points) == grid + 2
+    assert len(points) == len(vtrk) == grid + 5
     assert points[grid] == (7, pytest.approx(1.2))
-    assert points[-1] == (7, pytest.approx(1.8))
+    assert points[grid + 1] == (7, pytest.approx(1.8))
     # the grid ends high in band 7 beside the tap, and the tap is no grid point
     assert points[grid - 1] == (7, pytest.approx(1.3))
     assert not np.any(np.isclose(volts, 1.2))
+    # the multiplier sits at its preset until band 7 runs at VDD/2 at its range ends, high then
+    # low, and last where the tracking integrator can take it, 0.3 V below the supply
+    assert vtrk[:grid + 2] == [pytest.approx(0.9)] * (grid + 2)
+    assert points[grid + 2:] == [(7, pytest.approx(0.9))] * 3
+    assert vtrk[grid + 2:] == [pytest.approx(0.65 * 1.8), pytest.approx(0.3 * 1.8), pytest.approx(1.5)]
+
+
+def test_ring_body_drives_vtrk_at_its_preset_unless_given(vdd):
+    assert "vvtrk vtrk 0 0.9\n" in ring.ring_body(3, 0.9) + "\n"
+    assert "vvtrk vtrk 0 1.26\n" in ring.ring_body(3, 0.9, vtrk=1.26) + "\n"
+    assert "xvco vctrl vtrk b0 b1 b2 ivco" in ring.ring_body(3, 0.9)
+
+
+def test_track_range_follows_the_supply(vdd, monkeypatch):
+    assert ring.track_range() == (pytest.approx(0.54), pytest.approx(1.17))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert ring.track_range() == (pytest.approx(0.513), pytest.approx(1.1115))
+    assert ring.preset() == pytest.approx(0.855)
+
+
+def test_sweep_refuses_a_vtrk_list_of_the_wrong_length(vdd):
+    with pytest.raises(ValueError, match="vtrk values"):
+        ring.sweep([(7, 0.9), (7, 1.0)], vtrk=[0.9])
 
 
 def tail_means(index=57, gate=0.78, drains=(0.42, 0.40, 0.43, 0.41), sources=(0.045, 0.046, 0.044, 0.047)):

@@ -103,6 +103,14 @@ def test_error_text_with_a_clean_exit(run, monkeypatch):
         spice.simulate("stuck", BODY, ["v(out)"], "10n", "10p")
 
 
+def test_cosim_library_that_does_not_load_fails(run, monkeypatch):
+    output = ("Instance: alogic   Message: d_cosim failed to load simulation binary lib.so.\n"
+              "Cannot open shared library lib.so: cannot open shared object file: No such file or directory")
+    fake_ngspice(monkeypatch, rows(10e-9), output=output)
+    with pytest.raises(SimulationError, match="(?i)failed to"):
+        spice.simulate("unloaded", BODY, ["v(out)"], "10n", "10p")
+
+
 def test_nonzero_exit(run, monkeypatch):
     fake_ngspice(monkeypatch, rows(10e-9), code=1)
     with pytest.raises(SimulationError, match="exit 1"):
