@@ -1,25 +1,37 @@
 .subckt vco vctrl vtrk b0 b1 b2 ivco outp outn vdd vss
-xmdi ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ terminates the 20 uA from bias, which the converter no longer uses
+xmdi ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ terminates the 20 uA from bias, mirrored into the clamp reference
 
 * ladder from vdd, taps for the converter and the multiplier
-xrd0 t10 vss vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ten equal steps of about 21 kohm, 9 uA, taps t10 to t90 at tenths of vdd
-xrd1 t20 t10 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
-xrd2 t30 t20 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
-xrd3 t40 t30 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
-xrd4 t50 t40 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
-xrd5 t60 t50 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
-xrd6 t70 t60 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
-xrd7 t80 t70 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
-xrd8 t90 t80 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
-xrd9 vdd t90 vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ ladder step
+xrd0 t10 vss vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ten equal steps of about 21 kohm, 9 uA, taps t10 to t90 at tenths of vdd
+xrd1 t20 t10 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ladder step
+xrd2 t30 t20 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ladder step
+xrd3 t40 t30 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ladder step
+xrd4 t50 t40 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ladder step
+xrd5 t60 t50 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ladder step
+xrd6 t70 t60 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ladder step
+xrd7 t80 t70 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ladder step
+xrd8 t90 t80 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ladder step
+xrd9 vdd t90 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ ladder step
+
+* converter ladder, apart from the legs' taps so that the legs' switching does not kick mvm and mvh
+xrk0 k10 vss vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
+xrk1 k20 k10 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
+xrk2 k30 k20 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
+xrk3 k40 k30 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
+xrk4 k50 k40 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
+xrk5 k60 k50 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
+xrk6 k70 k60 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
+xrk7 k80 k70 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
+xrk8 k90 k80 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
+xrk9 vdd k90 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder's steps
 
 * v-to-i: I_c = (vctrl - v(t50))/rs1 + (v(t80) - v(t50))/rs3 into the diode mpi
 * thresholds cancel in mvm, which is subtracted through mpy and mpy2
 xmvi vi vctrl vs1 vss sky130_fd_pr__nfet_01v8_lvt w=300.000 l=0.5 nf=20 ad=87.000 as=87.000 pd=611.600 ps=611.600 $ wide low vt in weak inversion, so its 1/gm is a tenth of rs1
 xrs1 vs1 vss vss sky130_fd_pr__res_high_po_1p41 l=13.306 $ sets G, 1/(rs1 + 1/gm)
-xmvh vi t80 vs3 vss sky130_fd_pr__nfet_01v8_lvt w=430.000 l=0.5 nf=29 ad=124.700 as=124.700 pd=876.820 ps=876.820 $ at the density of mvi, so their thresholds cancel in mvm
+xmvh vi k80 vs3 vss sky130_fd_pr__nfet_01v8_lvt w=430.000 l=0.5 nf=29 ad=124.700 as=124.700 pd=876.820 ps=876.820 $ at the density of mvi, so their thresholds cancel in mvm
 xrs3 vs3 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ sets I_0 = (v(t80) - v(t50))/rs3
-xmvm vy t50 vs2 vss sky130_fd_pr__nfet_01v8_lvt w=270.000 l=0.5 nf=18 ad=78.300 as=78.300 pd=550.440 ps=550.440 $ matched partner at the vdd/2 tap, carries mvi's and mvh's currents at vdd/2 and is subtracted
+xmvm vy k50 vs2 vss sky130_fd_pr__nfet_01v8_lvt w=730.000 l=0.5 nf=49 ad=211.700 as=211.700 pd=1488.420 ps=1488.420 $ width of mvi and mvh together, so its current density and threshold match theirs at vdd/2
 xrs2a vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=13.306 $ equal to rs1
 xrs2b vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ equal to rs3
 xmpy vy vy vys vdd sky130_fd_pr__pfet_01v8_lvt w=150.000 l=0.5 nf=10 ad=43.500 as=43.500 pd=305.800 ps=305.800 $ subtraction mirror, degenerated for flicker
@@ -62,21 +74,27 @@ xmub60 vdd t60 pu60 vss sky130_fd_pr__nfet_01v8_lvt w=260.957 l=1.0 nf=17 ad=75.
 xmu70 pu70 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=108.000 l=0.5 nf=7 ad=31.320 as=31.320 pd=220.060 ps=220.060 $ leg at tap t70
 xmua70 vu vtrk pu70 vss sky130_fd_pr__nfet_01v8_lvt w=265.680 l=1.0 nf=18 ad=77.047 as=77.047 pd=541.800 ps=541.800 $ to vu when vtrk is above t70
 xmub70 vdd t70 pu70 vss sky130_fd_pr__nfet_01v8_lvt w=265.680 l=1.0 nf=18 ad=77.047 as=77.047 pd=541.800 ps=541.800 $ to vdd
+xmu80 pu80 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=140.400 l=0.5 nf=9 ad=40.716 as=40.716 pd=286.020 ps=286.020 $ leg at tap t80, 1.3 times leg t70
+xmua80 vu vtrk pu80 vss sky130_fd_pr__nfet_01v8_lvt w=345.400 l=1.0 nf=23 ad=100.166 as=100.166 pd=704.140 ps=704.140 $ to vu when vtrk is above t80
+xmub80 vdd t80 pu80 vss sky130_fd_pr__nfet_01v8_lvt w=345.400 l=1.0 nf=23 ad=100.166 as=100.166 pd=704.140 ps=704.140 $ to vdd
 xmpu vu vu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250.000 l=0.5 nf=17 ad=72.500 as=72.500 pd=509.860 ps=509.860 $ collects the upper legs' current
 xmpu2 pu vu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250.000 l=0.5 nf=17 ad=72.500 as=72.500 pd=509.860 ps=509.860 $ copies mpu into the tail reference
 xmcu vbn t40 pu vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=1.0 nf=40 ad=174.000 as=174.000 pd=1223.200 ps=1223.200 $ cascode, keeps mpu2's drain near mpu's
 
 * clamp: a 1/16 copy of the tail reference against a reference current at cmp; above it
-* msh starves the upper legs' collector, so M times I_c stays near its value at vctrl = vdd
+* msh starves the upper legs' collector. The reference is half ladder tap over res_high_po and
+* half constant-gm bias, so the clamp sits at I_max at -40 c and rises hot by 1.25 to 1.44,
+* less than the 1.55 that the ring needs to hold a frequency, and the clamped top falls hot
 xmcs cmp vbn cms vss sky130_fd_pr__nfet_01v8 w=15.625 l=0.5 nf=1 ad=4.531 as=4.531 pd=31.830 ps=31.830 $ senses the tail reference at 1/16, degenerated like mbn
-xrcs cms vss vss sky130_fd_pr__res_high_po_1p41 l=3.313 $ 16 times the tail's 65 ohm
+xrcs cms vss vss sky130_fd_pr__res_high_po_1p41 l=1.657 $ 16 times the tail reference's degeneration
+xmcb vq ivco vss vss sky130_fd_pr__nfet_01v8 w=24.380 l=8 ad=7.070 as=7.070 pd=50.080 ps=50.080 $ constant-gm share of the clamp reference, which rises hot as the ring's need does
 xmcr vq t60 crs vss sky130_fd_pr__nfet_01v8_lvt w=60.000 l=0.5 nf=4 ad=17.400 as=17.400 pd=122.320 ps=122.320 $ clamp reference, (v(t60) - vgs)/rcr
-xrcr crs vss vss sky130_fd_pr__res_high_po_0p35 l=5.381 $ sets the clamp level
-xmcq vq vq cqs vdd sky130_fd_pr__pfet_01v8_lvt w=120.000 l=2.0 nf=8 ad=34.800 as=34.800 pd=244.640 ps=244.640 $ reference mirror, long for output resistance
-xrcq vdd cqs vss sky130_fd_pr__res_high_po_5p73 l=22.469 $ degeneration
-xmcq2 cmp vq cqs2 vdd sky130_fd_pr__pfet_01v8_lvt w=120.000 l=2.0 nf=8 ad=34.800 as=34.800 pd=244.640 ps=244.640 $ sources the reference into cmp against mcs
-xrcq2 vdd cqs2 vss sky130_fd_pr__res_high_po_5p73 l=22.469 $ equal to rcq
-xmsh vu cmp vdd vdd sky130_fd_pr__pfet_01v8 w=200.000 l=0.5 nf=13 ad=58.000 as=58.000 pd=407.540 ps=407.540 $ feeds vu when cmp falls, which starves mpu; standard vt so that it leaks nothing when off
+xrcr crs vss vss sky130_fd_pr__res_high_po_0p35 l=15.826 $ half of the clamp reference at -40 c
+xmcq vq vq cqs vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=16 ad=69.600 as=69.600 pd=489.280 ps=489.280 $ reference mirror, wide so that mcq2 stays saturated at ss and -40 c
+xrcq vdd cqs vss sky130_fd_pr__res_high_po_5p73 l=5.0 $ 30 mv, degeneration
+xmcq2 cmp vq cqs2 vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=16 ad=69.600 as=69.600 pd=489.280 ps=489.280 $ sources the reference into cmp against mcs
+xrcq2 vdd cqs2 vss sky130_fd_pr__res_high_po_5p73 l=5.0 $ equal to rcq
+xmsh vu cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400.000 l=0.5 nf=26 ad=116.000 as=116.000 pd=815.080 ps=815.080 $ feeds vu when cmp falls, which starves mpu; low vt and wide to carry every upper leg at ss and -40 c
 
 * tail reference
 xmbn vbn vbn vbns vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ tail reference equal to a tail, so that its flicker reaches each tail 1:1

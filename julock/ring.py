@@ -26,7 +26,7 @@ RERUN_MARGIN = 0.02
 
 COMPLIANCE = 0.5
 # vtrk's working range as shares of the supply, and its preset, where M is 1
-TRACK_RANGE = (0.3, 0.65)
+TRACK_RANGE = (0.25, 0.8)
 TRACK_PRESET = 0.5
 # the tracking integrator's output reaches this close to the supply, where M is at its largest
 TRACK_REACH = 0.3
