@@ -148,15 +148,14 @@ converter's tail reference current, so K_t/Kvco is the slope of its logarithm ag
 over its slope against ``vctrl``, both read from the multiplier's DC grid of that current
 (``julock.trk.tracking_ratio``). The converter's taps make both slopes ratiometric to VDD.
 gm_t is set by the tail mirror's ratio so that the unity gain at both ends of M's range is centred
-between the corners, on K_t/Kvco from a design run of the converter's multiplier measurement
-(the run with the multiplier converter below). The same ratio sets the clamp: the slew of ``vtrk`` referred to
-``vctrl`` is K_t/Kvco at VDD/2 times the printed ``vtrk_slew_v_per_ms``.
+between the corners. The same ratio sets the clamp: the slew of ``vtrk`` referred to ``vctrl`` is
+K_t/Kvco at M's preset times the slew of ``vtrk`` itself.
 
 Bench
 -----
 
-Bench ``trk`` (``benches/trk.py``, ``julock/trk.py``) runs the cell alone at the corner with 2 pF on
-``vtrk``. It runs:
+Bench ``trk`` (``benches/trk.py``, ``julock/trk.py``) runs the cell at the corner with 2 pF on
+``vtrk``, and the converter (cell ``vco``) on its own. It runs:
 
 * a DC sweep of ``vctrl`` over VDD/2 ± 0.3 V in 5 mV steps with ``vtrk`` held at 0.3·VDD, VDD/2 and
   0.7·VDD (the converter's range), and in preset, one deck for each, since the DC points of four
@@ -170,7 +169,16 @@ Bench ``trk`` (``benches/trk.py``, ``julock/trk.py``) runs the cell alone at the
 * a transient at 125 C at the corner's process and supply: 2 us of tracking, then hold for 20 us,
   from both ends and the middle of the range with ``vctrl`` on either side, and hold after a
   preset;
-* the DC sweep again with ``vtrk`` at VDD/2 alone, at -40 and at 125 C.
+* the DC sweep again with ``vtrk`` at VDD/2 alone, at -40 and at 125 C;
+* the converter's DC grid (``julock.multiplier.grid``): the tail reference current, read as the
+  drop across its degeneration at the labelled net ``vbns``, over ``vtrk`` from 0.3 to 0.65·VDD
+  in steps of 0.025·VDD and ``vctrl`` over the compliance range in nine points, with band 7 and
+  20 uA into ``ivco``.
+
+The converter's figures come from the grid (``julock.multiplier.grid_figures`` and
+``julock.trk.converter_figures``). M is the tail current over its value at the preset, both with
+``vctrl`` at VDD/2. K_t/Kvco is the slope of the tail current's logarithm against ``vtrk`` over
+its slope against ``vctrl``, a central difference at each end of M's range and at the preset.
 
 ================== ======================================================================
 figure             meaning
@@ -191,51 +199,56 @@ preset_us          from ``trk_pre``'s edge until ``vtrk`` stays within 2 mV of i
 droop_mv           the largest change of ``vtrk`` over 20 us in hold at 125 C
 supply_ua          supply current in track, ``vctrl`` at VDD/2
 supply_preset_ua   supply current in preset
+m_low, m_high      M at 0.3·VDD and 0.65·VDD
+epsilon_low,       d ln(M·I_c)/d ln I_c at each end of M's range, the step over the compliance
+epsilon_high       range farthest from 1, leaving out steps within 10% of the clamp's level
+unity_khz_low,     the tracking loop's unity gain gm_t·K_t/(2π·Ct·Kvco) at each end of M's
+unity_khz_high     range, ``vctrl`` at VDD/2
+slew_v_per_ms      ``vtrk_slew_v_per_ms`` referred to ``vctrl``, times K_t/Kvco at the preset
 ================== ======================================================================
 
-Figures on the schematic, from ``signoff sim signoff/julock.toml trk --corner tt`` and likewise at
-ss and ff, on the commit that adds this page.
+Results
+~~~~~~~
 
-====================== ======== ======== ========
-figure                 tt       ss       ff
-====================== ======== ======== ========
-gm_t_us                0.1295   0.1455   0.1328
-gm_t_cold_us           0.1130   0.0985   0.1328
-gm_t_hot_us            0.1608   0.1455   0.2066
-ct_pf                  22.20    24.65    19.88
-i_clamp_na             9.39     13.97    7.53
-vtrk_slew_v_per_ms     0.433    0.577    0.390
-offset_mv              2.76     2.29     2.81
-offset_cold_mv         1.36     1.18     1.53
-offset_hot_mv          1.46     1.26     1.59
-v_pre_v                0.8983   0.8540   0.9429
-preset_us              0.393    0.516    0.297
-droop_mv               0.122    0.114    0.129
-supply_ua              3.14     2.67     3.83
-supply_preset_ua       78.8     63.6     98.4
-cpu_s                  23.2     20.6     31.4
-====================== ======== ======== ========
+The trk cell is a schematic in every run. The ring is the schematic with ``--schematic`` and the
+extracted layout without it. The runs are ``signoff sim signoff/julock.toml trk --corner tt
+--schematic`` and likewise at ss and ff, and ``signoff sim signoff/julock.toml trk --corner ss``
+on the extracted ring.
 
-With the multiplier converter in the tree (the commit "Give the vco a
-threshold-cancelled linear converter, a tracking multiplier on vtrk and a current clamp", whose
-multiplier measurement reads M's range as 0.3 to 0.65·VDD) and ``converter_figures`` wired to its
-measurement, the same bench at the same corners gave, schematic. That converter is not in the released design:
+====================== ========= ========= ========= =========
+figure                 tt        ss        ff        ss
+view                   schematic schematic schematic extracted
+====================== ========= ========= ========= =========
+gm_t_us                0.1295    0.1455    0.1328    0.1455
+gm_t_cold_us           0.1130    0.0985    0.1328    0.0985
+gm_t_hot_us            0.1608    0.1455    0.2066    0.1455
+ct_pf                  22.20     24.65     19.88     24.65
+i_clamp_na             9.39      13.97     7.53      13.97
+vtrk_slew_v_per_ms     0.433     0.577     0.390     0.577
+offset_mv              2.76      2.29      2.81      2.29
+offset_cold_mv         1.36      1.18      1.53      1.18
+offset_hot_mv          1.46      1.26      1.59      1.26
+v_pre_v                0.8983    0.8540    0.9429    0.8540
+preset_us              0.393     0.516     0.297     0.516
+droop_mv               0.122     0.114     0.129     0.114
+supply_ua              3.14      2.67      3.83      2.67
+supply_preset_ua       78.8      63.6      98.4      63.6
+m_low                  0.5496    0.5427    0.5490    0.5428
+m_high                 1.540     1.547     1.538     1.547
+epsilon_low            1.0242    1.0297    1.0183    1.0296
+epsilon_high           0.9867    0.9817    0.9881    0.9819
+unity_khz_low          1.737     1.834     1.962     1.835
+unity_khz_high         1.832     1.868     2.262     1.871
+slew_v_per_ms          0.876     1.237     0.775     1.236
+cpu_s                  33.3      28.5      64.9      107.5
+====================== ========= ========= ========= =========
 
-====================== ======== ======== ========
-figure                 tt       ss       ff
-====================== ======== ======== ========
-m_low                  0.550    0.543    0.549
-m_high                 1.540    1.547    1.538
-epsilon_low            1.024    1.030    1.018
-epsilon_high           0.987    0.982    0.988
-unity_khz_low          1.74     1.83     1.96
-unity_khz_high         1.83     1.87     2.26
-slew_v_per_ms          0.88     1.24     0.77
-cpu_s                  43       36       101
-====================== ======== ======== ========
-
-The unity gain lies within 2 kHz ±25% at both ends of M's range at the three corners. epsilon_low
-at ss is the converter's and lies outside 1 ± 0.025.
+The unity gain lies within 2 kHz ±25% at both ends of M's range at the three corners, and
+epsilon_high within 1 ± 0.025. epsilon_low is 1.0297 at ss on the schematic and 1.0296 on the
+extracted ring, outside 1 ± 0.025, so the row trk_epsilon_low is not met at ss. The miss lies in
+the converter's multiplier, not in this cell. The extraction moves the converter's figures by
+under 0.2%, since the grid is a DC run, which the layout's capacitance does not enter. The runs at
+tt and ff on the extracted ring were not made.
 
 The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` and
 ``offset_hot_mv`` are taken with ``vtrk`` at VDD/2 only. The preset settles 1.7, 1.0 and
@@ -252,9 +265,9 @@ it through the open output switch's NMOS.
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``, with
-the multiplier converter in the tree (``signoff sim crossings/julock_crossings.toml trk
---corner slow_cold --schematic`` and likewise). Offset, preset and droop hold there. The unity gain
+The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``
+(``signoff sim crossings/julock_crossings.toml trk --corner slow_cold --schematic`` and likewise),
+schematic. Offset, preset and droop hold there. The unity gain
 does not hold at the two corners that pair the temperature with the other end of R and C, and at
 fast_rc_high it falls just under the window at the low end of M's range:
 
@@ -287,9 +300,6 @@ standard deviation of 1.5 mV. The project has no mismatch row on this cell.
 Not done
 --------
 
-The bench in this tree prints none of the converter's figures (``m_low``, ``m_high``,
-``epsilon_low``, ``epsilon_high``, ``unity_khz_low``, ``unity_khz_high``, and ``slew_v_per_ms``
-referred to ``vctrl``), because the multiplier's measurement and the converter with its ``vtrk``
-port are not in it. With them, the bench prints ``julock.trk.converter_figures`` of the
-multiplier's measurement and grid, as in the runs above, and its cell list takes ``vco``. The unity gain at the crossed corners
-slow_cold, fast_hot and fast_rc_high lies outside 2 kHz ±25%, and no row holds it there.
+The runs at tt and ff on the extracted ring are not made. epsilon_low misses 1 ± 0.025 at ss. The
+unity gain at the crossed corners slow_cold, fast_hot and fast_rc_high lies outside 2 kHz ±25%,
+and no row holds it there.

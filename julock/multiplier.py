@@ -167,34 +167,50 @@ def grid():
     return vtrk, vctrl, arrange(table, vtrk, vctrl)
 
 
-def measure():
-    """M against vtrk, its range, slope and proportionality, and the ring's exponent, at the corner.
+def grid_figures(vtrk, vctrl, tail, volts):
+    """M against vtrk, its range and slope, epsilon at both ends and the tail's gain, from the DC
+    grid of the tail reference current [vtrk, vctrl] at supply volts.
 
     M is the tail reference current over its value at vtrk's preset, both at vctrl = VDD/2.
     Epsilon is (dI_t/dI_c)/(I_t/I_c) over the compliance range at each end of M's range, the
     worst step, with steps that reach the clamp left out. gain_per_v is G/I_0 as the tail sees
-    it with M at its preset, and clamp_ratio the clamp's level over the tail current at the
-    preset and vctrl = VDD.
+    it with M at its preset.
     """
-    volts = supply()
-    low, high = ring.track_range()
-    vtrk, vctrl, tail = grid()
+    vtrk, vctrl, tail = (np.asarray(values, dtype=float) for values in (vtrk, vctrl, tail))
+    if vtrk.ndim != 1 or vctrl.ndim != 1 or tail.shape != (vtrk.size, vctrl.size):
+        raise ValueError("the tail grid must hold one current for every (vtrk, vctrl) point")
+    if vtrk.size < 3 or vctrl.size < 3:
+        raise ValueError("the grid needs at least three points on each axis")
+    if not (np.all(np.isfinite(vtrk)) and np.all(np.isfinite(vctrl)) and np.all(np.isfinite(tail))):
+        raise ValueError("the grid holds a value that is not finite")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("vctrl must rise through the grid")
+    low, high = (share * volts for share in ring.TRACK_RANGE)
     middle = int(np.argmin(np.abs(vctrl - volts / 2)))
-    preset = int(np.argmin(np.abs(vtrk - ring.preset())))
+    preset = int(np.argmin(np.abs(vtrk - ring.TRACK_PRESET * volts)))
+    if abs(vctrl[middle] - volts / 2) > 1e-6 or abs(vtrk[preset] - ring.TRACK_PRESET * volts) > 1e-6:
+        raise ValueError("the grid misses vtrk's preset or vctrl = VDD/2")
     m = tail[:, middle] / tail[preset, middle]
     m_low, m_high, k_low, k_high = law(vtrk, m, low, high)
     limit = CLAMP_SHARE * tail.max()
     ends = [int(np.argmin(np.abs(vtrk - value))) for value in (low, high)]
     epsilon_low, epsilon_high = (epsilon(tail[index], tail[preset], limit) for index in ends)
     gain = float(np.gradient(tail[preset], vctrl)[middle] / tail[preset, middle])
+    return {"vtrk": [float(value) for value in vtrk], "m": [float(value) for value in m],
+            "m_low": m_low, "m_high": m_high, "k_low": k_low, "k_high": k_high,
+            "epsilon_low": epsilon_low, "epsilon_high": epsilon_high,
+            "v_low": float(low), "v_high": float(high), "gain_per_v": gain}
+
+
+def measure():
+    """The grid's figures at the corner, as grid_figures gives them, and the ring's exponent."""
+    volts = supply()
+    result = grid_figures(*grid(), volts)
 
     # band 7 at VDD/2 with vtrk either side of its preset
     shift = EXPONENT_SHARE * volts
     points = [(7, volts / 2), (7, volts / 2)]
     found, waves = ring.sweep(points, name="multiplier_exponent", vtrk=[ring.preset() - shift, ring.preset() + shift],
                               means=[(TAIL, 0), (TAIL, 1)])
-    a = exponent(found[0], found[1], waves["means"][(TAIL, 0)], waves["means"][(TAIL, 1)])
-    return {"vtrk": [float(value) for value in vtrk], "m": [float(value) for value in m],
-            "m_low": m_low, "m_high": m_high, "k_low": k_low, "k_high": k_high,
-            "epsilon_low": epsilon_low, "epsilon_high": epsilon_high, "exponent": a,
-            "v_low": float(low), "v_high": float(high), "gain_per_v": gain}
+    result["exponent"] = exponent(found[0], found[1], waves["means"][(TAIL, 0)], waves["means"][(TAIL, 1)])
+    return result

@@ -163,3 +163,71 @@ def test_axes_hold_the_preset_and_both_ends(vdd):
     assert vtrk[0] == pytest.approx(0.54) and vtrk[-1] == pytest.approx(1.17)
     assert np.any(np.isclose(vtrk, 0.9))
     assert vctrl[0] == pytest.approx(0.5) and vctrl[-1] == pytest.approx(1.3)
+
+
+def tail_grid(k=1.5, vdd=1.8, power=1.0):
+    """The tail current on the multiplier's grid: exp(k*(vtrk - VDD/2)) times the converter's
+    current to the power given, which is proportional at 1."""
+    vtrk = np.round(np.arange(0.3, 0.65 + 0.0125, 0.025), 6) * vdd
+    vctrl = np.linspace(0.5, vdd - 0.5, 9)
+    converter = 20e-6 * (1 + 0.8 * (vctrl - vdd / 2))
+    tail = exponential(vtrk, k, vdd / 2)[:, None] * converter[None, :] ** power
+    return vtrk, vctrl, tail
+
+
+def test_grid_figures_of_a_proportional_multiplier():
+    vtrk, vctrl, tail = tail_grid()
+    figures = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
+    assert figures["m_low"] == pytest.approx(np.exp(1.5 * (0.54 - 0.9)))
+    assert figures["m_high"] == pytest.approx(np.exp(1.5 * (1.17 - 0.9)))
+    assert figures["k_low"] == pytest.approx(1.5) and figures["k_high"] == pytest.approx(1.5)
+    assert figures["epsilon_low"] == pytest.approx(1.0) and figures["epsilon_high"] == pytest.approx(1.0)
+    assert (figures["v_low"], figures["v_high"]) == (pytest.approx(0.54), pytest.approx(1.17))
+    assert figures["gain_per_v"] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_grid_figures_tell_a_steeper_multiplier_and_a_square_law():
+    vtrk, vctrl, tail = tail_grid(k=3.0)
+    figures = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
+    assert figures["k_low"] == pytest.approx(3.0)
+    assert figures["m_high"] == pytest.approx(np.exp(3.0 * 0.27))
+    # a tail that follows the converter's current squared at every M has twice its gain
+    vtrk, vctrl, tail = tail_grid(power=2.0)
+    figures = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
+    assert figures["epsilon_low"] == pytest.approx(1.0) and figures["gain_per_v"] == pytest.approx(1.6, rel=1e-9)
+
+
+def test_grid_figures_take_each_end_in_its_own_place():
+    vtrk, vctrl, tail = tail_grid()
+    # the top row follows the converter's current to the power 1.03, the bottom to 0.97
+    tail[0] = tail[0, 4] * (tail[4] / tail[4, 4]) ** 0.97
+    tail[-1] = tail[-1, 4] * (tail[4] / tail[4, 4]) ** 1.03
+    figures = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
+    assert figures["epsilon_low"] == pytest.approx(0.97, abs=1e-9)
+    assert figures["epsilon_high"] == pytest.approx(1.03, abs=1e-9)
+
+
+def test_grid_figures_keep_a_falling_multiplier_negative():
+    vtrk, vctrl, tail = tail_grid(k=-1.5)
+    figures = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
+    assert figures["k_low"] == pytest.approx(-1.5) and figures["m_low"] > 1 > figures["m_high"]
+
+
+def test_grid_figures_refuse_bad_grids():
+    vtrk, vctrl, tail = tail_grid()
+    with pytest.raises(ValueError, match="every"):
+        multiplier.grid_figures(vtrk, vctrl, tail[:, :-1], 1.8)
+    with pytest.raises(ValueError, match="preset"):
+        multiplier.grid_figures(vtrk, vctrl + 0.05, tail, 1.8)
+    with pytest.raises(ValueError, match="preset"):
+        multiplier.grid_figures(vtrk + 0.01, vctrl, tail, 1.8)
+    with pytest.raises(ValueError, match="does not reach"):
+        multiplier.grid_figures(vtrk[:-3], vctrl, tail[:-3], 1.8)
+    with pytest.raises(ValueError, match="rise"):
+        multiplier.grid_figures(vtrk, vctrl[::-1], tail[:, ::-1], 1.8)
+    garbled = tail.copy()
+    garbled[3, 4] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        multiplier.grid_figures(vtrk, vctrl, garbled, 1.8)
+    with pytest.raises(ValueError, match="above zero"):
+        multiplier.grid_figures(vtrk, vctrl, -tail, 1.8)

@@ -411,3 +411,17 @@ def test_converter_figures_need_the_multiplier_range():
     del law["v_high"]
     with pytest.raises(ValueError, match="v_high"):
         trk.converter_figures({"gm_t": 90e-9, "ct": 22.2e-12, "slew": 300.0}, law, vtrk, vctrl, tail, 1.8)
+
+
+def test_converter_figures_of_the_multiplier_grid():
+    from julock import multiplier
+    vtrk, vctrl, tail = converter_grid(k=1.4, g=0.7)
+    block = {"gm_t": 90e-9, "ct": 22.2e-12, "slew": 300.0}
+    law = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
+    figures = trk.converter_figures(block, law, vtrk, vctrl, tail, 1.8)
+    assert figures["m_low"] == pytest.approx(math.exp(1.4 * (0.54 - 0.9)))
+    assert figures["m_high"] == pytest.approx(math.exp(1.4 * (1.17 - 0.9)))
+    # M apart from vctrl is proportional, so epsilon is 1 at each end
+    assert figures["epsilon_low"] == pytest.approx(1.0) and figures["epsilon_high"] == pytest.approx(1.0)
+    assert figures["unity_khz_low"] == pytest.approx(1.2904, rel=1e-3)
+    assert figures["slew_v_per_ms"] == pytest.approx(0.6, rel=1e-6)
