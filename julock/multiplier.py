@@ -19,7 +19,6 @@ TAIL = "v(xvco.vbns)"
 CLAMP_SHARE = 0.9
 # the ring's exponent is read from band 7 at VDD/2 with vtrk this far either side of its preset
 EXPONENT_SHARE = 0.05
-IVCO = 20e-6
 
 
 def axes():
@@ -43,7 +42,10 @@ def dc_deck(vtrk, vctrl, header, netlist, includes=()):
         "* multiplier grid", f'.include "{header}"', f'.include "{netlist}"', *includes,
         f"vsupply vdd 0 {volts:.6g}", "vvtrk vtrk 0 0", "vvctrl vctrl 0 0",
         *[f"vb{bit} b{bit} 0 {volts:.6g}" for bit in range(3)],
-        f"iivco 0 ivco {IVCO:.6g}",
+        # the clamp's reference takes the bias cell's own temperature law
+        "xbias vdd icp ivco ibuf1 ibuf2 iamp vdd 0 bias",
+        *[f"x{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+          for name in ("icp", "ibuf1", "ibuf2", "iamp")],
         "xvco vctrl vtrk b0 b1 b2 ivco ring_p ring_n vdd 0 vco",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         sweep, f"wrdata grid.txt v(vtrk) v(vctrl) {TAIL}", ".endc", ".end", ""])
@@ -159,7 +161,7 @@ def grid():
     output = folder / "grid.txt"
     output.unlink(missing_ok=True)
     path = folder / "multiplier_grid.sp"
-    path.write_text(dc_deck(vtrk, vctrl, header, netlist, schematic_includes(netlist, ["vco"])))
+    path.write_text(dc_deck(vtrk, vctrl, header, netlist, schematic_includes(netlist, ["vco", "bias"])))
     run_deck(path, minutes=10)
     if not output.is_file():
         raise SimulationError(f"the multiplier grid wrote no table; see {path.with_suffix('.log')}")
