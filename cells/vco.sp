@@ -34,9 +34,9 @@ xrs3 vs3 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ sets I_0 = (v(t80) - v
 xmvm vy k50 vs2 vss sky130_fd_pr__nfet_01v8_lvt w=730.000 l=0.5 nf=49 ad=211.700 as=211.700 pd=1488.420 ps=1488.420 $ width of mvi and mvh together, so its current density and threshold match theirs at vdd/2
 xrs2a vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=13.306 $ equal to rs1
 xrs2b vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ equal to rs3
-xmpy vy vy vys vdd sky130_fd_pr__pfet_01v8_lvt w=150.000 l=0.5 nf=10 ad=43.500 as=43.500 pd=305.800 ps=305.800 $ subtraction mirror, degenerated for flicker
+xmpy vy vy vys vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=2.0 nf=40 ad=174.000 as=174.000 pd=1223.200 ps=1223.200 $ subtraction mirror, long so that vi's swing moves mpy2's current little
 xrpy vdd vys vss sky130_fd_pr__res_high_po_1p41 l=1.835 $ degeneration of mpy
-xmpy2 vi vy vys2 vdd sky130_fd_pr__pfet_01v8_lvt w=150.000 l=0.5 nf=10 ad=43.500 as=43.500 pd=305.800 ps=305.800 $ copies mpy into vi
+xmpy2 vi vy vys2 vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=2.0 nf=40 ad=174.000 as=174.000 pd=1223.200 ps=1223.200 $ copies mpy into vi
 xrpy2 vdd vys2 vss sky130_fd_pr__res_high_po_1p41 l=1.835 $ equal to rpy
 xmpi vi vi vis vdd sky130_fd_pr__pfet_01v8_lvt w=200.000 l=1.0 nf=13 ad=58.000 as=58.000 pd=407.540 ps=407.540 $ converter output, a third of a tail's current at M = 1; l 1 for the mirror's output conductance
 xrpi vdd vis vss sky130_fd_pr__res_high_po_5p73 l=2.305 $ 50 mV, the drop of every leg
@@ -83,13 +83,13 @@ xmcu vbn t40 pu vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=1.0 nf=40 ad=174.000
 
 * clamp: a 1/16 copy of the tail reference against a reference current at cmp; above it
 * msh starves the upper legs' collector. The reference is half ladder tap over res_high_po and
-* half constant-gm bias, so the clamp sits at I_max at -40 c and rises hot by 1.25 to 1.44,
-* less than the 1.55 that the ring needs to hold a frequency, and the clamped top falls hot
+* half constant-gm bias, so the clamp sits at 1.01 to 1.2 times I_max at -40 c (ff to ss) and
+* rises hot by 1.47, less than the 1.55 that the ring needs to hold a frequency
 xmcs cmp vbn cms vss sky130_fd_pr__nfet_01v8 w=15.625 l=0.5 nf=1 ad=4.531 as=4.531 pd=31.830 ps=31.830 $ senses the tail reference at 1/16, degenerated like mbn
 xrcs cms vss vss sky130_fd_pr__res_high_po_1p41 l=1.657 $ 16 times the tail reference's degeneration
-xmcb vq ivco vss vss sky130_fd_pr__nfet_01v8 w=24.380 l=8 ad=7.070 as=7.070 pd=50.080 ps=50.080 $ constant-gm share of the clamp reference, which rises hot as the ring's need does
+xmcb vq ivco vss vss sky130_fd_pr__nfet_01v8 w=31.000 l=8 ad=8.990 as=8.990 pd=62.580 ps=62.580 $ constant-gm share of the clamp reference, which rises hot as the ring's need does
 xmcr vq t60 crs vss sky130_fd_pr__nfet_01v8_lvt w=60.000 l=0.5 nf=4 ad=17.400 as=17.400 pd=122.320 ps=122.320 $ clamp reference, (v(t60) - vgs)/rcr
-xrcr crs vss vss sky130_fd_pr__res_high_po_0p35 l=15.826 $ half of the clamp reference at -40 c
+xrcr crs vss vss sky130_fd_pr__res_high_po_0p35 l=13.500 $ ladder share of the clamp reference
 xmcq vq vq cqs vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=16 ad=69.600 as=69.600 pd=489.280 ps=489.280 $ reference mirror, wide so that mcq2 stays saturated at ss and -40 c
 xrcq vdd cqs vss sky130_fd_pr__res_high_po_5p73 l=5.0 $ 30 mv, degeneration
 xmcq2 cmp vq cqs2 vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=16 ad=69.600 as=69.600 pd=489.280 ps=489.280 $ sources the reference into cmp against mcs
