@@ -781,24 +781,27 @@ CONVERTER = [
     (
         [
             (N, (8, 8, 1), dict(d="ivco", g="ivco", s="vss"), 0.0),  # xmdi
-            ("res", (20, 2), dict(a="vss", b="t20"), 1.0),  # xrd0 xrd1
-            ("res", (20, 1), dict(a="t20", b="t30"), 0.0),  # xrd2
-            ("res", (20, 1), dict(a="t30", b="t40"), 0.0),  # xrd3
-            ("res", (20, 1), dict(a="t40", b="t50"), 0.0),  # xrd4
-            ("res", (20, 1), dict(a="t50", b="t60"), 0.0),  # xrd5
-            ("res", (20, 1), dict(a="t60", b="t70"), 0.0),  # xrd6
-            ("res", (20, 1), dict(a="t70", b="t80"), 0.0),  # xrd7
-            ("res", (20, 2), dict(a="t80", b="vdd"), 0.0),  # xrd8 xrd9
+            ("res", (4, 2), dict(a="vss", b="t20"), 1.0),  # xrd0 xrd1
+            ("res", (4, 1), dict(a="t20", b="t30"), 0.0),  # xrd2
+            ("res", (4, 1), dict(a="t30", b="t40"), 0.0),  # xrd3
+            ("res", (4, 1), dict(a="t40", b="t50"), 0.0),  # xrd4
+            ("res", (4, 1), dict(a="t50", b="t60"), 0.0),  # xrd5
+            ("res", (4, 1), dict(a="t60", b="t70"), 0.0),  # xrd6
+            ("res", (4, 1), dict(a="t70", b="t80"), 0.0),  # xrd7
+            ("res", (4, 2), dict(a="t80", b="vdd"), 0.0),  # xrd8 xrd9
             (N_LVT, (300, 0.5, 20), dict(d="vi", g="vctrl", s="vs1"), 1.0),  # xmvi
             ("res", (13.306, 1, 1.41), dict(a="vs1", b="vss"), 0.0),  # xrs1
-            (N_LVT, (430, 0.5, 29), dict(d="vi", g="t80", s="vs3"), 0.0),  # xmvh
+            (N_LVT, (430, 0.5, 29), dict(d="vi", g="k80", s="vs3"), 0.0),  # xmvh
             ("res", (7.601, 1, 1.41), dict(a="vs3", b="vss"), 0.0),  # xrs3
-            (N_LVT, (270, 0.5, 18), dict(d="vy", g="t50", s="vs2"), 0.0),  # xmvm
+            (N_LVT, (730, 0.5, 49), dict(d="vy", g="k50", s="vs2"), 0.0),  # xmvm
             ("res", (13.306, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2a
             ("res", (7.601, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2b
         ],
         [
-            (P_LVT, (150, 0.5, 10), dict(d="vy", g="vy", s="vys"), 0.0),  # xmpy
+            ("res", (4, 5), dict(a="vss", b="k50"), 0.0),  # xrk0 to xrk4
+            ("res", (4, 3), dict(a="k50", b="k80"), 0.0),  # xrk5 to xrk7
+            ("res", (4, 2), dict(a="k80", b="vdd"), 0.0),  # xrk8 xrk9
+            (P_LVT, (150, 0.5, 10), dict(d="vy", g="vy", s="vys"), 1.0),  # xmpy
             ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys"), 0.0),  # xrpy
             (P_LVT, (150, 0.5, 10), dict(d="vi", g="vy", s="vys2"), 0.0),  # xmpy2
             ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys2"), 0.0),  # xrpy2
@@ -808,7 +811,7 @@ CONVERTER = [
             ("res", (8.29, 1, 5.73), dict(a="vdd", b="mpfs"), 0.0),  # xrpf
             (P_LVT, (156.825, 1, 10), dict(d="vf", g="t30", s="pf"), 0.0),  # xmcpf
         ],
-        ['vss', 'vdd', 'ivco', 'vctrl', 'vs1', 'vs2', 'vs3', 't20', 't30', 't40', 't50', 't60', 't70', 't80', 'vi', 'vy', 'vys', 'vys2', 'vis', 'mpfs', 'pf', 'vf'],
+        ['vss', 'vdd', 'ivco', 'vctrl', 'vs1', 'vs2', 'vs3', 't20', 't30', 't40', 't50', 't60', 't70', 't80', 'k50', 'k80', 'vi', 'vy', 'vys', 'vys2', 'vis', 'mpfs', 'pf', 'vf'],
     ),
     (
         [
@@ -841,10 +844,17 @@ CONVERTER = [
             (N_LVT, (77.04, 0.5, 5), dict(d="pu50", g="vf", s="vss"), 0.0),  # xmu50
             (N_LVT, (106.08, 0.5, 7), dict(d="pu60", g="vf", s="vss"), 0.0),  # xmu60
             (N_LVT, (108, 0.5, 7), dict(d="pu70", g="vf", s="vss"), 0.0),  # xmu70
+            (N_LVT, (140.4, 0.5, 9), dict(d="pu80", g="vf", s="vss"), 0.0),  # xmu80
             (N, (15.625, 0.5, 1), dict(d="cmp", g="vbn", s="cms"), 0.0),  # xmcs
-            ("res", (3.313, 1, 1.41), dict(a="cms", b="vss"), 0.0),  # xrcs
+            ("res", (1.657, 1, 1.41), dict(a="cms", b="vss"), 0.0),  # xrcs
+            (N, (24.38, 8, 1), dict(d="vq", g="ivco", s="vss"), 0.0),  # xmcb
             (N_LVT, (60, 0.5, 4), dict(d="vq", g="t60", s="crs"), 0.0),  # xmcr
-            ("res", (5.381, 1), dict(a="crs", b="vss"), 0.0),  # xrcr
+            ("res", (15.826, 1), dict(a="crs", b="vss"), 0.0),  # xrcr
+            (P_LVT, (240, 1, 16), dict(d="vq", g="vq", s="cqs"), 0.0),  # xmcq
+            ("res", (5.0, 1, 5.73), dict(a="vdd", b="cqs"), 0.0),  # xrcq
+            (P_LVT, (240, 1, 16), dict(d="cmp", g="vq", s="cqs2"), 0.0),  # xmcq2
+            ("res", (5.0, 1, 5.73), dict(a="vdd", b="cqs2"), 0.0),  # xrcq2
+            (P_LVT, (400, 0.5, 26), dict(d="vu", g="cmp", s="vdd"), 0.0),  # xmsh
         ],
         [
             (N_LVT, (189.518, 1, 13), dict(d="vu", g="vtrk", s="pu50"), 0.0),  # xmua50
@@ -853,19 +863,16 @@ CONVERTER = [
             (N_LVT, (260.957, 1, 17), dict(d="vdd", g="t60", s="pu60"), 0.0),  # xmub60
             (N_LVT, (265.68, 1, 18), dict(d="vu", g="vtrk", s="pu70"), 0.0),  # xmua70
             (N_LVT, (265.68, 1, 18), dict(d="vdd", g="t70", s="pu70"), 0.0),  # xmub70
-            (P_LVT, (120, 2, 8), dict(d="vq", g="vq", s="cqs"), 0.0),  # xmcq
-            ("res", (22.469, 1, 5.73), dict(a="vdd", b="cqs"), 0.0),  # xrcq
-            (P_LVT, (120, 2, 8), dict(d="cmp", g="vq", s="cqs2"), 0.0),  # xmcq2
-            ("res", (22.469, 1, 5.73), dict(a="vdd", b="cqs2"), 0.0),  # xrcq2
-            (P, (200, 0.5, 13), dict(d="vu", g="cmp", s="vdd"), 0.0),  # xmsh
+            (N_LVT, (345.4, 1, 23), dict(d="vu", g="vtrk", s="pu80"), 0.0),  # xmua80
+            (N_LVT, (345.4, 1, 23), dict(d="vdd", g="t80", s="pu80"), 0.0),  # xmub80
         ],
-        ['vss', 'vf', 'vfd', 't60', 'pu50', 'pu60', 'pu70', 'vbn', 'cms', 'crs', 'vq', 'cmp', 'vdd', 'vu', 'vtrk', 't50', 't70', 'cqs', 'cqs2'],
+        ['vss', 'vf', 'vfd', 't60', 'pu50', 'pu60', 'pu70', 'pu80', 'vbn', 'cms', 'crs', 'ivco', 'vq', 'cmp', 'vdd', 'vu', 'vtrk', 't50', 't70', 't80', 'cqs', 'cqs2'],
     ),
 ]
 FILTER = []
 # nets that carry a tail reference's current or a leg's share of it
 CONVERTER_WIDTHS = {"vdd": 1.5, "vss": 1.5, "vbn": 1.0, "vu": 0.8, "pu": 0.8, "pl20": 0.5, "pl30": 0.5,
-                    "pl40": 0.5, "pu50": 0.5, "pu60": 0.5, "pu70": 0.6}
+                    "pl40": 0.5, "pu50": 0.5, "pu60": 0.5, "pu70": 0.6, "pu80": 0.8}
 
 
 def main(path):
