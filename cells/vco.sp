@@ -28,11 +28,11 @@ xrk9 vdd k90 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder'
 * v-to-i: I_c = (vctrl - v(t50))/rs1 + (v(t80) - v(t50))/rs3 into the diode mpi
 * thresholds cancel in mvm, which is subtracted through mpy and mpy2
 xmvi vi vctrl vs1 vss sky130_fd_pr__nfet_01v8_lvt w=300.000 l=0.5 nf=20 ad=87.000 as=87.000 pd=611.600 ps=611.600 $ wide low vt in weak inversion, so its 1/gm is a tenth of rs1
-xrs1 vs1 vss vss sky130_fd_pr__res_high_po_1p41 l=13.306 $ sets G, 1/(rs1 + 1/gm)
+xrs1 vs1 vss vss sky130_fd_pr__res_high_po_1p41 l=14.600 $ sets G, 1/(rs1 + 1/gm), for G/I_0 of about 0.95 /V at ss
 xmvh vi k80 vs3 vss sky130_fd_pr__nfet_01v8_lvt w=430.000 l=0.5 nf=29 ad=124.700 as=124.700 pd=876.820 ps=876.820 $ at the density of mvi, so their thresholds cancel in mvm
 xrs3 vs3 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ sets I_0 = (v(t80) - v(t50))/rs3
 xmvm vy k50 vs2 vss sky130_fd_pr__nfet_01v8_lvt w=730.000 l=0.5 nf=49 ad=211.700 as=211.700 pd=1488.420 ps=1488.420 $ width of mvi and mvh together, so its current density and threshold match theirs at vdd/2
-xrs2a vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=13.306 $ equal to rs1
+xrs2a vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=14.600 $ equal to rs1
 xrs2b vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ equal to rs3
 xmpy vy vy vys vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=2.0 nf=40 ad=174.000 as=174.000 pd=1223.200 ps=1223.200 $ subtraction mirror, long so that vi's swing moves mpy2's current little
 xrpy vdd vys vss sky130_fd_pr__res_high_po_1p41 l=1.835 $ degeneration of mpy

@@ -790,20 +790,20 @@ CONVERTER = [
             ("res", (4, 1), dict(a="t70", b="t80"), 0.0),  # xrd7
             ("res", (4, 2), dict(a="t80", b="vdd"), 0.0),  # xrd8 xrd9
             (N_LVT, (300, 0.5, 20), dict(d="vi", g="vctrl", s="vs1"), 1.0),  # xmvi
-            ("res", (13.306, 1, 1.41), dict(a="vs1", b="vss"), 0.0),  # xrs1
+            ("res", (14.6, 1, 1.41), dict(a="vs1", b="vss"), 0.0),  # xrs1
             (N_LVT, (430, 0.5, 29), dict(d="vi", g="k80", s="vs3"), 0.0),  # xmvh
             ("res", (7.601, 1, 1.41), dict(a="vs3", b="vss"), 0.0),  # xrs3
             (N_LVT, (730, 0.5, 49), dict(d="vy", g="k50", s="vs2"), 0.0),  # xmvm
-            ("res", (13.306, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2a
+            ("res", (14.6, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2a
             ("res", (7.601, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2b
         ],
         [
             ("res", (4, 5), dict(a="vss", b="k50"), 0.0),  # xrk0 to xrk4
             ("res", (4, 3), dict(a="k50", b="k80"), 0.0),  # xrk5 to xrk7
             ("res", (4, 2), dict(a="k80", b="vdd"), 0.0),  # xrk8 xrk9
-            (P_LVT, (150, 0.5, 10), dict(d="vy", g="vy", s="vys"), 1.0),  # xmpy
+            (P_LVT, (600, 2, 40), dict(d="vy", g="vy", s="vys"), 1.0),  # xmpy
             ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys"), 0.0),  # xrpy
-            (P_LVT, (150, 0.5, 10), dict(d="vi", g="vy", s="vys2"), 0.0),  # xmpy2
+            (P_LVT, (600, 2, 40), dict(d="vi", g="vy", s="vys2"), 0.0),  # xmpy2
             ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys2"), 0.0),  # xrpy2
             (P_LVT, (200, 1, 13), dict(d="vi", g="vi", s="vis"), 0.0),  # xmpi
             ("res", (2.305, 1, 5.73), dict(a="vdd", b="vis"), 0.0),  # xrpi
@@ -847,9 +847,9 @@ CONVERTER = [
             (N_LVT, (140.4, 0.5, 9), dict(d="pu80", g="vf", s="vss"), 0.0),  # xmu80
             (N, (15.625, 0.5, 1), dict(d="cmp", g="vbn", s="cms"), 0.0),  # xmcs
             ("res", (1.657, 1, 1.41), dict(a="cms", b="vss"), 0.0),  # xrcs
-            (N, (24.38, 8, 1), dict(d="vq", g="ivco", s="vss"), 0.0),  # xmcb
+            (N, (31, 8, 1), dict(d="vq", g="ivco", s="vss"), 0.0),  # xmcb
             (N_LVT, (60, 0.5, 4), dict(d="vq", g="t60", s="crs"), 0.0),  # xmcr
-            ("res", (15.826, 1), dict(a="crs", b="vss"), 0.0),  # xrcr
+            ("res", (13.5, 1), dict(a="crs", b="vss"), 0.0),  # xrcr
             (P_LVT, (240, 1, 16), dict(d="vq", g="vq", s="cqs"), 0.0),  # xmcq
             ("res", (5.0, 1, 5.73), dict(a="vdd", b="cqs"), 0.0),  # xrcq
             (P_LVT, (240, 1, 16), dict(d="cmp", g="vq", s="cqs2"), 0.0),  # xmcq2
