@@ -411,3 +411,20 @@ Kvco/f still moves with temperature
 
 k falls at the ends of M's range
    k = d ln M/d vtrk is 1.5 to 1.7 /V at the low end and 0.6 to 0.9 /V at the top, where the clamp starts to bind. So the tracking loop's unity gain spread from 0.6 to 3.6 kHz over the drift cases. At ss, epsilon_low read 1.030, outside 1 ± 0.025.
+
+Second converter design
+-----------------------
+
+The second design kept the steered legs and changed the clamp, the range and the subtraction device (commits "Give the converter a clamp whose reference follows the ring's need with temperature ..." to "Restore G/I_0 to about 0.95 /V ..."). Its drift run at ss on the schematic (``signoff sim signoff/julock.toml drift --corner ss --schematic``, commit "Lengthen the subtraction mirror ...") read drift_margin 354 mV, trk_margin 18.9%, drift_peaking 1.00 dB, drift_bandwidth 0.69 to 1.92 MHz and ramp_held 0 (vctrl 410 mV off V_mid during the ramp). The notes below are what that run and its probes showed.
+
+The clamp never clamped at -40 C
+   The clamp's reference mirror ``xmcq2`` ran in triode at ss and -40 C, and the sense device ``xmcs`` had twice the degeneration of a sixteenth of the tail reference, so at vtrk = 0.9 VDD and vctrl = VDD the tail reached twice I_max. What had capped M at 1.54 to 1.58 was the end of the legs, not the clamp. The mirror is now 240/1 um on 30 mV of degeneration, the sense resistor is halved, ``xmsh`` is a wide low-threshold device, and a leg at the 0.8 VDD tap extends M to about 2.0. Half of the reference now comes from the constant-gm bias, which rises 1.56 times from -40 to 125 C, close to the 1.55 that the ring needs to hold a frequency. The clamp then sits at 1.01 to 1.20 times I_max at -40 C (ff to ss) and rises 1.47 times hot.
+
+Body effect in the threshold cancellation
+   ``xmvm`` ran at 2.7 times the current density of ``xmvi`` and ``xmvh``, and ``xmvh``'s source sits 0.45 V above ``xmvm``'s, so the body effect left 0.1 V of threshold in I_0. I_0 then rose 14% from -40 to 125 C at ss while G fell 9%, and G/I_0 moved 1.09 to 1.28 times between the extremes (ss to ff). ``xmvm`` now has the width of the other two together, and ``xmpy`` and ``xmpy2`` are 2 um long so that vi's swing moves the subtracted current less; G/I_0 now moves 1.03 times at ss and 1.16 times at ff. The body effect of ``xmvh`` remains. An isolated p-well for the three followers, with each body tied to its source, is the fix still to be made.
+
+Leg switching kicked the converter's taps
+   The legs' steering pairs and the converter's followers shared one ladder, so each leg's switching kicked ``t50`` and ``t80`` by several millivolts for 100 ns, and the converter output settled to 0.88 of a vctrl step in 10 ns and to 0.98 in 50 ns. The followers now take their gates from a ladder of their own (``xrk0`` to ``xrk9``), and both ladders have 4 um steps. The converter output settles to 0.99 in 10 ns. The tail reference still overshoots by 3 to 5% for about 50 ns, from the upper legs' feed chain.
+
+The ring's exponent falls with current
+   With tracking settled at V_mid, Kvco/f of a band held from -40 C fell to 0.61 to 0.66 of its cold value at 125 C, and a band held from 125 C rose 1.33 to 1.47 times at -40 C. The converter moves G/I_0 only 1.03 times at ss, and epsilon is 0.92 to 1.03, so most of the change is the ring's own exponent a = d ln f/d ln I. On band 4 at ss it falls from 0.57 to 0.34 as the tail current rises from 0.65 to 1.8 mA at -40 C, and from 0.49 to 0.33 between 0.9 and 2.6 mA at 125 C (transients of the schematic ring with bias and both buffers, vctrl at VDD/2, vtrk stepped). A band held hot runs at 1.55 times the current it runs at cold, where a is 0.75 to 0.8 of its cold value. PMOS loads of 1.5 times the width (42/0.35 um) raise a at 2.1 mA hot from 0.38 to 0.45 and the ring's speed by 11% at the same current, which the extended range also needs, but band 0 then misses 600 MHz at ff unless the bank grows. That ring and bank change is the fix still to be made.
