@@ -411,3 +411,6 @@ Kvco/f still moves with temperature
 
 k falls at the ends of M's range
    k = d ln M/d vtrk is 1.5 to 1.7 /V at the low end and 0.6 to 0.9 /V at the top, where the clamp starts to bind. So the tracking loop's unity gain spread from 0.6 to 3.6 kHz over the drift cases. At ss, epsilon_low read 1.030, outside 1 ± 0.025.
+
+Unit-leg candidate without a clamp
+   The ``units`` candidate of ``sizing/multiplier.py`` (schematic, ``python3 sizing/multiplier.py --corner tt|ss|ff``) meets epsilon and k at the three corners, but it has no current clamp, so nothing holds the ring below I_max at the top of M. Its lowest tap's pair device runs in triode while it feeds ``vbn`` (vsd - vdsat of -70 mV at ss). The fix still to be made is a clamp that starves the legs' pairs, a lowest tap no lower than vbn less a PMOS threshold, and the trk cell's preset and gm_t/Ct moved to its VDD/3 working point.
