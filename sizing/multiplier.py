@@ -77,7 +77,7 @@ def units_section():
     unit = f"sky130_fd_pr__pfet_01v8_lvt {UNIT}"
     for index in range(UNITS_DIODE):
         lines += [f"xmpi{index} vi vi vis{index} vdd {unit} $ diode unit, the legs' template",
-                  f"xrpi{index} vdd vis{index} vss sky130_fd_pr__res_high_po_5p73 {UNIT_RES} $ 50 mv, the drop of every unit"]
+                  f"xrpi{index} vdd vis{index} vss sky130_fd_pr__res_high_po_5p73 {UNIT_RES} $ 6 um, the degeneration of every unit"]
     lines.append("* fixed units, straight into the tail reference")
     for index in range(UNITS_FIXED):
         lines += [f"xmuf{index} vbn vi muf{index}s vdd {unit} $ copy of a diode unit",
