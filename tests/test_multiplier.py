@@ -160,7 +160,7 @@ def test_grid_without_its_table_fails(tmp_path, monkeypatch, vdd):
 
 def test_axes_hold_the_preset_and_both_ends(vdd):
     vtrk, vctrl = multiplier.axes()
-    assert vtrk[0] == pytest.approx(0.54) and vtrk[-1] == pytest.approx(1.17)
+    assert vtrk[0] == pytest.approx(0.45) and vtrk[-1] == pytest.approx(1.44)
     assert np.any(np.isclose(vtrk, 0.9))
     assert vctrl[0] == pytest.approx(0.5) and vctrl[-1] == pytest.approx(1.3)
 
@@ -168,7 +168,7 @@ def test_axes_hold_the_preset_and_both_ends(vdd):
 def tail_grid(k=1.5, vdd=1.8, power=1.0):
     """The tail current on the multiplier's grid: exp(k*(vtrk - VDD/2)) times the converter's
     current to the power given, which is proportional at 1."""
-    vtrk = np.round(np.arange(0.3, 0.65 + 0.0125, 0.025), 6) * vdd
+    vtrk = np.round(np.arange(0.25, 0.8 + 0.0125, 0.025), 6) * vdd
     vctrl = np.linspace(0.5, vdd - 0.5, 9)
     converter = 20e-6 * (1 + 0.8 * (vctrl - vdd / 2))
     tail = exponential(vtrk, k, vdd / 2)[:, None] * converter[None, :] ** power
@@ -178,11 +178,11 @@ def tail_grid(k=1.5, vdd=1.8, power=1.0):
 def test_grid_figures_of_a_proportional_multiplier():
     vtrk, vctrl, tail = tail_grid()
     figures = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
-    assert figures["m_low"] == pytest.approx(np.exp(1.5 * (0.54 - 0.9)))
-    assert figures["m_high"] == pytest.approx(np.exp(1.5 * (1.17 - 0.9)))
+    assert figures["m_low"] == pytest.approx(np.exp(1.5 * (0.45 - 0.9)))
+    assert figures["m_high"] == pytest.approx(np.exp(1.5 * (1.44 - 0.9)))
     assert figures["k_low"] == pytest.approx(1.5) and figures["k_high"] == pytest.approx(1.5)
     assert figures["epsilon_low"] == pytest.approx(1.0) and figures["epsilon_high"] == pytest.approx(1.0)
-    assert (figures["v_low"], figures["v_high"]) == (pytest.approx(0.54), pytest.approx(1.17))
+    assert (figures["v_low"], figures["v_high"]) == (pytest.approx(0.45), pytest.approx(1.44))
     assert figures["gain_per_v"] == pytest.approx(0.8, rel=1e-9)
 
 
@@ -190,7 +190,7 @@ def test_grid_figures_tell_a_steeper_multiplier_and_a_square_law():
     vtrk, vctrl, tail = tail_grid(k=3.0)
     figures = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
     assert figures["k_low"] == pytest.approx(3.0)
-    assert figures["m_high"] == pytest.approx(np.exp(3.0 * 0.27))
+    assert figures["m_high"] == pytest.approx(np.exp(3.0 * 0.54))
     # a tail that follows the converter's current squared at every M has twice its gain
     vtrk, vctrl, tail = tail_grid(power=2.0)
     figures = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
