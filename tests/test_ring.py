@@ -255,7 +255,7 @@ def test_plan_ends_with_the_tap_the_top_point_and_the_multiplier_ends(bench, vdd
     # low, and last where the tracking integrator can take it, 0.3 V below the supply
     assert vtrk[:grid + 2] == [pytest.approx(0.9)] * (grid + 2)
     assert points[grid + 2:] == [(7, pytest.approx(0.9))] * 3
-    assert vtrk[grid + 2:] == [pytest.approx(0.65 * 1.8), pytest.approx(0.3 * 1.8), pytest.approx(1.5)]
+    assert vtrk[grid + 2:] == [pytest.approx(0.8 * 1.8), pytest.approx(0.25 * 1.8), pytest.approx(1.5)]
 
 
 def test_ring_body_drives_vtrk_at_its_preset_unless_given(vdd):
@@ -265,7 +265,7 @@ def test_ring_body_drives_vtrk_at_its_preset_unless_given(vdd):
 
 
 def test_track_range_follows_the_supply(vdd, monkeypatch):
-    assert ring.track_range() == (pytest.approx(0.54), pytest.approx(1.17))
+    assert ring.track_range() == (pytest.approx(0.45), pytest.approx(1.44))
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     assert ring.track_range() == (pytest.approx(0.513), pytest.approx(1.1115))
     assert ring.preset() == pytest.approx(0.855)

@@ -325,7 +325,7 @@ def test_summary_with_the_extremes():
 
 def converter_grid(k=2.0, g=0.7, vdd=1.8):
     """A tail current exp(k*(vtrk - VDD/2)) * exp(g*(vctrl - VDD/2)) on the multiplier's grid."""
-    vtrk = np.arange(0.3, 0.7 + 0.0125, 0.025) * vdd
+    vtrk = np.arange(0.25, 0.8 + 0.0125, 0.025) * vdd
     vctrl = np.linspace(0.5, vdd - 0.5, 9)
     tail = np.exp(k * (vtrk[:, None] - vdd / 2)) * np.exp(g * (vctrl[None, :] - vdd / 2)) * 20e-6
     return vtrk, vctrl, tail
@@ -419,8 +419,8 @@ def test_converter_figures_of_the_multiplier_grid():
     block = {"gm_t": 90e-9, "ct": 22.2e-12, "slew": 300.0}
     law = multiplier.grid_figures(vtrk, vctrl, tail, 1.8)
     figures = trk.converter_figures(block, law, vtrk, vctrl, tail, 1.8)
-    assert figures["m_low"] == pytest.approx(math.exp(1.4 * (0.54 - 0.9)))
-    assert figures["m_high"] == pytest.approx(math.exp(1.4 * (1.17 - 0.9)))
+    assert figures["m_low"] == pytest.approx(math.exp(1.4 * (0.45 - 0.9)))
+    assert figures["m_high"] == pytest.approx(math.exp(1.4 * (1.44 - 0.9)))
     # M apart from vctrl is proportional, so epsilon is 1 at each end
     assert figures["epsilon_low"] == pytest.approx(1.0) and figures["epsilon_high"] == pytest.approx(1.0)
     assert figures["unity_khz_low"] == pytest.approx(1.2904, rel=1e-3)
