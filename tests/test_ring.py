@@ -267,7 +267,7 @@ def test_ring_body_drives_vtrk_at_its_preset_unless_given(vdd):
 def test_track_range_follows_the_supply(vdd, monkeypatch):
     assert ring.track_range() == (pytest.approx(0.45), pytest.approx(1.44))
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
-    assert ring.track_range() == (pytest.approx(0.513), pytest.approx(1.1115))
+    assert ring.track_range() == (pytest.approx(0.4275), pytest.approx(1.368))
     assert ring.preset() == pytest.approx(0.855)
 
 
