@@ -5,6 +5,7 @@ import numpy as np
 
 from julock import ring
 from julock.spice import SimulationError, environment_file, run_deck, schematic_includes, supply
+from julock.spice import netlist as merged_netlist
 
 # vtrk grid over the working range, in shares of the supply, and vctrl over the compliance range
 STEP_SHARE = 0.025
@@ -157,7 +158,7 @@ def grid():
     vtrk, vctrl = axes()
     folder = environment_file("SIGNOFF_DIR")
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = environment_file("SIGNOFF_HEADER"), environment_file("SIGNOFF_NETLIST")
+    header, netlist = environment_file("SIGNOFF_HEADER"), merged_netlist()
     output = folder / "grid.txt"
     output.unlink(missing_ok=True)
     path = folder / "multiplier_grid.sp"

@@ -72,6 +72,80 @@ def schematic_includes(netlist, cells):
     return lines
 
 
+# an extracted transistor line: name, drain, gate, source, body, kit model, then key=value pairs
+DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.I)
+FINGER_KEYS = {"ad", "as", "pd", "ps", "w", "l"}
+
+
+def merge_fingers(text):
+    """The netlist with each set of parallel fingers as one kit instance of multiplicity m.
+
+    Magic extracts every finger as a device of its own, and the simulator's cost goes with their
+    count. Fingers of one model, gate, body, length and width whose drain and source join the same
+    two nets become one instance of that width with m and the kit's mult set to their count, so the
+    simulator evaluates one finger for all of them and the mismatch term scales with their whole
+    area. Each area and perimeter is the fingers' mean, taken drain to drain (a finger drawn the
+    other way round gives its source side to the drain). Every other line stays.
+    """
+    lines = text.splitlines()
+    groups, order, out = {}, [], []
+    for index, line in enumerate(lines):
+        match = DEVICE.match(line.split("$", 1)[0].strip())
+        if not match:
+            out.append((index, line))
+            continue
+        if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+            raise SimulationError(f"extracted device {match.group(1)} runs on to a continuation line")
+        name, drain, gate, source, body, model, rest = match.groups()
+        fields = {}
+        for item in rest.split():
+            key, equals, value = item.partition("=")
+            if not equals:
+                raise SimulationError(f"extracted device {name}: unreadable field {item!r}")
+            fields[key.lower()] = value
+        if set(fields) != FINGER_KEYS:
+            out.append((index, line))
+            continue
+        try:
+            values = {key: parse_number(value) for key, value in fields.items()}
+        except ValueError:
+            raise SimulationError(f"extracted device {name}: unreadable value in {rest!r}") from None
+        key = (model.lower(), gate, body, frozenset((drain, source)), round(values["l"], 6), round(values["w"], 6))
+        if key not in groups:
+            groups[key] = {"index": index, "name": name, "drain": drain, "source": source, "count": 0,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "model": model, "gate": gate, "body": body,
+                           "w": values["w"], "l": values["l"]}
+            order.append(key)
+        group = groups[key]
+        turned = drain != group["drain"]
+        group["count"] += 1
+        group["ad"] += values["as" if turned else "ad"]
+        group["as"] += values["ad" if turned else "as"]
+        group["pd"] += values["ps" if turned else "pd"]
+        group["ps"] += values["pd" if turned else "ps"]
+    for key in order:
+        group = groups[key]
+        out.append((group["index"],
+                    f"{group['name']} {group['drain']} {group['gate']} {group['source']} {group['body']} {group['model']} "
+                    + " ".join(f"{key}={group[key] / group['count']:.6g}" for key in ("ad", "pd", "as", "ps"))
+                    + f" w={group['w']:.6g} l={group['l']:.6g} mult={group['count']} m={group['count']}"))
+    return "\n".join(line for _, line in sorted(out, key=lambda pair: pair[0])) + "\n"
+
+
+def netlist():
+    """The run's netlist with parallel fingers merged, written once into the run folder."""
+    source = environment_file("SIGNOFF_NETLIST")
+    folder = environment_file("SIGNOFF_DIR")
+    folder.mkdir(parents=True, exist_ok=True)
+    merged = folder / "cells_merged.spice"
+    text = merge_fingers(source.read_text())
+    if not merged.is_file() or merged.read_text() != text:
+        partial = merged.with_suffix(f".{os.getpid()}.part")
+        partial.write_text(text)
+        partial.replace(merged)
+    return merged
+
+
 def simulate(name, body, signals, stop, step, options="", minutes=60, cells=()):
     """Run one transient deck in the run folder and return its saved signals by name.
 
@@ -84,7 +158,7 @@ def simulate(name, body, signals, stop, step, options="", minutes=60, cells=()):
     folder = environment_file("SIGNOFF_DIR")
     folder.mkdir(parents=True, exist_ok=True)
     header = environment_file("SIGNOFF_HEADER")
-    netlist = environment_file("SIGNOFF_NETLIST")
+    merged = netlist()
     data = folder / f"{name}.dat"
     log = folder / f"{name}.log"
     data.unlink(missing_ok=True)
@@ -92,8 +166,8 @@ def simulate(name, body, signals, stop, step, options="", minutes=60, cells=()):
     deck = "\n".join([
         f"* {name}",
         f'.include "{header}"',
-        f'.include "{netlist}"',
-        *schematic_includes(netlist, cells),
+        f'.include "{merged}"',
+        *schematic_includes(merged, cells),
         body,
         f".options method=trap {options}",
         f".save {saves}",

@@ -5,6 +5,7 @@ import numpy as np
 from julock.drift import header_at
 from julock.spice import (SimulationError, environment_file, run_deck, schematic_includes,
                           simulate, supply)
+from julock.spice import netlist as merged_netlist
 from julock.wave import WaveformError, read_wrdata
 
 # vtrk's working range, VTRK_LOW to VTRK_HIGH times VDD, as the converter's taps set it
@@ -201,7 +202,7 @@ def run_sweep(name, body, signals, sweep, header=None):
     folder = environment_file("SIGNOFF_DIR")
     folder.mkdir(parents=True, exist_ok=True)
     header = header or environment_file("SIGNOFF_HEADER")
-    netlist = environment_file("SIGNOFF_NETLIST")
+    netlist = merged_netlist()
     data, log = folder / f"{name}.dat", folder / f"{name}.log"
     data.unlink(missing_ok=True)
     saves = " ".join(signals)

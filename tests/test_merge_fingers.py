@@ -1,0 +1,71 @@
+import pytest
+
+from julock.spice import SimulationError, merge_fingers
+
+TWO_FINGERS = """.subckt pair a b g vss
+X0 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=2 pd=10 as=1 ps=5 w=15 l=0.5
+X1 b g a vss sky130_fd_pr__nfet_01v8_lvt ad=4 pd=20 as=3 ps=7 w=15 l=0.5
+Cw0 a b 1e-15
+.ends
+"""
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def fields(device):
+    return dict(item.split("=") for item in device[6:])
+
+
+def test_two_fingers_become_one_device_drain_to_drain():
+    merged = devices(merge_fingers(TWO_FINGERS))
+    assert len(merged) == 1
+    device = merged[0]
+    assert device[1:6] == ["a", "g", "b", "vss", "sky130_fd_pr__nfet_01v8_lvt"]
+    values = {key: float(value) for key, value in fields(device).items()}
+    # the second finger is drawn the other way round, so its source side joins the drain
+    assert values == {"ad": (2 + 3) / 2, "pd": (10 + 7) / 2, "as": (1 + 4) / 2, "ps": (5 + 20) / 2,
+                      "w": 15, "l": 0.5, "mult": 2, "m": 2}
+
+
+def test_wiring_and_other_lines_stay_in_place():
+    text = merge_fingers(TWO_FINGERS)
+    assert "Cw0 a b 1e-15" in text
+    assert text.splitlines()[0] == ".subckt pair a b g vss" and text.splitlines()[-1] == ".ends"
+
+
+def test_fingers_apart_stay_apart():
+    text = TWO_FINGERS.replace("X1 b g a vss", "X1 b g c vss")
+    assert len(devices(merge_fingers(text))) == 2
+    # another length, another width, another gate or another model each keeps its own device
+    for old, new in (("w=15 l=0.5\nCw0", "w=15 l=1\nCw0"), ("w=15 l=0.5\nCw0", "w=14 l=0.5\nCw0"),
+                     ("X1 b g a", "X1 b h a"), ("lvt ad=4", " ad=4")):
+        assert len(devices(merge_fingers(TWO_FINGERS.replace(old, new)))) == 2, new
+
+
+def test_three_fingers_sum_in_either_order():
+    third = "X2 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=15 l=0.5\n"
+    text = TWO_FINGERS.replace("Cw0", third + "Cw0")
+    reordered = TWO_FINGERS.replace(".subckt pair a b g vss\n", ".subckt pair a b g vss\n" + third)
+    for case in (text, reordered):
+        values = fields(devices(merge_fingers(case))[0])
+        assert float(values["w"]) == 15 and values["m"] == "3" and values["mult"] == "3"
+        assert float(values["ad"]) == pytest.approx((2 + 3 + 1) / 3)
+
+
+def test_schematic_lines_with_nf_and_comments_stay():
+    line = "xm1 a g b vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1 as=1 pd=1 ps=1 $ two fingers"
+    assert merge_fingers(line + "\n") == line + "\n"
+
+
+def test_garbled_device_fails():
+    with pytest.raises(SimulationError, match="unreadable field"):
+        merge_fingers(TWO_FINGERS.replace("ad=2", "ad 2"))
+    with pytest.raises(SimulationError, match="unreadable value"):
+        merge_fingers(TWO_FINGERS.replace("w=15 l=0.5\nX1", "w=fifteen l=0.5\nX1"))
+
+
+def test_a_continued_device_line_fails():
+    with pytest.raises(SimulationError, match="continuation"):
+        merge_fingers(TWO_FINGERS.replace("w=15 l=0.5\nX1", "w=15\n+ l=0.5\nX1"))
