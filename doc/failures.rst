@@ -395,6 +395,15 @@ Reference stack out of headroom at ss and -40 C
 Reference that never started
    The beta multiplier's first start device had its gate on the VDD/6 tap, a few hundred millivolts under threshold, and a power-up run with the supply ramped from zero left the reference off for 200 us at tt and at -40 C, although every operating point had found it running. A weak pull-up against a copy of the reference current now drives the start device, and the bench ramps the supply of one instance and fails when its vtrk does not slew.
 
+Tracking integrator
+-------------------
+
+Unity gain at the slow corner and -40 C
+   On the PTAT-squared tail the tracking loop's unity gain in the drift run at ss read 0.76 to 0.97 kHz in the cases settled at -40 C and 1.44 to 1.94 kHz in those settled at 125 C (``signoff sim signoff/julock.toml drift --corner ss --schematic``, schematic), against 2 kHz ±25%. gm_t rises 1.49 times from -40 to 125 C at ss, and the converter's K_t/Kvco reads 1.19 to 1.65 at ss and -40 C against 1.39 to 1.89 at 125 C. A tail flat in temperature is no fix: it moves ss and ff at -40 C together, and between them R·Ct differs 1.77 times and K_t/Kvco 1.2 times, so any tail referred to a resistor of the kit leaves the two 2.7 times apart. The tail law was kept, its level raised 1.2 times to centre tt, ss and ff, and the pair replaced by two offset pairs so that the clamp gives about 1.2 to 1.5 V/ms at the worst M. The slow corner at -40 C is still under the window. The fix still to be made is a tail that follows the MIM capacitance, or a converter whose K_t/Kvco there matches the other corners.
+
+Vtrk slew too low for the die ramp
+   With a single pair the clamp was tied to gm_t by the pair's linear range of 2·n·UT, and at ss and -40 C vtrk slewed at 0.22 V/ms, so the drift run's ramp left vctrl 410 mV from V_mid (ramp_held 0, same run). The two offset pairs now widen the linear range about 1.5 times.
+
 Tracking multiplier
 -------------------
 
