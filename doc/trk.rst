@@ -266,6 +266,15 @@ slowest point, computed from the same runs. The unity gain lies within 2 kHz ±2
 M's range at the three corners. epsilon_high misses 1 ± 0.025 at tt and ss and epsilon_low at ss,
 which is the converter's. The extracted ring was not run with this design.
 
+The drift run at ss (``signoff sim signoff/julock.toml drift --corner ss --schematic``,
+schematic) puts the tracking loop's unity gain at 0.93 to 1.34 kHz in the cases settled at -40 C
+and 1.84 to 2.61 kHz in those settled at 125 C. The cold cases lie under the window for the reason
+given under Temperature, and the hot cases with M near its middle, where K_t/Kvco is highest, lie
+just over it. The die ramp is held at 1.71 V (vctrl within 85.5 mV of V_mid, phase error within
+301 ps) and not at 1.89 V (174.2 mV, 382 ps), so ramp_held reads 0. The model takes vtrk's
+clamp at -40 C, 9.85 nA, and k as the mean of the slopes at M's two ends, 0.83 /V at 1.89 V,
+about half the slope over M's middle.
+
 The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` and
 ``offset_hot_mv`` are taken with ``vtrk`` at VDD/2 only. The preset settles 1.7, 1.0 and
 2.1 mV below VDD/2 at tt, ss and ff, under 0.5% of M. When ``trk_pre`` falls as ``trk_en`` rises,
@@ -316,6 +325,7 @@ standard deviation of 1.5 mV. The project has no mismatch row on this cell.
 Not done
 --------
 
-The runs at tt and ff on the extracted ring are not made. epsilon_low misses 1 ± 0.025 at ss. The
-unity gain at the crossed corners slow_cold, fast_hot and fast_rc_high lies outside 2 kHz ±25%,
-and no row holds it there.
+The extracted ring was not run with this design. epsilon_low misses 1 ± 0.025 at ss and
+epsilon_high at tt and ss. At ff the bench stops in the converter's figures. The unity gain at ss
+and -40 C lies under 2 kHz ±25%, and ramp_held reads 0 at ss. The crossed corners were not run
+again with this design.
