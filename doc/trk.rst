@@ -292,7 +292,8 @@ Crossed corners
 
 The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``
 (``signoff sim crossings/julock_crossings.toml trk --corner slow_cold --schematic`` and likewise),
-schematic. Offset, preset and droop hold there. The unity gain
+schematic. Those runs were made with the single pair, at 0.83 times the present gm_t, and were not
+repeated. Offset, preset and droop hold there. The unity gain
 does not hold at the two corners that pair the temperature with the other end of R and C, and at
 fast_rc_high it falls just under the window at the low end of M's range:
 
