@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from julock import blocks, measure, noise, ring, trim
+from julock import blocks, measure, noise, ring, trim, trk
 from julock.spice import ERROR, SimulationError, corner, environment_file, figure, run_bench, supply
 from julock.wave import read_wrdata
 from model.loop import Loop
@@ -304,13 +304,15 @@ def ring_noise_jobs(band, vctrl, points):
 
 def device_table(folders, roles):
     """Thermal density (A^2/Hz) and flicker on the offsets of every ring device at every bias point,
-    the control-referred densities (V^2/Hz) of the tail mirror and of the rest of the V-to-I, and
-    the tail mirror's share of the four tail currents' sum at every bias point.
+    the control-referred densities (V^2/Hz) of the tail mirror, the multiplier and the rest of the
+    V-to-I and bias, the tail mirror's share of the four tail currents' sum at every bias point,
+    and (K_t/Kvco)^2 on the offsets.
 
-    roles maps each instance of the vco subcircuit to the ring device it belongs to, so that the
-    fingers of a drawn device add up."""
+    roles maps each instance of the vco subcircuit to its role (ring_devices), so that the
+    fingers of a drawn device add up. A noise part of the vco cell whose instance has no role fails."""
     thermal, flicker = {}, {}
-    mirror, rest = [], []
+    parts_at_vbn = {MIRROR: [], MULTIPLIER: [], "rest": []}
+    ratios = []
     common_thermal, common_flicker = [], []
     for folder in folders:
         found = {}
@@ -319,16 +321,13 @@ def device_table(folders, roles):
             vectors = single_plot(folder / raw)
             frequency = np.real(vectors["frequency"])
             white_at = int(np.argmin(np.abs(frequency - 10e6)))
-            parts = noise.device_noise(vectors, "m.xvco.") | noise.resistor_noise(vectors, "r.xvco.")
-            for device, (white, slow) in parts.items():
-                role = roles.get(instance_of(device))
-                if role is None:
-                    continue
+            for device, (white, slow) in vco_parts(vectors, roles).items():
+                role = roles[instance_of(device)]
                 if role == MIRROR:
                     if raw == "ring_tails.raw":
                         reference.append((white, slow))
                     continue
-                if re.sub(r"^x[mr]|[1-4]$", "", role) not in kinds:
+                if role in GROUPS or re.sub(r"^x[mr]|[1-4]$", "", role) not in kinds:
                     continue
                 if not (np.all(np.isfinite(white)) and np.all(np.isfinite(slow))):
                     raise SimulationError(f"ring device {role} has no finite noise in {folder / raw}")
@@ -347,21 +346,49 @@ def device_table(folders, roles):
         frequency, output = spectrum(vectors)
         _, referred = spectrum(vectors, "inoise_spectrum")
         gain = output / referred
-        parts = [value for device, value in noise.device_noise(vectors, "m.xvco.").items()
-                 if roles.get(instance_of(device)) == MIRROR]
-        if not parts:
-            raise SimulationError("the vco cell has no tail mirror reference in its noise plot")
-        white = sum(part[0] for part in parts)
-        slow = sum(part[1] for part in parts)
-        mirror_density = (white + slow) / gain
-        mirror.append(on_offsets(frequency, mirror_density))
-        rest.append(on_offsets(frequency, np.maximum(referred - mirror_density, 0.0)))
-    expected = len(set(roles.values()) - {MIRROR})
+        split = vbn_split(vco_parts(vectors, roles), roles)
+        for name in (MIRROR, MULTIPLIER):
+            parts_at_vbn[name].append(on_offsets(frequency, split[name] / gain))
+        rest = referred - (split[MIRROR] + split[MULTIPLIER] + split["ring"]) / gain
+        parts_at_vbn["rest"].append(on_offsets(frequency, np.maximum(rest, 0.0)))
+
+        tracking_frequency, tracking_output = spectrum(single_plot(folder / "ring_vtrk.raw"))
+        _, tracking_referred = spectrum(single_plot(folder / "ring_vtrk.raw"), "inoise_spectrum")
+        if not np.allclose(tracking_frequency, frequency, rtol=1e-9, atol=0.0):
+            raise SimulationError(f"the vtrk and vctrl noise plots of {folder} differ in frequency")
+        ratios.append(on_offsets(frequency, (tracking_output / tracking_referred) / gain))
+    expected = len(set(roles.values()) - {MIRROR} - set(GROUPS))
     if len(thermal) != expected or any(len(values) != len(folders) for values in thermal.values()):
         raise SimulationError(f"{len(thermal)} ring devices found at every bias point of the noise plots, {expected} expected")
     return ({name: np.array(values) for name, values in thermal.items()},
             {name: np.array(values) for name, values in flicker.items()},
-            np.mean(mirror, axis=0), np.mean(rest, axis=0), (np.array(common_thermal), np.array(common_flicker)))
+            {name: np.mean(values, axis=0) for name, values in parts_at_vbn.items()},
+            (np.array(common_thermal), np.array(common_flicker)), np.mean(ratios, axis=0))
+
+
+def vco_parts(vectors, roles):
+    """Every noise part of the vco cell in a noise plot, {device: (thermal, flicker)}, each of a known instance."""
+    parts = noise.device_noise(vectors, "m.xvco.") | noise.resistor_noise(vectors, "r.xvco.")
+    unknown = sorted({instance_of(device) for device in parts} - set(roles))
+    if unknown:
+        raise SimulationError(f"noise parts of vco instances with no role: {', '.join(unknown[:8])}")
+    return parts
+
+
+def vbn_split(parts, roles):
+    """The vco cell's output noise at vbn (V^2/Hz) by role: the tail mirror's reference, the
+    multiplier, the ring devices and the V-to-I with the band's devices."""
+    split = {}
+    for device, (white, slow) in parts.items():
+        role = roles[instance_of(device)]
+        name = role if role in (MIRROR, MULTIPLIER) else CONVERTER if role in GROUPS else "ring"
+        if not (np.all(np.isfinite(white)) and np.all(np.isfinite(slow))):
+            raise SimulationError(f"vco instance {instance_of(device)} ({name}) has no finite noise at vbn")
+        split[name] = split.get(name, 0.0) + white + slow
+    for name in (MIRROR, MULTIPLIER, CONVERTER, "ring"):
+        if name not in split:
+            raise SimulationError(f"the vco cell's noise at vbn holds no part of the {name}")
+    return split
 
 
 def instance_of(device):
@@ -467,34 +494,124 @@ def resistor_role(ends, model, degenerated):
 
 TAIL_RESISTORS = {f"xrt{stage}" for stage in range(1, 5)}
 
+# the vco cell's other devices by the nets of their channel or ends. The multiplier's legs,
+# steering pairs, the upper legs' feed chain and collector and the clamp come first, since the
+# legs' gates lie on the converter's diode vi; the converter's ladders and the tail reference's
+# degeneration go with the V-to-I, and the band decoder and bank with the band
+CONVERTER = "vtoi"
+MULTIPLIER = "multiplier"
+BAND = "band"
+GROUPS = {
+    MULTIPLIER: re.compile(r"pl\d0|ml\d0s|mlfs|pf|mpfs|vf|vfd|pu\d0|pu|vu|cmp|cms|vq|crs|cqs2?|ivco"),
+    CONVERTER: re.compile(r"vi|vy|vs[1-3]|vys2?|vis|vbns|[tk]\d0"),
+    BAND: re.compile(r"th[0-6]|d[0-6][ab]"),
+}
+RAILS = ("vdd", "vss")
+
+
+def net_group(net):
+    return next((group for group, pattern in GROUPS.items() if pattern.fullmatch(net)), None)
+
+
+def device_group(drain, gate, source):
+    """The group of a transistor of the vco cell that is no ring device, or None.
+
+    A bank device has its drain and source on one ring node and its gate on a band line."""
+    for net in (drain, source):
+        group = net_group(net)
+        if group in (MULTIPLIER, CONVERTER):
+            return group
+    if BAND in (net_group(drain), net_group(source), net_group(gate)) or gate in ("b0", "b1", "b2"):
+        return BAND
+    return None
+
+
+def resistor_groups(resistors, fixed):
+    """The group of every kit resistor that is no tail's, from its ends.
+
+    resistors maps each instance to its two ends, and fixed holds every net that a transistor
+    or the cell's ports use. The extraction names only the ladders' used taps, so a net that
+    resistors alone join is taken as inside one resistor chain, whose outer ends give the group
+    of all of its resistors."""
+    inner = {net for ends in resistors.values() for net in ends
+             if net not in fixed and net not in RAILS and net_group(net) is None}
+    chain = {name: name for name in resistors}
+
+    def root(name):
+        while chain[name] != name:
+            chain[name] = chain[chain[name]]
+            name = chain[name]
+        return name
+
+    by_net = {}
+    for name, ends in resistors.items():
+        for net in ends:
+            if net in inner:
+                by_net.setdefault(net, []).append(name)
+    for names in by_net.values():
+        for other in names[1:]:
+            chain[root(other)] = root(names[0])
+    found = {}
+    for name, ends in resistors.items():
+        found.setdefault(root(name), set()).update(net_group(net) for net in ends if net_group(net))
+    groups = {}
+    for name in resistors:
+        members = found[root(name)]
+        if len(members) != 1:
+            chained = sorted(other for other in resistors if root(other) == root(name))
+            reason = "no known net" if not members else f"nets of {', '.join(sorted(members))}"
+            raise SimulationError(f"the resistor chain {', '.join(chained)} of the vco subcircuit ends on {reason}")
+        groups[name] = next(iter(members))
+    return groups
+
 
 def ring_devices():
-    """The ring device of every instance in the netlist's vco subcircuit, and each device's drain and source.
+    """The role of every instance in the netlist's vco subcircuit, and each ring device's drain and source.
 
-    A degenerated tail's resistors are ring devices too (xrt1 to xrt4), each joined to its tail."""
-    lines = subcircuit_lines(environment_file("SIGNOFF_NETLIST").read_text(), "vco")
+    A ring device's role is its schematic name, the tail mirror's reference is MIRROR, and every
+    other device belongs to the V-to-I, the multiplier or the band (GROUPS). A degenerated tail's
+    resistors are ring devices too (xrt1 to xrt4), each joined to its tail. An instance that fits
+    no role fails, and so does a line that is no instance of a kit device or a capacitor."""
+    text = environment_file("SIGNOFF_NETLIST").read_text()
+    lines = subcircuit_lines(text, "vco")
+    header = re.search(r"^\.subckt\s+vco\b(.*)$", text, re.M | re.I).group(1).lower().split()
     degenerated = degenerated_sources(lines)
-    roles, nodes = {}, {}
+    roles, nodes, resistors = {}, {}, {}
+    fixed = set(header)
     for line in lines:
         fields = line.lower().split()
-        model = model_of(fields)
-        if fields[0][0] not in "xm":
+        if fields[0].startswith("c"):
             continue
+        if fields[0][0] not in "xm":
+            raise SimulationError(f"the vco subcircuit holds an unexpected element: {line.strip()}")
+        model = model_of(fields)
         if model is None:
             raise SimulationError(f"the vco subcircuit's instance {fields[0]} names no kit device")
         if "res_" in model:
+            if len(fields) < 5:
+                raise SimulationError(f"the vco subcircuit's instance {fields[0]} has too few nets")
             role, drain, source = resistor_role(fields[1:3], model, degenerated)
-        elif len(fields) >= 6:
+            if role is None:
+                resistors[fields[0]] = fields[1:3]
+        elif "fet" in model and len(fields) >= 6 and model == fields[5]:
             role, drain, source = device_role(fields[1], fields[2], fields[3], model, degenerated)
+            fixed.update(fields[1:5])
+            if role is None:
+                role = device_group(fields[1], fields[2], fields[3])
+                if role is None:
+                    raise SimulationError(f"the vco subcircuit's instance {fields[0]} ({' '.join(fields[1:4])}) "
+                                          "fits no role")
+                if "nfet" in model and fields[2] == "vbn" and role != MULTIPLIER:
+                    raise SimulationError(f"{fields[0]} is gated by vbn but is neither a tail, the reference "
+                                          "nor the clamp's sense")
         else:
-            raise SimulationError(f"the vco subcircuit's instance {fields[0]} has too few nets")
-        if role is None and "nfet" in model and fields[2] == "vbn":
-            raise SimulationError(f"{fields[0]} is gated by vbn but is neither a tail nor the reference")
+            raise SimulationError(f"the vco subcircuit's instance {fields[0]} has too few nets or an unknown device")
         if role is None:
             continue
         roles[fields[0]] = role
-        if role != MIRROR:
+        if role not in (MIRROR, CONVERTER, MULTIPLIER, BAND):
             nodes[role] = (drain, source)
+    roles |= resistor_groups(resistors, fixed)
     resistors = TAIL_RESISTORS & set(nodes)
     if resistors and resistors != TAIL_RESISTORS:
         raise SimulationError(f"degeneration resistors under {len(resistors)} of the four tails")
@@ -679,6 +796,16 @@ def shaped(loop, kind, phase_noise):
     return np.abs(loop.closed_loop(OFFSETS)) ** 2 * phase_noise
 
 
+def jitter_split(sources):
+    """The rms jitter (s) of each source's output phase noise on the offsets, and of their sum,
+    which must be the power sum of the sources' figures."""
+    jitters = {source: noise.jitter(OFFSETS, values, TARGET, BAND_LOW, BAND_HIGH) for source, values in sources.items()}
+    overall = noise.jitter(OFFSETS, sum(sources.values()), TARGET, BAND_LOW, BAND_HIGH)
+    if not math.isclose(overall ** 2, sum(value ** 2 for value in jitters.values()), rel_tol=1e-9):
+        raise SimulationError("the total jitter is not the power sum of its sources")
+    return jitters, overall
+
+
 def dbc(value):
     return 10 * math.log10(value)
 
@@ -687,6 +814,8 @@ def main():
     name = corner()
     base = environment_file("SIGNOFF_DIR")
     base.mkdir(parents=True, exist_ok=True)
+    # every device of the vco cell has its role before any run
+    roles, ring_nodes = ring_devices()
 
     # lock point, with the edge deck alongside
     edges = start(*edges_job())
@@ -719,8 +848,7 @@ def main():
     # device noise over the cycle
     points = bias_points(ring_waves, reference, period)
     noise_folders = run_all(ring_noise_jobs(band, vctrl, points))
-    roles, ring_nodes = ring_devices()
-    thermal, flicker, mirror, rest, common = device_table(noise_folders, roles)
+    thermal, flicker, at_vbn, common, tracking_ratio = device_table(noise_folders, roles)
     grid = np.arange(BIAS_POINTS) / BIAS_POINTS
     ring_free = np.zeros_like(OFFSETS)
     ring_flicker = np.zeros_like(OFFSETS)
@@ -728,13 +856,23 @@ def main():
         sensitivity = node_isf(drain, grid, ring_isf, tail_isf, delays) - node_isf(source, grid, ring_isf, tail_isf, delays)
         ring_free += noise.ring_phase_noise(OFFSETS, sensitivity, thermal[device], flicker[device])
         ring_flicker += noise.ring_phase_noise(OFFSETS, sensitivity, np.zeros(BIAS_POINTS), flicker[device])
-    mirror_free = noise.fm_phase_noise(OFFSETS, gain, mirror)
+    mirror_free = noise.fm_phase_noise(OFFSETS, gain, at_vbn[MIRROR])
+    multiplier_free = noise.fm_phase_noise(OFFSETS, gain, at_vbn[MULTIPLIER])
 
     # the tail mirror again, through the tails' ISF with its current shared equally by the four
     # tails, as a check on the control-referred figure
     shared = np.mean([node_isf(tail, grid, ring_isf, tail_isf, delays) for tail in TAILS], axis=0)
     mirror_check = noise.ring_phase_noise(OFFSETS, shared, *common)
-    rest_free = noise.fm_phase_noise(OFFSETS, gain, rest)
+    rest_free = noise.fm_phase_noise(OFFSETS, gain, at_vbn["rest"])
+
+    # the tracking integrator's current on Ct, into the ring through M's gain K_t
+    if not (np.all(np.isfinite(tracking_ratio)) and np.all(tracking_ratio > 0)):
+        raise SimulationError("the vtrk to vbn gain is not a positive finite number")
+    integrator = trk.measure()
+    if not integrator["ct"] > 0:
+        raise SimulationError(f"the tracking integrator's Ct reads {integrator['ct']:.4g} F")
+    tracking = tracking_density(integrator["ct"], integrator["offset"])
+    tracking_free = noise.fm_phase_noise(OFFSETS, gain, tracking * tracking_ratio)
 
     # loop at the trim code
     share = COMPARISONS * REFERENCE * on_time(read_wrdata(edge_folder / "edges.dat"))
@@ -779,6 +917,8 @@ def main():
         "ring": shaped(loop, "vco", ring_free),
         "tail_mirror": shaped(loop, "vco", mirror_free),
         "vtoi": shaped(loop, "vco", rest_free),
+        "multiplier": shaped(loop, "vco", multiplier_free),
+        "tracking": shaped(loop, "vco", tracking_free),
         "resistor": shaped(loop, "vco", noise.fm_phase_noise(OFFSETS, gain, resistor)),
         "pump": shaped(loop, "input", (DIVIDE / loop.kd) ** 2 * pump / 2),
         # the crystal's phase at 25 MHz, multiplied by N at the output
@@ -798,10 +938,9 @@ def main():
             noise.edge_timing_density(sigmas["feed_converter"], edge_rate, OFFSETS), TARGET)),
     }
     total = sum(sources.values())
-    jitters = {source: noise.jitter(OFFSETS, values, TARGET, BAND_LOW, BAND_HIGH) for source, values in sources.items()}
-    overall = noise.jitter(OFFSETS, total, TARGET, BAND_LOW, BAND_HIGH)
+    jitters, overall = jitter_split(sources)
     largest = max(jitters, key=jitters.get)
-    vco_free = ring_free + mirror_free + rest_free
+    vco_free = ring_free + mirror_free + rest_free + multiplier_free
     at_1mhz = int(np.argmin(np.abs(OFFSETS - 1e6)))
 
     figure("jitter_ps", overall * 1e12)
@@ -823,6 +962,8 @@ def main():
     figure("band", band)
     figure("vctrl_v", vctrl)
     figure("kvco_mhz_per_v", gain / 1e6)
+    figure("kt_mhz_per_v", gain * math.sqrt(tracking_ratio[0]) / 1e6)
+    figure("ct_pf", integrator["ct"] * 1e12)
     figure("trim_code", code)
     figure("icp_ua", icp * 1e6)
     figure("pump_share_pct", 100 * share)

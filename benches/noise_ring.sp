@@ -67,5 +67,8 @@ write ring_tails.raw
 noise v(xvco.vbn) vvctrl dec 2 1k 1g 1
 setplot noise5
 write ring_vbn.raw
+noise v(xvco.vbn) vvtrk dec 2 1k 1g 1
+setplot noise7
+write ring_vtrk.raw
 .endc
 .end

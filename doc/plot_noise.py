@@ -8,9 +8,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-SOURCES = ["ring", "tail_mirror", "vtoi", "resistor", "pump", "reference", "refbuf", "divider", "clock_path",
-           "obuf", "converter"]
+SOURCES = ["ring", "tail_mirror", "vtoi", "multiplier", "tracking", "resistor", "pump", "reference", "refbuf",
+           "divider", "clock_path", "obuf", "converter"]
 LABELS = {"ring": "ring devices", "tail_mirror": "tail mirror (xmbn)", "vtoi": "V-to-I and bias",
+          "multiplier": "multiplier (legs, steering, feed, clamp)", "tracking": "tracking integrator (trk, via vtrk)",
           "resistor": "filter resistor", "pump": "pump", "reference": "reference crystal (datasheet input)",
           "refbuf": "reference buffer", "divider": "divider", "clock_path": "divider's clock path",
           "obuf": "output buffer's input pair", "converter": "output buffers' converter stages"}
@@ -45,7 +46,7 @@ def main():
 
     figure, axes = plt.subplots(figsize=(8, 4.2), dpi=100)
     offsets = table["offset_hz"]
-    # eleven sources outrun the default ten colours: the strong shades first, then the light
+    # thirteen sources outrun the default ten colours: the strong shades first, then the light
     colours = plt.get_cmap("tab20").colors
     palette = colours[0::2] + colours[1::2]
     for source, colour in zip(SOURCES, palette):

@@ -40,12 +40,13 @@ def test_other_devices_have_no_role(nets, model):
 def test_fingers_join_their_device(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE))
     roles, nodes = bench.ring_devices()
-    assert len(roles) == 42
+    assert len(roles) == 43
     assert sorted(roles.values()).count("xma2") == 2
     assert nodes["xma2"] == ("n2", "tail2")
     assert nodes["xmt3"] == ("tail3", "vss")
     assert nodes["xmla4"] == ("outn", "vdd")
-    assert "x42" not in roles
+    assert roles["x42"] == bench.BAND
+    assert bench.BAND not in nodes
 
 
 def test_missing_ring_device_fails(monkeypatch, tmp_path):
@@ -124,8 +125,9 @@ def test_degenerated_tails_and_their_resistors_join_their_devices(monkeypatch):
     assert nodes["xmt3"] == ("tail3", "vss")
     assert nodes["xrt3"] == ("tail3", "vss")
     assert nodes["xma2"] == ("n2", "tail2")
-    # the reference's and the converter's resistors are no ring devices
-    assert not {"x43", "x44", "x53", "x54", "x55"} & set(roles)
+    # the reference's degeneration and the converter's devices are no ring devices
+    assert {roles[name] for name in ("x43", "x44", "x53", "x54", "x55")} == {bench.CONVERTER}
+    assert bench.CONVERTER not in nodes
 
 
 @pytest.mark.parametrize("changes", [
@@ -272,3 +274,134 @@ def test_feed_driver_is_held_at_the_clock_copys_switching_point(stage_environmen
     assert "xdiv clk" in text
     assert ".dc vhold" not in text and "\nrun\n" not in text and "meas dc" not in text and "alter vhold" not in text
     assert "\nop\n" in text and "noise v(out) vhold" in text
+
+
+VCO = ROOT / "cells" / "vco.sp"
+CONVERTER_CASE = ROOT / "tests" / "cases" / "vco_converter.spice"
+
+# the schematic's converter, multiplier and band, by name
+CONVERTER_NAMES = {"xmvi", "xmvh", "xmvm", "xrs1", "xrs3", "xrs2a", "xrs2b", "xmpy", "xmpy2", "xrpy", "xrpy2",
+                   "xmpi", "xrpi", "xrbn1", "xrbn2"} | {f"xr{kind}{step}" for kind in "dk" for step in range(10)}
+MULTIPLIER_NAMES = ({"xmlf", "xrlf", "xmpf", "xrpf", "xmcpf", "xmcn", "xmnf", "xmpu", "xmpu2", "xmcu", "xmdi",
+                     "xmcs", "xrcs", "xmcb", "xmcr", "xrcr", "xmcq", "xrcq", "xmcq2", "xrcq2", "xmsh"}
+                    | {f"x{kind}{tap}" for kind in ("ml", "rl", "mla", "mlb") for tap in (20, 30, 40)}
+                    | {f"x{kind}{tap}" for kind in ("mu", "mua", "mub") for tap in (50, 60, 70, 80)})
+
+
+def netlist_with(monkeypatch, tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def test_schematic_devices_take_their_roles(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(VCO))
+    roles, nodes = bench.ring_devices()
+    assert {name for name, role in roles.items() if role == bench.CONVERTER} == CONVERTER_NAMES
+    assert {name for name, role in roles.items() if role == bench.MULTIPLIER} == MULTIPLIER_NAMES
+    assert roles["xmbn"] == bench.MIRROR
+    assert {roles[f"xm{kind}{stage}"] for kind in ("t", "a", "b", "la", "lb") for stage in range(1, 5)} \
+        == set(nodes) - bench.TAIL_RESISTORS
+    assert roles["xrt2a"] == roles["xrt2b"] == "xrt2"
+    band = {name for name, role in roles.items() if role == bench.BAND}
+    assert band and all(name.startswith(("xd", "xmc")) for name in band)
+    assert len(roles) == sum(1 for line in VCO.read_text().splitlines() if line.startswith("x"))
+
+
+@pytest.mark.parametrize("instance, role", [
+    ("x60", "vtoi"), ("x61", "vtoi"), ("x62", "vtoi"), ("x63", "vtoi"), ("x64", "vtoi"), ("x66", "vtoi"),
+    ("x69", "vtoi"), ("x70", "vtoi"), ("x71", "vtoi"), ("x72", "vtoi"), ("x74", "vtoi"), ("x76", "vtoi"),
+    ("x77", "multiplier"), ("x78", "multiplier"), ("x79", "multiplier"), ("x80", "multiplier"),
+    ("x81", "multiplier"), ("x83", "multiplier"), ("x85", "multiplier"), ("x87", "multiplier"),
+    ("x88", "multiplier"), ("x91", "multiplier"), ("x92", "multiplier"), ("x93", "multiplier"),
+    ("x94", "multiplier"), ("x96", "multiplier"), ("x99", "multiplier"), ("x100", "multiplier"),
+    ("x101", "band"), ("x102", "band"), ("x103", "band"),
+    ("x0", "xmbn"), ("x43", "vtoi"),
+])
+def test_extracted_devices_take_their_roles(monkeypatch, instance, role):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CONVERTER_CASE))
+    roles, nodes = bench.ring_devices()
+    assert roles[instance] == role
+    assert len(nodes) == 24
+    assert not any(name.startswith("cw") for name in roles)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # a transistor on nets that belong to no role
+    ("X85 vfd vf vss vss", "X85 zz1 zz2 vss vss", "x85"),
+    # a device line whose model is lost
+    ("X63 vi k80 vs3 vss sky130_fd_pr__nfet_01v8_lvt", "X63 vi k80 vs3 vss", "x63"),
+    # a line cut short
+    ("X88 vdd t50 pu50 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1", "X88 vdd t50 sky130_fd_pr__nfet_01v8_lvt", "x88"),
+    # an element that is no kit device
+    ("X70 vdd vis vss sky130_fd_pr__res_high_po_5p73 l=2.305", "R70 vdd vis 10k", "R70"),
+    # a ladder stretch cut from its tap
+    ("X72 net_n1_2 k80 vss", "X72 net_n1_2 vdd vss", "x71, x72 .* no known net"),
+    # a resistor chain from the converter's ladder into the multiplier's leg
+    ("X75 net_n5_6 k50 vss", "X75 net_n5_6 ml20s vss", "x73"),
+    # the converter's follower gated by vbn
+    ("X60 vi vctrl vs1 vss", "X60 vi vbn vs1 vss", "x60"),
+])
+def test_a_garbled_or_unknown_device_fails(monkeypatch, tmp_path, old, new, message):
+    text = CONVERTER_CASE.read_text()
+    assert old in text
+    netlist_with(monkeypatch, tmp_path, text.replace(old, new))
+    with pytest.raises(SimulationError, match=message):
+        bench.ring_devices()
+
+
+def noise_vectors(parts):
+    """A noise1 plot whose vco parts are given as {(kind, instance): (thermal root, flicker root)}."""
+    vectors = {"frequency": [1e3, 1e6]}
+    for (kind, instance), (thermal, flicker) in parts.items():
+        if kind == "m":
+            device = f"onoise.m.xvco.{instance}.msky130_fd_pr__nfet_01v8"
+            vectors[f"{device}.id"] = [thermal, thermal]
+            vectors[f"{device}.1overf"] = [flicker, flicker]
+        else:
+            path = f"onoise_r.xvco.{instance}.x0.rbody"
+            vectors[f"{path}_thermal"] = [thermal, thermal]
+            vectors[f"{path}_1overf"] = [flicker, flicker]
+    return vectors
+
+
+def test_noise_at_vbn_splits_by_role():
+    roles = {"x0": bench.MIRROR, "x1": bench.MULTIPLIER, "x2": bench.MULTIPLIER, "x3": bench.CONVERTER,
+             "x4": bench.BAND, "x5": "xmt1", "x6": bench.CONVERTER}
+    vectors = noise_vectors({("m", "x0"): (3.0, 4.0), ("m", "x1"): (1.0, 0.0), ("r", "x2"): (2.0, 0.0),
+                             ("m", "x3"): (0.0, 1.0), ("m", "x4"): (1.0, 1.0), ("m", "x5"): (0.5, 0.0),
+                             ("r", "x6"): (1.0, 0.0)})
+    split = bench.vbn_split(bench.vco_parts(vectors, roles), roles)
+    assert split[bench.MIRROR] == pytest.approx([25.0, 25.0])
+    assert split[bench.MULTIPLIER] == pytest.approx([5.0, 5.0])
+    assert split[bench.CONVERTER] == pytest.approx([4.0, 4.0])
+    assert split["ring"] == pytest.approx([0.25, 0.25])
+
+
+def test_noise_of_an_unknown_instance_fails():
+    roles = {"x0": bench.MIRROR, "x1": bench.MULTIPLIER, "x3": bench.CONVERTER, "x5": "xmt1"}
+    vectors = noise_vectors({("m", "x0"): (1.0, 1.0), ("m", "x1"): (1.0, 0.0), ("m", "x3"): (1.0, 0.0),
+                             ("m", "x5"): (1.0, 0.0), ("r", "x9"): (1.0, 0.0)})
+    with pytest.raises(SimulationError, match="x9"):
+        bench.vco_parts(vectors, roles)
+
+
+def test_noise_at_vbn_without_the_multiplier_fails():
+    roles = {"x0": bench.MIRROR, "x3": bench.CONVERTER, "x5": "xmt1"}
+    vectors = noise_vectors({("m", "x0"): (1.0, 1.0), ("m", "x3"): (1.0, 0.0), ("r", "x5"): (1.0, 0.0)})
+    with pytest.raises(SimulationError, match="multiplier"):
+        bench.vbn_split(bench.vco_parts(vectors, roles), roles)
+
+
+def test_total_jitter_is_the_power_sum_of_the_sources():
+    import math
+    import numpy as np
+    # a flat L over 10 kHz to 100 MHz gives sqrt(2 L B)/(2 pi f)
+    band = bench.BAND_HIGH - bench.BAND_LOW
+    flat = {"multiplier": 1e-14, "tracking": 4e-14, "ring": 9e-14}
+    sources = {name: np.full_like(bench.OFFSETS, level) for name, level in flat.items()}
+    jitters, overall = bench.jitter_split(sources)
+    for name, level in flat.items():
+        assert jitters[name] == pytest.approx(math.sqrt(2 * level * band) / (2 * math.pi * bench.TARGET), rel=1e-3)
+    assert overall == pytest.approx(math.sqrt(sum(value ** 2 for value in jitters.values())), rel=1e-12)
+    assert jitters["tracking"] == pytest.approx(2 * jitters["multiplier"], rel=1e-9)

@@ -55,7 +55,7 @@ X49 tail3s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5
 X50 vss tail3s vss sky130_fd_pr__res_high_po_5p73 l=0.5
 X51 tail4s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5
 X52 vss tail4s vss sky130_fd_pr__res_high_po_5p73 l=0.5
-X53 vs vss vss sky130_fd_pr__res_high_po_0p35 l=11.5
+X53 vs1 vss vss sky130_fd_pr__res_high_po_0p35 l=11.5
 X54 vi vss vss sky130_fd_pr__res_high_po_0p35 l=28
-X55 vi vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1
+X55 vi vctrl vs1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1
 .ends
