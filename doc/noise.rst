@@ -58,18 +58,45 @@ The free-running phase noise of the ring devices follows the cyclostationary ISF
 
 Γ here is in rad/C and S in A²/Hz, and the sum runs over the devices, whose noise is uncorrelated.
 
-The V-to-I converter and the tail mirror drive all four tails together, so their noise modulates
-the frequency as vctrl does. The same decks run a third ``.noise`` analysis at ``vbn`` with vctrl
-as its input. The input-referred density S_v then gives L(f) = Kvco²·S_v / (2f²). The tail
-mirror's reference (``xmbn``) is kept apart from the rest of the converter and the bias cell.
+The V-to-I converter, its multiplier and the tail mirror drive all four tails together, so their
+noise modulates the frequency as vctrl does. The same decks run a third ``.noise`` analysis at
+``vbn`` with vctrl as its input. Each device's part at ``vbn`` over the gain from vctrl gives its
+density S_v referred to vctrl, and L(f) = Kvco²·S_v / (2f²). The parts are summed by role:
+
+* tail mirror: the reference ``xmbn``.
+* multiplier: the legs and their resistors, the steering pairs, the upper legs' feed chain
+  (``xmpf``, ``xmcpf``, ``xmcn``, ``xmnf``, ``xmu50`` to ``xmu80``) and collector (``xmpu``,
+  ``xmpu2``, ``xmcu``), and the clamp with its reference (``xmcs``, ``xmcb``, ``xmcr``, ``xmcq``,
+  ``xmcq2``, ``xmsh``, ``xmdi`` and their resistors).
+* V-to-I and bias: the followers ``xmvi``, ``xmvh`` and ``xmvm`` with their resistors, the
+  subtraction mirror ``xmpy`` and ``xmpy2``, the converter's diode ``xmpi``, both ladders, the
+  resistors under ``xmbn``, the band decoder and bank, and the bias cell. This row is the
+  input-referred total less the other two rows and the ring devices' small part at ``vbn``.
+
+The extraction renumbers the devices, so the bench gives each instance of the vco cell its role
+from the nets of its channel, or of its ends for a resistor (``ring_devices``). The multiplier's
+nets are tried first, since its legs' gates lie on the converter's diode. The extraction names
+only the ladders' used taps, so resistors joined by a net that nothing else uses form one chain,
+which takes the role of its outer ends. An instance that fits no role, a chain whose ends fit none
+or two, a line that is neither a kit device nor a capacitor, and a noise part of an instance
+without a role each fail the bench.
+
+The tracking integrator (``trk``) drives ``vtrk``, which moves the ring through M's gain
+K_t = df/dvtrk. A fourth ``.noise`` analysis at ``vbn`` takes vtrk as its input, and the ratio of
+its gain to the gain from vctrl gives K_t/Kvco, since the ring's frequency follows ``vbn`` alone.
+The integrator's output current noise, read with ``vtrk`` held at its preset and vctrl at the
+integrator's centre (``benches/noise_trk.sp``), lies on Ct at every offset of the band, far above
+the tracking loop's unity gain of about 2 kHz, so S_vtrk = S_i/(2πf·Ct)². Ct and the centre come
+from the trk cell's own measurement at the corner (``julock.trk``). S_vtrk·(K_t/Kvco)² then enters
+as a density on vctrl.
 
 Each tail and ``xmbn`` sit on their own degeneration resistors. The bench finds a tail by the
 resistor that joins its source to ground and takes that source node for ground in the tail's ISF,
 so a tail's own noise current flows from its drain node to its degenerated source. The tail
 resistors' thermal noise is counted with the ring devices at their tail's node, and the resistor
 under ``xmbn`` with the converter's other resistors in the control-referred sum. A device gated
-by ``vbn`` that is neither a tail nor the reference, or degeneration under some tails only, fails
-the bench.
+by ``vbn`` that is neither a tail, the reference nor the clamp's sense (``xmcs``), or degeneration
+under some tails only, fails the bench.
 
 The tail mirror's figure is checked by a second route that does not use Kvco. Its contribution to
 the sum of the four held tail currents, at each bias point, is injected equally into the four tail
@@ -84,6 +111,8 @@ source                  simulation                                       enters 
 ring devices            kicks and ``.noise`` at 24 bias points            at the oscillator
 tail mirror (``xmbn``)  ``.noise`` at ``vbn``, referred to vctrl          at the oscillator
 V-to-I and bias         ``.noise`` at ``vbn``, referred to vctrl          at the oscillator
+multiplier              ``.noise`` at ``vbn``, referred to vctrl          at the oscillator
+tracking integrator     ``.noise`` of trk's current on Ct, via K_t        at the oscillator
 filter resistor         ``.noise`` of the lpf cell at vctrl, pump open    at vctrl
 pump                    ``.noise`` of cp with up and down on              at the detector
 reference crystal       none, a stated input of the datasheet            at the detector
