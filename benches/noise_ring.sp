@@ -11,7 +11,7 @@ vb0 b0 0 {b0}
 vb1 b1 0 {b1}
 vb2 b2 0 {b2}
 xbias vdd icp ivco ibuf1 ibuf2 iamp vdd 0 bias
-vvtrk vtrk 0 {vdd / 2}
+vvtrk vtrk 0 dc {vdd / 2} ac 1
 xvco vctrl vtrk b0 b1 b2 ivco ring_p ring_n vdd 0 vco
 xclk ring_p ring_n ibuf1 clk_out vdd 0 obuf
 cclk clk_out 0 100f
