@@ -176,8 +176,9 @@ def grid_figures(vtrk, vctrl, tail, volts):
 
     M is the tail reference current over its value at vtrk's preset, both at vctrl = VDD/2.
     Epsilon is (dI_t/dI_c)/(I_t/I_c) over the compliance range at each end of M's range, the
-    worst step, with steps that reach the clamp left out. gain_per_v is G/I_0 as the tail sees
-    it with M at its preset.
+    worst step, with steps that reach the clamp left out. M's range ends at vtrk's range or at
+    the last vtrk whose tail at VDD/2 stays below the clamp's share, whichever comes first.
+    gain_per_v is G/I_0 as the tail sees it with M at its preset.
     """
     vtrk, vctrl, tail = (np.asarray(values, dtype=float) for values in (vtrk, vctrl, tail))
     if vtrk.ndim != 1 or vctrl.ndim != 1 or tail.shape != (vtrk.size, vctrl.size):
@@ -194,8 +195,14 @@ def grid_figures(vtrk, vctrl, tail, volts):
     if abs(vctrl[middle] - volts / 2) > 1e-6 or abs(vtrk[preset] - ring.TRACK_PRESET * volts) > 1e-6:
         raise ValueError("the grid misses vtrk's preset or vctrl = VDD/2")
     m = tail[:, middle] / tail[preset, middle]
-    m_low, m_high, k_low, k_high = law(vtrk, m, low, high)
     limit = CLAMP_SHARE * tail.max()
+    # where the clamp holds the tail at VDD/2 (ff at -40 C), M's range ends below it
+    free = np.flatnonzero(tail[:, middle] < limit)
+    top = int(free[free >= preset].max()) if np.any(free >= preset) else preset
+    if top <= preset:
+        raise ValueError("the clamp holds the tail at VDD/2 from vtrk's preset up")
+    high = min(high, float(vtrk[top]))
+    m_low, m_high, k_low, k_high = law(vtrk, m, low, high)
     ends = [int(np.argmin(np.abs(vtrk - value))) for value in (low, high)]
     epsilon_low, epsilon_high = (epsilon(tail[index], tail[preset], limit) for index in ends)
     gain = float(np.gradient(tail[preset], vctrl)[middle] / tail[preset, middle])
