@@ -27,59 +27,59 @@ xrk9 vdd k90 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ equal to the leg ladder'
 
 * v-to-i: I_c = (vctrl - v(t50))/rs1 + (v(t80) - v(t50))/rs3 into the diode mpi
 * thresholds cancel in mvm, which is subtracted through mpy and mpy2
-xmvi vi vctrl vs1 vss sky130_fd_pr__nfet_01v8_lvt w=300.000 l=0.5 nf=20 ad=87.000 as=87.000 pd=611.600 ps=611.600 $ wide low vt in weak inversion, so its 1/gm is a tenth of rs1
+xmvi vi vctrl vs1 vss sky130_fd_pr__nfet_01v8_lvt w=300.000 l=0.5 nf=11 ad=87.000 as=87.000 pd=606.380 ps=606.380 $ wide low vt in weak inversion, so its 1/gm is a tenth of rs1
 xrs1 vs1 vss vss sky130_fd_pr__res_high_po_1p41 l=14.600 $ sets G, 1/(rs1 + 1/gm), for G/I_0 of about 0.95 /V at ss
-xmvh vi k80 vs3 vss sky130_fd_pr__nfet_01v8_lvt w=430.000 l=0.5 nf=29 ad=124.700 as=124.700 pd=876.820 ps=876.820 $ at the density of mvi, so their thresholds cancel in mvm
+xmvh vi k80 vs3 vss sky130_fd_pr__nfet_01v8_lvt w=430.000 l=0.5 nf=16 ad=124.700 as=124.700 pd=869.280 ps=869.280 $ at the density of mvi, so their thresholds cancel in mvm
 xrs3 vs3 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ sets I_0 = (v(t80) - v(t50))/rs3
-xmvm vy k50 vs2 vss sky130_fd_pr__nfet_01v8_lvt w=730.000 l=0.5 nf=49 ad=211.700 as=211.700 pd=1488.420 ps=1488.420 $ width of mvi and mvh together, so its current density and threshold match theirs at vdd/2
+xmvm vy k50 vs2 vss sky130_fd_pr__nfet_01v8_lvt w=730.000 l=0.5 nf=27 ad=211.700 as=211.700 pd=1475.660 ps=1475.660 $ width of mvi and mvh together, so its current density and threshold match theirs at vdd/2
 xrs2a vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=14.600 $ equal to rs1
 xrs2b vs2 vss vss sky130_fd_pr__res_high_po_1p41 l=7.601 $ equal to rs3
-xmpy vy vy vys vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=2.0 nf=40 ad=174.000 as=174.000 pd=1223.200 ps=1223.200 $ subtraction mirror, long so that vi's swing moves mpy2's current little
+xmpy vy vy vys vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=2.0 nf=22 ad=174.000 as=174.000 pd=1212.760 ps=1212.760 $ subtraction mirror, long so that vi's swing moves mpy2's current little
 xrpy vdd vys vss sky130_fd_pr__res_high_po_1p41 l=1.835 $ degeneration of mpy
-xmpy2 vi vy vys2 vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=2.0 nf=40 ad=174.000 as=174.000 pd=1223.200 ps=1223.200 $ copies mpy into vi
+xmpy2 vi vy vys2 vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=2.0 nf=22 ad=174.000 as=174.000 pd=1212.760 ps=1212.760 $ copies mpy into vi
 xrpy2 vdd vys2 vss sky130_fd_pr__res_high_po_1p41 l=1.835 $ equal to rpy
-xmpi vi vi vis vdd sky130_fd_pr__pfet_01v8_lvt w=200.000 l=1.0 nf=13 ad=58.000 as=58.000 pd=407.540 ps=407.540 $ converter output, a third of a tail's current at M = 1; l 1 for the mirror's output conductance
+xmpi vi vi vis vdd sky130_fd_pr__pfet_01v8_lvt w=200.000 l=1.0 nf=8 ad=58.000 as=58.000 pd=404.640 ps=404.640 $ converter output, a third of a tail's current at M = 1; l 1 for the mirror's output conductance
 xrpi vdd vis vss sky130_fd_pr__res_high_po_5p73 l=2.305 $ 50 mV, the drop of every leg
 
 * multiplier: legs of mpi's mirror, each degenerated like mpi, steered by vtrk into the
 * tail reference. the legs' weights rise geometrically with their taps 0.1 vdd apart, so
 * ln M is close to linear in vtrk; pmos pairs serve the taps below vdd/2, nmos pairs above
-xmlf vbn vi mlfs vdd sky130_fd_pr__pfet_01v8_lvt w=198.000 l=1.0 nf=13 ad=57.420 as=57.420 pd=403.540 ps=403.540 $ fixed leg, 0.33 of a tail, straight into the tail reference
+xmlf vbn vi mlfs vdd sky130_fd_pr__pfet_01v8_lvt w=198.000 l=1.0 nf=8 ad=57.420 as=57.420 pd=400.640 ps=400.640 $ fixed leg, 0.33 of a tail, straight into the tail reference
 xrlf vdd mlfs vss sky130_fd_pr__res_high_po_5p73 l=2.341 $ equal drop
 * lower legs, pmos pairs: mla to the tail reference, mlb to vss
-xml20 pl20 vi ml20s vdd sky130_fd_pr__pfet_01v8_lvt w=73.800 l=1.0 nf=5 ad=21.402 as=21.402 pd=150.500 ps=150.500 $ leg at tap t20
+xml20 pl20 vi ml20s vdd sky130_fd_pr__pfet_01v8_lvt w=73.800 l=1.0 nf=3 ad=21.402 as=21.402 pd=149.340 ps=149.340 $ leg at tap t20
 xrl20 vdd ml20s vss sky130_fd_pr__res_high_po_5p73 l=8.446
-xmla20 vbn t20 pl20 vdd sky130_fd_pr__pfet_01v8_lvt w=154.316 l=1.0 nf=10 ad=44.752 as=44.752 pd=314.432 ps=314.432 $ to the tail reference
-xmlb20 vss vtrk pl20 vdd sky130_fd_pr__pfet_01v8_lvt w=154.316 l=1.0 nf=10 ad=44.752 as=44.752 pd=314.432 ps=314.432 $ to vss when vtrk is above t20
-xml30 pl30 vi ml30s vdd sky130_fd_pr__pfet_01v8_lvt w=101.400 l=1.0 nf=7 ad=29.406 as=29.406 pd=206.860 ps=206.860 $ leg at tap t30
+xmla20 vbn t20 pl20 vdd sky130_fd_pr__pfet_01v8_lvt w=154.316 l=1.0 nf=6 ad=44.752 as=44.752 pd=312.112 ps=312.112 $ to the tail reference
+xmlb20 vss vtrk pl20 vdd sky130_fd_pr__pfet_01v8_lvt w=154.316 l=1.0 nf=6 ad=44.752 as=44.752 pd=312.112 ps=312.112 $ to vss when vtrk is above t20
+xml30 pl30 vi ml30s vdd sky130_fd_pr__pfet_01v8_lvt w=101.400 l=1.0 nf=4 ad=29.406 as=29.406 pd=205.120 ps=205.120 $ leg at tap t30
 xrl30 vdd ml30s vss sky130_fd_pr__res_high_po_5p73 l=5.797
-xmla30 vbn t30 pl30 vdd sky130_fd_pr__pfet_01v8_lvt w=212.027 l=1.0 nf=14 ad=61.488 as=61.488 pd=432.175 ps=432.175 $ to the tail reference
-xmlb30 vss vtrk pl30 vdd sky130_fd_pr__pfet_01v8_lvt w=212.027 l=1.0 nf=14 ad=61.488 as=61.488 pd=432.175 ps=432.175 $ to vss when vtrk is above t30
-xml40 pl40 vi ml40s vdd sky130_fd_pr__pfet_01v8_lvt w=139.800 l=1.0 nf=9 ad=40.542 as=40.542 pd=284.820 ps=284.820 $ leg at tap t40
+xmla30 vbn t30 pl30 vdd sky130_fd_pr__pfet_01v8_lvt w=212.027 l=1.0 nf=8 ad=61.488 as=61.488 pd=428.694 ps=428.694 $ to the tail reference
+xmlb30 vss vtrk pl30 vdd sky130_fd_pr__pfet_01v8_lvt w=212.027 l=1.0 nf=8 ad=61.488 as=61.488 pd=428.694 ps=428.694 $ to vss when vtrk is above t30
+xml40 pl40 vi ml40s vdd sky130_fd_pr__pfet_01v8_lvt w=139.800 l=1.0 nf=5 ad=40.542 as=40.542 pd=282.500 ps=282.500 $ leg at tap t40
 xrl40 vdd ml40s vss sky130_fd_pr__res_high_po_5p73 l=3.851
-xmla40 vbn t40 pl40 vdd sky130_fd_pr__pfet_01v8_lvt w=292.322 l=1.0 nf=19 ad=84.773 as=84.773 pd=595.664 ps=595.664 $ to the tail reference
-xmlb40 vss vtrk pl40 vdd sky130_fd_pr__pfet_01v8_lvt w=292.322 l=1.0 nf=19 ad=84.773 as=84.773 pd=595.664 ps=595.664 $ to vss when vtrk is above t40
+xmla40 vbn t40 pl40 vdd sky130_fd_pr__pfet_01v8_lvt w=292.322 l=1.0 nf=11 ad=84.773 as=84.773 pd=591.024 ps=591.024 $ to the tail reference
+xmlb40 vss vtrk pl40 vdd sky130_fd_pr__pfet_01v8_lvt w=292.322 l=1.0 nf=11 ad=84.773 as=84.773 pd=591.024 ps=591.024 $ to vss when vtrk is above t40
 * upper legs, nmos pairs fed through mnf: mua to vu, mub to vdd
-xmpf pf vi mpfs vdd sky130_fd_pr__pfet_01v8_lvt w=75.000 l=1.0 nf=5 ad=21.750 as=21.750 pd=152.900 ps=152.900 $ feed of the nmos legs, 1/8 of a tail
+xmpf pf vi mpfs vdd sky130_fd_pr__pfet_01v8_lvt w=75.000 l=1.0 nf=3 ad=21.750 as=21.750 pd=151.740 ps=151.740 $ feed of the nmos legs, 1/8 of a tail
 xrpf vdd mpfs vss sky130_fd_pr__res_high_po_5p73 l=8.290 $ equal drop
-xmcpf vf t30 pf vdd sky130_fd_pr__pfet_01v8_lvt w=156.825 l=1.0 nf=10 ad=45.479 as=45.479 pd=319.450 ps=319.450 $ cascode, puts mpf's drain near the legs' drains
-xmcn vf t60 vfd vss sky130_fd_pr__nfet_01v8_lvt w=150.000 l=1.0 nf=10 ad=43.500 as=43.500 pd=305.800 ps=305.800 $ cascode of the nmos diode, its drain near the legs' drains
+xmcpf vf t30 pf vdd sky130_fd_pr__pfet_01v8_lvt w=156.825 l=1.0 nf=6 ad=45.479 as=45.479 pd=317.130 ps=317.130 $ cascode, puts mpf's drain near the legs' drains
+xmcn vf t60 vfd vss sky130_fd_pr__nfet_01v8_lvt w=150.000 l=1.0 nf=6 ad=43.500 as=43.500 pd=303.480 ps=303.480 $ cascode of the nmos diode, its drain near the legs' drains
 xmnf vfd vf vss vss sky130_fd_pr__nfet_01v8_lvt w=30.000 l=0.5 nf=2 ad=8.700 as=8.700 pd=61.160 ps=61.160 $ nmos diode of the upper legs
-xmu50 pu50 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=77.040 l=0.5 nf=5 ad=22.342 as=22.342 pd=156.980 ps=156.980 $ leg at tap t50
-xmua50 vu vtrk pu50 vss sky130_fd_pr__nfet_01v8_lvt w=189.518 l=1.0 nf=13 ad=54.960 as=54.960 pd=386.577 ps=386.577 $ to vu when vtrk is above t50
-xmub50 vdd t50 pu50 vss sky130_fd_pr__nfet_01v8_lvt w=189.518 l=1.0 nf=13 ad=54.960 as=54.960 pd=386.577 ps=386.577 $ to vdd
-xmu60 pu60 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=106.080 l=0.5 nf=7 ad=30.763 as=30.763 pd=216.220 ps=216.220 $ leg at tap t60
-xmua60 vu vtrk pu60 vss sky130_fd_pr__nfet_01v8_lvt w=260.957 l=1.0 nf=17 ad=75.677 as=75.677 pd=531.774 ps=531.774 $ to vu when vtrk is above t60
-xmub60 vdd t60 pu60 vss sky130_fd_pr__nfet_01v8_lvt w=260.957 l=1.0 nf=17 ad=75.677 as=75.677 pd=531.774 ps=531.774 $ to vdd
-xmu70 pu70 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=108.000 l=0.5 nf=7 ad=31.320 as=31.320 pd=220.060 ps=220.060 $ leg at tap t70
-xmua70 vu vtrk pu70 vss sky130_fd_pr__nfet_01v8_lvt w=265.680 l=1.0 nf=18 ad=77.047 as=77.047 pd=541.800 ps=541.800 $ to vu when vtrk is above t70
-xmub70 vdd t70 pu70 vss sky130_fd_pr__nfet_01v8_lvt w=265.680 l=1.0 nf=18 ad=77.047 as=77.047 pd=541.800 ps=541.800 $ to vdd
-xmu80 pu80 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=140.400 l=0.5 nf=9 ad=40.716 as=40.716 pd=286.020 ps=286.020 $ leg at tap t80, 1.3 times leg t70
-xmua80 vu vtrk pu80 vss sky130_fd_pr__nfet_01v8_lvt w=345.400 l=1.0 nf=23 ad=100.166 as=100.166 pd=704.140 ps=704.140 $ to vu when vtrk is above t80
-xmub80 vdd t80 pu80 vss sky130_fd_pr__nfet_01v8_lvt w=345.400 l=1.0 nf=23 ad=100.166 as=100.166 pd=704.140 ps=704.140 $ to vdd
-xmpu vu vu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250.000 l=0.5 nf=17 ad=72.500 as=72.500 pd=509.860 ps=509.860 $ collects the upper legs' current
-xmpu2 pu vu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250.000 l=0.5 nf=17 ad=72.500 as=72.500 pd=509.860 ps=509.860 $ copies mpu into the tail reference
-xmcu vbn t40 pu vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=1.0 nf=40 ad=174.000 as=174.000 pd=1223.200 ps=1223.200 $ cascode, keeps mpu2's drain near mpu's
+xmu50 pu50 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=77.040 l=0.5 nf=3 ad=22.342 as=22.342 pd=155.820 ps=155.820 $ leg at tap t50
+xmua50 vu vtrk pu50 vss sky130_fd_pr__nfet_01v8_lvt w=189.518 l=1.0 nf=7 ad=54.960 as=54.960 pd=383.096 ps=383.096 $ to vu when vtrk is above t50
+xmub50 vdd t50 pu50 vss sky130_fd_pr__nfet_01v8_lvt w=189.518 l=1.0 nf=7 ad=54.960 as=54.960 pd=383.096 ps=383.096 $ to vdd
+xmu60 pu60 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=106.080 l=0.5 nf=4 ad=30.763 as=30.763 pd=214.480 ps=214.480 $ leg at tap t60
+xmua60 vu vtrk pu60 vss sky130_fd_pr__nfet_01v8_lvt w=260.957 l=1.0 nf=10 ad=75.678 as=75.678 pd=527.714 ps=527.714 $ to vu when vtrk is above t60
+xmub60 vdd t60 pu60 vss sky130_fd_pr__nfet_01v8_lvt w=260.957 l=1.0 nf=10 ad=75.678 as=75.678 pd=527.714 ps=527.714 $ to vdd
+xmu70 pu70 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=108.000 l=0.5 nf=4 ad=31.320 as=31.320 pd=218.320 ps=218.320 $ leg at tap t70
+xmua70 vu vtrk pu70 vss sky130_fd_pr__nfet_01v8_lvt w=265.680 l=1.0 nf=10 ad=77.047 as=77.047 pd=537.160 ps=537.160 $ to vu when vtrk is above t70
+xmub70 vdd t70 pu70 vss sky130_fd_pr__nfet_01v8_lvt w=265.680 l=1.0 nf=10 ad=77.047 as=77.047 pd=537.160 ps=537.160 $ to vdd
+xmu80 pu80 vf vss vss sky130_fd_pr__nfet_01v8_lvt w=140.400 l=0.5 nf=6 ad=40.716 as=40.716 pd=284.280 ps=284.280 $ leg at tap t80, 1.3 times leg t70
+xmua80 vu vtrk pu80 vss sky130_fd_pr__nfet_01v8_lvt w=345.400 l=1.0 nf=13 ad=100.166 as=100.166 pd=698.340 ps=698.340 $ to vu when vtrk is above t80
+xmub80 vdd t80 pu80 vss sky130_fd_pr__nfet_01v8_lvt w=345.400 l=1.0 nf=13 ad=100.166 as=100.166 pd=698.340 ps=698.340 $ to vdd
+xmpu vu vu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250.000 l=0.5 nf=9 ad=72.500 as=72.500 pd=505.220 ps=505.220 $ collects the upper legs' current
+xmpu2 pu vu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250.000 l=0.5 nf=9 ad=72.500 as=72.500 pd=505.220 ps=505.220 $ copies mpu into the tail reference
+xmcu vbn t40 pu vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=1.0 nf=22 ad=174.000 as=174.000 pd=1212.760 ps=1212.760 $ cascode, keeps mpu2's drain near mpu's
 
 * clamp: a 1/16 copy of the tail reference against a reference current at cmp; above it
 * msh starves the upper legs' collector. The reference is half ladder tap over res_high_po and
@@ -88,13 +88,13 @@ xmcu vbn t40 pu vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=1.0 nf=40 ad=174.000
 xmcs cmp vbn cms vss sky130_fd_pr__nfet_01v8 w=15.625 l=0.5 nf=1 ad=4.531 as=4.531 pd=31.830 ps=31.830 $ senses the tail reference at 1/16, degenerated like mbn
 xrcs cms vss vss sky130_fd_pr__res_high_po_1p41 l=1.657 $ 16 times the tail reference's degeneration
 xmcb vq ivco vss vss sky130_fd_pr__nfet_01v8 w=31.000 l=8 ad=8.990 as=8.990 pd=62.580 ps=62.580 $ constant-gm share of the clamp reference, which rises hot as the ring's need does
-xmcr vq t60 crs vss sky130_fd_pr__nfet_01v8_lvt w=60.000 l=0.5 nf=4 ad=17.400 as=17.400 pd=122.320 ps=122.320 $ clamp reference, (v(t60) - vgs)/rcr
+xmcr vq t60 crs vss sky130_fd_pr__nfet_01v8_lvt w=60.000 l=0.5 nf=3 ad=17.400 as=17.400 pd=121.740 ps=121.740 $ clamp reference, (v(t60) - vgs)/rcr
 xrcr crs vss vss sky130_fd_pr__res_high_po_0p35 l=13.500 $ ladder share of the clamp reference
-xmcq vq vq cqs vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=16 ad=69.600 as=69.600 pd=489.280 ps=489.280 $ reference mirror, wide so that mcq2 stays saturated at ss and -40 c
+xmcq vq vq cqs vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=9 ad=69.600 as=69.600 pd=485.220 ps=485.220 $ reference mirror, wide so that mcq2 stays saturated at ss and -40 c
 xrcq vdd cqs vss sky130_fd_pr__res_high_po_5p73 l=5.0 $ 30 mv, degeneration
-xmcq2 cmp vq cqs2 vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=16 ad=69.600 as=69.600 pd=489.280 ps=489.280 $ sources the reference into cmp against mcs
+xmcq2 cmp vq cqs2 vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=9 ad=69.600 as=69.600 pd=485.220 ps=485.220 $ sources the reference into cmp against mcs
 xrcq2 vdd cqs2 vss sky130_fd_pr__res_high_po_5p73 l=5.0 $ equal to rcq
-xmsh vu cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400.000 l=0.5 nf=26 ad=116.000 as=116.000 pd=815.080 ps=815.080 $ feeds vu when cmp falls, which starves mpu; low vt and wide to carry every upper leg at ss and -40 c
+xmsh vu cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400.000 l=0.5 nf=15 ad=116.000 as=116.000 pd=808.700 ps=808.700 $ feeds vu when cmp falls, which starves mpu; low vt and wide to carry every upper leg at ss and -40 c
 
 * tail reference
 xmbn vbn vbn vbns vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ tail reference equal to a tail, so that its flicker reaches each tail 1:1

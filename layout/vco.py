@@ -168,6 +168,29 @@ def tap(canvas, kind, x1, y1, x2, y2):
         canvas.rect(MET1, xc - 0.145, y1, xc + 0.145, y2)
 
 
+def ring(canvas, kind, x1, y1, x2, y2):
+    """A closed tap ring of 0.41 um strips whose outer edges are the given box. The side strips get
+    their contacts only between the end strips, so that no two contacts crowd a corner."""
+    implant = PSDM if kind == "ptap" else NSDM
+    low, high = y1 + 0.205, y2 - 0.205
+    for y in (low, high):
+        canvas.rect(TAP, x1, y - 0.205, x2, y + 0.205)
+        canvas.rect(implant, x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+        for x in column(x2 - x1, 0.34, 0.17, 0.12):
+            canvas.rect(LICON, x1 + x - 0.085, y - 0.085, x1 + x + 0.085, y + 0.085)
+        for x in column(x2 - x1, 0.36, 0.17, 0.06):
+            canvas.rect(MCON, x1 + x - 0.085, y - 0.085, x1 + x + 0.085, y + 0.085)
+        canvas.rect(LI, x1, y - 0.085, x2, y + 0.085)
+        canvas.rect(MET1, x1, y - 0.145, x2, y + 0.145)
+    for x in (x1 + 0.205, x2 - 0.205):
+        canvas.rect(TAP, x - 0.205, y1, x + 0.205, y2)
+        canvas.rect(implant, x - 0.33, y1 - 0.125, x + 0.33, y2 + 0.125)
+        contacts(canvas, LICON, x, y1 + 0.41, y2 - 0.41, 0.17, 0.34, 0.12)
+        contacts(canvas, MCON, x, y1 + 0.41, y2 - 0.41, 0.17, 0.36, 0.12)
+        canvas.rect(LI, x - 0.085, low, x + 0.085, high)
+        canvas.rect(MET1, x - 0.145, low, x + 0.145, high)
+
+
 def resistor(canvas, l):
     """res_high_po of 0.35 um along y, body from y = 0 to l, heads on li and met1."""
     canvas.rect(POLY, -0.175, -HEAD, 0.175, l + HEAD)
@@ -433,6 +456,12 @@ def reference(canvas):
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.34
 SOURCE_WIRE = 0.8
+# outer edges of a tap ring around long fingers, from the device's diffusion: clear of the gate
+# pad, the source and drain buses and the body pin
+RING_LEFT = -1.255
+RING_RIGHT = 0.805
+RING_BELOW = -1.57
+RING_ABOVE = 1.13
 
 
 def riser(place, x, y, track, width, track_width, bus=False):
@@ -505,12 +534,19 @@ def block(canvas, lower, upper, nets, widths=None):
     right = 0.0
     for items, flip in ((lower, False), (upper, True)):
         x = 1.0
-        previous = None
+        previous = well = None
         for kind, size, connect, gap in items:
             x += gap
-            if kind.startswith("pfet") and previous and previous.startswith("nfet"):
-                # a well must clear the substrate tap that the nfet before it ends with
+            if previous and {kind[:4], previous[:4]} == {"nfet", "pfet"}:
+                # a well must clear the substrate taps beside it
                 x += 0.4
+            wide = kind != "res" and size[0] / size[2] > 12
+            if wide and previous == "res":
+                # a precision resistor keeps 0.525 um from n+ taps
+                x += 0.25
+            elif wide and previous:
+                # a tap ring keeps the implant spacing from the taps of the device before it
+                x += 0.7
             previous = kind
             columns = {}
             if kind == "res":
@@ -526,18 +562,31 @@ def block(canvas, lower, upper, nets, widths=None):
                 device = mos(place, kind, w / nf, l, nf, strap=w / nf >= 10)
                 ends = pins(device, w / nf)
                 columns = {"s": device["columns"][0::2], "d": device["columns"][1::2]}
+                origin = x
                 x += device["length"] + 2.0
                 body = "vdd" if kind.startswith("pfet") else "vss"
-                tap(place, "ntap" if body == "vdd" else "ptap", 0, -2.2, device["length"] + 0.8, -1.79)
-                ends["t"] = (device["length"] + 0.6, -1.995)
-                if w / nf > 12:
-                    # a second tap above the drain bus keeps long fingers within reach of a tap
-                    tap(place, "ntap" if body == "vdd" else "ptap", 0, w / nf + 0.9, device["length"] + 0.8, w / nf + 1.31)
-                    stack(place, device["length"] + 0.6, w / nf + 1.105, 1, 2)
+                length = device["length"]
+                if wide:
+                    # a ring close around long fingers keeps fingers of up to 28 um within the
+                    # latch-up rules' 15 um of a tap contact, from its ends or from its sides
+                    ring(place, "ntap" if body == "vdd" else "ptap", RING_LEFT, RING_BELOW, length + RING_RIGHT, w / nf + RING_ABOVE)
+                    ends["t"] = (length + RING_RIGHT - 0.205, RING_BELOW + 0.205)
+                else:
+                    tap(place, "ntap" if body == "vdd" else "ptap", 0, -2.2, length + 0.8, -1.79)
+                    ends["t"] = (length + 0.6, -1.995)
                 connect = dict(connect, t=body)
                 if body == "vdd":
-                    well_top = w / nf + (1.6 if w / nf > 12 else 0.6)
-                    place.rect(NWELL, -1.3, -2.6, device["length"] + 1.2, well_top)
+                    if wide:
+                        left, bottom, top = RING_LEFT - 0.2, RING_BELOW - 0.2, w / nf + RING_ABOVE + 0.2
+                    else:
+                        left, bottom, top = -1.3, -2.6, w / nf + 0.6
+                    if well is not None and origin + left - well < 1.27:
+                        # wells closer than their spacing merge
+                        left = well - origin
+                    place.rect(NWELL, left, bottom, length + 1.2, top)
+                    well = origin + length + 1.2
+                else:
+                    well = None
             for pin, net in connect.items():
                 px, py = ends[pin]
                 ty = (canvas.point(0, heights[flip][net], rounded=False)[1] - place.origin[1]) * place.matrix[3]
@@ -610,12 +659,14 @@ def serpentine(canvas, length, count, width=0.35):
     return ends
 
 
-# converter: blocks stacked downward from CONVERTER_TOP with their right edges on one line beside
-# the reference; each block's vdd, vss and vbn tracks run right to that net's column, and the nets
-# that several blocks or the capacitors share run on met4 spines at the left
+# converter: the first block from CONVERTER_TOP with its right edge beside the reference, the next
+# ones stacked under the ring; each block's vdd, vss and vbn tracks run right to that net's column,
+# and the nets that several blocks or the capacitors share run on met4 spines at the left
 
 CONVERTER_RIGHT = -59.3
-CONVERTER_TOP = 25.02
+CONVERTER_TOP = 21.25
+FLOOR_TOP = -79.8
+FLOOR_RIGHT = 125.0
 BLOCK_GAP = 1.5
 SPINE_PITCH = 1.5
 RAIL_GAP = 0.6
@@ -636,13 +687,14 @@ def converter(top, blocks, capacitors, widths):
     strip along the row's lower edge. Returns each rail column's centre and width, and the
     converter's left edge."""
     placed = []
-    ceiling = CONVERTER_TOP
+    ceiling, right = CONVERTER_TOP, CONVERTER_RIGHT
     for lower, upper, nets in blocks:
         width, low, high = extent(lower, upper, nets, widths)
-        x, y = snap(CONVERTER_RIGHT - width), snap(ceiling - high)
+        x, y = snap(right - width), snap(ceiling - high)
         tracks, width = block(top.at(x, y), lower, upper, nets, widths)
         placed.append((x, x + width, {net: y + height for net, height in tracks.items()}))
-        ceiling = y + low - BLOCK_GAP
+        # the next block stands under the ring, as wide as the ring allows
+        ceiling, right = min(y + low, FLOOR_TOP) - BLOCK_GAP, FLOOR_RIGHT
     left = min(x for x, right, tracks in placed)
 
     # port labels at the left end of each port's first track
@@ -773,8 +825,8 @@ DECODER_P = [
 DECODER_INNER = ["d6a", "d6b", "d5a", "d4a", "d4b", "d2a", "d2b", "d1a", "d0a", "d0b"]
 
 
-# converter, multiplier and clamp in three blocks: the threshold-cancelled v-to-i with its tap
-# ladder, the pmos legs with their steering pairs, and the nmos legs with the clamp
+# converter, multiplier and clamp in two blocks: the threshold-cancelled v-to-i with its tap
+# ladders, and the legs with their steering pairs and the clamp
 
 N, P, N_LVT, P_LVT = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
 CONVERTER = [
@@ -789,11 +841,11 @@ CONVERTER = [
             ("res", (4, 1), dict(a="t60", b="t70"), 0.0),  # xrd6
             ("res", (4, 1), dict(a="t70", b="t80"), 0.0),  # xrd7
             ("res", (4, 2), dict(a="t80", b="vdd"), 0.0),  # xrd8 xrd9
-            (N_LVT, (300, 0.5, 20), dict(d="vi", g="vctrl", s="vs1"), 1.0),  # xmvi
+            (N_LVT, (300, 0.5, 11), dict(d="vi", g="vctrl", s="vs1"), 1.0),  # xmvi
             ("res", (14.6, 1, 1.41), dict(a="vs1", b="vss"), 0.0),  # xrs1
-            (N_LVT, (430, 0.5, 29), dict(d="vi", g="k80", s="vs3"), 0.0),  # xmvh
+            (N_LVT, (430, 0.5, 16), dict(d="vi", g="k80", s="vs3"), 0.0),  # xmvh
             ("res", (7.601, 1, 1.41), dict(a="vs3", b="vss"), 0.0),  # xrs3
-            (N_LVT, (730, 0.5, 49), dict(d="vy", g="k50", s="vs2"), 0.0),  # xmvm
+            (N_LVT, (730, 0.5, 27), dict(d="vy", g="k50", s="vs2"), 0.0),  # xmvm
             ("res", (14.6, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2a
             ("res", (7.601, 1, 1.41), dict(a="vs2", b="vss"), 0.0),  # xrs2b
         ],
@@ -801,72 +853,65 @@ CONVERTER = [
             ("res", (4, 5), dict(a="vss", b="k50"), 0.0),  # xrk0 to xrk4
             ("res", (4, 3), dict(a="k50", b="k80"), 0.0),  # xrk5 to xrk7
             ("res", (4, 2), dict(a="k80", b="vdd"), 0.0),  # xrk8 xrk9
-            (P_LVT, (600, 2, 40), dict(d="vy", g="vy", s="vys"), 1.0),  # xmpy
+            (P_LVT, (600, 2, 22), dict(d="vy", g="vy", s="vys"), 1.0),  # xmpy
             ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys"), 0.0),  # xrpy
-            (P_LVT, (600, 2, 40), dict(d="vi", g="vy", s="vys2"), 0.0),  # xmpy2
+            (P_LVT, (600, 2, 22), dict(d="vi", g="vy", s="vys2"), 0.0),  # xmpy2
             ("res", (1.835, 1, 1.41), dict(a="vdd", b="vys2"), 0.0),  # xrpy2
-            (P_LVT, (200, 1, 13), dict(d="vi", g="vi", s="vis"), 0.0),  # xmpi
+            (P_LVT, (200, 1, 8), dict(d="vi", g="vi", s="vis"), 0.0),  # xmpi
             ("res", (2.305, 1, 5.73), dict(a="vdd", b="vis"), 0.0),  # xrpi
-            (P_LVT, (75, 1, 5), dict(d="pf", g="vi", s="mpfs"), 0.0),  # xmpf
+            (P_LVT, (75, 1, 3), dict(d="pf", g="vi", s="mpfs"), 0.0),  # xmpf
             ("res", (8.29, 1, 5.73), dict(a="vdd", b="mpfs"), 0.0),  # xrpf
-            (P_LVT, (156.825, 1, 10), dict(d="vf", g="t30", s="pf"), 0.0),  # xmcpf
+            (P_LVT, (156.825, 1, 6), dict(d="vf", g="t30", s="pf"), 0.0),  # xmcpf
         ],
         ['vss', 'vdd', 'ivco', 'vctrl', 'vs1', 'vs2', 'vs3', 't20', 't30', 't40', 't50', 't60', 't70', 't80', 'k50', 'k80', 'vi', 'vy', 'vys', 'vys2', 'vis', 'mpfs', 'pf', 'vf'],
     ),
     (
         [
-            (P_LVT, (154.316, 1, 10), dict(d="vbn", g="t20", s="pl20"), 0.0),  # xmla20
-            (P_LVT, (154.316, 1, 10), dict(d="vss", g="vtrk", s="pl20"), 0.0),  # xmlb20
-            (P_LVT, (212.027, 1, 14), dict(d="vbn", g="t30", s="pl30"), 0.0),  # xmla30
-            (P_LVT, (212.027, 1, 14), dict(d="vss", g="vtrk", s="pl30"), 0.0),  # xmlb30
-            (P_LVT, (292.322, 1, 19), dict(d="vbn", g="t40", s="pl40"), 0.0),  # xmla40
-            (P_LVT, (292.322, 1, 19), dict(d="vss", g="vtrk", s="pl40"), 0.0),  # xmlb40
-            (P_LVT, (600, 1, 40), dict(d="vbn", g="t40", s="pu"), 0.0),  # xmcu
-        ],
-        [
-            (P_LVT, (198, 1, 13), dict(d="vbn", g="vi", s="mlfs"), 0.0),  # xmlf
-            ("res", (2.341, 1, 5.73), dict(a="vdd", b="mlfs"), 0.0),  # xrlf
-            (P_LVT, (73.8, 1, 5), dict(d="pl20", g="vi", s="ml20s"), 0.0),  # xml20
-            ("res", (8.446, 1, 5.73), dict(a="vdd", b="ml20s"), 0.0),  # xrl20
-            (P_LVT, (101.4, 1, 7), dict(d="pl30", g="vi", s="ml30s"), 0.0),  # xml30
-            ("res", (5.797, 1, 5.73), dict(a="vdd", b="ml30s"), 0.0),  # xrl30
-            (P_LVT, (139.8, 1, 9), dict(d="pl40", g="vi", s="ml40s"), 0.0),  # xml40
-            ("res", (3.851, 1, 5.73), dict(a="vdd", b="ml40s"), 0.0),  # xrl40
-            (P_LVT, (250, 0.5, 17), dict(d="vu", g="vu", s="vdd"), 0.0),  # xmpu
-            (P_LVT, (250, 0.5, 17), dict(d="pu", g="vu", s="vdd"), 0.0),  # xmpu2
-        ],
-        ['vss', 'vbn', 'vdd', 't20', 't30', 't40', 'vtrk', 'pl20', 'pl30', 'pl40', 'pu', 'vu', 'vi', 'mlfs', 'ml20s', 'ml30s', 'ml40s'],
-    ),
-    (
-        [
-            (N_LVT, (150, 1, 10), dict(d="vf", g="t60", s="vfd"), 0.0),  # xmcn
+            (P_LVT, (154.316, 1, 6), dict(d="vbn", g="t20", s="pl20"), 0.0),  # xmla20
+            (P_LVT, (154.316, 1, 6), dict(d="vss", g="vtrk", s="pl20"), 0.0),  # xmlb20
+            (P_LVT, (212.027, 1, 8), dict(d="vbn", g="t30", s="pl30"), 0.0),  # xmla30
+            (P_LVT, (212.027, 1, 8), dict(d="vss", g="vtrk", s="pl30"), 0.0),  # xmlb30
+            (P_LVT, (292.322, 1, 11), dict(d="vbn", g="t40", s="pl40"), 0.0),  # xmla40
+            (P_LVT, (292.322, 1, 11), dict(d="vss", g="vtrk", s="pl40"), 0.0),  # xmlb40
+            (P_LVT, (600, 1, 22), dict(d="vbn", g="t40", s="pu"), 0.0),  # xmcu
+            (N_LVT, (150, 1, 6), dict(d="vf", g="t60", s="vfd"), 0.0),  # xmcn
             (N_LVT, (30, 0.5, 2), dict(d="vfd", g="vf", s="vss"), 0.0),  # xmnf
-            (N_LVT, (77.04, 0.5, 5), dict(d="pu50", g="vf", s="vss"), 0.0),  # xmu50
-            (N_LVT, (106.08, 0.5, 7), dict(d="pu60", g="vf", s="vss"), 0.0),  # xmu60
-            (N_LVT, (108, 0.5, 7), dict(d="pu70", g="vf", s="vss"), 0.0),  # xmu70
-            (N_LVT, (140.4, 0.5, 9), dict(d="pu80", g="vf", s="vss"), 0.0),  # xmu80
+            (N_LVT, (77.04, 0.5, 3), dict(d="pu50", g="vf", s="vss"), 0.0),  # xmu50
+            (N_LVT, (106.08, 0.5, 4), dict(d="pu60", g="vf", s="vss"), 0.0),  # xmu60
+            (N_LVT, (108, 0.5, 4), dict(d="pu70", g="vf", s="vss"), 0.0),  # xmu70
+            (N_LVT, (140.4, 0.5, 6), dict(d="pu80", g="vf", s="vss"), 0.0),  # xmu80
             (N, (15.625, 0.5, 1), dict(d="cmp", g="vbn", s="cms"), 0.0),  # xmcs
             ("res", (1.657, 1, 1.41), dict(a="cms", b="vss"), 0.0),  # xrcs
             (N, (31, 8, 1), dict(d="vq", g="ivco", s="vss"), 0.0),  # xmcb
-            (N_LVT, (60, 0.5, 4), dict(d="vq", g="t60", s="crs"), 0.0),  # xmcr
+            (N_LVT, (60, 0.5, 3), dict(d="vq", g="t60", s="crs"), 0.0),  # xmcr
             ("res", (13.5, 1), dict(a="crs", b="vss"), 0.0),  # xrcr
-            (P_LVT, (240, 1, 16), dict(d="vq", g="vq", s="cqs"), 0.0),  # xmcq
+            (P_LVT, (240, 1, 9), dict(d="vq", g="vq", s="cqs"), 0.0),  # xmcq
             ("res", (5.0, 1, 5.73), dict(a="vdd", b="cqs"), 0.0),  # xrcq
-            (P_LVT, (240, 1, 16), dict(d="cmp", g="vq", s="cqs2"), 0.0),  # xmcq2
+            (P_LVT, (240, 1, 9), dict(d="cmp", g="vq", s="cqs2"), 0.0),  # xmcq2
             ("res", (5.0, 1, 5.73), dict(a="vdd", b="cqs2"), 0.0),  # xrcq2
-            (P_LVT, (400, 0.5, 26), dict(d="vu", g="cmp", s="vdd"), 0.0),  # xmsh
+            (P_LVT, (400, 0.5, 15), dict(d="vu", g="cmp", s="vdd"), 0.0),  # xmsh
         ],
         [
-            (N_LVT, (189.518, 1, 13), dict(d="vu", g="vtrk", s="pu50"), 0.0),  # xmua50
-            (N_LVT, (189.518, 1, 13), dict(d="vdd", g="t50", s="pu50"), 0.0),  # xmub50
-            (N_LVT, (260.957, 1, 17), dict(d="vu", g="vtrk", s="pu60"), 0.0),  # xmua60
-            (N_LVT, (260.957, 1, 17), dict(d="vdd", g="t60", s="pu60"), 0.0),  # xmub60
-            (N_LVT, (265.68, 1, 18), dict(d="vu", g="vtrk", s="pu70"), 0.0),  # xmua70
-            (N_LVT, (265.68, 1, 18), dict(d="vdd", g="t70", s="pu70"), 0.0),  # xmub70
-            (N_LVT, (345.4, 1, 23), dict(d="vu", g="vtrk", s="pu80"), 0.0),  # xmua80
-            (N_LVT, (345.4, 1, 23), dict(d="vdd", g="t80", s="pu80"), 0.0),  # xmub80
+            (P_LVT, (198, 1, 8), dict(d="vbn", g="vi", s="mlfs"), 0.0),  # xmlf
+            ("res", (2.341, 1, 5.73), dict(a="vdd", b="mlfs"), 0.0),  # xrlf
+            (P_LVT, (73.8, 1, 3), dict(d="pl20", g="vi", s="ml20s"), 0.0),  # xml20
+            ("res", (8.446, 1, 5.73), dict(a="vdd", b="ml20s"), 0.0),  # xrl20
+            (P_LVT, (101.4, 1, 4), dict(d="pl30", g="vi", s="ml30s"), 0.0),  # xml30
+            ("res", (5.797, 1, 5.73), dict(a="vdd", b="ml30s"), 0.0),  # xrl30
+            (P_LVT, (139.8, 1, 5), dict(d="pl40", g="vi", s="ml40s"), 0.0),  # xml40
+            ("res", (3.851, 1, 5.73), dict(a="vdd", b="ml40s"), 0.0),  # xrl40
+            (P_LVT, (250, 0.5, 9), dict(d="vu", g="vu", s="vdd"), 0.0),  # xmpu
+            (P_LVT, (250, 0.5, 9), dict(d="pu", g="vu", s="vdd"), 0.0),  # xmpu2
+            (N_LVT, (189.518, 1, 7), dict(d="vu", g="vtrk", s="pu50"), 0.0),  # xmua50
+            (N_LVT, (189.518, 1, 7), dict(d="vdd", g="t50", s="pu50"), 0.0),  # xmub50
+            (N_LVT, (260.957, 1, 10), dict(d="vu", g="vtrk", s="pu60"), 0.0),  # xmua60
+            (N_LVT, (260.957, 1, 10), dict(d="vdd", g="t60", s="pu60"), 0.0),  # xmub60
+            (N_LVT, (265.68, 1, 10), dict(d="vu", g="vtrk", s="pu70"), 0.0),  # xmua70
+            (N_LVT, (265.68, 1, 10), dict(d="vdd", g="t70", s="pu70"), 0.0),  # xmub70
+            (N_LVT, (345.4, 1, 13), dict(d="vu", g="vtrk", s="pu80"), 0.0),  # xmua80
+            (N_LVT, (345.4, 1, 13), dict(d="vdd", g="t80", s="pu80"), 0.0),  # xmub80
         ],
-        ['vss', 'vf', 'vfd', 't60', 'pu50', 'pu60', 'pu70', 'pu80', 'vbn', 'cms', 'crs', 'ivco', 'vq', 'cmp', 'vdd', 'vu', 'vtrk', 't50', 't70', 't80', 'cqs', 'cqs2'],
+        ['vss', 'vbn', 'vdd', 't20', 't30', 't40', 'vtrk', 'pl20', 'pl30', 'pl40', 'pu', 'vu', 'vi', 'mlfs', 'ml20s', 'ml30s', 'ml40s', 'vf', 'vfd', 't60', 'pu50', 'pu60', 'pu70', 'pu80', 'cms', 'crs', 'ivco', 'vq', 'cmp', 't50', 't70', 't80', 'cqs', 'cqs2'],
     ),
 ]
 FILTER = []
