@@ -31,7 +31,7 @@ SPAN = 0.1
 PORTS = ("ref en pre sel0 sel1 clr rst b0 b1 b2 d0 d1 d2 d3 p0 p1 p2 s0 s1 trk_en trk_pre fb fpre vtrk vdd vss").split()
 
 TRK_KEYS = ("gm_t", "ct", "offset", "i_clamp", "v_pre")
-MULTIPLIER_KEYS = ("k_low", "k_high", "m_low", "m_high", "exponent")
+MULTIPLIER_KEYS = ("k_low", "k_high", "m_low", "m_high", "v_low", "v_high", "exponent")
 
 # preset resistance of the tracking path's model, set so that vtrk settles to 1% in the measured preset time
 PRESET_SETTLED = np.log(100)
@@ -81,7 +81,8 @@ class Tracking:
 def tracking_from(trk, multiplier):
     """Tracking figures from julock.trk.measure() and julock.multiplier.measure() at one corner.
 
-    k is the mean of the slopes at M's two range ends, since the model's ln M is a straight line.
+    The model's ln M is a straight line, so k is the chord of ln M between M's two range ends;
+    the slopes at the ends themselves read low where the top leg is half switched.
     """
     for name, found, keys in (("trk", trk, TRK_KEYS), ("multiplier", multiplier, MULTIPLIER_KEYS)):
         if not isinstance(found, dict):
@@ -95,15 +96,18 @@ def tracking_from(trk, multiplier):
     try:
         values = {key: float(value) for key, value in values.items()}
         slopes = (float(multiplier["k_low"]), float(multiplier["k_high"]))
+        span = float(multiplier["v_high"]) - float(multiplier["v_low"])
         preset = None if preset is None else float(preset)
     except (TypeError, ValueError):
         raise ValueError(f"a tracking figure is not a number: {values}") from None
     if not all(np.isfinite(slope) and slope > 0 for slope in slopes):
         raise ValueError(f"M's slopes must be positive: {slopes}")
+    if not (np.isfinite(span) and span > 0 and 0 < values["m_low"] < 1 < values["m_high"]):
+        raise ValueError("M's range must rise through its preset over a positive span of vtrk")
     if preset is not None and not (np.isfinite(preset) and preset > 0):
         raise ValueError(f"the preset time must be positive: {preset!r}")
     r_pre = 2e3 if preset is None else preset / (PRESET_SETTLED * values["ct"])
-    return Tracking(k=float(np.mean(slopes)), r_pre=r_pre, **values)
+    return Tracking(k=float(np.log(values["m_high"] / values["m_low"]) / span), r_pre=r_pre, **values)
 
 
 def nominal_tracking(vdd=1.8):

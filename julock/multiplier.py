@@ -194,6 +194,8 @@ def grid_figures(vtrk, vctrl, tail, volts):
     preset = int(np.argmin(np.abs(vtrk - ring.TRACK_PRESET * volts)))
     if abs(vctrl[middle] - volts / 2) > 1e-6 or abs(vtrk[preset] - ring.TRACK_PRESET * volts) > 1e-6:
         raise ValueError("the grid misses vtrk's preset or vctrl = VDD/2")
+    if vtrk[0] > low + 1e-6 or vtrk[-1] < high - 1e-6:
+        raise ValueError(f"the grid does not reach the range {low:.3f} to {high:.3f} V")
     m = tail[:, middle] / tail[preset, middle]
     limit = CLAMP_SHARE * tail.max()
     # where the clamp holds the tail at VDD/2 (ff at -40 C), M's range ends below it

@@ -197,6 +197,18 @@ def test_grid_figures_tell_a_steeper_multiplier_and_a_square_law():
     assert figures["epsilon_low"] == pytest.approx(1.0) and figures["gain_per_v"] == pytest.approx(1.6, rel=1e-9)
 
 
+def test_grid_figures_end_m_where_the_clamp_holds_the_middle():
+    vtrk, vctrl, tail = tail_grid()
+    # a clamp at the level of vtrk's row 16 at VDD/2 flattens every point above it
+    level = tail[16, 4]
+    clamped = np.minimum(tail, level)
+    figures = multiplier.grid_figures(vtrk, vctrl, clamped, 1.8)
+    below = np.flatnonzero(clamped[:, 4] < multiplier.CLAMP_SHARE * clamped.max()).max()
+    assert figures["v_high"] == pytest.approx(vtrk[below]) and figures["v_high"] < 1.44
+    assert figures["m_high"] == pytest.approx(np.exp(1.5 * (vtrk[below] - 0.9)))
+    assert figures["v_low"] == pytest.approx(0.45)
+
+
 def test_grid_figures_take_each_end_in_its_own_place():
     vtrk, vctrl, tail = tail_grid()
     # the top row follows the converter's current to the power 1.03, the bottom to 0.97

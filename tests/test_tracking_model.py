@@ -120,7 +120,8 @@ def test_tracking_from_measurements():
     found = model.tracking_from(TRK, MULTIPLIER)
     assert (found.gm_t, found.ct, found.offset, found.i_clamp, found.v_pre) == (0.3e-6, 48e-12, 0.004, 24e-9, 0.9)
     assert (found.m_low, found.m_high, found.exponent) == (0.5, 2.0, 0.55)
-    assert found.k == pytest.approx(1.2)
+    # the chord of ln M over the range, not the mean of the end slopes
+    assert found.k == pytest.approx(math.log(4.0) / 1.2)
     # settled to 1% in the preset time
     assert found.r_pre * found.ct * math.log(100) == pytest.approx(0.5e-6)
 
@@ -130,6 +131,7 @@ def test_tracking_from_measurements():
     (TRK, {k: v for k, v in MULTIPLIER.items() if k != "exponent"}), (TRK | {"ct": "fifty"}, MULTIPLIER),
     (TRK | {"gm_t": -1e-7}, MULTIPLIER), (TRK | {"i_clamp": float("nan")}, MULTIPLIER),
     (TRK, MULTIPLIER | {"m_low": 1.2}), (TRK, MULTIPLIER | {"m_high": 0.9}), (TRK, MULTIPLIER | {"k_low": -1.0}),
+    (TRK, MULTIPLIER | {"v_high": 0.3}), (TRK, {k: v for k, v in MULTIPLIER.items() if k != "v_low"}),
     (TRK | {"preset_time": 0.0}, MULTIPLIER)])
 def test_tracking_from_garbled_measurements_fails(trk, multiplier):
     with pytest.raises(ValueError):
@@ -345,7 +347,7 @@ def test_tracking_values_of_known_and_garbled_measurements():
             return self.found
 
     found = blocks.tracking_values({"trk": Stub(TRK), "multiplier": Stub(MULTIPLIER)})
-    assert found.gm_t == 0.3e-6 and found.k == pytest.approx(1.2)
+    assert found.gm_t == 0.3e-6 and found.k == pytest.approx(math.log(4.0) / 1.2)
     with pytest.raises(model.SimulationError):
         blocks.tracking_values({"trk": Stub(TRK | {"ct": None}), "multiplier": Stub(MULTIPLIER)})
     with pytest.raises(model.SimulationError):
