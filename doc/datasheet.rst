@@ -42,6 +42,8 @@ b0 to b2    in        logic        band code, band 7 fastest
 d0 to d3    in        logic        pump trim code, Icp = I_u·(6 + code) with I_u about 0.60 µA at tt
 p0 to p2    in        logic        program count P
 s0, s1      in        logic        swallow count S
+trk_en      in        logic        tracking on: the integrator drives vtrk from vctrl - VDD/2
+trk_pre     in        logic        tracking preset: vtrk is forced to its preset (VDD/2, M = 1)
 ref         out       reference    buffered reference, the logic's clock
 fb          out       reference    divider output, 25 MHz in lock, low while ``rst`` is high
 vdd, vss    supply                 1.8 V supply and ground
@@ -70,9 +72,11 @@ trim[3:0]      out       reference       to ``d3`` to ``d0``
 p[2:0], s[1:0] out       reference       to ``p2`` to ``p0`` and ``s1``, ``s0``
 lock           out       reference       lock
 lol            out       reference       loss of lock, sticky
+trk_en         out       reference       to ``trk_en``, high only while locked with tracking enabled
+trk_pre        out       reference       to ``trk_pre``, the inverse of ``trk_en``
 ============== ========= =============== ==============================================================
 
-``pre``, ``div_rst`` and ``clr`` change on the reference falling edge, so the preset, the divider and both detectors are released together and the first fb rising edge meets the next reference rising edge. ``lock`` and ``lol`` are also driven by a watchdog in the ``fpre`` domain, which acts when the reference stops.
+``pre``, ``div_rst`` and ``clr`` change on the reference falling edge, so the preset, the divider and both detectors are released together and the first fb rising edge meets the next reference rising edge. ``lock`` and ``lol`` are also driven by a watchdog in the ``fpre`` domain, which acts when the reference stops. The same watchdog drops ``trk_en`` and raises ``trk_pre`` through gates outside the reference domain, so a stopped reference cannot wind vtrk to a rail.
 
 Registers
 ---------
@@ -86,11 +90,13 @@ address name       bits  function
                    1     recalibrate: write 1 to request, reads 1 until calibration starts
                    2     manual band: the search takes the band of register 3
                    3     manual trim: the pump takes the code of register 4
+                   4     tracking enable, 1 after reset
 1       ratio      4:0   M, 12 to 16, 16 after reset; other values are ignored
 2       status     0     lock
                    1     loss of lock, sticky, write 1 to clear
                    2     cal_done
                    3     cal_fail
+                   4     tracking: vtrk follows vctrl
 3       band       2:0   band in use, or the manual band; a write sets the manual band
 4       trim       3:0   trim code in use, or the manual code; a write sets the manual code
 5       bad bands  7:0   one bit a band that calibration marked bad, read only
@@ -117,13 +123,21 @@ The reference must have 50% duty, because the falling-edge detector sees a duty 
 
 The design corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
-The band and the trim are chosen once, when the loop acquires. In this release the loop does not
-hold lock through a swing of the die's temperature across the whole range after that. A band
-chosen at -40 °C for 800 MHz cannot reach 800 MHz at 125 °C inside the compliance range at 1.89 V,
-and lock points that stay in range run at 0.52 to 1.72 MHz of bandwidth (drift bench,
-``doc/drift.rst``). The drift rows of the results table are unmet for this reason. A ratio write
-after the temperature has moved searches the band again and restores the lock point, but takes
-its trim from the gain counted at calibration, and the output is not locked while it searches.
+Lock through temperature
+------------------------
+
+The band and the trim are chosen once, when the loop acquires. While it is locked, a tracking
+integrator (cell ``trk``) compares vctrl with VDD/2 and drives vtrk, and the converter scales the
+ring's whole current by M(vtrk), so that vctrl stays at VDD/2 while the die heats or cools. M runs
+from about 0.47 to 2.1 and is held at its preset (M = 1) in every state but locked, so every search
+sees the band plan of the ring bench. The ring's current is clamped near its value on band 7 at
+vctrl = VDD and -40 °C, and the clamp rises hot less than the ring's need, so the ring's top
+frequency is highest cold. Tracking can be switched off with bit 4 of ``ctrl``.
+
+The tracking holds the lock point inside the compliance range over the whole temperature swing
+(drift_margin), but the loop's bandwidth still moves with temperature, because the ring's exponent
+of frequency against current falls at the higher current that a hot die needs. The drift rows that
+remain unmet, with their figures, are listed in the results table and in ``signoff/pending``.
 
 Start-up and calibration
 ------------------------
