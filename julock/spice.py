@@ -81,15 +81,36 @@ def merge_fingers(text):
     """The netlist with each set of parallel fingers as one kit instance of multiplicity m.
 
     Magic extracts every finger as a device of its own, and the simulator's cost goes with their
-    count. Fingers of one model, gate, body, length and width whose drain and source join the same
-    two nets become one instance of that width with m and the kit's mult set to their count, so the
-    simulator evaluates one finger for all of them and the mismatch term scales with their whole
-    area. Each area and perimeter is the fingers' mean, taken drain to drain (a finger drawn the
-    other way round gives its source side to the drain). Every other line stays.
+    count. Within one subcircuit, fingers of one model, gate, body, length and width whose drain
+    and source join the same two nets become one instance of that width with m and the kit's mult
+    set to their count, so the simulator evaluates one finger for all of them and the mismatch
+    term scales with their whole area. Each area and perimeter is the fingers' mean, taken drain
+    to drain (a finger drawn the other way round gives its source side to the drain). A device
+    without a parallel partner, and every other line, stays as it was.
     """
     lines = text.splitlines()
-    groups, order, out = {}, [], []
+    out = []
+    groups, order = {}, []
+
+    def flush():
+        for key in order:
+            group = groups[key]
+            if group["count"] == 1:
+                out.append((group["index"], group["line"]))
+                continue
+            means = " ".join(f"{name}={group[name] / group['count']:.6g}" for name in ("ad", "pd", "as", "ps"))
+            out.append((group["index"],
+                        f"{group['name']} {group['drain']} {group['gate']} {group['source']} {group['body']} "
+                        f"{group['model']} {means} w={group['w']:.6g} l={group['l']:.6g} "
+                        f"mult={group['count']} m={group['count']}"))
+        groups.clear()
+        order.clear()
+
     for index, line in enumerate(lines):
+        if re.match(r"^\s*\.(subckt|ends)\b", line, re.I):
+            flush()
+            out.append((index, line))
+            continue
         match = DEVICE.match(line.split("$", 1)[0].strip())
         if not match:
             out.append((index, line))
@@ -112,9 +133,9 @@ def merge_fingers(text):
             raise SimulationError(f"extracted device {name}: unreadable value in {rest!r}") from None
         key = (model.lower(), gate, body, frozenset((drain, source)), round(values["l"], 6), round(values["w"], 6))
         if key not in groups:
-            groups[key] = {"index": index, "name": name, "drain": drain, "source": source, "count": 0,
-                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "model": model, "gate": gate, "body": body,
-                           "w": values["w"], "l": values["l"]}
+            groups[key] = {"index": index, "line": line, "name": name, "drain": drain, "source": source,
+                           "count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "model": model, "gate": gate,
+                           "body": body, "w": values["w"], "l": values["l"]}
             order.append(key)
         group = groups[key]
         turned = drain != group["drain"]
@@ -123,12 +144,7 @@ def merge_fingers(text):
         group["as"] += values["ad" if turned else "as"]
         group["pd"] += values["ps" if turned else "pd"]
         group["ps"] += values["pd" if turned else "ps"]
-    for key in order:
-        group = groups[key]
-        out.append((group["index"],
-                    f"{group['name']} {group['drain']} {group['gate']} {group['source']} {group['body']} {group['model']} "
-                    + " ".join(f"{key}={group[key] / group['count']:.6g}" for key in ("ad", "pd", "as", "ps"))
-                    + f" w={group['w']:.6g} l={group['l']:.6g} mult={group['count']} m={group['count']}"))
+    flush()
     return "\n".join(line for _, line in sorted(out, key=lambda pair: pair[0])) + "\n"
 
 

@@ -69,3 +69,18 @@ def test_garbled_device_fails():
 def test_a_continued_device_line_fails():
     with pytest.raises(SimulationError, match="continuation"):
         merge_fingers(TWO_FINGERS.replace("w=15 l=0.5\nX1", "w=15\n+ l=0.5\nX1"))
+
+
+def test_fingers_of_two_subcircuits_stay_apart():
+    other = TWO_FINGERS.replace(".subckt pair", ".subckt other").replace("X0 ", "X9 ").replace("X1 b g a", "X8 b g c")
+    text = merge_fingers(TWO_FINGERS + other)
+    pair, rest = text.split(".ends", 1)
+    assert len(devices(pair)) == 1 and fields(devices(pair)[0])["m"] == "2"
+    # the second subcircuit's devices keep their own lines, although their nets bear the same names
+    assert [device[0] for device in devices(rest)] == ["X9", "X8"]
+    assert "m=" not in rest
+
+
+def test_a_device_alone_keeps_its_line():
+    line = "X5 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=2 pd=10 as=1 ps=5 w=15 l=0.5"
+    assert merge_fingers(line + "\n") == line + "\n"
