@@ -65,15 +65,10 @@ xmcd cg cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58
 xrc cg vss vss sky130_fd_pr__res_high_po w=0.35 l=2808 $ 2.8 meg, 0.5 ua, the same type as xrb
 
 * transconductor, always biased
-* two pairs with opposite built-in offsets of n*ut*ln 3, each on its own tail, widen the linear
-* range about 1.5 times at the same law, so the clamp sets the slew without raising gm_t
-xmtd tt tt vss vss sky130_fd_pr__nfet_01v8 w=28 l=16 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ takes the squarer output, 6.2 times each tail
-xmta tsa tt vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=16 ad=1.32 as=1.32 pd=9.88 ps=9.88 $ tail of the first pair, 8.4 na at tt sets gm_t; 73 um2, its mismatch moves gm_t
-xmtb tsb tt vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=16 ad=1.32 as=1.32 pd=9.88 ps=9.88 $ tail of the second pair, matches xmta
-xmp1 pa vctrl tsa vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times xmp2, the first pair's offset; deep weak inversion
-xmp2 pb vmid tsa vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of xmp1
-xmp3 pa vctrl tsb vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of xmp4; vctrl sees 24 um2 in all, about 0.1 pf
-xmp4 pb vmid tsb vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirrors the first pair's offset
+xmtd tt tt vss vss sky130_fd_pr__nfet_01v8 w=28 l=16 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ takes the squarer output, 5.6 times the tail
+xmt ts tt vss vss sky130_fd_pr__nfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail, 9.4 na at tt sets gm_t; 80 um2, its mismatch moves gm_t
+xmp1 pa vctrl ts vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 na a square, deep weak inversion; 24 um2 loads vctrl with about 0.1 pf
+xmp2 pb vmid ts vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mp1
 xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2, its mismatch is input-referred one to one
 xmpo o pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources the vctrl side
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches mpa
@@ -124,8 +119,7 @@ cw_qo qo vss 5f
 cw_pa pa vss 3f
 cw_pb pb vss 3f
 cw_nc nc vss 3f
-cw_tsa tsa vss 3f
-cw_tsb tsb vss 3f
+cw_ts ts vss 3f
 cw_nbg nbg vss 5f
 cw_pbg pbg vss 5f
 cw_st st vss 2f

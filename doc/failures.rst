@@ -399,10 +399,13 @@ Tracking integrator
 -------------------
 
 Unity gain at the slow corner and -40 C
-   On the PTAT-squared tail the tracking loop's unity gain in the drift run at ss read 0.76 to 0.97 kHz in the cases settled at -40 C and 1.44 to 1.94 kHz in those settled at 125 C (``signoff sim signoff/julock.toml drift --corner ss --schematic``, schematic), against 2 kHz ±25%. gm_t rises 1.49 times from -40 to 125 C at ss, and the converter's K_t/Kvco reads 1.19 to 1.65 at ss and -40 C against 1.39 to 1.89 at 125 C. A tail flat in temperature is no fix: it moves ss and ff at -40 C together, and between them R·Ct differs 1.77 times and K_t/Kvco 1.2 times, so any tail referred to a resistor of the kit leaves the two 2.7 times apart. The tail law was kept, its level raised 1.2 times to centre tt, ss and ff, and the pair replaced by two offset pairs so that the clamp gives about 1.2 to 1.5 V/ms at the worst M. The slow corner at -40 C is still under the window. The fix still to be made is a tail that follows the MIM capacitance, or a converter whose K_t/Kvco there matches the other corners.
+   On the PTAT-squared tail the tracking loop's unity gain in the drift run at ss read 0.76 to 0.97 kHz in the cases settled at -40 C and 1.44 to 1.94 kHz in those settled at 125 C (``signoff sim signoff/julock.toml drift --corner ss --schematic``, schematic), against 2 kHz ±25%. gm_t rises 1.49 times from -40 to 125 C at ss, and the converter's K_t/Kvco reads 1.19 to 1.65 at ss and -40 C against 1.39 to 1.89 at 125 C. A tail flat in temperature is no fix: it moves ss and ff at -40 C together, and between them R·Ct differs 1.77 times and K_t/Kvco 1.2 times, so any tail referred to a resistor of the kit leaves the two 2.7 times apart. A design with the tail raised 1.2 times and two offset pairs, so that the clamp gave 1.2 to 1.5 V/ms at the worst M, was tried and taken back (next note). The slow corner at -40 C is still under the window. The fix still to be made is a tail that follows the MIM capacitance, or a converter whose K_t/Kvco there matches the other corners.
 
 Vtrk slew too low for the die ramp
-   With a single pair the clamp was tied to gm_t by the pair's linear range of 2·n·UT, and at ss and -40 C vtrk slewed at 0.22 V/ms, so the drift run's ramp left vctrl 410 mV from V_mid (ramp_held 0, same run). The two offset pairs now widen the linear range about 1.5 times.
+   With a single pair the clamp was tied to gm_t by the pair's linear range of 2·n·UT, and at ss and -40 C vtrk slewed at 0.22 V/ms, so the drift run's ramp left vctrl 410 mV from V_mid (ramp_held 0, same run). Two offset pairs widened the linear range about 1.5 times and brought the ramp to 174 mV.
+
+Offset pairs broke the settle run at ss
+   The offset pairs slewed vtrk at 2.0 V/ms referred to vctrl at M's preset at ss. The search left the lock point 151 to 194 mV from V_mid at ss, the tracking slewed through the whole settle run, and the loop held a phase error of -549 ps, outside ±400 ps, so the loop bench read locked 0 at ss (``signoff run signoff/julock.toml``, extracted ring, loop bench at ss). The cell is back to the single pair at its earlier level (1.15 V/ms at ss). The die ramp and the turn-on of tracking ask for opposite slews; a clamp set apart from gm_t by a current limiter in the output mirror, with the ramp's demand of about 0.9 V/ms as its floor, is the fix still to be made.
 
 Tracking multiplier
 -------------------

@@ -51,19 +51,13 @@ tap's mismatch is about 0.3 mV (one sigma, from the kit's res_high_po matching).
 Transconductor
 ~~~~~~~~~~~~~~
 
-Two NMOS pairs run in deep weak inversion, each on its own tail of I_t/2. In the first the
-``vctrl`` device ``xmp1`` (6/3 um) is three times ``xmp2`` on ``vmid`` (2/3 um); in the second the
-ratio is the other way round (``xmp3`` on ``vctrl``, 2/3 um, and ``xmp4`` on ``vmid``, 6/3 um).
-The ratio gives each pair a built-in offset of ``n·UT·ln 3``, of opposite sign in the two, and
-``vctrl`` sees 24 um2 of gate as before. The drains on the ``vctrl`` side and those on the ``vmid``
-side are joined and go through PMOS diodes (4/8 um), mirrored 1:1, the ``vctrl`` side sourcing into
-the output node ``o`` (``xmpo``) and the ``vmid`` side sinking from it through a second mirror
-(``xmpc``, ``xmnc``, ``xmno``, NMOS 2/16 um). The output current is the sum of two offset tanh
-curves, clamped at ``±I_t``, and gm_t at the zero is about 0.6·I_t/(2·n·UT). The linear range,
-I_t over gm_t, is 107 mV of ``vctrl`` at tt (141 mV at ss), about 1.5 times that of a single pair
-at the same gm_t, so the clamp sets a slew near 1.2 to 1.5 V/ms referred to ``vctrl`` while gm_t
-sets the unity gain. The clamp sets the slew of ``vtrk`` at ``I_t/Ct``. The mirrors are 32 um2
-each, since
+An NMOS pair (``xmp1`` on ``vctrl``, ``xmp2`` on ``vmid``, 8/3 um) runs in deep weak inversion at
+about 5 nA a side. Its drain currents go through PMOS diodes (4/8 um) and are mirrored 1:1, the
+``vctrl`` side sourcing into the output node ``o`` (``xmpo``) and the ``vmid`` side sinking from it
+through a second mirror (``xmpc``, ``xmnc``, ``xmno``, NMOS 2/16 um). The output current is
+``I_t·tanh((vctrl - vmid)/(2·n·UT))``, so gm_t is ``I_t/(2·n·UT)`` and the current is clamped at
+``±I_t``. Their ratio, the linear range, is 73 mV of ``vctrl`` at tt (96 mV at ss and 57 mV at
+ff), and the clamp sets the slew of ``vtrk`` at ``I_t/Ct``. The mirrors are 32 um2 each, since
 each mirror's threshold mismatch appears one to one at the input in weak inversion. Their lengths
 set the output resistance, which
 moves the settled centre by 2.6 mV and gm_t by 3% over ``vtrk``'s range.
@@ -111,8 +105,8 @@ from ``vdd`` to that source carries the square. Every loop device runs at the sa
 ``xmcc`` and ``xmdc`` hold ``xmc`` and ``xmd`` at the diodes' own drain voltage. Without them
 drain-induced barrier lowering at 2 um length gave four times the intended current. The stack
 with the cascode's gate diode (``xmbc``) is three source-gate voltages deep, and the low density
-leaves its sink ``xmx1`` 0.14 V at ss and -40 C. An NMOS mirror (28/16 um to two tails of
-4.55/16 um, ``xmta`` and ``xmtb``) takes the square to the two pairs, 8.4 nA a tail at tt.
+leaves its sink ``xmx1`` 0.14 V at ss and -40 C. A 5.6:1 NMOS mirror (28/16 to 5/16 um) takes
+the square to the pair's tail, 9.4 nA at tt.
 
 The loop devices and the multiplier's units are 80 to 270 um2 and ``xmx1`` 160 um2, since the tail
 goes as the square of I_P and mismatch there moves gm_t twice.
@@ -120,23 +114,12 @@ goes as the square of I_P and mismatch there moves gm_t twice.
 Temperature
 ~~~~~~~~~~~
 
-At one process corner gm_t rises with the die's temperature, 1.47, 1.54 and 1.56 times from -40 to
-125 C at tt, ss and ff (the bench's gm_t at both extremes). K_t/Kvco also moves with the corner and
-the temperature. Read from the converter's grid over ``vtrk`` from 0.3 to 0.7·VDD, with ``vctrl``
-at VDD/2, it spans 1.49 to 1.92 at tt, 1.39 to 1.89 at ss and 125 C, 1.27 to 1.92 at ff and -40 C,
-and only 1.19 to 1.65 at ss and -40 C (the grids of the trk runs at tt and ff and of the drift run
-at ss, schematic). The low ratio at the slow corner and -40 C belongs to the converter.
-
-A tail flat in temperature, such as a PTAT tail on the weak-inversion pair (gm_t in proportion to
-1/R), would hold the unity gain at ss over temperature, but it moves ss and ff at -40 C together,
-since both then share UT. Between those two the kit moves R·Ct by 1.77 times and K_t/Kvco adds
-1.2 times, so ss and ff at -40 C lie 2.7 times apart in unity gain for any tail referred to a
-resistor of the kit, whatever its temperature law. With the window's 1.67:1 the three corners and
-the slow cold case cannot all be met by this cell's bias. The cell keeps the law above, which
-cancels R·Ct against UT along the kit's corners, and sets its level so that tt, ss and ff sit
-inside the window. The slow corner at -40 C then lies near 1 kHz (below). A law that held it
-would need a tail that follows the MIM capacitance itself, or a converter whose K_t/Kvco at the
-slow corner and -40 C matches the other corners.
+At one process corner gm_t rises with the die's temperature. The bench prints gm_t at -40 and
+125 C at the corner's process, supply and passives: it moves 1.42, 1.48 and 1.56 times from cold
+to hot at tt, ss and ff. The compensation of the corners relies on the kit's pairing of heat with
+high R and C, so the crossed corners that pair them the other way fall outside the window (below).
+A law flat in temperature would leave 1/(R·C) alone, which the constant-gm run above put at 0.74
+and 1.39 times its tt value at ss and ff.
 
 Preset follower
 ~~~~~~~~~~~~~~~
@@ -227,53 +210,45 @@ slew_v_per_ms      ``vtrk_slew_v_per_ms`` referred to ``vctrl``, times K_t/Kvco 
 Results
 ~~~~~~~
 
-The trk cell and the ring are schematics in every run. The runs are ``signoff sim
-signoff/julock.toml trk --corner tt --schematic`` and likewise at ss and ff. At ff the bench stops
-in the converter's figures (every step of the row reaches the clamp, in ``julock.multiplier``), so
-its converter rows print nothing. The ff unity gains and slews below are computed with
-``julock.trk.tracking_ratio`` and ``julock.trk.unity_hz`` from that run's own grid and gm_t.
+The trk cell is a schematic in every run. The ring is the schematic with ``--schematic`` and the
+extracted layout without it. The runs are ``signoff sim signoff/julock.toml trk --corner tt
+--schematic`` and likewise at ss and ff, and ``signoff sim signoff/julock.toml trk --corner ss``
+on the extracted ring.
 
-====================== ========= ========= =========
-figure                 tt        ss        ff
-====================== ========= ========= =========
-gm_t_us                0.1569    0.1744    0.1625
-gm_t_cold_us           0.1343    0.1136    0.1625
-gm_t_hot_us            0.1982    0.1744    0.2615
-ct_pf                  22.21     24.65     19.88
-i_clamp_na             16.74     24.55     13.46
-vtrk_slew_v_per_ms     0.773     1.014     0.699
-offset_mv              3.68      3.12      3.78
-offset_cold_mv         1.85      1.64      2.02
-offset_hot_mv          1.87      1.68      1.97
-v_pre_v                0.8983    0.8540    0.9429
-preset_us              0.392     0.514     0.296
-droop_mv               0.122     0.114     0.129
-supply_ua              3.16      2.69      3.84
-supply_preset_ua       78.8      63.7      98.4
-m_low                  0.4718    0.4669    not printed
-m_high                 2.059     2.186     not printed
-epsilon_low            1.0221    1.0302    not printed
-epsilon_high           0.9562    0.9207    not printed
-unity_khz_low          1.985     1.979     2.33 (computed)
-unity_khz_high         1.667     1.545     1.98 (computed)
-slew_v_per_ms          1.49      2.01      1.34 (computed)
-slew at the top of M   1.15      1.39      1.06 (computed)
-cpu_s                  74.2      63.1      not printed
-====================== ========= ========= =========
+====================== ========= ========= ========= =========
+figure                 tt        ss        ff        ss
+view                   schematic schematic schematic extracted
+====================== ========= ========= ========= =========
+gm_t_us                0.1295    0.1455    0.1328    0.1455
+gm_t_cold_us           0.1130    0.0985    0.1328    0.0985
+gm_t_hot_us            0.1608    0.1455    0.2066    0.1455
+ct_pf                  22.20     24.65     19.88     24.65
+i_clamp_na             9.39      13.97     7.53      13.97
+vtrk_slew_v_per_ms     0.433     0.577     0.390     0.577
+offset_mv              2.76      2.29      2.81      2.29
+offset_cold_mv         1.36      1.18      1.53      1.18
+offset_hot_mv          1.46      1.26      1.59      1.26
+v_pre_v                0.8983    0.8540    0.9429    0.8540
+preset_us              0.393     0.516     0.297     0.516
+droop_mv               0.122     0.114     0.129     0.114
+supply_ua              3.14      2.67      3.83      2.67
+supply_preset_ua       78.8      63.6      98.4      63.6
+m_low                  0.5496    0.5427    0.5490    0.5428
+m_high                 1.540     1.547     1.538     1.547
+epsilon_low            1.0242    1.0297    1.0183    1.0296
+epsilon_high           0.9867    0.9817    0.9881    0.9819
+unity_khz_low          1.737     1.834     1.962     1.835
+unity_khz_high         1.832     1.868     2.262     1.871
+slew_v_per_ms          0.876     1.237     0.775     1.236
+cpu_s                  33.3      28.5      64.9      107.5
+====================== ========= ========= ========= =========
 
-The slew at the top of M is ``vtrk_slew_v_per_ms`` times K_t/Kvco at the top of M's range, the
-slowest point, computed from the same runs. The unity gain lies within 2 kHz ±25% at both ends of
-M's range at the three corners. epsilon_high misses 1 ± 0.025 at tt and ss and epsilon_low at ss,
-which is the converter's. The extracted ring was not run with this design.
-
-The drift run at ss (``signoff sim signoff/julock.toml drift --corner ss --schematic``,
-schematic) puts the tracking loop's unity gain at 0.93 to 1.34 kHz in the cases settled at -40 C
-and 1.84 to 2.61 kHz in those settled at 125 C. The cold cases lie under the window for the reason
-given under Temperature, and the hot cases with M near its middle, where K_t/Kvco is highest, lie
-just over it. The die ramp is held at 1.71 V (vctrl within 85.5 mV of V_mid, phase error within
-301 ps) and not at 1.89 V (174.2 mV, 382 ps), so ramp_held reads 0. The model takes vtrk's
-clamp at -40 C, 9.85 nA, and k as the mean of the slopes at M's two ends, 0.83 /V at 1.89 V,
-about half the slope over M's middle.
+The unity gain lies within 2 kHz ±25% at both ends of M's range at the three corners, and
+epsilon_high within 1 ± 0.025. epsilon_low is 1.0297 at ss on the schematic and 1.0296 on the
+extracted ring, outside 1 ± 0.025, so the row trk_epsilon_low is not met at ss. The miss lies in
+the converter's multiplier, not in this cell. The extraction moves the converter's figures by
+under 0.2%, since the grid is a DC run, which the layout's capacitance does not enter. The runs at
+tt and ff on the extracted ring were not made.
 
 The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` and
 ``offset_hot_mv`` are taken with ``vtrk`` at VDD/2 only. The preset settles 1.7, 1.0 and
@@ -292,8 +267,7 @@ Crossed corners
 
 The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``
 (``signoff sim crossings/julock_crossings.toml trk --corner slow_cold --schematic`` and likewise),
-schematic. Those runs were made with the single pair, at 0.83 times the present gm_t, and were not
-repeated. Offset, preset and droop hold there. The unity gain
+schematic. Offset, preset and droop hold there. The unity gain
 does not hold at the two corners that pair the temperature with the other end of R and C, and at
 fast_rc_high it falls just under the window at the low end of M's range:
 
@@ -326,7 +300,6 @@ standard deviation of 1.5 mV. The project has no mismatch row on this cell.
 Not done
 --------
 
-The extracted ring was not run with this design. epsilon_low misses 1 ± 0.025 at ss and
-epsilon_high at tt and ss. At ff the bench stops in the converter's figures. The unity gain at ss
-and -40 C lies under 2 kHz ±25%, and ramp_held reads 0 at ss. The crossed corners were not run
-again with this design.
+The runs at tt and ff on the extracted ring are not made. epsilon_low misses 1 ± 0.025 at ss. The
+unity gain at the crossed corners slow_cold, fast_hot and fast_rc_high lies outside 2 kHz ±25%,
+and no row holds it there.
