@@ -70,6 +70,7 @@ build/.installed: requirements.txt
 
 sizing: install
 	$(PYTHON) sizing/sweep.py
+	$(PYTHON) sizing/clamp.py
 
 RELTOL ?= 1e-3
 

@@ -83,8 +83,8 @@ xmcu vbn t40 pu vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=1.0 nf=22 ad=174.000
 
 * clamp: a 1/16 copy of the tail reference against a reference current at cmp; above it
 * msh starves the upper legs' collector. The reference is half ladder tap over res_high_po and
-* half constant-gm bias, so the clamp sits at 1.01 to 1.2 times I_max at -40 c (ff to ss) and
-* rises hot by 1.47, less than the 1.55 that the ring needs to hold a frequency
+* half constant-gm bias, so the clamp sits at 1.06 to 1.23 times I_max at -40 c (ff to ss) and
+* rises hot by 1.39 to 1.40, less than the 1.55 that the ring needs to hold a frequency
 xmcs cmp vbn cms vss sky130_fd_pr__nfet_01v8 w=15.625 l=0.5 nf=1 ad=4.531 as=4.531 pd=31.830 ps=31.830 $ senses the tail reference at 1/16, degenerated like mbn
 xrcs cms vss vss sky130_fd_pr__res_high_po_1p41 l=1.657 $ 16 times the tail reference's degeneration
 xmcb vq ivco vss vss sky130_fd_pr__nfet_01v8 w=31.000 l=8 ad=8.990 as=8.990 pd=62.580 ps=62.580 $ constant-gm share of the clamp reference, which rises hot as the ring's need does

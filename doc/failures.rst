@@ -433,7 +433,7 @@ Second converter design
 The second design kept the steered legs and changed the clamp, the range and the subtraction device (commits "Give the converter a clamp whose reference follows the ring's need with temperature ..." to "Restore G/I_0 to about 0.95 /V ..."). Its drift run at ss on the schematic (``signoff sim signoff/julock.toml drift --corner ss --schematic``, commit "Lengthen the subtraction mirror ...") read drift_margin 354 mV, trk_margin 18.9%, drift_peaking 1.00 dB, drift_bandwidth 0.69 to 1.92 MHz and ramp_held 0 (vctrl 410 mV off V_mid during the ramp). The notes below are what that run and its probes showed.
 
 The clamp never clamped at -40 C
-   The clamp's reference mirror ``xmcq2`` ran in triode at ss and -40 C, and the sense device ``xmcs`` had twice the degeneration of a sixteenth of the tail reference, so at vtrk = 0.9 VDD and vctrl = VDD the tail reached twice I_max. What had capped M at 1.54 to 1.58 was the end of the legs, not the clamp. The mirror is now 240/1 um on 30 mV of degeneration, the sense resistor is halved, ``xmsh`` is a wide low-threshold device, and a leg at the 0.8 VDD tap extends M to about 2.0. Half of the reference now comes from the constant-gm bias, which rises 1.56 times from -40 to 125 C, close to the 1.55 that the ring needs to hold a frequency. The clamp then sits at 1.01 to 1.20 times I_max at -40 C (ff to ss) and rises 1.47 times hot.
+   The clamp's reference mirror ``xmcq2`` ran in triode at ss and -40 C, and the sense device ``xmcs`` had twice the degeneration of a sixteenth of the tail reference, so at vtrk = 0.9 VDD and vctrl = VDD the tail reached twice I_max. What had capped M at 1.54 to 1.58 was the end of the legs, not the clamp. The mirror is now 240/1 um on 30 mV of degeneration, the sense resistor is halved, ``xmsh`` is a wide low-threshold device, and a leg at the 0.8 VDD tap extends M to about 2.0. Half of the reference now comes from the constant-gm bias, which rises 1.54 to 1.56 times from -40 to 125 C, close to the 1.55 that the ring needs to hold a frequency. The clamp then sits at 1.06 to 1.23 times I_max at -40 C (ff to ss) and its current rises 1.39 to 1.40 times hot (``python3 sizing/clamp.py``, on the schematic).
 
 Body effect in the threshold cancellation
    ``xmvm`` ran at 2.7 times the current density of ``xmvi`` and ``xmvh``, and ``xmvh``'s source sits 0.45 V above ``xmvm``'s, so the body effect left 0.1 V of threshold in I_0. I_0 then rose 14% from -40 to 125 C at ss while G fell 9%, and G/I_0 moved 1.09 to 1.28 times between the extremes (ss to ff). ``xmvm`` now has the width of the other two together, and ``xmpy`` and ``xmpy2`` are 2 um long so that vi's swing moves the subtracted current less; G/I_0 now moves 1.03 times at ss and 1.16 times at ff. The body effect of ``xmvh`` remains. An isolated p-well for the three followers, with each body tied to its source, is the fix still to be made.

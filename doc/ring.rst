@@ -71,11 +71,29 @@ Current clamp
 it, ``cmp`` falls and ``xmsh`` feeds the upper legs' collector, which starves ``xmpu``, so the ring's
 current stops rising with M or vctrl. Half of the reference is a ladder tap over res_high_po
 (``xmcr``, ``xrcr``) and half is a copy of the bias cell's constant-gm current (``xmcb`` from
-``ivco``), which rises 1.56 times from -40 to 125 C, close to the 1.55 times the current that the
-ring needs to hold one frequency. The clamp then sits at 1.01 to 1.20 times I_max at -40 C (ff to
-ss), where I_max is the ring's current on band 7 at vctrl = VDD with M at its preset, and rises
-1.47 times hot, so the clamped top frequency is highest cold and M keeps its range at 125 C. The
-clamp acts on the upper legs only, so it cannot take M below about 0.9.
+``ivco``), which rises 1.54 to 1.56 times from -40 to 125 C, close to the 1.55 times the current
+that the ring needs to hold one frequency. On band 7 at vctrl = VDD the tail current stops rising
+well before vtrk reaches VDD: from 0.85 VDD to VDD it rises 0.2 to 0.4% at every corner, cold and
+hot, while ``xmsh`` carries 1.1 to 2.7 mA. The clamp, taken as the tail current with vtrk at VDD,
+then sits at 1.06 to 1.23 times I_max at -40 C (ff to ss), where I_max is the tail current on
+band 7 at vctrl = VDD with M at its preset, and rises 1.39 to 1.40 times hot, so the clamped top
+frequency is highest cold and M keeps its range at 125 C. The drop across the tail reference's
+65 Ohm, which the multiplier grid reads, rises 1.46 to 1.47 times, since the resistor itself rises
+5% from -40 to 125 C. The clamp acts on the upper legs only, so it cannot take M below about 0.9.
+
+The table gives the current of one tail (the tail reference, ``xmbn``'s drain current), on band 7
+at vctrl = VDD, with vtrk at its preset (I_max) and at VDD (the clamp). Every figure comes from DC
+operating points of ``cells/vco.sp`` with the bias cell, made by ``python3 sizing/clamp.py``, on
+the schematic, at each corner's process, supply and passives and at -40 and 125 C.
+
+====== ====== ============ ============ ============= =========== ========= ==============
+corner VDD    I_max (mA)   clamp (mA)   clamp / I_max clamp (mA)  hot rise  constant-gm
+              -40 C        -40 C        -40 C         125 C                 rise
+====== ====== ============ ============ ============= =========== ========= ==============
+tt     1.80 V 1.074        1.188        1.106         1.655       1.393     1.549
+ss     1.71 V 0.811        0.996        1.228         1.396       1.401     1.544
+ff     1.89 V 1.380        1.466        1.062         2.040       1.392     1.555
+====== ====== ============ ============ ============= =========== ========= ==============
 
 Ring
 ~~~~
