@@ -50,7 +50,7 @@ xmgoff g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 
 * pump reference
 xmpr s g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt keeps g off the amplifier's floor at ss, -40 c
-xrset s vss vss sky130_fd_pr__res_high_po w=0.35 l=188.5 $ 189 kohm, vdd/2 over it gives 4.8 ua, 8 reference units of 0.60 ua in the pump
+xrset s vss vss sky130_fd_pr__res_high_po w=0.35 l=188.5 $ 189 kohm, vdd/2 over it gives 4.8 ua, 10 reference units of 0.48 ua in the pump
 xmpo icp g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copies mpr
 
 * wire estimates

@@ -1,14 +1,16 @@
 .subckt cp up upb dn dnb d0 d1 d2 d3 icp iamp vctrl vdd vss
 
 * unit reference
-xmref0 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units on 4.8 ua give 0.60 ua, centred on the gain spread
-xmref1 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units on 4.8 ua give 0.60 ua, centred on the gain spread
-xmref2 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units on 4.8 ua give 0.60 ua, centred on the gain spread
-xmref3 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units on 4.8 ua give 0.60 ua, centred on the gain spread
-xmref4 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units on 4.8 ua give 0.60 ua, centred on the gain spread
-xmref5 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units on 4.8 ua give 0.60 ua, centred on the gain spread
-xmref6 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units on 4.8 ua give 0.60 ua, centred on the gain spread
-xmref7 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units on 4.8 ua give 0.60 ua, centred on the gain spread
+xmref0 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
+xmref1 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
+xmref2 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
+xmref3 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
+xmref4 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
+xmref5 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
+xmref6 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
+xmref7 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
+xmref8 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
+xmref9 nrf icp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units on 4.8 ua give 0.48 ua, centred on the gain spread
 xmrc icp vnc nrf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the reference at the dac drain voltage
 
 * down dac

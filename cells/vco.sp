@@ -82,14 +82,15 @@ xmpu2 pu vu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250.000 l=0.5 nf=9 ad=72.500 a
 xmcu vbn t40 pu vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=1.0 nf=22 ad=174.000 as=174.000 pd=1212.760 ps=1212.760 $ cascode, keeps mpu2's drain near mpu's
 
 * clamp: a 1/16 copy of the tail reference against a reference current at cmp; above it
-* msh starves the upper legs' collector. The reference is half ladder tap over res_high_po and
-* half constant-gm bias, so the clamp sits at 1.06 to 1.23 times I_max at -40 c (ff to ss) and
-* rises hot by 1.39 to 1.40, less than the 1.55 that the ring needs to hold a frequency
+* msh starves the upper legs' collector. The reference is a ladder tap less a threshold over
+* res_high_po and a constant-gm share; the low tap makes the ladder share fall where vgs is high
+* (ss, cold), so the clamp sits at 1.06 to 1.14 times I_max at -40 c (ff to ss) and rises hot by
+* 1.46 to 1.53, less than the 1.55 that the ring needs to hold a frequency
 xmcs cmp vbn cms vss sky130_fd_pr__nfet_01v8 w=15.625 l=0.5 nf=1 ad=4.531 as=4.531 pd=31.830 ps=31.830 $ senses the tail reference at 1/16, degenerated like mbn
 xrcs cms vss vss sky130_fd_pr__res_high_po_1p41 l=1.657 $ 16 times the tail reference's degeneration
 xmcb vq ivco vss vss sky130_fd_pr__nfet_01v8 w=31.000 l=8 ad=8.990 as=8.990 pd=62.580 ps=62.580 $ constant-gm share of the clamp reference, which rises hot as the ring's need does
-xmcr vq t60 crs vss sky130_fd_pr__nfet_01v8_lvt w=60.000 l=0.5 nf=3 ad=17.400 as=17.400 pd=121.740 ps=121.740 $ clamp reference, (v(t60) - vgs)/rcr
-xrcr crs vss vss sky130_fd_pr__res_high_po_0p35 l=13.500 $ ladder share of the clamp reference
+xmcr vq t40 crs vss sky130_fd_pr__nfet_01v8_lvt w=60.000 l=0.5 nf=3 ad=17.400 as=17.400 pd=121.740 ps=121.740 $ clamp reference, (v(t40) - vgs)/rcr; the low tap keeps the clamp within 1.14 i_max at ss and -40 c, where the tails' headroom is least
+xrcr crs vss vss sky130_fd_pr__res_high_po_0p35 l=4.500 $ ladder share of the clamp reference
 xmcq vq vq cqs vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=9 ad=69.600 as=69.600 pd=485.220 ps=485.220 $ reference mirror, wide so that mcq2 stays saturated at ss and -40 c
 xrcq vdd cqs vss sky130_fd_pr__res_high_po_5p73 l=5.0 $ 30 mv, degeneration
 xmcq2 cmp vq cqs2 vdd sky130_fd_pr__pfet_01v8_lvt w=240.000 l=1.0 nf=9 ad=69.600 as=69.600 pd=485.220 ps=485.220 $ sources the reference into cmp against mcs

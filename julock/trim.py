@@ -6,12 +6,12 @@ NOMINAL_VDD = 1.8
 CODES = 16
 FIXED_UNITS = 6
 # cp's reference units, which share the bias cell's icp current
-REFERENCE_UNITS = 8
+REFERENCE_UNITS = 10
 
 # The unit at tt centres the measured spread of Kvco/f in the code range on a log scale. When it
 # moves, the constant follows here, and the logic's GAIN_RANGE must be set to floor(1024 times
 # the constant), which a test compares at every stored gain.
-UNIT_CURRENT = 0.60e-6
+UNIT_CURRENT = 0.48e-6
 GAIN_CONSTANT = DESIGN_PRODUCT * NOMINAL_VDD / (3 * UNIT_CURRENT)
 
 

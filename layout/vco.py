@@ -883,8 +883,8 @@ CONVERTER = [
             (N, (15.625, 0.5, 1), dict(d="cmp", g="vbn", s="cms"), 0.0),  # xmcs
             ("res", (1.657, 1, 1.41), dict(a="cms", b="vss"), 0.0),  # xrcs
             (N, (31, 8, 1), dict(d="vq", g="ivco", s="vss"), 0.0),  # xmcb
-            (N_LVT, (60, 0.5, 3), dict(d="vq", g="t60", s="crs"), 0.0),  # xmcr
-            ("res", (13.5, 1), dict(a="crs", b="vss"), 0.0),  # xrcr
+            (N_LVT, (60, 0.5, 3), dict(d="vq", g="t40", s="crs"), 0.0),  # xmcr
+            ("res", (4.5, 1), dict(a="crs", b="vss"), 0.0),  # xrcr
             (P_LVT, (240, 1, 9), dict(d="vq", g="vq", s="cqs"), 0.0),  # xmcq
             ("res", (5.0, 1, 5.73), dict(a="vdd", b="cqs"), 0.0),  # xrcq
             (P_LVT, (240, 1, 9), dict(d="cmp", g="vq", s="cqs2"), 0.0),  # xmcq2

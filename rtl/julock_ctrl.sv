@@ -42,10 +42,10 @@ module julock_ctrl #(
     localparam logic [1:0] TAP_MID = 2'b01;
     localparam logic [1:0] TAP_HIGH = 2'b10;
 
-    // the stored gain G = round(512 g) gives code round(1094.4 / G) - 6 (2.1375 times 512, the
-    // trim rule of julock/trim.py), and round(1094.4 / G) reaches u while G <= 2188.8 / (2u - 1);
-    // comparisons stand in for a divider, and floor(2188.8) gives the same thresholds for every u
-    localparam int GAIN_RANGE = 2188;
+    // the stored gain G = round(512 g) gives code round(1368 / G) - 6 (2.671875 times 512, the
+    // trim rule of julock/trim.py), and round(1368 / G) reaches u while G <= 2736 / (2u - 1);
+    // comparisons stand in for a divider
+    localparam int GAIN_RANGE = 2736;
     localparam int FIXED_UNITS = 6;
 
     function automatic logic [7:0] gain_limit(input int units);

@@ -42,10 +42,10 @@ def test_fast_ring_bands_against_the_trim_range():
     typical = model.nominal()
     gain = {band: logic.expected_gain(lambda v, band=band: fast.frequency(band, v), fast.vdd) for band in range(8)}
     assert trim.code(gain[7])[0] >= 16
-    assert round(512 * gain[7]) < 51
-    assert trim.code(gain[3]) == (6, 6)
-    assert trim.code(gain[0]) == (3, 3)
-    assert trim.code(logic.expected_gain(lambda v: typical.frequency(4, v), typical.vdd)) == (3, 3)
+    assert round(512 * gain[7]) < 64
+    assert trim.code(gain[3]) == (9, 9)
+    assert trim.code(gain[0]) == (5, 5)
+    assert trim.code(logic.expected_gain(lambda v: typical.frequency(4, v), typical.vdd)) == (5, 5)
 
 
 def test_case_lists_follow_the_scripts():

@@ -360,7 +360,7 @@ def test_event_view_tracking_slews_vctrl_back(tmp_path):
     # and the loop brings vctrl down K_t/Kvco times as fast, K_t = 800 MHz a k
     locked = replace(model.nominal(), lock_band=4, lock_v=1.05, lock_f=800e6, lock_k=240e6)
     cycles = 250
-    found, waves = model.response(locked, 4, 6, 16, 1.05, 1.05, 2e-9, cycles, tmp_path, tracking=True,
+    found, waves = model.response(locked, 4, 9, 16, 1.05, 1.05, 2e-9, cycles, tmp_path, tracking=True,
                                   signals=["v(vtrk)"])
     time = waves["time"]
     late = time > time[-1] - 2e-6
@@ -372,7 +372,7 @@ def test_event_view_tracking_slews_vctrl_back(tmp_path):
     assert vc1_rate == pytest.approx(-vtrk_rate * 800e6 * TRACKING.exponent * TRACKING.k / 240e6, rel=0.1)
     # the standing error that the slew costs, fb early while vctrl falls: the pump's mean current
     # C dV/dt over Icp/pi per radian
-    standing = vc1_rate * (locked.c1 + locked.c2 + locked.cvco) / (locked.icp[6] / math.pi) / (2 * math.pi * 25e6)
+    standing = vc1_rate * (locked.c1 + locked.c2 + locked.cvco) / (locked.icp[9] / math.pi) / (2 * math.pi * 25e6)
     late_errors = [error for _, at, error in found if at > 6e-6]
     assert np.mean(late_errors) == pytest.approx(standing, rel=0.15)
 

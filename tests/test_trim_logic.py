@@ -43,20 +43,20 @@ def test_logic_constants_follow_the_unit():
 
 
 def test_known_points_of_the_rule():
-    # g = 0.24 (G = 123) gives round(8.90) - 6 = 3, g = 0.18 (G = 92) gives 6
-    assert rule(123) == 3
-    assert rule(92) == 6
-    assert rule(51) == 15 and rule(50) == 16
-    assert rule(198) == 0 and rule(199) == -1
+    # g = 0.24 (G = 123) gives round(11.12) - 6 = 5, g = 0.18 (G = 92) gives 9
+    assert rule(123) == 5
+    assert rule(92) == 9
+    assert rule(64) == 15 and rule(63) == 16
+    assert rule(248) == 0 and rule(249) == -1
 
 
 def test_logic_ends_and_resolution(tmp_path):
     table = logic_table(tmp_path)
     usable = [gain for gain, (_, ok) in table.items() if ok]
-    assert (min(usable), max(usable)) == (51, 198)
-    assert usable == list(range(51, 199))
+    assert (min(usable), max(usable)) == (64, 248)
+    assert usable == list(range(64, 249))
     # every code holds at least three stored gains, the fewest at the smallest g
     per_code = {code: [gain for gain in usable if table[gain][0] == code] for code in range(CODES)}
     assert min(len(gains) for gains in per_code.values()) == 3
-    assert per_code[15] == [51, 52, 53]
-    assert per_code[0] == list(range(169, 199))
+    assert per_code[15] == [64, 65, 66]
+    assert per_code[0] == list(range(211, 249))

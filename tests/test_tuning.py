@@ -34,20 +34,20 @@ def test_target_outside_the_band_is_none():
 
 
 def test_known_slope_gives_known_code():
-    # 250 MHz/V at 750 MHz and 1.8 V is g = 0.2, code 5
+    # 250 MHz/V at 750 MHz and 1.8 V is g = 0.2, code 7
     table = {4: straight(750e6, 250e6)}
     points = tuning.lock_points(VOLTS, table, 1.8, ratios=[15])
     assert len(points) == 1
     assert points[0]["gain"] == pytest.approx(0.2)
-    assert points[0]["code"] == 5
-    assert tuning.margin(points) == 5
-    # with six fixed units, half the slope takes the top code and a third of it passes the top
-    points = tuning.lock_points(VOLTS, {4: straight(750e6, 125e6)}, 1.8, ratios=[15])
+    assert points[0]["code"] == 7
+    assert tuning.margin(points) == 7
+    # with six fixed units, 0.64 of the slope takes the top code and a third of it passes the top
+    points = tuning.lock_points(VOLTS, {4: straight(750e6, 160e6)}, 1.8, ratios=[15])
     assert points[0]["code"] == 15
     assert tuning.margin(points) == 0
     points = tuning.lock_points(VOLTS, {4: straight(750e6, 250e6 / 3)}, 1.8, ratios=[15])
-    assert points[0]["code"] == 26
-    assert tuning.margin(points) == -11
+    assert points[0]["code"] == 34
+    assert tuning.margin(points) == -19
 
 
 def test_every_band_that_holds_a_ratio_counts():
@@ -85,7 +85,7 @@ def test_loop_band_is_nearest_at_half_supply():
 
 def test_code_at_a_missing_band_fails():
     points = tuning.lock_points(VOLTS, {4: straight(750e6, 250e6)}, 1.8, ratios=[15])
-    assert tuning.code_at(points, 4, 15) == 5
+    assert tuning.code_at(points, 4, 15) == 7
     with pytest.raises(ValueError):
         tuning.code_at(points, 5, 15)
     with pytest.raises(ValueError):
