@@ -1,4 +1,5 @@
 import os
+import threading
 import resource
 import sys
 import re
@@ -156,7 +157,8 @@ def netlist():
     merged = folder / "cells_merged.spice"
     text = merge_fingers(source.read_text())
     if not merged.is_file() or merged.read_text() != text:
-        partial = merged.with_suffix(f".{os.getpid()}.part")
+        # threads of one bench share the pid, so the partial file names both
+        partial = merged.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
         partial.write_text(text)
         partial.replace(merged)
     return merged

@@ -84,3 +84,34 @@ def test_fingers_of_two_subcircuits_stay_apart():
 def test_a_device_alone_keeps_its_line():
     line = "X5 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=2 pd=10 as=1 ps=5 w=15 l=0.5"
     assert merge_fingers(line + "\n") == line + "\n"
+
+
+def test_threads_of_one_process_write_the_netlist_together(tmp_path, monkeypatch):
+    # the model bench runs decks from threads of one process; each writes its own partial file
+    import threading
+
+    from julock import spice
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt a x y\nxm1 x y 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    folder = tmp_path / "run"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(source))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    errors = []
+    for _ in range(30):
+        (folder / "cells_merged.spice").unlink(missing_ok=True)
+        barrier = threading.Barrier(6)
+
+        def write(barrier=barrier):
+            barrier.wait()
+            try:
+                spice.netlist()
+            except Exception as error:  # noqa: BLE001 - the test collects every thread's failure
+                errors.append(error)
+
+        threads = [threading.Thread(target=write) for _ in range(6)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+    assert not errors
+    assert spice.netlist().read_text() == spice.merge_fingers(source.read_text())
