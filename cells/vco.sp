@@ -87,7 +87,7 @@ xmcu vbn t40 pu vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=1.0 nf=22 ad=174.000
 * (ss, cold), so the clamp sits at 1.06 to 1.14 times I_max at -40 c (ff to ss) and rises hot by
 * 1.46 to 1.53, less than the 1.55 that the ring needs to hold a frequency
 xmcs cmp vbn cms vss sky130_fd_pr__nfet_01v8 w=15.625 l=0.5 nf=1 ad=4.531 as=4.531 pd=31.830 ps=31.830 $ senses the tail reference at 1/16, degenerated like mbn
-xrcs cms vss vss sky130_fd_pr__res_high_po_1p41 l=1.657 $ 16 times the tail reference's degeneration
+xrcs cms vss vss sky130_fd_pr__res_high_po_1p41 l=1.03 $ 16 times the tail reference's degeneration
 xmcb vq ivco vss vss sky130_fd_pr__nfet_01v8 w=31.000 l=8 ad=8.990 as=8.990 pd=62.580 ps=62.580 $ constant-gm share of the clamp reference, which rises hot as the ring's need does
 xmcr vq t40 crs vss sky130_fd_pr__nfet_01v8_lvt w=60.000 l=0.5 nf=3 ad=17.400 as=17.400 pd=121.740 ps=121.740 $ clamp reference, (v(t40) - vgs)/rcr; the low tap keeps the clamp within 1.14 i_max at ss and -40 c, where the tails' headroom is least
 xrcr crs vss vss sky130_fd_pr__res_high_po_0p35 l=4.500 $ ladder share of the clamp reference
@@ -99,35 +99,35 @@ xmsh vu cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400.000 l=0.5 nf=15 ad=116.000
 
 * tail reference
 xmbn vbn vbn vbns vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ tail reference equal to a tail, so that its flicker reaches each tail 1:1
-xrbn1 vbns vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ two in parallel, 65 ohm, the same degeneration as under each tail
-xrbn2 vbns vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rbn1
+xrbn1 vbns vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ two in parallel, 50 ohm, the same degeneration as under each tail
+xrbn2 vbns vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ parallel to rbn1
 
 * ring, four stages, crossed from outp outn back to stage 1
 * each tail's source is degenerated, so its drain keeps the name tail<i> and its source is tail<i>s
 xmt1 tail1 vbn tail1s vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ l 0.5 for lower flicker, w/l of the former 0.3 um tail keeps its headroom
-xrt1a tail1s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ two in parallel, 65 ohm, gm r of about 0.8 divides the mirror's flicker current by 1.8 for a 55 mv drop
-xrt1b tail1s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rt1a
+xrt1a tail1s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ two in parallel, 50 ohm (the heads give most of it), gm r of about 0.6 divides the mirror's flicker current by 1.6 for a 43 mv drop, which leaves the tails 50 mv of headroom at ss and -40 c with m at its top
+xrt1b tail1s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ parallel to rt1a
 xma1 n1 outn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ low vt and 2x min l, gain 2.6 over the load
 xmb1 p1 outp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ low vt diode lifts the common mode to about 1 v
 xmlb1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmt2 tail2 vbn tail2s vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
-xrt2a tail2s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ matches rt1a
-xrt2b tail2s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rt2a
+xrt2a tail2s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ matches rt1a
+xrt2b tail2s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ parallel to rt2a
 xma2 n2 p1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmb2 p2 n1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmlb2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmt3 tail3 vbn tail3s vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
-xrt3a tail3s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ matches rt1a
-xrt3b tail3s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rt3a
+xrt3a tail3s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ matches rt1a
+xrt3b tail3s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ parallel to rt3a
 xma3 n3 p2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmb3 p3 n2 tail3 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmlb3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1
 xmt4 tail4 vbn tail4s vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ matches mt1
-xrt4a tail4s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ matches rt1a
-xrt4b tail4s vss vss sky130_fd_pr__res_high_po_5p73 l=1 $ parallel to rt4a
+xrt4a tail4s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ matches rt1a
+xrt4b tail4s vss vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ parallel to rt4a
 xma4 outn p3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmb4 outp n3 tail4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches ma1
 xmla4 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ matches mla1

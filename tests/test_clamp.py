@@ -27,7 +27,7 @@ def sweep(current, ohms, reference):
     return {"current": current, "drop": ohms * current, "reference": np.full_like(current, reference)}
 
 
-def write(path, temp=-40.0, current=None, ohms=65.0, shunt=1e-3, vctrl=VDD, reference=8e-5, rows=None):
+def write(path, temp=-40.0, current=None, ohms=50.5, shunt=1e-3, vctrl=VDD, reference=8e-5, rows=None):
     current = currents(1.1e-3) if current is None else current
     names = ["v-sweep", *clamp.SIGNALS]
     table = np.column_stack([VTRK, np.full_like(VTRK, temp), np.full_like(VTRK, vctrl), current * ohms,
@@ -44,8 +44,8 @@ def test_shares_run_from_the_preset_to_vdd_through_the_printed_points():
 
 
 def test_known_answer():
-    cold = sweep(currents(1.1e-3), 65.0, 5e-5)
-    hot = sweep(currents(1.54e-3), 68.25, 7.8e-5)
+    cold = sweep(currents(1.1e-3), 50.5, 5e-5)
+    hot = sweep(currents(1.54e-3), 53.025, 7.8e-5)
     result = clamp.figures(POINTS, cold, hot)
     assert result["i_max_ua"] == pytest.approx(1000.0)
     assert result["i_clamp_cold_ua"] == pytest.approx(1100.0)
@@ -58,22 +58,22 @@ def test_known_answer():
 
 
 def test_twice_the_clamp_reads_twice_the_ratio():
-    cold = sweep(currents(2.2e-3), 65.0, 5e-5)
-    hot = sweep(currents(3.08e-3), 65.0, 7.8e-5)
+    cold = sweep(currents(2.2e-3), 50.5, 5e-5)
+    hot = sweep(currents(3.08e-3), 50.5, 7.8e-5)
     result = clamp.figures(POINTS, cold, hot)
     assert result["clamp_ratio_cold"] == pytest.approx(2.2)
     assert result["hot_rise"] == pytest.approx(1.4)
 
 
 def test_swapped_cold_and_hot_invert_the_rise():
-    cold = sweep(currents(1.1e-3), 65.0, 5e-5)
-    hot = sweep(currents(1.54e-3), 65.0, 7.8e-5)
+    cold = sweep(currents(1.1e-3), 50.5, 5e-5)
+    hot = sweep(currents(1.54e-3), 50.5, 7.8e-5)
     assert clamp.figures(POINTS, hot, cold)["hot_rise"] == pytest.approx(1 / 1.4)
     assert clamp.figures(POINTS, hot, cold)["i_max_ua"] == pytest.approx(1000.0)
 
 
 def test_figures_refuse_bad_input():
-    good = sweep(currents(1.1e-3), 65.0, 5e-5)
+    good = sweep(currents(1.1e-3), 50.5, 5e-5)
     with pytest.raises(ValueError, match="each vtrk point"):
         clamp.figures(POINTS, good, {name: value[:-1] for name, value in good.items()})
     with pytest.raises(ValueError, match="above zero"):
