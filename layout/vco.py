@@ -314,7 +314,7 @@ DRAIN_X = (-1.7, 0.0, 1.7)
 PLATE_INNER = 2.3
 PLATE_OUTER = 12.1
 RES_WIDTH = 5.73
-RES_LENGTH = 0.5
+RES_LENGTH = 0.6
 RES_X = 8.335
 RES_TOP = -21.3
 PAIR_TAP_Y = PAIR_Y + 0.4
@@ -881,7 +881,7 @@ CONVERTER = [
             (N_LVT, (108, 0.5, 4), dict(d="pu70", g="vf", s="vss"), 0.0),  # xmu70
             (N_LVT, (140.4, 0.5, 6), dict(d="pu80", g="vf", s="vss"), 0.0),  # xmu80
             (N, (15.625, 0.5, 1), dict(d="cmp", g="vbn", s="cms"), 0.0),  # xmcs
-            ("res", (1.03, 1, 1.41), dict(a="cms", b="vss"), 0.0),  # xrcs
+            ("res", (1.16, 1, 1.41), dict(a="cms", b="vss"), 0.0),  # xrcs
             (N, (31, 8, 1), dict(d="vq", g="ivco", s="vss"), 0.0),  # xmcb
             (N_LVT, (60, 0.5, 3), dict(d="vq", g="t40", s="crs"), 0.0),  # xmcr
             ("res", (4.5, 1), dict(a="crs", b="vss"), 0.0),  # xrcr

@@ -31,10 +31,10 @@ FLAT = 0.02
 SHUNT_SHARE = 0.1
 # the tail current is multiplier.TAIL's: the tail reference, read here as xmbn's drain current, so
 # that cold and hot compare currents and not drops across a resistor that moves with temperature.
-# The drop over that current must read as the degeneration, two 101 ohm res_high_po_5p73 in
+# The drop over that current must read as the degeneration, two 107 ohm res_high_po_5p73 in
 # parallel, within the kit's spread of corner and temperature
 CURRENT = "@m.xvco.xmbn.msky130_fd_pr__nfet_01v8[id]"
-DEGENERATION = 50.5
+DEGENERATION = 53.4
 DEGENERATION_SPREAD = 0.35
 # the deck's temperature and vctrl, written beside every point, so that a cold sweep cannot pass
 # for a hot one nor a sweep whose vctrl stayed at zero for one at VDD
