@@ -797,13 +797,26 @@ def shaped(loop, kind, phase_noise):
 
 
 def jitter_split(sources):
-    """The rms jitter (s) of each source's output phase noise on the offsets, and of their sum,
-    which must be the power sum of the sources' figures."""
-    jitters = {source: noise.jitter(OFFSETS, values, TARGET, BAND_LOW, BAND_HIGH) for source, values in sources.items()}
-    overall = noise.jitter(OFFSETS, sum(sources.values()), TARGET, BAND_LOW, BAND_HIGH)
-    if not math.isclose(overall ** 2, sum(value ** 2 for value in jitters.values()), rel_tol=1e-9):
-        raise SimulationError("the total jitter is not the power sum of its sources")
-    return jitters, overall
+    """The rms jitter (s) of each source's output phase noise on the offsets, and of their sum.
+
+    Each source is close to a power law between the offsets, where noise.integrate is exact, and
+    the sources are uncorrelated, so the total is the power sum of their figures. The summed
+    spectrum is no power law in a step where two sources of unlike slopes meet, and the same
+    rule on it gives a little more than that power sum, never less (Hoelder's inequality), and
+    never more than the power sum of the sources' figures by the straight-line rule
+    (noise.integrate_linear). A summed spectrum outside those two, to rounding, fails."""
+    def split(rule):
+        return {source: noise.jitter(OFFSETS, values, TARGET, BAND_LOW, BAND_HIGH, rule=rule)
+                for source, values in sources.items()}
+
+    jitters = split(noise.integrate)
+    power = sum(value ** 2 for value in jitters.values())
+    line = sum(value ** 2 for value in split(noise.integrate_linear).values())
+    whole = noise.jitter(OFFSETS, sum(sources.values()), TARGET, BAND_LOW, BAND_HIGH)
+    if not power * (1 - 1e-9) <= whole ** 2 <= line * (1 + 1e-9):
+        raise SimulationError("the summed spectrum's jitter lies outside its sources' power sums by the power-law "
+                              "and straight-line rules")
+    return jitters, math.sqrt(power)
 
 
 def dbc(value):

@@ -374,6 +374,9 @@ Edges deck started with a detector set
 NaN thermal noise of a switch at ff
    At ff and -40 C the kit gives the fully-on ``xbias.xmlf`` a NaN thermal noise, which stopped the bench. The pump's noise is taken from the total and the flicker parts, and the log names the device.
 
+Jitter split check stopped the bench at tt
+   The check that the total jitter is the power sum of its sources, to 1e-9, stopped the first whole run with the multiplier and the tracking integrator as rows (``signoff sim signoff/julock.toml noise --corner tt``, extracted ring). Every source was finite and positive on the one offset grid. The integral's power-law rule is not linear in the spectrum: where sources of unlike slopes meet within a step of the offsets, the power law through their sum lies above the sum of theirs, and the summed spectrum read 2.3e-5 more power than the sources' figures together (0.15 fs of 13 ps), 2.2e-5 without the two new rows. On offsets ten times finer that excess falls a hundredfold while the sources' figures stay, so their power sum is the converged total. The total is now that power sum, and the check holds the summed spectrum's figure between it and the sources' power sum by the straight-line rule, two exact bounds.
+
 Tracking integrator
 -------------------
 

@@ -199,6 +199,14 @@ clock copy's output buffer noise is not shaped.
 The output phase noise of each source is integrated from 10 kHz to 100 MHz, and the rms jitter is
 √(2∫L df)/(2π·800 MHz). Sources add in power.
 
+The integral takes the spectrum as a power law between the 161 offsets, which is exact for a
+power law and close for each source, whose slope changes little within a step, but the rule is
+not linear: where sources of unlike slopes meet within a step, the power law through their sum
+lies above the sum of theirs. The total is therefore the power sum of the sources' figures. The bench checks that the summed spectrum's figure lies between that power sum
+and the sources' power sum with a straight line in log offset between the points, which is linear
+and never below the power law. At tt the summed spectrum reads 2·10⁻⁵ more power than the sources,
+a hundredth of that on offsets ten times finer.
+
 Results
 -------
 

@@ -151,8 +151,8 @@ def timing_to_phase_noise(timing, carrier):
     return (2 * math.pi * carrier) ** 2 * timing / 2
 
 
-def integrate(offsets, values, low, high):
-    """Integral of a positive spectrum over [low, high], exact for power laws between the points."""
+def _band(offsets, values, low, high):
+    """The band's edges and the offsets inside it, with the spectrum there, log-log between the points."""
     offsets = _array(offsets, "offsets", positive=True)
     values = _array(values, "spectrum")
     if offsets.shape != values.shape or offsets.ndim != 1 or offsets.size < 2:
@@ -163,9 +163,18 @@ def integrate(offsets, values, low, high):
         raise MeasureError("the spectrum must be positive to integrate on a log scale")
     if not offsets[0] * (1 - 1e-9) <= low < high <= offsets[-1] * (1 + 1e-9):
         raise MeasureError(f"band {low:g} to {high:g} Hz is not inside the offsets {offsets[0]:g} to {offsets[-1]:g} Hz")
-
     grid = np.unique(np.concatenate(([low], offsets[(offsets > low) & (offsets < high)], [high])))
-    level = np.exp(np.interp(np.log(grid), np.log(offsets), np.log(values)))
+    return grid, np.exp(np.interp(np.log(grid), np.log(offsets), np.log(values)))
+
+
+def integrate(offsets, values, low, high):
+    """Integral of a positive spectrum over [low, high], exact for power laws between the points.
+
+    The rule is not linear in the spectrum: two power laws of unlike slopes between the same two
+    points sum to no power law there, and the power law through their sum lies above the sum of
+    theirs (Hoelder's inequality), by at most about (slope difference x ln step)^2 / 32 of that
+    step's part."""
+    grid, level = _band(offsets, values, low, high)
     total = 0.0
     for f0, f1, v0, v1 in zip(grid[:-1], grid[1:], level[:-1], level[1:]):
         slope = math.log(v1 / v0) / math.log(f1 / f0)
@@ -176,10 +185,23 @@ def integrate(offsets, values, low, high):
     return total
 
 
-def jitter(offsets, phase_noise, carrier, low=10e3, high=100e6):
-    """Rms jitter in seconds from single-sideband phase noise L(f) (1/Hz) integrated over [low, high]."""
+def integrate_linear(offsets, values, low, high):
+    """Integral of a positive spectrum over [low, high], a straight line in log offset between the points.
+
+    This rule is linear in the spectrum, and never below integrate's figure: between two points
+    the power law v0^(1-t) v1^t, t the fraction of the step in log offset, lies under the line
+    (1-t) v0 + t v1 (the weighted mean of two numbers is at least their weighted geometric mean).
+    On [f0, f1] the line's integral is v0 (f1 - f0) + (v1 - v0) (f1 - (f1 - f0) / ln(f1 / f0))."""
+    grid, level = _band(offsets, values, low, high)
+    f0, f1, v0, v1 = grid[:-1], grid[1:], level[:-1], level[1:]
+    return float(np.sum(v0 * (f1 - f0) + (v1 - v0) * (f1 - (f1 - f0) / np.log(f1 / f0))))
+
+
+def jitter(offsets, phase_noise, carrier, low=10e3, high=100e6, rule=integrate):
+    """Rms jitter in seconds from single-sideband phase noise L(f) (1/Hz) integrated over [low, high]
+    by rule (integrate or integrate_linear)."""
     carrier = float(_array(carrier, "carrier", positive=True))
-    return math.sqrt(2 * integrate(offsets, phase_noise, low, high)) / (2 * math.pi * carrier)
+    return math.sqrt(2 * rule(offsets, phase_noise, low, high)) / (2 * math.pi * carrier)
 
 
 def read_raw(path):

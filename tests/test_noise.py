@@ -71,6 +71,29 @@ def test_power_law_is_integrated_exactly():
     assert noise.integrate(offsets, values, 1e5, 1e7) == pytest.approx(1e-3 * math.log(100), rel=1e-9)
 
 
+def test_straight_line_in_log_offset_is_integrated_exactly():
+    offsets = np.logspace(4, 8, 5)
+    # 1 + ln(f / 10 kHz) integrates to f ln(f / 10 kHz) from 10 kHz
+    values = 1 + np.log(offsets / 1e4)
+    assert noise.integrate_linear(offsets, values, 1e4, 1e8) == pytest.approx(1e8 * math.log(1e4), rel=1e-12)
+    flat = np.full(5, 3e-12)
+    assert noise.integrate_linear(offsets, flat, 1e5, 1e7) == pytest.approx(3e-12 * (1e7 - 1e5), rel=1e-12)
+
+
+def test_the_power_law_rule_is_not_linear_and_the_straight_line_bounds_it():
+    offsets = np.logspace(4, 8, 161)
+    falling = 1e-10 * (1e4 / offsets) ** 2
+    rising = 1e-18 * offsets / 1e4
+    parts = noise.integrate(offsets, falling, 1e4, 1e8) + noise.integrate(offsets, rising, 1e4, 1e8)
+    whole = noise.integrate(offsets, falling + rising, 1e4, 1e8)
+    line = noise.integrate_linear(offsets, falling + rising, 1e4, 1e8)
+    # slopes -2 and +1 meet at 1 MHz: the power law through their sum lies above theirs
+    assert parts < whole < line
+    assert whole / parts - 1 > 1e-6
+    assert line == pytest.approx(noise.integrate_linear(offsets, falling, 1e4, 1e8)
+                                 + noise.integrate_linear(offsets, rising, 1e4, 1e8), rel=1e-12)
+
+
 def test_missing_or_garbled_spectrum_fails():
     offsets = np.logspace(4, 8, 5)
     with pytest.raises(MeasureError):

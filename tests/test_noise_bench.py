@@ -405,3 +405,33 @@ def test_total_jitter_is_the_power_sum_of_the_sources():
         assert jitters[name] == pytest.approx(math.sqrt(2 * level * band) / (2 * math.pi * bench.TARGET), rel=1e-3)
     assert overall == pytest.approx(math.sqrt(sum(value ** 2 for value in jitters.values())), rel=1e-12)
     assert jitters["tracking"] == pytest.approx(2 * jitters["multiplier"], rel=1e-9)
+
+
+def test_total_jitter_of_sources_of_unlike_slopes():
+    import math
+    import numpy as np
+    # a source at the oscillator falling as 1/f^2, one at the detector flat and one rising as f,
+    # each of a known integral over 10 kHz to 100 MHz; the three meet at 1 MHz, where their sum
+    # is no power law within a step of the offsets
+    low, high = bench.BAND_LOW, bench.BAND_HIGH
+    offsets = bench.OFFSETS
+    sources = {"ring": 1e-10 * (1e4 / offsets) ** 2, "pump": np.full_like(offsets, 1e-14),
+               "obuf": 1e-18 * offsets / 1e4}
+    powers = {"ring": 1e-10 * 1e8 * (1 / low - 1 / high), "pump": 1e-14 * (high - low),
+              "obuf": 1e-18 / 1e4 * (high ** 2 - low ** 2) / 2}
+
+    def seconds(power):
+        return math.sqrt(2 * power) / (2 * math.pi * bench.TARGET)
+
+    jitters, overall = bench.jitter_split(sources)
+    for name, power in powers.items():
+        assert jitters[name] == pytest.approx(seconds(power), rel=1e-9)
+    assert overall == pytest.approx(seconds(sum(powers.values())), rel=1e-9)
+
+
+def test_a_negative_source_fails_the_split():
+    import numpy as np
+    from julock.measure import MeasureError
+    sources = {"ring": np.full_like(bench.OFFSETS, 1e-14), "tracking": np.full_like(bench.OFFSETS, -1e-16)}
+    with pytest.raises(MeasureError, match="positive"):
+        bench.jitter_split(sources)
