@@ -212,64 +212,66 @@ Results
 
 The figures below come from the noise bench at the typical corner on the extracted ring, with the
 other blocks as schematics, in ``signoff sim signoff/julock.toml noise --corner tt`` on commit
-"Count the noise budget's missing paths" (the drawn ring with the degenerated 1:1 tail mirror, and
-the divider with the toggle's direct reset). They are estimates.
+"Take the noise budget's total as the power sum of its sources" (the ring with the multiplier
+converter, its current clamp and the tracking integrator). They are estimates.
 
-The lock point is band 4 at vctrl = 1.010 V, with Kvco = 276 MHz/V. The logic's trim code is 4, so
-Icp = 6.02 µA and the loop's -3 dB bandwidth is 1.01 MHz, with 425 fF of ring input on vctrl. The pump conducts for 1.36% of the time.
+The lock point is band 5 at vctrl = 0.857 V, with Kvco = 373 MHz/V and K_t = 711 MHz/V at the
+preset vtrk; Ct reads 22.2 pF. The logic's trim code is 2, so Icp = 4.82 µA and the loop's -3 dB
+bandwidth is 1.09 MHz, with 359 fF of ring input on vctrl. The pump conducts for 1.36% of the time.
 
 ================================= =========== ==============================================
 figure                            value       note
 ================================= =========== ==============================================
-``isf_rms_rad_per_fc``            0.00347     ISF of ``p1``, rms over the cycle
-``isf_dc_rad_per_fc``             -0.00062    ISF of ``p1``, mean over the cycle
-``isf_tail_rms_rad_per_fc``       0.00196     ISF of ``tail1``
-``isf_tail_dc_rad_per_fc``        -0.00086    ISF of ``tail1``
-``isf_linearity_pct``             1.7         10 fC against 5 fC kicks, rms of the ISF
-``isf_symmetry_pct``              2.2         ``n3`` against the shifted ``p1`` curve
-``ring_devices_pn_1mhz_dbc``      -98.5       ring devices alone, free-running
-``ring_corner_khz``               128         1/f³ corner of the ring devices
-``ring_pn_1mhz_dbc``              -95.7       whole oscillator cell with its bias, free-running
-``mirror_check_db``               0.42        tail mirror through the tails' ISF, against vctrl
+``isf_rms_rad_per_fc``            0.00445     ISF of ``p1``, rms over the cycle
+``isf_dc_rad_per_fc``             -0.00090    ISF of ``p1``, mean over the cycle
+``isf_tail_rms_rad_per_fc``       0.00220     ISF of ``tail1``
+``isf_tail_dc_rad_per_fc``        -0.00110    ISF of ``tail1``
+``isf_linearity_pct``             3.2         10 fC against 5 fC kicks, rms of the ISF
+``isf_symmetry_pct``              3.0         ``n3`` against the shifted ``p1`` curve
+``ring_devices_pn_1mhz_dbc``      -97.3       ring devices alone, free-running
+``ring_corner_khz``               145         1/f³ corner of the ring devices
+``ring_pn_1mhz_dbc``              -92.2       whole oscillator cell with its bias, free-running
+``mirror_check_db``               0.79        tail mirror through the tails' ISF, against vctrl
 ``refbuf_edge_fs``                1508        rms of one reference edge, upper estimate
-``divider_edge_fs``               611         toggle and ``fb`` inverters with the feed copy's pair
+``divider_edge_fs``               624         toggle and ``fb`` inverters with the feed copy's pair
 ``clock_path_edge_fs``            349         the divider's clock path, upper estimate
-``obuf_edge_fs``                  376         rms of one ``clk_out`` edge, input pair alone
-``converter_edge_fs``             213         the clock copy's converter stages, upper estimate
+``obuf_edge_fs``                  397         rms of one ``clk_out`` edge, input pair alone
+``converter_edge_fs``             218         the clock copy's converter stages, upper estimate
 ``feed_converter_edge_fs``        205         the feed copy's converter stages, upper estimate
 ================================= =========== ==============================================
 
 Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
 
-=============================== =========== ======== ===================
-source                          jitter (ps) share    before the new paths
-=============================== =========== ======== ===================
-ring devices                    6.23        37.0%    6.23
-tail mirror (``xmbn``)          5.95        33.9%    5.95
-V-to-I and bias                 4.85        22.5%    4.85
-filter resistor                 2.27        4.9%     2.27
-pump                            1.21        1.4%     1.21
-reference crystal               0.32        0.10%    not counted
-reference buffer                0.34        0.11%    0.34
-divider                         0.14        0.02%    0.13
-divider's clock path            0.08        0.01%    not counted
-output buffer, input pair       0.13        0.02%    0.13
-output buffers' converters      0.09        0.01%    not counted
-total (``jitter_ps``)           10.23                10.23
-=============================== =========== ======== ===================
+=============================== =========== ======== =======================
+source                          jitter (ps) share    before the multiplier
+=============================== =========== ======== =======================
+ring devices                    6.86        27.7%    6.23
+tail mirror (``xmbn``)          6.50        24.9%    5.95
+V-to-I and bias                 7.70        35.0%    4.85
+multiplier                      3.13        5.8%     none
+tracking integrator             0.47        0.13%    none
+filter resistor                 2.94        5.1%     2.27
+pump                            1.41        1.2%     1.21
+reference crystal               0.33        0.06%    0.32
+reference buffer                0.35        0.07%    0.34
+divider                         0.14        0.01%    0.14
+divider's clock path            0.08        0.004%   0.08
+output buffer, input pair       0.14        0.01%    0.13
+output buffers' converters      0.09        0.005%   0.09
+total (``jitter_ps``)           13.02                10.23
+=============================== =========== ======== =======================
 
-The estimate meets the specification's 15 ps and the stretch of 12 ps. The three paths added by
-this commit give 0.32, 0.08 and 0.09 ps, and the total moves from 10.225 to 10.231 ps, since
-sources add in power. The reference crystal's part is almost all its floor, -120 dBc/Hz at the
-output within the loop's bandwidth. The divider's and reference buffer's edges moved from 600 to
-611 fs and from 1506 to 1508 fs, because the edge deck now clocks the divider through its buffer
-copy and the toggle flop now carries its direct reset. The before column is the same bench on
-commit "Record the clean-clone CI run after the noise budget's filter change" (10.225 ps), whose
-divider lacked that reset.
+The estimate meets the specification's 15 ps and misses the stretch of 12 ps by 1.0 ps. The
+before column is the same bench on commit "Count the noise budget's missing paths" (the drawn
+ring with the degenerated 1:1 tail mirror and the former converter, band 4, Kvco = 276 MHz/V).
+With Kvco at 373 against 276 MHz/V, one density on vctrl gives (373/276)² = 1.83 times the
+free-running phase noise, and the loop's bandwidth rose from 1.01 to 1.09 MHz. The V-to-I row holds the multiplier
+converter's followers, subtraction mirror, diode and ladders. The multiplier's legs, steering
+pairs, feed chain and clamp are a row of their own at 3.13 ps, and the tracking integrator's
+current on Ct, through K_t, gives 0.47 ps.
 
-The bench's CPU was 378 s, against 345 s for the run before the new paths on the same machine. The
-clock path's six decks, the six converter decks and the buffer copy in the edge deck add about
-33 s, about 0.6 core-minutes to a CI run.
+The bench's CPU was 882 s, against 378 s before the multiplier. The trk cell's own measurement at
+the corner and the fourth ``.noise`` analysis at each of the 24 bias points are new in this run.
 
 On the first drawn ring, whose tail mirror ran at 1:3.3 without degeneration, the same bench
 estimated 21.8 ps, 19.1 ps of it from ``xmbn``, whose flicker noise the mirror carried into all four
@@ -286,22 +288,23 @@ estimated 9.86 ps with a loop bandwidth of 0.97 MHz. The measured filter and the
 input give 1.01 MHz, the model bench's bandwidth at tt, and 10.23 ps.
 
 Against the plan's budget (the tail mirror and converter together at most 6 ps, the ring's devices
-8 ps, the rest 3 ps), the converter and tail mirror give 7.7 ps together, 1.7 ps over their part,
-while the ring's devices and the rest stay within theirs. The rest, with the reference crystal and
-the edge paths counted, is 2.6 ps. The next step in the converter would be degeneration of the
-PMOS mirror.
+8 ps, the rest 3 ps), the converter with its multiplier and the tail mirror give 10.6 ps together,
+4.6 ps over their part, and the rest, with the tracking integrator, the reference crystal and the
+edge paths counted, 3.3 ps, 0.3 ps over, while the ring's devices stay within theirs.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png``, drawn by ``doc/plot_noise.py``
 from the same run's ``phase_noise.csv`` (``make plots`` draws it from a sign-off run's table), an
-estimate on the extracted ring. Its legend names the eleven sources of the table above.
+estimate on the extracted ring. Its legend names the thirteen sources of the table above.
 
 Other corners
 -------------
 
 The specification states the jitter at the typical corner only. The same bench was also run once at
-ss and ff on the extracted ring, on this commit's design (``signoff sim signoff/julock.toml noise
---corner ss`` and ``--corner ff``), to show that it works there, the new paths' decks included. The
-figures are estimates.
+ss and ff on the extracted ring, on the design before the multiplier (commit "Count the noise
+budget's missing paths", ``signoff sim signoff/julock.toml noise --corner ss`` and ``--corner ff``),
+to show that it works there, the new paths' decks included. Its tt column is the before column
+above. The figures are estimates, and the bench has not yet been run at ss and ff with the
+multiplier and the tracking integrator.
 
 ========================== ======= ======= =======
 figure                     ss      tt      ff
