@@ -132,10 +132,12 @@ module julock_harness (
     assign clr = clr_logic || (late_release && late_clr);
     assign band = disturb ? band_logic - 3'd1 : band_logic;
 
-    // trim rule on a stored gain G = 512 g: round(2.1375 / g) - 6
+    // trim rule on a stored gain G = 512 g: round(2.671875 / g) - 6 = floor((2 * 1368 + G) / (2 G)) - 6,
+    // 1368 being 512 times the constant of julock/trim.py
+    localparam int RULE_NUMERATOR = 1368;
     function automatic int rule_code(input logic [7:0] gain);
         if (gain == 0) return -1;
-        return (2 * 21375 * 512 / int'(gain) + 10000) / 20000 - 6;
+        return (2 * RULE_NUMERATOR + int'(gain)) / (2 * int'(gain)) - 6;
     endfunction
 
     // script engine, on the falling edge so that the logic samples settled inputs

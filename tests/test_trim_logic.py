@@ -40,6 +40,9 @@ def test_logic_constants_follow_the_unit():
     text = (ROOT / "rtl" / "julock_ctrl.sv").read_text()
     assert int(re.search(r"localparam int GAIN_RANGE = (\d+);", text)[1]) == math.floor(1024 * GAIN_CONSTANT)
     assert int(re.search(r"localparam int FIXED_UNITS = (\d+);", text)[1]) == FIXED_UNITS
+    # the logic bench's harness checks every code against its own copy of the rule
+    harness = (ROOT / "tb" / "julock_harness.sv").read_text()
+    assert int(re.search(r"localparam int RULE_NUMERATOR = (\d+);", harness)[1]) == round(512 * GAIN_CONSTANT, 9)
 
 
 def test_known_points_of_the_rule():
