@@ -207,22 +207,22 @@ The plan was changed after the drift bench showed the release losing its lock po
      - The search may leave vctrl 0.17 V from V_mid. Tracking switched on at lock with a 5 kHz unity gain would need 0.22 µA of pump current into 41.7 pF, a standing error of 0.7 ns for 18 µs, which breaks the lock time, while at 1 kHz a 165 °C ramp in 1 ms leaves vctrl 114 to 137 mV off.
      - high
      - The integrator's output current is clamped, so that vtrk referred to vctrl slews at about 1 V/ms. The tracking loop's unity gain is 2 kHz ±25% over M's range, with ln M close to linear in vtrk.
-     - The ``trk`` bench's gm_t_us, i_clamp_na and vtrk_slew_v_per_ms at tt, ss and ff (``doc/trk.rst``). The model bench's lock time with tracking on and the unity gain at M's range ends are not built yet (``signoff/pending``, review_fault_22).
+     - The ``trk`` bench at tt, ss and ff: slew_v_per_ms, and unity_khz_low and unity_khz_high at both ends of M's range from the converter's measured multiplier, held by the rows trk_unity_low and trk_unity_high (``doc/trk.rst``; trk_unity_high is not met at ss and stands in ``signoff/pending``). The ``model`` bench's ratio change, run with tracking on and its target half a band step from a band's centre, held by the row lock_time at tt, ss and ff (``doc/model.rst``). The ``drift`` bench's die ramp from -40 to 125 °C in 1 ms and back, rows ramp_held with vctrl_offset_mv and phase_peak_ps (``doc/drift.rst``).
    * - 23
      - A tracked M held through search and acquire strands a later ratio: a 600 MHz lock half a step fast leaves M at 0.908, and a ratio-20 write then needs vctrl above the compliance range. With the reference stopped while locked, both detectors hold DN and M winds below 0.627 in 30 to 160 µs.
      - high
      - M tracks only in locked and sits at its preset in every other state. The reference watchdog drops trk_en and raises trk_pre through gates outside the stopped reference domain.
-     - Not built yet (``signoff/pending``, review_fault_23).
+     - ``logic`` bench cases tracking_only_in_locked, target_above_band_centre, loss_of_lock_relock, ratio_change_after_tracking, reference_stopped_1ms and preset_at_every_search, with the harness's checks at every reference falling edge that trk_en is high only in lock and that M lies within 0.5% of its preset through every count window opened outside lock (row logic_bench, ``doc/logic.rst``). Two copies of the logic, one without the watchdog's gate on trk_en and one without the settle wait, were run outside the bench and failed reference_stopped_1ms and ratio_change_after_tracking (``doc/logic.rst``). The ratio-20 write after a 600 MHz lock belongs to the extended range and is not built yet (``signoff/pending``, review_fault_23).
    * - 24
      - Neither proposed multiplier is proportional. A mirror ratioed by its output degeneration gives ε from 0.945 to 1.083 over M of 0.59 to 1.71, and a square-law splitter 0.83 to 1.34, which alone spreads the bandwidth from 0.79 to 1.25 MHz to 0.65 to 1.71 MHz.
      - high
      - ε = d ln(M·I_c)/d ln I_c within 1 ± 0.025 over M's range, and Kvco/f at V_mid within 1.10:1 between any two temperatures, M included.
-     - Not built yet (``signoff/pending``, review_fault_24).
+     - The two candidates compared on the schematic by ε at both ends of M's range, tail flicker and headroom (``sizing/multiplier.py``, ``doc/ring.rst``, Multiplier). The ``trk`` bench's epsilon_low and epsilon_high at tt, ss and ff on the extracted ring, held by the rows trk_epsilon_low and trk_epsilon_high (``doc/trk.rst``; both miss at ss and stand in ``signoff/pending`` with their figures). The ``drift`` bench's drift_gain_ratio and drift_bandwidth, which show how far Kvco/f at V_mid still moves between the extremes (``doc/drift.rst``).
    * - 25
      - Calibrated cold and heated at ss, M settles at 1.71, so band 7 at vctrl = VDD reaches about 1630 MHz, where the prescaler is proven to 1280 MHz. The fpre clock of 2.37 ns meets the slow corner by 5 ps, and a 14% faster band 7 gives -0.29 to -0.58 ns.
      - high
      - The ring's current is clamped at its value at band 7, vctrl = VDD, M at its preset and -40 °C. The divider, counters and fpre domain are proven at that top plus 10% at every corner, and fpre is divided by two in the divider and counted on both edges by the logic.
-     - Not built yet (``signoff/pending``, review_fault_25).
+     - The clamp in ``cells/vco.sp``: ``python3 sizing/clamp.py`` on the schematic gives 1.07 to 1.17 times I_max at -40 °C (ff to ss), rising 1.46 to 1.53 times hot (``doc/ring.rst``, Current clamp); the ``ring`` bench's band7_m_top_mhz and tail_headroom_m_top_mv with M at the top that the integrator can reach, at tt, ss, ff and the four crossings. The split divider, fpre counted on both edges and the divider proven at the clamped top plus 10% belong to the extended range and are not built yet (``signoff/pending``, review_fault_25).
    * - 26
      - The added runs overrun the CI budget. With 1000 MHz in every run, the mismatch samples included, the release's 165.3 core-minutes grow by at least 80, to about 245 core-minutes and 124 minutes on two cores.
      - medium
