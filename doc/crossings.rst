@@ -199,3 +199,21 @@ Trim range at the temperature crossings
    computed code ran from -3 to 3 at slow cold and from 8 to 22 at fast hot, with margins of -3
    and -7. The DAC I_u·(6 + code) spans 6 to 21 units (3.5:1) with a unit of 0.60 µA, and the
    same lock points then take codes 1 to 13, with margins of 1, 2, 3 and 3 at the four crossings.
+
+Trim codes at the bottom with the multiplier converter
+   The multiplier converter has a higher Kvco/f. On its extracted ring the 0.60 µA unit gave
+   trim_margin 0 at slow_cold, slow_rc_low and fast_rc_high (``make crossings``), and 0 at tt and
+   ss in the sign-off run beside it, with exact codes of -0.42 to 9.14 over the three corners and
+   the four crossings. The unit is now 0.48 µA, from ten reference units on the bias cell's
+   4.8 µA, which puts the same lock points at exact codes 0.98 to 12.92 (computed from those runs'
+   tuning tables). ``signoff sim crossings/julock_crossings.toml ring --corner slow_cold`` and
+   ``--corner slow_rc_low`` with the new unit (extracted ring) gave trim_margin 1 at both, with
+   codes 1 to 8 at slow_cold.
+
+Tail headroom with M at its top
+   At V_mid with M at the top of its range (``tail_headroom_m_top_mv``) the tails kept 42.8 mV at
+   slow_cold and 49.6 mV at slow_rc_low on 65 Ohm of degeneration, under the 50 mV of the row
+   tail_headroom. The tails and the tail reference now sit on about 53 Ohm, two 0.6 um
+   ``res_high_po_5p73`` in parallel, and the same ring runs read 52.1 and 59.1 mV (extracted ring).
+   A lower tap for the current clamp's reference alone left 42.9 and 49.9 mV, since at that point
+   M and not the clamp sets the tail current.

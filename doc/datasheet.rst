@@ -39,7 +39,7 @@ sel0, sel1  in        logic        preset tap: 00 VDD/3, 01 VDD/2, 10 2VDD/3
 rst         in        logic        divider reset, fb held low
 clr         in        logic        detector clear, UP and DN held low
 b0 to b2    in        logic        band code, band 7 fastest
-d0 to d3    in        logic        pump trim code, Icp = I_u·(6 + code) with I_u about 0.60 µA at tt
+d0 to d3    in        logic        pump trim code, Icp = I_u·(6 + code) with I_u about 0.48 µA at tt
 p0 to p2    in        logic        program count P
 s0, s1      in        logic        swallow count S
 trk_en      in        logic        tracking on: the integrator drives vtrk from vctrl - VDD/2
@@ -178,7 +178,7 @@ After ``rst_n`` is released the logic runs the sequence below on its own, becaus
 
 From reset to lock at 800 MHz the logic bench (``doc/logic.rst``) measured 4016 reference periods (161 µs) with the model's typical curves, of which calibration is the largest part. Calibration runs once after reset, and again on a write of the recalibrate bit. The gain table is kept through a write of ``enable`` = 0, so a later start goes from bias straight to search.
 
-Each band's normalised gain is g = (N_high - N_low) / N_mid, from the 128-period counts at the three taps, and is stored as G = round(512 g). The trim code is round(2.1375 / g) - 6, so valid codes need g from about 0.10 to 0.39 (G from 51 to 198). A band is marked bad when N_high - N_low is below 32 counts, when N_mid is zero, or when its code would fall outside 0 to 15. Only the band that the search picks can fail the sequence.
+Each band's normalised gain is g = (N_high - N_low) / N_mid, from the 128-period counts at the three taps, and is stored as G = round(512 g). The trim code is round(2.671875 / g) - 6, so valid codes need g from about 0.125 to 0.48 (G from 64 to 248). A band is marked bad when N_high - N_low is below 32 counts, when N_mid is zero, or when its code would fall outside 0 to 15. Only the band that the search picks can fail the sequence.
 
 Changing the ratio
 ------------------

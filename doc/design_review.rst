@@ -166,8 +166,8 @@ The plan was changed after the first drawn release (a degenerated 1:1 tail mirro
    * - 17
      - At ss, 1.71 V and the top of band 7 the tails have 0.19 to 0.30 V of headroom, and 82 to 99 mV across a 105 Ω degeneration leaves 0.09 to 0.11 V, so the tails leave saturation and the counted gain falls below the local gain.
      - high
-     - Each tail's drain voltage less its degeneration drop exceeds saturation by 50 mV at ss and slow cold, at band 7's top and at the 2·VDD/3 tap. The drop is kept small by a wider tail at higher gm/ID.
-     - ``ring`` bench figure tail_headroom_mv (the least over the four tails at band 7's top and at the 2·VDD/3 tap), held to at least 50 mV by the row tail_headroom of ``signoff/julock.toml`` at tt, ss and ff and of ``crossings/julock_crossings.toml`` at the four crossings, slow_cold among them. The 65 Ω degeneration kept the tails at 250/0.5 um, since a tail of twice the width slowed band 7's top by 9% (``doc/failures.rst``).
+     - Each tail's drain voltage less its degeneration drop exceeds saturation by 50 mV at ss and slow cold, at band 7's top, at the 2·VDD/3 tap and at V_mid with M at its top. The drop is kept small by a wider tail at higher gm/ID.
+     - ``ring`` bench figure tail_headroom_mv (the least over the four tails at band 7's top, at the 2·VDD/3 tap and at V_mid with M at the top of its range), held to at least 50 mV by the row tail_headroom of ``signoff/julock.toml`` at tt, ss and ff and of ``crossings/julock_crossings.toml`` at the four crossings, slow_cold among them. The degeneration kept the tails at 250/0.5 um, since a tail of twice the width slowed band 7's top by 9%. With M at its top the crossings slow_cold and slow_rc_low read 42.8 and 49.6 mV on 65 Ω, and 52.1 and 59.1 mV on the present 53 Ω, two 0.6 um ``res_high_po_5p73`` in parallel (``signoff sim crossings/julock_crossings.toml ring``, extracted ring; ``doc/failures.rst``).
    * - 18
      - Held through the die's temperature swing after lock, the band's slope moves 1.2 to 1.8 times at ss, so a loop trimmed hot runs at 1.45 to 1.84 MHz when cold, and a ratio change after the swing uses a stale gain table.
      - high
@@ -177,7 +177,7 @@ The plan was changed after the first drawn release (a degenerated 1:1 tail mirro
      - Codes of -3 to 22 over the corners and crossings span 3.25:1 with a spare code at each end, and I_u·(8 + code) spans only 2.875:1.
      - high
      - Measure the spread again after faults 17 and 18, and size the DAC for it with a spare code at each end.
-     - The DAC is I_u·(6 + code) with a 0.60 µA unit (3.5:1, worst half step 8.3%), sized on the spread measured on the degenerated converter. ``ring`` bench row trim_margin at tt, ss and ff (``signoff/julock.toml``) and at the four crossings (``crossings/julock_crossings.toml``, ``make crossings``, recorded in ``doc/crossings.rst``); the RTL's thresholds against ``julock/trim.py`` at every stored gain (``tests/test_trim_logic.py``); the model's bandwidth budget over the half step (``doc/model.rst``). The spread after fault 18's temperature coefficient change is measured with the drift bench, which is not built (pending).
+     - The DAC is I_u·(6 + code) (3.5:1, worst half step 8.3%), sized first with a 0.60 µA unit on the spread measured on the degenerated converter. The unit is now 0.48 µA, ten reference units on the bias cell's 4.8 µA, since the multiplier converter's higher Kvco/f put its lock points at exact codes -0.42 to 9.14 with the 0.60 µA unit and puts them at 0.98 to 12.92 with 0.48 µA. ``ring`` bench row trim_margin at tt, ss and ff (``signoff/julock.toml``) and at the four crossings (``crossings/julock_crossings.toml``, ``make crossings``, recorded in ``doc/crossings.rst``); the RTL's thresholds against ``julock/trim.py`` at every stored gain (``tests/test_trim_logic.py``); the model's bandwidth budget over the half step (``doc/model.rst``). The spread after fault 18's temperature coefficient change is measured with the drift bench, which is not built (pending).
    * - 20
      - The loop bench at ff is the sign-off's critical path. Its transistor run of 0.6 µs took about 25 minutes, and three reset cycles before the release cost 297 CPU s.
      - medium

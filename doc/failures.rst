@@ -58,7 +58,7 @@ Tails degenerated at 65 Ohm
    The 1:1 mirror with 65 Ohm under ``xmbn`` and under each tail (two 1 um ``res_high_po_5p73`` in parallel) estimated 9.55 ps at tt on the schematic and 10.23 ps on the extracted ring (noise bench, estimates, the latter with the measured filter and the ring's input on vctrl), with the ring rows met at tt, ss and ff. Before it was chosen, 50 Ohm gave 9.38 ps and 101 mV of tail headroom at ss, 1.71 V and -40 C, and 65 Ohm 8.90 ps and 90 mV (schematic, before the resistors' own noise was counted).
 
 Wider tails slowed the top band
-   Tails and reference of 500/0.5 um on 25 Ohm kept 145 mV of headroom at ss, 1.71 V and -40 C against 101 mV at 250/0.5 um on 50 Ohm, but their drain capacitance slowed band 7's top by 9% (1266 to 1150 MHz on the schematic), which after extraction would put band_high near 800 MHz at ss. The tails keep 250/0.5 um, on 65 Ohm.
+   Tails and reference of 500/0.5 um on 25 Ohm kept 145 mV of headroom at ss, 1.71 V and -40 C against 101 mV at 250/0.5 um on 50 Ohm, but their drain capacitance slowed band 7's top by 9% (1266 to 1150 MHz on the schematic), which after extraction would put band_high near 800 MHz at ss. The tails kept 250/0.5 um, then on 65 Ohm (now 53 Ohm, see Tail headroom at the crossed cold corners).
 
 Headroom measures doubled the sweep's cost
    A ``.meas`` of each tail voltage in the ring sweep's deck doubled ngspice's CPU time (29.5 against 14.7 s on a 120 ns cut), and ngspice printed each measure twice. The window means now come from the written signals.
@@ -163,7 +163,7 @@ Too many devices for the loop run
    The first cut had about 370 transistors, which made each step of the loop run expensive. A 2-bit count and decode replaced the general 3-bit program and 2-bit swallow counters.
 
 Trim codes outside the DAC at the crossed corners
-   Over the three corners and the four crossings the lock points' Kvco/f spans 2.84:1 (extracted ring), and I_u·(16 + code) holds only 1.94:1, so the codes ran from -3 at ss, 1.71 V and -40 C to 22 at ff, 1.71 V and 125 C. The DAC is now I_u·(6 + code) with a 0.60 uA unit, 3.5:1 in all, which puts every lock point between codes 1 and 13.
+   Over the three corners and the four crossings the lock points' Kvco/f spans 2.84:1 (extracted ring), and I_u·(16 + code) holds only 1.94:1, so the codes ran from -3 at ss, 1.71 V and -40 C to 22 at ff, 1.71 V and 125 C. The DAC became I_u·(6 + code) with a 0.60 uA unit, 3.5:1 in all, which put every lock point of that converter between codes 1 and 13. The unit is now 0.48 uA (see Trim codes at the bottom with the second converter).
 
 Bias and charge pump
 --------------------
@@ -308,6 +308,9 @@ Last comparison paired a cycle off
 Settling time read as 0.44 us
    The behavioural loop's error crosses zero and comes back from below. The settling time now uses the magnitude of the error.
 
+Drift bench stalled at ff
+   In the whole sign-off run of the second converter on the extracted ring, the drift bench at ff ran past signoff's 30 minute time-out. One transient, at 1.89 V and -40 C with band 1 at its start and vtrk at its preset, failed its operating point by gmin and source stepping, and ngspice then sat in its transient operating point. The same deck on the redrawn converter (the clamp's reference from the ``t40`` tap, 0.6 um degeneration) found its operating point by gmin stepping in seconds. Whether every drift deck at ff now converges is not yet known; the next whole run shows it.
+
 Model
 -----
 
@@ -334,6 +337,9 @@ OpenMP barrier in every compiled model's load
 
 Logic bench's outputs through one bridge
    The harness's 23 outputs went through one dac bridge, which clears a partial for every pair of its ports at every iteration. They go through four bridges of two to seven ports, and lock, written and failed stay digital.
+
+Model bench threads raced on one netlist file
+   A planted-fault run (``filter_half_resistor``) failed because two threads of the model bench wrote ``cells_merged.spice`` through one partial file named by the process id, which the threads share, and one thread's rename found the file gone. Each thread now names its own partial file by the process id and its thread, and ``tests/test_merge_fingers.py`` holds a test of six threads writing the netlist together, which fails on the former code.
 
 Control logic
 -------------
@@ -436,7 +442,7 @@ Second converter design
 The second design kept the steered legs and changed the clamp, the range and the subtraction device (commits "Give the converter a clamp whose reference follows the ring's need with temperature ..." to "Restore G/I_0 to about 0.95 /V ..."). Its drift run at ss on the schematic (``signoff sim signoff/julock.toml drift --corner ss --schematic``, commit "Lengthen the subtraction mirror ...") read drift_margin 354 mV, trk_margin 18.9%, drift_peaking 1.00 dB, drift_bandwidth 0.69 to 1.92 MHz and ramp_held 0 (vctrl 410 mV off V_mid during the ramp). The notes below are what that run and its probes showed.
 
 The clamp never clamped at -40 C
-   The clamp's reference mirror ``xmcq2`` ran in triode at ss and -40 C, and the sense device ``xmcs`` had twice the degeneration of a sixteenth of the tail reference, so at vtrk = 0.9 VDD and vctrl = VDD the tail reached twice I_max. What had capped M at 1.54 to 1.58 was the end of the legs, not the clamp. The mirror is now 240/1 um on 30 mV of degeneration, the sense resistor is halved, ``xmsh`` is a wide low-threshold device, and a leg at the 0.8 VDD tap extends M to about 2.0. Half of the reference now comes from the constant-gm bias, which rises 1.54 to 1.56 times from -40 to 125 C, close to the 1.55 that the ring needs to hold a frequency. The clamp then sits at 1.06 to 1.23 times I_max at -40 C (ff to ss) and its current rises 1.39 to 1.40 times hot (``python3 sizing/clamp.py``, on the schematic).
+   The clamp's reference mirror ``xmcq2`` ran in triode at ss and -40 C, and the sense device ``xmcs`` had twice the degeneration of a sixteenth of the tail reference, so at vtrk = 0.9 VDD and vctrl = VDD the tail reached twice I_max. What had capped M at 1.54 to 1.58 was the end of the legs, not the clamp. The mirror is now 240/1 um on 30 mV of degeneration, the sense resistor is halved, ``xmsh`` is a wide low-threshold device, and a leg at the 0.8 VDD tap extends M to about 2.0. Half of the reference now comes from the constant-gm bias, which rises 1.54 to 1.56 times from -40 to 125 C, close to the 1.55 that the ring needs to hold a frequency. The clamp then sat at 1.06 to 1.23 times I_max at -40 C (ff to ss) and its current rose 1.39 to 1.40 times hot (``python3 sizing/clamp.py``, on the schematic, with the reference's ladder share from the ``t60`` tap of that time and 65 Ohm of degeneration).
 
 Body effect in the threshold cancellation
    ``xmvm`` ran at 2.7 times the current density of ``xmvi`` and ``xmvh``, and ``xmvh``'s source sits 0.45 V above ``xmvm``'s, so the body effect left 0.1 V of threshold in I_0. I_0 then rose 14% from -40 to 125 C at ss while G fell 9%, and G/I_0 moved 1.09 to 1.28 times between the extremes (ss to ff). ``xmvm`` now has the width of the other two together, and ``xmpy`` and ``xmpy2`` are 2 um long so that vi's swing moves the subtracted current less; G/I_0 now moves 1.03 times at ss and 1.16 times at ff. The body effect of ``xmvh`` remains. An isolated p-well for the three followers, with each body tied to its source, is the fix still to be made.
@@ -446,3 +452,14 @@ Leg switching kicked the converter's taps
 
 The ring's exponent falls with current
    With tracking settled at V_mid, Kvco/f of a band held from -40 C fell to 0.61 to 0.66 of its cold value at 125 C, and a band held from 125 C rose 1.33 to 1.47 times at -40 C. The converter moves G/I_0 only 1.03 times at ss, and epsilon is 0.92 to 1.03, so most of the change is the ring's own exponent a = d ln f/d ln I. On band 4 at ss it falls from 0.57 to 0.34 as the tail current rises from 0.65 to 1.8 mA at -40 C, and from 0.49 to 0.33 between 0.9 and 2.6 mA at 125 C (transients of the schematic ring with bias and both buffers, vctrl at VDD/2, vtrk stepped). A band held hot runs at 1.55 times the current it runs at cold, where a is 0.75 to 0.8 of its cold value. PMOS loads of 1.5 times the width (42/0.35 um) raise a at 2.1 mA hot from 0.38 to 0.45 and the ring's speed by 11% at the same current, which the extended range also needs, but band 0 then misses 600 MHz at ff unless the bank grows. That ring and bank change is the fix still to be made.
+
+Second converter on the extracted ring
+--------------------------------------
+
+These failures were met in the whole sign-off run of the second converter on the extracted ring (``signoff run signoff/julock.toml`` and ``make crossings``), and fixed in the design.
+
+Trim codes at the bottom with the second converter
+   The second converter has a higher Kvco/f than the degenerated converter before it, and with the 0.60 uA unit the run gave trim_margin 0 at tt and ss and at slow_cold, slow_rc_low and fast_rc_high, with exact codes of -0.42 to 9.14 over the three corners and the four crossings. The pump's unit is now 0.48 uA, from ten reference units on the bias cell's 4.8 uA, so the trim constant is 2.1375 uA/V times 0.6 V over 0.48 uA, 2.671875, the code round(1368/G) - 6 with G = round(512 g), and the logic's GAIN_RANGE 2736 (was 2188). Stored gains of 64 to 248 give usable codes (were 51 to 198): code 15 at G of 64 to 66 and code 0 at 211 to 248. The same lock points then lie at exact codes 0.98 to 12.92, computed from those runs' tuning tables and not from a new run. The crossings' ring bench run again with the new unit (``signoff sim crossings/julock_crossings.toml ring --corner slow_cold`` and ``--corner slow_rc_low``, extracted ring) gave trim_margin 1 at both, with codes 1 to 8 at slow_cold.
+
+Tail headroom at the crossed cold corners
+   At V_mid with M at the top of its range (ring bench figure ``tail_headroom_m_top_mv``) the tails kept 42.8 mV at slow_cold and 49.6 mV at slow_rc_low, against the project's 50 mV. Feeding the current clamp's reference from the lower ``t40`` tap left them at 42.9 and 49.9 mV, since at V_mid with the largest M the tail current is set by M and not by the clamp. The tails and the tail reference ``xmbn`` now sit on two 0.6 um ``res_high_po_5p73`` in parallel, about 53 Ohm, in place of two 1 um, 65 Ohm. The kit's heads give most of the resistance: one resistor reads 129 Ohm at 1 um, 107 Ohm at 0.6 um and 101 Ohm at 0.5 um (an ngspice operating point of the kit's model at tt). Two 0.5 um resistors read 55.5 and 62.0 mV, but Magic's DRC flagged their bodies (P+ poly.1a). With 0.6 um the tails keep 52.1 and 59.1 mV (``signoff sim crossings/julock_crossings.toml ring --corner slow_cold`` and ``--corner slow_rc_low``, extracted ring), and ``signoff run signoff/julock_ring.toml`` ends ``SIGNOFF PASS`` on the redrawn cell. The cost is gm·R of about 0.65 in place of 0.8, so the mirror's flicker current is divided by about 1.65 in place of 1.8. The noise bench has not been run on this change yet.

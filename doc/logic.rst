@@ -75,11 +75,11 @@ For each band the logic stores the normalised gain g = (N_high - N_low) / N_mid,
 
 The trim code is computed in acquire from the stored gain of the band in use:
 
-    code = round(2.1375 / g) - 6 = round(1094.4 / G) - 6
+    code = round(2.671875 / g) - 6 = round(1368 / G) - 6
 
-The pump gives Icp = I_u·(6 + code), 6 to 21 units. The constant 2.1375 is the design loop product Icp·Kvco/f = 2.1375 µA/V times 1.8 V/3 over the unit current of 0.60 µA, and ``julock/trim.py`` holds the same rule for the benches and derives the constant from the unit. At lock Kvco/N is g·f_ref·3/VDD, so the code does not depend on N, and the supply cancels because Icp scales as VDD/R and the taps as VDD. The rule is implemented by comparing G with the seventeen thresholds floor(2188/(2n - 1)) for n = 6 to 22, with no divider. Since G is an integer, floor(2188.8) gives the same thresholds as 2188.8 for every n. Halves round up, and valid codes, from an exact code of -0.5 to one below 15.5, need G from 51 to 198 (g from 0.100 to 0.387).
+The pump gives Icp = I_u·(6 + code), 6 to 21 units. The constant 2.671875 is the design loop product Icp·Kvco/f = 2.1375 µA/V times 1.8 V/3 over the unit current of 0.48 µA, ten reference units on the bias cell's 4.8 µA, and ``julock/trim.py`` holds the same rule for the benches and derives the constant from the unit. At lock Kvco/N is g·f_ref·3/VDD, so the code does not depend on N, and the supply cancels because Icp scales as VDD/R and the taps as VDD. The rule is implemented by comparing G with the seventeen thresholds floor(2736/(2n - 1)) for n = 6 to 22, with no divider; 2736 is the constant times 1024 exactly (the logic's GAIN_RANGE). Halves round up, and valid codes, from an exact code of -0.5 to one below 15.5, need G from 64 to 248 (g from 0.125 to 0.484).
 
-G resolves adjacent codes over the whole range. Codes 12 to 15, at the smallest g, hold three values of G each (code 15 holds 51 to 53), and code 0 holds thirty, so one count of G moves the code by at most one. At G = 51 one count is 2% of g, against the 4.8% between codes 14 and 15.
+G resolves adjacent codes over the whole range. Codes 11 to 15, at the smallest g, hold three to five values of G each (code 15 holds 64 to 66), and code 0 holds thirty-eight (211 to 248), so one count of G moves the code by at most one. At G = 64 one count is 1.6% of g, against the 4.8% between codes 14 and 15.
 
 Counting and lock
 -----------------
@@ -148,7 +148,7 @@ outputs ref (to the model), en, pre, sel1, sel0, rst, clr, b2, b1, b0, d3, d2, d
 
 ``written`` rises on the falling edge at which a script writes a new ratio for a timed lock, and the logic samples the write on the next rising edge, 20 ns later. Run 4, which the logic bench does not run, is a cold start at 600 MHz followed by a write of M = 16 timed to lock, for lock-time runs of the model.
 
-The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 3 on every band. The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 6) and band 7 at 0.12/V (g = 0.072, G = 37, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
+The model takes the plan's typical values (``julock.model.nominal``, the same values as ``model/event_typical.sp``): band centres at VDD/2 from 506 to 1050 MHz in steps of 11%, a normalised slope of 0.4/V, so g = 0.24 and the trim code is 5 on every band (3 with the former 0.60 µA unit). The fast ring of run 2 runs 15% faster, with band 2 flat, band 3 at 0.3/V (g = 0.18, code 9, formerly 6) and band 7 at 0.12/V (g = 0.072, G = 37, below the trim range). The model uses ``ev_tres = 0`` and a maximum step of 100 ps. The harness can stop the reference to the logic and the model, hold the ring off, show the model the band below the logic's, and hold a divider release to the next reference rising edge, which puts the first fb edge half a period late.
 
 The logic's ``trk_en`` and ``trk_pre`` drive the event view's tracking integrator (``trk`` in ``model/trk.va``), whose vtrk sets the oscillator's M = exp(k·(vtrk - VDD/2)) within m_low to m_high, and the ring's frequency scales as M^a. The bench takes the plan's typical tracking path (``julock.model.nominal_tracking``: k = 1.2/V, a = 0.54, Ct = 50 pF, M from 0.487 to 2.054) with gm_t and the clamp current ten times larger (3.14 µS and 250 nA), so that M moves 10% within a few hundred reference cycles, and a preset resistance of 4.34 kΩ, which returns vtrk to 1% of a step in exactly 1 µs, the slowest preset that trk may have. The faster tracker makes every disturbance that tracking gives the main loop ten times larger and leaves the logic's rules unchanged. Four comparators on vtrk reach the harness: M within 0.5% of its preset (a search window at 800 MHz counts 256, so one count is 0.4%), more than 2% from it, more than 10% from it, and at either end of its range.
 
@@ -198,7 +198,7 @@ band0_fourth_step              2   600 MHz on the fast ring: every trial too fas
 preset_at_every_search         2   M moved on band 0: a loss of lock, then a rewrite of M = 12 with M moved
                                    again; each search counts with M at its preset, lock on band 0 after both
 band_out_of_range_600_800      2   bands 2 and 7 bad without ``cal_fail``; lock at 600 MHz on band 0 (code
-                                   3), then at 800 MHz on band 3 (code 6)
+                                   5), then at 800 MHz on band 3 (code 9)
 calibration_fails              2   M = 14 picks the flat band 2: ``cal_fail``, no lock; M = 12: lock, and
                                    ``cal_fail`` clear
 dead_ring                      3   ring held off: calibration ends on time-outs, every band bad,
@@ -208,7 +208,7 @@ dead_ring                      3   ring held off: calibration ends on time-outs,
 Results
 -------
 
-From ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on this version: the model's event view at the plan's typical values with the bench's faster tracking path (no corner), the logic in d_cosim. The reset test printed ``unknowns = 0``, with ``trk_en`` and ``trk_pre`` among the outputs it checks. The logic bench printed ``failures = 0``, ``cases = 18``, ``ratio_change_lock_us = 15``, ``tracked_ratio_change_lock_us = 12.04`` and ``cpu_s = 285.4``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The lock times after ratio writes from lock are 0.1 to 0.5 µs longer than before the tracking path (15.0 µs against 14.5 µs in ``ratio_change_600_800``), because every search that follows a lock waits for M's preset.
+The figures come from ``signoff sim signoff/julock.toml reset`` and ``signoff sim signoff/julock.toml logic`` on the version before the pump's unit moved to 0.48 µA, whose logic held GAIN_RANGE 2188 for the 0.60 µA unit: the model's event view at the plan's typical values with the bench's faster tracking path (no corner), the logic in d_cosim. With 2736 the rule gives code 5 where these runs read code 3 and code 9 where they read code 6 (``tests/test_logic_bench.py`` holds the new codes against the model's curves); the bench's results with it are not recorded here yet. The reset test printed ``unknowns = 0``, with ``trk_en`` and ``trk_pre`` among the outputs it checks. The logic bench printed ``failures = 0``, ``cases = 18``, ``ratio_change_lock_us = 15``, ``tracked_ratio_change_lock_us = 12.04`` and ``cpu_s = 285.4``. Cycle numbers count reference periods from the start of the run, and lock times run from the register write to the logic's lock flag. The lock times after ratio writes from lock are 0.1 to 0.5 µs longer than before the tracking path (15.0 µs against 14.5 µs in ``ratio_change_600_800``), because every search that follows a lock waits for M's preset.
 
 ============================== ====== ==================================================================
 case                           result figures
@@ -312,7 +312,7 @@ When the trim's thresholds moved for the pump's I_u·(6 + code), the new placeme
 Results
 ~~~~~~~
 
-From ``make flow`` on this version of the logic, with ``trk_en``, ``trk_pre`` and the tracking registers: ``make flow`` runs the command bench ``flow`` (``benches/flow.py``) into ``build/flow``, which runs ``flow/run.sh``, reads the flow's own reports and then keeps only ``6_final.gds`` and ``6_final.odb``. The figures are from the routed layout, sky130hd slow and fast corners, with the flow's extracted parasitics.
+The figures come from ``make flow`` on the logic with ``trk_en``, ``trk_pre`` and the tracking registers, before GAIN_RANGE moved from 2188 to 2736 for the 0.48 µA unit; the flow's figures with 2736 are not recorded here yet. ``make flow`` runs the command bench ``flow`` (``benches/flow.py``) into ``build/flow``, which runs ``flow/run.sh``, reads the flow's own reports and then keeps only ``6_final.gds`` and ``6_final.odb``. The figures are from the routed layout, sky130hd slow and fast corners, with the flow's extracted parasitics.
 
 ============================== ============== ===============================================================
 figure                         value          source

@@ -13,7 +13,7 @@ Lock point and trim
 Before either run the bench finds the lock point at the corner, with the ring, its bias and both output buffers in transistors:
 
 #. The band is the one that the logic's band search picks for 800 MHz at VDD/2, and one secant point from that band's count and a pair of settled windows 50 mV either side of the secant's result give the vctrl at which it runs at 800 MHz and the local Kvco (``julock.ring.lock``, as in the spur and buf benches).
-#. The chosen band runs at the logic's three preset taps, VDD/3, VDD/2 and 2·VDD/3, in one sweep of three points. The trim code comes from the counted gain g = (f(2·VDD/3) - f(VDD/3))/f(VDD/2) by the logic's rule (``julock.trim``), code = round(2.1375/g) - 6, clipped to 0 to 15, which is the code that the logic would choose from its counts.
+#. The chosen band runs at the logic's three preset taps, VDD/3, VDD/2 and 2·VDD/3, in one sweep of three points. The trim code comes from the counted gain g = (f(2·VDD/3) - f(VDD/3))/f(VDD/2) by the logic's rule (``julock.trim``), code = round(2.671875/g) - 6, clipped to 0 to 15, which is the code that the logic would choose from its counts.
 
 Both runs start with vctrl and vc1 at that voltage and run at that code. The local Kvco is only the slope of the settle run's oscillator and of the model's lock point. Its code by the same rule is printed as local_trim_code for comparison.
 

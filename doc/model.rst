@@ -588,11 +588,17 @@ Trim DAC and bandwidth budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pump's current is I_u·(6 + code), six fixed units and binary bits of 1, 2, 4 and 8 units, so codes 0
-to 15 span 6 to 21 units (3.5:1). Eight reference units share the bias cell's 4.8 µA, which gives a
-unit of 0.60 µA at tt. The former I_u·(16 + code) with a unit of 0.30 µA spanned 1.94:1, less than the
-2.92:1 over which Kvco/f of the lock points spread. With the new unit, the lock points that need 3.9 to
-11.4 µA for the design product lie at exact codes 0.5 and 13.0, about centred in the range on a log
-scale. ``julock/trim.py`` holds the unit and derives the logic's constant from it.
+to 15 span 6 to 21 units (3.5:1). Ten reference units share the bias cell's 4.8 µA, which gives a
+unit of 0.48 µA at tt. The former I_u·(16 + code) with a unit of 0.30 µA spanned 1.94:1, less than the
+2.92:1 over which Kvco/f of the lock points spread. The DAC I_u·(6 + code) first had eight reference
+units and a unit of 0.60 µA, with which the lock points of the degenerated converter, needing 3.9 to
+11.4 µA for the design product, lay at exact codes 0.5 and 13.0. The multiplier converter has a higher
+Kvco/f, and with the 0.60 µA unit its lock points over the three corners and the four crossings lay at
+exact codes -0.42 to 9.14 (whole sign-off run and ``make crossings``, extracted ring), with
+trim_margin 0 at tt, ss and three crossings. With the 0.48 µA unit the same lock points, needing 3.35
+to 9.08 µA, lie at exact codes 0.98 and 12.92 (computed from those runs' tuning tables), about
+centred in the range on a log scale. ``julock/trim.py`` holds the unit and derives the logic's
+constant from it (2.1375 µA/V times 0.6 V over 0.48 µA, 2.671875).
 
 The trim holds Icp·Kvco/f at its design value within the rounding of the code, the counted gain (1%)
 and the local Kvco against the counted chord (10%). Rounding costs at most half a step, and the step is
@@ -637,8 +643,14 @@ mismatch_pct (limit 5)          0.198, 0.390             0.358, 0.542           
 dump_error_mv (limit 20)        0.581, 0.548             0.885, 0.912             0.540, 0.809
 =============================== ======================== ======================== ========================
 
-The model bench at tt on this design (``signoff sim signoff/julock.toml model --corner tt``, extracted
-ring, the converter of the previous release) measured Icp of 3.62 µA at code 0 and 12.64 µA at code 15.
+The "now" figures are those of the 0.60 µA unit from eight reference units. With ten reference
+units each code's current is expected at 0.8 times these, the ratio of the units, since the DAC's
+units and cascodes are unchanged; the pump bench's figures with the 0.48 µA unit are not recorded
+here yet.
+
+The model bench at tt on the design of that time (``signoff sim signoff/julock.toml model --corner
+tt``, extracted ring, the converter of the previous release, the 0.60 µA unit) measured Icp of
+3.62 µA at code 0 and 12.64 µA at code 15.
 The logic chose band 4 and code 4 from a counted gain of 0.2116, as the rule gives, and the model gave
 bw_mhz = 0.954, peaking_db = 0.928 and lock_us = 14.66 in 125.3 CPU s. Code 4 is 10 units of 0.60 µA,
 the 6.0 µA of code 4 under the former DAC (20 units of 0.30 µA), so these figures stay within 0.6% of

@@ -13,9 +13,9 @@ Lock point
 
 The bench first finds the band that the logic's search picks for 800 MHz, the vctrl at which it
 runs at 800 MHz and the local Kvco there (``julock.ring.lock``). The trim code is the one the
-logic computes from that gain (``julock.trim``), and Icp is I_u·(6 + code), with I_u an eighth of
-the bias cell's pump reference read in the pump deck. The loop model uses that Icp, the measured Kvco,
-N = 32, the dual detector's gain Icp/π, and R, C1 and C2 measured on the filter cell at the corner (``julock.blocks.filter_values``), with the ring's input capacitance on vctrl (``julock.blocks.ring_load``, printed as ``ring_load_ff``) added to C2, as in the loop bench.
+logic computes from that gain (``julock.trim``), and Icp is I_u·(6 + code), with I_u a tenth of
+the bias cell's pump reference read in the pump deck (an eighth before the pump's unit moved from
+0.60 to 0.48 µA). The loop model uses that Icp, the measured Kvco, N = 32, the dual detector's gain Icp/π, and R, C1 and C2 measured on the filter cell at the corner (``julock.blocks.filter_values``), with the ring's input capacitance on vctrl (``julock.blocks.ring_load``, printed as ``ring_load_ff``) added to C2, as in the loop bench.
 
 Impulse sensitivity
 -------------------
@@ -213,7 +213,10 @@ Results
 The figures below come from the noise bench at the typical corner on the extracted ring, with the
 other blocks as schematics, in ``signoff sim signoff/julock.toml noise --corner tt`` on commit
 "Take the noise budget's total as the power sum of its sources" (the ring with the multiplier
-converter, its current clamp and the tracking integrator). They are estimates.
+converter, its current clamp and the tracking integrator). They are estimates. That design had
+the pump unit of 0.60 µA, 65 Ohm under the tails and the tail reference, and the clamp's reference
+from the ``t60`` tap. The noise bench has not yet been run on the present 0.48 µA unit, 53 Ohm of
+degeneration and ``t40`` tap (Ring oscillator, Multiplier and Current clamp).
 
 The lock point is band 5 at vctrl = 0.857 V, with Kvco = 373 MHz/V and K_t = 711 MHz/V at the
 preset vtrk; Ct reads 22.2 pF. The logic's trim code is 2, so Icp = 4.82 µA and the loop's -3 dB
@@ -275,8 +278,8 @@ the corner and the fourth ``.noise`` analysis at each of the 24 bias points are 
 
 On the first drawn ring, whose tail mirror ran at 1:3.3 without degeneration, the same bench
 estimated 21.8 ps, 19.1 ps of it from ``xmbn``, whose flicker noise the mirror carried into all four
-tails at once. The 1:1 mirror passes it to each tail unamplified, and the 65 Ohm under each device
-feeds its own flicker back through its source, which took the tail mirror's part from 19.1 to
+tails at once. The 1:1 mirror passes it to each tail unamplified, and the 65 Ohm of that time under
+each device feeds its own flicker back through its source, which took the tail mirror's part from 19.1 to
 6.0 ps and the ring devices' from 7.9 to 6.2 ps (their 1/f³ corner from 416 to 128 kHz). The V-to-I
 now carries 10/3 of its former current and gives 4.9 ps against 6.4 ps, most of it from the
 flicker of the PMOS mirror ``xmpi`` and ``xmpo``.

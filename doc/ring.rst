@@ -57,43 +57,72 @@ ln M is close to linear in vtrk, with k = d ln M/d vtrk about 1.6 /V in the midd
 vtrk's working range is 0.25 to 0.8 VDD, where M runs from about 0.47 to 2.1, with M = 1 at the
 preset, VDD/2.
 
-Each tail copies ``xmbn`` 1:1, and ``xmbn`` and every tail sit on 65 Ohm to ground (two 1 um
-``res_high_po_5p73`` in parallel, on nets ``vbns`` and ``tail1s`` to ``tail4s``), which divides each
-device's own flicker current by about 1.8 for a drop of about 55 mV. The ring bench prints
+Each tail copies ``xmbn`` 1:1, and ``xmbn`` and every tail sit on about 53 Ohm to ground (two
+0.6 um ``res_high_po_5p73`` in parallel, on nets ``vbns`` and ``tail1s`` to ``tail4s``). The kit's
+heads give most of it: one resistor reads 129 Ohm at 1 um, 107 Ohm at 0.6 um and 101 Ohm at
+0.5 um (an ngspice operating point of the kit's model at tt). gm·R of about 0.65 divides each
+device's own flicker current by about 1.65 for a drop of about 45 mV. The ring bench prints
 ``tail_headroom_mv``, the least over the four tails of drain voltage less source voltage less the
-saturation voltage, taken at band 7's top, at the 2·VDD/3 tap and at V_mid with M at the top of its
-range. A row of the project's own holds it at 50 mV or more at every corner and crossing.
+saturation voltage, taken at band 7's top (``tail_headroom_top_mv``), at the 2·VDD/3 tap
+(``tail_headroom_tap_mv``) and at V_mid with M at the top of its range
+(``tail_headroom_m_top_mv``). A row of the project's own holds it at 50 mV or more at every corner
+and crossing.
+
+The point with M at its top is the least at the slow crossings. With the former 65 Ohm (two 1 um
+resistors, gm·R of about 0.8 and a flicker division of about 1.8) it read 42.8 mV at slow_cold and
+49.6 mV at slow_rc_low, and with 53 Ohm it reads 52.1 and 59.1 mV (``signoff sim
+crossings/julock_crossings.toml ring --corner slow_cold`` and ``--corner slow_rc_low``, extracted
+ring). Two 0.5 um resistors, about 50 Ohm, read 55.5 and 62.0 mV with the same commands, but
+Magic's DRC flags a 0.5 um body (rule P+ poly.1a), so the resistors are 0.6 um long. At V_mid with the largest
+M the tail current is set by M and not by the current clamp, so the clamp's level does not move
+this point (see Current clamp). The noise bench has not been run on the 53 Ohm degeneration yet;
+the noise budget's figures are those of 65 Ohm.
 
 Current clamp
 ~~~~~~~~~~~~~
 
-``xmcs`` senses a sixteenth of the tail reference against a reference current at ``cmp``. Above
-it, ``cmp`` falls and ``xmsh`` feeds the upper legs' collector, which starves ``xmpu``, so the ring's
-current stops rising with M or vctrl. Half of the reference is a ladder tap over res_high_po
-(``xmcr``, ``xrcr``) and half is a copy of the bias cell's constant-gm current (``xmcb`` from
-``ivco``), which rises 1.54 to 1.56 times from -40 to 125 C, close to the 1.55 times the current
-that the ring needs to hold one frequency. On band 7 at vctrl = VDD the tail current stops rising
-well before vtrk reaches VDD: from 0.85 VDD to VDD it rises 0.2 to 0.4% at every corner, cold and
-hot, while ``xmsh`` carries 1.1 to 2.7 mA. The clamp, taken as the tail current with vtrk at VDD,
-then sits at 1.06 to 1.23 times I_max at -40 C (ff to ss), where I_max is the tail current on
-band 7 at vctrl = VDD with M at its preset, and rises 1.39 to 1.40 times hot, so the clamped top
-frequency is highest cold and M keeps its range at 125 C. The drop across the tail reference's
-65 Ohm, which the multiplier grid reads, rises 1.46 to 1.47 times, since the resistor itself rises
-5% from -40 to 125 C. The clamp acts on the upper legs only, so it cannot take M below about 0.9.
+``xmcs`` senses a sixteenth of the tail reference against a reference current at ``cmp``. Its
+source sits on ``xrcs`` (1.16 um of ``res_high_po_1p41``), about ten times the tail reference's
+degeneration, so the sixteenth runs at a lower drop and the clamp sits above I_max. Above the
+reference current, ``cmp`` falls and ``xmsh`` feeds the upper legs' collector, which starves
+``xmpu``, so the ring's current stops rising with M or vctrl. The reference has two shares. One is
+a ladder tap less a threshold over res_high_po: ``xmcr`` takes the ``t40`` tap onto ``xrcr``
+(4.5 um), and the low tap makes this share fall where the threshold is high, at ss and -40 C, where
+the tails' headroom is least. The other is a copy of the bias cell's constant-gm current (``xmcb``
+from ``ivco``), which rises 1.54 to 1.55 times from -40 to 125 C, close to the 1.55 times the
+current that the ring needs to hold one frequency. On band 7 at vctrl = VDD the tail current stops
+rising well before vtrk reaches VDD: from 0.85 VDD to VDD it rises 0.23 to 0.47% at every corner,
+cold and hot, while ``xmsh`` carries 1.04 to 2.63 mA. The clamp, taken as the tail current with
+vtrk at VDD, then sits at 1.068 to 1.165 times I_max at -40 C (ff to ss), where I_max is the tail
+current on band 7 at vctrl = VDD with M at its preset, and rises 1.464 to 1.525 times hot, so the
+clamped top frequency is highest cold and M keeps its range at 125 C. The drop across the tail
+reference's 53 Ohm, which the multiplier grid reads, rises 1.52 to 1.59 times, since the resistor
+itself rises about 4% from -40 to 125 C. The clamp acts on the upper legs only, so it cannot take
+M below about 0.9.
 
 The table gives the current of one tail (the tail reference, ``xmbn``'s drain current), on band 7
 at vctrl = VDD, with vtrk at its preset (I_max) and at VDD (the clamp). Every figure comes from DC
 operating points of ``cells/vco.sp`` with the bias cell, made by ``python3 sizing/clamp.py``, on
-the schematic, at each corner's process, supply and passives and at -40 and 125 C.
+the schematic, at each corner's process, supply and passives and at -40 and 125 C, on the cells
+with the ``t40`` tap, 0.6 um degeneration and the 1.16 um ``xrcs`` (commit "Lengthen the
+degeneration resistors to 0.6 um ...").
 
 ====== ====== ============ ============ ============= =========== ========= ==============
 corner VDD    I_max (mA)   clamp (mA)   clamp / I_max clamp (mA)  hot rise  constant-gm
               -40 C        -40 C        -40 C         125 C                 rise
 ====== ====== ============ ============ ============= =========== ========= ==============
-tt     1.80 V 1.074        1.188        1.106         1.655       1.393     1.549
-ss     1.71 V 0.811        0.996        1.228         1.396       1.401     1.544
-ff     1.89 V 1.380        1.466        1.062         2.040       1.392     1.555
+tt     1.80 V 1.073        1.167        1.088         1.739       1.490     1.549
+ss     1.71 V 0.811        0.945        1.165         1.441       1.525     1.543
+ff     1.89 V 1.390        1.484        1.068         2.174       1.464     1.555
 ====== ====== ============ ============ ============= =========== ========= ==============
+
+The ladder share first came from the ``t60`` tap through 13.5 um, with 65 Ohm of degeneration and
+1.657 um of ``xrcs``. The same command on those cells put the clamp at 1.062 to 1.228 times I_max
+at -40 C (ff to ss) and its hot rise at 1.392 to 1.401. The ``t40`` tap brings the clamp at ss and
+-40 C closer to I_max, but it did not raise the tails' headroom with M at its top at the slow
+crossings (42.8 and 49.6 mV before, 42.9 and 49.9 mV after, at slow_cold and slow_rc_low, ring
+bench on the extracted ring, both with 65 Ohm), since at V_mid with the largest M the tail current
+is set by M and not by the clamp.
 
 Ring
 ~~~~
@@ -451,25 +480,39 @@ The trim code that the logic computes must stay inside 0 to 15 at every lock poi
 pump can hold Icp·Kvco/f at the design value. The ring bench finds, for each ratio M = 12 to 16
 (600 to 800 MHz) and every band that holds that frequency between 0.5 V and VDD - 0.5 V, the lock
 voltage and the local gain there. Both come from a parabola through the three table points
-around the crossing. The normalised gain is g = (Kvco/f)·VDD/3 and the code is round(2.1375/g) - 6
-(``julock/trim.py``), for a pump current of I_u·(6 + code) with I_u = 0.60 uA. ``trim_margin`` is the least of min(code, 15 - code) over all lock points,
+around the crossing. The normalised gain is g = (Kvco/f)·VDD/3 and the code is round(2.671875/g) - 6
+(``julock/trim.py``), for a pump current of I_u·(6 + code) with I_u = 0.48 uA, ten reference units
+on the bias cell's 4.8 uA. ``trim_margin`` is the least of min(code, 15 - code) over all lock points,
 and ``trim_code_800`` is the code in the band nearest 800 MHz at VDD/2. The row trim_margin asks
 for at least 1.
 
 The lowest gains are found at the ends of a band's control range, where the tuning curve bends
-over: band 3 at ss holds 600 MHz at 1.206 V with 162.6 MHz/V (g = 0.155), and band 1 at ff holds
+over. On the degenerated converter of the previous design (the sign-off run of Results above):
+band 3 at ss holds 600 MHz at 1.206 V with 162.6 MHz/V (g = 0.155), and band 1 at ff holds
 800 MHz at 1.350 V with 209.3 MHz/V (g = 0.165). The highest are low in a band's range: band 5
 at tt holds 800 MHz at 0.738 V with 327.4 MHz/V (g = 0.246). Over the three corners of the
-extracted ring g runs from 0.155 to 0.246 (codes 3 to 8), and over the four crossed corners as
-well from 0.117 to 0.320, 2.73:1 (codes 1 to 12, ``doc/crossings.rst``).
+extracted ring g ran from 0.155 to 0.246 (codes 3 to 8 with the 0.60 uA unit of that time), and
+over the four crossed corners as well from 0.117 to 0.320, 2.73:1 (codes 1 to 12,
+``doc/crossings.rst``).
 
 The unit current was first 0.265 uA under I_u·(16 + code), with codes of 6 to 15 at tt and 8 to
 16 at ff on the schematic, and then 0.30 uA, which held the three corners (codes 2 to 11) but only
-1.94:1 in all, so the crossed corners took codes -3 to 22. The DAC is now I_u·(6 + code), 3.5:1,
-and its 0.60 uA unit puts the whole spread near the middle of the code range on a log scale.
-The nominal point (tt, 800 MHz) trims at code 4. Since the margin is set by rounding at both ends
-of a 2.73:1 spread, no unit current gives more than 1 at one end with 2 at the other, and
-0.60 uA leaves 1 at ss, 1.71 V and -40 C and 3 at ff, 1.71 V and 125 C.
+1.94:1 in all, so the crossed corners took codes -3 to 22. The DAC then became I_u·(6 + code),
+3.5:1, with a 0.60 uA unit from eight reference units, which put the degenerated converter's spread
+near the middle of the code range on a log scale, with the nominal point (tt, 800 MHz) at code 4
+and margins of 1 at ss, 1.71 V and -40 C and 3 at ff, 1.71 V and 125 C.
+
+The multiplier converter has a higher Kvco/f. In the whole sign-off run of that converter on the
+extracted ring (``signoff run signoff/julock.toml`` and ``make crossings``), the 0.60 uA unit gave
+trim_margin 0 at tt and ss and at slow_cold, slow_rc_low and fast_rc_high, with exact codes of
+-0.42 to 9.14 over the three corners and the four crossings, so the spread had moved to the bottom
+of the code range. The unit is now 0.48 uA, from ten reference units. The same lock points then lie
+at exact codes 0.98 to 12.92, computed from those runs' tuning tables and not from a new run, a
+spread of 2.71:1 whose centre on a log scale lies within half a unit of the range's. The crossings'
+ring bench run again with the 0.48 uA unit (``signoff sim crossings/julock_crossings.toml ring
+--corner slow_cold`` and ``--corner slow_rc_low``, extracted ring) gave trim_margin 1 at both, with
+codes 1 to 8 at slow_cold. Since the margin is set by rounding at both ends of the spread, no unit
+current gives a margin of 2 at both ends.
 
 The ring outputs as the obuf input pair sees them, over every band and control voltage of each
 run of the schematic with 40 fF wire estimates, before the drawing:
@@ -517,7 +560,7 @@ sits on the left, and the tail mirror's reference ``xmbn`` stands between it and
 
 Each tail's source strips carry a row of vias to two met2 plates, one on each side of the three
 wires that take the tail's drain up to the pair. Each plate comes down below the tail onto the
-upper head of one of the tail's two ``res_high_po_5p73`` resistors of 1 um, which stand side by
+upper head of one of the tail's two ``res_high_po_5p73`` resistors of 0.6 um, which stand side by
 side under the tail, clear of the ring wires that cross the channel. The lower head of each
 resistor runs on met1, as wide as the head, to the vss rail in the middle of the channel, with
 the vbn rail beside it. The vss rail is 2.2 um of met2 with met3 over it from the reference to
@@ -528,8 +571,9 @@ reach the bank's side taps on met2, and the reference, which has no pair above i
 substrate tap on its right.
 
 The wiring in series with each tail's pair of resistors, from the source strips to the vss rail,
-comes to about 0.35 ohm, 0.6% of the pair's 62 ohm. The estimate takes the sheet and contact
-resistances of the kit's Magic rules (li 12.8 ohm per square, met1 and met2 0.125, met3 0.047,
+comes to about 0.35 ohm, 0.7% of the pair's 53 ohm (counted on the drawing with 1 um resistors,
+before they were shortened to 0.6 um). The estimate takes the sheet and contact resistances of the
+kit's Magic rules (li 12.8 ohm per square, met1 and met2 0.125, met3 0.047,
 mcon 9.3 ohm, via1 4.5 ohm, via2 3.4 ohm) and the drawn counts:
 
 =========================================================== ===============
@@ -547,8 +591,8 @@ in all                                                      0.35
 The resistance of a head's contacts to the poly is part of the kit's model (68 ohm a resistor) and
 is not counted here. Along the vss rail, the strapped rail measures about 1.7 ohm from the
 reference's resistors to those of the farthest tail, against 37 ohm for a 0.3 um met2 rail. With
-gm R of about 0.8, a difference of 1 mV between the reference's ground and a tail's moves that
-tail's current by about 0.8%. The extraction holds capacitance only, so no bench sees these
+gm R of about 0.65 for a drop of about 45 mV, a difference of 1 mV between the reference's ground
+and a tail's moves that tail's current by about 0.9%. The extraction holds capacitance only, so no bench sees these
 resistances.
 
 The V-to-I's input device ``xmvi`` carries a tail's current into its 1.33 kOhm, so the wire from
@@ -585,8 +629,8 @@ are 0.5 to 1.5 um wide, and each source or drain on them has a riser from every 
 so that no via carries more than about 0.3 mA (the kit's limit for via1 at 90 C is 0.29 mA).
 ``vtrk`` and ``ivco`` are labelled on met3 at the left end of their first tracks.
 
-``signoff run signoff/julock_ring.toml`` on this commit's design checks the cell: no DRC violation
-in the kit's KLayout deck or in Magic's full rules, an LVS match by netgen (199 devices and 10
+``signoff run signoff/julock_ring.toml`` on the drawing before the 0.6 um degeneration and the
+clamp's ``t40`` tap checked the cell: no DRC violation in the kit's KLayout deck or in Magic's full rules, an LVS match by netgen (199 devices and 10
 ports after parallel fingers merge), and a capacitance-only extraction. The extracted netlist
 holds 603 devices, 557 transistors (one for each drawn finger) and 46 resistors, with 1092 wiring
 capacitors that sum to 8096 fF. The ring configuration's own row, band_high_drawn, is read by the ring bench
@@ -604,7 +648,9 @@ ff       1638.18                 85.7
 
 The row asks for at least 800 MHz, so ss lies 7.3% above it. The same drawing with fingers of
 about 15 um read 1216.55, 870.394 and 1659.63 MHz, and the previous converter and its drawing
-1259.2, 909.1 and 1711.5 MHz, in the same configuration.
+1259.2, 909.1 and 1711.5 MHz, in the same configuration. The drawing with the 0.6 um degeneration
+and the ``t40`` tap ended ``SIGNOFF PASS`` in the same configuration; its band_high_drawn and its
+extraction's counts are not recorded here.
 
 The nets ``tail1`` to ``tail4`` (each tail's drain), ``tail1s`` to ``tail4s`` (its sources),
 ``vbn`` and ``vbns`` (the reference's source) are labelled in the top cell, so that a bench can
@@ -669,9 +715,12 @@ The ring bench also runs at the crossings that the specification's ranges allow,
 ``crossings/julock_crossings.toml`` (see the Crossed corners document), on the extracted ring.
 Every crossing meets the band rows, but the ring's Kvco/f moves with temperature far more than
 between the sign-off corners, which pair slow devices with 125 C and fast devices with -40 C.
-Over every lock point from 600 to 800 MHz, g runs from 0.225 to 0.320 with slow devices at -40 C
-and 1.71 V and from 0.117 to 0.185 with fast devices at 125 C and 1.71 V. The DAC I_u·(6 + code)
-holds both, with trim margins of 1 and 3, where the former I_u·(16 + code) read -3 and -7.
+On the degenerated converter of the previous design, g ran over every lock point from 600 to
+800 MHz from 0.225 to 0.320 with slow devices at -40 C and 1.71 V and from 0.117 to 0.185 with fast
+devices at 125 C and 1.71 V. The DAC I_u·(6 + code) with the 0.60 uA unit of that time held both,
+with trim margins of 1 and 3, where the former I_u·(16 + code) read -3 and -7. On the multiplier
+converter the 0.60 uA unit gave trim_margin 0 at slow_cold, slow_rc_low and fast_rc_high, and the
+0.48 uA unit gives 1 at slow_cold and slow_rc_low (see Trim margin).
 
 Multiplier candidates
 ---------------------

@@ -56,7 +56,7 @@ The project's own rows (detector gain 2.03 to 2.04 at every corner and at -40 °
 
 The drift rows are not met. With the band and trim that the logic picks at one temperature extreme held at the other (the drift bench, `doc/drift.rst`), a band chosen cold for 800 MHz cannot reach 800 MHz hot inside the compliance range at 1.89 V at any corner, so the loop would run vctrl to the rail (drift_margin -500, -422 and -500 mV at tt, ss and ff), and the lock points that stay in range run at 0.52 to 1.72 MHz of bandwidth. The diode-loaded ring needs about 1.55 times the current hot for one frequency, and no resistor of the kit gives the converter's slope that temperature coefficient. Three converter changes were run and recorded (`doc/drift_runs/`), none met the rows, and the rows stand in `signoff/pending` as out of reach in this design. A converter that scales its output with temperature through a current multiplier, or delay cells with a regulated swing, is the change that remains.
 
-The ring's converter runs a 1:1 tail mirror with 65 Ω of degeneration under the reference and under each tail (`doc/ring.rst`). The noise bench estimates 10.23 ps at tt on the extracted ring, against 21.8 ps for the previous 1:3.3 mirror, whose reference's flicker noise moved all four tails at once (`doc/noise.rst`). The converter carries 10/3 of its former current for it, which raised power from 9.14 to 10.96 mW at tt. The pump's trim is I_u·(6 + code) with a 0.60 µA unit, 3.5:1 against the former 1.94:1, so that every lock point at the three corners and at the four crossed corners trims inside the code range (`doc/logic.rst`, `doc/model.rst`).
+The ring's converter runs a 1:1 tail mirror with 53 Ω of degeneration under the reference and under each tail (`doc/ring.rst`). The noise bench estimates 10.23 ps at tt on the extracted ring, against 21.8 ps for the previous 1:3.3 mirror, whose reference's flicker noise moved all four tails at once (`doc/noise.rst`). The converter carries 10/3 of its former current for it, which raised power from 9.14 to 10.96 mW at tt. The pump's trim is I_u·(6 + code) with a 0.48 µA unit, 3.5:1 against the former 1.94:1, so that every lock point at the three corners and at the four crossed corners trims inside the code range (`doc/logic.rst`, `doc/model.rst`).
 
 The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 4, 4 and 5 from the logic's counted gain (band 4, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of their fb periods and a correction of the right sign. The transistor run holds reset for one reference cycle and runs eleven after the release. static_phase now counts the ring's input capacitance on vctrl with the filter's C2 in the charge balance. Leaving it out biased both zero-charge errors, by about 70 ps with the previous converter's 137 fF and by up to 260 ps with the new converter's 425 fF. The settle run runs at reltol 1e-4, since at 1e-3 its numerical wander alone took the drift test to 10.8 ps at tt, over the 10 ps allowed (`doc/failures.rst`).
 
