@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from julock import blocks, measure, noise, ring, trim, trk
-from julock.spice import ERROR, SimulationError, corner, environment_file, figure, run_bench, supply
+from julock.spice import (ERROR, SimulationError, corner, environment_file, figure, merge_fingers, netlist,
+                          run_bench, supply)
 from julock.wave import read_wrdata
 from model.loop import Loop
 
@@ -116,15 +117,18 @@ SWEEPS = {"refbuf": (0.0, 1.0, 2e-3), "divider": (0.35, 0.65, 3e-3), "clock_path
 
 
 def deck(name, values=None, lines=None):
-    """A bench deck from benches/ with its parameters and some element lines replaced."""
+    """A bench deck from benches/ with its parameters and some element lines replaced.
+
+    The deck takes the run's netlist with parallel fingers merged (julock.spice.netlist): a merged
+    instance of multiplicity m gives m fingers' noise, and its parts keep one finger's name."""
     path = BENCHES / name
     if not path.is_file():
         raise SimulationError(f"missing deck {path}")
     text = path.read_text()
     header = environment_file("SIGNOFF_HEADER")
-    netlist = environment_file("SIGNOFF_NETLIST")
+    merged = netlist()
     text, found = re.subn(r"^\.include header\.spice$", f'.include "{header}"', text, flags=re.M)
-    text, other = re.subn(r"^\.include cells\.spice$", f'.include "{netlist}"', text, flags=re.M)
+    text, other = re.subn(r"^\.include cells\.spice$", f'.include "{merged}"', text, flags=re.M)
     if found != 1 or other != 1:
         raise SimulationError(f"{name} does not include header.spice and cells.spice once each")
     for key, value in (values or {}).items():
@@ -571,8 +575,11 @@ def ring_devices():
     A ring device's role is its schematic name, the tail mirror's reference is MIRROR, and every
     other device belongs to the V-to-I, the multiplier or the band (GROUPS). A degenerated tail's
     resistors are ring devices too (xrt1 to xrt4), each joined to its tail. An instance that fits
-    no role fails, and so does a line that is no instance of a kit device or a capacitor."""
-    text = environment_file("SIGNOFF_NETLIST").read_text()
+    no role fails, and so does a line that is no instance of a kit device or a capacitor.
+
+    The netlist is read with its parallel fingers merged, as the decks include it (deck), so each
+    merged instance keeps the role of the finger whose name it keeps."""
+    text = merge_fingers(environment_file("SIGNOFF_NETLIST").read_text())
     lines = subcircuit_lines(text, "vco")
     header = re.search(r"^\.subckt\s+vco\b(.*)$", text, re.M | re.I).group(1).lower().split()
     degenerated = degenerated_sources(lines)

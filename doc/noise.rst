@@ -212,30 +212,32 @@ Results
 
 The figures below come from the noise bench at the typical corner on the extracted ring, with the
 other blocks as schematics, in ``signoff sim signoff/julock.toml noise --corner tt`` on commit
-"Take the noise budget's total as the power sum of its sources" (the ring with the multiplier
-converter, its current clamp and the tracking integrator). They are estimates.
+"Run the noise bench on the netlist with parallel fingers merged" (the ring with the multiplier
+converter, its current clamp, the tails' 0.6 µm degeneration resistors and the tracking
+integrator), whose decks take the extracted netlist with each set of parallel fingers merged into
+one kit instance of multiplicity m. They are estimates.
 
-The lock point is band 5 at vctrl = 0.857 V, with Kvco = 373 MHz/V and K_t = 711 MHz/V at the
-preset vtrk; Ct reads 22.2 pF. The logic's trim code is 2, so Icp = 4.82 µA and the loop's -3 dB
+The lock point is band 5 at vctrl = 0.860 V, with Kvco = 373 MHz/V and K_t = 712 MHz/V at the
+preset vtrk; Ct reads 22.2 pF. The logic's trim code is 4, so Icp = 4.82 µA and the loop's -3 dB
 bandwidth is 1.09 MHz, with 359 fF of ring input on vctrl. The pump conducts for 1.36% of the time.
 
 ================================= =========== ==============================================
 figure                            value       note
 ================================= =========== ==============================================
-``isf_rms_rad_per_fc``            0.00445     ISF of ``p1``, rms over the cycle
-``isf_dc_rad_per_fc``             -0.00090    ISF of ``p1``, mean over the cycle
+``isf_rms_rad_per_fc``            0.00439     ISF of ``p1``, rms over the cycle
+``isf_dc_rad_per_fc``             -0.00089    ISF of ``p1``, mean over the cycle
 ``isf_tail_rms_rad_per_fc``       0.00220     ISF of ``tail1``
 ``isf_tail_dc_rad_per_fc``        -0.00110    ISF of ``tail1``
-``isf_linearity_pct``             3.2         10 fC against 5 fC kicks, rms of the ISF
-``isf_symmetry_pct``              3.0         ``n3`` against the shifted ``p1`` curve
-``ring_devices_pn_1mhz_dbc``      -97.3       ring devices alone, free-running
-``ring_corner_khz``               145         1/f³ corner of the ring devices
-``ring_pn_1mhz_dbc``              -92.2       whole oscillator cell with its bias, free-running
-``mirror_check_db``               0.79        tail mirror through the tails' ISF, against vctrl
+``isf_linearity_pct``             2.9         10 fC against 5 fC kicks, rms of the ISF
+``isf_symmetry_pct``              2.7         ``n3`` against the shifted ``p1`` curve
+``ring_devices_pn_1mhz_dbc``      -97.1       ring devices alone, free-running
+``ring_corner_khz``               171         1/f³ corner of the ring devices
+``ring_pn_1mhz_dbc``              -92.0       whole oscillator cell with its bias, free-running
+``mirror_check_db``               0.77        tail mirror through the tails' ISF, against vctrl
 ``refbuf_edge_fs``                1508        rms of one reference edge, upper estimate
-``divider_edge_fs``               624         toggle and ``fb`` inverters with the feed copy's pair
+``divider_edge_fs``               622         toggle and ``fb`` inverters with the feed copy's pair
 ``clock_path_edge_fs``            349         the divider's clock path, upper estimate
-``obuf_edge_fs``                  397         rms of one ``clk_out`` edge, input pair alone
+``obuf_edge_fs``                  396         rms of one ``clk_out`` edge, input pair alone
 ``converter_edge_fs``             218         the clock copy's converter stages, upper estimate
 ``feed_converter_edge_fs``        205         the feed copy's converter stages, upper estimate
 ================================= =========== ==============================================
@@ -245,33 +247,59 @@ Jitter at the output of the locked loop, integrated from 10 kHz to 100 MHz:
 =============================== =========== ======== =======================
 source                          jitter (ps) share    before the multiplier
 =============================== =========== ======== =======================
-ring devices                    6.86        27.7%    6.23
-tail mirror (``xmbn``)          6.50        24.9%    5.95
-V-to-I and bias                 7.70        35.0%    4.85
-multiplier                      3.13        5.8%     none
+ring devices                    7.04        27.6%    6.23
+tail mirror (``xmbn``)          7.04        27.7%    5.95
+V-to-I and bias                 7.69        33.0%    4.85
+multiplier                      3.14        5.5%     none
 tracking integrator             0.47        0.13%    none
-filter resistor                 2.94        5.1%     2.27
-pump                            1.41        1.2%     1.21
+filter resistor                 2.94        4.8%     2.27
+pump                            1.45        1.2%     1.21
 reference crystal               0.33        0.06%    0.32
 reference buffer                0.35        0.07%    0.34
 divider                         0.14        0.01%    0.14
 divider's clock path            0.08        0.004%   0.08
 output buffer, input pair       0.14        0.01%    0.13
 output buffers' converters      0.09        0.005%   0.09
-total (``jitter_ps``)           13.02                10.23
+total (``jitter_ps``)           13.39                10.23
 =============================== =========== ======== =======================
 
-The estimate meets the specification's 15 ps and misses the stretch of 12 ps by 1.0 ps. The
+The estimate meets the specification's 15 ps and misses the stretch of 12 ps by 1.4 ps. The
 before column is the same bench on commit "Count the noise budget's missing paths" (the drawn
 ring with the degenerated 1:1 tail mirror and the former converter, band 4, Kvco = 276 MHz/V).
 With Kvco at 373 against 276 MHz/V, one density on vctrl gives (373/276)² = 1.83 times the
 free-running phase noise, and the loop's bandwidth rose from 1.01 to 1.09 MHz. The V-to-I row holds the multiplier
 converter's followers, subtraction mirror, diode and ladders. The multiplier's legs, steering
-pairs, feed chain and clamp are a row of their own at 3.13 ps, and the tracking integrator's
+pairs, feed chain and clamp are a row of their own at 3.14 ps, and the tracking integrator's
 current on Ct, through K_t, gives 0.47 ps.
 
-The bench's CPU was 882 s, against 378 s before the multiplier. The trk cell's own measurement at
-the corner and the fourth ``.noise`` analysis at each of the 24 bias points are new in this run.
+The same bench read 13.02 ps on commit "Record the noise budget with the multiplier and the
+tracking integrator as rows" (on the netlist with its fingers apart), before the tails' and the tail
+reference's degeneration resistors were shortened from 1 to 0.6 µm, the clamp's sense resistors
+scaled with them and its reference fed from the t40 tap, and the pump's unit set to 0.48 µA (trim
+code 2 then, 4 now, for the same 4.82 µA). The tail mirror's row rose from 6.50 to 7.04 ps and the
+ring devices' from 6.86 to 7.04 ps: the shorter resistors degenerate the tail and reference devices
+less and pass more of their flicker into the ring (the ring devices' 1/f³ corner moved from 145 to
+171 kHz). Every other row moved by under 3%.
+
+The bench's CPU was 426 s in a second run of the same command on the same commit, with nothing
+else of the project's on its two cores, which gave every figure of the table to the last digit
+printed. The run with its fingers apart on commit "Record the noise budget with the multiplier and
+the tracking integrator as rows" took 882 s, and the bench before the multiplier 378 s. Of the
+882 s, the two kick transients took 586 s and the ``.noise`` decks at the 24 bias points 148 s;
+both simulate every transistor of the extracted vco cell, whose 603 fingers the merge makes 199
+instances, and now take 215 s and 67 s. The lock search, the edge and stage decks and the trk
+cell's measurement, which already took merged or schematic netlists, take the other 145 s.
+
+ngspice gives an instance of multiplicity m the noise of its m fingers: in a deck of four nfet and
+three pfet fingers, apart and merged, with their drains held and read through meters as in the
+ring's noise deck, the output noise and each model's thermal and flicker parts agree to 10⁻¹²
+(``tests/test_noise_merge.py``). Each merged instance keeps the role of the finger whose name it
+keeps, and every role keeps its devices' whole width. The same command on this commit's design with
+the fingers apart (``benches/noise.py`` reading the unmerged netlist, run beside the merged run)
+gave 13.3952 ps against 13.3948 ps. Every source row agrees within 0.21% (the divider, 0.1449
+against 0.1446 ps, from its edge deck's 0.21%), the ring devices' within 0.01%, the tail mirror's,
+V-to-I's and multiplier's to the digits printed, and every other figure within 0.6% (the ISF's
+linearity check, 2.88 against 2.86%).
 
 On the first drawn ring, whose tail mirror ran at 1:3.3 without degeneration, the same bench
 estimated 21.8 ps, 19.1 ps of it from ``xmbn``, whose flicker noise the mirror carried into all four
@@ -288,8 +316,8 @@ estimated 9.86 ps with a loop bandwidth of 0.97 MHz. The measured filter and the
 input give 1.01 MHz, the model bench's bandwidth at tt, and 10.23 ps.
 
 Against the plan's budget (the tail mirror and converter together at most 6 ps, the ring's devices
-8 ps, the rest 3 ps), the converter with its multiplier and the tail mirror give 10.6 ps together,
-4.6 ps over their part, and the rest, with the tracking integrator, the reference crystal and the
+8 ps, the rest 3 ps), the converter with its multiplier and the tail mirror give 10.9 ps together,
+4.9 ps over their part, and the rest, with the tracking integrator, the reference crystal and the
 edge paths counted, 3.3 ps, 0.3 ps over, while the ring's devices stay within theirs.
 
 The phase noise by source is plotted in ``doc/phase_noise_tt.png``, drawn by ``doc/plot_noise.py``
