@@ -309,7 +309,7 @@ Settling time read as 0.44 us
    The behavioural loop's error crosses zero and comes back from below. The settling time now uses the magnitude of the error.
 
 Drift bench stalled at ff
-   In the whole sign-off run of the second converter on the extracted ring, the drift bench at ff ran past signoff's 30 minute time-out. One transient, at 1.89 V and -40 C with band 1 at its start and vtrk at its preset, failed its operating point by gmin and source stepping, and ngspice then sat in its transient operating point. The same deck on the redrawn converter (the clamp's reference from the ``t40`` tap, 0.6 um degeneration) found its operating point by gmin stepping in seconds. Whether every drift deck at ff now converges is not yet known; the next whole run shows it.
+   In the whole sign-off run of the second converter on the extracted ring, the drift bench at ff ran past signoff's 30 minute time-out. One transient, at 1.89 V and -40 C with band 1 at its start and vtrk at its preset, failed its operating point by gmin and source stepping, and ngspice then sat in its transient operating point. The same deck on the redrawn converter (the clamp's reference from the ``t40`` tap, 0.6 um degeneration) found its operating point by gmin stepping in seconds. In the next whole run on that converter every drift deck at ff converged, and the bench took 880 CPU s at ff. No deck of the bench has a bound on the transient operating point's run, so a deck that fails its operating point again would again run to the time-out.
 
 Model
 -----
@@ -463,3 +463,7 @@ Trim codes at the bottom with the second converter
 
 Tail headroom at the crossed cold corners
    At V_mid with M at the top of its range (ring bench figure ``tail_headroom_m_top_mv``) the tails kept 42.8 mV at slow_cold and 49.6 mV at slow_rc_low, against the project's 50 mV. Feeding the current clamp's reference from the lower ``t40`` tap left them at 42.9 and 49.9 mV, since at V_mid with the largest M the tail current is set by M and not by the clamp. The tails and the tail reference ``xmbn`` now sit on two 0.6 um ``res_high_po_5p73`` in parallel, about 53 Ohm, in place of two 1 um, 65 Ohm. The kit's heads give most of the resistance: one resistor reads 129 Ohm at 1 um, 107 Ohm at 0.6 um and 101 Ohm at 0.5 um (an ngspice operating point of the kit's model at tt). Two 0.5 um resistors read 55.5 and 62.0 mV, but Magic's DRC flagged their bodies (P+ poly.1a). With 0.6 um the tails keep 52.1 and 59.1 mV (``signoff sim crossings/julock_crossings.toml ring --corner slow_cold`` and ``--corner slow_rc_low``, extracted ring), and ``signoff run signoff/julock_ring.toml`` ends ``SIGNOFF PASS`` on the redrawn cell. The cost is gm·R of about 0.65 in place of 0.8, so the mirror's flicker current is divided by about 1.65 in place of 1.8. The noise bench has not been run on this change yet.
+
+M's range grew with the shorter degeneration
+   The trk bench ends M's range at 0.8 VDD or where the tail at V_mid comes within 90% of the grid's largest tail, the clamp's level. With the 0.6 um degeneration that point moved past 0.8 VDD, so m_high rose from 1.54 to 1.85 at tt and from 1.55 to 2.19 at ss, and epsilon_high and the tracking loop's unity gain are now read where the upper legs are all on: epsilon_high 0.967 at tt and 0.900 at ss, unity_khz_high 1.34 and 1.28 kHz (whole run ``signoff run signoff/julock.toml``, extracted ring). Feeding the clamp from ``t60`` again gave the same figures (``signoff sim signoff/julock.toml trk --corner tt|ss --schematic``), so the clamp's tap is not the cause. The drift bench's settled M stays 16 to 19% inside the range at every corner. The fix, not yet made, is a multiplier whose legs stay proportional up to the range's top, or a vtrk range that the integrator itself bounds at the need plus 10%.
+
