@@ -104,57 +104,58 @@ ramp_held row also names, wait for the extended range's faster ring.
 Results
 -------
 
-``signoff sim signoff/julock.toml drift --corner ss|tt|ff --schematic``, on the schematic of the
-converter with the multiplier and current clamp (ss run on commit 56c37fd, tt and ff on c65126f,
-which differ only in the fourth pair of a clipped lock point, which no ss case reached):
+The whole sign-off run ``signoff run signoff/julock.toml`` of the second converter (threshold-
+cancelled V-to-I, steered-leg multiplier, current clamp fed from the ``t40`` tap, 0.6 um tail
+degeneration) on the extracted ring, with the trk cell and the other blocks as schematics, on
+commit "List the rows still open after the whole run of the second converter on the extracted
+ring, ..." (the clean-clone CI run; the same figures came from the whole run on the same cells just
+before):
 
 ================== ======== ======== ========
-figure             ss       tt       ff
+figure             tt       ss       ff
 ================== ======== ======== ========
-drift_margin_mv    353      352      -500
-drift_bw_low_mhz   0.697    0.586    0.174
-drift_bw_high_mhz  1.719    1.710    1.661
-drift_peaking_db   0.99     1.32     6.21
-trk_margin_pct     0        0        0
-drift_gain_ratio   1.60     1.67     9.04
-drift_code_low     2        2        3
-drift_code_high    6        8        11
-ramp_held          0        0        1
-vctrl_offset_mv    318      131      46.5
-phase_peak_ps      281      245      175
-cpu_s              541      521      513
+drift_margin_mv    352      353      353
+drift_bw_low_mhz   0.617    0.667    0.581
+drift_bw_high_mhz  1.866    1.948    1.945
+drift_peaking_db   1.29     1.06     1.65
+trk_margin_pct     19.4     19.4     16.3
+drift_gain_ratio   1.63     1.59     1.72
+drift_code_low     3        3        4
+drift_code_high    11       10       15
+ramp_held          1        0        1
+vctrl_offset_mv    54.8     231      36.8
+phase_peak_ps      280      404      224
+cpu_s              791      798      880
 ================== ======== ======== ========
 
-drift_margin and drift_peaking are met at ss and tt, and no other row is met at any corner. The
-tracking path does hold vctrl: every settled lock point whose M stays inside its range sits within
-3.4 mV of V_mid, 352 to 445 mV inside the compliance range. Three faults of the converter remain:
+drift_margin and trk_margin are met at tt, ss and ff: every settled lock point sits within a few
+millivolts of V_mid, 352 to 353 mV inside the compliance range, and the settled M keeps 16 to 19%
+from either end of its range. drift_peaking is met at tt and ss and missed at ff (1.65 dB against
+1.5); ramp_held is met at tt and ff and missed at ss; drift_bandwidth is missed at every corner.
+These three rows stand in ``signoff/pending`` with these figures.
 
-* M's range is short at the top. With the band chosen cold for 800 MHz at 1.89 V and the die
-  heated, the ring needs M above m_high (1.56 at ss, 1.58 at tt and ff), so M clips. At ss and tt
-  vctrl then settles 53 and 92 mV above V_mid, still inside the compliance range, and at ff the
-  band (band 1) tops out on the current clamp below 800 MHz and vctrl runs to the rail. Of the
-  cases whose M stays in range, the nearest leaves M 2.2 to 2.7% from m_high, against the 10%
-  that trk_margin asks.
 * Kvco/f at V_mid still moves with temperature at fixed frequency. At the held band's settled
-  points Kvco falls to 0.60 to 0.69 of its cold value when the die heats and rises 1.33 to 1.59
-  times when it cools, against the 1.10:1 that the bandwidth window leaves, so over the cases in
-  range the bandwidth runs 0.58 to 1.07 MHz heated and 1.45 to 1.72 MHz cooled. The multiplier scales the converter's current,
-  but G/I_0 at V_mid and the ring's exponent together do not stay put between the extremes.
-* The tracking loop's unity gain, gm_t·K_t/(2π·Ct·Kvco) at the settled points, lies at 0.58 to
-  1.74 kHz at ss, 0.90 to 2.83 kHz at tt and 1.35 to 3.57 kHz at ff (the clipped case left
-  out), outside 2 kHz ±25%. It is
-  lowest cold, and the ramps at ss and tt lag by up to 318 mV of vctrl while heating.
+  points Kvco moves 1.59 to 1.72 times between the extremes, against the 1.10:1 that the bandwidth
+  window leaves, so the bandwidth runs from about 0.6 MHz in the heated cases to 1.9 MHz in the
+  cooled ones. The converter itself moves G/I_0 by only about 1.03 times; the rest is the ring's
+  own exponent a = d ln f/d ln I, which falls as the current rises (next section).
+* At ss the die ramp heats the die faster than the tracking integrator follows. Its clamp slews
+  vtrk at 1.15 V/ms referred to vctrl at ss, and the ramp leaves vctrl 231 mV from V_mid with a
+  phase error of 404 ps, just outside 400 ps. A faster slew (two offset pairs, 2.0 V/ms) held the
+  ramp to 174 mV but broke the loop bench's settle run at ss (``doc/failures.rst``).
 
-The ramp at ff reads held, but the static cases at ff show M clipping and vctrl at the rail for
-the same band and supply. The phase-domain view takes ln M as a straight line through the mean of
-the multiplier's end slopes, with the ring's frequency going as M to the multiplier's exponent and
-no current clamp, so it reaches the frequency with M of 1.36 where the transistor ring cannot at
-1.58. The ramp figure is therefore not evidence that the loop holds lock at ff.
+A corner takes 791 to 880 s of CPU.
 
-A corner takes 513 to 541 s of CPU, over the 480 s aimed at. Of the ss run, the tracking
-integrator's two runs take about 115 s, the multiplier's four about 51 s, the ring load about
-32 s, the pump 14 s and the two ramps about 40 s. The ring points (139 at ss, in 71 transients)
-take the rest, about 290 s.
+The ring's exponent
+~~~~~~~~~~~~~~~~~~~
+
+With the converter's G/I_0 held, Kvco/f at V_mid is a·ε·G/I_0, so what is left is a. On band 4 at
+ss on the schematic a falls from 0.57 to 0.34 as the ring's current rises from 0.65 to 1.8 mA at
+-40 C, and from 0.49 to 0.33 over 0.9 to 2.6 mA at 125 C: the loads' gm grows more slowly than
+the current once the swing is set by the loads, and a heated ring holds one frequency only at
+about 1.55 times the current. Loads of 1.5 times the width raised a at the hot point from 0.38 to
+0.45 and the ring's speed by 11% in a run outside the benches, which then needs a larger bank to
+keep band 0's low end at ff; that change belongs with the extended range's ring and bank.
 
 Why the ring drifts
 -------------------

@@ -210,45 +210,45 @@ slew_v_per_ms      ``vtrk_slew_v_per_ms`` referred to ``vctrl``, times K_t/Kvco 
 Results
 ~~~~~~~
 
-The trk cell is a schematic in every run. The ring is the schematic with ``--schematic`` and the
-extracted layout without it. The runs are ``signoff sim signoff/julock.toml trk --corner tt
---schematic`` and likewise at ss and ff, and ``signoff sim signoff/julock.toml trk --corner ss``
-on the extracted ring.
+The trk cell is a schematic in every run, and the ring is the extracted layout. The figures come
+from the whole sign-off run ``signoff run signoff/julock.toml`` of the second converter (the clamp's
+reference from the ``t40`` tap, 0.6 um tail degeneration) on commit "List the rows still open
+after the whole run of the second converter on the extracted ring, ..." (the clean-clone CI run).
 
-====================== ========= ========= ========= =========
-figure                 tt        ss        ff        ss
-view                   schematic schematic schematic extracted
-====================== ========= ========= ========= =========
-gm_t_us                0.1295    0.1455    0.1328    0.1455
-gm_t_cold_us           0.1130    0.0985    0.1328    0.0985
-gm_t_hot_us            0.1608    0.1455    0.2066    0.1455
-ct_pf                  22.20     24.65     19.88     24.65
-i_clamp_na             9.39      13.97     7.53      13.97
-vtrk_slew_v_per_ms     0.433     0.577     0.390     0.577
-offset_mv              2.76      2.29      2.81      2.29
-offset_cold_mv         1.36      1.18      1.53      1.18
-offset_hot_mv          1.46      1.26      1.59      1.26
-v_pre_v                0.8983    0.8540    0.9429    0.8540
-preset_us              0.393     0.516     0.297     0.516
-droop_mv               0.122     0.114     0.129     0.114
-supply_ua              3.14      2.67      3.83      2.67
-supply_preset_ua       78.8      63.6      98.4      63.6
-m_low                  0.5496    0.5427    0.5490    0.5428
-m_high                 1.540     1.547     1.538     1.547
-epsilon_low            1.0242    1.0297    1.0183    1.0296
-epsilon_high           0.9867    0.9817    0.9881    0.9819
-unity_khz_low          1.737     1.834     1.962     1.835
-unity_khz_high         1.832     1.868     2.262     1.871
-slew_v_per_ms          0.876     1.237     0.775     1.236
-cpu_s                  33.3      28.5      64.9      107.5
-====================== ========= ========= ========= =========
+====================== ========= ========= =========
+figure                 tt        ss        ff
+====================== ========= ========= =========
+gm_t_us                0.1295    0.1455    0.1328
+gm_t_cold_us           0.1130    0.0985    0.1328
+gm_t_hot_us            0.1608    0.1455    0.2065
+ct_pf                  22.20     24.65     19.88
+i_clamp_na             9.39      13.96     7.53
+vtrk_slew_v_per_ms     0.433     0.577     0.390
+offset_mv              2.76      2.29      2.81
+offset_cold_mv         1.36      1.18      1.53
+offset_hot_mv          1.46      1.26      1.59
+v_pre_v                0.8983    0.8540    0.9429
+preset_us              0.393     0.516     0.297
+droop_mv               0.122     0.114     0.129
+supply_ua              3.14      2.67      3.83
+supply_preset_ua       78.8      63.6      98.4
+m_low                  0.4715    0.4664    0.4705
+m_high                 1.854     2.192     1.541
+epsilon_low            1.0223    1.0303    1.0153
+epsilon_high           0.9673    0.9001    0.9873
+unity_khz_low          1.639     1.652     1.885
+unity_khz_high         1.342     1.284     1.588
+slew_v_per_ms          0.835     1.147     0.749
+cpu_s                  84.1      58.3      114.0
+====================== ========= ========= =========
 
-The unity gain lies within 2 kHz ±25% at both ends of M's range at the three corners, and
-epsilon_high within 1 ± 0.025. epsilon_low is 1.0297 at ss on the schematic and 1.0296 on the
-extracted ring, outside 1 ± 0.025, so the row trk_epsilon_low is not met at ss. The miss lies in
-the converter's multiplier, not in this cell. The extraction moves the converter's figures by
-under 0.2%, since the grid is a DC run, which the layout's capacitance does not enter. The runs at
-tt and ff on the extracted ring were not made.
+The offset, droop and preset rows hold at the three corners, and the unity gain at the low end of
+M's range. epsilon_low misses at ss (1.0303), and epsilon_high and the unity gain at the top of
+M's range miss at tt and ss. With the shorter tail degeneration the range's top moved from about
+1.54 to 1.85 at tt and 2.19 at ss, where the multiplier's upper legs are all on and k = d ln M/d
+vtrk falls (``doc/failures.rst``, Second converter on the extracted ring). The misses lie in the
+converter's multiplier, not in this cell, and stand in ``signoff/pending`` with these figures. The
+drift bench's settled M keeps 16 to 19% inside the range at every corner (``doc/drift.rst``).
 
 The offset is systematic, largest with ``vtrk`` at 0.7·VDD. ``offset_cold_mv`` and
 ``offset_hot_mv`` are taken with ``vtrk`` at VDD/2 only. The preset settles 1.7, 1.0 and
@@ -267,7 +267,8 @@ Crossed corners
 
 The same bench ran once at the four crossed corners of ``crossings/julock_crossings.toml``
 (``signoff sim crossings/julock_crossings.toml trk --corner slow_cold --schematic`` and likewise),
-schematic. Offset, preset and droop hold there. The unity gain
+schematic, on the first multiplier converter; it has not been run again on the second. The whole
+run of the crossings does not run the trk bench, since no row of the crossings uses it. Offset, preset and droop hold there. The unity gain
 does not hold at the two corners that pair the temperature with the other end of R and C, and at
 fast_rc_high it falls just under the window at the low end of M's range:
 
