@@ -46,6 +46,58 @@ pump_dump     ``pump.dump_error_mv``    at most 20 mV    the project's own
 Results
 -------
 
+``make crossings CROSSED="-j 2 crossings/julock_crossings.toml"`` on the second converter's
+design (steered-leg multiplier, current clamp fed from the ``t40`` tap, 0.6 um tail degeneration,
+trim unit 0.48 µA; commit "Merge branch 'noisefix' into track", whose cells and crossing benches are
+those of the final commit) took 33 minutes of wall time and 36.0 core-minutes beside a whole sign-off run of
+``signoff/julock.toml`` on the same 8 cores. Every row of the 800 MHz range is met at the four
+crossings (spec 13 of 17 items passed). It ended ``SIGNOFF FAIL`` on two kinds of item only: the
+pending row ``band_high_1g``, under which nothing failed because band 7 reaches 1072 to 1221 MHz
+at the crossings, so that row was taken out of ``signoff/pending``; and the three 1000 MHz rows
+that the spur and buf benches do not print yet (spur_25m_1g, spur_50m_1g, duty_1g), which stand
+in ``signoff/pending`` as not built. With the present pending list the same figures leave the
+configuration open on those three rows alone; that verdict was not rerun. Every figure comes from
+the ring's extraction with the other blocks' schematics.
+
+================= ================ ========== ========== =========== ============ ========
+row or figure     limit            slow_cold  fast_hot   slow_rc_low fast_rc_high status
+================= ================ ========== ========== =========== ============ ========
+band_low (MHz)    at most 600      348.8      445.9      391.9       445.6        met
+band_high (MHz)   at least 800     1103.8     1072.2     1221.4      1165.6       met
+band_overlap (%)  at least 10      71.7       57.9       71.2        68.7         met
+spur_25m (dBc)    at most -35      -81.5      -75.8      -75.1       -83.4        met
+spur_50m (dBc)    at most -35      -96.4      -112.4     -97.1       -104.5       met
+duty (%)          45 to 55         49.21      51.54      50.01       49.85        met
+trim_margin       at least 1       1          2          1           1            met
+tail_headroom     at least 50 mV   52.1       170.7      59.1        251.7        met
+detector_gain     1.6 to 2.4       2.04       2.03       2.03        2.03         met
+divider_cases     at most 0        0          0          0           0            met
+pump_match (%)    at most 5        0.88       0.59       0.44        0.21         met
+pump_dump (mV)    at most 20       0.91       1.62       0.80        0.48         met
+top_mhz                            1159.9     1229.7     1301.2      1325.7
+trim_code_800                      4          5          2           3
+trim_code_low                      1          3          1           1
+trim_code_high                     7          13         7           11
+kvco_mhz_per_v                     367.5      278.7      398.2       344.1
+static_offset_ps                   11.7       15.7       11.6        12.0
+clk_to_fb_ps                       548.2      377.5      494.2       349.4
+icp_code7_ua                       5.56       6.37       7.59        5.33
+icp_code15_ua                      8.93       10.26      12.23       8.59
+dac_error_pct                      -1.06      -0.41      -0.46       -0.64
+ring_power_mw                      7.11       10.34      11.07       8.86
+================= ================ ========== ========== =========== ============ ========
+
+The least tail headroom is at slow_cold, at V_mid with M at the top that the integrator can reach,
+and the least trim margin is 1 at slow_cold, slow_rc_low and fast_rc_high. The first whole run of
+this configuration on the second converter, with the 0.60 µA unit, 65 Ohm of degeneration and the
+clamp from the ``t60`` tap, missed trim_margin at three crossings (0) and tail_headroom at
+slow_cold (42.8 mV) and slow_rc_low (49.6 mV); see Failures below. The trk bench is not run here,
+since no row of the crossings uses it.
+
+Earlier runs
+------------
+
+
 ``make crossings CROSSED="-j 2 crossings/julock_crossings.toml"`` (``signoff run -j 2
 crossings/julock_crossings.toml``) on commit "Drop the jitter, trim span, degenerated mirror,
 crossings and trim centre items from pending", which holds the drawn ring with the degenerated
