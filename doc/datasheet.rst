@@ -244,16 +244,16 @@ The plots are remade from the last bench runs by ``make plots``.
 
 .. figure:: tuning_corners.png
 
-   Tuning curves of the eight bands at tt, ss and ff, from the ring bench of the release run ``signoff run --release signoff/julock.toml``, on the extracted ring (``doc/plot_tuning.py``). The shaded band is 600 to 800 MHz. Their band limits match the ring rows of the results table.
+   Tuning curves of the eight bands at tt, ss and ff, from the ring bench of the clean-clone CI run (``signoff run signoff/julock.toml`` on the commit "List the rows still open after the whole run of the second converter on the extracted ring, ..."), on the extracted ring (``doc/plot_tuning.py``). The shaded band is 600 to 800 MHz. Their band limits match the ring rows of the results table.
 
 .. figure:: lock_tt.png
 
-   Lock transient of the whole transistor loop at tt on this release's design with the drawn ring's extraction, reltol 1e-3 (``make loop-full``, ``doc/plot_lock.py``). The run starts 1.7 ns off, locks, and settles to a static phase of 7.1 ps.
+   Lock transient of the whole transistor loop at tt on the release's design before the tracking path, with the drawn ring's extraction; ``make loop-full`` has not been rerun on the present converter, reltol 1e-3 (``make loop-full``, ``doc/plot_lock.py``). The run starts 1.7 ns off, locks, and settles to a static phase of 7.1 ps.
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at tt on the extracted ring, from the noise bench at tt of the release run (``doc/plot_noise.py``), 10.23 ps integrated. It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block. The reference is taken as a 25 MHz crystal oscillator of -130 dBc/Hz at 1 kHz and a -150 dBc/Hz floor, an input that this figure assumes.
+   Phase noise by source at tt on the extracted ring, from the noise bench at tt of the clean-clone CI run named above (``doc/plot_noise.py``), 13.39 ps integrated. It is an estimate from the ring's impulse sensitivity function and ``.noise`` of every block. The reference is taken as a 25 MHz crystal oscillator of -130 dBc/Hz at 1 kHz and a -150 dBc/Hz floor, an input that this figure assumes.
 
 .. figure:: layout_vco.png
 
-   The drawn ring with its band bank and the degenerated converter, 265.3 by 104.8 µm, rendered by ``doc/plot_layout.py`` from the GDS that ``make gds`` builds.
+   The drawn ring with its band bank and the converter with its multiplier and current clamp, 388.0 by 212.8 µm, rendered by ``doc/plot_layout.py`` from the GDS that ``make gds`` builds.

@@ -125,7 +125,7 @@ drift_code_high    11       10       15
 ramp_held          1        0        1
 vctrl_offset_mv    54.8     231      36.8
 phase_peak_ps      280      404      224
-cpu_s              791      798      880
+cpu_s              826      832      917
 ================== ======== ======== ========
 
 drift_margin and trk_margin are met at tt, ss and ff: every settled lock point sits within a few
@@ -144,7 +144,7 @@ These three rows stand in ``signoff/pending`` with these figures.
   phase error of 404 ps, just outside 400 ps. A faster slew (two offset pairs, 2.0 V/ms) held the
   ramp to 174 mV but broke the loop bench's settle run at ss (``doc/failures.rst``).
 
-A corner takes 791 to 880 s of CPU.
+A corner takes 826 to 917 s of CPU in the clean-clone run (791 to 880 s in the whole run just before).
 
 The ring's exponent
 ~~~~~~~~~~~~~~~~~~~

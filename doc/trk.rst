@@ -239,7 +239,7 @@ epsilon_high           0.9673    0.9001    0.9873
 unity_khz_low          1.639     1.652     1.885
 unity_khz_high         1.342     1.284     1.588
 slew_v_per_ms          0.835     1.147     0.749
-cpu_s                  84.1      58.3      114.0
+cpu_s                  92.1      62.2      126.4
 ====================== ========= ========= =========
 
 The offset, droop and preset rows hold at the three corners, and the unity gain at the low end of

@@ -24,81 +24,79 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `c
 
 ## Results
 
-Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by `signoff run --release` of both configurations on a clean clone of this release's design (commit "Name the three recorded converter runs as the drift rows' attempts", 8 cores, 2026-12-22), and equal those of the design runs named in `doc/`. Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
+Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The figures below were printed by `signoff run` of both configurations in `bash .ci/run` on a clean clone of the commit "List the rows still open after the whole run of the second converter on the extracted ring, ..." (8 cores, 2026-12-22), and the full table with every row is `doc/results.rst`, generated from the same run. Each names the bench that made it and its view. Every bench that holds the ring simulates the drawn ring's extraction with the other blocks' schematics (transistors with estimated wire loads, simulated in ngspice with the kit's models); model and estimate mark figures of the behavioural model and of the noise budget. The full table, with the project's own rows, is in `doc/datasheet.rst`.
 
 | row | limit | tt | ss | ff | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_low (MHz) | ≤ 600 | 439.4 | 356.0 | 558.8 | ring, extracted ring | met |
-| band_high (MHz) | ≥ 800 | 1218.2 | 904.5 | 1626.3 | ring, extracted ring | met |
-| band_overlap (%) | ≥ 10 | 58.5 | 51.7 | 60.3 | ring, extracted ring | met |
-| bandwidth (MHz) | 0.7 to 1.4 | 1.01 | 1.14 | 1.05 | model, fitted to the extracted ring | met |
-| peaking (dB) | ≤ 1.5 | 0.95 | 0.74 | 1.13 | model | met |
-| lock_time (µs) | ≤ 20 | 14.7 | 11.7 | 11.7 | model | met |
-| jitter (ps rms) | ≤ 15 (stretch 12) | 10.23 | | | noise, extracted ring, estimate | met, stretch met |
-| spur_25m (dBc) | ≤ -35 | -79.3 | -78.0 | -85.1 | spur, extracted ring | met |
-| spur_50m (dBc) | ≤ -35 | -102.4 | -102.9 | -101.3 | spur, extracted ring | met |
-| spur_25m_mismatch, spur_50m_mismatch (dBc) | ≤ -35 | worst -70.4 and -91.9 over 10 samples | | | spur, extracted ring | met |
-| static_phase (ps) | ≤ 200 | 44.2 | 46.8 | 49.2 | loop transistor run, extracted ring | met |
-| duty (%) | 45 to 55 | 49.99 | 50.79 | 49.67 | buf, extracted ring | met |
-| duty_mismatch (%) | 45 to 55 | 48.33 to 52.59 over 20 samples | | | buf, extracted ring | met |
-| power (mW) | ≤ 30 | 10.96 | | | loop transistor run, extracted ring | met |
-| lock_typical | 1 | 1 | | | loop, both runs | met |
-| lock | 1 | 1 | 1 | 1 | loop, both runs | met |
-| model_agreement (%) | ≤ 20 | 3.5 | 4.1 | 4.5 | loop, model against the extracted ring | met |
-| logic_bench (failures) | 0 | 0 | | | logic, model with the RTL | met |
-| logic_cases | ≥ 6 | 14 | | | logic, model with the RTL | met |
-| reset_known (unknowns) | 0 | 0 | | | reset, RTL in Icarus | met |
-| route_clean (violations) | 0 | 0 | | | flow, routed logic | met |
-| slack_slow, slack_fast (ns) | ≥ 0 | 0.005 and 0.155 | | | flow, routed logic, 5% derate | met |
-| band_high_drawn (MHz), `julock_ring.toml` | ≥ 800 | 1218.4 | 904.7 | 1626.7 | ring (band 7 only), extracted | met |
+| band_low (MHz) | ≤ 600 | 407.4 | 320.5 | 527.8 | ring, extracted ring | met |
+| band_high (MHz) | ≥ 800 | 1198.2 | 857.3 | 1634.9 | ring, extracted ring | met |
+| band_overlap (%) | ≥ 10 | 69.9 | 65.5 | 70.7 | ring, extracted ring | met |
+| bandwidth (MHz) | 0.7 to 1.4 | 1.07 | 1.05 | 0.96 | model, fitted to the extracted ring | met |
+| peaking (dB) | ≤ 1.5 | 0.92 | 0.78 | 1.22 | model | met |
+| lock_time (µs) | ≤ 20 | 14.98 | 16.58 | 13.50 | model, ratio change with tracking on | met |
+| jitter (ps rms) | ≤ 15 (stretch 12) | 13.39 | | | noise, extracted ring, estimate | met, stretch not met |
+| spur_25m (dBc) | ≤ -35 | -78.5 | -77.5 | -85.8 | spur, extracted ring | met |
+| spur_50m (dBc) | ≤ -35 | -100.3 | -128.4 | -100.7 | spur, extracted ring | met |
+| static_phase (ps) | ≤ 200 | 65.8 | 45.6 | 76.0 | loop transistor run, extracted ring | met |
+| duty (%) | 45 to 55 | 49.98 | 50.78 | 49.66 | buf, extracted ring | met |
+| power (mW) | ≤ 30 | 12.41 | | | loop transistor run, extracted ring | met |
+| lock | 1 | 1 | 1 | 1 | loop, both runs with trk in transistors | met |
+| model_agreement (%) | ≤ 20 | 5.7 | 12.5 | 4.8 | loop, model against the extracted ring | met |
+| drift_margin (mV) | ≥ 50 | 352 | 353 | 353 | drift, extracted ring | met |
+| drift_bandwidth (MHz) | 0.7 to 1.4 | 0.62 to 1.87 | 0.67 to 1.95 | 0.58 to 1.95 | drift, extracted ring | not met (pending) |
+| drift_peaking (dB) | ≤ 1.5 | 1.29 | 1.06 | 1.65 | drift, extracted ring | not met at ff (pending) |
+| ramp_held | 1 | 1 | 0 | 1 | drift, phase-domain view from the extracted ring's measurements | not met at ss (pending) |
+| logic_bench (failures), logic_cases | 0, ≥ 6 | 0, 18 | | | logic, model with the RTL | met |
+| route_clean, slack_slow, slack_fast (ns) | 0, ≥ 0 | 0, 0.076, 0.158 | | | flow, routed logic | met |
+| band_high_drawn (MHz), `julock_ring.toml` | ≥ 800 | 1198.8 | 857.9 | 1635.6 | ring (band 7 only), extracted | met |
+| the 1000 MHz rows (lock_1g to model_agreement_1g) | | | | | | not built yet (pending) |
 
-The project's own rows (detector gain 2.03 to 2.04 at every corner and at -40 °C, divider cases, pump match and dump, trim margin 3, 3 and 4, tail headroom 244, 203 and 310 mV, detectors active) are met, and listed in the datasheet, except the three drift rows.
+The project's own rows: detector gain 2.03 at every corner, divider cases, pump match and dump, trim margin 1, 1 and 2, tail headroom 153, 116 and 207 mV, the tracking integrator's offset (2.3 to 2.8 mV) and droop (0.13 mV at most), trk_margin 19.4, 19.4 and 16.3% are met. Not met, and in `signoff/pending` with their figures: trk_epsilon_low at ss (1.030), trk_epsilon_high at tt and ss (0.967, 0.900) and trk_unity_high at tt and ss (1.34, 1.28 kHz), all read at the ends of M's range (`doc/trk.rst`).
 
-The drift rows are not met. With the band and trim that the logic picks at one temperature extreme held at the other (the drift bench, `doc/drift.rst`), a band chosen cold for 800 MHz cannot reach 800 MHz hot inside the compliance range at 1.89 V at any corner, so the loop would run vctrl to the rail (drift_margin -500, -422 and -500 mV at tt, ss and ff), and the lock points that stay in range run at 0.52 to 1.72 MHz of bandwidth. The diode-loaded ring needs about 1.55 times the current hot for one frequency, and no resistor of the kit gives the converter's slope that temperature coefficient. Three converter changes were run and recorded (`doc/drift_runs/`), none met the rows, and the rows stand in `signoff/pending` as out of reach in this design. A converter that scales its output with temperature through a current multiplier, or delay cells with a regulated swing, is the change that remains.
+A tracking path now holds the lock point through the die's temperature swing: in lock, the integrator trk drives vtrk from vctrl - VDD/2, and the converter's multiplier scales the ring's whole current by M(vtrk) (`doc/drift.rst`, `doc/ring.rst`, `doc/trk.rst`). Every settled lock point sits within a few millivolts of VDD/2, 352 mV inside the compliance range, where the release ran vctrl to a rail. The loop's bandwidth still moves with temperature, 0.58 to 1.95 MHz over the drift cases, because the ring's own exponent of frequency against current falls at the higher current a hot die needs; at ss the die ramp of 165 °C in 1 ms leaves vctrl 231 mV from VDD/2 and the phase 404 ps off. These rows stand in `signoff/pending` after three recorded converter designs (`doc/failures.rst`).
 
-The ring's converter runs a 1:1 tail mirror with 53 Ω of degeneration under the reference and under each tail (`doc/ring.rst`). The noise bench estimates 10.23 ps at tt on the extracted ring, against 21.8 ps for the previous 1:3.3 mirror, whose reference's flicker noise moved all four tails at once (`doc/noise.rst`). The converter carries 10/3 of its former current for it, which raised power from 9.14 to 10.96 mW at tt. The pump's trim is I_u·(6 + code) with a 0.48 µA unit, 3.5:1 against the former 1.94:1, so that every lock point at the three corners and at the four crossed corners trims inside the code range (`doc/logic.rst`, `doc/model.rst`).
+The ring's converter runs a 1:1 tail mirror with 53 Ω of degeneration under the reference and under each tail (`doc/ring.rst`), and the pump's trim is I_u·(6 + code) with a 0.48 µA unit (`doc/logic.rst`, `doc/model.rst`). The noise bench estimates 13.39 ps at tt on the extracted ring, within the 15 ps row and 1.4 ps over the 12 ps stretch row; the multiplier adds 3.1 ps and the shorter degeneration raised the tail mirror's share (`doc/noise.rst`).
 
-The loop's two runs (`doc/loop.rst`) locked at every corner: trim codes 4, 4 and 5 from the logic's counted gain (band 4, 7 and 2), settle runs settled in lock, and transistor runs with 2M divider clocks in each of their fb periods and a correction of the right sign. The transistor run holds reset for one reference cycle and runs eleven after the release. static_phase now counts the ring's input capacitance on vctrl with the filter's C2 in the charge balance. Leaving it out biased both zero-charge errors, by about 70 ps with the previous converter's 137 fF and by up to 260 ps with the new converter's 425 fF. The settle run runs at reltol 1e-4, since at 1e-3 its numerical wander alone took the drift test to 10.8 ps at tt, over the 10 ps allowed (`doc/failures.rst`).
+The crossed corners (`make crossings`, outside CI) were run whole on this design: every 800 MHz row is met at the four crossings, with trim margins of 1 to 2 and tail headroom of 52 mV and more; its 1000 MHz rows of the spur and buf benches are not built yet (`doc/crossings.rst`).
 
-The release run, `signoff run --release` on each configuration (clean clone of the commit named above, 8 cores, 2026-12-22, 1362 s and 40 s), ended:
+The run ended:
 
 ```
 SIGNOFF OPEN julock (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS julock_ring: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-`signoff/julock.toml` is open on the three drift rows alone (spec 32 of 35 rows, and the three planted faults caught). They stand in `signoff/pending` as out of reach in this design, each naming its three recorded design runs, so `julock` is not signed off. `signoff/julock_ring.toml` passes (the drawn ring's DRC, LVS, extraction, row and fault). The crossed corners (`make crossings`, `signoff run crossings/julock_crossings.toml`, outside CI) ended `SIGNOFF PASS` on the design before the divider's direct reset, with trim margins of 1 to 3 and tail headroom of 86 mV and more. The divider bench was run at the four crossings after that change, with no failed case (`doc/crossings.rst`).
-
-The whole transistor loop on this release's design, with the drawn ring's extraction, run for 100 reference cycles at tt outside CI (`make loop-full`), locks from a 1.7 ns error with a static phase of 7.1 ps and 10.91 mW at ngspice's default relative tolerance of 1e-3, and of 8.2 ps at 1e-4, where the loop's slow tail keeps it outside 25 ps of its final error until 1.84 µs (`doc/loop.rst`, `doc/lock_tt.png`).
+`signoff/julock.toml` is open (spec 37 of 55 items, and the three planted faults caught) on the rows listed in `signoff/pending`: the 1000 MHz rows that the extended range builds, and the drift and tracking rows above, so `julock` is not signed off. `signoff/julock_ring.toml` passes (the drawn ring's DRC, LVS, extraction, row and fault).
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test` (the builds, pytest and `signoff run` on each configuration) and ends with a line `ci time: N s on C cores, cpu M core-minutes`, the CPU being the user and system time of every process that the run waited for. Every command bench prints `cpu_s`, the CPU of its own simulations and tools. The aim is 30 minutes on 8 cores, with total CPU under 220 core-minutes, the planted faults under 20 of it, and no bench run over 25 minutes.
+`.ci/run` installs what it uses, runs `make test` (the builds, pytest and `signoff run` on each configuration) and ends with a line `ci time: N s on C cores, cpu M core-minutes`, the CPU being the user and system time of every process that the run waited for. Every command bench prints `cpu_s`, the CPU of its own simulations and tools. The aim is 30 minutes on 8 cores, with total CPU under 200 core-minutes, the planted faults under 20 of it, and no bench run over 25 minutes.
 
-A `.ci/run` on a clean clone of this release's design (commit "Record the release run", 8 otherwise idle cores, 2026-12-22) took 1436 s and 165.3 core-minutes. The spec check of `signoff/julock.toml` took 1170 s, its faults 200 s, and `signoff/julock_ring.toml` about 50 s. Its benches' CPU (`cpu_s` of each run, wall time from each run's log):
+A `.ci/run` on a clean clone of the commit "List the rows still open after the whole run of the second converter on the extracted ring, ..." (8 otherwise idle cores, 2026-12-22) took 2023 s and 207.2 core-minutes, and passed. That is over the plan's budget of 200 core-minutes and 30 minutes on 8 cores, by 7.2 core-minutes and about 4 minutes; the miss stands in `signoff/pending` (key ci_budget). By its CPU the same run would take about 104 minutes on two cores. The spec check of `signoff/julock.toml` took 1452 s, its faults 444 s, and `signoff/julock_ring.toml` about 130 s. Its benches' CPU (`cpu_s` of each run; the longest run's wall time is read from its log's times):
 
 | bench | runs | CPU a run (s) | core-minutes | longest run (min) |
 |---|---|---|---|---|
-| loop | tt, ss, ff | 624 to 693 | 32.8 | 8.3 |
-| spur | 3 corners, 10 samples | 121 to 143 | 28.5 | 2.8 |
-| drift | tt, ss, ff | 460 to 487 | 23.9 | 5.3 |
-| buf | 3 corners, 20 samples | 37 to 49 | 16.1 | 0.9 |
-| flow | one | 692 | 11.5 | 6.7 |
-| ring | 3 corners | 202 to 224 | 10.6 | 6.0 |
-| model | 3 corners | 152 to 167 | 8.1 | 3.0 |
-| noise | tt | 444 | 7.4 | 6.6 |
-| div | 3 corners | 97 to 105 | 5.0 | 2.5 |
-| pfd | 3 corners, and 3 at -40 °C | 28 to 33 | 3.1 | 0.9 |
-| logic | one | 141 | 2.3 | 1.7 |
-| pump | 3 corners | 22 | 1.1 | 0.6 |
+| drift | tt, ss, ff | 826 to 917 | 42.9 | 10.3 |
+| loop | tt, ss, ff | 656 to 762 | 35.3 | 9.8 |
+| spur | 3 corners, 10 samples | 103 to 115 | 23.7 | 2.6 |
+| buf | 3 corners, 20 samples | 34 to 62 | 18.5 | 1.3 |
+| model | 3 corners | 234 to 285 | 13.0 | 5.1 |
+| flow | one | 703 | 11.7 | 8.1 |
+| ring | 3 corners | 186 to 206 | 9.7 | 5.6 |
+| noise | tt | 436 | 7.3 | 5.9 |
+| div | 3 corners | 113 to 117 | 5.7 | 3.2 |
+| logic | one | 317 | 5.3 | 4.7 |
+| trk | 3 corners | 62 to 126 | 4.7 | 2.4 |
+| pfd | 3 corners, and 3 at -40 °C | 33 to 36 | 3.4 | 1.0 |
+| pump | 3 corners | 16 to 17 | 0.8 | 0.5 |
 | reset | one | 0.2 | 0.0 | 0.0 |
-| spec check in all | 63 runs | | 150.3 | |
-| fault: filter resistor halved (model) | 3 corners | 139 to 155 | 7.3 | 1.7 |
-| fault: wrong-way search (logic) | one | 168 | 2.8 | 1.6 |
-| fault: falling detector uninverted (pfd) | 3 corners | 29 to 31 | 1.5 | 0.5 |
-| faults in all | 7 runs | | 11.7 | |
+| spec check in all | 66 runs | | 182.0 | |
+| fault: filter resistor halved (model) | 3 corners | 230 to 315 | 13.7 | 4.3 |
+| fault: wrong-way search (logic) | one | 220 | 3.7 | 2.0 |
+| fault: falling detector uninverted (pfd) | 3 corners | 33 to 38 | 1.8 | 0.6 |
+| faults in all | 7 runs | | 19.2 | |
 
-The rest of the 165.3 core-minutes went to the builds, pytest and the drawn ring's configuration. By its CPU, the same run would take about 85 minutes on two cores. Against the previous release's run (1269 s, 129.9 core-minutes), the drift bench adds 23.9 core-minutes and about 170 s of wall time, the noise bench's three added paths about 1 core-minute, and the other benches ran 5 to 15% longer a run on decks that did not change, apart from the divider's, which is the spread between runs on this machine.
+The rest of the 207.2 core-minutes went to the builds, pytest and the drawn ring's configuration. Against the release's run (165.3 core-minutes), the drift bench grew by 19 core-minutes (the tracking integrator's and the multiplier's measurements at each condition, the settled secant on vtrk and the die ramp), the model bench by 5 (the tracking path in both views), the loop bench by 2.5 (trk in transistors), the trk bench is new (4.7), and the noise bench stayed about level (7.3 against 7.4) since it now simulates the extracted ring with parallel fingers merged (`doc/noise.rst`). The benches that hold the ring take the merged netlist throughout (`julock/spice.py`), which kept the ring, spur and loop benches near their former CPU with the larger converter.
 
 The previous release's run took 3379 s on 8 idle cores, about 410 core-minutes. The cuts, each keeping every row, corner, sample and fault:
 
