@@ -38,7 +38,7 @@ xmpy vy vy vys vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=2.0 nf=22 ad=174.000 
 xrpy vdd vys vss sky130_fd_pr__res_high_po_1p41 l=1.835 $ degeneration of mpy
 xmpy2 vi vy vys2 vdd sky130_fd_pr__pfet_01v8_lvt w=600.000 l=2.0 nf=22 ad=174.000 as=174.000 pd=1212.760 ps=1212.760 $ copies mpy into vi
 xrpy2 vdd vys2 vss sky130_fd_pr__res_high_po_1p41 l=1.835 $ equal to rpy
-xmpi vi vi vis vdd sky130_fd_pr__pfet_01v8_lvt w=200.000 l=1.0 nf=8 ad=58.000 as=58.000 pd=404.640 ps=404.640 $ converter output, a third of a tail's current at M = 1; l 1 for the mirror's output conductance
+xmpi vi vi vis vdd sky130_fd_pr__pfet_01v8_lvt w=200.000 l=1.0 nf=8 ad=58.000 as=58.000 pd=404.640 ps=404.640 $ converter output, a third of a tail's current with the multiplier at its preset; l 1 for the mirror's output conductance
 xrpi vdd vis vss sky130_fd_pr__res_high_po_5p73 l=2.305 $ 50 mV, the drop of every leg
 
 * multiplier: legs of mpi's mirror, each degenerated like mpi, steered by vtrk into the

@@ -12,13 +12,10 @@ sys.path.insert(0, str(ROOT))
 from julock import multiplier, ring  # noqa: E402
 from julock.spice import SimulationError, run_bench, run_deck, schematic_includes  # noqa: E402
 from julock.wave import read_wrdata  # noqa: E402
+from sizing.kit import CORNERS, header as kit_header  # noqa: E402
 
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
-# devices, resistors, resistor and capacitor pair, supply; the temperatures are the clamp's own
-CORNERS = {"tt": ("tt", "nom", "typical", 1.8), "ss": ("ss", "high", "high", 1.71),
-           "ff": ("ff", "low", "low", 1.89)}
+# the corners' devices, passives and supply, at the clamp's own temperatures
 COLD, HOT = -40.0, 125.0
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
 # vtrk from its preset up to VDD in shares of the supply, and the shares printed
 STEP_SHARE = 0.05
@@ -46,23 +43,7 @@ SIGNALS = [CELSIUS, "v(vctrl)", multiplier.TAIL, CURRENT, SHUNT, REFERENCE]
 
 
 def header(corner, temp, folder):
-    process, res, rescap = CORNERS[corner][:3]
-    pair = f"res_{rescap}__cap_{rescap}"
-    lines = [f"* {corner} {temp:g} C", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {KIT}/continuous/parameters_fet_{process}.spice",
-             f".include {KIT}/continuous/parameters_res_{res}.spice",
-             f".include {KIT}/continuous/parameters_cap_{res}.spice"]
-    lines += [f".include {KIT}/continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {KIT}/corners/{process}.spice", f".include {KIT}/corners/{process}/specialized_cells.spice",
-              f".include {KIT}/rescap/{pair}.spice", f".include {KIT}/rescap/{pair}__lin.spice",
-              ".option seed=1", f".temp {temp:g}", f".param vdd={CORNERS[corner][3]}", ""]
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines))
-    # the kit's models need the same ngspice settings as signoff's runs
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return path
+    return kit_header(corner, folder, temp=temp)[0]
 
 
 def shares():

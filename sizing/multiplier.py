@@ -12,14 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from julock import multiplier, ring  # noqa: E402
+from sizing.kit import CORNERS, header as kit_header  # noqa: E402
 
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
-CORNERS = {"tt": ("tt", "nom", "typical", 1.8, 27), "ss": ("ss", "high", "high", 1.71, 125),
-           "ff": ("ff", "low", "low", 1.89, -40)}
 # flicker band of the comparison, and the spot frequencies printed beside it
 BAND = (10e3, 1e6)
 SPOTS = (10e3, 100e3, 1e6)
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 ERROR = re.compile(r"^\s*(error|fatal)\b|no such|unable to open", re.I | re.M)
 
 # candidate mirror: the converter's diode and one output device, both degenerated, the output's
@@ -99,24 +96,7 @@ def units_section():
 
 
 def header(corner, folder):
-    process, res, rescap, vdd, temp = CORNERS[corner]
-    cap = {"nom": "nom", "high": "high", "low": "low"}[res]
-    pair = f"res_{rescap}__cap_{rescap}"
-    lines = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {KIT}/continuous/parameters_fet_{process}.spice",
-             f".include {KIT}/continuous/parameters_res_{res}.spice",
-             f".include {KIT}/continuous/parameters_cap_{cap}.spice"]
-    lines += [f".include {KIT}/continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {KIT}/corners/{process}.spice", f".include {KIT}/corners/{process}/specialized_cells.spice",
-              f".include {KIT}/rescap/{pair}.spice", f".include {KIT}/rescap/{pair}__lin.spice",
-              ".option seed=1", f".temp {temp}", f".param vdd={vdd}", ""]
-    path = folder / f"header_{corner}.spice"
-    path.write_text("\n".join(lines))
-    # the kit's models need the same ngspice settings as signoff's runs
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return path, vdd
+    return kit_header(corner, folder, name=f"header_{corner}.spice")
 
 
 def candidate(name):
