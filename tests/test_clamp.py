@@ -22,13 +22,18 @@ def currents(top):
     return np.interp(POINTS, [0.5, 0.7, 1.0], [1e-3, top, top])
 
 
+# the tail's degeneration that the script checks the drop against
+OHMS = clamp.DEGENERATION
+
+
 def sweep(current, ohms, reference):
     """read_sweep's columns for a tail current, its degeneration and a constant reference."""
     return {"current": current, "drop": ohms * current, "reference": np.full_like(current, reference)}
 
 
-def write(path, temp=-40.0, current=None, ohms=50.5, shunt=1e-3, vctrl=VDD, reference=8e-5, rows=None):
+def write(path, temp=-40.0, current=None, ohms=None, shunt=1e-3, vctrl=VDD, reference=8e-5, rows=None):
     current = currents(1.1e-3) if current is None else current
+    ohms = OHMS if ohms is None else ohms
     names = ["v-sweep", *clamp.SIGNALS]
     table = np.column_stack([VTRK, np.full_like(VTRK, temp), np.full_like(VTRK, vctrl), current * ohms,
                              current, np.full_like(VTRK, -shunt), np.full_like(VTRK, reference)])
@@ -44,8 +49,8 @@ def test_shares_run_from_the_preset_to_vdd_through_the_printed_points():
 
 
 def test_known_answer():
-    cold = sweep(currents(1.1e-3), 50.5, 5e-5)
-    hot = sweep(currents(1.54e-3), 53.025, 7.8e-5)
+    cold = sweep(currents(1.1e-3), OHMS, 5e-5)
+    hot = sweep(currents(1.54e-3), 1.05 * OHMS, 7.8e-5)
     result = clamp.figures(POINTS, cold, hot)
     assert result["i_max_ua"] == pytest.approx(1000.0)
     assert result["i_clamp_cold_ua"] == pytest.approx(1100.0)
@@ -58,22 +63,22 @@ def test_known_answer():
 
 
 def test_twice_the_clamp_reads_twice_the_ratio():
-    cold = sweep(currents(2.2e-3), 50.5, 5e-5)
-    hot = sweep(currents(3.08e-3), 50.5, 7.8e-5)
+    cold = sweep(currents(2.2e-3), OHMS, 5e-5)
+    hot = sweep(currents(3.08e-3), OHMS, 7.8e-5)
     result = clamp.figures(POINTS, cold, hot)
     assert result["clamp_ratio_cold"] == pytest.approx(2.2)
     assert result["hot_rise"] == pytest.approx(1.4)
 
 
 def test_swapped_cold_and_hot_invert_the_rise():
-    cold = sweep(currents(1.1e-3), 50.5, 5e-5)
-    hot = sweep(currents(1.54e-3), 50.5, 7.8e-5)
+    cold = sweep(currents(1.1e-3), OHMS, 5e-5)
+    hot = sweep(currents(1.54e-3), OHMS, 7.8e-5)
     assert clamp.figures(POINTS, hot, cold)["hot_rise"] == pytest.approx(1 / 1.4)
     assert clamp.figures(POINTS, hot, cold)["i_max_ua"] == pytest.approx(1000.0)
 
 
 def test_figures_refuse_bad_input():
-    good = sweep(currents(1.1e-3), 50.5, 5e-5)
+    good = sweep(currents(1.1e-3), OHMS, 5e-5)
     with pytest.raises(ValueError, match="each vtrk point"):
         clamp.figures(POINTS, good, {name: value[:-1] for name, value in good.items()})
     with pytest.raises(ValueError, match="above zero"):
@@ -108,7 +113,7 @@ def test_read_sweep_refuses_a_sweep_of_the_other_temperature(tmp_path):
 
 
 def test_read_sweep_refuses_a_current_off_by_two(tmp_path):
-    for ohms in (32.5, 130.0):
+    for ohms in (OHMS / 2, 2 * OHMS):
         path = write(tmp_path / "sweep.txt", ohms=ohms)
         with pytest.raises(SimulationError, match="degeneration"):
             clamp.read_sweep(path, VTRK, VDD, -40.0)
