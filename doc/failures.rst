@@ -344,6 +344,9 @@ Model bench threads raced on one netlist file
 Control logic
 -------------
 
+Logic bench's harness kept the old trim rule
+   When the pump's unit moved to 0.48 uA, the logic took the new constant (GAIN_RANGE 2736) but the logic bench's harness kept its own copy of the rule, round(2.1375 / g) - 6, so the whole run of the second converter read logic_bench 15 with every calibrating case failed ("trim 5 on band 4 with gain 124, the rule gives 3"), and the planted wrong-way search could catch nothing. The harness now holds round(1368 / G) - 6, a test ties its constant to ``julock/trim.py`` as another ties the logic's, and the bench read 0 failures in 18 cases (``signoff sim signoff/julock.toml logic``).
+
 fpre domain 4.6 ns short at the slow corner
    At the 2.37 ns fpre period the first routed logic missed setup by 4.58 ns at the slow corner. The platform's adder map built ripple chains of half adders, the 12-bit counts carried through their full width behind their saturation compares, and the falling-edge XOR sample fed an adder in half a period. The adder map is off, each count is held carry-save in 3-bit groups that the reference domain adds when it reads the count, the enables are registered a cycle ahead, and the sample is retimed, which leaves the behaviour unchanged cycle for cycle.
 
