@@ -72,7 +72,7 @@ SIGNOFF PASS julock_ring: 6 passed; not applicable: lef, rebuilt, goals
 
 `.ci/run` installs what it uses, runs `make test` (the builds, pytest and `signoff run` on each configuration) and ends with a line `ci time: N s on C cores, cpu M core-minutes`, the CPU being the user and system time of every process that the run waited for. Every command bench prints `cpu_s`, the CPU of its own simulations and tools. The aim is 30 minutes on 8 cores, with total CPU under 200 core-minutes, the planted faults under 20 of it, and no bench run over 25 minutes.
 
-A `.ci/run` on a clean clone of the commit "List the rows still open after the whole run of the second converter on the extracted ring, ..." (8 otherwise idle cores, 2026-12-22) took 2023 s and 207.2 core-minutes, and passed. That is over the plan's budget of 200 core-minutes and 30 minutes on 8 cores, by 7.2 core-minutes and about 4 minutes; the miss stands in `signoff/pending` (key ci_budget). By its CPU the same run would take about 104 minutes on two cores. The spec check of `signoff/julock.toml` took 1452 s, its faults 444 s, and `signoff/julock_ring.toml` about 130 s. Its benches' CPU (`cpu_s` of each run; the longest run's wall time is read from its log's times):
+A `.ci/run` on a clean clone of the commit "List the rows still open after the whole run of the second converter on the extracted ring, ..." (8 otherwise idle cores, 2026-12-22) took 2023 s and 207.2 core-minutes, and passed. That is over the plan's budget of 200 core-minutes and 30 minutes on 8 cores, by 7.2 core-minutes and about 4 minutes; the miss stands in `signoff/pending` (key ci_budget). By its CPU the same run would take about 104 minutes on two cores. A second clean-clone run, after the sizing scripts came to share one kit header (commit "Take the clamp tests' degeneration from the script's own value, ..."), passed in 1896 s and 200.3 core-minutes, with the same verdicts; the two runs show the spread from run to run on this machine. The spec check of `signoff/julock.toml` took 1452 s, its faults 444 s, and `signoff/julock_ring.toml` about 130 s. Its benches' CPU (`cpu_s` of each run; the longest run's wall time is read from its log's times):
 
 | bench | runs | CPU a run (s) | core-minutes | longest run (min) |
 |---|---|---|---|---|
