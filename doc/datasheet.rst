@@ -81,7 +81,7 @@ trk_pre        out       reference       to ``trk_pre``, the inverse of ``trk_en
 Registers
 ---------
 
-Registers are 8 bits wide on a synchronous port in the reference domain. Bits not listed read 0.
+Registers are 8 bits wide on a synchronous port in the reference domain. Bits not listed read 0. Register writes are taken from the third reference rising edge after ``rst_n`` rises; writes before it are ignored.
 
 ======= ========== ===== ============================================================================
 address name       bits  function

@@ -97,7 +97,7 @@ A watchdog in the ``fpre`` domain counts ``fpre`` cycles since the last referenc
 Registers
 ---------
 
-Registers are 8 bits wide on the synchronous port. Bits not listed read 0.
+Registers are 8 bits wide on the synchronous port. Bits not listed read 0. Register writes are taken from the third reference rising edge after ``rst_n`` rises; writes before it are ignored.
 
 ======= ========== ===== ============================================================================
 address name       bits  function
